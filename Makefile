@@ -1,0 +1,43 @@
+# ------------------------------------------------------------------------------
+# Makefile    snepll build, benches and tests
+# ------------------------------------------------------------------------------
+
+CORNER  ?= tt
+CONFIG  := signoff/snepll.toml
+PYTHON  ?= python3
+LEAVES  := refbuf ta_cell pfd cp lf vco_stage div23 bias outbuf dutydet lockdet
+
+.PHONY: all netlist cosim test loop tuning ta fit model budget wireload-x2 datasheet signoff clean
+
+all: netlist cosim
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+netlist:
+	$(PYTHON) tools/netlist.py $(LEAVES)
+
+cosim:
+	bash tools/build_cosim.sh
+
+# ------------------------------------------------------------------------------
+# Tests and benches
+# ------------------------------------------------------------------------------
+
+test: netlist cosim
+	$(PYTHON) -m pytest -q tests
+
+loop tuning ta: netlist cosim
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff: netlist cosim
+	signoff run $(CONFIG)
+
+# Not built yet: each stands in signoff/pending.
+fit model budget wireload-x2 datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

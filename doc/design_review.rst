@@ -1,0 +1,154 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    review findings and where each is covered
+.. ------------------------------------------------------------------------------
+
+=====================
+snepll design review
+=====================
+
+1. Method
+=========
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. They worked concrete cases through it by hand
+(headroom, range, stability and start-up at the worst corner, the logic's
+sequences and the CPU time of the longest run) and reported only faults that
+they could show with a failing case. A second reading of the plan added four
+more cases (R2-1 to R2-4). No circuit was simulated in either review. The
+plan was fixed as the table says, and no limit of the specification was eased.
+
+2. Findings
+===========
+
+The table below gives each failing case, its severity, the fix and the test
+or run that covers it. A run that is not built yet is marked pending with the
+part that will carry it, and stands in the pending list of the sign-off
+configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A binary 3-bit capacitor bank gives uneven band steps, so bands 0 and 1
+       overlapped by 1% at tt and left gaps at ss, and the 6.875 GHz top was
+       missed at ss.
+     - blocking
+     - Thermometer bank of seven graded segments with equal-ratio steps,
+       bands of 17.5% span and 11.5% step.
+     - tuning bench (range_low, range_high, band_overlap) at tt, ss and ff
+   * - DR-2
+     - R1 2.5 kOhm, C1 37 pF and C2 3 pF peaked 2.9 dB at ff and spread the
+       bandwidth to 15.3 MHz.
+     - blocking
+     - Icp 80 uA in four legs, R1 2.2 kOhm, C1 100 pF, C2 3.5 pF (8.0 MHz,
+       1.0 dB, 65 deg).
+     - pending: model bench (bandwidth and peaking rows in both TA modes)
+   * - DR-3
+     - The lock detector sampled up OR dn 40 ps after the edge, inside the
+       PFD reset pulse, so it never saw lock and the TA was never enabled.
+     - blocking
+     - The flop is clocked by up OR dn through a replica of the reset delay
+       plus a window of 40 ps (bypass) or 80 ps (TA), and locked needs the TA
+       enabled and the lock output high.
+     - loop bench (lock_typical), lock monitor cases of the RTL test
+   * - DR-4
+     - The binary band search kept the band on one side of the target, so a
+       quarter of targets fell outside the chosen band.
+     - serious
+     - Count the two neighbouring bands over 128 cycles and keep the nearer,
+       with band_fail only past a threshold.
+     - pending: band search and logic bench
+   * - DR-5
+     - A majority of four straight and four swapped comparator decisions ties
+       when the duty error is below the offset, leaving 2.1 to 2.3% error.
+     - serious
+     - One search in each polarity and the rounded mean of the two codes,
+       trim range 10% each way at 0.625%.
+     - pending: duty trim logic, duty bench
+   * - DR-6
+     - A transistor trim search over 20 seeds and the loop run on 400
+       devices did not fit in CI.
+     - serious
+     - Duty read against code and replayed, two-point detector solve, every
+       bench but loop under 10 minutes a corner, two-run loop form past 30
+       minutes.
+     - CPU time of each bench, recorded in the README
+   * - DR-7
+     - L(1 MHz) of -80 dBc/Hz and a 3 MHz flicker corner put the ring alone
+       past 4 ps at ss.
+     - serious
+     - Ring budgeted at about 4 mW for -84 dBc/Hz at ss, flicker included.
+     - pending: budget bench (jitter)
+   * - DR-8
+     - A 1024-cycle fine-lock timeout put a fallback lock at 4.7 us.
+     - minor
+     - 256 cycles.
+     - pending: sequencer and logic bench
+   * - DR-9
+     - Lock stayed asserted when the reference stopped.
+     - minor
+     - Watchdog in the divider clock domain.
+     - pending: sequencer and logic bench
+   * - DR-10
+     - N outside 16 to 22 reached the divider (N = 27 locked at 8.4 GHz).
+     - minor
+     - Such a write is refused and flagged.
+     - RTL test (writes of 15, 23 and 31 refused)
+   * - DR-11
+     - A 50 ps start exceeds the TA linear range at ff, so a gain-only model
+       differs from the transistors by 11 to 23% of the step.
+     - serious
+     - The model carries the measured TA transfer curve.
+     - pending: model bench (agreement row)
+   * - DR-12
+     - With a strong-inversion beta multiplier Icp x R1 goes as
+       1/(mobility x R) and moves by up to a factor of two at the crossings.
+     - serious
+     - Weak-inversion bias core (see R2-2).
+     - crossing runs of the pump check
+   * - R2-1
+     - A band chosen at -40 C drifts out of the control window when the chip
+       warms to 125 C, because the ring's bias follows temperature and no
+       band search is repeated.
+     - serious
+     - Budget the ring's drift at a fixed band code, compensate the starving
+       current and widen the bands until it fits.
+     - pending: band-hold row (a band chosen at either temperature extreme,
+       checked at the other)
+   * - R2-2
+     - Mobility following T^-1.5 takes the loop gain to 1.9 times nominal at
+       ff and 125 C (over 14 MHz) and to 0.46 at ss and -40 C (under 4 MHz).
+     - serious
+     - Beta multiplier core in weak inversion, so Icp x R1 follows only
+       absolute temperature.
+     - crossing runs of the pump check; bandwidth at the crossings pending on
+       the model bench
+   * - R2-3
+     - A legal write of N while locked had no defined effect and could leave
+       the loop unlocked with no band search.
+     - serious
+     - An accepted change of N clears lock and restarts the sequence at the
+       preset, with div_n updated while the loop is open.
+     - RTL test (lock cleared); restart pending on the sequencer
+   * - R2-4
+     - The agreement row compares the phase step mostly in bypass, so a model
+       whose TA-mode loop gain is wrong by a factor of two still passes.
+     - serious
+     - After the TA is enabled, apply a second phase step inside its linear
+       range to both and report the larger error, each as a share of its own
+       step.
+     - pending: model bench (agreement row)
+
+3. Checked and found sound
+==========================
+
+The reviewers found these sound: the TA range against its latency and the
+divider's 1 ns high time, the TA mode switch on a falling reference edge, the
+reference spur, the power budget, the split of the static phase error, the
+resistor noise, and the loop settling within 0.5 us.

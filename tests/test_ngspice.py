@@ -1,0 +1,39 @@
+# ------------------------------------------------------------------------------
+# test_ngspice.py    batch runs fail on errors and failed measures
+# ------------------------------------------------------------------------------
+import pytest
+
+from tools import ngspice
+
+RC = """* rc step
+v1 a 0 pulse(0 1 1n 1p 1p 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.tran 1p 5n
+.meas tran crossing when v(b)=0.5 rise=1
+{extra}
+.end
+"""
+
+
+def test_rc_delay_is_known(tmp_path):
+    text, cpu = ngspice.run(RC.format(extra=""), tmp_path, "rc")
+    delay = ngspice.measures(text, ["crossing"])["crossing"] - 1e-9
+    assert delay == pytest.approx(0.693e-9, rel=0.02)
+    assert cpu >= 0
+
+
+def test_failed_measure_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(RC.format(extra=".meas tran never when v(b)=0.5 rise=5"), tmp_path, "rc")
+
+
+def test_bad_deck_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(RC.format(extra="x1 a b nosuchcell"), tmp_path, "rc")
+
+
+def test_missing_measure_fails(tmp_path):
+    text, _ = ngspice.run(RC.format(extra=""), tmp_path, "rc")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.measures(text, ["absent"])
