@@ -7,6 +7,11 @@
 The kit's netlists name transistors M..., but ngspice takes the BSIM-CMG
 OSDI model only on instances named N..., so each M line becomes N and loses
 its W (the model sizes by nfin).
+
+The extraction also holds a few 10 uOhm resistors. With tens of kit cells
+in one deck they stall the transient at steps near 1e-23 s, so every
+resistor below 10 mOhm is raised to 10 mOhm, which is still far below the
+cells' own wire resistance.
 """
 
 import os
@@ -15,6 +20,7 @@ import sys
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+RESISTOR_FLOOR = 0.01
 
 
 def subcircuits(text):
@@ -34,6 +40,10 @@ def renamed(block):
         if re.match(r"(?i)^m\w*\s", line):
             line = "N" + line[1:]
             line = re.sub(r"(?i)\s+W=\S+", "", line)
+        elif re.match(r"(?i)^r\w*\s", line):
+            words = line.split()
+            if float(words[3]) < RESISTOR_FLOOR:
+                line = " ".join(words[:3] + [f"{RESISTOR_FLOOR:g}"] + words[4:])
         lines.append(line)
     return "\n".join(lines) + "\n"
 

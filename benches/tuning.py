@@ -1,0 +1,307 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# tuning.py    ring frequency against vctrl in every band
+# ------------------------------------------------------------------------------
+
+import csv
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+VCO = "spice/vco.spice"
+KIT_CELLS = ["OR3x1_ASAP7_75t_R", "OR2x2_ASAP7_75t_R", "AO21x1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R",
+             "OA21x2_ASAP7_75t_R", "AND2x2_ASAP7_75t_R", "AND3x1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+
+# ------------------------------------------------------------------------------
+# Sweep settings
+# ------------------------------------------------------------------------------
+
+BANDS        = 8
+WINDOW_EDGE  = 0.20       # V from each rail
+POINTS       = 7          # vctrl samples, window ends included
+START        = 0.6e-9     # s, ring start-up before the first step
+STEP         = 1.5e-9     # s, time at each vctrl value
+RAMP         = 50e-12     # s, vctrl edge between samples
+SETTLE       = 0.4e-9     # s, replica and ring settling after an edge
+TIME_STEP    = 1.5e-12    # s, about 55 steps a cycle at 12 GHz
+KVCO_SPAN    = 0.2        # share of the window each side of its middle
+MIN_CYCLES   = 1
+ERROR_WORDS  = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
+                          r"unknown subckt|no such", re.IGNORECASE | re.MULTILINE)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def rising_crossings(times, values, level):
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform has fewer than two samples or unequal columns")
+    found = []
+    for i in range(len(times) - 1):
+        if values[i] < level <= values[i + 1]:
+            share = (level - values[i]) / (values[i + 1] - values[i])
+            found.append(times[i] + share * (times[i + 1] - times[i]))
+    return found
+
+
+def frequency(crossings):
+    if len(crossings) < MIN_CYCLES + 1:
+        raise MeasureError(f"only {len(crossings)} rising edges in the window, "
+                           f"{MIN_CYCLES + 1} are needed")
+    span = crossings[-1] - crossings[0]
+    if span <= 0:
+        raise MeasureError("crossing times are not increasing")
+    return (len(crossings) - 1) / span
+
+
+def band_edges(vctrl, freqs, low, high):
+    inside = [f for v, f in zip(vctrl, freqs) if low - 1e-9 <= v <= high + 1e-9]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two samples inside the window {low:.3f} to {high:.3f} V")
+    return min(inside), max(inside)
+
+
+def overlap_pct(edges):
+    if len(edges) < 2:
+        raise MeasureError("overlap needs at least two bands")
+    worst = None
+    for (low_a, high_a), (low_b, high_b) in zip(edges, edges[1:]):
+        faster_low = low_a if high_a >= high_b else low_b
+        shared = min(high_a, high_b) - max(low_a, low_b)
+        share = 100.0 * shared / faster_low
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def range_edges(edges):
+    if not edges:
+        raise MeasureError("no bands measured")
+    return min(low for low, _ in edges), max(high for _, high in edges)
+
+
+def kvco(vctrl, freqs, low, high):
+    middle = 0.5 * (low + high)
+    reach = KVCO_SPAN * (high - low) + 1e-9
+    points = [(v, f) for v, f in zip(vctrl, freqs) if abs(v - middle) <= reach]
+    if len(points) < 2:
+        raise MeasureError("fewer than two samples near the middle of the window")
+    mean_v = sum(v for v, _ in points) / len(points)
+    mean_f = sum(f for _, f in points) / len(points)
+    spread = sum((v - mean_v) ** 2 for v, _ in points)
+    if spread == 0:
+        raise MeasureError("samples near the middle of the window share one vctrl")
+    return sum((v - mean_v) * (f - mean_f) for v, f in points) / spread
+
+
+def read_columns(path, count):
+    if not path.exists():
+        raise MeasureError(f"ngspice wrote no data file {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numeric") from None
+        if len(values) != count:
+            raise MeasureError(f"{path.name} line {number} has {len(values)} columns, not {count}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path.name} holds no waveform")
+    return [list(column) for column in zip(*rows)]
+
+
+# ------------------------------------------------------------------------------
+# Sweep plan
+# ------------------------------------------------------------------------------
+
+def sweep_points(vdd):
+    low, high = WINDOW_EDGE, vdd - WINDOW_EDGE
+    return [low + (high - low) * k / (POINTS - 1) for k in range(POINTS)]
+
+
+def windows():
+    spans = []
+    for k in range(POINTS):
+        begin = START + k * STEP
+        spans.append((begin + SETTLE, begin + STEP - RAMP))
+    return spans
+
+
+def vctrl_source(points):
+    pairs = [(0.0, points[0])]
+    for k in range(1, len(points)):
+        edge = START + k * STEP
+        pairs += [(edge - RAMP, points[k - 1]), (edge, points[k])]
+    return " ".join(f"{t:.4g} {v:.5f}" for t, v in pairs)
+
+
+def step_frequencies(columns, vdd):
+    times, out, supply = columns[0], columns[1], columns[3]
+    results = []
+    for begin, end in windows():
+        chosen = [i for i, t in enumerate(times) if begin <= t <= end]
+        if len(chosen) < 10:
+            raise MeasureError(f"no waveform between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+        part = [out[i] for i in chosen]
+        if min(part) > 0.1 * vdd or max(part) < 0.9 * vdd:
+            raise MeasureError(f"out does not swing rail to rail after {begin * 1e9:.2f} ns")
+        edges = rising_crossings([times[i] for i in chosen], part, 0.5 * vdd)
+        current = sum(supply[i] for i in chosen) / len(chosen)
+        results.append((frequency(edges), current))
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Deck and run
+# ------------------------------------------------------------------------------
+
+def kit_file(netlist, folder):
+    text = netlist.read_text()
+    missing = [cell for cell in KIT_CELLS
+               if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
+    if not missing:
+        return None
+    out = folder / "kit.spice"
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(out)] + missing,
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not out.exists():
+        raise MeasureError(f"kitcells.py failed: {done.stderr.strip()}")
+    return out
+
+
+def deck(band, header, netlist, kit, vdd, points, data):
+    bits = [(band >> k) & 1 for k in range(3)]
+    stop = START + POINTS * STEP
+    lines = [
+        f"* tuning bench, band {band}",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    if kit:
+        lines.append(f".include {kit}")
+    lines += [
+        f".include {ROOT / VCO}",
+        "",
+        "* supply and control",
+        "Vdd    vdd    0 {vdd}",
+        "Vring  vdd    vddvco 0",
+        f"Vctrl  vctrl  0 pwl({vctrl_source(points)})",
+    ]
+    lines += [f"Vband{k} band{k} 0 {bits[k] * vdd:.4f}" for k in range(3)]
+    lines += [
+        "",
+        "* vco under test",
+        "Xvco vddvco 0 vctrl band0 band1 band2 out vco",
+        "",
+        "* load: about 2 fF of wire plus one INVx2 input, which stand for the first",
+        "* divider cell and the output buffer",
+        "Cload  out 0 2f",
+        "Xload  0 vdd out load_y INVx2_ASAP7_75t_R",
+        "Cw_load load_y 0 {cwire}",
+        "",
+        "* Start from a skewed state with uic. The operating point with these .ic",
+        "* values does not converge in band 7, and without them the ring sits at",
+        "* its metastable point.",
+        f".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd:.4f}",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran {TIME_STEP:.3g} {stop:.4g} 0 {TIME_STEP:.3g} uic",
+        f"wrdata {data} v(out) i(Vring)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(band, header, netlist, kit, vdd, points, folder):
+    name = f"tuning_b{band}"
+    data = folder / f"{name}.data"
+    log = folder / f"{name}.log"
+    if data.exists():
+        data.unlink()
+    (folder / f"{name}.sp").write_text(deck(band, header, netlist, kit, vdd, points, data))
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), f"{name}.sp"], cwd=folder,
+                          capture_output=True, text=True)
+    text = log.read_text() if log.exists() else ""
+    text += done.stdout + done.stderr
+    problem = ERROR_WORDS.search(text)
+    if done.returncode != 0 or problem:
+        where = problem.group(0).strip() if problem else f"exit code {done.returncode}"
+        raise MeasureError(f"ngspice failed on band {band} ({where}), see {log}")
+    columns = read_columns(data, 4)
+    stop = START + POINTS * STEP
+    if columns[0][-1] < stop * 0.999:
+        raise MeasureError(f"band {band} transient stopped at {columns[0][-1] * 1e9:.3f} ns, see {log}")
+    return step_frequencies(columns, vdd)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def main():
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    vdd = float(environment("SIGNOFF_VDD"))
+    for path in (header, netlist, ROOT / VCO):
+        if not path.exists():
+            raise MeasureError(f"missing {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    kit = kit_file(netlist, folder)
+    points = sweep_points(vdd)
+    low, high = points[0], points[-1]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sweeps = [simulate(band, header, netlist, kit, vdd, points, folder) for band in range(BANDS)]
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # figures
+    edges, slopes = [], []
+    for sweep in sweeps:
+        freqs = [f / 1e9 for f, _ in sweep]
+        edges.append(band_edges(points, freqs, low, high))
+        slopes.append(kvco(points, freqs, low, high))
+    fmin, fmax = range_edges(edges)
+    overlap = overlap_pct(edges)
+
+    with open(folder / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "frequency_ghz", "supply_ma"])
+        for band, sweep in enumerate(sweeps):
+            for v, (f, current) in zip(points, sweep):
+                writer.writerow([band, f"{v:.4f}", f"{f / 1e9:.5f}", f"{current * 1e3:.4f}"])
+
+    print(f"fmin_ghz = {fmin:.4f}")
+    print(f"fmax_ghz = {fmax:.4f}")
+    print(f"overlap_pct = {overlap:.3f}")
+    for band, ((f_low, f_high), slope) in enumerate(zip(edges, slopes)):
+        print(f"f_low_b{band}_ghz = {f_low:.4f}")
+        print(f"f_high_b{band}_ghz = {f_high:.4f}")
+        print(f"kvco_b{band}_ghz_per_v = {slope:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as problem:
+        sys.stderr.write(f"tuning: {problem}\n")
+        sys.exit(1)

@@ -1,0 +1,349 @@
+// ------------------------------------------------------------------------------
+// tb_snepll_ctrl.sv    self-checking testbench for snepll_ctrl
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tb_snepll_ctrl;
+
+    localparam real PERIOD = 3.2;
+
+    localparam logic [3:0] ADDR_CTRL   = 4'h0;
+    localparam logic [3:0] ADDR_DIV    = 4'h1;
+    localparam logic [3:0] ADDR_BAND   = 4'h2;
+    localparam logic [3:0] ADDR_TRIM   = 4'h3;
+    localparam logic [3:0] ADDR_STATUS = 4'h4;
+
+    // CTRL values
+    localparam logic [7:0] CTRL_RESET  = 8'h06;
+    localparam logic [7:0] CTRL_OPEN   = 8'h86;
+    localparam logic [7:0] CTRL_RUN    = 8'h89;
+
+    logic       ref_clk = 1'b0;
+    logic       rst_n;
+    logic       enable = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [7:0] reg_wdata = 8'h00;
+    logic       reg_write = 1'b0;
+    logic       lock_sample = 1'b0;
+    logic       div_clk = 1'b0;
+    logic       cmp_out = 1'b0;
+
+    logic [7:0] reg_rdata;
+    logic [2:0] band;
+    logic [3:0] div_n;
+    logic       ta_en, cp_hi, preset_en, pump_en;
+    logic [4:0] trim;
+    logic       cmp_clk, cmp_swap, lock;
+
+    int passed = 0;
+    int failed = 0;
+
+    snepll_ctrl dut (
+        .ref_clk    (ref_clk),
+        .rst_n      (rst_n),
+        .enable     (enable),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_write  (reg_write),
+        .reg_rdata  (reg_rdata),
+        .lock_sample(lock_sample),
+        .div_clk    (div_clk),
+        .cmp_out    (cmp_out),
+        .band       (band),
+        .div_n      (div_n),
+        .ta_en      (ta_en),
+        .cp_hi      (cp_hi),
+        .preset_en  (preset_en),
+        .pump_en    (pump_en),
+        .trim       (trim),
+        .cmp_clk    (cmp_clk),
+        .cmp_swap   (cmp_swap),
+        .lock       (lock)
+    );
+
+    always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+    // ---------------------------------------------------------------------------
+    // Helpers
+    // ---------------------------------------------------------------------------
+
+    task automatic check(input bit condition, input string name);
+        if (condition)
+            passed++;
+        else begin
+            failed++;
+            $display("FAIL at %0t ps: %s", $time, name);
+        end
+    endtask
+
+    // Icarus 13 can return a stale $isunknown of a concatenation inside a
+    // function, so reduce with XOR instead, which gives x for any x or z bit.
+    function automatic bit outputs_known();
+        return (^{reg_rdata, band, div_n, ta_en, cp_hi, preset_en, pump_en,
+                  trim, cmp_clk, cmp_swap, lock}) !== 1'bx;
+    endfunction
+
+    // Inputs change 0.2 ns after a rising edge and are taken at the next one.
+    task automatic write_register(input logic [3:0] addr, input logic [7:0] data);
+        @(posedge ref_clk) #0.2;
+        reg_addr  = addr;
+        reg_wdata = data;
+        reg_write = 1'b1;
+        @(posedge ref_clk) #0.2;
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] addr, output logic [7:0] data);
+        reg_addr = addr;
+        #0.1;
+        data = reg_rdata;
+    endtask
+
+    // The detector output changes 0.5 ns after a rising edge.
+    task automatic set_window(input bit in_window);
+        @(posedge ref_clk) #0.5;
+        lock_sample = in_window;
+    endtask
+
+    // Rising edges until lock reaches the given level, bounded by limit.
+    task automatic edges_until_lock(input bit level, input int limit, output int edges);
+        edges = 0;
+        while (lock !== level && edges < limit) begin
+            @(posedge ref_clk) #0.1;
+            edges++;
+        end
+    endtask
+
+    task automatic settle_outputs();
+        @(negedge ref_clk) #0.1;
+    endtask
+
+    task automatic clear_error();
+        write_register(ADDR_STATUS, 8'h02);
+    endtask
+
+    task automatic apply_reset();
+        @(posedge ref_clk) #0.3;
+        rst_n = 1'b0;
+        #1.0;
+        rst_n = 1'b1;
+        repeat (2) @(posedge ref_clk);
+        #0.2;
+    endtask
+
+    // ---------------------------------------------------------------------------
+    // Cases
+    // ---------------------------------------------------------------------------
+
+    task automatic test_reset();
+        logic [7:0] value;
+
+        // Start from an unknown reset level so that the assertion is an edge.
+        #0.1;
+        rst_n = 1'b0;
+        #1.0;
+        check(outputs_known(), "no unknown output during reset");
+        check({ta_en, cp_hi, preset_en, pump_en} == 4'b0110, "safe controls during reset");
+
+        #3.0;
+        rst_n = 1'b1;
+        repeat (3) @(posedge ref_clk);
+        #0.2;
+        check(outputs_known(), "no unknown output after reset");
+        check(band == 3'd3, "band resets to 3");
+        check(div_n == 4'd4, "div_n resets to 4 (N = 20)");
+        check(ta_en == 1'b0, "TA in bypass after reset");
+        check(cp_hi == 1'b1, "pump in high mode after reset");
+        check(preset_en == 1'b1, "filter preset on after reset");
+        check(pump_en == 1'b0, "pump off after reset");
+        check(trim == 5'd16, "trim resets to 16");
+        check({cmp_clk, cmp_swap} == 2'b00, "comparator idle after reset");
+        check(lock == 1'b0, "lock low after reset");
+
+        read_register(ADDR_CTRL, value);
+        check(value == CTRL_RESET, "CTRL reads 0x06 after reset");
+        read_register(ADDR_DIV, value);
+        check(value == 8'd20, "DIV reads 20 after reset");
+        read_register(ADDR_BAND, value);
+        check(value == 8'd3, "BAND reads 3 after reset");
+        read_register(ADDR_TRIM, value);
+        check(value == 8'd16, "TRIM reads 16 after reset");
+        read_register(ADDR_STATUS, value);
+        check(value == 8'd0, "STATUS reads 0 after reset");
+        read_register(4'hF, value);
+        check(value == 8'd0, "unmapped address reads 0");
+    endtask
+
+    task automatic test_automatic_mode_holds_safe_state();
+        write_register(ADDR_CTRL, 8'h0D);
+        repeat (2) settle_outputs();
+        check({ta_en, cp_hi, preset_en, pump_en} == 4'b0110,
+              "automatic mode keeps the core in its reset state");
+        write_register(ADDR_CTRL, CTRL_RESET);
+    endtask
+
+    task automatic test_refused_n(input logic [7:0] value);
+        logic [7:0] data;
+        string      text;
+
+        write_register(ADDR_DIV, value);
+        settle_outputs();
+        read_register(ADDR_DIV, data);
+        text = $sformatf("N = %0d refused, N kept at 20", value);
+        check(data == 8'd20 && div_n == 4'd4, text);
+        read_register(ADDR_STATUS, data);
+        text = $sformatf("N = %0d sets the error flag", value);
+        check(data[1] == 1'b1, text);
+
+        clear_error();
+        read_register(ADDR_STATUS, data);
+        check(data[1] == 1'b0, "writing 1 clears the error flag");
+    endtask
+
+    task automatic test_accepted_n(input logic [7:0] value);
+        logic [7:0] data;
+        string      text;
+
+        write_register(ADDR_DIV, value);
+        settle_outputs();
+        read_register(ADDR_DIV, data);
+        text = $sformatf("N = %0d accepted", value);
+        check(data == value && div_n == 4'(value - 8'd16), text);
+        read_register(ADDR_STATUS, data);
+        text = $sformatf("N = %0d leaves the error flag clear", value);
+        check(data[1] == 1'b0, text);
+    endtask
+
+    task automatic test_divider_writes();
+        logic [7:0] data;
+
+        test_refused_n(8'd15);
+        test_refused_n(8'd23);
+        test_refused_n(8'd31);
+        test_refused_n(8'd48);
+        test_accepted_n(8'd16);
+        test_accepted_n(8'd22);
+        test_accepted_n(8'd20);
+
+        write_register(ADDR_DIV, 8'd23);
+        write_register(ADDR_STATUS, 8'h01);
+        read_register(ADDR_STATUS, data);
+        check(data[1] == 1'b1, "error flag is sticky against a write of 0");
+        apply_reset();
+        read_register(ADDR_STATUS, data);
+        check(data[1] == 1'b0, "reset clears the error flag");
+    endtask
+
+    task automatic test_manual_controls();
+        logic [7:0] data;
+
+        write_register(ADDR_BAND, 8'd5);
+        write_register(ADDR_TRIM, 8'd9);
+        write_register(ADDR_CTRL, 8'h8C);
+        settle_outputs();
+        check(band == 3'd5 && trim == 5'd9, "band and trim follow their registers");
+        check({ta_en, cp_hi, preset_en, pump_en} == 4'b1100, "manual CTRL drives the core");
+        read_register(ADDR_CTRL, data);
+        check(data == 8'h8C, "CTRL reads back");
+
+        write_register(ADDR_BAND, 8'd3);
+        write_register(ADDR_TRIM, 8'd16);
+        write_register(ADDR_CTRL, CTRL_OPEN);
+    endtask
+
+    task automatic test_lock_monitor();
+        int edges;
+
+        // no count with the pump off
+        set_window(1'b1);
+        edges_until_lock(1'b1, 40, edges);
+        check(lock == 1'b0, "no lock while the pump is off");
+
+        // exactly 32 in-window samples
+        set_window(1'b0);
+        write_register(ADDR_CTRL, CTRL_RUN);
+        settle_outputs();
+        check(pump_en == 1'b1, "pump enabled in manual mode");
+        set_window(1'b1);
+        edges_until_lock(1'b1, 40, edges);
+        check(edges == 32, $sformatf("lock after 32 in-window samples (took %0d)", edges));
+
+        // 3 out-of-window samples keep lock
+        set_window(1'b0);
+        repeat (2) @(posedge ref_clk);
+        set_window(1'b1);
+        repeat (4) @(posedge ref_clk);
+        #0.1;
+        check(lock == 1'b1, "3 out-of-window samples keep lock");
+
+        // 4 out-of-window samples clear it
+        set_window(1'b0);
+        edges_until_lock(1'b0, 40, edges);
+        check(edges == 4, $sformatf("lock cleared after 4 out-of-window samples (took %0d)", edges));
+
+        // count restarts on a miss
+        set_window(1'b1);
+        repeat (19) @(posedge ref_clk);
+        set_window(1'b0);
+        set_window(1'b1);
+        edges_until_lock(1'b1, 40, edges);
+        check(edges == 32, $sformatf("a miss restarts the in-window count (took %0d)", edges));
+
+        // pump off clears lock
+        write_register(ADDR_CTRL, CTRL_OPEN);
+        repeat (2) @(posedge ref_clk);
+        #0.1;
+        check(lock == 1'b0, "pump off clears lock");
+    endtask
+
+    task automatic test_n_change_while_locked();
+        int edges;
+
+        write_register(ADDR_CTRL, CTRL_RUN);
+        edges_until_lock(1'b1, 40, edges);
+        check(lock == 1'b1, "locked before the N change");
+
+        write_register(ADDR_DIV, 8'd20);
+        #0.1;
+        check(lock == 1'b1, "rewriting the same N keeps lock");
+
+        write_register(ADDR_DIV, 8'd30);
+        #0.1;
+        check(lock == 1'b1, "a refused N keeps lock");
+        clear_error();
+
+        write_register(ADDR_DIV, 8'd21);
+        #0.1;
+        check(lock == 1'b0, "changing N while locked clears lock");
+        edges_until_lock(1'b1, 40, edges);
+        check(edges == 32, $sformatf("in-window count restarts after the N change (took %0d more)", edges));
+        check(outputs_known(), "no unknown output at the end");
+    endtask
+
+    // ---------------------------------------------------------------------------
+    // Run
+    // ---------------------------------------------------------------------------
+
+    initial begin
+        test_reset();
+        test_automatic_mode_holds_safe_state();
+        test_divider_writes();
+        test_manual_controls();
+        test_lock_monitor();
+        test_n_change_while_locked();
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "snepll_ctrl testbench failed");
+        $finish;
+    end
+
+    initial begin
+        #20000;
+        $display("FAIL: testbench timed out");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $fatal(1, "snepll_ctrl testbench timed out");
+    end
+
+endmodule

@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------
+# test_rtl.py    control logic testbench, lint and synthesis
+# ------------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "snepll_ctrl.sv"
+BENCH = ROOT / "tests" / "rtl" / "tb_snepll_ctrl.sv"
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed, so the control logic cannot be checked")
+    return path
+
+
+def run(command, cwd=None):
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=300)
+
+
+def test_testbench_passes(tmp_path):
+    compiled = tmp_path / "tb_snepll_ctrl.vvp"
+    build = run([tool("iverilog"), "-g2012", "-Wall", "-o", str(compiled), str(RTL), str(BENCH)])
+    assert build.returncode == 0, f"iverilog failed:\n{build.stdout}{build.stderr}"
+
+    result = run([tool("vvp"), "-n", str(compiled)], cwd=tmp_path)
+    log = result.stdout + result.stderr
+    summary = re.findall(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
+    assert summary, f"testbench printed no summary line:\n{log}"
+    passed, failed = (int(value) for value in summary[-1])
+    assert failed == 0, f"{failed} checks failed:\n{log}"
+    assert passed > 0, f"no checks ran:\n{log}"
+    assert result.returncode == 0, f"vvp exited with {result.returncode}:\n{log}"
+
+
+def test_lint_is_clean(tmp_path):
+    result = run([tool("verilator"), "--lint-only", "-Wall", str(RTL)], cwd=tmp_path)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, f"verilator lint failed:\n{log}"
+    assert "%Warning" not in log, f"verilator lint warnings:\n{log}"
+
+
+def test_synthesises(tmp_path):
+    script = f"read_slang {RTL}; synth -top snepll_ctrl"
+    result = run([tool("yosys"), "-p", script], cwd=tmp_path)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, f"yosys failed:\n{log[-3000:]}"
+    assert not re.search(r"^ERROR", log, re.M), f"yosys reported an error:\n{log[-3000:]}"
+    assert "Found and reported 0 problems" in log, f"yosys check found problems:\n{log[-3000:]}"

@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# test_tuning.py    tests of the tuning bench measurements
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import tuning  # noqa: E402
+from tuning import MeasureError  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Crossings and frequency
+# ------------------------------------------------------------------------------
+
+def test_square_case_gives_5_ghz_on_rising_edges():
+    times, out, _, supply = tuning.read_columns(CASES / "tuning_square.data", 4)
+    edges = tuning.rising_crossings(times, out, 0.35)
+    assert edges[0] == pytest.approx(15e-12, abs=1e-15)
+    assert edges[1] - edges[0] == pytest.approx(200e-12, rel=1e-9)
+    assert tuning.frequency(edges) == pytest.approx(5e9, rel=1e-6)
+    assert supply[0] == pytest.approx(2.5e-3)
+
+
+def test_sine_frequency_known_answer():
+    times = [k * 1e-12 for k in range(2001)]
+    values = [0.35 + 0.35 * math.sin(2 * math.pi * 6.25e9 * t) for t in times]
+    edges = tuning.rising_crossings(times, values, 0.35)
+    assert tuning.frequency(edges) == pytest.approx(6.25e9, rel=1e-3)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(MeasureError, match="rising edges"):
+        tuning.frequency([1e-10])
+
+
+def test_step_frequencies_follow_each_vctrl_step():
+    rates = [4e9 + 0.5e9 * k for k in range(tuning.POINTS)]
+    stop = tuning.START + tuning.POINTS * tuning.STEP
+    times, out, supply, phase = [], [], [], 0.0
+    t, dt = 0.0, 1e-12
+    while t <= stop:
+        step = min(int(max(t - tuning.START, 0.0) // tuning.STEP), tuning.POINTS - 1)
+        phase += 2 * math.pi * rates[step] * dt
+        times.append(t)
+        out.append(0.35 + 0.35 * math.sin(phase))
+        supply.append(1e-3 * (step + 1))
+        t += dt
+    results = tuning.step_frequencies([times, out, times, supply], 0.7)
+    for (freq, current), rate, step in zip(results, rates, range(tuning.POINTS)):
+        assert freq == pytest.approx(rate, rel=2e-3)
+        assert current == pytest.approx(1e-3 * (step + 1))
+
+
+def test_small_swing_fails():
+    times = [k * 1e-12 for k in range(int((tuning.START + tuning.STEP) * 1e12) + 1)]
+    values = [0.35 + 0.1 * math.sin(2 * math.pi * 5e9 * t) for t in times]
+    with pytest.raises(MeasureError, match="rail to rail"):
+        tuning.step_frequencies([times, values, times, [0.0] * len(times)], 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Band edges, overlap and range
+# ------------------------------------------------------------------------------
+
+def test_band_edges_ignore_samples_outside_window():
+    vctrl = [0.10, 0.20, 0.35, 0.50, 0.60]
+    freqs = [1.0, 8.0, 8.8, 9.6, 20.0]
+    assert tuning.band_edges(vctrl, freqs, 0.20, 0.50) == (8.0, 9.6)
+
+
+def test_overlap_known_answer():
+    edges = [(8.0, 9.6), (7.2, 8.6)]
+    assert tuning.overlap_pct(edges) == pytest.approx(7.5)
+
+
+def test_overlap_picks_worst_pair_in_either_order():
+    wide, narrow = [(8.0, 9.6), (7.2, 8.6)], [(6.5, 7.5), (5.9, 6.6)]
+    # pairs: 7.5 %, then (7.5 - 7.2) / 7.2 = 4.17 %, then (6.6 - 6.5) / 6.5 = 1.54 %
+    assert tuning.overlap_pct(wide + narrow) == pytest.approx(100 * 0.1 / 6.5)
+    assert tuning.overlap_pct(narrow[::-1] + wide[::-1]) == pytest.approx(100 * 0.1 / 6.5)
+
+
+def test_overlap_uses_faster_band_and_goes_negative_on_gap():
+    assert tuning.overlap_pct([(7.2, 8.6), (8.0, 9.6)]) == pytest.approx(7.5)
+    assert tuning.overlap_pct([(8.0, 9.6), (6.0, 7.6)]) == pytest.approx(-5.0)
+
+
+def test_range_edges():
+    assert tuning.range_edges([(8.0, 9.6), (3.8, 4.5), (6.0, 7.0)]) == (3.8, 9.6)
+    with pytest.raises(MeasureError):
+        tuning.range_edges([])
+
+
+# ------------------------------------------------------------------------------
+# Oscillator gain
+# ------------------------------------------------------------------------------
+
+def test_kvco_slope_near_middle():
+    vctrl = tuning.sweep_points(0.7)
+    freqs = [5.0 + 3.6 * v for v in vctrl]
+    freqs[0] -= 0.3
+    freqs[-1] += 0.4
+    assert tuning.kvco(vctrl, freqs, 0.2, 0.5) == pytest.approx(3.6, rel=1e-6)
+
+
+def test_kvco_keeps_sign():
+    vctrl = tuning.sweep_points(0.665)
+    freqs = [7.0 - 2.0 * v for v in vctrl]
+    assert tuning.kvco(vctrl, freqs, 0.2, 0.465) == pytest.approx(-2.0, rel=1e-6)
+
+
+def test_sweep_points_include_window_ends():
+    points = tuning.sweep_points(0.735)
+    assert points[0] == pytest.approx(0.20)
+    assert points[-1] == pytest.approx(0.535)
+    assert len(points) == tuning.POINTS
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+def test_missing_data_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no data file"):
+        tuning.read_columns(tmp_path / "absent.data", 4)
+
+
+def test_garbled_data_file_fails():
+    with pytest.raises(MeasureError, match="line 2"):
+        tuning.read_columns(CASES / "tuning_garbled.data", 4)
+
+
+def test_bench_without_environment_prints_no_figure(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "tuning.py")], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert " = " not in done.stdout
