@@ -5,7 +5,7 @@
 CORNER  ?= tt
 CONFIG  := signoff/snepll.toml
 PYTHON  ?= python3
-LEAVES  := refbuf ta_cell pfd cp lf vco_stage div23 bias outbuf dutydet lockdet
+LEAVES  := refbuf ta_cell ta_enable pfd cp lf vco_stage div23 bias outbuf dutydet lockdet
 
 .PHONY: all netlist cosim test loop tuning ta fit model budget wireload-x2 datasheet signoff clean
 
