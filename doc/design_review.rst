@@ -111,31 +111,36 @@ configuration.
        1/(mobility x R) and moves by up to a factor of two at the crossings.
      - serious
      - Weak-inversion bias core (see R2-2).
-     - crossing runs of the pump check
+     - pump check at the crossings: Icp x R1 is 0.73 (ss, -40 C) to 1.39
+       (ff, 125 C) of tt
    * - R2-1
      - A band chosen at -40 C drifts out of the control window when the chip
        warms to 125 C, because the ring's bias follows temperature and no
-       band search is repeated.
+       band search is repeated. A ring run confirmed it: band 3 at
+       mid-window gives 7.12 GHz at -40 C and 5.88 GHz at 125 C (tt models,
+       0.7 V), a 17% drop against a band span of about 19%.
      - serious
      - Budget the ring's drift at a fixed band code, compensate the starving
        current and widen the bands until it fits.
-     - pending: band-hold row (a band chosen at either temperature extreme,
-       checked at the other)
+     - still open: band-hold row pending (a band chosen at either
+       temperature extreme, checked at the other)
    * - R2-2
      - Mobility following T^-1.5 takes the loop gain to 1.9 times nominal at
        ff and 125 C (over 14 MHz) and to 0.46 at ss and -40 C (under 4 MHz).
      - serious
      - Beta multiplier core in weak inversion, so Icp x R1 follows only
        absolute temperature.
-     - crossing runs of the pump check; bandwidth at the crossings pending on
-       the model bench
+     - fixed in the bias: Icp x R1 is 0.73 to 1.39 of tt at the crossings in
+       the pump check, as absolute temperature predicts; bandwidth at the
+       crossings is pending on the model bench
    * - R2-3
      - A legal write of N while locked had no defined effect and could leave
        the loop unlocked with no band search.
      - serious
      - An accepted change of N clears lock and restarts the sequence at the
        preset, with div_n updated while the loop is open.
-     - RTL test (lock cleared); restart pending on the sequencer
+     - RTL test (lock cleared); the restart is written into the RTL where
+       the sequencer goes and is pending with it
    * - R2-4
      - The agreement row compares the phase step mostly in bypass, so a model
        whose TA-mode loop gain is wrong by a factor of two still passes.

@@ -1,0 +1,216 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst    design failures met, with cause and fix
+.. ------------------------------------------------------------------------------
+
+======================
+snepll design failures
+======================
+
+Each failure met while the blocks were designed and the loop was closed is
+kept below as a short note with its cause and fix. The loop was first closed
+on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
+
+1. Ring oscillator
+==================
+
+1.1 Band 7 would not start
+   The operating point with initial conditions on the ring nodes failed
+   ("Transient op failed, timestep too small" at a decoder node). Every ring
+   run now starts from a skewed initial state with uic, and the ring settles
+   within two cycles.
+
+1.2 Uneven band steps
+   Rounding the segment switches on a unit scale left a 13% step between
+   bands 5 and 6. The switches are now exactly one fin per five capacitor
+   fins, and the band steps are 1.108 to 1.110.
+
+1.3 Replica too power-hungry
+   A 1:2 mirror in the starving replica drew about 2.4 mA. An 8:1 ratio keeps
+   vn and vp for a quarter of that current.
+
+1.4 Complementary control dropped
+   A PMOS control device flattened Kvco but cut the ss band span from 16.5%
+   to 13.6%, which would leave about 1% overlap at ss. The NMOS-only replica
+   was kept, so Kvco in the bands used at tt is 21 to 33% above 3.6 GHz/V.
+
+1.5 Too few edges in a window
+   With 1.2 ns steps a 0.75 ns window held only two rising edges at 3 GHz
+   (ss, band 7). The tuning steps are now 1.5 ns.
+
+1.6 Kit-cell parasitics slowed the bench
+   The decoder's kit cells made a 1 ps step cost 390 s a corner. A 1.5 ps
+   step changes frequency by less than 0.05%.
+
+2. Output buffer and duty detector
+==================================
+
+2.1 Input inverter too small
+   A 3/3-fin input inverter into about 70 fins of trim gates swung only
+   0.02 to 0.63 V and lost 7.5% of duty. The input inverter is now 5/4 fins
+   and the trim stage uses 40 nm devices.
+
+2.2 Trim step too large at ss
+   Slow edges into the trim stage at ss made the step 1.36%. Larger split,
+   driver and crossing devices cut the mean ss step to 0.94% and the skew to
+   -1.4 ps.
+
+2.3 Crossing latch stuck
+   4-fin cross-coupled inverters after a 4/4 inverter left one node at
+   0.38 V and no clk_t edges at code 0. The inverter is now 7/6 fins and the
+   cross-coupled pair 3 fins.
+
+2.4 Kit driver distorted the detector stimulus
+   A kit INVx2 into 20 fF turned 49% and 51% sources into 38% and 42%. The
+   check uses INVx8 drivers and one measured correction of the pulse widths.
+
+2.5 The detector compares two duties
+   The comparator reads clk_t minus clk_c, not clk_t alone. Each decision
+   is judged against that difference.
+
+3. Control logic and co-simulation
+==================================
+
+3.1 Icarus $isunknown on a concatenation
+   Icarus 13 returned 1 for a fully known concatenation inside a function.
+   The testbench reduces the outputs with XOR and compares against 1'bx.
+
+3.2 Reset never fired
+   rst_n started at 0, so no negedge occurred. It now starts unknown. The
+   co-simulated logic also sees its reset only at a clock edge, so every
+   deck holds reset across the first reference edge.
+
+3.3 vlnggen output name
+   vlnggen names its library after the first .v argument, so SystemVerilog
+   sources gave a bare .so. The build script renames it and checks the
+   port headers.
+
+3.4 Stalled transient with many kit cells
+   The kit's extracted netlists hold 10 uOhm resistors, which stalled the
+   transient at 2.5e-23 s steps once a few dozen kit cells shared a deck.
+   tools/kitcells.py raises every resistor below 10 mOhm to 10 mOhm.
+
+3.5 Register stimulus out of order
+   The first loop deck wrote its first register half a cycle before time
+   zero, and d_source refused the file. Writes now start at edge 1.
+
+4. Time amplifier
+=================
+
+4.1 Enables far behind the chain start
+   Kit INVx4 and INVx6 drivers into 110 fins put the enables 11 to 23 ps
+   after the chain start, so the chains overlapped near zero and the gain
+   was 7 there. Lighter drivers and a matched start path fixed it.
+
+4.2 Ripple from one inversion between en and enb
+   With enb one gate after en, odd cells slowed a gate delay before even
+   ones, and y(dt) rippled about 15% every two cells, which broke the 10%
+   linearity test. The enable cell now makes enb through a transmission gate
+   in place of the missing inversion, so both lines cross within 0.2 ps.
+
+4.3 Enable devices next to the output
+   Even with ideal matched enables the slope rippled 20%, because the enable
+   edges coupled into the switching outputs. The enable devices now sit at
+   the rails, and the ripple is about 6%.
+
+4.4 Cross-coupled inverters between the splitter nodes
+   They stopped the transient operating point with 1-fin predrivers. They
+   were removed, since the transmission gate alone matches the lines.
+
+4.5 MOS capacitor as a dummy load
+   A transistor with source, drain and bulk tied together gave a singular
+   matrix in the BSIM-CMG model. A dummy inverter is the load instead.
+
+4.6 Chain start ahead of the enables
+   The start ran 5 ps ahead of the other chain's enables and the centre gain
+   rose to 4.9. A 14-fin dummy inverter on the start line aligns them.
+
+4.7 Time step at ff
+   A PWL-driven reference buffer stopped trap at a 2 ps step at ff. The TA
+   bench runs with a 1 ps maximum step.
+
+5. Detector, lock detector, pump and filter
+===========================================
+
+5.1 Empty flop subcircuit
+   With type=subcircuit the flop symbol made xschem write an empty
+   .subckt of the kit flop. The symbol is type=primitive.
+
+5.2 Side-dependent reset
+   One NAND4 stack made the reset 4 ps longer when div arrived last. The
+   reset uses two mirrored stacks.
+
+5.3 Lock window pulse swallowed
+   RC window stages swallowed the 45 ps up|dn pulse, so the detector clock
+   never fired. The stages delay only the leading edge, after a stretcher.
+
+5.4 Lock detector clock too narrow
+   A 30 kOhm stretcher left a 12 ps flop clock, which the flop missed. It is
+   80 kOhm, for a 34 ps clock at tt.
+
+5.5 Flop decision depends on its last state
+   The kit flop decides about 2 ps differently after a 0 and after a 1, so
+   mixed-order sweeps were not monotonic. Sweeps start after an in-window
+   cycle.
+
+5.6 Lock window spreads over corners
+   Gate delays spread 1.8:1 between ss and ff, and the window tolerance
+   allows 1.67:1 in bypass and 1.46:1 with the TA. RC window stages narrowed
+   the spread, but ss and ff TA still miss (listed as open).
+
+5.7 Pump current moved with the output
+   DIBL moved a plain current source by 12% over the window at every
+   length. Each leg's switch is now also its cascode.
+
+5.8 Cascode bias in strong inversion
+   A 1-fin diode put the cascode's source at 0.21 V and the PMOS side went
+   into triode at the top of the window. 5 and 7-fin diodes give about 70 mV.
+
+5.9 Slow pump turn-on
+   Switch drivers pulled up from the cascode level, so a 40 ps pulse gave
+   0.1 fC. slvt pull-ups to the cascode level fixed it.
+
+5.10 Idle legs slowed the transient
+   Disabled legs at zero Vds took 20 iterations a step. Their driver outputs
+   are now held by dedicated devices.
+
+5.11 Preset too slow and leaky
+   slvt preset gates leaked 239 nA and the preset took 212 ns at ss. lvt
+   gates and 240 Ohm divider halves give 158 ns, with 190 nA of leakage hot
+   still open.
+
+6. Divider
+==========
+
+6.1 Singular thermal nodes
+   The BSIM-CMG thermal nodes of idle devices in chained TSPC stages made
+   the operating point singular. The divider check uses rshunt = 1 GOhm.
+
+6.2 Slow transient from a held program bit
+   A kit buffer holding a program bit at 0 V took 30 iterations a time
+   point. abstol = 100 pA brought it back to 2 or 3.
+
+7. Closed loop
+==============
+
+7.1 No operating point for the ring
+   A fixed vctrl and the ring gave no operating point in the loop bench
+   either, so every loop and survey run starts with uic and initial
+   conditions on vctrl, the filter's zero node and two ring nodes.
+
+7.2 A divider cell loaded wrongly in the survey
+   The survey's divider-cell load first had its mod_out tied to a source.
+   Its ports are now wired as in the divider.
+
+7.3 The whole loop is too slow to settle on transistors
+   The full core (about 900 devices with the testbench buffers) costs about
+   13 CPU-s per ns at 3 ps steps, so a settled run of over 200 ns would take
+   close to an hour a corner. The loop bench uses the two-run form: the
+   settling run with the oscillator and divider fitted at the corner, and
+   ten reference cycles on the whole core started near lock.
+
+7.4 Filter preset pulled vctrl off the lock point
+   The reset value of preset_en holds the preset on until the pump turns
+   on, and it moved vctrl 14 mV toward vdd/2, a 1% frequency error that the
+   loop in TA mode took over 40 cycles to turn around. The bench now starts
+   the filter below the lock point by the measured share, trims that start
+   once from a short run of the same deck, and writes only two registers.
