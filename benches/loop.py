@@ -43,6 +43,7 @@ SETTLING_CYCLES = 64         # compared reference edges of the settling run
 STEP_CYCLES     = 10         # compared reference edges of the transistor run
 FIRST_EDGE      = 0.4e-9     # s, first rising reference edge
 STEP_MAX        = 3e-12      # s, 50 steps of the 6.25 GHz cycle
+SURVEY_STEP     = 1e-12      # s, a kit decoder node stops 1.5 ps steps at ff
 SURVEY_STOP     = 3.2e-9     # s, six cycles after start-up down to 3 GHz
 WINDOW_EDGE     = 0.20       # V, control window from each rail
 WIDE_STEP       = 0.10       # V, band fit each side of mid-window
@@ -60,8 +61,9 @@ DECK_CELLS   = ["BUFx2_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
 PROBES = {
     "transistor": {"ref_buf": "v(xa.xdet.ref_buf)", "div": "v(xa.div)", "ring_out": "v(xa.ring_out)",
-                   "vctrl": "v(xa.vctrl)", "ta_en": "v(ta_en)", "lock": "v(lock)", "supply": "i(vdd)"},
-    "settling":   {"ref_buf": "v(xd.ref_buf)", "div": "v(div)", "vctrl": "v(vctrl)",
+                   "vctrl": "v(xa.vctrl)", "zero": "v(xa.xdet.xlf.zero)", "ta_en": "v(ta_en)", "lock": "v(lock)",
+                   "supply": "i(vdd)"},
+    "settling":   {"ref_buf": "v(xd.ref_buf)", "div": "v(div)", "vctrl": "v(vctrl)", "zero": "v(xd.xlf.zero)",
                    "ta_en": "v(ta_en)", "lock": "v(lock)"},
 }
 LOGIC_OUTPUTS = ["band2", "band1", "band0", "n3", "n2", "n1", "n0", "ta_en", "cp_hi", "preset_en", "pump_en",
@@ -133,7 +135,7 @@ cload_t clk_t 0 20f
 cload_c clk_c 0 20f
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}
 .options {SOLVER}
-.tran 1p {SURVEY_STOP} 0 {STEP_MAX / 2} uic
+.tran 1p {SURVEY_STOP} 0 {SURVEY_STEP} uic
 .meas tran t_first when v(ring_out)={vdd / 2} rise=4
 .meas tran t_last when v(ring_out)={vdd / 2} rise=10
 .end
@@ -258,7 +260,7 @@ vpreset preset_en 0 pwl(0 {vdd} {release} {vdd} {release + 20e-12} 0)
 xlf vdd 0 vctrl preset_en lf
 .ic v(vctrl)={start} v(xlf.zero)={start}
 .tran 10p {stop} 0 10p uic
-.meas tran v_end avg v(vctrl) from={stop - 0.2e-9} to={stop}
+.meas tran v_end avg v(xlf.zero) from={stop - 0.2e-9} to={stop}
 .end
 """
 
@@ -268,7 +270,8 @@ def filter_start(head, vdd, vlock, folder):
 
     The logic holds the preset on from reset until the pump turns on, and
     the filter is linear, so one run gives the share of the way to vdd/2
-    that vctrl travels.
+    that C1 travels. C1 is the node that counts: vctrl settles to it within
+    a few R1 C2 after the preset opens.
     """
     release = pump_on_time() + 60e-12
     stop = pump_on_time() + 0.4e-9
@@ -350,7 +353,7 @@ cw_div div 0 {{cwire}}
 cw_vctrl vctrl 0 {{cwire}}"""
 
 
-def loop_deck(kind, head, vdd, band, vstart, shift, stop, folder, fit, bias):
+def loop_deck(kind, head, vdd, band, vstart, shift, stop, folder, fit, bias, step=STEP_MAX):
     (folder / "writes.stim").write_text(stimulus(band))
     cosim = folder / "snepll_cosim.so"
     cosim.unlink(missing_ok=True)
@@ -403,7 +406,7 @@ aout [{digital}] [{analog}] to_analog
 .control
 set num_threads=1
 save {probes}
-tran 1p {stop} 0 {STEP_MAX} uic
+tran 1p {stop} 0 {step} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {kind}.dat {probes}
@@ -444,24 +447,39 @@ def pump_on_time():
     return reference_edges(0.0, first_compared())[-1] + 0.5 / FREF
 
 
+def run_loop(name, folder, deck):
+    """Run a closed-loop deck, once more at a third of the step if the time step collapses.
+
+    Kit cells' internal nodes can stop trap at 3 ps steps at ff. The retry
+    costs three times the run and is taken only where it happens.
+    """
+    try:
+        return ngspice.run(deck(STEP_MAX), folder, name)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        return ngspice.run(deck(STEP_MAX / 3), folder, name)
+
+
 def phase_run(kind, head, vdd, band, vstart, folder, fit, bias):
     """Run up to the first compared edge.
 
-    Returns the divider's own error there, vctrl at pump-on, the ring's
-    frequency over the two cycles before pump-on (transistor runs only) and CPU.
+    Returns the divider's own error there, the C1 voltage at pump-on, the
+    ring's frequency over the two cycles before pump-on (transistor runs
+    only) and CPU.
     """
     period = 1 / FREF
     first = reference_edges(0.0, first_compared() + 1)[-1]
-    _, cpu = ngspice.run(loop_deck(kind, head, vdd, band, vstart, 0.0, first + period / 2, folder, fit, bias),
-                         folder, f"{kind}_phase")
+    _, cpu = run_loop(f"{kind}_phase", folder, lambda step: loop_deck(kind, head, vdd, band, vstart, 0.0,
+                                                                      first + period / 2, folder, fit, bias, step))
     waves, time, edges = read_run(kind, folder, vdd)
     natural, _ = first_compared_error(edges["ref_buf"], edges["div"], 0.0)
     on = pump_on_time()
-    vctrl = measure.level_at(time, measure.vector(waves, PROBES[kind]["vctrl"]), on)
+    held = measure.level_at(time, measure.vector(waves, PROBES[kind]["zero"]), on)
     ring = None
     if "ring_out" in edges:
         ring = measure.frequency([edge for edge in edges["ring_out"] if on - 2 * period <= edge <= on])
-    return natural, vctrl, ring, cpu
+    return natural, held, ring, cpu
 
 
 def main_run(kind, head, vdd, band, vstart, natural, wanted, cycles, folder, fit, bias):
@@ -470,7 +488,8 @@ def main_run(kind, head, vdd, band, vstart, natural, wanted, cycles, folder, fit
     first = reference_edges(0.0, first_compared() + 1)[-1]
     shift = shift_for(natural, wanted)
     stop = first + shift + (cycles - 0.75) * period
-    _, cpu = ngspice.run(loop_deck(kind, head, vdd, band, vstart, shift, stop, folder, fit, bias), folder, kind)
+    _, cpu = run_loop(kind, folder, lambda step: loop_deck(kind, head, vdd, band, vstart, shift, stop, folder,
+                                                           fit, bias, step))
     waves, time, edges = read_run(kind, folder, vdd)
     _, start = first_compared_error(edges["ref_buf"], edges["div"], shift)
     return waves, time, edges, start, cpu
@@ -561,7 +580,7 @@ def main():
                                                        SETTLING_CYCLES, folder, near, bias)
     settling_cpu += first_cpu + second_cpu
     figures = settling_figures(waves, time, edges, start, vdd)
-    figures["vctrl_error_mv"] = (von - vlock) * 1e3
+    figures["filter_error_mv"] = (von - vlock) * 1e3
 
     # transistor run: the whole ring runs a little off the survey's fit, so
     # its own frequency before pump-on trims the filter start once more, and

@@ -214,3 +214,27 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    loop in TA mode took over 40 cycles to turn around. The bench now starts
    the filter below the lock point by the measured share, trims that start
    once from a short run of the same deck, and writes only two registers.
+
+7.5 Pump sank current after pump-on
+   In the settling run vctrl fell 15 mV in 20 ns while the detector asked
+   for up, because every loop run starts from initial conditions and the
+   bias takes about 170 ns to start from zero, so the pump ran without its
+   reference. The bench now solves the bias and pump operating point first
+   and starts those nodes there.
+
+7.6 Time step collapse in the ring survey at ff
+   An internal node of a kit decoder cell stopped a survey run at ff with a
+   1e-24 s step, with trap or gear and with a 1 GOhm shunt on every node.
+   The survey runs at 1 ps steps, and a closed-loop run whose step
+   collapses is repeated once at a third of its step.
+
+7.7 First compared edge after a shortened cycle
+   With the reference moved back by more than a third of a period, the
+   phase error of the first compared edge took a median period from two
+   edges and found no divider edge. It is now taken against the nominal
+   half period.
+
+7.8 vctrl trimmed instead of C1
+   The first trim put vctrl on the lock point at pump-on, but C1 was still
+   15 mV lower, so vctrl settled there within a few R1 C2 and the loop began
+   with a 1% frequency error. The start is now trimmed on the C1 node.

@@ -1,0 +1,105 @@
+# snepll
+
+snepll is an integer-N charge-pump PLL on ASAP7 at 0.7 V, built as transistor
+schematics, for the transmit clock of a half-rate 12.5 Gb/s serializer. It
+multiplies a 312.5 MHz reference by N = 16 to 22 to a true and complement clock
+of 5.0 to 6.875 GHz (6.25 GHz at N = 20). A delay-chain time amplifier (TA) with
+a gain of 4 sits ahead of the PFD, and the pump current drops by four when it is
+enabled, so the loop bandwidth stays the same while the pump's mismatch and
+noise, referred to the input, are divided by four. The control logic is
+synthesisable SystemVerilog.
+
+This is a pre-layout design on predictive models. Every figure below comes from
+the schematic or from the loop bench's fitted oscillator, as each row says.
+
+## 1. Block diagram
+
+The loop is drawn as it is netlisted in spice/snepll_analog.spice.
+
+```
+                 ta_en                 cp_hi                band[2:0]       trim[4:0]
+ref_in > refbuf > ta.ref  > pfd > up/dn > cp > vctrl (lf) > vco > ring_out > outbuf > clk_t, clk_c
+                  ta.div  <                                  |                  |
+                    ^            div_n[3:0]                  |               dutydet > cmp_out
+                    +----------- mmd (4 x div23) <-----------+
+  bias > cp          lockdet (samples up|dn) > lock_sample    snepll_ctrl (registers, lock monitor)
+```
+
+The leaf cells are xschem schematics in cells/, most of them written by the
+descriptions in tools/schematics/. The levels above them (ta, vco, mmd and
+snepll_analog) are SPICE in spice/. The control logic is in rtl/ and its
+register map in doc/registers.rst.
+
+## 2. Results
+
+The table below gives each figure with the run that made it. "Schematic" means
+the transistor netlist of the leaf cells with estimated wire loads. The loop
+figures come from the two-run form described in section 4.
+
+| Row | Figure | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|---|
+| range_low | tuning.fmin_ghz | at most 5.0 GHz | 3.895 | 3.084 | 4.681 | schematic, tuning bench |
+| range_high | tuning.fmax_ghz | at least 6.875 GHz | 9.676 | 7.504 | 11.881 | schematic, tuning bench |
+| band_overlap | tuning.overlap_pct | at least 3% | 6.67 | 4.43 | 8.74 | schematic, tuning bench |
+| ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
+| ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
+| ta_gain (stretch) | ta.gain | 4 nominal | 3.649 | 3.665 | 4.109 | schematic, ta bench |
+LOOP_ROWS
+
+The tuning figures were taken with the ring loaded by 2 fF and a kit inverter,
+and the TA figures with both inputs through refbuf and each output loaded by a
+copy of the PFD input.
+
+Rows of the specification that are not met or not yet built stand in
+signoff/pending with their reasons, and CI prints that list.
+
+## 3. Use
+
+The project needs the sign-off command `signoff`, installed on the design
+machines. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+This release ends SIGNOFF OPEN, because the rows in signoff/pending are not met
+yet.
+
+The main job and the tests are run as follows.
+
+| Command | What it does |
+|---|---|
+| `make loop` | netlists the cells, builds the co-simulated logic and runs the loop bench at `CORNER=tt` (also `ss`, `ff`) |
+| `make test` | the project's own tests (measurement code, RTL, co-simulation, schematic descriptions) |
+| `make tuning`, `make ta` | the tuning and TA benches at `CORNER` |
+| `make signoff` | `signoff run signoff/snepll.toml`, every bench at every corner |
+
+The targets `fit`, `model`, `budget`, `wireload-x2` and `datasheet` are not
+built yet and fail with a message that points to signoff/pending.
+
+The tools are those of the design machines: ngspice 45 with the ASAP7 OSDI
+models, xschem, Verilator, Icarus Verilog, Yosys and Python 3 with numpy,
+pytest and matplotlib (requirements.txt).
+
+## 4. Benches
+
+Each bench is a command that signoff runs once a corner. It reads the corner's
+header and the leaf-cell netlist, writes its own ngspice decks and prints
+"name = value" lines. The CPU times below were measured at tt on this design.
+
+CPU_TABLE
+
+The whole core costs about 13 CPU-seconds per simulated ns at 3 ps steps, so a
+settled closed loop on transistors would take close to an hour a corner. The
+loop bench therefore uses two runs, both with the RTL co-simulated through
+d_cosim and Verilator. The settling run keeps the reference buffer, TA, PFD,
+lock detector, bias, pump and filter on transistors and replaces the ring and
+divider by a phase integrator fitted to the ring at that corner (three points
+around the lock voltage in the chosen band). It starts 50 ps from lock with the
+TA enabled and one pump leg and runs 64 reference cycles. The transistor run
+holds the whole core for ten reference cycles, started near lock with a 25 ps
+step, and checks that every cycle holds N output cycles and that vctrl moves
+to correct the step. locked is 1 only when both runs pass.
+
+## 5. Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | review findings, fixes and the run that covers each |
+| doc/failures.rst | design failures met, with cause and fix |
+| doc/registers.rst | register map of the control logic |
