@@ -461,12 +461,14 @@ def run_loop(name, folder, deck):
         return ngspice.run(deck(STEP_MAX / 3), folder, name)
 
 
-def phase_run(kind, head, vdd, band, vstart, folder, fit, bias):
+def phase_run(kind, head, vdd, band, vstart, folder, fit, bias, gain=None):
     """Run up to the first compared edge.
 
     Returns the divider's own error there, the C1 voltage at pump-on, the
-    ring's frequency over the two cycles before pump-on (transistor runs
-    only) and CPU.
+    ring's frequency over the two cycles before pump-on referred to that C1
+    voltage (transistor runs only) and CPU. The preset still holds vctrl
+    above C1 then, so the ring's own frequency is moved by the gain times
+    the difference.
     """
     period = 1 / FREF
     first = reference_edges(0.0, first_compared() + 1)[-1]
@@ -478,7 +480,9 @@ def phase_run(kind, head, vdd, band, vstart, folder, fit, bias):
     held = measure.level_at(time, measure.vector(waves, PROBES[kind]["zero"]), on)
     ring = None
     if "ring_out" in edges:
-        ring = measure.frequency([edge for edge in edges["ring_out"] if on - 2 * period <= edge <= on])
+        own = measure.frequency([edge for edge in edges["ring_out"] if on - 2 * period <= edge <= on])
+        vctrl = measure.average(time, measure.vector(waves, PROBES[kind]["vctrl"]), on - 2 * period, on)
+        ring = own - gain * (vctrl - held)
     return natural, held, ring, cpu
 
 
@@ -583,9 +587,10 @@ def main():
     figures["filter_error_mv"] = (von - vlock) * 1e3
 
     # transistor run: the whole ring runs a little off the survey's fit, so
-    # its own frequency before pump-on trims the filter start once more, and
-    # the divider's phase is moved by the frequency change up to that edge
-    natural, _, ring, phase_cpu = phase_run("transistor", head, vdd, band, vstart, folder, None, bias)
+    # its own frequency before pump-on, referred to C1, trims the filter start
+    # once more, and the divider's phase is moved by the frequency change up
+    # to that edge
+    natural, _, ring, phase_cpu = phase_run("transistor", head, vdd, band, vstart, folder, None, bias, gain)
     correction = (target - ring) / gain
     vstart_ring = vstart + correction / (1 - share)
     natural -= reference_edges(0.0, first_compared() + 1)[-1] * (target - ring) / target
