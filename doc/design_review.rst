@@ -56,7 +56,9 @@ configuration.
      - The flop is clocked by up OR dn through a replica of the reset delay
        plus a window of 40 ps (bypass) or 80 ps (TA), and locked needs the TA
        enabled and the lock output high.
-     - loop bench (lock_typical), lock monitor cases of the RTL test
+     - lock monitor cases of the RTL test; the loop bench's settling run
+       locks at tt with the TA enabled and the lock output high, and
+       lock_typical is pending on its ten-cycle transistor run
    * - DR-4
      - The binary band search kept the band on one side of the target, so a
        quarter of targets fell outside the chosen band.

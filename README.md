@@ -32,9 +32,13 @@ register map in doc/registers.rst.
 
 ## 2. Results
 
-The table below gives each figure with the run that made it. "Schematic" means
-the transistor netlist of the leaf cells with estimated wire loads. The loop
-figures come from the two-run form described in section 4.
+The table below gives each figure with the bench that made it, from the
+schematic (the transistor netlist of the leaf cells with estimated wire loads).
+The tuning, TA and ss loop figures come from `signoff run signoff/snepll.toml`
+in CI on a clean clone. The tt loop figures come from `make loop CORNER=tt`
+after the last change of the loop bench. The loop figures use the two-run form
+of section 4, so spe_ps comes from the settling run, whose oscillator and
+divider are fitted to the ring at that corner.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
@@ -44,7 +48,9 @@ figures come from the two-run form described in section 4.
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.649 | 3.665 | 4.109 | schematic, ta bench |
-LOOP_ROWS
+| spe_loop | loop.spe_ps | at most 20 ps | 10.48 | 19.93 | no figure | settling run of the loop bench |
+| lock_typical, lock_corners | loop.locked | 1 | 0 | 0 | no figure | settling and transistor runs of the loop bench |
+| power | loop.power_mw | at most 20 mW (tt) | 4.70525 | | | transistor run of the loop bench, whole core at 6.25 GHz |
 
 The tuning figures were taken with the ring loaded by 2 fF and a kit inverter,
 and the TA figures with both inputs through refbuf and each output loaded by a
@@ -82,7 +88,15 @@ Each bench is a command that signoff runs once a corner. It reads the corner's
 header and the leaf-cell netlist, writes its own ngspice decks and prints
 "name = value" lines. The CPU times below were measured at tt on this design.
 
-CPU_TABLE
+| Bench | CPU time a corner | Runs |
+|---|---|---|
+| tuning | 307 to 355 s | 8 decks, 7 vctrl points each |
+| ta | 400 to 409 s | 2 decks over the input sweep |
+| loop | about 2,200 s at tt and ss, over 1,800 s at ff where the settling run stops | survey, pump and bias points, two settling runs up to pump-on, the settling run, the transistor run and its run up to pump-on |
+| make test | 71 s (wall) | pytest, RTL test in Icarus, co-simulation smoke run |
+
+With the loop bench at three corners in parallel, CI takes about 50 minutes
+on 8 cores, over its 30-minute aim.
 
 The whole core costs about 13 CPU-seconds per simulated ns at 3 ps steps, so a
 settled closed loop on transistors would take close to an hour a corner. The
