@@ -37,3 +37,15 @@ def test_missing_measure_fails(tmp_path):
     text, _ = ngspice.run(RC.format(extra=""), tmp_path, "rc")
     with pytest.raises(ngspice.SimulationError):
         ngspice.measures(text, ["absent"])
+
+
+def test_missing_cosim_library_fails(tmp_path):
+    deck = RC.format(extra="aport [d_a] [d_b] logic\n.model logic d_cosim(simulation=\"./absent.so\")")
+    with pytest.raises(ngspice.SimulationError, match="simulation binary"):
+        ngspice.run(deck, tmp_path, "rc")
+
+
+def test_cpu_is_this_run_alone(tmp_path):
+    _, short = ngspice.run(RC.format(extra=""), tmp_path, "short")
+    _, long = ngspice.run(RC.format(extra="").replace(".tran 1p 5n", ".tran 0.05p 5n"), tmp_path, "long")
+    assert 0 < short < long

@@ -3,14 +3,16 @@
 # ------------------------------------------------------------------------------
 import os
 import re
-import resource
+import signal
 import subprocess
+import time
 from pathlib import Path
 
 # ngspice can abort with exit code 0, so its log decides.
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                    r"doAnalyses: .*(limit|fail)|no such vector|unable to open|"
-                   r"^\s*\S+\s*=\s*failed|\.meas\S* .* failed!")
+                   r"^\s*\S+\s*=\s*failed|\.meas\S* .* failed!|"
+                   r"failed to load simulation binary")
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 
 
@@ -30,25 +32,34 @@ def environment(folder):
 
 
 def run(deck, folder, name, minutes=30):
-    """Write and run a deck. Returns (log text, CPU seconds)."""
+    """Write and run a deck. Returns (log text, CPU seconds of this run alone)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
-                              capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran past {minutes} minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = done.stdout + done.stderr
-    log.write_text(text)
+
+    # Runs may go on in parallel threads, so the CPU time is read from this
+    # child's own rusage through wait4, not from the process's children total.
+    with open(log, "w") as output:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                                 stdout=output, stderr=subprocess.STDOUT, start_new_session=True)
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                os.killpg(child.pid, signal.SIGKILL)
+                os.wait4(child.pid, 0)
+                raise SimulationError(f"{path} ran past {minutes} minutes")
+            time.sleep(0.2)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
     problems = [line.strip() for line in text.splitlines() if FATAL.search(line)]
-    if done.returncode != 0 or problems:
-        reason = problems[0] if problems else f"exit code {done.returncode}"
+    if child.returncode != 0 or problems:
+        reason = problems[0] if problems else f"exit code {child.returncode}"
         raise SimulationError(f"ngspice failed on {path}: {reason[:200]} (log {log})")
-    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def measures(text, names):
