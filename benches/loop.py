@@ -5,21 +5,29 @@
 """Command bench `loop`, in the two-run form.
 
 The whole core on transistors costs about 13 CPU-s per ns, so a settled
-loop (over 200 ns) would take near an hour a corner. The bench therefore
-makes two runs, each with the control logic co-simulated:
+loop (over 300 ns) would take over an hour a corner. The bench therefore
+makes two kinds of run, each with the control logic co-simulated:
 
 settling    the detector side on transistors (refbuf, TA, PFD, lock
             detector, bias, pump, filter) around an oscillator and divider
-            fitted at this corner, from a 50 ps start until settled
-transistor  the whole core on transistors, ten reference cycles started near
-            lock with a step, for the cycle count and the correction's sign
+            fitted at this corner, from the preset and a 50 ps start, for
+            80 compared cycles
+transistor  the whole core on transistors, with the preset opened five
+            R1 C2 before pump-on and C1 trimmed to the transistor ring, ten
+            reference cycles after steps of +25 and -25 ps, for the cycle
+            count and the sign of the correction
 
-locked needs the settling run to lock and the transistor run to show both.
+locked needs the settling run to lock and settle, the fitted ring to agree
+with the transistor ring within 1%, and the transistor runs to show both.
+The settling chain and the transistor chain run in parallel, each ngspice
+run on one thread in its own folder.
 """
 
+import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,22 +41,29 @@ from tools import kitcells, measure, ngspice  # noqa: E402
 # Settings
 # ------------------------------------------------------------------------------
 
-FREF            = 312.5e6
-RATIO           = 20
-START_ERROR     = 50e-12     # s, divider late at the first compared edge
-STEP_ERROR      = 25e-12     # s, step of the transistor run
-WINDOW          = 20e-12     # s, lock window at the TA inputs
-LOCK_CYCLES     = 32
-SETTLING_CYCLES = 64         # compared reference edges of the settling run
-STEP_CYCLES     = 10         # compared reference edges of the transistor run
-FIRST_EDGE      = 0.4e-9     # s, first rising reference edge
-STEP_MAX        = 3e-12      # s, 50 steps of the 6.25 GHz cycle
-SURVEY_STEP     = 1e-12      # s, a kit decoder node stops 1.5 ps steps at ff
-SURVEY_STOP     = 3.2e-9     # s, six cycles after start-up down to 3 GHz
-WINDOW_EDGE     = 0.20       # V, control window from each rail
-WIDE_STEP       = 0.10       # V, band fit each side of mid-window
-NEAR_STEP       = 0.03       # V, local fit each side of the lock point
-PUMP_LEG        = 0          # cp_hi in TA mode
+FREF             = 312.5e6
+RATIO            = 20
+START_ERROR      = 50e-12     # s, divider late at the first compared edge
+STEP_ERROR       = 25e-12     # s, each way in the transistor runs
+PRE_STEP         = 100e-12    # s, divider late before pump-on in the transistor runs
+WINDOW           = 20e-12     # s, lock window at the TA inputs
+LOCK_CYCLES      = 32
+SETTLING_CYCLES  = 80         # compared reference edges of the settling run
+SETTLING_MINUTES = 45         # its deck time limit
+SETTLE_BLOCK     = 16         # cycles in each of the two last blocks
+SETTLE_TOLERANCE = 1e-12      # s, largest difference of the two block means
+STEP_CYCLES      = 10         # compared reference edges of each transistor run
+PRESET_TAUS      = 5          # R1 C2 from preset release to pump-on
+RING_CYCLES      = 4          # reference cycles before pump-on that time the ring
+RING_AGREEMENT   = 0.01       # fitted against transistor ring
+FIRST_EDGE       = 0.4e-9     # s, first rising reference edge
+STEP_MAX         = 3e-12      # s, 50 steps of the 6.25 GHz cycle
+SURVEY_STEP      = 1e-12      # s, a kit decoder node stops 1.5 ps steps at ff
+SURVEY_STOP      = 3.2e-9     # s, six cycles after start-up down to 3 GHz
+WINDOW_EDGE      = 0.20       # V, control window from each rail
+WIDE_STEP        = 0.10       # V, band fit each side of mid-window
+NEAR_STEP        = 0.03       # V, local fit each side of the lock point
+PUMP_LEG         = 0          # cp_hi in TA mode
 
 # The BSIM-CMG thermal nodes of idle devices can leave the matrix singular
 # (kit decoder cells at ff stopped the survey), so every node gets 1 GOhm to
@@ -69,14 +84,33 @@ PROBES = {
 LOGIC_OUTPUTS = ["band2", "band1", "band0", "n3", "n2", "n1", "n0", "ta_en", "cp_hi", "preset_en", "pump_en",
                  "t4", "t3", "t2", "t1", "t0", "cmp_clk", "cmp_swap", "lock"]
 
-# Register writes, one a reference cycle (address, data).
+# The settling deck has no ring, divider or output stage, so the outputs
+# that only they read drive nothing there and get no buffer.
+DRIVEN = {"transistor": LOGIC_OUTPUTS,
+          "settling":   ["ta_en", "cp_hi", "preset_en", "pump_en", "lock"]}
+
+# Register writes as (reference edge, address, data).
 CTRL, BAND = 0x0, 0x2
 MANUAL, TA_EN, CP_HI, PRESET_EN, PUMP_EN = 0x80, 0x08, 0x04, 0x02, 0x01
 
 
-def writes(band):
-    """Band first, then the mode with the preset off and the pump on. N keeps its reset value of 20."""
-    return [(BAND, band), (CTRL, MANUAL | TA_EN | (CP_HI if PUMP_LEG else 0) | PUMP_EN)]
+def writes(band, wait):
+    """Band first, then the mode: with a wait, the preset opens with the pump off and the pump turns on wait cycles later.
+
+    Opening the preset together with pump-on starts the run with vctrl
+    relaxing from the preset level onto C1 over R1 C2, a frequency kick of
+    several percent. The transistor runs wait five R1 C2, so that the start
+    error is the phase error alone.
+    """
+    mode = MANUAL | TA_EN | (CP_HI if PUMP_LEG else 0)
+    if not wait:
+        return [(1, BAND, band), (2, CTRL, mode | PUMP_EN)]
+    return [(1, BAND, band), (2, CTRL, mode), (2 + wait, CTRL, mode | PUMP_EN)]
+
+
+def preset_wait(r1, c2):
+    """Reference cycles between the preset release and the pump-on write."""
+    return math.ceil(PRESET_TAUS * r1 * c2 * FREF)
 
 
 # ------------------------------------------------------------------------------
@@ -106,6 +140,30 @@ def includes(corner, folder):
                    + "".join(kitcells.renamed(block) for block in kitcells.collect(wanted, library)))
     return "\n".join([f".include {corner['header']}", f".include {corner['netlist']}", f".include {kit}"]
                      + [f".include {path}" for path in levels])
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise measure.MeasureError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def filter_values(netlist, rscale, cscale):
+    """R1, C1 and C2 of the lf cell at the corner, read from the leaf netlist."""
+    cell = re.search(r"(?ims)^\.subckt\s+lf\s.*?^\.ends", netlist)
+    if not cell:
+        raise measure.MeasureError("the netlist holds no lf cell")
+    values = {}
+    for name, scale in (("R1", rscale), ("C1", cscale), ("C2", cscale)):
+        line = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{?([^}}\s*]+)(\*\s*[rc]scale)?\}}?", cell[0])
+        if not line:
+            raise measure.MeasureError(f"the lf cell holds no {name}")
+        values[name] = spice_number(line[1]) * (scale if line[2] else 1.0)
+    return values
 
 
 # ------------------------------------------------------------------------------
@@ -265,16 +323,16 @@ xlf vdd 0 vctrl preset_en lf
 """
 
 
-def filter_start(head, vdd, vlock, folder):
-    """Initial filter voltage that the reset-time preset carries to vlock by the time the pump turns on.
+def filter_start(head, vdd, vlock, schedule, folder):
+    """Initial filter voltage that the reset-time preset carries to vlock on C1 by pump-on.
 
-    The logic holds the preset on from reset until the pump turns on, and
-    the filter is linear, so one run gives the share of the way to vdd/2
-    that C1 travels. C1 is the node that counts: vctrl settles to it within
-    a few R1 C2 after the preset opens.
+    The logic holds the preset from reset until its release, and the filter
+    is linear, so one run gives the share of the way to vdd/2 that C1
+    travels. C1 is the node that counts: vctrl settles onto it within a few
+    R1 C2 after the preset opens.
     """
-    release = pump_on_time() + 60e-12
-    stop = pump_on_time() + 0.4e-9
+    release = preset_release_time(schedule) + 60e-12
+    stop = pump_on_time(schedule) + 0.4e-9
     text, cpu = ngspice.run(preset_deck(head, vdd, vlock, release, stop), folder, "preset")
     share = (ngspice.measures(text, ["v_end"])["v_end"] - vlock) / (vdd / 2 - vlock) if vlock != vdd / 2 else 0.0
     if not 0 <= share < 0.9:
@@ -286,20 +344,36 @@ def filter_start(head, vdd, vlock, folder):
 # Reference and register port
 # ------------------------------------------------------------------------------
 
-def first_compared():
+def first_compared(schedule):
     """Index of the first reference edge compared with the pump on.
 
     Reset spans edge 0, because the co-simulated logic sees its reset only at
-    a clock edge. The writes take the edges after it, and the last one turns
-    the pump on at the falling edge that follows.
+    a clock edge. The last write turns the pump on at the falling edge after
+    its own edge, and the next rising edge is the first compared.
     """
-    return len(writes(0)) + 1
+    return schedule[-1][0] + 1
 
 
-def reference_edges(shift, count):
-    """Rising edges of the reference, every one from the first compared on moved by shift."""
-    period = 1 / FREF
-    return [FIRST_EDGE + k * period + (shift if k >= first_compared() else 0.0) for k in range(count)]
+def pump_on_time(schedule):
+    return FIRST_EDGE + (schedule[-1][0] + 0.5) / FREF
+
+
+def preset_release_time(schedule):
+    """The first CTRL write launches the open preset at the falling edge after it."""
+    cycle = next(cycle for cycle, address, _ in schedule if address == CTRL)
+    return FIRST_EDGE + (cycle + 0.5) / FREF
+
+
+def reference_edges(count, stages=()):
+    """Rising edges of the reference, moved by stages of (first edge index, shift).
+
+    Each stage holds from its edge until the next stage begins.
+    """
+    period, edges = 1 / FREF, []
+    for k in range(count):
+        moved = [shift for first, shift in stages if first <= k]
+        edges.append(FIRST_EDGE + k * period + (moved[-1] if moved else 0.0))
+    return edges
 
 
 def reference_pwl(vdd, edges, edge_time=15e-12):
@@ -311,7 +385,7 @@ def reference_pwl(vdd, edges, edge_time=15e-12):
     return " ".join(f"{time:.6e} {level:g}" for time, level in points)
 
 
-def stimulus(band):
+def stimulus(schedule, edges):
     """d_source lines: rst_n enable addr[3:0] wdata[7:0] reg_write, changed mid-way between rising edges."""
     period = 1 / FREF
 
@@ -319,10 +393,14 @@ def stimulus(band):
         bits = [rst_n, 1] + [address >> bit & 1 for bit in (3, 2, 1, 0)] + [data >> bit & 1 for bit in range(7, -1, -1)]
         return f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits + [write])
 
-    lines = [line(0.0, 0, 0, 0, 0), line(FIRST_EDGE + period / 4, 1, 0, 0, 0)]
-    for cycle, (address, data) in enumerate(writes(band), start=1):
-        lines.append(line(FIRST_EDGE + (cycle - 0.5) * period, 1, address, data, 1))
-    lines.append(line(FIRST_EDGE + (first_compared() - 0.5) * period, 1, 0, 0, 0))
+    if len(edges) < schedule[-1][0] + 2:
+        raise measure.MeasureError("the reference ends before the last register write")
+    lines = [line(0.0, 0, 0, 0, 0), line(edges[0] + period / 4, 1, 0, 0, 0)]
+    for index, (cycle, address, data) in enumerate(schedule):
+        lines.append(line((edges[cycle - 1] + edges[cycle]) / 2, 1, address, data, 1))
+        following = schedule[index + 1][0] if index + 1 < len(schedule) else None
+        if following != cycle + 1:
+            lines.append(line((edges[cycle] + edges[cycle + 1]) / 2, 1, 0, 0, 0))
     return "\n".join(lines) + "\n"
 
 
@@ -353,28 +431,30 @@ cw_div div 0 {{cwire}}
 cw_vctrl vctrl 0 {{cwire}}"""
 
 
-def loop_deck(kind, head, vdd, band, vstart, shift, stop, folder, fit, bias, step=STEP_MAX):
-    (folder / "writes.stim").write_text(stimulus(band))
+def loop_deck(kind, head, vdd, schedule, vstart, stages, phase, stop, folder, fit, bias, step):
+    edges = reference_edges(int(stop * FREF) + 2, stages)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "writes.stim").write_text(stimulus(schedule, edges))
     cosim = folder / "snepll_cosim.so"
     cosim.unlink(missing_ok=True)
     cosim.symlink_to(COSIM)
-    edges = reference_edges(shift, int(stop * FREF) + 2)
-    buffers = "\n".join(f"xbuf_{name} 0 vdd a_{name} {name} BUFx2_ASAP7_75t_R" for name in LOGIC_OUTPUTS)
+    buffers = "\n".join(f"xbuf_{name} 0 vdd_core a_{name} {name} BUFx2_ASAP7_75t_R" for name in DRIVEN[kind])
     digital = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
-    analog = " ".join(f"a_{name}" for name in LOGIC_OUTPUTS)
+    bridged = " ".join(f"d_{name}" for name in DRIVEN[kind])
+    analog = " ".join(f"a_{name}" for name in DRIVEN[kind])
     rdata = " ".join(f"d_rdata{bit}" for bit in range(7, -1, -1))
     probes = " ".join(PROBES[kind].values())
     if kind == "transistor":
         initial = f"v(xa.vctrl)={vstart} v(xa.xdet.xlf.zero)={vstart} v(xa.xvco.ring1)=0 v(xa.xvco.ring2)={vdd}"
         detector = "xa.xdet."
     else:
-        initial = f"v(vctrl)={vstart} v(xd.xlf.zero)={vstart} v(phase)=0"
+        initial = f"v(vctrl)={vstart} v(xd.xlf.zero)={vstart} v(phase)={phase:.6f}"
         detector = "xd."
     initial += "".join(f"\n+ v({detector}{node})={value:.6g}" for node, value in bias.items())
-    return f"""* snepll closed loop, {kind} run, band {band}
+    return f"""* snepll closed loop, {kind} run
 {head}
 
-* supplies: vdd_core feeds the core alone, vdd the testbench drivers
+* supplies: vdd_core feeds the core and the logic's output buffers, vdd the testbench drivers
 vdd vdd_core 0 {vdd}
 vdd_tb vdd 0 {vdd}
 
@@ -393,7 +473,7 @@ aport [d_rst_n d_enable d_addr3 d_addr2 d_addr1 d_addr0 d_wdata7 d_wdata6 d_wdat
 actrl [d_ref_clk d_rst_n d_enable d_addr3 d_addr2 d_addr1 d_addr0 d_wdata7 d_wdata6 d_wdata5 d_wdata4
 + d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_write d_lock_sample d_div_clk d_cmp_out]
 + [{rdata} {digital}] ctrl
-aout [{digital}] [{analog}] to_analog
+aout [{bridged}] [{analog}] to_analog
 {buffers}
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model port_source d_source(input_file="writes.stim")
@@ -423,9 +503,8 @@ def read_run(kind, folder, vdd):
     return waves, time, edges
 
 
-def first_compared_error(ref_edges, div_edges, shift):
-    """Phase error at the first edge compared with the pump on, and that edge's index."""
-    target = reference_edges(shift, first_compared() + 1)[-1]
+def first_compared_error(ref_edges, div_edges, target):
+    """Phase error at the reference edge nearest the target time, and that edge's index."""
     index = int(np.argmin(np.abs(np.asarray(ref_edges) - target)))
     div_edges = np.asarray(div_edges, float)
     if div_edges.size == 0:
@@ -442,104 +521,236 @@ def shift_for(error, wanted):
     return (error - wanted + period / 2) % period - period / 2
 
 
-def pump_on_time():
-    """The pump turns on at the falling reference edge after the last write."""
-    return reference_edges(0.0, first_compared())[-1] + 0.5 / FREF
-
-
-def run_loop(name, folder, deck):
+def run_loop(name, folder, deck, step, minutes=30, retry=True):
     """Run a closed-loop deck, once more at a third of the step if the time step collapses.
 
     Kit cells' internal nodes can stop trap at 3 ps steps at ff. The retry
-    costs three times the run and is taken only where it happens.
+    costs three times the run and is taken only where it happens, and never
+    for the settling run, which would then outlast CI.
     """
     try:
-        return ngspice.run(deck(STEP_MAX), folder, name)
+        return ngspice.run(deck(step), folder, name, minutes)
     except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
+        if not retry or "timestep too small" not in str(error).lower():
             raise
-        return ngspice.run(deck(STEP_MAX / 3), folder, name)
+        (folder / f"{name}.log").replace(folder / f"{name}.collapsed.log")
+        return ngspice.run(deck(step / 3), folder, name, minutes)
 
 
-def phase_run(kind, head, vdd, band, vstart, folder, fit, bias, gain=None):
-    """Run up to the first compared edge.
+def compared_start(schedule, stages=()):
+    return reference_edges(first_compared(schedule) + 1, stages)[-1]
 
-    Returns the divider's own error there, the C1 voltage at pump-on, the
-    ring's frequency over the two cycles before pump-on referred to that C1
-    voltage (transistor runs only) and CPU. The preset still holds vctrl
-    above C1 then, so the ring's own frequency is moved by the gain times
-    the difference.
+
+def phase_run(kind, setup, schedule, vstart, folder, step, phase=0.0):
+    """Run up to the first compared edge, with the reference not moved.
+
+    Returns the divider's own error at that edge, the waveforms and the CPU.
     """
-    period = 1 / FREF
-    first = reference_edges(0.0, first_compared() + 1)[-1]
-    _, cpu = run_loop(f"{kind}_phase", folder, lambda step: loop_deck(kind, head, vdd, band, vstart, 0.0,
-                                                                      first + period / 2, folder, fit, bias, step))
-    waves, time, edges = read_run(kind, folder, vdd)
-    natural, _ = first_compared_error(edges["ref_buf"], edges["div"], 0.0)
-    on = pump_on_time()
-    held = measure.level_at(time, measure.vector(waves, PROBES[kind]["zero"]), on)
-    ring = None
-    if "ring_out" in edges:
-        own = measure.frequency([edge for edge in edges["ring_out"] if on - 2 * period <= edge <= on])
-        vctrl = measure.average(time, measure.vector(waves, PROBES[kind]["vctrl"]), on - 2 * period, on)
-        ring = own - gain * (vctrl - held)
-    return natural, held, ring, cpu
+    first = compared_start(schedule)
+    _, cpu = run_loop(f"{kind}_phase", folder, lambda size: loop_deck(
+        kind, setup["head"], setup["vdd"], schedule, vstart, (), phase, first + 0.5 / FREF, folder, setup["fit"],
+        setup["bias"], size), step)
+    waves, time, edges = read_run(kind, folder, setup["vdd"])
+    natural, _ = first_compared_error(edges["ref_buf"], edges["div"], first)
+    return natural, waves, time, edges, cpu
 
 
-def main_run(kind, head, vdd, band, vstart, natural, wanted, cycles, folder, fit, bias):
-    """Shift the reference for the wanted start and run the given compared cycles."""
-    period = 1 / FREF
-    first = reference_edges(0.0, first_compared() + 1)[-1]
-    shift = shift_for(natural, wanted)
-    stop = first + shift + (cycles - 0.75) * period
-    _, cpu = run_loop(kind, folder, lambda step: loop_deck(kind, head, vdd, band, vstart, shift, stop, folder,
-                                                           fit, bias, step))
-    waves, time, edges = read_run(kind, folder, vdd)
-    _, start = first_compared_error(edges["ref_buf"], edges["div"], shift)
+def main_run(kind, setup, schedule, vstart, stages, phase, cycles, folder, step, minutes=30, retry=True):
+    """Run the given compared cycles with the reference moved by the stages or the ring started at a phase."""
+    stop = compared_start(schedule, stages) + (cycles - 0.75) / FREF
+    _, cpu = run_loop(kind, folder, lambda size: loop_deck(
+        kind, setup["head"], setup["vdd"], schedule, vstart, stages, phase, stop, folder, setup["fit"], setup["bias"],
+        size), step, minutes, retry)
+    waves, time, edges = read_run(kind, folder, setup["vdd"])
+    _, start = first_compared_error(edges["ref_buf"], edges["div"], compared_start(schedule, stages))
     return waves, time, edges, start, cpu
+
+
+def step_stages(schedule, natural, wanted):
+    """Reference stages of a transistor step run.
+
+    The PFD pairs edges by their history, so a reference moved only at the
+    first compared edge can leave it pairing each divider edge with the
+    reference edge before it, a whole period out, when the divider leads.
+    The reference therefore moves from edge 3, once the preset-opening write
+    has been launched, to a divider late by PRE_STEP, which pairs the edges
+    properly, and one cycle before the first compared edge on by a further
+    PRE_STEP - wanted to the wanted error. Until pump-on nothing that the
+    ring sees depends on the reference, so the divider's phase is the phase
+    run's. The first move is split over two edges, so that no reference
+    pulse is shorter than a quarter period.
+    """
+    first, early = first_compared(schedule), shift_for(natural, PRE_STEP)
+    return [(3, early / 2), (4, early), (first - 1, early + PRE_STEP - wanted)]
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
+def settled(errors, block=SETTLE_BLOCK, tolerance=SETTLE_TOLERANCE):
+    """1 when the means of the last two blocks of cycles agree within the tolerance."""
+    errors = np.asarray(errors, float)
+    if errors.size < 2 * block:
+        raise measure.MeasureError(f"settling needs {2 * block} cycles, the run has {errors.size}")
+    last, before = np.mean(errors[-block:]), np.mean(errors[-2 * block:-block])
+    return int(abs(last - before) <= tolerance), float(last - before)
+
+
 def settling_figures(waves, time, edges, start, vdd):
     compared = np.asarray(edges["ref_buf"][start:])
     errors = measure.phase_errors(compared, edges["div"])
     ta_levels = [measure.level_at(time, measure.vector(waves, PROBES["settling"]["ta_en"]), edge) for edge in compared]
     lock_level = measure.level_at(time, measure.vector(waves, PROBES["settling"]["lock"]), time[-1])
-    # The fitted divider holds exactly N cycles of its phase by construction.
+    # The fitted divider holds exactly N cycles of its phase by construction,
+    # so the count is judged in the transistor runs alone.
     counts = np.full(errors.size, RATIO)
     locked = measure.lock_decision(errors, counts, RATIO, ta_levels, lock_level, vdd, WINDOW, LOCK_CYCLES)
-    return {"settling_locked": locked, "spe_ps": measure.static_phase_error(errors, LOCK_CYCLES) * 1e12,
-            "start_error_ps": errors[0] * 1e12}
+    is_settled, drift = settled(errors)
+    return {"settling_locked": int(locked and is_settled), "settled": is_settled, "settle_drift_ps": drift * 1e12,
+            "spe_ps": measure.static_phase_error(errors, LOCK_CYCLES) * 1e12, "start_error_ps": errors[0] * 1e12,
+            "lock_high": int(lock_level > vdd / 2)}
 
 
-def correction_ok(errors, vctrl_start, vctrl_end):
-    """The step is corrected when vctrl moves with the error's sign and the error shrinks."""
-    errors = np.asarray(errors, float)
-    if errors.size < 4:
-        raise measure.MeasureError("a correction needs four compared edges")
-    moved = np.sign(vctrl_end - vctrl_start) == np.sign(errors[0]) != 0
-    shrank = abs(float(np.mean(errors[-3:]))) < abs(errors[0])
-    return int(moved and shrank)
+def filter_charge(zero, vctrl, values):
+    """Charge on C1 and C2, the filter's state."""
+    return values["C1"] * zero + values["C2"] * vctrl
 
 
-def transistor_figures(waves, time, edges, start, vdd):
+def correction(plus, minus, charge_plus, charge_minus):
+    """Judge two runs with opposite steps from the same start in lock.
+
+    Everything the two runs share cancels in their difference: the phase-
+    error difference must take the sign of the step and shrink, and the
+    filter charge difference at the end must have the step's sign, because
+    a late divider must pump up.
+    """
+    plus, minus = np.asarray(plus, float), np.asarray(minus, float)
+    cycles = min(plus.size, minus.size)
+    if cycles < 4:
+        raise measure.MeasureError("a correction needs four compared edges in each run")
+    difference = plus[:cycles] - minus[:cycles]
+    step, end = difference[0], float(np.mean(difference[-3:]))
+    charge = charge_plus - charge_minus
+    right_sign = np.sign(charge) == np.sign(step) != 0
+    shrank = abs(end) < abs(step)
+    return int(bool(right_sign and shrank)), step, end, charge
+
+
+def step_figures(waves, time, edges, start):
     compared = np.asarray(edges["ref_buf"][start:])
     errors = measure.phase_errors(compared, edges["div"])
     div = np.asarray(edges["div"])
     div = div[div >= compared[0] - 0.5 / FREF]
     counts = measure.cycle_counts(edges["ring_out"], div)
-    vctrl = measure.vector(waves, PROBES["transistor"]["vctrl"])
     period = 1 / FREF
-    before = measure.average(time, vctrl, compared[0] - period, compared[0])
-    after = measure.average(time, vctrl, compared[-1] - period, compared[-1])
-    supply = measure.average(time, measure.vector(waves, PROBES["transistor"]["supply"]), compared[-6], compared[-1])
-    return {"count_ok": int(counts.size >= STEP_CYCLES - 1 and bool(np.all(counts == RATIO))),
-            "correction_ok": correction_ok(errors, before, after),
-            "step_start_ps": errors[0] * 1e12, "step_end_ps": float(np.mean(errors[-3:])) * 1e12,
-            "vctrl_step_mv": (after - before) * 1e3, "power_mw": abs(supply) * vdd * 1e3}
+    quiet = compared[-1] - period / 4
+    zero = measure.level_at(time, measure.vector(waves, PROBES["transistor"]["zero"]), quiet)
+    vctrl = measure.level_at(time, measure.vector(waves, PROBES["transistor"]["vctrl"]), quiet)
+    supply = measure.average(time, measure.vector(waves, PROBES["transistor"]["supply"]), compared[-5], compared[-1])
+    return {"errors": errors, "counts": counts, "zero": zero, "vctrl": vctrl, "supply": abs(supply)}
+
+
+def count_ok(counts):
+    counts = np.asarray(counts)
+    return int(counts.size >= STEP_CYCLES - 1 and bool(np.all(counts == RATIO)))
+
+
+def ring_before_pump(waves, time, edges, schedule):
+    """Ring frequency and C1 and vctrl over the last cycles before pump-on."""
+    on, period = pump_on_time(schedule), 1 / FREF
+    ring = measure.frequency([edge for edge in edges["ring_out"] if on - RING_CYCLES * period <= edge <= on])
+    zero = measure.average(time, measure.vector(waves, PROBES["transistor"]["zero"]), on - RING_CYCLES * period, on)
+    vctrl = measure.average(time, measure.vector(waves, PROBES["transistor"]["vctrl"]), on - RING_CYCLES * period, on)
+    return ring, zero, vctrl
+
+
+def fitted(fit, vctrl):
+    v0, f0, k1, k2 = fit
+    return f0 + k1 * (vctrl - v0) + k2 * (vctrl - v0) ** 2
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def settling_chain(setup, folder):
+    """Filter start trimmed once so that C1 is at the lock point at pump-on, then the settling run.
+
+    The preset opens at pump-on, as in a start from the preset. Opening it
+    five R1 C2 earlier, as the transistor runs do, collapses this deck's
+    time step at the kit clock buffer on the first compared edge. The start
+    error is set by the fitted ring's initial phase, not by moving the
+    reference, so every edge before pump-on already holds the start's
+    relation and the PFD pairs the edges as it will in lock.
+    """
+    schedule = writes(setup["band"], 0)
+    vlock, first = setup["vlock"], compared_start(schedule)
+    vstart, share, cpu = filter_start(setup["head"], setup["vdd"], vlock, schedule, folder)
+    _, waves, time, _, used = phase_run("settling", setup, schedule, vstart, folder, STEP_MAX)
+    cpu += used
+    von = measure.level_at(time, measure.vector(waves, PROBES["settling"]["zero"]), pump_on_time(schedule))
+    vstart += (vlock - von) / (1 - share)
+    natural, waves, time, _, used = phase_run("settling", setup, schedule, vstart, folder, STEP_MAX)
+    cpu += used
+    von = measure.level_at(time, measure.vector(waves, PROBES["settling"]["zero"]), pump_on_time(schedule))
+    rate = fitted(setup["fit"], measure.level_at(time, measure.vector(waves, PROBES["settling"]["vctrl"]),
+                                                 first + natural))
+    waves, time, edges, start, used = main_run("settling", setup, schedule, vstart, (),
+                                               start_phase(natural, START_ERROR, rate), SETTLING_CYCLES, folder,
+                                               STEP_MAX, SETTLING_MINUTES, retry=False)
+    figures = settling_figures(waves, time, edges, start, setup["vdd"])
+    figures["filter_error_mv"] = (von - vlock) * 1e3
+    figures["settling_cpu_s"] = cpu + used
+    return figures
+
+
+def start_phase(natural, wanted, rate):
+    """Initial phase of the fitted ring, in output cycles, that moves its divider edge by natural - wanted."""
+    return (natural - wanted) * rate
+
+
+def transistor_chain(setup, folder):
+    """Start in lock: the preset opens five R1 C2 before pump-on and C1 is trimmed to the ring.
+
+    The phase run times the transistor ring over the cycles before pump-on,
+    where vctrl has settled onto C1, and moves the C1 start by the frequency
+    error over the gain. The divider's phase at the first compared edge then
+    moves by that frequency change over the time since vctrl followed C1;
+    both step runs share that estimate, so it cancels in their difference.
+    """
+    values, vdd, target = setup["filter"], setup["vdd"], RATIO * FREF
+    schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]))
+    vstart, share, cpu = filter_start(setup["head"], vdd, setup["vlock"], schedule, folder / "phase")
+    natural, waves, time, edges, used = phase_run("transistor", setup, schedule, vstart, folder / "phase", STEP_MAX)
+    cpu += used
+    ring, zero, vctrl = ring_before_pump(waves, time, edges, schedule)
+    offset = ring / fitted(setup["fit"], zero) - 1
+    vstart += (target - ring) / setup["gain"] / (1 - share)
+    following = compared_start(schedule) - preset_release_time(schedule) - values["R1"] * values["C2"]
+    natural -= following * (target - ring) / target
+
+    def step_run(sign, name):
+        return main_run("transistor", setup, schedule, vstart, step_stages(schedule, natural, sign * STEP_ERROR), 0.0,
+                        STEP_CYCLES, folder / name, STEP_MAX)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(step_run, +1, "plus"), pool.submit(step_run, -1, "minus")]
+        results = [run.result() for run in runs]
+    steps = []
+    for waves, time, edges, start, used in results:
+        steps.append(step_figures(waves, time, edges, start))
+        cpu += used
+    plus, minus = steps
+    ok, step, end, charge = correction(plus["errors"], minus["errors"], filter_charge(plus["zero"], plus["vctrl"], values),
+                                       filter_charge(minus["zero"], minus["vctrl"], values))
+    return {"ring_offset_pct": offset * 100, "release_residual_mv": (vctrl - zero) * 1e3,
+            "count_ok": int(count_ok(plus["counts"]) and count_ok(minus["counts"])), "correction_ok": ok,
+            "step_plus_start_ps": plus["errors"][0] * 1e12, "step_minus_start_ps": minus["errors"][0] * 1e12,
+            "step_difference_start_ps": step * 1e12, "step_difference_end_ps": end * 1e12,
+            "vctrl_step_mv": charge / (values["C1"] + values["C2"]) * 1e3,
+            "power_mw": (plus["supply"] + minus["supply"]) / 2 * vdd * 1e3, "preset_wait_cycles": schedule[-1][0] - 2,
+            "transistor_cpu_s": cpu}
 
 
 # ------------------------------------------------------------------------------
@@ -551,7 +762,13 @@ def main():
     folder, vdd = Path(corner["dir"]), float(corner["vdd"])
     if not COSIM.exists():
         raise SystemExit(f"loop.py: {COSIM} is missing; run make cosim")
+    if COSIM.stat().st_mtime < max(path.stat().st_mtime for path in (ROOT / "rtl").glob("*.sv")):
+        raise SystemExit(f"loop.py: {COSIM} is older than the RTL; run make cosim")
     head = includes(corner, folder)
+    values = filter_values(Path(corner["netlist"]).read_text(), float(os.environ.get("SIGNOFF_RSCALE", "nan")),
+                           float(os.environ.get("SIGNOFF_CSCALE", "nan")))
+    if any(not math.isfinite(value) for value in values.values()):
+        raise SystemExit("loop.py: SIGNOFF_RSCALE and SIGNOFF_CSCALE must be set")
     target, cpu = RATIO * FREF, []
 
     def frequency(band, vctrl):
@@ -570,41 +787,22 @@ def main():
     vlock, gain = lock_point(near, target, WINDOW_EDGE, vdd - WINDOW_EDGE)
     currents, used = pump_current(head, vdd, vlock, folder)
     cpu.append(used)
-    vstart, share, used = filter_start(head, vdd, vlock, folder)
-    cpu.append(used)
     bias, used = bias_point(head, vdd, vlock, folder)
     cpu.append(used)
 
-    # settling run, its filter start trimmed once so that vctrl is at the
-    # lock point when the pump turns on
-    _, von, _, first_cpu = phase_run("settling", head, vdd, band, vstart, folder, near, bias)
-    vstart += (vlock - von) / (1 - share)
-    natural, von, _, second_cpu = phase_run("settling", head, vdd, band, vstart, folder, near, bias)
-    waves, time, edges, start, settling_cpu = main_run("settling", head, vdd, band, vstart, natural, START_ERROR,
-                                                       SETTLING_CYCLES, folder, near, bias)
-    settling_cpu += first_cpu + second_cpu
-    figures = settling_figures(waves, time, edges, start, vdd)
-    figures["filter_error_mv"] = (von - vlock) * 1e3
+    # the two chains
+    setup = {"head": head, "vdd": vdd, "band": band, "vlock": vlock, "gain": gain, "fit": near, "bias": bias,
+             "filter": values}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_chain, setup, folder / "settling")
+        transistor = pool.submit(transistor_chain, setup, folder / "transistor")
+        figures = settling.result() | transistor.result()
 
-    # transistor run: the whole ring runs a little off the survey's fit, so
-    # its own frequency before pump-on, referred to C1, trims the filter start
-    # once more, and the divider's phase is moved by the frequency change up
-    # to that edge
-    natural, _, ring, phase_cpu = phase_run("transistor", head, vdd, band, vstart, folder, None, bias, gain)
-    correction = (target - ring) / gain
-    vstart_ring = vstart + correction / (1 - share)
-    natural -= reference_edges(0.0, first_compared() + 1)[-1] * (target - ring) / target
-    waves, time, edges, start, transistor_cpu = main_run("transistor", head, vdd, band, vstart_ring, natural,
-                                                         STEP_ERROR, STEP_CYCLES, folder, None, bias)
-    transistor_cpu += phase_cpu
-    figures["ring_offset_mhz"] = (ring - target) / 1e6
-    figures |= transistor_figures(waves, time, edges, start, vdd)
-
-    figures["locked"] = int(figures["settling_locked"] and figures["count_ok"] and figures["correction_ok"])
+    figures["locked"] = int(figures["settling_locked"] and figures["count_ok"] and figures["correction_ok"]
+                            and abs(figures["ring_offset_pct"]) <= RING_AGREEMENT * 100)
     figures |= {"band": band, "vctrl_preset_v": vlock, "kvco_ghz_per_v": gain / 1e9,
                 "icp_up_ua": currents["up"] * 1e6, "icp_dn_ua": currents["dn"] * 1e6,
-                "settling_cpu_s": settling_cpu, "transistor_cpu_s": transistor_cpu,
-                "cpu_s": sum(cpu) + settling_cpu + transistor_cpu}
+                "cpu_s": sum(cpu) + figures["settling_cpu_s"] + figures["transistor_cpu_s"]}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -17,6 +17,12 @@ they could show with a failing case. A second reading of the plan added four
 more cases (R2-1 to R2-4). No circuit was simulated in either review. The
 plan was fixed as the table says, and no limit of the specification was eased.
 
+The first landing (the whole loop on first-cut transistors at tt) was then
+read as a design review of its own, with loop gain, leakage and matching
+recomputed and short single-corner runs (FL-1 to FL-15). The second version
+of the plan, which adds the tracking path, was reviewed by reading with a
+linear and a cycle-by-cycle loop model (SV-1 to SV-4).
+
 2. Findings
 ===========
 
@@ -57,8 +63,8 @@ configuration.
        plus a window of 40 ps (bypass) or 80 ps (TA), and locked needs the TA
        enabled and the lock output high.
      - lock monitor cases of the RTL test; the loop bench's settling run
-       locks at tt with the TA enabled and the lock output high, and
-       lock_typical is pending on its ten-cycle transistor run
+       holds the window at tt with the TA enabled and the lock output high,
+       and lock_typical is pending on its settling rule
    * - DR-4
      - The binary band search kept the band on one side of the target, so a
        quarter of targets fell outside the chosen band.
@@ -151,6 +157,142 @@ configuration.
        range to both and report the larger error, each as a share of its own
        step.
      - pending: model bench (agreement row)
+   * - FL-1
+     - At ss the idle pump legs and the open preset switch leak 467 nA into
+       vctrl, worth 18.4 ps of static error at the TA input.
+     - blocking
+     - Disabled legs steered to the rails, a stacked preset switch, under
+       25 nA in all.
+     - pending: pump and filter repair, leakage figure of the pump check
+       (spe_loop at ss is listed)
+   * - FL-2
+     - Weak-inversion pump mirrors with separate up and down chains give
+       about 72% sigma of up/down mismatch.
+     - blocking
+     - Strong-inversion mirrors, up mirrored from down, split sources.
+     - pending: pump repair and detector bench (spe_mismatch)
+   * - FL-3
+     - Icp x R1 follows absolute temperature and Kvco varies across a band,
+       so 15 of 30 corner and mode cases miss 4 to 14 MHz.
+     - serious
+     - CTAT share in the bias, filter recomputed for a loop gain of about
+       0.8, vctrl held near its calibrated point.
+     - pending: bias and filter repair, model bench (bandwidth rows)
+   * - FL-4
+     - A band chosen cold drifts 16% by 125 C, more than a band holds.
+     - serious
+     - Slow tracking path into a second starving input, frozen while lock
+       is low.
+     - pending: track cell, band_hold row
+   * - FL-5
+     - The lock window is 29.6 ps at the TA input at ss, wider than the
+       20 ps row, and spreads 1.8 to 1 over corners.
+     - serious
+     - One window delay from the pump's reference current, at most 20 ps at
+       the input.
+     - pending: lock detector repair and its sweep in the model's fit
+   * - FL-6
+     - The ten-cycle transistor run was judged on vctrl endpoints across the
+       preset release, where vctrl relaxing onto C1 moved the phase by about
+       83 ps.
+     - blocking
+     - The preset opens five R1 C2 before pump-on with the pump off, the
+       start is trimmed on C1 from the transistor ring, and two runs with
+       steps of +25 and -25 ps are judged on their difference. The
+       reference takes its step relation before pump-on, so that the PFD
+       pairs the edges as it does in lock.
+     - loop bench, transistor runs (lock_typical)
+   * - FL-7
+     - The settling run was shorter than R1 C1 and nothing tested that it
+       had settled.
+     - serious
+     - The means of the last two blocks of 16 cycles must agree within
+       1 ps, and spe_ps is taken from the last 32 cycles. The run is 80
+       compared cycles.
+     - loop bench, settling run (settled, locked). The rule is not met at
+       tt: the preset release at pump-on leaves a 2.1 ps drift, and the
+       early preset that removes it collapses the time step at a kit
+       buffer (lock_typical pending)
+   * - FL-8
+     - The ring was timed across the band write at ss, so the transistor run
+       started 450 MHz fast, and the fitted ring was not held to it.
+     - serious
+     - The ring is timed over the four cycles before pump-on, long after the
+       band write, and locked needs the fitted ring within 1% of it.
+     - loop bench (ring_offset_pct); lock_corners at ss and ff pending
+   * - FL-9
+     - A d_cosim library that failed to load was not caught, so a deck
+       without its logic printed figures.
+     - high
+     - The runner treats "failed to load simulation binary" as fatal, and
+       the loop bench refuses a library older than the RTL.
+     - runner test (missing library)
+   * - FL-10
+     - No test called the functions behind locked, spe_ps and power_mw.
+     - high
+     - Known-answer tests for each.
+     - loop bench tests (settling rule, two-step correction, counts, filter
+       values and charge, schedule); the power and spe_ps window functions
+       are tested through measure.average and static_phase_error
+   * - FL-11
+     - The TA bench subtracts the zero-input output, so its sign check can
+       never fail and the offset is not printed.
+     - medium
+     - Sign on the absolute output, offset printed.
+     - pending: ta bench
+   * - FL-12
+     - CI installed only make and used whichever python3 came first.
+     - low
+     - CI installs make, g++ and python3-venv, checks every tool and the
+       kit models, and runs in a virtual environment.
+     - CI on a clean clone
+   * - FL-13
+     - Seven ngspice fault patterns and five corner tables in the block
+       checks.
+     - low
+     - One runner and one corner source.
+     - pending: block checks (the loop bench uses the shared runner)
+   * - FL-14
+     - Leaf schematics were written by Python descriptions, so they could not
+       be edited in xschem.
+     - serious for review
+     - The .sch files are the sources, and the descriptions and their writer
+       are removed. The cells still hold net labels and no wires.
+     - leaf-cell netlist test (kit devices, scaled passives, one wire load a
+       net); drawing the signal paths with wires is pending
+   * - FL-15
+     - The ring replica devices carry no reasons, the settling run's lock
+       decision took a constant count, and power was taken while the loop
+       was still correcting.
+     - minor
+     - The count is judged in the transistor runs alone, and power is the
+       mean over the last four cycles of both step runs, with the logic's
+       output buffers on the core supply.
+     - loop bench (power_mw); device reasons in vco.spice pending
+   * - SV-1
+     - A tracking path released at lock pulls vctrl back with 0.6 uA, 24 to
+       36 ps at the input.
+     - blocking
+     - Unity gain at most 200 Hz or a slew limit below 20 nA.
+     - pending: track cell and logic bench
+   * - SV-2
+     - A bypass window of 20 ps at the input is narrower than the bypass
+       static error at ss, so the TA is never enabled.
+     - serious
+     - One window at the PFD in both modes, coarse-lock timeout, fallback
+       lock with its flag.
+     - pending: sequencer and logic bench
+   * - SV-3
+     - Through fallback the lock time reaches 4.26 us at ss.
+     - serious
+     - TA enabled at the wider window, fine-lock timeout of 192 cycles.
+     - pending: model bench (lock_time)
+   * - SV-4
+     - During a reference loss the released tracking path runs to its end
+       stop.
+     - medium
+     - The watchdog freezes the tracking path whenever lock is low.
+     - pending: sequencer and logic bench
 
 3. Checked and found sound
 ==========================

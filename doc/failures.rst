@@ -238,3 +238,60 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    The first trim put vctrl on the lock point at pump-on, but C1 was still
    15 mV lower, so vctrl settled there within a few R1 C2 and the loop began
    with a 1% frequency error. The start is now trimmed on the C1 node.
+
+7.9 Transistor run judged across the preset release
+   The ten-cycle run opened the preset at pump-on and judged the correction
+   by the vctrl endpoints, so vctrl relaxing onto C1 over R1 C2 moved the
+   phase by about 80 ps and hid the loop's own correction. The preset now
+   opens five R1 C2 before pump-on with the pump off, the ring is timed in
+   the last four cycles before pump-on, where vctrl sits within 0.2 mV of
+   C1, and two runs with steps of +25 and -25 ps are judged on their
+   difference.
+
+7.10 PFD paired each divider edge with the reference edge before it
+   The first two-step run moved the reference only at the first compared
+   edge, a cycle shortened by 1.3 ns. The PFD still held the pairing of the
+   open-loop cycles, where the divider came 1.85 ns after the reference, so
+   in the run with the divider 38 ps early every divider edge reset the
+   previous reference's up and the next reference set it again. The pump
+   stayed up for 3.06 ns a cycle and vctrl rose 40 mV in nine cycles. The
+   PFD is right to pair by history, so the bench now sets the relation well
+   before pump-on: the transistor runs move the reference from edge 3 to a
+   divider 100 ps late and one cycle before pump-on to the wanted step, and
+   the settling run sets its start by the fitted ring's initial phase, so
+   every edge before pump-on already holds the start's relation.
+
+7.11 Larger steps in the settling run
+   The settling deck has no node at the ring's rate, but maximum steps of
+   5 to 20 ps stopped it with "timestep too small" within the first
+   reference edge (singular thermal nodes of TA devices and internal nodes
+   of the lock detector's kit flop). It keeps 3 ps steps. Buffers of logic
+   outputs that nothing reads in that deck (band, N, trim and comparator
+   controls) are left out, which cut its CPU time by 18%.
+
+7.12 CPU time of parallel runs
+   The settling and transistor runs now go on in parallel threads, and the
+   children's rusage total counted each other's time. Every run's CPU time
+   is taken from its own wait4.
+
+7.13 Preset release kicks the settling run
+   The settling run opens the preset at pump-on, so vctrl falls from the
+   preset level onto C1 over R1 C2 while the loop runs. That kick runs the
+   ring about 3% fast for two cycles, takes the error from +50 ps to
+   -37 ps, and leaves a tail that still drifts 2.1 ps between the last two
+   16-cycle blocks after 80 cycles, against the 1 ps settling rule. Opening
+   the preset five R1 C2 before pump-on, as the transistor runs do, removes
+   the kick, but that deck collapses its time step on the first compared
+   edge (7.14), so the settling run keeps the preset release at pump-on
+   until the kit cells are mended.
+
+7.14 Time step collapse at a kit buffer
+   With the preset opened five R1 C2 before pump-on, the settling deck
+   stopped at 51.59 ns, on the first compared edge, with "timestep too
+   small" at xd.xref_clk.n_m0_g, the gate node of the first device in the
+   kit BUFx2 that feeds the logic's clock. Its run up to pump-on passed on
+   the retry at 1 ps, and the 112-cycle run, which is not retried, stopped
+   at the same node and time. The kit's extracted cells hold resistor
+   networks of 0.05 to 20 Ohm with 0.0002 to 0.1 fF on their nodes, time
+   constants far below the step. Taking the kit cells as capacitance only,
+   with the resistor-connected nodes merged, is the fix in view.

@@ -77,6 +77,10 @@ def test_repeated_point_fails():
 
 # reference and start
 
+TRANSISTOR = loop.writes(3, loop.preset_wait(2.2e3, 3.5e-12))
+SETTLING = loop.writes(3, 0)
+
+
 def test_shift_makes_the_wanted_error():
     period = 1 / loop.FREF
     for natural in (80e-12, -1.2e-9, 1.5e-9):
@@ -85,58 +89,168 @@ def test_shift_makes_the_wanted_error():
         assert (natural - shift - 50e-12) / period == pytest.approx(round((natural - shift - 50e-12) / period), abs=1e-9)
 
 
-def test_reference_edges_move_from_the_first_compared():
-    plain, moved = loop.reference_edges(0.0, 8), loop.reference_edges(30e-12, 8)
-    first = loop.first_compared()
-    assert moved[:first] == plain[:first]
-    assert np.allclose(np.subtract(moved[first:], plain[first:]), 30e-12)
+def test_reference_edges_follow_their_stages():
+    plain = loop.reference_edges(20)
+    moved = loop.reference_edges(20, [(3, 30e-12), (15, -40e-12)])
+    assert moved[:3] == plain[:3]
+    assert np.allclose(np.subtract(moved[3:15], plain[3:15]), 30e-12)
+    assert np.allclose(np.subtract(moved[15:], plain[15:]), -40e-12)
 
 
 def test_stimulus_times_rise_and_writes_land_between_edges():
-    lines = loop.stimulus(3).strip().splitlines()
-    times = [float(line.split()[0]) for line in lines]
-    assert times == sorted(times) and len(set(times)) == len(times)
-    edges = loop.reference_edges(0.0, 8)
-    writes = [float(line.split()[0]) for line in lines if line.split()[-1] == "1s"]
-    assert len(writes) == len(loop.writes(3))
-    for time in writes:
-        assert min(abs(time - edge) for edge in edges) > 1e-9
+    for schedule in (SETTLING, TRANSISTOR):
+        for stages in ((), [(3, 1.5e-9), (loop.first_compared(schedule) - 1, -1.5e-9)]):
+            edges = loop.reference_edges(40, stages)
+            lines = loop.stimulus(schedule, edges).strip().splitlines()
+            times = [float(line.split()[0]) for line in lines]
+            assert times == sorted(times) and len(set(times)) == len(times)
+            writes = [float(line.split()[0]) for line in lines if line.split()[-1] == "1s"]
+            assert len(writes) == len(schedule)
+            for time in writes:
+                assert min(abs(time - edge) for edge in edges) > 0.09e-9
 
 
-# correction
-
-def test_correction_needs_sign_and_shrink():
-    assert loop.correction_ok([25e-12, 20e-12, 15e-12, 10e-12], 0.300, 0.302) == 1
-    assert loop.correction_ok([-25e-12, -20e-12, -15e-12, -10e-12], 0.300, 0.298) == 1
-    assert loop.correction_ok([25e-12, 20e-12, 15e-12, 10e-12], 0.300, 0.298) == 0
-    assert loop.correction_ok([25e-12, 28e-12, 30e-12, 32e-12], 0.300, 0.302) == 0
-
-
-def test_short_correction_fails():
+def test_stimulus_past_the_reference_fails():
     with pytest.raises(measure.MeasureError):
-        loop.correction_ok([25e-12], 0.3, 0.31)
+        loop.stimulus(TRANSISTOR, loop.reference_edges(5))
+
+
+def test_step_stages_pair_the_edges_late_then_step():
+    first, natural = loop.first_compared(TRANSISTOR), -1.3e-9
+    for wanted in (25e-12, -25e-12):
+        stages = loop.step_stages(TRANSISTOR, natural, wanted)
+        plain, moved = loop.reference_edges(first + 2), loop.reference_edges(first + 2, stages)
+        divider = np.array(plain) + natural
+        errors = (divider - np.array(moved) + 0.5 / loop.FREF) % (1 / loop.FREF) - 0.5 / loop.FREF
+        assert np.allclose(errors[4:first - 1], loop.PRE_STEP)
+        assert np.allclose(errors[first - 1:], wanted)
+        assert stages[0][0] > 2
+
+
+def test_step_stages_leave_no_short_reference_pulse():
+    period = 1 / loop.FREF
+    for natural in (-1.55e-9, -0.8e-9, 0.0, 0.9e-9, 1.55e-9):
+        for wanted in (25e-12, -25e-12):
+            edges = np.array(loop.reference_edges(20, loop.step_stages(TRANSISTOR, natural, wanted)))
+            low = edges[1:] - (edges[:-1] + period / 2)
+            assert low.min() >= period / 4 - 1e-15
+
+
+def test_start_phase_moves_the_divider_edge():
+    assert loop.start_phase(-1.2e-9, 50e-12, 6.25e9) == pytest.approx(-7.8125)
+    assert loop.start_phase(80e-12, 50e-12, 6.25e9) == pytest.approx(0.1875)
+
+
+def test_transistor_schedule_waits_five_r1_c2_with_the_pump_off():
+    release, on = loop.preset_release_time(TRANSISTOR), loop.pump_on_time(TRANSISTOR)
+    assert on - release >= 5 * 2.2e3 * 3.5e-12
+    assert on - release < 5 * 2.2e3 * 3.5e-12 + 1.5 / loop.FREF
+    pump_bits = [data & loop.PUMP_EN for _, address, data in TRANSISTOR if address == loop.CTRL]
+    assert pump_bits[:-1] == [0] * (len(pump_bits) - 1) and pump_bits[-1]
+    assert [address for _, address, _ in TRANSISTOR][0] == loop.BAND
+    assert loop.preset_release_time(SETTLING) == loop.pump_on_time(SETTLING)
 
 
 def test_first_compared_error_picks_the_first_edge_with_the_pump_on():
-    edges = np.array(loop.reference_edges(0.0, 8)) + 20e-12
+    first = loop.first_compared(SETTLING)
+    edges = np.array(loop.reference_edges(8)) + 20e-12
     div = edges.copy()
-    div[loop.first_compared()] += 37e-12
-    error, index = loop.first_compared_error(edges, div, 0.0)
-    assert index == loop.first_compared()
+    div[first] += 37e-12
+    error, index = loop.first_compared_error(edges, div, loop.compared_start(SETTLING))
+    assert index == first
     assert error == pytest.approx(37e-12)
 
 
 def test_first_compared_error_after_a_shortened_cycle():
-    shift = -1.28e-9
-    edges = np.array(loop.reference_edges(shift, 8))
-    div = np.array(loop.reference_edges(0.0, 8)) + shift + 25e-12
-    div[:loop.first_compared()] -= shift
-    error, index = loop.first_compared_error(edges, div, shift)
-    assert index == loop.first_compared()
+    shift, first = -1.28e-9, loop.first_compared(SETTLING)
+    edges = np.array(loop.reference_edges(8, [(first, shift)]))
+    div = np.array(loop.reference_edges(8)) + shift + 25e-12
+    div[:first] -= shift
+    error, index = loop.first_compared_error(edges, div, loop.compared_start(SETTLING, [(first, shift)]))
+    assert index == first
     assert error == pytest.approx(25e-12)
 
 
 def test_first_compared_error_without_a_divider_edge_fails():
-    edges = np.array(loop.reference_edges(0.0, 8))
+    edges = np.array(loop.reference_edges(8))
     with pytest.raises(measure.MeasureError):
-        loop.first_compared_error(edges, edges[:2], 0.0)
+        loop.first_compared_error(edges, edges[:2], loop.compared_start(SETTLING))
+
+
+# filter values
+
+def test_filter_values_take_the_corner_scale():
+    netlist = (".subckt inv a y\nR1 a y 9k\n.ends\n.subckt lf vdd vss vctrl preset_en\n"
+               "R1 vctrl zero {2.2k*rscale} m=1\nC1 zero vss {100p*cscale} m=1\nC2 vctrl vss 3.5p\n.ends\n")
+    values = loop.filter_values(netlist, 1.2, 0.8)
+    assert values["R1"] == pytest.approx(2640.0)
+    assert values["C1"] == pytest.approx(80e-12)
+    assert values["C2"] == pytest.approx(3.5e-12)
+
+
+def test_filter_values_without_the_cell_or_a_part_fail():
+    with pytest.raises(measure.MeasureError):
+        loop.filter_values(".subckt cp a b\nR1 a b 1k\n.ends\n", 1, 1)
+    with pytest.raises(measure.MeasureError):
+        loop.filter_values(".subckt lf a b\nR1 a b 1k\nC1 b 0 1p\n.ends\n", 1, 1)
+    with pytest.raises(measure.MeasureError):
+        loop.spice_number("2.2kk")
+
+
+# settling rule
+
+def test_settled_compares_the_last_two_blocks():
+    flat = np.concatenate([np.linspace(50e-12, 5e-12, 40), np.full(32, 4.6e-12), np.full(32, 4.0e-12)])
+    assert loop.settled(flat)[0] == 1
+    assert loop.settled(flat)[1] == pytest.approx(-0.6e-12)
+    drifting = np.concatenate([np.full(16, 8e-12), np.full(16, 6e-12)])
+    assert loop.settled(drifting)[0] == 0
+    assert loop.settled(drifting[::-1])[0] == 0
+
+
+def test_settled_needs_two_blocks():
+    with pytest.raises(measure.MeasureError):
+        loop.settled(np.zeros(31))
+
+
+# correction from two opposite steps
+
+def decaying(start, offset, cycles=10, rate=0.85):
+    return offset + start * rate ** np.arange(cycles)
+
+
+def test_correction_passes_a_loop_that_pumps_against_the_step():
+    plus, minus = decaying(25e-12, -8e-12), decaying(-25e-12, -8e-12)
+    ok, step, end, charge = loop.correction(plus, minus, 1.2e-15, -1.3e-15)
+    assert ok == 1
+    assert step == pytest.approx(50e-12)
+    assert end == pytest.approx(50e-12 * np.mean(0.85 ** np.arange(7, 10)))
+    assert charge == pytest.approx(2.5e-15)
+
+
+def test_correction_fails_a_swapped_charge_sign():
+    plus, minus = decaying(25e-12, 0.0), decaying(-25e-12, 0.0)
+    assert loop.correction(plus, minus, -1e-15, 1e-15)[0] == 0
+    assert loop.correction(minus, plus, 1e-15, -1e-15)[0] == 0
+    assert loop.correction(minus, plus, -1e-15, 1e-15)[0] == 1
+
+
+def test_correction_fails_a_growing_difference():
+    plus, minus = decaying(25e-12, 0.0, rate=1.05), decaying(-25e-12, 0.0, rate=1.05)
+    assert loop.correction(plus, minus, 1e-15, -1e-15)[0] == 0
+
+
+def test_short_correction_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.correction([25e-12, 20e-12], [-25e-12, -20e-12], 1e-15, -1e-15)
+
+
+def test_count_needs_the_ratio_in_every_cycle():
+    assert loop.count_ok(np.full(9, loop.RATIO)) == 1
+    assert loop.count_ok(np.r_[np.full(8, loop.RATIO), loop.RATIO + 1]) == 0
+    assert loop.count_ok(np.full(4, loop.RATIO)) == 0
+
+
+def test_filter_charge_weights_each_capacitor():
+    values = {"C1": 100e-12, "C2": 3.5e-12}
+    assert loop.filter_charge(0.40, 0.30, values) == pytest.approx(40e-12 + 1.05e-12)

@@ -25,9 +25,9 @@ ref_in > refbuf > ta.ref  > pfd > up/dn > cp > vctrl (lf) > vco > ring_out > out
   bias > cp          lockdet (samples up|dn) > lock_sample    snepll_ctrl (registers, lock monitor)
 ```
 
-The leaf cells are xschem schematics in cells/, most of them written by the
-descriptions in tools/schematics/. The levels above them (ta, vco, mmd and
-snepll_analog) are SPICE in spice/. The control logic is in rtl/ and its
+The leaf cells are xschem schematics in cells/, which are edited as the
+sources. The levels above them (ta, vco, mmd and snepll_analog) are SPICE in
+spice/. The control logic is in rtl/ and its
 register map in doc/registers.rst.
 
 ## 2. Results
@@ -66,12 +66,18 @@ machines. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 This release ends SIGNOFF OPEN, because the rows in signoff/pending are not met
 yet.
 
-The main job and the tests are run as follows.
+The Python packages are set up once in a virtual environment, as CI does:
+
+```
+python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt
+```
+
+The main job and the tests are then run as follows.
 
 | Command | What it does |
 |---|---|
 | `make loop` | netlists the cells, builds the co-simulated logic and runs the loop bench at `CORNER=tt` (also `ss`, `ff`) |
-| `make test` | the project's own tests (measurement code, RTL, co-simulation, schematic descriptions) |
+| `make test` | the project's own tests (measurement code, loop bench arithmetic, RTL, co-simulation, leaf-cell netlists) |
 | `make tuning`, `make ta` | the tuning and TA benches at `CORNER` |
 | `make signoff` | `signoff run signoff/snepll.toml`, every bench at every corner |
 
@@ -99,16 +105,34 @@ With the loop bench at three corners in parallel, CI takes about 50 minutes
 on 8 cores, over its 30-minute aim.
 
 The whole core costs about 13 CPU-seconds per simulated ns at 3 ps steps, so a
-settled closed loop on transistors would take close to an hour a corner. The
-loop bench therefore uses two runs, both with the RTL co-simulated through
-d_cosim and Verilator. The settling run keeps the reference buffer, TA, PFD,
-lock detector, bias, pump and filter on transistors and replaces the ring and
-divider by a phase integrator fitted to the ring at that corner (three points
-around the lock voltage in the chosen band). It starts 50 ps from lock with the
-TA enabled and one pump leg and runs 64 reference cycles. The transistor run
-holds the whole core for ten reference cycles, started near lock with a 25 ps
-step, and checks that every cycle holds N output cycles and that vctrl moves
-to correct the step. locked is 1 only when both runs pass.
+settled closed loop on transistors would take over an hour a corner. The loop
+bench therefore uses the two-run form, both runs with the RTL co-simulated
+through d_cosim and Verilator.
+
+The settling run keeps the reference buffer, TA, PFD, lock detector, bias,
+pump and filter on transistors and replaces the ring and divider by a phase
+integrator fitted to the ring at that corner (three points around the lock
+voltage in the chosen band). It starts from the preset, with C1 trimmed to
+the lock point and the preset opened at pump-on, and its start error of
+50 ps is set by the integrator's initial phase. It runs 80 compared cycles
+with the TA enabled and one pump leg, and it has settled when the means of
+its last two blocks of 16 cycles agree within 1 ps. spe_ps is the mean error
+over its last 32 cycles.
+
+The transistor runs hold the whole core and open the preset five R1 C2 before
+pump-on with the pump off, so that vctrl has settled onto C1 when the loop
+closes. A run up to pump-on times the ring over the last four cycles before
+pump-on and trims the C1 start to it, and the fitted ring must agree with it
+within 1%. Two runs then start in lock with steps of +25 and -25 ps and run
+ten compared cycles each. Each cycle of
+both must hold N output cycles, and the difference of the two runs must
+shrink while its filter charge takes the sign of the step. Both runs move the
+reference to a divider 100 ps late from edge 3 and to their step one cycle
+before pump-on, so that the PFD pairs the edges as it does in lock. power_mw
+is the mean supply power of the core and the logic's output buffers over the
+last four cycles of both runs, and leaves out the logic itself. locked is 1
+only when the settling run locks and settles, the rings agree and the
+transistor runs pass.
 
 ## 5. Documents
 
