@@ -34,11 +34,10 @@ register map in doc/registers.rst.
 
 The table below gives each figure with the bench that made it, from the
 schematic (the transistor netlist of the leaf cells with estimated wire loads).
-The tuning, TA and ss loop figures come from `signoff run signoff/snepll.toml`
-in CI on a clean clone. The tt loop figures come from `make loop CORNER=tt`
-after the last change of the loop bench. The loop figures use the two-run form
-of section 4, so spe_ps comes from the settling run, whose oscillator and
-divider are fitted to the ring at that corner.
+Every figure comes from one clean-clone run of .ci/run, that is `signoff run
+signoff/snepll.toml` at tt, ss and ff. The loop figures use the two-run form
+of section 4: spe_ps comes from the settling run, whose oscillator and divider
+are fitted to the ring at that corner, and power_mw from the transistor runs.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
@@ -48,9 +47,36 @@ divider are fitted to the ring at that corner.
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.649 | 3.665 | 4.109 | schematic, ta bench |
-| spe_loop | loop.spe_ps | at most 20 ps | 10.48 | 19.93 | no figure | settling run of the loop bench |
-| lock_typical, lock_corners | loop.locked | 1 | 0 | 0 | no figure | settling and transistor runs of the loop bench |
-| power | loop.power_mw | at most 20 mW (tt) | 4.70525 | | | transistor run of the loop bench, whole core at 6.25 GHz |
+| spe_loop | loop.spe_ps | at most 20 ps | 8.66 (not settled) | 19.69 | no figure | schematic, settling run of the loop bench |
+| lock_typical, lock_corners | loop.locked | 1 | 0 | 1 | no figure | schematic, settling and transistor runs of the loop bench |
+| power | loop.power_mw | at most 20 mW (tt) | 4.704 | | | schematic, transistor runs of the loop bench |
+
+The next table gives the loop bench's own figures behind locked, from the same
+run. At ff the settling run stops at 0.51 ns with "timestep too small", so the
+bench prints no figure there.
+
+| Figure | tt | ss | Meaning |
+|---|---|---|---|
+| settled | 0 | 1 | the means of the last two blocks of 16 cycles agree within 1 ps |
+| settle_drift_ps | 2.09 | 0.21 | difference of those two means |
+| lock_high | 1 | 1 | the logic's lock output at the end of the settling run |
+| ring_offset_pct | -0.096 | -0.027 | transistor ring against the fitted ring, at most 1% |
+| count_ok | 1 | 1 | every compared cycle of both step runs holds N = 20 output cycles |
+| correction_ok | 1 | 1 | the step difference shrinks and the filter charge takes its sign |
+| step_difference_start_ps, end | 49.9, 23.4 | 50.0, 21.1 | phase-error difference of the +25 and -25 ps runs, first and mean of last three cycles |
+| step_plus_start_ps, step_minus_start_ps | 11.6, -38.4 | 23.6, -26.4 | start of each step run |
+| vctrl_step_mv | 0.221 | 0.209 | filter charge difference at the end, over C1 + C2 |
+
+At tt the settling run holds the lock window with the TA enabled and the lock
+output high, but it has not settled by the 1 ps rule in 80 cycles, so locked
+is 0. The preset opens at pump-on there and kicks the ring about 3% fast, and
+the tail of that kick still drifts 0.13 ps a cycle. The step runs start 13 ps
+below their wanted ±25 ps at tt, because the C1 trim's effect on the divider
+phase is estimated; the difference of the two runs is 49.9 ps as set.
+
+power_mw is the mean over the last four cycles of both step runs, in lock at
+6.25 GHz, of the core and the logic's output buffers on their supply. It
+leaves out the control logic itself and the testbench's reference drivers.
 
 The tuning figures were taken with the ring loaded by 2 fF and a kit inverter,
 and the TA figures with both inputs through refbuf and each output loaded by a
@@ -96,13 +122,18 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 307 to 355 s | 8 decks, 7 vctrl points each |
-| ta | 400 to 409 s | 2 decks over the input sweep |
-| loop | about 2,200 s at tt and ss, over 1,800 s at ff where the settling run stops | survey, pump and bias points, two settling runs up to pump-on, the settling run, the transistor run and its run up to pump-on |
-| make test | 71 s (wall) | pytest, RTL test in Icarus, co-simulation smoke run |
+| tuning | 381 to 431 s | 8 decks, 7 vctrl points each |
+| ta | 507 to 514 s | 2 decks over the input sweep |
+| loop | 5,830 s at tt and 6,411 s at ss, of which the settling chain 1,602 and 1,646 s and the transistor chain 4,010 and 4,492 s; at ff it stops on the settling run's time step | survey, pump and bias points, two settling runs up to pump-on and the settling run, in parallel with the transistor run up to pump-on and the two step runs |
+| make test | 114 s (wall) | pytest, RTL test in Icarus, co-simulation smoke run |
 
-With the loop bench at three corners in parallel, CI takes about 50 minutes
-on 8 cores, over its 30-minute aim.
+These times were taken in CI with all benches sharing 8 cores. The loop
+bench runs its two chains in parallel, so it takes about 45 minutes of wall
+time at tt and ss. At ff the settling run stops at 0.51 ns, but the bench
+still waits for its transistor runs, whose 3 ps steps collapse and whose 1 ps
+retries run to the 30-minute deck limit. That makes ff the longest corner,
+and the whole of .ci/run took 82 minutes, over its 60-minute aim (see Closed
+loop in snepll design failures).
 
 The whole core costs about 13 CPU-seconds per simulated ns at 3 ps steps, so a
 settled closed loop on transistors would take over an hour a corner. The loop
