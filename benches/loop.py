@@ -541,14 +541,14 @@ def compared_start(schedule, stages=()):
     return reference_edges(first_compared(schedule) + 1, stages)[-1]
 
 
-def phase_run(kind, setup, schedule, vstart, folder, step, phase=0.0):
+def phase_run(kind, setup, schedule, vstart, folder, step):
     """Run up to the first compared edge, with the reference not moved.
 
     Returns the divider's own error at that edge, the waveforms and the CPU.
     """
     first = compared_start(schedule)
     _, cpu = run_loop(f"{kind}_phase", folder, lambda size: loop_deck(
-        kind, setup["head"], setup["vdd"], schedule, vstart, (), phase, first + 0.5 / FREF, folder, setup["fit"],
+        kind, setup["head"], setup["vdd"], schedule, vstart, (), 0.0, first + 0.5 / FREF, folder, setup["fit"],
         setup["bias"], size), step)
     waves, time, edges = read_run(kind, folder, setup["vdd"])
     natural, _ = first_compared_error(edges["ref_buf"], edges["div"], first)
