@@ -17,7 +17,6 @@ SOURCES = [ROOT / "rtl" / "snepll_ctrl.sv", ROOT / "rtl" / "snepll_cosim.sv", RO
 
 VDD = 0.7
 LOCK_SAMPLES = 32
-RESISTOR_FLOOR = 0.01
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -113,25 +112,14 @@ def build_library():
         raise SystemExit(f"cosim_smoke: library build failed\n{result.stdout}{result.stderr}")
 
 
-# The kit extraction holds 10 uOhm resistors, which leave the matrix too badly
-# conditioned once a few dozen cells share it. Raise them to 10 mOhm, far below
-# any resistance that moves an edge.
-def floor_resistors(text, floor=RESISTOR_FLOOR):
-    def raised(match):
-        value = float(match.group(2))
-        return f"{match.group(1)}{floor:g}" if value < floor else match.group(0)
-    return re.sub(r"(?im)^(r\S*\s+\S+\s+\S+\s+)([-+\d.eE]+)\s*$", raised, text)
-
-
 def prepare_run():
     RUN.mkdir(parents=True, exist_ok=True)
     (RUN / ".spiceinit").write_text(SPICEINIT)
-    raw = RUN / "kitcells_raw.spice"
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(raw), "BUFx2_ASAP7_75t_R"],
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(RUN / "kitcells.spice"),
+                             "BUFx2_ASAP7_75t_R"],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise SystemExit(f"cosim_smoke: kitcells.py failed\n{result.stderr}")
-    (RUN / "kitcells.spice").write_text(floor_resistors(raw.read_text()))
 
 
 def simulate():

@@ -11,7 +11,7 @@ makes two kinds of run, each with the control logic co-simulated:
 settling    the detector side on transistors (refbuf, TA, PFD, lock
             detector, bias, pump, filter) around an oscillator and divider
             fitted at this corner, from the preset and a 50 ps start, for
-            80 compared cycles
+            112 compared cycles
 transistor  the whole core on transistors, with the preset opened five
             R1 C2 before pump-on and C1 trimmed to the transistor ring, ten
             reference cycles after steps of +25 and -25 ps, for the cycle
@@ -27,6 +27,7 @@ import math
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -48,7 +49,7 @@ STEP_ERROR       = 25e-12     # s, each way in the transistor runs
 PRE_STEP         = 100e-12    # s, divider late before pump-on in the transistor runs
 WINDOW           = 20e-12     # s, lock window at the TA inputs
 LOCK_CYCLES      = 32
-SETTLING_CYCLES  = 80         # compared reference edges of the settling run
+SETTLING_CYCLES  = 112        # compared edges of the settling run; its R1 C1 tail needs about 100
 SETTLING_MINUTES = 45         # its deck time limit
 SETTLE_BLOCK     = 16         # cycles in each of the two last blocks
 SETTLE_TOLERANCE = 1e-12      # s, largest difference of the two block means
@@ -88,6 +89,10 @@ LOGIC_OUTPUTS = ["band2", "band1", "band0", "n3", "n2", "n1", "n0", "ta_en", "cp
 # that only they read drive nothing there and get no buffer.
 DRIVEN = {"transistor": LOGIC_OUTPUTS,
           "settling":   ["ta_en", "cp_hi", "preset_en", "pump_en", "lock"]}
+
+# Set once either chain fails, so that the other stops at once rather than
+# running on for figures that will not be printed.
+STOP = threading.Event()
 
 # Register writes as (reference edge, address, data).
 CTRL, BAND = 0x0, 0x2
@@ -136,8 +141,7 @@ def includes(corner, folder):
     wanted = sorted(name for name in used if name.lower() not in defined)
     library = kitcells.subcircuits(kitcells.KIT.read_text())
     kit = folder / "kit.spice"
-    kit.write_text("* Written by benches/loop.py through tools/kitcells.py\n"
-                   + "".join(kitcells.renamed(block) for block in kitcells.collect(wanted, library)))
+    kit.write_text("* Written by benches/loop.py through tools/kitcells.py\n" + kitcells.cells(wanted, library))
     return "\n".join([f".include {corner['header']}", f".include {corner['netlist']}", f".include {kit}"]
                      + [f".include {path}" for path in levels])
 
@@ -333,7 +337,7 @@ def filter_start(head, vdd, vlock, schedule, folder):
     """
     release = preset_release_time(schedule) + 60e-12
     stop = pump_on_time(schedule) + 0.4e-9
-    text, cpu = ngspice.run(preset_deck(head, vdd, vlock, release, stop), folder, "preset")
+    text, cpu = ngspice.run(preset_deck(head, vdd, vlock, release, stop), folder, "preset", stop=STOP)
     share = (ngspice.measures(text, ["v_end"])["v_end"] - vlock) / (vdd / 2 - vlock) if vlock != vdd / 2 else 0.0
     if not 0 <= share < 0.9:
         raise measure.MeasureError(f"the preset moved vctrl by {share:.2f} of the way to vdd/2")
@@ -376,13 +380,41 @@ def reference_edges(count, stages=()):
     return edges
 
 
-def reference_pwl(vdd, edges, edge_time=15e-12):
-    period = 1 / FREF
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge - edge_time / 2, 0.0), (edge + edge_time / 2, vdd),
-                   (edge + period / 2 - edge_time / 2, vdd), (edge + period / 2 + edge_time / 2, 0.0)]
-    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+EDGE_TIME = 15e-12   # s, 10 to 90% of the reference source
+
+
+def reference_phase(edges):
+    """Knots (time, phase in cycles) of the reference's phase, two a rising edge.
+
+    The knots sit a quarter period before and after each rising edge, where
+    the sine is at -1 and +1 and the source is flat, so each rising edge lies
+    on a straight piece of the nominal slope and a moved edge only stretches
+    the flat parts. Edges closer than half a period are refused.
+    """
+    quarter = 0.25 / FREF
+    if np.any(np.diff(edges) <= 2 * quarter):
+        raise measure.MeasureError("two reference edges are closer than half a period")
+    knots = []
+    for k, edge in enumerate(edges):
+        knots += [(edge - quarter, k - 0.25), (edge + quarter, k + 0.25)]
+    return knots
+
+
+def reference_source(vdd, edges):
+    """The reference as a B-source: the tanh of the sine of a phase piecewise linear in time.
+
+    A PWL source makes each of its corners a breakpoint. ngspice cuts the
+    step to land on one, and a landing a few 1e-22 s short of a corner after
+    a logic event stopped the settling deck with "timestep too small"; this
+    source has no breakpoint. The tanh's gain gives 10 to 90% in EDGE_TIME.
+    """
+    gain = 2 * math.atanh(0.8) / (2 * math.pi * FREF * EDGE_TIME)
+    knots = ", ".join(f"{time:.6e}, {phase:g}" for time, phase in reference_phase(edges))
+    lines = [f"bref ref_src 0 v={vdd / 2:g}*(1+tanh({gain:.6g}*sin(2*pi*pwl(time,"]
+    words = knots.split(", ")
+    for start in range(0, len(words), 8):
+        lines.append("+ " + ", ".join(words[start:start + 8]) + ("," if start + 8 < len(words) else ")))))"))
+    return "\n".join(lines)
 
 
 def stimulus(schedule, edges):
@@ -459,7 +491,7 @@ vdd vdd_core 0 {vdd}
 vdd_tb vdd 0 {vdd}
 
 * reference through real drivers
-vref ref_src 0 pwl({reference_pwl(vdd, edges)})
+{reference_source(vdd, edges)}
 xref_drive 0 vdd ref_src ref_in INVx2_ASAP7_75t_R
 xref_in 0 vdd ref_in ref_core INVx2_ASAP7_75t_R
 
@@ -529,12 +561,12 @@ def run_loop(name, folder, deck, step, minutes=30, retry=True):
     for the settling run, which would then outlast CI.
     """
     try:
-        return ngspice.run(deck(step), folder, name, minutes)
+        return ngspice.run(deck(step), folder, name, minutes, STOP)
     except ngspice.SimulationError as error:
         if not retry or "timestep too small" not in str(error).lower():
             raise
         (folder / f"{name}.log").replace(folder / f"{name}.collapsed.log")
-        return ngspice.run(deck(step / 3), folder, name, minutes)
+        return ngspice.run(deck(step / 3), folder, name, minutes, STOP)
 
 
 def compared_start(schedule, stages=()):
@@ -677,14 +709,15 @@ def fitted(fit, vctrl):
 def settling_chain(setup, folder):
     """Filter start trimmed once so that C1 is at the lock point at pump-on, then the settling run.
 
-    The preset opens at pump-on, as in a start from the preset. Opening it
-    five R1 C2 earlier, as the transistor runs do, collapses this deck's
-    time step at the kit clock buffer on the first compared edge. The start
+    The preset opens five R1 C2 before pump-on, as in the transistor runs,
+    so that vctrl has settled onto C1 and the ring starts at the lock
+    frequency: opened at pump-on, it kicks the ring about 3% fast. The start
     error is set by the fitted ring's initial phase, not by moving the
     reference, so every edge before pump-on already holds the start's
     relation and the PFD pairs the edges as it will in lock.
     """
-    schedule = writes(setup["band"], 0)
+    values = setup["filter"]
+    schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]))
     vlock, first = setup["vlock"], compared_start(schedule)
     vstart, share, cpu = filter_start(setup["head"], setup["vdd"], vlock, schedule, folder)
     _, waves, time, _, used = phase_run("settling", setup, schedule, vstart, folder, STEP_MAX)
@@ -734,9 +767,7 @@ def transistor_chain(setup, folder):
         return main_run("transistor", setup, schedule, vstart, step_stages(schedule, natural, sign * STEP_ERROR), 0.0,
                         STEP_CYCLES, folder / name, STEP_MAX)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(step_run, +1, "plus"), pool.submit(step_run, -1, "minus")]
-        results = [run.result() for run in runs]
+    results = parallel([(step_run, +1, "plus"), (step_run, -1, "minus")])
     steps = []
     for waves, time, edges, start, used in results:
         steps.append(step_figures(waves, time, edges, start))
@@ -751,6 +782,27 @@ def transistor_chain(setup, folder):
             "vctrl_step_mv": charge / (values["C1"] + values["C2"]) * 1e3,
             "power_mw": (plus["supply"] + minus["supply"]) / 2 * vdd * 1e3, "preset_wait_cycles": schedule[-1][0] - 2,
             "transistor_cpu_s": cpu}
+
+
+def parallel(calls):
+    """Run (function, arguments...) calls on their own threads and return their results in order.
+
+    The first call to fail stops the others' ngspice runs, and its own
+    error, not a stopped run's, is the one raised.
+    """
+    def stopping(function, *arguments):
+        try:
+            return function(*arguments)
+        except BaseException:
+            STOP.set()
+            raise
+
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(stopping, *call) for call in calls]
+    failures = [future.exception() for future in futures if future.exception()]
+    if failures:
+        raise ([error for error in failures if "a run in parallel failed" not in str(error)] or failures)[0]
+    return [future.result() for future in futures]
 
 
 # ------------------------------------------------------------------------------
@@ -793,10 +845,9 @@ def main():
     # the two chains
     setup = {"head": head, "vdd": vdd, "band": band, "vlock": vlock, "gain": gain, "fit": near, "bias": bias,
              "filter": values}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_chain, setup, folder / "settling")
-        transistor = pool.submit(transistor_chain, setup, folder / "transistor")
-        figures = settling.result() | transistor.result()
+    settling, transistor = parallel([(settling_chain, setup, folder / "settling"),
+                                     (transistor_chain, setup, folder / "transistor")])
+    figures = settling | transistor
 
     figures["locked"] = int(figures["settling_locked"] and figures["count_ok"] and figures["correction_ok"]
                             and abs(figures["ring_offset_pct"]) <= RING_AGREEMENT * 100)

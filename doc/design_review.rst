@@ -207,12 +207,11 @@ configuration.
        had settled.
      - serious
      - The means of the last two blocks of 16 cycles must agree within
-       1 ps, and spe_ps is taken from the last 32 cycles. The run is 80
-       compared cycles.
-     - loop bench, settling run (settled, locked). The rule is not met at
-       tt: the preset release at pump-on leaves a 2.1 ps drift, and the
-       early preset that removes it collapses the time step at a kit
-       buffer (lock_typical pending)
+       1 ps, and spe_ps is taken from the last 32 cycles. The run is 112
+       compared cycles, past the tail of the zero's R1 C1, with the preset
+       opened five R1 C2 before pump-on.
+     - loop bench, settling run (settled, locked): met at tt, 0.54 ps
+       between the blocks
    * - FL-8
      - The ring was timed across the band write at ss, so the transistor run
        started 450 MHz fast, and the fitted ring was not held to it.

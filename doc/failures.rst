@@ -87,7 +87,9 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
 3.4 Stalled transient with many kit cells
    The kit's extracted netlists hold 10 uOhm resistors, which stalled the
    transient at 2.5e-23 s steps once a few dozen kit cells shared a deck.
-   tools/kitcells.py raises every resistor below 10 mOhm to 10 mOhm.
+   tools/kitcells.py raised every resistor below 10 mOhm to 10 mOhm. It
+   now flattens each cell and merges every node that a resistor joins, so
+   the cells keep their capacitance and no resistor (7.14).
 
 3.5 Register stimulus out of order
    The first loop deck wrote its first register half a cycle before time
@@ -282,16 +284,35 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    16-cycle blocks after 80 cycles, against the 1 ps settling rule. Opening
    the preset five R1 C2 before pump-on, as the transistor runs do, removes
    the kick, but that deck collapses its time step on the first compared
-   edge (7.14), so the settling run keeps the preset release at pump-on
-   until the kit cells are mended.
+   edge (7.14). Since that was mended, the settling run opens the preset
+   five R1 C2 before pump-on too.
 
-7.14 Time step collapse at a kit buffer
+7.14 Time step collapse at the reference's corners
    With the preset opened five R1 C2 before pump-on, the settling deck
    stopped at 51.59 ns, on the first compared edge, with "timestep too
-   small" at xd.xref_clk.n_m0_g, the gate node of the first device in the
-   kit BUFx2 that feeds the logic's clock. Its run up to pump-on passed on
-   the retry at 1 ps, and the 112-cycle run, which is not retried, stopped
-   at the same node and time. The kit's extracted cells hold resistor
-   networks of 0.05 to 20 Ohm with 0.0002 to 0.1 fF on their nodes, time
-   constants far below the step. Taking the kit cells as capacitance only,
-   with the resistor-connected nodes merged, is the fix in view.
+   small" at xd.xref_clk.n_m0_g, a gate node inside the kit BUFx2 that feeds
+   the logic's clock. Taking the kit cells as capacitance only (3.4) did not
+   move it: the run stopped at the same time, now at xd.up, and its retry
+   at 1 ps steps stopped at 9.9925 ns at the same node. With the old cells
+   the 1 ps run passed 9.99 ns and stopped at its own end time. Each stop
+   is at a breakpoint: 9.9925 and 51.5925 ns are corners of the reference's
+   PWL source, 7.5 ps before a rising edge, and the end time is one too.
+   The failing step is one eighth of ngspice's smallest step, 1e-11 of the
+   largest, so the landing on the breakpoint had been cut to that smallest
+   step and did not converge there. The reference is now a B-source, the
+   tanh of the sine of a phase that is piecewise linear in time, with its
+   knots where the source is flat; it has no breakpoint, and the settling
+   run up to pump-on passed at 3 ps. The kit cells stay flattened to
+   capacitance only, as extraction is taken elsewhere in the design.
+
+7.15 The settling run's tail outlasted 80 cycles
+   With the preset opened early, the tt settling run crossed zero error
+   after 18 cycles, undershot to -6.9 ps and then drifted back by about
+   0.06 ps a cycle, so its last two 16-cycle blocks still differed by
+   1.10 ps after 80 cycles. A linear model of the loop with the measured
+   pump current (20 uA, times the TA's 3.65) and gain (4.44 GHz/V) gives
+   the same shape: the tail is the zero's R1 C1 of 220 ns, 69 cycles. Leakage
+   was ruled out with two short decks at tt: the filter with its preset
+   off draws picoamperes from vctrl, and the idle pump 4.3 nA. The settling
+   run now lasts 112 compared cycles; at tt it settles (0.54 ps between the
+   blocks) with spe 3.13 ps.

@@ -98,11 +98,6 @@ def test_model_warnings_are_not_faults():
     assert smoke.log_faults("Warning: Model issue on line 99 :\nunrecognized parameter (version) - ignored\n") == []
 
 
-def test_resistor_floor():
-    text = "r5 1 5 1e-05\nr6 4 1 0.462963\nc1 1 vss 0.00582532f\n"
-    assert smoke.floor_resistors(text) == "r5 1 5 0.01\nr6 4 1 0.462963\nc1 1 vss 0.00582532f\n"
-
-
 # full run
 
 def test_smoke_run_passes():

@@ -132,8 +132,28 @@ def test_step_stages_leave_no_short_reference_pulse():
     for natural in (-1.55e-9, -0.8e-9, 0.0, 0.9e-9, 1.55e-9):
         for wanted in (25e-12, -25e-12):
             edges = np.array(loop.reference_edges(20, loop.step_stages(TRANSISTOR, natural, wanted)))
-            low = edges[1:] - (edges[:-1] + period / 2)
-            assert low.min() >= period / 4 - 1e-15
+            # the source's high and low halves each last half the local period
+            assert np.diff(edges).min() / 2 >= period / 4 - 1e-15
+            loop.reference_phase(edges)
+
+
+def test_reference_source_edges_land_where_asked(tmp_path):
+    edges = loop.reference_edges(6, [(2, 0.4e-9), (3, 0.8e-9), (5, -0.7e-9)])
+    deck = "* reference source\n" + loop.reference_source(0.7, edges) + "\n.tran 1p 19n 0 3p\n"
+    deck += "".join(f".meas tran rise{k} when v(ref_src)=0.35 rise={k + 1}\n" for k in range(6))
+    deck += "".join(f".meas tran fall{k} when v(ref_src)=0.35 fall={k + 1}\n" for k in range(5))
+    text, _ = loop.ngspice.run(deck + ".end\n", tmp_path, "reference")
+    found = loop.ngspice.measures(text, [f"rise{k}" for k in range(6)] + [f"fall{k}" for k in range(5)])
+    for k, edge in enumerate(edges):
+        assert found[f"rise{k}"] == pytest.approx(edge, abs=0.2e-12)
+    for k in range(5):
+        assert found[f"fall{k}"] == pytest.approx((edges[k] + edges[k + 1]) / 2, abs=1e-12)
+
+
+def test_reference_source_refuses_close_edges():
+    edges = loop.reference_edges(6, [(3, -1.7e-9)])
+    with pytest.raises(measure.MeasureError):
+        loop.reference_phase(edges)
 
 
 def test_start_phase_moves_the_divider_edge():
@@ -254,3 +274,23 @@ def test_count_needs_the_ratio_in_every_cycle():
 def test_filter_charge_weights_each_capacitor():
     values = {"C1": 100e-12, "C2": 3.5e-12}
     assert loop.filter_charge(0.40, 0.30, values) == pytest.approx(40e-12 + 1.05e-12)
+
+
+# parallel chains
+
+def test_parallel_keeps_order():
+    assert loop.parallel([(lambda x: x * 2, 3), (lambda x: x + 1, 3)]) == [6, 4]
+
+
+def test_parallel_raises_the_real_failure_first_either_order(monkeypatch):
+    def failing():
+        raise loop.ngspice.SimulationError("timestep too small")
+
+    def waiting():
+        loop.STOP.wait(10)
+        raise loop.ngspice.SimulationError("deck stopped, because a run in parallel failed")
+
+    for calls in ([(failing,), (waiting,)], [(waiting,), (failing,)]):
+        monkeypatch.setattr(loop, "STOP", loop.threading.Event())
+        with pytest.raises(loop.ngspice.SimulationError, match="timestep too small"):
+            loop.parallel(calls)

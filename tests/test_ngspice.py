@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_ngspice.py    batch runs fail on errors and failed measures
 # ------------------------------------------------------------------------------
+import threading
+
 import pytest
 
 from tools import ngspice
@@ -49,3 +51,11 @@ def test_cpu_is_this_run_alone(tmp_path):
     _, short = ngspice.run(RC.format(extra=""), tmp_path, "short")
     _, long = ngspice.run(RC.format(extra="").replace(".tran 1p 5n", ".tran 0.05p 5n"), tmp_path, "long")
     assert 0 < short < long
+
+
+def test_stop_kills_the_run(tmp_path):
+    stop = threading.Event()
+    stop.set()
+    slow = RC.format(extra="").replace(".tran 1p 5n", ".tran 0.001p 5n")
+    with pytest.raises(ngspice.SimulationError, match="a run in parallel failed"):
+        ngspice.run(slow, tmp_path, "slow", stop=stop)

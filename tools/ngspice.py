@@ -31,8 +31,12 @@ def environment(folder):
     return env
 
 
-def run(deck, folder, name, minutes=30):
-    """Write and run a deck. Returns (log text, CPU seconds of this run alone)."""
+def run(deck, folder, name, minutes=30, stop=None):
+    """Write and run a deck. Returns (log text, CPU seconds of this run alone).
+
+    stop is an optional threading.Event: once it is set, by a parallel run
+    that failed, this run is killed and fails too.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
@@ -52,6 +56,10 @@ def run(deck, folder, name, minutes=30):
                 os.killpg(child.pid, signal.SIGKILL)
                 os.wait4(child.pid, 0)
                 raise SimulationError(f"{path} ran past {minutes} minutes")
+            if stop is not None and stop.is_set():
+                os.killpg(child.pid, signal.SIGKILL)
+                os.wait4(child.pid, 0)
+                raise SimulationError(f"{path} stopped, because a run in parallel failed")
             time.sleep(0.2)
     child.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")

@@ -67,12 +67,11 @@ bench prints no figure there.
 | step_plus_start_ps, step_minus_start_ps | 11.6, -38.4 | 23.6, -26.4 | start of each step run |
 | vctrl_step_mv | 0.221 | 0.209 | filter charge difference at the end, over C1 + C2 |
 
-At tt the settling run holds the lock window with the TA enabled and the lock
-output high, but it has not settled by the 1 ps rule in 80 cycles, so locked
-is 0. The preset opens at pump-on there and kicks the ring about 3% fast, and
-the tail of that kick still drifts 0.13 ps a cycle. The step runs start 13 ps
-below their wanted ±25 ps at tt, because the C1 trim's effect on the divider
-phase is estimated; the difference of the two runs is 49.9 ps as set.
+The settling run crosses zero error after about 18 cycles, undershoots by
+about 7 ps and comes back over the zero's R1 C1 (220 ns), which is why it
+lasts 112 cycles. The step runs start away from their wanted ±25 ps, because
+the C1 trim's effect on the divider phase is estimated; that offset is common
+to both, and the difference of the two runs starts at 50 ps as set.
 
 power_mw is the mean over the last four cycles of both step runs, in lock at
 6.25 GHz, of the core and the logic's output buffers on their supply. It
@@ -144,11 +143,16 @@ The settling run keeps the reference buffer, TA, PFD, lock detector, bias,
 pump and filter on transistors and replaces the ring and divider by a phase
 integrator fitted to the ring at that corner (three points around the lock
 voltage in the chosen band). It starts from the preset, with C1 trimmed to
-the lock point and the preset opened at pump-on, and its start error of
-50 ps is set by the integrator's initial phase. It runs 80 compared cycles
-with the TA enabled and one pump leg, and it has settled when the means of
-its last two blocks of 16 cycles agree within 1 ps. spe_ps is the mean error
+the lock point and the preset opened five R1 C2 before pump-on, and its
+start error of 50 ps is set by the integrator's initial phase. It runs 112
+compared cycles with the TA enabled and one pump leg, and it has settled when
+the means of its last two blocks of 16 cycles agree within 1 ps. spe_ps is the mean error
 over its last 32 cycles.
+
+In every closed-loop deck the reference is a B-source without breakpoints
+(the tanh of the sine of a phase that is piecewise linear in time), because
+ngspice stopped with "timestep too small" on landing at the corners of a PWL
+source, and the kit cells are taken as transistors and capacitance only.
 
 The transistor runs hold the whole core and open the preset five R1 C2 before
 pump-on with the pump off, so that vctrl has settled onto C1 when the loop
@@ -163,7 +167,8 @@ before pump-on, so that the PFD pairs the edges as it does in lock. power_mw
 is the mean supply power of the core and the logic's output buffers over the
 last four cycles of both runs, and leaves out the logic itself. locked is 1
 only when the settling run locks and settles, the rings agree and the
-transistor runs pass.
+transistor runs pass. The two chains run in parallel, and the first
+run to fail stops the others, since the bench then prints no figure.
 
 ## 5. Documents
 
