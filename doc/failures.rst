@@ -316,3 +316,16 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    off draws picoamperes from vctrl, and the idle pump 4.3 nA. The settling
    run now lasts 112 compared cycles; at tt it settles (0.54 ps between the
    blocks) with spe 3.13 ps.
+
+7.16 Time step collapse where the logic's outputs change at ff
+   At ff the closed-loop decks still stop at 3 ps steps with "timestep too
+   small", now with no node named, 32 to 37 ps after a reference edge: the
+   settling run at 0.44 ns, the runs up to pump-on at 3.63 and 6.84 ns.
+   That is when the co-simulated logic's outputs change, 1 ps (adc_bridge)
+   plus 30 ps (d_cosim) after ref_clk. In a 5 ns copy of the deck the stop
+   moved with the d_cosim delay (25 ps: stopped at 0.43 ns), stayed with
+   slower dac_bridge ramps or an RC ahead of the kit buffers, and went with
+   a 2 ps adc_bridge delay or 2 ps steps. So it is ngspice landing on an
+   event time, like 7.14, not a node of the circuit. The runs up to pump-on
+   pass on their 1 ps retry; the settling run is not retried, so ff prints
+   no figure. Open: the lasting fix is not found yet.

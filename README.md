@@ -52,8 +52,8 @@ are fitted to the ring at that corner, and power_mw from the transistor runs.
 | power | loop.power_mw | at most 20 mW (tt) | 4.704 | | | schematic, transistor runs of the loop bench |
 
 The next table gives the loop bench's own figures behind locked, from the same
-run. At ff the settling run stops at 0.51 ns with "timestep too small", so the
-bench prints no figure there.
+run. At ff the settling run stops at 0.44 ns with "timestep too small", where
+the logic's outputs change, so the bench prints no figure there.
 
 | Figure | tt | ss | Meaning |
 |---|---|---|---|
