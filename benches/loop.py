@@ -403,10 +403,11 @@ def reference_phase(edges):
 def reference_source(vdd, edges):
     """The reference as a B-source: the tanh of the sine of a phase piecewise linear in time.
 
-    A PWL source makes each of its corners a breakpoint. ngspice cuts the
-    step to land on one, and a landing a few 1e-22 s short of a corner after
-    a logic event stopped the settling deck with "timestep too small"; this
-    source has no breakpoint. The tanh's gain gives 10 to 90% in EDGE_TIME.
+    A PWL source makes each of its corners a breakpoint, and the settling
+    deck stopped with "timestep too small" exactly on such corners, its
+    last step cut to an eighth of ngspice's smallest (snepll design
+    failures, 7.14). This source has no breakpoint. The tanh's gain gives
+    10 to 90% in EDGE_TIME.
     """
     gain = 2 * math.atanh(0.8) / (2 * math.pi * FREF * EDGE_TIME)
     knots = ", ".join(f"{time:.6e}, {phase:g}" for time, phase in reference_phase(edges))

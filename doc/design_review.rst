@@ -218,7 +218,7 @@ configuration.
      - serious
      - The ring is timed over the four cycles before pump-on, long after the
        band write, and locked needs the fitted ring within 1% of it.
-     - loop bench (ring_offset_pct, -0.096% at tt and -0.027% at ss); ff
+     - loop bench (ring_offset_pct, -0.097% at tt and -0.028% at ss); ff
        prints no figure yet
    * - FL-9
      - A d_cosim library that failed to load was not caught, so a deck

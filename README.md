@@ -47,8 +47,8 @@ are fitted to the ring at that corner, and power_mw from the transistor runs.
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.649 | 3.665 | 4.109 | schematic, ta bench |
-| spe_loop | loop.spe_ps | at most 20 ps | 8.66 (not settled) | 19.69 | no figure | schematic, settling run of the loop bench |
-| lock_typical, lock_corners | loop.locked | 1 | 0 | 1 | no figure | schematic, settling and transistor runs of the loop bench |
+| spe_loop | loop.spe_ps | at most 20 ps | 3.13 | 18.95 | no figure | schematic, settling run of the loop bench |
+| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | no figure | schematic, settling and transistor runs of the loop bench |
 | power | loop.power_mw | at most 20 mW (tt) | 4.704 | | | schematic, transistor runs of the loop bench |
 
 The next table gives the loop bench's own figures behind locked, from the same
@@ -57,14 +57,14 @@ the logic's outputs change, so the bench prints no figure there.
 
 | Figure | tt | ss | Meaning |
 |---|---|---|---|
-| settled | 0 | 1 | the means of the last two blocks of 16 cycles agree within 1 ps |
-| settle_drift_ps | 2.09 | 0.21 | difference of those two means |
+| settled | 1 | 1 | the means of the last two blocks of 16 cycles agree within 1 ps |
+| settle_drift_ps | 0.54 | 0.11 | difference of those two means |
 | lock_high | 1 | 1 | the logic's lock output at the end of the settling run |
-| ring_offset_pct | -0.096 | -0.027 | transistor ring against the fitted ring, at most 1% |
+| ring_offset_pct | -0.097 | -0.028 | transistor ring against the fitted ring, at most 1% |
 | count_ok | 1 | 1 | every compared cycle of both step runs holds N = 20 output cycles |
 | correction_ok | 1 | 1 | the step difference shrinks and the filter charge takes its sign |
-| step_difference_start_ps, end | 49.9, 23.4 | 50.0, 21.1 | phase-error difference of the +25 and -25 ps runs, first and mean of last three cycles |
-| step_plus_start_ps, step_minus_start_ps | 11.6, -38.4 | 23.6, -26.4 | start of each step run |
+| step_difference_start_ps, end | 50.0, 22.9 | 50.1, 21.0 | phase-error difference of the +25 and -25 ps runs, first and mean of last three cycles |
+| step_plus_start_ps, step_minus_start_ps | 35.7, -14.4 | 24.0, -26.1 | start of each step run |
 | vctrl_step_mv | 0.221 | 0.209 | filter charge difference at the end, over C1 + C2 |
 
 The settling run crosses zero error after about 18 cycles, undershoots by
@@ -117,22 +117,22 @@ pytest and matplotlib (requirements.txt).
 
 Each bench is a command that signoff runs once a corner. It reads the corner's
 header and the leaf-cell netlist, writes its own ngspice decks and prints
-"name = value" lines. The CPU times below were measured at tt on this design.
+"name = value" lines. The CPU times below are each bench's own, a corner.
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 381 to 431 s | 8 decks, 7 vctrl points each |
-| ta | 507 to 514 s | 2 decks over the input sweep |
-| loop | 5,830 s at tt and 6,411 s at ss, of which the settling chain 1,602 and 1,646 s and the transistor chain 4,010 and 4,492 s; at ff it stops on the settling run's time step | survey, pump and bias points, two settling runs up to pump-on and the settling run, in parallel with the transistor run up to pump-on and the two step runs |
-| make test | 114 s (wall) | pytest, RTL test in Icarus, co-simulation smoke run |
+| tuning | 288 to 313 s | 8 decks, 7 vctrl points each |
+| ta | 509 to 520 s | 2 decks over the input sweep |
+| loop | 6,217 s at tt and 7,043 s at ss, of which the settling chain 2,646 and 2,992 s and the transistor chain 3,382 and 3,821 s; at ff it stops on the settling run's time step and prints no CPU time | survey, pump and bias points, two settling runs up to pump-on and the settling run, in parallel with the transistor run up to pump-on and the two step runs |
+| make test | 62 s (pytest, wall) | pytest, RTL test in Icarus, co-simulation smoke run |
 
-These times were taken in CI with all benches sharing 8 cores. The loop
-bench runs its two chains in parallel, so it takes about 45 minutes of wall
-time at tt and ss. At ff the settling run stops at 0.51 ns, but the bench
-still waits for its transistor runs, whose 3 ps steps collapse and whose 1 ps
-retries run to the 30-minute deck limit. That makes ff the longest corner,
-and the whole of .ci/run took 82 minutes, over its 60-minute aim (see Closed
-loop in snepll design failures).
+These times were taken in one clean-clone run of .ci/run, with all benches
+sharing 8 cores. The loop bench runs its two chains in parallel, so it takes
+about 50 minutes of wall time at tt and ss, the settling chain being the
+longer. At ff the settling chain's runs up to pump-on pass on their 1 ps
+retries and its settling run stops at 0.44 ns; that failure stops the
+transistor chain's run up to pump-on, itself in its 1 ps retry, so ff ends
+after 23 minutes. The whole of .ci/run took 56 minutes.
 
 The whole core costs about 13 CPU-seconds per simulated ns at 3 ps steps, so a
 settled closed loop on transistors would take over an hour a corner. The loop
