@@ -328,4 +328,10 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    a 2 ps adc_bridge delay or 2 ps steps. So it is ngspice landing on an
    event time, like 7.14, not a node of the circuit. The runs up to pump-on
    pass on their 1 ps retry; the settling run is not retried, so ff prints
-   no figure. Open: the lasting fix is not found yet.
+   no figure. In the 5 ns copy the accepted points lie on an even 3 ps
+   grid up to the stop, and the logic's event list (eprint) ends with the
+   reference clock's adc_bridge event at 3.62986 ns, 1 ps after a grid
+   point; the stop comes on the step after 3.63186 ns. d_cosim's own code
+   shortens the step with temporary breakpoints when the logic answers
+   later than its delay, which is the next place to look. Open: the lasting
+   fix is not found yet.
