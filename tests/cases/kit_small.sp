@@ -1,6 +1,7 @@
-* Two made-up cells in the kit's extracted form, for tests/test_kitcells.py.
-* chain: one inverter whose input net is a resistor ladder a - 3 - 4 - gate,
-* with 1f, 2f and 3f to vss on its nodes and a 0.5f coupling cap.
+* Made-up cells in the kit's extracted form, for the tests of the kit cell flattening.
+* chain: one inverter whose input net runs through resistors from pin a to an
+* inner node and on to both gates, with 1f, 2f and 3f to vss on its nodes and a
+* 0.5f coupling cap from the inner node to y.
 .subckt CHAIN VSS VDD A Y
 M0 Y N_M0_g VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=0.1 $Y=0.1
 M1 Y N_M1_g VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=0.1 $Y=0.2
