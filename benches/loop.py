@@ -410,9 +410,8 @@ def reference_source(vdd, edges):
     10 to 90% in EDGE_TIME.
     """
     gain = 2 * math.atanh(0.8) / (2 * math.pi * FREF * EDGE_TIME)
-    knots = ", ".join(f"{time:.6e}, {phase:g}" for time, phase in reference_phase(edges))
+    words = [number for time, phase in reference_phase(edges) for number in (f"{time:.6e}", f"{phase:g}")]
     lines = [f"bref ref_src 0 v={vdd / 2:g}*(1+tanh({gain:.6g}*sin(2*pi*pwl(time,"]
-    words = knots.split(", ")
     for start in range(0, len(words), 8):
         lines.append("+ " + ", ".join(words[start:start + 8]) + ("," if start + 8 < len(words) else ")))))"))
     return "\n".join(lines)
@@ -802,7 +801,7 @@ def parallel(calls):
         futures = [pool.submit(stopping, *call) for call in calls]
     failures = [future.exception() for future in futures if future.exception()]
     if failures:
-        raise ([error for error in failures if "a run in parallel failed" not in str(error)] or failures)[0]
+        raise ([error for error in failures if not isinstance(error, ngspice.Stopped)] or failures)[0]
     return [future.result() for future in futures]
 
 

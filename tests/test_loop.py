@@ -288,7 +288,7 @@ def test_parallel_raises_the_real_failure_first_either_order(monkeypatch):
 
     def waiting():
         loop.STOP.wait(10)
-        raise loop.ngspice.SimulationError("deck stopped, because a run in parallel failed")
+        raise loop.ngspice.Stopped("deck stopped, because a run in parallel failed")
 
     for calls in ([(failing,), (waiting,)], [(waiting,), (failing,)]):
         monkeypatch.setattr(loop, "STOP", loop.threading.Event())

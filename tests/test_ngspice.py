@@ -57,5 +57,5 @@ def test_stop_kills_the_run(tmp_path):
     stop = threading.Event()
     stop.set()
     slow = RC.format(extra="").replace(".tran 1p 5n", ".tran 0.001p 5n")
-    with pytest.raises(ngspice.SimulationError, match="a run in parallel failed"):
+    with pytest.raises(ngspice.Stopped, match="a run in parallel failed"):
         ngspice.run(slow, tmp_path, "slow", stop=stop)

@@ -6,12 +6,12 @@
 
 Each kit cell is its transistors, coupling capacitors and one parasitic
 subcircuit (PM_...) a net, which holds that net's capacitors to ground and
-a network of 0.00001 to 20 Ohm resistors between its pins. With tens of
-cells in a deck those resistors, each in series with a few aF, leave time
-constants far below a femtosecond that stop the transient with "timestep
-too small". So each cell is flattened and every node that a resistor joins
-is merged into one: the cell keeps all of its capacitance and none of its
-wire resistance, which moves a gate delay by well under a picosecond.
+a network of 0.00001 to 20 Ohm resistors between its pins. The design takes
+extraction as capacitance only, so each cell is flattened and every node
+that a resistor joins is merged into one: the cell keeps all of its
+capacitance and none of its wire resistance. That also removes the
+10 uOhm resistors that once stalled the transient with tens of cells in a
+deck. What the merge does to a gate delay has not been measured apart.
 
 The kit's netlists also name transistors M..., but ngspice takes the
 BSIM-CMG OSDI model only on instances named N..., so each M line becomes N
@@ -28,7 +28,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap
 
 
 def subcircuits(text):
-    """Every subcircuit as (ports, body lines), keyed by its lower-case name."""
+    """Every subcircuit as (name, lower-case ports, split body lines), keyed by its lower-case name."""
     text = re.sub(r"\n\+", " ", text)
     text = re.sub(r"(?m)[ \t]+\$.*$", "", text)
     found = {}

@@ -20,6 +20,10 @@ class SimulationError(Exception):
     pass
 
 
+class Stopped(SimulationError):
+    """A run killed because a run beside it failed."""
+
+
 def environment(folder):
     """Run from the folder, with a start-up file there unless signoff gave one."""
     env = dict(os.environ)
@@ -52,14 +56,13 @@ def run(deck, folder, name, minutes=30, stop=None):
             pid, status, usage = os.wait4(child.pid, os.WNOHANG)
             if pid:
                 break
-            if time.monotonic() > deadline:
+            late, stopped = time.monotonic() > deadline, stop is not None and stop.is_set()
+            if late or stopped:
                 os.killpg(child.pid, signal.SIGKILL)
                 os.wait4(child.pid, 0)
-                raise SimulationError(f"{path} ran past {minutes} minutes")
-            if stop is not None and stop.is_set():
-                os.killpg(child.pid, signal.SIGKILL)
-                os.wait4(child.pid, 0)
-                raise SimulationError(f"{path} stopped, because a run in parallel failed")
+                if late:
+                    raise SimulationError(f"{path} ran past {minutes} minutes")
+                raise Stopped(f"{path} stopped, because a run in parallel failed")
             time.sleep(0.2)
     child.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
