@@ -1,3 +1,7 @@
+.. ------------------------------------------------------------------------------
+.. registers.rst    control logic registers and start-up sequence
+.. ------------------------------------------------------------------------------
+
 =========================
 snepll control registers
 =========================
@@ -10,76 +14,172 @@ The control logic (snepll_ctrl) runs on the buffered reference ref_clk at
 on the rising edge of ref_clk while reg_write is high, and reg_rdata shows the
 register selected by reg_addr without a clock. Every control to the analog
 core (band, div_n, ta_en, cp_hi, preset_en, pump_en, trim, cmp_clk, cmp_swap)
-changes on the falling edge after the write, half a cycle away from the edges
-that the TA and PFD compare.
+changes on the falling edge of ref_clk, half a cycle away from the edges that
+the TA and PFD compare. enable is synchronised to ref_clk.
 
 2. Register map
 ===============
 
 The registers are listed in the next table. Bits not listed read 0 and
-ignore writes, and so do addresses 0x5 to 0xF.
+ignore writes, and so do addresses 0x7 to 0xF.
 
-+---------+--------+------+-----------+-------+--------+------------------------------------------+
-| Address | Name   | Bits | Field     | Reset | Access | Description                              |
-+=========+========+======+===========+=======+========+==========================================+
-| 0x0     | CTRL   | 7    | manual    | 0     | RW     | 1 drives the core from this register     |
-|         |        +------+-----------+-------+--------+------------------------------------------+
-|         |        | 3    | ta_en     | 0     | RW     | 1 enables the TA (gain 4), 0 is bypass   |
-|         |        +------+-----------+-------+--------+------------------------------------------+
-|         |        | 2    | cp_hi     | 1     | RW     | 1 enables all four pump legs             |
-|         |        +------+-----------+-------+--------+------------------------------------------+
-|         |        | 1    | preset_en | 1     | RW     | 1 presets the filter voltage             |
-|         |        +------+-----------+-------+--------+------------------------------------------+
-|         |        | 0    | pump_en   | 0     | RW     | 1 enables the charge pump                |
-+---------+--------+------+-----------+-------+--------+------------------------------------------+
-| 0x1     | DIV    | 4:0  | n         | 20    | RW     | divide ratio N, 16 to 22 (div_n = N-16)  |
-+---------+--------+------+-----------+-------+--------+------------------------------------------+
-| 0x2     | BAND   | 2:0  | band      | 3     | RW     | oscillator band, 0 is the fastest        |
-+---------+--------+------+-----------+-------+--------+------------------------------------------+
-| 0x3     | TRIM   | 4:0  | trim      | 16    | RW     | output duty trim code, 16 is mid-scale   |
-+---------+--------+------+-----------+-------+--------+------------------------------------------+
-| 0x4     | STATUS | 1    | n_error   | 0     | W1C    | a write to DIV was refused               |
-|         |        +------+-----------+-------+--------+------------------------------------------+
-|         |        | 0    | lock      | 0     | RO     | copy of the lock output                  |
-+---------+--------+------+-----------+-------+--------+------------------------------------------+
++---------+-----------+------+-------------+-------+--------+------------------------------------------+
+| Address | Name      | Bits | Field       | Reset | Access | Description                              |
++=========+===========+======+=============+=======+========+==========================================+
+| 0x0     | CTRL      | 7    | manual      | 0     | RW     | 1 drives the core from this register     |
+|         |           +------+-------------+-------+--------+------------------------------------------+
+|         |           | 3    | ta_en       | 0     | RW     | manual: 1 enables the TA (gain 4)        |
+|         |           +------+-------------+-------+--------+------------------------------------------+
+|         |           | 2    | cp_hi       | 1     | RW     | manual: 1 enables all four pump legs     |
+|         |           +------+-------------+-------+--------+------------------------------------------+
+|         |           | 1    | preset_en   | 1     | RW     | manual: 1 presets the filter voltage     |
+|         |           +------+-------------+-------+--------+------------------------------------------+
+|         |           | 0    | pump_en     | 0     | RW     | manual: 1 enables the charge pump        |
++---------+-----------+------+-------------+-------+--------+------------------------------------------+
+| 0x1     | DIV       | 4:0  | n           | 20    | RW     | divide ratio N, 16 to 22 (div_n = N-16)  |
++---------+-----------+------+-------------+-------+--------+------------------------------------------+
+| 0x2     | BAND      | 2:0  | band        | 3     | RW     | manual band, 0 is the fastest; reads the |
+|         |           |      |             |       |        | band in use                              |
++---------+-----------+------+-------------+-------+--------+------------------------------------------+
+| 0x3     | TRIM      | 4:0  | trim        | 16    | RW     | manual duty trim code; reads the code in |
+|         |           |      |             |       |        | use                                      |
++---------+-----------+------+-------------+-------+--------+------------------------------------------+
+| 0x4     | STATUS    | 6    | ref_lost    | 0     | RO     | the watchdog sees no reference           |
+|         |           +------+-------------+-------+--------+------------------------------------------+
+|         |           | 5    | trim_done   | 0     | RO     | the duty trim has finished               |
+|         |           +------+-------------+-------+--------+------------------------------------------+
+|         |           | 4    | fallback    | 0     | RO     | locked with the TA left in bypass        |
+|         |           +------+-------------+-------+--------+------------------------------------------+
+|         |           | 3    | coarse_fail | 0     | RO     | no coarse lock within 512 cycles         |
+|         |           +------+-------------+-------+--------+------------------------------------------+
+|         |           | 2    | band_fail   | 0     | RO     | the nearer band misses by more than      |
+|         |           |      |             |       |        | THRESHOLD                                |
+|         |           +------+-------------+-------+--------+------------------------------------------+
+|         |           | 1    | n_error     | 0     | W1C    | a write to DIV was refused               |
+|         |           +------+-------------+-------+--------+------------------------------------------+
+|         |           | 0    | lock        | 0     | RO     | copy of the lock output                  |
++---------+-----------+------+-------------+-------+--------+------------------------------------------+
+| 0x5     | THRESHOLD | 7:0  | threshold   | 9     | RW     | band_fail limit in counts of 128 (7%)    |
++---------+-----------+------+-------------+-------+--------+------------------------------------------+
+| 0x6     | STATE     | 3:0  | state       | 0     | RO     | sequencer state, see section 4           |
++---------+-----------+------+-------------+-------+--------+------------------------------------------+
 
 The reset state leaves the loop open and safe: pump off, filter preset on,
 TA in bypass, pump in its high mode, N = 20 and band 3.
 
-3. Modes
-========
+3. Start-up sequence
+====================
+
+With CTRL.manual clear, a high level on enable starts the sequence below, and
+a low level returns the core to its reset state. Each step is given in
+reference cycles of 3.2 ns.
+
++-------+-----------+------------------------------------------------------------+---------------+
+| State | Name      | Action                                                     | Cycles        |
++=======+===========+============================================================+===============+
+| 1     | bias      | bias start-up, loop open, filter preset                    | 64            |
++-------+-----------+------------------------------------------------------------+---------------+
+| 2     | preset    | filter preset, div_n takes the value of DIV                | 64            |
++-------+-----------+------------------------------------------------------------+---------------+
+| 3     | search    | binary band search, three steps of 16 settling, 32 counted | 3 x 56        |
+|       |           | and 8 to read the count                                    |               |
++-------+-----------+------------------------------------------------------------+---------------+
+| 4     | neighbour | the result and the next slower band counted over 128       | 2 x 152       |
+|       |           | cycles each, the nearer kept                               |               |
++-------+-----------+------------------------------------------------------------+---------------+
+| 5     | release   | preset off with the pump still off                         | 16            |
++-------+-----------+------------------------------------------------------------+---------------+
+| 6     | coarse    | loop closed in bypass with four pump legs                  | to 32 in      |
+|       |           |                                                            | window        |
++-------+-----------+------------------------------------------------------------+---------------+
+| 7     | fine      | TA enabled with one pump leg                               | to 32 in      |
+|       |           |                                                            | window        |
++-------+-----------+------------------------------------------------------------+---------------+
+| 8     | locked    | lock high; duty trim runs once                             |               |
++-------+-----------+------------------------------------------------------------+---------------+
+| 9     | fail      | loop open with the filter preset (band_fail, coarse_fail)  |               |
++-------+-----------+------------------------------------------------------------+---------------+
+
+The band search keeps a bit while the divider count over 32 cycles is at
+least 32, so it ends on the slowest band that still reaches the target. That
+band and the next slower one bracket the target, and the one whose 128-cycle
+count is nearer to 128 is kept (0.8% a count). The divider edges are counted
+in the divider's own clock domain while a gate from the reference domain is
+high, and the count is read 8 cycles after the gate falls, when it no longer
+moves.
+
+The TA and the single pump leg are switched together on a falling reference
+edge. The steps before the loop closes take 616 cycles (1.97 us), so the
+coarse and fine steps have about 630 cycles left of the 4 us lock time.
+
+4. Special cases
+================
+
+The sequence handles the cases below.
+
++-------------------------------+------------------------------------------------------------+
+| Case                          | Response                                                   |
++===============================+============================================================+
+| nearer band misses by more    | band_fail set, loop left open                              |
+| than THRESHOLD                |                                                            |
++-------------------------------+------------------------------------------------------------+
+| no 32 in-window samples in    | coarse_fail set, loop opened                               |
+| 512 cycles of coarse lock     |                                                            |
++-------------------------------+------------------------------------------------------------+
+| no fine lock within 192       | TA back to bypass with four legs, fallback set, lock       |
+| cycles, or a second loss of   | asserted after 32 in-window samples in bypass              |
+| lock with the TA              |                                                            |
++-------------------------------+------------------------------------------------------------+
+| first loss of lock            | back to the fine count with the TA                         |
++-------------------------------+------------------------------------------------------------+
+| 8 divider edges without a     | lock and pump_en fall at once without the reference clock; |
+| reference edge                | on its return the loop reacquires in the same band from    |
+|                               | the coarse step, without the preset                        |
++-------------------------------+------------------------------------------------------------+
+| accepted write that changes N | lock cleared, sequence restarts at the preset; div_n       |
+|                               | changes one cycle after the pump has stopped               |
++-------------------------------+------------------------------------------------------------+
+
+The watchdog runs in the divider's clock domain and compares a 3-bit Gray
+count of reference cycles at each divider edge. The divider runs at 0.4 to
+2.4 times the reference across the bands, so the count cannot alias to a
+stopped reference.
+
+5. Duty trim
+============
+
+After the first lock the duty trim runs as two 5-bit successive
+approximations. The first takes the comparator straight and the second with
+its inputs swapped (cmp_swap high) and its decision inverted. Each decision
+waits 96 cycles for the detector's filters, raises cmp_clk for one cycle and
+reads cmp_out on the next rising edge. The trim code is the rounded mean of
+the two results, so the comparator's offset cancels. A higher code raises the
+duty of clk_t, and cmp_out is high (straight) when clk_t's duty exceeds
+clk_c's. The trim takes about 980 cycles (3.1 us) and is repeated only after
+enable or a change of N.
+
+6. Manual mode and divide ratio writes
+======================================
 
 With CTRL.manual set, the four CTRL control bits, BAND and TRIM drive the core
 directly. This is the mode used by the transistor loop run, which starts the
-loop from the preset by writing CTRL with preset_en low and pump_en high.
-
-With CTRL.manual clear, the start-up sequencer drives the core. The sequencer,
-band search, TA enable after coarse lock, fallback and duty trim are not part
-of this release, so the automatic mode holds the reset state of the four
-control bits and passes BAND and TRIM through.
-
-4. Divide ratio writes
-======================
+loop from the preset by writing CTRL with preset_en low and pump_en high. The
+watchdog does not act in this mode.
 
 A write to DIV with a value outside 16 to 22 is refused. N keeps its old
 value and STATUS.n_error is set. All eight data bits are compared, so a value
 such as 48 is refused even though its low five bits read 16. The flag stays
 set until a 1 is written to STATUS bit 1 or the block is reset.
 
-An accepted write that changes N clears lock and restarts the in-window count.
-Writing the value that N already holds, or a refused value, leaves lock as it
-is. In the automatic mode the same write will also return the sequence to the
-filter preset, with the loop opened before div_n changes.
-
-5. Lock monitor
+7. Lock monitor
 ===============
 
 The lock detector's flop settles within 0.6 ns after the rising reference
 edge, and it can also change just before that edge when div_clk leads.
 lock_sample is therefore captured on the falling edge of ref_clk, 1.6 ns after
 the rising edge, and the captured sample is counted on the next rising edge.
-Samples are counted only while pump_en is high, and lock is held low while the
-pump is off. The thresholds are given in the next table.
+Samples are counted only while pump_en is high, and each closed-loop step
+starts its own count. The thresholds are given in the next table.
 
 +----------------------------------------+---------+
 | Event                                  | Samples |

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// snepll_ctrl.sv    PLL control registers and lock monitor
+// snepll_ctrl.sv    PLL control registers, sequencer and lock monitor
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -28,48 +28,58 @@ module snepll_ctrl (
 );
 
     // ---------------------------------------------------------------------------
-    // Register map
+    // Register map and sequence constants
     // ---------------------------------------------------------------------------
 
-    localparam logic [3:0] ADDR_CTRL   = 4'h0;
-    localparam logic [3:0] ADDR_DIV    = 4'h1;
-    localparam logic [3:0] ADDR_BAND   = 4'h2;
-    localparam logic [3:0] ADDR_TRIM   = 4'h3;
-    localparam logic [3:0] ADDR_STATUS = 4'h4;
+    localparam logic [3:0] ADDR_CTRL      = 4'h0;
+    localparam logic [3:0] ADDR_DIV       = 4'h1;
+    localparam logic [3:0] ADDR_BAND      = 4'h2;
+    localparam logic [3:0] ADDR_TRIM      = 4'h3;
+    localparam logic [3:0] ADDR_STATUS    = 4'h4;
+    localparam logic [3:0] ADDR_THRESHOLD = 4'h5;
+    localparam logic [3:0] ADDR_STATE     = 4'h6;
 
-    localparam logic [4:0] N_MIN       = 5'd16;
-    localparam logic [4:0] N_MAX       = 5'd22;
-    localparam logic [4:0] N_RESET     = 5'd20;
-    localparam logic [2:0] BAND_RESET  = 3'd3;
-    localparam logic [4:0] TRIM_RESET  = 5'd16;
+    localparam logic [4:0] N_MIN           = 5'd16;
+    localparam logic [4:0] N_MAX           = 5'd22;
+    localparam logic [4:0] N_RESET         = 5'd20;
+    localparam logic [2:0] BAND_RESET      = 3'd3;
+    localparam logic [4:0] TRIM_RESET      = 5'd16;
+    localparam logic [7:0] THRESHOLD_RESET = 8'd9;      // 7% of a 128-cycle count
 
-    localparam int         LOCK_IN     = 32;
-    localparam int         LOCK_OUT    = 4;
-
-    // CTRL fields
-    logic manual_q;
-    logic ta_en_q;
-    logic cp_hi_q;
-    logic preset_en_q;
-    logic pump_en_q;
-
-    logic [4:0] n_q;
-    logic [2:0] band_q;
-    logic [4:0] trim_q;
-    logic       n_error_q;
+    localparam int LOCK_IN         = 32;
+    localparam int LOCK_OUT        = 4;
+    localparam int BIAS_CYCLES     = 64;
+    localparam int PRESET_CYCLES   = 64;
+    localparam int BAND_SETTLE     = 16;
+    localparam int SEARCH_COUNT    = 32;
+    localparam int NEIGHBOUR_COUNT = 128;
+    localparam int RELEASE_CYCLES  = 16;
+    localparam int COARSE_TIMEOUT  = 512;
+    localparam int FINE_TIMEOUT    = 192;
+    localparam int TRIM_SETTLE     = 96;
+    localparam int WATCHDOG_EDGES  = 8;
+    localparam int COUNT_SETTLE    = 8;
 
     // ---------------------------------------------------------------------------
     // Register writes
     // ---------------------------------------------------------------------------
 
-    logic write_ctrl, write_div, write_band, write_trim, write_status;
+    logic       manual_q, ta_en_q, cp_hi_q, preset_en_q, pump_en_q;
+    logic [4:0] n_q;
+    logic [2:0] band_q;
+    logic [4:0] trim_q;
+    logic [7:0] threshold_q;
+    logic       n_error_q;
+
+    logic write_ctrl, write_div, write_band, write_trim, write_status, write_threshold;
     logic n_valid, n_accept, n_restart;
 
-    assign write_ctrl   = reg_write && (reg_addr == ADDR_CTRL);
-    assign write_div    = reg_write && (reg_addr == ADDR_DIV);
-    assign write_band   = reg_write && (reg_addr == ADDR_BAND);
-    assign write_trim   = reg_write && (reg_addr == ADDR_TRIM);
-    assign write_status = reg_write && (reg_addr == ADDR_STATUS);
+    assign write_ctrl      = reg_write && (reg_addr == ADDR_CTRL);
+    assign write_div       = reg_write && (reg_addr == ADDR_DIV);
+    assign write_band      = reg_write && (reg_addr == ADDR_BAND);
+    assign write_trim      = reg_write && (reg_addr == ADDR_TRIM);
+    assign write_status    = reg_write && (reg_addr == ADDR_STATUS);
+    assign write_threshold = reg_write && (reg_addr == ADDR_THRESHOLD);
 
     // Compare all eight bits, so 48 (16 in the low five bits) is refused too.
     assign n_valid   = (reg_wdata >= {3'b000, N_MIN}) && (reg_wdata <= {3'b000, N_MAX});
@@ -86,6 +96,7 @@ module snepll_ctrl (
             n_q         <= N_RESET;
             band_q      <= BAND_RESET;
             trim_q      <= TRIM_RESET;
+            threshold_q <= THRESHOLD_RESET;
             n_error_q   <= 1'b0;
         end else begin
             if (write_ctrl) begin
@@ -109,91 +120,81 @@ module snepll_ctrl (
 
             if (write_trim)
                 trim_q <= reg_wdata[4:0];
+
+            if (write_threshold)
+                threshold_q <= reg_wdata;
         end
     end
 
     // ---------------------------------------------------------------------------
-    // Start-up sequencer
+    // Divider clock domain
     // ---------------------------------------------------------------------------
 
-    // The automatic mode is not built yet. Until it is, CTRL.manual = 0 holds the
-    // analog core in its reset state (loop open, filter preset, TA bypassed, all
-    // four pump legs selected) and enable, div_clk and cmp_out are not read.
-    //
-    // Sequence: bias wait, vctrl preset with the loop open, band search, coarse
-    // lock in bypass, TA enable with one pump leg, lock count, duty trim. The
-    // band search counts div_clk, the watchdog runs on div_clk, and the duty
-    // trim drives cmp_clk and cmp_swap and reads cmp_out.
-    //
-    // N change rule: an accepted write that changes N while the loop is running
-    // clears lock and restarts the in-window count (built below for both modes).
-    // In the automatic mode it also returns the sequence to the preset step,
-    // opening the loop first and updating div_n only while the loop is open, so
-    // the divider never changes ratio with the pump enabled.
+    // The band search counts divider edges while a gate from the reference
+    // domain is high, and reads the count once it has stopped. The watchdog
+    // counts divider edges since the reference's Gray counter last moved, so
+    // it keeps running when the reference stops. The divider runs at 0.4 to
+    // 2.4 times the reference, so a 3-bit counter cannot alias to a stop.
+    logic [9:0] div_count;
+    logic [1:0] gate_sync;
+    logic [2:0] ref_gray, ref_gray_meta, ref_gray_sync, ref_gray_last;
+    logic [3:0] watchdog;
+    logic       count_gate, gate_last, ref_lost;
 
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic unused_inputs;
-    assign unused_inputs = enable ^ div_clk ^ cmp_out;
-    /* verilator lint_on UNUSEDSIGNAL */
-
-    logic       seq_ta_en, seq_cp_hi, seq_preset_en, seq_pump_en;
-    logic       seq_cmp_clk, seq_cmp_swap;
-    logic [2:0] seq_band;
-    logic [4:0] seq_trim;
-
-    assign seq_ta_en     = 1'b0;
-    assign seq_cp_hi     = 1'b1;
-    assign seq_preset_en = 1'b1;
-    assign seq_pump_en   = 1'b0;
-    assign seq_band      = band_q;
-    assign seq_trim      = trim_q;
-    assign seq_cmp_clk   = 1'b0;
-    assign seq_cmp_swap  = 1'b0;
-
-    // ---------------------------------------------------------------------------
-    // Analog control launch
-    // ---------------------------------------------------------------------------
-
-    // Every control to the core changes on the falling edge of ref_clk, half a
-    // cycle away from the TA and PFD comparing rising edges.
-    always_ff @(negedge ref_clk or negedge rst_n) begin
+    always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
-            band      <= BAND_RESET;
-            div_n     <= N_RESET[3:0];
-            ta_en     <= 1'b0;
-            cp_hi     <= 1'b1;
-            preset_en <= 1'b1;
-            pump_en   <= 1'b0;
-            trim      <= TRIM_RESET;
-            cmp_clk   <= 1'b0;
-            cmp_swap  <= 1'b0;
+            div_count     <= '0;
+            gate_sync     <= '0;
+            gate_last     <= 1'b0;
+            ref_gray_meta <= '0;
+            ref_gray_sync <= '0;
+            ref_gray_last <= '0;
+            watchdog      <= '0;
+            ref_lost      <= 1'b0;
         end else begin
-            div_n <= n_q[3:0];
-            if (manual_q) begin
-                band      <= band_q;
-                ta_en     <= ta_en_q;
-                cp_hi     <= cp_hi_q;
-                preset_en <= preset_en_q;
-                pump_en   <= pump_en_q;
-                trim      <= trim_q;
-                cmp_clk   <= 1'b0;
-                cmp_swap  <= 1'b0;
+            gate_sync <= {gate_sync[0], count_gate};
+            gate_last <= gate_sync[1];
+            if (gate_sync[1])
+                div_count <= gate_last ? div_count + 10'd1 : 10'd1;
+
+            ref_gray_meta <= ref_gray;
+            ref_gray_sync <= ref_gray_meta;
+            ref_gray_last <= ref_gray_sync;
+            if (ref_gray_sync != ref_gray_last) begin
+                watchdog <= '0;
+                ref_lost <= 1'b0;
+            end else if (watchdog != 4'(WATCHDOG_EDGES)) begin
+                watchdog <= watchdog + 4'd1;
             end else begin
-                band      <= seq_band;
-                ta_en     <= seq_ta_en;
-                cp_hi     <= seq_cp_hi;
-                preset_en <= seq_preset_en;
-                pump_en   <= seq_pump_en;
-                trim      <= seq_trim;
-                cmp_clk   <= seq_cmp_clk;
-                cmp_swap  <= seq_cmp_swap;
+                ref_lost <= 1'b1;
             end
         end
     end
 
     // ---------------------------------------------------------------------------
-    // Lock monitor
+    // Reference domain inputs
     // ---------------------------------------------------------------------------
+
+    // div_count is read only after the gate has been low for COUNT_SETTLE
+    // cycles, when it no longer moves, so it needs no synchroniser.
+    logic [2:0] ref_count;
+    logic [1:0] enable_sync, lost_sync;
+    logic       lost_seen;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ref_count   <= '0;
+            enable_sync <= '0;
+            lost_sync   <= '0;
+        end else begin
+            ref_count   <= ref_count + 3'd1;
+            enable_sync <= {enable_sync[0], enable};
+            lost_sync   <= {lost_sync[0], ref_lost};
+        end
+    end
+
+    assign ref_gray  = ref_count ^ (ref_count >> 1);
+    assign lost_seen = lost_sync[1];
 
     // The detector flop settles within 0.6 ns of the rising reference edge, but
     // with div_clk leading it can also toggle just before that edge. Capture it
@@ -207,39 +208,386 @@ module snepll_ctrl (
             window_q <= lock_sample;
     end
 
-    logic [4:0] in_count;
-    logic [1:0] out_count;
+    // ---------------------------------------------------------------------------
+    // In-window runs
+    // ---------------------------------------------------------------------------
 
-    // One sample counts at each rising edge while pump_en is high.
+    // Runs of consecutive in-window and out-of-window samples, one sample at
+    // each rising edge while the pump runs. in_full and out_full mark the
+    // sample that completes a run of LOCK_IN or LOCK_OUT.
+    logic [4:0] in_run;
+    logic [1:0] out_run;
+    logic       run_clear, in_full, out_full;
+
+    assign in_full  = pump_en && !run_clear && window_q && (in_run == 5'(LOCK_IN - 1));
+    assign out_full = pump_en && !run_clear && !window_q && (out_run == 2'(LOCK_OUT - 1));
+
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            in_count  <= '0;
-            out_count <= '0;
-            lock      <= 1'b0;
-        end else if (!pump_en || n_restart) begin
-            in_count  <= '0;
-            out_count <= '0;
-            lock      <= 1'b0;
-        end else if (!lock) begin
-            out_count <= '0;
-            if (!window_q)
-                in_count <= '0;
-            else if (in_count == 5'(LOCK_IN - 1)) begin
-                in_count <= '0;
-                lock     <= 1'b1;
-            end else
-                in_count <= in_count + 5'd1;
+            in_run  <= '0;
+            out_run <= '0;
+        end else if (!pump_en || run_clear) begin
+            in_run  <= '0;
+            out_run <= '0;
+        end else if (window_q) begin
+            out_run <= '0;
+            if (!in_full)
+                in_run <= in_run + 5'd1;
         end else begin
-            in_count <= '0;
-            if (window_q)
-                out_count <= '0;
-            else if (out_count == 2'(LOCK_OUT - 1)) begin
-                out_count <= '0;
-                lock      <= 1'b0;
-            end else
-                out_count <= out_count + 2'd1;
+            in_run <= '0;
+            if (!out_full)
+                out_run <= out_run + 2'd1;
         end
     end
+
+    // ---------------------------------------------------------------------------
+    // Manual lock monitor
+    // ---------------------------------------------------------------------------
+
+    logic manual_lock;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            manual_lock <= 1'b0;
+        else if (!pump_en || n_restart)
+            manual_lock <= 1'b0;
+        else if (!manual_lock && in_full)
+            manual_lock <= 1'b1;
+        else if (manual_lock && out_full)
+            manual_lock <= 1'b0;
+    end
+
+    // ---------------------------------------------------------------------------
+    // Sequencer
+    // ---------------------------------------------------------------------------
+
+    typedef enum logic [3:0] {
+        S_OFF, S_BIAS, S_PRESET, S_SEARCH, S_NEIGHBOUR, S_RELEASE, S_COARSE, S_FINE, S_LOCKED, S_FAIL
+    } state_t;
+
+    state_t     state;
+    logic [9:0] timer, count_a, window_count;
+    logic [2:0] search_band, search_bit, base_band, search_next;
+    logic       neighbour;
+    logic       seq_lock, band_fail, coarse_fail, fallback, second_loss;
+    logic       running, loop_closed;
+    logic [8:0] error_a, error_b, error_kept;
+
+    assign running      = enable_sync[1] && !manual_q;
+    assign loop_closed  = state == S_COARSE || state == S_FINE || state == S_LOCKED;
+    assign window_count = div_count;
+    assign search_next  = (window_count < 10'(SEARCH_COUNT)) ? search_band & ~search_bit : search_band;
+
+    // The runs restart on the first cycle of each closed-loop phase, so every
+    // phase counts its own samples.
+    assign run_clear = n_restart || ((state == S_COARSE || state == S_FINE) && timer == '0);
+
+    function automatic logic [8:0] distance(input logic [9:0] count, input logic [9:0] target);
+        logic [9:0] difference;
+        difference = (count > target) ? count - target : target - count;
+        return (difference > 10'd511) ? 9'd511 : difference[8:0];
+    endfunction
+
+    assign error_a    = distance(count_a, 10'(NEIGHBOUR_COUNT));
+    assign error_b    = distance(window_count, 10'(NEIGHBOUR_COUNT));
+    assign error_kept = (error_b < error_a) ? error_b : error_a;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= S_OFF;
+            timer       <= '0;
+            count_a     <= '0;
+            search_band <= BAND_RESET;
+            search_bit  <= '0;
+            base_band   <= '0;
+            neighbour   <= 1'b0;
+            seq_lock    <= 1'b0;
+            band_fail   <= 1'b0;
+            coarse_fail <= 1'b0;
+            fallback    <= 1'b0;
+            second_loss <= 1'b0;
+        end else if (!running) begin
+            state    <= S_OFF;
+            timer    <= '0;
+            seq_lock <= 1'b0;
+        end else if (n_restart && state != S_OFF && state != S_BIAS) begin
+            state       <= S_PRESET;
+            timer       <= '0;
+            seq_lock    <= 1'b0;
+            band_fail   <= 1'b0;
+            coarse_fail <= 1'b0;
+            fallback    <= 1'b0;
+            second_loss <= 1'b0;
+        end else if (lost_seen && (state == S_RELEASE || loop_closed)) begin
+            // Reacquire in the same band, without the preset.
+            state       <= S_COARSE;
+            timer       <= '0;
+            seq_lock    <= 1'b0;
+            fallback    <= 1'b0;
+            second_loss <= 1'b0;
+        end else if (lost_seen && (state == S_PRESET || state == S_SEARCH || state == S_NEIGHBOUR)) begin
+            state <= S_PRESET;
+            timer <= '0;
+        end else begin
+            timer <= timer + 10'd1;
+            case (state)
+                S_OFF: begin
+                    state       <= S_BIAS;
+                    timer       <= '0;
+                    band_fail   <= 1'b0;
+                    coarse_fail <= 1'b0;
+                    fallback    <= 1'b0;
+                    second_loss <= 1'b0;
+                end
+
+                S_BIAS:
+                    if (timer == 10'(BIAS_CYCLES - 1)) begin
+                        state <= S_PRESET;
+                        timer <= '0;
+                    end
+
+                S_PRESET:
+                    if (timer == 10'(PRESET_CYCLES - 1)) begin
+                        state       <= S_SEARCH;
+                        timer       <= '0;
+                        search_bit  <= 3'b100;
+                        search_band <= 3'b100;
+                    end
+
+                // Binary search for the slowest band that still reaches the
+                // target (band 0 is the fastest): keep a bit while the count
+                // is at least the target.
+                S_SEARCH:
+                    if (timer == 10'(BAND_SETTLE + SEARCH_COUNT + COUNT_SETTLE - 1)) begin
+                        timer <= '0;
+                        if (search_bit == 3'b001) begin
+                            state       <= S_NEIGHBOUR;
+                            neighbour   <= 1'b0;
+                            search_band <= search_next;
+                        end else begin
+                            search_bit  <= search_bit >> 1;
+                            search_band <= search_next | (search_bit >> 1);
+                        end
+                    end
+
+                // The result and the next slower band bracket the target. Count
+                // both over 128 cycles and keep the nearer.
+                S_NEIGHBOUR: begin
+                    if (timer == '0 && !neighbour)
+                        base_band <= (search_band == 3'd7) ? 3'd6 : search_band;
+                    if (timer == 10'(BAND_SETTLE + NEIGHBOUR_COUNT + COUNT_SETTLE - 1)) begin
+                        timer <= '0;
+                        if (!neighbour) begin
+                            count_a   <= window_count;
+                            neighbour <= 1'b1;
+                        end else begin
+                            search_band <= (error_b < error_a) ? base_band + 3'd1 : base_band;
+                            if (error_kept > {1'b0, threshold_q}) begin
+                                state     <= S_FAIL;
+                                band_fail <= 1'b1;
+                            end else
+                                state <= S_RELEASE;
+                        end
+                    end
+                end
+
+                // Preset off for five R1 C2 before the pump starts.
+                S_RELEASE:
+                    if (timer == 10'(RELEASE_CYCLES - 1)) begin
+                        state <= S_COARSE;
+                        timer <= '0;
+                    end
+
+                S_COARSE:
+                    if (in_full) begin
+                        state <= S_FINE;
+                        timer <= '0;
+                    end else if (timer == 10'(COARSE_TIMEOUT - 1)) begin
+                        state       <= S_FAIL;
+                        coarse_fail <= 1'b1;
+                    end
+
+                S_FINE:
+                    if (in_full) begin
+                        state    <= S_LOCKED;
+                        seq_lock <= 1'b1;
+                    end else if (timer == 10'(FINE_TIMEOUT - 1)) begin
+                        timer <= '0;
+                        if (fallback)
+                            state <= S_COARSE;
+                        else
+                            fallback <= 1'b1;
+                    end
+
+                S_LOCKED: begin
+                    timer <= timer;
+                    if (out_full) begin
+                        state    <= S_FINE;
+                        timer    <= '0;
+                        seq_lock <= 1'b0;
+                        if (!fallback) begin
+                            second_loss <= 1'b1;
+                            fallback    <= second_loss;
+                        end
+                    end
+                end
+
+                S_FAIL:
+                    timer <= timer;
+
+                default:
+                    state <= S_OFF;
+            endcase
+        end
+    end
+
+    // Count gate, one cycle late after the settling so it launches from a flop
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            count_gate <= 1'b0;
+        else if (state == S_SEARCH)
+            count_gate <= timer >= 10'(BAND_SETTLE) && timer < 10'(BAND_SETTLE + SEARCH_COUNT);
+        else if (state == S_NEIGHBOUR)
+            count_gate <= timer >= 10'(BAND_SETTLE) && timer < 10'(BAND_SETTLE + NEIGHBOUR_COUNT);
+        else
+            count_gate <= 1'b0;
+    end
+
+    // ---------------------------------------------------------------------------
+    // Duty trim
+    // ---------------------------------------------------------------------------
+
+    // Two successive approximations after lock, one with the comparator
+    // inputs straight and one swapped with its decision inverted. The code is
+    // the rounded mean of the two, so the comparator's offset cancels. A
+    // higher code raises the duty of clk_t, and cmp_out is high (straight)
+    // when clk_t's duty exceeds clk_c's.
+    logic [4:0] trim_code, trim_bit, trim_first, trim_result, trim_decided;
+    logic [6:0] trim_timer;
+    logic       trim_pass, trim_done, trim_clock, too_high;
+    logic [5:0] trim_sum;
+    logic [4:0] trim_mean;
+
+    assign too_high     = trim_pass ? !cmp_out : cmp_out;
+    assign trim_decided = too_high ? trim_code : trim_code | trim_bit;
+    assign trim_sum     = {1'b0, trim_first} + {1'b0, trim_decided} + 6'd1;
+    assign trim_mean    = 5'(trim_sum >> 1);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim_code   <= '0;
+            trim_bit    <= 5'b10000;
+            trim_first  <= '0;
+            trim_result <= TRIM_RESET;
+            trim_timer  <= '0;
+            trim_pass   <= 1'b0;
+            trim_done   <= 1'b0;
+            trim_clock  <= 1'b0;
+        end else if (state == S_OFF || state == S_PRESET) begin
+            trim_code   <= '0;
+            trim_bit    <= 5'b10000;
+            trim_result <= TRIM_RESET;
+            trim_timer  <= '0;
+            trim_pass   <= 1'b0;
+            trim_done   <= 1'b0;
+            trim_clock  <= 1'b0;
+        end else if (state != S_LOCKED || trim_done) begin
+            trim_timer <= '0;
+            trim_clock <= 1'b0;
+        end else if (trim_clock) begin
+            trim_clock <= 1'b0;
+            trim_timer <= '0;
+            trim_code  <= trim_decided;
+            if (trim_bit != 5'b00001)
+                trim_bit <= trim_bit >> 1;
+            else if (!trim_pass) begin
+                trim_first <= trim_decided;
+                trim_code  <= '0;
+                trim_bit   <= 5'b10000;
+                trim_pass  <= 1'b1;
+            end else begin
+                trim_result <= trim_mean;
+                trim_done   <= 1'b1;
+            end
+        end else if (trim_timer == 7'(TRIM_SETTLE - 1)) begin
+            trim_clock <= 1'b1;
+        end else begin
+            trim_timer <= trim_timer + 7'd1;
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Sequencer outputs
+    // ---------------------------------------------------------------------------
+
+    logic       seq_ta_en, seq_cp_hi, seq_preset_en, seq_pump_en;
+    logic [2:0] seq_band;
+    logic [4:0] seq_trim;
+    logic       ta_mode, trimming;
+
+    assign ta_mode       = (state == S_FINE || state == S_LOCKED) && !fallback;
+    assign trimming      = state == S_LOCKED && !trim_done;
+
+    assign seq_preset_en = !loop_closed && state != S_RELEASE;
+    assign seq_pump_en   = loop_closed;
+    assign seq_ta_en     = ta_mode;
+    assign seq_cp_hi     = !ta_mode;
+    assign seq_band      = (state == S_OFF || state == S_BIAS || state == S_PRESET) ? BAND_RESET
+                         : (state == S_NEIGHBOUR) ? base_band + {2'b00, neighbour}
+                         : search_band;
+    assign seq_trim      = trimming ? (trim_code | trim_bit) : trim_result;
+
+    // ---------------------------------------------------------------------------
+    // Analog control launch
+    // ---------------------------------------------------------------------------
+
+    // Every control to the core changes on the falling edge of ref_clk, half a
+    // cycle away from the TA and PFD comparing rising edges. In the automatic
+    // mode div_n follows the register only a cycle after the pump has stopped.
+    logic pump_launch;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            band        <= BAND_RESET;
+            div_n       <= N_RESET[3:0];
+            ta_en       <= 1'b0;
+            cp_hi       <= 1'b1;
+            preset_en   <= 1'b1;
+            pump_launch <= 1'b0;
+            trim        <= TRIM_RESET;
+            cmp_clk     <= 1'b0;
+            cmp_swap    <= 1'b0;
+        end else if (manual_q) begin
+            div_n       <= n_q[3:0];
+            band        <= band_q;
+            ta_en       <= ta_en_q;
+            cp_hi       <= cp_hi_q;
+            preset_en   <= preset_en_q;
+            pump_launch <= pump_en_q;
+            trim        <= trim_q;
+            cmp_clk     <= 1'b0;
+            cmp_swap    <= 1'b0;
+        end else begin
+            if (!loop_closed && !pump_launch)
+                div_n <= n_q[3:0];
+            band        <= seq_band;
+            ta_en       <= seq_ta_en;
+            cp_hi       <= seq_cp_hi;
+            preset_en   <= seq_preset_en;
+            pump_launch <= seq_pump_en;
+            trim        <= seq_trim;
+            cmp_clk     <= trim_clock;
+            cmp_swap    <= trimming && trim_pass;
+        end
+    end
+
+    // The watchdog acts without the reference clock: with the reference gone
+    // the pump stops and lock falls at once, in the automatic mode.
+    logic watchdog_stop;
+
+    assign watchdog_stop = ref_lost && !manual_q;
+    assign pump_en       = pump_launch && !watchdog_stop;
+    assign lock          = (manual_q ? manual_lock : seq_lock) && !watchdog_stop;
 
     // ---------------------------------------------------------------------------
     // Register reads
@@ -247,12 +595,15 @@ module snepll_ctrl (
 
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:   reg_rdata = {manual_q, 3'b000, ta_en_q, cp_hi_q, preset_en_q, pump_en_q};
-            ADDR_DIV:    reg_rdata = {3'b000, n_q};
-            ADDR_BAND:   reg_rdata = {5'b00000, band_q};
-            ADDR_TRIM:   reg_rdata = {3'b000, trim_q};
-            ADDR_STATUS: reg_rdata = {6'b000000, n_error_q, lock};
-            default:     reg_rdata = 8'h00;
+            ADDR_CTRL:      reg_rdata = {manual_q, 3'b000, ta_en_q, cp_hi_q, preset_en_q, pump_en_q};
+            ADDR_DIV:       reg_rdata = {3'b000, n_q};
+            ADDR_BAND:      reg_rdata = {5'b00000, band};
+            ADDR_TRIM:      reg_rdata = {3'b000, trim};
+            ADDR_STATUS:    reg_rdata = {1'b0, ref_lost, trim_done, fallback, coarse_fail, band_fail,
+                                         n_error_q, lock};
+            ADDR_THRESHOLD: reg_rdata = threshold_q;
+            ADDR_STATE:     reg_rdata = {4'b0000, state};
+            default:        reg_rdata = 8'h00;
         endcase
     end
 

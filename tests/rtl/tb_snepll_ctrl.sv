@@ -13,6 +13,14 @@ module tb_snepll_ctrl;
     localparam logic [3:0] ADDR_BAND   = 4'h2;
     localparam logic [3:0] ADDR_TRIM   = 4'h3;
     localparam logic [3:0] ADDR_STATUS = 4'h4;
+    localparam logic [3:0] ADDR_STATE  = 4'h6;
+
+    // STATUS bits
+    localparam int LOCK_BIT        = 0;
+    localparam int BAND_FAIL_BIT   = 2;
+    localparam int COARSE_FAIL_BIT = 3;
+    localparam int FALLBACK_BIT    = 4;
+    localparam int TRIM_DONE_BIT   = 5;
 
     // CTRL values
     localparam logic [7:0] CTRL_RESET  = 8'h06;
@@ -62,7 +70,54 @@ module tb_snepll_ctrl;
         .lock       (lock)
     );
 
-    always #(PERIOD / 2) ref_clk = ~ref_clk;
+    bit ref_running = 1'b1;
+
+    always begin
+        #(PERIOD / 2);
+        if (ref_running)
+            ref_clk = ~ref_clk;
+    end
+
+    // ---------------------------------------------------------------------------
+    // Stand-in for the analog core
+    // ---------------------------------------------------------------------------
+
+    // Ring frequency of each band at the preset vctrl, 11.5% apart, and the
+    // divider running at ring / N. The detector reads in window a few cycles
+    // after the loop closes, separately in bypass and with the TA.
+    real band_ghz[8] = '{9.350, 8.386, 7.521, 6.745, 6.050, 5.426, 4.866, 4.364};
+    real ring_scale = 1.0;
+    bit  model_window = 1'b0;
+    bit  window_bypass = 1'b1;
+    bit  window_ta = 1'b1;
+    int  closed_cycles = 0;
+    real duty_offset_pct = 0.0;
+    real comparator_offset_pct = 0.0;
+
+    // The ring idles until the launch flops leave x after reset.
+    always begin
+        if ((^{div_n, band}) === 1'bx)
+            #1.0;
+        else
+            #(1.0 * (div_n + 16) / (band_ghz[band] * ring_scale) / 2.0);
+        div_clk = ~div_clk;
+    end
+
+    always @(posedge ref_clk) begin
+        closed_cycles = pump_en ? closed_cycles + 1 : 0;
+        if (model_window)
+            lock_sample <= #0.5 pump_en && closed_cycles > 4 && (ta_en ? window_ta : window_bypass);
+    end
+
+    // Duty of clk_t against the trim code, and a comparator whose offset
+    // moves its threshold; cmp_swap exchanges its inputs.
+    function automatic real duty_pct(input logic [4:0] code);
+        return 50.0 + duty_offset_pct + 0.625 * (real'(code) - 16.0);
+    endfunction
+
+    always @(posedge cmp_clk)
+        cmp_out <= #0.3 cmp_swap ? (50.0 - duty_pct(trim) + comparator_offset_pct > 0.0)
+                                 : (duty_pct(trim) - 50.0 + comparator_offset_pct > 0.0);
 
     // ---------------------------------------------------------------------------
     // Helpers
@@ -121,6 +176,29 @@ module tb_snepll_ctrl;
 
     task automatic clear_error();
         write_register(ADDR_STATUS, 8'h02);
+    endtask
+
+    logic [7:0] status;
+
+    task automatic read_status();
+        read_register(ADDR_STATUS, status);
+    endtask
+
+    // Reset, then run the automatic sequence with the stand-in core.
+    task automatic start_sequence(input logic [7:0] n_value);
+        enable = 1'b0;
+        model_window = 1'b1;
+        apply_reset();
+        write_register(ADDR_DIV, n_value);
+        enable = 1'b1;
+    endtask
+
+    task automatic cycles_until_lock(input int limit, output int cycles);
+        cycles = 0;
+        while (lock !== 1'b1 && cycles < limit) begin
+            @(posedge ref_clk) #0.1;
+            cycles++;
+        end
     endtask
 
     task automatic apply_reset();
@@ -321,6 +399,202 @@ module tb_snepll_ctrl;
         check(outputs_known(), "no unknown output at the end");
     endtask
 
+
+    // ---------------------------------------------------------------------------
+    // Sequencer cases
+    // ---------------------------------------------------------------------------
+
+    // 4 us is 1250 reference cycles.
+    task automatic test_cold_start(input logic [7:0] n_value, input logic [2:0] expected_band);
+        int cycles;
+        bit preset_seen, pump_seen_early;
+
+        start_sequence(n_value);
+        preset_seen = 1'b0;
+        pump_seen_early = 1'b0;
+        repeat (500) begin
+            @(posedge ref_clk) #0.1;
+            preset_seen |= preset_en;
+            pump_seen_early |= pump_en;
+        end
+        check(preset_seen && !pump_seen_early,
+              $sformatf("N = %0d: loop open with the preset during bias wait and search", n_value));
+
+        cycles_until_lock(1500, cycles);
+        cycles += 500;
+        check(lock === 1'b1, $sformatf("N = %0d: cold start reaches lock", n_value));
+        check(cycles <= 1250, $sformatf("N = %0d: lock within 1250 cycles (took %0d)", n_value, cycles));
+        check(band == expected_band, $sformatf("N = %0d: band %0d kept (got %0d)", n_value, expected_band, band));
+        check(ta_en && !cp_hi && pump_en && !preset_en, $sformatf("N = %0d: TA mode with one pump leg", n_value));
+        check(div_n == 4'(n_value - 8'd16), $sformatf("N = %0d: divider ratio applied", n_value));
+        read_status();
+        check(!status[FALLBACK_BIT] && !status[BAND_FAIL_BIT], "no flag on a normal lock");
+    endtask
+
+    task automatic test_gap_between_bands();
+        int cycles;
+
+        // 6.25 GHz lies 4.7% above band 4 and 6.3% below band 3 after the
+        // first scale, and 6.6% above band 4 and 4.1% below band 3 after
+        // the second.
+        ring_scale = 0.985;
+        start_sequence(8'd20);
+        cycles_until_lock(1800, cycles);
+        check(lock === 1'b1 && band == 3'd4, $sformatf("gap: nearer band 4 kept (got %0d)", band));
+        ring_scale = 0.965;
+        start_sequence(8'd20);
+        cycles_until_lock(1800, cycles);
+        check(lock === 1'b1 && band == 3'd3, $sformatf("gap: nearer band 3 kept (got %0d)", band));
+        ring_scale = 1.0;
+    endtask
+
+    task automatic test_band_fail();
+        int cycles;
+
+        // Every band slower than 6.875 GHz by more than 7%
+        ring_scale = 0.6;
+        start_sequence(8'd22);
+        cycles_until_lock(1500, cycles);
+        read_status();
+        check(lock === 1'b0 && status[BAND_FAIL_BIT], "unreachable target sets band_fail");
+        check(!pump_en && preset_en, "band_fail leaves the loop open");
+        ring_scale = 1.0;
+    endtask
+
+    task automatic test_coarse_fail();
+        int cycles;
+
+        window_bypass = 1'b0;
+        start_sequence(8'd20);
+        cycles_until_lock(1800, cycles);
+        read_status();
+        check(lock === 1'b0 && status[COARSE_FAIL_BIT], "no in-window sample sets coarse_fail");
+        check(!pump_en, "coarse_fail opens the loop");
+        window_bypass = 1'b1;
+    endtask
+
+    task automatic test_fallback_on_timeout();
+        int cycles;
+
+        window_ta = 1'b0;
+        start_sequence(8'd20);
+        cycles_until_lock(2000, cycles);
+        read_status();
+        check(lock === 1'b1 && status[FALLBACK_BIT], "fine-lock timeout locks in fallback");
+        check(!ta_en && cp_hi, "fallback keeps the TA bypassed with four legs");
+        window_ta = 1'b1;
+    endtask
+
+    task automatic test_fallback_on_second_loss();
+        int cycles;
+
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        repeat (2) begin
+            window_ta = 1'b0;
+            repeat (8) @(posedge ref_clk);
+            #0.1;
+            check(lock === 1'b0, "four out-of-window samples clear lock");
+            window_ta = 1'b1;
+            cycles_until_lock(600, cycles);
+        end
+        read_status();
+        check(lock === 1'b1 && status[FALLBACK_BIT] && !ta_en, "second loss locks in fallback");
+    endtask
+
+    task automatic test_reference_loss();
+        int cycles;
+        bit preset_seen;
+        logic [2:0] kept;
+
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        kept = band;
+        ref_running = 1'b0;
+        #20000;
+        check(lock === 1'b0 && !pump_en, "a stopped reference clears lock and stops the pump");
+        ref_running = 1'b1;
+        preset_seen = 1'b0;
+        cycles = 0;
+        while (lock !== 1'b1 && cycles < 1000) begin
+            @(posedge ref_clk) #0.1;
+            preset_seen |= preset_en;
+            cycles++;
+        end
+        check(lock === 1'b1 && band == kept && !preset_seen, "relock in the same band without the preset");
+    endtask
+
+    task automatic test_n_change_restarts();
+        int cycles;
+        bit changed_closed, preset_seen, pump_before;
+        logic [3:0] previous;
+
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        write_register(ADDR_DIV, 8'd16);
+        #0.1;
+        check(lock === 1'b0, "an N change clears lock");
+        changed_closed = 1'b0;
+        preset_seen = 1'b0;
+        previous = div_n;
+        pump_before = pump_en;
+        cycles = 0;
+        while (lock !== 1'b1 && cycles < 1500) begin
+            @(negedge ref_clk) #0.1;
+            changed_closed |= div_n != previous && (pump_en || pump_before);
+            preset_seen |= preset_en;
+            previous = div_n;
+            pump_before = pump_en;
+            cycles++;
+        end
+        check(preset_seen, "an N change restarts at the preset");
+        check(!changed_closed, "div_n changes only while the loop is open");
+        check(lock === 1'b1 && band == 3'd6 && div_n == 4'd0, $sformatf("relock at N = 16 in band 6 (got %0d)", band));
+    endtask
+
+    task automatic test_reset_during_search();
+        int cycles;
+        logic [7:0] state;
+
+        start_sequence(8'd20);
+        repeat (200) @(posedge ref_clk);
+        reg_addr = ADDR_STATE;
+        #0.1;
+        state = reg_rdata;
+        check(state == 8'd3, $sformatf("in the band search before the reset (state %0d)", state));
+        apply_reset();
+        check(outputs_known() && preset_en && !pump_en && band == 3'd3, "reset in the search returns the safe state");
+        cycles_until_lock(1500, cycles);
+        check(lock === 1'b1 && band == 3'd4, "the sequence runs again after the reset");
+    endtask
+
+    task automatic test_duty_trim(input real duty_error, input real offset);
+        int cycles;
+        real residual;
+        string label;
+
+        duty_offset_pct = duty_error;
+        comparator_offset_pct = offset;
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        cycles = 0;
+        read_status();
+        while (!status[TRIM_DONE_BIT] && cycles < 1200) begin
+            @(posedge ref_clk);
+            read_status();
+            cycles++;
+        end
+        settle_outputs();
+        residual = duty_pct(trim) - 50.0;
+        label = $sformatf("duty %+.1f%%, offset %+.1f%%: residual %.3f%% at code %0d", duty_error, offset,
+                          residual, trim);
+        read_status();
+        check(status[TRIM_DONE_BIT] && residual <= 0.625 && residual >= -0.625, label);
+        check(!cmp_swap && !cmp_clk, "comparator idle after the trim");
+        duty_offset_pct = 0.0;
+        comparator_offset_pct = 0.0;
+    endtask
+
     // ---------------------------------------------------------------------------
     // Run
     // ---------------------------------------------------------------------------
@@ -333,6 +607,21 @@ module tb_snepll_ctrl;
         test_lock_monitor();
         test_n_change_while_locked();
 
+        write_register(ADDR_CTRL, CTRL_RESET);
+        test_cold_start(8'd16, 3'd6);
+        test_cold_start(8'd20, 3'd4);
+        test_cold_start(8'd22, 3'd3);
+        test_gap_between_bands();
+        test_band_fail();
+        test_coarse_fail();
+        test_fallback_on_timeout();
+        test_fallback_on_second_loss();
+        test_reference_loss();
+        test_n_change_restarts();
+        test_reset_during_search();
+        test_duty_trim(1.5, 2.0);
+        test_duty_trim(-3.0, -1.2);
+
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "snepll_ctrl testbench failed");
@@ -340,7 +629,7 @@ module tb_snepll_ctrl;
     end
 
     initial begin
-        #20000;
+        #400000;
         $display("FAIL: testbench timed out");
         $display("%0d passed, %0d failed", passed, failed + 1);
         $fatal(1, "snepll_ctrl testbench timed out");
