@@ -6,9 +6,11 @@
 * ------------------------------------------------------------------------------
 * 2/3 chain
 * ------------------------------------------------------------------------------
+* four cells for ratios 16 to 31
 Xcell0   vdd vss fin   fout1 mod1 mod0 n0  div23
 Xcell1   vdd vss fout1 fout2 mod2 mod1 n1  div23
 Xcell2   vdd vss fout2 fout3 mod3 mod2 n2  div23
+* end of the chain, its mod input held high
 Xcell3   vdd vss fout3 fout4 vdd  mod3 n3  div23
 
 * ------------------------------------------------------------------------------
@@ -18,8 +20,11 @@ Xcell3   vdd vss fout3 fout4 vdd  mod3 n3  div23
 * gates after that flip-flop and none of the ripple delay of the later cells
 * reaches it. mod2 clears the latch six fin cycles before the next set, which
 * holds out high for N - 6 fin cycles.
+* NOR latch, set by mod0
 Xset     vss vdd mod0 hold   hold_n  NOR2x1_ASAP7_75t_R
+* NOR latch, cleared by mod2
 Xclear   vss vdd mod2 hold_n hold    NOR2x1_ASAP7_75t_R
+* drives the TA div input and the div_clk buffer
 Xdrive   vss vdd hold_n out          INVx2_ASAP7_75t_R
 
 * wire loads

@@ -9,7 +9,8 @@
 * div chain slows once ref rises, unless ta_en is low
 xer     vdd vss ref ta_en en_d enb_d r0 ta_enable
 
-* ref chain, slowed by the div side
+* ref chain, slowed by the div side. The chains have ten cells for a range
+* of at least 30 ps at ff within a latency of 400 ps at ss.
 xr1     vdd vss r0  r1      en_r enb_r ta_cell
 xr2     vdd vss r1  r2      en_r enb_r ta_cell
 xr3     vdd vss r2  r3      en_r enb_r ta_cell
@@ -27,7 +28,7 @@ xr10    vdd vss r9  ref_out en_r enb_r ta_cell
 * ref chain slows once div rises, unless ta_en is low
 xed     vdd vss div ta_en en_r enb_r d0 ta_enable
 
-* div chain, slowed by the ref side
+* div chain, slowed by the ref side, same ten cells as the ref chain
 xd1     vdd vss d0  d1      en_d enb_d ta_cell
 xd2     vdd vss d1  d2      en_d enb_d ta_cell
 xd3     vdd vss d2  d3      en_d enb_d ta_cell

@@ -9,14 +9,22 @@
 * ------------------------------------------------------------------------------
 * c1..c7 are the thermometer code of band[2:0]. Each segment adds the same
 * frequency ratio, so band 0 (all off) is the fastest and band 7 the slowest.
-* Note that OA21x2 takes A1 ahead of its supplies.
+* Note that OA21x2 takes A1 ahead of its supplies. The codes change only at a
+* band step, and every line is the smallest kit cell of its function.
 
+* c1, band 1 and up
 Xdec1 vss vdd band0 band1 band2 c1       OR3x1_ASAP7_75t_R
+* c2, band 2 and up
 Xdec2 vss vdd band2 band1 c2             OR2x2_ASAP7_75t_R
+* c3, band 3 and up
 Xdec3 vss vdd band0 band1 band2 c3       AO21x1_ASAP7_75t_R
+* c4, band 4 and up
 Xdec4 vss vdd band2 c4                   BUFx2_ASAP7_75t_R
+* c5, band 5 and up
 Xdec5 band0 vss vdd band1 band2 c5       OA21x2_ASAP7_75t_R
+* c6, band 6 and up
 Xdec6 vss vdd band2 band1 c6             AND2x2_ASAP7_75t_R
+* c7, band 7 only
 Xdec7 vss vdd band0 band1 band2 c7       AND3x1_ASAP7_75t_R
 
 * ------------------------------------------------------------------------------
@@ -26,10 +34,15 @@ Xdec7 vss vdd band0 band1 band2 c7       AND3x1_ASAP7_75t_R
 * the mirror alive at the bottom of the window and sets how much of the stage
 * current vctrl controls.
 
+* the only gate on vctrl
 Nctrl   vp vctrl vss vss nmos_slvt l=40n nfin=14
+* gate at vdd, keeps the mirror on at the bottom of the window
 Nfloor  vp vdd   vss vss nmos_lvt  l=40n nfin=7
+* 58 fins: 1/8 of the stage's 460-fin PMOS, keeps the replica current low
 Npdiode vp vp    vdd vdd pmos_lvt  l=40n nfin=58
+* 58 fins: same as Npdiode, carries the vp current into Nndiode 1:1
 Npmir   vn vp    vdd vdd pmos_lvt  l=40n nfin=58
+* 58 fins: 1/8 of the stage's 460-fin NMOS
 Nndiode vn vn    vss vss nmos_lvt  l=40n nfin=58
 
 * ------------------------------------------------------------------------------
@@ -46,7 +59,9 @@ Xstage3 vdd vss ring2 ring3 vn vp c1 c2 c3 c4 c5 c6 c7 vco_stage
 * Sized for about 2 fF of wire plus the first divider cell and the output
 * buffer, each about one INVx2 input.
 
+* 4 fins: wire, first div23 cell and outbuf input
 Npout out ring3 vdd vdd pmos_lvt l=20n nfin=4
+* 4 fins: same as Npout
 Nnout out ring3 vss vss nmos_lvt l=20n nfin=4
 
 * ------------------------------------------------------------------------------
