@@ -71,14 +71,17 @@ configuration.
      - serious
      - Count the two neighbouring bands over 128 cycles and keep the nearer,
        with band_fail only past a threshold.
-     - pending: band search and logic bench
+     - RTL testbench (cold start at N = 16, 20 and 22, and a target in the
+       gap nearer either band); the logic bench around the model is pending
    * - DR-5
      - A majority of four straight and four swapped comparator decisions ties
        when the duty error is below the offset, leaving 2.1 to 2.3% error.
      - serious
      - One search in each polarity and the rounded mean of the two codes,
        trim range 10% each way at 0.625%.
-     - pending: duty trim logic, duty bench
+     - RTL testbench (comparator offsets of 2.0% and 1.2% against duty
+       errors of 1.5% and 3.0% trim to within one step); the duty bench on
+       transistors is pending
    * - DR-6
      - A transistor trim search over 20 seeds and the loop run on 400
        devices did not fit in CI.
@@ -96,13 +99,15 @@ configuration.
    * - DR-8
      - A 1024-cycle fine-lock timeout put a fallback lock at 4.7 us.
      - minor
-     - 256 cycles.
-     - pending: sequencer and logic bench
+     - 192 cycles (see SV-3).
+     - RTL testbench (fallback on the fine-lock timeout and on a second
+       loss)
    * - DR-9
      - Lock stayed asserted when the reference stopped.
      - minor
      - Watchdog in the divider clock domain.
-     - pending: sequencer and logic bench
+     - RTL testbench (reference stopped for 20 us while locked: lock and
+       pump fall, relock in the same band without the preset)
    * - DR-10
      - N outside 16 to 22 reached the divider (N = 27 locked at 8.4 GHz).
      - minor
@@ -147,8 +152,9 @@ configuration.
      - serious
      - An accepted change of N clears lock and restarts the sequence at the
        preset, with div_n updated while the loop is open.
-     - RTL test (lock cleared); the restart is written into the RTL where
-       the sequencer goes and is pending with it
+     - RTL testbench (N changed while locked: lock cleared, the sequence
+       restarts at the preset, div_n changes only with the pump stopped, and
+       the loop relocks in the band of the new N)
    * - R2-4
      - The agreement row compares the phase step mostly in bypass, so a model
        whose TA-mode loop gain is wrong by a factor of two still passes.
@@ -281,7 +287,8 @@ configuration.
      - serious
      - One window at the PFD in both modes, coarse-lock timeout, fallback
        lock with its flag.
-     - pending: sequencer and logic bench
+     - RTL testbench (coarse_fail and fallback cases); the window at the PFD
+       is pending with the lock detector repair
    * - SV-3
      - Through fallback the lock time reaches 4.26 us at ss.
      - serious

@@ -22,7 +22,7 @@ ref_in > refbuf > ta.ref  > pfd > up/dn > cp > vctrl (lf) > vco > ring_out > out
                   ta.div  <                                  |                  |
                     ^            div_n[3:0]                  |               dutydet > cmp_out
                     +----------- mmd (4 x div23) <-----------+
-  bias > cp          lockdet (samples up|dn) > lock_sample    snepll_ctrl (registers, lock monitor)
+  bias > cp          lockdet (samples up|dn) > lock_sample    snepll_ctrl (registers, sequencer)
 ```
 
 The leaf cells are xschem schematics in cells/, which are edited as the
