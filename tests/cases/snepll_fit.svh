@@ -1,0 +1,41 @@
+// ------------------------------------------------------------------------------
+// snepll_fit.svh    model parameters typed in for the model's tests
+// ------------------------------------------------------------------------------
+// Round figures near the schematic at tt (ring 6.48 GHz at mid-window in
+// band 3 with 11.5% band steps and Kvco 0.74 f per volt, TA gain 3.65 over
+// 45 ps, pump 20.0/19.7 uA, filter 2.2 kOhm, 100 pF, 3.5 pF). These are not
+// a fit; the fit writes the same names for each corner.
+localparam real TICK_NS = 0.005;
+localparam real REFBUF_NS = 0.02;
+localparam real REF_CLK_NS = 0.02;
+localparam real DIV_CLK_NS = 0.02;
+localparam int  TA_POINTS = 5;
+localparam real TA_DT_PS [5] = '{-1000.000, -45.000, 0.000, 45.000, 1000.000};
+localparam real TA_Y_PS [5] = '{-1119.000, -164.250, 0.000, 164.250, 1119.000};
+localparam real TA_DIV_DT_PS [5] = '{-1000.000, -45.000, 0.000, 45.000, 1000.000};
+localparam real TA_DIV_Y_PS [5] = '{-1119.000, -164.250, -0.000, 164.250, 1119.000};
+localparam real TA_SLOW_NS = 0.164;
+localparam real TA_FAST_NS = 0.045;
+localparam real TA_BYPASS_NS = 0.05;
+localparam real TA_BYPASS_OFFSET_NS = 0.0;
+localparam real TA_BASE_NS = 0.1;
+localparam real PFD_RESET_NS = 0.045;
+localparam real WINDOW_PLUS_NS = 0.06;
+localparam real WINDOW_MINUS_NS = 0.06;
+localparam real LOCKDET_SAMPLE_NS = 0.08;
+localparam real PUMP_UP_A = 20e-6;
+localparam real PUMP_DN_A = 19.7e-6;
+localparam real PUMP_LEAK_A = 0.0;
+localparam real LF_R1_OHM = 2.2e3;
+localparam real LF_C1_F = 100e-12;
+localparam real LF_C2_F = 3.5e-12;
+localparam real LF_PRESET_V = 0.35;
+localparam real LF_PRESET_NS = 12.0;
+localparam int  RING_POINTS = 3;
+localparam real RING_VCTRL_V [3] = '{0.2, 0.35, 0.5};
+localparam real RING_FREQ_GHZ [8][3] = '{'{7.9830, 8.9798, 9.9765}, '{7.1597, 8.0536, 8.9476}, '{6.4212, 7.2230, 8.0247}, '{5.7589, 6.4780, 7.1971}, '{5.1650, 5.8099, 6.4548}, '{4.6323, 5.2106, 5.7890}, '{4.1545, 4.6732, 5.1919}, '{3.7260, 4.1912, 4.6565}};
+localparam real DIVIDER_NS = 0.05;
+localparam real DUTY_DIFFERENCE_PCT = 2.0;
+localparam real DUTY_STEP_PCT = 1.25;
+localparam real DUTY_OFFSET_PCT = 1.0;
+localparam real DUTY_DECIDE_NS = 0.1;

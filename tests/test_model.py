@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------------------
+# test_model.py    real-number model around the control logic
+# ------------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["ref_source", "ta_model", "pfd_model", "pump_model", "lf_model", "ring_model", "divider_model",
+          "lockdet_model", "duty_model", "snepll_model"]
+
+
+def figures(text):
+    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, re.M))
+    return {name: float(value) for name, value in found.items()}
+
+
+@pytest.fixture(scope="module")
+def cold_start(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed, so the model cannot be built")
+    folder = tmp_path_factory.mktemp("model")
+    sources = [str(ROOT / "model" / f"{block}.sv") for block in BLOCKS]
+    sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(ROOT / "tests" / "model" / "tb_model_cold.sv")]
+    build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "--top-module", "tb_model_cold", f"-I{ROOT / 'tests' / 'cases'}",
+                            "--Mdir", str(folder / "obj"), "-o", "cold"] + sources,
+                           capture_output=True, text=True, timeout=600)
+    assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
+    run = subprocess.run([str(folder / "obj" / "cold")], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    return figures(run.stdout)
+
+
+def test_locks_in_the_band_nearest_the_target(cold_start):
+    # 6.25 GHz lies 3.5% under band 3 (6.478 GHz) and 7.1% over band 4.
+    assert cold_start["band"] == 3
+    assert cold_start["ta_en"] == 1
+    assert abs(cold_start["freq_ghz"] - 6.25) < 0.001
+
+
+def test_lock_time_within_the_budget(cold_start):
+    assert 2000 < cold_start["lock_ns"] < 4000
+
+
+def test_vctrl_follows_the_tuning_curve(cold_start):
+    # Band 3 reaches 6.25 GHz where 6.478 (1 + 0.74 (v - 0.35)) = 6.25.
+    expected = 0.35 + (6.25 / 6.478 - 1) / 0.74
+    assert abs(cold_start["vctrl"] - expected) < 0.002
+
+
+def test_duty_trim_cancels_the_offset(cold_start):
+    # A 2% difference at code 16 and 1.25% a code: code 14.4 is ideal, and
+    # the comparator's 1% offset would push a one-sided search to 13.6.
+    assert cold_start["trim"] == 14
+    assert int(cold_start["status"]) & 0x20
+
+
+def test_figures_parse():
+    assert figures("band = 3\nfreq_ghz = 6.25000\nnoise\n") == {"band": 3.0, "freq_ghz": 6.25}
