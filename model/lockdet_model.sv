@@ -24,20 +24,18 @@ module lockdet_model #(
         dn_rise     = -1.0;
     end
 
+    always @(posedge up)
+        up_rise = $realtime;
+
+    always @(posedge dn)
+        dn_rise = $realtime;
+
     // lead is positive when the reference leads.
-    always @(posedge up or posedge dn) begin
-        if (up && !dn)
-            up_rise = $realtime;
-        else if (dn && !up)
-            dn_rise = $realtime;
-        else begin
-            if ($realtime != up_rise)
-                up_rise = $realtime;
-            else
-                dn_rise = $realtime;
+    always @(posedge up or posedge dn)
+        if (up && dn) begin
+            #(SAMPLE_NS);
             lead = dn_rise - up_rise;
-            #(SAMPLE_NS) lock_sample = (lead >= 0.0) ? lead < WINDOW_PLUS_NS : -lead < WINDOW_MINUS_NS;
+            lock_sample = (lead >= 0.0) ? lead < WINDOW_PLUS_NS : -lead < WINDOW_MINUS_NS;
         end
-    end
 
 endmodule

@@ -4,15 +4,17 @@
 
 `timescale 1ns / 1fs
 
-// f = F(band, vctrl), linear between the tuning bench's points and
+// f = scale F(band, vctrl), linear between the tuning bench's points and
 // extended by the end slopes, and the ring's phase in cycles is the integral
-// of f, advanced at every tick.
+// of f, advanced at every tick. scale moves every band at once, as a shift of
+// process or temperature would.
 module ring_model #(
     parameter int  POINTS                 = 2,
     parameter real VCTRL_V [POINTS]       = '{0.2, 0.5},
     parameter real FREQ_GHZ [8][POINTS]   = '{default: '{6.0, 7.0}}
 ) (
     input  real      vctrl,
+    input  real      scale,
     input  logic [2:0] band,
     input  logic     tick,
     output real      freq_ghz,
@@ -38,7 +40,7 @@ module ring_model #(
     always @(posedge tick) begin
         cycles   += freq_ghz * ($realtime - last);
         last      = $realtime;
-        freq_ghz  = tuning(band, vctrl);
+        freq_ghz  = scale * tuning(band, vctrl);
     end
 
 endmodule

@@ -8,6 +8,7 @@
 // snepll_fit.svh, which the fit writes for one corner.
 module snepll_model (
     input  logic       ref_in,
+    input  real        ring_scale,
     input  logic [2:0] band,
     input  logic [3:0] div_n,
     input  logic       ta_en,
@@ -61,7 +62,7 @@ module snepll_model (
         lf (.current(current), .preset_en(preset_en), .tick(tick), .vctrl(vctrl));
 
     ring_model #(.POINTS(RING_POINTS), .VCTRL_V(RING_VCTRL_V), .FREQ_GHZ(RING_FREQ_GHZ))
-        ring (.vctrl(vctrl), .band(band), .tick(tick), .freq_ghz(freq_ghz), .cycles(cycles));
+        ring (.vctrl(vctrl), .scale(ring_scale), .band(band), .tick(tick), .freq_ghz(freq_ghz), .cycles(cycles));
 
     divider_model #(.TICK_NS(TICK_NS), .DELAY_NS(DIVIDER_NS))
         divider (.cycles(cycles), .freq_ghz(freq_ghz), .div_n(div_n), .tick(tick), .div_out(div));

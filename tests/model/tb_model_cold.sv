@@ -15,7 +15,7 @@ module tb_model_cold;
     logic [4:0] trim;
     logic       ta_en, cp_hi, preset_en, pump_en, cmp_clk, cmp_swap, lock;
     logic       ref_clk, div_clk, lock_sample, cmp_out;
-    real        vctrl, freq_ghz, lock_ns;
+    real        vctrl, freq_ghz, ring_scale = 1.0, lock_ns;
 
     ref_source source (.modulation_ps(0.0), .modulation_mhz(0.0), .step_ps(0.0), .step_at_ns(1e9),
                        .stopped(stopped), .ref_clk(ref_in));
