@@ -8,8 +8,7 @@ usage: mmd_check.py [--corner tt] [--freq 6.25] [--ratio 20] [--periods 3] [--ui
 """
 
 import argparse
-import re
-import resource
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -17,21 +16,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path("/opt/pdk/asap7")
-OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
+sys.path.insert(0, str(ROOT))
+
+from tools import corners, ngspice  # noqa: E402
+
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R"]
-
-# ------------------------------------------------------------------------------
-# Corners
-# ------------------------------------------------------------------------------
-CORNERS = {
-    "tt": dict(models="7nm_TT.pm", vdd=0.700, temp=25,  scale=1.0),
-    "ss": dict(models="7nm_SS.pm", vdd=0.665, temp=125, scale=1.2),
-    "ff": dict(models="7nm_FF.pm", vdd=0.735, temp=-40, scale=0.8),
-}
-
-LOG_FAILURES = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|"
-                          r"no such vector|not found|unknown subckt|could not find).*$")
 
 
 class CheckError(Exception):
@@ -123,15 +112,10 @@ def average_power(time, current, vdd, start, stop):
     return -vdd * np.trapezoid(samples, span) / (stop - start)
 
 
-def log_failures(text):
-    """Lines of an ngspice log that report an error or an aborted run."""
-    return [match.group(0).strip() for match in LOG_FAILURES.finditer(text)]
-
-
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def deck(corner, freq, ratio, periods, uic, kit, data):
+def deck(corner_name, corner, models, freq, ratio, periods, uic, kit, data):
     period = 1.0 / freq
     stop = (periods + 2.5) * ratio * period
     program = ratio - 16
@@ -140,10 +124,10 @@ def deck(corner, freq, ratio, periods, uic, kit, data):
                         f"Xprog{k}    0 vdd prog{k} n{k} BUFx2_ASAP7_75t_R"
                         for k, bit in enumerate(bits))
     start = "uic" if uic else ""
-    return f"""* mmd_check    {corner} {freq / 1e9:.3f} GHz N = {ratio}
-.param vdd={corner_value(corner, 'vdd')} rscale={corner_value(corner, 'scale')} cscale={corner_value(corner, 'scale')} cwire=0.15e-15
-.temp {corner_value(corner, 'temp')}
-.include {PDK / 'models' / 'ngspice' / CORNERS[corner]['models']}
+    return f"""* mmd_check    {corner_name} {freq / 1e9:.3f} GHz N = {ratio}
+.param vdd={corner['vdd']} rscale={corner['rscale']} cscale={corner['cscale']} cwire={corner['cwire']}
+.temp {corner['temp']}
+.include {models}
 .include {kit}
 .include {ROOT / 'build' / 'netlist' / 'div23.spice'}
 .include {ROOT / 'spice' / 'mmd.spice'}
@@ -185,10 +169,6 @@ quit
 """
 
 
-def corner_value(corner, key):
-    return CORNERS[corner][key]
-
-
 def read_data(path):
     if not path.exists():
         raise CheckError(f"ngspice wrote no data file {path}")
@@ -204,32 +184,25 @@ def read_data(path):
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-def run(arguments):
-    corner = arguments.corner
+def simulate(text, folder, data):
+    data.unlink(missing_ok=True)
+    _, cpu = ngspice.run(text, folder, "mmd_check")
+    return read_data(data), cpu
+
+
+def run(arguments, corner):
+    models = corners.models(corner, os.environ.get("PDK_ROOT", "/opt/pdk"))
     freq = arguments.freq * 1e9
-    vdd = corner_value(corner, "vdd")
-    folder = Path(arguments.run_dir) / f"{corner}_{arguments.freq:g}_{arguments.ratio}{'_uic' if arguments.uic else ''}"
+    vdd = corner["vdd"]
+    folder = Path(arguments.run_dir) / f"{arguments.corner}_{arguments.freq:g}_{arguments.ratio}{'_uic' if arguments.uic else ''}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
 
     kit = folder / "kit.spice"
     subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(kit)] + KIT_CELLS, check=True)
     data = folder / "waves.txt"
-    data.unlink(missing_ok=True)
-    (folder / "mmd_check.cir").write_text(deck(corner, freq, arguments.ratio, arguments.periods,
-                                                arguments.uic, kit, data))
+    text = deck(arguments.corner, corner, models, freq, arguments.ratio, arguments.periods, arguments.uic, kit, data)
+    (time, fin, out, trigger, current, drive), cpu = simulate(text, folder, data)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "mmd_check.cir"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    failures = log_failures(log)
-    if done.returncode != 0 or failures:
-        raise CheckError(f"ngspice failed (exit {done.returncode}): {'; '.join(failures[:5])}")
-
-    time, fin, out, trigger, current, drive = read_data(data)
     level = vdd / 2
     fin_rise = crossings(time, fin, level, "rise")
     out_rise = crossings(time, out, level, "rise")
@@ -255,8 +228,13 @@ def run(arguments):
 
 
 def main():
+    try:
+        table = corners.all_corners()
+    except corners.CornerError as error:
+        print(f"mmd_check failed: {error}", file=sys.stderr)
+        sys.exit(1)
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--corner", choices=sorted(table), default="tt")
     parser.add_argument("--freq", type=float, default=6.25, help="fin frequency in GHz")
     parser.add_argument("--ratio", type=int, default=20, help="expected division ratio, 16 to 31")
     parser.add_argument("--periods", type=int, default=3, help="output periods checked after start-up")
@@ -268,8 +246,8 @@ def main():
     if arguments.periods < 3:
         parser.error("at least 3 output periods are checked")
     try:
-        run(arguments)
-    except (CheckError, subprocess.CalledProcessError) as error:
+        run(arguments, table[arguments.corner])
+    except (CheckError, ngspice.SimulationError, corners.CornerError, subprocess.CalledProcessError) as error:
         print(f"mmd_check failed: {error}", file=sys.stderr)
         sys.exit(1)
 

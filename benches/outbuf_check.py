@@ -9,26 +9,20 @@ on both cells first.
 """
 
 import argparse
-import re
-import resource
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path("/opt/pdk/asap7/models")
+sys.path.insert(0, str(ROOT))
+
+from tools import corners, ngspice  # noqa: E402
 
 # ------------------------------------------------------------------------------
-# Corners and stimulus
+# Stimulus
 # ------------------------------------------------------------------------------
 
-CORNERS = {
-    "tt": {"models": "7nm_TT.pm", "vdd": 0.700, "temp": 25,  "scale": 1.0},
-    "ss": {"models": "7nm_SS.pm", "vdd": 0.665, "temp": 125, "scale": 1.2},
-    "ff": {"models": "7nm_FF.pm", "vdd": 0.735, "temp": -40, "scale": 0.8},
-}
-
-CWIRE       = 0.15e-15
 PERIOD      = 160e-12
 TOP_PERIOD  = 1 / 9.6e9
 EDGE        = 15e-12
@@ -40,10 +34,6 @@ NOMINAL     = 16
 DETECT_DUTY = (0.49, 0.51)
 
 KIT_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx8_ASAP7_75t_R")
-
-# Lines that mean ngspice did not finish a clean run, though it may still exit 0.
-FATAL = re.compile(r"(?i)(\berror\b|aborted|timestep too small|singular matrix|"
-                   r"no such file|could not find|unknown subckt|not found)")
 
 
 class CheckError(Exception):
@@ -143,39 +133,16 @@ def read_table(path, names):
 
 
 def measure(log, name):
-    """Value of a .meas result, refusing one that failed or never ran."""
-    if re.search(rf"(?im)^\s*{re.escape(name)}\s+failed", log):
-        raise CheckError(f"measure {name} failed")
-    found = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
-    if not found:
-        raise CheckError(f"measure {name} missing from the log")
-    return float(found.group(1))
-
-
-def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    bad = [line for line in log.splitlines() if FATAL.search(line)]
-    if done.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit status {done.returncode}"
-        raise CheckError(f"ngspice failed on {name}: {reason}")
-    return log, cpu
+    return ngspice.measures(log, [name])[name]
 
 
 def header(title, corner, folder, cells):
-    setting = CORNERS[corner]
     lines = [title,
-             f".include {MODELS / 'ngspice' / setting['models']}",
+             f".include {corner['models']}",
              f".include {folder / 'kit.spice'}"]
     lines += [f".include {ROOT / 'build' / 'netlist' / cell}.spice" for cell in cells]
-    lines += [f".param vdd={setting['vdd']} rscale={setting['scale']} cscale={setting['scale']} cwire={CWIRE}",
-              f".temp {setting['temp']}",
+    lines += [f".param vdd={corner['vdd']} rscale={corner['rscale']} cscale={corner['cscale']} cwire={corner['cwire']}",
+              f".temp {corner['temp']}",
               ".options method=trap",
               "Vdd vdd 0 {vdd}"]
     return lines
@@ -186,11 +153,11 @@ def header(title, corner, folder, cells):
 # ------------------------------------------------------------------------------
 
 def outbuf_deck(corner, folder, code, period, name):
-    vdd = CORNERS[corner]["vdd"]
+    vdd = corner["vdd"]
     stop = CYCLES * period
     start = stop - KEEP * period
     bits = [f"Vt{k} t{k} 0 {vdd if code >> k & 1 else 0}" for k in range(5)]
-    lines = header(f"outbuf check, trim code {code}, {corner}", corner, folder, ("outbuf", "dutydet"))
+    lines = header(f"outbuf check, trim code {code}, {corner['name']}", corner, folder, ("outbuf", "dutydet"))
     lines += [
         "Vbuf vbuf 0 {vdd}",
         f"Vsrc src 0 pulse(0 {{vdd}} 0 {EDGE} {EDGE} {period / 2 - EDGE} {period})",
@@ -224,11 +191,11 @@ def outbuf_deck(corner, folder, code, period, name):
 
 
 def check_outbuf(corner, folder):
-    vdd = CORNERS[corner]["vdd"]
+    vdd = corner["vdd"]
     figures, duty, cpu, skews = {}, {}, 0.0, []
     runs = [(code, PERIOD, f"outbuf_code{code}") for code in CODES] + [(NOMINAL, TOP_PERIOD, "outbuf_top")]
     for code, period, name in runs:
-        log, seconds = run_deck(folder, name, outbuf_deck(corner, folder, code, period, name))
+        log, seconds = ngspice.run(outbuf_deck(corner, folder, code, period, name), folder, name)
         cpu += seconds
         wave = read_table(folder / f"{name}.txt", ["time", "v(ring)", "v(clk_t)", "v(clk_c)"])
         start = (CYCLES - KEEP) * period
@@ -274,7 +241,7 @@ def detector_sources(source_high_t, source_high_c):
 
 
 def preset_deck(corner, folder, sources, name):
-    lines = header(f"dutydet check, source averages, {corner}", corner, folder, ())
+    lines = header(f"dutydet check, source averages, {corner['name']}", corner, folder, ())
     lines += detector_sources(*sources)
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_t", "clk_c")]
     lines += ["",
@@ -287,8 +254,8 @@ def preset_deck(corner, folder, sources, name):
 
 
 def source_duties(corner, folder, sources, name):
-    vdd = CORNERS[corner]["vdd"]
-    log, cpu = run_deck(folder, name, preset_deck(corner, folder, sources, name))
+    vdd = corner["vdd"]
+    log, cpu = ngspice.run(preset_deck(corner, folder, sources, name), folder, name)
     wave = read_table(folder / f"{name}.txt", ["time", "v(clk_t)", "v(clk_c)"])
     keep = [i for i, t in enumerate(wave["time"]) if t >= 6 * PERIOD]
     times = [wave["time"][i] for i in keep]
@@ -307,7 +274,7 @@ STOP        = 2.45e-9
 
 
 def decide_deck(corner, folder, duty, sources, mean_t, mean_c):
-    lines = header(f"dutydet check, decisions at {duty:.2f}, {corner}", corner, folder, ("dutydet",))
+    lines = header(f"dutydet check, decisions at {duty:.2f}, {corner['name']}", corner, folder, ("dutydet",))
     lines += detector_sources(*sources)
     lines += [
         "",
@@ -338,7 +305,7 @@ def decide_deck(corner, folder, duty, sources, mean_t, mean_c):
 
 
 def check_dutydet(corner, folder):
-    vdd = CORNERS[corner]["vdd"]
+    vdd = corner["vdd"]
     figures, cpu, wrong = {}, 0.0, []
     for duty in DETECT_DUTY:
         tag = "lo" if duty < 0.5 else "hi"
@@ -351,7 +318,8 @@ def check_dutydet(corner, folder):
         duty_t, duty_c, mean_t, mean_c, seconds = source_duties(corner, folder, sources, f"dutydet_{tag}_preset")
         cpu += seconds
 
-        log, seconds = run_deck(folder, f"dutydet_{tag}", decide_deck(corner, folder, duty, sources, mean_t, mean_c))
+        deck = decide_deck(corner, folder, duty, sources, mean_t, mean_c)
+        log, seconds = ngspice.run(deck, folder, f"dutydet_{tag}")
         cpu += seconds
         straight = decision(measure(log, "first"), vdd)
         swapped = decision(measure(log, "second"), vdd)
@@ -373,23 +341,29 @@ def check_dutydet(corner, folder):
 # ------------------------------------------------------------------------------
 
 def main(arguments):
+    try:
+        table = corners.all_corners()
+    except corners.CornerError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--corner", choices=sorted(table), default="tt")
     parser.add_argument("--run-dir", type=Path, help="run folder, build/outbuf/CORNER by default")
     options = parser.parse_args(arguments)
     folder = (options.run_dir or ROOT / "build" / "outbuf" / options.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
-                                       f"osdi {MODELS / 'osdi' / 'bsimcmg.osdi'}\n")
     try:
+        corner = {**table[options.corner], "name": options.corner}
+        corner["models"] = corners.models(corner, os.environ.get("PDK_ROOT", "/opt/pdk"))
         for cell in ("outbuf", "dutydet"):
             if not (ROOT / "build" / "netlist" / f"{cell}.spice").exists():
                 raise CheckError(f"no netlist of {cell}, run tools/netlist.py {cell} first")
         subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(folder / "kit.spice"),
                         *KIT_CELLS], check=True)
-        buffer, buffer_cpu = check_outbuf(options.corner, folder)
-        detector, detector_cpu, wrong = check_dutydet(options.corner, folder)
-    except (CheckError, subprocess.CalledProcessError, OSError) as error:
+        buffer, buffer_cpu = check_outbuf(corner, folder)
+        detector, detector_cpu, wrong = check_dutydet(corner, folder)
+    except (CheckError, ngspice.SimulationError, corners.CornerError,
+            subprocess.CalledProcessError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     figures = {**buffer, **detector, "outbuf_cpu_s": buffer_cpu, "dutydet_cpu_s": detector_cpu}

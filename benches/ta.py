@@ -5,10 +5,12 @@
 
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tools import ngspice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Sweep and stimulus
@@ -19,15 +21,13 @@ OFFSETS_PS = [-1000, -500, -200, -100, -60, -40, -30, -25, -20, -15, -10, -5, -2
 BYPASS_PS  = [-2, 0, 2]
 PERIOD_PS  = 3200.0
 HIGH_PS    = 1600.0
-FIRST_PS   = 1000.0
+FIRST_PS   = 1100.0  # leaves the first div edge, at dt = -1000 ps, after time zero
 EDGE_PS    = 15.0
 SETTLE_PS  = 1500.0
 MAX_STEP   = "1p"
 SLOPE_PS   = 2
 TOLERANCE  = 0.10
 SOURCE_OHM = 200
-
-LOG_FAULTS = re.compile(r"error|timestep too small|aborted|singular matrix|failed", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -65,13 +65,32 @@ def linear_range(table, gain, tolerance=TOLERANCE):
 def monotonic_errors(table):
     if len(table) < 2:
         raise BenchError("the sweep holds fewer than two points")
-    ordered = sorted(table)
-    errors = 0
-    for (_, previous), (dt, y) in zip(ordered, ordered[1:]):
-        wrong_sign = dt != 0 and (y > 0) != (dt > 0)
-        if y < previous or wrong_sign:
-            errors += 1
+    errors, previous = 0, None
+    for dt, y in sorted(table):
+        falls = previous is not None and y < previous
+        wrong_sign = dt != 0 and y * dt <= 0
+        errors += falls or wrong_sign
+        previous = y
     return errors
+
+
+def without_offset(table):
+    offset = lookup(table, 0)
+    return offset, [(dt, y - offset) for dt, y in table]
+
+
+def transfer_figures(table):
+    # Only the sign check reads the absolute output, so that the TA's own
+    # offset can still push a small step to the wrong side of zero.
+    offset, curve = without_offset(table)
+    gain = slope(curve)
+    return {
+        "gain": gain,
+        "linear_range_ps": linear_range(curve, gain),
+        "monotonic_errors": monotonic_errors(table),
+        "offset_ps": offset,
+        "offset_in_ps": offset / gain,
+    }
 
 
 # ------------------------------------------------------------------------------
@@ -115,10 +134,13 @@ def deck(offsets, ta_en, includes):
         "Nldp  pfd_d div_out vdd vdd pmos_lvt l=20n nfin=3",
         "Nldn  pfd_d div_out 0   0   nmos_lvt l=20n nfin=2",
         "",
-        "* BUFx2_ASAP7_75t_R input on ref, drawn as its first stage",
+        "* BUFx2_ASAP7_75t_R inputs of ref_clk and div_clk, drawn as their first stage",
         "* The kit cell's parasitic nodes stall the time step at ff, so its two 2-fin gates stand in.",
+        "* Both inputs carry one, because a load on ref alone shows up as a TA offset.",
         "Nlbp  buf_r ref vdd vdd pmos_lvt l=20n nfin=2",
         "Nlbn  buf_r ref 0   0   nmos_lvt l=20n nfin=2",
+        "Nlbdp buf_d div vdd vdd pmos_lvt l=20n nfin=2",
+        "Nlbdn buf_d div 0   0   nmos_lvt l=20n nfin=2",
         "",
         "* wire loads",
         "Cw_ref   ref   0 {cwire}",
@@ -128,6 +150,7 @@ def deck(offsets, ta_en, includes):
         "Cw_pfdr  pfd_r 0 {cwire}",
         "Cw_pfdd  pfd_d 0 {cwire}",
         "Cw_bufr  buf_r 0 {cwire}",
+        "Cw_bufd  buf_d 0 {cwire}",
         "",
         f".tran 1p {stop:.0f}p 0 {MAX_STEP}",
     ]
@@ -158,12 +181,11 @@ def deck(offsets, ta_en, includes):
 # Run and parse
 # ------------------------------------------------------------------------------
 
-def measures(log):
-    faults = [line for line in log.splitlines() if LOG_FAULTS.search(line)]
-    if faults:
-        raise BenchError("ngspice reported: " + faults[0].strip())
-    return {name: float(number) for name, number in
-            re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
+def measures(log, names):
+    try:
+        return ngspice.measures(log, names)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def edge_time(values):
@@ -177,39 +199,23 @@ def edge_time(values):
 
 
 def parse(log, count):
-    values = measures(log)
-    rows = []
-    for k in range(1, count + 1):
-        names = (f"dout{k}", f"lat{k}", f"din{k}")
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise BenchError(f"measure {missing[0]} is missing from the ngspice log")
-        rows.append(tuple(values[name] * 1e12 for name in names))
-    return rows
+    names = [f"{kind}{k}" for k in range(1, count + 1) for kind in ("dout", "lat", "din")]
+    values = measures(log, names)
+    return [tuple(values[f"{kind}{k}"] * 1e12 for kind in ("dout", "lat", "din"))
+            for k in range(1, count + 1)]
 
 
 def simulate(name, offsets, ta_en, includes, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(deck(offsets, ta_en, includes))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {name}")
+    log, cpu = ngspice.run(deck(offsets, ta_en, includes), folder, name, minutes=15)
     rows = parse(log, len(offsets))
-    zero = rows[offsets.index(0)]
-    table = [(dt, row[0] - zero[0]) for dt, row in zip(offsets, rows)]
-    return table, zero[1], edge_time(measures(log))
+    table = [(dt, row[0]) for dt, row in zip(offsets, rows)]
+    latency = rows[offsets.index(0)][1]
+    return table, latency, edge_time(measures(log, ["ref_rise", "ref_fall"])), cpu
 
 
-def setup(folder):
+def setup():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    init = ["set num_threads=1", "set ng_nomodcheck"]
-    if "osdi" not in header.read_text().lower():
-        init.append("osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi")
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-
     defined = netlist.read_text().lower()
     for cell in ("ta_cell", "ta_enable", "refbuf"):
         if f".subckt {cell} " not in defined:
@@ -219,25 +225,19 @@ def setup(folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    includes = setup(folder)
+    includes = setup()
 
-    table, latency, edge = simulate("ta_gain", OFFSETS_PS, 1, includes, folder)
-    gain = slope(table)
-    figures = {
-        "gain": gain,
-        "linear_range_ps": linear_range(table, gain),
-        "monotonic_errors": monotonic_errors(table),
-        "latency_ps": latency,
-        "refbuf_edge_ps": edge,
-    }
+    table, latency, edge, cpu = simulate("ta_gain", OFFSETS_PS, 1, includes, folder)
+    figures = transfer_figures(table)
+    figures["latency_ps"] = latency
+    figures["refbuf_edge_ps"] = edge
+    offset = figures["offset_ps"]
     for dt, y in table:
-        print(f"# dt {dt:6d} ps  y {y:9.3f} ps")
+        print(f"# dt {dt:6d} ps  output {y:9.3f} ps  y {y - offset:9.3f} ps")
 
-    bypass, _, _ = simulate("ta_bypass", BYPASS_PS, 0, includes, folder)
+    bypass, _, _, bypass_cpu = simulate("ta_bypass", BYPASS_PS, 0, includes, folder)
     figures["gain_bypass"] = slope(bypass)
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s"] = cpu + bypass_cpu
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
@@ -245,6 +245,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, KeyError, OSError) as failure:
+    except (BenchError, ngspice.SimulationError, KeyError, OSError) as failure:
         print(f"ta bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -2,6 +2,7 @@
 # test_mmd_check.py    known answers for the divider check
 # ------------------------------------------------------------------------------
 import importlib.util
+import os
 from pathlib import Path
 
 import numpy as np
@@ -143,17 +144,69 @@ def test_power_window_outside_the_run_fails():
 
 
 # ------------------------------------------------------------------------------
-# Logs and data files
+# Corners and deck
 # ------------------------------------------------------------------------------
-def test_aborted_run_is_reported():
-    text = (CASES / "mmd_aborted.log").read_text()
-    failures = mmd_check.log_failures(text)
-    assert any("Timestep too small" in line for line in failures)
+def test_deck_takes_the_corner_from_the_corner_source(tmp_path):
+    table = mmd_check.corners.all_corners()
+    cards = tmp_path / "asap7" / "models" / "ngspice"
+    cards.mkdir(parents=True)
+    (cards / "7nm_SS.pm").write_text("* models\n")
+    for name, scale in (("ss", 1.2), ("ss_plow", 0.8)):
+        models = mmd_check.corners.models(table[name], tmp_path)
+        text = mmd_check.deck(name, table[name], models, 6.25e9, 20, 3, False, "kit.spice", "waves.txt")
+        assert f".param vdd=0.665 rscale={scale} cscale={scale} cwire=1.5e-16\n.temp 125.0\n" in text
+        assert f".include {cards / '7nm_SS.pm'}\n" in text
 
 
-def test_clean_log_has_no_failures():
-    text = "Doing analysis at TEMP = 25.000000\nNo. of Data Rows : 4012\nngspice-45 done\n"
-    assert mmd_check.log_failures(text) == []
+def test_missing_model_card_fails(tmp_path):
+    with pytest.raises(mmd_check.corners.CornerError, match="no model card"):
+        mmd_check.corners.models(mmd_check.corners.all_corners()["ff"], tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Runs, logs and data files
+# ------------------------------------------------------------------------------
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on the path that prints a stored log, exits 0 and may copy a data file."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    def install(log, data=None):
+        lines = ["#!/bin/sh", f"cat '{log}'"]
+        if data:
+            lines.append(f"cp '{data}' waves.txt")
+        script = folder / "ngspice"
+        script.write_text("\n".join(lines) + "\n")
+        script.chmod(0o755)
+        return tmp_path / "run"
+
+    return install
+
+
+def test_clean_run_reads_the_data(fake_ngspice):
+    folder = fake_ngspice(CASES / "mmd_clean.log", CASES / "mmd_waves.txt")
+    (time, fin, out, trigger, current, drive), cpu = mmd_check.simulate("* deck\n", folder, folder / "waves.txt")
+    assert time.size == 12
+    assert fin[1] == pytest.approx(0.7)
+    assert current[0] == pytest.approx(-1e-4)
+    assert drive[0] == pytest.approx(-2e-4)
+    assert cpu >= 0
+
+
+def test_aborted_run_fails_despite_exit_code_zero(fake_ngspice):
+    folder = fake_ngspice(CASES / "mmd_aborted.log", CASES / "mmd_waves.txt")
+    with pytest.raises(mmd_check.ngspice.SimulationError, match="Timestep too small"):
+        mmd_check.simulate("* deck\n", folder, folder / "waves.txt")
+
+
+def test_stale_data_file_is_not_read(fake_ngspice):
+    folder = fake_ngspice(CASES / "mmd_clean.log")
+    folder.mkdir()
+    (folder / "waves.txt").write_text((CASES / "mmd_waves.txt").read_text())
+    with pytest.raises(mmd_check.CheckError, match="no data file"):
+        mmd_check.simulate("* deck\n", folder, folder / "waves.txt")
 
 
 def test_garbled_data_file_fails():

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_outbuf_check.py    tests of the outbuf check arithmetic
 # ------------------------------------------------------------------------------
+import os
 import sys
 from pathlib import Path
 
@@ -120,7 +121,70 @@ def test_missing_table_and_column_fail():
 def test_measure_reads_value_and_refuses_failed_or_missing():
     log = (CASES / "outbuf_meas.log").read_text()
     assert check.measure(log, "ibuf") == pytest.approx(-2.66124e-4)
-    with pytest.raises(check.CheckError, match="first failed"):
+    with pytest.raises(check.ngspice.SimulationError, match="first gave no value"):
         check.measure(log, "first")
-    with pytest.raises(check.CheckError, match="missing"):
+    with pytest.raises(check.ngspice.SimulationError, match="second gave no value"):
         check.measure(log, "second")
+
+
+def test_garbled_measure_fails():
+    with pytest.raises(check.ngspice.SimulationError, match="ibuf is not a number"):
+        check.measure("ibuf                =  ************ from=  1.6e-09 to=  3.2e-09\n", "ibuf")
+
+
+# ------------------------------------------------------------------------------
+# Corners and runs
+# ------------------------------------------------------------------------------
+
+def corner(name):
+    return {**check.corners.all_corners()[name], "name": name, "models": Path("/kit/7nm_SS.pm")}
+
+
+def test_header_takes_the_corner_from_the_corner_source(tmp_path):
+    for name, scale in (("ss", 1.2), ("ss_plow", 0.8)):
+        lines = check.header("title", corner(name), tmp_path, ("dutydet",))
+        assert ".include /kit/7nm_SS.pm" in lines
+        assert f".param vdd=0.665 rscale={scale} cscale={scale} cwire=1.5e-16" in lines
+        assert ".temp 125.0" in lines
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on the path that prints a stored log, exits 0 and may copy a waveform file."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    def install(log, wave=None, name="preset"):
+        lines = ["#!/bin/sh", f"cat '{log}'"]
+        if wave:
+            lines.append(f"cp '{wave}' {name}.txt")
+        script = folder / "ngspice"
+        script.write_text("\n".join(lines) + "\n")
+        script.chmod(0o755)
+        run = tmp_path / "run"
+        run.mkdir()
+        return run
+
+    return install
+
+
+def test_source_duties_known_answer(fake_ngspice):
+    folder = fake_ngspice(CASES / "outbuf_preset.log", CASES / "outbuf_preset_wave.txt")
+    duty_t, duty_c, mean_t, mean_c, cpu = check.source_duties(corner("tt"), folder, (112e-12, 48e-12), "preset")
+    assert duty_t == pytest.approx(0.30)
+    assert duty_c == pytest.approx(0.70)
+    assert (mean_t, mean_c) == pytest.approx((0.21, 0.49))
+    assert cpu >= 0
+
+
+def test_aborted_run_fails_despite_exit_code_zero(fake_ngspice):
+    folder = fake_ngspice(CASES / "outbuf_aborted.log", CASES / "outbuf_preset_wave.txt")
+    with pytest.raises(check.ngspice.SimulationError, match="Timestep too small"):
+        check.source_duties(corner("tt"), folder, (112e-12, 48e-12), "preset")
+
+
+def test_run_without_a_waveform_file_fails(fake_ngspice):
+    folder = fake_ngspice(CASES / "outbuf_preset.log")
+    with pytest.raises(check.CheckError, match="no waveform file"):
+        check.source_duties(corner("tt"), folder, (112e-12, 48e-12), "preset")

@@ -77,8 +77,11 @@ def measures(text, names):
     """Values of .meas results; a missing or failed one is an error."""
     found = {}
     for name in names:
-        match = re.search(rf"(?im)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+        match = re.search(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)", text)
         if not match:
             raise SimulationError(f"measure {name} gave no value")
-        found[name] = float(match[1])
+        try:
+            found[name] = float(match[1])
+        except ValueError:
+            raise SimulationError(f"measure {name} is not a number ({match[1]!r})") from None
     return found
