@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # model.py    block fits and the real-number model at one corner
 # ------------------------------------------------------------------------------
+import importlib.util
 import math
 import re
 import shutil
@@ -26,6 +27,62 @@ BANDWIDTH_LIMITS = (4.0, 14.0)
 
 class ModelError(Exception):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Block fits
+# ------------------------------------------------------------------------------
+
+def bench_module(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fit_ring(header, netlist, vdd, folder):
+    """vctrl points and each band's frequency there, from the tuning bench's decks."""
+    tuning = bench_module("tuning")
+    kit = tuning.kit_file(netlist, folder)
+    points = tuning.sweep_points(vdd)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        sweeps = list(pool.map(lambda band: tuning.simulate(band, header, netlist, kit, vdd, points, folder),
+                               range(8)))
+    return {"ring_vctrl_v": points, "ring_freq_ghz": [[f / 1e9 for f, _ in sweep] for sweep in sweeps]}
+
+
+def ta_delays(table, gain):
+    """Fast and slow chain delays (ns) from the far ends of the transfer curve.
+
+    Past the linear range an edge runs wholly fast and the other wholly slow,
+    so y = dt + (slow - fast) there, and the linear part reaches y = slow at
+    dt = fast: fast = (slow - fast) / (gain - 1).
+    """
+    ordered = sorted(table)
+    (low, y_low), (high, y_high) = ordered[0], ordered[-1]
+    spread = ((y_high - high) - (y_low - low)) / 2
+    if gain <= 1 or spread <= 0:
+        raise ModelError(f"the TA curve gives no chain delays (gain {gain:.3f}, spread {spread:.1f} ps)")
+    fast = spread / (gain - 1)
+    return fast * 1e-3, gain * fast * 1e-3
+
+
+def fit_ta(header, netlist, folder):
+    ta = bench_module("ta")
+    includes = [header, netlist, ROOT / "spice" / "ta.spice"]
+    table, latency, _, _ = ta.simulate("ta_gain", ta.OFFSETS_PS, 1, includes, folder)
+    bypass, _, _, _ = ta.simulate("ta_bypass", ta.BYPASS_PS, 0, includes, folder)
+    gain = ta.transfer_figures(table)["gain"]
+    fast, slow = ta_delays(table, gain)
+    return {"ta_dt_ps": [float(dt) for dt, _ in table], "ta_y_ps": [y for _, y in table],
+            "ta_fast_ns": fast, "ta_slow_ns": slow, "ta_bypass_ns": fast,
+            "ta_bypass_offset_ns": ta.lookup(bypass, 0) * 1e-3, "ta_base_ns": latency * 1e-3 - slow}
+
+
+def fit_filter(netlist, rscale, cscale, vdd):
+    loop = bench_module("loop")
+    values = loop.filter_values(Path(netlist).read_text(), rscale, cscale)
+    return {"lf_r1_ohm": values["R1"], "lf_c1_f": values["C1"], "lf_c2_f": values["C2"], "lf_preset_v": vdd / 2}
 
 
 # ------------------------------------------------------------------------------

@@ -114,3 +114,16 @@ def test_model_figures_from_the_typed_fit(tmp_path):
     for mode in ("ta", "bypass"):
         assert 6.0 < figures[f"bw_{mode}_mhz"] < 12.0
         assert 0.3 < figures[f"peaking_{mode}_db"] < 2.0
+
+
+def test_ta_delays_from_an_ideal_curve():
+    # fast 40 ps and slow 160 ps: gain 4, and y = dt + 120 ps past the range
+    table = [(-1000, -1120), (-40, -160), (0, 0), (40, 160), (1000, 1120)]
+    fast, slow = model.ta_delays(table, 4.0)
+    assert fast == pytest.approx(0.040) and slow == pytest.approx(0.160)
+    assert model.ta_delays(list(reversed(table)), 4.0) == (fast, slow)
+
+
+def test_ta_delays_without_gain_fail():
+    with pytest.raises(model.ModelError, match="no chain delays"):
+        model.ta_delays([(-1000, -1000), (0, 0), (1000, 1000)], 1.0)
