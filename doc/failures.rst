@@ -95,6 +95,27 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    The first loop deck wrote its first register half a cycle before time
    zero, and d_source refused the file. Writes now start at edge 1.
 
+3.6 Watchdog aliasing at a slow divider
+   The first watchdog sampled a toggle of the reference in the divider's
+   domain. With the divider near half the reference (a slow band during the
+   search) the samples aliased to a constant, the watchdog fired and the
+   search restarted without end. It now samples a 3-bit Gray count of
+   reference cycles, which cannot stand still at any divider rate the bands
+   give.
+
+3.7 Band count read across the domains
+   The divider count first crossed into the reference domain as a free
+   running Gray code. Between two reference edges the divider advances up to
+   2.4 counts, so more than one bit can change and a sample can be wrong.
+   The divider domain now counts only while a gate from the reference
+   domain is high, and the count is read 8 cycles after the gate falls.
+
+3.8 Tie between two bands in the testbench
+   With the target 6.4% from one band and 5.8% from the other, the two
+   128-cycle counts tied at 8 and the kept band depended on the count's
+   phase. The testbench's stand-in bands were moved so that every case has a
+   nearer band by at least 1.5%.
+
 4. Time amplifier
 =================
 
@@ -129,6 +150,25 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
 4.7 Time step at ff
    A PWL-driven reference buffer stopped trap at a 2 ps step at ff. The TA
    bench runs with a 1 ps maximum step.
+
+4.8 Bench stopped on a recovered operating point
+   At tt the bypass run failed on "Dynamic gmin stepping failed", although
+   ngspice then found the operating point by source stepping and finished.
+   The bench's own log pattern took any line with "failed" as fatal. It now
+   runs through the shared runner, which judges the log as every other
+   bench does.
+
+4.9 The TA offset came from the bench
+   The bench loaded ref with the ref_clk buffer's input and left div bare,
+   although in the core div drives the div_clk buffer. The unequal load gave
+   an output offset of -2.5 ps (tt), -3.4 ps (ss) and -2.3 ps (ff), and at
+   ss the output at dt = +1 ps was only +0.18 ps. With the same load on both
+   inputs the offset is below 1 fs at every corner. The offset under
+   mismatch belongs to the detector bench.
+
+4.10 Div source before time zero
+   The first div edge of the -1000 ps point fell at t = 0, so its PWL began
+   at -7.5 ps. The first reference edge is now at 1100 ps.
 
 5. Detector, lock detector, pump and filter
 ===========================================
@@ -335,3 +375,22 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    shortens the step with temporary breakpoints when the logic answers
    later than its delay, which is the next place to look. Open: the lasting
    fix is not found yet.
+
+8. Model
+========
+
+8.1 Lock detector model overwrote the reference's rise
+   The first model recorded the later of up and dn in one process, which
+   took the rise that had just happened for up's every time. The window
+   then read a stale difference, the loop fell out of lock during the
+   first bandwidth sweep at 3 MHz, and the sequence failed to coarse lock.
+   Each rise is now recorded in its own process, and the window is judged
+   SAMPLE_NS after both are high.
+
+9. Schematics
+=============
+
+9.1 Supply symbols made global nets
+   Drawing the supplies with xschem's vdd and gnd symbols put .GLOBAL vdd
+   and .GLOBAL vss into the cell netlists. The supplies are drawn with pin
+   labels, which keep them as ports of the cell.
