@@ -244,8 +244,11 @@ configuration.
      - The TA bench subtracts the zero-input output, so its sign check can
        never fail and the offset is not printed.
      - medium
-     - Sign on the absolute output, offset printed.
-     - pending: ta bench
+     - Sign on the absolute output, offset printed. The offsets of -2.5 to
+       -3.4 ps came from the bench loading ref alone; with both inputs
+       loaded alike they are below 1 fs.
+     - ta bench (offset_ps, monotonic_errors on the absolute output) and
+       its tests
    * - FL-12
      - CI installed only make and used whichever python3 came first.
      - low
@@ -263,9 +266,10 @@ configuration.
        be edited in xschem.
      - serious for review
      - The .sch files are the sources, and the descriptions and their writer
-       are removed. The cells still hold net labels and no wires.
+       are removed. The signal paths are drawn with wires.
      - leaf-cell netlist test (kit devices, scaled passives, one wire load a
-       net); drawing the signal paths with wires is pending
+       net); eight cells redrawn with sorted netlists unchanged; cp, bias,
+       lf and lockdet still hold labels only
    * - FL-15
      - The ring replica devices carry no reasons, the settling run's lock
        decision took a constant count, and power was taken while the loop
@@ -274,7 +278,8 @@ configuration.
      - The count is judged in the transistor runs alone, and power is the
        mean over the last four cycles of both step runs, with the logic's
        output buffers on the core supply.
-     - loop bench (power_mw); device reasons in vco.spice pending
+     - loop bench (power_mw); reasons beside the devices of vco.spice,
+       mmd.spice and ta.spice
    * - SV-1
      - A tracking path released at lock pulls vctrl back with 0.6 uA, 24 to
        36 ps at the input.
