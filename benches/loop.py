@@ -49,8 +49,8 @@ STEP_ERROR       = 25e-12     # s, each way in the transistor runs
 PRE_STEP         = 100e-12    # s, divider late before pump-on in the transistor runs
 WINDOW           = 20e-12     # s, lock window at the TA inputs
 LOCK_CYCLES      = 32
-SETTLING_CYCLES  = 112        # compared edges of the settling run; its R1 C1 tail needs about 100
-SETTLING_MINUTES = 45         # its deck time limit
+SETTLING_CYCLES  = 128        # compared edges of the settling run; ff needs about 120 for its R1 C1 tail
+SETTLING_MINUTES = 70         # its deck time limit (the ff run took 43 min)
 SETTLE_BLOCK     = 16         # cycles in each of the two last blocks
 SETTLE_TOLERANCE = 1e-12      # s, largest difference of the two block means
 STEP_CYCLES      = 10         # compared reference edges of each transistor run
@@ -58,13 +58,21 @@ PRESET_TAUS      = 5          # R1 C2 from preset release to pump-on
 RING_CYCLES      = 4          # reference cycles before pump-on that time the ring
 RING_AGREEMENT   = 0.01       # fitted against transistor ring
 FIRST_EDGE       = 0.4e-9     # s, first rising reference edge
-STEP_MAX         = 3e-12      # s, 50 steps of the 6.25 GHz cycle
+STEP_MAX         = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}   # s, by corner
 SURVEY_STEP      = 1e-12      # s, a kit decoder node stops 1.5 ps steps at ff
 SURVEY_STOP      = 3.2e-9     # s, six cycles after start-up down to 3 GHz
 WINDOW_EDGE      = 0.20       # V, control window from each rail
 WIDE_STEP        = 0.10       # V, band fit each side of mid-window
 NEAR_STEP        = 0.03       # V, local fit each side of the lock point
 PUMP_LEG         = 0          # cp_hi in TA mode
+
+# At ff the unloaded matching loads in ta_enable (sen, sload) switch in
+# 2.6 ps (10 to 90%). Crossed in one 3 ps step, Newton overshoots them to
+# several volts, because the compiled BSIM-CMG has no voltage limiting, and
+# ends in NaN. ngspice then retries every shorter step from that NaN, so
+# the run stops with "timestep too small" at a reference edge. The
+# closed-loop decks at ff therefore take at most 2 ps, below the fastest
+# edge; at tt and ss 3 ps (50 steps of the 6.25 GHz cycle) passes.
 
 # The BSIM-CMG thermal nodes of idle devices can leave the matrix singular
 # (kit decoder cells at ff stopped the survey), so every node gets 1 GOhm to
@@ -121,6 +129,12 @@ def preset_wait(r1, c2):
 # ------------------------------------------------------------------------------
 # Corner and includes
 # ------------------------------------------------------------------------------
+
+def step_for(corner):
+    if corner not in STEP_MAX:
+        raise SystemExit(f"loop.py: no time step is set for the corner {corner}")
+    return STEP_MAX[corner]
+
 
 def environment():
     needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
@@ -556,9 +570,10 @@ def shift_for(error, wanted):
 def run_loop(name, folder, deck, step, minutes=30, retry=True):
     """Run a closed-loop deck, once more at a third of the step if the time step collapses.
 
-    Kit cells' internal nodes can stop trap at 3 ps steps at ff. The retry
-    costs three times the run and is taken only where it happens, and never
-    for the settling run, which would then outlast CI.
+    The retry is kept for a Newton divergence that the maximum step does
+    not prevent (see STEP_MAX). It costs three times the run and is taken
+    only where it happens, and never for the settling run, which would then
+    outlast CI.
     """
     try:
         return ngspice.run(deck(step), folder, name, minutes, STOP)
@@ -720,18 +735,18 @@ def settling_chain(setup, folder):
     schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]))
     vlock, first = setup["vlock"], compared_start(schedule)
     vstart, share, cpu = filter_start(setup["head"], setup["vdd"], vlock, schedule, folder)
-    _, waves, time, _, used = phase_run("settling", setup, schedule, vstart, folder, STEP_MAX)
+    _, waves, time, _, used = phase_run("settling", setup, schedule, vstart, folder, setup["step"])
     cpu += used
     von = measure.level_at(time, measure.vector(waves, PROBES["settling"]["zero"]), pump_on_time(schedule))
     vstart += (vlock - von) / (1 - share)
-    natural, waves, time, _, used = phase_run("settling", setup, schedule, vstart, folder, STEP_MAX)
+    natural, waves, time, _, used = phase_run("settling", setup, schedule, vstart, folder, setup["step"])
     cpu += used
     von = measure.level_at(time, measure.vector(waves, PROBES["settling"]["zero"]), pump_on_time(schedule))
     rate = fitted(setup["fit"], measure.level_at(time, measure.vector(waves, PROBES["settling"]["vctrl"]),
                                                  first + natural))
     waves, time, edges, start, used = main_run("settling", setup, schedule, vstart, (),
                                                start_phase(natural, START_ERROR, rate), SETTLING_CYCLES, folder,
-                                               STEP_MAX, SETTLING_MINUTES, retry=False)
+                                               setup["step"], SETTLING_MINUTES, retry=False)
     figures = settling_figures(waves, time, edges, start, setup["vdd"])
     figures["filter_error_mv"] = (von - vlock) * 1e3
     figures["settling_cpu_s"] = cpu + used
@@ -755,7 +770,7 @@ def transistor_chain(setup, folder):
     values, vdd, target = setup["filter"], setup["vdd"], RATIO * FREF
     schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]))
     vstart, share, cpu = filter_start(setup["head"], vdd, setup["vlock"], schedule, folder / "phase")
-    natural, waves, time, edges, used = phase_run("transistor", setup, schedule, vstart, folder / "phase", STEP_MAX)
+    natural, waves, time, edges, used = phase_run("transistor", setup, schedule, vstart, folder / "phase", setup["step"])
     cpu += used
     ring, zero, vctrl = ring_before_pump(waves, time, edges, schedule)
     offset = ring / fitted(setup["fit"], zero) - 1
@@ -765,7 +780,7 @@ def transistor_chain(setup, folder):
 
     def step_run(sign, name):
         return main_run("transistor", setup, schedule, vstart, step_stages(schedule, natural, sign * STEP_ERROR), 0.0,
-                        STEP_CYCLES, folder / name, STEP_MAX)
+                        STEP_CYCLES, folder / name, setup["step"])
 
     results = parallel([(step_run, +1, "plus"), (step_run, -1, "minus")])
     steps = []
@@ -811,7 +826,7 @@ def parallel(calls):
 
 def main():
     corner = environment()
-    folder, vdd = Path(corner["dir"]), float(corner["vdd"])
+    folder, vdd, step = Path(corner["dir"]), float(corner["vdd"]), step_for(corner["corner"])
     if not COSIM.exists():
         raise SystemExit(f"loop.py: {COSIM} is missing; run make cosim")
     if COSIM.stat().st_mtime < max(path.stat().st_mtime for path in (ROOT / "rtl").glob("*.sv")):
@@ -844,7 +859,7 @@ def main():
 
     # the two chains
     setup = {"head": head, "vdd": vdd, "band": band, "vlock": vlock, "gain": gain, "fit": near, "bias": bias,
-             "filter": values}
+             "filter": values, "step": step}
     settling, transistor = parallel([(settling_chain, setup, folder / "settling"),
                                      (transistor_chain, setup, folder / "transistor")])
     figures = settling | transistor

@@ -357,24 +357,28 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    run now lasts 112 compared cycles; at tt it settles (0.54 ps between the
    blocks) with spe 3.13 ps.
 
-7.16 Time step collapse where the logic's outputs change at ff
-   At ff the closed-loop decks still stop at 3 ps steps with "timestep too
-   small", now with no node named, 32 to 37 ps after a reference edge: the
-   settling run at 0.44 ns, the runs up to pump-on at 3.63 and 6.84 ns.
-   That is when the co-simulated logic's outputs change, 1 ps (adc_bridge)
-   plus 30 ps (d_cosim) after ref_clk. In a 5 ns copy of the deck the stop
-   moved with the d_cosim delay (25 ps: stopped at 0.43 ns), stayed with
-   slower dac_bridge ramps or an RC ahead of the kit buffers, and went with
-   a 2 ps adc_bridge delay or 2 ps steps. So it is ngspice landing on an
-   event time, like 7.14, not a node of the circuit. The runs up to pump-on
-   pass on their 1 ps retry; the settling run is not retried, so ff prints
-   no figure. In the 5 ns copy the accepted points lie on an even 3 ps
-   grid up to the stop, and the logic's event list (eprint) ends with the
-   reference clock's adc_bridge event at 3.62986 ns, 1 ps after a grid
-   point; the stop comes on the step after 3.63186 ns. d_cosim's own code
-   shortens the step with temporary breakpoints when the logic answers
-   later than its delay, which is the next place to look. Open: the lasting
-   fix is not found yet.
+7.16 Time step collapse at ff
+   At ff the closed-loop decks stopped at 3 ps steps with "timestep too
+   small" 32 to 37 ps after a reference edge. Moving the d_cosim or
+   adc_bridge delay only moved the 3 ps grid against the cause, which is in
+   the analog part: the stop stays with no XSPICE element at all, and in a
+   deck of only the reference drivers, refbuf and ta_enable. The matching
+   loads sen and sload in ta_enable carry no load but their wire and switch
+   in 2.6 ps at ff. A 3 ps step across such an edge drives Newton to
+   several volts, because the compiled BSIM-CMG has no voltage limiting,
+   and the solution turns to NaN; ngspice retries every shorter step from
+   that NaN, so no cut succeeds. The closed-loop decks at ff take at most
+   2 ps, and the whole ff bench runs to the end. chgtol of 3e-17 also cured
+   it but cost 40 to 75% more CPU time than the 2 ps step. The stops of
+   7.14 may have been the same divergence; the B-source reference stays.
+
+7.17 The ff settling tail outlasted 112 cycles
+   With the ff decks running to the end, the settling run undershot to
+   -9.8 ps and came back along the zero's R1 C1 tail (141 ns at ff), and its
+   last two blocks still differed by 1.15 ps after 112 cycles. The run now
+   lasts 128 compared cycles at every corner. The settling chain stays
+   shorter than the transistor chain, so the bench's wall time does not
+   grow.
 
 8. Model
 ========
