@@ -8,41 +8,47 @@ Usage: cp_check.py [--run DIR] [CORNER ...]   (default: every corner)
 """
 
 import argparse
+import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path("/opt/pdk/asap7/models")
-KIT_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi %s\n" % (MODELS / "osdi" / "bsimcmg.osdi")
+sys.path.insert(0, str(ROOT))
 
-# ------------------------------------------------------------------------------
-# Corners
-# ------------------------------------------------------------------------------
-#          name        models  vdd    temp  rscale cscale
-CORNERS = {
-    "tt":      ("TT",   0.700,   25,   1.0,   1.0),
-    "ss":      ("SS",   0.665,  125,   1.2,   1.2),
-    "ff":      ("FF",   0.735,  -40,   0.8,   0.8),
-    "ss_cold": ("SS",   0.665,  -40,   1.2,   1.2),
-    "ff_hot":  ("FF",   0.665,  125,   0.8,   0.8),
-    "tt_r08":  ("TT",   0.700,   25,   0.8,   0.8),
-    "tt_r12":  ("TT",   0.700,   25,   1.2,   1.2),
-}
+from tools import corners as corner_table  # noqa: E402
+from tools import ngspice  # noqa: E402
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
 
 MODES = {"bypass": 1, "ta": 0}
 POINTS = ("bottom", "middle", "top")
+STATES = ("off", "idle")
 PULSE_PS = 40.0
 PRESET_TOLERANCE = 0.010
-PRESET_START_NS = 10.0
 PRESET_STEP = "20p"
-CWIRE = 0.15e-15
+PRESET_NS = 450.0
 
-FATAL = re.compile(r"(?i)\berror\b|\baborted\b|timestep too small|singular matrix|"
-                   r"no such (vector|variable)|fatal")
+# ------------------------------------------------------------------------------
+# Timing of the decks
+# ------------------------------------------------------------------------------
+# The DC operating point of bias and pump fails at -40 C, so every deck with
+# the bias ramps the supply from zero and skips the operating point.
+RAMP_NS = 200.0
+START_NS = 400.0
+PLATEAU_NS = 100.0
+AVERAGE_NS = 40.0
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+WINDOW_DEV_PCT = 5.0
+MISMATCH_PCT = 2.0
+ICP_R1_SPREAD = 0.10
+LEAK_NA = 25.0
+LEAK_TEMP = 125.0
 
 
 class CheckError(Exception):
@@ -50,28 +56,8 @@ class CheckError(Exception):
 
 
 # ------------------------------------------------------------------------------
-# Log and data parsing
+# Data parsing
 # ------------------------------------------------------------------------------
-def check_log(log):
-    for line in log.splitlines():
-        if FATAL.search(line):
-            raise CheckError("ngspice: " + line.strip())
-    if "Simulation executed" not in log:
-        raise CheckError("ngspice: the run did not finish")
-
-
-def measures(log, names):
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match and match.group(1).lower() in names:
-            found[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CheckError("measure failed or missing: " + ", ".join(missing))
-    return found
-
-
 def read_table(text):
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) < 2:
@@ -92,6 +78,31 @@ def read_table(text):
         for name, value in zip(header, values):
             columns[name].append(value)
     return columns
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key.lower() == name.lower():
+            return values
+    raise CheckError("no vector %s in the data" % name)
+
+
+def plateau_currents(log, tags):
+    """Average currents in uA on each plateau, by tag, from the measures."""
+    names = ["%s_%d" % (tag, k) for tag in tags for k in range(len(POINTS))]
+    try:
+        found = ngspice.measures(log, names)
+    except ngspice.SimulationError as fault:
+        raise CheckError(str(fault)) from None
+
+    # measures() takes the leading digits of a garbled value, so read each again in full
+    for name in names:
+        text = re.search(r"(?im)^%s\s*=\s*(\S+)" % re.escape(name), log)[1]
+        try:
+            float(text)
+        except ValueError:
+            raise CheckError("measure %s is not a number: %s" % (name, text)) from None
+    return {tag: [1e6 * found["%s_%d" % (tag, k)] for k in range(len(POINTS))] for tag in tags}
 
 
 # ------------------------------------------------------------------------------
@@ -175,6 +186,33 @@ def product_norm(current, rscale, current_tt):
     return current * rscale / current_tt
 
 
+def vctrl_leak(filter_na, pump_na):
+    """Worst net current into vctrl: filter plus pump, point by point."""
+    totals = []
+    for state, values in pump_na.items():
+        if len(values) != len(filter_na):
+            raise CheckError("%d filter points against %d pump points (%s)" % (len(filter_na), len(values), state))
+        totals += [lf + cp for lf, cp in zip(filter_na, values)]
+    return worst_abs(totals)
+
+
+def limit_failures(corner, temp, figures):
+    """Names of the figures of one corner that miss their limit."""
+    failed = []
+    if figures.get("bias_start") != "yes":
+        failed.append("bias_start")
+    for mode in MODES:
+        if abs(figures["%s.window_dev_pct" % mode]) > WINDOW_DEV_PCT:
+            failed.append("%s.window_dev_pct" % mode)
+        if abs(figures["%s.mismatch_worst_pct" % mode]) > MISMATCH_PCT:
+            failed.append("%s.mismatch_worst_pct" % mode)
+    if abs(figures["icp_r1_norm"] - 1.0) > ICP_R1_SPREAD:
+        failed.append("icp_r1_norm")
+    if temp >= LEAK_TEMP and abs(figures["vctrl_leak_na"]) >= LEAK_NA:
+        failed.append("vctrl_leak_na")
+    return ["%s.%s" % (corner, name) for name in failed]
+
+
 def device_count(netlist_text):
     return sum(1 for line in netlist_text.splitlines() if line[:1] in "Nn")
 
@@ -182,75 +220,105 @@ def device_count(netlist_text):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def header(corner, title, supply="{vdd}"):
-    models, vdd, temp, rscale, cscale = CORNERS[corner]
+def header(corner, title, supply):
     netlists = ROOT / "build" / "netlist"
+    try:
+        models = corner_table.models(corner, PDK_ROOT)
+    except corner_table.CornerError as fault:
+        raise CheckError(str(fault)) from None
     return "\n".join([
-        "* cp_check %s %s" % (title, corner),
-        ".include %s" % (MODELS / "ngspice" / ("7nm_%s.pm" % models)),
+        "* cp_check %s %s" % (title, corner["name"]),
+        ".include %s" % models,
         ".include kit.spice",
         ".include %s" % (netlists / "bias.spice"),
         ".include %s" % (netlists / "cp.spice"),
         ".include %s" % (netlists / "lf.spice"),
-        ".param vdd=%g rscale=%g cscale=%g cwire=%g" % (vdd, rscale, cscale, CWIRE),
-        ".temp %g" % temp,
+        ".param vdd=%g rscale=%g cscale=%g cwire=%g" % (corner["vdd"], corner["rscale"], corner["cscale"],
+                                                       corner["cwire"]),
+        ".temp %g" % corner["temp"],
         "* With the default abstol a TA-mode step takes about 20 iterations and many",
         "* are rejected, because the disabled legs idle at zero Vds. 10 pA cures it.",
-        ".options abstol=1e-11",
+        "* The bias start-up stalls the time step at -40 C unless every node has a",
+        "* 1 TOhm shunt, which adds under 1 pA to any figure.",
+        ".options abstol=1e-11 rshunt=1e12",
         "Vdd vdd 0 %s" % supply,
         "Vlow low 0 0",
-        "Vhigh high 0 {vdd}",
+        "Vhigh high vdd 0",
         "",
     ])
 
 
+def ramp():
+    return "pwl(0 0 %gn {vdd})" % RAMP_NS
+
+
 def level(net, high):
-    # static logic level through a kit buffer
     return "Xb_%s 0 vdd %s %s BUFx2_ASAP7_75t_R" % (net, "high" if high else "low", net)
 
 
 def pump(tag, up, up_b, dn, dn_b, cp_hi, pump_en, out):
+    # ild is loaded like the lock detector's input diode
     return [
-        "Xbias_%s vdd 0 vbn_%s vbp_%s bias" % (tag, tag, tag),
-        "Xcp_%s vdd 0 vbn_%s vbp_%s %s %s %s %s %s %s %s cp" % (tag, tag, tag, up, up_b, dn, dn_b, cp_hi, pump_en, out),
-        "Cw_vbn_%s vbn_%s 0 {cwire}" % (tag, tag),
-        "Cw_vbp_%s vbp_%s 0 {cwire}" % (tag, tag),
+        "Xbias_%s vdd 0 icp_%s ild_%s bias" % (tag, tag, tag),
+        "Nld_%s ild_%s ild_%s 0 0 nmos_lvt l=40n nfin=8" % (tag, tag, tag),
+        "Xcp_%s vdd 0 icp_%s %s %s %s %s %s %s %s cp" % (tag, tag, up, up_b, dn, dn_b, cp_hi, pump_en, out),
+        "Cw_icp_%s icp_%s 0 {cwire}" % (tag, tag),
+        "Cw_ild_%s ild_%s 0 {cwire}" % (tag, tag),
     ]
+
+
+def window(corner):
+    vdd = corner["vdd"]
+    return [0.2, vdd / 2, vdd - 0.2]
+
+
+def plateaus(corner):
+    points = ["0 %.4f" % window(corner)[0]]
+    for k, value in enumerate(window(corner)):
+        begin = START_NS + k * PLATEAU_NS
+        points += ["%gn %.4f" % (begin, value), "%gn %.4f" % (begin + PLATEAU_NS - 1, value)]
+    return "pwl(%s)" % " ".join(points)
+
+
+def plateau_measures(tags):
+    lines = []
+    for k in range(len(POINTS)):
+        stop = START_NS + (k + 1) * PLATEAU_NS - 1
+        for tag in tags:
+            lines.append("meas tran %s_%d avg i(vm_%s) from=%gn to=%gn" % (tag, k, tag, stop - AVERAGE_NS, stop))
+    return lines
 
 
 def bias_deck(corner):
     lines = [header(corner, "bias start-up", "pwl(0 0 200n {vdd})"),
              "Vbias vdd vbias 0",
-             "Xbias vbias 0 vbn vbp bias",
+             "Xbias vbias 0 icp ild bias",
+             "Vicp icp icp_cp 0",
+             "Vild ild ild_load 0",
+             "Nld ild_load ild_load 0 0 nmos_lvt l=40n nfin=8",
              level("idle", False), level("idle_b", True), level("enable", True),
-             "Xcp vdd 0 vbn vbp idle idle_b idle idle_b enable enable out cp",
+             "Xcp vdd 0 icp_cp idle idle_b idle idle_b enable enable out cp",
              "Vout out 0 {vdd/2}",
-             "* monitor units at mid-rail drain",
-             "Vmn mn 0 {vdd/2}",
-             "Nmn mn vbn 0 0 nmos_lvt l=20n nfin=16",
-             "Vmp mp 0 {vdd/2}",
-             "Nmp mp vbp vdd vdd pmos_lvt l=20n nfin=20",
-             ".tran 0.2n 1u",
+             ".tran 0.2n 1u uic",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
              "run",
-             "let unit_n = -i(vmn)",
-             "let unit_p = i(vmp)",
+             "let icp = i(vicp)",
+             "let ild = i(vild)",
              "let supply = i(vbias)",
-             "meas tran unit_n_end avg unit_n from=900n to=1u",
-             "meas tran unit_p_end avg unit_p from=900n to=1u",
+             "meas tran icp_end avg icp from=900n to=1u",
+             "meas tran ild_end avg ild from=900n to=1u",
              "meas tran supply_end avg supply from=900n to=1u",
-             "wrdata bias_%s.txt unit_n" % corner,
+             "wrdata bias_%s.txt icp" % corner["name"],
              ".endc",
              ".end", ""]
     return "\n".join(lines)
 
 
-def dc_deck(corner):
-    _, vdd, _, _, _ = CORNERS[corner]
-    step = (vdd - 0.4) / 2
-    lines = [header(corner, "pump currents"), "Vout out 0 {vdd/2}"]
+def current_deck(corner):
+    lines = [header(corner, "pump currents", ramp()), "Vout out 0 %s" % plateaus(corner)]
+    tags = []
     for mode, hi in MODES.items():
         for side in ("up", "dn"):
             tag = "%s_%s" % (mode, side)
@@ -260,10 +328,9 @@ def dc_deck(corner):
                       level("hi_%s" % tag, hi), level("en_%s" % tag, True)]
             lines += pump(tag, "u_" + tag, "ub_" + tag, "d_" + tag, "db_" + tag, "hi_" + tag, "en_" + tag, "o_" + tag)
             lines.append("Vm_%s out o_%s 0" % (tag, tag))
-    names = ["i(vm_%s_%s)" % (mode, side) for mode in MODES for side in ("up", "dn")]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              "dc vout 0.2 %.6f %.6f" % (vdd - 0.2 + step / 10, step),
-              "wrdata dc_%s.txt %s" % (corner, " ".join(names)), ".endc", ".end", ""]
+            tags.append(tag)
+    lines += [".tran 0.2n %gn uic" % (START_NS + len(POINTS) * PLATEAU_NS), ".control", "run"]
+    lines += plateau_measures(tags) + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -284,11 +351,11 @@ def driven(name):
 
 
 def charge_deck(corner):
-    # up alone at 1 ns, dn alone at 2 ns, both at 3 ns
+    # up alone 1 ns after the start, dn alone at 2 ns, both at 3 ns
     up_times, dn_times = [1.0, 3.0], [2.0, 3.0]
-    lines = [header(corner, "pump charge"), "Vout out 0 {vdd/2}"]
-    lines += [pulse_source("up", 0, up_times, False), pulse_source("upb", 0, up_times, True),
-              pulse_source("dn", 0, dn_times, False), pulse_source("dnb", 0, dn_times, True)]
+    lines = [header(corner, "pump charge", ramp()), "Vout out 0 {vdd/2}"]
+    lines += [pulse_source("up", START_NS, up_times, False), pulse_source("upb", START_NS, up_times, True),
+              pulse_source("dn", START_NS, dn_times, False), pulse_source("dnb", START_NS, dn_times, True)]
     for net in ("up", "upb", "dn", "dnb"):
         lines += driven(net)
     for mode, hi, enable in (("bypass", 1, 1), ("ta", 0, 1), ("off", 1, 0)):
@@ -296,8 +363,13 @@ def charge_deck(corner):
         lines += pump(mode, "up", "upb", "dn", "dnb", "hi_" + mode, "en_" + mode, "o_" + mode)
         lines.append("Vm_%s out o_%s 0" % (mode, mode))
     names = " ".join("i(vm_%s)" % mode for mode in ("bypass", "ta", "off"))
-    lines += [".tran 1p 4n 0 1p", ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              "run", "wrdata charge_%s.txt v(up) v(dn) %s" % (corner, names), ".endc", ".end", ""]
+    # Breakpoints every 1 ps hold the step at 1 ps over the pulses. Before them
+    # 20 ps is enough and saves half the run.
+    grid = " ".join("%.3fn 0" % (START_NS + 0.5 + 0.001 * k) for k in range(3500))
+    lines += ["Vgrid grid 0 pwl(0 0 %s)" % grid, "Rgrid grid 0 1k"]
+    lines += [".tran 1p %gn %gn 20p uic" % (START_NS + 4, START_NS - 1), ".options method=trap",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", "wrdata charge_%s.txt v(up) v(dn) %s" % (corner["name"], names), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -305,35 +377,52 @@ def preset_deck(corner, start):
     # One filter a deck, because two opposite .ic sets in one deck fail the first
     # step at ff, as does an .ic at vdd itself, so the high start is 0.95 vdd.
     # Steps above 20 ps fail at ff as preset_en rises.
-    _, vdd, _, _, _ = CORNERS[corner]
-    lines = [header(corner, "filter preset"),
-             "Vpre pre_src 0 pwl(0 0 %gn 0 %gn {vdd})" % (PRESET_START_NS, PRESET_START_NS + 0.1),
+    vdd = corner["vdd"]
+    lines = [header(corner, "filter preset", ramp()),
+             "Vpre pre_src 0 pwl(0 0 %gn 0 %gn {vdd})" % (START_NS, START_NS + 0.1),
              "Xpre 0 vdd pre_src preset_en BUFx2_ASAP7_75t_R",
              "Vlf vlf 0 {vdd}",
              level("idle", False), level("idle_b", True), level("hi", True), level("enable", False)]
     lines += pump("lf", "idle", "idle_b", "idle", "idle_b", "hi", "enable", "vctrl")
+    # Breakpoints every 1 ps carry the step over the preset edge, where 20 ps
+    # steps stop at ss_cold.
+    grid = " ".join("%.3fn 0" % (START_NS - 0.05 + 0.001 * k) for k in range(550))
+    lines += ["Vgrid grid 0 pwl(0 0 %s)" % grid, "Rgrid grid 0 1k"]
     lines += ["Xlf vlf 0 vctrl preset_en lf",
               ".ic v(vctrl)=%g v(xlf.zero)=%g" % (start * vdd, start * vdd),
-              ".tran %s 260n 0 %s" % (PRESET_STEP, PRESET_STEP),
+              ".tran %s %gn 0 %s uic" % (PRESET_STEP, START_NS + PRESET_NS, PRESET_STEP),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let preset = -i(vlf)",
-              "meas tran preset_current avg preset from=230n to=260n",
-              "wrdata preset_%s_%d.txt v(vctrl) v(xlf.zero)" % (corner, round(100 * start)),
+              "meas tran preset_current avg preset from=%gn to=%gn" % (START_NS + PRESET_NS - 30, START_NS + PRESET_NS),
+              "wrdata preset_%s_%d.txt v(vctrl) v(xlf.zero)" % (corner["name"], round(100 * start)),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def leak_deck(corner):
-    _, vdd, _, _, _ = CORNERS[corner]
+def filter_leak_deck(corner):
+    # no bias in this deck, so a DC sweep converges at every corner
+    vdd = corner["vdd"]
     step = (vdd - 0.4) / 2
-    lines = [header(corner, "leakage"), "Vctl ctl 0 {vdd/2}",
-             "Vm_lf ctl v_lf 0", "Xlf vdd 0 v_lf preset_off lf",
-             level("preset_off", False), level("idle", False), level("idle_b", True),
-             level("hi", True), level("enable", False)]
-    lines += pump("off", "idle", "idle_b", "idle", "idle_b", "hi", "enable", "v_cp")
-    lines += ["Vm_cp ctl v_cp 0", ".control", "set wr_singlescale", "set wr_vecnames",
-              "dc vctl 0.2 %.6f %.6f" % (vdd - 0.2 + step / 10, step),
-              "wrdata leak_%s.txt i(vm_lf) i(vm_cp)" % corner, ".endc", ".end", ""]
+    # The off stacks leave nodes between off devices, and at ss_cold the DC
+    # solution needs 10 GOhm shunts. They move the ss figure by 0.5 nA.
+    lines = [header(corner, "filter leakage", "{vdd}"), ".options rshunt=1e10", "Vctl ctl 0 {vdd/2}",
+             "Vm_lf ctl v_lf 0", "Xlf vdd 0 v_lf preset_off lf", level("preset_off", False),
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             "dc vctl 0.2 %.6f %.6f" % (vdd - 0.2 + step / 10, step),
+             "wrdata leak_%s.txt i(vm_lf)" % corner["name"], ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pump_leak_deck(corner):
+    # off: pump_en low; idle: TA mode with up and dn low, legs 2 to 4 disabled
+    lines = [header(corner, "pump leakage", ramp()), "Vout out 0 %s" % plateaus(corner),
+             level("idle", False), level("idle_b", True)]
+    for state, hi, enable in (("off", True, False), ("idle", False, True)):
+        lines += [level("hi_" + state, hi), level("en_" + state, enable)]
+        lines += pump(state, "idle", "idle_b", "idle", "idle_b", "hi_" + state, "en_" + state, "o_" + state)
+        lines.append("Vm_%s out o_%s 0" % (state, state))
+    lines += [".tran 0.2n %gn uic" % (START_NS + len(POINTS) * PLATEAU_NS), ".control", "run"]
+    lines += plateau_measures(STATES) + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -346,20 +435,18 @@ class Runner:
         self.cpu = {}
 
     def run(self, name, deck, corner):
-        (self.folder / (name + ".sp")).write_text(deck)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[corner] = self.cpu.get(corner, 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        log = done.stdout + done.stderr
-        (self.folder / (name + ".log")).write_text(log)
-        if done.returncode != 0:
-            raise CheckError("ngspice exited with %d on %s" % (done.returncode, name))
         try:
-            check_log(log)
-        except CheckError as fault:
-            raise CheckError("%s: %s" % (name, fault)) from None
+            log, seconds = ngspice.run(deck, self.folder, name)
+        except ngspice.SimulationError as fault:
+            raise CheckError(str(fault)) from None
+        self.cpu[corner] = self.cpu.get(corner, 0.0) + seconds
         return log
+
+    def measures(self, log, names):
+        try:
+            return ngspice.measures(log, names)
+        except ngspice.SimulationError as fault:
+            raise CheckError(str(fault)) from None
 
     def table(self, name):
         path = self.folder / name
@@ -368,39 +455,26 @@ class Runner:
         return read_table(path.read_text())
 
 
-def column(table, name):
-    for key, values in table.items():
-        if key.lower() == name.lower():
-            return values
-    raise CheckError("no vector %s in the data" % name)
-
-
 def check_bias(runner, corner):
-    log = runner.run("bias_" + corner, bias_deck(corner), corner)
-    found = measures(log, ["unit_n_end", "unit_p_end", "supply_end"])
-    wave = runner.table("bias_%s.txt" % corner)
-    unit_n, unit_p = found["unit_n_end"] * 1e6, found["unit_p_end"] * 1e6
-    started = unit_n > 5.0 and unit_p > 5.0
-    figures = {"bias_start": "yes" if started else "no", "bias_n_ua": unit_n, "bias_p_ua": unit_p,
+    name = corner["name"]
+    log = runner.run("bias_" + name, bias_deck(corner), name)
+    found = runner.measures(log, ["icp_end", "ild_end", "supply_end"])
+    wave = runner.table("bias_%s.txt" % name)
+    icp, ild = found["icp_end"] * 1e6, found["ild_end"] * 1e6
+    started = icp > 5.0 and ild > 5.0
+    figures = {"bias_start": "yes" if started else "no", "bias_icp_ua": icp, "bias_ild_ua": ild,
                "bias_supply_ua": found["supply_end"] * 1e6}
     if started:
-        times, values = wave["time"], column(wave, "unit_n")
+        times, values = wave["time"], column(wave, "icp")
         figures["bias_start_ns"] = 1e9 * settle_time(times, values, values[-1], 0.05 * values[-1], 0.0)
     return figures
 
 
 def pump_currents(runner, corner):
-    runner.run("dc_" + corner, dc_deck(corner), corner)
-    table = runner.table("dc_%s.txt" % corner)
-    if len(table[next(iter(table))]) != 3:
-        raise CheckError("pump sweep did not give three points")
-    currents = {}
-    for mode in MODES:
-        # the ammeter current is the current drawn from the pump output
-        up = [-1e6 * value for value in column(table, "i(vm_%s_up)" % mode)]
-        down = [1e6 * value for value in column(table, "i(vm_%s_dn)" % mode)]
-        currents[mode] = (up, down)
-    return currents
+    log = runner.run("current_" + corner["name"], current_deck(corner), corner["name"])
+    found = plateau_currents(log, ["%s_%s" % (mode, side) for mode in MODES for side in ("up", "dn")])
+    # the ammeter current is the current drawn from the pump output
+    return {mode: ([-value for value in found[mode + "_up"]], found[mode + "_dn"]) for mode in MODES}
 
 
 def current_figures(currents):
@@ -411,24 +485,25 @@ def current_figures(currents):
             figures["%s.dn_ua.%s" % (mode, point)] = down[k]
             figures["%s.mismatch_pct.%s" % (mode, point)] = mismatch_pct(up[k], down[k])
         figures["%s.window_dev_pct" % mode] = worst_abs(
-            [deviation_pct(value, side[1]) for side in (up, down) for value in side])
+            [deviation_pct(value, down[1]) for side in (up, down) for value in side])
         figures["%s.mismatch_worst_pct" % mode] = worst_abs(mismatch_pct(a, b) for a, b in zip(up, down))
     return figures
 
 
 def check_charge(runner, corner, currents):
-    runner.run("charge_" + corner, charge_deck(corner), corner)
-    wave = runner.table("charge_%s.txt" % corner)
+    name = corner["name"]
+    runner.run("charge_" + name, charge_deck(corner), name)
+    wave = runner.table("charge_%s.txt" % name)
     times = wave["time"]
-    _, vdd, _, _, _ = CORNERS[corner]
-    figures = {"pulse_up_ps": 1e12 * pulse_width(times, column(wave, "v(up)"), vdd / 2),
-               "pulse_dn_ps": 1e12 * pulse_width(times, column(wave, "v(dn)"), vdd / 2)}
+    start = START_NS * 1e-9
+    figures = {"pulse_up_ps": 1e12 * pulse_width(times, column(wave, "v(up)"), corner["vdd"] / 2),
+               "pulse_dn_ps": 1e12 * pulse_width(times, column(wave, "v(dn)"), corner["vdd"] / 2)}
     for mode in ("bypass", "ta", "off"):
         current = [-value for value in column(wave, "i(vm_%s)" % mode)]
-        base = integrate(times, current, 0.2e-9, 0.8e-9) / 0.6e-9
+        base = integrate(times, current, start + 0.2e-9, start + 0.8e-9) / 0.6e-9
         charge = {}
         for label, begin in (("up", 0.8e-9), ("dn", 1.8e-9), ("net", 2.8e-9)):
-            charge[label] = 1e15 * (integrate(times, current, begin, begin + 1e-9) - base * 1e-9)
+            charge[label] = 1e15 * (integrate(times, current, start + begin, start + begin + 1e-9) - base * 1e-9)
         if mode == "off":
             figures["off.q_fc"] = worst_abs(charge.values())
             continue
@@ -440,23 +515,32 @@ def check_charge(runner, corner, currents):
 
 
 def check_preset(runner, corner):
-    _, vdd, _, _, _ = CORNERS[corner]
+    name = corner["name"]
     settle, current = [], []
     for start in (0.0, 0.95):
-        name = "preset_%s_%d" % (corner, round(100 * start))
-        log = runner.run(name, preset_deck(corner, start), corner)
-        current.append(measures(log, ["preset_current"])["preset_current"])
-        wave = runner.table(name + ".txt")
-        settle += [settle_time(wave["time"], column(wave, node), vdd / 2, PRESET_TOLERANCE, PRESET_START_NS * 1e-9)
+        deck = "preset_%s_%d" % (name, round(100 * start))
+        log = runner.run(deck, preset_deck(corner, start), name)
+        current.append(runner.measures(log, ["preset_current"])["preset_current"])
+        wave = runner.table(deck + ".txt")
+        settle += [settle_time(wave["time"], column(wave, node), corner["vdd"] / 2, PRESET_TOLERANCE,
+                               START_NS * 1e-9)
                    for node in ("v(vctrl)", "v(xlf.zero)")]
     return {"preset_settle_ns": 1e9 * max(settle), "preset_ma": 1e3 * max(current)}
 
 
 def check_leak(runner, corner):
-    runner.run("leak_" + corner, leak_deck(corner), corner)
-    table = runner.table("leak_%s.txt" % corner)
-    return {"lf_leak_na": 1e9 * worst_abs(column(table, "i(vm_lf)")),
-            "cp_off_leak_na": 1e9 * worst_abs(column(table, "i(vm_cp)"))}
+    name = corner["name"]
+    runner.run("leak_" + name, filter_leak_deck(corner), name)
+    table = runner.table("leak_%s.txt" % name)
+    filter_na = [1e9 * value for value in column(table, "i(vm_lf)")]
+    if len(filter_na) != len(POINTS):
+        raise CheckError("filter leakage sweep gave %d points" % len(filter_na))
+    log = runner.run("pump_leak_" + name, pump_leak_deck(corner), name)
+    pump_na = {state: [1e3 * value for value in values] for state, values in plateau_currents(log, STATES).items()}
+    return {"lf_leak_na": worst_abs(filter_na),
+            "cp_off_leak_na": worst_abs(pump_na["off"]),
+            "cp_idle_leak_na": worst_abs(pump_na["idle"]),
+            "vctrl_leak_na": vctrl_leak(filter_na, pump_na)}
 
 
 def show(name, value):
@@ -465,17 +549,21 @@ def show(name, value):
 
 
 def main(arguments):
+    try:
+        table = corner_table.all_corners()
+    except corner_table.CornerError as fault:
+        print("cp_check failed: %s" % fault, file=sys.stderr)
+        return 1
     parser = argparse.ArgumentParser(description="bias, cp and lf design check")
     parser.add_argument("--run", default="/tmp/cp/run", help="run folder")
-    parser.add_argument("corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("corners", nargs="*", default=list(table))
     options = parser.parse_args(arguments)
-    unknown = [corner for corner in options.corners if corner not in CORNERS]
+    unknown = [name for name in options.corners if name not in table]
     if unknown:
         sys.exit("unknown corner: " + ", ".join(unknown))
 
     folder = Path(options.run)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     subprocess.run([sys.executable, str(ROOT / "tools" / "netlist.py"), "bias", "cp", "lf"], check=True)
     subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(folder / "kit.spice"), *KIT_CELLS],
                    check=True)
@@ -483,28 +571,34 @@ def main(arguments):
         show("devices.%s" % cell, "%d" % device_count((ROOT / "build" / "netlist" / (cell + ".spice")).read_text()))
 
     runner = Runner(folder)
-    typical = None
+    failures = []
     try:
+        typical = None
         if "tt" not in options.corners:
-            typical = pump_currents(runner, "tt")["bypass"][0][1]
-        for corner in options.corners:
+            typical = pump_currents(runner, dict(table["tt"], name="tt"))["bypass"][0][1]
+        for name in options.corners:
+            corner = dict(table[name], name=name)
             figures = check_bias(runner, corner)
             currents = pump_currents(runner, corner)
-            if corner == "tt":
+            if name == "tt":
                 typical = currents["bypass"][0][1]
             figures.update(current_figures(currents))
-            figures["icp_r1_norm"] = product_norm(currents["bypass"][0][1], CORNERS[corner][3], typical)
+            figures["icp_r1_norm"] = product_norm(currents["bypass"][0][1], corner["rscale"], typical)
             figures.update(check_charge(runner, corner, currents))
             figures.update(check_preset(runner, corner))
             figures.update(check_leak(runner, corner))
-            for name, value in figures.items():
-                show("%s.%s" % (corner, name), value)
-            show("%s.cpu_s" % corner, runner.cpu[corner])
+            for figure, value in figures.items():
+                show("%s.%s" % (name, figure), value)
+            show("%s.cpu_s" % name, runner.cpu[name])
+            failures += limit_failures(name, corner["temp"], figures)
             sys.stdout.flush()
     except CheckError as fault:
         print("cp_check failed: %s" % fault, file=sys.stderr)
         return 1
-    return 0
+    show("limits_missed", "%d" % len(failures))
+    for failure in failures:
+        show("missed", failure)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -78,6 +78,11 @@ PUMP_LEG         = 0          # cp_hi in TA mode
 # (kit decoder cells at ff stopped the survey), so every node gets 1 GOhm to
 # ground, which is 0.35 nA at mid-rail.
 SOLVER          = "rshunt=1e9"
+BIAS_RAMP       = 20e-9     # s, supply ramp of the bias start-up run
+BIAS_STOP       = 600e-9    # s, past the slowest start-up, about 215 ns at ss -40 C
+BIAS_NODES      = r"x(?:bias|cp)\.[\w.]+|icp|iref_lock"
+PUMP_ON         = 1e-9      # s, pump enabled in the current runs
+PUMP_STOP       = 40e-9     # s, the current is averaged over the last 5 ns
 
 SPICE_LEVELS = ["spice/ta.spice", "spice/vco.spice", "spice/mmd.spice", "spice/snepll_analog.spice"]
 COSIM        = ROOT / "build" / "cosim" / "snepll_cosim.so"
@@ -264,8 +269,23 @@ def lock_point(fit, target, low, high):
     return vlock, gain
 
 
-def pump_deck(head, vdd, vout, direction, legs_high):
+def initial_conditions(nodes):
+    return ".ic" + "".join(f"\n+ v({node})={value:.6g}" for node, value in nodes.items())
+
+
+def pump_deck(head, vdd, vout, direction, legs_high, bias):
+    """Pump current with up or dn held on, from the bias's start-up state.
+
+    The run starts in the state that the bias was read in (pump off, all
+    legs selected) and enables the pump at PUMP_ON, as the logic does, so
+    that every node starts where the start-up left it. The supply and the
+    inputs get initial conditions too: with uic a node left out starts at
+    zero, and a capacitor to vdd then starts a full supply off.
+    """
     up, dn = (vdd, 0) if direction == "up" else (0, vdd)
+    legs = vdd if legs_high else 0
+    start = {"vdd": vdd, "out": vout, "up": up, "up_b": vdd - up, "dn": dn, "dn_b": vdd - dn, "cp_hi": vdd,
+             "pump_en": 0} | bias
     return f"""* pump current, {direction}, cp_hi {legs_high}
 {head}
 vdd vdd 0 {vdd}
@@ -274,55 +294,79 @@ vup up 0 {up}
 vupb up_b 0 {vdd - up}
 vdn dn 0 {dn}
 vdnb dn_b 0 {vdd - dn}
-vhi cp_hi 0 {vdd if legs_high else 0}
-ven pump_en 0 {vdd}
-xbias vdd 0 vbn vbp bias
-xcp vdd 0 vbn vbp up up_b dn dn_b cp_hi pump_en out cp
-.tran 10p 4n
-.meas tran icp avg i(vout) from=2n to=4n
+vhi cp_hi 0 pwl(0 {vdd} {PUMP_ON} {vdd} {PUMP_ON + 20e-12} {legs})
+ven pump_en 0 pwl(0 0 {PUMP_ON} 0 {PUMP_ON + 20e-12} {vdd})
+xbias vdd 0 icp iref_lock bias
+xcp vdd 0 icp up up_b dn dn_b cp_hi pump_en out cp
+nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
+.options {SOLVER}
+{initial_conditions(start)}
+.tran 10p {PUMP_STOP} 0 20p uic
+.meas tran icp avg i(vout) from={PUMP_STOP - 5e-9} to={PUMP_STOP}
 .end
 """
 
 
 def bias_point(head, vdd, vout, folder):
-    """Node voltages of the bias and pump at their operating point, pump off and all legs selected.
+    """Node voltages of the bias and pump once started, pump off and all legs selected.
 
     Every closed-loop run starts from initial conditions, and the bias alone
-    takes about 170 ns to start up from zero, so its own operating point is
-    given to those runs. The pump is in its reset state (pump_en low, cp_hi
-    high), as the logic holds it until the first writes.
+    takes about 200 ns to start up from zero, so its own operating point is
+    given to those runs. ngspice finds no DC operating point of the bias at
+    -40 C, so the supply is ramped from zero and the nodes are read at the
+    end of the ramp's transient. The pump is in its reset state (pump_en
+    low, cp_hi high), as the logic holds it until the first writes.
     """
-    deck = f"""* bias and pump operating point
+    deck = f"""* bias and pump after start-up
 {head}
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 {BIAS_RAMP} {vdd})
 vout out 0 {vout}
 vup up 0 0
-vupb up_b 0 {vdd}
+vupb up_b vdd 0
 vdn dn 0 0
-vdnb dn_b 0 {vdd}
-vhi cp_hi 0 {vdd}
+vdnb dn_b vdd 0
+vhi cp_hi vdd 0
 ven pump_en 0 0
-xbias vdd 0 vbn vbp bias
-xcp vdd 0 vbn vbp up up_b dn dn_b cp_hi pump_en out cp
+xbias vdd 0 icp iref_lock bias
+xcp vdd 0 icp up up_b dn dn_b cp_hi pump_en out cp
+nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
+.options {SOLVER}
+.tran 0.2n {BIAS_STOP} uic
 .control
-op
-print all
+run
+set wr_singlescale
+set wr_vecnames
+wrdata bias_point.txt all
 .endc
 .end
 """
     text, cpu = ngspice.run(deck, folder, "bias_point")
-    nodes = {}
-    for name, value in re.findall(r"(?m)^\s*(x(?:bias|cp)\.[\w.]+|vbn|vbp)\s*=\s*([-+0-9.eE]+)\s*$", text):
-        nodes[name] = float(value)
-    if not {"vbn", "vbp"} <= nodes.keys() or not any(name.startswith("xbias.") for name in nodes):
-        raise measure.MeasureError("the bias operating point gave no bias node voltages")
-    return nodes, cpu
+    return last_values(Path(folder) / "bias_point.txt", BIAS_NODES), cpu
 
 
-def pump_current(head, vdd, vout, folder):
+def last_values(path, pattern):
+    """Values of the wanted vectors at the last time point of a wrdata table with names."""
+    try:
+        rows = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise measure.MeasureError(f"no bias table: {error}") from None
+    rows = [row.split() for row in rows if row.strip()]
+    if len(rows) < 2 or any(len(row) != len(rows[0]) for row in rows):
+        raise measure.MeasureError(f"{path} is empty or ragged")
+    try:
+        last = [float(value) for value in rows[-1]]
+    except ValueError:
+        raise measure.MeasureError(f"{path} ends in a garbled row") from None
+    nodes = {name: value for name, value in zip(rows[0], last) if re.fullmatch(pattern, name)}
+    if not {"icp", "iref_lock"} <= nodes.keys() or not any(name.startswith("xbias.") for name in nodes):
+        raise measure.MeasureError("the bias start-up gave no bias node voltages")
+    return nodes
+
+
+def pump_current(head, vdd, vout, folder, bias):
     currents, cpu = {}, 0.0
     for direction in ("up", "dn"):
-        text, used = ngspice.run(pump_deck(head, vdd, vout, direction, PUMP_LEG), folder, f"pump_{direction}")
+        text, used = ngspice.run(pump_deck(head, vdd, vout, direction, PUMP_LEG, bias), folder, f"pump_{direction}")
         currents[direction] = abs(ngspice.measures(text, ["icp"])["icp"])
         cpu += used
     return currents, cpu
@@ -490,12 +534,15 @@ def loop_deck(kind, head, vdd, schedule, vstart, stages, phase, stop, folder, fi
     analog = " ".join(f"a_{name}" for name in DRIVEN[kind])
     rdata = " ".join(f"d_rdata{bit}" for bit in range(7, -1, -1))
     probes = " ".join(PROBES[kind].values())
+    # With uic a node left out starts at zero, so the supplies are given too,
+    # or every capacitor to vdd would start a full supply off.
     if kind == "transistor":
         initial = f"v(xa.vctrl)={vstart} v(xa.xdet.xlf.zero)={vstart} v(xa.xvco.ring1)=0 v(xa.xvco.ring2)={vdd}"
         detector = "xa.xdet."
     else:
         initial = f"v(vctrl)={vstart} v(xd.xlf.zero)={vstart} v(phase)={phase:.6f}"
         detector = "xd."
+    initial += f" v(vdd_core)={vdd} v(vdd)={vdd}"
     initial += "".join(f"\n+ v({detector}{node})={value:.6g}" for node, value in bias.items())
     return f"""* snepll closed loop, {kind} run
 {head}
@@ -852,9 +899,9 @@ def main():
     near = quadratic([(estimate + offset, frequency(band, estimate + offset))
                       for offset in (-NEAR_STEP, 0.0, NEAR_STEP)])
     vlock, gain = lock_point(near, target, WINDOW_EDGE, vdd - WINDOW_EDGE)
-    currents, used = pump_current(head, vdd, vlock, folder)
-    cpu.append(used)
     bias, used = bias_point(head, vdd, vlock, folder)
+    cpu.append(used)
+    currents, used = pump_current(head, vdd, vlock, folder, bias)
     cpu.append(used)
 
     # the two chains

@@ -4,26 +4,22 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import os
-import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+sys.path.insert(0, str(ROOT))
+
+from tools import corners, ngspice  # noqa: E402
+from tools.netlist import netlist  # noqa: E402
 
 # ------------------------------------------------------------------------------
-# Corners and stimulus
+# Stimulus
 # ------------------------------------------------------------------------------
 
-CORNERS = {
-    "tt": {"models": "TT", "vdd": 0.700, "temp": 25,  "rscale": 1.0, "cscale": 1.0},
-    "ss": {"models": "SS", "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.2},
-    "ff": {"models": "FF", "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.8},
-}
-CWIRE  = 0.15e-15
 PERIOD = 500e-12
 HIGH   = 200e-12
 EDGE   = 15e-12
@@ -34,20 +30,30 @@ LOAD   = 1e-15
 # lock flag is read just before the end, after the slowest sampling clock.
 READ   = 0.70
 
-ZERO_ERRORS   = [0.0, 0.0, 1e-12, -1e-12, 0.0]
-COARSE_STEP   = 6e-12
-COARSE_RANGES = {0: (16e-12, 70e-12), 1: (50e-12, 122e-12)}
-FINE_STEP     = 1e-12
-FINE_SPAN     = 4e-12
-MODES         = {0: "bypass", 1: "ta"}
+ZERO_ERRORS  = [0.0, 0.0, 1e-12, -1e-12, 0.0]
+COARSE_STEP  = 6e-12
+COARSE_RANGE = (24e-12, 108e-12)
+FINE_STEP    = 1e-12
+FINE_SPAN    = 4e-12
 
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-osdi {PDK}/models/osdi/bsimcmg.osdi
-"""
+# Sink current of the iref mirror, stepped per group. The bias holds 20 uA
+# at tt and may move by up to 20% over corners and temperature, so the low and
+# high steps must deliver currents outside IREF_RANGE.
+IREF_LEVELS  = {"low": 15e-6, "nominal": 20e-6, "high": 25e-6}
+IREF_NOMINAL = "nominal"
+IREF_RANGE   = (16e-6, 24e-6)
 
-LOG_FAULTS = re.compile(r"(?im)^.*(\berror\b|aborted|timestep too small|singular matrix|"
-                        r"no such vector|could not find|unknown subckt|cannot open).*$")
+# TA gain from the ta bench on the schematic, one run per corner. The window
+# at the TA input is the window at the PFD divided by it.
+TA_GAIN = {
+    "tt": 3.649,
+    "ss": 3.665,
+    "ff": 4.109,
+}
+
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+PROBES    = ["up", "up_b", "dn", "dn_b", "lock", "sample", "iref_volts", "iref_amps"]
+VECTORS   = "v(up) v(up_b) v(dn) v(dn_b) v(lock) v(xlockdet.sample) v(iref) i(viref)"
 
 
 class CheckError(Exception):
@@ -72,15 +78,16 @@ def square_source(rises, high, vdd, edge=EDGE, invert=False):
     return " ".join(f"{time:.4e} {level:.4f}" for time, level in points)
 
 
-def step_source(levels, vdd, starts, edge=EDGE, invert=False):
-    """PWL text for a logic level that changes only at the given times."""
-    value = lambda bit: vdd * (1 - bit) if invert else vdd * bit
-    points = [(0.0, value(levels[0]))]
-    for level_before, level, start in zip(levels, levels[1:], starts[1:]):
-        if level != level_before:
-            points.append((start - edge / 2, value(level_before)))
-            points.append((start + edge / 2, value(level)))
-    return " ".join(f"{time:.4e} {level:.4f}" for time, level in points)
+def step_source(values, starts, edge=EDGE):
+    """PWL text for a value that changes only at the given times."""
+    if len(values) != len(starts) or not values:
+        raise CheckError("step source needs one value for each start")
+    points = [(0.0, values[0])]
+    for before, value, start in zip(values, values[1:], starts[1:]):
+        if value != before:
+            points.append((start - edge / 2, before))
+            points.append((start + edge / 2, value))
+    return " ".join(f"{time:.4e} {level:.4e}" for time, level in points)
 
 
 def sweep(low, high, step):
@@ -109,10 +116,13 @@ def read_waves(path, names):
         if len(words) != len(header):
             raise CheckError(f"waveform file {path} line {number} is garbled")
         try:
-            for column, word in zip(columns, words):
-                column.append(float(word))
+            values = [float(word) for word in words]
         except ValueError as error:
             raise CheckError(f"waveform file {path} line {number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise CheckError(f"waveform file {path} line {number} holds a value that is not a number")
+        for column, value in zip(columns, values):
+            column.append(value)
     if len(columns[0]) < 2:
         raise CheckError(f"waveform file {path} holds no data")
     return {"time": columns[0], **{name: column for name, column in zip(names, columns[1:])}}
@@ -184,46 +194,49 @@ def complement_skew(time, true, complement, level):
 # Deck and run
 # ------------------------------------------------------------------------------
 
-def deck(corner, errors, modes, title):
-    settings = CORNERS[corner]
-    vdd = settings["vdd"]
+def deck(name, corner, model_card, errors, currents):
+    vdd = corner["vdd"]
     rises = edge_times(len(errors))
     divs = [rise + error for rise, error in zip(rises, errors)]
     starts = [rise - (1 - READ) * PERIOD for rise in rises]
     stop = rises[-1] + PERIOD
-    netlist = ROOT / "build" / "netlist"
-    nets = ["ref", "div", "ta_en", "up", "up_b", "dn", "dn_b", "lock"]
+    nets = ["ref_src", "div_src", "ref", "div", "up", "up_b", "dn", "dn_b", "lock",
+            "mirror_gate", "mirror_out", "iref"]
     return "\n".join([
-        f"* pfd_check {title} {corner}",
-        f".include {PDK}/models/ngspice/7nm_{settings['models']}.pm",
+        f"* pfd_check {name}",
+        f".include {model_card}",
         ".include kit.spice",
-        f".include {netlist}/pfd.spice",
-        f".include {netlist}/lockdet.spice",
-        f".param vdd={vdd} rscale={settings['rscale']} cscale={settings['cscale']} cwire={CWIRE}",
-        f".temp {settings['temp']}",
+        ".include pfd.spice",
+        ".include lockdet.spice",
+        f".param vdd={vdd} rscale={corner['rscale']} cscale={corner['cscale']} cwire={corner['cwire']}",
+        f".temp {corner['temp']}",
         "",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         f"Vref ref_src 0 PWL({square_source(rises, HIGH, vdd, invert=True)})",
         f"Vdiv div_src 0 PWL({square_source(divs, HIGH, vdd, invert=True)})",
-        f"Vta ta_src 0 PWL({step_source(modes, vdd, starts, invert=True)})",
         "Xref_drv vss vdd ref_src ref INVx2_ASAP7_75t_R",
         "Xdiv_drv vss vdd div_src div INVx2_ASAP7_75t_R",
-        "Xta_drv vss vdd ta_src ta_en INVx1_ASAP7_75t_R",
+        "",
+        # A copy of the bias cell's 20-fin output PMOS, fed by an ideal sink,
+        # stands in for the bias, so iref sees a real source impedance.
+        f"Iset mirror_gate vss PWL({step_source(currents, starts)})",
+        "Nmirror_in mirror_gate mirror_gate vdd vdd pmos_lvt l=40n nfin=20",
+        "Nmirror_out mirror_out mirror_gate vdd vdd pmos_lvt l=40n nfin=20",
+        "Viref mirror_out iref 0",
         "",
         "Xpfd vdd vss ref div up up_b dn dn_b pfd",
-        "Xlockdet vdd vss up dn ta_en lock lockdet",
+        "Xlockdet vdd vss up dn iref lock lockdet",
         *[f"Cload_{net} {net} vss {{{LOAD}*cscale}}" for net in ("up", "up_b", "dn", "dn_b", "lock")],
         *[f"Cw_{net} {net} vss {{cwire}}" for net in nets],
         "",
-        # uic, because the operating point of the PFD latches is not unique and
-        # the DC solve can fail; the first cycle is never measured
-        f".tran 1p {stop:.4e} 0 1p uic",
         ".control",
-        "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata waves.txt v(up) v(up_b) v(dn) v(dn_b) v(lock)",
+        # uic, because the operating point of the PFD latches is not unique and
+        # the DC solve can fail; the first cycle is never measured
+        f"tran 1p {stop:.4e} 0 1p uic",
+        f"wrdata waves.txt {VECTORS}",
         "quit",
         ".endc",
         ".end",
@@ -231,32 +244,11 @@ def deck(corner, errors, modes, title):
     ])
 
 
-def check_log(text):
-    fault = LOG_FAULTS.search(text)
-    if fault:
-        raise CheckError(f"ngspice reported: {fault.group(0).strip()}")
-    if "wrdata" not in text and "No. of Data Rows" not in text:
-        raise CheckError("ngspice log shows no completed transient")
-
-
-def simulate(run, corner, errors, modes, title):
-    folder = run / f"{title}_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "kit.spice").write_text((run / "kit.spice").read_text())
-    (folder / "deck.cir").write_text(deck(corner, errors, modes, title))
+def simulate(folder, name, corner, model_card, errors, currents):
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    if done.returncode != 0:
-        raise CheckError(f"ngspice exited with {done.returncode}, see {folder / 'deck.log'}")
-    check_log(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return read_waves(waves, ["up", "up_b", "dn", "dn_b", "lock"]), cpu
+    _, cpu = ngspice.run(deck(name, corner, model_card, errors, currents), folder, name)
+    return read_waves(waves, PROBES), cpu
 
 
 # ------------------------------------------------------------------------------
@@ -265,13 +257,24 @@ def simulate(run, corner, errors, modes, title):
 
 def cycle_figures(waves, errors, vdd):
     level = vdd / 2
+    clocks = crossings(waves["time"], waves["sample"], level, True)
     figures = []
     for rise, error in zip(edge_times(len(errors)), errors):
         low, high = rise - (1 - READ) * PERIOD, rise + READ * PERIOD
         up = pulse(waves["time"], waves["up"], level, low, high)
         dn = pulse(waves["time"], waves["dn"], level, low, high)
+
+        # A pulse too short for the ramp gives no clock, and the flop would
+        # then hold the last cycle's flag.
+        count = sum(1 for clock in clocks if low <= clock < high - 0.02 * PERIOD)
+        if count != 1:
+            raise CheckError(f"lock detector clocked {count} times in the cycle at {rise * 1e12:.0f} ps")
+
         locked = value_at(waves["time"], waves["lock"], high - 0.02 * PERIOD) > level
-        figures.append({"error": error, "up": up[1] - up[0], "dn": dn[1] - dn[0], "inside": locked})
+        current = value_at(waves["time"], waves["iref_amps"], rise)
+        volts = value_at(waves["time"], waves["iref_volts"], rise)
+        figures.append({"error": error, "up": up[1] - up[0], "dn": dn[1] - dn[0], "inside": locked,
+                        "iref": current, "iref_volts": volts})
     return figures
 
 
@@ -293,88 +296,141 @@ def pulse_summary(figures):
 
 
 def group_plan(groups):
-    """Cycles for each (mode, sign) group, smallest error first after an in-window cycle.
+    """Cycles for each (current, sign) group, smallest error first after an in-window cycle.
 
-    The kit flop decides about 2 ps later after an in-window sample than after an
-    out-of-window one, so every group starts in window and rises monotonically to
-    measure the in-to-out flip alone.
+    The kit flop decides about 2 ps later after an in-window sample than after
+    an out-of-window one, so every group starts in window and rises
+    monotonically to measure the in-to-out flip alone. The zero-error cycle
+    also lets iref settle after a step.
     """
-    errors, modes = [], []
-    for (mode, sign), magnitudes in groups.items():
+    errors, levels = [], []
+    for (level, sign), magnitudes in groups.items():
         errors += [0.0] + [sign * magnitude for magnitude in sorted(magnitudes)]
-        modes += [mode] * (len(magnitudes) + 1)
-    return errors, modes
+        levels += [level] * (len(magnitudes) + 1)
+    return errors, levels
 
 
 def coarse_plan():
-    groups = {(mode, sign): sweep(low, high, COARSE_STEP)
-              for mode, (low, high) in COARSE_RANGES.items() for sign in (1, -1)}
-    errors, modes = group_plan(groups)
-    return list(ZERO_ERRORS) + errors, [0] * len(ZERO_ERRORS) + modes
-
-
-def edges_of(figures):
-    edges = {}
-    for mode in MODES:
-        for sign in (1, -1):
-            chosen = [item for item, item_mode in figures if item_mode == mode and item["error"] * sign > 0]
-            edges[(mode, sign)] = window_edge([abs(item["error"]) for item in chosen],
-                                              [item["inside"] for item in chosen])
-    return edges
+    groups = {(level, sign): sweep(*COARSE_RANGE, COARSE_STEP) for level in IREF_LEVELS for sign in (1, -1)}
+    errors, levels = group_plan(groups)
+    return list(ZERO_ERRORS) + errors, [IREF_NOMINAL] * len(ZERO_ERRORS) + levels
 
 
 def fine_plan(edges):
     return group_plan({key: sweep(edge - FINE_SPAN, edge + FINE_SPAN, FINE_STEP) for key, edge in edges.items()})
 
 
-def check(corner, run):
-    vdd = CORNERS[corner]["vdd"]
-    errors, modes = coarse_plan()
-    waves, cpu_coarse = simulate(run, corner, errors, modes, "coarse")
-    coarse = cycle_figures(waves, errors, vdd)
-    edges = edges_of(list(zip(coarse, modes)))
+def edges_of(figures, levels):
+    edges = {}
+    for level in IREF_LEVELS:
+        for sign in (1, -1):
+            chosen = [item for item, item_level in zip(figures, levels)
+                      if item_level == level and item["error"] * sign > 0]
+            edges[(level, sign)] = window_edge([abs(item["error"]) for item in chosen],
+                                               [item["inside"] for item in chosen])
+    return edges
 
-    errors, modes = fine_plan(edges)
-    fine_waves, cpu_fine = simulate(run, corner, errors, modes, "fine")
-    edges = edges_of(list(zip(cycle_figures(fine_waves, errors, vdd), modes)))
+
+def mean_of(figures, levels, level, key):
+    values = [item[key] for item, item_level in zip(figures, levels) if item_level == level]
+    if not values:
+        raise CheckError(f"no cycles at the {level} iref step")
+    return sum(values) / len(values)
+
+
+def bracket(delivered):
+    """The low and high steps must deliver currents outside IREF_RANGE."""
+    low, high = IREF_RANGE
+    if delivered["low"] > low or delivered["high"] < high:
+        raise CheckError(f"iref steps of {delivered['low'] * 1e6:.2f} and {delivered['high'] * 1e6:.2f} uA "
+                         f"do not bracket {low * 1e6:.0f} to {high * 1e6:.0f} uA")
+
+
+def input_referred(edges, gain):
+    """Widest and narrowest window edge over currents and signs, divided by the TA gain."""
+    if not edges:
+        raise CheckError("no window edges to refer to the TA input")
+    if gain <= 0:
+        raise CheckError(f"TA gain {gain} is not positive")
+    return max(edges.values()) / gain, min(edges.values()) / gain
+
+
+def currents_of(levels):
+    return [IREF_LEVELS[level] for level in levels]
+
+
+def check(name, corner, model_card, run):
+    vdd = corner["vdd"]
+    errors, levels = coarse_plan()
+    waves, cpu_coarse = simulate(run, "coarse", corner, model_card, errors, currents_of(levels))
+    coarse = cycle_figures(waves, errors, vdd)
+    edges = edges_of(coarse, levels)
+
+    fine_errors, fine_levels = fine_plan(edges)
+    fine_waves, cpu_fine = simulate(run, "fine", corner, model_card, fine_errors, currents_of(fine_levels))
+    fine = cycle_figures(fine_waves, fine_errors, vdd)
+    edges = edges_of(fine, fine_levels)
 
     figures = pulse_summary(coarse[1:len(ZERO_ERRORS)])
     settle = START + PERIOD
     tail = [index for index, time in enumerate(waves["time"]) if time >= settle]
-    part = {name: [values[index] for index in tail] for name, values in waves.items()}
-    return {
-        **figures,
-        "skew_up_ps":             complement_skew(part["time"], part["up"], part["up_b"], vdd / 2) * 1e12,
-        "skew_dn_ps":             complement_skew(part["time"], part["dn"], part["dn_b"], vdd / 2) * 1e12,
-        "window_bypass_plus_ps":  edges[(0, 1)] * 1e12,
-        "window_bypass_minus_ps": edges[(0, -1)] * 1e12,
-        "window_ta_plus_ps":      edges[(1, 1)] * 1e12,
-        "window_ta_minus_ps":     edges[(1, -1)] * 1e12,
-        "cpu_s":                  cpu_coarse + cpu_fine,
-    }
+    part = {key: [values[index] for index in tail] for key, values in waves.items()}
+    figures["skew_up_ps"] = complement_skew(part["time"], part["up"], part["up_b"], vdd / 2) * 1e12
+    figures["skew_dn_ps"] = complement_skew(part["time"], part["dn"], part["dn_b"], vdd / 2) * 1e12
+
+    # One window serves both modes, so it is printed once at the PFD.
+    delivered = {level: mean_of(fine, fine_levels, level, "iref") for level in IREF_LEVELS}
+    bracket(delivered)
+    for level in IREF_LEVELS:
+        figures[f"iref_{level}_ua"] = delivered[level] * 1e6
+        figures[f"window_pfd_{level}_plus_ps"] = edges[(level, 1)] * 1e12
+        figures[f"window_pfd_{level}_minus_ps"] = edges[(level, -1)] * 1e12
+    figures["iref_nominal_volts"] = mean_of(fine, fine_levels, IREF_NOMINAL, "iref_volts")
+
+    if name in TA_GAIN:
+        widest, narrowest = input_referred(edges, TA_GAIN[name])
+        figures["ta_gain"] = TA_GAIN[name]
+        figures["window_ta_input_widest_ps"] = widest * 1e12
+        figures["window_ta_input_narrowest_ps"] = narrowest * 1e12
+    figures["cpu_s"] = cpu_coarse + cpu_fine
+    return figures
+
+
+def prepare(run):
+    run.mkdir(parents=True, exist_ok=True)
+    for cell in ("pfd", "lockdet"):
+        netlist(cell, run)
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(run / "kit.spice"), *KIT_CELLS],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CheckError(f"kitcells.py failed: {done.stderr.strip()}")
 
 
 def main(arguments):
+    try:
+        table = corners.all_corners()
+    except corners.CornerError as error:
+        print(f"pfd_check failed: {error}", file=sys.stderr)
+        return 1
     parser = argparse.ArgumentParser(description="PFD and lock detector design check")
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--corner", choices=sorted(table), default="tt")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "pfd")
     options = parser.parse_args(arguments)
 
+    run = options.run / options.corner
     try:
-        options.run.mkdir(parents=True, exist_ok=True)
-        for command in (["python3", str(ROOT / "tools" / "netlist.py"), "pfd", "lockdet"],
-                        ["python3", str(ROOT / "tools" / "kitcells.py"), str(options.run / "kit.spice"),
-                         "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]):
-            done = subprocess.run(command, capture_output=True, text=True)
-            if done.returncode != 0:
-                raise CheckError(f"{Path(command[1]).name} failed: {done.stderr.strip()}")
-        figures = check(options.corner, options.run)
-    except CheckError as error:
+        model_card = corners.models(table[options.corner], os.environ.get("PDK_ROOT", "/opt/pdk"))
+        prepare(run)
+        figures = check(options.corner, table[options.corner], model_card, run)
+    except (CheckError, ngspice.SimulationError, corners.CornerError, RuntimeError, OSError) as error:
         print(f"pfd_check failed at {options.corner}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
-        print(f"{name:24s} = {value:.2f}")
+        print(f"{name:30s} = {value:.3f}")
+    if options.corner not in TA_GAIN:
+        print(f"no TA gain was measured at {options.corner}, so the window is given at the PFD only",
+              file=sys.stderr)
     return 0
 
 

@@ -11,7 +11,7 @@ C {iopin.sym} -400 -180 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -150 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=up}
 C {ipin.sym} -400 -90 0 0 {name=p4 lab=dn}
-C {ipin.sym} -400 -60 0 0 {name=p5 lab=ta_en}
+C {ipin.sym} -400 -60 0 0 {name=p5 lab=iref}
 C {opin.sym} -400 -30 0 0 {name=p6 lab=lock_sample}
 T {up or dn} 0 0 0 0 0.3 0.3 {}
 C {pfet.sym} 0 110 0 0 {name=N1 model=pmos_lvt l=20n nfin=3}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 780 1500 0 0 {name=l126 lab=rep_4}
 C {lab_pin.sym} 820 1530 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 820 1500 0 1 {name=l128 lab=vss}
 T {copy of PFD output NAND} 980 1490 0 0 0.2 0.2 {}
-T {window} 0 1660 0 0 0.3 0.3 {}
+T {pulse stretch} 0 1660 0 0 0.3 0.3 {}
 C {pfet.sym} 0 1770 0 0 {name=N33 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 1740 0 1 {name=l129 lab=stretch_r}
 C {lab_pin.sym} -20 1770 0 0 {name=l130 lab=rep_b}
@@ -223,193 +223,80 @@ T {3 fins: fast leading edge} 980 1760 0 0 0.2 0.2 {}
 C {res.sym} 1600 1770 0 0 {name=R1 value="\{80k*rscale\}" m=1}
 C {lab_pin.sym} 1600 1740 0 1 {name=l137 lab=stretch_r}
 C {lab_pin.sym} 1600 1800 0 1 {name=l138 lab=stretch}
-T {stretches the pulse so that the RC stages never swallow it} 1780 1760 0 0 0.2 0.2 {}
+T {holds the start until the ramp has crossed} 1780 1760 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 1770 0 0 {name=N35 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2420 1740 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 2380 1770 0 0 {name=l140 lab=stretch}
 C {lab_pin.sym} 2420 1800 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 2420 1770 0 1 {name=l142 lab=vss}
-T {1 fin: gate capacitance of the RC} 2580 1760 0 0 0.2 0.2 {}
+T {1 fin: gate capacitance of the stretch} 2580 1760 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1930 0 0 {name=N36 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 1900 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} -20 1930 0 0 {name=l144 lab=stretch}
 C {lab_pin.sym} 20 1960 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 20 1930 0 1 {name=l146 lab=vdd}
-T {1 fin: gate capacitance of the RC} 180 1920 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1930 0 0 {name=N37 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 1900 0 1 {name=l147 lab=win_r1}
-C {lab_pin.sym} 780 1930 0 0 {name=l148 lab=stretch}
-C {lab_pin.sym} 820 1960 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 820 1930 0 1 {name=l150 lab=vdd}
-T {1 fin: delayed edge through R} 980 1920 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 1930 0 0 {name=N38 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1620 1900 0 1 {name=l151 lab=win_1}
-C {lab_pin.sym} 1580 1930 0 0 {name=l152 lab=stretch}
-C {lab_pin.sym} 1620 1960 0 1 {name=l153 lab=vss}
-C {lab_pin.sym} 1620 1930 0 1 {name=l154 lab=vss}
-T {3 fins: fast return edge} 1780 1920 0 0 0.2 0.2 {}
-C {res.sym} 2400 1930 0 0 {name=R2 value="\{10k*rscale\}" m=1}
-C {lab_pin.sym} 2400 1900 0 1 {name=l155 lab=win_r1}
-C {lab_pin.sym} 2400 1960 0 1 {name=l156 lab=win_1}
-T {R x C sets the delay of the leading edge} 2580 1920 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2090 0 0 {name=N39 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 2060 0 1 {name=l157 lab=vss}
-C {lab_pin.sym} -20 2090 0 0 {name=l158 lab=win_1}
-C {lab_pin.sym} 20 2120 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 20 2090 0 1 {name=l160 lab=vss}
-T {1 fin: gate capacitance of the RC} 180 2080 0 0 0.2 0.2 {}
-C {pfet.sym} 800 2090 0 0 {name=N40 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 2060 0 1 {name=l161 lab=vdd}
-C {lab_pin.sym} 780 2090 0 0 {name=l162 lab=win_1}
-C {lab_pin.sym} 820 2120 0 1 {name=l163 lab=vdd}
-C {lab_pin.sym} 820 2090 0 1 {name=l164 lab=vdd}
-T {1 fin: gate capacitance of the RC} 980 2080 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 2090 0 0 {name=N41 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1620 2060 0 1 {name=l165 lab=wide_2}
-C {lab_pin.sym} 1580 2090 0 0 {name=l166 lab=win_1}
-C {lab_pin.sym} 1620 2120 0 1 {name=l167 lab=vdd}
-C {lab_pin.sym} 1620 2090 0 1 {name=l168 lab=vdd}
-T {3 fins: fast return edge} 1780 2080 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 2090 0 0 {name=N42 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2420 2060 0 1 {name=l169 lab=wide_r2}
-C {lab_pin.sym} 2380 2090 0 0 {name=l170 lab=win_1}
-C {lab_pin.sym} 2420 2120 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 2420 2090 0 1 {name=l172 lab=vss}
-T {1 fin: delayed edge through R} 2580 2080 0 0 0.2 0.2 {}
-C {res.sym} 0 2250 0 0 {name=R3 value="\{22k*rscale\}" m=1}
-C {lab_pin.sym} 0 2220 0 1 {name=l173 lab=wide_r2}
-C {lab_pin.sym} 0 2280 0 1 {name=l174 lab=wide_2}
-T {R x C sets the delay of the leading edge} 180 2240 0 0 0.2 0.2 {}
-C {nfet.sym} 800 2250 0 0 {name=N43 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 2220 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 780 2250 0 0 {name=l176 lab=wide_2}
-C {lab_pin.sym} 820 2280 0 1 {name=l177 lab=vss}
-C {lab_pin.sym} 820 2250 0 1 {name=l178 lab=vss}
-T {1 fin: gate capacitance of the RC} 980 2240 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 2250 0 0 {name=N44 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 2220 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 1580 2250 0 0 {name=l180 lab=wide_2}
-C {lab_pin.sym} 1620 2280 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 1620 2250 0 1 {name=l182 lab=vdd}
-T {1 fin: gate capacitance of the RC} 1780 2240 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 2250 0 0 {name=N45 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2420 2220 0 1 {name=l183 lab=wide_r3}
-C {lab_pin.sym} 2380 2250 0 0 {name=l184 lab=wide_2}
-C {lab_pin.sym} 2420 2280 0 1 {name=l185 lab=vdd}
-C {lab_pin.sym} 2420 2250 0 1 {name=l186 lab=vdd}
-T {1 fin: delayed edge through R} 2580 2240 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2410 0 0 {name=N46 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 2380 0 1 {name=l187 lab=wide_3}
-C {lab_pin.sym} -20 2410 0 0 {name=l188 lab=wide_2}
-C {lab_pin.sym} 20 2440 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 20 2410 0 1 {name=l190 lab=vss}
-T {3 fins: fast return edge} 180 2400 0 0 0.2 0.2 {}
-C {res.sym} 800 2410 0 0 {name=R4 value="\{22k*rscale\}" m=1}
-C {lab_pin.sym} 800 2380 0 1 {name=l191 lab=wide_r3}
-C {lab_pin.sym} 800 2440 0 1 {name=l192 lab=wide_3}
-T {R x C sets the delay of the leading edge} 980 2400 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 2410 0 0 {name=N47 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 2380 0 1 {name=l193 lab=vss}
-C {lab_pin.sym} 1580 2410 0 0 {name=l194 lab=wide_3}
-C {lab_pin.sym} 1620 2440 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 1620 2410 0 1 {name=l196 lab=vss}
-T {1 fin: gate capacitance of the RC} 1780 2400 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 2410 0 0 {name=N48 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2420 2380 0 1 {name=l197 lab=vdd}
-C {lab_pin.sym} 2380 2410 0 0 {name=l198 lab=wide_3}
-C {lab_pin.sym} 2420 2440 0 1 {name=l199 lab=vdd}
-C {lab_pin.sym} 2420 2410 0 1 {name=l200 lab=vdd}
-T {1 fin: gate capacitance of the RC} 2580 2400 0 0 0.2 0.2 {}
-T {window select} 0 2570 0 0 0.3 0.3 {}
-C {pfet.sym} 0 2680 0 0 {name=N49 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 2650 0 1 {name=l201 lab=ta_en_b}
-C {lab_pin.sym} -20 2680 0 0 {name=l202 lab=ta_en}
-C {lab_pin.sym} 20 2710 0 1 {name=l203 lab=vdd}
-C {lab_pin.sym} 20 2680 0 1 {name=l204 lab=vdd}
-T {1 fin: static select} 180 2670 0 0 0.2 0.2 {}
-C {nfet.sym} 800 2680 0 0 {name=N50 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 2650 0 1 {name=l205 lab=ta_en_b}
-C {lab_pin.sym} 780 2680 0 0 {name=l206 lab=ta_en}
-C {lab_pin.sym} 820 2710 0 1 {name=l207 lab=vss}
-C {lab_pin.sym} 820 2680 0 1 {name=l208 lab=vss}
-T {1 fin: static select} 980 2670 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 2680 0 0 {name=N51 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1620 2650 0 1 {name=l209 lab=pick_short}
-C {lab_pin.sym} 1580 2680 0 0 {name=l210 lab=win_1}
-C {lab_pin.sym} 1620 2710 0 1 {name=l211 lab=vdd}
-C {lab_pin.sym} 1620 2680 0 1 {name=l212 lab=vdd}
-T {2 fins: mux leg} 1780 2670 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 2680 0 0 {name=N52 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2420 2650 0 1 {name=l213 lab=pick_short}
-C {lab_pin.sym} 2380 2680 0 0 {name=l214 lab=ta_en_b}
-C {lab_pin.sym} 2420 2710 0 1 {name=l215 lab=vdd}
-C {lab_pin.sym} 2420 2680 0 1 {name=l216 lab=vdd}
-T {2 fins: mux leg} 2580 2670 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2840 0 0 {name=N53 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 2810 0 1 {name=l217 lab=pick_short}
-C {lab_pin.sym} -20 2840 0 0 {name=l218 lab=win_1}
-C {lab_pin.sym} 20 2870 0 1 {name=l219 lab=pick_short_s1}
-C {lab_pin.sym} 20 2840 0 1 {name=l220 lab=vss}
-T {2 fins: mux leg} 180 2830 0 0 0.2 0.2 {}
-C {nfet.sym} 800 2840 0 0 {name=N54 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 2810 0 1 {name=l221 lab=pick_short_s1}
-C {lab_pin.sym} 780 2840 0 0 {name=l222 lab=ta_en_b}
-C {lab_pin.sym} 820 2870 0 1 {name=l223 lab=vss}
-C {lab_pin.sym} 820 2840 0 1 {name=l224 lab=vss}
-T {2 fins: mux leg} 980 2830 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 2840 0 0 {name=N55 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1620 2810 0 1 {name=l225 lab=pick_wide}
-C {lab_pin.sym} 1580 2840 0 0 {name=l226 lab=wide_3}
-C {lab_pin.sym} 1620 2870 0 1 {name=l227 lab=vdd}
-C {lab_pin.sym} 1620 2840 0 1 {name=l228 lab=vdd}
-T {2 fins: mux leg} 1780 2830 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 2840 0 0 {name=N56 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2420 2810 0 1 {name=l229 lab=pick_wide}
-C {lab_pin.sym} 2380 2840 0 0 {name=l230 lab=ta_en}
-C {lab_pin.sym} 2420 2870 0 1 {name=l231 lab=vdd}
-C {lab_pin.sym} 2420 2840 0 1 {name=l232 lab=vdd}
-T {2 fins: mux leg} 2580 2830 0 0 0.2 0.2 {}
-C {nfet.sym} 0 3000 0 0 {name=N57 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 2970 0 1 {name=l233 lab=pick_wide}
-C {lab_pin.sym} -20 3000 0 0 {name=l234 lab=wide_3}
-C {lab_pin.sym} 20 3030 0 1 {name=l235 lab=pick_wide_s1}
-C {lab_pin.sym} 20 3000 0 1 {name=l236 lab=vss}
-T {2 fins: mux leg} 180 2990 0 0 0.2 0.2 {}
-C {nfet.sym} 800 3000 0 0 {name=N58 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 2970 0 1 {name=l237 lab=pick_wide_s1}
-C {lab_pin.sym} 780 3000 0 0 {name=l238 lab=ta_en}
-C {lab_pin.sym} 820 3030 0 1 {name=l239 lab=vss}
-C {lab_pin.sym} 820 3000 0 1 {name=l240 lab=vss}
-T {2 fins: mux leg} 980 2990 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 3000 0 0 {name=N59 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1620 2970 0 1 {name=l241 lab=sample}
-C {lab_pin.sym} 1580 3000 0 0 {name=l242 lab=pick_short}
-C {lab_pin.sym} 1620 3030 0 1 {name=l243 lab=vdd}
-C {lab_pin.sym} 1620 3000 0 1 {name=l244 lab=vdd}
-T {2 fins: sharp flop clock} 1780 2990 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 3000 0 0 {name=N60 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2420 2970 0 1 {name=l245 lab=sample}
-C {lab_pin.sym} 2380 3000 0 0 {name=l246 lab=pick_wide}
-C {lab_pin.sym} 2420 3030 0 1 {name=l247 lab=vdd}
-C {lab_pin.sym} 2420 3000 0 1 {name=l248 lab=vdd}
-T {2 fins: sharp flop clock} 2580 2990 0 0 0.2 0.2 {}
-C {nfet.sym} 0 3160 0 0 {name=N61 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 3130 0 1 {name=l249 lab=sample}
-C {lab_pin.sym} -20 3160 0 0 {name=l250 lab=pick_short}
-C {lab_pin.sym} 20 3190 0 1 {name=l251 lab=sample_s1}
-C {lab_pin.sym} 20 3160 0 1 {name=l252 lab=vss}
-T {2 fins: sharp flop clock} 180 3150 0 0 0.2 0.2 {}
-C {nfet.sym} 800 3160 0 0 {name=N62 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 3130 0 1 {name=l253 lab=sample_s1}
-C {lab_pin.sym} 780 3160 0 0 {name=l254 lab=pick_wide}
-C {lab_pin.sym} 820 3190 0 1 {name=l255 lab=vss}
-C {lab_pin.sym} 820 3160 0 1 {name=l256 lab=vss}
-T {2 fins: sharp flop clock} 980 3150 0 0 0.2 0.2 {}
-T {sampling flop} 0 3320 0 0 0.3 0.3 {}
-C {DFFHQNx1_ASAP7_75t_R.sym} 0 3430 0 0 {name=X1}
-C {lab_pin.sym} -20 3390 0 0 {name=l257 lab=vss}
-C {lab_pin.sym} -20 3410 0 0 {name=l258 lab=vdd}
-C {lab_pin.sym} -20 3430 0 0 {name=l259 lab=sample}
-C {lab_pin.sym} -20 3450 0 0 {name=l260 lab=any}
-C {lab_pin.sym} 100 3430 0 1 {name=l261 lab=lock_sample}
-T {QN high: last sample in window} 180 3420 0 0 0.2 0.2 {}
+T {1 fin: gate capacitance of the stretch} 180 1920 0 0 0.2 0.2 {}
+T {window delay from iref} 0 2090 0 0 0.3 0.3 {}
+T {Without iref the ramp never falls, the flop is never clocked and lock_sample holds its last value.} 0 2130 0 0 0.2 0.2 {}
+C {nfet.sym} 0 2200 0 0 {name=N37 model=nmos_lvt l=40n nfin=8}
+C {lab_pin.sym} 20 2170 0 1 {name=l147 lab=iref}
+C {lab_pin.sym} -20 2200 0 0 {name=l148 lab=iref}
+C {lab_pin.sym} 20 2230 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 20 2200 0 1 {name=l150 lab=vss}
+T {diode for the bias current, long for mirror accuracy} 180 2190 0 0 0.2 0.2 {}
+C {nfet.sym} 800 2200 0 0 {name=N38 model=nmos_lvt l=40n nfin=3}
+C {lab_pin.sym} 820 2170 0 1 {name=l151 lab=tail}
+C {lab_pin.sym} 780 2200 0 0 {name=l152 lab=iref}
+C {lab_pin.sym} 820 2230 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 820 2200 0 1 {name=l154 lab=vss}
+T {3 of 8 fins: ramp current scales with iref} 980 2190 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 2200 0 0 {name=N39 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1620 2170 0 1 {name=l155 lab=start}
+C {lab_pin.sym} 1580 2200 0 0 {name=l156 lab=stretch}
+C {lab_pin.sym} 1620 2230 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 1620 2200 0 1 {name=l158 lab=vdd}
+T {2 fins: fast start edge} 1780 2190 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 2200 0 0 {name=N40 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2420 2170 0 1 {name=l159 lab=start}
+C {lab_pin.sym} 2380 2200 0 0 {name=l160 lab=stretch}
+C {lab_pin.sym} 2420 2230 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 2420 2200 0 1 {name=l162 lab=vss}
+T {1 fin: return edge is not timed} 2580 2190 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2360 0 0 {name=N41 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 2330 0 1 {name=l163 lab=ramp}
+C {lab_pin.sym} -20 2360 0 0 {name=l164 lab=start}
+C {lab_pin.sym} 20 2390 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 20 2360 0 1 {name=l166 lab=vdd}
+T {2 fins: precharges the ramp between cycles} 180 2350 0 0 0.2 0.2 {}
+C {nfet.sym} 800 2360 0 0 {name=N42 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 2330 0 1 {name=l167 lab=ramp}
+C {lab_pin.sym} 780 2360 0 0 {name=l168 lab=start}
+C {lab_pin.sym} 820 2390 0 1 {name=l169 lab=tail}
+C {lab_pin.sym} 820 2360 0 1 {name=l170 lab=vss}
+T {2 fins: switch, small drop above the source} 980 2350 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 2360 0 0 {name=N43 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1620 2330 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 1580 2360 0 0 {name=l172 lab=ramp}
+C {lab_pin.sym} 1620 2390 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 1620 2360 0 1 {name=l174 lab=vss}
+T {4 fins: gate capacitance sets the ramp slope} 1780 2350 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 2360 0 0 {name=N44 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2420 2330 0 1 {name=l175 lab=sample}
+C {lab_pin.sym} 2380 2360 0 0 {name=l176 lab=ramp}
+C {lab_pin.sym} 2420 2390 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 2420 2360 0 1 {name=l178 lab=vdd}
+T {2 fins: flop clock rises as the ramp crosses} 2580 2350 0 0 0.2 0.2 {}
+C {nfet.sym} 0 2520 0 0 {name=N45 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 2490 0 1 {name=l179 lab=sample}
+C {lab_pin.sym} -20 2520 0 0 {name=l180 lab=ramp}
+C {lab_pin.sym} 20 2550 0 1 {name=l181 lab=vss}
+C {lab_pin.sym} 20 2520 0 1 {name=l182 lab=vss}
+T {1 fin: return edge is not timed} 180 2510 0 0 0.2 0.2 {}
+T {sampling flop} 0 2680 0 0 0.3 0.3 {}
+C {DFFHQNx1_ASAP7_75t_R.sym} 0 2790 0 0 {name=X1}
+C {lab_pin.sym} -20 2750 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} -20 2770 0 0 {name=l184 lab=vdd}
+C {lab_pin.sym} -20 2790 0 0 {name=l185 lab=sample}
+C {lab_pin.sym} -20 2810 0 0 {name=l186 lab=any}
+C {lab_pin.sym} 100 2790 0 1 {name=l187 lab=lock_sample}
+T {QN high: last sample in window} 180 2780 0 0 0.2 0.2 {}

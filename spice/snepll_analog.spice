@@ -16,10 +16,10 @@ Xref_clk  vss vdd ref_buf ref_clk                    BUFx2_ASAP7_75t_R
 
 Xta       vdd vss ref_buf div ta_en ta_ref ta_div    ta
 Xpfd      vdd vss ta_ref ta_div up up_b dn dn_b      pfd
-Xlockdet  vdd vss up dn ta_en lock_sample            lockdet
+Xlockdet  vdd vss up dn iref_lock lock_sample        lockdet
 
-Xbias     vdd vss vbn vbp                            bias
-Xcp       vdd vss vbn vbp up up_b dn dn_b cp_hi pump_en vctrl cp
+Xbias     vdd vss icp iref_lock                      bias
+Xcp       vdd vss icp up up_b dn dn_b cp_hi pump_en vctrl cp
 Xlf       vdd vss vctrl preset_en                    lf
 
 Cw_ref_buf  ref_buf  vss {cwire}
@@ -29,8 +29,8 @@ Cw_up       up       vss {cwire}
 Cw_up_b     up_b     vss {cwire}
 Cw_dn       dn       vss {cwire}
 Cw_dn_b     dn_b     vss {cwire}
-Cw_vbn      vbn      vss {cwire}
-Cw_vbp      vbp      vss {cwire}
+Cw_iref_lock iref_lock vss {cwire}
+Cw_icp      icp      vss {cwire}
 
 .ends snepll_detector
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cp_check as bench  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+PUMP_TAGS = ["bypass_up", "bypass_dn", "ta_up", "ta_dn"]
 
 
 def case(name):
@@ -21,32 +22,34 @@ def case(name):
 
 
 # ------------------------------------------------------------------------------
-# Logs
+# Plateau measures
 # ------------------------------------------------------------------------------
-def test_good_log_passes_and_gives_measures():
-    log = case("cp_log_ok.txt")
-    bench.check_log(log)
-    found = bench.measures(log, ["unit_n_end", "unit_p_end", "supply_end"])
-    assert found["unit_n_end"] == pytest.approx(20.36276e-6)
-    assert found["supply_end"] == pytest.approx(71.24295e-6)
+def test_plateau_currents_in_microamps():
+    found = bench.plateau_currents(case("cp_plateaus.txt"), PUMP_TAGS)
+    assert found["bypass_up"] == pytest.approx([-81.7, -79.8, -74.3])
+    assert found["ta_dn"] == pytest.approx([19.15, 20.0, 20.1])
 
 
-def test_aborted_run_fails():
-    with pytest.raises(bench.CheckError, match="Timestep too small"):
-        bench.check_log(case("cp_log_timestep.txt"))
+def test_missing_measure_fails():
+    with pytest.raises(bench.CheckError, match="ta_dn_1"):
+        bench.plateau_currents(case("cp_plateaus_missing.txt"), PUMP_TAGS)
+    with pytest.raises(bench.CheckError, match="bypass_up_0"):
+        bench.plateau_currents("Note: Simulation executed from .control section\n", PUMP_TAGS)
 
 
-def test_failed_measure_fails_in_log_and_in_parse():
-    log = case("cp_log_measure.txt")
-    with pytest.raises(bench.CheckError, match="measure"):
-        bench.check_log(log)
-    with pytest.raises(bench.CheckError, match="unit_p_end"):
-        bench.measures(log, ["unit_n_end", "unit_p_end"])
+def test_garbled_measure_fails():
+    with pytest.raises(bench.CheckError, match="bypass_up_2 is not a number"):
+        bench.plateau_currents(case("cp_plateaus_garbled.txt"), PUMP_TAGS)
 
 
-def test_unfinished_log_fails():
-    with pytest.raises(bench.CheckError, match="did not finish"):
-        bench.check_log("Doing analysis at TEMP = 25\n")
+def test_pump_figures_from_the_plateaus():
+    found = bench.plateau_currents(case("cp_plateaus.txt"), PUMP_TAGS)
+    currents = {mode: ([-value for value in found[mode + "_up"]], found[mode + "_dn"]) for mode in bench.MODES}
+    figures = bench.current_figures(currents)
+    assert figures["bypass.up_ua.bottom"] == pytest.approx(81.7)
+    assert figures["bypass.mismatch_pct.top"] == pytest.approx(200 * (74.3 - 80.5) / (74.3 + 80.5))
+    assert figures["bypass.window_dev_pct"] == pytest.approx(100 * (74.3 / 79.9 - 1))
+    assert figures["ta.mismatch_worst_pct"] == pytest.approx(200 * (18.6 - 20.1) / (18.6 + 20.1))
 
 
 # ------------------------------------------------------------------------------
@@ -141,6 +144,56 @@ def test_phase_error_and_product():
     assert bench.product_norm(80.0, 0.8, 88.0) == pytest.approx(0.7272727)
 
 
+def test_vctrl_leak_adds_filter_and_pump_in_either_order():
+    filter_na = [-1.0, 2.0, 3.0]
+    pump_na = {"off": [0.5, -4.0, 1.0], "idle": [2.0, 2.0, -10.0]}
+    assert bench.vctrl_leak(filter_na, pump_na) == pytest.approx(-7.0)
+    assert bench.vctrl_leak(filter_na, dict(reversed(list(pump_na.items())))) == pytest.approx(-7.0)
+    assert bench.vctrl_leak([20.0, 0.0, 0.0], {"off": [9.0, 0.0, 0.0]}) == pytest.approx(29.0)
+    with pytest.raises(bench.CheckError, match="3 filter points against 2 pump points"):
+        bench.vctrl_leak(filter_na, {"off": [1.0, 2.0]})
+
+
+def passing_figures():
+    figures = {"bias_start": "yes", "icp_r1_norm": 1.05, "vctrl_leak_na": 24.0}
+    for mode in bench.MODES:
+        figures["%s.window_dev_pct" % mode] = -4.9
+        figures["%s.mismatch_worst_pct" % mode] = 1.9
+    return figures
+
+
+def test_limits_pass_and_fail_by_size_not_sign():
+    assert bench.limit_failures("ss", 125.0, passing_figures()) == []
+    figures = dict(passing_figures(), **{"ta.mismatch_worst_pct": -2.1, "icp_r1_norm": 0.89})
+    assert bench.limit_failures("ss", 125.0, figures) == ["ss.ta.mismatch_worst_pct", "ss.icp_r1_norm"]
+    figures = dict(passing_figures(), **{"bypass.window_dev_pct": 5.1, "bias_start": "no"})
+    assert bench.limit_failures("tt", 25.0, figures) == ["tt.bias_start", "tt.bypass.window_dev_pct"]
+
+
+def test_leak_limit_holds_at_125_c_only():
+    figures = dict(passing_figures(), vctrl_leak_na=-25.0)
+    assert bench.limit_failures("ff_hot", 125.0, figures) == ["ff_hot.vctrl_leak_na"]
+    assert bench.limit_failures("ff", -40.0, figures) == []
+
+
 def test_device_count_takes_transistors_only():
     text = ".subckt x a b\nN1 a b vss vss nmos_lvt l=20n nfin=2\nR1 a b 1k\nN2 a b vdd vdd pmos_lvt\n.ends\n"
     assert bench.device_count(text) == 2
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def test_decks_use_the_corner_and_load_ild():
+    corner = dict(bench.corner_table.all_corners()["ss"], name="ss")
+    deck = bench.current_deck(corner)
+    assert "7nm_SS.pm" in deck and ".temp 125" in deck and "vdd=0.665" in deck
+    assert "Nld_ta_dn ild_ta_dn ild_ta_dn 0 0 nmos_lvt l=40n nfin=8" in deck
+    assert "meas tran ta_dn_2 avg i(vm_ta_dn) from=659n to=699n" in deck
+    assert "pwl(0 0.2000 400n 0.2000 499n 0.2000 500n 0.3325" in deck
+
+
+def test_unknown_process_has_no_models():
+    corner = dict(bench.corner_table.all_corners()["tt"], name="tt", process="nokit")
+    with pytest.raises(bench.CheckError, match="no model card"):
+        bench.bias_deck(corner)

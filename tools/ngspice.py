@@ -5,6 +5,7 @@ import os
 import re
 import signal
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -29,8 +30,15 @@ def environment(folder):
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:
         pdk = Path(env.get("PDK_ROOT", "/opt/pdk"))
-        lines = SPICEINIT + [f"osdi {pdk / 'asap7/models/osdi/bsimcmg.osdi'}"]
-        (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+        text = "\n".join(SPICEINIT + [f"osdi {pdk / 'asap7/models/osdi/bsimcmg.osdi'}"]) + "\n"
+        path = Path(folder) / ".spiceinit"
+
+        # Runs in parallel share a folder, so the file is replaced whole and
+        # never read half written.
+        if not path.exists() or path.read_text() != text:
+            spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+            spare.write_text(text)
+            os.replace(spare, path)
         env["SPICE_USERINIT_DIR"] = str(folder)
     return env
 
