@@ -48,7 +48,7 @@ def fit_ring(header, netlist, vdd, folder):
     with ThreadPoolExecutor(max_workers=4) as pool:
         sweeps = list(pool.map(lambda band: tuning.simulate(band, header, netlist, kit, vdd, points, folder),
                                range(8)))
-    return {"ring_vctrl_v": points, "ring_freq_ghz": [[f / 1e9 for f, _ in sweep] for sweep in sweeps]}
+    return {"ring_vctrl_v": points, "ring_freq_ghz": [[f / 1e9 for f, _ in sweep] for sweep, _ in sweeps]}
 
 
 def ta_delays(table, gain):

@@ -6,10 +6,13 @@
 import csv
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tools import ngspice  # noqa: E402
 
 ROOT = Path.cwd()
 VCO = "spice/vco.spice"
@@ -30,8 +33,6 @@ SETTLE       = 0.4e-9     # s, replica and ring settling after an edge
 TIME_STEP    = 1.5e-12    # s, about 55 steps a cycle at 12 GHz
 KVCO_SPAN    = 0.2        # share of the window each side of its middle
 MIN_CYCLES   = 1
-ERROR_WORDS  = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
-                          r"unknown subckt|no such", re.IGNORECASE | re.MULTILINE)
 
 
 class MeasureError(Exception):
@@ -227,25 +228,20 @@ def deck(band, header, netlist, kit, vdd, points, data):
 
 
 def simulate(band, header, netlist, kit, vdd, points, folder):
+    """Frequency and supply current at each vctrl point of one band, and the run's CPU seconds."""
     name = f"tuning_b{band}"
     data = folder / f"{name}.data"
-    log = folder / f"{name}.log"
     if data.exists():
         data.unlink()
-    (folder / f"{name}.sp").write_text(deck(band, header, netlist, kit, vdd, points, data))
-    done = subprocess.run(["ngspice", "-b", "-o", str(log), f"{name}.sp"], cwd=folder,
-                          capture_output=True, text=True)
-    text = log.read_text() if log.exists() else ""
-    text += done.stdout + done.stderr
-    problem = ERROR_WORDS.search(text)
-    if done.returncode != 0 or problem:
-        where = problem.group(0).strip() if problem else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed on band {band} ({where}), see {log}")
+    try:
+        _, cpu = ngspice.run(deck(band, header, netlist, kit, vdd, points, data), folder, name)
+    except ngspice.SimulationError as error:
+        raise MeasureError(f"band {band}: {error}") from None
     columns = read_columns(data, 4)
     stop = START + POINTS * STEP
     if columns[0][-1] < stop * 0.999:
-        raise MeasureError(f"band {band} transient stopped at {columns[0][-1] * 1e9:.3f} ns, see {log}")
-    return step_frequencies(columns, vdd)
+        raise MeasureError(f"band {band} transient stopped at {columns[0][-1] * 1e9:.3f} ns")
+    return step_frequencies(columns, vdd), cpu
 
 
 def environment(name):
@@ -268,10 +264,9 @@ def main():
     kit = kit_file(netlist, folder)
     points = sweep_points(vdd)
     low, high = points[0], points[-1]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    sweeps = [simulate(band, header, netlist, kit, vdd, points, folder) for band in range(BANDS)]
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    runs = [simulate(band, header, netlist, kit, vdd, points, folder) for band in range(BANDS)]
+    sweeps = [sweep for sweep, _ in runs]
+    cpu = sum(used for _, used in runs)
 
     # figures
     edges, slopes = [], []

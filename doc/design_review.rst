@@ -123,9 +123,9 @@ configuration.
      - With a strong-inversion beta multiplier Icp x R1 goes as
        1/(mobility x R) and moves by up to a factor of two at the crossings.
      - serious
-     - Weak-inversion bias core (see R2-2).
-     - pump check at the crossings: Icp x R1 is 0.73 (ss, -40 C) to 1.39
-       (ff, 125 C) of tt
+     - Weak-inversion bias core with a CTAT share (see R2-2 and FL-3).
+     - pump check: Icp x R1 is 0.965 (ss, -40 C) to 1.032 (ss) of tt over
+       tt, ss, ff and the two temperature crossings
    * - R2-1
      - A band chosen at -40 C drifts out of the control window when the chip
        warms to 125 C, because the ring's bias follows temperature and no
@@ -143,9 +143,9 @@ configuration.
      - serious
      - Beta multiplier core in weak inversion, so Icp x R1 follows only
        absolute temperature.
-     - fixed in the bias: Icp x R1 is 0.73 to 1.39 of tt at the crossings in
-       the pump check, as absolute temperature predicts; bandwidth at the
-       crossings is pending on the model bench
+     - pump check: the weak-inversion core alone gave 0.73 to 1.39 of tt at
+       the crossings; with the CTAT share of FL-3 it is 0.965 to 1.032.
+       Bandwidth at the crossings is pending on the model bench
    * - R2-3
      - A legal write of N while locked had no defined effect and could leave
        the loop unlocked with no band search.
@@ -169,21 +169,25 @@ configuration.
      - blocking
      - Disabled legs steered to the rails, a stacked preset switch, under
        25 nA in all.
-     - pending: pump and filter repair, leakage figure of the pump check
-       (spe_loop at ss is listed)
+     - pump check (vctrl_leak_na): 29.5 nA at ss and 28.0 nA at ff 125 C,
+       still over 25 nA and listed (pump_leakage)
    * - FL-2
      - Weak-inversion pump mirrors with separate up and down chains give
        about 72% sigma of up/down mismatch.
      - blocking
      - Strong-inversion mirrors, up mirrored from down, split sources.
-     - pending: pump repair and detector bench (spe_mismatch)
+     - pump check: 0.15% at mid-window, 4.8 to 9.5% at the window edges
+       (pump_matching listed); the mismatch figure is pending on the
+       detector bench (spe_mismatch)
    * - FL-3
      - Icp x R1 follows absolute temperature and Kvco varies across a band,
        so 15 of 30 corner and mode cases miss 4 to 14 MHz.
      - serious
      - CTAT share in the bias, filter recomputed for a loop gain of about
        0.8, vctrl held near its calibrated point.
-     - pending: bias and filter repair, model bench (bandwidth rows)
+     - pump check (Icp x R1 within 0.965 to 1.032 of tt); the filter is
+       not recomputed yet and the bandwidth rows are pending on the model
+       bench
    * - FL-4
      - A band chosen cold drifts 16% by 125 C, more than a band holds.
      - serious
@@ -196,7 +200,9 @@ configuration.
      - serious
      - One window delay from the pump's reference current, at most 20 ps at
        the input.
-     - pending: lock detector repair and its sweep in the model's fit
+     - pfd check: 53.5 to 60.5 ps at the PFD at 20 uA, 11.3 to 18.7 ps at
+       the TA input over tt, ss and ff with 16 to 24 uA; at doubled wire
+       load it is pending (wireload_x2)
    * - FL-6
      - The ten-cycle transistor run was judged on vctrl endpoints across the
        preset release, where vctrl relaxing onto C1 moved the phase by about
@@ -260,7 +266,9 @@ configuration.
        checks.
      - low
      - One runner and one corner source.
-     - pending: block checks (the loop bench uses the shared runner)
+     - the tuning and ta benches and the pfd, cp, mmd and outbuf checks run
+       ngspice through tools/ngspice.py, and the checks take their corners
+       from tools/corners.py
    * - FL-14
      - Leaf schematics were written by Python descriptions, so they could not
        be edited in xschem.

@@ -220,6 +220,56 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    gates and 240 Ohm divider halves give 158 ns, with 190 nA of leakage hot
    still open.
 
+5.12 Window from gate delays (review FL-5)
+   The window was made of gate and RC delays that differed by mode, so it
+   spread 1.8:1 over corners and reached 29.6 ps at the TA input at ss. It
+   is now one ramp, discharged by a mirror of the bias current, used in both
+   modes. It holds 11.3 to 18.7 ps at the input over tt, ss and ff with the
+   current anywhere from 16 to 24 uA. In bypass the same delay is about four
+   times wider at the input and only gates the TA enable.
+
+5.13 Lock bench current steps did not bracket the range
+   The bench's mirror delivered 2 to 5% more than its sink setting, so steps
+   of 16 and 24 uA did not bracket the bias range. The steps are 15 and
+   25 uA, and the check fails unless the delivered currents bracket 16 to
+   24 uA.
+
+5.14 Bias start-up stopped the simulator at -40 C
+   With the two-loop bias the DC operating point failed at -40 C, and supply
+   ramps stopped with "timestep too small" on core_n or ct_x. The cause was
+   not isolated. Every deck with the bias ramps the supply from zero with
+   uic and a 1 TOhm shunt on every node, which passes at all five corners
+   and crossings run.
+
+5.15 Pump deadlock at start-up
+   casn came from the up mirror, which needs casn on its own replica
+   switch, so from zero the pump stayed off. A start device gated from bp
+   took about 600 ns at ss -40 C. Gated from icp, which rises while the
+   reference is still off, it starts the pump within the bias start-up.
+
+5.16 Strong inversion costs the window
+   ASAP7 devices saturate softly: a sink at gm/Id of about 10 gives 16.7 uA
+   at 0.15 V against 20 uA at 0.35 V. The window bottom leaves 0.2 V for
+   sink and switch, so up and dn match within 0.15% at mid-window but only
+   within 4.8 to 9.5% at its edges, against 2%. A replica amplifier that
+   sets the up current at vctrl is the intended fix (listed as open).
+
+5.17 Preset leakage does not follow vctrl
+   Stacked l=20n rvt preset switches still leaked about 50 nA at ss and
+   125 C, almost the same from 0.2 to 0.465 V. l=40n stacks bring it to
+   27 nA, but the preset settles in 290 ns at ss against 158 ns. rvt divider
+   switches reached about 20 nA but moved the preset end point 20 mV off
+   centre at ss -40 C, so they stay lvt (listed as open).
+
+5.18 Pump dead after an initial-condition start
+   The loop decks start the bias and pump from node voltages read after a
+   start-up run. With the new pump the up current stayed near zero for
+   about 100 ns after pump-on in that form. With uic every node left out of
+   the initial conditions starts at zero, the supply among them, so each
+   capacitor to vdd started a full supply off and threw the up reference
+   into its off state. The supply and the inputs are now in the initial
+   conditions, and the up current is within 10% after 8 ns.
+
 6. Divider
 ==========
 
