@@ -6,297 +6,341 @@ S {}
 E {}
 T {------------------------------------------------------------------------------
 lockdet.sch    lock window detector on up OR dn
-------------------------------------------------------------------------------} -400 -360 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -180 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -150 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -120 0 0 {name=p3 lab=up}
-C {ipin.sym} -400 -90 0 0 {name=p4 lab=dn}
-C {ipin.sym} -400 -60 0 0 {name=p5 lab=iref}
-C {opin.sym} -400 -30 0 0 {name=p6 lab=lock_sample}
-T {up or dn} 0 0 0 0 0.3 0.3 {}
-C {pfet.sym} 0 110 0 0 {name=N1 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 80 0 1 {name=l1 lab=idle}
-C {lab_pin.sym} -20 110 0 0 {name=l2 lab=up}
-C {lab_pin.sym} 20 140 0 1 {name=l3 lab=idle_s1}
-C {lab_pin.sym} 20 110 0 1 {name=l4 lab=vdd}
-T {3 fins: two-high stack} 180 100 0 0 0.2 0.2 {}
-C {pfet.sym} 800 110 0 0 {name=N2 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 820 80 0 1 {name=l5 lab=idle_s1}
-C {lab_pin.sym} 780 110 0 0 {name=l6 lab=dn}
-C {lab_pin.sym} 820 140 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 820 110 0 1 {name=l8 lab=vdd}
-T {3 fins: two-high stack} 980 100 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 110 0 0 {name=N3 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1620 80 0 1 {name=l9 lab=idle}
-C {lab_pin.sym} 1580 110 0 0 {name=l10 lab=up}
-C {lab_pin.sym} 1620 140 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 1620 110 0 1 {name=l12 lab=vss}
-T {2 fins: light load on up and dn} 1780 100 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 110 0 0 {name=N4 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2420 80 0 1 {name=l13 lab=idle}
-C {lab_pin.sym} 2380 110 0 0 {name=l14 lab=dn}
-C {lab_pin.sym} 2420 140 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 2420 110 0 1 {name=l16 lab=vss}
-T {2 fins: light load on up and dn} 2580 100 0 0 0.2 0.2 {}
-C {pfet.sym} 0 270 0 0 {name=N5 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 240 0 1 {name=l17 lab=any}
-C {lab_pin.sym} -20 270 0 0 {name=l18 lab=idle}
-C {lab_pin.sym} 20 300 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 20 270 0 1 {name=l20 lab=vdd}
-T {2 fins: flop D and replica} 180 260 0 0 0.2 0.2 {}
-C {nfet.sym} 800 270 0 0 {name=N6 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 240 0 1 {name=l21 lab=any}
-C {lab_pin.sym} 780 270 0 0 {name=l22 lab=idle}
-C {lab_pin.sym} 820 300 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 820 270 0 1 {name=l24 lab=vss}
-T {2 fins: flop D and replica} 980 260 0 0 0.2 0.2 {}
-T {reset replica} 0 430 0 0 0.3 0.3 {}
-C {pfet.sym} 0 540 0 0 {name=N7 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 510 0 1 {name=l25 lab=rep_a}
-C {lab_pin.sym} -20 540 0 0 {name=l26 lab=any}
-C {lab_pin.sym} 20 570 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 20 540 0 1 {name=l28 lab=vdd}
-T {copy of PFD reset NAND} 180 530 0 0 0.2 0.2 {}
-C {pfet.sym} 800 540 0 0 {name=N8 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 510 0 1 {name=l29 lab=rep_a}
-C {lab_pin.sym} 780 540 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 820 570 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 820 540 0 1 {name=l32 lab=vdd}
-T {copy of PFD reset NAND} 980 530 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 540 0 0 {name=N9 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1620 510 0 1 {name=l33 lab=rep_a}
-C {lab_pin.sym} 1580 540 0 0 {name=l34 lab=vdd}
-C {lab_pin.sym} 1620 570 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 1620 540 0 1 {name=l36 lab=vdd}
-T {copy of PFD reset NAND} 1780 530 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 540 0 0 {name=N10 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2420 510 0 1 {name=l37 lab=rep_a}
-C {lab_pin.sym} 2380 540 0 0 {name=l38 lab=vdd}
-C {lab_pin.sym} 2420 570 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 2420 540 0 1 {name=l40 lab=vdd}
-T {copy of PFD reset NAND} 2580 530 0 0 0.2 0.2 {}
-C {nfet.sym} 0 700 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 670 0 1 {name=l41 lab=rep_a}
-C {lab_pin.sym} -20 700 0 0 {name=l42 lab=any}
-C {lab_pin.sym} 20 730 0 1 {name=l43 lab=rep_a_a1}
-C {lab_pin.sym} 20 700 0 1 {name=l44 lab=vss}
-T {copy of PFD reset NAND} 180 690 0 0 0.2 0.2 {}
-C {nfet.sym} 800 700 0 0 {name=N12 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 670 0 1 {name=l45 lab=rep_a_a1}
-C {lab_pin.sym} 780 700 0 0 {name=l46 lab=vdd}
-C {lab_pin.sym} 820 730 0 1 {name=l47 lab=rep_a_a2}
-C {lab_pin.sym} 820 700 0 1 {name=l48 lab=vss}
-T {copy of PFD reset NAND} 980 690 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 700 0 0 {name=N13 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1620 670 0 1 {name=l49 lab=rep_a_a2}
-C {lab_pin.sym} 1580 700 0 0 {name=l50 lab=vdd}
-C {lab_pin.sym} 1620 730 0 1 {name=l51 lab=rep_a_a3}
-C {lab_pin.sym} 1620 700 0 1 {name=l52 lab=vss}
-T {copy of PFD reset NAND} 1780 690 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 700 0 0 {name=N14 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2420 670 0 1 {name=l53 lab=rep_a_a3}
-C {lab_pin.sym} 2380 700 0 0 {name=l54 lab=vdd}
-C {lab_pin.sym} 2420 730 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 2420 700 0 1 {name=l56 lab=vss}
-T {copy of PFD reset NAND} 2580 690 0 0 0.2 0.2 {}
-C {nfet.sym} 0 860 0 0 {name=N15 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 830 0 1 {name=l57 lab=rep_a}
-C {lab_pin.sym} -20 860 0 0 {name=l58 lab=vdd}
-C {lab_pin.sym} 20 890 0 1 {name=l59 lab=rep_a_b1}
-C {lab_pin.sym} 20 860 0 1 {name=l60 lab=vss}
-T {copy of PFD reset NAND} 180 850 0 0 0.2 0.2 {}
-C {nfet.sym} 800 860 0 0 {name=N16 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 830 0 1 {name=l61 lab=rep_a_b1}
-C {lab_pin.sym} 780 860 0 0 {name=l62 lab=vdd}
-C {lab_pin.sym} 820 890 0 1 {name=l63 lab=rep_a_b2}
-C {lab_pin.sym} 820 860 0 1 {name=l64 lab=vss}
-T {copy of PFD reset NAND} 980 850 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 860 0 0 {name=N17 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1620 830 0 1 {name=l65 lab=rep_a_b2}
-C {lab_pin.sym} 1580 860 0 0 {name=l66 lab=any}
-C {lab_pin.sym} 1620 890 0 1 {name=l67 lab=rep_a_b3}
-C {lab_pin.sym} 1620 860 0 1 {name=l68 lab=vss}
-T {copy of PFD reset NAND} 1780 850 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 860 0 0 {name=N18 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2420 830 0 1 {name=l69 lab=rep_a_b3}
-C {lab_pin.sym} 2380 860 0 0 {name=l70 lab=vdd}
-C {lab_pin.sym} 2420 890 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 2420 860 0 1 {name=l72 lab=vss}
-T {copy of PFD reset NAND} 2580 850 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1020 0 0 {name=N19 model=pmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 20 990 0 1 {name=l73 lab=rep_1}
-C {lab_pin.sym} -20 1020 0 0 {name=l74 lab=rep_a}
-C {lab_pin.sym} 20 1050 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 20 1020 0 1 {name=l76 lab=vdd}
-T {copy of PFD reset delay} 180 1010 0 0 0.2 0.2 {}
-C {nfet.sym} 800 1020 0 0 {name=N20 model=nmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 820 990 0 1 {name=l77 lab=rep_1}
-C {lab_pin.sym} 780 1020 0 0 {name=l78 lab=rep_a}
-C {lab_pin.sym} 820 1050 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 820 1020 0 1 {name=l80 lab=vss}
-T {copy of PFD reset delay} 980 1010 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 1020 0 0 {name=N21 model=pmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 1620 990 0 1 {name=l81 lab=rep_2}
-C {lab_pin.sym} 1580 1020 0 0 {name=l82 lab=rep_1}
-C {lab_pin.sym} 1620 1050 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 1620 1020 0 1 {name=l84 lab=vdd}
-T {copy of PFD reset delay} 1780 1010 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 1020 0 0 {name=N22 model=nmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 2420 990 0 1 {name=l85 lab=rep_2}
-C {lab_pin.sym} 2380 1020 0 0 {name=l86 lab=rep_1}
-C {lab_pin.sym} 2420 1050 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 2420 1020 0 1 {name=l88 lab=vss}
-T {copy of PFD reset delay} 2580 1010 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1180 0 0 {name=N23 model=pmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 20 1150 0 1 {name=l89 lab=rep_3}
-C {lab_pin.sym} -20 1180 0 0 {name=l90 lab=rep_2}
-C {lab_pin.sym} 20 1210 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 20 1180 0 1 {name=l92 lab=vdd}
-T {copy of PFD reset delay} 180 1170 0 0 0.2 0.2 {}
-C {nfet.sym} 800 1180 0 0 {name=N24 model=nmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 820 1150 0 1 {name=l93 lab=rep_3}
-C {lab_pin.sym} 780 1180 0 0 {name=l94 lab=rep_2}
-C {lab_pin.sym} 820 1210 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 820 1180 0 1 {name=l96 lab=vss}
-T {copy of PFD reset delay} 980 1170 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 1180 0 0 {name=N25 model=pmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 1620 1150 0 1 {name=l97 lab=rep_4}
-C {lab_pin.sym} 1580 1180 0 0 {name=l98 lab=rep_3}
-C {lab_pin.sym} 1620 1210 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} 1620 1180 0 1 {name=l100 lab=vdd}
-T {copy of PFD reset delay} 1780 1170 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 1180 0 0 {name=N26 model=nmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 2420 1150 0 1 {name=l101 lab=rep_4}
-C {lab_pin.sym} 2380 1180 0 0 {name=l102 lab=rep_3}
-C {lab_pin.sym} 2420 1210 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 2420 1180 0 1 {name=l104 lab=vss}
-T {copy of PFD reset delay} 2580 1170 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1340 0 0 {name=N27 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 1310 0 1 {name=l105 lab=rep_b}
-C {lab_pin.sym} -20 1340 0 0 {name=l106 lab=vdd}
-C {lab_pin.sym} 20 1370 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 20 1340 0 1 {name=l108 lab=vdd}
-T {copy of PFD output NAND} 180 1330 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1340 0 0 {name=N28 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 1310 0 1 {name=l109 lab=rep_b}
-C {lab_pin.sym} 780 1340 0 0 {name=l110 lab=vdd}
-C {lab_pin.sym} 820 1370 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 820 1340 0 1 {name=l112 lab=vdd}
-T {copy of PFD output NAND} 980 1330 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 1340 0 0 {name=N29 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1620 1310 0 1 {name=l113 lab=rep_b}
-C {lab_pin.sym} 1580 1340 0 0 {name=l114 lab=rep_4}
-C {lab_pin.sym} 1620 1370 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 1620 1340 0 1 {name=l116 lab=vdd}
-T {copy of PFD output NAND} 1780 1330 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 1340 0 0 {name=N30 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 2420 1310 0 1 {name=l117 lab=rep_b}
-C {lab_pin.sym} 2380 1340 0 0 {name=l118 lab=vdd}
-C {lab_pin.sym} 2420 1370 0 1 {name=l119 lab=rep_b_s1}
-C {lab_pin.sym} 2420 1340 0 1 {name=l120 lab=vss}
-T {copy of PFD output NAND} 2580 1330 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1500 0 0 {name=N31 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 1470 0 1 {name=l121 lab=rep_b_s1}
-C {lab_pin.sym} -20 1500 0 0 {name=l122 lab=vdd}
-C {lab_pin.sym} 20 1530 0 1 {name=l123 lab=rep_b_s2}
-C {lab_pin.sym} 20 1500 0 1 {name=l124 lab=vss}
-T {copy of PFD output NAND} 180 1490 0 0 0.2 0.2 {}
-C {nfet.sym} 800 1500 0 0 {name=N32 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 820 1470 0 1 {name=l125 lab=rep_b_s2}
-C {lab_pin.sym} 780 1500 0 0 {name=l126 lab=rep_4}
-C {lab_pin.sym} 820 1530 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 820 1500 0 1 {name=l128 lab=vss}
-T {copy of PFD output NAND} 980 1490 0 0 0.2 0.2 {}
-T {pulse stretch} 0 1660 0 0 0.3 0.3 {}
-C {pfet.sym} 0 1770 0 0 {name=N33 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 1740 0 1 {name=l129 lab=stretch_r}
-C {lab_pin.sym} -20 1770 0 0 {name=l130 lab=rep_b}
-C {lab_pin.sym} 20 1800 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 20 1770 0 1 {name=l132 lab=vdd}
-T {1 fin: slow return widens the pulse} 180 1760 0 0 0.2 0.2 {}
-C {nfet.sym} 800 1770 0 0 {name=N34 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 820 1740 0 1 {name=l133 lab=stretch}
-C {lab_pin.sym} 780 1770 0 0 {name=l134 lab=rep_b}
-C {lab_pin.sym} 820 1800 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 820 1770 0 1 {name=l136 lab=vss}
-T {3 fins: fast leading edge} 980 1760 0 0 0.2 0.2 {}
-C {res.sym} 1600 1770 0 0 {name=R1 value="\{80k*rscale\}" m=1}
-C {lab_pin.sym} 1600 1740 0 1 {name=l137 lab=stretch_r}
-C {lab_pin.sym} 1600 1800 0 1 {name=l138 lab=stretch}
-T {holds the start until the ramp has crossed} 1780 1760 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 1770 0 0 {name=N35 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2420 1740 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 2380 1770 0 0 {name=l140 lab=stretch}
-C {lab_pin.sym} 2420 1800 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} 2420 1770 0 1 {name=l142 lab=vss}
-T {1 fin: gate capacitance of the stretch} 2580 1760 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1930 0 0 {name=N36 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 1900 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} -20 1930 0 0 {name=l144 lab=stretch}
-C {lab_pin.sym} 20 1960 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 20 1930 0 1 {name=l146 lab=vdd}
-T {1 fin: gate capacitance of the stretch} 180 1920 0 0 0.2 0.2 {}
-T {window delay from iref} 0 2090 0 0 0.3 0.3 {}
-T {Without iref the ramp never falls, the flop is never clocked and lock_sample holds its last value.} 0 2130 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2200 0 0 {name=N37 model=nmos_lvt l=40n nfin=8}
-C {lab_pin.sym} 20 2170 0 1 {name=l147 lab=iref}
-C {lab_pin.sym} -20 2200 0 0 {name=l148 lab=iref}
-C {lab_pin.sym} 20 2230 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 20 2200 0 1 {name=l150 lab=vss}
-T {diode for the bias current, long for mirror accuracy} 180 2190 0 0 0.2 0.2 {}
-C {nfet.sym} 800 2200 0 0 {name=N38 model=nmos_lvt l=40n nfin=3}
-C {lab_pin.sym} 820 2170 0 1 {name=l151 lab=tail}
-C {lab_pin.sym} 780 2200 0 0 {name=l152 lab=iref}
-C {lab_pin.sym} 820 2230 0 1 {name=l153 lab=vss}
-C {lab_pin.sym} 820 2200 0 1 {name=l154 lab=vss}
-T {3 of 8 fins: ramp current scales with iref} 980 2190 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 2200 0 0 {name=N39 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1620 2170 0 1 {name=l155 lab=start}
-C {lab_pin.sym} 1580 2200 0 0 {name=l156 lab=stretch}
-C {lab_pin.sym} 1620 2230 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 1620 2200 0 1 {name=l158 lab=vdd}
-T {2 fins: fast start edge} 1780 2190 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 2200 0 0 {name=N40 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2420 2170 0 1 {name=l159 lab=start}
-C {lab_pin.sym} 2380 2200 0 0 {name=l160 lab=stretch}
-C {lab_pin.sym} 2420 2230 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 2420 2200 0 1 {name=l162 lab=vss}
-T {1 fin: return edge is not timed} 2580 2190 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2360 0 0 {name=N41 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 2330 0 1 {name=l163 lab=ramp}
-C {lab_pin.sym} -20 2360 0 0 {name=l164 lab=start}
-C {lab_pin.sym} 20 2390 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 20 2360 0 1 {name=l166 lab=vdd}
-T {2 fins: precharges the ramp between cycles} 180 2350 0 0 0.2 0.2 {}
-C {nfet.sym} 800 2360 0 0 {name=N42 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 2330 0 1 {name=l167 lab=ramp}
-C {lab_pin.sym} 780 2360 0 0 {name=l168 lab=start}
-C {lab_pin.sym} 820 2390 0 1 {name=l169 lab=tail}
-C {lab_pin.sym} 820 2360 0 1 {name=l170 lab=vss}
-T {2 fins: switch, small drop above the source} 980 2350 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 2360 0 0 {name=N43 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1620 2330 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 1580 2360 0 0 {name=l172 lab=ramp}
-C {lab_pin.sym} 1620 2390 0 1 {name=l173 lab=vss}
-C {lab_pin.sym} 1620 2360 0 1 {name=l174 lab=vss}
-T {4 fins: gate capacitance sets the ramp slope} 1780 2350 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 2360 0 0 {name=N44 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2420 2330 0 1 {name=l175 lab=sample}
-C {lab_pin.sym} 2380 2360 0 0 {name=l176 lab=ramp}
-C {lab_pin.sym} 2420 2390 0 1 {name=l177 lab=vdd}
-C {lab_pin.sym} 2420 2360 0 1 {name=l178 lab=vdd}
-T {2 fins: flop clock rises as the ramp crosses} 2580 2350 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2520 0 0 {name=N45 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 2490 0 1 {name=l179 lab=sample}
-C {lab_pin.sym} -20 2520 0 0 {name=l180 lab=ramp}
-C {lab_pin.sym} 20 2550 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 20 2520 0 1 {name=l182 lab=vss}
-T {1 fin: return edge is not timed} 180 2510 0 0 0.2 0.2 {}
-T {sampling flop} 0 2680 0 0 0.3 0.3 {}
-C {DFFHQNx1_ASAP7_75t_R.sym} 0 2790 0 0 {name=X1}
-C {lab_pin.sym} -20 2750 0 0 {name=l183 lab=vss}
-C {lab_pin.sym} -20 2770 0 0 {name=l184 lab=vdd}
-C {lab_pin.sym} -20 2790 0 0 {name=l185 lab=sample}
-C {lab_pin.sym} -20 2810 0 0 {name=l186 lab=any}
-C {lab_pin.sym} 100 2790 0 1 {name=l187 lab=lock_sample}
-T {QN high: last sample in window} 180 2780 0 0 0.2 0.2 {}
+------------------------------------------------------------------------------} 0 -660 0 0 0.4 0.4 {}
+C {iopin.sym} 0 -520 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 0 -490 0 0 {name=p2 lab=vss}
+C {ipin.sym} 0 0 0 0 {name=p3 lab=up}
+C {ipin.sym} 0 -150 0 0 {name=p4 lab=dn}
+C {ipin.sym} 0 1650 0 0 {name=p5 lab=iref}
+C {opin.sym} 2000 1500 0 0 {name=p6 lab=lock_sample}
+T {up or dn} 160 -300 0 0 0.3 0.3 {}
+C {pfet.sym} 200 -150 2 1 {name=N2 model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 220 -150 0 1 {name=l1 lab=vdd}
+T {3 fins: two-high stack} 240 -175 0 0 0.2 0.2 {}
+C {pfet.sym} 200 -60 2 1 {name=N1 model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 220 -60 0 1 {name=l2 lab=vdd}
+T {3 fins: two-high stack} 240 -85 0 0 0.2 0.2 {}
+N 220 -200 220 -180 {lab=vdd}
+C {lab_pin.sym} 220 -200 0 1 {name=l3 lab=vdd}
+N 220 -120 220 -90 {lab=idle_s1}
+C {lab_wire.sym} 220 -105 0 1 {name=l4 lab=idle_s1}
+N 0 -150 180 -150 {lab=dn}
+N 180 -60 180 60 {lab=up}
+N 0 0 180 0 {lab=up}
+C {nfet.sym} 200 60 0 0 {name=N3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 220 60 0 1 {name=l5 lab=vss}
+T {2 fins: light load on up and dn} 240 35 0 0 0.2 0.2 {}
+C {nfet.sym} 480 60 0 0 {name=N4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 500 60 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 460 60 0 0 {name=l7 lab=dn}
+T {2 fins: light load on up and dn} 520 35 0 0 0.2 0.2 {}
+N 220 90 220 110 {lab=vss}
+C {lab_pin.sym} 220 110 0 1 {name=l8 lab=vss}
+N 500 90 500 110 {lab=vss}
+C {lab_pin.sym} 500 110 0 1 {name=l9 lab=vss}
+N 220 -30 220 30 {lab=idle}
+N 220 0 500 0 {lab=idle}
+N 500 0 500 30 {lab=idle}
+N 500 0 780 0 {lab=idle}
+C {lab_wire.sym} 640 0 0 1 {name=l10 lab=idle}
+C {pfet.sym} 800 -60 2 1 {name=N5 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 -60 0 1 {name=l11 lab=vdd}
+T {2 fins: flop D and replica} 840 -85 0 0 0.2 0.2 {}
+C {nfet.sym} 800 60 0 0 {name=N6 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 60 0 1 {name=l12 lab=vss}
+T {2 fins: flop D and replica} 840 35 0 0 0.2 0.2 {}
+N 780 -60 780 60 {lab=idle}
+N 820 -30 820 30 {lab=any}
+N 820 0 1100 0 {lab=any}
+N 820 -110 820 -90 {lab=vdd}
+C {lab_pin.sym} 820 -110 0 1 {name=l13 lab=vdd}
+N 820 90 820 110 {lab=vss}
+C {lab_pin.sym} 820 110 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 1100 0 0 1 {name=l15 lab=any}
+T {reset replica} 160 200 0 0 0.3 0.3 {}
+C {pfet.sym} 200 340 2 1 {name=N7 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 220 340 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 180 340 0 0 {name=l17 lab=any}
+T {copy of PFD reset NAND} 240 315 0 0 0.2 0.2 {}
+N 220 290 220 310 {lab=vdd}
+C {lab_pin.sym} 220 290 0 1 {name=l18 lab=vdd}
+C {pfet.sym} 480 340 2 1 {name=N8 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 500 340 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 460 340 0 0 {name=l20 lab=vdd}
+T {copy of PFD reset NAND} 520 315 0 0 0.2 0.2 {}
+N 500 290 500 310 {lab=vdd}
+C {lab_pin.sym} 500 290 0 1 {name=l21 lab=vdd}
+C {pfet.sym} 760 340 2 1 {name=N9 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 780 340 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 740 340 0 0 {name=l23 lab=vdd}
+T {copy of PFD reset NAND} 800 315 0 0 0.2 0.2 {}
+N 780 290 780 310 {lab=vdd}
+C {lab_pin.sym} 780 290 0 1 {name=l24 lab=vdd}
+C {pfet.sym} 1040 340 2 1 {name=N10 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1060 340 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 1020 340 0 0 {name=l26 lab=vdd}
+T {copy of PFD reset NAND} 1080 315 0 0 0.2 0.2 {}
+N 1060 290 1060 310 {lab=vdd}
+C {lab_pin.sym} 1060 290 0 1 {name=l27 lab=vdd}
+N 220 370 220 430 {lab=rep_a}
+N 500 370 500 400 {lab=rep_a}
+N 500 400 500 430 {lab=rep_a}
+N 780 370 780 400 {lab=rep_a}
+N 1060 370 1060 400 {lab=rep_a}
+N 220 400 1380 400 {lab=rep_a}
+C {lab_wire.sym} 1220 400 0 1 {name=l28 lab=rep_a}
+C {nfet.sym} 200 460 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 220 460 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 180 460 0 0 {name=l30 lab=any}
+T {copy of PFD reset NAND} 240 435 0 0 0.2 0.2 {}
+N 220 490 220 520 {lab=rep_a_a1}
+C {lab_wire.sym} 220 505 0 1 {name=l31 lab=rep_a_a1}
+C {nfet.sym} 200 550 0 0 {name=N12 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 220 550 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 180 550 0 0 {name=l33 lab=vdd}
+T {copy of PFD reset NAND} 240 525 0 0 0.2 0.2 {}
+N 220 580 220 610 {lab=rep_a_a2}
+C {lab_wire.sym} 220 595 0 1 {name=l34 lab=rep_a_a2}
+C {nfet.sym} 200 640 0 0 {name=N13 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 220 640 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 180 640 0 0 {name=l36 lab=vdd}
+T {copy of PFD reset NAND} 240 615 0 0 0.2 0.2 {}
+N 220 670 220 700 {lab=rep_a_a3}
+C {lab_wire.sym} 220 685 0 1 {name=l37 lab=rep_a_a3}
+C {nfet.sym} 200 730 0 0 {name=N14 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 220 730 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 180 730 0 0 {name=l39 lab=vdd}
+T {copy of PFD reset NAND} 240 705 0 0 0.2 0.2 {}
+N 220 760 220 780 {lab=vss}
+C {lab_pin.sym} 220 780 0 1 {name=l40 lab=vss}
+C {nfet.sym} 480 460 0 0 {name=N15 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 500 460 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 460 460 0 0 {name=l42 lab=vdd}
+T {copy of PFD reset NAND} 520 435 0 0 0.2 0.2 {}
+N 500 490 500 520 {lab=rep_a_b1}
+C {lab_wire.sym} 500 505 0 1 {name=l43 lab=rep_a_b1}
+C {nfet.sym} 480 550 0 0 {name=N16 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 500 550 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 460 550 0 0 {name=l45 lab=vdd}
+T {copy of PFD reset NAND} 520 525 0 0 0.2 0.2 {}
+N 500 580 500 610 {lab=rep_a_b2}
+C {lab_wire.sym} 500 595 0 1 {name=l46 lab=rep_a_b2}
+C {nfet.sym} 480 640 0 0 {name=N17 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 500 640 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 460 640 0 0 {name=l48 lab=any}
+T {copy of PFD reset NAND} 520 615 0 0 0.2 0.2 {}
+N 500 670 500 700 {lab=rep_a_b3}
+C {lab_wire.sym} 500 685 0 1 {name=l49 lab=rep_a_b3}
+C {nfet.sym} 480 730 0 0 {name=N18 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 500 730 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 460 730 0 0 {name=l51 lab=vdd}
+T {copy of PFD reset NAND} 520 705 0 0 0.2 0.2 {}
+N 500 760 500 780 {lab=vss}
+C {lab_pin.sym} 500 780 0 1 {name=l52 lab=vss}
+C {pfet.sym} 1400 340 2 1 {name=N19 model=pmos_slvt l=44n nfin=1}
+C {lab_pin.sym} 1420 340 0 1 {name=l53 lab=vdd}
+T {copy of PFD reset delay} 1440 315 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 460 0 0 {name=N20 model=nmos_slvt l=44n nfin=1}
+C {lab_pin.sym} 1420 460 0 1 {name=l54 lab=vss}
+T {copy of PFD reset delay} 1440 435 0 0 0.2 0.2 {}
+N 1380 340 1380 460 {lab=rep_a}
+N 1420 370 1420 430 {lab=rep_1}
+N 1420 400 1780 400 {lab=rep_1}
+N 1420 290 1420 310 {lab=vdd}
+C {lab_pin.sym} 1420 290 0 1 {name=l55 lab=vdd}
+N 1420 490 1420 510 {lab=vss}
+C {lab_pin.sym} 1420 510 0 1 {name=l56 lab=vss}
+C {lab_wire.sym} 1600 400 0 1 {name=l57 lab=rep_1}
+C {pfet.sym} 1800 340 2 1 {name=N21 model=pmos_slvt l=44n nfin=1}
+C {lab_pin.sym} 1820 340 0 1 {name=l58 lab=vdd}
+T {copy of PFD reset delay} 1840 315 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 460 0 0 {name=N22 model=nmos_slvt l=44n nfin=1}
+C {lab_pin.sym} 1820 460 0 1 {name=l59 lab=vss}
+T {copy of PFD reset delay} 1840 435 0 0 0.2 0.2 {}
+N 1780 340 1780 460 {lab=rep_1}
+N 1820 370 1820 430 {lab=rep_2}
+N 1820 400 2180 400 {lab=rep_2}
+N 1820 290 1820 310 {lab=vdd}
+C {lab_pin.sym} 1820 290 0 1 {name=l60 lab=vdd}
+N 1820 490 1820 510 {lab=vss}
+C {lab_pin.sym} 1820 510 0 1 {name=l61 lab=vss}
+C {lab_wire.sym} 2000 400 0 1 {name=l62 lab=rep_2}
+C {pfet.sym} 2200 340 2 1 {name=N23 model=pmos_slvt l=44n nfin=1}
+C {lab_pin.sym} 2220 340 0 1 {name=l63 lab=vdd}
+T {copy of PFD reset delay} 2240 315 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 460 0 0 {name=N24 model=nmos_slvt l=44n nfin=1}
+C {lab_pin.sym} 2220 460 0 1 {name=l64 lab=vss}
+T {copy of PFD reset delay} 2240 435 0 0 0.2 0.2 {}
+N 2180 340 2180 460 {lab=rep_2}
+N 2220 370 2220 430 {lab=rep_3}
+N 2220 400 2580 400 {lab=rep_3}
+N 2220 290 2220 310 {lab=vdd}
+C {lab_pin.sym} 2220 290 0 1 {name=l65 lab=vdd}
+N 2220 490 2220 510 {lab=vss}
+C {lab_pin.sym} 2220 510 0 1 {name=l66 lab=vss}
+C {lab_wire.sym} 2400 400 0 1 {name=l67 lab=rep_3}
+C {pfet.sym} 2600 340 2 1 {name=N25 model=pmos_slvt l=44n nfin=1}
+C {lab_pin.sym} 2620 340 0 1 {name=l68 lab=vdd}
+T {copy of PFD reset delay} 2640 315 0 0 0.2 0.2 {}
+C {nfet.sym} 2600 460 0 0 {name=N26 model=nmos_slvt l=44n nfin=1}
+C {lab_pin.sym} 2620 460 0 1 {name=l69 lab=vss}
+T {copy of PFD reset delay} 2640 435 0 0 0.2 0.2 {}
+N 2580 340 2580 460 {lab=rep_3}
+N 2620 370 2620 430 {lab=rep_4}
+N 2620 400 2980 400 {lab=rep_4}
+N 2620 290 2620 310 {lab=vdd}
+C {lab_pin.sym} 2620 290 0 1 {name=l70 lab=vdd}
+N 2620 490 2620 510 {lab=vss}
+C {lab_pin.sym} 2620 510 0 1 {name=l71 lab=vss}
+C {lab_wire.sym} 2800 400 0 1 {name=l72 lab=rep_4}
+N 2980 340 2980 400 {lab=rep_4}
+N 2900 400 2900 640 {lab=rep_4}
+N 2900 640 2980 640 {lab=rep_4}
+C {pfet.sym} 3000 340 2 1 {name=N29 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3020 340 0 1 {name=l73 lab=vdd}
+T {copy of PFD output NAND} 3040 315 0 0 0.2 0.2 {}
+N 3020 290 3020 310 {lab=vdd}
+C {lab_pin.sym} 3020 290 0 1 {name=l74 lab=vdd}
+C {pfet.sym} 3280 340 2 1 {name=N27 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3300 340 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 3260 340 0 0 {name=l76 lab=vdd}
+T {copy of PFD output NAND} 3320 315 0 0 0.2 0.2 {}
+N 3300 290 3300 310 {lab=vdd}
+C {lab_pin.sym} 3300 290 0 1 {name=l77 lab=vdd}
+C {pfet.sym} 3560 340 2 1 {name=N28 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3580 340 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 3540 340 0 0 {name=l79 lab=vdd}
+T {copy of PFD output NAND} 3600 315 0 0 0.2 0.2 {}
+N 3580 290 3580 310 {lab=vdd}
+C {lab_pin.sym} 3580 290 0 1 {name=l80 lab=vdd}
+N 3020 370 3020 430 {lab=rep_b}
+N 3300 370 3300 400 {lab=rep_b}
+N 3580 370 3580 400 {lab=rep_b}
+N 3020 400 3800 400 {lab=rep_b}
+C {lab_pin.sym} 3800 400 0 1 {name=l81 lab=rep_b}
+C {nfet.sym} 3000 460 0 0 {name=N30 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3020 460 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 2980 460 0 0 {name=l83 lab=vdd}
+T {copy of PFD output NAND} 3040 435 0 0 0.2 0.2 {}
+C {nfet.sym} 3000 550 0 0 {name=N31 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3020 550 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 2980 550 0 0 {name=l85 lab=vdd}
+T {copy of PFD output NAND} 3040 525 0 0 0.2 0.2 {}
+C {nfet.sym} 3000 640 0 0 {name=N32 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3020 640 0 1 {name=l86 lab=vss}
+T {copy of PFD output NAND} 3040 615 0 0 0.2 0.2 {}
+N 3020 490 3020 520 {lab=rep_b_s1}
+C {lab_wire.sym} 3020 505 0 1 {name=l87 lab=rep_b_s1}
+N 3020 580 3020 610 {lab=rep_b_s2}
+C {lab_wire.sym} 3020 595 0 1 {name=l88 lab=rep_b_s2}
+N 3020 670 3020 690 {lab=vss}
+C {lab_pin.sym} 3020 690 0 1 {name=l89 lab=vss}
+T {pulse stretch} 160 800 0 0 0.3 0.3 {}
+C {lab_pin.sym} 0 980 0 0 {name=l90 lab=rep_b}
+N 0 980 180 980 {lab=rep_b}
+C {pfet.sym} 200 900 2 1 {name=N33 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 900 0 1 {name=l91 lab=vdd}
+T {1 fin: slow return widens the pulse} 240 875 0 0 0.2 0.2 {}
+N 220 850 220 870 {lab=vdd}
+C {lab_pin.sym} 220 850 0 1 {name=l92 lab=vdd}
+N 180 900 180 1060 {lab=rep_b}
+N 220 930 220 950 {lab=stretch_r}
+C {lab_wire.sym} 220 940 0 1 {name=l93 lab=stretch_r}
+C {res.sym} 220 980 0 0 {name=R1 value="\{80k*rscale\}" m=1}
+T {holds the start until the ramp has crossed} 260 955 0 0 0.2 0.2 {}
+N 220 1010 220 1030 {lab=stretch}
+C {nfet.sym} 200 1060 0 0 {name=N34 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 220 1060 0 1 {name=l94 lab=vss}
+T {3 fins: fast leading edge} 240 1035 0 0 0.2 0.2 {}
+N 220 1090 220 1110 {lab=vss}
+C {lab_pin.sym} 220 1110 0 1 {name=l95 lab=vss}
+N 220 1020 900 1020 {lab=stretch}
+C {lab_pin.sym} 900 1020 0 1 {name=l96 lab=stretch}
+N 680 960 680 1020 {lab=stretch}
+N 680 1020 680 1080 {lab=stretch}
+C {pfet.sym} 700 960 2 1 {name=N36 model=pmos_lvt l=20n nfin=1}
+T {1 fin: gate capacitance of the stretch} 760 935 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 930 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 720 960 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 720 990 0 1 {name=l99 lab=vdd}
+C {nfet.sym} 700 1080 0 0 {name=N35 model=nmos_lvt l=20n nfin=1}
+T {1 fin: gate capacitance of the stretch} 760 1105 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 1050 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 720 1080 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 720 1110 0 1 {name=l102 lab=vss}
+T {window delay from iref} 160 1260 0 0 0.3 0.3 {}
+T {Without iref the ramp never falls, the flop is never clocked and lock_sample holds its last value.} 160 1300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1500 0 0 {name=l103 lab=stretch}
+N 0 1500 180 1500 {lab=stretch}
+C {pfet.sym} 200 1440 2 1 {name=N39 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 220 1440 0 1 {name=l104 lab=vdd}
+T {2 fins: fast start edge} 240 1415 0 0 0.2 0.2 {}
+C {nfet.sym} 200 1560 0 0 {name=N40 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 1560 0 1 {name=l105 lab=vss}
+T {1 fin: return edge is not timed} 240 1535 0 0 0.2 0.2 {}
+N 180 1440 180 1560 {lab=stretch}
+N 220 1470 220 1530 {lab=start}
+N 220 1500 580 1500 {lab=start}
+N 220 1390 220 1410 {lab=vdd}
+C {lab_pin.sym} 220 1390 0 1 {name=l106 lab=vdd}
+N 220 1590 220 1610 {lab=vss}
+C {lab_pin.sym} 220 1610 0 1 {name=l107 lab=vss}
+C {lab_wire.sym} 400 1500 0 1 {name=l108 lab=start}
+C {pfet.sym} 600 1440 2 1 {name=N41 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 620 1440 0 1 {name=l109 lab=vdd}
+T {2 fins: precharges the ramp between cycles} 640 1415 0 0 0.2 0.2 {}
+C {nfet.sym} 600 1560 0 0 {name=N42 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 620 1560 0 1 {name=l110 lab=vss}
+T {2 fins: switch, small drop above the source} 640 1535 0 0 0.2 0.2 {}
+N 580 1440 580 1560 {lab=start}
+N 620 1390 620 1410 {lab=vdd}
+C {lab_pin.sym} 620 1390 0 1 {name=l111 lab=vdd}
+N 620 1470 620 1530 {lab=ramp}
+N 620 1500 1380 1500 {lab=ramp}
+C {lab_wire.sym} 1000 1500 0 1 {name=l112 lab=ramp}
+N 620 1590 620 1670 {lab=tail}
+C {lab_wire.sym} 620 1630 0 1 {name=l113 lab=tail}
+C {nfet.sym} 600 1700 0 0 {name=N38 model=nmos_lvt l=40n nfin=3}
+C {lab_pin.sym} 620 1700 0 1 {name=l114 lab=vss}
+T {3 of 8 fins: ramp current scales with iref} 640 1675 0 0 0.2 0.2 {}
+N 620 1730 620 1750 {lab=vss}
+C {lab_pin.sym} 620 1750 0 1 {name=l115 lab=vss}
+C {nfet.sym} 360 1700 0 1 {name=N37 model=nmos_lvt l=40n nfin=8}
+C {lab_pin.sym} 340 1700 0 0 {name=l116 lab=vss}
+T {diode for the bias current, long for mirror accuracy} 300 1725 0 1 0.2 0.2 {}
+N 340 1730 340 1750 {lab=vss}
+C {lab_pin.sym} 340 1750 0 1 {name=l117 lab=vss}
+N 0 1650 460 1650 {lab=iref}
+N 340 1650 340 1670 {lab=iref}
+N 460 1650 460 1700 {lab=iref}
+N 380 1700 580 1700 {lab=iref}
+N 800 1500 800 1600 {lab=ramp}
+C {nfet.sym} 820 1600 0 0 {name=N43 model=nmos_lvt l=20n nfin=4}
+T {4 fins: gate capacitance sets the ramp slope} 880 1575 0 0 0.2 0.2 {}
+C {lab_pin.sym} 840 1570 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 840 1600 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 840 1630 0 1 {name=l120 lab=vss}
+C {pfet.sym} 1400 1440 2 1 {name=N44 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1420 1440 0 1 {name=l121 lab=vdd}
+T {2 fins: flop clock rises as the ramp crosses} 1440 1415 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 1560 0 0 {name=N45 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1420 1560 0 1 {name=l122 lab=vss}
+T {1 fin: return edge is not timed} 1440 1535 0 0 0.2 0.2 {}
+N 1380 1440 1380 1560 {lab=ramp}
+N 1420 1470 1420 1530 {lab=sample}
+N 1420 1500 1780 1500 {lab=sample}
+N 1420 1390 1420 1410 {lab=vdd}
+C {lab_pin.sym} 1420 1390 0 1 {name=l123 lab=vdd}
+N 1420 1590 1420 1610 {lab=vss}
+C {lab_pin.sym} 1420 1610 0 1 {name=l124 lab=vss}
+C {lab_wire.sym} 1600 1500 0 1 {name=l125 lab=sample}
+T {sampling flop} 1760 1260 0 0 0.3 0.3 {}
+C {DFFHQNx1_ASAP7_75t_R.sym} 1800 1500 0 0 {name=X1}
+N 1740 1460 1780 1460 {lab=vss}
+C {lab_pin.sym} 1740 1460 0 0 {name=l126 lab=vss}
+N 1740 1480 1780 1480 {lab=vdd}
+C {lab_pin.sym} 1740 1480 0 0 {name=l127 lab=vdd}
+N 1740 1520 1780 1520 {lab=any}
+C {lab_pin.sym} 1740 1520 0 0 {name=l128 lab=any}
+N 1900 1500 2000 1500 {lab=lock_sample}
+T {QN high: last sample in window} 1780 1560 0 0 0.2 0.2 {}

@@ -276,8 +276,8 @@ configuration.
      - The .sch files are the sources, and the descriptions and their writer
        are removed. The signal paths are drawn with wires.
      - leaf-cell netlist test (kit devices, scaled passives, one wire load a
-       net); eight cells redrawn with sorted netlists unchanged; cp, bias,
-       lf and lockdet still hold labels only
+       net); eleven cells redrawn with sorted netlists unchanged; cp still
+       holds labels only
    * - FL-15
      - The ring replica devices carry no reasons, the settling run's lock
        decision took a constant count, and power was taken while the loop
