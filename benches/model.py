@@ -136,7 +136,7 @@ def build(folder, include, harness):
     sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(ROOT / "benches" / f"{HARNESSES[harness]}.sv")]
     work = Path(folder) / f"obj_{harness}"
     done = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                           "--top-module", HARNESSES[harness], f"-I{include}", "--Mdir", str(work),
+                           "--top-module", HARNESSES[harness], f"-I{include}", f"-I{ROOT / 'model'}", "--Mdir", str(work),
                            "-o", harness] + sources, capture_output=True, text=True, timeout=900)
     if done.returncode != 0:
         raise ModelError(f"verilator failed on {harness}: {(done.stdout + done.stderr)[-2000:]}")

@@ -18,32 +18,7 @@ module model_bandwidth;
     localparam real MHZ [FREQUENCIES] = '{0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0,
                                           14.0, 17.0, 20.0, 25.0};
 
-    logic       ref_in, stopped = 1'b0;
-    logic       rst_n = 1'b0, enable = 1'b0, reg_write = 1'b0;
-    logic [3:0] reg_addr = 4'h0;
-    logic [7:0] reg_wdata = 8'h00, reg_rdata;
-    logic [2:0] band;
-    logic [3:0] div_n;
-    logic [4:0] trim;
-    logic       ta_en, cp_hi, preset_en, pump_en, cmp_clk, cmp_swap, lock;
-    logic       ref_clk, div_clk, lock_sample, cmp_out;
-    real        vctrl, freq_ghz, ring_scale = 1.0;
-    real        amplitude_ps = 0.0, modulation_mhz = 0.0;
-
-    ref_source source (.modulation_ps(amplitude_ps), .modulation_mhz(modulation_mhz), .step_ps(0.0),
-                       .step_at_ns(1e9), .stopped(stopped), .ref_clk(ref_in));
-    snepll_model core (.*);
-    snepll_ctrl ctrl (.*);
-
-    // Register writes, taken on a rising ref_clk
-    task automatic write_register(input logic [3:0] address, input logic [7:0] data);
-        @(posedge ref_clk) #0.2;
-        reg_addr  = address;
-        reg_wdata = data;
-        reg_write = 1'b1;
-        @(posedge ref_clk) #0.2;
-        reg_write = 1'b0;
-    endtask
+    `include "snepll_testbed.svh"
 
     // Projection of the divider's edge times on the modulation
     bit  projecting = 1'b0;
@@ -58,12 +33,12 @@ module model_bandwidth;
         end
 
     int  ratio, ta_mode, periods;
-    real settle_ns, gain;
+    real settle_ns, gain, amplitude;
 
     initial begin
         if (!$value$plusargs("n=%d", ratio)) $fatal(1, "+n= is missing");
         if (!$value$plusargs("ta=%d", ta_mode)) $fatal(1, "+ta= is missing");
-        if (!$value$plusargs("amplitude_ps=%f", amplitude_ps)) $fatal(1, "+amplitude_ps= is missing");
+        if (!$value$plusargs("amplitude_ps=%f", amplitude)) $fatal(1, "+amplitude_ps= is missing");
 
         #10 rst_n = 1'b1;
         write_register(4'h1, 8'(ratio));
@@ -83,6 +58,7 @@ module model_bandwidth;
         #3000;
 
         for (int point = 0; point < FREQUENCIES; point++) begin
+            modulation_ps  = amplitude;
             modulation_mhz = MHZ[point];
             omega = TWO_PI * MHZ[point] * 1e-3;
             settle_ns = (1000.0 > 2e3 / MHZ[point]) ? 1000.0 : 2e3 / MHZ[point];
@@ -99,7 +75,7 @@ module model_bandwidth;
             #(periods * 1e3 / MHZ[point]);
             projecting = 1'b0;
 
-            gain = 2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / edges / (amplitude_ps * 1e-3);
+            gain = 2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / edges / (amplitude * 1e-3);
             $display("point %.3f %.6f", MHZ[point], gain);
         end
         $display("in_window %0d", lock_sample);

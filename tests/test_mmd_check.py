@@ -2,7 +2,6 @@
 # test_mmd_check.py    known answers for the divider check
 # ------------------------------------------------------------------------------
 import importlib.util
-import os
 from pathlib import Path
 
 import numpy as np
@@ -166,25 +165,6 @@ def test_missing_model_card_fails(tmp_path):
 # ------------------------------------------------------------------------------
 # Runs, logs and data files
 # ------------------------------------------------------------------------------
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice on the path that prints a stored log, exits 0 and may copy a data file."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-    def install(log, data=None):
-        lines = ["#!/bin/sh", f"cat '{log}'"]
-        if data:
-            lines.append(f"cp '{data}' waves.txt")
-        script = folder / "ngspice"
-        script.write_text("\n".join(lines) + "\n")
-        script.chmod(0o755)
-        return tmp_path / "run"
-
-    return install
-
-
 def test_clean_run_reads_the_data(fake_ngspice):
     folder = fake_ngspice(CASES / "mmd_clean.log", CASES / "mmd_waves.txt")
     (time, fin, out, trigger, current, drive), cpu = mmd_check.simulate("* deck\n", folder, folder / "waves.txt")

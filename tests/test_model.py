@@ -26,7 +26,7 @@ def cold_start(tmp_path_factory):
     sources = [str(ROOT / "model" / f"{block}.sv") for block in BLOCKS]
     sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(ROOT / "tests" / "model" / "tb_model_cold.sv")]
     build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                            "--top-module", "tb_model_cold", f"-I{ROOT / 'tests' / 'cases'}",
+                            "--top-module", "tb_model_cold", f"-I{ROOT / 'tests' / 'cases'}", f"-I{ROOT / 'model'}",
                             "--Mdir", str(folder / "obj"), "-o", "cold"] + sources,
                            capture_output=True, text=True, timeout=600)
     assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_outbuf_check.py    tests of the outbuf check arithmetic
 # ------------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
@@ -148,29 +147,8 @@ def test_header_takes_the_corner_from_the_corner_source(tmp_path):
         assert ".temp 125.0" in lines
 
 
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice on the path that prints a stored log, exits 0 and may copy a waveform file."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-    def install(log, wave=None, name="preset"):
-        lines = ["#!/bin/sh", f"cat '{log}'"]
-        if wave:
-            lines.append(f"cp '{wave}' {name}.txt")
-        script = folder / "ngspice"
-        script.write_text("\n".join(lines) + "\n")
-        script.chmod(0o755)
-        run = tmp_path / "run"
-        run.mkdir()
-        return run
-
-    return install
-
-
 def test_source_duties_known_answer(fake_ngspice):
-    folder = fake_ngspice(CASES / "outbuf_preset.log", CASES / "outbuf_preset_wave.txt")
+    folder = fake_ngspice(CASES / "outbuf_preset.log", CASES / "outbuf_preset_wave.txt", "preset")
     duty_t, duty_c, mean_t, mean_c, cpu = check.source_duties(corner("tt"), folder, (112e-12, 48e-12), "preset")
     assert duty_t == pytest.approx(0.30)
     assert duty_c == pytest.approx(0.70)
@@ -179,7 +157,7 @@ def test_source_duties_known_answer(fake_ngspice):
 
 
 def test_aborted_run_fails_despite_exit_code_zero(fake_ngspice):
-    folder = fake_ngspice(CASES / "outbuf_aborted.log", CASES / "outbuf_preset_wave.txt")
+    folder = fake_ngspice(CASES / "outbuf_aborted.log", CASES / "outbuf_preset_wave.txt", "preset")
     with pytest.raises(check.ngspice.SimulationError, match="Timestep too small"):
         check.source_duties(corner("tt"), folder, (112e-12, 48e-12), "preset")
 

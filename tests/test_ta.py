@@ -2,7 +2,6 @@
 # test_ta.py    time amplifier bench figures
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -169,22 +168,6 @@ def test_parse_rejects_a_garbled_value():
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice on the path that prints a stored log and exits 0."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-    def install(log):
-        script = folder / "ngspice"
-        script.write_text(f"#!/bin/sh\ncat '{log}'\n")
-        script.chmod(0o755)
-        return tmp_path / "run"
-
-    return install
-
 
 def test_run_with_a_recovered_operating_point_is_read(fake_ngspice):
     # A gmin stepping warning followed by a good source stepping is not a fault

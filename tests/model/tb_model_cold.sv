@@ -6,24 +6,13 @@
 
 module tb_model_cold;
 
-    logic       ref_in, stopped = 1'b0;
-    logic       rst_n = 1'b0, enable = 1'b0, reg_write = 1'b0;
-    logic [3:0] reg_addr = 4'h4;
-    logic [7:0] reg_wdata = 8'h00, reg_rdata;
-    logic [2:0] band;
-    logic [3:0] div_n;
-    logic [4:0] trim;
-    logic       ta_en, cp_hi, preset_en, pump_en, cmp_clk, cmp_swap, lock;
-    logic       ref_clk, div_clk, lock_sample, cmp_out;
-    real        vctrl, freq_ghz, ring_scale = 1.0, lock_ns;
+    `include "snepll_testbed.svh"
 
-    ref_source source (.modulation_ps(0.0), .modulation_mhz(0.0), .step_ps(0.0), .step_at_ns(1e9),
-                       .stopped(stopped), .ref_clk(ref_in));
-    snepll_model core (.*);
-    snepll_ctrl ctrl (.*);
+    real lock_ns;
 
     initial begin
-        lock_ns = -1.0;
+        lock_ns  = -1.0;
+        reg_addr = 4'h4;
         #10 rst_n = 1'b1;
         #10 enable = 1'b1;
         @(posedge lock);
