@@ -219,19 +219,19 @@ configuration.
        had settled.
      - serious
      - The means of the last two blocks of 16 cycles must agree within
-       1 ps, and spe_ps is taken from the last 32 cycles. The run is 112
+       1 ps, and spe_ps is taken from the last 32 cycles. The run is 128
        compared cycles, past the tail of the zero's R1 C1, with the preset
        opened five R1 C2 before pump-on.
-     - loop bench, settling run (settled, locked): met at tt, 0.54 ps
-       between the blocks
+     - loop bench, settling run (settled, locked): met at tt, ss and ff,
+       0.24 to 0.31 ps between the blocks
    * - FL-8
      - The ring was timed across the band write at ss, so the transistor run
        started 450 MHz fast, and the fitted ring was not held to it.
      - serious
      - The ring is timed over the four cycles before pump-on, long after the
        band write, and locked needs the fitted ring within 1% of it.
-     - loop bench (ring_offset_pct, -0.097% at tt and -0.028% at ss); ff
-       prints no figure yet
+     - loop bench (ring_offset_pct: -0.083% at tt, -0.106% at ss and
+       0.001% at ff)
    * - FL-9
      - A d_cosim library that failed to load was not caught, so a deck
        without its logic printed figures.

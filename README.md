@@ -22,13 +22,16 @@ ref_in > refbuf > ta.ref  > pfd > up/dn > cp > vctrl (lf) > vco > ring_out > out
                   ta.div  <                                  |                  |
                     ^            div_n[3:0]                  |               dutydet > cmp_out
                     +----------- mmd (4 x div23) <-----------+
-  bias > cp          lockdet (samples up|dn) > lock_sample    snepll_ctrl (registers, sequencer)
+  bias > cp, lockdet  lockdet (samples up|dn) > lock_sample    snepll_ctrl (registers, sequencer)
 ```
 
 The leaf cells are xschem schematics in cells/, which are edited as the
 sources. The levels above them (ta, vco, mmd and snepll_analog) are SPICE in
-spice/. The control logic is in rtl/ and its
-register map in doc/registers.rst.
+spice/. The control logic is in rtl/ and its register map and start-up
+sequence in doc/registers.rst. The real-number model of the analog core is in
+model/, one module a block. It runs around the RTL in the tests with typed
+parameters; its fits from the block benches and its sign-off bench are not
+built yet.
 
 ## 2. Results
 
@@ -43,35 +46,37 @@ are fitted to the ring at that corner, and power_mw from the transistor runs.
 |---|---|---|---|---|---|---|
 | range_low | tuning.fmin_ghz | at most 5.0 GHz | 3.895 | 3.084 | 4.681 | schematic, tuning bench |
 | range_high | tuning.fmax_ghz | at least 6.875 GHz | 9.676 | 7.504 | 11.881 | schematic, tuning bench |
-| band_overlap | tuning.overlap_pct | at least 3% | 6.67 | 4.43 | 8.74 | schematic, tuning bench |
+| band_overlap | tuning.overlap_pct | at least 3% | 6.68 | 4.43 | 8.74 | schematic, tuning bench |
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
-| ta_gain (stretch) | ta.gain | 4 nominal | 3.649 | 3.665 | 4.109 | schematic, ta bench |
-| spe_loop | loop.spe_ps | at most 20 ps | 3.13 | 18.95 | no figure | schematic, settling run of the loop bench |
-| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | no figure | schematic, settling and transistor runs of the loop bench |
-| power | loop.power_mw | at most 20 mW (tt) | 4.704 | | | schematic, transistor runs of the loop bench |
+| ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
+| spe_loop | loop.spe_ps | at most 20 ps | 1.57 | 2.72 | 0.73 | schematic, settling run of the loop bench |
+| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
+| power | loop.power_mw | at most 20 mW (tt) | 4.765 | | | schematic, transistor runs of the loop bench |
 
-The next table gives the loop bench's own figures behind locked, from the same
-run. At ff the settling run stops at 0.44 ns with "timestep too small", where
-the logic's outputs change, so the bench prints no figure there.
+The ta bench also prints the TA's output offset, y(0), which is below 1 fs at
+every corner with both inputs loaded alike (offset_ps). The next table gives
+the loop bench's own figures behind locked, from the same run.
 
-| Figure | tt | ss | Meaning |
-|---|---|---|---|
-| settled | 1 | 1 | the means of the last two blocks of 16 cycles agree within 1 ps |
-| settle_drift_ps | 0.54 | 0.11 | difference of those two means |
-| lock_high | 1 | 1 | the logic's lock output at the end of the settling run |
-| ring_offset_pct | -0.097 | -0.028 | transistor ring against the fitted ring, at most 1% |
-| count_ok | 1 | 1 | every compared cycle of both step runs holds N = 20 output cycles |
-| correction_ok | 1 | 1 | the step difference shrinks and the filter charge takes its sign |
-| step_difference_start_ps, end | 50.0, 22.9 | 50.1, 21.0 | phase-error difference of the +25 and -25 ps runs, first and mean of last three cycles |
-| step_plus_start_ps, step_minus_start_ps | 35.7, -14.4 | 24.0, -26.1 | start of each step run |
-| vctrl_step_mv | 0.221 | 0.209 | filter charge difference at the end, over C1 + C2 |
+| Figure | tt | ss | ff | Meaning |
+|---|---|---|---|---|
+| settled | 1 | 1 | 1 | the means of the last two blocks of 16 cycles agree within 1 ps |
+| settle_drift_ps | 0.31 | 0.24 | 0.26 | difference of those two means |
+| lock_high | 1 | 1 | 1 | the logic's lock output at the end of the settling run |
+| ring_offset_pct | -0.083 | -0.106 | 0.001 | transistor ring against the fitted ring, at most 1% |
+| count_ok | 1 | 1 | 1 | every compared cycle of both step runs holds N = 20 output cycles |
+| correction_ok | 1 | 1 | 1 | the step difference shrinks and the filter charge takes its sign |
+| step_difference_start_ps, end | 49.8, 24.0 | 50.1, 30.2 | 50.1, 20.9 | phase-error difference of the +25 and -25 ps runs, first and mean of last three cycles |
+| step_plus_start_ps, step_minus_start_ps | 36.8, -13.0 | 32.9, -17.2 | 48.6, -1.4 | start of each step run |
+| vctrl_step_mv | 0.219 | 0.160 | 0.291 | filter charge difference at the end, over C1 + C2 |
+| band, kvco_ghz_per_v | 3, 4.44 | 1, 4.18 | 5, 5.03 | band chosen for 6.25 GHz and the ring's gain at the lock point |
+| icp_up_ua, icp_dn_ua | 20.70, 20.33 | 17.74, 17.23 | 25.30, 25.08 | one pump leg at the lock point |
 
-The settling run crosses zero error after about 18 cycles, undershoots by
-about 7 ps and comes back over the zero's R1 C1 (220 ns), which is why it
-lasts 112 cycles. The step runs start away from their wanted ±25 ps, because
-the C1 trim's effect on the divider phase is estimated; that offset is common
-to both, and the difference of the two runs starts at 50 ps as set.
+The settling run crosses zero error early, undershoots by up to about 10 ps
+and comes back over the zero's R1 C1 (220 ns at tt, 141 ns at ff), which is
+why it lasts 128 cycles. The step runs start away from their wanted ±25 ps,
+because the C1 trim's effect on the divider phase is estimated; that offset
+is common to both, and the difference of the two runs starts at 50 ps as set.
 
 power_mw is the mean over the last four cycles of both step runs, in lock at
 6.25 GHz, of the core and the logic's output buffers on their supply. It
@@ -102,12 +107,17 @@ The main job and the tests are then run as follows.
 | Command | What it does |
 |---|---|
 | `make loop` | netlists the cells, builds the co-simulated logic and runs the loop bench at `CORNER=tt` (also `ss`, `ff`) |
-| `make test` | the project's own tests (measurement code, loop bench arithmetic, RTL, co-simulation, leaf-cell netlists) |
+| `make test` | the project's own tests (measurement code, loop bench arithmetic, the control logic's testbench, the model's cold start and bandwidth runs around the RTL, co-simulation, leaf-cell netlists) |
 | `make tuning`, `make ta` | the tuning and TA benches at `CORNER` |
 | `make signoff` | `signoff run signoff/snepll.toml`, every bench at every corner |
 
 The targets `fit`, `model`, `budget`, `wireload-x2` and `datasheet` are not
 built yet and fail with a message that points to signoff/pending.
+
+The block design checks run outside signoff, one corner or crossing at a
+time, and print their figures: benches/cp_check.py (bias, pump and filter),
+benches/pfd_check.py (PFD reset and lock window), benches/mmd_check.py and
+benches/outbuf_check.py. They take their corners from tools/corners.py.
 
 The tools are those of the design machines: ngspice 45 with the ASAP7 OSDI
 models, xschem, Verilator, Icarus Verilog, Yosys and Python 3 with numpy,
@@ -121,18 +131,16 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 288 to 313 s | 8 decks, 7 vctrl points each |
-| ta | 509 to 520 s | 2 decks over the input sweep |
-| loop | 6,217 s at tt and 7,043 s at ss, of which the settling chain 2,646 and 2,992 s and the transistor chain 3,382 and 3,821 s; at ff it stops on the settling run's time step and prints no CPU time | survey, pump and bias points, two settling runs up to pump-on and the settling run, in parallel with the transistor run up to pump-on and the two step runs |
-| make test | 62 s (pytest, wall) | pytest, RTL test in Icarus, co-simulation smoke run |
+| tuning | 259 to 289 s | 8 decks, 7 vctrl points each |
+| ta | 468 to 509 s | 2 decks over the input sweep |
+| loop | 5,891 s at tt, 6,584 s at ss and 7,097 s at ff; the settling chain 2,619, 2,929 and 3,330 s and the transistor chain 3,086, 3,427 and 3,545 s | survey, bias start-up and pump points, two settling runs up to pump-on and the settling run, in parallel with the transistor run up to pump-on and the two step runs |
+| make test | 155 s (pytest, wall) | pytest, RTL testbench in Icarus, model runs in Verilator, co-simulation smoke run |
 
 These times were taken in one clean-clone run of .ci/run, with all benches
 sharing 8 cores. The loop bench runs its two chains in parallel, so it takes
-about 50 minutes of wall time at tt and ss, the settling chain being the
-longer. At ff the settling chain's runs up to pump-on pass on their 1 ps
-retries and its settling run stops at 0.44 ns; that failure stops the
-transistor chain's run up to pump-on, itself in its 1 ps retry, so ff ends
-after 23 minutes. The whole of .ci/run took 56 minutes.
+about 50 minutes of wall time at tt and ss and 63 minutes at ff, where its
+decks take 2 ps steps. The whole of .ci/run took 70 minutes, over the 60 that
+CI aims at; the ff loop bench sets it.
 
 The whole core costs about 13 CPU-seconds per simulated ns at 3 ps steps, so a
 settled closed loop on transistors would take over an hour a corner. The loop
@@ -144,15 +152,18 @@ pump and filter on transistors and replaces the ring and divider by a phase
 integrator fitted to the ring at that corner (three points around the lock
 voltage in the chosen band). It starts from the preset, with C1 trimmed to
 the lock point and the preset opened five R1 C2 before pump-on, and its
-start error of 50 ps is set by the integrator's initial phase. It runs 112
+start error of 50 ps is set by the integrator's initial phase. It runs 128
 compared cycles with the TA enabled and one pump leg, and it has settled when
 the means of its last two blocks of 16 cycles agree within 1 ps. spe_ps is the mean error
 over its last 32 cycles.
 
 In every closed-loop deck the reference is a B-source without breakpoints
-(the tanh of the sine of a phase that is piecewise linear in time), because
-ngspice stopped with "timestep too small" on landing at the corners of a PWL
-source, and the kit cells are taken as transistors and capacitance only.
+(the tanh of the sine of a phase that is piecewise linear in time), and the
+kit cells are taken as transistors and capacitance only. The decks take at
+most 3 ps steps at tt and ss and 2 ps at ff, where the TA enable's matching
+loads switch in 2.6 ps and a longer step made Newton diverge. The bias and
+pump start from node voltages read after a start-up run, with the supplies
+in the initial conditions too.
 
 The transistor runs hold the whole core and open the preset five R1 C2 before
 pump-on with the pump off, so that vctrl has settled onto C1 when the loop
