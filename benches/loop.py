@@ -346,18 +346,8 @@ wrdata bias_point.txt all
 
 def last_values(path, pattern):
     """Values of the wanted vectors at the last time point of a wrdata table with names."""
-    try:
-        rows = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise measure.MeasureError(f"no bias table: {error}") from None
-    rows = [row.split() for row in rows if row.strip()]
-    if len(rows) < 2 or any(len(row) != len(rows[0]) for row in rows):
-        raise measure.MeasureError(f"{path} is empty or ragged")
-    try:
-        last = [float(value) for value in rows[-1]]
-    except ValueError:
-        raise measure.MeasureError(f"{path} ends in a garbled row") from None
-    nodes = {name: value for name, value in zip(rows[0], last) if re.fullmatch(pattern, name)}
+    waves = measure.read_wrdata(path)
+    nodes = {name: float(values[-1]) for name, values in waves.items() if re.fullmatch(pattern, name)}
     if not {"icp", "iref_lock"} <= nodes.keys() or not any(name.startswith("xbias.") for name in nodes):
         raise measure.MeasureError("the bias start-up gave no bias node voltages")
     return nodes

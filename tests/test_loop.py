@@ -12,6 +12,7 @@ from tools import measure
 SPEC = importlib.util.spec_from_file_location("loop", Path(__file__).parent.parent / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
+CASES = Path(__file__).parent / "cases"
 
 
 # band choice
@@ -301,3 +302,18 @@ def test_time_step_by_corner():
     assert loop.step_for("tt") == loop.step_for("ss") == pytest.approx(3e-12)
     with pytest.raises(SystemExit, match="nokit"):
         loop.step_for("nokit")
+
+
+def test_bias_nodes_at_the_last_time_point():
+    nodes = loop.last_values(CASES / "bias_point.txt", loop.BIAS_NODES)
+    assert nodes == {"icp": 0.3366, "iref_lock": 0.325, "xbias.core_n": 0.253, "xcp.casn": 0.4017}
+
+
+def test_bias_table_without_bias_nodes_fails():
+    with pytest.raises(measure.MeasureError, match="no bias node"):
+        loop.last_values(CASES / "bias_point_no_bias.txt", loop.BIAS_NODES)
+
+
+def test_missing_bias_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no waveform file"):
+        loop.last_values(tmp_path / "bias_point.txt", loop.BIAS_NODES)
