@@ -4,10 +4,14 @@
 
 CORNER  ?= tt
 CONFIG  := signoff/snepll.toml
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 LEAVES  := refbuf ta_cell ta_enable pfd cp lf vco_stage div23 bias outbuf dutydet lockdet
 
-.PHONY: all netlist cosim test loop tuning ta fit model budget wireload-x2 datasheet signoff clean
+# Benches started by signoff call python3, so the environment's comes first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv netlist cosim test loop tuning ta fit model budget wireload-x2 datasheet signoff clean
 
 all: netlist cosim
 
@@ -15,7 +19,14 @@ all: netlist cosim
 # Build
 # ------------------------------------------------------------------------------
 
-netlist:
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+netlist: $(PYTHON)
 	$(PYTHON) tools/netlist.py $(LEAVES)
 
 cosim:
