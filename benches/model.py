@@ -105,19 +105,27 @@ def fit_text(fit, source):
     ]
     scalars = ["TICK_NS", "REFBUF_NS", "REF_CLK_NS", "DIV_CLK_NS", "TA_SLOW_NS", "TA_FAST_NS", "TA_BYPASS_NS",
                "TA_BYPASS_OFFSET_NS", "TA_BASE_NS", "PFD_RESET_NS", "WINDOW_PLUS_NS", "WINDOW_MINUS_NS",
-               "LOCKDET_SAMPLE_NS", "PUMP_UP_A", "PUMP_DN_A", "PUMP_LEAK_A", "LF_R1_OHM", "LF_C1_F", "LF_C2_F",
+               "LOCKDET_SAMPLE_NS", "LF_R1_OHM", "LF_C1_F", "LF_C2_F",
                "LF_PRESET_V", "LF_PRESET_NS", "DIVIDER_NS", "DUTY_DIFFERENCE_PCT", "DUTY_STEP_PCT",
                "DUTY_OFFSET_PCT", "DUTY_DECIDE_NS"]
     for name in scalars:
         lines.append(f"localparam real {name:<20} = {fit[name.lower()]:.6g};")
     points = len(fit["ring_vctrl_v"])
     rows = ", ".join(svh_array(row) for row in fit["ring_freq_ghz"])
+    pump = len(fit["pump_vctrl_v"])
+    modes = lambda name: "'{" + ", ".join(svh_array(row) for row in fit[name]) + "}"
     lines += [
         f"localparam int  TA_POINTS            = {len(dt)};",
         f"localparam real TA_DT_PS [{len(dt)}]       = {svh_array(dt)};",
         f"localparam real TA_Y_PS [{len(dt)}]        = {svh_array(y)};",
         f"localparam real TA_DIV_DT_PS [{len(dt)}]   = {svh_array([-value for value in reversed(dt)])};",
         f"localparam real TA_DIV_Y_PS [{len(dt)}]    = {svh_array([-value for value in reversed(y)])};",
+        f"localparam int  PUMP_POINTS          = {pump};",
+        f"localparam real PUMP_VCTRL_V [{pump}]    = {svh_array(fit['pump_vctrl_v'])};",
+        f"localparam real PUMP_UP_A [2][{pump}]    = {modes('pump_up_a')};",
+        f"localparam real PUMP_DN_A [2][{pump}]    = {modes('pump_dn_a')};",
+        f"localparam real PUMP_IDLE_A [2][{pump}]  = {modes('pump_idle_a')};",
+        f"localparam real PUMP_OFF_A [{pump}]      = {svh_array(fit['pump_off_a'])};",
         f"localparam int  RING_POINTS          = {points};",
         f"localparam real RING_VCTRL_V [{points}]    = {svh_array(fit['ring_vctrl_v'])};",
         f"localparam real RING_FREQ_GHZ [8][{points}] = '{{{rows}}};",

@@ -6,7 +6,8 @@
 
 // div rises each time the ring's phase passes another N cycles and stays
 // high for N - 6 of them. The edge inside the coming tick is placed from the
-// present frequency, so it is not held to the tick grid.
+// present frequency, so it is not held to the tick grid. While stopped is
+// high no edge is started and div_out holds its level.
 module divider_model #(
     parameter real TICK_NS  = 0.005,
     parameter real DELAY_NS = 0.0
@@ -15,6 +16,7 @@ module divider_model #(
     input  real        freq_ghz,
     input  logic [3:0] div_n,
     input  logic       tick,
+    input  logic       stopped,
     output logic       div_out
 );
 
@@ -30,7 +32,7 @@ module divider_model #(
         lead  = (target - cycles) / freq_ghz;
         if (lead < TICK_NS) begin
             target += ratio;
-            fork
+            if (!stopped) fork
                 begin
                     #(DELAY_NS + (lead > 0.0 ? lead : 0.0)) div_out = 1'b1;
                     #((ratio - 6.0) / freq_ghz) div_out = 1'b0;

@@ -18,6 +18,7 @@ module snepll_model (
     input  logic [4:0] trim,
     input  logic       cmp_clk,
     input  logic       cmp_swap,
+    input  logic       divider_stopped,
     output logic       ref_clk,
     output logic       div_clk,
     output logic       lock_sample,
@@ -50,12 +51,13 @@ module snepll_model (
     pfd_model #(.RESET_NS(PFD_RESET_NS))
         pfd (.ref_in(ta_ref), .div_in(ta_div), .up(up), .dn(dn));
 
-    lockdet_model #(.WINDOW_PLUS_NS(WINDOW_PLUS_NS), .WINDOW_MINUS_NS(WINDOW_MINUS_NS),
-                    .SAMPLE_NS(LOCKDET_SAMPLE_NS))
+    lockdet_model #(.RESET_NS(PFD_RESET_NS), .WINDOW_PLUS_NS(WINDOW_PLUS_NS),
+                    .WINDOW_MINUS_NS(WINDOW_MINUS_NS), .SAMPLE_NS(LOCKDET_SAMPLE_NS))
         lockdet (.up(up), .dn(dn), .lock_sample(lock_sample));
 
-    pump_model #(.UP_A(PUMP_UP_A), .DN_A(PUMP_DN_A), .LEAK_A(PUMP_LEAK_A))
-        pump (.up(up), .dn(dn), .cp_hi(cp_hi), .pump_en(pump_en), .current(current));
+    pump_model #(.POINTS(PUMP_POINTS), .VCTRL_V(PUMP_VCTRL_V), .UP_A(PUMP_UP_A), .DN_A(PUMP_DN_A),
+                 .IDLE_A(PUMP_IDLE_A), .OFF_A(PUMP_OFF_A))
+        pump (.up(up), .dn(dn), .cp_hi(cp_hi), .pump_en(pump_en), .vctrl(vctrl), .current(current));
 
     lf_model #(.R1_OHM(LF_R1_OHM), .C1_F(LF_C1_F), .C2_F(LF_C2_F), .PRESET_V(LF_PRESET_V),
                .PRESET_NS(LF_PRESET_NS))
@@ -65,7 +67,8 @@ module snepll_model (
         ring (.vctrl(vctrl), .scale(ring_scale), .band(band), .tick(tick), .freq_ghz(freq_ghz), .cycles(cycles));
 
     divider_model #(.TICK_NS(TICK_NS), .DELAY_NS(DIVIDER_NS))
-        divider (.cycles(cycles), .freq_ghz(freq_ghz), .div_n(div_n), .tick(tick), .div_out(div));
+        divider (.cycles(cycles), .freq_ghz(freq_ghz), .div_n(div_n), .tick(tick), .stopped(divider_stopped),
+                 .div_out(div));
 
     duty_model #(.DIFFERENCE_PCT(DUTY_DIFFERENCE_PCT), .STEP_PCT(DUTY_STEP_PCT),
                  .OFFSET_PCT(DUTY_OFFSET_PCT), .DECIDE_NS(DUTY_DECIDE_NS))

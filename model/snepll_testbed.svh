@@ -3,8 +3,9 @@
 // ------------------------------------------------------------------------------
 
 // Included in the body of a testbench module. hidden_in_ta keeps the
-// detector's samples from the logic while the TA is enabled.
-logic       ref_in, stopped = 1'b0, hidden_in_ta = 1'b0;
+// detector's samples from the logic while the TA is enabled, and
+// divider_stopped holds the divider's output where it is.
+logic       ref_in, stopped = 1'b0, hidden_in_ta = 1'b0, divider_stopped = 1'b0;
 logic       rst_n = 1'b0, enable = 1'b0, reg_write = 1'b0;
 logic [3:0] reg_addr = 4'h0;
 logic [7:0] reg_wdata = 8'h00, reg_rdata;

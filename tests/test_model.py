@@ -18,21 +18,29 @@ def figures(text):
     return {name: float(value) for name, value in found.items()}
 
 
-@pytest.fixture(scope="module")
-def cold_start(tmp_path_factory):
+def run_testbench(folder, top):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed, so the model cannot be built")
-    folder = tmp_path_factory.mktemp("model")
     sources = [str(ROOT / "model" / f"{block}.sv") for block in BLOCKS]
-    sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(ROOT / "tests" / "model" / "tb_model_cold.sv")]
+    sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(ROOT / "tests" / "model" / f"{top}.sv")]
     build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                            "--top-module", "tb_model_cold", f"-I{ROOT / 'tests' / 'cases'}", f"-I{ROOT / 'model'}",
-                            "--Mdir", str(folder / "obj"), "-o", "cold"] + sources,
+                            "--top-module", top, f"-I{ROOT / 'tests' / 'cases'}", f"-I{ROOT / 'model'}",
+                            "--Mdir", str(folder / "obj"), "-o", top] + sources,
                            capture_output=True, text=True, timeout=600)
     assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
-    run = subprocess.run([str(folder / "obj" / "cold")], capture_output=True, text=True, timeout=300)
+    run = subprocess.run([str(folder / "obj" / top)], capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
     return figures(run.stdout)
+
+
+@pytest.fixture(scope="module")
+def cold_start(tmp_path_factory):
+    return run_testbench(tmp_path_factory.mktemp("model"), "tb_model_cold")
+
+
+@pytest.fixture(scope="module")
+def divider_stop(tmp_path_factory):
+    return run_testbench(tmp_path_factory.mktemp("stop"), "tb_model_stop")
 
 
 def test_locks_in_the_band_nearest_the_target(cold_start):
@@ -57,6 +65,22 @@ def test_duty_trim_cancels_the_offset(cold_start):
     # the comparator's 1% offset would push a one-sided search to 13.6.
     assert cold_start["trim"] == 14
     assert int(cold_start["status"]) & 0x20
+
+
+def test_a_stopped_divider_clears_lock(divider_stop):
+    # With up held on, the detector samples up OR dn high once and holds its
+    # flag low, so four samples of the logic clear lock (about 13 ns).
+    assert divider_stop["locked_before"] == 1
+    assert divider_stop["lock"] == 0
+    assert 0 < divider_stop["lock_low_ns"] < 100
+
+
+def test_a_stopped_divider_leaves_vctrl_inside_the_rails(divider_stop):
+    # The up current falls to zero at 0.7 V, so vctrl creeps towards the
+    # supply and never passes it.
+    assert divider_stop["vctrl_high"] <= 0.7
+    assert divider_stop["vctrl_high"] > 0.6
+    assert divider_stop["vctrl_low"] > 0.3
 
 
 def test_figures_parse():

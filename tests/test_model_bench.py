@@ -29,6 +29,12 @@ def typed_fit():
     flat = numbers(arrays["RING_FREQ_GHZ"])
     width = len(fit["ring_vctrl_v"])
     fit["ring_freq_ghz"] = [flat[row * width:(row + 1) * width] for row in range(8)]
+    fit["pump_vctrl_v"] = numbers(arrays["PUMP_VCTRL_V"])
+    width = len(fit["pump_vctrl_v"])
+    for name in ("PUMP_UP_A", "PUMP_DN_A", "PUMP_IDLE_A"):
+        flat = numbers(arrays[name])
+        fit[name.lower()] = [flat[:width], flat[width:]]
+    fit["pump_off_a"] = numbers(arrays["PUMP_OFF_A"])
     return fit
 
 

@@ -1,10 +1,11 @@
 // ------------------------------------------------------------------------------
 // snepll_fit.svh    model parameters typed in for the model's tests
 // ------------------------------------------------------------------------------
-// Round figures near the schematic at tt (ring 6.48 GHz at mid-window in
-// band 3 with 11.5% band steps and Kvco 0.74 f per volt, TA gain 3.65 over
-// 45 ps, pump 20.0/19.7 uA, filter 2.2 kOhm, 100 pF, 3.5 pF). These are not
-// a fit; the fit writes the same names for each corner.
+// Round figures typed near the schematic at tt (ring 6.48 GHz at mid-window
+// in band 3 with 11.5% band steps and Kvco 0.74 f per volt, TA gain 3.65 over
+// 45 ps, pump 20.0/19.7 uA a leg at mid-window falling to zero at the rails,
+// about 1 nA of leakage, filter 2.2 kOhm, 100 pF, 3.5 pF). They are typed,
+// not a fit; benches/model.py writes the same names for each corner.
 localparam real TICK_NS = 0.005;
 localparam real REFBUF_NS = 0.02;
 localparam real REF_CLK_NS = 0.02;
@@ -22,10 +23,13 @@ localparam real TA_BASE_NS = 0.1;
 localparam real PFD_RESET_NS = 0.045;
 localparam real WINDOW_PLUS_NS = 0.06;
 localparam real WINDOW_MINUS_NS = 0.06;
-localparam real LOCKDET_SAMPLE_NS = 0.08;
-localparam real PUMP_UP_A = 20e-6;
-localparam real PUMP_DN_A = 19.7e-6;
-localparam real PUMP_LEAK_A = 0.0;
+localparam real LOCKDET_SAMPLE_NS = 0.12;
+localparam int  PUMP_POINTS = 7;
+localparam real PUMP_VCTRL_V [7] = '{0.0, 0.1, 0.2, 0.35, 0.5, 0.6, 0.7};
+localparam real PUMP_UP_A [2][7] = '{'{20.4e-6, 20.3e-6, 20.2e-6, 20.0e-6, 19.8e-6, 14.0e-6, 0.0}, '{81.6e-6, 81.2e-6, 80.8e-6, 80.0e-6, 79.2e-6, 56.0e-6, 0.0}};
+localparam real PUMP_DN_A [2][7] = '{'{0.0, 13.8e-6, 19.5e-6, 19.7e-6, 19.9e-6, 20.0e-6, 20.1e-6}, '{0.0, 55.2e-6, 78.0e-6, 78.8e-6, 79.6e-6, 80.0e-6, 80.4e-6}};
+localparam real PUMP_IDLE_A [2][7] = '{'{0.5e-9, 0.3e-9, 0.1e-9, 0.0, -0.1e-9, -0.3e-9, -0.5e-9}, '{1.0e-9, 0.6e-9, 0.2e-9, 0.0, -0.2e-9, -0.6e-9, -1.0e-9}};
+localparam real PUMP_OFF_A [7] = '{1.0e-9, 0.5e-9, 0.2e-9, 0.0, -0.2e-9, -0.5e-9, -1.0e-9};
 localparam real LF_R1_OHM = 2.2e3;
 localparam real LF_C1_F = 100e-12;
 localparam real LF_C2_F = 3.5e-12;
