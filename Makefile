@@ -42,11 +42,25 @@ test: netlist cosim
 loop tuning ta: netlist cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# Block fits of the model at one corner, kept in build/fit_CORNER, and the
+# model bench's runs on that fit. The fit alone measures no row, so signoff
+# sim exits 1 after it and the fit file, written only by a whole fit, decides.
+FIT := build/fit_$(CORNER)/spec/model/$(CORNER)/fit.json
+
+fit: netlist cosim
+	rm -rf build/fit_$(CORNER)
+	-MODEL_FIT_ONLY=1 signoff sim $(CONFIG) model --corner $(CORNER) --out build/fit_$(CORNER)
+	test -f $(FIT)
+
+model: netlist cosim
+	test -f $(FIT) || $(MAKE) fit CORNER=$(CORNER)
+	MODEL_FIT_FROM=$(abspath $(FIT)) signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_$(CORNER)
+
 signoff: netlist cosim
 	signoff run $(CONFIG)
 
 # Not built yet: each stands in signoff/pending.
-fit model budget wireload-x2 datasheet:
+budget wireload-x2 datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

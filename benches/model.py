@@ -2,31 +2,97 @@
 # ------------------------------------------------------------------------------
 # model.py    block fits and the real-number model at one corner
 # ------------------------------------------------------------------------------
+"""Model bench: block fits at the sign-off corner, then the model around the RTL.
+
+The loop bench imports these functions, whose names stay fixed:
+
+    fit_blocks(folder, environ=None, ratios=RATIOS)   fit dict from runs in folder at the SIGNOFF_ corner
+    fit_source(fit)                                   where a fit came from, for fit_text
+    fit_text(fit, source)                             snepll_fit.svh text of a fit dict
+    build(folder, include, harness)                   Verilator binary: "lock", "bandwidth" or a .sv path
+    run(binary, arguments)                            stdout of one run, arguments as +key=value
+
+Each raises ModelError when a run fails or a measurement is missing.
+
+MODEL_FIT_ONLY=1 in the environment stops main() after the fit file, and
+MODEL_FIT_FROM=PATH takes the fit from a fit.json of an earlier run at the
+same corner instead of fitting again.
+"""
 import importlib.util
+import json
 import math
+import os
 import re
+import resource
 import shutil
+import string
 import subprocess
 import sys
+import textwrap
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import transfer  # noqa: E402
+from tools import measure, ngspice, transfer  # noqa: E402
 
 BLOCKS = ["ref_source", "ta_model", "pfd_model", "pump_model", "lf_model", "ring_model", "divider_model",
           "lockdet_model", "duty_model", "snepll_model"]
 HARNESSES = {"lock": "model_lock", "bandwidth": "model_bandwidth"}
-RATIOS = (16, 20, 22)
-FREF_GHZ = 0.3125
-AMPLITUDE_PS = 5.0
+RATIOS           = (16, 20, 22)
+FREF_GHZ         = 0.3125
+AMPLITUDE_PS     = 5.0
 BANDWIDTH_LIMITS = (4.0, 14.0)
+SERVICE_OFFSET_V = 0.1       # largest vctrl offset from the window centre after a band choice
+WINDOW_EDGE_V    = 0.2
+PARALLEL         = 3         # ngspice runs and model runs at once
+
+# Figures the bench does not measure, typed near the schematic at tt
+TYPED = {"tick_ns": 0.005, "refbuf_ns": 0.02, "ref_clk_ns": 0.02, "div_clk_ns": 0.02, "lf_preset_ns": 12.0,
+         "duty_difference_pct": 2.0, "duty_step_pct": 1.25, "duty_offset_pct": 1.0, "duty_decide_ns": 0.1}
+
+# ------------------------------------------------------------------------------
+# Pump deck
+# ------------------------------------------------------------------------------
+#                      legs  up  dn  enable
+PUMP_STATES = {"ta_up":       (0, 1, 0, 1),
+               "ta_dn":       (0, 0, 1, 1),
+               "ta_idle":     (0, 0, 0, 1),
+               "bypass_up":   (1, 1, 0, 1),
+               "bypass_dn":   (1, 0, 1, 1),
+               "bypass_idle": (1, 0, 0, 1),
+               "off":         (1, 0, 0, 0)}
+PUMP_START_NS   = 400.0
+PUMP_PLATEAU_NS = 30.0
+PUMP_AVERAGE_NS = 8.0
+
+# TA input offsets (ps): the ta bench's sweep thinned to what the transfer
+# table needs, its ends past the linear range for the chain delays
+TA_OFFSETS_PS = [-200, -50, -25, -10, -2, 0, 2, 10, 25, 50, 200]
+
+# Lock-detector window sweeps at the PFD (ps): coarse, then around each edge
+WINDOW_COARSE_PS = (24.0, 108.0, 12.0)
+WINDOW_FINE_PS   = (6.0, 2.0)
+
+PUMP_KIT    = ["BUFx2_ASAP7_75t_R"]
+LOCKDET_KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+DIVIDER_KIT = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R"]
 
 
 class ModelError(Exception):
     pass
+
+
+# ngspice CPU seconds by fit, for the bench's own accounting
+COSTS = {}
+COSTS_LOCK = threading.Lock()
+
+
+def charge(part, seconds):
+    with COSTS_LOCK:
+        COSTS[part] = COSTS.get(part, 0.0) + seconds
 
 
 # ------------------------------------------------------------------------------
@@ -40,16 +106,113 @@ def bench_module(name):
     return module
 
 
-def fit_ring(header, netlist, vdd, folder):
-    """vctrl points and each band's frequency there, from the tuning bench's decks."""
-    tuning = bench_module("tuning")
-    kit = tuning.kit_file(netlist, folder)
-    points = tuning.sweep_points(vdd)
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        sweeps = list(pool.map(lambda band: tuning.simulate(band, header, netlist, kit, vdd, points, folder),
-                               range(8)))
-    return {"ring_vctrl_v": points, "ring_freq_ghz": [[f / 1e9 for f, _ in sweep] for sweep, _ in sweeps]}
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for (ngspice, Verilator, the model)."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
+
+def corner_environment(environ=None):
+    """Paths and corner values that signoff sets for a command bench."""
+    environ = os.environ if environ is None else environ
+    found = {}
+    for key, name in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"), ("folder", "SIGNOFF_DIR")):
+        if not environ.get(name):
+            raise ModelError(f"{name} is not set")
+        found[key] = Path(environ[name]).resolve()
+    for key in ("vdd", "temp", "rscale", "cscale", "cwire"):
+        name = f"SIGNOFF_{key.upper()}"
+        try:
+            found[key] = float(environ[name])
+        except KeyError:
+            raise ModelError(f"{name} is not set") from None
+        except ValueError:
+            raise ModelError(f"{name} is not a number: {environ[name]!r}") from None
+    found["name"] = environ.get("SIGNOFF_CORNER", "corner")
+    for key in ("header", "netlist"):
+        if not found[key].exists():
+            raise ModelError(f"missing {found[key]}")
+    return found
+
+
+def kit_file(netlist, folder, cells):
+    """Kit cells that the netlist lacks, written to folder/kit.spice."""
+    text = Path(netlist).read_text()
+    missing = [cell for cell in cells if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
+    out = Path(folder) / "kit.spice"
+    if not missing:
+        out.write_text("* every kit cell is in the netlist\n")
+        return out
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(out)] + missing,
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not out.exists():
+        raise ModelError(f"kitcells.py failed: {done.stderr.strip()}")
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Ring
+# ------------------------------------------------------------------------------
+
+def ring_band(corner, folder, kit, band):
+    """Frequencies (GHz) of one band at the tuning bench's vctrl points."""
+    tuning = bench_module("tuning")
+    points = tuning.sweep_points(corner["vdd"])
+    try:
+        sweep, seconds = tuning.simulate(band, corner["header"], corner["netlist"], kit, corner["vdd"], points, folder)
+        charge("ring", seconds)
+    except tuning.MeasureError as error:
+        raise ModelError(f"ring: {error}") from None
+    return [frequency / 1e9 for frequency, _ in sweep]
+
+
+def nearest_index(points, value):
+    return min(range(len(points)), key=lambda index: abs(points[index] - value))
+
+
+def band_step(rows, points, centre):
+    """Mean frequency ratio of one band to the next slower one, at mid-window."""
+    index = nearest_index(points, centre)
+    bands = sorted(rows)
+    ratios = [(rows[a][index] / rows[b][index]) ** (1.0 / (b - a)) for a, b in zip(bands, bands[1:])]
+    if not ratios:
+        raise ModelError("the band step needs two measured bands")
+    step = math.exp(sum(math.log(ratio) for ratio in ratios) / len(ratios))
+    if step <= 1.0:
+        raise ModelError(f"band frequencies do not fall with the band code (step {step:.4f})")
+    return step
+
+
+def filled_rows(rows, points, centre):
+    """Eight rows: measured bands as measured, the others scaled from the nearest by the band step."""
+    step = band_step(rows, points, centre)
+    filled = []
+    for band in range(8):
+        nearest = min(rows, key=lambda measured: (abs(measured - band), measured))
+        filled.append([value * step ** (nearest - band) for value in rows[nearest]])
+    return filled
+
+
+def bands_needed(rows, points, centre, ratios=RATIOS):
+    """The two bands around each N fref at mid-window, from measured or scaled rows."""
+    index = nearest_index(points, centre)
+    estimate = [row[index] for row in filled_rows(rows, points, centre)]
+    needed = set()
+    for ratio in ratios:
+        target = ratio * FREF_GHZ
+        pairs = [band for band in range(7) if estimate[band] >= target >= estimate[band + 1]]
+        if not pairs:
+            raise ModelError(f"{target:.3f} GHz lies outside the bands at mid-window")
+        needed |= {pairs[0], pairs[0] + 1}
+    return needed
+
+
+# ------------------------------------------------------------------------------
+# TA
+# ------------------------------------------------------------------------------
 
 def ta_delays(table, gain):
     """Fast and slow chain delays (ns) from the far ends of the transfer curve.
@@ -67,22 +230,283 @@ def ta_delays(table, gain):
     return fast * 1e-3, gain * fast * 1e-3
 
 
-def fit_ta(header, netlist, folder):
+def ta_run(corner, folder, kind):
     ta = bench_module("ta")
-    includes = [header, netlist, ROOT / "spice" / "ta.spice"]
-    table, latency, _, _ = ta.simulate("ta_gain", ta.OFFSETS_PS, 1, includes, folder)
-    bypass, _, _, _ = ta.simulate("ta_bypass", ta.BYPASS_PS, 0, includes, folder)
+    includes = [corner["header"], corner["netlist"], ROOT / "spice" / "ta.spice"]
+    offsets, enable = (TA_OFFSETS_PS, 1) if kind == "gain" else (ta.BYPASS_PS, 0)
+    try:
+        table, latency, _, seconds = ta.simulate(f"ta_{kind}", offsets, enable, includes, folder)
+        charge("ta", seconds)
+    except (ta.BenchError, ngspice.SimulationError) as error:
+        raise ModelError(f"ta {kind}: {error}") from None
+    return table, latency
+
+
+def ta_fit(gain_run, bypass_run):
+    ta = bench_module("ta")
+    (table, latency), (bypass, _) = gain_run, bypass_run
     gain = ta.transfer_figures(table)["gain"]
     fast, slow = ta_delays(table, gain)
-    return {"ta_dt_ps": [float(dt) for dt, _ in table], "ta_y_ps": [y for _, y in table],
+    return {"ta_gain": gain, "ta_dt_ps": [float(dt) for dt, _ in table], "ta_y_ps": [y for _, y in table],
             "ta_fast_ns": fast, "ta_slow_ns": slow, "ta_bypass_ns": fast,
             "ta_bypass_offset_ns": ta.lookup(bypass, 0) * 1e-3, "ta_base_ns": latency * 1e-3 - slow}
 
 
+# ------------------------------------------------------------------------------
+# Pump
+# ------------------------------------------------------------------------------
+
+def pump_points(vdd):
+    centre = vdd / 2
+    points = [0.0, 0.05, 0.1, 0.15, WINDOW_EDGE_V, centre - SERVICE_OFFSET_V, centre, centre + SERVICE_OFFSET_V,
+              vdd - WINDOW_EDGE_V, vdd - 0.15, vdd - 0.1, vdd - 0.05, vdd]
+    return sorted({round(point, 6) for point in points})
+
+
+def plateau_spans(count):
+    """(start, stop) in ns of each plateau's averaging span."""
+    spans = []
+    for index in range(count):
+        stop = PUMP_START_NS + (index + 1) * PUMP_PLATEAU_NS - 1.0
+        spans.append((stop - PUMP_AVERAGE_NS, stop))
+    return spans
+
+
+def pump_deck(corner, kit, points, data):
+    pairs = [f"0 {points[0]:.4f}"]
+    for index, point in enumerate(points):
+        begin = PUMP_START_NS + index * PUMP_PLATEAU_NS
+        pairs += [f"{begin:g}n {point:.4f}", f"{begin + PUMP_PLATEAU_NS - 1:g}n {point:.4f}"]
+
+    lines = []
+    for tag, (legs, up, down, enable) in PUMP_STATES.items():
+        levels = {"u": up, "ub": 1 - up, "d": down, "db": 1 - down, "hi": legs, "en": enable}
+        for name, high in levels.items():
+            lines.append(f"Xb_{name}_{tag} 0 vdd {'high' if high else 'low'} {name}_{tag} BUFx2_ASAP7_75t_R")
+        lines += [f"Xbias_{tag} vdd 0 icp_{tag} ild_{tag} bias",
+                  f"Vild_{tag} ild_{tag} ild_load_{tag} 0",
+                  f"Nld_{tag} ild_load_{tag} ild_load_{tag} 0 0 nmos_lvt l=40n nfin=8",
+                  f"Xcp_{tag} vdd 0 icp_{tag} u_{tag} ub_{tag} d_{tag} db_{tag} hi_{tag} en_{tag} o_{tag} cp",
+                  f"Vm_{tag} out o_{tag} 0",
+                  f"Cw_icp_{tag} icp_{tag} 0 {{cwire}}",
+                  f"Cw_ild_{tag} ild_{tag} 0 {{cwire}}", ""]
+    vectors = " ".join([f"i(vm_{tag})" for tag in PUMP_STATES] + ["i(vild_ta_up)"])
+    template = string.Template((ROOT / "benches" / "model_pump.sp").read_text())
+    return template.substitute(header=corner["header"], netlist=corner["netlist"], kit=kit,
+                               plateaus=" ".join(pairs), pumps="\n".join(lines), data=data, vectors=vectors,
+                               stop=f"{PUMP_START_NS + len(points) * PUMP_PLATEAU_NS:g}n")
+
+
+def pump_tables(waves, points):
+    """Current into vctrl (A) by state at each point, and the lock detector's bias current."""
+    spans = [(start * 1e-9, stop * 1e-9) for start, stop in plateau_spans(len(points))]
+    try:
+        time = measure.vector(waves, "time")
+        mean = lambda name: [measure.average(time, measure.vector(waves, name), *span) for span in spans]
+        into = {tag: [-value for value in mean(f"i(vm_{tag})")] for tag in PUMP_STATES}
+        iref = mean("i(vild_ta_up)")
+    except measure.MeasureError as error:
+        raise ModelError(f"pump table: {error}") from None
+    centre = nearest_index(points, points[-1] / 2)
+    fit = {"pump_vctrl_v": list(points),
+           "pump_up_a": [into["ta_up"], into["bypass_up"]],
+           "pump_dn_a": [[-value for value in into["ta_dn"]], [-value for value in into["bypass_dn"]]],
+           "pump_idle_a": [into["ta_idle"], into["bypass_idle"]],
+           "pump_off_a": into["off"],
+           "lockdet_iref_a": iref[centre]}
+    for mode, row in enumerate(("ta", "bypass")):
+        for side in ("up", "dn"):
+            value = fit[f"pump_{side}_a"][mode][centre]
+            if not value > 0:
+                raise ModelError(f"{row} {side} current at mid-window is {value * 1e6:.3g} uA")
+    ratio = fit["pump_dn_a"][1][centre] / fit["pump_dn_a"][0][centre]
+    if not 2.0 < ratio < 8.0:
+        raise ModelError(f"four legs give {ratio:.2f} times one leg")
+    if not fit["lockdet_iref_a"] > 1e-6:
+        raise ModelError(f"the bias gives the lock detector {fit['lockdet_iref_a'] * 1e6:.3g} uA")
+    return fit
+
+
+def pump_run(corner, folder):
+    kit = kit_file(corner["netlist"], folder, PUMP_KIT)
+    points = pump_points(corner["vdd"])
+    data = folder / "pump.txt"
+    data.unlink(missing_ok=True)
+    try:
+        charge("pump", ngspice.run(pump_deck(corner, kit, points, data), folder, "pump")[1])
+        return pump_tables(measure.read_wrdata(data), points)
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        raise ModelError(f"pump: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# PFD and lock detector
+# ------------------------------------------------------------------------------
+
+def lockdet_deck(check, name, corner, errors, iref):
+    text = check.deck(name, corner, corner["header"], errors, [iref] * len(errors))
+    cells = ".include pfd.spice\n.include lockdet.spice"
+    if cells not in text:
+        raise ModelError("the PFD check's deck no longer includes pfd.spice and lockdet.spice")
+    return text.replace(cells, f".include {corner['netlist']}")
+
+
+def lockdet_simulate(check, corner, folder, name, errors, iref):
+    waves = folder / "waves.txt"
+    waves.unlink(missing_ok=True)
+    charge("lockdet", ngspice.run(lockdet_deck(check, name, corner, errors, iref), folder, name)[1])
+    found = check.read_waves(waves, check.PROBES)
+    return found, check.cycle_figures(found, errors, corner["vdd"])
+
+
+def window_edges(check, figures):
+    edges = {}
+    for sign in (1, -1):
+        chosen = [item for item in figures if item["error"] * sign > 0]
+        edges[sign] = check.window_edge([abs(item["error"]) for item in chosen], [item["inside"] for item in chosen])
+    return edges
+
+
+def sample_delay(check, waves, errors, vdd):
+    """Mean time from the first of up and dn to the flop's clock, over the zero-error cycles."""
+    level = vdd / 2
+    clocks = check.crossings(waves["time"], waves["sample"], level, True)
+    delays = []
+    for rise, error in zip(check.edge_times(len(errors)), errors):
+        if error != 0:
+            continue
+        low, high = rise - (1 - check.READ) * check.PERIOD, rise + check.READ * check.PERIOD
+        first = min(check.pulse(waves["time"], waves[side], level, low, high)[0] for side in ("up", "dn"))
+        clock = check.first_between(clocks, first, high)
+        if clock is None:
+            raise ModelError(f"no lock detector clock after the pulses at {rise * 1e12:.0f} ps")
+        delays.append(clock - first)
+    if not delays:
+        raise ModelError("no zero-error cycle to time the lock detector")
+    return sum(delays) / len(delays)
+
+
+def lockdet_run(corner, folder, iref):
+    check = bench_module("pfd_check")
+    kit_file(corner["netlist"], folder, LOCKDET_KIT)
+    try:
+        low, high, step = (value * 1e-12 for value in WINDOW_COARSE_PS)
+        span, fine_step = (value * 1e-12 for value in WINDOW_FINE_PS)
+        groups = {("nominal", sign): check.sweep(low, high, step) for sign in (1, -1)}
+        errors, _ = check.group_plan(groups)
+        errors = list(check.ZERO_ERRORS) + errors
+        waves, coarse = lockdet_simulate(check, corner, folder, "lockdet_coarse", errors, iref)
+        pulses = check.pulse_summary(coarse[1:len(check.ZERO_ERRORS)])
+        delay = sample_delay(check, waves, errors, corner["vdd"])
+        edges = window_edges(check, coarse[len(check.ZERO_ERRORS):])
+
+        fine_errors, _ = check.group_plan({("nominal", sign): check.sweep(edge - span, edge + span, fine_step)
+                                           for sign, edge in edges.items()})
+        _, fine = lockdet_simulate(check, corner, folder, "lockdet_fine", fine_errors, iref)
+        edges = window_edges(check, fine)
+    except (check.CheckError, ngspice.SimulationError) as error:
+        raise ModelError(f"lock detector: {error}") from None
+    return {"pfd_reset_ns": pulses["reset_pulse_ps"] * 1e-3, "window_plus_ns": edges[1] * 1e9,
+            "window_minus_ns": edges[-1] * 1e9, "lockdet_sample_ns": delay * 1e9}
+
+
+# ------------------------------------------------------------------------------
+# Divider and filter
+# ------------------------------------------------------------------------------
+
+def divider_run(corner, folder, ratio=20):
+    check = bench_module("mmd_check")
+    kit = kit_file(corner["netlist"], folder, DIVIDER_KIT)
+    data = folder / "divider.txt"
+    data.unlink(missing_ok=True)
+    text = check.deck(corner["name"], corner, corner["header"], ratio * FREF_GHZ * 1e9, ratio, 1, False, kit, data)
+    cell = str(check.ROOT / "build" / "netlist" / "div23.spice")
+    if cell not in text:
+        raise ModelError("the divider check's deck no longer includes div23.spice")
+    text = text.replace(cell, str(corner["netlist"]))
+    try:
+        charge("divider", ngspice.run(text, folder, "divider")[1])
+        time, fin, out, trigger, _, _ = check.read_data(data)
+        level = corner["vdd"] / 2
+        fin_rise, out_rise = check.crossings(time, fin, level, "rise"), check.crossings(time, out, level, "rise")
+        check.checked_ratio(check.edge_counts(fin_rise, out_rise), ratio, 1)
+        delays = check.trigger_delays(fin_rise, check.crossings(time, trigger, level, "rise"), out_rise[1:])
+    except (check.CheckError, ngspice.SimulationError) as error:
+        raise ModelError(f"divider: {error}") from None
+    return {"divider_ns": float(delays.mean()) * 1e9}
+
+
 def fit_filter(netlist, rscale, cscale, vdd):
     loop = bench_module("loop")
-    values = loop.filter_values(Path(netlist).read_text(), rscale, cscale)
+    try:
+        values = loop.filter_values(Path(netlist).read_text(), rscale, cscale)
+    except measure.MeasureError as error:
+        raise ModelError(f"filter: {error}") from None
     return {"lf_r1_ohm": values["R1"], "lf_c1_f": values["C1"], "lf_c2_f": values["C2"], "lf_preset_v": vdd / 2}
+
+
+# ------------------------------------------------------------------------------
+# All fits
+# ------------------------------------------------------------------------------
+
+def fit_blocks(folder, environ=None, ratios=RATIOS):
+    """Every block fit at the corner that the SIGNOFF_ environment gives, run in folder.
+
+    At most PARALLEL ngspice runs go at once. The ring is measured in the
+    bands around N fref for each N in ratios, and the other bands are scaled
+    from their nearest measured band by the mean band step.
+    """
+    corner = corner_environment(environ)
+    folder = Path(folder).resolve()
+    parts = {name: folder / name for name in ("ring", "ta", "pump", "lockdet", "divider")}
+    for path in parts.values():
+        path.mkdir(parents=True, exist_ok=True)
+    centre = corner["vdd"] / 2
+    tuning = bench_module("tuning")
+    points = tuning.sweep_points(corner["vdd"])
+    try:
+        ring_kit = tuning.kit_file(corner["netlist"], parts["ring"])
+    except tuning.MeasureError as error:
+        raise ModelError(f"ring: {error}") from None
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        first = {band: pool.submit(ring_band, corner, parts["ring"], ring_kit, band) for band in (3, 4, 5)}
+        pump = pool.submit(pump_run, corner, parts["pump"])
+        gain = pool.submit(ta_run, corner, parts["ta"], "gain")
+        bypass = pool.submit(ta_run, corner, parts["ta"], "bypass")
+        divider = pool.submit(divider_run, corner, parts["divider"])
+        rows = {band: future.result() for band, future in first.items()}
+
+        pump_fit = pump.result()
+        lockdet = pool.submit(lockdet_run, corner, parts["lockdet"], pump_fit["lockdet_iref_a"])
+        for _ in range(3):
+            missing = sorted(bands_needed(rows, points, centre, ratios) - rows.keys())
+            if not missing:
+                break
+            more = {band: pool.submit(ring_band, corner, parts["ring"], ring_kit, band) for band in missing}
+            rows.update({band: future.result() for band, future in more.items()})
+        else:
+            raise ModelError("the bands around N fref kept moving as they were measured")
+
+        fit = dict(TYPED)
+        fit.update(pump_fit)
+        fit.update(ta_fit(gain.result(), bypass.result()))
+        fit.update(divider.result())
+        fit.update(lockdet.result())
+    fit.update(fit_filter(corner["netlist"], corner["rscale"], corner["cscale"], corner["vdd"]))
+    fit["ring_vctrl_v"] = points
+    fit["ring_freq_ghz"] = filled_rows(rows, points, centre)
+    fit["ring_bands"] = sorted(rows)
+    fit["corner"] = corner
+    return fit
+
+
+def fit_source(fit):
+    corner = fit["corner"]
+    bands = ", ".join(str(band) for band in fit["ring_bands"])
+    return (f"runs at {corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C, rscale {corner['rscale']:g}, "
+            f"cscale {corner['cscale']:g}) of {corner['netlist']}; ring bands {bands} measured, the others "
+            f"scaled by the band step; timing of the buffers and the duty figures typed")
 
 
 # ------------------------------------------------------------------------------
@@ -100,7 +524,11 @@ def fit_text(fit, source):
         "// ------------------------------------------------------------------------------",
         "// snepll_fit.svh    model parameters fitted at one corner",
         "// ------------------------------------------------------------------------------",
-        f"// Generated by benches/model.py from {source}. Do not edit.",
+        "// Generated by benches/model.py from",
+    ]
+    lines += ["//   " + line for line in textwrap.wrap(source, 74)]
+    lines += [
+        "// Do not edit.",
         "",
     ]
     scalars = ["TICK_NS", "REFBUF_NS", "REF_CLK_NS", "DIV_CLK_NS", "TA_SLOW_NS", "TA_FAST_NS", "TA_BYPASS_NS",
@@ -138,20 +566,29 @@ def fit_text(fit, source):
 # ------------------------------------------------------------------------------
 
 def build(folder, include, harness):
+    """Verilator binary of the model, the RTL and a harness (a HARNESSES key or a .sv path)."""
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not installed")
+    if harness in HARNESSES:
+        top, source = HARNESSES[harness], ROOT / "benches" / f"{HARNESSES[harness]}.sv"
+    else:
+        source = Path(harness).resolve()
+        top = source.stem
+        if not source.exists():
+            raise ModelError(f"no harness {source}")
     sources = [str(ROOT / "model" / f"{block}.sv") for block in BLOCKS]
-    sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(ROOT / "benches" / f"{HARNESSES[harness]}.sv")]
-    work = Path(folder) / f"obj_{harness}"
+    sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(source)]
+    work = Path(folder) / f"obj_{top}"
     done = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                           "--top-module", HARNESSES[harness], f"-I{include}", f"-I{ROOT / 'model'}", "--Mdir", str(work),
-                           "-o", harness] + sources, capture_output=True, text=True, timeout=900)
+                           "--build-jobs", "1", "--top-module", top, f"-I{include}", f"-I{ROOT / 'model'}",
+                           "--Mdir", str(work), "-o", top] + sources, capture_output=True, text=True, timeout=900)
     if done.returncode != 0:
-        raise ModelError(f"verilator failed on {harness}: {(done.stdout + done.stderr)[-2000:]}")
-    return work / harness
+        raise ModelError(f"verilator failed on {top}: {(done.stdout + done.stderr)[-2000:]}")
+    return work / top
 
 
 def run(binary, arguments, minutes=10):
+    """stdout of one model run; arguments is a dict given as +key=value."""
     done = subprocess.run([str(binary)] + [f"+{key}={value}" for key, value in arguments.items()],
                           capture_output=True, text=True, timeout=60 * minutes)
     if done.returncode != 0 or "$finish" not in done.stdout + done.stderr:
@@ -162,77 +599,244 @@ def run(binary, arguments, minutes=10):
 def values(text, names):
     found = {}
     for name in names:
-        match = re.search(rf"(?m)^{name} = ([-+0-9.eE]+)$", text)
+        match = re.search(rf"(?m)^{name} = (\S+)$", text)
         if not match:
             raise ModelError(f"the model printed no {name}")
-        found[name] = float(match[1])
+        try:
+            found[name] = float(match[1])
+        except ValueError:
+            raise ModelError(f"the model printed {name} = {match[1]}, not a number") from None
     return found
 
 
 # ------------------------------------------------------------------------------
-# Figures
+# Operating points
 # ------------------------------------------------------------------------------
 
 def midway_scale(fit, ratio, vctrl_centre):
     """Ring scale that puts N fref midway, on a log axis, between the two bands around it at mid-window."""
     target = ratio * FREF_GHZ
-    points = fit["ring_vctrl_v"]
-    centre = []
-    for row in fit["ring_freq_ghz"]:
-        index = min(range(len(points)), key=lambda i: abs(points[i] - vctrl_centre))
-        centre.append(row[index])
+    index = nearest_index(fit["ring_vctrl_v"], vctrl_centre)
+    centre = [row[index] for row in fit["ring_freq_ghz"]]
     for fast, slow in zip(centre, centre[1:]):
         if slow <= target <= fast:
             return target / math.sqrt(fast * slow)
     raise ModelError(f"{target:.3f} GHz lies outside the bands at mid-window")
 
 
+def tuning_at(points, row, volts):
+    """A band's frequency at volts, linear between points as the ring model has it."""
+    index = 1
+    while index < len(points) - 1 and volts > points[index]:
+        index += 1
+    share = (volts - points[index - 1]) / (points[index] - points[index - 1])
+    return row[index - 1] + share * (row[index] - row[index - 1])
+
+
+def lock_vctrl(points, row, target):
+    """vctrl at which a band reaches target, inside the sweep, or None."""
+    for low, high, f_low, f_high in zip(points, points[1:], row, row[1:]):
+        if min(f_low, f_high) <= target <= max(f_low, f_high) and f_high != f_low:
+            return low + (target - f_low) * (high - low) / (f_high - f_low)
+    return None
+
+
+def service_points(fit, ratio, vctrl_centre):
+    """Band and ring scale for the lock point of N and for the window centre plus and minus 0.1 V.
+
+    The band is the one whose mid-window frequency is nearest N fref on a
+    log axis, as the band search chooses it.
+    """
+    target = ratio * FREF_GHZ
+    points, rows = fit["ring_vctrl_v"], fit["ring_freq_ghz"]
+    index = nearest_index(points, vctrl_centre)
+    band = min(range(len(rows)), key=lambda code: abs(math.log(rows[code][index] / target)))
+    if lock_vctrl(points, rows[band], target) is None:
+        raise ModelError(f"band {band} does not reach {target:.3f} GHz inside the control window")
+    chosen = {"lock": 1.0}
+    for name, offset in (("low", -SERVICE_OFFSET_V), ("high", SERVICE_OFFSET_V)):
+        chosen[name] = target / tuning_at(points, rows[band], vctrl_centre + offset)
+    return band, chosen
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+FALLBACK, COARSE_FAIL, BAND_FAIL = 0x10, 0x08, 0x04
+
+
+def lock_time_us(text, fallback):
+    """Lock time of one cold start, judged by its path.
+
+    The normal path counts only with the TA enabled and fallback,
+    coarse_fail and band_fail clear; the fallback path only with fallback set.
+    """
+    found = values(text, ["lock_ns", "ta_en", "status"])
+    status = int(found["status"])
+    if found["lock_ns"] < 0:
+        return None, "no lock"
+    if fallback:
+        if not status & FALLBACK:
+            return None, f"locked without fallback (status {status:#04x})"
+    elif found["ta_en"] != 1 or status & (FALLBACK | COARSE_FAIL | BAND_FAIL):
+        return None, f"not a normal lock (ta_en {found['ta_en']:.0f}, status {status:#04x})"
+    return found["lock_ns"] / 1e3, ""
+
+
+def lock_figures(runs):
+    """runs maps (N, fallback) to a lock run's text; every run must lock by its own path."""
+    if not runs:
+        raise ModelError("no lock run")
+    figures, failures = {}, []
+    for (ratio, fallback), text in sorted(runs.items()):
+        time, reason = lock_time_us(text, fallback)
+        path = "fallback" if fallback else "normal"
+        if time is None:
+            failures.append(f"N = {ratio}, {path} path: {reason}")
+            continue
+        figures[f"lock_{path}_n{ratio}_us"] = time
+    if failures:
+        raise ModelError("; ".join(failures))
+    figures["lock_time_us"] = max(figures.values())
+    return figures
+
+
 def bandwidth_figures(runs):
     """Worst bandwidth (least margin to 4 or 14 MHz) and largest peaking of each mode.
 
-    runs maps (mode, N) to the text of a bandwidth run.
+    runs maps (mode, name) to the text of a bandwidth run, mode "ta" or "bypass".
     """
     figures = {}
     for mode in ("ta", "bypass"):
         widths, peaks = {}, {}
-        for (kind, ratio), text in runs.items():
+        for (kind, name), text in sorted(runs.items()):
             if kind != mode:
                 continue
             if not re.search(r"(?m)^in_window 1$", text):
-                raise ModelError(f"the loop left the lock window during the {mode} sweep at N = {ratio}")
-            points = transfer.points(text)
-            widths[ratio] = transfer.bandwidth_mhz(points)
-            peaks[ratio] = transfer.peaking_db(points)
+                raise ModelError(f"the loop left the lock window during the {mode} sweep at {name}")
+            try:
+                points = transfer.points(text)
+                widths[name] = transfer.bandwidth_mhz(points)
+                peaks[name] = transfer.peaking_db(points)
+            except transfer.TransferError as error:
+                raise ModelError(f"{mode} sweep at {name}: {error}") from None
         if not widths:
             raise ModelError(f"no {mode} bandwidth run")
         low, high = BANDWIDTH_LIMITS
-        worst = min(widths, key=lambda ratio: min(widths[ratio] - low, high - widths[ratio]))
+        worst = min(widths, key=lambda name: min(widths[name] - low, high - widths[name]))
         figures[f"bw_{mode}_mhz"] = widths[worst]
         figures[f"peaking_{mode}_db"] = max(peaks.values())
-        for ratio in sorted(widths):
-            figures[f"bw_{mode}_n{ratio}_mhz"] = widths[ratio]
-            figures[f"peaking_{mode}_n{ratio}_db"] = peaks[ratio]
+        for name in sorted(widths):
+            figures[f"bw_{mode}_{name}_mhz"] = widths[name]
+            figures[f"peaking_{mode}_{name}_db"] = peaks[name]
     return figures
 
 
 def model_figures(fit, include, folder, vctrl_centre):
+    folder = Path(folder)
     lock, sweep = build(folder, include, "lock"), build(folder, include, "bandwidth")
-    calls = [(lock, {"n": ratio, "scale": f"{midway_scale(fit, ratio, vctrl_centre):.6f}", "fallback": path})
-             for ratio in RATIOS for path in (0, 1)]
-    calls += [(sweep, {"n": ratio, "ta": mode, "amplitude_ps": AMPLITUDE_PS}) for ratio in RATIOS for mode in (1, 0)]
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        texts = list(pool.map(lambda call: run(*call), calls))
+    locks = {(ratio, path): {"n": ratio, "scale": f"{midway_scale(fit, ratio, vctrl_centre):.6f}", "fallback": path}
+             for ratio in RATIOS for path in (0, 1)}
+    sweeps, settings = {}, {}
+    for ratio in RATIOS:
+        band, scales = service_points(fit, ratio, vctrl_centre)
+        for point, scale in scales.items():
+            settings[f"n{ratio}_{point}"] = (band, scale)
+            for mode, enable in (("ta", 1), ("bypass", 0)):
+                sweeps[(mode, f"n{ratio}_{point}")] = {"n": ratio, "ta": enable, "band": band,
+                                                       "scale": f"{scale:.6f}", "amplitude_ps": AMPLITUDE_PS}
 
-    figures, times = {}, []
-    for (binary, arguments), text in zip(calls[:2 * len(RATIOS)], texts):
-        found = values(text, ["lock_ns", "ta_en", "status"])
-        if found["lock_ns"] < 0:
-            raise ModelError(f"no lock at N = {arguments['n']} (fallback path {arguments['fallback']})")
-        path = "fallback" if arguments["fallback"] else "normal"
-        figures[f"lock_{path}_n{arguments['n']}_us"] = found["lock_ns"] / 1e3
-        times.append(found["lock_ns"] / 1e3)
-    figures["lock_time_us"] = max(times)
-    runs = {("ta" if arguments["ta"] else "bypass", arguments["n"]): text
-            for (binary, arguments), text in zip(calls[2 * len(RATIOS):], texts[2 * len(RATIOS):])}
-    figures.update(bandwidth_figures(runs))
+    calls = [(lock, arguments) for arguments in locks.values()] + [(sweep, arguments) for arguments in sweeps.values()]
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        texts = list(pool.map(lambda call: run(*call), calls))
+    lock_texts = dict(zip(locks, texts[:len(locks)]))
+    sweep_texts = dict(zip(sweeps, texts[len(locks):]))
+    for key, text in list(lock_texts.items()) + list(sweep_texts.items()):
+        (folder / ("run_" + "_".join(str(part) for part in key) + ".txt")).write_text(text)
+
+    figures = bandwidth_figures(sweep_texts)
+    for (mode, name), text in sweep_texts.items():
+        figures[f"vctrl_{mode}_{name}_v"] = values(text, ["lock_vctrl"])["lock_vctrl"]
+    for name, (band, scale) in settings.items():
+        figures[f"band_{name}"] = band
+        figures[f"scale_{name}"] = scale
+    figures.update(lock_figures(lock_texts))
     return figures
+
+
+# ------------------------------------------------------------------------------
+# Command bench
+# ------------------------------------------------------------------------------
+
+def fit_summary(fit):
+    centre = fit["corner"]["vdd"] / 2
+    points = fit["pump_vctrl_v"]
+    index = nearest_index(points, centre)
+    ring = fit["ring_vctrl_v"]
+    summary = {"ta_gain": fit["ta_gain"],
+               "pump_up_ta_ua": fit["pump_up_a"][0][index] * 1e6, "pump_dn_ta_ua": fit["pump_dn_a"][0][index] * 1e6,
+               "pump_up_bypass_ua": fit["pump_up_a"][1][index] * 1e6,
+               "pump_dn_bypass_ua": fit["pump_dn_a"][1][index] * 1e6,
+               "pump_off_worst_na": max((value * 1e9 for value in fit["pump_off_a"]), key=abs),
+               "pfd_reset_ps": fit["pfd_reset_ns"] * 1e3, "window_plus_ps": fit["window_plus_ns"] * 1e3,
+               "window_minus_ps": fit["window_minus_ns"] * 1e3, "lockdet_sample_ps": fit["lockdet_sample_ns"] * 1e3,
+               "divider_ps": fit["divider_ns"] * 1e3, "lf_r1_ohm": fit["lf_r1_ohm"], "lf_c1_pf": fit["lf_c1_f"] * 1e12,
+               "lf_c2_pf": fit["lf_c2_f"] * 1e12}
+    low, high = nearest_index(ring, centre - SERVICE_OFFSET_V), nearest_index(ring, centre + SERVICE_OFFSET_V)
+    for band in fit["ring_bands"]:
+        row = fit["ring_freq_ghz"][band]
+        summary[f"ring_b{band}_centre_ghz"] = row[nearest_index(ring, centre)]
+        summary[f"kvco_b{band}_ghz_per_v"] = (row[high] - row[low]) / (ring[high] - ring[low])
+    return summary
+
+
+def read_fit(path, corner):
+    """A fit saved by an earlier run, which must be of the same corner."""
+    try:
+        fit = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ModelError(f"cannot read the fit {path}: {error}") from None
+    saved = fit.get("corner", {})
+    for key in ("vdd", "temp", "rscale", "cscale"):
+        if saved.get(key) != corner[key]:
+            raise ModelError(f"the fit {path} is of another corner ({key} {saved.get(key)} against {corner[key]})")
+    return fit
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def main():
+    corner = corner_environment()
+    folder = corner["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("MODEL_FIT_FROM"):
+        fit = read_fit(Path(os.environ["MODEL_FIT_FROM"]), corner)
+    else:
+        fit = fit_blocks(folder)
+        saved = dict(fit, corner={key: str(value) if isinstance(value, Path) else value
+                                  for key, value in fit["corner"].items()})
+        (folder / "fit.json").write_text(json.dumps(saved, indent=1) + "\n")
+    include = folder / "fit"
+    include.mkdir(exist_ok=True)
+    (include / "snepll_fit.svh").write_text(fit_text(fit, fit_source(fit)))
+    show(fit_summary(fit))
+    show({f"cpu_fit_{part}_s": seconds for part, seconds in sorted(COSTS.items())})
+    if os.environ.get("MODEL_FIT_ONLY") == "1":
+        print(f"# fit only: {include / 'snepll_fit.svh'}")
+        show({"cpu_s": cpu_seconds()})
+        return
+    show(model_figures(fit, include, folder, corner["vdd"] / 2))
+    show({"cpu_s": cpu_seconds()})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

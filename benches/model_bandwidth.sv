@@ -4,19 +4,21 @@
 
 `timescale 1ns / 1fs
 
-// The control logic locks the loop from enable at the N of +n. For +ta=0 it
-// is then switched to its manual mode in the same band with the TA bypassed
-// and four pump legs. The reference is phase modulated at each frequency in
-// turn, and after settling the divider's edge times are projected on the
-// modulation over whole periods. Each frequency prints "point F_MHZ GAIN",
-// the divider's phase deviation over the reference's.
+// The loop is closed in the control logic's manual mode at the N of +n, in
+// band +band with every band's frequency scaled by +scale, so the lock point
+// lies where the bench wants it. +ta=1 enables the TA with one pump leg, and
+// +ta=0 bypasses it with four. The filter is preset before the pump starts.
+// The reference is phase modulated at each frequency in turn, and after
+// settling the divider's edge times are projected on the modulation over
+// whole periods. Each frequency prints "point F_MHZ GAIN", the divider's
+// phase deviation over the reference's.
 module model_bandwidth;
 
     localparam real PERIOD_NS     = 3.2;
     localparam real TWO_PI        = 6.283185307179586;
-    localparam int  FREQUENCIES   = 16;
-    localparam real MHZ [FREQUENCIES] = '{0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0,
-                                          14.0, 17.0, 20.0, 25.0};
+    localparam int  FREQUENCIES   = 14;
+    localparam real MHZ [FREQUENCIES] = '{1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 14.0, 17.0,
+                                          20.0, 25.0};
 
     `include "snepll_testbed.svh"
 
@@ -32,30 +34,36 @@ module model_bandwidth;
             edges++;
         end
 
-    int  ratio, ta_mode, periods;
+    int  ratio, ta_mode, band_code, periods;
     real settle_ns, gain, amplitude;
+    logic [7:0] mode;
 
     initial begin
         if (!$value$plusargs("n=%d", ratio)) $fatal(1, "+n= is missing");
         if (!$value$plusargs("ta=%d", ta_mode)) $fatal(1, "+ta= is missing");
+        if (!$value$plusargs("band=%d", band_code)) $fatal(1, "+band= is missing");
+        if (!$value$plusargs("scale=%f", ring_scale)) $fatal(1, "+scale= is missing");
         if (!$value$plusargs("amplitude_ps=%f", amplitude)) $fatal(1, "+amplitude_ps= is missing");
 
+        // Manual mode: preset, then the pump on in the chosen mode
+        mode = (ta_mode != 0) ? 8'h88 : 8'h84;
         #10 rst_n = 1'b1;
         write_register(4'h1, 8'(ratio));
-        enable = 1'b1;
+        write_register(4'h2, 8'(band_code));
+        write_register(4'h0, mode | 8'h02);
+        #300;
+        write_register(4'h0, mode | 8'h01);
         fork
             @(posedge lock);
             begin
-                #12000;
-                $fatal(1, "no lock within 12 us");
+                #8000;
+                $fatal(1, "no lock within 8 us of the pump start");
             end
         join_any
         disable fork;
-        if (ta_mode == 0) begin
-            write_register(4'h2, {5'b00000, band});
-            write_register(4'h0, 8'h85);
-        end
-        #3000;
+        #2000;
+        $display("lock_vctrl = %.4f", vctrl);
+        $display("lock_freq_ghz = %.5f", freq_ghz);
 
         for (int point = 0; point < FREQUENCIES; point++) begin
             modulation_ps  = amplitude;

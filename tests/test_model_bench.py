@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from tools import transfer
+from tools import measure, transfer
 
 SPEC = importlib.util.spec_from_file_location("model", Path(__file__).parent.parent / "benches" / "model.py")
 model = importlib.util.module_from_spec(SPEC)
@@ -77,12 +77,13 @@ def sweep(corner, peak=1.0):
 
 def test_worst_bandwidth_has_the_least_margin():
     # About 5 MHz is 1 MHz from the 4 MHz limit, about 12 MHz is 2 MHz from 14.
-    runs = {("ta", 16): sweep(3.6), ("ta", 20): sweep(8.5), ("ta", 22): sweep(8.5),
-            ("bypass", 16): sweep(8.5, peak=1.2), ("bypass", 20): sweep(8.5), ("bypass", 22): sweep(8.5)}
+    runs = {("ta", "n16_low"): sweep(3.6), ("ta", "n20_lock"): sweep(8.5), ("ta", "n22_high"): sweep(8.5),
+            ("bypass", "n16_low"): sweep(8.5, peak=1.2), ("bypass", "n20_lock"): sweep(8.5),
+            ("bypass", "n22_high"): sweep(8.5)}
     figures = model.bandwidth_figures(runs)
-    assert figures["bw_ta_mhz"] == pytest.approx(figures["bw_ta_n16_mhz"])
-    assert 4.5 < figures["bw_ta_n16_mhz"] < 5.5
-    assert 11.5 < figures["bw_ta_n20_mhz"] < 12.5
+    assert figures["bw_ta_mhz"] == pytest.approx(figures["bw_ta_n16_low_mhz"])
+    assert 4.5 < figures["bw_ta_n16_low_mhz"] < 5.5
+    assert 11.5 < figures["bw_ta_n20_lock_mhz"] < 12.5
     assert figures["peaking_bypass_db"] == pytest.approx(transfer.decibels(1.2))
     assert figures["peaking_ta_db"] == 0.0
 
@@ -90,21 +91,196 @@ def test_worst_bandwidth_has_the_least_margin():
 def test_worst_bandwidth_either_order():
     # about 12.7 MHz against about 4.6 MHz: the low one has the least margin
     high, low = sweep(9.0), sweep(3.3)
-    first = model.bandwidth_figures({("ta", 16): high, ("ta", 20): low, ("bypass", 20): low})
-    second = model.bandwidth_figures({("ta", 16): low, ("ta", 20): high, ("bypass", 20): low})
+    first = model.bandwidth_figures({("ta", "n16_lock"): high, ("ta", "n20_lock"): low, ("bypass", "n20_lock"): low})
+    second = model.bandwidth_figures({("ta", "n16_lock"): low, ("ta", "n20_lock"): high, ("bypass", "n20_lock"): low})
     assert first["bw_ta_mhz"] == pytest.approx(second["bw_ta_mhz"])
     assert first["bw_ta_mhz"] < 5
 
 
 def test_a_sweep_out_of_lock_fails():
     with pytest.raises(model.ModelError, match="lock window"):
-        model.bandwidth_figures({("ta", 20): sweep(8.0).replace("in_window 1", "in_window 0"),
-                                 ("bypass", 20): sweep(8.0)})
+        model.bandwidth_figures({("ta", "n20_lock"): sweep(8.0).replace("in_window 1", "in_window 0"),
+                                 ("bypass", "n20_lock"): sweep(8.0)})
+
+
+def test_a_garbled_sweep_fails():
+    text = sweep(8.0).replace("point 4 ", "point four ")
+    with pytest.raises(model.ModelError, match="unparsed"):
+        model.bandwidth_figures({("ta", "n20_lock"): text, ("bypass", "n20_lock"): sweep(8.0)})
+
+
+def test_a_missing_mode_fails():
+    with pytest.raises(model.ModelError, match="no bypass"):
+        model.bandwidth_figures({("ta", "n20_lock"): sweep(8.0)})
 
 
 def test_missing_value_fails():
     with pytest.raises(model.ModelError, match="no lock_ns"):
         model.values("band = 3\n", ["lock_ns"])
+
+
+def test_garbled_value_fails():
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.values("lock_ns = 2.9.1\n", ["lock_ns"])
+
+
+# ------------------------------------------------------------------------------
+# Lock paths
+# ------------------------------------------------------------------------------
+
+def lock_run(lock_ns, ta_en, status):
+    return f"lock_ns = {lock_ns}\nband = 3\nta_en = {ta_en}\nstatus = {status}\nfreq_ghz = 6.25000\n"
+
+
+def test_lock_time_is_the_worse_path():
+    runs = {(20, 0): lock_run(2980.0, 1, 0x21), (20, 1): lock_run(3430.0, 0, 0x31)}
+    figures = model.lock_figures(runs)
+    assert figures["lock_time_us"] == pytest.approx(3.43)
+    assert figures["lock_normal_n20_us"] == pytest.approx(2.98)
+    swapped = {(20, 0): lock_run(3430.0, 1, 0x21), (20, 1): lock_run(2980.0, 0, 0x31)}
+    assert model.lock_figures(swapped)["lock_time_us"] == pytest.approx(3.43)
+
+
+def test_a_normal_run_that_fell_back_fails():
+    # the case of the design review: a fallback lock printed as a normal one
+    runs = {(20, 0): lock_run(3430.0, 0, 0x31), (20, 1): lock_run(3430.0, 0, 0x31)}
+    with pytest.raises(model.ModelError, match="not a normal lock"):
+        model.lock_figures(runs)
+
+
+@pytest.mark.parametrize("status", [0x09, 0x05])
+def test_a_normal_run_with_a_failure_flag_fails(status):
+    runs = {(20, 0): lock_run(2980.0, 1, status), (20, 1): lock_run(3430.0, 0, 0x31)}
+    with pytest.raises(model.ModelError, match="not a normal lock"):
+        model.lock_figures(runs)
+
+
+def test_a_fallback_run_without_the_flag_fails():
+    runs = {(20, 0): lock_run(2980.0, 1, 0x21), (20, 1): lock_run(2980.0, 1, 0x21)}
+    with pytest.raises(model.ModelError, match="without fallback"):
+        model.lock_figures(runs)
+
+
+def test_no_lock_fails():
+    runs = {(20, 0): lock_run(-1.0, 0, 0x00), (20, 1): lock_run(3430.0, 0, 0x31)}
+    with pytest.raises(model.ModelError, match="no lock"):
+        model.lock_figures(runs)
+
+
+# ------------------------------------------------------------------------------
+# Ring bands
+# ------------------------------------------------------------------------------
+
+POINTS = [0.2, 0.35, 0.5]
+
+
+def test_bands_are_filled_by_the_band_step():
+    # bands 3 and 4 measured 10% apart: band 2 is 10% over 3, band 7 is 4 / 1.1^3
+    rows = {3: [6.0, 6.6, 7.2], 4: [6.0 / 1.1, 6.6 / 1.1, 7.2 / 1.1]}
+    filled = model.filled_rows(rows, POINTS, 0.35)
+    assert filled[2][1] == pytest.approx(6.6 * 1.1)
+    assert filled[7][1] == pytest.approx(6.6 / 1.1 ** 4)
+    assert filled[3] == rows[3]
+
+
+def test_bands_rising_with_the_code_fail():
+    rows = {3: [6.0, 6.6, 7.2], 4: [6.5, 7.0, 7.5]}
+    with pytest.raises(model.ModelError, match="do not fall"):
+        model.filled_rows(rows, POINTS, 0.35)
+
+
+def test_bands_needed_bracket_each_target():
+    # mid-window 6.6 GHz in band 3 and a 10% step: 5.0 GHz lies between
+    # bands 5 (5.45) and 6 (4.96), 6.25 between 3 and 4, 6.875 between 2 and 3
+    rows = {3: [6.0, 6.6, 7.2], 4: [6.0 / 1.1, 6.6 / 1.1, 7.2 / 1.1]}
+    assert model.bands_needed(rows, POINTS, 0.35) == {2, 3, 4, 5, 6}
+
+
+def test_a_target_beyond_the_bands_fails():
+    rows = {3: [2.0, 2.2, 2.4], 4: [1.8, 2.0, 2.2]}
+    with pytest.raises(model.ModelError, match="outside"):
+        model.bands_needed(rows, POINTS, 0.35)
+
+
+def test_service_points_put_n_fref_at_the_offsets():
+    fit = {"ring_vctrl_v": POINTS, "ring_freq_ghz": [[8.0, 9.0, 10.0]] * 3 + [[6.0, 6.5, 7.0]] + [[4.0, 4.4, 4.8]] * 4}
+    band, scales = model.service_points(fit, 20, 0.35)
+    assert band == 3
+    assert scales["lock"] == 1.0
+    assert 6.25 / scales["low"] == pytest.approx(6.0 + 0.5 * 0.05 / 0.15)
+    assert 6.25 / scales["high"] == pytest.approx(6.5 + 0.5 * 0.10 / 0.15)
+
+
+# ------------------------------------------------------------------------------
+# Pump tables
+# ------------------------------------------------------------------------------
+
+def test_pump_tables_from_a_known_run():
+    points = model.pump_points(0.7)
+    fit = model.pump_tables(measure.read_wrdata(CASES / "model_pump.txt"), points)
+    centre = points.index(0.35)
+    assert fit["pump_up_a"][0][centre] == pytest.approx(20e-6)
+    assert fit["pump_up_a"][1][centre] == pytest.approx(80e-6)
+    assert fit["pump_dn_a"][0][centre] == pytest.approx(19.7e-6)
+    assert fit["pump_dn_a"][1][centre] == pytest.approx(78.8e-6)
+    assert fit["pump_up_a"][0][-1] == pytest.approx(0.0, abs=1e-12)
+    assert fit["pump_dn_a"][0][0] == pytest.approx(0.0, abs=1e-12)
+    assert fit["pump_idle_a"][0][centre] == pytest.approx(0.1e-9)
+    assert fit["pump_off_a"][centre] == pytest.approx(-2e-9)
+    assert fit["lockdet_iref_a"] == pytest.approx(20e-6)
+
+
+def test_pump_tables_without_the_bias_current_fail():
+    with pytest.raises(model.ModelError, match="vild"):
+        model.pump_tables(measure.read_wrdata(CASES / "model_pump_no_bias.txt"), model.pump_points(0.7))
+
+
+def test_pump_tables_garbled_fail():
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.read_wrdata(CASES / "model_pump_garbled.txt")
+
+
+def test_pump_with_swapped_switches_fails():
+    waves = measure.read_wrdata(CASES / "model_pump.txt")
+    waves["i(vm_ta_up)"], waves["i(vm_ta_dn)"] = waves["i(vm_ta_dn)"], waves["i(vm_ta_up)"]
+    with pytest.raises(model.ModelError, match="at mid-window"):
+        model.pump_tables(waves, model.pump_points(0.7))
+
+
+def test_pump_points_hold_the_service_range_and_the_rails():
+    points = model.pump_points(0.665)
+    for value in (0.0, 0.2325, 0.3325, 0.4325, 0.665):
+        assert any(abs(point - value) < 1e-6 for point in points)
+    assert points == sorted(points)
+
+
+# ------------------------------------------------------------------------------
+# Corner environment
+# ------------------------------------------------------------------------------
+
+def environment(tmp_path, **changes):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    found = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+             "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "125", "SIGNOFF_RSCALE": "1.2",
+             "SIGNOFF_CSCALE": "1.2", "SIGNOFF_CWIRE": "1.5e-16", "SIGNOFF_CORNER": "ss"}
+    found.update(changes)
+    return {key: value for key, value in found.items() if value is not None}
+
+
+def test_corner_environment_reads_the_corner(tmp_path):
+    corner = model.corner_environment(environment(tmp_path))
+    assert corner["vdd"] == 0.665 and corner["rscale"] == 1.2 and corner["name"] == "ss"
+
+
+def test_corner_environment_missing_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="SIGNOFF_RSCALE is not set"):
+        model.corner_environment(environment(tmp_path, SIGNOFF_RSCALE=None))
+
+
+def test_corner_environment_garbled_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.corner_environment(environment(tmp_path, SIGNOFF_VDD="0.7V"))
 
 
 def test_model_figures_from_the_typed_fit(tmp_path):
@@ -133,3 +309,23 @@ def test_ta_delays_from_an_ideal_curve():
 def test_ta_delays_without_gain_fail():
     with pytest.raises(model.ModelError, match="no chain delays"):
         model.ta_delays([(-1000, -1000), (0, 0), (1000, 1000)], 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Saved fits
+# ------------------------------------------------------------------------------
+
+def test_a_saved_fit_of_another_corner_fails(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text('{"corner": {"vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}}')
+    corner = {"vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+    assert model.read_fit(path, corner)["corner"]["vdd"] == 0.7
+    with pytest.raises(model.ModelError, match="another corner"):
+        model.read_fit(path, dict(corner, rscale=1.2))
+
+
+def test_a_garbled_saved_fit_fails(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text('{"corner": {"vdd": 0.7,')
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.read_fit(path, {"vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0})
