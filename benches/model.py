@@ -10,6 +10,7 @@ The loop bench imports these functions, whose names stay fixed:
     fit_source(fit)                                   where a fit came from, for fit_text
     fit_text(fit, source)                             snepll_fit.svh text of a fit dict
     build(folder, include, harness)                   Verilator binary: "lock", "bandwidth" or a .sv path
+                                                      whose top module is named as the file
     run(binary, arguments)                            stdout of one run, arguments as +key=value
 
 Each raises ModelError when a run fails or a measurement is missing.
@@ -70,7 +71,7 @@ PUMP_AVERAGE_NS = 8.0
 
 # TA input offsets (ps): the ta bench's sweep thinned to what the transfer
 # table needs, its ends past the linear range for the chain delays
-TA_OFFSETS_PS = [-200, -50, -25, -10, -2, 0, 2, 10, 25, 50, 200]
+TA_OFFSETS_PS = [-200, -50, -10, -2, 0, 2, 10, 50, 200]
 
 # Lock-detector window sweeps at the PFD (ps): coarse, then around each edge
 WINDOW_COARSE_PS = (24.0, 108.0, 12.0)
@@ -196,17 +197,28 @@ def filled_rows(rows, points, centre):
     return filled
 
 
+def nearest_pair(rows, points, centre, target):
+    """First band of the adjacent pair whose mid-window frequencies straddle target most evenly.
+
+    N fref must lie inside the control window of some band, or the pair
+    would mean nothing.
+    """
+    index = nearest_index(points, centre)
+    low = min(min(row) for row in rows)
+    high = max(max(row) for row in rows)
+    if not low <= target <= high:
+        raise ModelError(f"{target:.3f} GHz lies outside the tuning range ({low:.3f} to {high:.3f} GHz)")
+    middle = [math.sqrt(rows[band][index] * rows[band + 1][index]) for band in range(len(rows) - 1)]
+    return min(range(len(middle)), key=lambda band: abs(math.log(target / middle[band])))
+
+
 def bands_needed(rows, points, centre, ratios=RATIOS):
     """The two bands around each N fref at mid-window, from measured or scaled rows."""
-    index = nearest_index(points, centre)
-    estimate = [row[index] for row in filled_rows(rows, points, centre)]
+    filled = filled_rows(rows, points, centre)
     needed = set()
     for ratio in ratios:
-        target = ratio * FREF_GHZ
-        pairs = [band for band in range(7) if estimate[band] >= target >= estimate[band + 1]]
-        if not pairs:
-            raise ModelError(f"{target:.3f} GHz lies outside the bands at mid-window")
-        needed |= {pairs[0], pairs[0] + 1}
+        band = nearest_pair(filled, points, centre, ratio * FREF_GHZ)
+        needed |= {band, band + 1}
     return needed
 
 
@@ -470,7 +482,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
         raise ModelError(f"ring: {error}") from None
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        first = {band: pool.submit(ring_band, corner, parts["ring"], ring_kit, band) for band in (3, 4, 5)}
+        first = {band: pool.submit(ring_band, corner, parts["ring"], ring_kit, band) for band in (3, 4)}
         pump = pool.submit(pump_run, corner, parts["pump"])
         gain = pool.submit(ta_run, corner, parts["ta"], "gain")
         bypass = pool.submit(ta_run, corner, parts["ta"], "bypass")
@@ -616,12 +628,10 @@ def values(text, names):
 def midway_scale(fit, ratio, vctrl_centre):
     """Ring scale that puts N fref midway, on a log axis, between the two bands around it at mid-window."""
     target = ratio * FREF_GHZ
-    index = nearest_index(fit["ring_vctrl_v"], vctrl_centre)
-    centre = [row[index] for row in fit["ring_freq_ghz"]]
-    for fast, slow in zip(centre, centre[1:]):
-        if slow <= target <= fast:
-            return target / math.sqrt(fast * slow)
-    raise ModelError(f"{target:.3f} GHz lies outside the bands at mid-window")
+    points, rows = fit["ring_vctrl_v"], fit["ring_freq_ghz"]
+    band = nearest_pair(rows, points, vctrl_centre, target)
+    index = nearest_index(points, vctrl_centre)
+    return target / math.sqrt(rows[band][index] * rows[band + 1][index])
 
 
 def tuning_at(points, row, volts):

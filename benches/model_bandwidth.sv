@@ -16,9 +16,9 @@ module model_bandwidth;
 
     localparam real PERIOD_NS     = 3.2;
     localparam real TWO_PI        = 6.283185307179586;
-    localparam int  FREQUENCIES   = 14;
-    localparam real MHZ [FREQUENCIES] = '{1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 14.0, 17.0,
-                                          20.0, 25.0};
+    localparam int  FREQUENCIES   = 17;
+    localparam real MHZ [FREQUENCIES] = '{0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0,
+                                          14.0, 17.0, 20.0, 25.0};
 
     `include "snepll_testbed.svh"
 
@@ -69,11 +69,11 @@ module model_bandwidth;
             modulation_ps  = amplitude;
             modulation_mhz = MHZ[point];
             omega = TWO_PI * MHZ[point] * 1e-3;
-            settle_ns = (1000.0 > 2e3 / MHZ[point]) ? 1000.0 : 2e3 / MHZ[point];
+            settle_ns = (1000.0 > 1e3 / MHZ[point]) ? 1000.0 : 1e3 / MHZ[point];
             #(settle_ns);
 
             // Whole modulation periods, from a divider edge
-            periods = (MHZ[point] < 2.0) ? 2 : 4;
+            periods = (MHZ[point] < 1.5) ? 1 : (MHZ[point] < 5.0) ? 2 : 4;
             @(posedge div_clk);
             origin     = $realtime;
             in_phase   = 0.0;

@@ -83,5 +83,22 @@ def test_a_stopped_divider_leaves_vctrl_inside_the_rails(divider_stop):
     assert divider_stop["vctrl_low"] > 0.3
 
 
+def test_lock_detector_reads_each_side_of_its_window(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed, so the model cannot be built")
+    build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "--build-jobs", "1", "--top-module", "tb_lockdet", "--Mdir", str(tmp_path / "obj"),
+                            "-o", "tb", str(ROOT / "model" / "lockdet_model.sv"),
+                            str(ROOT / "tests" / "model" / "tb_lockdet.sv")],
+                           capture_output=True, text=True, timeout=600)
+    assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
+    run = subprocess.run([str(tmp_path / "obj" / "tb")], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    found = dict(re.findall(r"^(lead -?\d+ ps|held): (\d)$", run.stdout, re.M))
+    # windows of 40 ps (up first) and 70 ps (dn first)
+    assert found == {"lead 0 ps": "1", "lead 30 ps": "1", "lead 50 ps": "0", "lead -60 ps": "1",
+                     "lead -80 ps": "0", "lead 10 ps": "1", "held": "0"}
+
+
 def test_figures_parse():
     assert figures("band = 3\nfreq_ghz = 6.25000\nnoise\n") == {"band": 3.0, "freq_ghz": 6.25}

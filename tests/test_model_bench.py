@@ -66,6 +66,14 @@ def test_midway_scale_outside_the_bands_fails():
         model.midway_scale(fit, 20, 0.35)
 
 
+def test_midway_scale_below_the_slowest_mid_window():
+    # 5.0 GHz lies under band 7's mid-window 5.18 GHz but inside its window,
+    # so the pair is bands 6 and 7
+    rows = [[value * 0.9, value, value * 1.1] for value in (9.0, 8.1, 7.3, 6.6, 6.3, 5.75, 5.7, 5.18)]
+    scale = model.midway_scale({"ring_vctrl_v": [0.2, 0.35, 0.5], "ring_freq_ghz": rows}, 16, 0.35)
+    assert 5.0 / scale == pytest.approx((5.7 * 5.18) ** 0.5)
+
+
 def sweep(corner, peak=1.0):
     """Transfer lines of a loop whose gain is peak up to the corner and falls 20 dB/decade after it."""
     lines = []
@@ -198,7 +206,7 @@ def test_bands_needed_bracket_each_target():
 
 def test_a_target_beyond_the_bands_fails():
     rows = {3: [2.0, 2.2, 2.4], 4: [1.8, 2.0, 2.2]}
-    with pytest.raises(model.ModelError, match="outside"):
+    with pytest.raises(model.ModelError, match="outside the tuning range"):
         model.bands_needed(rows, POINTS, 0.35)
 
 
