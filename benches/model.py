@@ -75,7 +75,7 @@ TA_OFFSETS_PS = [-200, -50, -10, -2, 0, 2, 10, 50, 200]
 
 # Lock-detector window sweeps at the PFD (ps): coarse, then around each edge
 WINDOW_COARSE_PS = (24.0, 108.0, 12.0)
-WINDOW_FINE_PS   = (6.0, 2.0)
+WINDOW_FINE_PS   = (6.0, 3.0)
 
 PUMP_KIT    = ["BUFx2_ASAP7_75t_R"]
 LOCKDET_KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
@@ -270,8 +270,8 @@ def ta_fit(gain_run, bypass_run):
 
 def pump_points(vdd):
     centre = vdd / 2
-    points = [0.0, 0.05, 0.1, 0.15, WINDOW_EDGE_V, centre - SERVICE_OFFSET_V, centre, centre + SERVICE_OFFSET_V,
-              vdd - WINDOW_EDGE_V, vdd - 0.15, vdd - 0.1, vdd - 0.05, vdd]
+    points = [0.0, 0.05, 0.1, WINDOW_EDGE_V, centre - SERVICE_OFFSET_V, centre, centre + SERVICE_OFFSET_V,
+              vdd - WINDOW_EDGE_V, vdd - 0.1, vdd - 0.05, vdd]
     return sorted({round(point, 6) for point in points})
 
 

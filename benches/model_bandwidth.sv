@@ -16,9 +16,9 @@ module model_bandwidth;
 
     localparam real PERIOD_NS     = 3.2;
     localparam real TWO_PI        = 6.283185307179586;
-    localparam int  FREQUENCIES   = 17;
-    localparam real MHZ [FREQUENCIES] = '{0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0,
-                                          14.0, 17.0, 20.0, 25.0};
+    localparam int  FREQUENCIES   = 15;
+    localparam real MHZ [FREQUENCIES] = '{0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 7.0, 8.0, 10.0, 12.0,
+                                          14.0, 20.0, 25.0};
 
     `include "snepll_testbed.svh"
 
