@@ -43,8 +43,10 @@ loop tuning ta: netlist cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Block fits of the model at one corner, kept in build/fit_CORNER, and the
-# model bench's runs on that fit. The fit alone measures no row, so signoff
-# sim exits 1 after it and the fit file, written only by a whole fit, decides.
+# model bench's runs on that fit, which the bench refuses if the corner's
+# header or netlist has changed since. The fit alone measures no row, so
+# signoff sim exits 1 after it and the fit file, written only by a whole fit,
+# decides.
 FIT := build/fit_$(CORNER)/spec/model/$(CORNER)/fit.json
 
 fit: netlist cosim

@@ -19,6 +19,7 @@ MODEL_FIT_ONLY=1 in the environment stops main() after the fit file, and
 MODEL_FIT_FROM=PATH takes the fit from a fit.json of an earlier run at the
 same corner instead of fitting again.
 """
+import hashlib
 import importlib.util
 import json
 import math
@@ -510,7 +511,16 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
     fit["ring_freq_ghz"] = filled_rows(rows, points, centre)
     fit["ring_bands"] = sorted(rows)
     fit["corner"] = corner
+    fit["inputs_sha256"] = inputs_digest(corner)
     return fit
+
+
+def inputs_digest(corner):
+    """Digest of the corner's header and netlist, which a saved fit must match."""
+    digest = hashlib.sha256()
+    for key in ("header", "netlist"):
+        digest.update(Path(corner[key]).read_bytes())
+    return digest.hexdigest()
 
 
 def fit_source(fit):
@@ -802,7 +812,7 @@ def fit_summary(fit):
 
 
 def read_fit(path, corner):
-    """A fit saved by an earlier run, which must be of the same corner."""
+    """A fit saved by an earlier run, which must be of the same corner, header and netlist."""
     try:
         fit = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
@@ -811,6 +821,8 @@ def read_fit(path, corner):
     for key in ("vdd", "temp", "rscale", "cscale"):
         if saved.get(key) != corner[key]:
             raise ModelError(f"the fit {path} is of another corner ({key} {saved.get(key)} against {corner[key]})")
+    if fit.get("inputs_sha256") != inputs_digest(corner):
+        raise ModelError(f"the fit {path} was made on another header or netlist")
     return fit
 
 

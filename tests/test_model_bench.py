@@ -323,17 +323,35 @@ def test_ta_delays_without_gain_fail():
 # Saved fits
 # ------------------------------------------------------------------------------
 
-def test_a_saved_fit_of_another_corner_fails(tmp_path):
+def saved_fit(tmp_path):
+    corner = model.corner_environment(environment(tmp_path, SIGNOFF_VDD="0.7", SIGNOFF_TEMP="25",
+                                                  SIGNOFF_RSCALE="1.0", SIGNOFF_CSCALE="1.0"))
     path = tmp_path / "fit.json"
-    path.write_text('{"corner": {"vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}}')
-    corner = {"vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+    path.write_text('{"corner": {"vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}, '
+                    f'"inputs_sha256": "{model.inputs_digest(corner)}"}}')
+    return path, corner
+
+
+def test_a_saved_fit_of_the_same_inputs_is_read(tmp_path):
+    path, corner = saved_fit(tmp_path)
     assert model.read_fit(path, corner)["corner"]["vdd"] == 0.7
+
+
+def test_a_saved_fit_of_another_corner_fails(tmp_path):
+    path, corner = saved_fit(tmp_path)
     with pytest.raises(model.ModelError, match="another corner"):
         model.read_fit(path, dict(corner, rscale=1.2))
 
 
+def test_a_saved_fit_of_another_netlist_fails(tmp_path):
+    path, corner = saved_fit(tmp_path)
+    corner["netlist"].write_text("* cells, one fin wider\n")
+    with pytest.raises(model.ModelError, match="another header or netlist"):
+        model.read_fit(path, corner)
+
+
 def test_a_garbled_saved_fit_fails(tmp_path):
-    path = tmp_path / "fit.json"
+    path, corner = saved_fit(tmp_path)
     path.write_text('{"corner": {"vdd": 0.7,')
     with pytest.raises(model.ModelError, match="cannot read"):
-        model.read_fit(path, {"vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0})
+        model.read_fit(path, corner)
