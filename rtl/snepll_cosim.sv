@@ -34,6 +34,8 @@ module snepll_cosim (
     //   [1]      cmp_swap
     //   [0]      lock
 
+    // No block of the loop deck reads track_hold yet.
+    /* verilator lint_off PINCONNECTEMPTY */
     snepll_ctrl ctrl (
         .ref_clk    (in_bits[18]),
         .rst_n      (in_bits[17]),
@@ -54,7 +56,9 @@ module snepll_cosim (
         .trim       (out_bits[7:3]),
         .cmp_clk    (out_bits[2]),
         .cmp_swap   (out_bits[1]),
-        .lock       (out_bits[0])
+        .lock       (out_bits[0]),
+        .track_hold ()
     );
+    /* verilator lint_on PINCONNECTEMPTY */
 
 endmodule

@@ -24,7 +24,8 @@ module snepll_ctrl (
     output logic [4:0] trim,
     output logic       cmp_clk,
     output logic       cmp_swap,
-    output logic       lock
+    output logic       lock,
+    output logic       track_hold
 );
 
     // ---------------------------------------------------------------------------
@@ -57,8 +58,11 @@ module snepll_ctrl (
     localparam int COARSE_TIMEOUT  = 512;
     localparam int FINE_TIMEOUT    = 192;
     localparam int TRIM_SETTLE     = 96;
-    localparam int WATCHDOG_EDGES  = 8;
+    localparam int WATCHDOG_EDGES  = 3;
     localparam int COUNT_SETTLE    = 8;
+    localparam int RETRY_HOLDOFF   = 1024;
+    localparam int RETRY_LIMIT     = 3;
+    localparam int LOSS_CLEAR      = 4096;
 
     // ---------------------------------------------------------------------------
     // Register writes
@@ -131,15 +135,21 @@ module snepll_ctrl (
     // ---------------------------------------------------------------------------
 
     // The band search counts divider edges while a gate from the reference
-    // domain is high, and reads the count once it has stopped. The watchdog
-    // counts divider edges since the reference's Gray counter last moved, so
-    // it keeps running when the reference stops. The divider runs at 0.4 to
-    // 2.4 times the reference, so a 3-bit counter cannot alias to a stop.
+    // domain is high, and reads the count once it has stopped.
+    //
+    // The watchdog counts divider edges on which the synchronised Gray count
+    // of reference cycles has not moved. The divider gives at most two edges
+    // in a reference cycle (1.6 times the reference in the search, and at
+    // lock two edges when their order flips), and the synchroniser can take
+    // one edge more, so two edges without a move are normal and the third
+    // trips. ref_lost stops the pump without the reference clock and is
+    // cleared only once the reference domain has seen it (lost_ack), so lock
+    // and the pump cannot return before the sequencer has restarted.
     logic [9:0] div_count;
-    logic [1:0] gate_sync;
+    logic [1:0] gate_sync, ack_sync;
     logic [2:0] ref_gray, ref_gray_meta, ref_gray_sync, ref_gray_last;
-    logic [3:0] watchdog;
-    logic       count_gate, gate_last, ref_lost;
+    logic [1:0] watchdog;
+    logic       count_gate, gate_last, ref_lost, lost_ack;
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -149,6 +159,7 @@ module snepll_ctrl (
             ref_gray_meta <= '0;
             ref_gray_sync <= '0;
             ref_gray_last <= '0;
+            ack_sync      <= '0;
             watchdog      <= '0;
             ref_lost      <= 1'b0;
         end else begin
@@ -160,13 +171,15 @@ module snepll_ctrl (
             ref_gray_meta <= ref_gray;
             ref_gray_sync <= ref_gray_meta;
             ref_gray_last <= ref_gray_sync;
+            ack_sync      <= {ack_sync[0], lost_ack};
             if (ref_gray_sync != ref_gray_last) begin
                 watchdog <= '0;
-                ref_lost <= 1'b0;
-            end else if (watchdog != 4'(WATCHDOG_EDGES)) begin
-                watchdog <= watchdog + 4'd1;
-            end else begin
+                if (ack_sync[1])
+                    ref_lost <= 1'b0;
+            end else if (watchdog == 2'(WATCHDOG_EDGES - 1)) begin
                 ref_lost <= 1'b1;
+            end else begin
+                watchdog <= watchdog + 2'd1;
             end
         end
     end
@@ -176,25 +189,30 @@ module snepll_ctrl (
     // ---------------------------------------------------------------------------
 
     // div_count is read only after the gate has been low for COUNT_SETTLE
-    // cycles, when it no longer moves, so it needs no synchroniser.
-    logic [2:0] ref_count;
+    // cycles, when it no longer moves, so it needs no synchroniser. The Gray
+    // count is launched from its own flops.
+    logic [2:0] ref_count, ref_count_next;
     logic [1:0] enable_sync, lost_sync;
     logic       lost_seen;
+
+    assign ref_count_next = ref_count + 3'd1;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             ref_count   <= '0;
+            ref_gray    <= '0;
             enable_sync <= '0;
             lost_sync   <= '0;
         end else begin
-            ref_count   <= ref_count + 3'd1;
+            ref_count   <= ref_count_next;
+            ref_gray    <= ref_count_next ^ (ref_count_next >> 1);
             enable_sync <= {enable_sync[0], enable};
             lost_sync   <= {lost_sync[0], ref_lost};
         end
     end
 
-    assign ref_gray  = ref_count ^ (ref_count >> 1);
     assign lost_seen = lost_sync[1];
+    assign lost_ack  = lost_seen;
 
     // The detector flop settles within 0.6 ns of the rising reference edge, but
     // with div_clk leading it can also toggle just before that edge. Capture it
@@ -214,19 +232,22 @@ module snepll_ctrl (
 
     // Runs of consecutive in-window and out-of-window samples, one sample at
     // each rising edge while the pump runs. in_full and out_full mark the
-    // sample that completes a run of LOCK_IN or LOCK_OUT.
+    // sample that completes a run of LOCK_IN or LOCK_OUT. The pump is judged
+    // from its launch flop and the synchronised loss, never from ref_lost
+    // itself, which belongs to the divider domain.
     logic [4:0] in_run;
     logic [1:0] out_run;
-    logic       run_clear, in_full, out_full;
+    logic       run_clear, in_full, out_full, sampling, pump_launch;
 
-    assign in_full  = pump_en && !run_clear && window_q && (in_run == 5'(LOCK_IN - 1));
-    assign out_full = pump_en && !run_clear && !window_q && (out_run == 2'(LOCK_OUT - 1));
+    assign sampling = pump_launch && (manual_q || !lost_seen);
+    assign in_full  = sampling && !run_clear && window_q && (in_run == 5'(LOCK_IN - 1));
+    assign out_full = sampling && !run_clear && !window_q && (out_run == 2'(LOCK_OUT - 1));
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             in_run  <= '0;
             out_run <= '0;
-        end else if (!pump_en || run_clear) begin
+        end else if (!sampling || run_clear) begin
             in_run  <= '0;
             out_run <= '0;
         end else if (window_q) begin
@@ -249,7 +270,7 @@ module snepll_ctrl (
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             manual_lock <= 1'b0;
-        else if (!pump_en || n_restart)
+        else if (!sampling || n_restart)
             manual_lock <= 1'b0;
         else if (!manual_lock && in_full)
             manual_lock <= 1'b1;
@@ -262,25 +283,34 @@ module snepll_ctrl (
     // ---------------------------------------------------------------------------
 
     typedef enum logic [3:0] {
-        S_OFF, S_BIAS, S_PRESET, S_SEARCH, S_NEIGHBOUR, S_RELEASE, S_COARSE, S_FINE, S_LOCKED, S_FAIL
+        S_OFF, S_BIAS, S_PRESET, S_SEARCH, S_NEIGHBOUR, S_RELEASE, S_COARSE, S_FINE, S_LOCKED, S_FAIL,
+        S_RETRY
     } state_t;
 
-    state_t     state;
-    logic [9:0] timer, count_a, window_count;
-    logic [2:0] search_band, search_bit, base_band, search_next;
-    logic       neighbour;
-    logic       seq_lock, band_fail, coarse_fail, fallback, second_loss;
-    logic       running, loop_closed;
-    logic [8:0] error_a, error_b, error_kept;
+    state_t      state;
+    logic [9:0]  timer, count_a, window_count;
+    logic [12:0] locked_time;
+    logic [2:0]  search_band, search_bit, base_band, search_next;
+    logic [1:0]  retries;
+    logic        neighbour;
+    logic        seq_lock, band_fail, coarse_fail, fallback, second_loss, retry_allowed;
+    logic        running, loop_closed, retry_due, trim_done;
+    logic [8:0]  error_a, error_b, error_kept;
 
     assign running      = enable_sync[1] && !manual_q;
-    assign loop_closed  = state == S_COARSE || state == S_FINE || state == S_LOCKED;
+    assign loop_closed  = state == S_COARSE || state == S_FINE || state == S_LOCKED || state == S_RETRY;
     assign window_count = div_count;
     assign search_next  = (window_count < 10'(SEARCH_COUNT)) ? search_band & ~search_bit : search_band;
 
     // The runs restart on the first cycle of each closed-loop phase, so every
     // phase counts its own samples.
-    assign run_clear = n_restart || ((state == S_COARSE || state == S_FINE) && timer == '0);
+    assign run_clear = n_restart || ((state == S_COARSE || state == S_FINE || state == S_RETRY) && timer == '0)
+                     || (state == S_LOCKED && locked_time == '0);
+
+    // A TA retry from a fallback that losses of lock caused, after a quiet
+    // spell locked in bypass and once the trim has finished.
+    assign retry_due = fallback && retry_allowed && trim_done && retries != 2'(RETRY_LIMIT)
+                     && locked_time >= 13'(RETRY_HOLDOFF - 1);
 
     function automatic logic [8:0] distance(input logic [9:0] count, input logic [9:0] target);
         logic [9:0] difference;
@@ -294,37 +324,45 @@ module snepll_ctrl (
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= S_OFF;
-            timer       <= '0;
-            count_a     <= '0;
-            search_band <= BAND_RESET;
-            search_bit  <= '0;
-            base_band   <= '0;
-            neighbour   <= 1'b0;
-            seq_lock    <= 1'b0;
-            band_fail   <= 1'b0;
-            coarse_fail <= 1'b0;
-            fallback    <= 1'b0;
-            second_loss <= 1'b0;
+            state         <= S_OFF;
+            timer         <= '0;
+            locked_time   <= '0;
+            count_a       <= '0;
+            search_band   <= BAND_RESET;
+            search_bit    <= '0;
+            base_band     <= '0;
+            neighbour     <= 1'b0;
+            retries       <= '0;
+            seq_lock      <= 1'b0;
+            band_fail     <= 1'b0;
+            coarse_fail   <= 1'b0;
+            fallback      <= 1'b0;
+            second_loss   <= 1'b0;
+            retry_allowed <= 1'b0;
         end else if (!running) begin
             state    <= S_OFF;
             timer    <= '0;
             seq_lock <= 1'b0;
         end else if (n_restart && state != S_OFF && state != S_BIAS) begin
-            state       <= S_PRESET;
-            timer       <= '0;
-            seq_lock    <= 1'b0;
-            band_fail   <= 1'b0;
-            coarse_fail <= 1'b0;
-            fallback    <= 1'b0;
-            second_loss <= 1'b0;
+            state         <= S_PRESET;
+            timer         <= '0;
+            seq_lock      <= 1'b0;
+            band_fail     <= 1'b0;
+            coarse_fail   <= 1'b0;
+            fallback      <= 1'b0;
+            second_loss   <= 1'b0;
+            retry_allowed <= 1'b0;
+            retries       <= '0;
         end else if (lost_seen && (state == S_RELEASE || loop_closed)) begin
-            // Reacquire in the same band, without the preset.
-            state       <= S_COARSE;
-            timer       <= '0;
-            seq_lock    <= 1'b0;
-            fallback    <= 1'b0;
-            second_loss <= 1'b0;
+            // Reacquire in the same band, without the preset. The state is
+            // held here until the divider domain has seen the reference again.
+            state         <= S_COARSE;
+            timer         <= '0;
+            seq_lock      <= 1'b0;
+            fallback      <= 1'b0;
+            second_loss   <= 1'b0;
+            retry_allowed <= 1'b0;
+            retries       <= '0;
         end else if (lost_seen && (state == S_PRESET || state == S_SEARCH || state == S_NEIGHBOUR)) begin
             state <= S_PRESET;
             timer <= '0;
@@ -332,12 +370,14 @@ module snepll_ctrl (
             timer <= timer + 10'd1;
             case (state)
                 S_OFF: begin
-                    state       <= S_BIAS;
-                    timer       <= '0;
-                    band_fail   <= 1'b0;
-                    coarse_fail <= 1'b0;
-                    fallback    <= 1'b0;
-                    second_loss <= 1'b0;
+                    state         <= S_BIAS;
+                    timer         <= '0;
+                    band_fail     <= 1'b0;
+                    coarse_fail   <= 1'b0;
+                    fallback      <= 1'b0;
+                    second_loss   <= 1'b0;
+                    retry_allowed <= 1'b0;
+                    retries       <= '0;
                 end
 
                 S_BIAS:
@@ -407,30 +447,60 @@ module snepll_ctrl (
                         coarse_fail <= 1'b1;
                     end
 
+                // A fallback is retried only when a loss of lock led to it,
+                // because a first fine lock that timed out would time out again.
                 S_FINE:
                     if (in_full) begin
-                        state    <= S_LOCKED;
-                        seq_lock <= 1'b1;
+                        state       <= S_LOCKED;
+                        locked_time <= '0;
+                        seq_lock    <= 1'b1;
                     end else if (timer == 10'(FINE_TIMEOUT - 1)) begin
                         timer <= '0;
                         if (fallback)
                             state <= S_COARSE;
-                        else
-                            fallback <= 1'b1;
+                        else begin
+                            fallback      <= 1'b1;
+                            retry_allowed <= second_loss;
+                        end
                     end
 
                 S_LOCKED: begin
                     timer <= timer;
+                    if (locked_time != 13'(LOSS_CLEAR - 1))
+                        locked_time <= locked_time + 13'd1;
+
                     if (out_full) begin
                         state    <= S_FINE;
                         timer    <= '0;
                         seq_lock <= 1'b0;
                         if (!fallback) begin
-                            second_loss <= 1'b1;
-                            fallback    <= second_loss;
+                            second_loss   <= 1'b1;
+                            fallback      <= second_loss;
+                            retry_allowed <= second_loss;
                         end
+                    end else if (retry_due) begin
+                        state   <= S_RETRY;
+                        timer   <= '0;
+                        retries <= retries + 2'd1;
+                    end else if (!fallback && locked_time == 13'(LOSS_CLEAR - 2)) begin
+                        second_loss <= 1'b0;
+                        retries     <= '0;
                     end
                 end
+
+                // Lock and fallback stay high through a retry. It ends in TA
+                // mode after LOCK_IN in-window samples, or back in bypass at
+                // the fine-lock timeout.
+                S_RETRY:
+                    if (in_full) begin
+                        state         <= S_LOCKED;
+                        locked_time   <= '0;
+                        fallback      <= 1'b0;
+                        retry_allowed <= 1'b0;
+                    end else if (timer == 10'(FINE_TIMEOUT - 1)) begin
+                        state       <= S_LOCKED;
+                        locked_time <= '0;
+                    end
 
                 S_FAIL:
                     timer <= timer;
@@ -464,7 +534,7 @@ module snepll_ctrl (
     // when clk_t's duty exceeds clk_c's.
     logic [4:0] trim_code, trim_bit, trim_first, trim_result, trim_decided;
     logic [6:0] trim_timer;
-    logic       trim_pass, trim_done, trim_clock, too_high;
+    logic       trim_pass, trim_clock, too_high;
     logic [5:0] trim_sum;
     logic [4:0] trim_mean;
 
@@ -525,11 +595,11 @@ module snepll_ctrl (
     logic [4:0] seq_trim;
     logic       ta_mode, trimming;
 
-    assign ta_mode       = (state == S_FINE || state == S_LOCKED) && !fallback;
+    assign ta_mode       = ((state == S_FINE || state == S_LOCKED) && !fallback) || state == S_RETRY;
     assign trimming      = state == S_LOCKED && !trim_done;
 
     assign seq_preset_en = !loop_closed && state != S_RELEASE;
-    assign seq_pump_en   = loop_closed;
+    assign seq_pump_en   = loop_closed && !lost_seen;
     assign seq_ta_en     = ta_mode;
     assign seq_cp_hi     = !ta_mode;
     assign seq_band      = (state == S_OFF || state == S_BIAS || state == S_PRESET) ? BAND_RESET
@@ -544,67 +614,91 @@ module snepll_ctrl (
     // Every control to the core changes on the falling edge of ref_clk, half a
     // cycle away from the TA and PFD comparing rising edges. In the automatic
     // mode div_n follows the register only a cycle after the pump has stopped.
-    logic pump_launch;
+    logic [2:0] band_launch;
+    logic [3:0] div_n_launch;
+    logic [4:0] trim_launch;
+    logic       ta_en_launch, cp_hi_launch, preset_launch, cmp_clk_launch, cmp_swap_launch;
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            band        <= BAND_RESET;
-            div_n       <= N_RESET[3:0];
-            ta_en       <= 1'b0;
-            cp_hi       <= 1'b1;
-            preset_en   <= 1'b1;
-            pump_launch <= 1'b0;
-            trim        <= TRIM_RESET;
-            cmp_clk     <= 1'b0;
-            cmp_swap    <= 1'b0;
+            band_launch     <= BAND_RESET;
+            div_n_launch    <= N_RESET[3:0];
+            ta_en_launch    <= 1'b0;
+            cp_hi_launch    <= 1'b1;
+            preset_launch   <= 1'b1;
+            pump_launch     <= 1'b0;
+            trim_launch     <= TRIM_RESET;
+            cmp_clk_launch  <= 1'b0;
+            cmp_swap_launch <= 1'b0;
         end else if (manual_q) begin
-            div_n       <= n_q[3:0];
-            band        <= band_q;
-            ta_en       <= ta_en_q;
-            cp_hi       <= cp_hi_q;
-            preset_en   <= preset_en_q;
-            pump_launch <= pump_en_q;
-            trim        <= trim_q;
-            cmp_clk     <= 1'b0;
-            cmp_swap    <= 1'b0;
+            div_n_launch    <= n_q[3:0];
+            band_launch     <= band_q;
+            ta_en_launch    <= ta_en_q;
+            cp_hi_launch    <= cp_hi_q;
+            preset_launch   <= preset_en_q;
+            pump_launch     <= pump_en_q;
+            trim_launch     <= trim_q;
+            cmp_clk_launch  <= 1'b0;
+            cmp_swap_launch <= 1'b0;
         end else begin
             if (!loop_closed && !pump_launch)
-                div_n <= n_q[3:0];
-            band        <= seq_band;
-            ta_en       <= seq_ta_en;
-            cp_hi       <= seq_cp_hi;
-            preset_en   <= seq_preset_en;
-            pump_launch <= seq_pump_en;
-            trim        <= seq_trim;
-            cmp_clk     <= trim_clock;
-            cmp_swap    <= trimming && trim_pass;
+                div_n_launch <= n_q[3:0];
+            band_launch     <= seq_band;
+            ta_en_launch    <= seq_ta_en;
+            cp_hi_launch    <= seq_cp_hi;
+            preset_launch   <= seq_preset_en;
+            pump_launch     <= seq_pump_en;
+            trim_launch     <= seq_trim;
+            cmp_clk_launch  <= trim_clock;
+            cmp_swap_launch <= trimming && trim_pass;
         end
     end
 
     // The watchdog acts without the reference clock: with the reference gone
     // the pump stops and lock falls at once, in the automatic mode.
-    logic watchdog_stop;
+    logic watchdog_stop, pump_out, lock_out;
 
     assign watchdog_stop = ref_lost && !manual_q;
-    assign pump_en       = pump_launch && !watchdog_stop;
-    assign lock          = (manual_q ? manual_lock : seq_lock) && !watchdog_stop;
+    assign pump_out      = pump_launch && !watchdog_stop;
+    assign lock_out      = (manual_q ? manual_lock : seq_lock) && !watchdog_stop;
 
     // ---------------------------------------------------------------------------
     // Register reads
     // ---------------------------------------------------------------------------
 
+    logic [7:0] read_value;
+
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:      reg_rdata = {manual_q, 3'b000, ta_en_q, cp_hi_q, preset_en_q, pump_en_q};
-            ADDR_DIV:       reg_rdata = {3'b000, n_q};
-            ADDR_BAND:      reg_rdata = {5'b00000, band};
-            ADDR_TRIM:      reg_rdata = {3'b000, trim};
-            ADDR_STATUS:    reg_rdata = {1'b0, ref_lost, trim_done, fallback, coarse_fail, band_fail,
-                                         n_error_q, lock};
-            ADDR_THRESHOLD: reg_rdata = threshold_q;
-            ADDR_STATE:     reg_rdata = {4'b0000, state};
-            default:        reg_rdata = 8'h00;
+            ADDR_CTRL:      read_value = {manual_q, 3'b000, ta_en_q, cp_hi_q, preset_en_q, pump_en_q};
+            ADDR_DIV:       read_value = {3'b000, n_q};
+            ADDR_BAND:      read_value = {5'b00000, band_launch};
+            ADDR_TRIM:      read_value = {3'b000, trim_launch};
+            ADDR_STATUS:    read_value = {1'b0, lost_seen, trim_done, fallback, coarse_fail, band_fail,
+                                          n_error_q, lock_out};
+            ADDR_THRESHOLD: read_value = threshold_q;
+            ADDR_STATE:     read_value = {4'b0000, state};
+            default:        read_value = 8'h00;
         endcase
     end
+
+    // ---------------------------------------------------------------------------
+    // Outputs
+    // ---------------------------------------------------------------------------
+
+    // Every output takes its reset value from rst_n alone, so it is known
+    // while reset is held, before any flop has seen a clock edge.
+    assign band       = rst_n ? band_launch     : BAND_RESET;
+    assign div_n      = rst_n ? div_n_launch    : N_RESET[3:0];
+    assign ta_en      = rst_n && ta_en_launch;
+    assign cp_hi      = !rst_n || cp_hi_launch;
+    assign preset_en  = !rst_n || preset_launch;
+    assign pump_en    = rst_n && pump_out;
+    assign trim       = rst_n ? trim_launch     : TRIM_RESET;
+    assign cmp_clk    = rst_n && cmp_clk_launch;
+    assign cmp_swap   = rst_n && cmp_swap_launch;
+    assign lock       = rst_n && lock_out;
+    assign track_hold = !rst_n || !lock_out;
+    assign reg_rdata  = rst_n ? read_value      : 8'h00;
 
 endmodule

@@ -42,7 +42,7 @@ module tb_snepll_ctrl;
     logic [3:0] div_n;
     logic       ta_en, cp_hi, preset_en, pump_en;
     logic [4:0] trim;
-    logic       cmp_clk, cmp_swap, lock;
+    logic       cmp_clk, cmp_swap, lock, track_hold;
 
     int passed = 0;
     int failed = 0;
@@ -67,13 +67,22 @@ module tb_snepll_ctrl;
         .trim       (trim),
         .cmp_clk    (cmp_clk),
         .cmp_swap   (cmp_swap),
-        .lock       (lock)
+        .lock       (lock),
+        .track_hold (track_hold)
     );
 
-    bit ref_running = 1'b1;
+    // ref_extra stretches the next low phase once, which moves every later
+    // rising edge.
+    bit  ref_running = 1'b1;
+    real ref_extra = 0.0;
 
     always begin
-        #(PERIOD / 2);
+        if (ref_clk) begin
+            #(PERIOD / 2);
+        end else begin
+            #(PERIOD / 2 + ref_extra);
+            ref_extra = 0.0;
+        end
         if (ref_running)
             ref_clk = ~ref_clk;
     end
@@ -94,9 +103,14 @@ module tb_snepll_ctrl;
     real duty_offset_pct = 0.0;
     real comparator_offset_pct = 0.0;
 
-    // The ring idles until the launch flops leave x after reset.
+    // The ring idles until the launch flops leave x after reset. A nonzero
+    // div_period sets the divider's period directly.
+    real div_period = 0.0;
+
     always begin
-        if ((^{div_n, band}) === 1'bx)
+        if (div_period > 0.0)
+            #(div_period / 2.0);
+        else if ((^{div_n, band}) === 1'bx)
             #1.0;
         else
             #(1.0 * (div_n + 16) / (band_ghz[band] * ring_scale) / 2.0);
@@ -136,7 +150,7 @@ module tb_snepll_ctrl;
     // function, so reduce with XOR instead, which gives x for any x or z bit.
     function automatic bit outputs_known();
         return (^{reg_rdata, band, div_n, ta_en, cp_hi, preset_en, pump_en,
-                  trim, cmp_clk, cmp_swap, lock}) !== 1'bx;
+                  trim, cmp_clk, cmp_swap, lock, track_hold}) !== 1'bx;
     endfunction
 
     // Inputs change 0.2 ns after a rising edge and are taken at the next one.
@@ -223,6 +237,7 @@ module tb_snepll_ctrl;
         #1.0;
         check(outputs_known(), "no unknown output during reset");
         check({ta_en, cp_hi, preset_en, pump_en} == 4'b0110, "safe controls during reset");
+        check(track_hold && !lock, "tracking held during reset");
 
         #3.0;
         rst_n = 1'b1;
@@ -596,6 +611,241 @@ module tb_snepll_ctrl;
     endtask
 
     // ---------------------------------------------------------------------------
+    // Watchdog cases
+    // ---------------------------------------------------------------------------
+
+    int lost_rises = 0;
+
+    always @(posedge dut.ref_lost)
+        lost_rises++;
+
+    // Divider at the reference rate, its phase walking through every
+    // alignment, with the reference moved 0.4 ns back and forth each cycle
+    // so the order of the two edges flips; then the divider at 1.6 times the
+    // reference, the fastest it runs in the band search.
+    task automatic test_watchdog_margin();
+        int cycles;
+
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        lost_rises = 0;
+        div_period = PERIOD * 1.0007;
+        repeat (800) begin
+            @(posedge ref_clk);
+            ref_extra = 0.4;
+            @(posedge ref_clk);
+            ref_extra = -0.4;
+        end
+        check(lost_rises == 0 && lock === 1'b1,
+              $sformatf("watchdog quiet at lock with the edge order flipping (%0d trips)", lost_rises));
+
+        div_period = PERIOD / 1.6;
+        repeat (1600) @(posedge ref_clk);
+        check(lost_rises == 0, $sformatf("watchdog quiet with the divider at 1.6 times the reference (%0d trips)",
+                                         lost_rises));
+        div_period = 0.0;
+    endtask
+
+    // The loop bench runs in manual mode with the divider at the reference
+    // rate and moves the reference by half a period over two edges.
+    task automatic test_watchdog_in_manual_runs();
+        apply_reset();
+        write_register(ADDR_CTRL, CTRL_RUN);
+        lost_rises = 0;
+        div_period = PERIOD * 1.0011;
+        repeat (40) begin
+            repeat (10) @(posedge ref_clk);
+            ref_extra = PERIOD / 4;
+            @(posedge ref_clk);
+            ref_extra = PERIOD / 4;
+            repeat (10) @(posedge ref_clk);
+            ref_extra = -PERIOD / 4;
+            @(posedge ref_clk);
+            ref_extra = -PERIOD / 4;
+        end
+        #0.1;
+        check(lost_rises == 0 && pump_en, $sformatf("no trip in manual runs with the reference moved by half a period (%0d trips)",
+                                                    lost_rises));
+        div_period = 0.0;
+        write_register(ADDR_CTRL, CTRL_RESET);
+    endtask
+
+    // Divider edges from the last reference edge until the pump stops, at
+    // several phases of the divider against the reference.
+    task automatic test_watchdog_latency();
+        int cycles, edges, most, least;
+        bit held;
+
+        most = 0;
+        least = 100;
+        for (int phase = 0; phase < 8; phase++) begin
+            start_sequence(8'd20);
+            cycles_until_lock(1500, cycles);
+            div_period = PERIOD * 1.0001;
+            repeat (phase * 3) @(posedge div_clk);
+            #(PERIOD * phase / 8.0);
+            repeat (4) @(posedge ref_clk);
+            @(posedge ref_clk) #0.05;
+            ref_running = 1'b0;
+            edges = 0;
+            while (pump_en && edges < 20) begin
+                @(posedge div_clk) #0.05;
+                edges++;
+            end
+            held = track_hold && !lock;
+            most = (edges > most) ? edges : most;
+            least = (edges < least) ? edges : least;
+            #2000;
+            ref_running = 1'b1;
+            div_period = 0.0;
+            cycles_until_lock(1000, cycles);
+        end
+        check(most <= 6 && least >= 5, $sformatf("pump stops 5 to 6 divider edges after the last reference edge (%0d to %0d)",
+                                                 least, most));
+        check(held, "a stopped reference holds the tracking path and clears lock");
+    endtask
+
+    // ---------------------------------------------------------------------------
+    // TA retry cases
+    // ---------------------------------------------------------------------------
+
+    task automatic lose_lock_once();
+        int cycles;
+
+        window_ta = 1'b0;
+        repeat (8) @(posedge ref_clk);
+        window_ta = 1'b1;
+        cycles_until_lock(600, cycles);
+    endtask
+
+    task automatic wait_trim_done();
+        int cycles;
+
+        cycles = 0;
+        read_status();
+        while (!status[TRIM_DONE_BIT] && cycles < 1500) begin
+            @(posedge ref_clk);
+            read_status();
+            cycles++;
+        end
+        settle_outputs();
+    endtask
+
+    // Two losses put the loop in fallback, and the TA comes back after the
+    // hold-off with lock high throughout and the trim code kept.
+    task automatic test_retry_after_losses();
+        int cycles;
+        bit dropped;
+        logic [4:0] kept_trim;
+
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        wait_trim_done();
+        kept_trim = trim;
+        lose_lock_once();
+        lose_lock_once();
+        read_status();
+        check(lock === 1'b1 && status[FALLBACK_BIT] && !ta_en, "two losses lock in fallback");
+
+        dropped = 1'b0;
+        cycles = 0;
+        while (!ta_en && cycles < 1500) begin
+            @(posedge ref_clk) #0.1;
+            dropped |= !lock;
+            cycles++;
+        end
+        check(ta_en && cycles > 1000 && cycles < 1100,
+              $sformatf("TA retried after the hold-off (%0d cycles)", cycles));
+        read_status();
+        check(status[FALLBACK_BIT], "fallback stays set through the retry");
+        repeat (300) begin
+            @(posedge ref_clk) #0.1;
+            dropped |= !lock;
+        end
+        read_status();
+        check(!dropped, "lock high throughout the retry");
+        check(ta_en && !cp_hi && !status[FALLBACK_BIT], "a good retry returns to TA mode and clears fallback");
+        check(trim == kept_trim && status[TRIM_DONE_BIT], $sformatf("the trim does not run again (%0d, was %0d)", trim, kept_trim));
+    endtask
+
+    // With the TA never in window each retry times out back to bypass,
+    // lock stays high and the retries stop at their limit.
+    task automatic test_retry_bounded();
+        int cycles, tries;
+        bit dropped, ta_before;
+
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        wait_trim_done();
+        lose_lock_once();
+        window_ta = 1'b0;
+        repeat (8) @(posedge ref_clk);
+        cycles_until_lock(800, cycles);
+        read_status();
+        check(lock === 1'b1 && status[FALLBACK_BIT], "second loss with the TA out of window locks in fallback");
+
+        dropped = 1'b0;
+        tries = 0;
+        ta_before = ta_en;
+        repeat (6000) begin
+            @(posedge ref_clk) #0.1;
+            dropped |= !lock;
+            tries += (ta_en && !ta_before) ? 1 : 0;
+            ta_before = ta_en;
+        end
+        read_status();
+        check(tries == 3, $sformatf("three retries and no more (%0d)", tries));
+        check(!dropped && status[FALLBACK_BIT] && !ta_en && cp_hi, "failed retries return to bypass with lock held");
+        window_ta = 1'b1;
+    endtask
+
+    task automatic test_no_retry_after_timeout();
+        int cycles;
+        bit retried;
+
+        window_ta = 1'b0;
+        start_sequence(8'd20);
+        cycles_until_lock(2000, cycles);
+        window_ta = 1'b1;
+        retried = 1'b0;
+        repeat (3000) begin
+            @(posedge ref_clk) #0.1;
+            retried |= ta_en;
+        end
+        check(lock === 1'b1 && !retried, "a fallback from the fine-lock timeout is not retried");
+    endtask
+
+    // One loss, a long locked spell, and one more loss: the count of losses
+    // has cleared, so the loop relocks with the TA.
+    task automatic test_loss_count_clears();
+        int cycles;
+
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        lose_lock_once();
+        repeat (4200) @(posedge ref_clk);
+        lose_lock_once();
+        read_status();
+        check(lock === 1'b1 && ta_en && !status[FALLBACK_BIT], "the count of losses clears after a long lock");
+    endtask
+
+    task automatic test_track_hold();
+        int cycles;
+
+        start_sequence(8'd20);
+        #0.1;
+        check(track_hold, "tracking held before lock");
+        cycles_until_lock(1500, cycles);
+        #0.1;
+        check(!track_hold, "tracking runs while locked");
+        window_ta = 1'b0;
+        repeat (8) @(posedge ref_clk);
+        #0.1;
+        check(track_hold && !lock, "tracking held after a loss of lock");
+        window_ta = 1'b1;
+    endtask
+
+    // ---------------------------------------------------------------------------
     // Run
     // ---------------------------------------------------------------------------
 
@@ -621,6 +871,14 @@ module tb_snepll_ctrl;
         test_reset_during_search();
         test_duty_trim(1.5, 2.0);
         test_duty_trim(-3.0, -1.2);
+        test_track_hold();
+        test_watchdog_margin();
+        test_watchdog_latency();
+        test_watchdog_in_manual_runs();
+        test_retry_after_losses();
+        test_retry_bounded();
+        test_no_retry_after_timeout();
+        test_loss_count_clears();
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
@@ -629,7 +887,7 @@ module tb_snepll_ctrl;
     end
 
     initial begin
-        #400000;
+        #800000;
         $display("FAIL: testbench timed out");
         $display("%0d passed, %0d failed", passed, failed + 1);
         $fatal(1, "snepll_ctrl testbench timed out");
