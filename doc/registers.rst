@@ -17,6 +17,39 @@ core (band, div_n, ta_en, cp_hi, preset_en, pump_en, trim, cmp_clk, cmp_swap)
 changes on the falling edge of ref_clk, half a cycle away from the edges that
 the TA and PFD compare. enable is synchronised to ref_clk.
 
+While rst_n is low every output holds its reset value, taken from rst_n
+alone, so the outputs are known before any flop has seen a clock edge and
+reg_rdata reads 0. The outputs to the core and the tracking path are listed
+in the next table.
+
++------------+-------+------------------------------------------------------------+
+| Output     | Reset | Description                                                |
++============+=======+============================================================+
+| band       | 3     | ring band, 0 is the fastest                                |
++------------+-------+------------------------------------------------------------+
+| div_n      | 4     | N - 16                                                     |
++------------+-------+------------------------------------------------------------+
+| ta_en      | 0     | TA enabled (gain 4)                                        |
++------------+-------+------------------------------------------------------------+
+| cp_hi      | 1     | all four pump legs                                         |
++------------+-------+------------------------------------------------------------+
+| preset_en  | 1     | filter preset to the middle of the window                  |
++------------+-------+------------------------------------------------------------+
+| pump_en    | 0     | charge pump enabled                                        |
++------------+-------+------------------------------------------------------------+
+| trim       | 16    | duty trim code                                             |
++------------+-------+------------------------------------------------------------+
+| cmp_clk    | 0     | duty comparator clock                                      |
++------------+-------+------------------------------------------------------------+
+| cmp_swap   | 0     | duty comparator inputs swapped                             |
++------------+-------+------------------------------------------------------------+
+| lock       | 0     | lock, also asserted with the fallback flag and through a   |
+|            |       | TA retry                                                   |
++------------+-------+------------------------------------------------------------+
+| track_hold | 1     | freezes the tracking path; high whenever lock is low,      |
+|            |       | which includes a watchdog stop                             |
++------------+-------+------------------------------------------------------------+
+
 2. Register map
 ===============
 
@@ -44,7 +77,8 @@ ignore writes, and so do addresses 0x7 to 0xF.
 | 0x3     | TRIM      | 4:0  | trim        | 16    | RW     | manual duty trim code; reads the code in |
 |         |           |      |             |       |        | use                                      |
 +---------+-----------+------+-------------+-------+--------+------------------------------------------+
-| 0x4     | STATUS    | 6    | ref_lost    | 0     | RO     | the watchdog sees no reference           |
+| 0x4     | STATUS    | 6    | ref_lost    | 0     | RO     | the watchdog sees no reference (read in  |
+|         |           |      |             |       |        | the reference domain)                    |
 |         |           +------+-------------+-------+--------+------------------------------------------+
 |         |           | 5    | trim_done   | 0     | RO     | the duty trim has finished               |
 |         |           +------+-------------+-------+--------+------------------------------------------+
@@ -61,7 +95,7 @@ ignore writes, and so do addresses 0x7 to 0xF.
 +---------+-----------+------+-------------+-------+--------+------------------------------------------+
 | 0x5     | THRESHOLD | 7:0  | threshold   | 9     | RW     | band_fail limit in counts of 128 (7%)    |
 +---------+-----------+------+-------------+-------+--------+------------------------------------------+
-| 0x6     | STATE     | 3:0  | state       | 0     | RO     | sequencer state, see section 4           |
+| 0x6     | STATE     | 3:0  | state       | 0     | RO     | sequencer state, see section 3           |
 +---------+-----------+------+-------------+-------+--------+------------------------------------------+
 
 The reset state leaves the loop open and safe: pump off, filter preset on,
@@ -99,6 +133,9 @@ reference cycles of 3.2 ns.
 +-------+-----------+------------------------------------------------------------+---------------+
 | 9     | fail      | loop open with the filter preset (band_fail, coarse_fail)  |               |
 +-------+-----------+------------------------------------------------------------+---------------+
+| 10    | retry     | TA enabled with one pump leg from a fallback, lock and     | to 32 in      |
+|       |           | fallback held high                                         | window or 192 |
++-------+-----------+------------------------------------------------------------+---------------+
 
 The band search keeps a bit while the divider count over 32 cycles is at
 least 32, so it ends on the slowest band that still reaches the target. That
@@ -132,20 +169,70 @@ The sequence handles the cases below.
 +-------------------------------+------------------------------------------------------------+
 | first loss of lock            | back to the fine count with the TA                         |
 +-------------------------------+------------------------------------------------------------+
-| 8 divider edges without a     | lock and pump_en fall at once without the reference clock; |
-| reference edge                | on its return the loop reacquires in the same band from    |
-|                               | the coarse step, without the preset                        |
+| locked in fallback after a    | TA retried (section 5)                                     |
+| loss of lock, 1024 cycles     |                                                            |
++-------------------------------+------------------------------------------------------------+
+| 3 divider edges without a     | pump_en, lock and track_hold act at once without the       |
+| reference edge                | reference clock; on its return the loop reacquires in the  |
+|                               | same band from the coarse step, without the preset         |
 +-------------------------------+------------------------------------------------------------+
 | accepted write that changes N | lock cleared, sequence restarts at the preset; div_n       |
 |                               | changes one cycle after the pump has stopped               |
 +-------------------------------+------------------------------------------------------------+
 
-The watchdog runs in the divider's clock domain and compares a 3-bit Gray
-count of reference cycles at each divider edge. The divider runs at 0.4 to
-2.4 times the reference across the bands, so the count cannot alias to a
-stopped reference.
+The watchdog runs in the divider's clock domain. A 3-bit Gray count of
+reference cycles is launched from its own flops, passes a two-flop
+synchroniser, and is compared with its previous value at each divider edge.
+The watchdog trips on the third consecutive divider edge without a change.
+At lock the order of the two edges can flip from cycle to cycle, and in the
+band search the divider runs at up to about 1.6 times the reference, so at
+most two divider edges fall in one reference cycle, and the synchroniser can
+add one more. Two edges without a change are therefore normal, and three is
+the smallest count that cannot trip in either case. The reference moved by
+half a period over two edges with the divider at the reference rate, as in
+the transistor loop run, gives at most two as well.
 
-5. Duty trim
+The pump stops at the trip, without waiting for the reference domain, which
+is at most the sixth divider edge after the last reference edge. The loss is
+then synchronised into the reference domain, and the watchdog clears it only
+after the reference moves again and the reference domain has seen the loss,
+so neither lock nor the pump can return before the sequencer has restarted.
+On the model at tt, a 20 us stop while locked moves the ring by 0.23% in TA
+mode and 0.95% in bypass.
+
+The preset is applied only after enable and after a change of N. A loss of
+the reference during the band search restarts the search from the preset
+step, where the preset is still on.
+
+5. TA retry
+===========
+
+One passing disturbance must not leave the loop in bypass, where its static
+error is about four times larger at the input. A fallback that followed a
+loss of lock is therefore retried while the loop is locked in bypass. A
+fallback from the fine-lock timeout of the first lock is not retried,
+because it would time out again. The retry is governed by the values in the
+next table.
+
++-------------------------------------------------------+---------+
+| Parameter                                             | Cycles  |
++=======================================================+=========+
+| locked in bypass before a retry (hold-off)            | 1024    |
++-------------------------------------------------------+---------+
+| retries after a fallback                              | 3       |
++-------------------------------------------------------+---------+
+| locked with the TA before the count of losses and of  | 4096    |
+| retries clears                                        |         |
++-------------------------------------------------------+---------+
+
+A retry waits for the duty trim to finish. It enables the TA with one pump
+leg and counts in-window samples from zero, with lock and STATUS.fallback
+held high. After 32 consecutive in-window samples the loop stays in TA mode
+and fallback clears. Otherwise the retry ends after 192 cycles and the TA
+returns to bypass with four legs, lock still high, and the hold-off starts
+again. Out-of-window samples during a retry do not clear lock.
+
+6. Duty trim
 ============
 
 After the first lock the duty trim runs as two 5-bit successive
@@ -156,9 +243,9 @@ reads cmp_out on the next rising edge. The trim code is the rounded mean of
 the two results, so the comparator's offset cancels. A higher code raises the
 duty of clk_t, and cmp_out is high (straight) when clk_t's duty exceeds
 clk_c's. The trim takes about 980 cycles (3.1 us) and is repeated only after
-enable or a change of N.
+enable or a change of N, never after a loss of lock or a TA retry.
 
-6. Manual mode and divide ratio writes
+7. Manual mode and divide ratio writes
 ======================================
 
 With CTRL.manual set, the four CTRL control bits, BAND and TRIM drive the core
@@ -171,7 +258,7 @@ value and STATUS.n_error is set. All eight data bits are compared, so a value
 such as 48 is refused even though its low five bits read 16. The flag stays
 set until a 1 is written to STATUS bit 1 or the block is reset.
 
-7. Lock monitor
+8. Lock monitor
 ===============
 
 The lock detector's flop settles within 0.6 ns after the rising reference
