@@ -77,8 +77,8 @@ ignore writes, and so do addresses 0x7 to 0xF.
 | 0x3     | TRIM      | 4:0  | trim        | 16    | RW     | manual duty trim code; reads the code in |
 |         |           |      |             |       |        | use                                      |
 +---------+-----------+------+-------------+-------+--------+------------------------------------------+
-| 0x4     | STATUS    | 6    | ref_lost    | 0     | RO     | the watchdog sees no reference (read in  |
-|         |           |      |             |       |        | the reference domain)                    |
+| 0x4     | STATUS    | 6    | ref_lost    | 0     | W1C    | the watchdog has stopped the loop since  |
+|         |           |      |             |       |        | this bit was last cleared                |
 |         |           +------+-------------+-------+--------+------------------------------------------+
 |         |           | 5    | trim_done   | 0     | RO     | the duty trim has finished               |
 |         |           +------+-------------+-------+--------+------------------------------------------+
@@ -180,20 +180,22 @@ The sequence handles the cases below.
 |                               | changes one cycle after the pump has stopped               |
 +-------------------------------+------------------------------------------------------------+
 
-The watchdog runs in the divider's clock domain. A 3-bit Gray count of
-reference cycles is launched from its own flops, passes a two-flop
-synchroniser, and is compared with its previous value at each divider edge.
-The watchdog trips on the third consecutive divider edge without a change.
-At lock the order of the two edges can flip from cycle to cycle, and in the
-band search the divider runs at up to about 1.6 times the reference, so at
-most two divider edges fall in one reference cycle, and the synchroniser can
-add one more. Two edges without a change are therefore normal, and three is
-the smallest count that cannot trip in either case. The reference moved by
-half a period over two edges with the divider at the reference rate, as in
-the transistor loop run, gives at most two as well.
+The watchdog runs in the divider's clock domain and trips when 3 divider
+edges pass without a reference edge. A 3-bit Gray count of reference cycles
+is launched from its own flops, passes a two-flop synchroniser, and is
+compared with its previous value at each divider edge, so the count runs two
+divider edges behind the reference. At lock the order of the two edges can
+flip from cycle to cycle, and in the band search the divider runs at up to
+about 1.6 times the reference, so in either case at most two divider edges
+fall between two reference edges. A synchroniser flop that resolves late
+cannot add a third, because it delays only a reference edge that falls just
+before a divider edge, and a gap that ends there holds at most one divider
+edge. Three is therefore the smallest count that cannot trip. The
+reference moved by half a period over two edges with the divider at the
+reference rate, as in the transistor loop run, gives at most two as well.
 
 The pump stops at the trip, without waiting for the reference domain, which
-is at most the sixth divider edge after the last reference edge. The loss is
+is at most the fifth divider edge after the last reference edge. The loss is
 then synchronised into the reference domain, and the watchdog clears it only
 after the reference moves again and the reference domain has seen the loss,
 so neither lock nor the pump can return before the sequencer has restarted.

@@ -137,14 +137,19 @@ module snepll_ctrl (
     // The band search counts divider edges while a gate from the reference
     // domain is high, and reads the count once it has stopped.
     //
-    // The watchdog counts divider edges on which the synchronised Gray count
-    // of reference cycles has not moved. The divider gives at most two edges
-    // in a reference cycle (1.6 times the reference in the search, and at
-    // lock two edges when their order flips), and the synchroniser can take
-    // one edge more, so two edges without a move are normal and the third
-    // trips. ref_lost stops the pump without the reference clock and is
-    // cleared only once the reference domain has seen it (lost_ack), so lock
-    // and the pump cannot return before the sequencer has restarted.
+    // The watchdog trips on the WATCHDOG_EDGES-th divider edge after a
+    // reference edge with no reference edge between. The synchronised Gray
+    // count shows a reference edge at the third divider edge after it, which
+    // stands for the first, so the count of edges on which it has not moved
+    // runs two behind. Up to 1.6 times the reference in the band search, or
+    // at lock with the order of the edges flipping, at most two divider edges
+    // fall between two reference edges. A synchroniser that resolves late
+    // delays only a reference edge just before a divider edge, and the gap
+    // ending there holds at most one divider edge.
+    //
+    // ref_lost stops the pump without the reference clock and is cleared only
+    // once the reference domain has seen it (lost_ack), so lock and the pump
+    // cannot return before the sequencer has restarted.
     logic [9:0] div_count;
     logic [1:0] gate_sync, ack_sync;
     logic [2:0] ref_gray, ref_gray_meta, ref_gray_sync, ref_gray_last;
@@ -176,7 +181,7 @@ module snepll_ctrl (
                 watchdog <= '0;
                 if (ack_sync[1])
                     ref_lost <= 1'b0;
-            end else if (watchdog == 2'(WATCHDOG_EDGES - 1)) begin
+            end else if (watchdog == 2'(WATCHDOG_EDGES - 2)) begin
                 ref_lost <= 1'b1;
             end else begin
                 watchdog <= watchdog + 2'd1;
@@ -213,6 +218,19 @@ module snepll_ctrl (
 
     assign lost_seen = lost_sync[1];
     assign lost_ack  = lost_seen;
+
+    // Sticky copy for STATUS, because the reference domain can see the loss
+    // only for a few cycles after the reference returns.
+    logic lost_flag;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            lost_flag <= 1'b0;
+        else if (lost_seen)
+            lost_flag <= 1'b1;
+        else if (write_status && reg_wdata[6])
+            lost_flag <= 1'b0;
+    end
 
     // The detector flop settles within 0.6 ns of the rising reference edge, but
     // with div_clk leading it can also toggle just before that edge. Capture it
@@ -482,7 +500,7 @@ module snepll_ctrl (
                         state   <= S_RETRY;
                         timer   <= '0;
                         retries <= retries + 2'd1;
-                    end else if (!fallback && locked_time == 13'(LOSS_CLEAR - 2)) begin
+                    end else if (!fallback && locked_time == 13'(LOSS_CLEAR - 1)) begin
                         second_loss <= 1'b0;
                         retries     <= '0;
                     end
@@ -674,7 +692,7 @@ module snepll_ctrl (
             ADDR_DIV:       read_value = {3'b000, n_q};
             ADDR_BAND:      read_value = {5'b00000, band_launch};
             ADDR_TRIM:      read_value = {3'b000, trim_launch};
-            ADDR_STATUS:    read_value = {1'b0, lost_seen, trim_done, fallback, coarse_fail, band_fail,
+            ADDR_STATUS:    read_value = {1'b0, lost_flag, trim_done, fallback, coarse_fail, band_fail,
                                           n_error_q, lock_out};
             ADDR_THRESHOLD: read_value = threshold_q;
             ADDR_STATE:     read_value = {4'b0000, state};

@@ -537,6 +537,11 @@ module tb_snepll_ctrl;
             cycles++;
         end
         check(lock === 1'b1 && band == kept && !preset_seen, "relock in the same band without the preset");
+        read_status();
+        check(status[6], "STATUS.ref_lost holds the loss");
+        write_register(ADDR_STATUS, 8'h40);
+        read_status();
+        check(!status[6], "writing 1 clears STATUS.ref_lost");
     endtask
 
     task automatic test_n_change_restarts();
@@ -619,16 +624,37 @@ module tb_snepll_ctrl;
     always @(posedge dut.ref_lost)
         lost_rises++;
 
+    // A synchroniser flop that goes metastable resolves late: with
+    // late_resolution set, a divider edge within 0.3 ns after a reference
+    // edge leaves the first flop at its old value for one more edge.
+    bit  late_resolution = 1'b0;
+    real ref_rise_ns = -1.0;
+
+    always @(posedge ref_clk)
+        ref_rise_ns = $realtime;
+
+    always @(posedge div_clk)
+        if (late_resolution && $realtime - ref_rise_ns < 0.3) begin
+            logic [2:0] previous;
+            previous = dut.ref_gray_meta;
+            #0.01;
+            force dut.ref_gray_meta = previous;
+            @(posedge div_clk);
+            release dut.ref_gray_meta;
+        end
+
     // Divider at the reference rate, its phase walking through every
     // alignment, with the reference moved 0.4 ns back and forth each cycle
     // so the order of the two edges flips; then the divider at 1.6 times the
-    // reference, the fastest it runs in the band search.
+    // reference, the fastest it runs in the band search. The synchroniser
+    // resolves late wherever it can.
     task automatic test_watchdog_margin();
         int cycles;
 
         start_sequence(8'd20);
         cycles_until_lock(1500, cycles);
         lost_rises = 0;
+        late_resolution = 1'b1;
         div_period = PERIOD * 1.0007;
         repeat (800) begin
             @(posedge ref_clk);
@@ -639,11 +665,12 @@ module tb_snepll_ctrl;
         check(lost_rises == 0 && lock === 1'b1,
               $sformatf("watchdog quiet at lock with the edge order flipping (%0d trips)", lost_rises));
 
-        div_period = PERIOD / 1.6;
+        div_period = PERIOD / 1.6 * 1.0009;
         repeat (1600) @(posedge ref_clk);
         check(lost_rises == 0, $sformatf("watchdog quiet with the divider at 1.6 times the reference (%0d trips)",
                                          lost_rises));
         div_period = 0.0;
+        late_resolution = 1'b0;
     endtask
 
     // The loop bench runs in manual mode with the divider at the reference
@@ -652,6 +679,7 @@ module tb_snepll_ctrl;
         apply_reset();
         write_register(ADDR_CTRL, CTRL_RUN);
         lost_rises = 0;
+        late_resolution = 1'b1;
         div_period = PERIOD * 1.0011;
         repeat (40) begin
             repeat (10) @(posedge ref_clk);
@@ -667,6 +695,7 @@ module tb_snepll_ctrl;
         check(lost_rises == 0 && pump_en, $sformatf("no trip in manual runs with the reference moved by half a period (%0d trips)",
                                                     lost_rises));
         div_period = 0.0;
+        late_resolution = 1'b0;
         write_register(ADDR_CTRL, CTRL_RESET);
     endtask
 
@@ -700,7 +729,7 @@ module tb_snepll_ctrl;
             div_period = 0.0;
             cycles_until_lock(1000, cycles);
         end
-        check(most <= 6 && least >= 5, $sformatf("pump stops 5 to 6 divider edges after the last reference edge (%0d to %0d)",
+        check(most <= 5 && least >= 4, $sformatf("pump stops 4 to 5 divider edges after the last reference edge (%0d to %0d)",
                                                  least, most));
         check(held, "a stopped reference holds the tracking path and clears lock");
     endtask
