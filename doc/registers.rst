@@ -199,8 +199,8 @@ is at most the fifth divider edge after the last reference edge. The loss is
 then synchronised into the reference domain, and the watchdog clears it only
 after the reference moves again and the reference domain has seen the loss,
 so neither lock nor the pump can return before the sequencer has restarted.
-On the model at tt, a 20 us stop while locked moves the ring by 0.23% in TA
-mode and 0.95% in bypass.
+On the model at tt, a 20 us stop while locked moves the ring by 0.19% in TA
+mode and 0.76% in bypass.
 
 The preset is applied only after enable and after a change of N. A loss of
 the reference during the band search restarts the search from the preset

@@ -325,15 +325,16 @@ module logic_cases;
         @(posedge core.div) #1.0;
         divider_stopped = 1'b1;
 
-        // Samples are taken at the falling reference edge after each rise,
-        // the first of them one period after the last divider edge.
+        // The first out-of-window sample is taken after the reference edge
+        // that finds no divider edge, and each sample is counted at the
+        // next rising edge, so the fourth is counted at the fifth edge.
         edges = 0;
         while (lock && edges < 20) begin
             @(posedge ref_clk) #0.1;
             edges++;
         end
         figure("cycles_to_drop", edges);
-        check(!lock && edges <= 6, "lock falls within four samples (six reference edges with the capture)");
+        check(!lock && edges <= 5, "lock falls at the fourth out-of-window sample");
         low = vctrl;
         high = vctrl;
         stop_ns = $realtime + 3000.0;
