@@ -10,6 +10,8 @@
 // from enable to lock and the flags.
 module model_lock;
 
+    logic track_hold;
+
     `include "snepll_testbed.svh"
 
     real enabled_ns;

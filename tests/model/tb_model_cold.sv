@@ -6,6 +6,8 @@
 
 module tb_model_cold;
 
+    logic track_hold;
+
     `include "snepll_testbed.svh"
 
     real lock_ns;
