@@ -267,8 +267,9 @@ The lock detector's flop settles within 0.6 ns after the rising reference
 edge, and it can also change just before that edge when div_clk leads.
 lock_sample is therefore captured on the falling edge of ref_clk, 1.6 ns after
 the rising edge, and the captured sample is counted on the next rising edge.
-Samples are counted only while pump_en is high, and each closed-loop step
-starts its own count. The thresholds are given in the next table.
+Samples are counted only while the pump is launched and the reference
+domain sees no loss of the reference, and each closed-loop step (coarse,
+fine, locked and retry) starts its own count. The thresholds are given in the next table.
 
 +----------------------------------------+---------+
 | Event                                  | Samples |
