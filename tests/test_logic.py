@@ -2,6 +2,8 @@
 # test_logic.py    logic bench result parsing and counting
 # ------------------------------------------------------------------------------
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -128,3 +130,17 @@ def test_scales_from_a_known_table():
     assert logic.scale_for("slow_edge", 16, text) == pytest.approx(0.9975 * 5.0)
     with pytest.raises(logic.LogicError):
         logic.scale_for("midway", 40, text)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def test_missing_tool_stops_the_bench(tmp_path):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], capture_output=True, text=True,
+                          timeout=60, env={"PATH": str(empty), "SIGNOFF_DIR": str(tmp_path / "run")})
+    assert done.returncode != 0
+    assert "is not installed" in done.stderr
+    assert "failures =" not in done.stdout
