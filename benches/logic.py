@@ -36,6 +36,7 @@ CASES = [
     ("range_edge", "typical", "cold", {"n": 16, "scale": "slow_edge"}),
     ("band_fail", "typical", "band_fail", {"scale": 0.6}),
     ("retry", "typical", "retry", {"n": 20}),
+    ("retry_refused", "typical", "retry_refused", {}),
     ("loss_relock", "typical", "loss_relock", {}),
     ("reference_stop_ta", "typical", "reference_ta", {}),
     ("reference_stop_bypass", "typical", "reference_bypass", {}),

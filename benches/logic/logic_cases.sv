@@ -238,6 +238,48 @@ module logic_cases;
         check(value[TRIM_DONE_BIT] && !cmp_swap, "trim not run again");
     endtask
 
+    // As the retry case, but with the detector kept from the logic while the
+    // TA is on: every retry times out back to bypass with lock held, and the
+    // retries stop at three.
+    task automatic case_retry_refused();
+        bit reached, done, dropped, ta_before;
+        logic [7:0] value;
+        int tries;
+        real start_ns;
+
+        start(20);
+        wait_lock(1'b1, 6000.0, reached);
+        wait_trim(5000.0, done);
+        check(reached && done, "normal lock and trim first");
+
+        // A retry is a rise of ta_en with the fallback flag set.
+        modulation_mhz = 40.0;
+        modulation_ps  = 40.0;
+        start_ns = $realtime;
+        tries = 0;
+        ta_before = ta_en;
+        dropped = 1'b0;
+        while ($realtime < start_ns + 22000.0) begin
+            @(posedge ref_clk) #0.1;
+            if ($realtime > start_ns + 6000.0 && modulation_ps != 0.0) begin
+                modulation_ps = 0.0;
+                hidden_in_ta  = 1'b1;
+                wait_lock(1'b1, 1000.0, reached);
+                status(value);
+                check(reached && value[FALLBACK_BIT], "locked in fallback after the disturbance");
+            end
+            status(value);
+            tries += (ta_en && !ta_before && value[FALLBACK_BIT]) ? 1 : 0;
+            ta_before = ta_en;
+            dropped |= modulation_ps == 0.0 && !lock;
+        end
+        status(value);
+        figure("retries", tries);
+        check(tries == 3, "three retries and no more");
+        check(!dropped, "lock high through the failed retries");
+        check(value[FALLBACK_BIT] && !ta_en && cp_hi, "back in bypass with four legs and the fallback flag");
+    endtask
+
     // A short burst of phase modulation costs lock once; the loop relocks
     // with the TA in the same band.
     task automatic case_loss_relock();
@@ -519,6 +561,7 @@ module logic_cases;
             "cold":            case_cold(ratio_argument());
             "band_fail":       case_band_fail();
             "retry":           case_retry();
+            "retry_refused":   case_retry_refused();
             "loss_relock":     case_loss_relock();
             "reference_ta":    case_reference_stop(1'b0);
             "reference_bypass": case_reference_stop(1'b1);
