@@ -208,7 +208,7 @@ def reset_result(text):
 
 def case_line(name, result):
     verdict = "pass" if result["failed"] == 0 else "FAIL"
-    figures = "  ".join(f"{label} {value:g}" for label, value in result["figures"].items())
+    figures = "  ".join(f"{label} {round(value, 4) or 0.0:g}" for label, value in result["figures"].items())
     line = f"case {name:<22} {verdict}  {result['checks']} checks  {figures}".rstrip()
     for miss in result["misses"]:
         line += f"\n    missed: {miss}"
