@@ -20,8 +20,6 @@ module model_bandwidth;
     localparam real MHZ [FREQUENCIES] = '{0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 7.0, 8.0, 10.0, 12.0,
                                           14.0, 20.0, 25.0};
 
-    logic track_hold;
-
     `include "snepll_testbed.svh"
 
     // Projection of the divider's edge times on the modulation

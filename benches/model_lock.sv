@@ -10,8 +10,6 @@
 // from enable to lock and the flags.
 module model_lock;
 
-    logic track_hold;
-
     `include "snepll_testbed.svh"
 
     real enabled_ns;

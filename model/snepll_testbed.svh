@@ -12,7 +12,7 @@ logic [7:0] reg_wdata = 8'h00, reg_rdata;
 logic [2:0] band;
 logic [3:0] div_n;
 logic [4:0] trim;
-logic       ta_en, cp_hi, preset_en, pump_en, cmp_clk, cmp_swap, lock;
+logic       ta_en, cp_hi, preset_en, pump_en, cmp_clk, cmp_swap, lock, track_hold;
 logic       ref_clk, div_clk, lock_sample, cmp_out, seen;
 real        vctrl, freq_ghz, ring_scale = 1.0, modulation_ps = 0.0, modulation_mhz = 0.0;
 

@@ -9,8 +9,6 @@
 // count of checks and of failed ones.
 module logic_cases;
 
-    logic track_hold;
-
     `include "snepll_testbed.svh"
 
     localparam real PERIOD_NS = 3.2;

@@ -6,8 +6,6 @@
 
 module tb_model_cold;
 
-    logic track_hold;
-
     `include "snepll_testbed.svh"
 
     real lock_ns;

@@ -6,8 +6,6 @@
 
 module tb_model_stop;
 
-    logic track_hold;
-
     `include "snepll_testbed.svh"
 
     real stopped_ns, lock_low_ns, vctrl_low, vctrl_high;
