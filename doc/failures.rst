@@ -116,6 +116,36 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    phase. The testbench's stand-in bands were moved so that every case has a
    nearer band by at least 1.5%.
 
+3.9 Verilator null pointer on a wait in a fork
+   Verilator 5.046 stopped with "Null pointer dereferenced" on a
+   wait (lock == level) inside a fork of an automatic task that read its own
+   argument. The logic bench polls the level in a loop instead.
+
+3.10 A new logic output broke the model's testbenches
+   The testbed connects the logic by name, so track_hold, added to the
+   logic, had no signal in any testbench on the model and Verilator
+   stopped. The testbed now declares it, once for every testbench.
+
+3.11 Bypass error case beyond the window
+   A 4 uA leak in the model put the bypass static error at 149 ps. Coarse
+   lock was declared while the error swept through the window and then
+   lost, and the case ended in coarse_fail. The case takes a 1 uA leak,
+   which gives 38 ps, between 20 ps and the window.
+
+3.12 Watchdog one edge late
+   The first three-edge watchdog counted three edges after the
+   synchroniser, which is the fourth divider edge, and the ring moved
+   0.95% in bypass during a reference stop. It now trips at the third
+   divider edge without a reference edge (0.76%). A count of two trips in
+   the testbench when the synchroniser resolves late.
+
+3.13 A rounding slip that no case sees
+   Dropping the rounding of the duty trim mean was tried as the logic's
+   planted fault, but the two search results of the trim case (12 and 16)
+   sum to an even number, so nothing failed. The planted fault is a pump
+   stop that waits for the reference domain, which the reference-stop
+   cases catch.
+
 4. Time amplifier
 =================
 
@@ -442,6 +472,28 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    Each rise is now recorded in its own process, and the window is judged
    SAMPLE_NS after both are high.
 
+8.2 A reserved word as a function name
+   A pump function named table made Verilator fail to parse, because table
+   is a reserved word of Verilog. It is named lookup.
+
+8.3 TA bypass fit with one offset
+   A bypass run of the TA bench's decks with one offset lost its refbuf
+   edge measure, and with offsets 0 and 2 ps it stopped with "timestep too
+   small" at its stop time. The fit takes the ta bench's own three bypass
+   offsets.
+
+8.4 No band pair around 5.0 GHz at ff
+   At ff 5.0 GHz lies below band 7's mid-window frequency, so the search
+   for two bands around the target failed for N = 16. The bench takes the
+   band pair nearest the target at mid-window, once the target is checked
+   to lie inside the tuning range.
+
+8.5 A saved fit refused by signoff
+   make model reused the fit without reading the netlist, and signoff
+   refuses a command bench that never reads $SIGNOFF_NETLIST. A saved fit is
+   now taken only when the corner, header and netlist match it by digest,
+   which reads the netlist.
+
 9. Schematics
 =============
 
@@ -449,3 +501,53 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    Drawing the supplies with xschem's vdd and gnd symbols put .GLOBAL vdd
    and .GLOBAL vss into the cell netlists. The supplies are drawn with pin
    labels, which keep them as ports of the cell.
+
+10. Tracking path
+=================
+
+10.1 The stages drift, not the bias
+   At a fixed band (3) and vctrl at the window centre the ring falls from
+   6.541 to 5.380 GHz at ss (-17.7%) and from 7.523 to 6.242 GHz at ff
+   (-17.0%) between -40 C and 125 C, while the replica current moves only 6
+   to 8%, about 1% of frequency. With the replica replaced by a fixed sink
+   the ring still falls 15 to 17%, and the unstarved leg alone falls 22%.
+   More replica current cannot recover it: at ss and 125 C even 1 mA gives
+   only 7.14 GHz. A band chosen cold needs about +26% hot, which a
+   symmetric path of 8% each way cannot give.
+
+10.2 Ring variants with a tracking device
+   A tracking device in parallel with the control device was tried in five
+   variants of the ring, with band_hold margins (window, and vctrl within
+   60 mV of the centre) from short ring runs at ss and ff:
+
+   =========================================  ===============  ===============
+   Variant                                    ss margin (%)    ff margin (%)
+   =========================================  ===============  ===============
+   slvt, 24 fins, floor kept                  -2.50 / -3.43    -8.16 / -9.28
+   lvt, 40 fins                               4.97 / 4.36      -1.90 / -2.56
+   rvt, 80 fins, control 14 fins              6.76 / 1.91      7.64 / 6.73
+   rvt, 96 fins, control 10 fins, floor       2.79 / -0.90     13.42 / 9.21
+   rvt, 96 fins, control 10 fins, no floor    8.30 / 4.12      13.65 / 8.96
+   =========================================  ===============  ===============
+
+   The last variant holds the band at tt (14.89 / 8.58%), ss and ff, and
+   keeps the tuning rows (fmin 3.368, 2.783 and 4.077 GHz, fmax 8.802,
+   7.000 and 10.783 GHz, overlap 10.33, 6.63 and 11.34% at tt, ss and ff),
+   because an rvt device near threshold at the preset carries a current
+   that rises with temperature. Its range is lopsided rather than 8% each
+   way, and ss fmax keeps only 1.8% for extraction. The variant is not in
+   the core yet, because the loop, model and tuning benches would all need
+   a new run at every corner with it, and the tracking leaf still needs a
+   64 nA leg from the bias and track_hold through the co-simulation.
+
+10.3 Tracking leaf leaked into its output at 125 C
+   With lvt devices and a preset switch to a divider node that floated
+   when off, the leaf leaked several nA into vtrack at 125 C, its offset
+   reached 107 mV and vtrack could not be driven up. The leaf uses rvt
+   devices, and the divider's middle is shared with the window-centre
+   reference.
+
+10.4 Tracking check did not converge at ss -40 C
+   The DC sweep found a singular matrix at the bias and tail nodes, whose
+   currents are a few nA. The check sets .nodeset on the inner nodes and
+   raises the iteration limits.
