@@ -50,14 +50,15 @@ START_ERROR      = 50e-12     # s, divider late at the first compared edge of th
 BYPASS_STEP      = 25e-12     # s, start of the transistor run, in bypass
 TA_STEP          = -20e-12    # s, second step of the transistor run, with the TA on
 BYPASS_CYCLES    = 7          # compared cycles in bypass; the TA turns on at the next
-TA_CYCLES        = 7          # compared cycles after the second step, one cycle after the TA turns on
+TA_CYCLES        = 12         # compared cycles after the second step, one cycle after the TA turns on
 START_TOLERANCE  = 0.3        # each step's start within this share of its wanted size
 CORRECTION_SHARE = 0.7        # each step's error must fall to this share of its start
 PRE_STEP         = 100e-12    # s, divider late before pump-on in the transistor run
 WINDOW           = 20e-12     # s, lock window at the TA inputs
 LOCK_CYCLES      = 32
 SETTLING_CYCLES  = 64         # compared edges of the settling run
-SETTLING_MINUTES = 45         # its deck time limit
+SETTLING_MINUTES = 50         # its deck time limit
+STEP_MINUTES     = 50         # the transistor run's deck time limit
 FIT_FROM         = 32         # first compared cycle of the tail fit
 FIT_RESIDUAL     = 0.5e-12    # s, largest rms residual of the tail fit
 FIT_SPREAD       = 1e-12      # s, largest move of the settled value with the time constant 0.8 or 1.25 times
@@ -957,7 +958,7 @@ def transistor_chain(setup, folder):
     cycles = BYPASS_CYCLES + 1 + TA_CYCLES
     waves, time, edges, start, used = main_run("transistor", setup, schedule + [ta_write(schedule)], vstart,
                                                step_stages(schedule, natural, BYPASS_STEP, TA_STEP), 0.0, cycles,
-                                               folder, setup["step"])
+                                               folder, setup["step"], STEP_MINUTES)
     cpu += used
     run = step_figures(waves, time, edges, start, values)
     bypass = judge_step(run["errors"], run["charges"], 0, BYPASS_CYCLES, BYPASS_STEP)

@@ -361,7 +361,9 @@ def test_a_correcting_loop_passes_both_steps():
     assert bypass["ok"] == ta["ok"] == 1
     assert bypass["step"] == pytest.approx(25e-12)
     assert ta["step"] == pytest.approx(-20e-12, abs=0.5e-12)
-    assert bypass["agreeing"] == ta["agreeing"] == 1.0
+    assert bypass["agreeing"] == 1.0
+    # the error crosses zero a cycle before it reaches the settled 1.5 ps
+    assert ta["agreeing"] == pytest.approx(11 / 12)
 
 
 def test_a_loop_that_corrects_nothing_fails():
