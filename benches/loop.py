@@ -25,9 +25,11 @@ transistor chain run in parallel, each ngspice run on one thread in its
 own folder.
 """
 
+import importlib.util
 import math
 import os
 import re
+import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -95,6 +97,8 @@ PUMP_STOP       = 40e-9     # s, the current is averaged over the last 5 ns
 
 SPICE_LEVELS = ["spice/ta.spice", "spice/vco.spice", "spice/mmd.spice", "spice/snepll_analog.spice"]
 COSIM        = ROOT / "build" / "cosim" / "snepll_cosim.so"
+HARNESS      = ROOT / "benches" / "model_step.sv"
+MODEL_RUNS   = 2          # ngspice runs of the model fit at once, beside the transistor run
 DECK_CELLS   = ["BUFx2_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
 PROBES = {
@@ -889,6 +893,89 @@ def trimmed_phase(natural, trim, gain, following):
 
 
 # ------------------------------------------------------------------------------
+# Agreement with the model
+# ------------------------------------------------------------------------------
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fit_model(folder):
+    """The model fitted at this corner and built around the step harness, in folder.
+
+    The fit is the model bench's own, run again here because benches share
+    no results, with at most MODEL_RUNS ngspice runs at once.
+    """
+    bench = model_bench()
+    bench.PARALLEL = MODEL_RUNS
+    folder.mkdir(parents=True, exist_ok=True)
+    fit = bench.fit_blocks(folder)
+    (folder / "snepll_fit.svh").write_text(bench.fit_text(fit, bench.fit_source(fit)))
+    return bench, fit, bench.build(folder, folder, HARNESS)
+
+
+def model_lock_point(points, row, target):
+    """vctrl at which a band of the model ring reaches target, linear between points as the ring model has it."""
+    for low, high, f_low, f_high in zip(points, points[1:], row, row[1:]):
+        if f_low != f_high and min(f_low, f_high) <= target <= max(f_low, f_high):
+            return low + (target - f_low) * (high - low) / (f_high - f_low)
+    raise measure.MeasureError(f"the model ring never reaches {target:.4g} GHz in its band")
+
+
+def model_errors(text, first, cycles):
+    """Phase errors (s) at compared edges first to first + cycles - 1 from the harness's edge times (ns)."""
+    ref = np.array([float(word) for word in re.findall(r"(?m)^ref (\S+)$", text)]) * 1e-9
+    div = np.array([float(word) for word in re.findall(r"(?m)^div (\S+)$", text)]) * 1e-9
+    if ref.size < first + cycles or div.size == 0:
+        raise measure.MeasureError(f"the model run printed {ref.size} reference and {div.size} divider edges, "
+                                   f"short of {first + cycles}")
+    return measure.phase_errors(ref[first:first + cycles], div)
+
+
+def step_error(transistor, model, begin, count, step):
+    """Largest difference of the two error sequences over count cycles from begin, as a share of the step."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if min(transistor.size, model.size) < begin + count or not step:
+        raise measure.MeasureError("the agreement needs both sequences over the whole step and a step")
+    difference = transistor[begin:begin + count] - model[begin:begin + count]
+    if not np.all(np.isfinite(difference)):
+        raise measure.MeasureError("the error sequences are not finite")
+    return float(np.max(np.abs(difference)) / abs(step))
+
+
+def agreement(transistor, model):
+    """step_error_pct and its two parts: the bypass start, up to the TA's turn-on, and the TA step."""
+    bypass = step_error(transistor, model, 0, BYPASS_CYCLES + 1, transistor[0])
+    ta = step_error(transistor, model, BYPASS_CYCLES + 1, TA_CYCLES, TA_STEP)
+    return {"step_error_pct": 100 * max(bypass, ta), "step_error_bypass_pct": 100 * bypass,
+            "step_error_ta_pct": 100 * ta}
+
+
+def model_step(bench, binary, fit, band, pump, start):
+    """The model's phase errors over the transistor run's compared cycles, started start late.
+
+    The harness places the divider from the ring's phase at its last tick,
+    so the start comes out a fraction of a ps off. One more run removes
+    what is left.
+    """
+    target = RATIO * FREF / 1e9
+    vstart = model_lock_point(fit["ring_vctrl_v"], fit["ring_freq_ghz"][band], target)
+    cycles, wanted = BYPASS_CYCLES + 1 + TA_CYCLES, start
+    for _ in range(2):
+        arguments = {"band": band, "pump": pump, "bypass": BYPASS_CYCLES, "cycles": cycles,
+                     "vstart": f"{vstart:.6f}", "start_ps": f"{start * 1e12:.4f}",
+                     "step_ps": f"{TA_STEP * 1e12:.4f}", "target_ghz": f"{target:.6f}"}
+        errors = model_errors(bench.run(binary, arguments), pump + 1, cycles)
+        start += wanted - errors[0]
+    if abs(errors[0] - wanted) > 0.5e-12:
+        raise measure.MeasureError(f"the model starts {errors[0] * 1e12:.2f} ps late, not {wanted * 1e12:.2f} ps")
+    return errors, vstart
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -975,7 +1062,20 @@ def transistor_chain(setup, folder):
             "ta_step_ps": ta["step"] * 1e12, "ta_start_ps": ta["start"] * 1e12, "ta_end_ps": ta["end"] * 1e12,
             "charge_sign_share": min(bypass["agreeing"], ta["agreeing"]),
             "power_mw": run["supply"] * vdd * 1e3, "preset_wait_cycles": pump_write(schedule) - 2,
-            "transistor_cpu_s": cpu}
+            "transistor_cpu_s": cpu, "errors": run["errors"], "pump_write": pump_write(schedule)}
+
+
+def settling_side(setup, folder):
+    """The settling chain, then the model fit and harness for the agreement.
+
+    A fault in the model's part leaves step_error_pct unmeasured and is
+    reported, but does not stop the transistor chain beside it.
+    """
+    figures = settling_chain(setup, folder / "settling")
+    try:
+        return figures, fit_model(folder / "model")
+    except Exception as error:  # noqa: BLE001
+        return figures, error
 
 
 def parallel(calls):
@@ -1041,15 +1141,29 @@ def main():
     # the two chains
     setup = {"head": head, "vdd": vdd, "band": band, "vlock": vlock, "gain": gain, "fit": near, "bias": bias,
              "filter": values, "step": step, "sink": sink}
-    settling, transistor = parallel([(settling_chain, setup, folder / "settling"),
-                                     (transistor_chain, setup, folder / "transistor")])
+    (settling, model), transistor = parallel([(settling_side, setup, folder),
+                                              (transistor_chain, setup, folder / "transistor")])
+    errors, pump = transistor.pop("errors"), transistor.pop("pump_write")
     figures = settling | transistor
 
     figures["locked"] = int(figures["settling_locked"] and figures["count_ok"] and figures["correction_ok"]
                             and abs(figures["ring_offset_pct"]) <= RING_AGREEMENT * 100)
     figures |= {"band": band, "vctrl_preset_v": vlock, "kvco_ghz_per_v": gain / 1e9, "vctrl_sink_na": sink * 1e9,
                 "icp_up_ua": currents["up"] * 1e6, "icp_dn_ua": currents["dn"] * 1e6,
-                "cpu_s": sum(cpu) + figures["settling_cpu_s"] + figures["transistor_cpu_s"]}
+                "spice_cpu_s": sum(cpu) + figures["settling_cpu_s"] + figures["transistor_cpu_s"]}
+
+    # agreement
+    try:
+        if isinstance(model, Exception):
+            raise model
+        bench, fit, binary = model
+        model_sequence, figures["model_vctrl_v"] = model_step(bench, binary, fit, band, pump, errors[0])
+        figures |= agreement(errors, model_sequence)
+    except Exception as error:  # noqa: BLE001
+        print(f"loop.py: step_error_pct not measured: {type(error).__name__}: {error}", file=sys.stderr)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

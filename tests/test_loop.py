@@ -2,6 +2,8 @@
 # test_loop.py    known answers for the loop bench's own arithmetic
 # ------------------------------------------------------------------------------
 import importlib.util
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -517,3 +519,80 @@ def test_bias_table_without_bias_nodes_fails():
 def test_missing_bias_table_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no waveform file"):
         loop.last_values(tmp_path / "bias_point.txt", loop.BIAS_NODES)
+
+
+# agreement with the model
+
+def test_model_lock_point_on_its_table():
+    points, row = [0.2, 0.3, 0.4], [5.9, 6.2, 6.6]
+    assert loop.model_lock_point(points, row, 6.25) == pytest.approx(0.3125)
+    assert loop.model_lock_point(points, row, 6.0) == pytest.approx(0.2 + 0.1 / 3)
+    with pytest.raises(measure.MeasureError):
+        loop.model_lock_point(points, row, 7.0)
+
+
+def test_model_errors_from_the_harness_output():
+    errors = loop.model_errors((CASES / "model_step.txt").read_text(), 16, 20)
+    assert errors[0] == pytest.approx(25e-12, abs=0.5e-12)
+    assert errors[7] > 0 > errors[8]
+    # the reference moves 20 ps later at compared edge 8
+    assert errors[8] - (2 * errors[7] - errors[6]) == pytest.approx(-20e-12, abs=1.5e-12)
+
+
+def test_model_errors_short_of_the_run_fail():
+    with pytest.raises(measure.MeasureError):
+        loop.model_errors((CASES / "model_step_short.txt").read_text(), 16, 20)
+    with pytest.raises(measure.MeasureError):
+        loop.model_errors((CASES / "model_step.txt").read_text(), 16, 40)
+    with pytest.raises(measure.MeasureError):
+        loop.model_errors("", 16, 20)
+
+
+def test_step_error_is_the_largest_difference_over_the_step():
+    transistor = np.array([25.0, 20.0, 15.0, 10.0, 8.0]) * 1e-12
+    model = np.array([25.0, 21.0, 12.5, 10.0, 30.0]) * 1e-12
+    assert loop.step_error(transistor, model, 0, 4, 25e-12) == pytest.approx(0.1)
+    assert loop.step_error(model, transistor, 0, 4, -25e-12) == pytest.approx(0.1)
+    assert loop.step_error(transistor, model, 1, 4, 20e-12) == pytest.approx(1.1)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error(transistor, model[:3], 0, 4, 25e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error(transistor, model, 0, 4, 0.0)
+
+
+def test_agreement_takes_the_worse_step_either_way():
+    transistor, _ = stepped_run()
+    bypass_off = transistor.copy()
+    bypass_off[2] += 5e-12
+    ta_off = transistor.copy()
+    ta_off[loop.BYPASS_CYCLES + 3] -= 5e-12
+    first = loop.agreement(transistor, bypass_off)
+    assert first["step_error_bypass_pct"] == pytest.approx(20.0)
+    assert first["step_error_ta_pct"] == pytest.approx(0.0)
+    assert first["step_error_pct"] == pytest.approx(20.0)
+    second = loop.agreement(transistor, ta_off)
+    assert second["step_error_ta_pct"] == pytest.approx(25.0)
+    assert second["step_error_pct"] == pytest.approx(25.0)
+
+
+def test_step_harness_starts_where_asked(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed, so the step harness cannot be built")
+    sources = [str(loop.ROOT / "model" / f"{block}.sv") for block in
+               ("ref_source", "ta_model", "pfd_model", "pump_model", "lf_model", "ring_model", "divider_model",
+                "lockdet_model", "duty_model", "snepll_model")]
+    built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                                 "--build-jobs", "1", "--top-module", "model_step", f"-I{CASES}",
+                                 f"-I{loop.ROOT / 'model'}", "--Mdir", str(tmp_path), "-o", "model_step"]
+                                + sources + [str(loop.ROOT / "rtl" / "snepll_ctrl.sv"), str(loop.HARNESS)],
+                                capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    # band 3 of the typed fit reaches 6.25 GHz at 0.302456 V
+    arguments = ["+band=3", "+pump=15", "+bypass=7", "+cycles=20", "+vstart=0.302456", "+start_ps=-18",
+                 "+step_ps=15", "+target_ghz=6.25"]
+    done = subprocess.run([str(tmp_path / "model_step")] + arguments, capture_output=True, text=True)
+    assert done.returncode == 0
+    errors = loop.model_errors(done.stdout, 16, 20)
+    assert errors[0] == pytest.approx(-18e-12, abs=1e-12)
+    assert errors[8] - (2 * errors[7] - errors[6]) == pytest.approx(15e-12, abs=1.5e-12)
+    assert abs(errors[-1]) < abs(errors[8])
