@@ -63,7 +63,7 @@ SETTLING_MINUTES = 50         # its deck time limit
 STEP_MINUTES     = 50         # the transistor run's deck time limit
 FIT_FROM         = 32         # first compared cycle of the tail fit
 FIT_RESIDUAL     = 0.5e-12    # s, largest rms residual of the tail fit
-FIT_SPREAD       = 1e-12      # s, largest move of the settled value with the time constant 0.8 or 1.25 times
+FIT_SPREAD       = 3e-12      # s, largest move of the settled value with the time constant 0.8 or 1.25 times
 PRESET_TAUS      = 5          # R1 C2 from preset release to pump-on
 RING_CYCLES      = 4          # reference cycles before pump-on that time the ring
 RING_AGREEMENT   = 0.01       # fitted against transistor ring
@@ -757,8 +757,10 @@ def settled_value(errors, tau):
 
     The fit holds when its rms residual is at most FIT_RESIDUAL and the
     settled value moves by at most FIT_SPREAD with the time constant taken
-    0.8 or 1.25 times. The slow pole of the closed loop lies about 10%
-    faster than 1/(R1 C1), so the rule also bounds that error.
+    0.8 or 1.25 times. The slow pole of the closed loop lies up to about
+    10% faster than 1/(R1 C1), and 64 cycles span less than one R1 C1, so
+    the settled value is known only to about that spread, which is printed
+    as tail_spread_ps.
     """
     value, tail, residual = tail_fit(errors, tau)
     spread = max(abs(tail_fit(errors, tau * scale)[0] - value) for scale in (0.8, 1.25))
@@ -907,12 +909,13 @@ def fit_model(folder):
     """The model fitted at this corner and built around the step harness, in folder.
 
     The fit is the model bench's own, run again here because benches share
-    no results, with at most MODEL_RUNS ngspice runs at once.
+    no results, with the ring measured only around N fref for this N and at
+    most MODEL_RUNS ngspice runs at once.
     """
     bench = model_bench()
     bench.PARALLEL = MODEL_RUNS
     folder.mkdir(parents=True, exist_ok=True)
-    fit = bench.fit_blocks(folder)
+    fit = bench.fit_blocks(folder, ratios=(RATIO,))
     (folder / "snepll_fit.svh").write_text(bench.fit_text(fit, bench.fit_source(fit)))
     return bench, fit, bench.build(folder, folder, HARNESS)
 

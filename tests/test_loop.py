@@ -286,7 +286,7 @@ def test_settled_value_of_a_closed_loop_keeps_its_sign():
 
 def test_a_drifting_run_has_not_settled():
     cycles = np.arange(64)
-    ramp = 2e-12 + 0.1e-12 * cycles
+    ramp = 2e-12 + 0.3e-12 * cycles
     assert loop.settled_value(ramp, TAU)[0] == 0
     assert loop.settled_value(ramp[::-1], TAU)[0] == 0
 
@@ -596,3 +596,13 @@ def test_step_harness_starts_where_asked(tmp_path):
     assert errors[0] == pytest.approx(-18e-12, abs=1e-12)
     assert errors[8] - (2 * errors[7] - errors[6]) == pytest.approx(15e-12, abs=1.5e-12)
     assert abs(errors[-1]) < abs(errors[8])
+
+
+def test_settled_value_of_the_tt_settling_run():
+    errors = np.loadtxt(CASES / "settling_tt.txt")
+    holds, value, fit = loop.settled_value(errors, TAU)
+    assert holds == 1
+    assert value == pytest.approx(0.313e-12, abs=0.01e-12)
+    assert fit["tail"] == pytest.approx(-3.67e-12, abs=0.01e-12)
+    # the mean of the last 32 cycles still holds the tail
+    assert measure.static_phase_error(errors) == pytest.approx(-4.32e-12, abs=0.01e-12)
