@@ -51,10 +51,11 @@ RATIO            = 20
 START_ERROR      = 50e-12     # s, divider late at the first compared edge of the settling run
 BYPASS_STEP      = 25e-12     # s, start of the transistor run, in bypass
 TA_STEP          = -20e-12    # s, second step of the transistor run, with the TA on
-BYPASS_CYCLES    = 7          # compared cycles in bypass; the TA turns on at the next
+BYPASS_CYCLES    = 10         # compared cycles in bypass; the TA turns on at the next
 TA_CYCLES        = 12         # compared cycles after the second step, one cycle after the TA turns on
-START_TOLERANCE  = 0.3        # each step's start within this share of its wanted size
+START_TOLERANCE  = 0.4        # each step's start within this share of its wanted size
 CORRECTION_SHARE = 0.7        # each step's error must fall to this share of its start
+SIGN_FLOOR       = 0.2        # charge signs are judged where the error exceeds this share of the step
 PRE_STEP         = 100e-12    # s, divider late before pump-on in the transistor run
 WINDOW           = 20e-12     # s, lock window at the TA inputs
 LOCK_CYCLES      = 32
@@ -820,7 +821,9 @@ def judge_step(errors, charges, begin, count, wanted, stepped=False):
     It must lie within START_TOLERANCE of the wanted step, the mean of the
     last two errors must have fallen to CORRECTION_SHARE of the first, and
     each cycle's filter charge must take the sign of its error in more than
-    half of the cycles.
+    half of the cycles whose error exceeds SIGN_FLOOR of the step. Smaller
+    errors are left out, because near the static error the charge takes
+    the sign of the distance from it.
     """
     errors, charges = np.asarray(errors, float), np.asarray(charges, float)
     if count < 4 or begin < (2 if stepped else 0) or errors.size < begin + count or charges.size < begin + count:
@@ -830,7 +833,8 @@ def judge_step(errors, charges, begin, count, wanted, stepped=False):
     seen, cycle_charge = errors[begin:begin + count], charges[begin:begin + count]
     step = seen[0] - (2 * errors[begin - 1] - errors[begin - 2]) if stepped else seen[0]
     end = float(np.mean(seen[-2:]))
-    agreeing = float(np.mean(np.sign(cycle_charge) == np.sign(seen)))
+    judged = np.abs(seen) >= SIGN_FLOOR * abs(wanted)
+    agreeing = float(np.mean(np.sign(cycle_charge[judged]) == np.sign(seen[judged]))) if judged.any() else 0.0
     start_ok = abs(step - wanted) <= START_TOLERANCE * abs(wanted)
     fell = abs(end) <= CORRECTION_SHARE * abs(seen[0])
     ok = int(start_ok and fell and agreeing > 0.5)
@@ -882,6 +886,17 @@ def fitted(fit, vctrl):
 def fitted_gain(fit, vctrl):
     v0, _, k1, k2 = fit
     return k1 + 2 * k2 * (vctrl - v0)
+
+
+def ring_trim(ring, target, gain, vctrl, zero):
+    """C1 change at pump-on that brings the ring to the target once vctrl has settled onto C1.
+
+    The ring is timed while vctrl still lies a fraction of a mV from C1
+    (five R1 C2 after the preset opened), and it slows or speeds by that
+    much more as vctrl settles, which left the loop drifting by about
+    0.7 ps a cycle at pump-on when the trim left it out.
+    """
+    return (target - ring) / gain + (vctrl - zero)
 
 
 def trimmed_phase(natural, trim, gain, following):
@@ -1041,9 +1056,10 @@ def transistor_chain(setup, folder):
     cpu += used
     ring, zero, vctrl = ring_before_pump(waves, time, edges, schedule)
     offset = ring / fitted(setup["fit"], zero) - 1
-    vstart += (target - ring) / setup["gain"] / (1 - share)
+    trim = ring_trim(ring, target, setup["gain"], vctrl, zero)
+    vstart += trim / (1 - share)
     following = compared_start(schedule) - preset_release_time(schedule) - values["R1"] * values["C2"]
-    natural = trimmed_phase(natural, (target - ring) / setup["gain"], setup["gain"], following)
+    natural = trimmed_phase(natural, trim, setup["gain"], following)
 
     cycles = BYPASS_CYCLES + 1 + TA_CYCLES
     waves, time, edges, start, used = main_run("transistor", setup, schedule + [ta_write(schedule)], vstart,

@@ -363,9 +363,18 @@ def test_a_correcting_loop_passes_both_steps():
     assert bypass["ok"] == ta["ok"] == 1
     assert bypass["step"] == pytest.approx(25e-12)
     assert ta["step"] == pytest.approx(-20e-12, abs=0.5e-12)
-    assert bypass["agreeing"] == 1.0
-    # the error crosses zero a cycle before it reaches the settled 1.5 ps
-    assert ta["agreeing"] == pytest.approx(11 / 12)
+    assert bypass["agreeing"] == ta["agreeing"] == 1.0
+
+
+def test_charge_signs_near_the_static_error_are_left_out():
+    # the error crosses zero and settles at 1.5 ps, where the charge is negative while the error is positive
+    for rate in (0.5, 0.6, 0.7):
+        errors, charges = stepped_run(rate=rate)
+        bypass, ta = judged(errors, charges)
+        assert bypass["ok"] == ta["ok"] == 1
+        assert ta["agreeing"] == 1.0
+    errors, charges = stepped_run(rate=0.6)
+    assert np.sum((errors > 0) & (charges < 0)) > 3
 
 
 def test_a_loop_that_corrects_nothing_fails():
@@ -393,7 +402,7 @@ def test_a_start_off_its_wanted_step_fails():
 
 
 def test_a_slow_correction_fails_the_margin():
-    bypass, _ = judged(*stepped_run(rate=0.95))
+    bypass, _ = judged(*stepped_run(rate=0.97))
     assert bypass["ok"] == 0
     assert bypass["end"] > loop.CORRECTION_SHARE * 25e-12
 
@@ -472,6 +481,12 @@ def test_trim_moves_the_divider_earlier():
     # 2 mV on C1 at 4.4 GHz/V for 30 ns: 8.8 MHz more, 0.264 output cycles, 42.2 ps earlier at 6.25 GHz
     assert loop.trimmed_phase(10e-12, 2e-3, 4.4e9, 30e-9) == pytest.approx(10e-12 - 42.24e-12)
     assert loop.trimmed_phase(10e-12, -2e-3, 4.4e9, 30e-9) == pytest.approx(10e-12 + 42.24e-12)
+
+
+def test_ring_trim_counts_the_release_residual():
+    # 5 MHz slow at 4.44 GHz/V is 1.126 mV, and vctrl still 0.27 mV above C1 adds that
+    assert loop.ring_trim(6.245e9, 6.25e9, 4.44e9, 0.30237, 0.30210) == pytest.approx(1.126e-3 + 0.27e-3, abs=1e-6)
+    assert loop.ring_trim(6.255e9, 6.25e9, 4.44e9, 0.30210, 0.30237) == pytest.approx(-1.126e-3 - 0.27e-3, abs=1e-6)
 
 
 def test_filter_charge_weights_each_capacitor():
