@@ -902,9 +902,11 @@ def ring_trim(ring, target, gain, vctrl, zero):
 def trimmed_phase(natural, trim, gain, following):
     """Divider error at the first compared edge once C1 at pump-on moves by trim.
 
-    vctrl follows C1 from about one R1 C2 after the release, so the ring runs
-    faster by gain x trim for the following time, and the divider comes that
-    many output cycles earlier.
+    The ring runs faster by gain x trim for the following time, and the
+    divider comes that many output cycles earlier. Two transistor runs at tt
+    put the divider's move within 2% of the whole time from the preset's
+    release, while counting from one R1 C2 later, where vctrl's own step
+    response would have it, left the start 7 ps short of 25 ps.
     """
     return natural - following * gain * trim / (RATIO * FREF)
 
@@ -1004,8 +1006,8 @@ def settling_chain(setup, folder):
     onto C1 and the ring starts at the lock frequency: opened at pump-on, it
     kicks the ring about 3% fast. The phase run up to pump-on reads C1 there,
     and the filter is linear, so the trim moves C1 at pump-on by exactly its
-    error, and the divider's phase by the ring's frequency change since
-    vctrl followed C1. The start error is then set by the fitted ring's
+    error, and the divider's phase by the ring's frequency change since the
+    preset's release. The start error is then set by the fitted ring's
     initial phase, not by moving the reference, so every edge before pump-on
     already holds the start's relation and the PFD pairs the edges as it
     will in lock.
@@ -1020,7 +1022,7 @@ def settling_chain(setup, folder):
     trim = vlock - von
     vstart += trim / (1 - share)
     vfirst = measure.level_at(time, measure.vector(waves, PROBES["settling"]["vctrl"]), first + natural) + trim
-    following = first - preset_release_time(schedule) - values["R1"] * values["C2"]
+    following = first - preset_release_time(schedule)
     natural = trimmed_phase(natural, trim, fitted_gain(setup["fit"], vfirst), following)
     rate = fitted(setup["fit"], vfirst)
     waves, time, edges, start, used = main_run("settling", setup, schedule, vstart, (),
@@ -1044,7 +1046,7 @@ def transistor_chain(setup, folder):
     ring. The phase run times the transistor ring over the cycles before
     pump-on, where vctrl has settled onto C1, and moves the C1 start by the
     frequency error over the gain, and the divider's phase by that
-    frequency change over the time since vctrl followed C1. The run itself
+    frequency change over the time since the preset's release. The run itself
     starts BYPASS_STEP from lock in bypass with four pump legs, turns the
     TA on with one leg after BYPASS_CYCLES, and one cycle later steps the
     reference by TA_STEP, inside the TA's linear range.
@@ -1058,7 +1060,7 @@ def transistor_chain(setup, folder):
     offset = ring / fitted(setup["fit"], zero) - 1
     trim = ring_trim(ring, target, setup["gain"], vctrl, zero)
     vstart += trim / (1 - share)
-    following = compared_start(schedule) - preset_release_time(schedule) - values["R1"] * values["C2"]
+    following = compared_start(schedule) - preset_release_time(schedule)
     natural = trimmed_phase(natural, trim, setup["gain"], following)
 
     cycles = BYPASS_CYCLES + 1 + TA_CYCLES
