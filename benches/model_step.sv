@@ -23,7 +23,7 @@ module model_step;
     logic [2:0] band;
     logic [3:0] div_n;
     logic [4:0] trim;
-    logic       ta_en, cp_hi, preset_en, pump_en, cmp_clk, cmp_swap, lock;
+    logic       ta_en, cp_hi, preset_en, pump_en, cmp_clk, cmp_swap, lock, track_hold;
     logic       ref_clk, div_clk, lock_sample, cmp_out;
     real        vctrl, freq_ghz, ring_scale = 1.0;
 
