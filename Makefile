@@ -19,14 +19,16 @@ all: netlist cosim
 # Build
 # ------------------------------------------------------------------------------
 
-venv: $(PYTHON)
+# A stamp, because the environment's python is a link whose time is the
+# interpreter's own.
+venv: $(VENV)/installed
 
-$(PYTHON): requirements.txt
+$(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-netlist: $(PYTHON)
+netlist: $(VENV)/installed
 	$(PYTHON) tools/netlist.py $(LEAVES)
 
 cosim:

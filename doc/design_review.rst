@@ -21,7 +21,12 @@ The first landing (the whole loop on first-cut transistors at tt) was then
 read as a design review of its own, with loop gain, leakage and matching
 recomputed and short single-corner runs (FL-1 to FL-15). The second version
 of the plan, which adds the tracking path, was reviewed by reading with a
-linear and a cycle-by-cycle loop model (SV-1 to SV-4).
+linear and a cycle-by-cycle loop model (SV-1 to SV-4). The landing at
+which the loop first locked at tt, ss and ff was read as a review of its
+own, with short runs of 20 mismatch seeds on the pump, bias and lock
+detector and hand-written cases of the logic and the model (LC-1 to
+LC-15), and the third version of the plan was reviewed by reading
+(TV-1 to TV-5).
 
 2. Findings
 ===========
@@ -54,7 +59,9 @@ configuration.
      - blocking
      - Icp 80 uA in four legs, R1 2.2 kOhm, C1 100 pF, C2 3.5 pF (8.0 MHz,
        1.0 dB, 65 deg).
-     - pending: model bench (bandwidth and peaking rows in both TA modes)
+     - model bench (bandwidth and peaking rows in both TA modes) at tt, ss
+       and ff; the filter was kept at 2.2 kOhm, 100 pF and 3.5 pF, which
+       keeps every point inside 4 to 14 MHz
    * - DR-3
      - The lock detector sampled up OR dn 40 ps after the edge, inside the
        PFD reset pulse, so it never saw lock and the TA was never enabled.
@@ -63,8 +70,9 @@ configuration.
        plus a window of 40 ps (bypass) or 80 ps (TA), and locked needs the TA
        enabled and the lock output high.
      - lock monitor cases of the RTL test; the loop bench's settling run
-       holds the window at tt with the TA enabled and the lock output high,
-       and lock_typical is pending on its settling rule
+       holds the window with the TA enabled and the lock output high
+       (lock_typical, lock_corners); the logic bench's cold starts around the
+       model
    * - DR-4
      - The binary band search kept the band on one side of the target, so a
        quarter of targets fell outside the chosen band.
@@ -72,7 +80,9 @@ configuration.
      - Count the two neighbouring bands over 128 cycles and keep the nearer,
        with band_fail only past a threshold.
      - RTL testbench (cold start at N = 16, 20 and 22, and a target in the
-       gap nearer either band); the logic bench around the model is pending
+       gap nearer either band); logic bench cases around the model (cold
+       start at N = 16, 20 and 22, target midway, target at a range edge,
+       band_fail)
    * - DR-5
      - A majority of four straight and four swapped comparator decisions ties
        when the duty error is below the offset, leaving 2.1 to 2.3% error.
@@ -118,7 +128,8 @@ configuration.
        differs from the transistors by 11 to 23% of the step.
      - serious
      - The model carries the measured TA transfer curve.
-     - pending: model bench (agreement row)
+     - loop bench (agreement): the model fitted at the corner against the
+       transistor run, a bypass start and a TA step
    * - DR-12
      - With a strong-inversion beta multiplier Icp x R1 goes as
        1/(mobility x R) and moves by up to a factor of two at the crossings.
@@ -145,7 +156,7 @@ configuration.
        absolute temperature.
      - pump check: the weak-inversion core alone gave 0.73 to 1.39 of tt at
        the crossings; with the CTAT share of FL-3 it is 0.965 to 1.032.
-       Bandwidth at the crossings is pending on the model bench
+       Bandwidth at the crossings is pending (model_crossings)
    * - R2-3
      - A legal write of N while locked had no defined effect and could leave
        the loop unlocked with no band search.
@@ -162,7 +173,8 @@ configuration.
      - After the TA is enabled, apply a second phase step inside its linear
        range to both and report the larger error, each as a share of its own
        step.
-     - pending: model bench (agreement row)
+     - loop bench (agreement): a -20 ps step at the TA input once the TA is
+       on, and the larger share printed
    * - FL-1
      - At ss the idle pump legs and the open preset switch leak 467 nA into
        vctrl, worth 18.4 ps of static error at the TA input.
@@ -185,15 +197,19 @@ configuration.
      - serious
      - CTAT share in the bias, filter recomputed for a loop gain of about
        0.8, vctrl held near its calibrated point.
-     - pump check (Icp x R1 within 0.965 to 1.032 of tt); the filter is
-       not recomputed yet and the bandwidth rows are pending on the model
-       bench
+     - pump check (Icp x R1 within 0.965 to 1.032 of tt); model bench
+       (bandwidth and peaking at the lock points of N = 16, 20 and 22 and at
+       0.1 V either side of the window centre), which keeps every point
+       inside 4 to 14 MHz with the filter unchanged
    * - FL-4
      - A band chosen cold drifts 16% by 125 C, more than a band holds.
      - serious
      - Slow tracking path into a second starving input, frozen while lock
        is low.
-     - pending: track cell, band_hold row
+     - pending: the tracking leaf is drawn and checked (track_check) and
+       a ring variant with a tracking device holds a band in short runs
+       (snepll design failures, 10.2), but the ring's tracking input and
+       the band_hold row are not in the core yet (track, band_hold)
    * - FL-5
      - The lock window is 29.6 ps at the TA input at ss, wider than the
        20 ps row, and spreads 1.8 to 1 over corners.
@@ -293,7 +309,10 @@ configuration.
        36 ps at the input.
      - blocking
      - Unity gain at most 200 Hz or a slew limit below 20 nA.
-     - pending: track cell and logic bench
+     - logic bench's hold_midway case (5 us past lock, lock high, worst
+       error 9.4 ps) on the typed tt parameters; the slew limit of the
+       tracking leaf (2 nA into 80 pF) is printed by track_check; the path
+       is not in the core yet (track, track_bandwidth)
    * - SV-2
      - A bypass window of 20 ps at the input is narrower than the bypass
        static error at ss, so the TA is never enabled.
@@ -301,18 +320,198 @@ configuration.
      - One window at the PFD in both modes, coarse-lock timeout, fallback
        lock with its flag.
      - RTL testbench (coarse_fail and fallback cases); the window at the PFD
-       is pending with the lock detector repair
+       is pending with the lock detector repair; logic bench cases
+       bypass_error (38 ps, locks with the fallback flag) and coarse_fail
    * - SV-3
      - Through fallback the lock time reaches 4.26 us at ss.
      - serious
      - TA enabled at the wider window, fine-lock timeout of 192 cycles.
-     - pending: model bench (lock_time)
+     - model bench (lock_time, the worse of the normal and the fallback
+       path) at tt, ss and ff
    * - SV-4
      - During a reference loss the released tracking path runs to its end
        stop.
      - medium
      - The watchdog freezes the tracking path whenever lock is low.
-     - pending: sequencer and logic bench
+     - track_hold output of the logic, high whenever lock is low; RTL
+       testbench and the logic bench's reference stop cases (relock in the
+       same band without the preset); the tracking path itself is pending
+       (track)
+   * - LC-1
+     - The loop bench judged only the difference of the +25 and -25 ps
+       runs and the settling deck drew nothing from vctrl, so a 0.5 uA sink
+       on vctrl (about 21 ps at the TA input) still gave locked = 1.
+     - blocking (bench)
+     - The ring survey measures the current that the ring draws from
+       vctrl at the lock point, and the settling deck draws the same. The
+       settling run counts as locked only with its settled error inside the
+       window. The transistor chain is one run that starts 25 ps from lock
+       in bypass and steps -20 ps once the TA is on. Each step must start
+       within 40% of its size and fall to 0.7 of its start, and the filter
+       charge must take the error's sign in more than half the cycles whose
+       error exceeds a fifth of the step.
+     - loop bench tests (a loop that corrects nothing, a 0.5 uA vctrl
+       sink through ngspice, a swapped charge sign and starts a factor of two
+       off all fail) and the loop bench (lock_typical, lock_corners)
+   * - LC-2
+     - The settling rule leaves an R1 C1 tail of about 1.5 ps in spe_ps at
+       tt and ss.
+     - medium (bench)
+     - spe_ps is the settled value of a fit of the R1 C1 tail, with
+       its known time constant, to compared cycles 32 to 63. The fit must
+       leave at most 0.5 ps rms and move by at most 3 ps with the time
+       constant taken 0.8 or 1.25 times.
+     - tail-fit tests with a known answer, the tt settling run kept as
+       a test case, and spe_loop at tt, ss and ff
+   * - LC-3
+     - Pump up/down mismatch is 21.5% sigma at tt with 10 mV a device,
+       8.8 to 10.6 ps at the TA input for the worst of 20 seeds.
+     - blocking for margin
+     - Mirrors at gm/Id near 10 with eight or more instances a device,
+       sigma of 7% or less over the service range.
+     - pending: pump repair and detector bench (spe_mismatch, 20 seeds)
+   * - LC-4
+     - The lock window scatters from 12.7 to 23.4 ps at the TA input over
+       20 seeds, because its ramp mirror is one instance each and its ramp
+       capacitor is a MOS gate.
+     - serious
+     - Multi-instance mirror at low gm/Id and an ideal capacitor scaled by
+       cscale for the ramp (see TV-1).
+     - pending: lock detector repair and detector bench (window per seed)
+   * - LC-5
+     - The bias output devices are single instances, so the pump current
+       scatters 14%, and the bandwidth leaves 4 to 14 MHz at the seed
+       extremes.
+     - serious
+     - Split the bias outputs, and print bandwidth and peaking at the pump
+       current's seed extremes.
+     - model bench at tt, ss and ff: the filter kept, every point inside
+       4 to 14 MHz (worst 5.14 MHz at ss); the split bias outputs and the
+       seed extremes are pending (model_seed_extremes)
+   * - LC-6
+     - The ring's starving replica is one noise source common to the three
+       stages, about 1 ps of the 1.8 ps ring share at ss.
+     - serious
+     - The budget takes the replica as one common source through its
+       measured sensitivities.
+     - pending: noise budget bench (jitter)
+   * - LC-7
+     - The model's lock detector sampled only with up and dn both high and
+       its pump gave full current at any vctrl, so a stopped divider left
+       lock high with vctrl above the supply.
+     - serious
+     - The model's detector samples up OR dn after its first rise, the
+       reset delay and the window, as the cell does, and the pump currents
+       and the leakage are tables against vctrl that fall to zero at the
+       rails.
+     - model tests (a stopped divider clears lock, the detector read on
+       each side of its window) and the logic bench's divider_stop case
+       (lock falls at the fifth reference edge, vctrl 0.339 to 0.6995 V)
+   * - LC-8
+     - A reference loss dumped a full down pulse until 8 divider edges and
+       the synchroniser stopped the pump.
+     - serious
+     - The watchdog stops the pump at the third divider edge without a
+       reference edge, without waiting for the reference domain.
+     - RTL testbench (margin at lock and in the search, latency, the
+       loop bench's manual runs) and the logic bench's reference_stop_ta
+       and reference_stop_bypass cases (ring moves 0.19% and 0.76%)
+   * - LC-9
+     - One passing disturbance left the loop in bypass for good.
+     - serious
+     - After 1024 cycles locked in bypass following a fallback caused by
+       losses, the TA is retried up to three times once the trim is done.
+       The count of losses clears after 4096 cycles locked in TA mode.
+     - RTL testbench retry tests and the logic bench's retry and
+       retry_refused cases (TA back 2.18 us after the disturbance)
+   * - LC-10
+     - The model's lock time could not tell a fallback lock from a normal
+       one.
+     - serious
+     - A normal-path lock counts only with ta_en high and fallback,
+       coarse_fail and band_fail clear, a fallback-path lock only with
+       fallback set, and lock_time_us is the worse of the two.
+     - model bench lock-path tests and lock_time at tt, ss and ff
+   * - LC-11
+     - The RTL testbench closes no loop, so every lock, loss and fallback
+       check passes whether or not the loop could lock.
+     - serious
+     - The logic bench runs twenty named cases on the model testbed,
+       with the loops closed around the model.
+     - logic bench (logic_bench, logic_cases) and its planted fault
+   * - LC-12
+     - At the measured costs CI would take about 65,000 CPU-s, over its
+       120-minute limit.
+     - serious
+     - A CPU budget for every bench. The model bench fits only the
+       bands in use. The loop bench has one settling phase run, 64 settling
+       cycles with the tail fitted, and one transistor step run.
+     - README CPU table and CI's wall time; the loop bench is still
+       over its budget (loop_cost)
+   * - LC-13
+     - The crossing runs left out most corners of the operating box.
+     - serious
+     - The eight extremes plus the passives against the transistors for the
+       short block benches and the model's bandwidth and peaking.
+     - pending: make crossings
+   * - LC-14
+     - ref_lost and the Gray count crossed clock domains from combinational
+       logic, and outputs were unknown while reset was held with the
+       reference running.
+     - medium
+     - The Gray count is launched from flops, the loss crosses with a
+       handshake, and every output is held at its reset value from rst_n
+       alone.
+     - logic bench's Icarus reset test (reset held from time zero,
+       every output checked at every reference edge, no unknowns)
+   * - LC-15
+     - A stale TA gain in pfd_check, no stop-time check in read_run, one file
+       name for three settling runs, and missing tests of level_at, a
+       garbled cycle count, a correction in which nothing corrects and the
+       sign of the static error.
+     - minor
+     - read_run checks that a run reached its stop time, the settling
+       runs write their own files and static_phase_error keeps its sign. The
+       typed TA gain of pfd_check is left as it was.
+     - measure and loop bench tests (level_at, a garbled cycle count,
+       a correction that corrects nothing, the sign of the static error)
+   * - TV-1
+     - A ramp current that follows the bias into a capacitor that follows
+       cscale spreads the lock window 2.25 to 1 between ss and ff.
+     - serious
+     - Ramp current from a capacitor switched at the reference, 12 to 20 ps
+       at the input for every corner and seed.
+     - pending: lock detector repair and detector bench
+   * - TV-2
+     - Lock dropped during a TA retry, and a trim keyed to lock would search
+       again on the live clock.
+     - serious
+     - Lock and the fallback flag stay high through a retry, a failed
+       retry returns to bypass by its own exit, only a fallback caused by
+       losses is retried, and the trim runs once.
+     - logic bench's retry case (lock high throughout, trim code
+       unchanged) and retry_refused
+   * - TV-3
+     - A 4-edge watchdog still dumps 3 to 5 divider periods of down current.
+     - serious
+     - Three divider edges, with the pump stopped at the count without
+       waiting for the reference domain.
+     - logic bench's reference_stop cases (ring 0.19% in TA mode, 0.76%
+       in bypass) and the RTL testbench
+   * - TV-4
+     - The CI budgets did not fit (about 58,000 CPU-s).
+     - serious
+     - Budgets re-made from measured costs. The settling tail is
+       fitted, and one transistor run carries both steps.
+     - README CPU table and CI's wall time; the loop bench is still
+       over its budget (loop_cost)
+   * - TV-5
+     - Mirrors at gm/Id of 6 to 8 need more headroom than the window edge
+       leaves at ss.
+     - serious
+     - The pump is specified over the service range (window centre plus or
+       minus 0.1 V) with gm/Id near 10.
+     - pending: pump repair and detector bench
 
 3. Checked and found sound
 ==========================
