@@ -128,8 +128,8 @@ configuration.
        differs from the transistors by 11 to 23% of the step.
      - serious
      - The model carries the measured TA transfer curve.
-     - loop bench (agreement): the model fitted at the corner against the
-       transistor run, a bypass start and a TA step
+     - pending (agreement): the comparison of 7.18 gave 21.4% at tt and
+       46.7% at ss
    * - DR-12
      - With a strong-inversion beta multiplier Icp x R1 goes as
        1/(mobility x R) and moves by up to a factor of two at the crossings.
@@ -173,8 +173,8 @@ configuration.
      - After the TA is enabled, apply a second phase step inside its linear
        range to both and report the larger error, each as a share of its own
        step.
-     - loop bench (agreement): a -20 ps step at the TA input once the TA is
-       on, and the larger share printed
+     - pending (agreement): the one-run form of 7.18 stepped -20 ps once
+       the TA was on and printed the larger share
    * - FL-1
      - At ss the idle pump legs and the open preset switch leak 467 nA into
        vctrl, worth 18.4 ps of static error at the TA input.
@@ -342,27 +342,19 @@ configuration.
        runs and the settling deck drew nothing from vctrl, so a 0.5 uA sink
        on vctrl (about 21 ps at the TA input) still gave locked = 1.
      - blocking (bench)
-     - The ring survey measures the current that the ring draws from
-       vctrl at the lock point, and the settling deck draws the same. The
-       settling run counts as locked only with its settled error inside the
-       window. The transistor chain is one run that starts 25 ps from lock
-       in bypass and steps -20 ps once the TA is on. Each step must start
-       within 40% of its size and fall to 0.7 of its start, and the filter
-       charge must take the error's sign in more than half the cycles whose
-       error exceeds a fifth of the step.
-     - loop bench tests (a loop that corrects nothing, a 0.5 uA vctrl
-       sink through ngspice, a swapped charge sign and starts a factor of two
-       off all fail) and the loop bench (lock_typical, lock_corners)
+     - Planned: draw the ring's measured vctrl current in the settling
+       deck, and judge each step's start and its correction with margin.
+       A one-run form that did so missed at ss (snepll design failures,
+       7.18).
+     - pending (loop_judgement); the landed two-run form still judges
+       the difference of the +25 and -25 ps runs
    * - LC-2
      - The settling rule leaves an R1 C1 tail of about 1.5 ps in spe_ps at
        tt and ss.
      - medium (bench)
-     - spe_ps is the settled value of a fit of the R1 C1 tail, with
-       its known time constant, to compared cycles 32 to 63. The fit must
-       leave at most 0.5 ps rms and move by at most 3 ps with the time
-       constant taken 0.8 or 1.25 times.
-     - tail-fit tests with a known answer, the tt settling run kept as
-       a test case, and spe_loop at tt, ss and ff
+     - Planned: a fit of the R1 C1 tail with its known time constant,
+       tried in the one-run form of 7.18.
+     - pending (loop_tail)
    * - LC-3
      - Pump up/down mismatch is 21.5% sigma at tt with 10 mV a device,
        8.8 to 10.6 ps at the TA input for the worst of 20 seeds.
@@ -444,8 +436,7 @@ configuration.
        120-minute limit.
      - serious
      - A CPU budget for every bench. The model bench fits only the
-       bands in use. The loop bench has one settling phase run, 64 settling
-       cycles with the tail fitted, and one transistor step run.
+       bands in use and stays under 1,000 CPU-s a corner.
      - README CPU table and CI's wall time; the loop bench is still
        over its budget (loop_cost)
    * - LC-13
@@ -470,11 +461,9 @@ configuration.
        garbled cycle count, a correction in which nothing corrects and the
        sign of the static error.
      - minor
-     - read_run checks that a run reached its stop time, the settling
-       runs write their own files and static_phase_error keeps its sign. The
-       typed TA gain of pfd_check is left as it was.
-     - measure and loop bench tests (level_at, a garbled cycle count,
-       a correction that corrects nothing, the sign of the static error)
+     - Planned with the one-run form of 7.18 (stop-time check, own
+       file names, a signed static error and their tests).
+     - pending (loop_bench_checks)
    * - TV-1
      - A ramp current that follows the bias into a capacitor that follows
        cscale spreads the lock window 2.25 to 1 between ss and ff.
@@ -501,8 +490,8 @@ configuration.
    * - TV-4
      - The CI budgets did not fit (about 58,000 CPU-s).
      - serious
-     - Budgets re-made from measured costs. The settling tail is
-       fitted, and one transistor run carries both steps.
+     - Budgets re-made from measured costs. The cuts of the loop bench
+       wait for the one-run form of 7.18.
      - README CPU table and CI's wall time; the loop bench is still
        over its budget (loop_cost)
    * - TV-5

@@ -461,6 +461,39 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    chain stays shorter than the transistor chain, so the bench's wall time
    does not grow.
 
+7.18 One transistor run with two steps missed at ss
+   A cheaper form of the loop bench was built and run once at tt, ss and
+   ff in a clean-clone run of CI. It drew the ring's measured vctrl current
+   (0.157 nA at tt, 0.397 nA at ss) in the settling deck, fitted the R1 C1
+   tail of a 64-cycle settling run for spe_ps, and replaced the +25 and
+   -25 ps pair by one transistor run: a 25 ps start in bypass for ten
+   compared cycles, then a -20 ps step once the TA was on. Each step had to
+   start within 40% of its size, fall to 0.7 of its first error, and the
+   filter charge had to take the error's sign in most cycles. At tt every
+   figure held (spe_ps 0.37 ps settled, bypass start 24.3 ps, TA step
+   -15.1 ps, 5,286 CPU-s). At ss the bypass error fell only from 30.4 to
+   22.2 ps in ten cycles (0.73 of its start), and the TA step's first error
+   was -4.0 ps on a line still falling from the bypass start, so its end of
+   -5.9 ps could not fall to 0.7 of it. locked was 0, which would have lost
+   lock_corners. The pump reaches full charge only about two cycles after
+   pump_en, and the ss loop is slower, so ten bypass cycles are too few
+   there, and the TA step must be judged against the trajectory before it.
+   The two-run form was restored, and the one-run form waits for those two
+   changes and a run at every corner. Its model comparison gave 21.4% at
+   tt and 46.7% at ss, because the model's pump has no start-up after
+   pump_en, which sets the bypass share.
+
+7.19 Step starts moved by the preset release
+   The same work found why the step runs start away from their wanted
+   +/-25 ps (+12, +8 and +24 ps at tt, ss and ff). The first reference move
+   at edge 3 also moves the falling edge that releases the preset, by a
+   quarter of the shift, while the ring still runs about 3.5% fast, so the
+   divider moves by about 13 ps at tt. The C1 trim also timed the ring
+   while vctrl was 0.27 mV above C1. Both starts share the offset, which
+   cancels in their difference, so the two-run form was left as it is; the
+   cure (moving the reference from edge 4 and adding the residual to the
+   trim) belongs to the one-run form of 7.18.
+
 8. Model
 ========
 
