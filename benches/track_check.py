@@ -12,6 +12,7 @@ from string import Template
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tools import ngspice  # noqa: E402
+from tuning import MeasureError, read_columns  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "track_check.sp"
 PRESET_DECK = Path(__file__).resolve().parent / "track_preset.sp"
@@ -28,10 +29,6 @@ PRESET_START = 20e-9      # s, preset edge
 PRESET_STOP  = 3e-6       # s
 PRESET_STEP  = 1e-9       # s
 SETTLED      = 0.002      # V from vref
-
-
-class MeasureError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -62,26 +59,6 @@ def read_sweeps(path, count):
     if len(blocks) != count or any(len(b) < 3 for b in blocks):
         raise MeasureError(f"{path.name} holds {len(blocks)} sweeps, not {count}")
     return blocks
-
-
-def read_columns(path, count):
-    if not path.exists():
-        raise MeasureError(f"ngspice wrote no data file {path.name}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} is not numeric") from None
-        if len(values) != count:
-            raise MeasureError(f"{path.name} line {number} has {len(values)} columns, not {count}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path.name} holds no waveform")
-    return [list(column) for column in zip(*rows)]
 
 
 def at(block, vctrl):

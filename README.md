@@ -10,7 +10,7 @@ noise, referred to the input, are divided by four. The control logic is
 synthesisable SystemVerilog.
 
 This is a pre-layout design on predictive models. Every figure below comes from
-the schematic or from the loop bench's fitted oscillator, as each row says.
+the schematic or from the real-number model, as each row says.
 
 ## 1. Block diagram
 
@@ -29,18 +29,25 @@ The leaf cells are xschem schematics in cells/, which are edited as the
 sources. The levels above them (ta, vco, mmd and snepll_analog) are SPICE in
 spice/. The control logic is in rtl/ and its register map and start-up
 sequence in doc/registers.rst. The real-number model of the analog core is in
-model/, one module a block. It runs around the RTL in the tests with typed
-parameters; its fits from the block benches and its sign-off bench are not
-built yet.
+model/, one module a block, and the model bench fits it at each corner.
+
+The logic also drives track_hold for the tracking path of the plan. The
+tracking leaf (cells/track.sch) is drawn and checked on its own, but the ring
+has no tracking input yet and the core does not instance the leaf, so a band
+chosen at one temperature extreme is not yet held at the other (see
+signoff/pending).
 
 ## 2. Results
 
 The table below gives each figure with the bench that made it, from the
-schematic (the transistor netlist of the leaf cells with estimated wire loads).
-Every figure comes from one clean-clone run of .ci/run, that is `signoff run
-signoff/snepll.toml` at tt, ss and ff. The loop figures use the two-run form
-of section 4: spe_ps comes from the settling run, whose oscillator and divider
-are fitted to the ring at that corner, and power_mw from the transistor runs.
+schematic (the transistor netlist of the leaf cells with estimated wire loads)
+or from the real-number model fitted to the schematic at that corner. The
+tuning, ta, model and logic figures come from one clean-clone run of .ci/run
+(`signoff run signoff/snepll.toml`) on the commit before the loop bench was
+returned to its two-run form, which changed none of those benches. The loop
+figures come from `signoff sim signoff/snepll.toml loop --corner X` at tt, ss
+and ff on the final commit, because that clean-clone run carried a one-run
+form of the loop bench that missed lock at ss (snepll design failures, 7.18).
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
@@ -50,13 +57,25 @@ are fitted to the ring at that corner, and power_mw from the transistor runs.
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
-| spe_loop | loop.spe_ps | at most 20 ps | 1.57 | 2.72 | 0.73 | schematic, settling run of the loop bench |
-| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
-| power | loop.power_mw | at most 20 mW (tt) | 4.765 | | | schematic, transistor runs of the loop bench |
+| spe_loop | loop.spe_ps | at most 20 ps | @spe_tt | @spe_ss | @spe_ff | schematic, settling run of the loop bench |
+| lock_typical, lock_corners | loop.locked | 1 | @locked_tt | @locked_ss | @locked_ff | schematic, settling and transistor runs of the loop bench |
+| power | loop.power_mw | at most 20 mW (tt) | @power_tt | | | schematic, transistor runs of the loop bench |
+| lock_time | model.lock_time_us | at most 4 us | 3.478 | 3.757 | 3.222 | model, model bench (worse of the normal and the fallback path) |
+| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 5.28 | 5.14 | 7.38 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
+| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 5.72 | 5.37 | 7.37 | model, model bench (as above) |
+| peaking_ta | model.peaking_ta_db | at most 2.5 dB | 1.06 | 0.95 | 1.23 | model, model bench (largest of the same points) |
+| peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 1.01 | 0.88 | 1.25 | model, model bench (as above) |
+| logic_bench | logic.failures | 0 | 0 | | | model around the RTL, logic bench (no corner) |
+| logic_cases | logic.cases | at least 8 | 20 | | | model around the RTL, logic bench |
+| logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
+
+The agreement row (loop.step_error_pct) is not printed by the landed loop
+bench and stands in signoff/pending with the figures of the form that
+printed it.
 
 The ta bench also prints the TA's output offset, y(0), which is below 1 fs at
 every corner with both inputs loaded alike (offset_ps). The next table gives
-the loop bench's own figures behind locked, from the same run.
+the loop bench's own figures behind locked, from the same runs.
 
 | Figure | tt | ss | ff | Meaning |
 |---|---|---|---|---|
@@ -96,23 +115,28 @@ machines. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 This release ends SIGNOFF OPEN, because the rows in signoff/pending are not met
 yet.
 
-The Python packages are set up once in a virtual environment, as CI does:
+Every make target below builds the Python environment in build/venv from
+requirements.txt when it is missing, so on a fresh clone the main job and the
+tests are each one command:
 
 ```
-python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt
+make loop CORNER=tt
+make test
 ```
 
-The main job and the tests are then run as follows.
+The targets are listed in the next table.
 
 | Command | What it does |
 |---|---|
 | `make loop` | netlists the cells, builds the co-simulated logic and runs the loop bench at `CORNER=tt` (also `ss`, `ff`) |
-| `make test` | the project's own tests (measurement code, loop bench arithmetic, the control logic's testbench, the model's cold start and bandwidth runs around the RTL, co-simulation, leaf-cell netlists) |
+| `make test` | the project's own tests (measurement code, loop and model bench arithmetic, the control logic's testbench, the model runs around the RTL, the logic bench's parsing, co-simulation, leaf-cell netlists) |
+| `make fit` | the model bench's block fits at `CORNER`, kept in build/fit_CORNER |
+| `make model` | the model around the RTL on that fit (lock time, bandwidth and peaking), fitting first when no fit is kept |
 | `make tuning`, `make ta` | the tuning and TA benches at `CORNER` |
-| `make signoff` | `signoff run signoff/snepll.toml`, every bench at every corner |
+| `make signoff` | `signoff run signoff/snepll.toml`, every bench at every corner and the planted faults |
 
-The targets `fit`, `model`, `budget`, `wireload-x2` and `datasheet` are not
-built yet and fail with a message that points to signoff/pending.
+The targets `budget`, `wireload-x2` and `datasheet` are not built yet and fail
+with a message that points to signoff/pending.
 
 The block design checks run outside signoff, one corner or crossing at a
 time, and print their figures: benches/cp_check.py (bias, pump and filter),
@@ -131,16 +155,63 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 259 to 289 s | 8 decks, 7 vctrl points each |
-| ta | 468 to 509 s | 2 decks over the input sweep |
-| loop | 5,891 s at tt, 6,584 s at ss and 7,097 s at ff; the settling chain 2,619, 2,929 and 3,330 s and the transistor chain 3,086, 3,427 and 3,545 s | survey, bias start-up and pump points, two settling runs up to pump-on and the settling run, in parallel with the transistor run up to pump-on and the two step runs |
-| make test | 155 s (pytest, wall) | pytest, RTL testbench in Icarus, model runs in Verilator, co-simulation smoke run |
+| tuning | 271 to 299 s (259 to 289 s before) | 8 decks, 7 vctrl points each |
+| ta | 515 to 521 s (468 to 509 s before) | 2 decks over the input sweep |
+| model | 1,002 to 1,026 s (790 to 900 s on a quieter machine) | ring in 5 bands, TA, pump, lock detector and divider decks, 6 lock-time and 36 modulation runs of the model |
+| loop | @loop_cpu | survey, bias start-up and pump points, two settling runs up to pump-on and the settling run, in parallel with the transistor run up to pump-on and the two step runs |
+| logic | 258 s, once | 20 model cases in Verilator and the reset test in Icarus |
+| faults | 747 s of wall time for both | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
+| make test | 273 s (pytest, wall) | 387 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
 
-These times were taken in one clean-clone run of .ci/run, with all benches
-sharing 8 cores. The loop bench runs its two chains in parallel, so it takes
-about 50 minutes of wall time at tt and ss and 63 minutes at ff, where its
-decks take 2 ps steps. The whole of .ci/run took 70 minutes, over the 60 that
-CI aims at; the ff loop bench sets it.
+The tuning, ta, model, logic and fault times were taken in one clean-clone
+run of .ci/run, with all benches sharing 8 cores. That run took 87 minutes
+(tests 5, benches 68 and faults 12.5), over the 60 that CI aims at, and its
+loop bench was the one-run form of snepll design failures 7.18 (5,286 CPU-s at
+tt and 5,833 at ss). The loop times above come from the three `signoff sim`
+runs of the final commit, made side by side with the end of that run. The
+loop bench runs its two chains in parallel, so its wall time is set by the
+transistor chain, @loop_wall; the ff loop bench sets the length of CI.
+
+The model bench measures the blocks at its corner through signoff's header
+and leaf netlist: the ring over the control window in the bands around
+N = 16, 20 and 22, the TA's transfer curve, the pump current against vctrl
+with one leg and four (falling to zero at the rails) and the leakage with
+the pump off, the PFD reset, the lock detector's window and sample delay, the
+divider's delay and the filter at the corner's rscale and cscale. It writes
+these into snepll_fit.svh in its run folder, builds the model with the RTL in
+Verilator and runs it. lock_time_us is the worse of two cold starts from
+enable with the target midway between two bands: the normal path counts only
+with ta_en high and fallback, coarse_fail and band_fail clear, and the
+fallback path only with fallback set. Bandwidth and peaking come from
+sinusoidal phase modulation of the reference at N = 16, 20 and 22, each at its
+lock point and with the ring scaled so that the lock point lies 0.1 V either
+side of the window centre, and the worst point is judged. At the lock points
+alone the TA-mode bandwidth is 7.0 to 8.7 MHz at tt, 8.0 to 8.7 MHz at ss and
+9.8 to 10.0 MHz at ff; it falls by 35 to 40% at the service range's edges,
+where the ring's tuning slope flattens. The filter (2.2 kOhm, 100 pF, 3.5 pF)
+keeps every point inside 4 to 14 MHz and was not changed.
+
+The logic bench builds the model and the RTL in Verilator on the typed
+parameters of tests/cases/snepll_fit.svh and runs twenty named cases with the
+loops closed around the model: cold starts at N = 16, 20 and 22, targets
+midway between bands and at a range edge, a band search that cannot converge,
+fallback and the TA retry, loss of lock and relock, the reference stopped for
+20 us in both modes, the divider stopped, a bypass error inside the window,
+a sampler that never reads in-window, an illegal N, a change of N while
+locked, a reset during the search, duty trim against a comparator offset
+larger than the duty error, and a 5 us hold with the target midway. Its reset
+test holds reset from time zero in Icarus and reads every output at every
+reference edge.
+
+The tracking leaf has its own bench, track_check (output current, gain,
+offset, held leakage, slew and preset time), which `signoff sim
+signoff/snepll.toml track_check --corner X` runs; `signoff run` leaves it
+out, because no row uses it yet.
+
+Two planted faults come with the configuration. cp_leg1_wide draws the first
+pump leg three times as wide, which `signoff run` catches on bandwidth_ta,
+and watchdog_waits_for_reference makes the pump stop wait for the reference
+domain, which the logic bench's reference-stop cases catch.
 
 The whole core costs about 13 CPU-seconds per simulated ns at 3 ps steps, so a
 settled closed loop on transistors would take over an hour a corner. The loop
@@ -187,4 +258,4 @@ run to fail stops the others, since the bench then prints no figure.
 |---|---|
 | doc/design_review.rst | review findings, fixes and the run that covers each |
 | doc/failures.rst | design failures met, with cause and fix |
-| doc/registers.rst | register map of the control logic |
+| doc/registers.rst | register map, start-up sequence and lock monitor of the control logic |
