@@ -57,9 +57,9 @@ form of the loop bench that missed lock at ss (snepll design failures, 7.18).
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
-| spe_loop | loop.spe_ps | at most 20 ps | @spe_tt | @spe_ss | @spe_ff | schematic, settling run of the loop bench |
-| lock_typical, lock_corners | loop.locked | 1 | @locked_tt | @locked_ss | @locked_ff | schematic, settling and transistor runs of the loop bench |
-| power | loop.power_mw | at most 20 mW (tt) | @power_tt | | | schematic, transistor runs of the loop bench |
+| spe_loop | loop.spe_ps | at most 20 ps | 1.57 | 2.71 | 0.75 | schematic, settling run of the loop bench |
+| lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
+| power | loop.power_mw | at most 20 mW (tt) | 4.764 | | | schematic, transistor runs of the loop bench |
 | lock_time | model.lock_time_us | at most 4 us | 3.478 | 3.757 | 3.222 | model, model bench (worse of the normal and the fallback path) |
 | bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 5.28 | 5.14 | 7.38 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
 | bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 5.72 | 5.37 | 7.37 | model, model bench (as above) |
@@ -80,14 +80,14 @@ the loop bench's own figures behind locked, from the same runs.
 | Figure | tt | ss | ff | Meaning |
 |---|---|---|---|---|
 | settled | 1 | 1 | 1 | the means of the last two blocks of 16 cycles agree within 1 ps |
-| settle_drift_ps | 0.31 | 0.24 | 0.26 | difference of those two means |
+| settle_drift_ps | 0.32 | 0.24 | 0.20 | difference of those two means |
 | lock_high | 1 | 1 | 1 | the logic's lock output at the end of the settling run |
-| ring_offset_pct | -0.083 | -0.106 | 0.001 | transistor ring against the fitted ring, at most 1% |
+| ring_offset_pct | -0.083 | -0.106 | 0.002 | transistor ring against the fitted ring, at most 1% |
 | count_ok | 1 | 1 | 1 | every compared cycle of both step runs holds N = 20 output cycles |
 | correction_ok | 1 | 1 | 1 | the step difference shrinks and the filter charge takes its sign |
-| step_difference_start_ps, end | 49.8, 24.0 | 50.1, 30.2 | 50.1, 20.9 | phase-error difference of the +25 and -25 ps runs, first and mean of last three cycles |
-| step_plus_start_ps, step_minus_start_ps | 36.8, -13.0 | 32.9, -17.2 | 48.6, -1.4 | start of each step run |
-| vctrl_step_mv | 0.219 | 0.160 | 0.291 | filter charge difference at the end, over C1 + C2 |
+| step_difference_start_ps, end | 50.0, 24.1 | 49.9, 30.2 | 50.1, 20.2 | phase-error difference of the +25 and -25 ps runs, first and mean of last three cycles |
+| step_plus_start_ps, step_minus_start_ps | 36.4, -13.6 | 33.1, -16.8 | 46.8, -3.2 | start of each step run |
+| vctrl_step_mv | 0.219 | 0.160 | 0.296 | filter charge difference at the end, over C1 + C2 |
 | band, kvco_ghz_per_v | 3, 4.44 | 1, 4.18 | 5, 5.03 | band chosen for 6.25 GHz and the ring's gain at the lock point |
 | icp_up_ua, icp_dn_ua | 20.70, 20.33 | 17.74, 17.23 | 25.30, 25.08 | one pump leg at the lock point |
 
@@ -157,8 +157,8 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 |---|---|---|
 | tuning | 271 to 299 s (259 to 289 s before) | 8 decks, 7 vctrl points each |
 | ta | 515 to 521 s (468 to 509 s before) | 2 decks over the input sweep |
-| model | 1,002 to 1,026 s (790 to 900 s on a quieter machine) | ring in 5 bands, TA, pump, lock detector and divider decks, 6 lock-time and 36 modulation runs of the model |
-| loop | @loop_cpu | survey, bias start-up and pump points, two settling runs up to pump-on and the settling run, in parallel with the transistor run up to pump-on and the two step runs |
+| model | 1,002 to 1,026 s (790 to 900 s on a quieter machine) | ring in 5 bands, TA, pump, lock detector and divider decks, 6 lock-time and 18 modulation runs of the model |
+| loop | 5,326 s at tt, 6,158 s at ss, 6,887 s at ff; the settling chain 2,483, 2,856, 3,533 s and the transistor chain 2,725, 3,146, 3,188 s | survey, bias start-up and pump points, two settling runs up to pump-on and the settling run, in parallel with the transistor run up to pump-on and the two step runs |
 | logic | 258 s, once | 20 model cases in Verilator and the reset test in Icarus |
 | faults | 747 s of wall time for both | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
 | make test | 273 s (pytest, wall) | 387 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
@@ -170,7 +170,7 @@ loop bench was the one-run form of snepll design failures 7.18 (5,286 CPU-s at
 tt and 5,833 at ss). The loop times above come from the three `signoff sim`
 runs of the final commit, made side by side with the end of that run. The
 loop bench runs its two chains in parallel, so its wall time is set by the
-transistor chain, @loop_wall; the ff loop bench sets the length of CI.
+longer chain: 48 minutes at tt, 55 at ss and 67 at ff in these runs, where the three corners shared 8 cores with the end of the clean-clone run. The ff loop bench sets the length of CI.
 
 The model bench measures the blocks at its corner through signoff's header
 and leaf netlist: the ring over the control window in the bands around
