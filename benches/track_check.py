@@ -12,7 +12,7 @@ from string import Template
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tools import ngspice  # noqa: E402
-from tuning import MeasureError, read_columns  # noqa: E402
+from tuning import MeasureError, environment, read_columns  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "track_check.sp"
 PRESET_DECK = Path(__file__).resolve().parent / "track_preset.sp"
@@ -110,13 +110,6 @@ def integrator_farads(netlist_text, cscale):
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
 
 def main():
     header = Path(environment("SIGNOFF_HEADER")).resolve()
