@@ -10,22 +10,26 @@ makes two kinds of run, each with the control logic co-simulated:
 
 settling    the detector side on transistors (refbuf, TA, PFD, lock
             detector, bias, pump, filter) around an oscillator and divider
-            fitted at this corner, from the preset and a 50 ps start, for
-            112 compared cycles
+            fitted at this corner, with the DC current that the ring draws
+            from vctrl, from the preset and a 50 ps start, for 64 compared
+            cycles; spe_ps is the settled error of a fit to the R1 C1 tail
 transistor  the whole core on transistors, with the preset opened five
-            R1 C2 before pump-on and C1 trimmed to the transistor ring, ten
-            reference cycles after steps of +25 and -25 ps, for the cycle
-            count and the sign of the correction
+            R1 C2 before pump-on and C1 trimmed to the transistor ring, one
+            run that starts 25 ps from lock in bypass and, once the TA is
+            on, steps by -20 ps, for the cycle count and the correction
 
-locked needs the settling run to lock and settle, the fitted ring to agree
-with the transistor ring within 1%, and the transistor runs to show both.
-The settling chain and the transistor chain run in parallel, each ngspice
-run on one thread in its own folder.
+locked needs the settling run to lock with a settled error inside the
+window, the fitted ring to agree with the transistor ring within 1%, and
+the transistor run to correct both steps. The settling chain and the
+transistor chain run in parallel, each ngspice run on one thread in its
+own folder.
 """
 
+import importlib.util
 import math
 import os
 import re
+import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -44,16 +48,23 @@ from tools import kitcells, measure, ngspice  # noqa: E402
 
 FREF             = 312.5e6
 RATIO            = 20
-START_ERROR      = 50e-12     # s, divider late at the first compared edge
-STEP_ERROR       = 25e-12     # s, each way in the transistor runs
-PRE_STEP         = 100e-12    # s, divider late before pump-on in the transistor runs
+START_ERROR      = 50e-12     # s, divider late at the first compared edge of the settling run
+BYPASS_STEP      = 25e-12     # s, start of the transistor run, in bypass
+TA_STEP          = -20e-12    # s, second step of the transistor run, with the TA on
+BYPASS_CYCLES    = 12         # compared cycles in bypass; the TA turns on at the next
+TA_CYCLES        = 16         # compared cycles after the second step, one cycle after the TA turns on
+START_TOLERANCE  = 0.4        # each step's start within this share of its wanted size
+CORRECTION_SHARE = 0.7        # each step's error must fall to this share of its start
+SIGN_FLOOR       = 0.2        # charge signs are judged where the error exceeds this share of the step
+PRE_STEP         = 100e-12    # s, divider late before pump-on in the transistor run
 WINDOW           = 20e-12     # s, lock window at the TA inputs
 LOCK_CYCLES      = 32
-SETTLING_CYCLES  = 128        # compared edges of the settling run; ff needs about 120 for its R1 C1 tail
-SETTLING_MINUTES = 70         # its deck time limit (the ff run took 43 min)
-SETTLE_BLOCK     = 16         # cycles in each of the two last blocks
-SETTLE_TOLERANCE = 1e-12      # s, largest difference of the two block means
-STEP_CYCLES      = 10         # compared reference edges of each transistor run
+SETTLING_CYCLES  = 64         # compared edges of the settling run
+SETTLING_MINUTES = 50         # its deck time limit
+STEP_MINUTES     = 75         # the transistor run's deck time limit (about 41 CPU-minutes at ff)
+FIT_FROM         = 32         # first compared cycle of the tail fit
+FIT_RESIDUAL     = 0.5e-12    # s, largest rms residual of the tail fit
+FIT_SPREAD       = 3e-12      # s, largest move of the settled value with the time constant 0.8 or 1.25 times
 PRESET_TAUS      = 5          # R1 C2 from preset release to pump-on
 RING_CYCLES      = 4          # reference cycles before pump-on that time the ring
 RING_AGREEMENT   = 0.01       # fitted against transistor ring
@@ -61,6 +72,7 @@ FIRST_EDGE       = 0.4e-9     # s, first rising reference edge
 STEP_MAX         = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}   # s, by corner
 SURVEY_STEP      = 1e-12      # s, a kit decoder node stops 1.5 ps steps at ff
 SURVEY_STOP      = 3.2e-9     # s, six cycles after start-up down to 3 GHz
+SINK_FROM        = 1.6e-9     # s, vctrl current averaged from here to the stop
 WINDOW_EDGE      = 0.20       # V, control window from each rail
 WIDE_STEP        = 0.10       # V, band fit each side of mid-window
 NEAR_STEP        = 0.03       # V, local fit each side of the lock point
@@ -86,6 +98,8 @@ PUMP_STOP       = 40e-9     # s, the current is averaged over the last 5 ns
 
 SPICE_LEVELS = ["spice/ta.spice", "spice/vco.spice", "spice/mmd.spice", "spice/snepll_analog.spice"]
 COSIM        = ROOT / "build" / "cosim" / "snepll_cosim.so"
+HARNESS      = ROOT / "benches" / "model_step.sv"
+MODEL_RUNS   = 2          # ngspice runs of the model fit at once, beside the transistor run
 DECK_CELLS   = ["BUFx2_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
 PROBES = {
@@ -110,20 +124,25 @@ STOP = threading.Event()
 # Register writes as (reference edge, address, data).
 CTRL, BAND = 0x0, 0x2
 MANUAL, TA_EN, CP_HI, PRESET_EN, PUMP_EN = 0x80, 0x08, 0x04, 0x02, 0x01
+TA_MODE, BYPASS_MODE = MANUAL | TA_EN | (CP_HI if PUMP_LEG else 0), MANUAL | CP_HI
 
 
-def writes(band, wait):
+def writes(band, wait, mode=TA_MODE):
     """Band first, then the mode: with a wait, the preset opens with the pump off and the pump turns on wait cycles later.
 
     Opening the preset together with pump-on starts the run with vctrl
     relaxing from the preset level onto C1 over R1 C2, a frequency kick of
-    several percent. The transistor runs wait five R1 C2, so that the start
+    several percent. The runs therefore wait five R1 C2, so that the start
     error is the phase error alone.
     """
-    mode = MANUAL | TA_EN | (CP_HI if PUMP_LEG else 0)
     if not wait:
         return [(1, BAND, band), (2, CTRL, mode | PUMP_EN)]
     return [(1, BAND, band), (2, CTRL, mode), (2 + wait, CTRL, mode | PUMP_EN)]
+
+
+def ta_write(schedule):
+    """The write that turns the TA on, so that compared cycle BYPASS_CYCLES is the first with the TA on."""
+    return (first_compared(schedule) + BYPASS_CYCLES - 1, CTRL, TA_MODE | PUMP_EN)
 
 
 def preset_wait(r1, c2):
@@ -219,14 +238,29 @@ cload_c clk_c 0 20f
 .tran 1p {SURVEY_STOP} 0 {SURVEY_STEP} uic
 .meas tran t_first when v(ring_out)={vdd / 2} rise=4
 .meas tran t_last when v(ring_out)={vdd / 2} rise=10
+.meas tran ictrl avg i(vctrl) from={SINK_FROM} to={SURVEY_STOP}
 .end
 """
 
 
 def ring_frequency(head, vdd, band, vctrl, folder):
+    """Frequency of the ring and the DC current that it sinks from vctrl."""
     text, cpu = ngspice.run(survey_deck(head, vdd, band, vctrl), folder, f"survey_b{band}_{vctrl:.3f}")
-    times = ngspice.measures(text, ["t_first", "t_last"])
-    return 6.0 / (times["t_last"] - times["t_first"]), cpu
+    found = ngspice.measures(text, ["t_first", "t_last", "ictrl"])
+    return 6.0 / (found["t_last"] - found["t_first"]), vctrl_sink(found["ictrl"]), cpu
+
+
+def vctrl_sink(source_current):
+    """Current drawn from vctrl, from the current that ngspice gives through the vctrl source (positive into its + node)."""
+    return -source_current
+
+
+def sink_at(points, vlock):
+    """Sink current at the lock point, linear between the surveyed (vctrl, current) points."""
+    points = sorted(points)
+    if len(points) < 2 or not all(math.isfinite(current) for _, current in points):
+        raise measure.MeasureError("the vctrl current needs two surveyed points")
+    return float(np.interp(vlock, [v for v, _ in points], [current for _, current in points]))
 
 
 def choose_band(frequency_of, target, first=3, bands=8):
@@ -400,14 +434,22 @@ def first_compared(schedule):
     """Index of the first reference edge compared with the pump on.
 
     Reset spans edge 0, because the co-simulated logic sees its reset only at
-    a clock edge. The last write turns the pump on at the falling edge after
-    its own edge, and the next rising edge is the first compared.
+    a clock edge. The first write with the pump bit turns the pump on at the
+    falling edge after its own edge, and the next rising edge is the first
+    compared.
     """
-    return schedule[-1][0] + 1
+    return pump_write(schedule) + 1
+
+
+def pump_write(schedule):
+    cycles = [cycle for cycle, address, data in schedule if address == CTRL and data & PUMP_EN]
+    if not cycles:
+        raise measure.MeasureError("no register write turns the pump on")
+    return cycles[0]
 
 
 def pump_on_time(schedule):
-    return FIRST_EDGE + (schedule[-1][0] + 0.5) / FREF
+    return FIRST_EDGE + (pump_write(schedule) + 0.5) / FREF
 
 
 def preset_release_time(schedule):
@@ -488,7 +530,7 @@ def stimulus(schedule, edges):
 # Closed-loop decks
 # ------------------------------------------------------------------------------
 
-def core_lines(kind, vdd, fit):
+def core_lines(kind, vdd, fit, sink=0.0):
     if kind == "transistor":
         return """xa vdd_core 0 ref_core band0 band1 band2 n0 n1 n2 n3 ta_en cp_hi preset_en pump_en
 + t0 t1 t2 t3 t4 cmp_clk cmp_swap ref_clk div_clk lock_sample cmp_out clk_t clk_c snepll_analog
@@ -498,8 +540,10 @@ cload_c clk_c 0 20f"""
     # The phase integrator counts output cycles (1 V a cycle, so 1 nF takes
     # the frequency in A/ns). The divider edge is the phase
     # crossing a multiple of N, shaped to about 20 ps and driven through two
-    # kit inverters as the divider's own output stage would be.
+    # kit inverters as the divider's own output stage would be. isink is the
+    # DC current that the ring draws from vctrl in the survey at this corner.
     return f"""xd vdd_core 0 ref_core div ta_en cp_hi preset_en pump_en ref_clk lock_sample vctrl snepll_detector
+isink vctrl 0 dc {sink:.6e}
 bfrequency 0 phase i=1e-9*({f0:.6e} + {k1:.6e}*(v(vctrl)-{v0:.6f}) + {k2:.6e}*(v(vctrl)-{v0:.6f})^2)
 cphase phase 0 1n
 bdivider div_shape 0 v={vdd / 2}*(1+tanh(40*sin(2*pi*v(phase)/{RATIO})))
@@ -511,10 +555,11 @@ cw_div div 0 {{cwire}}
 cw_vctrl vctrl 0 {{cwire}}"""
 
 
-def loop_deck(kind, head, vdd, schedule, vstart, stages, phase, stop, folder, fit, bias, step):
+def loop_deck(kind, name, setup, schedule, vstart, stages, phase, stop, folder, step):
+    head, vdd, fit, bias = setup["head"], setup["vdd"], setup["fit"], setup["bias"]
     edges = reference_edges(int(stop * FREF) + 2, stages)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "writes.stim").write_text(stimulus(schedule, edges))
+    (folder / f"{name}.stim").write_text(stimulus(schedule, edges))
     cosim = folder / "snepll_cosim.so"
     cosim.unlink(missing_ok=True)
     cosim.symlink_to(COSIM)
@@ -547,7 +592,7 @@ xref_drive 0 vdd ref_src ref_in INVx2_ASAP7_75t_R
 xref_in 0 vdd ref_in ref_core INVx2_ASAP7_75t_R
 
 * core
-{core_lines(kind, vdd, fit)}
+{core_lines(kind, vdd, fit, setup.get("sink", 0.0))}
 
 * logic, with a kit buffer between each output and the core
 ain [ref_clk lock_sample div_clk cmp_out] [d_ref_clk d_lock_sample d_div_clk d_cmp_out] to_logic
@@ -559,7 +604,7 @@ actrl [d_ref_clk d_rst_n d_enable d_addr3 d_addr2 d_addr1 d_addr0 d_wdata7 d_wda
 aout [{bridged}] [{analog}] to_analog
 {buffers}
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
-.model port_source d_source(input_file="writes.stim")
+.model port_source d_source(input_file="{name}.stim")
 .model ctrl d_cosim(simulation="./snepll_cosim.so" delay=30p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=20p t_fall=20p)
 
@@ -572,18 +617,26 @@ save {probes}
 tran 1p {stop} 0 {step} uic
 set wr_singlescale
 set wr_vecnames
-wrdata {kind}.dat {probes}
+wrdata {name}.dat {probes}
 .endc
 .end
 """
 
 
-def read_run(kind, folder, vdd):
-    waves = measure.read_wrdata(folder / f"{kind}.dat")
+def read_run(kind, name, folder, vdd, stop):
+    waves = measure.read_wrdata(folder / f"{name}.dat")
     time = measure.vector(waves, "time")
+    reached(time, stop, name)
     names = ["ref_buf", "div"] + (["ring_out"] if kind == "transistor" else [])
     edges = {name: measure.crossings(time, measure.vector(waves, PROBES[kind][name]), vdd / 2) for name in names}
     return waves, time, edges
+
+
+def reached(time, stop, name):
+    """A run whose table ends short of its stop time ended early, whatever its log says."""
+    if len(time) == 0 or time[-1] < stop - 1e-12:
+        end = time[-1] if len(time) else 0.0
+        raise measure.MeasureError(f"{name} ends at {end:.4e} s, short of its stop at {stop:.4e} s")
 
 
 def first_compared_error(ref_edges, div_edges, target):
@@ -630,11 +683,11 @@ def phase_run(kind, setup, schedule, vstart, folder, step):
 
     Returns the divider's own error at that edge, the waveforms and the CPU.
     """
-    first = compared_start(schedule)
-    _, cpu = run_loop(f"{kind}_phase", folder, lambda size: loop_deck(
-        kind, setup["head"], setup["vdd"], schedule, vstart, (), 0.0, first + 0.5 / FREF, folder, setup["fit"],
-        setup["bias"], size), step)
-    waves, time, edges = read_run(kind, folder, setup["vdd"])
+    first, name = compared_start(schedule), f"{kind}_phase"
+    stop = first + 0.5 / FREF
+    _, cpu = run_loop(name, folder, lambda size: loop_deck(
+        kind, name, setup, schedule, vstart, (), 0.0, stop, folder, size), step)
+    waves, time, edges = read_run(kind, name, folder, setup["vdd"], stop)
     natural, _ = first_compared_error(edges["ref_buf"], edges["div"], first)
     return natural, waves, time, edges, cpu
 
@@ -643,56 +696,101 @@ def main_run(kind, setup, schedule, vstart, stages, phase, cycles, folder, step,
     """Run the given compared cycles with the reference moved by the stages or the ring started at a phase."""
     stop = compared_start(schedule, stages) + (cycles - 0.75) / FREF
     _, cpu = run_loop(kind, folder, lambda size: loop_deck(
-        kind, setup["head"], setup["vdd"], schedule, vstart, stages, phase, stop, folder, setup["fit"], setup["bias"],
-        size), step, minutes, retry)
-    waves, time, edges = read_run(kind, folder, setup["vdd"])
+        kind, kind, setup, schedule, vstart, stages, phase, stop, folder, size), step, minutes, retry)
+    waves, time, edges = read_run(kind, kind, folder, setup["vdd"], stop)
     _, start = first_compared_error(edges["ref_buf"], edges["div"], compared_start(schedule, stages))
     return waves, time, edges, start, cpu
 
 
-def step_stages(schedule, natural, wanted):
-    """Reference stages of a transistor step run.
+def step_stages(schedule, natural, wanted, second=0.0):
+    """Reference stages of the transistor run.
 
     The PFD pairs edges by their history, so a reference moved only at the
     first compared edge can leave it pairing each divider edge with the
     reference edge before it, a whole period out, when the divider leads.
-    The reference therefore moves from edge 3, once the preset-opening write
-    has been launched, to a divider late by PRE_STEP, which pairs the edges
-    properly, and one cycle before the first compared edge on by a further
-    PRE_STEP - wanted to the wanted error. Until pump-on nothing that the
-    ring sees depends on the reference, so the divider's phase is the phase
-    run's. The first move is split over two edges, so that no reference
-    pulse is shorter than a quarter period.
+    The reference therefore moves from edge 4 to a divider late by PRE_STEP,
+    which pairs the edges properly, and one cycle before the first compared
+    edge on by a further PRE_STEP - wanted to the wanted error. The second
+    step moves it by -second at compared edge BYPASS_CYCLES + 1, one cycle
+    after the TA turns on. The first move is split over two edges, so that
+    no reference pulse is shorter than a quarter period.
+
+    Nothing moves before edge 4. The falling edge that releases the preset
+    lies between edges 2 and 3, and the ring runs at the preset frequency,
+    a few percent off, until then, so moving that edge moved the divider's
+    phase at pump-on by up to a few tens of ps. Until pump-on nothing else
+    that the ring sees depends on the reference, so the divider's phase is
+    the phase run's.
     """
     first, early = first_compared(schedule), shift_for(natural, PRE_STEP)
-    return [(3, early / 2), (4, early), (first - 1, early + PRE_STEP - wanted)]
+    if first - 1 <= 5:
+        raise measure.MeasureError("the pump turns on too early for the reference to pair the edges first")
+    stages = [(4, early / 2), (5, early), (first - 1, early + PRE_STEP - wanted)]
+    if second:
+        stages.append((first + BYPASS_CYCLES + 1, early + PRE_STEP - wanted - second))
+    return stages
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
-def settled(errors, block=SETTLE_BLOCK, tolerance=SETTLE_TOLERANCE):
-    """1 when the means of the last two blocks of cycles agree within the tolerance."""
+def tail_fit(errors, tau, first=FIT_FROM):
+    """Fit a + b exp(-(k - last) / tau) to the errors of compared cycles k from first on.
+
+    tau is in cycles. Returns the settled error a, the tail b left at the
+    last cycle and the rms residual.
+    """
     errors = np.asarray(errors, float)
-    if errors.size < 2 * block:
-        raise measure.MeasureError(f"settling needs {2 * block} cycles, the run has {errors.size}")
-    last, before = np.mean(errors[-block:]), np.mean(errors[-2 * block:-block])
-    return int(abs(last - before) <= tolerance), float(last - before)
+    if errors.size < first + 8:
+        raise measure.MeasureError(f"the tail fit needs {first + 8} compared cycles, the run has {errors.size}")
+    if not np.all(np.isfinite(errors)) or not tau > 0:
+        raise measure.MeasureError("the tail fit needs finite errors and a positive time constant")
+    cycles = np.arange(first, errors.size)
+    basis = np.column_stack([np.ones(cycles.size), np.exp(-(cycles - cycles[-1]) / tau)])
+    (settled_error, tail), *_ = np.linalg.lstsq(basis, errors[first:], rcond=None)
+    residual = float(np.sqrt(np.mean((errors[first:] - basis @ [settled_error, tail]) ** 2)))
+    return float(settled_error), float(tail), residual
 
 
-def settling_figures(waves, time, edges, start, vdd):
+def settled_value(errors, tau):
+    """Settled error from the R1 C1 tail, and whether the fit holds.
+
+    The fit holds when its rms residual is at most FIT_RESIDUAL and the
+    settled value moves by at most FIT_SPREAD with the time constant taken
+    0.8 or 1.25 times. The slow pole of the closed loop lies up to about
+    10% faster than 1/(R1 C1), and 64 cycles span less than one R1 C1, so
+    the settled value is known only to about that spread, which is printed
+    as tail_spread_ps.
+    """
+    value, tail, residual = tail_fit(errors, tau)
+    spread = max(abs(tail_fit(errors, tau * scale)[0] - value) for scale in (0.8, 1.25))
+    holds = residual <= FIT_RESIDUAL and spread <= FIT_SPREAD
+    return int(holds), value, {"tail": tail, "residual": residual, "spread": spread}
+
+
+def settling_figures(waves, time, edges, start, vdd, tau):
     compared = np.asarray(edges["ref_buf"][start:])
     errors = measure.phase_errors(compared, edges["div"])
     ta_levels = [measure.level_at(time, measure.vector(waves, PROBES["settling"]["ta_en"]), edge) for edge in compared]
     lock_level = measure.level_at(time, measure.vector(waves, PROBES["settling"]["lock"]), time[-1])
+    return settling_decision(errors, ta_levels, lock_level, vdd, tau)
+
+
+def settling_decision(errors, ta_levels, lock_level, vdd, tau):
+    """Lock and the settled error of the settling run, tau in cycles."""
     # The fitted divider holds exactly N cycles of its phase by construction,
-    # so the count is judged in the transistor runs alone.
+    # so the count is judged in the transistor run alone.
+    errors = np.asarray(errors, float)
     counts = np.full(errors.size, RATIO)
     locked = measure.lock_decision(errors, counts, RATIO, ta_levels, lock_level, vdd, WINDOW, LOCK_CYCLES)
-    is_settled, drift = settled(errors)
-    return {"settling_locked": int(locked and is_settled), "settled": is_settled, "settle_drift_ps": drift * 1e12,
-            "spe_ps": measure.static_phase_error(errors, LOCK_CYCLES) * 1e12, "start_error_ps": errors[0] * 1e12,
+    # The tail can still hold the last cycles inside the window when the
+    # settled error lies outside it, so the settled error is judged too.
+    holds, value, fit = settled_value(errors, tau)
+    return {"settling_locked": int(locked and holds and abs(value) <= WINDOW), "settled": holds, "spe_ps": abs(value) * 1e12,
+            "spe_signed_ps": value * 1e12, "spe_last32_ps": measure.static_phase_error(errors, LOCK_CYCLES) * 1e12,
+            "tail_ps": fit["tail"] * 1e12, "tail_residual_ps": fit["residual"] * 1e12,
+            "tail_spread_ps": fit["spread"] * 1e12, "start_error_ps": errors[0] * 1e12,
             "lock_high": int(lock_level > vdd / 2)}
 
 
@@ -701,43 +799,81 @@ def filter_charge(zero, vctrl, values):
     return values["C1"] * zero + values["C2"] * vctrl
 
 
-def correction(plus, minus, charge_plus, charge_minus):
-    """Judge two runs with opposite steps from the same start in lock.
+def cycle_charges(time, zero, vctrl, compared, values):
+    """Filter charge that each compared cycle adds, read a quarter period before each edge.
 
-    Everything the two runs share cancels in their difference: the phase-
-    error difference must take the sign of the step and shrink, and the
-    filter charge difference at the end must have the step's sign, because
-    a late divider must pump up.
+    Between pump pulses the filter only moves charge between C1 and C2, so
+    each difference is the pump's charge for that edge less what the ring
+    and leakage drew over the period.
     """
-    plus, minus = np.asarray(plus, float), np.asarray(minus, float)
-    cycles = min(plus.size, minus.size)
-    if cycles < 4:
-        raise measure.MeasureError("a correction needs four compared edges in each run")
-    difference = plus[:cycles] - minus[:cycles]
-    step, end = difference[0], float(np.mean(difference[-3:]))
-    charge = charge_plus - charge_minus
-    right_sign = np.sign(charge) == np.sign(step) != 0
-    shrank = abs(end) < abs(step)
-    return int(bool(right_sign and shrank)), step, end, charge
+    period = 1 / FREF
+    points = [edge - period / 4 for edge in compared] + [compared[-1] + 0.2 * period]
+    charges = [filter_charge(measure.level_at(time, zero, point), measure.level_at(time, vctrl, point), values)
+               for point in points]
+    return np.diff(charges)
 
 
-def step_figures(waves, time, edges, start):
+def judge_step(errors, charges, begin, count, wanted, stepped=False):
+    """Judge one step of the transistor run over compared cycles begin to begin + count - 1.
+
+    The step is the first error itself, or with stepped, the jump of the
+    first error from the straight line through the two errors before it.
+    It must lie within START_TOLERANCE of the wanted step, the mean of the
+    last two errors must have fallen to CORRECTION_SHARE of the largest
+    error after the step, and each cycle's filter charge must take the sign
+    of its error in more than half of the cycles whose error exceeds
+    SIGN_FLOOR of the step. Smaller errors are left out, because near the
+    static error the charge takes the sign of the distance from it.
+
+    The fall is taken from the largest error, not the first, because a
+    second step lands on a loop still moving from the first. At ss the
+    error went on growing from -4.0 to -8.3 ps for five cycles after the
+    TA step, carried by the frequency that the bypass correction had left
+    on vctrl, before the loop turned it.
+    """
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if count < 4 or begin < (2 if stepped else 0) or errors.size < begin + count or charges.size < begin + count:
+        raise measure.MeasureError(f"a step needs {count} compared cycles from cycle {begin}, and four at least")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("the step's errors or charges are not finite")
+    seen, cycle_charge = errors[begin:begin + count], charges[begin:begin + count]
+    step = seen[0] - (2 * errors[begin - 1] - errors[begin - 2]) if stepped else seen[0]
+    end = float(np.mean(seen[-2:]))
+    peak = float(seen[np.argmax(np.abs(seen))])
+    judged = np.abs(seen) >= SIGN_FLOOR * abs(wanted)
+    agreeing = float(np.mean(np.sign(cycle_charge[judged]) == np.sign(seen[judged]))) if judged.any() else 0.0
+    start_ok = abs(step - wanted) <= START_TOLERANCE * abs(wanted)
+    fell = abs(end) <= CORRECTION_SHARE * abs(peak)
+    ok = int(start_ok and fell and agreeing > 0.5)
+    return {"ok": ok, "step": float(step), "start": float(seen[0]), "peak": peak, "end": end, "agreeing": agreeing}
+
+
+def step_figures(waves, time, edges, start, values):
     compared = np.asarray(edges["ref_buf"][start:])
     errors = measure.phase_errors(compared, edges["div"])
     div = np.asarray(edges["div"])
     div = div[div >= compared[0] - 0.5 / FREF]
     counts = measure.cycle_counts(edges["ring_out"], div)
-    period = 1 / FREF
-    quiet = compared[-1] - period / 4
-    zero = measure.level_at(time, measure.vector(waves, PROBES["transistor"]["zero"]), quiet)
-    vctrl = measure.level_at(time, measure.vector(waves, PROBES["transistor"]["vctrl"]), quiet)
+    zero = measure.vector(waves, PROBES["transistor"]["zero"])
+    vctrl = measure.vector(waves, PROBES["transistor"]["vctrl"])
+    ta_en = measure.vector(waves, PROBES["transistor"]["ta_en"])
     supply = measure.average(time, measure.vector(waves, PROBES["transistor"]["supply"]), compared[-5], compared[-1])
-    return {"errors": errors, "counts": counts, "zero": zero, "vctrl": vctrl, "supply": abs(supply)}
+    return {"errors": errors, "counts": counts, "charges": cycle_charges(time, zero, vctrl, compared, values),
+            "ta_levels": np.array([measure.level_at(time, ta_en, edge) for edge in compared]),
+            "supply": abs(supply), "compared": compared}
 
 
-def count_ok(counts):
+def ta_sequence_ok(levels, vdd):
+    """The TA off for the bypass cycles and on from the next compared edge."""
+    levels = np.asarray(levels, float)
+    if levels.size < BYPASS_CYCLES + 1:
+        return 0
+    return int(bool(np.all(levels[:BYPASS_CYCLES] < vdd / 2) and np.all(levels[BYPASS_CYCLES:] > vdd / 2)))
+
+
+def count_ok(counts, cycles):
     counts = np.asarray(counts)
-    return int(counts.size >= STEP_CYCLES - 1 and bool(np.all(counts == RATIO)))
+    return int(counts.size >= cycles - 1 and bool(np.all(counts == RATIO)))
 
 
 def ring_before_pump(waves, time, edges, schedule):
@@ -754,6 +890,118 @@ def fitted(fit, vctrl):
     return f0 + k1 * (vctrl - v0) + k2 * (vctrl - v0) ** 2
 
 
+def fitted_gain(fit, vctrl):
+    v0, _, k1, k2 = fit
+    return k1 + 2 * k2 * (vctrl - v0)
+
+
+def ring_trim(ring, target, gain, vctrl, zero):
+    """C1 change at pump-on that brings the ring to the target once vctrl has settled onto C1.
+
+    The ring is timed while vctrl still lies a fraction of a mV from C1
+    (five R1 C2 after the preset opened), and it slows or speeds by that
+    much more as vctrl settles, which left the loop drifting by about
+    0.7 ps a cycle at pump-on when the trim left it out.
+    """
+    return (target - ring) / gain + (vctrl - zero)
+
+
+def trimmed_phase(natural, trim, gain, following):
+    """Divider error at the first compared edge once C1 at pump-on moves by trim.
+
+    The ring runs faster by gain x trim for the following time, and the
+    divider comes that many output cycles earlier. Two transistor runs at tt
+    put the divider's move within 2% of the whole time from the preset's
+    release, while counting from one R1 C2 later, where vctrl's own step
+    response would have it, left the start 7 ps short of 25 ps.
+    """
+    return natural - following * gain * trim / (RATIO * FREF)
+
+
+# ------------------------------------------------------------------------------
+# Agreement with the model
+# ------------------------------------------------------------------------------
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fit_model(folder):
+    """The model fitted at this corner and built around the step harness, in folder.
+
+    The fit is the model bench's own, run again here because benches share
+    no results, with the ring measured only around N fref for this N and at
+    most MODEL_RUNS ngspice runs at once.
+    """
+    bench = model_bench()
+    bench.PARALLEL = MODEL_RUNS
+    folder.mkdir(parents=True, exist_ok=True)
+    fit = bench.fit_blocks(folder, ratios=(RATIO,))
+    (folder / "snepll_fit.svh").write_text(bench.fit_text(fit, bench.fit_source(fit)))
+    return bench, fit, bench.build(folder, folder, HARNESS)
+
+
+def model_lock_point(points, row, target):
+    """vctrl at which a band of the model ring reaches target, linear between points as the ring model has it."""
+    for low, high, f_low, f_high in zip(points, points[1:], row, row[1:]):
+        if f_low != f_high and min(f_low, f_high) <= target <= max(f_low, f_high):
+            return low + (target - f_low) * (high - low) / (f_high - f_low)
+    raise measure.MeasureError(f"the model ring never reaches {target:.4g} GHz in its band")
+
+
+def model_errors(text, first, cycles):
+    """Phase errors (s) at compared edges first to first + cycles - 1 from the harness's edge times (ns)."""
+    ref = np.array([float(word) for word in re.findall(r"(?m)^ref (\S+)$", text)]) * 1e-9
+    div = np.array([float(word) for word in re.findall(r"(?m)^div (\S+)$", text)]) * 1e-9
+    if ref.size < first + cycles or div.size == 0:
+        raise measure.MeasureError(f"the model run printed {ref.size} reference and {div.size} divider edges, "
+                                   f"short of {first + cycles}")
+    return measure.phase_errors(ref[first:first + cycles], div)
+
+
+def step_error(transistor, model, begin, count, step):
+    """Largest difference of the two error sequences over count cycles from begin, as a share of the step."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if min(transistor.size, model.size) < begin + count or not step:
+        raise measure.MeasureError("the agreement needs both sequences over the whole step and a step")
+    difference = transistor[begin:begin + count] - model[begin:begin + count]
+    if not np.all(np.isfinite(difference)):
+        raise measure.MeasureError("the error sequences are not finite")
+    return float(np.max(np.abs(difference)) / abs(step))
+
+
+def agreement(transistor, model):
+    """step_error_pct and its two parts: the bypass start, up to the TA's turn-on, and the TA step."""
+    bypass = step_error(transistor, model, 0, BYPASS_CYCLES + 1, transistor[0])
+    ta = step_error(transistor, model, BYPASS_CYCLES + 1, TA_CYCLES, TA_STEP)
+    return {"step_error_pct": 100 * max(bypass, ta), "step_error_bypass_pct": 100 * bypass,
+            "step_error_ta_pct": 100 * ta}
+
+
+def model_step(bench, binary, fit, band, pump, start):
+    """The model's phase errors over the transistor run's compared cycles, started start late.
+
+    The harness places the divider from the ring's phase at its last tick,
+    so the start comes out a fraction of a ps off. One more run removes
+    what is left.
+    """
+    target = RATIO * FREF / 1e9
+    vstart = model_lock_point(fit["ring_vctrl_v"], fit["ring_freq_ghz"][band], target)
+    cycles, wanted = BYPASS_CYCLES + 1 + TA_CYCLES, start
+    for _ in range(2):
+        arguments = {"band": band, "pump": pump, "bypass": BYPASS_CYCLES, "cycles": cycles,
+                     "vstart": f"{vstart:.6f}", "start_ps": f"{start * 1e12:.4f}",
+                     "step_ps": f"{TA_STEP * 1e12:.4f}", "target_ghz": f"{target:.6f}"}
+        errors = model_errors(bench.run(binary, arguments), pump + 1, cycles)
+        start += wanted - errors[0]
+    if abs(errors[0] - wanted) > 0.5e-12:
+        raise measure.MeasureError(f"the model starts {errors[0] * 1e12:.2f} ps late, not {wanted * 1e12:.2f} ps")
+    return errors, vstart
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -761,31 +1009,34 @@ def fitted(fit, vctrl):
 def settling_chain(setup, folder):
     """Filter start trimmed once so that C1 is at the lock point at pump-on, then the settling run.
 
-    The preset opens five R1 C2 before pump-on, as in the transistor runs,
-    so that vctrl has settled onto C1 and the ring starts at the lock
-    frequency: opened at pump-on, it kicks the ring about 3% fast. The start
-    error is set by the fitted ring's initial phase, not by moving the
-    reference, so every edge before pump-on already holds the start's
-    relation and the PFD pairs the edges as it will in lock.
+    The preset opens five R1 C2 before pump-on, so that vctrl has settled
+    onto C1 and the ring starts at the lock frequency: opened at pump-on, it
+    kicks the ring about 3% fast. The phase run up to pump-on reads C1 there,
+    and the filter is linear, so the trim moves C1 at pump-on by exactly its
+    error, and the divider's phase by the ring's frequency change since the
+    preset's release. The start error is then set by the fitted ring's
+    initial phase, not by moving the reference, so every edge before pump-on
+    already holds the start's relation and the PFD pairs the edges as it
+    will in lock.
     """
     values = setup["filter"]
     schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]))
     vlock, first = setup["vlock"], compared_start(schedule)
     vstart, share, cpu = filter_start(setup["head"], setup["vdd"], vlock, schedule, folder)
-    _, waves, time, _, used = phase_run("settling", setup, schedule, vstart, folder, setup["step"])
-    cpu += used
-    von = measure.level_at(time, measure.vector(waves, PROBES["settling"]["zero"]), pump_on_time(schedule))
-    vstart += (vlock - von) / (1 - share)
     natural, waves, time, _, used = phase_run("settling", setup, schedule, vstart, folder, setup["step"])
     cpu += used
     von = measure.level_at(time, measure.vector(waves, PROBES["settling"]["zero"]), pump_on_time(schedule))
-    rate = fitted(setup["fit"], measure.level_at(time, measure.vector(waves, PROBES["settling"]["vctrl"]),
-                                                 first + natural))
+    trim = vlock - von
+    vstart += trim / (1 - share)
+    vfirst = measure.level_at(time, measure.vector(waves, PROBES["settling"]["vctrl"]), first + natural) + trim
+    following = first - preset_release_time(schedule)
+    natural = trimmed_phase(natural, trim, fitted_gain(setup["fit"], vfirst), following)
+    rate = fitted(setup["fit"], vfirst)
     waves, time, edges, start, used = main_run("settling", setup, schedule, vstart, (),
                                                start_phase(natural, START_ERROR, rate), SETTLING_CYCLES, folder,
                                                setup["step"], SETTLING_MINUTES, retry=False)
-    figures = settling_figures(waves, time, edges, start, setup["vdd"])
-    figures["filter_error_mv"] = (von - vlock) * 1e3
+    figures = settling_figures(waves, time, edges, start, setup["vdd"], values["R1"] * values["C1"] * FREF)
+    figures["c1_trim_mv"] = trim * 1e3
     figures["settling_cpu_s"] = cpu + used
     return figures
 
@@ -796,44 +1047,64 @@ def start_phase(natural, wanted, rate):
 
 
 def transistor_chain(setup, folder):
-    """Start in lock: the preset opens five R1 C2 before pump-on and C1 is trimmed to the ring.
+    """Start in lock in bypass, then a second step with the TA on.
 
-    The phase run times the transistor ring over the cycles before pump-on,
-    where vctrl has settled onto C1, and moves the C1 start by the frequency
-    error over the gain. The divider's phase at the first compared edge then
-    moves by that frequency change over the time since vctrl followed C1;
-    both step runs share that estimate, so it cancels in their difference.
+    The preset opens five R1 C2 before pump-on and C1 is trimmed to the
+    ring. The phase run times the transistor ring over the cycles before
+    pump-on, where vctrl has settled onto C1, and moves the C1 start by the
+    frequency error over the gain, and the divider's phase by that
+    frequency change over the time since the preset's release. The run itself
+    starts BYPASS_STEP from lock in bypass with four pump legs, turns the
+    TA on with one leg after BYPASS_CYCLES, and one cycle later steps the
+    reference by TA_STEP, inside the TA's linear range.
     """
     values, vdd, target = setup["filter"], setup["vdd"], RATIO * FREF
-    schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]))
-    vstart, share, cpu = filter_start(setup["head"], vdd, setup["vlock"], schedule, folder / "phase")
-    natural, waves, time, edges, used = phase_run("transistor", setup, schedule, vstart, folder / "phase", setup["step"])
+    schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]), BYPASS_MODE)
+    vstart, share, cpu = filter_start(setup["head"], vdd, setup["vlock"], schedule, folder)
+    natural, waves, time, edges, used = phase_run("transistor", setup, schedule, vstart, folder, setup["step"])
     cpu += used
     ring, zero, vctrl = ring_before_pump(waves, time, edges, schedule)
     offset = ring / fitted(setup["fit"], zero) - 1
-    vstart += (target - ring) / setup["gain"] / (1 - share)
-    following = compared_start(schedule) - preset_release_time(schedule) - values["R1"] * values["C2"]
-    natural -= following * (target - ring) / target
+    trim = ring_trim(ring, target, setup["gain"], vctrl, zero)
+    vstart += trim / (1 - share)
+    following = compared_start(schedule) - preset_release_time(schedule)
+    natural = trimmed_phase(natural, trim, setup["gain"], following)
 
-    def step_run(sign, name):
-        return main_run("transistor", setup, schedule, vstart, step_stages(schedule, natural, sign * STEP_ERROR), 0.0,
-                        STEP_CYCLES, folder / name, setup["step"])
-
-    results = parallel([(step_run, +1, "plus"), (step_run, -1, "minus")])
-    steps = []
-    for waves, time, edges, start, used in results:
-        steps.append(step_figures(waves, time, edges, start))
-        cpu += used
-    plus, minus = steps
-    ok, step, end, charge = correction(plus["errors"], minus["errors"], filter_charge(plus["zero"], plus["vctrl"], values),
-                                       filter_charge(minus["zero"], minus["vctrl"], values))
+    cycles = BYPASS_CYCLES + 1 + TA_CYCLES
+    waves, time, edges, start, used = main_run("transistor", setup, schedule + [ta_write(schedule)], vstart,
+                                               step_stages(schedule, natural, BYPASS_STEP, TA_STEP), 0.0, cycles,
+                                               folder, setup["step"], STEP_MINUTES)
+    cpu += used
+    run = step_figures(waves, time, edges, start, values)
+    bypass = judge_step(run["errors"], run["charges"], 0, BYPASS_CYCLES, BYPASS_STEP)
+    ta = judge_step(run["errors"], run["charges"], BYPASS_CYCLES + 1, TA_CYCLES, TA_STEP, stepped=True)
+    sequence = ta_sequence_ok(run["ta_levels"], vdd)
+    (folder / "transistor_errors.txt").write_text(
+        "# written by benches/loop.py: compared cycle, phase error (s), filter charge (C), ta_en (V)\n"
+        + "".join(f"{k} {error:.6e} {charge:.6e} {level:.4f}\n"
+                  for k, (error, charge, level) in enumerate(zip(run["errors"], run["charges"], run["ta_levels"]))))
     return {"ring_offset_pct": offset * 100, "release_residual_mv": (vctrl - zero) * 1e3,
-            "count_ok": int(count_ok(plus["counts"]) and count_ok(minus["counts"])), "correction_ok": ok,
-            "step_plus_start_ps": plus["errors"][0] * 1e12, "step_minus_start_ps": minus["errors"][0] * 1e12,
-            "step_difference_start_ps": step * 1e12, "step_difference_end_ps": end * 1e12,
-            "vctrl_step_mv": charge / (values["C1"] + values["C2"]) * 1e3,
-            "power_mw": (plus["supply"] + minus["supply"]) / 2 * vdd * 1e3, "preset_wait_cycles": schedule[-1][0] - 2,
-            "transistor_cpu_s": cpu}
+            "count_ok": count_ok(run["counts"], cycles), "ta_sequence_ok": sequence,
+            "correction_ok": int(bypass["ok"] and ta["ok"] and sequence),
+            "bypass_start_ps": bypass["step"] * 1e12, "bypass_end_ps": bypass["end"] * 1e12,
+            "ta_step_ps": ta["step"] * 1e12, "ta_start_ps": ta["start"] * 1e12, "ta_peak_ps": ta["peak"] * 1e12,
+            "ta_end_ps": ta["end"] * 1e12,
+            "charge_sign_share": min(bypass["agreeing"], ta["agreeing"]),
+            "power_mw": run["supply"] * vdd * 1e3, "preset_wait_cycles": pump_write(schedule) - 2,
+            "transistor_cpu_s": cpu, "errors": run["errors"], "pump_write": pump_write(schedule)}
+
+
+def settling_side(setup, folder):
+    """The settling chain, then the model fit and harness for the agreement.
+
+    A fault in the model's part leaves step_error_pct unmeasured and is
+    reported, but does not stop the transistor chain beside it.
+    """
+    figures = settling_chain(setup, folder / "settling")
+    try:
+        return figures, fit_model(folder / "model")
+    except Exception as error:  # noqa: BLE001
+        return figures, error
 
 
 def parallel(calls):
@@ -873,22 +1144,28 @@ def main():
                            float(os.environ.get("SIGNOFF_CSCALE", "nan")))
     if any(not math.isfinite(value) for value in values.values()):
         raise SystemExit("loop.py: SIGNOFF_RSCALE and SIGNOFF_CSCALE must be set")
-    target, cpu = RATIO * FREF, []
+    target, cpu, sinks = RATIO * FREF, [], {}
 
     def frequency(band, vctrl):
-        value, used = ring_frequency(head, vdd, band, vctrl, folder)
+        value, sinks[band, vctrl], used = ring_frequency(head, vdd, band, vctrl, folder)
         cpu.append(used)
         return value
+
+    def frequencies(band, points):
+        with ThreadPoolExecutor(max_workers=len(points)) as pool:
+            return list(pool.map(lambda vctrl: frequency(band, vctrl), points))
 
     # band and fit
     middle = vdd / 2
     band, seen = choose_band(lambda band: frequency(band, middle), target)
-    wide = quadratic([(middle - WIDE_STEP, frequency(band, middle - WIDE_STEP)), (middle, seen[band]),
-                      (middle + WIDE_STEP, frequency(band, middle + WIDE_STEP))])
+    low, high = frequencies(band, [middle - WIDE_STEP, middle + WIDE_STEP])
+    wide = quadratic([(middle - WIDE_STEP, low), (middle, seen[band]), (middle + WIDE_STEP, high)])
     estimate, _ = lock_point(wide, target, WINDOW_EDGE, vdd - WINDOW_EDGE)
-    near = quadratic([(estimate + offset, frequency(band, estimate + offset))
-                      for offset in (-NEAR_STEP, 0.0, NEAR_STEP)])
+    points = [estimate + offset for offset in (-NEAR_STEP, 0.0, NEAR_STEP)]
+    near = quadratic(list(zip(points, frequencies(band, points))))
     vlock, gain = lock_point(near, target, WINDOW_EDGE, vdd - WINDOW_EDGE)
+    sink = sink_at([(estimate + offset, sinks[band, estimate + offset]) for offset in (-NEAR_STEP, 0.0, NEAR_STEP)],
+                   vlock)
     bias, used = bias_point(head, vdd, vlock, folder)
     cpu.append(used)
     currents, used = pump_current(head, vdd, vlock, folder, bias)
@@ -896,16 +1173,30 @@ def main():
 
     # the two chains
     setup = {"head": head, "vdd": vdd, "band": band, "vlock": vlock, "gain": gain, "fit": near, "bias": bias,
-             "filter": values, "step": step}
-    settling, transistor = parallel([(settling_chain, setup, folder / "settling"),
-                                     (transistor_chain, setup, folder / "transistor")])
+             "filter": values, "step": step, "sink": sink}
+    (settling, model), transistor = parallel([(settling_side, setup, folder),
+                                              (transistor_chain, setup, folder / "transistor")])
+    errors, pump = transistor.pop("errors"), transistor.pop("pump_write")
     figures = settling | transistor
 
     figures["locked"] = int(figures["settling_locked"] and figures["count_ok"] and figures["correction_ok"]
                             and abs(figures["ring_offset_pct"]) <= RING_AGREEMENT * 100)
-    figures |= {"band": band, "vctrl_preset_v": vlock, "kvco_ghz_per_v": gain / 1e9,
+    figures |= {"band": band, "vctrl_preset_v": vlock, "kvco_ghz_per_v": gain / 1e9, "vctrl_sink_na": sink * 1e9,
                 "icp_up_ua": currents["up"] * 1e6, "icp_dn_ua": currents["dn"] * 1e6,
-                "cpu_s": sum(cpu) + figures["settling_cpu_s"] + figures["transistor_cpu_s"]}
+                "spice_cpu_s": sum(cpu) + figures["settling_cpu_s"] + figures["transistor_cpu_s"]}
+
+    # agreement
+    try:
+        if isinstance(model, Exception):
+            raise model
+        bench, fit, binary = model
+        model_sequence, figures["model_vctrl_v"] = model_step(bench, binary, fit, band, pump, errors[0])
+        figures |= agreement(errors, model_sequence)
+    except Exception as error:  # noqa: BLE001
+        print(f"loop.py: step_error_pct not measured: {type(error).__name__}: {error}", file=sys.stderr)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

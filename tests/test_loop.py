@@ -2,6 +2,8 @@
 # test_loop.py    known answers for the loop bench's own arithmetic
 # ------------------------------------------------------------------------------
 import importlib.util
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -78,8 +80,24 @@ def test_repeated_point_fails():
 
 # reference and start
 
-TRANSISTOR = loop.writes(3, loop.preset_wait(2.2e3, 3.5e-12))
+TRANSISTOR = loop.writes(3, loop.preset_wait(2.2e3, 3.5e-12), loop.BYPASS_MODE)
 SETTLING = loop.writes(3, 0)
+
+
+def test_ta_write_follows_the_bypass_cycles():
+    schedule = TRANSISTOR + [loop.ta_write(TRANSISTOR)]
+    assert loop.first_compared(schedule) == loop.first_compared(TRANSISTOR) == TRANSISTOR[-1][0] + 1
+    assert loop.pump_on_time(schedule) == loop.pump_on_time(TRANSISTOR)
+    cycle, address, data = schedule[-1]
+    assert address == loop.CTRL and data & loop.TA_EN and data & loop.PUMP_EN and not data & loop.CP_HI
+    # the TA turns on at the falling edge after its write, before compared edge BYPASS_CYCLES
+    assert cycle + 1 == loop.first_compared(schedule) + loop.BYPASS_CYCLES
+    assert all(not data & loop.TA_EN and data & loop.CP_HI for _, address, data in TRANSISTOR if address == loop.CTRL)
+
+
+def test_a_schedule_without_pump_on_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.first_compared([(1, loop.BAND, 3), (2, loop.CTRL, loop.TA_MODE)])
 
 
 def test_shift_makes_the_wanted_error():
@@ -116,16 +134,33 @@ def test_stimulus_past_the_reference_fails():
         loop.stimulus(TRANSISTOR, loop.reference_edges(5))
 
 
-def test_step_stages_pair_the_edges_late_then_step():
-    first, natural = loop.first_compared(TRANSISTOR), -1.3e-9
-    for wanted in (25e-12, -25e-12):
-        stages = loop.step_stages(TRANSISTOR, natural, wanted)
-        plain, moved = loop.reference_edges(first + 2), loop.reference_edges(first + 2, stages)
-        divider = np.array(plain) + natural
-        errors = (divider - np.array(moved) + 0.5 / loop.FREF) % (1 / loop.FREF) - 0.5 / loop.FREF
-        assert np.allclose(errors[4:first - 1], loop.PRE_STEP)
-        assert np.allclose(errors[first - 1:], wanted)
-        assert stages[0][0] > 2
+def test_step_stages_pair_the_edges_late_then_step_twice():
+    first = loop.first_compared(TRANSISTOR)
+    for natural in (-1.3e-9, 0.4e-9):
+        for wanted, second in ((25e-12, -20e-12), (-25e-12, 20e-12)):
+            stages = loop.step_stages(TRANSISTOR, natural, wanted, second)
+            count = first + loop.BYPASS_CYCLES + 4
+            plain, moved = np.array(loop.reference_edges(count)), np.array(loop.reference_edges(count, stages))
+            errors = (plain + natural - moved + 0.5 / loop.FREF) % (1 / loop.FREF) - 0.5 / loop.FREF
+            stepped = first + loop.BYPASS_CYCLES + 1
+            assert np.allclose(moved[:4], plain[:4], rtol=0, atol=1e-16)
+            assert np.allclose(errors[5:first - 1], loop.PRE_STEP, rtol=0, atol=1e-16)
+            assert np.allclose(errors[first - 1:stepped], wanted, rtol=0, atol=1e-16)
+            assert np.allclose(errors[stepped:], wanted + second, rtol=0, atol=1e-16)
+
+
+def test_step_stages_leave_the_preset_release_alone():
+    stages = loop.step_stages(TRANSISTOR, 1.1e-9, 25e-12, -20e-12)
+    edges = loop.reference_edges(8, stages)
+    plain = loop.reference_edges(8)
+    release = loop.preset_release_time(TRANSISTOR)
+    assert (edges[2] + edges[3]) / 2 == pytest.approx(release, abs=1e-15)
+    assert (plain[2] + plain[3]) / 2 == pytest.approx(release, abs=1e-15)
+
+
+def test_step_stages_refuse_an_early_pump():
+    with pytest.raises(measure.MeasureError):
+        loop.step_stages(loop.writes(3, 3), 0.0, 25e-12)
 
 
 def test_step_stages_leave_no_short_reference_pulse():
@@ -218,58 +253,261 @@ def test_filter_values_without_the_cell_or_a_part_fail():
         loop.spice_number("2.2kk")
 
 
-# settling rule
+# settled error from the R1 C1 tail
 
-def test_settled_compares_the_last_two_blocks():
-    flat = np.concatenate([np.linspace(50e-12, 5e-12, 40), np.full(32, 4.6e-12), np.full(32, 4.0e-12)])
-    assert loop.settled(flat)[0] == 1
-    assert loop.settled(flat)[1] == pytest.approx(-0.6e-12)
-    drifting = np.concatenate([np.full(16, 8e-12), np.full(16, 6e-12)])
-    assert loop.settled(drifting)[0] == 0
-    assert loop.settled(drifting[::-1])[0] == 0
+TAU = 2.2e3 * 100e-12 * 312.5e6   # R1 C1 at tt, in cycles
 
 
-def test_settled_needs_two_blocks():
+def closed_loop(cycles, settled, start, fast=-4.83e7, slow=-5.1e6):
+    """Phase errors of an overdamped type-2 loop after a phase step, its slow pole 11% faster than 1/(R1 C1)."""
+    time = np.arange(cycles) / 312.5e6
+    return settled + start * (fast * np.exp(fast * time) - slow * np.exp(slow * time)) / (fast - slow)
+
+
+def test_tail_fit_recovers_an_exact_tail():
+    cycles = np.arange(64)
+    errors = 1.5e-12 - 4e-12 * np.exp(-cycles / TAU)
+    value, tail, residual = loop.tail_fit(errors, TAU)
+    assert value == pytest.approx(1.5e-12, abs=1e-16)
+    assert tail == pytest.approx(-4e-12 * np.exp(-63 / TAU), rel=1e-6)
+    assert residual < 1e-16
+
+
+def test_settled_value_of_a_closed_loop_keeps_its_sign():
+    for settled in (1.5e-12, -2.5e-12):
+        errors = closed_loop(64, settled, 50e-12)
+        holds, value, fit = loop.settled_value(errors, TAU)
+        assert holds == 1
+        assert value == pytest.approx(settled, abs=0.4e-12)
+        assert fit["spread"] < loop.FIT_SPREAD
+    # the mean of the last 32 cycles is still 2.7 ps off, which the fit removes
+    assert abs(np.mean(closed_loop(64, 1.5e-12, 50e-12)[-32:]) - 1.5e-12) > 2e-12
+
+
+def test_a_drifting_run_has_not_settled():
+    cycles = np.arange(64)
+    ramp = 2e-12 + 0.3e-12 * cycles
+    assert loop.settled_value(ramp, TAU)[0] == 0
+    assert loop.settled_value(ramp[::-1], TAU)[0] == 0
+
+
+def test_a_ringing_run_has_not_settled():
+    errors = closed_loop(64, 1.5e-12, 50e-12) + 1e-12 * np.sin(np.arange(64) * 2 * np.pi / 6)
+    assert loop.settled_value(errors, TAU)[0] == 0
+
+
+def test_tail_fit_needs_enough_finite_cycles():
     with pytest.raises(measure.MeasureError):
-        loop.settled(np.zeros(31))
-
-
-# correction from two opposite steps
-
-def decaying(start, offset, cycles=10, rate=0.85):
-    return offset + start * rate ** np.arange(cycles)
-
-
-def test_correction_passes_a_loop_that_pumps_against_the_step():
-    plus, minus = decaying(25e-12, -8e-12), decaying(-25e-12, -8e-12)
-    ok, step, end, charge = loop.correction(plus, minus, 1.2e-15, -1.3e-15)
-    assert ok == 1
-    assert step == pytest.approx(50e-12)
-    assert end == pytest.approx(50e-12 * np.mean(0.85 ** np.arange(7, 10)))
-    assert charge == pytest.approx(2.5e-15)
-
-
-def test_correction_fails_a_swapped_charge_sign():
-    plus, minus = decaying(25e-12, 0.0), decaying(-25e-12, 0.0)
-    assert loop.correction(plus, minus, -1e-15, 1e-15)[0] == 0
-    assert loop.correction(minus, plus, 1e-15, -1e-15)[0] == 0
-    assert loop.correction(minus, plus, -1e-15, 1e-15)[0] == 1
-
-
-def test_correction_fails_a_growing_difference():
-    plus, minus = decaying(25e-12, 0.0, rate=1.05), decaying(-25e-12, 0.0, rate=1.05)
-    assert loop.correction(plus, minus, 1e-15, -1e-15)[0] == 0
-
-
-def test_short_correction_fails():
+        loop.tail_fit(np.zeros(loop.FIT_FROM + 7), TAU)
+    errors = closed_loop(64, 1.5e-12, 50e-12)
+    errors[50] = np.nan
     with pytest.raises(measure.MeasureError):
-        loop.correction([25e-12, 20e-12], [-25e-12, -20e-12], 1e-15, -1e-15)
+        loop.tail_fit(errors, TAU)
+    with pytest.raises(measure.MeasureError):
+        loop.tail_fit(closed_loop(64, 0.0, 50e-12), 0.0)
+
+
+# settling run decision
+
+def decision(errors, lock_level=0.7):
+    return loop.settling_decision(errors, np.full(len(errors), 0.7), lock_level, 0.7, TAU)
+
+
+def test_settling_run_of_a_good_loop_locks():
+    figures = decision(closed_loop(64, 1.5e-12, 50e-12))
+    assert figures["settling_locked"] == 1
+    assert figures["spe_ps"] == pytest.approx(1.5, abs=0.4)
+    assert figures["start_error_ps"] == pytest.approx(51.5, abs=0.01)
+
+
+def test_settling_run_with_a_vctrl_sink_fails():
+    # 0.5 uA drawn from vctrl holds the loop about 21 ps late at the TA input
+    figures = decision(closed_loop(64, 21e-12, 50e-12))
+    assert np.all(np.abs(closed_loop(64, 21e-12, 50e-12)[-32:]) < loop.WINDOW)
+    assert figures["settling_locked"] == 0
+    assert figures["spe_ps"] == pytest.approx(21, abs=0.4)
+    assert figures["spe_signed_ps"] > 0
+
+
+def test_settling_run_that_never_corrects_fails():
+    assert decision(np.full(64, 50e-12))["settling_locked"] == 0
+
+
+def test_settling_run_without_the_lock_output_fails():
+    assert decision(closed_loop(64, 1.5e-12, 50e-12), lock_level=0.1)["settling_locked"] == 0
+
+
+# transistor run judgement
+
+def stepped_run(settled=1.5e-12, rate=0.8, start=25e-12, second=-20e-12, sign=1.0, gain=1e-4):
+    """Errors and filter charges of a run with a bypass start and a second step, the loop held at settled."""
+    cycles = loop.BYPASS_CYCLES + 1 + loop.TA_CYCLES
+    errors, error = [], start
+    for k in range(cycles):
+        if k == loop.BYPASS_CYCLES + 1:
+            error += second
+        errors.append(error)
+        error = settled + (error - settled) * rate
+    errors = np.array(errors)
+    return errors, sign * gain * (errors - settled)
+
+
+def judged(errors, charges):
+    bypass = loop.judge_step(errors, charges, 0, loop.BYPASS_CYCLES, loop.BYPASS_STEP)
+    ta = loop.judge_step(errors, charges, loop.BYPASS_CYCLES + 1, loop.TA_CYCLES, loop.TA_STEP, stepped=True)
+    return bypass, ta
+
+
+def test_a_correcting_loop_passes_both_steps():
+    bypass, ta = judged(*stepped_run())
+    assert bypass["ok"] == ta["ok"] == 1
+    assert bypass["step"] == pytest.approx(25e-12)
+    assert ta["step"] == pytest.approx(-20e-12, abs=0.5e-12)
+    assert bypass["agreeing"] == ta["agreeing"] == 1.0
+
+
+def test_charge_signs_near_the_static_error_are_left_out():
+    # the error crosses zero and settles at 1.5 ps, where the charge is negative while the error is positive
+    for rate in (0.5, 0.6, 0.7):
+        errors, charges = stepped_run(rate=rate)
+        bypass, ta = judged(errors, charges)
+        assert bypass["ok"] == ta["ok"] == 1
+        assert ta["agreeing"] == 1.0
+    errors, charges = stepped_run(rate=0.6)
+    assert np.sum((errors > 0) & (charges < 0)) > 3
+
+
+# Bypass start, then a TA step on a loop whose frequency still carries the error on, in ps
+MOVING_BYPASS = [30.4, 30.6, 30.9, 30.7, 30.0, 29.0, 27.4, 25.4, 23.4, 20.9, 18.4, 16.0, 13.9]
+MOVING_TA     = [-8.2, -10.6, -12.0, -12.7, -12.9, -12.7, -12.3, -11.8, -11.2, -10.5, -9.8, -9.0, -8.3, -7.6,
+                 -7.0, -6.4]
+
+
+def test_a_step_on_a_moving_loop_is_judged_from_its_largest_error():
+    errors = np.array(MOVING_BYPASS + MOVING_TA) * 1e-12
+    assert errors.size == loop.BYPASS_CYCLES + 1 + loop.TA_CYCLES
+    bypass, ta = judged(errors, 1e-4 * errors)
+    assert ta["step"] == pytest.approx(-20e-12, abs=0.5e-12)
+    assert ta["peak"] == pytest.approx(-12.9e-12)
+    assert abs(ta["end"]) > loop.CORRECTION_SHARE * abs(ta["start"])
+    assert bypass["ok"] == ta["ok"] == 1
+
+
+def test_a_moving_loop_that_never_turns_fails():
+    errors = np.array(MOVING_BYPASS + [-8.2 - 0.5 * k for k in range(loop.TA_CYCLES)]) * 1e-12
+    assert judged(errors, 1e-4 * errors)[1]["ok"] == 0
+
+
+def test_a_loop_that_corrects_nothing_fails():
+    errors, _ = stepped_run(rate=1.0)
+    bypass, ta = judged(errors, np.zeros(errors.size))
+    assert bypass["ok"] == ta["ok"] == 0
+
+
+def test_a_vctrl_sink_fails():
+    # 0.5 uA drawn from vctrl holds the loop about 21 ps late at the TA input
+    bypass, ta = judged(*stepped_run(settled=21e-12))
+    assert bypass["ok"] == 0 and ta["ok"] == 0
+
+
+def test_a_swapped_charge_sign_fails():
+    bypass, ta = judged(*stepped_run(sign=-1.0))
+    assert bypass["ok"] == ta["ok"] == 0
+
+
+def test_a_start_off_its_wanted_step_fails():
+    for start in (12.5e-12, 50e-12, -25e-12):
+        assert judged(*stepped_run(start=start))[0]["ok"] == 0
+    for second in (-10e-12, -40e-12, 20e-12):
+        assert judged(*stepped_run(second=second))[1]["ok"] == 0
+
+
+def test_a_slow_correction_fails_the_margin():
+    bypass, _ = judged(*stepped_run(rate=0.97))
+    assert bypass["ok"] == 0
+    assert bypass["end"] > loop.CORRECTION_SHARE * 25e-12
+
+
+def test_short_or_garbled_steps_fail():
+    errors, charges = stepped_run()
+    with pytest.raises(measure.MeasureError):
+        loop.judge_step(errors[:5], charges[:5], 0, loop.BYPASS_CYCLES, loop.BYPASS_STEP)
+    with pytest.raises(measure.MeasureError):
+        loop.judge_step(errors, charges, 1, loop.TA_CYCLES, loop.TA_STEP, stepped=True)
+    errors[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.judge_step(errors, charges, 0, loop.BYPASS_CYCLES, loop.BYPASS_STEP)
+
+
+def test_cycle_charges_read_each_pulse():
+    period = 1 / loop.FREF
+    compared = 1e-9 + period * np.arange(4)
+    time = np.linspace(0, compared[-1] + period / 2, 4001)
+    pulses = np.array([2e-15, -1e-15, 0.5e-15, 3e-15])
+    charge = np.array([pulses[compared + 20e-12 <= t].sum() for t in time])
+    values = {"C1": 100e-12, "C2": 4e-12}
+    zero = charge / 104e-12 + 0.35
+    found = loop.cycle_charges(time, zero, zero, compared, values)
+    assert found == pytest.approx(pulses, abs=1e-19)
+
+
+def test_ta_sequence_needs_bypass_then_the_ta():
+    cycles = loop.BYPASS_CYCLES + 1 + loop.TA_CYCLES
+    levels = np.r_[np.zeros(loop.BYPASS_CYCLES), np.full(cycles - loop.BYPASS_CYCLES, 0.7)]
+    assert loop.ta_sequence_ok(levels, 0.7) == 1
+    assert loop.ta_sequence_ok(np.full(cycles, 0.7), 0.7) == 0
+    assert loop.ta_sequence_ok(np.roll(levels, 1), 0.7) == 0
+    assert loop.ta_sequence_ok(levels[:4], 0.7) == 0
 
 
 def test_count_needs_the_ratio_in_every_cycle():
-    assert loop.count_ok(np.full(9, loop.RATIO)) == 1
-    assert loop.count_ok(np.r_[np.full(8, loop.RATIO), loop.RATIO + 1]) == 0
-    assert loop.count_ok(np.full(4, loop.RATIO)) == 0
+    assert loop.count_ok(np.full(9, loop.RATIO), 10) == 1
+    assert loop.count_ok(np.r_[np.full(8, loop.RATIO), loop.RATIO + 1], 10) == 0
+    assert loop.count_ok(np.full(4, loop.RATIO), 10) == 0
+
+
+def test_settling_deck_carries_the_sink():
+    lines = loop.core_lines("settling", 0.7, (0.35, 6.25e9, 4.4e9, 0.0), 5e-7).splitlines()
+    assert "isink vctrl 0 dc 5.000000e-07" in lines
+    assert not any(line.startswith("isink") for line in loop.core_lines("transistor", 0.7, None).splitlines())
+
+
+def test_vctrl_sink_sign_from_ngspice(tmp_path):
+    # 700 kOhm from vctrl to ground draws 0.5 uA at 0.35 V
+    deck = (f"* vctrl sink sign\nvctrl vctrl 0 0.35\nrleak vctrl 0 700k\n.tran 10p {loop.SURVEY_STOP}\n"
+            f".meas tran ictrl avg i(vctrl) from={loop.SINK_FROM} to={loop.SURVEY_STOP}\n.end\n")
+    text, _ = loop.ngspice.run(deck, tmp_path, "sink")
+    assert loop.vctrl_sink(loop.ngspice.measures(text, ["ictrl"])["ictrl"]) == pytest.approx(0.5e-6, rel=1e-3)
+
+
+def test_sink_at_the_lock_point():
+    points = [(0.30, 2e-9), (0.36, 5e-9), (0.33, 3e-9)]
+    assert loop.sink_at(points, 0.345) == pytest.approx(4e-9)
+    assert loop.sink_at(points, 0.30) == pytest.approx(2e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.sink_at(points[:1], 0.3)
+    with pytest.raises(measure.MeasureError):
+        loop.sink_at([(0.3, float("nan")), (0.4, 1e-9)], 0.35)
+
+
+def test_a_run_short_of_its_stop_fails():
+    loop.reached(np.linspace(0, 50e-9, 11), 50e-9, "settling")
+    with pytest.raises(measure.MeasureError, match="short of its stop"):
+        loop.reached(np.linspace(0, 41e-9, 11), 50e-9, "settling")
+    with pytest.raises(measure.MeasureError):
+        loop.reached(np.array([]), 50e-9, "settling")
+
+
+def test_trim_moves_the_divider_earlier():
+    # 2 mV on C1 at 4.4 GHz/V for 30 ns: 8.8 MHz more, 0.264 output cycles, 42.2 ps earlier at 6.25 GHz
+    assert loop.trimmed_phase(10e-12, 2e-3, 4.4e9, 30e-9) == pytest.approx(10e-12 - 42.24e-12)
+    assert loop.trimmed_phase(10e-12, -2e-3, 4.4e9, 30e-9) == pytest.approx(10e-12 + 42.24e-12)
+
+
+def test_ring_trim_counts_the_release_residual():
+    # 5 MHz slow at 4.44 GHz/V is 1.126 mV, and vctrl still 0.27 mV above C1 adds that
+    assert loop.ring_trim(6.245e9, 6.25e9, 4.44e9, 0.30237, 0.30210) == pytest.approx(1.126e-3 + 0.27e-3, abs=1e-6)
+    assert loop.ring_trim(6.255e9, 6.25e9, 4.44e9, 0.30210, 0.30237) == pytest.approx(-1.126e-3 - 0.27e-3, abs=1e-6)
 
 
 def test_filter_charge_weights_each_capacitor():
@@ -317,3 +555,90 @@ def test_bias_table_without_bias_nodes_fails():
 def test_missing_bias_table_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no waveform file"):
         loop.last_values(tmp_path / "bias_point.txt", loop.BIAS_NODES)
+
+
+# agreement with the model
+
+def test_model_lock_point_on_its_table():
+    points, row = [0.2, 0.3, 0.4], [5.9, 6.2, 6.6]
+    assert loop.model_lock_point(points, row, 6.25) == pytest.approx(0.3125)
+    assert loop.model_lock_point(points, row, 6.0) == pytest.approx(0.2 + 0.1 / 3)
+    with pytest.raises(measure.MeasureError):
+        loop.model_lock_point(points, row, 7.0)
+
+
+def test_model_errors_from_the_harness_output():
+    errors = loop.model_errors((CASES / "model_step.txt").read_text(), 16, 20)
+    assert errors[0] == pytest.approx(25e-12, abs=0.5e-12)
+    assert errors[7] > 0 > errors[8]
+    # the reference moves 20 ps later at compared edge 8
+    assert errors[8] - (2 * errors[7] - errors[6]) == pytest.approx(-20e-12, abs=1.5e-12)
+
+
+def test_model_errors_short_of_the_run_fail():
+    with pytest.raises(measure.MeasureError):
+        loop.model_errors((CASES / "model_step_short.txt").read_text(), 16, 20)
+    with pytest.raises(measure.MeasureError):
+        loop.model_errors((CASES / "model_step.txt").read_text(), 16, 40)
+    with pytest.raises(measure.MeasureError):
+        loop.model_errors("", 16, 20)
+
+
+def test_step_error_is_the_largest_difference_over_the_step():
+    transistor = np.array([25.0, 20.0, 15.0, 10.0, 8.0]) * 1e-12
+    model = np.array([25.0, 21.0, 12.5, 10.0, 30.0]) * 1e-12
+    assert loop.step_error(transistor, model, 0, 4, 25e-12) == pytest.approx(0.1)
+    assert loop.step_error(model, transistor, 0, 4, -25e-12) == pytest.approx(0.1)
+    assert loop.step_error(transistor, model, 1, 4, 20e-12) == pytest.approx(1.1)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error(transistor, model[:3], 0, 4, 25e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error(transistor, model, 0, 4, 0.0)
+
+
+def test_agreement_takes_the_worse_step_either_way():
+    transistor, _ = stepped_run()
+    bypass_off = transistor.copy()
+    bypass_off[2] += 5e-12
+    ta_off = transistor.copy()
+    ta_off[loop.BYPASS_CYCLES + 3] -= 5e-12
+    first = loop.agreement(transistor, bypass_off)
+    assert first["step_error_bypass_pct"] == pytest.approx(20.0)
+    assert first["step_error_ta_pct"] == pytest.approx(0.0)
+    assert first["step_error_pct"] == pytest.approx(20.0)
+    second = loop.agreement(transistor, ta_off)
+    assert second["step_error_ta_pct"] == pytest.approx(25.0)
+    assert second["step_error_pct"] == pytest.approx(25.0)
+
+
+def test_step_harness_starts_where_asked(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed, so the step harness cannot be built")
+    sources = [str(loop.ROOT / "model" / f"{block}.sv") for block in
+               ("ref_source", "ta_model", "pfd_model", "pump_model", "lf_model", "ring_model", "divider_model",
+                "lockdet_model", "duty_model", "snepll_model")]
+    built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                                 "--build-jobs", "1", "--top-module", "model_step", f"-I{CASES}",
+                                 f"-I{loop.ROOT / 'model'}", "--Mdir", str(tmp_path), "-o", "model_step"]
+                                + sources + [str(loop.ROOT / "rtl" / "snepll_ctrl.sv"), str(loop.HARNESS)],
+                                capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    # band 3 of the typed fit reaches 6.25 GHz at 0.302456 V
+    arguments = ["+band=3", "+pump=15", "+bypass=7", "+cycles=20", "+vstart=0.302456", "+start_ps=-18",
+                 "+step_ps=15", "+target_ghz=6.25"]
+    done = subprocess.run([str(tmp_path / "model_step")] + arguments, capture_output=True, text=True)
+    assert done.returncode == 0
+    errors = loop.model_errors(done.stdout, 16, 20)
+    assert errors[0] == pytest.approx(-18e-12, abs=1e-12)
+    assert errors[8] - (2 * errors[7] - errors[6]) == pytest.approx(15e-12, abs=1.5e-12)
+    assert abs(errors[-1]) < abs(errors[8])
+
+
+def test_settled_value_of_the_tt_settling_run():
+    errors = np.loadtxt(CASES / "settling_tt.txt")
+    holds, value, fit = loop.settled_value(errors, TAU)
+    assert holds == 1
+    assert value == pytest.approx(0.313e-12, abs=0.01e-12)
+    assert fit["tail"] == pytest.approx(-3.67e-12, abs=0.01e-12)
+    # the mean of the last 32 cycles still holds the tail
+    assert measure.static_phase_error(errors) == pytest.approx(-4.32e-12, abs=0.01e-12)

@@ -60,7 +60,25 @@ def test_missing_divider_edge_fails():
 
 def test_static_phase_error_is_mean_of_last_cycles():
     errors = np.concatenate((np.full(20, 40e-12), np.full(32, -3e-12)))
-    assert measure.static_phase_error(errors) == pytest.approx(3e-12)
+    assert measure.static_phase_error(errors) == pytest.approx(-3e-12)
+
+
+def test_static_phase_error_keeps_its_sign():
+    late = np.concatenate((np.full(20, -40e-12), np.full(32, 5e-12)))
+    assert measure.static_phase_error(late) == pytest.approx(5e-12)
+    assert measure.static_phase_error(-late) == pytest.approx(-5e-12)
+
+
+def test_level_at_interpolates_and_refuses_outside_times():
+    time, value = np.array([0.0, 1e-9, 3e-9]), np.array([0.0, 0.7, 0.1])
+    assert measure.level_at(time, value, 0.5e-9) == pytest.approx(0.35)
+    assert measure.level_at(time, value, 2e-9) == pytest.approx(0.4)
+    assert measure.level_at(time, value, 3e-9) == pytest.approx(0.1)
+    for when in (-1e-12, 3.001e-9, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.level_at(time, value, when)
+    with pytest.raises(measure.MeasureError):
+        measure.level_at(time, value[:2], 0.5e-9)
 
 
 # cycle counts and lock
@@ -69,6 +87,22 @@ def test_cycle_count_of_divide_by_twenty():
     out = np.arange(0, 200) * 160e-12 + 1e-12
     div = np.arange(0, 10) * 20 * 160e-12
     assert list(measure.cycle_counts(out, div)) == [20] * 9
+
+
+def test_cycle_count_sees_a_missing_and_an_extra_cycle():
+    out = np.arange(0, 200) * 160e-12 + 1e-12
+    div = np.arange(0, 10) * 20 * 160e-12
+    div[3] += 160e-12
+    assert list(measure.cycle_counts(out, div)) == [20, 20, 21, 19] + [20] * 5
+
+
+def test_garbled_cycle_count_input_fails():
+    out = np.arange(0, 200) * 160e-12 + 1e-12
+    div = np.arange(0, 10) * 20 * 160e-12
+    for garbled_out, garbled_div in ((out, div[::-1]), (np.r_[out[:50], np.nan, out[51:]], div),
+                                     (out, np.r_[div[:4], div[3], div[5:]]), (out[::-1], div)):
+        with pytest.raises(measure.MeasureError):
+            measure.cycle_counts(garbled_out, garbled_div)
 
 
 def lock_inputs(**changes):

@@ -105,13 +105,18 @@ def cycle_counts(out_edges, div_edges):
     out_edges, div_edges = np.asarray(out_edges, float), np.asarray(div_edges, float)
     if div_edges.size < 2:
         raise MeasureError("cycle counts need two divider edges")
+    for name, edges in (("output", out_edges), ("divider", div_edges)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasureError(f"the {name} edges must be finite and rising in time")
     return np.array([np.count_nonzero((out_edges >= start) & (out_edges < stop))
                      for start, stop in zip(div_edges[:-1], div_edges[1:])])
 
 
 def level_at(time, value, when):
     time, value = np.asarray(time, float), np.asarray(value, float)
-    if when < time[0] or when > time[-1]:
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two points or more")
+    if not when >= time[0] or when > time[-1]:
         raise MeasureError(f"{when:.4e} s lies outside the run")
     return float(np.interp(when, time, value))
 
@@ -129,10 +134,11 @@ def lock_decision(errors, counts, ratio, ta_levels, lock_level, vdd, window=20e-
 
 
 def static_phase_error(errors, cycles=32):
+    """Mean error of the last cycles, signed: positive when the divider is late."""
     errors = np.asarray(errors, float)
     if errors.size < cycles:
         raise MeasureError(f"static phase error needs {cycles} cycles, the run has {errors.size}")
-    return abs(float(np.mean(errors[-cycles:])))
+    return float(np.mean(errors[-cycles:]))
 
 
 def average(time, value, start, stop):
