@@ -43,12 +43,13 @@ IREF_LEVELS  = {"low": 15e-6, "nominal": 20e-6, "high": 25e-6}
 IREF_NOMINAL = "nominal"
 IREF_RANGE   = (16e-6, 24e-6)
 
-# TA gain from the ta bench on the schematic, one run per corner. The window
-# at the TA input is the window at the PFD divided by it.
+# TA gain from the ta bench on the schematic (signoff run, one run per
+# corner, TA cells as of this file). The window at the TA input is the
+# window at the PFD divided by it.
 TA_GAIN = {
-    "tt": 3.649,
-    "ss": 3.665,
-    "ff": 4.109,
+    "tt": 3.628,
+    "ss": 3.629,
+    "ff": 4.131,
 }
 
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]

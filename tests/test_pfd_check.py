@@ -104,7 +104,7 @@ def test_input_referred_takes_widest_and_narrowest_in_either_order():
 
 
 def test_ta_gains_are_the_schematic_runs():
-    assert pfd_check.TA_GAIN == {"tt": 3.649, "ss": 3.665, "ff": 4.109}
+    assert pfd_check.TA_GAIN == {"tt": 3.628, "ss": 3.629, "ff": 4.131}
 
 
 def test_pulse_summary_takes_shortest_pulse_in_either_order():
