@@ -1191,6 +1191,9 @@ def main():
             raise model
         bench, fit, binary = model
         model_sequence, figures["model_vctrl_v"] = model_step(bench, binary, fit, band, pump, errors[0])
+        (folder / "agreement.txt").write_text(
+            "# written by benches/loop.py: compared cycle, transistor and model phase error (s)\n"
+            + "".join(f"{k} {ours:.6e} {theirs:.6e}\n" for k, (ours, theirs) in enumerate(zip(errors, model_sequence))))
         figures |= agreement(errors, model_sequence)
     except Exception as error:  # noqa: BLE001
         print(f"loop.py: step_error_pct not measured: {type(error).__name__}: {error}", file=sys.stderr)
