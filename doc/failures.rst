@@ -494,6 +494,23 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    cure (moving the reference from edge 4 and adding the residual to the
    trim) belongs to the one-run form of 7.18.
 
+7.20 Second steps land on a moving loop
+   The one-run form of 7.18 was run again with twelve bypass cycles and
+   sixteen after the TA step. With the TA step at cycle 13 the ss error
+   still went on from -8.9 to -11.9 ps before the loop turned it, carried
+   by the frequency that the bypass correction had left on vctrl. A fall
+   counted from the step's first error would wait for a settled loop, so
+   each step's fall is now counted from its largest error, which still
+   fails a loop that corrects nothing, one held off by a vctrl sink and
+   one whose charge takes the wrong sign (tests of the loop bench). The
+   bench then locked at tt, ss and ff (bypass error 24.3 to 5.8 ps at tt,
+   30.4 to 17.1 ps at ss and 23.0 to 1.4 ps at ff, TA step -19.3, -20.0 and
+   -20.0 ps falling to -4.0, -4.3 and -3.3 ps from peaks of -19.2, -11.9 and
+   -20.9 ps). Its model comparison gave 21.4% at tt, 38.2% at ss and 9.8% at
+   ff. The bypass start sets the tt and ss figures, because the pump gives
+   only 5 to 40% of its charge in the first cycle after pump_en and the
+   model's pump has no such start-up (pending, pump_startup).
+
 8. Model
 ========
 

@@ -43,11 +43,10 @@ The table below gives each figure with the bench that made it, from the
 schematic (the transistor netlist of the leaf cells with estimated wire loads)
 or from the real-number model fitted to the schematic at that corner. The
 tuning, ta, model and logic figures come from one clean-clone run of .ci/run
-(`signoff run signoff/snepll.toml`) on the commit before the loop bench was
-returned to its two-run form, which changed none of those benches. The loop
-figures come from `signoff sim signoff/snepll.toml loop --corner X` at tt, ss
-and ff on the final commit, because that clean-clone run carried a one-run
-form of the loop bench that missed lock at ss (snepll design failures, 7.18).
+(`signoff run signoff/snepll.toml`) on an earlier commit whose benches and
+cells are those of this one. The loop figures come from `signoff sim
+signoff/snepll.toml loop --corner X` at tt, ss and ff on the loop bench as it
+stands.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
@@ -57,9 +56,10 @@ form of the loop bench that missed lock at ss (snepll design failures, 7.18).
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
-| spe_loop | loop.spe_ps | at most 20 ps | 1.57 | 2.71 | 0.75 | schematic, settling run of the loop bench |
+| spe_loop | loop.spe_ps | at most 20 ps | 0.37 | 1.98 | 0.53 | schematic, settling run of the loop bench (settled value of the tail fit) |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
-| power | loop.power_mw | at most 20 mW (tt) | 4.764 | | | schematic, transistor runs of the loop bench |
+| agreement | loop.step_error_pct | at most 20% | 21.4 | 38.2 | 9.8 | model against schematic, loop bench (not met at tt and ss) |
+| power | loop.power_mw | at most 20 mW (tt) | 4.764 | | | schematic, transistor run of the loop bench |
 | lock_time | model.lock_time_us | at most 4 us | 3.478 | 3.757 | 3.222 | model, model bench (worse of the normal and the fallback path) |
 | bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 5.28 | 5.14 | 7.38 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
 | bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 5.72 | 5.37 | 7.37 | model, model bench (as above) |
@@ -69,9 +69,9 @@ form of the loop bench that missed lock at ss (snepll design failures, 7.18).
 | logic_cases | logic.cases | at least 8 | 20 | | | model around the RTL, logic bench |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
 
-The agreement row (loop.step_error_pct) is not printed by the landed loop
-bench and stands in signoff/pending with the figures of the form that
-printed it.
+The agreement row misses at tt and ss because the pump gives only part of
+its charge in the first cycles after pump_en, which the model's pump does not
+do (signoff/pending, pump_startup).
 
 The ta bench also prints the TA's output offset, y(0), which is below 1 fs at
 every corner with both inputs loaded alike (offset_ps). The next table gives
@@ -79,27 +79,30 @@ the loop bench's own figures behind locked, from the same runs.
 
 | Figure | tt | ss | ff | Meaning |
 |---|---|---|---|---|
-| settled | 1 | 1 | 1 | the means of the last two blocks of 16 cycles agree within 1 ps |
-| settle_drift_ps | 0.32 | 0.24 | 0.20 | difference of those two means |
+| settled | 1 | 1 | 1 | the tail fit holds (residual at most 0.5 ps, spread at most 3 ps) |
+| spe_last32_ps | -4.31 | -4.38 | -4.50 | mean of the last 32 of 64 settling cycles, tail included |
+| tail_ps, tail_spread_ps | -3.71, 1.18 | -5.41, 1.57 | -3.47, 1.26 | tail left at the last cycle, and the settled value's move with tau 0.8 or 1.25 times |
 | lock_high | 1 | 1 | 1 | the logic's lock output at the end of the settling run |
+| vctrl_sink_na | 0.16 | 0.40 | 0.31 | DC current of the ring's control input at the lock point, drawn in the settling run |
 | ring_offset_pct | -0.083 | -0.106 | 0.002 | transistor ring against the fitted ring, at most 1% |
-| count_ok | 1 | 1 | 1 | every compared cycle of both step runs holds N = 20 output cycles |
-| correction_ok | 1 | 1 | 1 | the step difference shrinks and the filter charge takes its sign |
-| step_difference_start_ps, end | 50.0, 24.1 | 49.9, 30.2 | 50.1, 20.2 | phase-error difference of the +25 and -25 ps runs, first and mean of last three cycles |
-| step_plus_start_ps, step_minus_start_ps | 36.4, -13.6 | 33.1, -16.8 | 46.8, -3.2 | start of each step run |
-| vctrl_step_mv | 0.219 | 0.160 | 0.296 | filter charge difference at the end, over C1 + C2 |
+| count_ok | 1 | 1 | 1 | every compared cycle holds N = 20 output cycles |
+| correction_ok | 1 | 1 | 1 | both steps start near their size, fall to 0.7 of their largest error and charge the filter with the error's sign |
+| bypass_start_ps, bypass_end_ps | 24.3, 5.8 | 30.4, 17.1 | 23.0, 1.4 | bypass step, first error and mean of its last two of twelve cycles |
+| ta_step_ps, ta_peak_ps, ta_end_ps | -19.3, -19.2, -4.0 | -20.0, -11.9, -4.3 | -20.0, -20.9, -3.3 | TA step as the jump from the line before it, its largest error and the mean of its last two of sixteen cycles |
+| charge_sign_share | 1.00 | 0.92 | 1.00 | cycles whose filter charge takes the error's sign, worse step |
+| step_error_bypass_pct, step_error_ta_pct | 21.4, 4.3 | 33.9, 38.2 | 9.8, 6.0 | model against transistors, each step apart |
 | band, kvco_ghz_per_v | 3, 4.44 | 1, 4.18 | 5, 5.03 | band chosen for 6.25 GHz and the ring's gain at the lock point |
 | icp_up_ua, icp_dn_ua | 20.70, 20.33 | 17.74, 17.23 | 25.30, 25.08 | one pump leg at the lock point |
 
-The settling run crosses zero error early, undershoots by up to about 10 ps
-and comes back over the zero's R1 C1 (220 ns at tt, 141 ns at ff), which is
-why it lasts 128 cycles. The step runs start away from their wanted ±25 ps,
-because the C1 trim's effect on the divider phase is estimated; that offset
-is common to both, and the difference of the two runs starts at 50 ps as set.
+At ss the TA step lands on a loop still moving from the bypass correction,
+so its error grows from -8.9 to -11.9 ps before the loop turns it, which is
+why each step's fall is counted from its largest error (snepll design
+failures, 7.20).
 
-power_mw is the mean over the last four cycles of both step runs, in lock at
-6.25 GHz, of the core and the logic's output buffers on their supply. It
+power_mw is the mean over the last four cycles of the transistor run, in lock
+at 6.25 GHz, of the core and the logic's output buffers on their supply. It
 leaves out the control logic itself and the testbench's reference drivers.
+It is 3.15 mW at ss and 7.82 mW at ff.
 
 The tuning figures were taken with the ring loaded by 2 fF and a kit inverter,
 and the TA figures with both inputs through refbuf and each output loaded by a
@@ -158,19 +161,20 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 | tuning | 271 to 299 s (259 to 289 s before) | 8 decks, 7 vctrl points each |
 | ta | 515 to 521 s (468 to 509 s before) | 2 decks over the input sweep |
 | model | 1,002 to 1,026 s (790 to 900 s on a quieter machine) | ring in 5 bands, TA, pump, lock detector and divider decks, 6 lock-time and 18 modulation runs of the model |
-| loop | 5,326 s at tt, 6,158 s at ss, 6,887 s at ff; the settling chain 2,483, 2,856, 3,533 s and the transistor chain 2,725, 3,146, 3,188 s | survey, bias start-up and pump points, two settling runs up to pump-on and the settling run, in parallel with the transistor run up to pump-on and the two step runs |
-| logic | 258 s, once | 20 model cases in Verilator and the reset test in Icarus |
+| loop | 5,292 s at tt, 5,922 s at ss, 6,474 s at ff (two-run form before: 5,326, 6,158 and 6,887 s); the settling chain 1,537, 1,758, 1,983 s, the transistor chain 2,990, 3,295, 3,578 s and the model fit about 600 s | ring surveys (the wide and near points side by side), bias start-up and pump points, the settling run up to pump-on and the settling run, then the model fit, in parallel with the transistor run up to pump-on and the step run |
+| logic | 258 s, once (235 s in a later run) | 20 model cases in Verilator and the reset test in Icarus |
 | faults | 747 s of wall time for both | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
 | make test | 273 s (pytest, wall) | 387 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
 
 The tuning, ta, model, logic and fault times were taken in one clean-clone
 run of .ci/run, with all benches sharing 8 cores. That run took 87 minutes
-(tests 5, benches 68 and faults 12.5), over the 60 that CI aims at, and its
-loop bench was the one-run form of snepll design failures 7.18 (5,286 CPU-s at
-tt and 5,833 at ss). The loop times above come from the three `signoff sim`
-runs of the final commit, made side by side with the end of that run. The
-loop bench runs its two chains in parallel, so its wall time is set by the
-longer chain: 48 minutes at tt, 55 at ss and 67 at ff in these runs, where the three corners shared 8 cores with the end of the clean-clone run. The ff loop bench sets the length of CI.
+(tests 5, benches 68 and faults 12.5), over the 60 that CI aims at. The loop
+times above come from three `signoff sim` runs of the loop bench as it
+stands, run side by side with other work on the same 8 cores (load 10 to
+14). The loop bench runs its two chains in parallel, so its wall time is set
+by the transistor chain: 67 minutes at tt, 69 at ss and 79 at ff in these
+runs. The ff loop bench sets the length of CI, and the bench is still over
+its budget of 4,000 CPU-s a corner (signoff/pending, loop_cost).
 
 The model bench measures the blocks at its corner through signoff's header
 and leaf netlist: the ring over the control window in the bands around
@@ -215,18 +219,23 @@ domain, which the logic bench's reference-stop cases catch.
 
 The whole core costs about 13 CPU-seconds per simulated ns at 3 ps steps, so a
 settled closed loop on transistors would take over an hour a corner. The loop
-bench therefore uses the two-run form, both runs with the RTL co-simulated
-through d_cosim and Verilator.
+bench therefore makes two kinds of run, a settling run and one transistor
+run, both with the RTL co-simulated through d_cosim and Verilator, and the two
+chains run in parallel.
 
 The settling run keeps the reference buffer, TA, PFD, lock detector, bias,
 pump and filter on transistors and replaces the ring and divider by a phase
 integrator fitted to the ring at that corner (three points around the lock
-voltage in the chosen band). It starts from the preset, with C1 trimmed to
-the lock point and the preset opened five R1 C2 before pump-on, and its
-start error of 50 ps is set by the integrator's initial phase. It runs 128
-compared cycles with the TA enabled and one pump leg, and it has settled when
-the means of its last two blocks of 16 cycles agree within 1 ps. spe_ps is the mean error
-over its last 32 cycles.
+voltage in the chosen band). It draws from vctrl the DC current that the
+ring's control input draws in the survey runs at the lock point (0.16 nA at
+tt, 0.40 nA at ss). It starts from the preset, with C1 trimmed to the lock
+point and the preset opened five R1 C2 before pump-on, and its start error of
+50 ps is set by the integrator's initial phase. It runs 64 compared cycles
+with the TA enabled and one pump leg. spe_ps is the settled value of a fit of
+a + b exp(-k / tau) over cycles 32 to 63, with tau the R1 C1 time constant in
+reference cycles. The fit must leave an rms residual of at most 0.5 ps and
+move by at most 3 ps when tau is taken 0.8 or 1.25 times, and the settled
+value must lie inside the 20 ps window.
 
 In every closed-loop deck the reference is a B-source without breakpoints
 (the tanh of the sine of a phase that is piecewise linear in time), and the
@@ -234,23 +243,32 @@ kit cells are taken as transistors and capacitance only. The decks take at
 most 3 ps steps at tt and ss and 2 ps at ff, where the TA enable's matching
 loads switch in 2.6 ps and a longer step made Newton diverge. The bias and
 pump start from node voltages read after a start-up run, with the supplies
-in the initial conditions too.
+in the initial conditions too. Every run must reach its stop time.
 
-The transistor runs hold the whole core and open the preset five R1 C2 before
-pump-on with the pump off, so that vctrl has settled onto C1 when the loop
-closes. A run up to pump-on times the ring over the last four cycles before
-pump-on and trims the C1 start to it, and the fitted ring must agree with it
-within 1%. Two runs then start in lock with steps of +25 and -25 ps and run
-ten compared cycles each. Each cycle of
-both must hold N output cycles, and the difference of the two runs must
-shrink while its filter charge takes the sign of the step. Both runs move the
-reference to a divider 100 ps late from edge 3 and to their step one cycle
-before pump-on, so that the PFD pairs the edges as it does in lock. power_mw
-is the mean supply power of the core and the logic's output buffers over the
-last four cycles of both runs, and leaves out the logic itself. locked is 1
-only when the settling run locks and settles, the rings agree and the
-transistor runs pass. The two chains run in parallel, and the first
-run to fail stops the others, since the bench then prints no figure.
+The transistor run holds the whole core and opens the preset five R1 C2
+before pump-on with the pump off, so that vctrl has settled onto C1 when the
+loop closes. A run up to pump-on times the ring over the last four cycles
+before pump-on and trims the C1 start to it, and the fitted ring must agree
+with it within 1%. The run itself starts 25 ps from lock in bypass with four
+pump legs for twelve compared cycles, turns the TA on with one leg at the
+next, and one cycle later steps the reference by -20 ps, inside the TA's
+linear range, for sixteen more. Each step must start within 40% of its size
+(the TA step taken as the jump from the line through the two errors before
+it), the mean of its last two errors must fall to 0.7 of its largest error,
+and each cycle's filter charge must take the sign of its error in most of
+the cycles whose error exceeds a fifth of the step. Every cycle must hold N
+output cycles. power_mw is the mean supply power of the core and the logic's
+output buffers over the last four cycles, and leaves out the logic itself.
+locked is 1 only when the settling run locks and settles, the rings agree
+and both steps pass. The first run to fail stops the others, since the
+bench then prints no figure.
+
+The agreement row compares the model with the transistors. Beside the
+settling run the bench fits the model at its corner with the model bench's
+own fits (the ring only around N fref), runs it from the transistor run's
+start with the same writes and the same TA step, and prints the largest
+difference of the two phase-error sequences as a share of each step, bypass
+and TA apart, the larger judged.
 
 ## 5. Documents
 
