@@ -54,7 +54,7 @@ TA_STEP          = -20e-12    # s, second step of the transistor run, with the T
 BYPASS_CYCLES    = 12         # compared cycles in bypass; the TA turns on at the next
 TA_CYCLES        = 16         # compared cycles after the second step, one cycle after the TA turns on
 START_TOLERANCE  = 0.4        # each step's start within this share of its wanted size
-CORRECTION_SHARE = 0.7        # each step's error must fall to this share of its start
+CORRECTION_SHARE = 0.7        # each step's error must fall to this share of its largest
 SIGN_FLOOR       = 0.2        # charge signs are judged where the error exceeds this share of the step
 PRE_STEP         = 100e-12    # s, divider late before pump-on in the transistor run
 WINDOW           = 20e-12     # s, lock window at the TA inputs
@@ -860,7 +860,7 @@ def step_figures(waves, time, edges, start, values):
     supply = measure.average(time, measure.vector(waves, PROBES["transistor"]["supply"]), compared[-5], compared[-1])
     return {"errors": errors, "counts": counts, "charges": cycle_charges(time, zero, vctrl, compared, values),
             "ta_levels": np.array([measure.level_at(time, ta_en, edge) for edge in compared]),
-            "supply": abs(supply), "compared": compared}
+            "supply": abs(supply)}
 
 
 def ta_sequence_ok(levels, vdd):
@@ -1164,8 +1164,7 @@ def main():
     points = [estimate + offset for offset in (-NEAR_STEP, 0.0, NEAR_STEP)]
     near = quadratic(list(zip(points, frequencies(band, points))))
     vlock, gain = lock_point(near, target, WINDOW_EDGE, vdd - WINDOW_EDGE)
-    sink = sink_at([(estimate + offset, sinks[band, estimate + offset]) for offset in (-NEAR_STEP, 0.0, NEAR_STEP)],
-                   vlock)
+    sink = sink_at([(point, sinks[band, point]) for point in points], vlock)
     bias, used = bias_point(head, vdd, vlock, folder)
     cpu.append(used)
     currents, used = pump_current(head, vdd, vlock, folder, bias)
