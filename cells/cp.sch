@@ -320,7 +320,7 @@ T {Switch drivers} -400 2160 0 0 0.3 0.3 {}
 C {pfet.sym} 0 2240 0 0 {name=N49 model=pmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 20 2210 0 1 {name=l49d lab=dn_on1}
 C {lab_pin.sym} -20 2240 0 0 {name=l49g lab=dn_b}
-C {lab_pin.sym} 20 2270 0 1 {name=l49s lab=sn1}
+C {lab_pin.sym} 20 2270 0 1 {name=l49s lab=sd1}
 C {lab_pin.sym} 20 2240 0 1 {name=l49b lab=vdd}
 T {slvt: on before the dummy is off} 180 2230 0 0 0.2 0.2 {}
 C {nfet.sym} 800 2240 0 0 {name=N50 model=nmos_rvt l=20n nfin=1}
@@ -362,7 +362,7 @@ T {rvt, small: slow to turn off} 1780 2390 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 2400 0 0 {name=N56 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 2420 2370 0 1 {name=l56d lab=up_on1}
 C {lab_pin.sym} 2380 2400 0 0 {name=l56g lab=up}
-C {lab_pin.sym} 2420 2430 0 1 {name=l56s lab=sp1}
+C {lab_pin.sym} 2420 2430 0 1 {name=l56s lab=su1}
 C {lab_pin.sym} 2420 2400 0 1 {name=l56b lab=vss}
 T {slvt: on before the dummy is off} 2580 2390 0 0 0.2 0.2 {}
 C {pfet.sym} 0 2560 0 0 {name=N57 model=pmos_rvt l=20n nfin=1}
@@ -392,7 +392,7 @@ T {NOR: pump off keeps the dummy on} 2580 2550 0 0 0.2 0.2 {}
 C {pfet.sym} 0 2720 0 0 {name=N61 model=pmos_slvt l=20n nfin=18}
 C {lab_pin.sym} 20 2690 0 1 {name=l61d lab=dn_on4}
 C {lab_pin.sym} -20 2720 0 0 {name=l61g lab=dn_b}
-C {lab_pin.sym} 20 2750 0 1 {name=l61s lab=sn4}
+C {lab_pin.sym} 20 2750 0 1 {name=l61s lab=sd4}
 C {lab_pin.sym} 20 2720 0 1 {name=l61b lab=vdd}
 T {slvt: on before the dummy is off} 180 2710 0 0 0.2 0.2 {}
 C {nfet.sym} 800 2720 0 0 {name=N62 model=nmos_rvt l=20n nfin=3}
@@ -434,7 +434,7 @@ T {rvt, small: slow to turn off} 1780 2870 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 2880 0 0 {name=N68 model=nmos_slvt l=20n nfin=18}
 C {lab_pin.sym} 2420 2850 0 1 {name=l68d lab=up_on4}
 C {lab_pin.sym} 2380 2880 0 0 {name=l68g lab=up}
-C {lab_pin.sym} 2420 2910 0 1 {name=l68s lab=sp4}
+C {lab_pin.sym} 2420 2910 0 1 {name=l68s lab=su4}
 C {lab_pin.sym} 2420 2880 0 1 {name=l68b lab=vss}
 T {slvt: on before the dummy is off} 2580 2870 0 0 0.2 0.2 {}
 C {pfet.sym} 0 3040 0 0 {name=N69 model=pmos_rvt l=20n nfin=3}
@@ -512,40 +512,40 @@ C {lab_pin.sym} 2420 3360 0 1 {name=l80b lab=vss}
 T {2 fins: also drives the NAND gates} 2580 3350 0 0 0.2 0.2 {}
 C {nfet.sym} 0 3520 0 0 {name=N81 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 3490 0 1 {name=l81d lab=sn1}
-C {lab_pin.sym} -20 3520 0 0 {name=l81g lab=pump_en}
+C {lab_pin.sym} -20 3520 0 0 {name=l81g lab=vdd}
 C {lab_pin.sym} 20 3550 0 1 {name=l81s lab=casn}
 C {lab_pin.sym} 20 3520 0 1 {name=l81b lab=vss}
-T {pass casn} 180 3510 0 0 0.2 0.2 {}
+T {always on: RC from casn, holds sn1 at casn} 180 3510 0 0 0.2 0.2 {}
 C {pfet.sym} 800 3520 0 0 {name=N82 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 820 3490 0 1 {name=l82d lab=sn1}
-C {lab_pin.sym} 780 3520 0 0 {name=l82g lab=en1_b}
+C {lab_pin.sym} 780 3520 0 0 {name=l82g lab=vss}
 C {lab_pin.sym} 820 3550 0 1 {name=l82s lab=casn}
 C {lab_pin.sym} 820 3520 0 1 {name=l82b lab=vdd}
-T {pass casn} 980 3510 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 3520 0 0 {name=N83 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 3490 0 1 {name=l83d lab=sn1}
+T {always on} 980 3510 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 3520 0 0 {name=N83 model=pmos_slvt l=20n nfin=12}
+C {lab_pin.sym} 1620 3490 0 1 {name=l83d lab=sd1}
 C {lab_pin.sym} 1580 3520 0 0 {name=l83g lab=en1_b}
-C {lab_pin.sym} 1620 3550 0 1 {name=l83s lab=vss}
-C {lab_pin.sym} 1620 3520 0 1 {name=l83b lab=vss}
-T {leg off: switch driver unpowered} 1780 3510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 3550 0 1 {name=l83s lab=sn1}
+C {lab_pin.sym} 1620 3520 0 1 {name=l83b lab=vdd}
+T {leg enable in series, twice the driver: sn1 stays charged while off, so pump_en takes no charge from casn} 1780 3510 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 3520 0 0 {name=N84 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2420 3490 0 1 {name=l84d lab=sp1}
-C {lab_pin.sym} 2380 3520 0 0 {name=l84g lab=pump_en}
+C {lab_pin.sym} 2380 3520 0 0 {name=l84g lab=vdd}
 C {lab_pin.sym} 2420 3550 0 1 {name=l84s lab=casp}
 C {lab_pin.sym} 2420 3520 0 1 {name=l84b lab=vss}
-T {pass casp} 2580 3510 0 0 0.2 0.2 {}
+T {always on: RC from casp, holds sp1 at casp} 2580 3510 0 0 0.2 0.2 {}
 C {pfet.sym} 0 3680 0 0 {name=N85 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 3650 0 1 {name=l85d lab=sp1}
-C {lab_pin.sym} -20 3680 0 0 {name=l85g lab=en1_b}
+C {lab_pin.sym} -20 3680 0 0 {name=l85g lab=vss}
 C {lab_pin.sym} 20 3710 0 1 {name=l85s lab=casp}
 C {lab_pin.sym} 20 3680 0 1 {name=l85b lab=vdd}
-T {pass casp} 180 3670 0 0 0.2 0.2 {}
-C {pfet.sym} 800 3680 0 0 {name=N86 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 3650 0 1 {name=l86d lab=sp1}
+T {always on} 180 3670 0 0 0.2 0.2 {}
+C {nfet.sym} 800 3680 0 0 {name=N86 model=nmos_slvt l=20n nfin=12}
+C {lab_pin.sym} 820 3650 0 1 {name=l86d lab=su1}
 C {lab_pin.sym} 780 3680 0 0 {name=l86g lab=pump_en}
-C {lab_pin.sym} 820 3710 0 1 {name=l86s lab=vdd}
-C {lab_pin.sym} 820 3680 0 1 {name=l86b lab=vdd}
-T {leg off: switch driver unpowered} 980 3670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 3710 0 1 {name=l86s lab=sp1}
+C {lab_pin.sym} 820 3680 0 1 {name=l86b lab=vss}
+T {leg enable in series, twice the driver: sp1 stays charged while off, so pump_en takes no charge from casp} 980 3670 0 0 0.2 0.2 {}
 C {nfet.sym} 1600 3680 0 0 {name=N87 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1620 3650 0 1 {name=l87d lab=dn_on1}
 C {lab_pin.sym} 1580 3680 0 0 {name=l87g lab=en1_b}
@@ -560,40 +560,40 @@ C {lab_pin.sym} 2420 3680 0 1 {name=l88b lab=vdd}
 T {holds the switch off, else its gate floats} 2580 3670 0 0 0.2 0.2 {}
 C {nfet.sym} 0 3840 0 0 {name=N89 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 3810 0 1 {name=l89d lab=sn4}
-C {lab_pin.sym} -20 3840 0 0 {name=l89g lab=en4}
+C {lab_pin.sym} -20 3840 0 0 {name=l89g lab=vdd}
 C {lab_pin.sym} 20 3870 0 1 {name=l89s lab=casn}
 C {lab_pin.sym} 20 3840 0 1 {name=l89b lab=vss}
-T {pass casn} 180 3830 0 0 0.2 0.2 {}
+T {always on: RC from casn, holds sn4 at casn} 180 3830 0 0 0.2 0.2 {}
 C {pfet.sym} 800 3840 0 0 {name=N90 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 820 3810 0 1 {name=l90d lab=sn4}
-C {lab_pin.sym} 780 3840 0 0 {name=l90g lab=en4_b}
+C {lab_pin.sym} 780 3840 0 0 {name=l90g lab=vss}
 C {lab_pin.sym} 820 3870 0 1 {name=l90s lab=casn}
 C {lab_pin.sym} 820 3840 0 1 {name=l90b lab=vdd}
-T {pass casn} 980 3830 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 3840 0 0 {name=N91 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 3810 0 1 {name=l91d lab=sn4}
+T {always on} 980 3830 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 3840 0 0 {name=N91 model=pmos_slvt l=20n nfin=36}
+C {lab_pin.sym} 1620 3810 0 1 {name=l91d lab=sd4}
 C {lab_pin.sym} 1580 3840 0 0 {name=l91g lab=en4_b}
-C {lab_pin.sym} 1620 3870 0 1 {name=l91s lab=vss}
-C {lab_pin.sym} 1620 3840 0 1 {name=l91b lab=vss}
-T {legs off: switch drivers unpowered} 1780 3830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 3870 0 1 {name=l91s lab=sn4}
+C {lab_pin.sym} 1620 3840 0 1 {name=l91b lab=vdd}
+T {legs 2 to 4 enable in series, twice the driver: sn4 stays charged while off} 1780 3830 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 3840 0 0 {name=N92 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2420 3810 0 1 {name=l92d lab=sp4}
-C {lab_pin.sym} 2380 3840 0 0 {name=l92g lab=en4}
+C {lab_pin.sym} 2380 3840 0 0 {name=l92g lab=vdd}
 C {lab_pin.sym} 2420 3870 0 1 {name=l92s lab=casp}
 C {lab_pin.sym} 2420 3840 0 1 {name=l92b lab=vss}
-T {pass casp} 2580 3830 0 0 0.2 0.2 {}
+T {always on: RC from casp, holds sp4 at casp} 2580 3830 0 0 0.2 0.2 {}
 C {pfet.sym} 0 4000 0 0 {name=N93 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 3970 0 1 {name=l93d lab=sp4}
-C {lab_pin.sym} -20 4000 0 0 {name=l93g lab=en4_b}
+C {lab_pin.sym} -20 4000 0 0 {name=l93g lab=vss}
 C {lab_pin.sym} 20 4030 0 1 {name=l93s lab=casp}
 C {lab_pin.sym} 20 4000 0 1 {name=l93b lab=vdd}
-T {pass casp} 180 3990 0 0 0.2 0.2 {}
-C {pfet.sym} 800 4000 0 0 {name=N94 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 3970 0 1 {name=l94d lab=sp4}
+T {always on} 180 3990 0 0 0.2 0.2 {}
+C {nfet.sym} 800 4000 0 0 {name=N94 model=nmos_slvt l=20n nfin=36}
+C {lab_pin.sym} 820 3970 0 1 {name=l94d lab=su4}
 C {lab_pin.sym} 780 4000 0 0 {name=l94g lab=en4}
-C {lab_pin.sym} 820 4030 0 1 {name=l94s lab=vdd}
-C {lab_pin.sym} 820 4000 0 1 {name=l94b lab=vdd}
-T {legs off: switch drivers unpowered} 980 3990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 4030 0 1 {name=l94s lab=sp4}
+C {lab_pin.sym} 820 4000 0 1 {name=l94b lab=vss}
+T {legs 2 to 4 enable in series, twice the driver: sp4 stays charged while off} 980 3990 0 0 0.2 0.2 {}
 C {nfet.sym} 1600 4000 0 0 {name=N95 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1620 3970 0 1 {name=l95d lab=dn_on4}
 C {lab_pin.sym} 1580 4000 0 0 {name=l95g lab=en4_b}
