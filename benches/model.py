@@ -70,6 +70,15 @@ PUMP_START_NS   = 400.0
 PUMP_PLATEAU_NS = 30.0
 PUMP_AVERAGE_NS = 8.0
 
+# Start-up deck: up pulses of a lock-in error in the first cycles after
+# pump_en and in one late cycle, whose charge is taken as settled
+STARTUP_ENABLE_NS = 400.0
+STARTUP_PULSE_PS  = 30.0
+STARTUP_EDGE_PS   = 10.0
+STARTUP_CYCLES    = (0, 1, 2, 3, 4, 5, 15)
+STARTUP_STEP_NS   = 0.1
+SETTLE_TAUS_NS    = (0.01, 1000.0, 801)     # time constants tried, log spaced
+
 # TA input offsets (ps): the ta bench's sweep thinned to what the transfer
 # table needs, its ends past the linear range for the chain delays
 TA_OFFSETS_PS = [-200, -50, -10, -2, 0, 2, 10, 50, 200]
@@ -353,6 +362,87 @@ def pump_run(corner, folder):
 
 
 # ------------------------------------------------------------------------------
+# Pump start-up
+# ------------------------------------------------------------------------------
+
+def startup_pulses(cycle_ns):
+    """Pulse starts (ns): half a period after pump_en, as the logic writes it on a falling edge."""
+    return [STARTUP_ENABLE_NS + (cycle + 0.5) * cycle_ns for cycle in STARTUP_CYCLES]
+
+
+def startup_deck(corner, kit, data):
+    cycle_ns = 1.0 / FREF_GHZ
+    width, edge = STARTUP_PULSE_PS * 1e-3, STARTUP_EDGE_PS * 1e-3
+    up, up_b, marks = ["0 0"], ["0 {vdd}"], []
+    for start in startup_pulses(cycle_ns):
+        times = (start, start + edge, start + width, start + width + edge)
+        up += [f"{times[0]:.4f}n 0", f"{times[1]:.4f}n {{vdd}}", f"{times[2]:.4f}n {{vdd}}", f"{times[3]:.4f}n 0"]
+        up_b += [f"{times[0]:.4f}n {{vdd}}", f"{times[1]:.4f}n 0", f"{times[2]:.4f}n 0", f"{times[3]:.4f}n {{vdd}}"]
+        marks += [start - 0.005 + 0.001 * step for step in range(round(STARTUP_PULSE_PS) + 70)]
+    marks += [STARTUP_ENABLE_NS - 0.005 + 0.001 * step for step in range(60)]
+    grid = ["0 0"] + [f"{mark:.4f}n 0" for mark in sorted({round(mark, 4) for mark in marks})]
+    stop = startup_pulses(cycle_ns)[-1] + cycle_ns - 0.5
+    template = string.Template((ROOT / "benches" / "model_startup.sp").read_text())
+    return template.substitute(header=corner["header"], netlist=corner["netlist"], kit=kit,
+                               enable=f"{STARTUP_ENABLE_NS:g}n 0 {STARTUP_ENABLE_NS + edge:.4f}n",
+                               up=" ".join(up), up_b=" ".join(up_b), grid=" ".join(grid), data=data,
+                               stop=f"{stop:.4f}n", step=f"{STARTUP_STEP_NS:g}n")
+
+
+def cycle_charges(waves, starts_ns, cycle_ns):
+    """Charge (C) into vctrl over one period around each pulse, from 0.5 ns before it."""
+    try:
+        time = measure.vector(waves, "time")
+        into = -measure.vector(waves, "i(vm)")
+        return [measure.average(time, into, (start - 0.5) * 1e-9, (start - 0.5 + cycle_ns) * 1e-9) * cycle_ns * 1e-9
+                for start in starts_ns]
+    except measure.MeasureError as error:
+        raise ModelError(f"pump start-up: {error}") from None
+
+
+def settle_constant(delays_ns, ratios):
+    """Time constant (ns) of 1 - exp(-t / tau) nearest the charge ratios, 0 when they are full from the start."""
+    if len(delays_ns) != len(ratios) or len(ratios) < 2:
+        raise ModelError(f"pump start-up: {len(delays_ns)} delays against {len(ratios)} charge ratios")
+    delays, ratios = [float(value) for value in delays_ns], [float(value) for value in ratios]
+    if not all(math.isfinite(value) for value in delays + ratios):
+        raise ModelError("pump start-up: a charge ratio or delay is not a number")
+    if any(value <= 0 for value in delays):
+        raise ModelError("pump start-up: a pulse before pump_en")
+    low, high, count = SETTLE_TAUS_NS
+    taus = [0.0] + [low * (high / low) ** (step / (count - 1)) for step in range(count)]
+    error = lambda tau: sum((ratio - (1.0 - math.exp(-delay / tau) if tau > 0 else 1.0)) ** 2
+                            for delay, ratio in zip(delays, ratios))
+    best = min(taus, key=error)
+    if best >= high:
+        raise ModelError(f"pump start-up: the charge does not settle (ratios {', '.join(f'{r:.3f}' for r in ratios)})")
+    return best
+
+
+def startup_fit(charges, starts_ns):
+    """pump_settle_ns and each early cycle's share of the settled charge, the start-up deck's last cycle."""
+    settled = charges[-1]
+    if not settled > 0:
+        raise ModelError(f"pump start-up: the settled up charge is {settled * 1e15:.3g} fC")
+    ratios = [value / settled for value in charges[:-1]]
+    delays = [start - STARTUP_ENABLE_NS for start in starts_ns[:-1]]
+    return {"pump_settle_ns": settle_constant(delays, ratios), "pump_settle_ratios": ratios}
+
+
+def startup_run(corner, folder):
+    kit = kit_file(corner["netlist"], folder, PUMP_KIT)
+    data = folder / "startup.txt"
+    data.unlink(missing_ok=True)
+    cycle_ns = 1.0 / FREF_GHZ
+    starts = startup_pulses(cycle_ns)
+    try:
+        charge("startup", ngspice.run(startup_deck(corner, kit, data), folder, "startup")[1])
+        return startup_fit(cycle_charges(measure.read_wrdata(data), starts, cycle_ns), starts)
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        raise ModelError(f"pump start-up: {error}") from None
+
+
+# ------------------------------------------------------------------------------
 # PFD and lock detector
 # ------------------------------------------------------------------------------
 
@@ -471,7 +561,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
     """
     corner = corner_environment(environ)
     folder = Path(folder).resolve()
-    parts = {name: folder / name for name in ("ring", "ta", "pump", "lockdet", "divider")}
+    parts = {name: folder / name for name in ("ring", "ta", "pump", "startup", "lockdet", "divider")}
     for path in parts.values():
         path.mkdir(parents=True, exist_ok=True)
     centre = corner["vdd"] / 2
@@ -488,6 +578,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
         gain = pool.submit(ta_run, corner, parts["ta"], "gain")
         bypass = pool.submit(ta_run, corner, parts["ta"], "bypass")
         divider = pool.submit(divider_run, corner, parts["divider"])
+        startup = pool.submit(startup_run, corner, parts["startup"])
         rows = {band: future.result() for band, future in first.items()}
 
         pump_fit = pump.result()
@@ -505,6 +596,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
         fit.update(pump_fit)
         fit.update(ta_fit(gain.result(), bypass.result()))
         fit.update(divider.result())
+        fit.update(startup.result())
         fit.update(lockdet.result())
     fit.update(fit_filter(corner["netlist"], corner["rscale"], corner["cscale"], corner["vdd"]))
     fit["ring_vctrl_v"] = points
@@ -555,7 +647,7 @@ def fit_text(fit, source):
     ]
     scalars = ["TICK_NS", "REFBUF_NS", "REF_CLK_NS", "DIV_CLK_NS", "TA_SLOW_NS", "TA_FAST_NS", "TA_BYPASS_NS",
                "TA_BYPASS_OFFSET_NS", "TA_BASE_NS", "PFD_RESET_NS", "WINDOW_PLUS_NS", "WINDOW_MINUS_NS",
-               "LOCKDET_SAMPLE_NS", "LF_R1_OHM", "LF_C1_F", "LF_C2_F",
+               "LOCKDET_SAMPLE_NS", "PUMP_SETTLE_NS", "LF_R1_OHM", "LF_C1_F", "LF_C2_F",
                "LF_PRESET_V", "LF_PRESET_NS", "DIVIDER_NS", "DUTY_DIFFERENCE_PCT", "DUTY_STEP_PCT",
                "DUTY_OFFSET_PCT", "DUTY_DECIDE_NS"]
     for name in scalars:
@@ -799,6 +891,9 @@ def fit_summary(fit):
                "pump_up_bypass_ua": fit["pump_up_a"][1][index] * 1e6,
                "pump_dn_bypass_ua": fit["pump_dn_a"][1][index] * 1e6,
                "pump_off_worst_na": max((value * 1e9 for value in fit["pump_off_a"]), key=abs),
+               "pump_settle_ns": fit["pump_settle_ns"],
+               "pump_first_cycle_pct": fit["pump_settle_ratios"][0] * 100,
+               "pump_second_cycle_pct": fit["pump_settle_ratios"][1] * 100,
                "pfd_reset_ps": fit["pfd_reset_ns"] * 1e3, "window_plus_ps": fit["window_plus_ns"] * 1e3,
                "window_minus_ps": fit["window_minus_ns"] * 1e3, "lockdet_sample_ps": fit["lockdet_sample_ns"] * 1e3,
                "divider_ps": fit["divider_ns"] * 1e3, "lf_r1_ohm": fit["lf_r1_ohm"], "lf_c1_pf": fit["lf_c1_f"] * 1e12,

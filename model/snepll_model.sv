@@ -56,7 +56,7 @@ module snepll_model (
         lockdet (.up(up), .dn(dn), .lock_sample(lock_sample));
 
     pump_model #(.POINTS(PUMP_POINTS), .VCTRL_V(PUMP_VCTRL_V), .UP_A(PUMP_UP_A), .DN_A(PUMP_DN_A),
-                 .IDLE_A(PUMP_IDLE_A), .OFF_A(PUMP_OFF_A))
+                 .IDLE_A(PUMP_IDLE_A), .OFF_A(PUMP_OFF_A), .SETTLE_NS(PUMP_SETTLE_NS))
         pump (.up(up), .dn(dn), .cp_hi(cp_hi), .pump_en(pump_en), .vctrl(vctrl), .current(current));
 
     lf_model #(.R1_OHM(LF_R1_OHM), .C1_F(LF_C1_F), .C2_F(LF_C2_F), .PRESET_V(LF_PRESET_V),

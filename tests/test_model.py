@@ -100,5 +100,23 @@ def test_lock_detector_reads_each_side_of_its_window(tmp_path):
                      "lead -80 ps": "0", "lead 10 ps": "1", "held": "0"}
 
 
+def test_pump_settles_after_pump_en(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed, so the model cannot be built")
+    build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "--build-jobs", "1", "--top-module", "tb_pump_settle", "--Mdir", str(tmp_path / "obj"),
+                            "-o", "tb", str(ROOT / "model" / "pump_model.sv"),
+                            str(ROOT / "tests" / "model" / "tb_pump_settle.sv")],
+                           capture_output=True, text=True, timeout=600)
+    assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
+    run = subprocess.run([str(tmp_path / "obj" / "tb")], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    found = {name: float(value) for name, value in re.findall(r"^(\w+ \w+): ([-0-9.]+) uA$", run.stdout, re.M)}
+
+    # 4 ns settling, pulses 1.6, 4.8, 8.0 and 11.2 ns after pump_en
+    assert found == pytest.approx({"up 0": 80 * 0.329680, "up 1": 80 * 0.698806, "up 2": 80 * 0.864665,
+                                   "dn 3": -60 * 0.939190, "up late": 80.0}, abs=0.01)
+
+
 def test_figures_parse():
     assert figures("band = 3\nfreq_ghz = 6.25000\nnoise\n") == {"band": 3.0, "freq_ghz": 6.25}

@@ -2,9 +2,11 @@
 # test_model_bench.py    model bench fit file and figures
 # ------------------------------------------------------------------------------
 import importlib.util
+import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tools import measure, transfer
@@ -253,6 +255,74 @@ def test_pump_with_swapped_switches_fails():
     waves["i(vm_ta_up)"], waves["i(vm_ta_dn)"] = waves["i(vm_ta_dn)"], waves["i(vm_ta_up)"]
     with pytest.raises(model.ModelError, match="at mid-window"):
         model.pump_tables(waves, model.pump_points(0.7))
+
+
+# ------------------------------------------------------------------------------
+# Pump start-up
+# ------------------------------------------------------------------------------
+
+def startup_waves(shares, amps=80e-6):
+    """Pulses of STARTUP_PULSE_PS into vctrl at the deck's pulse times, each scaled by its share."""
+    starts = model.startup_pulses(1.0 / model.FREF_GHZ)
+    width = model.STARTUP_PULSE_PS * 1e-3
+    time, current = [0.0], [0.0]
+    for start, share in zip(starts, shares):
+        time += [start, start + 1e-4, start + width - 1e-4, start + width]
+        current += [0.0, share * amps, share * amps, 0.0]
+    time.append(starts[-1] + 5.0)
+    current.append(0.0)
+    # the ammeter reads the current drawn from vctrl
+    return {"time": np.array(time) * 1e-9, "i(vm)": -np.array(current)}, starts
+
+
+def test_settle_constant_of_a_known_start():
+    delays = [1.6, 4.8, 8.0, 11.2, 14.4]
+    ratios = [1 - math.exp(-delay / 5.0) for delay in delays]
+    assert model.settle_constant(delays, ratios) == pytest.approx(5.0, rel=0.02)
+    assert model.settle_constant(list(reversed(delays)), list(reversed(ratios))) == pytest.approx(5.0, rel=0.02)
+    fast = [1 - math.exp(-delay / 0.5) for delay in delays]
+    assert model.settle_constant(delays, fast) == pytest.approx(0.5, rel=0.02)
+
+
+def test_settle_constant_of_a_full_first_cycle_is_zero():
+    assert model.settle_constant([1.6, 4.8, 8.0], [1.0, 1.0, 1.0]) == 0.0
+
+
+def test_a_pump_that_never_settles_fails():
+    with pytest.raises(model.ModelError, match="does not settle"):
+        model.settle_constant([1.6, 4.8, 8.0], [0.0, 0.001, 0.002])
+
+
+def test_settle_constant_with_missing_or_garbled_ratios_fails():
+    with pytest.raises(model.ModelError, match="against"):
+        model.settle_constant([1.6, 4.8, 8.0], [0.5, 0.9])
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.settle_constant([1.6, 4.8], [0.5, float("nan")])
+
+
+def test_startup_fit_from_known_pulses():
+    shares = [0.5, 0.8, 0.9, 1.0, 1.0, 1.0, 1.0]
+    waves, starts = startup_waves(shares)
+    charges = model.cycle_charges(waves, starts, 1.0 / model.FREF_GHZ)
+    assert charges[0] == pytest.approx(0.5 * 80e-6 * 30e-12, rel=0.01)
+    assert charges[-1] == pytest.approx(80e-6 * 30e-12, rel=0.01)
+    fit = model.startup_fit(charges, starts)
+    assert fit["pump_settle_ratios"][:3] == pytest.approx([0.5, 0.8, 0.9], rel=0.01)
+    assert 0.5 < fit["pump_settle_ns"] < 5.0
+
+
+def test_startup_fit_with_a_dead_pump_fails():
+    waves, starts = startup_waves([1.0] * 6 + [0.0])
+    charges = model.cycle_charges(waves, starts, 1.0 / model.FREF_GHZ)
+    with pytest.raises(model.ModelError, match="settled up charge"):
+        model.startup_fit(charges, starts)
+
+
+def test_startup_charges_without_the_ammeter_fail():
+    waves, starts = startup_waves([1.0] * 7)
+    del waves["i(vm)"]
+    with pytest.raises(model.ModelError, match="no vector"):
+        model.cycle_charges(waves, starts, 1.0 / model.FREF_GHZ)
 
 
 def test_pump_points_hold_the_service_range_and_the_rails():

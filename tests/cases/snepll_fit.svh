@@ -4,8 +4,9 @@
 // Round figures typed near the schematic at tt (ring 6.48 GHz at mid-window
 // in band 3 with 11.5% band steps and Kvco 0.74 f per volt, TA gain 3.65 over
 // 45 ps, pump 20.0/19.7 uA a leg at mid-window falling to zero at the rails,
-// about 1 nA of leakage, filter 2.2 kOhm, 100 pF, 3.5 pF). They are typed,
-// not a fit; benches/model.py writes the same names for each corner.
+// about 1 nA of leakage, full from the first cycle after pump_en, filter
+// 2.2 kOhm, 100 pF, 3.5 pF). They are typed, not a fit; benches/model.py
+// writes the same names for each corner.
 localparam real TICK_NS = 0.005;
 localparam real REFBUF_NS = 0.02;
 localparam real REF_CLK_NS = 0.02;
@@ -24,6 +25,7 @@ localparam real PFD_RESET_NS = 0.045;
 localparam real WINDOW_PLUS_NS = 0.06;
 localparam real WINDOW_MINUS_NS = 0.06;
 localparam real LOCKDET_SAMPLE_NS = 0.12;
+localparam real PUMP_SETTLE_NS = 0.0;
 localparam int  PUMP_POINTS = 7;
 localparam real PUMP_VCTRL_V [7] = '{0.0, 0.1, 0.2, 0.35, 0.5, 0.6, 0.7};
 localparam real PUMP_UP_A [2][7] = '{'{20.4e-6, 20.3e-6, 20.2e-6, 20.0e-6, 19.8e-6, 14.0e-6, 0.0}, '{81.6e-6, 81.2e-6, 80.8e-6, 80.0e-6, 79.2e-6, 56.0e-6, 0.0}};
