@@ -522,12 +522,12 @@ C {lab_pin.sym} 780 3520 0 0 {name=l82g lab=vss}
 C {lab_pin.sym} 820 3550 0 1 {name=l82s lab=casn}
 C {lab_pin.sym} 820 3520 0 1 {name=l82b lab=vdd}
 T {always on} 980 3510 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 3520 0 0 {name=N83 model=pmos_slvt l=20n nfin=12}
+C {pfet.sym} 1600 3520 0 0 {name=N83 model=pmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1620 3490 0 1 {name=l83d lab=sd1}
 C {lab_pin.sym} 1580 3520 0 0 {name=l83g lab=en1_b}
 C {lab_pin.sym} 1620 3550 0 1 {name=l83s lab=sn1}
 C {lab_pin.sym} 1620 3520 0 1 {name=l83b lab=vdd}
-T {leg enable in series, twice the driver: sn1 stays charged while off, so pump_en takes no charge from casn} 1780 3510 0 0 0.2 0.2 {}
+T {leg enable in series: sn1 stays charged while off, so pump_en takes no charge from casn. Four times the driver, because at twice it dn came 0.6% short of up} 1780 3510 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 3520 0 0 {name=N84 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2420 3490 0 1 {name=l84d lab=sp1}
 C {lab_pin.sym} 2380 3520 0 0 {name=l84g lab=vdd}
@@ -570,12 +570,12 @@ C {lab_pin.sym} 780 3840 0 0 {name=l90g lab=vss}
 C {lab_pin.sym} 820 3870 0 1 {name=l90s lab=casn}
 C {lab_pin.sym} 820 3840 0 1 {name=l90b lab=vdd}
 T {always on} 980 3830 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 3840 0 0 {name=N91 model=pmos_slvt l=20n nfin=36}
+C {pfet.sym} 1600 3840 0 0 {name=N91 model=pmos_slvt l=20n nfin=72}
 C {lab_pin.sym} 1620 3810 0 1 {name=l91d lab=sd4}
 C {lab_pin.sym} 1580 3840 0 0 {name=l91g lab=en4_b}
 C {lab_pin.sym} 1620 3870 0 1 {name=l91s lab=sn4}
 C {lab_pin.sym} 1620 3840 0 1 {name=l91b lab=vdd}
-T {legs 2 to 4 enable in series, twice the driver: sn4 stays charged while off} 1780 3830 0 0 0.2 0.2 {}
+T {legs 2 to 4 enable in series, four times the driver: sn4 stays charged while off} 1780 3830 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 3840 0 0 {name=N92 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2420 3810 0 1 {name=l92d lab=sp4}
 C {lab_pin.sym} 2380 3840 0 0 {name=l92g lab=vdd}
