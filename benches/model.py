@@ -381,7 +381,7 @@ def startup_deck(corner, kit, data):
         marks += [start - 0.005 + 0.001 * step for step in range(round(STARTUP_PULSE_PS) + 70)]
     marks += [STARTUP_ENABLE_NS - 0.005 + 0.001 * step for step in range(60)]
     grid = ["0 0"] + [f"{mark:.4f}n 0" for mark in sorted({round(mark, 4) for mark in marks})]
-    stop = startup_pulses(cycle_ns)[-1] + cycle_ns - 0.5
+    stop = startup_pulses(cycle_ns)[-1] + cycle_ns
     template = string.Template((ROOT / "benches" / "model_startup.sp").read_text())
     return template.substitute(header=corner["header"], netlist=corner["netlist"], kit=kit,
                                enable=f"{STARTUP_ENABLE_NS:g}n 0 {STARTUP_ENABLE_NS + edge:.4f}n",
