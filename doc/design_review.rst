@@ -342,19 +342,25 @@ configuration.
        runs and the settling deck drew nothing from vctrl, so a 0.5 uA sink
        on vctrl (about 21 ps at the TA input) still gave locked = 1.
      - blocking (bench)
-     - Planned: draw the ring's measured vctrl current in the settling
-       deck, and judge each step's start and its correction with margin.
-       A one-run form that did so missed at ss (snepll design failures,
-       7.18).
-     - pending (loop_judgement); the landed two-run form still judges
-       the difference of the +25 and -25 ps runs
+     - The settling deck draws the ring's vctrl current measured in the
+       corner's survey runs. One transistor run starts 25 ps from lock in
+       bypass and steps -20 ps once the TA is on; each step must start
+       within 40% of its size, fall to 0.7 of its largest error, and its
+       filter charge must take the error's sign in most cycles (snepll
+       design failures, 7.18 and 7.20).
+     - loop bench's known-answer tests (nothing corrects, a 0.5 uA vctrl
+       sink in the settling and the step judgement, a swapped charge sign,
+       a slow fall, a start off its step, a moving loop) and the loop
+       bench at tt, ss and ff
    * - LC-2
      - The settling rule leaves an R1 C1 tail of about 1.5 ps in spe_ps at
        tt and ss.
      - medium (bench)
-     - Planned: a fit of the R1 C1 tail with its known time constant,
-       tried in the one-run form of 7.18.
-     - pending (loop_tail)
+     - spe_ps is the settled value of a fit of the R1 C1 tail with its
+       known time constant over cycles 32 to 63 of the settling run, which
+       must hold with the time constant taken 0.8 or 1.25 times.
+     - loop bench's tail-fit tests (an exact tail, a drifting and a
+       ringing run, the sign kept) and the settling runs at tt, ss and ff
    * - LC-3
      - Pump up/down mismatch is 21.5% sigma at tt with 10 mV a device,
        8.8 to 10.6 ps at the TA input for the worst of 20 seeds.
@@ -461,9 +467,12 @@ configuration.
        garbled cycle count, a correction in which nothing corrects and the
        sign of the static error.
      - minor
-     - Planned with the one-run form of 7.18 (stop-time check, own
-       file names, a signed static error and their tests).
-     - pending (loop_bench_checks)
+     - The TA gain in pfd_check follows the ta bench's runs, every
+       closed-loop run must reach its stop time, each run has its own
+       file name, and the static error keeps its sign.
+     - tests of measure.level_at, a garbled cycle count, a correction in
+       which nothing corrects, the sign of the static error and a run
+       short of its stop
    * - TV-1
      - A ramp current that follows the bias into a capacitor that follows
        cscale spreads the lock window 2.25 to 1 between ss and ff.

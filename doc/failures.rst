@@ -300,6 +300,20 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    into its off state. The supply and the inputs are now in the initial
    conditions, and the up current is within 10% after 8 ns.
 
+5.19 Pump short of charge for cycles after pump-on
+   In the one-run loop bench the filter took only 5 to 40% of its charge in
+   the first cycle after pump_en and reached it after two cycles at tt and
+   five at ss. A deck of bias and pump alone with ideal 30 ps pulses showed
+   the same, so the PFD, the preset and the charge reading were not the
+   cause. While a leg was off its switch-driver supplies were pulled to the
+   rails, and at pump_en their 800 fF shared charge with the 200 fF cascode
+   gates. casn fell from 0.40 to 0.19 V at tt, icp went to the rail, and
+   the bias recovered on its 2.5 and 3.3 uA. The driver supplies now stay
+   on casn and casp, and series enables switch each driver (four times the
+   driver on the dn side, twice on the up side, so that dn matches up).
+   The first cycle now gives 98.9 to 99.98% of the settled charge, and the
+   pump check's other figures moved by at most 0.07 ps of static error.
+
 6. Divider
 ==========
 
@@ -493,6 +507,21 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    cancels in their difference, so the two-run form was left as it is; the
    cure (moving the reference from edge 4 and adding the residual to the
    trim) belongs to the one-run form of 7.18.
+
+7.20 Second steps land on a moving loop
+   The one-run form of 7.18 was run again with twelve bypass cycles and
+   sixteen after the TA step. With the TA step at cycle 13 the ss error
+   still went on from -8.9 to -11.9 ps before the loop turned it, carried
+   by the frequency that the bypass correction had left on vctrl. A fall
+   counted from the step's first error would wait for a settled loop, so
+   each step's fall is now counted from its largest error, which still
+   fails a loop that corrects nothing, one held off by a vctrl sink and
+   one whose charge takes the wrong sign (tests of the loop bench). With
+   the pump as it was before 5.19 the bench locked at tt and ss
+   (bypass error 24.3 to 5.8 ps at tt and 30.4 to 17.1 ps at ss, TA step
+   -19.3 and -20.0 ps falling to -4.0 and -4.3 ps from peaks of -19.2 and
+   -11.9 ps). Its model comparison gave 21.4% at tt and 38.2% at ss, the
+   bypass start's share set by the pump's slow start of 5.19.
 
 8. Model
 ========
