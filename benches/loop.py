@@ -693,8 +693,14 @@ def phase_run(kind, setup, schedule, vstart, folder, step):
 
 
 def main_run(kind, setup, schedule, vstart, stages, phase, cycles, folder, step, minutes=30, retry=True):
-    """Run the given compared cycles with the reference moved by the stages or the ring started at a phase."""
-    stop = compared_start(schedule, stages) + (cycles - 0.75) / FREF
+    """Run the given compared cycles with the reference moved by the stages or the ring started at a phase.
+
+    The run stops 3/8 of a period after its last compared edge: off the
+    knot of the reference's phase a quarter period after the edge, on which
+    the ss settling run's last step collapsed (snepll design failures, 7.21),
+    and off the falling edge at half a period.
+    """
+    stop = compared_start(schedule, stages) + (cycles - 0.625) / FREF
     _, cpu = run_loop(kind, folder, lambda size: loop_deck(
         kind, kind, setup, schedule, vstart, stages, phase, stop, folder, size), step, minutes, retry)
     waves, time, edges = read_run(kind, kind, folder, setup["vdd"], stop)
