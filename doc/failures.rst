@@ -524,6 +524,18 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    gave 21.4% at tt, 38.2% at ss and 9.8% at ff, the bypass start's share
    set by the pump's slow start of 5.19.
 
+7.21 The ss settling run collapsed on its own stop
+   With the repaired pump of 5.19 the ss settling run stopped with
+   "timestep too small" at xd.xlockdet.idle at 270 ns, exactly its stop
+   time, with a failing step of 3.75e-24 s. The stop lay a quarter period
+   after the last compared edge, on a knot of the reference's phase, so
+   the run's last step was cut to a sliver ending on the knot and did not
+   converge there. The same deck with its stop 0.1 ns later reached its
+   end. Every run now stops 3/8 of a period after its last compared edge,
+   off the knots and off the falling edge, and the whole bench at ss then
+   locked with the repaired pump (agreement 3.32%, spe 1.68 ps, signoff
+   sim loop at ss on the commit that moved the stop).
+
 8. Model
 ========
 
