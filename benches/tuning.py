@@ -32,6 +32,7 @@ RAMP         = 50e-12     # s, vctrl edge between samples
 SETTLE       = 0.4e-9     # s, replica and ring settling after an edge
 TIME_STEP    = 1.5e-12    # s, about 55 steps a cycle at 12 GHz
 KVCO_SPAN    = 0.2        # share of the window each side of its middle
+TRACK_PRESET = 0.5        # vtrack as a share of vdd, the tracking path's preset
 MIN_CYCLES   = 1
 
 
@@ -199,12 +200,13 @@ def deck(band, header, netlist, kit, vdd, points, data):
         "Vdd    vdd    0 {vdd}",
         "Vring  vdd    vddvco 0",
         f"Vctrl  vctrl  0 pwl({vctrl_source(points)})",
+        f"Vtrack vtrack 0 {TRACK_PRESET * vdd:.4f}",
     ]
     lines += [f"Vband{k} band{k} 0 {bits[k] * vdd:.4f}" for k in range(3)]
     lines += [
         "",
         "* vco under test",
-        "Xvco vddvco 0 vctrl band0 band1 band2 out vco",
+        "Xvco vddvco 0 vctrl band0 band1 band2 out vtrack vco",
         "",
         "* load: about 2 fF of wire plus one INVx2 input, which stand for the first",
         "* divider cell and the output buffer",

@@ -2,7 +2,7 @@
 * vco.spice    three-stage banded current-starved ring
 * ------------------------------------------------------------------------------
 
-.subckt vco vdd vss vctrl band0 band1 band2 out
+.subckt vco vdd vss vctrl band0 band1 band2 out vtrack
 
 * ------------------------------------------------------------------------------
 * Band decoder
@@ -30,14 +30,19 @@ Xdec7 vss vdd band0 band1 band2 c7       AND3x1_ASAP7_75t_R
 * ------------------------------------------------------------------------------
 * Starving bias replica
 * ------------------------------------------------------------------------------
-* vctrl drives one gate only, because it is the loop filter node. Nfloor keeps
-* the mirror alive at the bottom of the window and sets how much of the stage
-* current vctrl controls.
+* vctrl drives one gate only, because it is the loop filter node. vtrack, from
+* the tracking path, drives a second starving device beside it and is preset
+* to vdd/2. At a fixed current the stages slow by about 17% from -40 C to
+* 125 C, most of it in the unstarved leg, so Ntrack carries a large share of
+* the replica current and moves the ring by about 15% each way over 0.1 V to
+* vdd - 0.1 V. Nfloor only keeps the mirror on with both inputs low.
 
 * the only gate on vctrl
-Nctrl   vp vctrl vss vss nmos_slvt l=40n nfin=14
-* gate at vdd, keeps the mirror on at the bottom of the window
-Nfloor  vp vdd   vss vss nmos_lvt  l=40n nfin=7
+Nctrl   vp vctrl  vss vss nmos_slvt l=40n nfin=14
+* 24 fins: about 16% each way at tt over 0.1 V to vdd - 0.1 V
+Ntrack  vp vtrack vss vss nmos_slvt l=40n nfin=24
+* gate at vdd, keeps the mirror on at the bottom of both ranges
+Nfloor  vp vdd    vss vss nmos_lvt  l=40n nfin=1
 * 58 fins: 1/8 of the stage's 460-fin PMOS, keeps the replica current low
 Npdiode vp vp    vdd vdd pmos_lvt  l=40n nfin=58
 * 58 fins: same as Npdiode, carries the vp current into Nndiode 1:1
