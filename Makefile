@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIG  := signoff/snepll.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-LEAVES  := refbuf ta_cell ta_enable pfd cp lf vco_stage div23 bias outbuf dutydet lockdet
+LEAVES  := refbuf ta_cell ta_enable pfd cp lf vco_stage div23 bias outbuf dutydet lockdet track
 
 # Benches started by signoff call python3, so the environment's comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
