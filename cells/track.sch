@@ -53,11 +53,11 @@ N 700 950 740 950 {lab=ibias}
 N 700 950 700 1000 {lab=ibias}
 N 740 950 740 970 {lab=ibias}
 N 740 1030 740 1050 {lab=vss}
-C {nfet.sym} 720 1000 0 0 {name=N5 model=nmos_lvt l=40n nfin=32}
+C {nfet.sym} 720 1000 0 0 {name=N5 model=nmos_rvt l=40n nfin=32}
 C {lab_pin.sym} 740 1000 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 740 1050 0 1 {name=l12 lab=vss}
 T {32 fins: tail diode, 64 nA in} 760 1015 0 0 0.2 0.2 {}
-C {nfet.sym} 920 1000 0 0 {name=N6 model=nmos_lvt l=40n nfin=1}
+C {nfet.sym} 920 1000 0 0 {name=N6 model=nmos_rvt l=40n nfin=1}
 C {lab_pin.sym} 900 1000 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 940 1000 0 1 {name=l14 lab=vss}
 N 940 1030 940 1050 {lab=vss}
@@ -68,10 +68,10 @@ N 1140 880 1140 900 {lab=tail}
 N 940 900 1140 900 {lab=tail}
 C {lab_wire.sym} 1040 900 0 1 {name=l16 lab=tail}
 N 800 850 900 850 {lab=vctrl}
-C {nfet.sym} 920 850 0 0 {name=N7 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 920 850 0 0 {name=N7 model=nmos_rvt l=40n nfin=4}
 C {lab_pin.sym} 940 850 0 1 {name=l17 lab=vss}
 T {4 fins: vctrl input, weak inversion} 960 865 0 0 0.2 0.2 {}
-C {nfet.sym} 1120 850 0 0 {name=N8 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 1120 850 0 0 {name=N8 model=nmos_rvt l=40n nfin=4}
 C {lab_pin.sym} 1100 850 0 0 {name=l18 lab=vref}
 C {lab_pin.sym} 1140 850 0 1 {name=l19 lab=vss}
 T {as N7, window centre input} 1160 865 0 0 0.2 0.2 {}
@@ -81,7 +81,7 @@ N 900 780 940 780 {lab=d1}
 C {lab_wire.sym} 940 800 0 1 {name=l20 lab=d1}
 N 940 670 940 690 {lab=vdd}
 C {lab_pin.sym} 940 670 0 1 {name=l21 lab=vdd}
-C {pfet.sym} 920 720 2 1 {name=N9 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 920 720 2 1 {name=N9 model=pmos_rvt l=40n nfin=2}
 C {lab_pin.sym} 940 720 0 1 {name=l22 lab=vdd}
 T {2 fins: load of the vctrl side} 960 695 0 0 0.2 0.2 {}
 N 1140 750 1140 820 {lab=d2}
@@ -90,7 +90,7 @@ N 1100 780 1140 780 {lab=d2}
 C {lab_wire.sym} 1140 800 0 1 {name=l23 lab=d2}
 N 1140 670 1140 690 {lab=vdd}
 C {lab_pin.sym} 1140 670 0 1 {name=l24 lab=vdd}
-C {pfet.sym} 1120 720 2 1 {name=N10 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 1120 720 2 1 {name=N10 model=pmos_rvt l=40n nfin=2}
 C {lab_pin.sym} 1140 720 0 1 {name=l25 lab=vdd}
 T {as N9} 1160 695 0 0 0.2 0.2 {}
 T {Output mirrors} 1280 500 0 0 0.3 0.3 {}
@@ -98,13 +98,13 @@ T {The vctrl side sources into vtrack, so vtrack rises, and the ring speeds up,
 while vctrl sits above the window centre.} 1280 530 0 0 0.2 0.2 {}
 N 1340 670 1340 690 {lab=vdd}
 C {lab_pin.sym} 1340 670 0 1 {name=l26 lab=vdd}
-C {pfet.sym} 1320 720 2 1 {name=N11 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 1320 720 2 1 {name=N11 model=pmos_rvt l=40n nfin=2}
 C {lab_pin.sym} 1300 720 0 0 {name=l27 lab=d1}
 C {lab_pin.sym} 1340 720 0 1 {name=l28 lab=vdd}
 T {as N9, sources into iout} 1360 695 0 0 0.2 0.2 {}
 N 1340 750 1340 870 {lab=iout}
 C {lab_wire.sym} 1340 790 0 1 {name=l29 lab=iout}
-C {nfet.sym} 1320 900 0 0 {name=N12 model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 1320 900 0 0 {name=N12 model=nmos_rvt l=40n nfin=2}
 C {lab_pin.sym} 1300 900 0 0 {name=l30 lab=nm}
 C {lab_pin.sym} 1340 900 0 1 {name=l31 lab=vss}
 N 1340 930 1340 950 {lab=vss}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1340 950 0 1 {name=l32 lab=vss}
 T {2 fins: sinks the centre side's current from iout} 1360 915 0 0 0.2 0.2 {}
 N 1540 670 1540 690 {lab=vdd}
 C {lab_pin.sym} 1540 670 0 1 {name=l33 lab=vdd}
-C {pfet.sym} 1520 720 2 1 {name=N13 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 1520 720 2 1 {name=N13 model=pmos_rvt l=40n nfin=2}
 C {lab_pin.sym} 1500 720 0 0 {name=l34 lab=d2}
 C {lab_pin.sym} 1540 720 0 1 {name=l35 lab=vdd}
 T {as N10} 1560 695 0 0 0.2 0.2 {}
@@ -120,7 +120,7 @@ N 1540 750 1540 870 {lab=nm}
 N 1500 900 1500 820 {lab=nm}
 N 1500 820 1540 820 {lab=nm}
 C {lab_wire.sym} 1540 790 0 1 {name=l36 lab=nm}
-C {nfet.sym} 1520 900 0 0 {name=N14 model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 1520 900 0 0 {name=N14 model=nmos_rvt l=40n nfin=2}
 C {lab_pin.sym} 1540 900 0 1 {name=l37 lab=vss}
 N 1540 930 1540 950 {lab=vss}
 C {lab_pin.sym} 1540 950 0 1 {name=l38 lab=vss}
@@ -147,23 +147,24 @@ T {integrating capacitor, 50 V/s from the 2 nA tail} 2240 995 0 0 0.2 0.2 {}
 N 2200 1050 2200 1070 {lab=vss}
 C {lab_pin.sym} 2200 1070 0 1 {name=l43 lab=vss}
 T {Preset} 1760 1120 0 0 0.3 0.3 {}
-T {preset_en sets vtrack to vdd/2 with the filter, about 50 ns time constant.} 1760 1150 0 0 0.2 0.2 {}
+T {preset_en sets vtrack to vdd/2 with the filter, about 80 ns time constant. The divider's middle is vref,
+so the open switch sits with both gates reverse biased, and it leaks well under the tail at 125 C.} 1760 1150 0 0 0.2 0.2 {}
 N 2100 960 2100 1200 {lab=vtrack}
 N 1820 1200 2100 1200 {lab=vtrack}
 N 1820 1200 1820 1260 {lab=vtrack}
 N 2020 1200 2020 1260 {lab=vtrack}
-C {nfet.sym} 1800 1290 0 0 {name=N17 model=nmos_rvt l=40n nfin=32}
+C {nfet.sym} 1800 1290 0 0 {name=N17 model=nmos_rvt l=40n nfin=16}
 C {lab_pin.sym} 1780 1290 0 0 {name=l44 lab=preset_en}
 C {lab_pin.sym} 1820 1290 0 1 {name=l45 lab=vss}
-T {32 fins: about 0.8 kOhm with the PMOS half} 1840 1305 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 1290 0 0 {name=N18 model=pmos_rvt l=40n nfin=32}
+T {16 fins: about 1.5 kOhm with the PMOS half} 1840 1305 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 1290 0 0 {name=N18 model=pmos_rvt l=40n nfin=16}
 C {lab_pin.sym} 1980 1290 0 0 {name=l46 lab=preset_b}
 C {lab_pin.sym} 2020 1290 0 1 {name=l47 lab=vdd}
 T {PMOS half: mid-rail needs both types} 2040 1305 0 0 0.2 0.2 {}
-N 1820 1320 1820 1400 {lab=pmid}
-N 2020 1320 2020 1400 {lab=pmid}
-N 1820 1400 2420 1400 {lab=pmid}
-C {lab_wire.sym} 2200 1400 0 1 {name=l48 lab=pmid}
+N 1820 1320 1820 1400 {lab=vref}
+N 2020 1320 2020 1400 {lab=vref}
+N 1820 1400 2420 1400 {lab=vref}
+C {lab_wire.sym} 2200 1400 0 1 {name=l48 lab=vref}
 N 2420 1210 2420 1230 {lab=vdd}
 C {lab_pin.sym} 2420 1210 0 1 {name=l49 lab=vdd}
 C {pfet.sym} 2400 1260 2 1 {name=N19 model=pmos_lvt l=20n nfin=8}
@@ -174,7 +175,7 @@ N 2420 1290 2420 1310 {lab=ptop}
 C {lab_wire.sym} 2420 1300 0 1 {name=l52 lab=ptop}
 C {res.sym} 2420 1340 0 0 {name=R1 value="\{1k*rscale\}" m=1}
 T {upper half of the divider, 0.35 mA only in preset} 2460 1325 0 0 0.2 0.2 {}
-N 2420 1370 2420 1400 {lab=pmid}
+N 2420 1370 2420 1400 {lab=vref}
 C {res.sym} 2420 1430 0 0 {name=R2 value="\{1k*rscale\}" m=1}
 T {lower half of the divider} 2460 1415 0 0 0.2 0.2 {}
 N 2420 1460 2420 1490 {lab=pbot}
@@ -189,7 +190,7 @@ T {Window centre} 1160 1120 0 0 0.3 0.3 {}
 N 1200 1210 1200 1230 {lab=vdd}
 C {lab_pin.sym} 1200 1210 0 1 {name=l57 lab=vdd}
 C {res.sym} 1200 1260 0 0 {name=R3 value="\{500k*rscale\}" m=1}
-T {upper half, 0.7 uA: only a gate to drive} 1240 1245 0 0 0.2 0.2 {}
+T {upper half, 0.7 uA: holds vref while the preset divider is off} 1240 1245 0 0 0.2 0.2 {}
 N 1200 1290 1200 1320 {lab=vref}
 N 1200 1320 1400 1320 {lab=vref}
 C {lab_wire.sym} 1300 1320 0 1 {name=l58 lab=vref}

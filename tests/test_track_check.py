@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# test_track_check.py    tests of the tracking path check measurements
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import track_check  # noqa: E402
+from track_check import MeasureError  # noqa: E402
+
+
+# The case holds a 50 nS transconductor centred on 0.36 V, swept from 0.20 to
+# 0.50 V, with offsets of 0, +1 and -1 nA in its three blocks.
+
+def test_sweeps_split_into_blocks():
+    blocks = track_check.read_sweeps(CASES / "track_sweeps.data", 3)
+    assert [len(block) for block in blocks] == [7, 7, 7]
+    assert blocks[1][0][1] == pytest.approx(50e-9 * (0.20 - 0.36) + 1e-9)
+
+
+def test_slope_and_zero_crossing_known_answer():
+    block = track_check.read_sweeps(CASES / "track_sweeps.data", 3)[0]
+    assert track_check.slope(block, 0.35) == pytest.approx(50e-9, rel=1e-6)
+    assert track_check.zero_crossing(block) == pytest.approx(0.36, abs=1e-6)
+    assert track_check.at(block, 0.5) == pytest.approx(7e-9, rel=1e-6)
+
+
+def test_falling_current_fails():
+    block = track_check.read_sweeps(CASES / "track_sweeps.data", 3)[0]
+    falling = [(v, -i) for v, i in block]
+    with pytest.raises(MeasureError, match="does not rise"):
+        track_check.zero_crossing(falling)
+
+
+def test_largest_picks_either_sign_in_either_order():
+    assert track_check.largest([[(0.1, -3e-9)], [(0.1, 2e-9)]]) == pytest.approx(3e-9)
+    assert track_check.largest([[(0.1, 2e-9)], [(0.1, -3e-9)]]) == pytest.approx(3e-9)
+
+
+def test_outside_sweep_fails():
+    block = track_check.read_sweeps(CASES / "track_sweeps.data", 3)[0]
+    with pytest.raises(MeasureError, match="outside"):
+        track_check.at(block, 0.6)
+
+
+def test_wrong_block_count_garbled_and_missing_files_fail(tmp_path):
+    with pytest.raises(MeasureError, match="not 2"):
+        track_check.read_sweeps(CASES / "track_sweeps.data", 2)
+    with pytest.raises(MeasureError, match="not numeric"):
+        track_check.read_sweeps(CASES / "track_sweeps_garbled.data", 1)
+    with pytest.raises(MeasureError, match="no data file"):
+        track_check.read_sweeps(tmp_path / "none.data", 3)
+
+
+def test_check_without_environment_prints_no_figure():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "track_check.py")], cwd=ROOT,
+                          env=env, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "gm_ns" not in done.stdout
