@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import sys
 from pathlib import Path
 from string import Template
@@ -13,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import ngspice  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "track_check.sp"
+PRESET_DECK = Path(__file__).resolve().parent / "track_preset.sp"
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -22,6 +24,10 @@ SWING        = 0.15       # V, vctrl each side of the window centre
 VCTRL_STEP   = 0.005      # V
 TRACK_EDGE   = 0.10       # V from each rail, vtrack
 GM_SPAN      = 0.010      # V each side of the centre for the slope
+PRESET_START = 20e-9      # s, preset edge
+PRESET_STOP  = 1.5e-6     # s
+PRESET_STEP  = 1e-9       # s
+SETTLED      = 0.002      # V from vref
 
 
 class MeasureError(Exception):
@@ -58,6 +64,26 @@ def read_sweeps(path, count):
     return blocks
 
 
+def read_columns(path, count):
+    if not path.exists():
+        raise MeasureError(f"ngspice wrote no data file {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numeric") from None
+        if len(values) != count:
+            raise MeasureError(f"{path.name} line {number} has {len(values)} columns, not {count}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path.name} holds no waveform")
+    return [list(column) for column in zip(*rows)]
+
+
 def at(block, vctrl):
     for (x0, y0), (x1, y1) in zip(block, block[1:]):
         if x0 - 1e-9 <= vctrl <= x1 + 1e-9:
@@ -81,6 +107,29 @@ def largest(blocks):
     return max(abs(y) for block in blocks for _, y in block)
 
 
+def settling_time(times, vtrack, vref, start):
+    """Time after start at which vtrack last comes within SETTLED of vref."""
+    if not len(times) == len(vtrack) == len(vref) or len(times) < 2:
+        raise MeasureError("preset waveform has fewer than two samples or unequal columns")
+    if abs(vtrack[-1] - vref[-1]) > SETTLED:
+        raise MeasureError(f"vtrack ends {abs(vtrack[-1] - vref[-1]) * 1e3:.1f} mV from vref")
+    outside = [t for t, a, b in zip(times, vtrack, vref) if abs(a - b) > SETTLED]
+    if not outside or outside[-1] < start:
+        raise MeasureError("vtrack was already at vref before the preset")
+    return outside[-1] - start
+
+
+def integrator_farads(netlist_text, cscale):
+    """The integrating capacitor on vtrack, read from the cell's netlist."""
+    body = re.search(r"(?ims)^\.subckt\s+track\s.*?^\.ends", netlist_text)
+    if not body:
+        raise MeasureError("the netlist holds no track subcircuit")
+    found = re.findall(r"(?im)^C\w*\s+vtrack\s+vss\s+\{([0-9.]+)p\*cscale\}", body[0])
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} scaled capacitors from vtrack to vss, not 1")
+    return float(found[0]) * 1e-12 * cscale
+
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -97,7 +146,8 @@ def main():
     netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     vdd = float(environment("SIGNOFF_VDD"))
-    for path in (header, netlist, DECK):
+    cscale = float(environment("SIGNOFF_CSCALE"))
+    for path in (header, netlist, DECK, PRESET_DECK):
         if not path.exists():
             raise MeasureError(f"missing {path}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -120,6 +170,21 @@ def main():
     except ngspice.SimulationError as error:
         raise MeasureError(str(error)) from None
 
+    # preset from the bottom of the range
+    data = folder / "track_preset.data"
+    if data.exists():
+        data.unlink()
+    fields.update({"start": f"{PRESET_START:.4g}", "edge": f"{PRESET_START + 50e-12:.4g}",
+                   "from": f"{TRACK_EDGE:.4f}", "step": f"{PRESET_STEP:.3g}",
+                   "stop": f"{PRESET_STOP:.4g}", "data": data})
+    try:
+        _, used = ngspice.run(Template(PRESET_DECK.read_text()).substitute(fields), folder,
+                              "track_preset")
+    except ngspice.SimulationError as error:
+        raise MeasureError(str(error)) from None
+    cpu += used
+    preset_columns = read_columns(data, 4)
+
     # blocks are vtrack at its low end, the preset and its high end
     running = read_sweeps(files["running"], 3)
     held = read_sweeps(files["held"], 3)
@@ -132,6 +197,10 @@ def main():
     print(f"gm_ns = {slope(preset, centre) * 1e9:.4f}")
     print(f"offset_mv = {(zero_crossing(preset) - centre) * 1e3:.4f}")
     print(f"held_leak_na = {largest(held) * 1e9:.5f}")
+    farads = integrator_farads(netlist.read_text(), cscale)
+    print(f"slew_v_per_s = {largest(running) / farads:.3f}")
+    times, vtrack, vref = preset_columns[0], preset_columns[1], preset_columns[3]
+    print(f"preset_ns = {settling_time(times, vtrack, vref, PRESET_START) * 1e9:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -46,8 +46,8 @@ C {nfet.sym} 200 300 0 0 {name=N4 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 220 300 0 1 {name=l10 lab=vss}
 T {as N3} 240 275 0 0 0.2 0.2 {}
 T {Transconductor} 700 500 0 0 0.3 0.3 {}
-T {A symmetric OTA in weak inversion. Its output current is at most the 2 nA tail,
-so vtrack slews at 50 V/s and the loop moves vctrl through C1 + C2 with about 10 nA.} 700 530 0 0 0.2 0.2 {}
+T {A symmetric OTA in weak inversion. Its output current is at most a few nA, so vtrack
+slews below 50 V/s and the loop follows through C1 + C2 with under 20 nA of pump current.} 700 530 0 0 0.2 0.2 {}
 N 600 950 700 950 {lab=ibias}
 N 700 950 740 950 {lab=ibias}
 N 700 950 700 1000 {lab=ibias}
@@ -142,12 +142,12 @@ N 1820 900 1820 960 {lab=vtrack}
 N 2020 900 2020 960 {lab=vtrack}
 N 1820 960 2600 960 {lab=vtrack}
 N 2200 960 2200 990 {lab=vtrack}
-C {capa.sym} 2200 1020 0 0 {name=C1 value="\{40p*cscale\}" m=1}
-T {integrating capacitor, 50 V/s from the 2 nA tail} 2240 995 0 0 0.2 0.2 {}
+C {capa.sym} 2200 1020 0 0 {name=C1 value="\{80p*cscale\}" m=1}
+T {integrating capacitor, 25 V/s from the 2 nA tail} 2240 995 0 0 0.2 0.2 {}
 N 2200 1050 2200 1070 {lab=vss}
 C {lab_pin.sym} 2200 1070 0 1 {name=l43 lab=vss}
 T {Preset} 1760 1120 0 0 0.3 0.3 {}
-T {preset_en sets vtrack to vdd/2 with the filter, about 80 ns time constant. The divider's middle is vref,
+T {preset_en sets vtrack to vdd/2 with the filter, about 160 ns time constant. The divider's middle is vref,
 so the open switch sits with both gates reverse biased, and it leaks well under the tail at 125 C.} 1760 1150 0 0 0.2 0.2 {}
 N 2100 960 2100 1200 {lab=vtrack}
 N 1820 1200 2100 1200 {lab=vtrack}

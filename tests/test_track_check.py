@@ -2,6 +2,7 @@
 # test_track_check.py    tests of the tracking path check measurements
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import subprocess
 import sys
@@ -58,6 +59,30 @@ def test_wrong_block_count_garbled_and_missing_files_fail(tmp_path):
         track_check.read_sweeps(CASES / "track_sweeps_garbled.data", 1)
     with pytest.raises(MeasureError, match="no data file"):
         track_check.read_sweeps(tmp_path / "none.data", 3)
+
+
+def test_integrator_read_from_netlist():
+    text = ".subckt track vdd vss vctrl vtrack\nC1 vtrack vss {80p*cscale} m=1\nCwire_x x vss {cwire}\n.ends\n"
+    assert track_check.integrator_farads(text, 1.2) == pytest.approx(96e-12)
+    with pytest.raises(MeasureError, match="not 1"):
+        track_check.integrator_farads(text.replace("C1 vtrack", "C1 other"), 1.0)
+    with pytest.raises(MeasureError, match="no track"):
+        track_check.integrator_farads("* empty\n", 1.0)
+
+
+def test_settling_time_known_answer_and_failures():
+    times = [k * 1e-9 for k in range(1001)]
+    start, tau = 20e-9, 50e-9
+    vtrack = [0.1 if t < start else 0.35 - 0.25 * math.exp(-(t - start) / tau) for t in times]
+    vref = [0.35] * len(times)
+    expected = tau * math.log(0.25 / track_check.SETTLED)
+    assert track_check.settling_time(times, vtrack, vref, start) == pytest.approx(expected, abs=1.5e-9)
+    with pytest.raises(MeasureError, match="ends"):
+        track_check.settling_time(times[:100], vtrack[:100], vref[:100], start)
+    with pytest.raises(MeasureError, match="already"):
+        track_check.settling_time(times, vref, vref, start)
+    with pytest.raises(MeasureError, match="unequal"):
+        track_check.settling_time(times, vtrack[:-1], vref, start)
 
 
 def test_check_without_environment_prints_no_figure():
