@@ -35,17 +35,17 @@ Xdec7 vss vdd band0 band1 band2 c7       AND3x1_ASAP7_75t_R
 * to vdd/2. At a fixed current the stages slow by about 17% from -40 C to
 * 125 C, most of it in the unstarved leg. Ntrack is an rvt device near its
 * threshold at the preset, so its current rises steeply with temperature and
-* the preset point drifts only 6 to 7% at ss and ff. The tracking range is
-* lopsided. With vtrack at 0.1 V and vctrl 60 mV below the centre, band 3 at
-* ss runs 10% below its preset frequency cold and 21% below it hot, while
-* vtrack at vdd - 0.1 V speeds it up by more than a band step.
+* the preset point drifts only 5 to 6% at ss and ff. The tracking range is
+* lopsided, because Ntrack turns off below the preset. At ss and 125 C, band
+* 3 spans -24% to +38% of its preset frequency with vtrack from 0.1 V to
+* vdd - 0.1 V and vctrl within 60 mV of the centre. There is no floor device.
+* The unstarved leg keeps the ring running with the replica off, and a floor
+* would raise the lowest cold frequency that a band chosen hot must reach.
 
 * the only gate on vctrl; 10 fins hold Kvco near its earlier value
 Nctrl   vp vctrl  vss vss nmos_slvt l=40n nfin=10
 * 96 fins rvt: most of the replica current at the preset, rising with temperature
 Ntrack  vp vtrack vss vss nmos_rvt  l=40n nfin=96
-* gate at vdd, keeps the mirror on at the bottom of both ranges
-Nfloor  vp vdd    vss vss nmos_lvt  l=40n nfin=1
 * 58 fins: 1/8 of the stage's 460-fin PMOS, keeps the replica current low
 Npdiode vp vp    vdd vdd pmos_lvt  l=40n nfin=58
 * 58 fins: same as Npdiode, carries the vp current into Nndiode 1:1
