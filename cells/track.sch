@@ -147,8 +147,9 @@ T {integrating capacitor, 25 V/s from the 2 nA tail} 2240 995 0 0 0.2 0.2 {}
 N 2200 1050 2200 1070 {lab=vss}
 C {lab_pin.sym} 2200 1070 0 1 {name=l43 lab=vss}
 T {Preset} 1760 1120 0 0 0.3 0.3 {}
-T {preset_en sets vtrack to vdd/2 with the filter, about 160 ns time constant. The divider's middle is vref,
-so the open switch sits with both gates reverse biased, and it leaks well under the tail at 125 C.} 1760 1150 0 0 0.2 0.2 {}
+T {preset_en sets vtrack to vdd/2 with the filter. From the bottom of the range it settles to 2 mV in 0.4 us (ff)
+to 1.2 us (ss). The divider's middle is vref, so the open switch sits with both gates reverse biased, and
+it leaks well under the tail at 125 C. Larger or lvt switches would settle sooner but leak more than the tail.} 1760 1150 0 0 0.2 0.2 {}
 N 2100 960 2100 1200 {lab=vtrack}
 N 1820 1200 2100 1200 {lab=vtrack}
 N 1820 1200 1820 1260 {lab=vtrack}
