@@ -25,7 +25,7 @@ VCTRL_STEP   = 0.005      # V
 TRACK_EDGE   = 0.10       # V from each rail, vtrack
 GM_SPAN      = 0.010      # V each side of the centre for the slope
 PRESET_START = 20e-9      # s, preset edge
-PRESET_STOP  = 1.5e-6     # s
+PRESET_STOP  = 3e-6       # s
 PRESET_STEP  = 1e-9       # s
 SETTLED      = 0.002      # V from vref
 
