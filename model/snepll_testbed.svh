@@ -3,15 +3,16 @@
 // ------------------------------------------------------------------------------
 
 // Included in the body of a testbench module. hidden_in_ta keeps the
-// detector's samples from the logic while the TA is enabled.
-logic       ref_in, stopped = 1'b0, hidden_in_ta = 1'b0;
+// detector's samples from the logic while the TA is enabled, and
+// divider_stopped holds the divider's output where it is.
+logic       ref_in, stopped = 1'b0, hidden_in_ta = 1'b0, divider_stopped = 1'b0;
 logic       rst_n = 1'b0, enable = 1'b0, reg_write = 1'b0;
 logic [3:0] reg_addr = 4'h0;
 logic [7:0] reg_wdata = 8'h00, reg_rdata;
 logic [2:0] band;
 logic [3:0] div_n;
 logic [4:0] trim;
-logic       ta_en, cp_hi, preset_en, pump_en, cmp_clk, cmp_swap, lock;
+logic       ta_en, cp_hi, preset_en, pump_en, cmp_clk, cmp_swap, lock, track_hold;
 logic       ref_clk, div_clk, lock_sample, cmp_out, seen;
 real        vctrl, freq_ghz, ring_scale = 1.0, modulation_ps = 0.0, modulation_mhz = 0.0;
 
