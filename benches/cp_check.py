@@ -257,10 +257,11 @@ def level(net, high):
 
 
 def pump(tag, up, up_b, dn, dn_b, cp_hi, pump_en, out):
-    # ild is loaded like the lock detector's input diode
+    # ild and itrack are loaded like the lock detector's and tracking path's input diodes
     return [
-        "Xbias_%s vdd 0 icp_%s ild_%s bias" % (tag, tag, tag),
+        "Xbias_%s vdd 0 icp_%s ild_%s itrack_%s bias" % (tag, tag, tag, tag),
         "Nld_%s ild_%s ild_%s 0 0 nmos_lvt l=40n nfin=8" % (tag, tag, tag),
+        "Ntr_%s itrack_%s itrack_%s 0 0 nmos_rvt l=40n nfin=32" % (tag, tag, tag),
         "Xcp_%s vdd 0 icp_%s %s %s %s %s %s %s %s cp" % (tag, tag, up, up_b, dn, dn_b, cp_hi, pump_en, out),
         "Cw_icp_%s icp_%s 0 {cwire}" % (tag, tag),
         "Cw_ild_%s ild_%s 0 {cwire}" % (tag, tag),
@@ -292,10 +293,12 @@ def plateau_measures(tags):
 def bias_deck(corner):
     lines = [header(corner, "bias start-up", "pwl(0 0 200n {vdd})"),
              "Vbias vdd vbias 0",
-             "Xbias vbias 0 icp ild bias",
+             "Xbias vbias 0 icp ild itrack bias",
              "Vicp icp icp_cp 0",
              "Vild ild ild_load 0",
              "Nld ild_load ild_load 0 0 nmos_lvt l=40n nfin=8",
+             "Vitrack itrack itrack_load 0",
+             "Ntr itrack_load itrack_load 0 0 nmos_rvt l=40n nfin=32",
              level("idle", False), level("idle_b", True), level("enable", True),
              "Xcp vdd 0 icp_cp idle idle_b idle idle_b enable enable out cp",
              "Vout out 0 {vdd/2}",
@@ -309,6 +312,7 @@ def bias_deck(corner):
              "let supply = i(vbias)",
              "meas tran icp_end avg icp from=900n to=1u",
              "meas tran ild_end avg ild from=900n to=1u",
+             "meas tran itrack_end avg i(vitrack) from=900n to=1u",
              "meas tran supply_end avg supply from=900n to=1u",
              "wrdata bias_%s.txt icp" % corner["name"],
              ".endc",
@@ -458,12 +462,12 @@ class Runner:
 def check_bias(runner, corner):
     name = corner["name"]
     log = runner.run("bias_" + name, bias_deck(corner), name)
-    found = runner.measures(log, ["icp_end", "ild_end", "supply_end"])
+    found = runner.measures(log, ["icp_end", "ild_end", "itrack_end", "supply_end"])
     wave = runner.table("bias_%s.txt" % name)
     icp, ild = found["icp_end"] * 1e6, found["ild_end"] * 1e6
     started = icp > 5.0 and ild > 5.0
     figures = {"bias_start": "yes" if started else "no", "bias_icp_ua": icp, "bias_ild_ua": ild,
-               "bias_supply_ua": found["supply_end"] * 1e6}
+               "bias_itrack_na": found["itrack_end"] * 1e9, "bias_supply_ua": found["supply_end"] * 1e6}
     if started:
         times, values = wave["time"], column(wave, "icp")
         figures["bias_start_ns"] = 1e9 * settle_time(times, values, values[-1], 0.05 * values[-1], 0.0)

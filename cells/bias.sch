@@ -11,6 +11,7 @@ C {iopin.sym} 0 -420 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -390 0 0 {name=p2 lab=vss}
 C {opin.sym} 1000 1320 0 0 {name=p3 lab=icp}
 C {opin.sym} 1000 1520 0 0 {name=p4 lab=ild}
+C {opin.sym} 1000 1820 0 0 {name=p5 lab=itrack}
 T {PTAT core} 160 -200 0 0 0.3 0.3 {}
 C {pfet.sym} 240 -60 2 0 {name=N3 model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 220 -60 0 0 {name=l1 lab=vdd}
@@ -162,3 +163,31 @@ N 620 1410 620 1430 {lab=vdd}
 C {lab_pin.sym} 620 1410 0 1 {name=l54 lab=vdd}
 N 620 1490 620 1520 {lab=ild}
 N 220 1520 1000 1520 {lab=ild}
+T {Tracking path leg, 64 nA} 160 1640 0 0 0.3 0.3 {}
+T {CTAT share only. With a PTAT share as well, the leg ran 43% above tt at ff 125 C,
+and the tracking path's slew, which loads the pump, rises with it.} 160 1670 0 0 0.2 0.2 {}
+C {pfet.sym} 400 1760 2 1 {name=N20 model=pmos_lvt l=40n nfin=18}
+C {lab_pin.sym} 420 1760 0 1 {name=l55 lab=vdd}
+T {18 fins: diode of the 1.05 uA share} 440 1735 0 0 0.2 0.2 {}
+N 420 1710 420 1730 {lab=vdd}
+C {lab_pin.sym} 420 1710 0 1 {name=l56 lab=vdd}
+N 420 1790 420 1840 {lab=tr_d}
+N 380 1760 380 1810 {lab=tr_d}
+N 380 1810 420 1810 {lab=tr_d}
+C {lab_wire.sym} 420 1825 0 1 {name=l57 lab=tr_d}
+N 420 1840 620 1840 {lab=tr_d}
+N 620 1840 620 1870 {lab=tr_d}
+C {nfet.sym} 600 1900 0 0 {name=N19 model=nmos_lvt l=40n nfin=3}
+C {lab_pin.sym} 580 1900 0 0 {name=l61 lab=ct_x}
+C {lab_pin.sym} 620 1900 0 1 {name=l62 lab=vss}
+T {3/8 of N5: 1.05 uA CTAT} 640 1915 0 0 0.2 0.2 {}
+N 620 1930 620 1950 {lab=vss}
+C {lab_pin.sym} 620 1950 0 1 {name=l63 lab=vss}
+C {pfet.sym} 800 1760 2 1 {name=N21 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 780 1760 0 0 {name=l64 lab=tr_d}
+C {lab_pin.sym} 820 1760 0 1 {name=l65 lab=vdd}
+T {1/18 of N20: 64 nA at tt, 50 at ss, 86 at ff, into the tracking leaf's tail diode} 840 1735 0 0 0.2 0.2 {}
+N 820 1710 820 1730 {lab=vdd}
+C {lab_pin.sym} 820 1710 0 1 {name=l66 lab=vdd}
+N 820 1790 820 1820 {lab=itrack}
+N 820 1820 1000 1820 {lab=itrack}
