@@ -37,7 +37,7 @@ def bits(prefix, value, width):
 
 def expected_levels():
     levels = {}
-    for name, value in {"ta_en": 0, "cp_hi": 1, "preset_en": 1, "pump_en": 0, "lock": 0}.items():
+    for name, value in {"ta_en": 0, "cp_hi": 1, "preset_en": 1, "pump_en": 0, "lock": 0, "track_hold": 1}.items():
         levels[f"reset_{name}"] = value
 
     written = {
@@ -46,11 +46,11 @@ def expected_levels():
         **bits("div_n", 20 - 16, 4),
         "ta_en": 1, "cp_hi": 0, "preset_en": 0, "pump_en": 1,
         **bits("trim", 16, 5),
-        "cmp_clk": 0, "cmp_swap": 0, "lock": 0,
+        "cmp_clk": 0, "cmp_swap": 0, "lock": 0, "track_hold": 1,
     }
     levels.update({f"written_{name}": value for name, value in written.items()})
 
-    final = {**bits("rdata", STATUS_LOCKED, 8), "lock": 1}
+    final = {**bits("rdata", STATUS_LOCKED, 8), "lock": 1, "track_hold": 0}
     levels.update({f"final_{name}": value for name, value in final.items()})
     return levels
 

@@ -96,7 +96,7 @@ PROBES = {
                    "ta_en": "v(ta_en)", "lock": "v(lock)"},
 }
 LOGIC_OUTPUTS = ["band2", "band1", "band0", "n3", "n2", "n1", "n0", "ta_en", "cp_hi", "preset_en", "pump_en",
-                 "t4", "t3", "t2", "t1", "t0", "cmp_clk", "cmp_swap", "lock"]
+                 "t4", "t3", "t2", "t1", "t0", "cmp_clk", "cmp_swap", "lock", "track_hold"]
 
 # The settling deck has no ring, divider or output stage, so the outputs
 # that only they read drive nothing there and get no buffer.
@@ -296,9 +296,10 @@ vdn dn 0 {dn}
 vdnb dn_b 0 {vdd - dn}
 vhi cp_hi 0 pwl(0 {vdd} {PUMP_ON} {vdd} {PUMP_ON + 20e-12} {legs})
 ven pump_en 0 pwl(0 0 {PUMP_ON} 0 {PUMP_ON + 20e-12} {vdd})
-xbias vdd 0 icp iref_lock bias
+xbias vdd 0 icp iref_lock itrack bias
 xcp vdd 0 icp up up_b dn dn_b cp_hi pump_en out cp
 nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
+ntrack itrack itrack 0 0 nmos_rvt l=40n nfin=32
 .options {SOLVER}
 {initial_conditions(start)}
 .tran 10p {PUMP_STOP} 0 20p uic
@@ -327,9 +328,10 @@ vdn dn 0 0
 vdnb dn_b vdd 0
 vhi cp_hi vdd 0
 ven pump_en 0 0
-xbias vdd 0 icp iref_lock bias
+xbias vdd 0 icp iref_lock itrack bias
 xcp vdd 0 icp up up_b dn dn_b cp_hi pump_en out cp
 nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
+ntrack itrack itrack 0 0 nmos_rvt l=40n nfin=32
 .options {SOLVER}
 .tran 0.2n {BIAS_STOP} uic
 .control
@@ -491,7 +493,7 @@ def stimulus(schedule, edges):
 def core_lines(kind, vdd, fit):
     if kind == "transistor":
         return """xa vdd_core 0 ref_core band0 band1 band2 n0 n1 n2 n3 ta_en cp_hi preset_en pump_en
-+ t0 t1 t2 t3 t4 cmp_clk cmp_swap ref_clk div_clk lock_sample cmp_out clk_t clk_c snepll_analog
++ t0 t1 t2 t3 t4 cmp_clk cmp_swap track_hold ref_clk div_clk lock_sample cmp_out clk_t clk_c snepll_analog
 cload_t clk_t 0 20f
 cload_c clk_c 0 20f"""
     v0, f0, k1, k2 = fit
@@ -499,7 +501,8 @@ cload_c clk_c 0 20f"""
     # the frequency in A/ns). The divider edge is the phase
     # crossing a multiple of N, shaped to about 20 ps and driven through two
     # kit inverters as the divider's own output stage would be.
-    return f"""xd vdd_core 0 ref_core div ta_en cp_hi preset_en pump_en ref_clk lock_sample vctrl snepll_detector
+    return f"""xd vdd_core 0 ref_core div ta_en cp_hi preset_en pump_en ref_clk lock_sample vctrl itrack snepll_detector
+ntrack itrack itrack 0 0 nmos_rvt l=40n nfin=32
 bfrequency 0 phase i=1e-9*({f0:.6e} + {k1:.6e}*(v(vctrl)-{v0:.6f}) + {k2:.6e}*(v(vctrl)-{v0:.6f})^2)
 cphase phase 0 1n
 bdivider div_shape 0 v={vdd / 2}*(1+tanh(40*sin(2*pi*v(phase)/{RATIO})))
@@ -528,6 +531,7 @@ def loop_deck(kind, head, vdd, schedule, vstart, stages, phase, stop, folder, fi
     # or every capacitor to vdd would start a full supply off.
     if kind == "transistor":
         initial = f"v(xa.vctrl)={vstart} v(xa.xdet.xlf.zero)={vstart} v(xa.xvco.ring1)=0 v(xa.xvco.ring2)={vdd}"
+        initial += f" v(xa.vtrack)={vdd / 2} v(xa.xtrack.vref)={vdd / 2}"
         detector = "xa.xdet."
     else:
         initial = f"v(vctrl)={vstart} v(xd.xlf.zero)={vstart} v(phase)={phase:.6f}"

@@ -32,6 +32,7 @@ def test_reset_and_final_levels():
     levels = smoke.expected_levels()
     assert (levels["reset_cp_hi"], levels["reset_preset_en"], levels["reset_pump_en"]) == (1, 1, 0)
     assert levels["final_lock"] == 1 and levels["final_rdata0"] == 1 and levels["final_rdata1"] == 0
+    assert (levels["reset_track_hold"], levels["written_track_hold"], levels["final_track_hold"]) == (1, 1, 0)
 
 
 # level checks

@@ -2,6 +2,7 @@
 # test_loop.py    known answers for the loop bench's own arithmetic
 # ------------------------------------------------------------------------------
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -317,3 +318,42 @@ def test_bias_table_without_bias_nodes_fails():
 def test_missing_bias_table_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no waveform file"):
         loop.last_values(tmp_path / "bias_point.txt", loop.BIAS_NODES)
+
+
+# logic outputs against the co-simulation wrapper
+
+LOOP_NAMES = {"reg_rdata": "rdata", "band": "band", "div_n": "n", "trim": "t"}
+
+
+def wrapper_outputs(text):
+    """Loop-bench names of the wrapper's out_bits, top bit first."""
+    bits = {}
+    for port, high, low in re.findall(r"\.(\w+)\s*\(out_bits\[(\d+)(?::(\d+))?\]\)", text):
+        high = int(high)
+        low = int(low) if low else high
+        for bit in range(high, low - 1, -1):
+            bits[bit] = f"{LOOP_NAMES[port]}{bit - low}" if port in LOOP_NAMES else port
+    if sorted(bits) != list(range(len(bits))):
+        raise ValueError("out_bits has gaps")
+    return [bits[bit] for bit in sorted(bits, reverse=True)]
+
+
+def test_logic_outputs_follow_the_wrapper():
+    text = (Path(__file__).parent.parent / "rtl" / "snepll_cosim.sv").read_text()
+    rdata = [f"rdata{bit}" for bit in range(7, -1, -1)]
+    assert wrapper_outputs(text) == rdata + loop.LOGIC_OUTPUTS
+    assert loop.LOGIC_OUTPUTS[-2:] == ["lock", "track_hold"]
+
+
+def test_wrapper_reader_sees_a_swapped_pair():
+    text = ".lock (out_bits[0]),\n.track_hold (out_bits[1])"
+    assert wrapper_outputs(text) == ["track_hold", "lock"]
+    with pytest.raises(ValueError):
+        wrapper_outputs(".lock (out_bits[2])")
+
+
+def test_core_takes_track_hold():
+    core = loop.core_lines("transistor", 0.7, None)
+    assert "cmp_swap track_hold ref_clk" in core
+    settling = loop.core_lines("settling", 0.7, (0.35, 6e9, 4e9, 0.0))
+    assert "vctrl itrack snepll_detector" in settling and "ntrack itrack itrack" in settling

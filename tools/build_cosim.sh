@@ -45,6 +45,6 @@ expect_vector() {
     fi
 }
 expect_vector inputs "in_bits,18,0"
-expect_vector outputs "out_bits,26,0"
+expect_vector outputs "out_bits,27,0"
 
 echo "$library"
