@@ -15,9 +15,10 @@ The loop bench imports these functions, whose names stay fixed:
 
 Each raises ModelError when a run fails or a measurement is missing.
 
-MODEL_FIT_ONLY=1 in the environment stops main() after the fit file, and
+MODEL_FIT_ONLY=1 in the environment stops main() after the fit file,
 MODEL_FIT_FROM=PATH takes the fit from a fit.json of an earlier run at the
-same corner instead of fitting again.
+same corner instead of fitting again, and MODEL_PARALLEL=N sets how many
+runs go at once (3 unless set).
 """
 import hashlib
 import importlib.util
@@ -41,7 +42,7 @@ sys.path.insert(0, str(ROOT))
 from tools import measure, ngspice, transfer  # noqa: E402
 
 BLOCKS = ["ref_source", "ta_model", "pfd_model", "pump_model", "lf_model", "ring_model", "divider_model",
-          "lockdet_model", "duty_model", "snepll_model"]
+          "lockdet_model", "duty_model", "track_model", "snepll_model"]
 HARNESSES = {"lock": "model_lock", "bandwidth": "model_bandwidth"}
 RATIOS           = (16, 20, 22)
 FREF_GHZ         = 0.3125
@@ -49,7 +50,9 @@ AMPLITUDE_PS     = 5.0
 BANDWIDTH_LIMITS = (4.0, 14.0)
 SERVICE_OFFSET_V = 0.1       # largest vctrl offset from the window centre after a band choice
 WINDOW_EDGE_V    = 0.2
-PARALLEL         = 3         # ngspice runs and model runs at once
+PARALLEL         = int(os.environ.get("MODEL_PARALLEL", "3"))   # ngspice runs and model runs at once
+TRACK_EDGE_V     = 0.1       # vtrack from each rail, the tracking path's range
+TRACK_STEPS      = 7         # vtrack samples over the range, odd so that the preset is one
 
 # Figures the bench does not measure, typed near the schematic at tt
 TYPED = {"tick_ns": 0.005, "refbuf_ns": 0.02, "ref_clk_ns": 0.02, "div_clk_ns": 0.02, "lf_preset_ns": 12.0,
@@ -224,6 +227,77 @@ def bands_needed(rows, points, centre, ratios=RATIOS):
 
 
 # ------------------------------------------------------------------------------
+# Tracking path
+# ------------------------------------------------------------------------------
+
+def track_points(vdd):
+    low, high = TRACK_EDGE_V, vdd - TRACK_EDGE_V
+    return [low + (high - low) * k / (TRACK_STEPS - 1) for k in range(TRACK_STEPS)]
+
+
+def track_ratios(frequencies):
+    """Frequencies against vtrack as ratios to the middle one, which is at the preset."""
+    if len(frequencies) != TRACK_STEPS:
+        raise ModelError(f"ring against vtrack: {len(frequencies)} points, not {TRACK_STEPS}")
+    if any(a >= b for a, b in zip(frequencies, frequencies[1:])):
+        raise ModelError("ring against vtrack: frequency does not rise with vtrack")
+    middle = frequencies[TRACK_STEPS // 2]
+    return [value / middle for value in frequencies]
+
+
+def ring_track(corner, folder, kit, band):
+    """Ratios of the ring's frequency at the window centre against vtrack, in one band."""
+    hold = bench_module("band_hold")
+    vdd = corner["vdd"]
+    steps = [(band, vdd / 2, volts) for volts in track_points(vdd)]
+    paths = {"header": corner["header"], "netlist": corner["netlist"], "kit": kit}
+    try:
+        found, seconds = hold.simulate("ring_track", steps, corner["temp"], paths, vdd, Path(folder))
+        charge("ring_track", seconds)
+    except hold.MeasureError as error:
+        raise ModelError(f"ring against vtrack: {error}") from None
+    return track_ratios(found)
+
+
+def track_band(rows, points, centre, ratio=20):
+    """The band whose mid-window frequency is nearest N fref at the middle ratio."""
+    filled = filled_rows(rows, points, centre)
+    index = nearest_index(points, centre)
+    target = ratio * FREF_GHZ
+    return min(range(8), key=lambda band: abs(math.log(filled[band][index] / target)))
+
+
+def track_fit(corner, folder):
+    """The leaf's transconductor and integrator from the tracking path check."""
+    check = bench_module("track_check")
+    vdd = corner["vdd"]
+    try:
+        found, seconds = check.measure(corner["header"], corner["netlist"], vdd, corner["cscale"], Path(folder),
+                                       corner["name"])
+        charge("track", seconds)
+    except check.MeasureError as error:
+        raise ModelError(f"tracking path: {error}") from None
+    return track_values(found, vdd, check.TRACK_EDGE, check.SETTLED)
+
+
+def track_values(found, vdd, start_v, settled_v):
+    """Model parameters from the check's figures.
+
+    The check times the preset from start_v to within settled_v of vref,
+    and the model takes that settling as one exponential.
+    """
+    tail = 0.5 * (found["source_na"] + found["sink_na"]) * 1e-9
+    if tail <= 0 or found["gm_ns"] <= 0:
+        raise ModelError(f"tracking path: tail {tail:.3g} A and gm {found['gm_ns']:.3g} nS must be positive")
+    if found["integrator_pf"] <= 0 or found["preset_ns"] <= 0:
+        raise ModelError("tracking path: the integrator and the preset time must be positive")
+    return {"track_tail_a": tail, "track_gm_s": found["gm_ns"] * 1e-9, "track_c_f": found["integrator_pf"] * 1e-12,
+            "track_centre_v": vdd / 2 + found["offset_mv"] * 1e-3, "track_low_v": TRACK_EDGE_V,
+            "track_high_v": vdd - TRACK_EDGE_V, "track_preset_v": vdd / 2,
+            "track_preset_ns": found["preset_ns"] / math.log((vdd / 2 - start_v) / settled_v)}
+
+
+# ------------------------------------------------------------------------------
 # TA
 # ------------------------------------------------------------------------------
 
@@ -296,9 +370,10 @@ def pump_deck(corner, kit, points, data):
         levels = {"u": up, "ub": 1 - up, "d": down, "db": 1 - down, "hi": legs, "en": enable}
         for name, high in levels.items():
             lines.append(f"Xb_{name}_{tag} 0 vdd {'high' if high else 'low'} {name}_{tag} BUFx2_ASAP7_75t_R")
-        lines += [f"Xbias_{tag} vdd 0 icp_{tag} ild_{tag} bias",
+        lines += [f"Xbias_{tag} vdd 0 icp_{tag} ild_{tag} itrack_{tag} bias",
                   f"Vild_{tag} ild_{tag} ild_load_{tag} 0",
                   f"Nld_{tag} ild_load_{tag} ild_load_{tag} 0 0 nmos_lvt l=40n nfin=8",
+                  f"Ntr_{tag} itrack_{tag} itrack_{tag} 0 0 nmos_rvt l=40n nfin=32",
                   f"Xcp_{tag} vdd 0 icp_{tag} u_{tag} ub_{tag} d_{tag} db_{tag} hi_{tag} en_{tag} o_{tag} cp",
                   f"Vm_{tag} out o_{tag} 0",
                   f"Cw_icp_{tag} icp_{tag} 0 {{cwire}}",
@@ -471,7 +546,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
     """
     corner = corner_environment(environ)
     folder = Path(folder).resolve()
-    parts = {name: folder / name for name in ("ring", "ta", "pump", "lockdet", "divider")}
+    parts = {name: folder / name for name in ("ring", "ta", "pump", "lockdet", "divider", "track")}
     for path in parts.values():
         path.mkdir(parents=True, exist_ok=True)
     centre = corner["vdd"] / 2
@@ -488,6 +563,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
         gain = pool.submit(ta_run, corner, parts["ta"], "gain")
         bypass = pool.submit(ta_run, corner, parts["ta"], "bypass")
         divider = pool.submit(divider_run, corner, parts["divider"])
+        track = pool.submit(track_fit, corner, parts["track"])
         rows = {band: future.result() for band, future in first.items()}
 
         pump_fit = pump.result()
@@ -500,12 +576,18 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
             rows.update({band: future.result() for band, future in more.items()})
         else:
             raise ModelError("the bands around N fref kept moving as they were measured")
+        band = track_band(rows, points, centre)
+        ring_track_ratios = pool.submit(ring_track, corner, parts["ring"], ring_kit, band)
 
         fit = dict(TYPED)
         fit.update(pump_fit)
         fit.update(ta_fit(gain.result(), bypass.result()))
         fit.update(divider.result())
         fit.update(lockdet.result())
+        fit.update(track.result())
+        fit["track_v"] = track_points(corner["vdd"])
+        fit["track_ratio"] = ring_track_ratios.result()
+        fit["track_band"] = band
     fit.update(fit_filter(corner["netlist"], corner["rscale"], corner["cscale"], corner["vdd"]))
     fit["ring_vctrl_v"] = points
     fit["ring_freq_ghz"] = filled_rows(rows, points, centre)
@@ -528,7 +610,8 @@ def fit_source(fit):
     bands = ", ".join(str(band) for band in fit["ring_bands"])
     return (f"runs at {corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C, rscale {corner['rscale']:g}, "
             f"cscale {corner['cscale']:g}) of {corner['netlist']}; ring bands {bands} measured, the others "
-            f"scaled by the band step; timing of the buffers and the duty figures typed")
+            f"scaled by the band step; ring against vtrack at mid-window in band {fit['track_band']}, taken "
+            f"for every band; timing of the buffers and the duty figures typed")
 
 
 # ------------------------------------------------------------------------------
@@ -557,7 +640,8 @@ def fit_text(fit, source):
                "TA_BYPASS_OFFSET_NS", "TA_BASE_NS", "PFD_RESET_NS", "WINDOW_PLUS_NS", "WINDOW_MINUS_NS",
                "LOCKDET_SAMPLE_NS", "LF_R1_OHM", "LF_C1_F", "LF_C2_F",
                "LF_PRESET_V", "LF_PRESET_NS", "DIVIDER_NS", "DUTY_DIFFERENCE_PCT", "DUTY_STEP_PCT",
-               "DUTY_OFFSET_PCT", "DUTY_DECIDE_NS"]
+               "DUTY_OFFSET_PCT", "DUTY_DECIDE_NS", "TRACK_TAIL_A", "TRACK_GM_S", "TRACK_C_F", "TRACK_CENTRE_V",
+               "TRACK_LOW_V", "TRACK_HIGH_V", "TRACK_PRESET_V", "TRACK_PRESET_NS"]
     for name in scalars:
         lines.append(f"localparam real {name:<20} = {fit[name.lower()]:.6g};")
     points = len(fit["ring_vctrl_v"])
@@ -579,6 +663,9 @@ def fit_text(fit, source):
         f"localparam int  RING_POINTS          = {points};",
         f"localparam real RING_VCTRL_V [{points}]    = {svh_array(fit['ring_vctrl_v'])};",
         f"localparam real RING_FREQ_GHZ [8][{points}] = '{{{rows}}};",
+        f"localparam int  TRACK_POINTS         = {len(fit['track_v'])};",
+        f"localparam real TRACK_V [{len(fit['track_v'])}]          = {svh_array(fit['track_v'])};",
+        f"localparam real TRACK_RATIO [{len(fit['track_v'])}]      = {svh_array(fit['track_ratio'])};",
     ]
     return "\n".join(lines) + "\n"
 
@@ -802,7 +889,11 @@ def fit_summary(fit):
                "pfd_reset_ps": fit["pfd_reset_ns"] * 1e3, "window_plus_ps": fit["window_plus_ns"] * 1e3,
                "window_minus_ps": fit["window_minus_ns"] * 1e3, "lockdet_sample_ps": fit["lockdet_sample_ns"] * 1e3,
                "divider_ps": fit["divider_ns"] * 1e3, "lf_r1_ohm": fit["lf_r1_ohm"], "lf_c1_pf": fit["lf_c1_f"] * 1e12,
-               "lf_c2_pf": fit["lf_c2_f"] * 1e12}
+               "lf_c2_pf": fit["lf_c2_f"] * 1e12,
+               "track_tail_na": fit["track_tail_a"] * 1e9, "track_gm_ns": fit["track_gm_s"] * 1e9,
+               "track_offset_mv": (fit["track_centre_v"] - centre) * 1e3, "track_preset_ns": fit["track_preset_ns"],
+               "track_band": fit["track_band"], "track_ratio_low": fit["track_ratio"][0],
+               "track_ratio_high": fit["track_ratio"][-1]}
     low, high = nearest_index(ring, centre - SERVICE_OFFSET_V), nearest_index(ring, centre + SERVICE_OFFSET_V)
     for band in fit["ring_bands"]:
         row = fit["ring_freq_ghz"][band]

@@ -111,12 +111,8 @@ def integrator_farads(netlist_text, cscale):
 # Run
 # ------------------------------------------------------------------------------
 
-def main():
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    vdd = float(environment("SIGNOFF_VDD"))
-    cscale = float(environment("SIGNOFF_CSCALE"))
+def measure(header, netlist, vdd, cscale, folder, title="corner"):
+    """Figures of the leaf at one corner, by name, and the runs' CPU seconds."""
     for path in (header, netlist, DECK, PRESET_DECK):
         if not path.exists():
             raise MeasureError(f"missing {path}")
@@ -128,7 +124,7 @@ def main():
         if path.exists():
             path.unlink()
     fields = {
-        "title": os.environ.get("SIGNOFF_CORNER", "corner"),
+        "title": title,
         "header": header, "netlist": netlist, "vdd": f"{vdd:.4f}", "centre": f"{centre:.4f}",
         "low": f"{centre - SWING:.4f}", "high": f"{centre + SWING:.4f}", "step": f"{VCTRL_STEP}",
         "track_low": f"{TRACK_EDGE:.4f}", "track_high": f"{vdd - TRACK_EDGE:.4f}",
@@ -159,18 +155,35 @@ def main():
     running = read_sweeps(files["running"], 3)
     held = read_sweeps(files["held"], 3)
     low_end, preset, high_end = running
-
-    print(f"source_na = {at(preset, centre + SWING) * 1e9:.4f}")
-    print(f"sink_na = {-at(preset, centre - SWING) * 1e9:.4f}")
-    print(f"source_at_top_na = {at(high_end, centre + SWING) * 1e9:.4f}")
-    print(f"sink_at_bottom_na = {-at(low_end, centre - SWING) * 1e9:.4f}")
-    print(f"gm_ns = {slope(preset, centre) * 1e9:.4f}")
-    print(f"offset_mv = {(zero_crossing(preset) - centre) * 1e3:.4f}")
-    print(f"held_leak_na = {largest(held) * 1e9:.5f}")
     farads = integrator_farads(netlist.read_text(), cscale)
-    print(f"slew_v_per_s = {largest(running) / farads:.3f}")
     times, vtrack, vref = preset_columns[0], preset_columns[1], preset_columns[3]
-    print(f"preset_ns = {settling_time(times, vtrack, vref, PRESET_START) * 1e9:.1f}")
+    figures = {
+        "source_na": at(preset, centre + SWING) * 1e9,
+        "sink_na": -at(preset, centre - SWING) * 1e9,
+        "source_at_top_na": at(high_end, centre + SWING) * 1e9,
+        "sink_at_bottom_na": -at(low_end, centre - SWING) * 1e9,
+        "gm_ns": slope(preset, centre) * 1e9,
+        "offset_mv": (zero_crossing(preset) - centre) * 1e3,
+        "held_leak_na": largest(held) * 1e9,
+        "slew_v_per_s": largest(running) / farads,
+        "preset_ns": settling_time(times, vtrack, vref, PRESET_START) * 1e9,
+        "integrator_pf": farads * 1e12,
+    }
+    return figures, cpu
+
+
+DIGITS = {"held_leak_na": 5, "slew_v_per_s": 3, "preset_ns": 1, "integrator_pf": 3}
+
+
+def main():
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    vdd = float(environment("SIGNOFF_VDD"))
+    cscale = float(environment("SIGNOFF_CSCALE"))
+    figures, cpu = measure(header, netlist, vdd, cscale, folder, os.environ.get("SIGNOFF_CORNER", "corner"))
+    for name, value in figures.items():
+        print(f"{name} = {value:.{DIGITS.get(name, 4)}f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

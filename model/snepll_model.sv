@@ -19,11 +19,13 @@ module snepll_model (
     input  logic       cmp_clk,
     input  logic       cmp_swap,
     input  logic       divider_stopped,
+    input  logic       track_hold,
     output logic       ref_clk,
     output logic       div_clk,
     output logic       lock_sample,
     output logic       cmp_out,
     output real        vctrl,
+    output real        vtrack,
     output real        freq_ghz
 );
 
@@ -63,8 +65,15 @@ module snepll_model (
                .PRESET_NS(LF_PRESET_NS))
         lf (.current(current), .preset_en(preset_en), .tick(tick), .vctrl(vctrl));
 
-    ring_model #(.POINTS(RING_POINTS), .VCTRL_V(RING_VCTRL_V), .FREQ_GHZ(RING_FREQ_GHZ))
-        ring (.vctrl(vctrl), .scale(ring_scale), .band(band), .tick(tick), .freq_ghz(freq_ghz), .cycles(cycles));
+    track_model #(.TAIL_A(TRACK_TAIL_A), .GM_S(TRACK_GM_S), .C_F(TRACK_C_F), .CENTRE_V(TRACK_CENTRE_V),
+                  .LOW_V(TRACK_LOW_V), .HIGH_V(TRACK_HIGH_V), .PRESET_V(TRACK_PRESET_V),
+                  .PRESET_NS(TRACK_PRESET_NS))
+        track (.vctrl(vctrl), .track_hold(track_hold), .preset_en(preset_en), .tick(tick), .vtrack(vtrack));
+
+    ring_model #(.POINTS(RING_POINTS), .VCTRL_V(RING_VCTRL_V), .FREQ_GHZ(RING_FREQ_GHZ),
+                 .TRACK_POINTS(TRACK_POINTS), .TRACK_V(TRACK_V), .TRACK_RATIO(TRACK_RATIO))
+        ring (.vctrl(vctrl), .vtrack(vtrack), .scale(ring_scale), .band(band), .tick(tick), .freq_ghz(freq_ghz),
+              .cycles(cycles));
 
     divider_model #(.TICK_NS(TICK_NS), .DELAY_NS(DIVIDER_NS))
         divider (.cycles(cycles), .freq_ghz(freq_ghz), .div_n(div_n), .tick(tick), .stopped(divider_stopped),

@@ -14,7 +14,7 @@ logic [3:0] div_n;
 logic [4:0] trim;
 logic       ta_en, cp_hi, preset_en, pump_en, cmp_clk, cmp_swap, lock, track_hold;
 logic       ref_clk, div_clk, lock_sample, cmp_out, seen;
-real        vctrl, freq_ghz, ring_scale = 1.0, modulation_ps = 0.0, modulation_mhz = 0.0;
+real        vctrl, vtrack, freq_ghz, ring_scale = 1.0, modulation_ps = 0.0, modulation_mhz = 0.0;
 
 ref_source source (.modulation_ps(modulation_ps), .modulation_mhz(modulation_mhz), .step_ps(0.0),
                    .step_at_ns(1e9), .stopped(stopped), .ref_clk(ref_in));

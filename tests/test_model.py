@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["ref_source", "ta_model", "pfd_model", "pump_model", "lf_model", "ring_model", "divider_model",
-          "lockdet_model", "duty_model", "snepll_model"]
+          "lockdet_model", "duty_model", "track_model", "snepll_model"]
 
 
 def figures(text):

@@ -35,6 +35,7 @@ def typed_fit():
         flat = numbers(arrays[name])
         fit[name.lower()] = [flat[:width], flat[width:]]
     fit["pump_off_a"] = numbers(arrays["PUMP_OFF_A"])
+    fit["track_v"], fit["track_ratio"] = numbers(arrays["TRACK_V"]), numbers(arrays["TRACK_RATIO"])
     return fit
 
 
@@ -355,3 +356,57 @@ def test_a_garbled_saved_fit_fails(tmp_path):
     path.write_text('{"corner": {"vdd": 0.7,')
     with pytest.raises(model.ModelError, match="cannot read"):
         model.read_fit(path, corner)
+
+
+# tracking path
+
+def test_track_points_hold_the_preset_in_the_middle():
+    points = model.track_points(0.7)
+    assert points[0] == pytest.approx(0.1) and points[-1] == pytest.approx(0.6)
+    assert points[len(points) // 2] == pytest.approx(0.35)
+
+
+def test_track_ratios_against_the_preset():
+    ratios = model.track_ratios([4.8, 5.3, 5.8, 6.4, 7.1, 7.9, 8.8])
+    assert ratios[3] == 1.0
+    assert ratios[0] == pytest.approx(0.75) and ratios[-1] == pytest.approx(1.375)
+
+
+def test_track_ratios_falling_or_short_fail():
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.track_ratios([8.8, 7.9, 7.1, 6.4, 5.8, 5.3, 4.8])
+    with pytest.raises(model.ModelError, match="not 7"):
+        model.track_ratios([5.8, 6.4, 7.1])
+
+
+def test_track_band_is_nearest_n_fref():
+    rows = {3: [5.4, 6.25, 7.2], 4: [4.85, 5.6, 6.45]}
+    assert model.track_band(rows, [0.2, 0.35, 0.5], 0.35) == 3
+    rows = {3: [5.9, 6.9, 7.9], 4: [5.3, 6.2, 7.1]}
+    assert model.track_band(rows, [0.2, 0.35, 0.5], 0.35) == 4
+
+
+def test_fit_text_carries_the_tracking_path():
+    fit = typed_fit()
+    text = model.fit_text(fit, "a test")
+    assert "localparam real TRACK_C_F" in text and "= 8e-11;" in text
+    assert "TRACK_RATIO [7]" in text and "1.38}" in text
+
+
+def test_track_values_from_known_figures():
+    found = {"source_na": 2.0, "sink_na": 3.0, "gm_ns": 47.0, "offset_mv": -5.0, "integrator_pf": 80.0,
+             "preset_ns": 500.0}
+    values = model.track_values(found, 0.7, 0.1, 0.002)
+    assert values["track_tail_a"] == pytest.approx(2.5e-9)
+    assert values["track_gm_s"] == pytest.approx(47e-9)
+    assert values["track_centre_v"] == pytest.approx(0.345)
+    assert values["track_c_f"] == pytest.approx(80e-12)
+    # 0.25 V to within 2 mV is ln(125) time constants
+    assert values["track_preset_ns"] == pytest.approx(500.0 / 4.8283, rel=1e-4)
+
+
+def test_track_values_with_a_dead_transconductor_fail():
+    found = {"source_na": 2.0, "sink_na": 3.0, "gm_ns": -1.0, "offset_mv": 0.0, "integrator_pf": 80.0,
+             "preset_ns": 500.0}
+    with pytest.raises(model.ModelError, match="must be positive"):
+        model.track_values(found, 0.7, 0.1, 0.002)

@@ -4,8 +4,10 @@
 // Round figures typed near the schematic at tt (ring 6.48 GHz at mid-window
 // in band 3 with 11.5% band steps and Kvco 0.74 f per volt, TA gain 3.65 over
 // 45 ps, pump 20.0/19.7 uA a leg at mid-window falling to zero at the rails,
-// about 1 nA of leakage, filter 2.2 kOhm, 100 pF, 3.5 pF). They are typed,
-// not a fit; benches/model.py writes the same names for each corner.
+// about 1 nA of leakage, filter 2.2 kOhm, 100 pF, 3.5 pF, tracking path
+// 2.5 nA tail, 47 nS, 80 pF and 5 mV offset with the ring 0.76 to 1.38 of
+// its preset frequency over vtrack 0.1 to 0.6 V). They are typed, not a fit;
+// benches/model.py writes the same names for each corner.
 localparam real TICK_NS = 0.005;
 localparam real REFBUF_NS = 0.02;
 localparam real REF_CLK_NS = 0.02;
@@ -43,3 +45,14 @@ localparam real DUTY_DIFFERENCE_PCT = 2.0;
 localparam real DUTY_STEP_PCT = 1.25;
 localparam real DUTY_OFFSET_PCT = 1.0;
 localparam real DUTY_DECIDE_NS = 0.1;
+localparam real TRACK_TAIL_A = 2.5e-9;
+localparam real TRACK_GM_S = 47e-9;
+localparam real TRACK_C_F = 80e-12;
+localparam real TRACK_CENTRE_V = 0.355;
+localparam real TRACK_LOW_V = 0.1;
+localparam real TRACK_HIGH_V = 0.6;
+localparam real TRACK_PRESET_V = 0.35;
+localparam real TRACK_PRESET_NS = 156.0;
+localparam int  TRACK_POINTS = 7;
+localparam real TRACK_V [7] = '{0.1, 0.1833, 0.2667, 0.35, 0.4333, 0.5167, 0.6};
+localparam real TRACK_RATIO [7] = '{0.76, 0.84, 0.92, 1.0, 1.11, 1.24, 1.38};
