@@ -24,7 +24,13 @@ VARIANTS = {
     "leaky_pump": {"PUMP_IDLE_A": "'{default: '{default: -1.0e-6}}"},
     "blind_sampler": {"WINDOW_PLUS_NS": "-0.04", "WINDOW_MINUS_NS": "-0.04"},
     "comparator_offset": {"DUTY_OFFSET_PCT": "3.0"},
+    "fast_tracking": {},
 }
+
+# The temperature ramp case takes the tracking integrator this many times
+# smaller and its ramp as many times shorter than a real drift could be.
+TRACK_SPEED_UP = 400
+RAMP_US        = 40.0
 
 # Name, variant, case of logic_cases.sv and its arguments. A scale given as
 # a word is worked out from the fit's tuning curves.
@@ -48,6 +54,7 @@ CASES = [
     ("reset_search", "typical", "reset_search", {}),
     ("duty_trim", "comparator_offset", "duty_trim", {}),
     ("hold_midway", "typical", "hold_midway", {"n": 20, "scale": "midway"}),
+    ("temperature_ramp", "fast_tracking", "temperature_ramp", {"n": 20, "scale": "track_centre", "ramp_us": RAMP_US}),
 ]
 
 
@@ -82,11 +89,11 @@ def numbers(text, name):
     return values
 
 
-def centre_frequencies(text):
-    """Each band's frequency (GHz) at the preset vctrl, from the fit's tuning table."""
+def centre_frequencies(text, name="LF_PRESET_V"):
+    """Each band's frequency (GHz) at the preset vctrl, or at the vctrl that name holds, from the fit's tuning table."""
     points = numbers(text, "RING_VCTRL_V")
     table = numbers(text, "RING_FREQ_GHZ")
-    centre = numbers(text, "LF_PRESET_V")[0]
+    centre = numbers(text, name)[0]
     if len(table) != 8 * len(points):
         raise LogicError(f"RING_FREQ_GHZ holds {len(table)} values for 8 bands of {len(points)} points")
     rows = [table[band * len(points):(band + 1) * len(points)] for band in range(8)]
@@ -113,7 +120,19 @@ def scale_for(word, ratio, text):
         # The slowest band just short of the target, so only the neighbour
         # count can choose it.
         return 0.9975 * target / centre[-1]
+    if word == "track_centre":
+        # N fref where the tracking path's output is zero, in the nearest band
+        null = centre_frequencies(text, "TRACK_CENTRE_V")
+        band = min(range(len(null)), key=lambda code: abs(math.log(null[code] / target)))
+        return target / null[band]
     raise LogicError(f"unknown scale {word}")
+
+
+def variant_changes(variant, text):
+    """The localparams that a variant replaces, with the fast tracking path worked out from the fit."""
+    if variant == "fast_tracking":
+        return {"TRACK_C_F": f"{numbers(text, 'TRACK_C_F')[0] / TRACK_SPEED_UP:.6g}"}
+    return VARIANTS[variant]
 
 
 # ------------------------------------------------------------------------------
@@ -129,7 +148,7 @@ def tool(name):
 def build(folder, variant, fit_text):
     include = folder / variant
     include.mkdir(parents=True, exist_ok=True)
-    (include / "snepll_fit.svh").write_text(variant_text(fit_text, VARIANTS[variant]))
+    (include / "snepll_fit.svh").write_text(variant_text(fit_text, variant_changes(variant, fit_text)))
     sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
     sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(CASE_FOLDER / "logic_cases.sv")]
     done = subprocess.run([tool("verilator"), "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",

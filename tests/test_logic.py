@@ -132,6 +132,26 @@ def test_scales_from_a_known_table():
         logic.scale_for("midway", 40, text)
 
 
+def test_track_centre_scale_from_a_known_table():
+    # At 0.38 V band 2 runs at 6.1 GHz, the nearest to 6.25 GHz.
+    text = ("localparam real LF_PRESET_V = 0.35;\n"
+            "localparam real TRACK_CENTRE_V = 0.38;\n"
+            "localparam real RING_VCTRL_V [2] = '{0.2, 0.5};\n"
+            "localparam real RING_FREQ_GHZ [8][2] = '{" + ", ".join(
+                f"'{{{8.0 - band - 0.5:.1f}, {8.0 - band + 0.5:.1f}}}" for band in range(8)) + "};\n")
+    assert logic.centre_frequencies(text, "TRACK_CENTRE_V")[2] == pytest.approx(6.1)
+    assert logic.scale_for("track_centre", 20, text) == pytest.approx(6.25 / 6.1)
+    with pytest.raises(logic.LogicError):
+        logic.scale_for("track_centre", 20, text.replace("TRACK_CENTRE_V", "OTHER_V"))
+
+
+def test_fast_tracking_divides_the_fit_integrator():
+    text = FIT.read_text()
+    changes = logic.variant_changes("fast_tracking", text)
+    assert float(changes["TRACK_C_F"]) == pytest.approx(logic.numbers(text, "TRACK_C_F")[0] / logic.TRACK_SPEED_UP)
+    assert logic.variant_changes("comparator_offset", text) == {"DUTY_OFFSET_PCT": "3.0"}
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------

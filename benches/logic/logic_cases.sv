@@ -535,6 +535,65 @@ module logic_cases;
         check(worst_ps < 20.0, "input error within 20 ps");
     endtask
 
+    // Ring slowed 16% by a temperature ramp after lock. The tracking path
+    // raises vtrack, so vctrl stays within 60 mV of the window centre and
+    // lock stays high. The fit's integrator is made smaller by the bench and
+    // the ramp is as many times shorter, so the drift keeps its pace against
+    // the path's slew while the run stays short.
+    task automatic case_temperature_ramp(input real ramp_us);
+        bit reached, dropped;
+        real start_scale, start_vtrack, offset_mv, worst_offset_mv, worst_ps, ramp_stop_ns, watch_stop_ns, share;
+        real mean_ghz, target_ghz;
+
+        start(ratio_argument());
+        target_ghz = ratio_argument() * 0.3125;
+        wait_lock(1'b1, 6000.0, reached);
+        check(reached && ta_en, "locked with the TA");
+        #1000;
+        check(!track_hold, "tracking runs while locked");
+
+        start_scale = ring_scale;
+        start_vtrack = vtrack;
+        worst_offset_mv = 0.0;
+        worst_ps = 0.0;
+        dropped = 1'b0;
+        fork
+            begin
+                ramp_stop_ns = $realtime + 1e3 * ramp_us;
+                while ($realtime < ramp_stop_ns) begin
+                    share = 1.0 - (ramp_stop_ns - $realtime) / (1e3 * ramp_us);
+                    ring_scale = start_scale * (1.0 - 0.08 * (1.0 - $cos(3.141592653589793 * share)));
+                    #10;
+                end
+                ring_scale = 0.84 * start_scale;
+                #2000;
+            end
+            begin
+                watch_stop_ns = $realtime + 1e3 * ramp_us + 2000.0;
+                while ($realtime < watch_stop_ns) begin
+                    @(posedge core.div) #0.5;
+                    offset_mv = 1e3 * (vctrl - core.LF_PRESET_V);
+                    worst_offset_mv = offset_mv > worst_offset_mv ? offset_mv
+                                    : -offset_mv > worst_offset_mv ? -offset_mv : worst_offset_mv;
+                    worst_ps = input_error_ps > worst_ps ? input_error_ps
+                             : -input_error_ps > worst_ps ? -input_error_ps : worst_ps;
+                    dropped |= !lock;
+                end
+            end
+        join
+
+        figure("worst_vctrl_offset_mv", worst_offset_mv);
+        figure("worst_error_ps", worst_ps);
+        figure("vtrack_start_v", start_vtrack);
+        figure("vtrack_end_v", vtrack);
+        check(!dropped, "lock high through the ramp and 2 us after");
+        check(worst_ps < 20.0, "input error within 20 ps");
+        check(worst_offset_mv < 60.0, "vctrl within 60 mV of the window centre");
+        check(vtrack > start_vtrack + 0.05 && vtrack < core.TRACK_HIGH_V, "vtrack raised and inside its range");
+        mean_frequency(500, mean_ghz);
+        check(mean_ghz > 0.999 * target_ghz && mean_ghz < 1.001 * target_ghz, "ring at N fref within 0.1%");
+    endtask
+
     // ---------------------------------------------------------------------------
     // Run
     // ---------------------------------------------------------------------------
@@ -544,6 +603,13 @@ module logic_cases;
         if (!$value$plusargs("n=%d", ratio))
             ratio = 20;
         return ratio;
+    endfunction
+
+    function automatic real ramp_argument();
+        real ramp_us;
+        if (!$value$plusargs("ramp_us=%f", ramp_us))
+            $fatal(1, "+ramp_us= is missing");
+        return ramp_us;
     endfunction
 
     initial begin
@@ -571,6 +637,7 @@ module logic_cases;
             "reset_search":    case_reset_search();
             "duty_trim":       case_duty_trim();
             "hold_midway":     case_hold_midway();
+            "temperature_ramp": case_temperature_ramp(ramp_argument());
             default:           $fatal(1, "unknown case %s", name);
         endcase
 
