@@ -390,7 +390,7 @@ def test_fit_text_carries_the_tracking_path():
     fit = typed_fit()
     text = model.fit_text(fit, "a test")
     assert "localparam real TRACK_C_F" in text and "= 8e-11;" in text
-    assert "TRACK_RATIO [7]" in text and "1.38}" in text
+    assert "TRACK_RATIO [7]" in text and "1.47}" in text
 
 
 def test_track_values_from_known_figures():

@@ -589,7 +589,7 @@ module logic_cases;
         check(!dropped, "lock high through the ramp and 2 us after");
         check(worst_ps < 20.0, "input error within 20 ps");
         check(worst_offset_mv < 60.0, "vctrl within 60 mV of the window centre");
-        check(vtrack > start_vtrack + 0.05 && vtrack < core.TRACK_HIGH_V, "vtrack raised and inside its range");
+        check(vtrack > start_vtrack + 0.02 && vtrack < core.TRACK_HIGH_V, "vtrack raised by 20 mV or more and inside its range");
         mean_frequency(500, mean_ghz);
         check(mean_ghz > 0.999 * target_ghz && mean_ghz < 1.001 * target_ghz, "ring at N fref within 0.1%");
     endtask

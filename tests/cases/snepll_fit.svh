@@ -5,7 +5,7 @@
 // in band 3 with 11.5% band steps and Kvco 0.74 f per volt, TA gain 3.65 over
 // 45 ps, pump 20.0/19.7 uA a leg at mid-window falling to zero at the rails,
 // about 1 nA of leakage, filter 2.2 kOhm, 100 pF, 3.5 pF, tracking path
-// 2.5 nA tail, 47 nS, 80 pF and 5 mV offset with the ring 0.76 to 1.38 of
+// 2.5 nA tail, 47 nS, 80 pF and 5 mV offset with the ring 0.87 to 1.47 of
 // its preset frequency over vtrack 0.1 to 0.6 V). They are typed, not a fit;
 // benches/model.py writes the same names for each corner.
 localparam real TICK_NS = 0.005;
@@ -55,4 +55,4 @@ localparam real TRACK_PRESET_V = 0.35;
 localparam real TRACK_PRESET_NS = 156.0;
 localparam int  TRACK_POINTS = 7;
 localparam real TRACK_V [7] = '{0.1, 0.1833, 0.2667, 0.35, 0.4333, 0.5167, 0.6};
-localparam real TRACK_RATIO [7] = '{0.76, 0.84, 0.92, 1.0, 1.11, 1.24, 1.38};
+localparam real TRACK_RATIO [7] = '{0.87, 0.87, 0.88, 1.0, 1.27, 1.42, 1.47};
