@@ -27,9 +27,10 @@ Xupb  0 vdd upb_src upb BUFx2_ASAP7_75t_R
 Xdn   0 vdd low dn BUFx2_ASAP7_75t_R
 Xdnb  0 vdd high dnb BUFx2_ASAP7_75t_R
 
-* bias, lock detector load and pump
-Xbias vdd 0 icp ild bias
+* bias, lock detector and tracking loads, and pump
+Xbias vdd 0 icp ild itrack bias
 Nld   ild ild 0 0 nmos_lvt l=40n nfin=8
+Ntr   itrack itrack 0 0 nmos_rvt l=40n nfin=32
 Xcp   vdd 0 icp up upb dn dnb hi en o cp
 Vm    out o 0
 Cw_icp icp 0 {cwire}

@@ -25,7 +25,7 @@ module model_step;
     logic [4:0] trim;
     logic       ta_en, cp_hi, preset_en, pump_en, cmp_clk, cmp_swap, lock, track_hold;
     logic       ref_clk, div_clk, lock_sample, cmp_out;
-    real        vctrl, freq_ghz, ring_scale = 1.0;
+    real        vctrl, vtrack, freq_ghz, ring_scale = 1.0;
 
     snepll_model core (.*);
     snepll_ctrl ctrl (.lock_sample(seen), .*);

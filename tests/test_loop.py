@@ -2,6 +2,7 @@
 # test_loop.py    known answers for the loop bench's own arithmetic
 # ------------------------------------------------------------------------------
 import importlib.util
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -557,6 +558,43 @@ def test_missing_bias_table_fails(tmp_path):
         loop.last_values(tmp_path / "bias_point.txt", loop.BIAS_NODES)
 
 
+# logic outputs against the co-simulation wrapper
+
+LOOP_NAMES = {"reg_rdata": "rdata", "band": "band", "div_n": "n", "trim": "t"}
+
+
+def wrapper_outputs(text):
+    """Loop-bench names of the wrapper's out_bits, top bit first."""
+    bits = {}
+    for port, high, low in re.findall(r"\.(\w+)\s*\(out_bits\[(\d+)(?::(\d+))?\]\)", text):
+        high = int(high)
+        low = int(low) if low else high
+        for bit in range(high, low - 1, -1):
+            bits[bit] = f"{LOOP_NAMES[port]}{bit - low}" if port in LOOP_NAMES else port
+    if sorted(bits) != list(range(len(bits))):
+        raise ValueError("out_bits has gaps")
+    return [bits[bit] for bit in sorted(bits, reverse=True)]
+
+
+def test_logic_outputs_follow_the_wrapper():
+    text = (Path(__file__).parent.parent / "rtl" / "snepll_cosim.sv").read_text()
+    rdata = [f"rdata{bit}" for bit in range(7, -1, -1)]
+    assert wrapper_outputs(text) == rdata + loop.LOGIC_OUTPUTS
+    assert loop.LOGIC_OUTPUTS[-2:] == ["lock", "track_hold"]
+
+
+def test_wrapper_reader_sees_a_swapped_pair():
+    text = ".lock (out_bits[0]),\n.track_hold (out_bits[1])"
+    assert wrapper_outputs(text) == ["track_hold", "lock"]
+    with pytest.raises(ValueError):
+        wrapper_outputs(".lock (out_bits[2])")
+
+
+def test_core_takes_track_hold():
+    core = loop.core_lines("transistor", 0.7, None)
+    assert "cmp_swap track_hold ref_clk" in core
+    settling = loop.core_lines("settling", 0.7, (0.35, 6e9, 4e9, 0.0))
+    assert "vctrl itrack snepll_detector" in settling and "ntrack itrack itrack" in settling
 # agreement with the model
 
 def test_model_lock_point_on_its_table():
@@ -614,9 +652,7 @@ def test_agreement_takes_the_worse_step_either_way():
 def test_step_harness_starts_where_asked(tmp_path):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed, so the step harness cannot be built")
-    sources = [str(loop.ROOT / "model" / f"{block}.sv") for block in
-               ("ref_source", "ta_model", "pfd_model", "pump_model", "lf_model", "ring_model", "divider_model",
-                "lockdet_model", "duty_model", "snepll_model")]
+    sources = [str(loop.ROOT / "model" / f"{block}.sv") for block in loop.model_bench().BLOCKS]
     built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                                  "--build-jobs", "1", "--top-module", "model_step", f"-I{CASES}",
                                  f"-I{loop.ROOT / 'model'}", "--Mdir", str(tmp_path), "-o", "model_step"]
