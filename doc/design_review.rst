@@ -206,10 +206,10 @@ configuration.
      - serious
      - Slow tracking path into a second starving input, frozen while lock
        is low.
-     - pending: the tracking leaf is drawn and checked (track_check) and
-       a ring variant with a tracking device holds a band in short runs
-       (snepll design failures, 10.2), but the ring's tracking input and
-       the band_hold row are not in the core yet (track, band_hold)
+     - tracking leaf in the core on the ring's vtrack input (track_check);
+       band_hold, a row of the project's own, at tt, ss and ff (held
+       margins 8.6, 4.1 and 9.0%); the logic bench's temperature_ramp case
+       on the model's tracking path
    * - FL-5
      - The lock window is 29.6 ps at the TA input at ss, wider than the
        20 ps row, and spreads 1.8 to 1 over corners.
@@ -310,9 +310,12 @@ configuration.
      - blocking
      - Unity gain at most 200 Hz or a slew limit below 20 nA.
      - logic bench's hold_midway case (5 us past lock, lock high, worst
-       error 9.4 ps) on the typed tt parameters; the slew limit of the
-       tracking leaf (2 nA into 80 pF) is printed by track_check; the path
-       is not in the core yet (track, track_bandwidth)
+       error 9.4 ps) on the typed tt parameters; the tracking leaf's slew
+       limit (2 nA into 80 pF) printed by track_check; model bench at tt,
+       ss and ff with the path in the core, where its crossover is 153 to
+       585 Hz but slew-limited to 12 to 13 nA, and a fit with the tracking
+       ratios held at 1 gives 10.41 MHz against 10.40 at the N = 16 lock
+       point at tt (track_bandwidth stays pending for the 200 Hz aim)
    * - SV-2
      - A bypass window of 20 ps at the input is narrower than the bypass
        static error at ss, so the TA is never enabled.
@@ -335,8 +338,8 @@ configuration.
      - The watchdog freezes the tracking path whenever lock is low.
      - track_hold output of the logic, high whenever lock is low; RTL
        testbench and the logic bench's reference stop cases (relock in the
-       same band without the preset); the tracking path itself is pending
-       (track)
+       same band without the preset), with the tracking path in the core
+       and in the model
    * - LC-1
      - The loop bench judged only the difference of the +25 and -25 ps
        runs and the settling deck drew nothing from vctrl, so a 0.5 uA sink

@@ -569,6 +569,19 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    now taken only when the corner, header and netlist match it by digest,
    which reads the netlist.
 
+8.6 The judged bandwidth followed the ring table's points
+   With the tracking path in the core the model bench gave 10.40 MHz at
+   tt in TA mode, against 5.28 MHz before. The tracking path is not the
+   cause: a fit with its ratios held at 1 gives 10.41 MHz at the N = 16
+   lock point. The ring without its floor device puts N fref at 0.318 to
+   0.334 V, in the steep middle of each band (4.5 to 5.8 GHz/V against
+   3.2 to 4.8 before), and the earlier worst point was a table artifact:
+   the low service point at 0.25 V lies exactly on a 50 mV survey point of
+   the model's ring, where the slope jumps from 2.6 to 4.2 GHz/V, and
+   vctrl sat on it. The judged points are now 10.40, 5.49 and 10.95 MHz
+   at tt, ss and ff, inside 4 to 14 MHz, so the filter was left as it is.
+   The knots stay open (model_ring_knots).
+
 9. Schematics
 =============
 
