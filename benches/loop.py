@@ -216,7 +216,9 @@ def survey_deck(head, vdd, band, vctrl):
     """Ring with its loads (first divider cell and output buffer) at a fixed vctrl.
 
     The ring has no operating point that ngspice can find from a fixed
-    vctrl, so every ring run starts from initial conditions (uic).
+    vctrl, so every ring run starts from initial conditions (uic). The
+    tracking input sits at its preset, vdd/2, where the held tracking path
+    leaves it in the loop runs.
     """
     bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
     return f"""* ring survey, band {band}, vctrl {vctrl:.4f} V
@@ -228,7 +230,8 @@ vband1 band1 0 {bits[1]}
 vband2 band2 0 {bits[2]}
 vhigh high 0 {vdd}
 vlow low 0 0
-xvco vdd 0 vctrl band0 band1 band2 ring_out vco
+vtrack vtrack 0 {vdd / 2}
+xvco vdd 0 vctrl band0 band1 band2 ring_out vtrack vco
 xload vdd 0 ring_out fout low mod_out low div23
 xoutbuf vdd 0 ring_out low low low low high clk_t clk_c outbuf
 cload_t clk_t 0 20f
