@@ -697,7 +697,7 @@ def pause_lines(kind, name, setup, schedule, end, step):
         zero=f"{detector}xlf.zero", vctrl="xa.vctrl" if kind == "transistor" else "vctrl",
         c1_per_volt=setup["filter"]["C1"] / area, c2_per_volt=setup["filter"]["C2"] / area,
         window=", ".join(f"{time:.6e}, {level:g}" for time, level in window),
-        probes=" ".join(PROBES[kind].values()), pause=pause_time(schedule), end=end, step=step, name=name)
+        probes=" ".join(PROBES[kind].values()), pause_ns=pause_time(schedule) * 1e9, end=end, step=step, name=name)
 
 
 def read_run(kind, name, folder, vdd, stop):
@@ -876,7 +876,7 @@ def loop_run(kind, setup, schedule, vstart, respond, cycles, folder, step, minut
 
     def answer(where):
         lines, stages["moved"] = respond(where)
-        return lines + [f"stop when time > {stop_time(schedule, stages['moved'], cycles):.6e}"]
+        return lines + [f"stop when v(pause_clock) > {stop_time(schedule, stages['moved'], cycles) * 1e9:.6f}"]
 
     fixed = fixed_stages(schedule, BYPASS_STEP, TA_STEP) if kind == "transistor" else ()
     end = stop_time(schedule, (), cycles) + 1 / FREF

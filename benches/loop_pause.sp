@@ -5,6 +5,10 @@
 * pause. Each level only scales a window that lies wholly after the pause,
 * so nothing moves before it.
 
+* A stop on time sets a breakpoint there, and these decks collapse on
+* breakpoints (as on PWL corners), so the stops watch a clock node instead.
+bpause_clock pause_clock 0 v=time*1e9
+
 * state moves
 vearly early 0 dc 0
 vtrim trim 0 dc 0
@@ -13,8 +17,8 @@ btrim_c2 0 {vctrl} i={c2_per_volt:.6e}*v(trim)*pwl(time, {window})
 
 .control
 set num_threads=1
-save {probes}
-stop when time > {pause:.6e}
+save {probes} v(pause_clock)
+stop when v(pause_clock) > {pause_ns:.6f}
 tran 1p {end:.6e} 0 {step} uic
 set wr_singlescale
 set wr_vecnames
