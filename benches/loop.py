@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # loop.py    closed loop on transistors with the RTL
 # ------------------------------------------------------------------------------
-"""Command bench `loop`, in the one-run form.
+"""Command bench `loop`, in the two-run form.
 
 The whole core on transistors costs about 13 CPU-s per ns, so a settled
 loop (over 300 ns) would take over an hour a corner. The bench therefore
@@ -14,15 +14,9 @@ settling    the detector side on transistors (refbuf, TA, PFD, lock
             from vctrl, from the preset and a 50 ps start, for 64 compared
             cycles; spe_ps is the settled error of a fit to the R1 C1 tail
 transistor  the whole core on transistors, with the preset opened five
-            R1 C2 before the ring is timed and C1 trimmed to the transistor
-            ring, one run that starts 25 ps from lock in bypass and, once
-            the TA is on, steps by -20 ps, for the cycle count and the
-            correction
-
-Each run pauses a few cycles before pump-on. The driver reads the run so
-far, and the C1 trim and the start's move are charged over a fixed window
-through DC levels that it alters, so no run goes over the preset wait
-twice.
+            R1 C2 before pump-on and C1 trimmed to the transistor ring, one
+            run that starts 25 ps from lock in bypass and, once the TA is
+            on, steps by -20 ps, for the cycle count and the correction
 
 locked needs the settling run to lock with a settled error inside the
 window, the fitted ring to agree with the transistor ring within 1%, and
@@ -71,13 +65,8 @@ STEP_MINUTES     = 75         # the transistor run's deck time limit (about 41 C
 FIT_FROM         = 32         # first compared cycle of the tail fit
 FIT_RESIDUAL     = 0.5e-12    # s, largest rms residual of the tail fit
 FIT_SPREAD       = 3e-12      # s, largest move of the settled value with the time constant 0.8 or 1.25 times
-PRESET_TAUS      = 5          # R1 C2 from preset release to the end of the ring's timing
-RING_CYCLES      = 4          # reference cycles before the pause that time the ring
-PAUSE_EDGES      = 5          # the run pauses 1/8 period after the reference edge this many before the first compared
-LEAD_CYCLES      = 4          # preset wait added for the cycles from the pause to pump-on
-MOVE_CYCLES      = 2          # periods of the window over which the pause's moves are charged
-MOVE_RAMP        = 0.1e-9     # s, its ramps
-PAUSE_MINUTES    = 10         # the driver's limit for reading a pause
+PRESET_TAUS      = 5          # R1 C2 from preset release to pump-on
+RING_CYCLES      = 4          # reference cycles before pump-on that time the ring
 RING_AGREEMENT   = 0.01       # fitted against transistor ring
 FIRST_EDGE       = 0.4e-9     # s, first rising reference edge
 STEP_MAX         = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}   # s, by corner
@@ -110,7 +99,6 @@ PUMP_STOP       = 40e-9     # s, the current is averaged over the last 5 ns
 SPICE_LEVELS = ["spice/ta.spice", "spice/vco.spice", "spice/mmd.spice", "spice/snepll_analog.spice"]
 COSIM        = ROOT / "build" / "cosim" / "snepll_cosim.so"
 HARNESS      = ROOT / "benches" / "model_step.sv"
-PAUSE_TEXT   = ROOT / "benches" / "loop_pause.sp"
 MODEL_RUNS   = 2          # ngspice runs of the model fit at once, beside the transistor run
 DECK_CELLS   = ["BUFx2_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
@@ -158,12 +146,8 @@ def ta_write(schedule):
 
 
 def preset_wait(r1, c2):
-    """Reference cycles between the preset release and the pump-on write.
-
-    The ring is timed up to the pause, LEAD_CYCLES before pump-on, after
-    about five R1 C2, as it was at pump-on in the two-run form.
-    """
-    return math.ceil(PRESET_TAUS * r1 * c2 * FREF) + LEAD_CYCLES
+    """Reference cycles between the preset release and the pump-on write."""
+    return math.ceil(PRESET_TAUS * r1 * c2 * FREF)
 
 
 # ------------------------------------------------------------------------------
@@ -506,13 +490,8 @@ def reference_phase(edges):
     return knots
 
 
-def reference_source(vdd, edges, move=()):
+def reference_source(vdd, edges):
     """The reference as a B-source: the tanh of the sine of a phase piecewise linear in time.
-
-    move holds optional knots (time, share) of a further move of the
-    reference's time by the level v(early), in seconds, that the driver
-    sets at the pause. Its ramp is slow enough that every half period
-    stays above a quarter period.
 
     A PWL source makes each of its corners a breakpoint, and the settling
     deck stopped with "timestep too small" exactly on such corners, its
@@ -521,58 +500,11 @@ def reference_source(vdd, edges, move=()):
     10 to 90% in EDGE_TIME.
     """
     gain = 2 * math.atanh(0.8) / (2 * math.pi * FREF * EDGE_TIME)
-    clock = "time"
-    if move:
-        clock = "time - v(early)*pwl(time, " + ", ".join(f"{time:.6e}, {share:g}" for time, share in move) + ")"
-    lines = [f"bref ref_src 0 v={vdd / 2:g}*(1+tanh({gain:.6g}*sin(2*pi*pwl({clock},"]
-    lines += pwl_lines(reference_phase(edges), ")")
-    lines[-1] += ")))"
+    words = [number for time, phase in reference_phase(edges) for number in (f"{time:.6e}", f"{phase:g}")]
+    lines = [f"bref ref_src 0 v={vdd / 2:g}*(1+tanh({gain:.6g}*sin(2*pi*pwl(time,"]
+    for start in range(0, len(words), 8):
+        lines.append("+ " + ", ".join(words[start:start + 8]) + ("," if start + 8 < len(words) else ")))))"))
     return "\n".join(lines)
-
-
-def pwl_lines(knots, end):
-    words = [number for time, value in knots for number in (f"{time:.6e}", f"{value:g}")]
-    return ["+ " + ", ".join(words[start:start + 8]) + ("," if start + 8 < len(words) else end)
-            for start in range(0, len(words), 8)]
-
-
-def early_move(schedule):
-    """Knots of the share of the early move, a straight ramp over the window after the pause.
-
-    A move of up to half a period over MOVE_CYCLES periods changes each
-    period by at most a quarter, and the edges of the ramp's cycles move
-    by part of it.
-    """
-    start = pause_time(schedule) + MOVE_RAMP
-    return [(0.0, 0.0), (start, 0.0), (start + MOVE_CYCLES / FREF, 1.0), (1.0, 1.0)]
-
-
-def moved_edge(edge, early, move):
-    """Time of a reference edge once the ramp of move has shifted the reference's time by early."""
-    (_, _), (start, _), (end, _), _ = move
-    if edge <= start:
-        return edge
-    if edge + early >= end:
-        return edge + early
-    return edge + early * (edge - start) / (end - start - early)
-
-
-def pause_time(schedule):
-    """The pause, 1/8 period after reference edge first - PAUSE_EDGES: off its knots, edges and moves."""
-    return FIRST_EDGE + (first_compared(schedule) - PAUSE_EDGES + 0.125) / FREF
-
-
-def move_window(schedule):
-    """Knots of the window that charges the pause's moves, and its area in seconds."""
-    start = pause_time(schedule) + MOVE_RAMP
-    end = start + MOVE_CYCLES / FREF
-    knots = [(0.0, 0.0), (start, 0.0), (start + MOVE_RAMP, 1.0), (end - MOVE_RAMP, 1.0), (end, 0.0), (1.0, 0.0)]
-    return knots, end - start - MOVE_RAMP
-
-
-def window_middle(schedule):
-    knots, _ = move_window(schedule)
-    return (knots[1][0] + knots[4][0]) / 2
 
 
 def stimulus(schedule, edges):
@@ -598,7 +530,7 @@ def stimulus(schedule, edges):
 # Closed-loop decks
 # ------------------------------------------------------------------------------
 
-def core_lines(kind, vdd, fit, sink=0.0, window=(), area=1.0):
+def core_lines(kind, vdd, fit, sink=0.0):
     if kind == "transistor":
         return """xa vdd_core 0 ref_core band0 band1 band2 n0 n1 n2 n3 ta_en cp_hi preset_en pump_en
 + t0 t1 t2 t3 t4 cmp_clk cmp_swap ref_clk div_clk lock_sample cmp_out clk_t clk_c snepll_analog
@@ -610,13 +542,10 @@ cload_c clk_c 0 20f"""
     # crossing a multiple of N, shaped to about 20 ps and driven through two
     # kit inverters as the divider's own output stage would be. isink is the
     # DC current that the ring draws from vctrl in the survey at this corner.
-    # badvance moves the phase by v(advance) cycles over the pause's window.
-    words = ", ".join(f"{time:.6e}, {level:g}" for time, level in window)
-    advance = f"\nvadvance advance 0 dc 0\nbadvance 0 phase i={1e-9 / area:.6e}*v(advance)*pwl(time, {words})" if window else ""
     return f"""xd vdd_core 0 ref_core div ta_en cp_hi preset_en pump_en ref_clk lock_sample vctrl snepll_detector
 isink vctrl 0 dc {sink:.6e}
 bfrequency 0 phase i=1e-9*({f0:.6e} + {k1:.6e}*(v(vctrl)-{v0:.6f}) + {k2:.6e}*(v(vctrl)-{v0:.6f})^2)
-cphase phase 0 1n{advance}
+cphase phase 0 1n
 bdivider div_shape 0 v={vdd / 2}*(1+tanh(40*sin(2*pi*v(phase)/{RATIO})))
 xdiv_drive 0 vdd_core div_shape div_b INVx2_ASAP7_75t_R
 xdiv_out 0 vdd_core div_b div INVx2_ASAP7_75t_R
@@ -626,11 +555,9 @@ cw_div div 0 {{cwire}}
 cw_vctrl vctrl 0 {{cwire}}"""
 
 
-def loop_deck(kind, name, setup, schedule, vstart, stages, phase, end, folder, step):
-    """The closed-loop deck of one kind, which pauses at pause_time(schedule) and runs to end unless stopped sooner."""
+def loop_deck(kind, name, setup, schedule, vstart, stages, phase, stop, folder, step):
     head, vdd, fit, bias = setup["head"], setup["vdd"], setup["fit"], setup["bias"]
-    edges = reference_edges(int(end * FREF) + 2, stages)
-    window, area = move_window(schedule)
+    edges = reference_edges(int(stop * FREF) + 2, stages)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.stim").write_text(stimulus(schedule, edges))
     cosim = folder / "snepll_cosim.so"
@@ -660,12 +587,12 @@ vdd vdd_core 0 {vdd}
 vdd_tb vdd 0 {vdd}
 
 * reference through real drivers
-{reference_source(vdd, edges, early_move(schedule) if kind == "transistor" else ())}
+{reference_source(vdd, edges)}
 xref_drive 0 vdd ref_src ref_in INVx2_ASAP7_75t_R
 xref_in 0 vdd ref_in ref_core INVx2_ASAP7_75t_R
 
 * core
-{core_lines(kind, vdd, fit, setup.get("sink", 0.0), window, area)}
+{core_lines(kind, vdd, fit, setup.get("sink", 0.0))}
 
 * logic, with a kit buffer between each output and the core
 ain [ref_clk lock_sample div_clk cmp_out] [d_ref_clk d_lock_sample d_div_clk d_cmp_out] to_logic
@@ -684,20 +611,16 @@ aout [{bridged}] [{analog}] to_analog
 .ic {initial}
 .options klu {SOLVER}
 
-{pause_lines(kind, name, setup, schedule, end, step)}
+.control
+set num_threads=1
+save {probes}
+tran 1p {stop} 0 {step} uic
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat {probes}
+.endc
 .end
 """
-
-
-def pause_lines(kind, name, setup, schedule, end, step):
-    """Deck lines of the pause and the filter trim, from loop_pause.sp."""
-    window, area = move_window(schedule)
-    detector = "xa.xdet." if kind == "transistor" else "xd."
-    return PAUSE_TEXT.read_text().format(
-        zero=f"{detector}xlf.zero", vctrl="xa.vctrl" if kind == "transistor" else "vctrl",
-        c1_per_volt=setup["filter"]["C1"] / area, c2_per_volt=setup["filter"]["C2"] / area,
-        window=", ".join(f"{time:.6e}, {level:g}" for time, level in window),
-        probes=" ".join(PROBES[kind].values()), pause_ns=pause_time(schedule) * 1e9, end=end, step=step, name=name)
 
 
 def read_run(kind, name, folder, vdd, stop):
@@ -734,167 +657,55 @@ def shift_for(error, wanted):
     return (error - wanted + period / 2) % period - period / 2
 
 
-def run_loop(name, folder, deck, respond, step, minutes=30, retry=True):
-    """Run a closed-loop deck through its pause, once more at a third of the step if the time step collapses.
+def run_loop(name, folder, deck, step, minutes=30, retry=True):
+    """Run a closed-loop deck, once more at a third of the step if the time step collapses.
 
     The retry is kept for a Newton divergence that the maximum step does
     not prevent (see STEP_MAX). It costs three times the run and is taken
     only where it happens, and never for the settling run, which would then
     outlast CI.
     """
-    after = [f"wrdata {name}.dat {' '.join(PROBES[name].values())}"]
     try:
-        return ngspice.run_paused(deck(step), folder, name, respond, after, minutes, STOP)
+        return ngspice.run(deck(step), folder, name, minutes, STOP)
     except ngspice.SimulationError as error:
         if not retry or "timestep too small" not in str(error).lower():
             raise
         (folder / f"{name}.log").replace(folder / f"{name}.collapsed.log")
-        return ngspice.run_paused(deck(step / 3), folder, name, respond, after, minutes, STOP)
+        return ngspice.run(deck(step / 3), folder, name, minutes, STOP)
 
 
 def compared_start(schedule, stages=()):
     return reference_edges(first_compared(schedule) + 1, stages)[-1]
 
 
-def stop_time(schedule, stages, cycles):
-    """3/8 of a period after the last compared edge.
+def phase_run(kind, setup, schedule, vstart, folder, step):
+    """Run up to the first compared edge, with the reference not moved.
 
-    That is off the knot of the reference's phase a quarter period after
-    the edge, on which the ss settling run's last step collapsed (snepll
-    design failures, 7.21), and off the falling edge at half a period.
+    Returns the divider's own error at that edge, the waveforms and the CPU.
     """
-    return compared_start(schedule, stages) + (cycles - 0.625) / FREF
+    first, name = compared_start(schedule), f"{kind}_phase"
+    stop = first + 0.5 / FREF
+    _, cpu = run_loop(name, folder, lambda size: loop_deck(
+        kind, name, setup, schedule, vstart, (), 0.0, stop, folder, size), step)
+    waves, time, edges = read_run(kind, name, folder, setup["vdd"], stop)
+    natural, _ = first_compared_error(edges["ref_buf"], edges["div"], first)
+    return natural, waves, time, edges, cpu
 
 
-def read_pause(kind, name, folder, vdd, schedule):
-    """Waveforms up to the pause, which must lie just past its time."""
-    pause = pause_time(schedule)
-    waves = measure.read_wrdata(folder / f"{name}_pause.dat")
-    time = measure.vector(waves, "time")
-    if len(time) == 0 or not pause <= time[-1] < pause + 0.05e-9:
-        end = time[-1] if len(time) else 0.0
-        raise measure.MeasureError(f"{name} paused at {end:.4e} s, not just past {pause:.4e} s")
-    names = ["ref_buf", "div"] + (["ring_out"] if kind == "transistor" else [])
-    edges = {name: measure.crossings(time, measure.vector(waves, PROBES[kind][name]), vdd / 2) for name in names}
-    return waves, time, edges
+def main_run(kind, setup, schedule, vstart, stages, phase, cycles, folder, step, minutes=30, retry=True):
+    """Run the given compared cycles with the reference moved by the stages or the ring started at a phase.
 
-
-def ring_before_pause(kind, waves, time, edges, schedule, fit):
-    """Ring frequency and C1 and vctrl over the RING_CYCLES before the pause.
-
-    The fitted ring of the settling deck is not timed: its frequency is
-    the fit's at the window's mean vctrl.
+    The run stops 3/8 of a period after its last compared edge: off the
+    knot of the reference's phase a quarter period after the edge, on which
+    the ss settling run's last step collapsed (snepll design failures, 7.21),
+    and off the falling edge at half a period.
     """
-    end = pause_time(schedule)
-    begin = end - RING_CYCLES / FREF
-    zero = measure.average(time, measure.vector(waves, PROBES[kind]["zero"]), begin, end)
-    vctrl = measure.average(time, measure.vector(waves, PROBES[kind]["vctrl"]), begin, end)
-    if kind == "transistor":
-        ring = measure.frequency([edge for edge in edges["ring_out"] if begin <= edge <= end])
-    else:
-        ring = fitted(fit, vctrl)
-    return ring, zero, vctrl
-
-
-def drifted_error(error, edge, later, settled, gain, residual, tau):
-    """Divider error at a later reference edge, from its error at an earlier one with the pump off.
-
-    The ring runs at the settled frequency once vctrl has settled onto C1,
-    and faster by gain times the residual vctrl - C1 at the earlier
-    divider edge, which decays with tau.
-    """
-    cycles = round((later - edge) * FREF)
-    span = cycles * RATIO / settled
-    gained = gain * residual * tau * (1 - math.exp(-span / tau))
-    return error + span - cycles / FREF - gained / settled
-
-
-def natural_error(kind, waves, time, edges, schedule, ring, zero, vctrl, gain, values):
-    """The divider's error at the first compared edge with nothing moved, from the run up to the pause.
-
-    The error is read at the reference edge before the last one ahead of
-    the pause, whose divider edge lies before the pause whatever the phase.
-    """
-    first = first_compared(schedule)
-    plain = reference_edges(first + 1)
-    error, index = first_compared_error(edges["ref_buf"], edges["div"], plain[first - PAUSE_EDGES - 1])
-    residual = measure.level_at(time, measure.vector(waves, PROBES[kind]["vctrl"]), edges["ref_buf"][index] + error)
-    residual -= measure.level_at(time, measure.vector(waves, PROBES[kind]["zero"]), edges["ref_buf"][index] + error)
-    tau = values["R1"] * values["C1"] * values["C2"] / (values["C1"] + values["C2"])
-    settled = ring + gain * (zero - vctrl)
-    return drifted_error(error, plain[first - PAUSE_EDGES - 1], plain[first], settled, gain, residual, tau)
-
-
-def filter_settles_to(waves, time, schedule, values, kind="settling"):
-    """C1 at pump-on from the filter's charge at the pause and its drift over the ring's cycles before it.
-
-    The charge on C1 and C2 moves only with the small currents into the
-    filter (leakage and the ring's sink) while the pump is off, and C1 and
-    vctrl share it once settled.
-    """
-    end = pause_time(schedule)
-    begin = end - RING_CYCLES / FREF
-    zero, vctrl = measure.vector(waves, PROBES[kind]["zero"]), measure.vector(waves, PROBES[kind]["vctrl"])
-    charge = [filter_charge(measure.level_at(time, zero, when), measure.level_at(time, vctrl, when), values)
-              for when in (begin, end)]
-    drift = (charge[1] - charge[0]) / (end - begin)
-    return (charge[1] + drift * (pump_on_time(schedule) - end)) / (values["C1"] + values["C2"])
-
-
-def paused_moves(kind, setup, schedule, folder, found):
-    """The driver's answer at the pause: the C1 trim and the start's move, as alter lines, with figures in found."""
-    fit, values = setup["fit"], setup["filter"]
-    waves, time, edges = read_pause(kind, kind, folder, setup["vdd"], schedule)
-    ring, zero, vctrl = ring_before_pause(kind, waves, time, edges, schedule, fit)
-    first = compared_start(schedule)
-    following = first - window_middle(schedule)
-    if kind == "transistor":
-        gain = setup["gain"]
-        trim = ring_trim(ring, RATIO * FREF, gain, vctrl, zero)
-        natural = natural_error(kind, waves, time, edges, schedule, ring, zero, vctrl, gain, values)
-        natural = trimmed_phase(natural, trim, gain, following)
-        found |= {"offset": ring / fitted(fit, zero) - 1, "residual": vctrl - zero, "trim": trim, "natural": natural}
-        return [f"alter vearly dc = {shift_for(natural, PRE_STEP):.6e}", f"alter vtrim dc = {trim:.9f}"]
-
-    gain = fitted_gain(fit, vctrl)
-    trim = setup["vlock"] - filter_settles_to(waves, time, schedule, values)
-    natural = natural_error(kind, waves, time, edges, schedule, ring, zero, vctrl, gain, values)
-    natural = trimmed_phase(natural, trim, fitted_gain(fit, setup["vlock"]), following)
-    advance = start_phase(natural, START_ERROR, fitted(fit, setup["vlock"]))
-    found |= {"trim": trim, "natural": natural}
-    return [f"alter vadvance dc = {advance:.9f}", f"alter vtrim dc = {trim:.9f}"]
-
-
-def loop_run(kind, setup, schedule, vstart, respond, cycles, folder, step, minutes=30, retry=True):
-    """One closed-loop run through its pause, respond giving the moves and the stages that follow from them.
-
-    respond(folder) returns (alter lines, reference stages). The run's
-    end is set past any stop that the stages can give, and the stop
-    itself is given at the pause.
-    """
-    stages = {}
-
-    def answer(where):
-        lines, stages["moved"] = respond(where)
-        return lines + [f"stop when v(pause_clock) > {stop_time(schedule, stages['moved'], cycles) * 1e9:.6f}"]
-
-    fixed = fixed_stages(schedule, BYPASS_STEP, TA_STEP) if kind == "transistor" else ()
-    end = stop_time(schedule, (), cycles) + 1 / FREF
+    stop = compared_start(schedule, stages) + (cycles - 0.625) / FREF
     _, cpu = run_loop(kind, folder, lambda size: loop_deck(
-        kind, kind, setup, schedule, vstart, fixed, 0.0, end, folder, size), answer, step, minutes, retry)
-    stop = stop_time(schedule, stages["moved"], cycles)
+        kind, kind, setup, schedule, vstart, stages, phase, stop, folder, size), step, minutes, retry)
     waves, time, edges = read_run(kind, kind, folder, setup["vdd"], stop)
-    _, start = first_compared_error(edges["ref_buf"], edges["div"], compared_start(schedule, stages["moved"]))
+    _, start = first_compared_error(edges["ref_buf"], edges["div"], compared_start(schedule, stages))
     return waves, time, edges, start, cpu
-
-
-def fixed_stages(schedule, wanted, second=0.0):
-    """The stages that do not hang on the divider's phase: the last move onto the wanted error, and the second step."""
-    first = first_compared(schedule)
-    stages = [(first - 1, PRE_STEP - wanted)]
-    if second:
-        stages.append((first + BYPASS_CYCLES + 1, PRE_STEP - wanted - second))
-    return stages
 
 
 def step_stages(schedule, natural, wanted, second=0.0):
@@ -903,27 +714,27 @@ def step_stages(schedule, natural, wanted, second=0.0):
     The PFD pairs edges by their history, so a reference moved only at the
     first compared edge can leave it pairing each divider edge with the
     reference edge before it, a whole period out, when the divider leads.
-    The reference therefore moves over the two periods after the pause,
-    a share at each edge, to a divider late by PRE_STEP from edge first - 2,
+    The reference therefore moves from edge 4 to a divider late by PRE_STEP,
     which pairs the edges properly, and one cycle before the first compared
     edge on by a further PRE_STEP - wanted to the wanted error. The second
     step moves it by -second at compared edge BYPASS_CYCLES + 1, one cycle
-    after the TA turns on. The first move is spread over two periods, so
-    that no reference pulse is shorter than a quarter period.
+    after the TA turns on. The first move is split over two edges, so that
+    no reference pulse is shorter than a quarter period.
 
-    Nothing moves before the pause. The falling edge that releases the
-    preset lies between edges 2 and 3, and the ring runs at the preset
-    frequency, a few percent off, until then, so moving that edge moved the
-    divider's phase at pump-on by up to a few tens of ps. Until pump-on
-    nothing else that the ring sees depends on the reference.
+    Nothing moves before edge 4. The falling edge that releases the preset
+    lies between edges 2 and 3, and the ring runs at the preset frequency,
+    a few percent off, until then, so moving that edge moved the divider's
+    phase at pump-on by up to a few tens of ps. Until pump-on nothing else
+    that the ring sees depends on the reference, so the divider's phase is
+    the phase run's.
     """
     first, early = first_compared(schedule), shift_for(natural, PRE_STEP)
-    if first - PAUSE_EDGES - RING_CYCLES < 3:
-        raise measure.MeasureError("the pump turns on too early for the ring to be timed and the edges paired")
-    move, plain = early_move(schedule), reference_edges(first - 1)
-    stages = [(edge, moved_edge(plain[edge], early, move) - plain[edge]) for edge in range(first - PAUSE_EDGES + 1,
-                                                                                             first - 1)]
-    return stages + [(edge, early + shift) for edge, shift in fixed_stages(schedule, wanted, second)]
+    if first - 1 <= 5:
+        raise measure.MeasureError("the pump turns on too early for the reference to pair the edges first")
+    stages = [(4, early / 2), (5, early), (first - 1, early + PRE_STEP - wanted)]
+    if second:
+        stages.append((first + BYPASS_CYCLES + 1, early + PRE_STEP - wanted - second))
+    return stages
 
 
 # ------------------------------------------------------------------------------
@@ -1071,6 +882,15 @@ def count_ok(counts, cycles):
     return int(counts.size >= cycles - 1 and bool(np.all(counts == RATIO)))
 
 
+def ring_before_pump(waves, time, edges, schedule):
+    """Ring frequency and C1 and vctrl over the last cycles before pump-on."""
+    on, period = pump_on_time(schedule), 1 / FREF
+    ring = measure.frequency([edge for edge in edges["ring_out"] if on - RING_CYCLES * period <= edge <= on])
+    zero = measure.average(time, measure.vector(waves, PROBES["transistor"]["zero"]), on - RING_CYCLES * period, on)
+    vctrl = measure.average(time, measure.vector(waves, PROBES["transistor"]["vctrl"]), on - RING_CYCLES * period, on)
+    return ring, zero, vctrl
+
+
 def fitted(fit, vctrl):
     v0, f0, k1, k2 = fit
     return f0 + k1 * (vctrl - v0) + k2 * (vctrl - v0) ** 2
@@ -1193,62 +1013,73 @@ def model_step(bench, binary, fit, band, pump, start):
 # ------------------------------------------------------------------------------
 
 def settling_chain(setup, folder):
-    """Filter start from the preset's run, then the settling run, trimmed at its pause.
+    """Filter start trimmed once so that C1 is at the lock point at pump-on, then the settling run.
 
-    The preset opens five R1 C2 before the ring's timing, so that vctrl
-    has settled onto C1 and the ring starts at the lock frequency: opened
-    at pump-on, it kicks the ring about 3% fast. At the pause the driver
-    charges C1 and C2 by the trim that brings C1 to the lock point at
-    pump-on, and moves the fitted ring's phase so that the divider comes
-    START_ERROR late at the first compared edge. The start is set by the
-    ring, not by moving the reference, so the edges before pump-on hold
-    the start's relation and the PFD pairs them as it will in lock.
+    The preset opens five R1 C2 before pump-on, so that vctrl has settled
+    onto C1 and the ring starts at the lock frequency: opened at pump-on, it
+    kicks the ring about 3% fast. The phase run up to pump-on reads C1 there,
+    and the filter is linear, so the trim moves C1 at pump-on by exactly its
+    error, and the divider's phase by the ring's frequency change since the
+    preset's release. The start error is then set by the fitted ring's
+    initial phase, not by moving the reference, so every edge before pump-on
+    already holds the start's relation and the PFD pairs the edges as it
+    will in lock.
     """
     values = setup["filter"]
     schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]))
-    vstart, _, cpu = filter_start(setup["head"], setup["vdd"], setup["vlock"], schedule, folder)
-    found = {}
-
-    def respond(where):
-        return paused_moves("settling", setup, schedule, where, found), ()
-
-    waves, time, edges, start, used = loop_run("settling", setup, schedule, vstart, respond, SETTLING_CYCLES, folder,
+    vlock, first = setup["vlock"], compared_start(schedule)
+    vstart, share, cpu = filter_start(setup["head"], setup["vdd"], vlock, schedule, folder)
+    natural, waves, time, _, used = phase_run("settling", setup, schedule, vstart, folder, setup["step"])
+    cpu += used
+    von = measure.level_at(time, measure.vector(waves, PROBES["settling"]["zero"]), pump_on_time(schedule))
+    trim = vlock - von
+    vstart += trim / (1 - share)
+    vfirst = measure.level_at(time, measure.vector(waves, PROBES["settling"]["vctrl"]), first + natural) + trim
+    following = first - preset_release_time(schedule)
+    natural = trimmed_phase(natural, trim, fitted_gain(setup["fit"], vfirst), following)
+    rate = fitted(setup["fit"], vfirst)
+    waves, time, edges, start, used = main_run("settling", setup, schedule, vstart, (),
+                                               start_phase(natural, START_ERROR, rate), SETTLING_CYCLES, folder,
                                                setup["step"], SETTLING_MINUTES, retry=False)
     figures = settling_figures(waves, time, edges, start, setup["vdd"], values["R1"] * values["C1"] * FREF)
-    figures["c1_trim_mv"] = found["trim"] * 1e3
+    figures["c1_trim_mv"] = trim * 1e3
     figures["settling_cpu_s"] = cpu + used
     return figures
 
 
 def start_phase(natural, wanted, rate):
-    """Phase move of the fitted ring, in output cycles, that moves its divider edge by natural - wanted."""
+    """Initial phase of the fitted ring, in output cycles, that moves its divider edge by natural - wanted."""
     return (natural - wanted) * rate
 
 
 def transistor_chain(setup, folder):
     """Start in lock in bypass, then a second step with the TA on.
 
-    The preset opens five R1 C2 before the ring's timing. At the pause the
-    driver times the transistor ring over the cycles before it, charges C1
-    and C2 by the frequency error over the gain, and moves the reference so
-    that the divider comes BYPASS_STEP late at the first compared edge,
-    counting the ring's change over the time from the trim's window. The
-    run starts in bypass with four pump legs, turns the TA on with one leg
-    after BYPASS_CYCLES, and one cycle later steps the reference by
-    TA_STEP, inside the TA's linear range.
+    The preset opens five R1 C2 before pump-on and C1 is trimmed to the
+    ring. The phase run times the transistor ring over the cycles before
+    pump-on, where vctrl has settled onto C1, and moves the C1 start by the
+    frequency error over the gain, and the divider's phase by that
+    frequency change over the time since the preset's release. The run itself
+    starts BYPASS_STEP from lock in bypass with four pump legs, turns the
+    TA on with one leg after BYPASS_CYCLES, and one cycle later steps the
+    reference by TA_STEP, inside the TA's linear range.
     """
-    values, vdd = setup["filter"], setup["vdd"]
+    values, vdd, target = setup["filter"], setup["vdd"], RATIO * FREF
     schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]), BYPASS_MODE)
-    vstart, _, cpu = filter_start(setup["head"], vdd, setup["vlock"], schedule, folder)
-    found = {}
-
-    def respond(where):
-        lines = paused_moves("transistor", setup, schedule, where, found)
-        return lines, step_stages(schedule, found["natural"], BYPASS_STEP, TA_STEP)
+    vstart, share, cpu = filter_start(setup["head"], vdd, setup["vlock"], schedule, folder)
+    natural, waves, time, edges, used = phase_run("transistor", setup, schedule, vstart, folder, setup["step"])
+    cpu += used
+    ring, zero, vctrl = ring_before_pump(waves, time, edges, schedule)
+    offset = ring / fitted(setup["fit"], zero) - 1
+    trim = ring_trim(ring, target, setup["gain"], vctrl, zero)
+    vstart += trim / (1 - share)
+    following = compared_start(schedule) - preset_release_time(schedule)
+    natural = trimmed_phase(natural, trim, setup["gain"], following)
 
     cycles = BYPASS_CYCLES + 1 + TA_CYCLES
-    waves, time, edges, start, used = loop_run("transistor", setup, schedule + [ta_write(schedule)], vstart, respond,
-                                               cycles, folder, setup["step"], STEP_MINUTES)
+    waves, time, edges, start, used = main_run("transistor", setup, schedule + [ta_write(schedule)], vstart,
+                                               step_stages(schedule, natural, BYPASS_STEP, TA_STEP), 0.0, cycles,
+                                               folder, setup["step"], STEP_MINUTES)
     cpu += used
     run = step_figures(waves, time, edges, start, values)
     bypass = judge_step(run["errors"], run["charges"], 0, BYPASS_CYCLES, BYPASS_STEP)
@@ -1258,8 +1089,7 @@ def transistor_chain(setup, folder):
         "# written by benches/loop.py: compared cycle, phase error (s), filter charge (C), ta_en (V)\n"
         + "".join(f"{k} {error:.6e} {charge:.6e} {level:.4f}\n"
                   for k, (error, charge, level) in enumerate(zip(run["errors"], run["charges"], run["ta_levels"]))))
-    return {"ring_offset_pct": found["offset"] * 100, "release_residual_mv": found["residual"] * 1e3,
-            "c1_trim_transistor_mv": found["trim"] * 1e3,
+    return {"ring_offset_pct": offset * 100, "release_residual_mv": (vctrl - zero) * 1e3,
             "count_ok": count_ok(run["counts"], cycles), "ta_sequence_ok": sequence,
             "correction_ok": int(bypass["ok"] and ta["ok"] and sequence),
             "bypass_start_ps": bypass["step"] * 1e12, "bypass_end_ps": bypass["end"] * 1e12,

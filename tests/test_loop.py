@@ -143,11 +143,8 @@ def test_step_stages_pair_the_edges_late_then_step_twice():
             plain, moved = np.array(loop.reference_edges(count)), np.array(loop.reference_edges(count, stages))
             errors = (plain + natural - moved + 0.5 / loop.FREF) % (1 / loop.FREF) - 0.5 / loop.FREF
             stepped = first + loop.BYPASS_CYCLES + 1
-            pause = first - loop.PAUSE_EDGES
-            assert np.allclose(moved[:pause + 1], plain[:pause + 1], rtol=0, atol=1e-16)
-            assert np.allclose(errors[first - 2:first - 1], loop.PRE_STEP, rtol=0, atol=1e-16)
-            assert np.all(np.diff(moved[pause:first - 1] - plain[pause:first - 1]) * np.sign(natural - loop.PRE_STEP)
-                          >= 0)
+            assert np.allclose(moved[:4], plain[:4], rtol=0, atol=1e-16)
+            assert np.allclose(errors[5:first - 1], loop.PRE_STEP, rtol=0, atol=1e-16)
             assert np.allclose(errors[first - 1:stepped], wanted, rtol=0, atol=1e-16)
             assert np.allclose(errors[stepped:], wanted + second, rtol=0, atol=1e-16)
 
@@ -200,11 +197,10 @@ def test_start_phase_moves_the_divider_edge():
     assert loop.start_phase(80e-12, 50e-12, 6.25e9) == pytest.approx(0.1875)
 
 
-def test_transistor_schedule_times_the_ring_five_r1_c2_after_the_release():
-    release, pause = loop.preset_release_time(TRANSISTOR), loop.pause_time(TRANSISTOR)
-    assert pause - release >= 5 * 2.2e3 * 3.5e-12 - 0.5 / loop.FREF
-    assert pause - release < 5 * 2.2e3 * 3.5e-12 + 1.5 / loop.FREF
-    assert loop.pump_on_time(TRANSISTOR) - pause > (loop.PAUSE_EDGES - 1) / loop.FREF
+def test_transistor_schedule_waits_five_r1_c2_with_the_pump_off():
+    release, on = loop.preset_release_time(TRANSISTOR), loop.pump_on_time(TRANSISTOR)
+    assert on - release >= 5 * 2.2e3 * 3.5e-12
+    assert on - release < 5 * 2.2e3 * 3.5e-12 + 1.5 / loop.FREF
     pump_bits = [data & loop.PUMP_EN for _, address, data in TRANSISTOR if address == loop.CTRL]
     assert pump_bits[:-1] == [0] * (len(pump_bits) - 1) and pump_bits[-1]
     assert [address for _, address, _ in TRANSISTOR][0] == loop.BAND
@@ -646,143 +642,3 @@ def test_settled_value_of_the_tt_settling_run():
     assert fit["tail"] == pytest.approx(-3.67e-12, abs=0.01e-12)
     # the mean of the last 32 cycles still holds the tail
     assert measure.static_phase_error(errors) == pytest.approx(-4.32e-12, abs=0.01e-12)
-
-
-# one run through a pause
-
-def phase_knots(schedule, count):
-    return [time for time, _ in loop.reference_phase(np.array(loop.reference_edges(count)))]
-
-
-def test_pause_and_stops_lie_off_knots_and_edges():
-    period = 1 / loop.FREF
-    for schedule in (TRANSISTOR, loop.writes(3, loop.preset_wait(2.2e3, 3.5e-12))):
-        stages = loop.step_stages(schedule, 0.9e-9, 25e-12, -20e-12)
-        times = [loop.pause_time(schedule), loop.stop_time(schedule, stages, 29), loop.stop_time(schedule, (), 64)]
-        for when in times:
-            phase = ((when - loop.FIRST_EDGE) / period) % 1
-            assert min(abs(phase - mark) for mark in (0, 0.25, 0.5, 0.75, 1)) >= 0.1
-
-
-def test_stop_follows_the_last_compared_edge():
-    stages = loop.step_stages(TRANSISTOR, -1.1e-9, 25e-12, -20e-12)
-    edges = loop.reference_edges(loop.first_compared(TRANSISTOR) + 29, stages)
-    # the TA step moves the last edges by 20 ps after the first compared edge
-    assert loop.stop_time(TRANSISTOR, stages, 29) - edges[-1] == pytest.approx(0.375 / loop.FREF - 20e-12)
-
-
-def test_moves_lie_between_the_pause_and_pump_on():
-    pause, on = loop.pause_time(TRANSISTOR), loop.pump_on_time(TRANSISTOR)
-    knots, area = loop.move_window(TRANSISTOR)
-    times, levels = zip(*knots)
-    assert all(level == 0 for time, level in knots if time <= pause or time >= on - 0.5 / loop.FREF)
-    samples = np.linspace(0, 1e-6, 2_000_001)
-    assert np.trapezoid(np.interp(samples, times, levels), samples) == pytest.approx(area, rel=1e-4)
-    assert area == pytest.approx(loop.MOVE_CYCLES / loop.FREF - loop.MOVE_RAMP)
-    move = loop.early_move(TRANSISTOR)
-    assert all(level == 0 for time, level in move if time <= pause) and move[-1][1] == 1
-    assert pause < loop.window_middle(TRANSISTOR) < on
-
-
-def test_early_move_set_at_the_pause_moves_the_edges(tmp_path):
-    schedule = loop.writes(3, 9, loop.BYPASS_MODE)
-    first, natural = loop.first_compared(schedule), 1.05e-9
-    wanted = loop.reference_edges(first + 3, loop.step_stages(schedule, natural, 25e-12))
-    fixed = loop.reference_edges(first + 3, loop.fixed_stages(schedule, 25e-12))
-    early = loop.shift_for(natural, loop.PRE_STEP)
-    deck = "\n".join(["* early move at a pause", "vearly early 0 dc 0",
-                      loop.reference_source(0.7, fixed, loop.early_move(schedule)),
-                      ".control", f"stop when time > {loop.pause_time(schedule):.6e}",
-                      f"tran 1p {wanted[-1] + 0.3e-9:.6e} 0 3p", "set wr_singlescale", "set wr_vecnames",
-                      "wrdata early_pause.dat v(ref_src)", "shell touch early.paused", ".endc", ".end", ""])
-    paused = {}
-
-    def respond(folder):
-        waves = measure.read_wrdata(folder / "early_pause.dat")
-        paused["edges"] = measure.crossings(waves["time"], waves["v(ref_src)"], 0.35)
-        return [f"alter vearly dc = {early:.6e}"]
-
-    loop.ngspice.run_paused(deck, tmp_path, "early", respond, ["wrdata early.dat v(ref_src)"])
-    waves = measure.read_wrdata(tmp_path / "early.dat")
-    edges = measure.crossings(waves["time"], waves["v(ref_src)"], 0.35)
-    pause = first - loop.PAUSE_EDGES
-    assert np.allclose(paused["edges"], loop.reference_edges(pause + 1), rtol=0, atol=0.2e-12)
-    assert np.allclose(edges, wanted, rtol=0, atol=0.2e-12)
-    assert abs(early) > 0.4e-9
-
-
-def test_trim_at_the_pause_charges_both_capacitors(tmp_path, monkeypatch):
-    monkeypatch.setitem(loop.PROBES, "settling", {"zero": "v(xd.xlf.zero)", "vctrl": "v(vctrl)"})
-    schedule = loop.writes(3, 9)
-    setup = {"filter": {"R1": 2.2e3, "C1": 100e-12, "C2": 3.5e-12}}
-    deck = "\n".join(["* trim at a pause", ".subckt lf vctrl", "r1 vctrl zero 2.2k", "c1 zero 0 100p", "c2 vctrl 0 3.5p",
-                      ".ends", ".subckt detector vctrl", "xlf vctrl lf", ".ends", "xd vctrl detector",
-                      ".ic v(vctrl)=0.3 v(xd.xlf.zero)=0.3",
-                      loop.pause_lines("settling", "trim", setup, schedule, loop.pump_on_time(schedule), 3e-12),
-                      ".end", ""])
-    loop.ngspice.run_paused(deck, tmp_path, "trim", lambda folder: ["alter vtrim dc = 2e-3"],
-                            ["wrdata trim.dat v(xd.xlf.zero) v(vctrl)"])
-    waves = measure.read_wrdata(tmp_path / "trim.dat")
-    assert waves["v(xd.xlf.zero)"][-1] == pytest.approx(0.302, abs=20e-6)
-    assert waves["v(vctrl)"][-1] == pytest.approx(0.302, abs=20e-6)
-    before = measure.level_at(waves["time"], waves["v(vctrl)"], loop.pause_time(schedule))
-    assert before == pytest.approx(0.3, abs=1e-6)
-
-
-def test_drift_with_a_settled_ring_is_its_frequency_error():
-    start = loop.reference_edges(1)[0]
-    later = loop.reference_edges(6)[-1]
-    slow = 0.999 * loop.RATIO * loop.FREF
-    error = loop.drifted_error(20e-12, start, later, slow, 4e9, 0.0, 7.4e-9)
-    assert error == pytest.approx(20e-12 + 5 / loop.FREF * (1 / 0.999 - 1), rel=1e-9)
-
-
-def test_drift_counts_the_residual_that_decays():
-    settled, gain, residual, tau = loop.RATIO * loop.FREF, 4.4e9, 0.3e-3, 7.4e-9
-    start, later = loop.reference_edges(1)[0], loop.reference_edges(5)[-1]
-
-    # divider edge from the ring's phase, integrated step by step
-    step = 1e-13
-    times = np.arange(0, 20e-9, step)
-    phase = np.cumsum(settled + gain * residual * np.exp(-times / tau)) * step
-    edge = times[np.searchsorted(phase, 4 * loop.RATIO)]
-    expected = edge - (later - start)
-    found = loop.drifted_error(0.0, start, later, settled, gain, residual, tau)
-    assert found == pytest.approx(expected, abs=0.05e-12)
-    assert found < -1e-12
-    assert loop.drifted_error(0.0, start, later, settled, gain, -residual, tau) == pytest.approx(-found, abs=0.05e-12)
-
-
-def test_filter_settles_to_its_shared_charge_and_drift():
-    schedule = loop.writes(3, 9)
-    values = {"R1": 2.2e3, "C1": 100e-12, "C2": 3.5e-12}
-    pause, on = loop.pause_time(schedule), loop.pump_on_time(schedule)
-    time = np.linspace(0, pause, 4001)
-    drift = 1e-3 / 10e-9   # V/s of the shared level
-    zero = 0.3 + drift * time
-    vctrl = zero + 2e-3 * np.exp(-time / 7.4e-9)
-    waves = {"v(xd.xlf.zero)": zero, "v(vctrl)": vctrl}
-    shared = (100e-12 * zero[-1] + 3.5e-12 * vctrl[-1]) / 103.5e-12
-    found = loop.filter_settles_to(waves, time, schedule, values)
-    begin = pause - loop.RING_CYCLES / loop.FREF
-    charge = [100e-12 * np.interp(t, time, zero) + 3.5e-12 * np.interp(t, time, vctrl) for t in (begin, pause)]
-    slope = (charge[1] - charge[0]) / (pause - begin) / 103.5e-12
-    assert found == pytest.approx(shared + slope * (on - pause), abs=1e-9)
-    assert found > shared + 0.5 * drift * (on - pause)
-
-
-def test_pause_table_must_end_just_past_the_pause(tmp_path):
-    schedule = loop.writes(3, 9)
-    pause = loop.pause_time(schedule)
-    header = "time v(xd.ref_buf) v(div) v(vctrl) v(xd.xlf.zero) v(ta_en) v(lock)\n"
-    for end, good in ((pause + 2e-12, True), (pause + 1e-9, False), (pause - 1e-9, False)):
-        rows = "".join(f"{t:.6e} 0 0 0.3 0.3 0 0\n" for t in np.linspace(0, end, 50))
-        (tmp_path / "settling_pause.dat").write_text(header + rows)
-        if good:
-            loop.read_pause("settling", "settling", tmp_path, 0.7, schedule)
-        else:
-            with pytest.raises(measure.MeasureError):
-                loop.read_pause("settling", "settling", tmp_path, 0.7, schedule)
-    (tmp_path / "settling_pause.dat").unlink()
-    with pytest.raises(measure.MeasureError):
-        loop.read_pause("settling", "settling", tmp_path, 0.7, schedule)

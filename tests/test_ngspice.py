@@ -127,13 +127,3 @@ def test_paused_run_past_its_time_fails(tmp_path):
     slow = PAUSED.format(pause="4.9n").replace("tran 1p 5n 0 10p", "tran 0.001p 5n 0 0.001p")
     with pytest.raises(ngspice.SimulationError, match="ran past"):
         ngspice.run_paused(slow, tmp_path, "charge", lambda folder: [], FINISH, minutes=0.05)
-
-
-def test_paused_run_stops_again_where_asked(tmp_path):
-    def respond(folder):
-        return ["alter i1 dc = 1u", "stop when time > 3.5n"]
-
-    ngspice.run_paused(PAUSED.format(pause="2n"), tmp_path, "charge", respond, FINISH)
-    end, level = last_row(tmp_path / "charged.dat")
-    assert 3.5e-9 < end < 3.52e-9
-    assert level == pytest.approx(1e-6 * 1.5e-9 / 1e-12, rel=0.02)

@@ -65,10 +65,9 @@ def run_paused(deck, folder, name, respond, after=(), minutes=30, stop=None):
 
     The deck's control block must pause with `stop when`, write what the
     driver reads, then run `shell touch NAME.paused`, and end without quit.
-    At the pause the stop is deleted, and respond(folder) returns the
-    ngspice commands to give before the run resumes (alter lines, and a
-    later stop if wanted). The after commands run once the run ends or
-    stops again, and ngspice quits. A run that ends or fails before its
+    respond(folder) returns the ngspice commands (alter lines) to give at
+    the pause; then the stop is deleted, the run resumes, the after
+    commands run and ngspice quits. A run that ends or fails before its
     pause, a respond that raises and a run past its minutes all fail.
     Returns (log text, CPU seconds of this run alone).
     """
@@ -83,19 +82,12 @@ def run_paused(deck, folder, name, respond, after=(), minutes=30, stop=None):
                                  stdin=subprocess.PIPE, stdout=output, stderr=subprocess.STDOUT,
                                  start_new_session=True, text=True)
         try:
-            # A deck that fails to load can leave ngspice waiting on its
-            # input, so the log is watched as well as the process.
             while not flag.exists():
                 if child.poll() is not None:
                     raise SimulationError(f"{path} ended before its pause (log {log})")
-                problems = [line.strip() for line in log.read_text(errors="replace").splitlines()
-                            if FATAL.search(line)]
-                if problems:
-                    raise SimulationError(f"ngspice failed on {path} before its pause: {problems[0][:200]} "
-                                          f"(log {log})")
                 overdue(child, path, deadline, minutes, stop)
-                time.sleep(0.5)
-            commands = ["delete all"] + list(respond(folder)) + ["resume"] + list(after) + ["quit"]
+                time.sleep(0.2)
+            commands = list(respond(folder)) + ["delete all", "resume"] + list(after) + ["quit"]
             child.stdin.write("".join(f"{line}\n" for line in commands))
             child.stdin.close()
         except BaseException as error:
