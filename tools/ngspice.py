@@ -53,90 +53,32 @@ def run(deck, folder, name, minutes=30, stop=None):
     folder.mkdir(parents=True, exist_ok=True)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
+
+    # Runs may go on in parallel threads, so the CPU time is read from this
+    # child's own rusage through wait4, not from the process's children total.
     with open(log, "w") as output:
         child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
                                  stdout=output, stderr=subprocess.STDOUT, start_new_session=True)
-        status, usage = wait(child, path, time.monotonic() + minutes * 60, minutes, stop)
-    return checked(child, status, path, log), usage.ru_utime + usage.ru_stime
-
-
-def run_paused(deck, folder, name, respond, after=(), minutes=30, stop=None):
-    """Run a deck that pauses its transient once, and resume it with commands from respond.
-
-    The deck's control block must pause with `stop when`, write what the
-    driver reads, then run `shell touch NAME.paused`, and end without quit.
-    respond(folder) returns the ngspice commands (alter lines) to give at
-    the pause; then the stop is deleted, the run resumes, the after
-    commands run and ngspice quits. A run that ends or fails before its
-    pause, a respond that raises and a run past its minutes all fail.
-    Returns (log text, CPU seconds of this run alone).
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path, log, flag = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.paused"
-    path.write_text(deck)
-    flag.unlink(missing_ok=True)
-    deadline = time.monotonic() + minutes * 60
-    with open(log, "w") as output:
-        child = subprocess.Popen(["ngspice", "-p", path.name], cwd=folder, env=environment(folder),
-                                 stdin=subprocess.PIPE, stdout=output, stderr=subprocess.STDOUT,
-                                 start_new_session=True, text=True)
-        try:
-            while not flag.exists():
-                if child.poll() is not None:
-                    raise SimulationError(f"{path} ended before its pause (log {log})")
-                overdue(child, path, deadline, minutes, stop)
-                time.sleep(0.2)
-            commands = list(respond(folder)) + ["delete all", "resume"] + list(after) + ["quit"]
-            child.stdin.write("".join(f"{line}\n" for line in commands))
-            child.stdin.close()
-        except BaseException as error:
-            if child.poll() is None:
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+            if pid:
+                break
+            late, stopped = time.monotonic() > deadline, stop is not None and stop.is_set()
+            if late or stopped:
                 os.killpg(child.pid, signal.SIGKILL)
-            child.wait()
-            if isinstance(error, (BrokenPipeError, OSError)):
-                raise SimulationError(f"{path} stopped taking commands at its pause (log {log})") from None
-            raise
-        status, usage = wait(child, path, deadline, minutes, stop)
-    text = checked(child, status, path, log)
-    if not re.search(r"(?im)^\s*\d+ : condition met: stop", text):
-        raise SimulationError(f"{path} never paused (log {log})")
-    return text, usage.ru_utime + usage.ru_stime
-
-
-def overdue(child, path, deadline, minutes, stop):
-    """Kill the run past its deadline or once a parallel run failed."""
-    late, stopped = time.monotonic() > deadline, stop is not None and stop.is_set()
-    if late or stopped:
-        os.killpg(child.pid, signal.SIGKILL)
-        os.wait4(child.pid, 0)
-        if late:
-            raise SimulationError(f"{path} ran past {minutes} minutes")
-        raise Stopped(f"{path} stopped, because a run in parallel failed")
-
-
-def wait(child, path, deadline, minutes, stop):
-    """Exit status and rusage of the child.
-
-    Runs may go on in parallel threads, so the CPU time is read from this
-    child's own rusage through wait4, not from the process's children total.
-    """
-    while True:
-        pid, status, usage = os.wait4(child.pid, os.WNOHANG)
-        if pid:
-            return status, usage
-        overdue(child, path, deadline, minutes, stop)
-        time.sleep(0.2)
-
-
-def checked(child, status, path, log):
+                os.wait4(child.pid, 0)
+                if late:
+                    raise SimulationError(f"{path} ran past {minutes} minutes")
+                raise Stopped(f"{path} stopped, because a run in parallel failed")
+            time.sleep(0.2)
     child.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     problems = [line.strip() for line in text.splitlines() if FATAL.search(line)]
     if child.returncode != 0 or problems:
         reason = problems[0] if problems else f"exit code {child.returncode}"
         raise SimulationError(f"ngspice failed on {path}: {reason[:200]} (log {log})")
-    return text
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def measures(text, names):
