@@ -352,9 +352,9 @@ def stepped_run(settled=1.5e-12, rate=0.8, start=25e-12, second=-20e-12, sign=1.
     return errors, sign * gain * (errors - settled)
 
 
-def judged(errors, charges):
-    bypass = loop.judge_step(errors, charges, 0, loop.BYPASS_CYCLES, loop.BYPASS_STEP)
-    ta = loop.judge_step(errors, charges, loop.BYPASS_CYCLES + 1, loop.TA_CYCLES, loop.TA_STEP, stepped=True)
+def judged(errors, charges, bypass_cycles=loop.BYPASS_CYCLES, ta_cycles=loop.TA_CYCLES):
+    bypass = loop.judge_step(errors, charges, 0, bypass_cycles, loop.BYPASS_STEP)
+    ta = loop.judge_step(errors, charges, bypass_cycles + 1, ta_cycles, loop.TA_STEP, stepped=True)
     return bypass, ta
 
 
@@ -377,7 +377,8 @@ def test_charge_signs_near_the_static_error_are_left_out():
     assert np.sum((errors > 0) & (charges < 0)) > 3
 
 
-# Bypass start, then a TA step on a loop whose frequency still carries the error on, in ps
+# Bypass start, then a TA step on a loop whose frequency still carries the error on, in ps, from a
+# run of twelve bypass and sixteen TA cycles
 MOVING_BYPASS = [30.4, 30.6, 30.9, 30.7, 30.0, 29.0, 27.4, 25.4, 23.4, 20.9, 18.4, 16.0, 13.9]
 MOVING_TA     = [-8.2, -10.6, -12.0, -12.7, -12.9, -12.7, -12.3, -11.8, -11.2, -10.5, -9.8, -9.0, -8.3, -7.6,
                  -7.0, -6.4]
@@ -385,8 +386,8 @@ MOVING_TA     = [-8.2, -10.6, -12.0, -12.7, -12.9, -12.7, -12.3, -11.8, -11.2, -
 
 def test_a_step_on_a_moving_loop_is_judged_from_its_largest_error():
     errors = np.array(MOVING_BYPASS + MOVING_TA) * 1e-12
-    assert errors.size == loop.BYPASS_CYCLES + 1 + loop.TA_CYCLES
-    bypass, ta = judged(errors, 1e-4 * errors)
+    assert errors.size == 12 + 1 + 16
+    bypass, ta = judged(errors, 1e-4 * errors, 12, 16)
     assert ta["step"] == pytest.approx(-20e-12, abs=0.5e-12)
     assert ta["peak"] == pytest.approx(-12.9e-12)
     assert abs(ta["end"]) > loop.CORRECTION_SHARE * abs(ta["start"])
@@ -394,8 +395,8 @@ def test_a_step_on_a_moving_loop_is_judged_from_its_largest_error():
 
 
 def test_a_moving_loop_that_never_turns_fails():
-    errors = np.array(MOVING_BYPASS + [-8.2 - 0.5 * k for k in range(loop.TA_CYCLES)]) * 1e-12
-    assert judged(errors, 1e-4 * errors)[1]["ok"] == 0
+    errors = np.array(MOVING_BYPASS + [-8.2 - 0.5 * k for k in range(16)]) * 1e-12
+    assert judged(errors, 1e-4 * errors, 12, 16)[1]["ok"] == 0
 
 
 def test_a_loop_that_corrects_nothing_fails():
@@ -642,3 +643,17 @@ def test_settled_value_of_the_tt_settling_run():
     assert fit["tail"] == pytest.approx(-3.67e-12, abs=0.01e-12)
     # the mean of the last 32 cycles still holds the tail
     assert measure.static_phase_error(errors) == pytest.approx(-4.32e-12, abs=0.01e-12)
+
+
+# bypass start of the ss transistor run with the repaired pump, in ps
+SS_BYPASS = [30.53, 29.79, 28.54, 26.51, 24.11, 21.78, 19.11, 16.44, 14.13, 11.69, 9.39]
+
+
+def test_bypass_cycles_leave_margin_on_the_ss_start():
+    errors = np.array(SS_BYPASS) * 1e-12
+    bypass = loop.judge_step(errors, 1e-4 * errors, 0, loop.BYPASS_CYCLES, loop.BYPASS_STEP)
+    assert bypass["ok"] == 1
+    assert abs(bypass["end"]) < 0.5 * abs(bypass["peak"])
+    # the slower start before the pump's repair falls too little in as many cycles
+    slow = np.array(MOVING_BYPASS) * 1e-12
+    assert loop.judge_step(slow, 1e-4 * slow, 0, loop.BYPASS_CYCLES, loop.BYPASS_STEP)["ok"] == 0
