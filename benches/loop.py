@@ -69,7 +69,7 @@ PRESET_TAUS      = 5          # R1 C2 from preset release to pump-on
 RING_CYCLES      = 4          # reference cycles before pump-on that time the ring
 RING_AGREEMENT   = 0.01       # fitted against transistor ring
 FIRST_EDGE       = 0.4e-9     # s, first rising reference edge
-STEP_MAX         = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}   # s, by corner
+STEP_MAX         = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}   # s, by corner
 SURVEY_STEP      = 1e-12      # s, a kit decoder node stops 1.5 ps steps at ff
 SURVEY_STOP      = 3.2e-9     # s, six cycles after start-up down to 3 GHz
 SINK_FROM        = 1.6e-9     # s, vctrl current averaged from here to the stop
@@ -82,10 +82,9 @@ PUMP_LEG         = 0          # cp_hi in TA mode
 # 2.6 ps (10 to 90%). Crossed in one 3 ps step, Newton overshoots them to
 # several volts, because the compiled BSIM-CMG has no voltage limiting, and
 # ends in NaN. ngspice then retries every shorter step from that NaN, so
-# the run stops with "timestep too small" at a reference edge. The two kit
-# inverters that drive the reference alone stop so at 2.8 ps and pass
-# 200 ns at 2.5 ps, so the closed-loop decks at ff take at most 2.5 ps;
-# at tt and ss 3 ps (50 steps of the 6.25 GHz cycle) passes.
+# the run stops with "timestep too small" at a reference edge. The
+# closed-loop decks at ff therefore take at most 2 ps, below the fastest
+# edge; at tt and ss 3 ps (50 steps of the 6.25 GHz cycle) passes.
 
 # The BSIM-CMG thermal nodes of idle devices can leave the matrix singular
 # (kit decoder cells at ff stopped the survey), so every node gets 1 GOhm to

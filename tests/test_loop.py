@@ -537,7 +537,7 @@ def test_parallel_raises_the_real_failure_first_either_order(monkeypatch):
 
 
 def test_time_step_by_corner():
-    assert loop.step_for("ff") == pytest.approx(2.5e-12)
+    assert loop.step_for("ff") == pytest.approx(2e-12)
     assert loop.step_for("tt") == loop.step_for("ss") == pytest.approx(3e-12)
     with pytest.raises(SystemExit, match="nokit"):
         loop.step_for("nokit")
