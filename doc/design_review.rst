@@ -446,8 +446,9 @@ configuration.
      - serious
      - A CPU budget for every bench. The model bench fits only the
        bands in use and stays under 1,000 CPU-s a corner.
-     - README CPU table and CI's wall time; the loop bench is still
-       over its budget (loop_cost)
+     - README CPU table and CI's wall time; the loop bench compares ten
+       bypass and twelve TA cycles (tests of the loop bench, loop runs at
+       tt and ss) but is still over its budget (loop_cost)
    * - LC-13
      - The crossing runs left out most corners of the operating box.
      - serious
@@ -504,8 +505,9 @@ configuration.
      - serious
      - Budgets re-made from measured costs. The cuts of the loop bench
        wait for the one-run form of 7.18.
-     - README CPU table and CI's wall time; the loop bench is still
-       over its budget (loop_cost)
+     - README CPU table and CI's wall time; the loop bench compares ten
+       bypass and twelve TA cycles (tests of the loop bench, loop runs at
+       tt and ss) but is still over its budget (loop_cost)
    * - TV-5
      - Mirrors at gm/Id of 6 to 8 need more headroom than the window edge
        leaves at ss.

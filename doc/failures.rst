@@ -536,6 +536,33 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    locked with the repaired pump (agreement 3.32%, spe 1.68 ps, signoff
    sim loop at ss on the commit that moved the stop).
 
+7.22 A resumed transient collapses the loop decks
+   To run each chain once, the run was to pause before pump-on, take the
+   C1 trim and the reference's moves through altered DC sources, and go
+   on. A small deck of a B-source reference and a capacitor resumed and
+   went to its stop. The settling deck did not: with ngspice-45 ("stop
+   when", then "resume") its first step after the pause stopped with
+   "timestep too small" and a singular matrix on a BSIM-CMG thermal node
+   (n.xd.xta.xd1.n3#t), for pauses at 5.1, 10.1, 20.1, 30.1, 48.8 and
+   51.2 ns, with or without an alter. A pause at 2.13 ns resumed, and so
+   did decks of the reference and the co-simulated logic alone, and of
+   the kit inverters with refbuf and ta_enable. Shunts given again before
+   the resume, KLU off and the logic replaced by DC levels made no
+   difference. A "stop when time" also sets a breakpoint, on which the
+   deck collapsed before it paused; a stop on a clock node avoids that but
+   not the collapse after it. The cause was not found, so the bench keeps
+   its two runs a chain, and its compared cycles went from twelve and
+   sixteen to ten and twelve, which the ss start of the repaired pump
+   passes with its fall at 0.42 and 0.56 of the largest error.
+
+7.23 2.5 ps steps at ff
+   The kit inverters that drive the reference stop at 3 and 2.8 ps steps
+   at ff on a short deck and pass 200 ns at 2.5 ps, but the whole ff
+   settling run at 2.5 ps stopped with "timestep too small" at 51.67 ns
+   with a singular matrix on n.xd.xcp.n32#t. None of trtol=1, gear,
+   xmu=0.45, itl4=200 or tighter vntol and abstol passed the short deck at
+   3 ps. The ff decks stay at 2 ps.
+
 8. Model
 ========
 

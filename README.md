@@ -250,9 +250,9 @@ before pump-on with the pump off, so that vctrl has settled onto C1 when the
 loop closes. A run up to pump-on times the ring over the last four cycles
 before pump-on and trims the C1 start to it, and the fitted ring must agree
 with it within 1%. The run itself starts 25 ps from lock in bypass with four
-pump legs for twelve compared cycles, turns the TA on with one leg at the
+pump legs for ten compared cycles, turns the TA on with one leg at the
 next, and one cycle later steps the reference by -20 ps, inside the TA's
-linear range, for sixteen more. Each step must start within 40% of its size
+linear range, for twelve more. Each step must start within 40% of its size
 (the TA step taken as the jump from the line through the two errors before
 it), the mean of its last two errors must fall to 0.7 of its largest error,
 and each cycle's filter charge must take the sign of its error in most of
