@@ -95,6 +95,7 @@ BIAS_STOP       = 600e-9    # s, past the slowest start-up, about 215 ns at ss -
 BIAS_NODES      = r"x(?:bias|cp)\.[\w.]+|icp|iref_lock"
 PUMP_ON         = 1e-9      # s, pump enabled in the current runs
 PUMP_STOP       = 40e-9     # s, the current is averaged over the last 5 ns
+PRESET_PROBE    = 0.02      # V, second start of the preset runs
 
 SPICE_LEVELS = ["spice/ta.spice", "spice/vco.spice", "spice/mmd.spice", "spice/snepll_analog.spice"]
 COSIM        = ROOT / "build" / "cosim" / "snepll_cosim.so"
@@ -418,17 +419,29 @@ def filter_start(head, vdd, vlock, schedule, folder):
     """Initial filter voltage that the reset-time preset carries to vlock on C1 by pump-on.
 
     The logic holds the preset from reset until its release, and the filter
-    is linear, so one run gives the share of the way to vdd/2 that C1
-    travels. C1 is the node that counts: vctrl settles onto it within a few
-    R1 C2 after the preset opens.
+    is linear, so two runs from starts PRESET_PROBE apart give C1 at pump-on
+    as an affine map of the start. C1 is the node that counts: vctrl settles
+    onto it within a few R1 C2 after the preset opens. Two runs rather than
+    the share of the way to vdd/2, because the lock point can lie a few mV
+    from vdd/2, where the preset's own offset outweighs its pull.
     """
     release = preset_release_time(schedule) + 60e-12
     stop = pump_on_time(schedule) + 0.4e-9
-    text, cpu = ngspice.run(preset_deck(head, vdd, vlock, release, stop), folder, "preset", stop=STOP)
-    share = (ngspice.measures(text, ["v_end"])["v_end"] - vlock) / (vdd / 2 - vlock) if vlock != vdd / 2 else 0.0
-    if not 0 <= share < 0.9:
-        raise measure.MeasureError(f"the preset moved vctrl by {share:.2f} of the way to vdd/2")
-    return (vlock - share * vdd / 2) / (1 - share), share, cpu
+    ends, cpu = [], 0.0
+    for name, start in (("preset", vlock), ("preset_probe", vlock + PRESET_PROBE)):
+        text, used = ngspice.run(preset_deck(head, vdd, start, release, stop), folder, name, stop=STOP)
+        ends.append(ngspice.measures(text, ["v_end"])["v_end"])
+        cpu += used
+    vstart, share = preset_solve(vlock, ends[0], ends[1], PRESET_PROBE)
+    return vstart, share, cpu
+
+
+def preset_solve(vlock, at_lock, at_probe, probe):
+    """Start that lands C1 on vlock, and the share of a start's move that the preset takes away."""
+    gain = (at_probe - at_lock) / probe
+    if not 0.1 < gain <= 1.01:
+        raise measure.MeasureError(f"the preset carries a move of the start to C1 with a gain of {gain:.3f}")
+    return vlock + (vlock - at_lock) / gain, 1 - gain
 
 
 # ------------------------------------------------------------------------------

@@ -563,6 +563,15 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    xmu=0.45, itl4=200 or tighter vntol and abstol passed the short deck at
    3 ps. The ff decks stay at 2 ps.
 
+7.24 The preset start assumed a pull towards vdd/2
+   With the tracking path in the core the ff lock point lies a few mV from
+   vdd/2, and the loop bench stopped before its first closed-loop run: the
+   one preset run that gave the share of the way to vdd/2 that C1 travels
+   came out at -0.07, because near vdd/2 the preset's own offset outweighs
+   its pull. The start is now solved from two preset runs 20 mV apart,
+   which give C1 at pump-on as an affine map of the start, with no
+   assumption about where the preset pulls.
+
 8. Model
 ========
 

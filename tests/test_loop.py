@@ -18,6 +18,23 @@ SPEC.loader.exec_module(loop)
 CASES = Path(__file__).parent / "cases"
 
 
+# preset start
+
+def test_preset_solve_lands_on_the_lock_point():
+    def carried(start):
+        return 0.35 + 0.93 * (start - 0.35) + 0.0013
+    vstart, share = loop.preset_solve(0.3685, carried(0.3685), carried(0.4185), 0.05)
+    assert carried(vstart) == pytest.approx(0.3685, abs=1e-9)
+    assert share == pytest.approx(0.07, abs=1e-9)
+
+
+def test_preset_solve_refuses_a_preset_that_inverts_or_holds():
+    with pytest.raises(measure.MeasureError):
+        loop.preset_solve(0.3, 0.31, 0.30, 0.05)
+    with pytest.raises(measure.MeasureError):
+        loop.preset_solve(0.3, 0.31, 0.31, 0.05)
+
+
 # band choice
 
 def rings(frequencies):

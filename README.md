@@ -22,7 +22,8 @@ ref_in > refbuf > ta.ref  > pfd > up/dn > cp > vctrl (lf) > vco > ring_out > out
                   ta.div  <                                  |                  |
                     ^            div_n[3:0]                  |               dutydet > cmp_out
                     +----------- mmd (4 x div23) <-----------+
-  bias > cp, lockdet  lockdet (samples up|dn) > lock_sample    snepll_ctrl (registers, sequencer)
+  bias > cp, lockdet, track   lockdet (samples up|dn) > lock_sample   snepll_ctrl (registers, sequencer)
+  vctrl > track > vtrack > vco (second starving input, held by track_hold)
 ```
 
 The leaf cells are xschem schematics in cells/, which are edited as the
@@ -31,11 +32,15 @@ spice/. The control logic is in rtl/ and its register map and start-up
 sequence in doc/registers.rst. The real-number model of the analog core is in
 model/, one module a block, and the model bench fits it at each corner.
 
-The logic also drives track_hold for the tracking path of the plan. The
-tracking leaf (cells/track.sch) is drawn and checked on its own, but the ring
-has no tracking input yet and the core does not instance the leaf, so a band
-chosen at one temperature extreme is not yet held at the other (see
-signoff/pending).
+The tracking path holds a band over temperature. The leaf track
+(cells/track.sch) compares vctrl with the window centre, integrates the
+difference slowly on its own capacitor and drives vtrack, the ring's second
+starving input. The logic's track_hold freezes it whenever lock is low, and
+the filter's preset also presets vtrack to vdd/2. Its output is slew-limited
+to about 2 nA into 80 pF, so it cannot pull vctrl against the main loop.
+band_hold, a row of the project's own, checks that a band chosen at -40 C
+or at 125 C reaches every N fref at the other end with vctrl within 60 mV of
+the window centre and vtrack inside its range.
 
 ## 2. Results
 
@@ -50,9 +55,9 @@ stands.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
-| range_low | tuning.fmin_ghz | at most 5.0 GHz | 3.895 | 3.084 | 4.681 | schematic, tuning bench |
-| range_high | tuning.fmax_ghz | at least 6.875 GHz | 9.676 | 7.504 | 11.881 | schematic, tuning bench |
-| band_overlap | tuning.overlap_pct | at least 3% | 6.68 | 4.43 | 8.74 | schematic, tuning bench |
+| range_low | tuning.fmin_ghz | at most 5.0 GHz | 3.368 | 2.783 | 4.077 | schematic, tuning bench |
+| range_high | tuning.fmax_ghz | at least 6.875 GHz | 8.802 | 6.999 | 10.783 | schematic, tuning bench |
+| band_overlap | tuning.overlap_pct | at least 3% | 10.33 | 6.63 | 11.34 | schematic, tuning bench |
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
@@ -60,14 +65,15 @@ stands.
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
 | agreement | loop.step_error_pct | at most 20% | 21.4 | 38.2 | 9.8 | model against schematic, loop bench (not met at tt and ss) |
 | power | loop.power_mw | at most 20 mW (tt) | 4.764 | | | schematic, transistor run of the loop bench |
-| lock_time | model.lock_time_us | at most 4 us | 3.478 | 3.757 | 3.222 | model, model bench (worse of the normal and the fallback path) |
-| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 5.28 | 5.14 | 7.38 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
-| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 5.72 | 5.37 | 7.37 | model, model bench (as above) |
-| peaking_ta | model.peaking_ta_db | at most 2.5 dB | 1.06 | 0.95 | 1.23 | model, model bench (largest of the same points) |
-| peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 1.01 | 0.88 | 1.25 | model, model bench (as above) |
+| lock_time | model.lock_time_us | at most 4 us | 3.449 | 3.747 | 3.213 | model, model bench (worse of the normal and the fallback path) |
+| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 10.40 | 5.49 | 10.95 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
+| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 11.34 | 5.74 | 10.96 | model, model bench (as above) |
+| peaking_ta | model.peaking_ta_db | at most 2.5 dB | 0.87 | 0.89 | 1.11 | model, model bench (largest of the same points) |
+| peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 0.81 | 0.83 | 1.14 | model, model bench (as above) |
 | logic_bench | logic.failures | 0 | 0 | | | model around the RTL, logic bench (no corner) |
-| logic_cases | logic.cases | at least 8 | 20 | | | model around the RTL, logic bench |
+| logic_cases | logic.cases | at least 8 | 21 | | | model around the RTL, logic bench |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
+| band_hold (own row) | band_hold.held_margin_pct | at least 0% | 8.58 | 4.12 | 8.96 | schematic, band_hold bench (worst N and direction of the band held from one temperature extreme to the other) |
 
 The agreement row misses at tt and ss because the pump gives only part of
 its charge in the first cycles after pump_en, which the model's pump does not
@@ -190,10 +196,14 @@ fallback path only with fallback set. Bandwidth and peaking come from
 sinusoidal phase modulation of the reference at N = 16, 20 and 22, each at its
 lock point and with the ring scaled so that the lock point lies 0.1 V either
 side of the window centre, and the worst point is judged. At the lock points
-alone the TA-mode bandwidth is 7.0 to 8.7 MHz at tt, 8.0 to 8.7 MHz at ss and
-9.8 to 10.0 MHz at ff; it falls by 35 to 40% at the service range's edges,
-where the ring's tuning slope flattens. The filter (2.2 kOhm, 100 pF, 3.5 pF)
-keeps every point inside 4 to 14 MHz and was not changed.
+alone the TA-mode bandwidth is 9.8 to 10.4 MHz at tt, 7.2 to 9.8 MHz at ss and
+10.5 to 10.9 MHz at ff; it falls by up to 40% at the service range's edges,
+where the ring's tuning slope flattens (5.5 MHz at ss, N = 22, 0.1 V below
+the centre). The ring's tuning curve is taken linear between survey points
+50 mV apart, and the service points fall on them, so the edge figures move
+by up to 2 MHz with a few mV of vctrl (signoff/pending, model_ring_knots). The
+filter (2.2 kOhm, 100 pF, 3.5 pF) keeps every point inside 4 to 14 MHz and
+was not changed.
 
 The logic bench builds the model and the RTL in Verilator on the typed
 parameters of tests/cases/snepll_fit.svh and runs twenty named cases with the
