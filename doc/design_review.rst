@@ -128,8 +128,9 @@ configuration.
        differs from the transistors by 11 to 23% of the step.
      - serious
      - The model carries the measured TA transfer curve.
-     - pending (agreement): the comparison of 7.18 gave 21.4% at tt and
-       46.7% at ss
+     - pending (agreement): loop bench in the clean-clone CI run, 15.7,
+       22.3 and 9.2% at tt, ss and ff with the tracking path; 3.4, 3.3 and
+       5.7% with the pump's start-up repair before it
    * - DR-12
      - With a strong-inversion beta multiplier Icp x R1 goes as
        1/(mobility x R) and moves by up to a factor of two at the crossings.
@@ -173,8 +174,9 @@ configuration.
      - After the TA is enabled, apply a second phase step inside its linear
        range to both and report the larger error, each as a share of its own
        step.
-     - pending (agreement): the one-run form of 7.18 stepped -20 ps once
-       the TA was on and printed the larger share
+     - loop bench: after the TA is on it steps -20 ps and prints the
+       larger share (TA parts 2.6 to 5.7% before the tracking path, 7.7 to
+       22.3% with it); the row stays pending (agreement)
    * - FL-1
      - At ss the idle pump legs and the open preset switch leak 467 nA into
        vctrl, worth 18.4 ps of static error at the TA input.

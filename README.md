@@ -47,11 +47,9 @@ the window centre and vtrack inside its range.
 The table below gives each figure with the bench that made it, from the
 schematic (the transistor netlist of the leaf cells with estimated wire loads)
 or from the real-number model fitted to the schematic at that corner. The
-tuning, ta, model and logic figures come from one clean-clone run of .ci/run
-(`signoff run signoff/snepll.toml`) on an earlier commit whose benches and
-cells are those of this one. The loop figures come from `signoff sim
-signoff/snepll.toml loop --corner X` at tt, ss and ff on the loop bench as it
-stands.
+tuning, ta, model, logic, band_hold and loop figures come from one clean-clone
+run of .ci/run (`signoff run signoff/snepll.toml`) on an earlier commit whose
+benches and cells are those of this one.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
@@ -61,10 +59,10 @@ stands.
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
-| spe_loop | loop.spe_ps | at most 20 ps | 0.37 | 1.98 | 0.53 | schematic, settling run of the loop bench (settled value of the tail fit) |
+| spe_loop | loop.spe_ps | at most 20 ps | 0.92 | 1.30 | 1.14 | schematic, settling run of the loop bench (settled value of the tail fit) |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
-| agreement | loop.step_error_pct | at most 20% | 21.4 | 38.2 | 9.8 | model against schematic, loop bench (not met at tt and ss) |
-| power | loop.power_mw | at most 20 mW (tt) | 4.764 | | | schematic, transistor run of the loop bench |
+| agreement | loop.step_error_pct | at most 20% | 15.7 | 22.3 | 9.2 | model against schematic, loop bench (not met at ss) |
+| power | loop.power_mw | at most 20 mW (tt) | 4.241 | | | schematic, transistor run of the loop bench |
 | lock_time | model.lock_time_us | at most 4 us | 3.449 | 3.747 | 3.213 | model, model bench (worse of the normal and the fallback path) |
 | bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 10.40 | 5.49 | 10.95 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
 | bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 11.34 | 5.74 | 10.96 | model, model bench (as above) |
@@ -75,9 +73,13 @@ stands.
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
 | band_hold (own row) | band_hold.held_margin_pct | at least 0% | 8.58 | 4.12 | 8.96 | schematic, band_hold bench (worst N and direction of the band held from one temperature extreme to the other) |
 
-The agreement row misses at tt and ss because the pump gives only part of
-its charge in the first cycles after pump_en, which the model's pump does not
-do (signoff/pending, pump_startup).
+With the pump's start-up repair (snepll design failures, 5.19) and before
+the tracking path, the agreement was 3.4, 3.3 and 5.7% at tt, ss and ff
+(`signoff sim` loop runs). With the tracking path in the core and ten and
+twelve compared cycles it misses at ss (signoff/pending, agreement): the
+transistors correct the bypass step faster than the model, whose ring is
+linear between survey points 50 mV apart with the ss lock point on one of
+them, and the TA step inherits that difference.
 
 The ta bench also prints the TA's output offset, y(0), which is below 1 fs at
 every corner with both inputs loaded alike (offset_ps). The next table gives
@@ -86,19 +88,19 @@ the loop bench's own figures behind locked, from the same runs.
 | Figure | tt | ss | ff | Meaning |
 |---|---|---|---|---|
 | settled | 1 | 1 | 1 | the tail fit holds (residual at most 0.5 ps, spread at most 3 ps) |
-| spe_last32_ps | -4.31 | -4.38 | -4.50 | mean of the last 32 of 64 settling cycles, tail included |
-| tail_ps, tail_spread_ps | -3.71, 1.18 | -5.41, 1.57 | -3.47, 1.26 | tail left at the last cycle, and the settled value's move with tau 0.8 or 1.25 times |
+| spe_last32_ps | -3.41 | -4.34 | -4.51 | mean of the last 32 of 64 settling cycles, tail included |
+| tail_ps, tail_spread_ps | -3.43, 1.08 | -4.79, 1.39 | -3.88, 1.41 | tail left at the last cycle, and the settled value's move with tau 0.8 or 1.25 times |
 | lock_high | 1 | 1 | 1 | the logic's lock output at the end of the settling run |
-| vctrl_sink_na | 0.16 | 0.40 | 0.31 | DC current of the ring's control input at the lock point, drawn in the settling run |
-| ring_offset_pct | -0.083 | -0.106 | 0.002 | transistor ring against the fitted ring, at most 1% |
+| vctrl_sink_na | 0.34 | 0.32 | 0.37 | DC current of the ring's control input at the lock point, drawn in the settling run |
+| ring_offset_pct | -0.431 | -0.359 | -0.475 | transistor ring against the fitted ring, at most 1% |
 | count_ok | 1 | 1 | 1 | every compared cycle holds N = 20 output cycles |
 | correction_ok | 1 | 1 | 1 | both steps start near their size, fall to 0.7 of their largest error and charge the filter with the error's sign |
-| bypass_start_ps, bypass_end_ps | 24.3, 5.8 | 30.4, 17.1 | 23.0, 1.4 | bypass step, first error and mean of its last two of twelve cycles |
-| ta_step_ps, ta_peak_ps, ta_end_ps | -19.3, -19.2, -4.0 | -20.0, -11.9, -4.3 | -20.0, -20.9, -3.3 | TA step as the jump from the line before it, its largest error and the mean of its last two of sixteen cycles |
-| charge_sign_share | 1.00 | 0.92 | 1.00 | cycles whose filter charge takes the error's sign, worse step |
-| step_error_bypass_pct, step_error_ta_pct | 21.4, 4.3 | 33.9, 38.2 | 9.8, 6.0 | model against transistors, each step apart |
-| band, kvco_ghz_per_v | 3, 4.44 | 1, 4.18 | 5, 5.03 | band chosen for 6.25 GHz and the ring's gain at the lock point |
-| icp_up_ua, icp_dn_ua | 20.70, 20.33 | 17.74, 17.23 | 25.30, 25.08 | one pump leg at the lock point |
+| bypass_start_ps, bypass_end_ps | 32.8, 4.8 | 27.5, 5.7 | 18.2, 1.5 | bypass step, first error and mean of its last two of ten cycles |
+| ta_step_ps, ta_peak_ps, ta_end_ps | -20.6, -21.1, -7.8 | -19.6, -21.3, -12.5 | -19.6, -20.7, -5.0 | TA step as the jump from the line before it, its largest error and the mean of its last two of twelve cycles |
+| charge_sign_share | 1.00 | 1.00 | 1.00 | cycles whose filter charge takes the error's sign, worse step |
+| step_error_bypass_pct, step_error_ta_pct | 7.8, 15.7 | 12.8, 22.3 | 9.2, 7.7 | model against transistors, each step apart |
+| band, kvco_ghz_per_v | 2, 5.48 | 0, 4.43 | 4, 5.62 | band chosen for 6.25 GHz and the ring's gain at the lock point |
+| icp_up_ua, icp_dn_ua | 20.60, 20.50 | 17.82, 17.51 | 25.18, 25.15 | one pump leg at the lock point |
 
 At ss the TA step lands on a loop still moving from the bypass correction,
 so its error grows from -8.9 to -11.9 ps before the loop turns it, which is
@@ -164,23 +166,22 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 271 to 299 s (259 to 289 s before) | 8 decks, 7 vctrl points each |
-| ta | 515 to 521 s (468 to 509 s before) | 2 decks over the input sweep |
-| model | 1,002 to 1,026 s (790 to 900 s on a quieter machine) | ring in 5 bands, TA, pump, lock detector and divider decks, 6 lock-time and 18 modulation runs of the model |
-| loop | 5,292 s at tt, 5,922 s at ss, 6,474 s at ff (two-run form before: 5,326, 6,158 and 6,887 s); the settling chain 1,537, 1,758, 1,983 s, the transistor chain 2,990, 3,295, 3,578 s and the model fit about 600 s | ring surveys (the wide and near points side by side), bias start-up and pump points, the settling run up to pump-on and the settling run, then the model fit, in parallel with the transistor run up to pump-on and the step run |
-| logic | 258 s, once (235 s in a later run) | 20 model cases in Verilator and the reset test in Icarus |
+| tuning | 259 to 279 s (271 to 299 s before the tracking path) | 8 decks, 7 vctrl points each |
+| ta | 468 to 481 s (515 to 521 s in an earlier run) | 2 decks over the input sweep |
+| model | 1,005 to 1,066 s (1,004 to 1,009 s in the CI run before; 943 to 1,020 s on a quieter machine) | ring in 5 bands and against vtrack, TA, pump, pump start-up, lock detector, divider and tracking decks, 6 lock-time and 18 modulation runs of the model |
+| loop | 4,784 s at tt, 5,299 s at ss, 5,679 s at ff (twelve and sixteen cycles before: 4,773, 5,798 and 6,268 s); the settling chain 1,401, 1,605, 1,845 s, the transistor chain 2,601, 2,886, 3,078 s and the model fit about 570 s | ring surveys (the wide and near points side by side), bias start-up and pump points, two preset runs, the settling run up to pump-on and the settling run, then the model fit, in parallel with the transistor run up to pump-on and the step run |
+| logic | 309 s, once (258 s before the temperature-ramp case) | 21 model cases in Verilator and the reset test in Icarus |
+| band_hold | 167 to 207 s | the ring at both temperature extremes, vctrl and vtrack stepped in one deck a band |
 | faults | 747 s of wall time for both | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
 | make test | 273 s (pytest, wall) | 387 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
 
-The tuning, ta, model, logic and fault times were taken in one clean-clone
-run of .ci/run, with all benches sharing 8 cores. That run took 87 minutes
-(tests 5, benches 68 and faults 12.5), over the 60 that CI aims at. The loop
-times above come from three `signoff sim` runs of the loop bench as it
-stands, run side by side with other work on the same 8 cores (load 10 to
-14). The loop bench runs its two chains in parallel, so its wall time is set
-by the transistor chain: 67 minutes at tt, 69 at ss and 79 at ff in these
-runs. The ff loop bench sets the length of CI, and the bench is still over
-its budget of 4,000 CPU-s a corner (signoff/pending, loop_cost).
+All times above except the earlier figures in brackets were taken in one
+clean-clone run of .ci/run, with all benches sharing 8 cores: tests 5
+minutes and the sign-off stage 63 minutes, over the 60 that CI aims at. The
+loop bench runs its two chains in parallel, so its wall time is set by the
+transistor chain, and the ff loop bench sets the length of the sign-off
+stage. The bench is still over its budget of 4,000 CPU-s a corner
+(signoff/pending, loop_cost).
 
 The model bench measures the blocks at its corner through signoff's header
 and leaf netlist: the ring over the control window in the bands around
@@ -206,14 +207,16 @@ filter (2.2 kOhm, 100 pF, 3.5 pF) keeps every point inside 4 to 14 MHz and
 was not changed.
 
 The logic bench builds the model and the RTL in Verilator on the typed
-parameters of tests/cases/snepll_fit.svh and runs twenty named cases with the
+parameters of tests/cases/snepll_fit.svh and runs 21 named cases with the
 loops closed around the model: cold starts at N = 16, 20 and 22, targets
 midway between bands and at a range edge, a band search that cannot converge,
 fallback and the TA retry, loss of lock and relock, the reference stopped for
 20 us in both modes, the divider stopped, a bypass error inside the window,
 a sampler that never reads in-window, an illegal N, a change of N while
 locked, a reset during the search, duty trim against a comparator offset
-larger than the duty error, and a 5 us hold with the target midway. Its reset
+larger than the duty error, a 5 us hold with the target midway, and a
+temperature ramp that slows the ring by 16% after lock while the tracking
+path holds vctrl within 60 mV of the centre with lock high. Its reset
 test holds reset from time zero in Icarus and reads every output at every
 reference edge.
 
