@@ -176,8 +176,9 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 | make test | 273 s (pytest, wall) | 387 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
 
 All times above except the earlier figures in brackets were taken in one
-clean-clone run of .ci/run, with all benches sharing 8 cores: tests 5
-minutes and the sign-off stage 63 minutes, over the 60 that CI aims at. The
+clean-clone run of .ci/run, with all benches sharing 8 cores. It took 77
+minutes (tests 5, the sign-off stage 63 and faults 7), over the 60 that CI
+aims at. The
 loop bench runs its two chains in parallel, so its wall time is set by the
 transistor chain, and the ff loop bench sets the length of the sign-off
 stage. The bench is still over its budget of 4,000 CPU-s a corner
