@@ -3,7 +3,6 @@
 # band_hold.py    band chosen at one temperature, held at the other
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 from string import Template
@@ -169,18 +168,11 @@ def simulate(name, steps, temp, paths, vdd, folder):
     return step_frequencies(times, out, len(steps), vdd), cpu
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
 def main():
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    vdd = float(environment("SIGNOFF_VDD"))
+    header = Path(tuning.environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(tuning.environment("SIGNOFF_NETLIST")).resolve()
+    folder = Path(tuning.environment("SIGNOFF_DIR")).resolve()
+    vdd = float(tuning.environment("SIGNOFF_VDD"))
     for path in (header, netlist, ROOT / VCO, DECK):
         if not path.exists():
             raise MeasureError(f"missing {path}")
