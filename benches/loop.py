@@ -96,6 +96,7 @@ BIAS_NODES      = r"x(?:bias|cp)\.[\w.]+|icp|iref_lock"
 PUMP_ON         = 1e-9      # s, pump enabled in the current runs
 PUMP_STOP       = 40e-9     # s, the current is averaged over the last 5 ns
 PRESET_PROBE    = 0.02      # V, second start of the preset runs
+TRACK_LOAD      = "ntrack itrack itrack 0 0 nmos_rvt l=40n nfin=32"   # the tracking leaf's input on the bias leg
 
 SPICE_LEVELS = ["spice/ta.spice", "spice/vco.spice", "spice/mmd.spice", "spice/snepll_analog.spice"]
 COSIM        = ROOT / "build" / "cosim" / "snepll_cosim.so"
@@ -337,7 +338,7 @@ ven pump_en 0 pwl(0 0 {PUMP_ON} 0 {PUMP_ON + 20e-12} {vdd})
 xbias vdd 0 icp iref_lock itrack bias
 xcp vdd 0 icp up up_b dn dn_b cp_hi pump_en out cp
 nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
-ntrack itrack itrack 0 0 nmos_rvt l=40n nfin=32
+{TRACK_LOAD}
 .options {SOLVER}
 {initial_conditions(start)}
 .tran 10p {PUMP_STOP} 0 20p uic
@@ -369,7 +370,7 @@ ven pump_en 0 0
 xbias vdd 0 icp iref_lock itrack bias
 xcp vdd 0 icp up up_b dn dn_b cp_hi pump_en out cp
 nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
-ntrack itrack itrack 0 0 nmos_rvt l=40n nfin=32
+{TRACK_LOAD}
 .options {SOLVER}
 .tran 0.2n {BIAS_STOP} uic
 .control
@@ -561,7 +562,7 @@ cload_c clk_c 0 20f"""
     # kit inverters as the divider's own output stage would be. isink is the
     # DC current that the ring draws from vctrl in the survey at this corner.
     return f"""xd vdd_core 0 ref_core div ta_en cp_hi preset_en pump_en ref_clk lock_sample vctrl itrack snepll_detector
-ntrack itrack itrack 0 0 nmos_rvt l=40n nfin=32
+{TRACK_LOAD}
 isink vctrl 0 dc {sink:.6e}
 bfrequency 0 phase i=1e-9*({f0:.6e} + {k1:.6e}*(v(vctrl)-{v0:.6f}) + {k2:.6e}*(v(vctrl)-{v0:.6f})^2)
 cphase phase 0 1n
