@@ -39,7 +39,7 @@ cosim:
 # ------------------------------------------------------------------------------
 
 test: netlist cosim
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 loop tuning ta: netlist cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
