@@ -10,10 +10,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import rtl  # noqa: E402
+
 DECK = ROOT / "benches" / "cosim_smoke.sp"
 RUN = ROOT / "build" / "cosim_smoke"
 LIBRARY = ROOT / "build" / "cosim" / "snepll_cosim.so"
-SOURCES = [ROOT / "rtl" / "snepll_ctrl.sv", ROOT / "rtl" / "snepll_cosim.sv", ROOT / "tools" / "build_cosim.sh"]
+SOURCES = rtl.sources() + [rtl.LIST, ROOT / "rtl" / "snepll_cosim.sv", ROOT / "tools" / "build_cosim.sh"]
 
 VDD = 0.7
 LOCK_SAMPLES = 32

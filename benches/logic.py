@@ -13,6 +13,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import rtl  # noqa: E402
+
 CASE_FOLDER = ROOT / "benches" / "logic"
 FIT = ROOT / "tests" / "cases" / "snepll_fit.svh"
 FREF_GHZ = 0.3125
@@ -150,7 +154,7 @@ def build(folder, variant, fit_text):
     include.mkdir(parents=True, exist_ok=True)
     (include / "snepll_fit.svh").write_text(variant_text(fit_text, variant_changes(variant, fit_text)))
     sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
-    sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(CASE_FOLDER / "logic_cases.sv")]
+    sources += [str(path) for path in rtl.sources()] + [str(CASE_FOLDER / "logic_cases.sv")]
     done = subprocess.run([tool("verilator"), "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
                            "-Wno-style", "--top-module", "logic_cases", f"-I{include}", f"-I{ROOT / 'model'}",
                            "--Mdir", str(include / "obj"), "-o", "logic_cases"] + sources,
@@ -172,8 +176,9 @@ def run_case(binary, case, arguments):
 
 def reset_test(folder):
     compiled = folder / "reset_test.vvp"
-    done = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(compiled), str(ROOT / "rtl" / "snepll_ctrl.sv"),
-                           str(CASE_FOLDER / "reset_test.sv")], capture_output=True, text=True, timeout=300)
+    sources = [str(path) for path in rtl.sources()] + [str(CASE_FOLDER / "reset_test.sv")]
+    done = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(compiled)] + sources,
+                          capture_output=True, text=True, timeout=300)
     if done.returncode != 0:
         raise LogicError(f"iverilog failed on the reset test: {done.stdout + done.stderr}")
     done = subprocess.run([tool("vvp"), "-n", str(compiled)], capture_output=True, text=True, timeout=300, cwd=folder)

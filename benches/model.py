@@ -778,7 +778,7 @@ def build(folder, include, harness):
         if not source.exists():
             raise ModelError(f"no harness {source}")
     sources = [str(ROOT / "model" / f"{block}.sv") for block in BLOCKS]
-    sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(source)]
+    sources += ["-F", str(ROOT / "rtl" / "sources.f"), str(source)]
     work = Path(folder) / f"obj_{top}"
     done = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                            "--build-jobs", "1", "--top-module", top, f"-I{include}", f"-I{ROOT / 'model'}",

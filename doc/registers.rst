@@ -281,3 +281,34 @@ fine, locked and retry) starts its own count. The thresholds are given in the ne
 
 A single out-of-window sample before lock restarts the count, and an
 in-window sample while locked restarts the out-of-window count.
+
+9. Blocks
+=========
+
+The top module snepll_ctrl holds only the instances of the blocks in the
+next table, one module a file in rtl/. rtl/sources.f lists the files in
+compile order, and every build and test reads that list.
+
++------------------------+---------------------------------------------------------------+
+| File                   | Contents                                                      |
++========================+===============================================================+
+| snepll_pkg.sv          | register addresses, reset values, sequence timing and states  |
++------------------------+---------------------------------------------------------------+
+| snepll_regs.sv         | register writes, STATUS flags and register reads              |
++------------------------+---------------------------------------------------------------+
+| snepll_sequencer.sv    | enable synchroniser, start-up sequence, band search and retry |
++------------------------+---------------------------------------------------------------+
+| snepll_edge_count.sv   | divider edges counted for the band search (divider domain)    |
++------------------------+---------------------------------------------------------------+
+| snepll_lock_monitor.sv | detector capture, in-window runs and the manual lock          |
++------------------------+---------------------------------------------------------------+
+| snepll_watchdog.sv     | Gray count, its crossing into the divider domain, the         |
+|                        | watchdog and the loss synchronised back                       |
++------------------------+---------------------------------------------------------------+
+| snepll_duty_trim.sv    | two-polarity duty trim                                        |
++------------------------+---------------------------------------------------------------+
+| snepll_launch.sv       | falling-edge launch of the core controls and their reset      |
+|                        | values                                                        |
++------------------------+---------------------------------------------------------------+
+| snepll_ctrl.sv         | top, instances only                                           |
++------------------------+---------------------------------------------------------------+

@@ -674,7 +674,7 @@ def test_step_harness_starts_where_asked(tmp_path):
     built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                                  "--build-jobs", "1", "--top-module", "model_step", f"-I{CASES}",
                                  f"-I{loop.ROOT / 'model'}", "--Mdir", str(tmp_path), "-o", "model_step"]
-                                + sources + [str(loop.ROOT / "rtl" / "snepll_ctrl.sv"), str(loop.HARNESS)],
+                                + sources + ["-F", str(loop.ROOT / "rtl" / "sources.f"), str(loop.HARNESS)],
                                 capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
     # band 3 of the typed fit reaches 6.25 GHz at 0.302456 V

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from tools import rtl
+
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["ref_source", "ta_model", "pfd_model", "pump_model", "lf_model", "ring_model", "divider_model",
           "lockdet_model", "duty_model", "track_model", "snepll_model"]
@@ -22,7 +24,7 @@ def run_testbench(folder, top):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed, so the model cannot be built")
     sources = [str(ROOT / "model" / f"{block}.sv") for block in BLOCKS]
-    sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(ROOT / "tests" / "model" / f"{top}.sv")]
+    sources += [str(path) for path in rtl.sources()] + [str(ROOT / "tests" / "model" / f"{top}.sv")]
     build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                             "--top-module", top, f"-I{ROOT / 'tests' / 'cases'}", f"-I{ROOT / 'model'}",
                             "--Mdir", str(folder / "obj"), "-o", top] + sources,

@@ -8,8 +8,10 @@ from pathlib import Path
 
 import pytest
 
+from tools import rtl
+
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "snepll_ctrl.sv"
+RTL = [str(path) for path in rtl.sources()]
 BENCH = ROOT / "tests" / "rtl" / "tb_snepll_ctrl.sv"
 
 
@@ -26,7 +28,7 @@ def run(command, cwd=None):
 
 def test_testbench_passes(tmp_path):
     compiled = tmp_path / "tb_snepll_ctrl.vvp"
-    build = run([tool("iverilog"), "-g2012", "-Wall", "-o", str(compiled), str(RTL), str(BENCH)])
+    build = run([tool("iverilog"), "-g2012", "-Wall", "-o", str(compiled)] + RTL + [str(BENCH)])
     assert build.returncode == 0, f"iverilog failed:\n{build.stdout}{build.stderr}"
 
     result = run([tool("vvp"), "-n", str(compiled)], cwd=tmp_path)
@@ -40,14 +42,14 @@ def test_testbench_passes(tmp_path):
 
 
 def test_lint_is_clean(tmp_path):
-    result = run([tool("verilator"), "--lint-only", "-Wall", str(RTL)], cwd=tmp_path)
+    result = run([tool("verilator"), "--lint-only", "-Wall"] + RTL, cwd=tmp_path)
     log = result.stdout + result.stderr
     assert result.returncode == 0, f"verilator lint failed:\n{log}"
     assert "%Warning" not in log, f"verilator lint warnings:\n{log}"
 
 
 def test_synthesises(tmp_path):
-    script = f"read_slang {RTL}; synth -top snepll_ctrl"
+    script = f"read_slang {' '.join(RTL)}; synth -top snepll_ctrl"
     result = run([tool("yosys"), "-p", script], cwd=tmp_path)
     log = result.stdout + result.stderr
     assert result.returncode == 0, f"yosys failed:\n{log[-3000:]}"

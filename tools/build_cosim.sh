@@ -23,8 +23,15 @@ rm -rf "$out"
 mkdir -p "$out"
 cd "$out"
 
+# Sources, from the list beside them
+mapfile -t sources < <(sed -e 's#//.*##' -e 's/[[:space:]]//g' -e '/^$/d' -e "s#^#$root/rtl/#" "$root/rtl/sources.f")
+if [[ ${#sources[@]} -eq 0 ]]; then
+    echo "build_cosim.sh: rtl/sources.f lists no source" >&2
+    exit 1
+fi
+
 ngspice vlnggen -- --top-module snepll_cosim --build-jobs 1 \
-    "$root/rtl/snepll_ctrl.sv" "$root/rtl/snepll_cosim.sv" > vlnggen.log 2>&1 || true
+    "${sources[@]}" "$root/rtl/snepll_cosim.sv" > vlnggen.log 2>&1 || true
 
 # ngspice scripts end with status 0 even when a step fails
 if [[ ! -f ./.so ]]; then

@@ -621,7 +621,7 @@ module tb_snepll_ctrl;
 
     int lost_rises = 0;
 
-    always @(posedge dut.ref_lost)
+    always @(posedge dut.watchdog.ref_lost)
         lost_rises++;
 
     // A synchroniser flop that goes metastable resolves late: with
@@ -636,11 +636,11 @@ module tb_snepll_ctrl;
     always @(posedge div_clk)
         if (late_resolution && $realtime - ref_rise_ns < 0.3) begin
             logic [2:0] previous;
-            previous = dut.ref_gray_meta;
+            previous = dut.watchdog.ref_gray_meta;
             #0.01;
-            force dut.ref_gray_meta = previous;
+            force dut.watchdog.ref_gray_meta = previous;
             @(posedge div_clk);
-            release dut.ref_gray_meta;
+            release dut.watchdog.ref_gray_meta;
         end
 
     // Divider at the reference rate, its phase walking through every
