@@ -146,6 +146,15 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    stop that waits for the reference domain, which the reference-stop
    cases catch.
 
+3.14 Every reset set STATUS.ref_lost
+   The watchdog's Gray synchroniser and its count reset to equal values,
+   so the second divider edge after reset saw no change for the second
+   time and tripped, and every cold start ended with STATUS bit 6 set. The
+   testbench missed it because it read STATUS 8 ns after reset. The
+   watchdog is now armed only at the first Gray change, and the testbench
+   reads STATUS again 1 us after reset with the reference running (snepll
+   design review, CM-7).
+
 4. Time amplifier
 =================
 

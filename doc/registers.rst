@@ -194,6 +194,13 @@ edge. Three is therefore the smallest count that cannot trip. The
 reference moved by half a period over two edges with the divider at the
 reference rate, as in the transistor loop run, gives at most two as well.
 
+The synchroniser and the Gray count reset to equal values, so the first
+divider edges after reset see no change although no reference edge is
+missing. The watchdog is therefore armed only at the first change of the
+synchronised count after reset, and a reset leaves STATUS.ref_lost clear.
+A reference that never starts after reset cannot trip it, but the
+sequencer runs on that reference and keeps the loop open.
+
 The pump stops at the trip, without waiting for the reference domain, which
 is at most the fifth divider edge after the last reference edge. The loss is
 then synchronised into the reference domain, and the watchdog clears it only

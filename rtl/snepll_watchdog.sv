@@ -17,6 +17,10 @@
 // ref_lost stops the pump without the reference clock and is cleared only
 // once the reference domain has seen it (lost_ack), so lock and the pump
 // cannot return before the sequencer has restarted.
+//
+// The Gray pipeline and the count reset to equal values, so the first
+// divider edges after reset see no change although no reference edge is
+// missing. The watchdog is therefore armed only at the first Gray change.
 module snepll_watchdog
     import snepll_pkg::*;
 (
@@ -60,6 +64,7 @@ module snepll_watchdog
 
     logic [2:0] ref_gray_meta, ref_gray_sync, ref_gray_last;
     logic [1:0] ack_sync, quiet_edges;
+    logic       armed;
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -68,6 +73,7 @@ module snepll_watchdog
             ref_gray_last <= '0;
             ack_sync      <= '0;
             quiet_edges   <= '0;
+            armed         <= 1'b0;
             ref_lost      <= 1'b0;
         end else begin
             ref_gray_meta <= ref_gray;
@@ -75,12 +81,13 @@ module snepll_watchdog
             ref_gray_last <= ref_gray_sync;
             ack_sync      <= {ack_sync[0], lost_ack};
             if (ref_gray_sync != ref_gray_last) begin
+                armed       <= 1'b1;
                 quiet_edges <= '0;
                 if (ack_sync[1])
                     ref_lost <= 1'b0;
-            end else if (quiet_edges == 2'(WATCHDOG_EDGES - 2)) begin
+            end else if (armed && quiet_edges == 2'(WATCHDOG_EDGES - 2)) begin
                 ref_lost <= 1'b1;
-            end else begin
+            end else if (armed) begin
                 quiet_edges <= quiet_edges + 2'd1;
             end
         end

@@ -69,6 +69,11 @@ def test_duty_trim_cancels_the_offset(cold_start):
     assert int(cold_start["status"]) & 0x20
 
 
+def test_cold_start_leaves_ref_lost_clear(cold_start):
+    # STATUS: lock, trim_done and nothing else, ref_lost (bit 6) included
+    assert int(cold_start["status"]) == 0x21
+
+
 def test_a_stopped_divider_clears_lock(divider_stop):
     # With up held on, the detector samples up OR dn high once and holds its
     # flag low, so four samples of the logic clear lock (about 13 ns).

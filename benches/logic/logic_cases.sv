@@ -19,6 +19,7 @@ module logic_cases;
     localparam int COARSE_FAIL_BIT = 3;
     localparam int FALLBACK_BIT    = 4;
     localparam int TRIM_DONE_BIT   = 5;
+    localparam int REF_LOST_BIT    = 6;
 
     // ---------------------------------------------------------------------------
     // Checks and figures
@@ -164,6 +165,7 @@ module logic_cases;
         status(value);
         check(ta_en && !cp_hi && !value[FALLBACK_BIT] && !value[BAND_FAIL_BIT] && !value[COARSE_FAIL_BIT],
               "normal path: TA on, one leg, no flag");
+        check(!value[REF_LOST_BIT], "STATUS.ref_lost clear with the reference running");
         #1000;
         mean_frequency(500, mean_ghz);
         target_ghz = ratio * 0.3125;

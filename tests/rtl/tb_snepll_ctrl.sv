@@ -266,6 +266,12 @@ module tb_snepll_ctrl;
         check(value == 8'd0, "STATUS reads 0 after reset");
         read_register(4'hF, value);
         check(value == 8'd0, "unmapped address reads 0");
+
+        // The watchdog must not take the empty synchroniser after reset for
+        // a lost reference.
+        #1000;
+        read_register(ADDR_STATUS, value);
+        check(value == 8'd0, $sformatf("STATUS reads 0 1 us after reset with the reference running (0x%02h)", value));
     endtask
 
     task automatic test_automatic_mode_holds_safe_state();
