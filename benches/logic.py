@@ -44,6 +44,7 @@ CASES = [
     ("cold_n22", "typical", "cold", {"n": 22}),
     ("midway_band", "typical", "cold", {"n": 20, "scale": "midway"}),
     ("range_edge", "typical", "cold", {"n": 16, "scale": "slow_edge"}),
+    ("slower_neighbour", "typical", "cold", {"n": 20, "scale": "above_slower"}),
     ("band_fail", "typical", "band_fail", {"scale": 0.6}),
     ("retry", "typical", "retry", {"n": 20}),
     ("retry_refused", "typical", "retry_refused", {}),
@@ -60,6 +61,19 @@ CASES = [
     ("hold_midway", "typical", "hold_midway", {"n": 20, "scale": "midway"}),
     ("temperature_ramp", "fast_tracking", "temperature_ramp", {"n": 20, "scale": "track_centre", "ramp_us": RAMP_US}),
 ]
+
+
+# Cases that end in a cold lock, with N at that lock. Each is given the bands
+# that the search can choose and checks its band and vctrl at the end.
+COLD_LOCKS = {"cold_n16": 16, "cold_n20": 20, "cold_n22": 22, "midway_band": 20, "range_edge": 16,
+              "slower_neighbour": 20, "bypass_error": 20, "illegal_n": 20, "n_change": 16, "reset_search": 20,
+              "duty_trim": 20, "hold_midway": 20, "temperature_ramp": 20}
+
+# Band search of the logic: counted cycles of each step and the reset
+# THRESHOLD of the neighbour count
+SEARCH_CYCLES    = 32
+NEIGHBOUR_CYCLES = 128
+BAND_THRESHOLD   = 9
 
 
 class LogicError(Exception):
@@ -124,12 +138,69 @@ def scale_for(word, ratio, text):
         # The slowest band just short of the target, so only the neighbour
         # count can choose it.
         return 0.9975 * target / centre[-1]
+    if word == "above_slower":
+        # The fastest band short of the target put 3.5% short, so the search
+        # stops one band faster and the neighbour count must take the slower.
+        slower = next((band for band, frequency in enumerate(centre) if frequency < target), None)
+        if slower is None or slower == 0:
+            raise LogicError(f"no band below {target:.3f} GHz with a faster one above it")
+        return 0.965 * target / centre[slower]
     if word == "track_centre":
         # N fref where the tracking path's output is zero, in the nearest band
         null = centre_frequencies(text, "TRACK_CENTRE_V")
         band = min(range(len(null)), key=lambda code: abs(math.log(null[code] / target)))
         return target / null[band]
     raise LogicError(f"unknown scale {word}")
+
+
+def track_ratio(text, volts):
+    """The ring's frequency ratio against vtrack, linear between the fit's points as the model takes it."""
+    points, ratios = numbers(text, "TRACK_V"), numbers(text, "TRACK_RATIO")
+    if len(points) != len(ratios) or len(points) < 2:
+        raise LogicError(f"TRACK_V and TRACK_RATIO hold {len(points)} and {len(ratios)} values")
+    index = 1
+    while index < len(points) - 1 and volts > points[index]:
+        index += 1
+    low, high = points[index - 1], points[index]
+    return ratios[index - 1] + (ratios[index] - ratios[index - 1]) * (volts - low) / (high - low)
+
+
+def gate_counts(cycles, rate):
+    """Divider edges that a gate of cycles reference cycles can hold at rate divider edges a reference cycle."""
+    exact = cycles * rate
+    low = math.floor(exact)
+    return {low} if exact == low else {low, low + 1}
+
+
+def predicted_bands(text, ratio, scale):
+    """Every band that the logic's search and neighbour count can choose for N fref, with the ring scaled.
+
+    The ring runs at the preset vctrl and vtrack while it is counted, and a
+    gate holds either of the two whole counts around its exact one, so a
+    target near the middle of two bands can give both.
+    """
+    target = ratio * FREF_GHZ
+    track = track_ratio(text, numbers(text, "TRACK_PRESET_V")[0])
+    rates = [scale * frequency * track / target for frequency in centre_frequencies(text)]
+
+    def search(band, bit):
+        for count in gate_counts(SEARCH_CYCLES, rates[band]):
+            kept = band if count >= SEARCH_CYCLES else band & ~bit
+            if bit == 1:
+                yield kept
+            else:
+                yield from search(kept | bit >> 1, bit >> 1)
+
+    chosen = set()
+    for result in set(search(4, 4)):
+        base = min(result, 6)
+        for first in gate_counts(NEIGHBOUR_CYCLES, rates[base]):
+            for second in gate_counts(NEIGHBOUR_CYCLES, rates[base + 1]):
+                error_base, error_slower = abs(first - NEIGHBOUR_CYCLES), abs(second - NEIGHBOUR_CYCLES)
+                if min(error_base, error_slower) > BAND_THRESHOLD:
+                    raise LogicError(f"N = {ratio} at scale {scale} ends in band_fail, not a lock")
+                chosen.add(base + 1 if error_slower < error_base else base)
+    return sorted(chosen)
 
 
 def variant_changes(variant, text):
@@ -267,11 +338,18 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         binaries = dict(zip(variants, pool.map(lambda variant: build(folder, variant, fit_text), variants)))
 
+    missing = set(COLD_LOCKS) - {name for name, _, _, _ in CASES}
+    if missing:
+        raise LogicError(f"no case named {', '.join(sorted(missing))}")
     calls = []
     for name, variant, case, arguments in CASES:
         arguments = dict(arguments)
         if isinstance(arguments.get("scale"), str):
             arguments["scale"] = f"{scale_for(arguments['scale'], arguments['n'], fit_text):.6f}"
+        if name in COLD_LOCKS:
+            text = variant_text(fit_text, variant_changes(variant, fit_text))
+            bands = predicted_bands(text, COLD_LOCKS[name], float(arguments.get("scale", 1.0)))
+            arguments["band_low"], arguments["band_high"] = bands[0], bands[-1]
         calls.append((name, binaries[variant], case, arguments))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         texts = list(pool.map(lambda call: run_case(*call[1:]), calls))

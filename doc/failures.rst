@@ -155,6 +155,25 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    reads STATUS again 1 us after reset with the reference running (snepll
    design review, CM-7).
 
+3.15 A cold-lock case passed with the band choice broken
+   With the neighbour step changed to always keep the search's result,
+   every cold-lock case of the logic bench still passed, because none
+   checked the band or vctrl. Each case that ends in a cold lock now
+   checks its band against the bands that the search can choose on the
+   typed fit and vctrl within 0.1 V of the window centre (snepll design
+   review, CM-8). The count of a gate holds either whole number around its
+   exact value, so a target midway between two bands may take either, and
+   those cases accept both. On that change range_edge locks in band 6 with
+   vctrl 136 mV below the centre and slower_neighbour in band 3 with vctrl
+   95 mV below, and both fail. The other cold locks pass, because the
+   search's result is their nearer band.
+
+3.16 Package constants in a port expression under Icarus
+   After the split, the top passed a comparison of the sequencer's state
+   with enum constants from the package as a port expression. Icarus 13
+   took the constants for implicit wires. The sequencer drives the
+   comparisons as outputs of its own.
+
 4. Time amplifier
 =================
 

@@ -153,6 +153,97 @@ def test_fast_tracking_divides_the_fit_integrator():
 
 
 # ------------------------------------------------------------------------------
+# Predicted band
+# ------------------------------------------------------------------------------
+
+def geometric_fit(track_at_preset=1.0):
+    """Bands 10% apart from 8 GHz at the preset vctrl, and vtrack's ratio at its preset."""
+    rows = ", ".join(f"'{{{8.0 * 0.9 ** band * 0.9:.6f}, {8.0 * 0.9 ** band:.6f}, {8.0 * 0.9 ** band * 1.1:.6f}}}"
+                     for band in range(8))
+    return ("localparam real LF_PRESET_V = 0.35;\n"
+            "localparam real RING_VCTRL_V [3] = '{0.2, 0.35, 0.5};\n"
+            f"localparam real RING_FREQ_GHZ [8][3] = '{{{rows}}};\n"
+            "localparam real TRACK_PRESET_V = 0.35;\n"
+            "localparam real TRACK_V [3] = '{0.1, 0.35, 0.6};\n"
+            f"localparam real TRACK_RATIO [3] = '{{0.8, {track_at_preset}, 1.3}};\n")
+
+
+def test_gate_counts_hold_both_whole_counts():
+    assert logic.gate_counts(128, 1.0) == {128}
+    assert logic.gate_counts(32, 0.99) == {31, 32}
+    assert logic.gate_counts(128, 1.05) == {134, 135}
+
+
+def test_predicted_band_keeps_the_faster_when_it_is_nearer():
+    # 5.0 GHz: band 4 (5.249 GHz) 6 or 7 counts over, band 5 (4.724 GHz) 7 or 8 under
+    assert logic.predicted_bands(geometric_fit(), 16, 1.0) == [4]
+
+
+def test_predicted_band_takes_the_slower_when_it_is_nearer():
+    # 6.25 GHz: the search stops at band 2 (6.48 GHz, 4 or 5 counts over);
+    # with the ring 3.5% short of 6.25 GHz in band 3 the slower is nearer.
+    assert logic.predicted_bands(geometric_fit(), 20, 1.0) == [2]
+    scale = 0.965 * 6.25 / (8.0 * 0.9 ** 3)
+    assert logic.predicted_bands(geometric_fit(), 20, scale) == [3]
+
+
+def test_predicted_band_at_the_slow_edge():
+    # The slowest band 0.25% short: the search may end on band 6 or 7, and
+    # the neighbour count of 6 and 7 keeps 7.
+    scale = 0.9975 * 5.0 / (8.0 * 0.9 ** 7)
+    assert logic.predicted_bands(geometric_fit(), 16, scale) == [7]
+
+
+def test_predicted_bands_midway_hold_both():
+    # Geometric middle of bands 2 and 3: errors of 6 or 7 counts either side
+    scale = 6.25 / (8.0 * 0.9 ** 2.5)
+    assert logic.predicted_bands(geometric_fit(), 20, scale) == [2, 3]
+
+
+def test_predicted_band_follows_vtrack_at_its_preset():
+    # The ring 10% slower at the preset vtrack moves 6.25 GHz from band 2 to band 1.
+    assert logic.predicted_bands(geometric_fit(0.9), 20, 1.0) == [1]
+
+
+def test_typed_fit_predictions():
+    text = FIT.read_text()
+    assert logic.predicted_bands(text, 16, 1.0) == [5]
+    assert logic.predicted_bands(text, 20, 1.0) == [3]
+    assert logic.predicted_bands(text, 22, 1.0) == [2]
+    assert logic.predicted_bands(text, 16, logic.scale_for("slow_edge", 16, text)) == [7]
+    assert logic.predicted_bands(text, 20, logic.scale_for("above_slower", 20, text)) == [4]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("TRACK_PRESET_V", "OTHER_V"),
+    lambda text: text.replace("RING_FREQ_GHZ [8][3] = '{'{", "RING_FREQ_GHZ [8][3] = '{'{1.0, "),
+    lambda text: text.replace("TRACK_RATIO [3] = '{0.8, ", "TRACK_RATIO [3] = '{"),
+])
+def test_garbled_fit_stops_the_prediction(change):
+    with pytest.raises(logic.LogicError):
+        logic.predicted_bands(change(geometric_fit()), 20, 1.0)
+
+
+def test_every_cold_lock_is_a_case_with_its_ratio():
+    cases = {name: arguments for name, _, _, arguments in logic.CASES}
+    for name, ratio in logic.COLD_LOCKS.items():
+        assert name in cases
+        assert cases[name].get("n", ratio) == ratio
+
+
+def test_unreachable_target_is_no_prediction():
+    with pytest.raises(logic.LogicError):
+        logic.predicted_bands(geometric_fit(), 22, 0.6)
+
+
+def test_above_slower_scale_from_a_known_table():
+    # 6.25 GHz: band 3 (5.832 GHz) is the fastest band short of it.
+    assert logic.scale_for("above_slower", 20, geometric_fit()) == pytest.approx(0.965 * 6.25 / 5.832)
+    with pytest.raises(logic.LogicError):
+        logic.scale_for("above_slower", 40, geometric_fit())
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 

@@ -146,6 +146,30 @@ module logic_cases;
         done = value[TRIM_DONE_BIT];
     endtask
 
+    // Band and vctrl at the end of a case that ends in a cold lock. The bench
+    // gives the bands that the search can choose on the fit, two where the
+    // target lies near the middle of a pair.
+    task automatic check_lock_point();
+        int low, high;
+        real mean_v, offset_v;
+
+        if (!$value$plusargs("band_low=%d", low) || !$value$plusargs("band_high=%d", high))
+            $fatal(1, "+band_low= or +band_high= is missing");
+        mean_v = 0.0;
+        repeat (200) begin
+            #1.0;
+            mean_v += vctrl;
+        end
+        mean_v /= 200;
+        offset_v = mean_v - core.LF_PRESET_V;
+        figure("band", band);
+        figure("vctrl_offset_mv", 1e3 * offset_v);
+        check(band >= low && band <= high,
+              (low == high) ? $sformatf("band %0d as the fit predicts", low)
+                            : $sformatf("band %0d or %0d as the fit predicts", low, high));
+        check(offset_v < 0.1 && offset_v > -0.1, "vctrl within 0.1 V of the window centre");
+    endtask
+
     // ---------------------------------------------------------------------------
     // Cases
     // ---------------------------------------------------------------------------
@@ -169,10 +193,10 @@ module logic_cases;
         #1000;
         mean_frequency(500, mean_ghz);
         target_ghz = ratio * 0.3125;
-        figure("band", band);
         figure("frequency_error_pct", 100.0 * (mean_ghz / target_ghz - 1.0));
         check(mean_ghz > 0.999 * target_ghz && mean_ghz < 1.001 * target_ghz, "ring at N fref within 0.1%");
         check(lock, "lock held 1 us later");
+        check_lock_point();
     endtask
 
     // The nearer band's count misses the target by more than the threshold.
@@ -415,6 +439,7 @@ module logic_cases;
         check((error_ps > 20.0 && error_ps < 60.0) || (error_ps < -20.0 && error_ps > -60.0),
               "bypass static error between 20 ps and the window");
         check(lock, "lock held");
+        check_lock_point();
     endtask
 
     // A sampler that never reads in window: coarse lock times out.
@@ -453,6 +478,7 @@ module logic_cases;
         end
         #500;
         check(lock, "lock held after the refused writes");
+        check_lock_point();
     endtask
 
     // N changed from 20 to 16 while locked: lock clears, the sequence
@@ -483,6 +509,7 @@ module logic_cases;
         #1000;
         mean_frequency(500, mean_ghz);
         check(mean_ghz > 0.999 * 5.0 && mean_ghz < 1.001 * 5.0, "ring at 5 GHz within 0.1%");
+        check_lock_point();
     endtask
 
     // Reset in the middle of the band search, then the sequence again.
@@ -503,6 +530,8 @@ module logic_cases;
         wait_lock(1'b1, 6000.0, reached);
         figure("lock_us", ($realtime - enabled_ns) / 1e3);
         check(reached && ta_en, "the sequence runs again to lock");
+        #1000;
+        check_lock_point();
     endtask
 
     // Comparator offset above the duty error: the two-polarity search still
@@ -520,6 +549,7 @@ module logic_cases;
         check(core.duty_difference <= core.DUTY_STEP_PCT && core.duty_difference >= -core.DUTY_STEP_PCT,
               "duty difference within one step after the trim");
         check(!cmp_swap && !cmp_clk, "comparator idle");
+        check_lock_point();
     endtask
 
     // Target midway between two bands, 5 us past lock: lock high and the
@@ -535,6 +565,7 @@ module logic_cases;
         figure("worst_error_ps", worst_ps);
         check(!dropped, "lock high for 5 us");
         check(worst_ps < 20.0, "input error within 20 ps");
+        check_lock_point();
     endtask
 
     // Ring slowed 16% by a temperature ramp after lock. The tracking path
@@ -594,6 +625,7 @@ module logic_cases;
         check(vtrack > start_vtrack + 0.02 && vtrack < core.TRACK_HIGH_V, "vtrack raised by 20 mV or more and inside its range");
         mean_frequency(500, mean_ghz);
         check(mean_ghz > 0.999 * target_ghz && mean_ghz < 1.001 * target_ghz, "ring at N fref within 0.1%");
+        check_lock_point();
     endtask
 
     // ---------------------------------------------------------------------------
