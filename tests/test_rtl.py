@@ -55,3 +55,33 @@ def test_synthesises(tmp_path):
     assert result.returncode == 0, f"yosys failed:\n{log[-3000:]}"
     assert not re.search(r"^ERROR", log, re.M), f"yosys reported an error:\n{log[-3000:]}"
     assert "Found and reported 0 problems" in log, f"yosys check found problems:\n{log[-3000:]}"
+
+
+# ------------------------------------------------------------------------------
+# Source list
+# ------------------------------------------------------------------------------
+
+def test_source_list_names_the_package_first_and_the_top_last():
+    names = [path.name for path in rtl.sources()]
+    assert names[0] == "snepll_pkg.sv" and names[-1] == "snepll_ctrl.sv"
+    assert len(names) == len(set(names))
+    assert "snepll_watchdog.sv" in names
+
+
+def test_source_list_skips_comments_and_blank_lines(tmp_path):
+    (tmp_path / "a.sv").write_text("")
+    (tmp_path / "b.sv").write_text("")
+    listing = tmp_path / "sources.f"
+    listing.write_text("// banner\n\na.sv\n  b.sv  // second\n")
+    assert rtl.sources(listing) == [tmp_path / "a.sv", tmp_path / "b.sv"]
+
+
+@pytest.mark.parametrize("text", ["// nothing listed\n", "a.sv\nmissing.sv\n"])
+def test_empty_or_broken_source_list_fails(tmp_path, text):
+    (tmp_path / "a.sv").write_text("")
+    listing = tmp_path / "sources.f"
+    listing.write_text(text)
+    with pytest.raises(rtl.SourceListError):
+        rtl.sources(listing)
+    with pytest.raises(OSError):
+        rtl.sources(tmp_path / "no_such.f")
