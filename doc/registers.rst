@@ -194,6 +194,13 @@ edge. Three is therefore the smallest count that cannot trip. The
 reference moved by half a period over two edges with the divider at the
 reference rate, as in the transistor loop run, gives at most two as well.
 
+The synchroniser and the Gray count reset to equal values, so the first
+divider edges after reset see no change although no reference edge is
+missing. The watchdog is therefore armed only at the first change of the
+synchronised count after reset, and a reset leaves STATUS.ref_lost clear.
+A reference that never starts after reset cannot trip it, but the
+sequencer runs on that reference and keeps the loop open.
+
 The pump stops at the trip, without waiting for the reference domain, which
 is at most the fifth divider edge after the last reference edge. The loss is
 then synchronised into the reference domain, and the watchdog clears it only
@@ -281,3 +288,34 @@ fine, locked and retry) starts its own count. The thresholds are given in the ne
 
 A single out-of-window sample before lock restarts the count, and an
 in-window sample while locked restarts the out-of-window count.
+
+9. Blocks
+=========
+
+The top module snepll_ctrl holds only the instances of the blocks in the
+next table, one module a file in rtl/. rtl/sources.f lists the files in
+compile order, and every build and test reads that list.
+
++------------------------+---------------------------------------------------------------+
+| File                   | Contents                                                      |
++========================+===============================================================+
+| snepll_pkg.sv          | register addresses, reset values, sequence timing and states  |
++------------------------+---------------------------------------------------------------+
+| snepll_regs.sv         | register writes, STATUS flags and register reads              |
++------------------------+---------------------------------------------------------------+
+| snepll_sequencer.sv    | enable synchroniser, start-up sequence, band search and retry |
++------------------------+---------------------------------------------------------------+
+| snepll_edge_count.sv   | divider edges counted for the band search (divider domain)    |
++------------------------+---------------------------------------------------------------+
+| snepll_lock_monitor.sv | detector capture, in-window runs and the manual lock          |
++------------------------+---------------------------------------------------------------+
+| snepll_watchdog.sv     | Gray count, its crossing into the divider domain, the         |
+|                        | watchdog and the loss synchronised back                       |
++------------------------+---------------------------------------------------------------+
+| snepll_duty_trim.sv    | two-polarity duty trim                                        |
++------------------------+---------------------------------------------------------------+
+| snepll_launch.sv       | falling-edge launch of the core controls and their reset      |
+|                        | values                                                        |
++------------------------+---------------------------------------------------------------+
+| snepll_ctrl.sv         | top, instances only                                           |
++------------------------+---------------------------------------------------------------+

@@ -266,6 +266,12 @@ module tb_snepll_ctrl;
         check(value == 8'd0, "STATUS reads 0 after reset");
         read_register(4'hF, value);
         check(value == 8'd0, "unmapped address reads 0");
+
+        // The watchdog must not take the empty synchroniser after reset for
+        // a lost reference.
+        #1000;
+        read_register(ADDR_STATUS, value);
+        check(value == 8'd0, $sformatf("STATUS reads 0 1 us after reset with the reference running (0x%02h)", value));
     endtask
 
     task automatic test_automatic_mode_holds_safe_state();
@@ -621,7 +627,7 @@ module tb_snepll_ctrl;
 
     int lost_rises = 0;
 
-    always @(posedge dut.ref_lost)
+    always @(posedge dut.watchdog.ref_lost)
         lost_rises++;
 
     // A synchroniser flop that goes metastable resolves late: with
@@ -636,11 +642,11 @@ module tb_snepll_ctrl;
     always @(posedge div_clk)
         if (late_resolution && $realtime - ref_rise_ns < 0.3) begin
             logic [2:0] previous;
-            previous = dut.ref_gray_meta;
+            previous = dut.watchdog.ref_gray_meta;
             #0.01;
-            force dut.ref_gray_meta = previous;
+            force dut.watchdog.ref_gray_meta = previous;
             @(posedge div_clk);
-            release dut.ref_gray_meta;
+            release dut.watchdog.ref_gray_meta;
         end
 
     // Divider at the reference rate, its phase walking through every
