@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# track_check.py    tracking path output current, running and held
+# track_check.py    tracking path currents and rest points under mismatch
 # ------------------------------------------------------------------------------
 
 import os
+import random
 import re
 import sys
 from pathlib import Path
@@ -16,6 +17,7 @@ from tuning import MeasureError, environment, read_columns  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "track_check.sp"
 PRESET_DECK = Path(__file__).resolve().parent / "track_preset.sp"
+SEED_DECK = Path(__file__).resolve().parent / "track_seeds.sp"
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -29,6 +31,17 @@ PRESET_START = 20e-9      # s, preset edge
 PRESET_STOP  = 3e-6       # s
 PRESET_STEP  = 1e-9       # s
 SETTLED      = 0.002      # V from vref
+
+# mismatch
+SEEDS        = tuple(range(1, 21))
+SIGMA        = 0.010      # V, delvtrand of every device
+COLD, HOT    = -40.0, 125.0
+SEED_STEP    = 0.010      # V, vctrl step of the seeded sweeps
+REACH_OFFSET = 0.060      # V, vctrl from the centre while vtrack is driven to its reach
+REACH_STEP   = 0.010      # V, vtrack step of the reach sweeps
+BIAS_LEG     = 64e-9      # A, the bias block's leg for the leaf
+LEVELS       = ("low", "preset", "high")
+NODESET      = {"vref": "centre", "tail": 0.15, "d1": "high", "d2": "high", "nm": 0.2}
 
 
 # ------------------------------------------------------------------------------
@@ -108,6 +121,112 @@ def integrator_farads(netlist_text, cscale):
 
 
 # ------------------------------------------------------------------------------
+# Mismatch seeds
+# ------------------------------------------------------------------------------
+
+def offsets(devices, seed):
+    """A delvtrand for each device, drawn from the seed and the device's name.
+
+    Each device has its own generator, so a seed gives a device the same
+    offset at every corner and temperature, whatever the order of the lines.
+    """
+    return {name: random.Random(f"seed{seed}/{name}").gauss(0.0, SIGMA) for name in devices}
+
+
+def seeded_cell(netlist_text, seed):
+    """The track subcircuit renamed track_seedN, with a delvtrand on every transistor."""
+    body = re.search(r"(?ims)^\.subckt\s+track\s.*?^\.ends[^\n]*", netlist_text)
+    if not body:
+        raise MeasureError("the netlist holds no track subcircuit")
+    lines = body[0].splitlines()
+    if any("delvtrand" in line.lower() for line in lines):
+        raise MeasureError("the track subcircuit already sets delvtrand")
+    devices = [line.split()[0] for line in lines if line[:1] in "Nn"]
+    if not devices:
+        raise MeasureError("the track subcircuit holds no transistor")
+    if len(set(devices)) != len(devices):
+        raise MeasureError("two transistors of the track subcircuit share a name")
+    drawn = offsets(devices, seed)
+    out = []
+    for line in lines:
+        if line[:1] in "Nn":
+            line = f"{line} delvtrand={drawn[line.split()[0]]:.6f}"
+        elif line.lower().startswith(".subckt"):
+            line = re.sub(r"(?i)^(\.subckt\s+)track\b", rf"\g<1>track_seed{seed}", line)
+        elif line.lower().startswith(".ends"):
+            line = ".ends"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def reach_up(block):
+    """Highest vtrack that the leaf still drives up to: its current falls through zero there.
+
+    The sweep's end counts as reached when the current is still positive, and
+    its start when the leaf sinks from the outset.
+    """
+    if block[0][1] <= 0:
+        return block[0][0]
+    for (x0, y0), (x1, y1) in zip(block, block[1:]):
+        if y1 <= 0:
+            return x0 + (x1 - x0) * y0 / (y0 - y1)
+    return block[-1][0]
+
+
+def reach_down(block):
+    """Lowest vtrack that the leaf still drives down to, as reach_up from the top."""
+    mirrored = [(-x, -y) for x, y in reversed(block)]
+    return -reach_up(mirrored)
+
+
+def rest_point(block, centre):
+    """vctrl less the centre where the output current rises through zero, in mV.
+
+    A leaf whose current keeps one sign over the whole sweep rests beyond it,
+    and the sweep's end on that side is returned as the bound that it is.
+    """
+    try:
+        return (zero_crossing(block) - centre) * 1e3
+    except MeasureError:
+        if all(y > 0 for _, y in block):
+            return (block[0][0] - centre) * 1e3
+        if all(y < 0 for _, y in block):
+            return (block[-1][0] - centre) * 1e3
+        raise MeasureError("the output current changes sign but never rises through zero") from None
+
+
+def seed_figures(sweeps, centre):
+    """Figures of each seed from its sweeps: rest points (mV) at each vtrack level,
+    reach (V) and largest running current (nA)."""
+    kinds = ("rest", "up", "down")
+    if any(len(sweeps[kind]) != len(SEEDS) for kind in kinds):
+        raise MeasureError(f"sweeps for {[len(sweeps[kind]) for kind in kinds]} seeds, not {len(SEEDS)}")
+    found = {}
+    for seed, levels, rising, falling in zip(SEEDS, *(sweeps[kind] for kind in kinds)):
+        found[seed] = {"rest_mv": [rest_point(block, centre) for block in levels], "reach_high_v": reach_up(rising[0]),
+                       "reach_low_v": reach_down(falling[0]),
+                       "largest_na": largest(levels) * 1e9}
+    return found
+
+
+def seed_summary(found):
+    """Worst seed of each figure, and which seed it was."""
+    if not found:
+        raise MeasureError("no seeds")
+    summary = {}
+    for k, level in enumerate(LEVELS):
+        seed = max(found, key=lambda s: abs(found[s]["rest_mv"][k]))
+        summary[f"rest_{level}_mv"] = (found[seed]["rest_mv"][k], seed)
+    bound = SWING * 1e3 - 1e-6
+    beyond = [s for s in found if any(abs(value) >= bound for value in found[s]["rest_mv"])]
+    summary["beyond_count"] = (len(beyond), beyond[0] if beyond else None)
+    for name, pick in (("reach_high_v", min), ("reach_low_v", max), ("largest_na", max)):
+        seed = pick(found, key=lambda s: found[s][name])
+        summary[name] = (found[seed][name], seed)
+    return summary
+
+
+# ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
@@ -172,7 +291,56 @@ def measure(header, netlist, vdd, cscale, folder, title="corner"):
     return figures, cpu
 
 
+def seed_loop(header, netlist, vdd, folder, temp, title="corner"):
+    """Every seed's figures at one temperature, and the runs' CPU seconds.
+
+    Each seed has its own deck, because twenty copies of the leaf in one deck
+    did not find their operating point.
+    """
+    for path in (header, netlist, SEED_DECK):
+        if not path.exists():
+            raise MeasureError(f"missing {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    centre = 0.5 * vdd
+    tag = {COLD: "cold", HOT: "hot"}.get(temp, f"t{temp:g}")
+    text = netlist.read_text()
+    sweeps = {name: [] for name in ("rest", "up", "down")}
+    cpu = 0.0
+    for seed in SEEDS:
+        name = f"track_seed{seed}_{tag}"
+        cells = folder / f"{name}.spice"
+        cells.write_text(seeded_cell(text, seed))
+        files = {kind: folder / f"{name}_{kind}.data" for kind in sweeps}
+        for path in files.values():
+            if path.exists():
+                path.unlink()
+        values = {"centre": centre, "high": centre + SWING}
+        nodeset = [f"v(xtrack.{net})={values.get(value, value):.4f}" for net, value in NODESET.items()
+                   if re.search(rf"\s{net}\s", text)]
+        fields = {
+            "title": f"{title}, seed{seed}, {temp:g} C", "header": header, "cells": cells, "temp": f"{temp:g}",
+            "vdd": f"{vdd:.4f}", "centre": f"{centre:.4f}", "cell": f"track_seed{seed}",
+            "bias": f"{BIAS_LEG:.4g}", "nodeset": " ".join(nodeset),
+            "low": f"{centre - SWING:.4f}", "high": f"{centre + SWING:.4f}", "step": f"{SEED_STEP}",
+            "track_low": f"{TRACK_EDGE:.4f}", "track_high": f"{vdd - TRACK_EDGE:.4f}",
+            "track_step": f"{centre - TRACK_EDGE:.4f}", "reach_step": f"{REACH_STEP}",
+            "reach_up": f"{centre + REACH_OFFSET:.4f}", "reach_down": f"{centre - REACH_OFFSET:.4f}",
+            **files,
+        }
+        try:
+            _, used = ngspice.run(Template(SEED_DECK.read_text()).substitute(fields), folder, name)
+        except ngspice.SimulationError as error:
+            raise MeasureError(str(error)) from None
+        cpu += used
+        sweeps["rest"].append(read_sweeps(files["rest"], len(LEVELS)))
+        for kind in ("up", "down"):
+            sweeps[kind].append(read_sweeps(files[kind], 1))
+    return seed_figures(sweeps, centre), cpu
+
+
 DIGITS = {"held_leak_na": 5, "slew_v_per_s": 3, "preset_ns": 1, "integrator_pf": 3}
+SEED_DIGITS = {"mv": 2, "v": 4, "na": 4, "count": 0}
+PRINTED = {"largest": "iout", "beyond": "rest_beyond"}
 
 
 def main():
@@ -181,9 +349,28 @@ def main():
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     vdd = float(environment("SIGNOFF_VDD"))
     cscale = float(environment("SIGNOFF_CSCALE"))
-    figures, cpu = measure(header, netlist, vdd, cscale, folder, os.environ.get("SIGNOFF_CORNER", "corner"))
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    figures, cpu = measure(header, netlist, vdd, cscale, folder, corner)
     for name, value in figures.items():
         print(f"{name} = {value:.{DIGITS.get(name, 4)}f}")
+
+    # seeds at both temperature extremes
+    rests, currents = [], []
+    for tag, temp in (("cold", COLD), ("hot", HOT)):
+        found, used = seed_loop(header, netlist, vdd, folder, temp, corner)
+        cpu += used
+        summary = seed_summary(found)
+        for name, (value, seed) in summary.items():
+            stem, unit = name.rsplit("_", 1)
+            printed = f"{PRINTED.get(stem, stem)}_{tag}_{unit}"
+            print(f"{printed} = {value:.{SEED_DIGITS[unit]}f}")
+            if seed is not None:
+                sys.stderr.write(f"track_check: {printed} from seed{seed}\n")
+        rests += [abs(summary[f"rest_{level}_mv"][0]) for level in LEVELS]
+        currents.append(summary["largest_na"][0])
+    print(f"rest_worst_mv = {max(rests):.2f}")
+    print(f"iout_worst_na = {max(currents):.3f}")
+    print(f"slew_worst_v_per_s = {max(currents) * 1e-9 / (figures['integrator_pf'] * 1e-12):.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

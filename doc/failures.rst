@@ -675,3 +675,32 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    The DC sweep found a singular matrix at the bias and tail nodes, whose
    currents are a few nA. The check sets .nodeset on the inner nodes and
    raises the iteration limits.
+
+10.5 Seeded copies of the leaf in one deck did not converge
+   Twenty seeded copies of the leaf in one DC deck never found their first
+   operating point at -40 C and spent over ten minutes in gmin and source
+   stepping. track_check runs one deck a seed, each about 1.2 CPU-s at tt.
+
+10.6 A global node shunt polluted the leaf's current
+   ngspice's rshunt let every seeded deck converge at 10 GOhm, but it also
+   loads each device's internal nodes, about 3 nS on the output node of a
+   leaf with 8-instance mirrors, so it added up to 1.7 nA at vtrack 0.6 V.
+   It is not used.
+
+10.7 Mirror diodes of the leaf in triode at 125 C
+   A trial leaf with every matching device as eight instances and a 16 nA
+   tail rested +19 to +49 mV from the centre at 125 C with no mismatch. At
+   ff and 125 C an rvt PMOS fin carries 0.59 nA at Vgs = 0, so the 1-fin
+   load diodes sat 18 mV below vdd with Vds = Vgs, far from saturation, and
+   the sink path's extra diode set the offset. The diodes need a current
+   density well above the off current (higher-threshold sram devices or
+   stacks), which the trials below could not yet simulate.
+
+10.8 Stacked preset switch and stacked mirrors stopped the DC sweeps
+   Two preset transmission gates in series with separate middle nodes gave
+   no operating point at ff and -40 C. A shared middle node with a nodeset
+   at the centre converges at the operating point, but trial leaves with
+   stacked tails or stacked sram mirrors still stopped their DC sweeps with
+   "trouble with node ibias" at ff and -40 C, with gmin, abstol, iteration
+   limits, KLU and a resistor on ibias tried. The resize of the leaf is open
+   until these sweeps run.

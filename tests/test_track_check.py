@@ -91,3 +91,104 @@ def test_check_without_environment_prints_no_figure():
                           env=env, capture_output=True, text=True)
     assert done.returncode != 0
     assert "gm_ns" not in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Mismatch seeds
+# ------------------------------------------------------------------------------
+
+CELL = """* leaf
+.subckt track vdd vss vctrl vtrack track_hold preset_en ibias
+N7[1] d1 vctrl tail vss nmos_rvt l=40n nfin=2
+N7[0] d1 vctrl tail vss nmos_rvt l=40n nfin=2
+N8 d2 vref tail vss nmos_rvt l=40n nfin=2
+C1 vtrack vss {80p*cscale} m=1
+.ends track
+"""
+
+
+def test_every_transistor_gets_its_own_offset():
+    text = track_check.seeded_cell(CELL, 3)
+    lines = [line for line in text.splitlines() if line.startswith("N")]
+    assert len(lines) == 3
+    values = [float(line.split("delvtrand=")[1]) for line in lines]
+    assert len(set(values)) == 3
+    assert text.startswith(".subckt track_seed3 vdd")
+    assert text.rstrip().endswith(".ends")
+    assert "C1 vtrack vss {80p*cscale} m=1" in text
+
+
+def test_offsets_follow_the_seed_and_name_not_the_order():
+    first = track_check.offsets(["N7[0]", "N8"], 5)
+    second = track_check.offsets(["N8", "N7[0]"], 5)
+    assert first == second
+    assert track_check.offsets(["N8"], 6)["N8"] != first["N8"]
+
+
+def test_offsets_have_the_set_sigma():
+    names = [f"N{k}" for k in range(4000)]
+    values = list(track_check.offsets(names, 1).values())
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / len(values))
+    assert abs(mean) < 0.001
+    assert sigma == pytest.approx(track_check.SIGMA, rel=0.05)
+
+
+def test_seeded_cell_rejects_a_missing_or_seeded_cell():
+    with pytest.raises(MeasureError, match="no track"):
+        track_check.seeded_cell("* nothing\n", 1)
+    with pytest.raises(MeasureError, match="already"):
+        track_check.seeded_cell(CELL.replace("nfin=2\nN8", "nfin=2 delvtrand=0.01\nN8"), 1)
+    with pytest.raises(MeasureError, match="no transistor"):
+        track_check.seeded_cell(".subckt track a b\nC1 a b 1p\n.ends\n", 1)
+
+
+def line(points, slope, offset):
+    return [(x, slope * (x - offset)) for x in points]
+
+
+def test_rest_point_known_answer_and_bounds():
+    volts = [0.20 + 0.01 * k for k in range(31)]
+    assert track_check.rest_point(line(volts, 50e-9, 0.372), 0.35) == pytest.approx(22.0, abs=1e-6)
+    assert track_check.rest_point(line(volts, 50e-9, 0.328), 0.35) == pytest.approx(-22.0, abs=1e-6)
+    assert track_check.rest_point([(x, 1e-9) for x in volts], 0.35) == pytest.approx(-150.0)
+    assert track_check.rest_point([(x, -1e-9) for x in volts], 0.35) == pytest.approx(150.0)
+    with pytest.raises(MeasureError, match="never rises"):
+        track_check.rest_point(line(volts, -50e-9, 0.35), 0.35)
+
+
+def test_reach_known_answers():
+    volts = [0.10 + 0.01 * k for k in range(51)]
+    falling = line(volts, -20e-9, 0.512)
+    assert track_check.reach_up(falling) == pytest.approx(0.512, abs=1e-9)
+    assert track_check.reach_up([(x, 1e-9) for x in volts]) == pytest.approx(0.60)
+    assert track_check.reach_up([(x, -1e-9) for x in volts]) == pytest.approx(0.10)
+    rising = line(volts, -20e-9, 0.183)
+    assert track_check.reach_down(rising) == pytest.approx(0.183, abs=1e-9)
+    assert track_check.reach_down([(x, -1e-9) for x in volts]) == pytest.approx(0.10)
+    assert track_check.reach_down([(x, 1e-9) for x in volts]) == pytest.approx(0.60)
+
+
+def figures(rest, high, low, largest):
+    return {"rest_mv": rest, "reach_high_v": high, "reach_low_v": low, "largest_na": largest}
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_summary_takes_the_worst_seed_in_either_order(order):
+    seeds = {1: figures([5.0, -31.0, 2.0], 0.55, 0.12, 4.0),
+             2: figures([-12.0, 20.0, 150.0], 0.58, 0.15, 9.0)}
+    summary = track_check.seed_summary({seed: seeds[seed] for seed in order})
+    assert summary["rest_low_mv"] == (-12.0, 2)
+    assert summary["rest_preset_mv"] == (-31.0, 1)
+    assert summary["rest_high_mv"] == (150.0, 2)
+    assert summary["beyond_count"][0] == 1
+    assert summary["reach_high_v"] == (0.55, 1)
+    assert summary["reach_low_v"] == (0.15, 2)
+    assert summary["largest_na"] == (9.0, 2)
+
+
+def test_seed_figures_need_every_seed():
+    with pytest.raises(MeasureError, match="not 20"):
+        track_check.seed_figures({"rest": [], "up": [], "down": []}, 0.35)
+    with pytest.raises(MeasureError, match="no seeds"):
+        track_check.seed_summary({})
