@@ -3,12 +3,14 @@
 # band_hold.py    band chosen at one temperature, held at the other
 # ------------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 from string import Template
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import track_check  # noqa: E402
 import tuning  # noqa: E402
 from tools import ngspice  # noqa: E402
 from tuning import MeasureError  # noqa: E402
@@ -26,9 +28,8 @@ REFERENCE    = 312.5e6    # Hz
 RATIOS       = range(16, 23)
 BANDS        = 8
 WINDOW_EDGE  = 0.20       # V from each rail, vctrl
-TRACK_EDGE   = 0.10       # V from each rail, vtrack
 TRACK_PRESET = 0.5        # share of vdd
-HOLD         = 0.060      # V, vctrl from the window centre with tracking
+HOLD         = track_check.REACH_OFFSET   # V, vctrl from the window centre with tracking
 START        = 0.6e-9     # s, ring start-up before the first step
 STEP         = 1.5e-9     # s, time at each step
 RAMP         = 50e-12     # s, edge between steps
@@ -118,9 +119,25 @@ def centre_steps(vdd):
     return [(band, middle, TRACK_PRESET * vdd) for band in range(BANDS)]
 
 
-def reach_steps(bands, vdd):
+def leaf_reach(found, temp):
+    """vtrack's reach (low, high) for the worst seeds of the tracking leaf.
+
+    With vctrl HOLD below the centre the leaf pulls vtrack down only as far as
+    its worst seed allows, and likewise up with vctrl HOLD above it.
+    """
+    if not found:
+        raise MeasureError("no seeds of the tracking leaf")
+    low = max(figures["reach_low_v"] for figures in found.values())
+    high = min(figures["reach_high_v"] for figures in found.values())
+    if low >= high:
+        raise MeasureError(f"at {temp:g} C the leaf's worst seeds reach vtrack only from {low:.3f} down and "
+                           f"{high:.3f} V up with vctrl {HOLD * 1e3:.0f} mV from the centre, so no band is held")
+    return low, high
+
+
+def reach_steps(bands, vdd, track):
     middle = 0.5 * vdd
-    low, high = TRACK_EDGE, vdd - TRACK_EDGE
+    low, high = track
     steps = []
     for band in bands:
         steps += [(band, WINDOW_EDGE, low), (band, middle - HOLD, low),
@@ -181,6 +198,16 @@ def main():
     names = {COLD: "cold", HOT: "hot"}
     cpu = 0.0
 
+    # vtrack's reach from the seeded leaf at each end
+    track = {}
+    for temp in (COLD, HOT):
+        found, used = track_check.seed_loop(header, netlist, vdd, folder, temp,
+                                            os.environ.get("SIGNOFF_CORNER", "corner"))
+        cpu += used
+        track[temp] = leaf_reach(found, temp)
+        print(f"track_{names[temp]}_low_v = {track[temp][0]:.4f}")
+        print(f"track_{names[temp]}_high_v = {track[temp][1]:.4f}")
+
     # band search at each end
     centre = {}
     for temp in (COLD, HOT):
@@ -194,7 +221,7 @@ def main():
     reaches = {}
     for first, other in ((COLD, HOT), (HOT, COLD)):
         bands = sorted(set(chosen[first].values()))
-        found, used = simulate(f"band_hold_{names[other]}_reach", reach_steps(bands, vdd),
+        found, used = simulate(f"band_hold_{names[other]}_reach", reach_steps(bands, vdd, track[other]),
                                other, paths, vdd, folder)
         cpu += used
         for k, band in enumerate(bands):

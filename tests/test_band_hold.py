@@ -90,10 +90,27 @@ def test_worst_case_in_either_order():
 # ------------------------------------------------------------------------------
 
 def test_reach_steps_order():
-    steps = band_hold.reach_steps([3], 0.7)
+    steps = band_hold.reach_steps([3], 0.7, (0.14, 0.57))
     assert [s[0] for s in steps] == [3] * 4
     assert [round(s[1], 4) for s in steps] == [0.2, 0.29, 0.41, 0.5]
-    assert [round(s[2], 4) for s in steps] == [0.1, 0.1, 0.6, 0.6]
+    assert [round(s[2], 4) for s in steps] == [0.14, 0.14, 0.57, 0.57]
+
+
+def seeds(*pairs):
+    return {k: {"reach_low_v": low, "reach_high_v": high} for k, (low, high) in enumerate(pairs, 1)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_leaf_reach_takes_the_worst_seed_each_way_in_either_order(order):
+    pairs = [(0.12, 0.60), (0.18, 0.55), (0.10, 0.58)][::order]
+    assert band_hold.leaf_reach(seeds(*pairs), 125.0) == (0.18, 0.55)
+
+
+def test_leaf_reach_without_a_held_range_fails():
+    with pytest.raises(MeasureError, match="no band is held"):
+        band_hold.leaf_reach(seeds((0.12, 0.60), (0.54, 0.10)), -40.0)
+    with pytest.raises(MeasureError, match="no seeds"):
+        band_hold.leaf_reach({}, 125.0)
 
 
 def test_step_frequencies_follow_each_step():
