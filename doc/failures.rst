@@ -704,3 +704,13 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    "trouble with node ibias" at ff and -40 C, with gmin, abstol, iteration
    limits, KLU and a resistor on ibias tried. The resize of the leaf is open
    until these sweeps run.
+
+10.9 The leaf as drawn misses its rest point and reach under mismatch
+   track_check's seed loop on the leaf as drawn (2 nA tail, single devices)
+   gives worst rest points of -73 to +75 mV at -40 C at tt, ss and ff, and
+   at 125 C four to eight of the 20 seeds rest beyond 150 mV. The largest
+   output current over the seeds is 22.0 to 25.6 nA against 2.5 nA nominal.
+   At -40 C the worst seed with vctrl 60 mV above the centre cannot raise
+   vtrack above 0.1 V, so band_hold, which now takes vtrack's reach from
+   the seeded leaf, stops with no held band at every corner. The row
+   track_rest stays unmet until the leaf is resized (10.7, 10.8).
