@@ -679,7 +679,8 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
 10.5 Seeded copies of the leaf in one deck did not converge
    Twenty seeded copies of the leaf in one DC deck never found their first
    operating point at -40 C and spent over ten minutes in gmin and source
-   stepping. track_check runs one deck a seed, each about 1.2 CPU-s at tt.
+   stepping. track_check runs one deck a seed and temperature, about 0.4
+   CPU-s each on the leaf as drawn.
 
 10.6 A global node shunt polluted the leaf's current
    ngspice's rshunt let every seeded deck converge at 10 GOhm, but it also
@@ -688,11 +689,13 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    It is not used.
 
 10.7 Mirror diodes of the leaf in triode at 125 C
-   A trial leaf with every matching device as eight instances and a 16 nA
-   tail rested +19 to +49 mV from the centre at 125 C with no mismatch. At
-   ff and 125 C an rvt PMOS fin carries 0.59 nA at Vgs = 0, so the 1-fin
-   load diodes sat 18 mV below vdd with Vds = Vgs, far from saturation, and
-   the sink path's extra diode set the offset. The diodes need a current
+   A trial leaf with every matching device as eight rvt instances and a
+   tail of about 10 nA rested +30 mV (ss) and +49 mV (ff) from the centre
+   at 125 C with vtrack at its preset and no mismatch, in scratch runs that
+   needed a 100 GOhm node shunt to converge. At ff and 125 C an rvt PMOS fin
+   carries 0.59 nA at Vgs = 0, so the 1-fin load diodes sat 18 mV below vdd
+   with Vds = Vgs, far from saturation, and the sink path's extra diode set
+   the offset. The diodes need a current
    density well above the off current (higher-threshold sram devices or
    stacks), which the trials below could not yet simulate.
 
