@@ -17,8 +17,9 @@ Each raises ModelError when a run fails or a measurement is missing.
 
 MODEL_FIT_ONLY=1 in the environment stops main() after the fit file,
 MODEL_FIT_FROM=PATH takes the fit from a fit.json of an earlier run at the
-same corner instead of fitting again, and MODEL_PARALLEL=N sets how many
-runs go at once (3 unless set).
+same corner instead of fitting again, MODEL_PARALLEL=N sets how many runs
+go at once (3 unless set) and MODEL_SERVICE_OFFSET_V moves the outer
+bandwidth points from 0.1 V either side of the window centre.
 """
 import hashlib
 import importlib.util
@@ -47,12 +48,16 @@ HARNESSES = {"lock": "model_lock", "bandwidth": "model_bandwidth"}
 RATIOS           = (16, 20, 22)
 FREF_GHZ         = 0.3125
 AMPLITUDE_PS     = 5.0
+SETTLE_NS        = 500.0     # least wait at each modulation frequency, one period below 2 MHz
 BANDWIDTH_LIMITS = (4.0, 14.0)
 SERVICE_OFFSET_V = 0.1       # largest vctrl offset from the window centre after a band choice
+WALK_LIMIT_V     = 0.001     # vctrl's largest move over a modulation sweep
+CLASSICAL_GAP    = 0.10      # bandwidth against the continuous loop on the local slope
 WINDOW_EDGE_V    = 0.2
 PARALLEL         = int(os.environ.get("MODEL_PARALLEL", "3"))   # ngspice runs and model runs at once
 TRACK_EDGE_V     = 0.1       # vtrack from each rail, the tracking path's range
 TRACK_STEPS      = 7         # vtrack samples over the range, odd so that the preset is one
+RING_PIECES      = 50        # model table steps a survey interval, 1 mV at 0.7 V
 
 # Figures the bench does not measure, typed near the schematic at tt
 TYPED = {"tick_ns": 0.005, "refbuf_ns": 0.02, "ref_clk_ns": 0.02, "div_clk_ns": 0.02, "lf_preset_ns": 12.0,
@@ -85,6 +90,7 @@ SETTLE_TAUS_NS    = (0.01, 1000.0, 801)     # time constants tried, log spaced
 # TA input offsets (ps): the ta bench's sweep thinned to what the transfer
 # table needs, its ends past the linear range for the chain delays
 TA_OFFSETS_PS = [-200, -50, -10, -2, 0, 2, 10, 50, 200]
+TA_BYPASS_PS  = [0]          # the fit reads only the bypass output at zero
 
 # Lock-detector window sweeps at the PFD (ps): coarse, then around each edge
 WINDOW_COARSE_PS = (24.0, 108.0, 12.0)
@@ -198,6 +204,65 @@ def band_step(rows, points, centre):
     if step <= 1.0:
         raise ModelError(f"band frequencies do not fall with the band code (step {step:.4f})")
     return step
+
+
+def ring_slopes(points, row):
+    """Slopes (GHz/V) at the survey points of a monotone cubic through them.
+
+    An inner point takes the slope of the parabola through it and its two
+    neighbours, and the ends take their chords, so the extension beyond the
+    window is the old straight one. A slope is then zero where the chords
+    change sign and at most three times the smaller chord beside it, which
+    keeps every piece monotone (Fritsch and Carlson).
+    """
+    if len(points) != len(row) or len(points) < 2:
+        raise ModelError(f"ring table: {len(points)} points against {len(row)} frequencies")
+    widths = [high - low for low, high in zip(points, points[1:])]
+    if min(widths) <= 0:
+        raise ModelError("ring table: the survey points do not rise")
+    chords = [(f_high - f_low) / width for f_low, f_high, width in zip(row, row[1:], widths)]
+    slopes = [chords[0]]
+    for k in range(1, len(points) - 1):
+        before, after = chords[k - 1], chords[k]
+        if before * after <= 0:
+            slopes.append(0.0)
+            continue
+        slope = (widths[k] * before + widths[k - 1] * after) / (widths[k - 1] + widths[k])
+        limit = 3.0 * min(abs(before), abs(after))
+        slopes.append(math.copysign(min(abs(slope), limit), slope))
+    slopes.append(chords[-1])
+    return slopes
+
+
+def hermite(points, row, slopes, volts):
+    """The cubic through the survey points at volts, straight beyond the ends."""
+    if volts <= points[0]:
+        return row[0] + slopes[0] * (volts - points[0])
+    if volts >= points[-1]:
+        return row[-1] + slopes[-1] * (volts - points[-1])
+    k = 0
+    while volts > points[k + 1]:
+        k += 1
+    width = points[k + 1] - points[k]
+    t = (volts - points[k]) / width
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * row[k] + (t ** 3 - 2 * t ** 2 + t) * width * slopes[k]
+            + (3 * t ** 2 - 2 * t ** 3) * row[k + 1] + (t ** 3 - t ** 2) * width * slopes[k + 1])
+
+
+def fine_table(points, rows, pieces=RING_PIECES):
+    """The model's ring table: each band's cubic at pieces steps a survey interval.
+
+    The model takes the table as linear between its points, so the slope
+    that the loop sees changes by about 1% from one step to the next instead
+    of jumping at each survey point, and the survey frequencies stay exact.
+    """
+    fine = [low + (high - low) * step / pieces for low, high in zip(points, points[1:]) for step in range(pieces)]
+    fine.append(points[-1])
+    table = []
+    for row in rows:
+        slopes = ring_slopes(points, row)
+        table.append([hermite(points, row, slopes, volts) for volts in fine])
+    return fine, table
 
 
 def filled_rows(rows, points, centre):
@@ -329,7 +394,7 @@ def ta_delays(table, gain):
 def ta_run(corner, folder, kind):
     ta = bench_module("ta")
     includes = [corner["header"], corner["netlist"], ROOT / "spice" / "ta.spice"]
-    offsets, enable = (TA_OFFSETS_PS, 1) if kind == "gain" else (ta.BYPASS_PS, 0)
+    offsets, enable = (TA_OFFSETS_PS, 1) if kind == "gain" else (TA_BYPASS_PS, 0)
     try:
         table, latency, _, seconds = ta.simulate(f"ta_{kind}", offsets, enable, includes, folder)
         charge("ta", seconds)
@@ -681,8 +746,9 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
         fit["track_ratio"] = ring_track_ratios.result()
         fit["track_band"] = band
     fit.update(fit_filter(corner["netlist"], corner["rscale"], corner["cscale"], corner["vdd"]))
-    fit["ring_vctrl_v"] = points
-    fit["ring_freq_ghz"] = filled_rows(rows, points, centre)
+    fit["ring_survey_v"] = points
+    fit["ring_survey_ghz"] = filled_rows(rows, points, centre)
+    fit["ring_vctrl_v"], fit["ring_freq_ghz"] = fine_table(points, fit["ring_survey_ghz"])
     fit["ring_bands"] = sorted(rows)
     fit["corner"] = corner
     fit["inputs_sha256"] = inputs_digest(corner)
@@ -702,7 +768,8 @@ def fit_source(fit):
     bands = ", ".join(str(band) for band in fit["ring_bands"])
     return (f"runs at {corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C, rscale {corner['rscale']:g}, "
             f"cscale {corner['cscale']:g}) of {corner['netlist']}; ring bands {bands} measured, the others "
-            f"scaled by the band step; ring against vtrack at mid-window in band {fit['track_band']}, taken "
+            f"scaled by the band step, and each band tabulated from a monotone cubic through its "
+            f"{len(fit['ring_survey_v'])} survey points; ring against vtrack at mid-window in band {fit['track_band']}, taken "
             f"for every band; timing of the buffers and the duty figures typed")
 
 
@@ -737,7 +804,7 @@ def fit_text(fit, source):
     for name in scalars:
         lines.append(f"localparam real {name:<20} = {fit[name.lower()]:.6g};")
     points = len(fit["ring_vctrl_v"])
-    rows = ", ".join(svh_array(row) for row in fit["ring_freq_ghz"])
+    rows = ", ".join(svh_array(row, 9) for row in fit["ring_freq_ghz"])
     pump = len(fit["pump_vctrl_v"])
     modes = lambda name: "'{" + ", ".join(svh_array(row) for row in fit[name]) + "}"
     lines += [
@@ -753,7 +820,7 @@ def fit_text(fit, source):
         f"localparam real PUMP_IDLE_A [2][{pump}]  = {modes('pump_idle_a')};",
         f"localparam real PUMP_OFF_A [{pump}]      = {svh_array(fit['pump_off_a'])};",
         f"localparam int  RING_POINTS          = {points};",
-        f"localparam real RING_VCTRL_V [{points}]    = {svh_array(fit['ring_vctrl_v'])};",
+        f"localparam real RING_VCTRL_V [{points}]    = {svh_array(fit['ring_vctrl_v'], 9)};",
         f"localparam real RING_FREQ_GHZ [8][{points}] = '{{{rows}}};",
         f"localparam int  TRACK_POINTS         = {len(fit['track_v'])};",
         f"localparam real TRACK_V [{len(fit['track_v'])}]          = {svh_array(fit['track_v'])};",
@@ -780,9 +847,13 @@ def build(folder, include, harness):
     sources = [str(ROOT / "model" / f"{block}.sv") for block in BLOCKS]
     sources += [str(ROOT / "rtl" / "snepll_ctrl.sv"), str(source)]
     work = Path(folder) / f"obj_{top}"
+
+    # -O2 in place of Verilator's -Os: about 7 CPU-s more to build and a
+    # third less for every run, with the same printed figures
     done = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                           "--build-jobs", "1", "--top-module", top, f"-I{include}", f"-I{ROOT / 'model'}",
-                           "--Mdir", str(work), "-o", top] + sources, capture_output=True, text=True, timeout=900)
+                           "--build-jobs", "1", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2", "--top-module", top,
+                           f"-I{include}", f"-I{ROOT / 'model'}", "--Mdir", str(work), "-o", top] + sources,
+                          capture_output=True, text=True, timeout=900)
     if done.returncode != 0:
         raise ModelError(f"verilator failed on {top}: {(done.stdout + done.stderr)[-2000:]}")
     return work / top
@@ -840,8 +911,23 @@ def lock_vctrl(points, row, target):
     return None
 
 
-def service_points(fit, ratio, vctrl_centre):
-    """Band and ring scale for the lock point of N and for the window centre plus and minus 0.1 V.
+def service_offset(environ=None):
+    """vctrl offset of the outer service points, MODEL_SERVICE_OFFSET_V or SERVICE_OFFSET_V."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("MODEL_SERVICE_OFFSET_V", "")
+    if not text:
+        return SERVICE_OFFSET_V
+    try:
+        offset = float(text)
+    except ValueError:
+        raise ModelError(f"MODEL_SERVICE_OFFSET_V is not a number: {text!r}") from None
+    if not 0.0 < offset < WINDOW_EDGE_V:
+        raise ModelError(f"MODEL_SERVICE_OFFSET_V = {offset:g} V lies outside the control window")
+    return offset
+
+
+def service_points(fit, ratio, vctrl_centre, offset=SERVICE_OFFSET_V):
+    """Band and ring scale for the lock point of N and for the window centre plus and minus offset.
 
     The band is the one whose mid-window frequency is nearest N fref on a
     log axis, as the band search chooses it.
@@ -853,8 +939,8 @@ def service_points(fit, ratio, vctrl_centre):
     if lock_vctrl(points, rows[band], target) is None:
         raise ModelError(f"band {band} does not reach {target:.3f} GHz inside the control window")
     chosen = {"lock": 1.0}
-    for name, offset in (("low", -SERVICE_OFFSET_V), ("high", SERVICE_OFFSET_V)):
-        chosen[name] = target / tuning_at(points, rows[band], vctrl_centre + offset)
+    for name, sign in (("low", -1), ("high", 1)):
+        chosen[name] = target / tuning_at(points, rows[band], vctrl_centre + sign * offset)
     return band, chosen
 
 
@@ -901,6 +987,16 @@ def lock_figures(runs):
     return figures
 
 
+def sweep_walk(text, mode, name):
+    """vctrl's move (V) from the start of a sweep to its end, which must stay within WALK_LIMIT_V."""
+    found = values(text, ["lock_vctrl", "end_vctrl"])
+    walk = found["end_vctrl"] - found["lock_vctrl"]
+    if not abs(walk) <= WALK_LIMIT_V:
+        raise ModelError(f"vctrl moved {walk * 1e3:+.2f} mV over the {mode} sweep at {name}, "
+                         f"more than {WALK_LIMIT_V * 1e3:g} mV")
+    return walk
+
+
 def bandwidth_figures(runs):
     """Worst bandwidth (least margin to 4 or 14 MHz) and largest peaking of each mode.
 
@@ -908,12 +1004,13 @@ def bandwidth_figures(runs):
     """
     figures = {}
     for mode in ("ta", "bypass"):
-        widths, peaks = {}, {}
+        widths, peaks, walks = {}, {}, {}
         for (kind, name), text in sorted(runs.items()):
             if kind != mode:
                 continue
             if not re.search(r"(?m)^in_window 1$", text):
                 raise ModelError(f"the loop left the lock window during the {mode} sweep at {name}")
+            walks[name] = sweep_walk(text, mode, name)
             try:
                 points = transfer.points(text)
                 widths[name] = transfer.bandwidth_mhz(points)
@@ -926,25 +1023,104 @@ def bandwidth_figures(runs):
         worst = min(widths, key=lambda name: min(widths[name] - low, high - widths[name]))
         figures[f"bw_{mode}_mhz"] = widths[worst]
         figures[f"peaking_{mode}_db"] = max(peaks.values())
+        figures[f"vctrl_walk_{mode}_mv"] = max(abs(walk) for walk in walks.values()) * 1e3
         for name in sorted(widths):
             figures[f"bw_{mode}_{name}_mhz"] = widths[name]
             figures[f"peaking_{mode}_{name}_db"] = peaks[name]
     return figures
 
 
-def model_figures(fit, include, folder, vctrl_centre):
+# ------------------------------------------------------------------------------
+# Classical loop
+# ------------------------------------------------------------------------------
+
+def classical_bandwidth_mhz(current_a, gain, kvco_hz_per_v, ratio, r1_ohm, c1_f, c2_f):
+    """-3 dB bandwidth (MHz) of the continuous charge-pump loop, from its loop gain.
+
+    L(s) = I A Kvco Z(s) / (N s), with Z the filter's impedance, R1 and C1
+    in series across C2, and H = L / (1 + L) from the reference's phase to
+    the divider's. The bandwidth is where |H| falls through -3 dB above its
+    peak, found on a grid of 1000 points a decade and interpolated in dB
+    over log frequency as the sweeps are.
+    """
+    for name, value in (("pump current", current_a), ("TA gain", gain), ("Kvco", kvco_hz_per_v),
+                        ("N", ratio), ("R1", r1_ohm), ("C1", c1_f), ("C2", c2_f)):
+        if not (math.isfinite(value) and value > 0):
+            raise ModelError(f"classical loop: {name} is {value:.4g}")
+    series = r1_ohm * c1_f * c2_f / (c1_f + c2_f)
+
+    def decibels(mhz):
+        s = 2j * math.pi * mhz * 1e6
+        impedance = (1 + s * r1_ohm * c1_f) / (s * (c1_f + c2_f) * (1 + s * series))
+        loop = current_a * gain * kvco_hz_per_v * impedance / (ratio * s)
+        return 20 * math.log10(abs(loop / (1 + loop)))
+
+    grid = [10 ** (-2 + step / 1000) for step in range(5001)]
+    levels = [decibels(mhz) for mhz in grid]
+    peak = max(range(len(grid)), key=levels.__getitem__)
+    for k in range(peak, len(grid) - 1):
+        if levels[k] >= -3 > levels[k + 1]:
+            share = (levels[k] + 3) / (levels[k] - levels[k + 1])
+            return grid[k] * (grid[k + 1] / grid[k]) ** share
+    raise ModelError("classical loop: the gain never falls below -3 dB")
+
+
+def ta_small_gain(fit):
+    """The model TA's chord over twice the modulation amplitude either side of zero."""
+    reach = 2 * AMPLITUDE_PS
+    dt, y = fit["ta_dt_ps"], fit["ta_y_ps"]
+    return (tuning_at(dt, y, reach) - tuning_at(dt, y, -reach)) / (2 * reach)
+
+
+def classical_point(fit, mode, band, scale, vctrl, ratio):
+    """Classical bandwidth (MHz) at a sweep's lock point, on the ring table's slope there.
+
+    The slope is taken over 1 mV either side, the pump current is the mean
+    of up and dn in the mode's leg count, and vtrack sits at its preset.
+    """
+    leg = {"ta": 0, "bypass": 1}[mode]
+    pump = fit["pump_vctrl_v"]
+    current = 0.5 * (tuning_at(pump, fit["pump_up_a"][leg], vctrl) + tuning_at(pump, fit["pump_dn_a"][leg], vctrl))
+    points, row, step = fit["ring_vctrl_v"], fit["ring_freq_ghz"][band], 1e-3
+    slope = (tuning_at(points, row, vctrl + step) - tuning_at(points, row, vctrl - step)) / (2 * step)
+    track = tuning_at(fit["track_v"], fit["track_ratio"], fit["track_preset_v"])
+    gain = ta_small_gain(fit) if mode == "ta" else 1.0
+    return classical_bandwidth_mhz(current, gain, scale * slope * track * 1e9, ratio, fit["lf_r1_ohm"],
+                                   fit["lf_c1_f"], fit["lf_c2_f"])
+
+
+def classical_figures(fit, figures, settings):
+    """Each sweep's classical bandwidth and its gap to the measured one, which must be within CLASSICAL_GAP."""
+    found, worst = {}, 0.0
+    for mode in ("ta", "bypass"):
+        for name, (band, scale) in sorted(settings.items()):
+            ratio = int(re.match(r"n(\d+)_", name)[1])
+            vctrl = figures[f"vctrl_{mode}_{name}_v"]
+            classical = classical_point(fit, mode, band, scale, vctrl, ratio)
+            gap = figures[f"bw_{mode}_{name}_mhz"] / classical - 1
+            found[f"bw_classical_{mode}_{name}_mhz"] = classical
+            if abs(gap) > CLASSICAL_GAP:
+                raise ModelError(f"the {mode} bandwidth at {name} is {figures[f'bw_{mode}_{name}_mhz']:.3f} MHz, "
+                                 f"{100 * gap:+.1f}% from the classical {classical:.3f} MHz on the local slope")
+            worst = max(worst, abs(gap))
+    found["bw_classical_gap_pct"] = 100 * worst
+    return found
+
+
+def model_figures(fit, include, folder, vctrl_centre, offset=SERVICE_OFFSET_V):
     folder = Path(folder)
     lock, sweep = build(folder, include, "lock"), build(folder, include, "bandwidth")
     locks = {(ratio, path): {"n": ratio, "scale": f"{midway_scale(fit, ratio, vctrl_centre):.6f}", "fallback": path}
              for ratio in RATIOS for path in (0, 1)}
     sweeps, settings = {}, {}
     for ratio in RATIOS:
-        band, scales = service_points(fit, ratio, vctrl_centre)
+        band, scales = service_points(fit, ratio, vctrl_centre, offset)
         for point, scale in scales.items():
             settings[f"n{ratio}_{point}"] = (band, scale)
             for mode, enable in (("ta", 1), ("bypass", 0)):
                 sweeps[(mode, f"n{ratio}_{point}")] = {"n": ratio, "ta": enable, "band": band,
-                                                       "scale": f"{scale:.6f}", "amplitude_ps": AMPLITUDE_PS}
+                                                       "scale": f"{scale:.6f}", "amplitude_ps": AMPLITUDE_PS,
+                                                       "settle_ns": SETTLE_NS}
 
     calls = [(lock, arguments) for arguments in locks.values()] + [(sweep, arguments) for arguments in sweeps.values()]
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
@@ -960,6 +1136,8 @@ def model_figures(fit, include, folder, vctrl_centre):
     for name, (band, scale) in settings.items():
         figures[f"band_{name}"] = band
         figures[f"scale_{name}"] = scale
+    figures.update(classical_figures(fit, figures, settings))
+    figures["service_offset_v"] = offset
     figures.update(lock_figures(lock_texts))
     return figures
 
@@ -1009,6 +1187,8 @@ def read_fit(path, corner):
             raise ModelError(f"the fit {path} is of another corner ({key} {saved.get(key)} against {corner[key]})")
     if fit.get("inputs_sha256") != inputs_digest(corner):
         raise ModelError(f"the fit {path} was made on another header or netlist")
+    if "ring_survey_v" not in fit:
+        raise ModelError(f"the fit {path} holds no ring survey, so its ring table is the old straight one")
     return fit
 
 
@@ -1020,6 +1200,7 @@ def show(figures):
 
 def main():
     corner = corner_environment()
+    offset = service_offset()
     folder = corner["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     if os.environ.get("MODEL_FIT_FROM"):
@@ -1038,7 +1219,7 @@ def main():
         print(f"# fit only: {include / 'snepll_fit.svh'}")
         show({"cpu_s": cpu_seconds()})
         return
-    show(model_figures(fit, include, folder, corner["vdd"] / 2))
+    show(model_figures(fit, include, folder, corner["vdd"] / 2, offset))
     show({"cpu_s": cpu_seconds()})
 
 

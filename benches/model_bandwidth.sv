@@ -7,11 +7,13 @@
 // The loop is closed in the control logic's manual mode at the N of +n, in
 // band +band with every band's frequency scaled by +scale, so the lock point
 // lies where the bench wants it. +ta=1 enables the TA with one pump leg, and
-// +ta=0 bypasses it with four. The filter is preset before the pump starts.
+// +ta=0 bypasses it with four. The filter is preset before the pump starts,
+// and the tracking path is held throughout, so vtrack stays at its preset.
 // The reference is phase modulated at each frequency in turn, and after
-// settling the divider's edge times are projected on the modulation over
-// whole periods. Each frequency prints "point F_MHZ GAIN", the divider's
-// phase deviation over the reference's.
+// +settle_ns, or one modulation period where that is longer, the divider's
+// edge times are projected on the modulation over whole periods. Each frequency prints "point F_MHZ GAIN", the divider's
+// phase deviation over the reference's. lock_vctrl is C1's voltage before
+// the first frequency and end_vctrl its mean over the last projection.
 module model_bandwidth;
 
     localparam real PERIOD_NS     = 3.2;
@@ -22,20 +24,24 @@ module model_bandwidth;
 
     `include "snepll_testbed.svh"
 
+    // Tracking path held
+    initial force track_hold = 1'b1;
+
     // Projection of the divider's edge times on the modulation
     bit  projecting = 1'b0;
-    real in_phase, quadrature, omega, origin;
+    real in_phase, quadrature, omega, origin, level;
     int  edges;
 
     always @(posedge div_clk)
         if (projecting) begin
             in_phase   += ($realtime - origin - edges * PERIOD_NS) * $sin(omega * ($realtime - origin));
             quadrature += ($realtime - origin - edges * PERIOD_NS) * $cos(omega * ($realtime - origin));
+            level      += core.lf.v1;
             edges++;
         end
 
     int  ratio, ta_mode, band_code, periods;
-    real settle_ns, gain, amplitude;
+    real settle_ns, least_ns, gain, amplitude;
     logic [7:0] mode;
 
     initial begin
@@ -44,6 +50,7 @@ module model_bandwidth;
         if (!$value$plusargs("band=%d", band_code)) $fatal(1, "+band= is missing");
         if (!$value$plusargs("scale=%f", ring_scale)) $fatal(1, "+scale= is missing");
         if (!$value$plusargs("amplitude_ps=%f", amplitude)) $fatal(1, "+amplitude_ps= is missing");
+        if (!$value$plusargs("settle_ns=%f", least_ns)) $fatal(1, "+settle_ns= is missing");
 
         // Manual mode: preset, then the pump on in the chosen mode
         mode = (ta_mode != 0) ? 8'h88 : 8'h84;
@@ -62,14 +69,14 @@ module model_bandwidth;
         join_any
         disable fork;
         #2000;
-        $display("lock_vctrl = %.4f", vctrl);
+        $display("lock_vctrl = %.6f", core.lf.v1);
         $display("lock_freq_ghz = %.5f", freq_ghz);
 
         for (int point = 0; point < FREQUENCIES; point++) begin
             modulation_ps  = amplitude;
             modulation_mhz = MHZ[point];
             omega = TWO_PI * MHZ[point] * 1e-3;
-            settle_ns = (1000.0 > 1e3 / MHZ[point]) ? 1000.0 : 1e3 / MHZ[point];
+            settle_ns = (least_ns > 1e3 / MHZ[point]) ? least_ns : 1e3 / MHZ[point];
             #(settle_ns);
 
             // Whole modulation periods, from a divider edge
@@ -78,6 +85,7 @@ module model_bandwidth;
             origin     = $realtime;
             in_phase   = 0.0;
             quadrature = 0.0;
+            level      = 0.0;
             edges      = 0;
             projecting = 1'b1;
             #(periods * 1e3 / MHZ[point]);
@@ -86,6 +94,7 @@ module model_bandwidth;
             gain = 2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / edges / (amplitude * 1e-3);
             $display("point %.3f %.6f", MHZ[point], gain);
         end
+        $display("end_vctrl = %.6f", level / edges);
         $display("in_window %0d", lock_sample);
         $finish;
     end

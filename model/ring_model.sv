@@ -4,9 +4,11 @@
 
 `timescale 1ns / 1fs
 
-// f = scale F(band, vctrl) G(vtrack), each linear between its bench's points
+// f = scale F(band, vctrl) G(vtrack), each linear between its table's points
 // and extended by the end slopes, and the ring's phase in cycles is the
-// integral of f, advanced at every tick. G is the frequency against the
+// integral of f, advanced at every tick. The fit tabulates F about every
+// millivolt from a monotone cubic through the ring's survey points, so the
+// slope that the loop sees has no step at a survey point. G is the frequency against the
 // tracking input at the window centre in one band, as a ratio to its value at
 // the preset, and is taken to hold in every band. scale moves every band at
 // once, as a shift of process or temperature would.
@@ -27,13 +29,20 @@ module ring_model #(
     output real      cycles
 );
 
+    // Bisection, because the fitted table has a few hundred points
     function automatic real tuning(input logic [2:0] code, input real volts);
-        int point;
-        point = 1;
-        while (point < POINTS - 1 && volts > VCTRL_V[point])
-            point++;
-        return FREQ_GHZ[code][point - 1] + (FREQ_GHZ[code][point] - FREQ_GHZ[code][point - 1])
-               * (volts - VCTRL_V[point - 1]) / (VCTRL_V[point] - VCTRL_V[point - 1]);
+        int low, high, middle;
+        low  = 0;
+        high = POINTS - 1;
+        while (high - low > 1) begin
+            middle = (low + high) / 2;
+            if (volts > VCTRL_V[middle])
+                low = middle;
+            else
+                high = middle;
+        end
+        return FREQ_GHZ[code][low] + (FREQ_GHZ[code][high] - FREQ_GHZ[code][low])
+               * (volts - VCTRL_V[low]) / (VCTRL_V[high] - VCTRL_V[low]);
     endfunction
 
     function automatic real track_ratio(input real volts);

@@ -118,5 +118,23 @@ def test_pump_settles_after_pump_en(tmp_path):
                                    "dn 3": -60 * 0.939190, "up late": 80.0}, abs=0.01)
 
 
+def test_ring_table_lookup(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed, so the model cannot be built")
+    build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "--build-jobs", "1", "--top-module", "tb_ring_table", "--Mdir", str(tmp_path / "obj"),
+                            "-o", "tb", str(ROOT / "model" / "ring_model.sv"),
+                            str(ROOT / "tests" / "cases" / "tb_ring_table.sv")],
+                           capture_output=True, text=True, timeout=600)
+    assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
+    run = subprocess.run([str(tmp_path / "obj" / "tb")], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    found = {float(volts): float(ghz) for volts, ghz in re.findall(r"^at (\S+) (\S+)$", run.stdout, re.M)}
+
+    # straight between unequal steps, extended by the end chords (10 and 2 GHz/V)
+    assert found == pytest.approx({0.1: 4.0, 0.2: 5.0, 0.205: 5.05, 0.21: 5.1, 0.25: 5.1 + 0.8 * 0.04 / 0.09,
+                                   0.3: 5.9, 0.449: 5.9 + 0.3 * 0.149 / 0.15, 0.5: 6.3, 0.6: 6.5}, abs=1e-6)
+
+
 def test_figures_parse():
     assert figures("band = 3\nfreq_ghz = 6.25000\nnoise\n") == {"band": 3.0, "freq_ghz": 6.25}

@@ -77,13 +77,13 @@ def test_midway_scale_below_the_slowest_mid_window():
     assert 5.0 / scale == pytest.approx((5.7 * 5.18) ** 0.5)
 
 
-def sweep(corner, peak=1.0):
+def sweep(corner, peak=1.0, walk_mv=0.1):
     """Transfer lines of a loop whose gain is peak up to the corner and falls 20 dB/decade after it."""
-    lines = []
+    lines = ["lock_vctrl = 0.350000"]
     for f in (0.5, 1, 2, 4, 8, 16, 32):
         gain = peak if f <= corner else peak * corner / f
         lines.append(f"point {f} {gain:.6f}")
-    return "\n".join(lines + ["in_window 1"])
+    return "\n".join(lines + [f"end_vctrl = {0.35 + walk_mv * 1e-3:.6f}", "in_window 1"])
 
 
 def test_worst_bandwidth_has_the_least_margin():
@@ -123,6 +123,27 @@ def test_a_garbled_sweep_fails():
 def test_a_missing_mode_fails():
     with pytest.raises(model.ModelError, match="no bypass"):
         model.bandwidth_figures({("ta", "n20_lock"): sweep(8.0)})
+
+
+@pytest.mark.parametrize("walk_mv", [1.5, -1.5])
+def test_a_sweep_whose_vctrl_walked_fails(walk_mv):
+    runs = {("ta", "n20_lock"): sweep(8.0, walk_mv=0.2), ("ta", "n22_low"): sweep(8.0, walk_mv=walk_mv),
+            ("bypass", "n20_lock"): sweep(8.0)}
+    with pytest.raises(model.ModelError, match="moved .* at n22_low"):
+        model.bandwidth_figures(runs)
+
+
+def test_largest_walk_either_sign():
+    for first, second in ((0.6, -0.3), (-0.6, 0.3)):
+        runs = {("ta", "n20_lock"): sweep(8.0, walk_mv=first), ("ta", "n22_low"): sweep(8.0, walk_mv=second),
+                ("bypass", "n20_lock"): sweep(8.0)}
+        assert model.bandwidth_figures(runs)["vctrl_walk_ta_mv"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_a_sweep_without_its_end_level_fails():
+    text = sweep(8.0).replace("end_vctrl", "end_level")
+    with pytest.raises(model.ModelError, match="no end_vctrl"):
+        model.bandwidth_figures({("ta", "n20_lock"): text, ("bypass", "n20_lock"): sweep(8.0)})
 
 
 def test_missing_value_fails():
@@ -220,6 +241,121 @@ def test_service_points_put_n_fref_at_the_offsets():
     assert scales["lock"] == 1.0
     assert 6.25 / scales["low"] == pytest.approx(6.0 + 0.5 * 0.05 / 0.15)
     assert 6.25 / scales["high"] == pytest.approx(6.5 + 0.5 * 0.10 / 0.15)
+    _, moved = model.service_points(fit, 20, 0.35, 0.098)
+    assert 6.25 / moved["low"] == pytest.approx(6.0 + 0.5 * 0.052 / 0.15)
+
+
+def test_service_offset_from_the_environment():
+    assert model.service_offset({}) == 0.1
+    assert model.service_offset({"MODEL_SERVICE_OFFSET_V": "0.098"}) == 0.098
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.service_offset({"MODEL_SERVICE_OFFSET_V": "98m"})
+    with pytest.raises(model.ModelError, match="outside"):
+        model.service_offset({"MODEL_SERVICE_OFFSET_V": "0.25"})
+
+
+# ------------------------------------------------------------------------------
+# Ring table
+# ------------------------------------------------------------------------------
+
+SURVEY = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
+# a knee at 0.25 V: chords of 2.6 and 4.2 GHz/V either side, as the ring at tt
+KNEE = [4.87, 5.00, 5.21, 5.42, 5.62, 5.80, 5.95]
+
+
+def test_inner_slopes_follow_a_parabola():
+    # f = 5 + 20 (v - 0.2) + 40 (v - 0.2)^2 has slope 24 at 0.25 and 28 at 0.3
+    row = [5 + 20 * (v - 0.2) + 40 * (v - 0.2) ** 2 for v in SURVEY[:4]]
+    slopes = model.ring_slopes(SURVEY[:4], row)
+    assert slopes[1:3] == pytest.approx([24.0, 28.0])
+    assert slopes[0] == pytest.approx((row[1] - row[0]) / 0.05)
+
+
+def test_slopes_are_limited_for_a_monotone_table():
+    slopes = model.ring_slopes([0.0, 0.1, 0.2, 0.3], [1.0, 1.01, 2.0, 1.5])
+    assert slopes[1] == pytest.approx(0.3)
+    assert slopes[2] == 0.0
+
+
+def test_table_keeps_the_survey_and_rises():
+    fine, table = model.fine_table(SURVEY, [KNEE])
+    assert len(fine) == 6 * model.RING_PIECES + 1
+    for volts, value in zip(SURVEY, KNEE):
+        assert table[0][fine.index(volts)] == value
+    assert all(a < b for a, b in zip(table[0], table[0][1:]))
+
+
+def test_table_slope_does_not_jump_at_a_survey_point():
+    # the straight table jumps from 2.6 to 4.2 GHz/V at 0.25 V
+    fine, table = model.fine_table(SURVEY, [KNEE])
+    at = fine.index(0.25)
+    below = (table[0][at] - table[0][at - 1]) / (fine[at] - fine[at - 1])
+    above = (table[0][at + 1] - table[0][at]) / (fine[at + 1] - fine[at])
+    assert above / below == pytest.approx(1.0, abs=0.02)
+    assert 3.3 < below < 3.5
+
+
+def test_a_table_of_unequal_lengths_fails():
+    with pytest.raises(model.ModelError, match="against"):
+        model.ring_slopes([0.2, 0.3], [5.0, 5.2, 5.4])
+    with pytest.raises(model.ModelError, match="do not rise"):
+        model.ring_slopes([0.2, 0.2, 0.3], [5.0, 5.2, 5.4])
+
+
+# ------------------------------------------------------------------------------
+# Classical loop
+# ------------------------------------------------------------------------------
+
+def second_order_mhz(current, gain, kvco, ratio, r1, c1):
+    """-3 dB bandwidth of the loop without C2, from its natural frequency and damping."""
+    omega = math.sqrt(current * gain * kvco / (ratio * c1))
+    zeta = r1 * c1 * omega / 2
+    spread = 1 + 2 * zeta ** 2
+    return omega * math.sqrt(spread + math.sqrt(spread ** 2 + 1)) / (2 * math.pi * 1e6)
+
+
+def test_classical_bandwidth_of_a_second_order_loop():
+    # about 6.3 MHz with zeta 1.4
+    expected = second_order_mhz(20e-6, 4.0, 4e9, 20, 2.2e3, 100e-12)
+    assert 6.0 < expected < 6.6
+    found = model.classical_bandwidth_mhz(20e-6, 4.0, 4e9, 20, 2.2e3, 100e-12, 1e-18)
+    assert found == pytest.approx(expected, rel=0.005)
+
+
+def test_classical_bandwidth_moves_with_the_loop_gain():
+    base = model.classical_bandwidth_mhz(20e-6, 4.0, 4e9, 20, 2.2e3, 100e-12, 3.5e-12)
+    assert model.classical_bandwidth_mhz(40e-6, 4.0, 4e9, 20, 2.2e3, 100e-12, 3.5e-12) > 1.5 * base
+    assert model.classical_bandwidth_mhz(20e-6, 4.0, 4e9, 40, 2.2e3, 100e-12, 3.5e-12) < 0.7 * base
+
+
+@pytest.mark.parametrize("current, c1", [(0.0, 100e-12), (20e-6, float("nan")), (-20e-6, 100e-12)])
+def test_classical_bandwidth_of_a_broken_loop_fails(current, c1):
+    with pytest.raises(model.ModelError, match="classical loop"):
+        model.classical_bandwidth_mhz(current, 4.0, 4e9, 20, 2.2e3, c1, 3.5e-12)
+
+
+def test_classical_point_takes_the_mode_and_the_local_slope():
+    # Typed ring band 3: 5.7589, 6.4780 and 7.1971 GHz at 0.2, 0.35 and 0.5 V,
+    # one leg of about 19.85 uA in TA mode at mid-window and four in bypass
+    fit = typed_fit()
+    kvco = (6.4780 - 5.7589) / 0.15 * 1e9
+    gain = 164.25 / 45.0
+    for mode, current, factor in (("ta", 0.5 * (20.0e-6 + 19.7e-6), gain), ("bypass", 0.5 * (80.0e-6 + 78.8e-6), 1.0)):
+        expected = model.classical_bandwidth_mhz(current, factor, 1.02 * kvco, 20, 2.2e3, 100e-12, 3.5e-12)
+        assert model.classical_point(fit, mode, 3, 1.02, 0.35, 20) == pytest.approx(expected, rel=1e-3)
+
+
+def test_a_point_far_from_the_classical_loop_fails():
+    fit = typed_fit()
+    classical = model.classical_point(fit, "ta", 3, 1.0, 0.35, 20)
+    figures = {"vctrl_ta_n20_lock_v": 0.35, "vctrl_bypass_n20_lock_v": 0.35,
+               "bw_ta_n20_lock_mhz": 1.05 * classical,
+               "bw_bypass_n20_lock_mhz": model.classical_point(fit, "bypass", 3, 1.0, 0.35, 20)}
+    found = model.classical_figures(fit, figures, {"n20_lock": (3, 1.0)})
+    assert found["bw_classical_gap_pct"] == pytest.approx(5.0, abs=0.01)
+    figures["bw_ta_n20_lock_mhz"] = 1.12 * classical
+    with pytest.raises(model.ModelError, match="from the classical"):
+        model.classical_figures(fit, figures, {"n20_lock": (3, 1.0)})
 
 
 # ------------------------------------------------------------------------------
@@ -375,6 +511,8 @@ def test_model_figures_from_the_typed_fit(tmp_path):
     for mode in ("ta", "bypass"):
         assert 6.0 < figures[f"bw_{mode}_mhz"] < 12.0
         assert 0.3 < figures[f"peaking_{mode}_db"] < 2.0
+        assert figures[f"vctrl_walk_{mode}_mv"] < 0.1
+    assert figures["bw_classical_gap_pct"] < 10.0
 
 
 def test_ta_delays_from_an_ideal_curve():
@@ -398,7 +536,7 @@ def saved_fit(tmp_path):
     corner = model.corner_environment(environment(tmp_path, SIGNOFF_VDD="0.7", SIGNOFF_TEMP="25",
                                                   SIGNOFF_RSCALE="1.0", SIGNOFF_CSCALE="1.0"))
     path = tmp_path / "fit.json"
-    path.write_text('{"corner": {"vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}, '
+    path.write_text('{"corner": {"vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}, "ring_survey_v": [], '
                     f'"inputs_sha256": "{model.inputs_digest(corner)}"}}')
     return path, corner
 
@@ -418,6 +556,13 @@ def test_a_saved_fit_of_another_netlist_fails(tmp_path):
     path, corner = saved_fit(tmp_path)
     corner["netlist"].write_text("* cells, one fin wider\n")
     with pytest.raises(model.ModelError, match="another header or netlist"):
+        model.read_fit(path, corner)
+
+
+def test_a_saved_fit_with_the_straight_ring_table_fails(tmp_path):
+    path, corner = saved_fit(tmp_path)
+    path.write_text(path.read_text().replace('"ring_survey_v": [], ', ""))
+    with pytest.raises(model.ModelError, match="no ring survey"):
         model.read_fit(path, corner)
 
 
