@@ -90,7 +90,6 @@ SETTLE_TAUS_NS    = (0.01, 1000.0, 801)     # time constants tried, log spaced
 # TA input offsets (ps): the ta bench's sweep thinned to what the transfer
 # table needs, its ends past the linear range for the chain delays
 TA_OFFSETS_PS = [-200, -50, -10, -2, 0, 2, 10, 50, 200]
-TA_BYPASS_PS  = [0]          # the fit reads only the bypass output at zero
 
 # Lock-detector window sweeps at the PFD (ps): coarse, then around each edge
 WINDOW_COARSE_PS = (24.0, 108.0, 12.0)
@@ -394,7 +393,7 @@ def ta_delays(table, gain):
 def ta_run(corner, folder, kind):
     ta = bench_module("ta")
     includes = [corner["header"], corner["netlist"], ROOT / "spice" / "ta.spice"]
-    offsets, enable = (TA_OFFSETS_PS, 1) if kind == "gain" else (TA_BYPASS_PS, 0)
+    offsets, enable = (TA_OFFSETS_PS, 1) if kind == "gain" else (ta.BYPASS_PS, 0)
     try:
         table, latency, _, seconds = ta.simulate(f"ta_{kind}", offsets, enable, includes, folder)
         charge("ta", seconds)
