@@ -2,6 +2,7 @@
 # test_model_bench.py    model bench fit file and figures
 # ------------------------------------------------------------------------------
 import importlib.util
+import json
 import math
 import re
 from pathlib import Path
@@ -343,6 +344,38 @@ def test_classical_point_takes_the_mode_and_the_local_slope():
     for mode, current, factor in (("ta", 0.5 * (20.0e-6 + 19.7e-6), gain), ("bypass", 0.5 * (80.0e-6 + 78.8e-6), 1.0)):
         expected = model.classical_bandwidth_mhz(current, factor, 1.02 * kvco, 20, 2.2e3, 100e-12, 3.5e-12)
         assert model.classical_point(fit, mode, 3, 1.02, 0.35, 20) == pytest.approx(expected, rel=1e-3)
+
+
+def recorded_run(corner):
+    """Fit and printed figures of a whole model bench run, kept by tests/cases/model_case.py."""
+    fit = json.loads((CASES / f"model_{corner}_fit.json").read_text())
+    fit["ring_vctrl_v"], fit["ring_freq_ghz"] = model.fine_table(fit["ring_survey_v"], fit["ring_survey_ghz"])
+    text = (CASES / f"model_{corner}_figures.txt").read_text()
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    return fit, figures
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_each_printed_bandwidth_is_the_classical_loop_on_its_local_slope(corner):
+    # every printed point of the run against the loop formula, recomputed here
+    fit, figures = recorded_run(corner)
+    names = [name for name in figures if re.fullmatch(r"bw_(ta|bypass)_n\d+_(lock|low|high)_mhz", name)]
+    assert len(names) == 18
+    for name in names:
+        mode, point = re.fullmatch(r"bw_(ta|bypass)_(n\d+_\w+?)_mhz", name).groups()
+        ratio = int(point[1:3])
+        classical = model.classical_point(fit, mode, int(figures[f"band_{point}"]), figures[f"scale_{point}"],
+                                          figures[f"vctrl_{mode}_{point}_v"], ratio)
+        assert figures[name] == pytest.approx(classical, rel=model.CLASSICAL_GAP), name
+        assert figures[f"bw_classical_{mode}_{point}_mhz"] == pytest.approx(classical, rel=1e-3), name
+
+
+def test_recorded_service_points_sit_at_their_offsets():
+    fit, figures = recorded_run("tt")
+    for ratio in model.RATIOS:
+        for point, offset in (("low", -0.1), ("high", 0.1)):
+            assert figures[f"vctrl_ta_n{ratio}_{point}_v"] == pytest.approx(0.35 + offset, abs=0.5e-3)
+        assert figures["vctrl_walk_ta_mv"] < model.WALK_LIMIT_V * 1e3
 
 
 def test_a_point_far_from_the_classical_loop_fails():
