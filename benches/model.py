@@ -209,36 +209,37 @@ def ring_slopes(points, row):
     """Slopes (GHz/V) at the survey points of a monotone cubic through them.
 
     An inner point takes the slope of the parabola through it and its two
-    neighbours, and the ends take their chords, so the extension beyond the
-    window is the old straight one. A slope is then zero where the chords
-    change sign and at most three times the smaller chord beside it, which
-    keeps every piece monotone (Fritsch and Carlson).
+    neighbours, and an end point that of the parabola through it and the
+    next two. A slope is then zero where it or the chords beside it change
+    sign and at most three times the smaller chord beside it, which keeps
+    every piece monotone (Fritsch and Carlson).
     """
-    if len(points) != len(row) or len(points) < 2:
-        raise ModelError(f"ring table: {len(points)} points against {len(row)} frequencies")
+    if len(points) != len(row) or len(points) < 3:
+        raise ModelError(f"ring table: {len(points)} points against {len(row)} frequencies, at least 3 needed")
     widths = [high - low for low, high in zip(points, points[1:])]
     if min(widths) <= 0:
         raise ModelError("ring table: the survey points do not rise")
     chords = [(f_high - f_low) / width for f_low, f_high, width in zip(row, row[1:], widths)]
-    slopes = [chords[0]]
+
+    def limited(slope, before, after):
+        if before * after <= 0 or slope * after <= 0:
+            return 0.0
+        return math.copysign(min(abs(slope), 3.0 * min(abs(before), abs(after))), slope)
+
+    first = ((2 * widths[0] + widths[1]) * chords[0] - widths[0] * chords[1]) / (widths[0] + widths[1])
+    last = ((2 * widths[-1] + widths[-2]) * chords[-1] - widths[-1] * chords[-2]) / (widths[-1] + widths[-2])
+    slopes = [limited(first, chords[0], chords[0])]
     for k in range(1, len(points) - 1):
-        before, after = chords[k - 1], chords[k]
-        if before * after <= 0:
-            slopes.append(0.0)
-            continue
-        slope = (widths[k] * before + widths[k - 1] * after) / (widths[k - 1] + widths[k])
-        limit = 3.0 * min(abs(before), abs(after))
-        slopes.append(math.copysign(min(abs(slope), limit), slope))
-    slopes.append(chords[-1])
+        inner = (widths[k] * chords[k - 1] + widths[k - 1] * chords[k]) / (widths[k - 1] + widths[k])
+        slopes.append(limited(inner, chords[k - 1], chords[k]))
+    slopes.append(limited(last, chords[-1], chords[-1]))
     return slopes
 
 
 def hermite(points, row, slopes, volts):
-    """The cubic through the survey points at volts, straight beyond the ends."""
-    if volts <= points[0]:
-        return row[0] + slopes[0] * (volts - points[0])
-    if volts >= points[-1]:
-        return row[-1] + slopes[-1] * (volts - points[-1])
+    """The cubic through the survey points at volts, inside the survey."""
+    if not points[0] <= volts <= points[-1]:
+        raise ModelError(f"ring table: {volts:.4f} V lies outside the survey")
     k = 0
     while volts > points[k + 1]:
         k += 1
@@ -254,14 +255,18 @@ def fine_table(points, rows, pieces=RING_PIECES):
     The model takes the table as linear between its points, so the slope
     that the loop sees changes by about 1% from one step to the next instead
     of jumping at each survey point, and the survey frequencies stay exact.
+    One point more at each end, a survey step out along the end chord, keeps
+    the model's ring beyond the window on the straight line it had before.
     """
     fine = [low + (high - low) * step / pieces for low, high in zip(points, points[1:]) for step in range(pieces)]
     fine.append(points[-1])
+    outer = [2 * points[0] - points[1], 2 * points[-1] - points[-2]]
     table = []
     for row in rows:
         slopes = ring_slopes(points, row)
-        table.append([hermite(points, row, slopes, volts) for volts in fine])
-    return fine, table
+        values = [hermite(points, row, slopes, volts) for volts in fine]
+        table.append([2 * row[0] - row[1]] + values + [2 * row[-1] - row[-2]])
+    return [outer[0]] + fine + [outer[1]], table
 
 
 def filled_rows(rows, points, centre):
@@ -1188,6 +1193,7 @@ def read_fit(path, corner):
         raise ModelError(f"the fit {path} was made on another header or netlist")
     if "ring_survey_v" not in fit:
         raise ModelError(f"the fit {path} holds no ring survey, so its ring table is the old straight one")
+    fit["ring_vctrl_v"], fit["ring_freq_ghz"] = fine_table(fit["ring_survey_v"], fit["ring_survey_ghz"])
     return fit
 
 

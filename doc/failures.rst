@@ -618,6 +618,33 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    at tt, ss and ff, inside 4 to 14 MHz, so the filter was left as it is.
    The knots stay open (model_ring_knots).
 
+8.7 Bandwidth at the service points read across a survey point
+   The model's ring was linear between survey points 50 mV apart, and at
+   0.7 V the service points 0.1 V either side of the window centre fall on
+   them, so the loop saw the chord below or the chord above depending on
+   where vctrl rested. The tracking path ran during the sweeps and moved
+   vctrl by about 2 mV, and at tt and N = 22 the low point read 8.06 MHz
+   on one side and 4.62 MHz on the other (snepll design review, CM-3). The
+   fit now tabulates each band about every millivolt from a monotone cubic
+   through its survey points, the sweeps hold track_hold, and the bench
+   fails a sweep whose C1 voltage moves by more than 1 mV or whose
+   bandwidth lies more than 10% from the classical loop on the table's
+   slope at its lock point. In band 1 at tt the transistor ring's 20 mV
+   chords centred on 0.25 and 0.45 V lie within 2.8 and 1.1% of the
+   table's. The ring itself bends at the low point (3.31 GHz/V from 0.23
+   to 0.25 V, 4.10 GHz/V from 0.25 to 0.27 V), so the judged tt figure
+   still moves from 6.42 to 5.96 MHz as the outer points go from 0.098 to
+   0.102 V.
+
+8.8 Model bench over its CPU budget
+   The model runs were built with Verilator's default -Os and waited 1 us
+   at every modulation frequency. They are built with -O2, which takes a
+   third off every run for the same figures, and wait 500 ns or one
+   modulation period. Against 1 us the shorter wait moved the bandwidth
+   by 0.24% and the peaking by less than 0.004 dB, and no single gain by
+   more than 0.8% (tt, the N = 22 low point in TA mode and the N = 16 lock
+   point in bypass).
+
 9. Schematics
 =============
 

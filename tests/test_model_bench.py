@@ -264,26 +264,37 @@ SURVEY = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
 KNEE = [4.87, 5.00, 5.21, 5.42, 5.62, 5.80, 5.95]
 
 
-def test_inner_slopes_follow_a_parabola():
-    # f = 5 + 20 (v - 0.2) + 40 (v - 0.2)^2 has slope 24 at 0.25 and 28 at 0.3
-    row = [5 + 20 * (v - 0.2) + 40 * (v - 0.2) ** 2 for v in SURVEY[:4]]
+def test_slopes_follow_a_parabola():
+    # f = 5 + 20 (v - 0.2) + 40 (v - 0.2)^2 has slopes 20, 24, 28 and 32, and
+    # the cubic through it is the parabola itself
+    parabola = lambda v: 5 + 20 * (v - 0.2) + 40 * (v - 0.2) ** 2
+    row = [parabola(v) for v in SURVEY[:4]]
     slopes = model.ring_slopes(SURVEY[:4], row)
-    assert slopes[1:3] == pytest.approx([24.0, 28.0])
-    assert slopes[0] == pytest.approx((row[1] - row[0]) / 0.05)
+    assert slopes == pytest.approx([20.0, 24.0, 28.0, 32.0])
+    assert model.hermite(SURVEY[:4], row, slopes, 0.2751) == pytest.approx(parabola(0.2751))
 
 
 def test_slopes_are_limited_for_a_monotone_table():
     slopes = model.ring_slopes([0.0, 0.1, 0.2, 0.3], [1.0, 1.01, 2.0, 1.5])
     assert slopes[1] == pytest.approx(0.3)
     assert slopes[2] == 0.0
+    # chords of 1 and 5: the parabola's ends rise at -1, so the first is flat, and 7
+    assert model.ring_slopes([0.0, 0.1, 0.2], [1.0, 1.1, 1.6]) == pytest.approx([0.0, 3.0, 7.0])
 
 
 def test_table_keeps_the_survey_and_rises():
     fine, table = model.fine_table(SURVEY, [KNEE])
-    assert len(fine) == 6 * model.RING_PIECES + 1
+    assert len(fine) == 6 * model.RING_PIECES + 3
     for volts, value in zip(SURVEY, KNEE):
         assert table[0][fine.index(volts)] == value
+    assert all(a < b for a, b in zip(fine, fine[1:]))
     assert all(a < b for a, b in zip(table[0], table[0][1:]))
+
+
+def test_table_runs_on_along_the_end_chords():
+    fine, table = model.fine_table(SURVEY, [KNEE])
+    assert (fine[0], table[0][0]) == pytest.approx((0.15, 4.87 - 0.13))
+    assert (fine[-1], table[0][-1]) == pytest.approx((0.55, 5.95 + 0.15))
 
 
 def test_table_slope_does_not_jump_at_a_survey_point():
@@ -301,6 +312,8 @@ def test_a_table_of_unequal_lengths_fails():
         model.ring_slopes([0.2, 0.3], [5.0, 5.2, 5.4])
     with pytest.raises(model.ModelError, match="do not rise"):
         model.ring_slopes([0.2, 0.2, 0.3], [5.0, 5.2, 5.4])
+    with pytest.raises(model.ModelError, match="outside the survey"):
+        model.hermite([0.2, 0.3, 0.4], [5.0, 5.2, 5.4], [2.0, 2.0, 2.0], 0.45)
 
 
 # ------------------------------------------------------------------------------
@@ -569,14 +582,17 @@ def saved_fit(tmp_path):
     corner = model.corner_environment(environment(tmp_path, SIGNOFF_VDD="0.7", SIGNOFF_TEMP="25",
                                                   SIGNOFF_RSCALE="1.0", SIGNOFF_CSCALE="1.0"))
     path = tmp_path / "fit.json"
-    path.write_text('{"corner": {"vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}, "ring_survey_v": [], '
+    path.write_text('{"corner": {"vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}, '
+                    '"ring_survey_v": [0.2, 0.35, 0.5], "ring_survey_ghz": [[5.0, 5.6, 6.0]], '
                     f'"inputs_sha256": "{model.inputs_digest(corner)}"}}')
     return path, corner
 
 
 def test_a_saved_fit_of_the_same_inputs_is_read(tmp_path):
     path, corner = saved_fit(tmp_path)
-    assert model.read_fit(path, corner)["corner"]["vdd"] == 0.7
+    fit = model.read_fit(path, corner)
+    assert fit["corner"]["vdd"] == 0.7
+    assert len(fit["ring_vctrl_v"]) == 2 * model.RING_PIECES + 3 and fit["ring_freq_ghz"][0][1] == 5.0
 
 
 def test_a_saved_fit_of_another_corner_fails(tmp_path):
@@ -594,7 +610,7 @@ def test_a_saved_fit_of_another_netlist_fails(tmp_path):
 
 def test_a_saved_fit_with_the_straight_ring_table_fails(tmp_path):
     path, corner = saved_fit(tmp_path)
-    path.write_text(path.read_text().replace('"ring_survey_v": [], ', ""))
+    path.write_text(path.read_text().replace('"ring_survey_v": [0.2, 0.35, 0.5], ', ""))
     with pytest.raises(model.ModelError, match="no ring survey"):
         model.read_fit(path, corner)
 
