@@ -629,12 +629,16 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    through its survey points, the sweeps hold track_hold, and the bench
    fails a sweep whose C1 voltage moves by more than 1 mV or whose
    bandwidth lies more than 10% from the classical loop on the table's
-   slope at its lock point. In band 1 at tt the transistor ring's 20 mV
-   chords centred on 0.25 and 0.45 V lie within 2.8 and 1.1% of the
-   table's. The ring itself bends at the low point (3.31 GHz/V from 0.23
+   slope at its lock point. The cubic first took the end chords as its end
+   slopes, which bent it too sharply near 0.25 V at tt (8% under the
+   transistor ring's chord from 0.23 to 0.25 V). With end slopes from the
+   parabola through the last three points, the table's 20 mV chords
+   around every outer service point lie within 1.1% of the transistor
+   ring's (model bench runs at tt and ss, band 1 at tt, bands 0 and 2 at
+   ss). The ring itself bends at the low point at tt (3.31 GHz/V from 0.23
    to 0.25 V, 4.10 GHz/V from 0.25 to 0.27 V), so the judged tt figure
-   still moves from 6.42 to 5.96 MHz as the outer points go from 0.098 to
-   0.102 V.
+   moves from 6.24 MHz to 6.42 and 6.10 MHz with the outer points at 0.098
+   and 0.102 V.
 
 8.8 Model bench over its CPU budget
    The model runs were built with Verilator's default -Os and waited 1 us
