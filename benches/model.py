@@ -773,8 +773,8 @@ def fit_source(fit):
     return (f"runs at {corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C, rscale {corner['rscale']:g}, "
             f"cscale {corner['cscale']:g}) of {corner['netlist']}; ring bands {bands} measured, the others "
             f"scaled by the band step, and each band tabulated from a monotone cubic through its "
-            f"{len(fit['ring_survey_v'])} survey points; ring against vtrack at mid-window in band {fit['track_band']}, taken "
-            f"for every band; timing of the buffers and the duty figures typed")
+            f"{len(fit['ring_survey_v'])} survey points; ring against vtrack at mid-window in band "
+            f"{fit['track_band']}, taken for every band; timing of the buffers and the duty figures typed")
 
 
 # ------------------------------------------------------------------------------
