@@ -647,7 +647,9 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    modulation period. Against 1 us the shorter wait moved the bandwidth
    by 0.24% and the peaking by less than 0.004 dB, and no single gain by
    more than 0.8% (tt, the N = 22 low point in TA mode and the N = 16 lock
-   point in bypass).
+   point in bypass). Run side by side at tt on a loaded machine, the bench
+   took 1,042 CPU-s before and 936 after, of which the fits took 704 and
+   668.
 
 9. Schematics
 =============
