@@ -11,9 +11,10 @@
 // and the tracking path is held throughout, so vtrack stays at its preset.
 // The reference is phase modulated at each frequency in turn, and after
 // +settle_ns, or one modulation period where that is longer, the divider's
-// edge times are projected on the modulation over whole periods. Each frequency prints "point F_MHZ GAIN", the divider's
-// phase deviation over the reference's. lock_vctrl is C1's voltage before
-// the first frequency and end_vctrl its mean over the last projection.
+// edge times are projected on the modulation over whole periods. Each
+// frequency prints "point F_MHZ GAIN", the divider's phase deviation over
+// the reference's. lock_vctrl is C1's voltage before the first frequency
+// and end_vctrl its mean over the last projection.
 module model_bandwidth;
 
     localparam real PERIOD_NS     = 3.2;

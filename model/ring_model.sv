@@ -8,10 +8,10 @@
 // and extended by the end slopes, and the ring's phase in cycles is the
 // integral of f, advanced at every tick. The fit tabulates F about every
 // millivolt from a monotone cubic through the ring's survey points, so the
-// slope that the loop sees has no step at a survey point. G is the frequency against the
-// tracking input at the window centre in one band, as a ratio to its value at
-// the preset, and is taken to hold in every band. scale moves every band at
-// once, as a shift of process or temperature would.
+// slope that the loop sees has no step at a survey point. G is the frequency
+// against the tracking input at the window centre in one band, as a ratio to
+// its value at the preset, and is taken to hold in every band. scale moves
+// every band at once, as a shift of process or temperature would.
 module ring_model #(
     parameter int  POINTS                 = 2,
     parameter real VCTRL_V [POINTS]       = '{0.2, 0.5},
