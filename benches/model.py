@@ -965,6 +965,41 @@ def model_figures(fit, include, folder, vctrl_centre):
 
 
 # ------------------------------------------------------------------------------
+# Slow ring at the top of the range
+# ------------------------------------------------------------------------------
+
+SLOW_RING_RATIO = 22
+SLOW_RING_SCALE = 0.97       # the ring 3% slower than fitted
+SLOW_RING_WAIT  = "model_slow_ring.sv"
+
+
+def slow_ring_margin(text, vctrl_centre):
+    """Service-range margin (mV) of a cold start with the slow ring, and its own figures.
+
+    The margin is 0.1 V less the larger offset of vctrl from the centre, at
+    lock and 1 us later. A run that does not end in a normal lock (TA on,
+    fallback, coarse_fail and band_fail clear) has a margin of -100 mV.
+    """
+    found = values(text, ["lock_ns", "lock_vctrl", "vctrl", "lock", "band", "ta_en", "status"])
+    status = int(found["status"])
+    normal = (found["lock_ns"] >= 0 and found["lock"] == 1 and found["ta_en"] == 1
+              and not status & (FALLBACK | COARSE_FAIL | BAND_FAIL))
+    offset = max(abs(found["lock_vctrl"] - vctrl_centre), abs(found["vctrl"] - vctrl_centre))
+    margin = (SERVICE_OFFSET_V - offset) * 1e3 if normal else -SERVICE_OFFSET_V * 1e3
+    return {"slow_ring_margin_mv": margin, "slow_ring_locked": int(normal), "slow_ring_status": status,
+            "slow_ring_band": found["band"], "slow_ring_vctrl_v": found["vctrl"],
+            "slow_ring_lock_vctrl_v": found["lock_vctrl"], "slow_ring_lock_us": found["lock_ns"] / 1e3}
+
+
+def slow_ring_figures(include, folder, vctrl_centre):
+    folder = Path(folder)
+    binary = build(folder, include, ROOT / "benches" / SLOW_RING_WAIT)
+    text = run(binary, {"n": SLOW_RING_RATIO, "scale": f"{SLOW_RING_SCALE:.6f}"})
+    (folder / f"run_slow_ring_n{SLOW_RING_RATIO}.txt").write_text(text)
+    return slow_ring_margin(text, vctrl_centre)
+
+
+# ------------------------------------------------------------------------------
 # Command bench
 # ------------------------------------------------------------------------------
 
@@ -1039,6 +1074,7 @@ def main():
         show({"cpu_s": cpu_seconds()})
         return
     show(model_figures(fit, include, folder, corner["vdd"] / 2))
+    show(slow_ring_figures(include, folder, corner["vdd"] / 2))
     show({"cpu_s": cpu_seconds()})
 
 

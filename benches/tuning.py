@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import csv
+import math
 import os
 import re
 import subprocess
@@ -34,6 +35,17 @@ TIME_STEP    = 1.5e-12    # s, about 55 steps a cycle at 12 GHz
 KVCO_SPAN    = 0.2        # share of the window each side of its middle
 TRACK_PRESET = 0.5        # vtrack as a share of vdd, the tracking path's preset
 MIN_CYCLES   = 1
+
+# ------------------------------------------------------------------------------
+# Band search, as the control logic runs it
+# ------------------------------------------------------------------------------
+
+FREF_GHZ        = 0.3125
+RATIOS          = range(16, 23)
+SEARCH_COUNT    = 32      # reference cycles a binary step counts
+NEIGHBOUR_COUNT = 128     # reference cycles a neighbour count lasts
+THRESHOLD       = 9       # band_fail above this many counts (7%)
+SERVICE_V       = 0.1     # service range, V each side of the window centre
 
 
 class MeasureError(Exception):
@@ -102,6 +114,91 @@ def kvco(vctrl, freqs, low, high):
     if spread == 0:
         raise MeasureError("samples near the middle of the window share one vctrl")
     return sum((v - mean_v) * (f - mean_f) for v, f in points) / spread
+
+
+def tuning_at(vctrl, freqs, volts):
+    """A band's frequency at volts, linear between samples and along the end segments outside."""
+    index = 1
+    while index < len(vctrl) - 1 and volts > vctrl[index]:
+        index += 1
+    share = (volts - vctrl[index - 1]) / (vctrl[index] - vctrl[index - 1])
+    return freqs[index - 1] + share * (freqs[index] - freqs[index - 1])
+
+
+def vctrl_for(vctrl, freqs, target):
+    """vctrl at which a band reaches target, along its end segments beyond the sweep."""
+    segments = list(zip(vctrl, vctrl[1:], freqs, freqs[1:]))
+    for low, high, f_low, f_high in segments:
+        if f_low <= target <= f_high and f_high > f_low:
+            return low + (target - f_low) * (high - low) / (f_high - f_low)
+    low, high, f_low, f_high = segments[0] if target < freqs[0] else segments[-1]
+    if f_high <= f_low:
+        raise MeasureError("a band's frequency does not rise with vctrl at the window's end")
+    return low + (target - f_low) * (high - low) / (f_high - f_low)
+
+
+def counts(ratio, cycles):
+    """Divider counts a window of cycles can read at frequency ratio, by the phase at its start."""
+    exact = ratio * cycles
+    return sorted({math.floor(exact + 1e-9), math.ceil(exact - 1e-9)})
+
+
+def search_results(centre_freqs, target):
+    """Every band that the binary search can end on, taking either count where the phase decides."""
+    ends = set()
+    paths = [(0b100, 0b100)]
+    while paths:
+        band, bit = paths.pop()
+        for count in counts(centre_freqs[band] / target, SEARCH_COUNT):
+            kept = band if count >= SEARCH_COUNT else band & ~bit
+            if bit == 1:
+                ends.add(kept)
+            else:
+                paths.append((kept | bit >> 1, bit >> 1))
+    return sorted(ends)
+
+
+def neighbour_choices(centre_freqs, target, result):
+    """(band, band_fail) pairs that the neighbour step can leave after a search result."""
+    base = min(result, len(centre_freqs) - 2)
+    choices = set()
+    for count_a in counts(centre_freqs[base] / target, NEIGHBOUR_COUNT):
+        for count_b in counts(centre_freqs[base + 1] / target, NEIGHBOUR_COUNT):
+            error_a, error_b = abs(count_a - NEIGHBOUR_COUNT), abs(count_b - NEIGHBOUR_COUNT)
+            band = base + 1 if error_b < error_a else base
+            choices.add((band, min(error_a, error_b) > THRESHOLD))
+    return sorted(choices)
+
+
+def service(vctrl, sweeps, centre, ratios=RATIOS):
+    """Worst |vctrl - centre| (V) at the band the search chooses for each N, and any band_fail.
+
+    sweeps holds each band's frequencies (GHz) at the vctrl samples, band 0
+    the fastest. The search runs at the window centre with the filter preset.
+    """
+    if len(sweeps) != BANDS:
+        raise MeasureError(f"the band search needs {BANDS} bands, not {len(sweeps)}")
+    centre_freqs = [tuning_at(vctrl, freqs, centre) for freqs in sweeps]
+    table = {}
+    for ratio in ratios:
+        target = ratio * FREF_GHZ
+        worst = None
+        for result in search_results(centre_freqs, target):
+            for band, failed in neighbour_choices(centre_freqs, target, result):
+                offset = abs(vctrl_for(vctrl, sweeps[band], target) - centre)
+                if worst is None or (failed, offset) > (worst[2], worst[1]):
+                    worst = (band, offset, failed)
+        table[ratio] = worst
+    return table
+
+
+def service_worst(table):
+    """N of the worst entry of a service table, a band_fail first, its offset and whether all are in range."""
+    if not table:
+        raise MeasureError("no N in the service table")
+    worst = max(table, key=lambda ratio: (table[ratio][2], table[ratio][1]))
+    inside = table[worst][1] <= SERVICE_V and not table[worst][2]
+    return worst, table[worst][1], inside
 
 
 def read_columns(path, count):
@@ -278,6 +375,8 @@ def main():
         slopes.append(kvco(points, freqs, low, high))
     fmin, fmax = range_edges(edges)
     overlap = overlap_pct(edges)
+    chosen = service(points, [[f / 1e9 for f, _ in sweep] for sweep in sweeps], vdd / 2)
+    worst_ratio, worst_offset, inside = service_worst(chosen)
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -289,6 +388,13 @@ def main():
     print(f"fmin_ghz = {fmin:.4f}")
     print(f"fmax_ghz = {fmax:.4f}")
     print(f"overlap_pct = {overlap:.3f}")
+    print(f"service_worst_mv = {worst_offset * 1e3:.1f}")
+    print(f"service_worst_n = {worst_ratio}")
+    print(f"service_ok = {int(inside)}")
+    for ratio, (band, offset, failed) in sorted(chosen.items()):
+        print(f"service_n{ratio}_band = {band}")
+        print(f"service_n{ratio}_mv = {offset * 1e3:.1f}")
+        print(f"service_n{ratio}_band_fail = {int(failed)}")
     for band, ((f_low, f_high), slope) in enumerate(zip(edges, slopes)):
         print(f"f_low_b{band}_ghz = {f_low:.4f}")
         print(f"f_high_b{band}_ghz = {f_high:.4f}")

@@ -75,10 +75,10 @@ N 940 310 940 370 {lab=vss}
 N 940 370 940 390 {lab=vss}
 C {lab_pin.sym} 940 130 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 940 390 0 1 {name=l16 lab=vss}
-C {pfet.sym} 920 180 0 0 {name=N7 model=pmos_lvt l=40n nfin=1150}
-T {1150 fins: MOS capacitor, puts band 0 at 9.6 GHz} 970 165 0 0 0.2 0.2 {}
-C {nfet.sym} 920 340 0 0 {name=N8 model=nmos_lvt l=40n nfin=1150}
-T {1150 fins: pairs N7 for a flat C over the swing} 970 325 0 0 0.2 0.2 {}
+C {pfet.sym} 920 180 0 0 {name=N7 model=pmos_lvt l=40n nfin=900}
+T {900 fins: MOS capacitor, puts band 0 at the window centre 5.6% above 6.875 GHz at ss} 970 165 0 0 0.2 0.2 {}
+C {nfet.sym} 920 340 0 0 {name=N8 model=nmos_lvt l=40n nfin=900}
+T {900 fins: pairs N7 for a flat C over the swing} 970 325 0 0 0.2 0.2 {}
 T {Band segments} 1300 60 0 0 0.3 0.3 {}
 T {A segment is in when its c input is high. The switch passes at most about vdd - Vth,
 so the pmos capacitor to vdd stays inverted over most of the swing.} 1300 110 0 0 0.2 0.2 {}
@@ -88,81 +88,81 @@ N 1360 380 1360 440 {lab=vdd}
 N 1360 440 1360 460 {lab=vdd}
 C {lab_wire.sym} 1320 380 0 0 {name=l17 lab=m1}
 C {lab_pin.sym} 1360 460 0 1 {name=l18 lab=vdd}
-C {nfet.sym} 1300 320 0 0 {name=N9 model=nmos_lvt l=20n nfin=113}
+C {nfet.sym} 1300 320 0 0 {name=N9 model=nmos_lvt l=20n nfin=100}
 C {lab_pin.sym} 1280 320 0 0 {name=l19 lab=c1}
 C {lab_pin.sym} 1320 320 0 1 {name=l20 lab=vss}
-T {113 fins: one switch fin per five capacitor fins, low series R} 1350 285 0 0 0.2 0.2 {}
-C {pfet.sym} 1340 410 0 0 {name=N10 model=pmos_lvt l=40n nfin=566}
-T {566 fins: step 1, 11% lower frequency} 1390 395 0 0 0.2 0.2 {}
+T {100 fins: one switch fin per five capacitor fins, low series R} 1350 285 0 0 0.2 0.2 {}
+C {pfet.sym} 1340 410 0 0 {name=N10 model=pmos_lvt l=40n nfin=500}
+T {500 fins: step 1, 11% lower frequency} 1390 395 0 0 0.2 0.2 {}
 N 1680 260 1680 290 {lab=out}
 N 1680 350 1680 410 {lab=m2}
 N 1720 380 1720 440 {lab=vdd}
 N 1720 440 1720 460 {lab=vdd}
 C {lab_wire.sym} 1680 380 0 0 {name=l21 lab=m2}
 C {lab_pin.sym} 1720 460 0 1 {name=l22 lab=vdd}
-C {nfet.sym} 1660 320 0 0 {name=N11 model=nmos_lvt l=20n nfin=119}
+C {nfet.sym} 1660 320 0 0 {name=N11 model=nmos_lvt l=20n nfin=105}
 C {lab_pin.sym} 1640 320 0 0 {name=l23 lab=c2}
 C {lab_pin.sym} 1680 320 0 1 {name=l24 lab=vss}
-T {119 fins: one switch fin per five capacitor fins, low series R} 1710 285 0 0 0.2 0.2 {}
-C {pfet.sym} 1700 410 0 0 {name=N12 model=pmos_lvt l=40n nfin=595}
-T {595 fins: step 2, 11% lower frequency} 1750 395 0 0 0.2 0.2 {}
+T {105 fins: one switch fin per five capacitor fins, low series R} 1710 285 0 0 0.2 0.2 {}
+C {pfet.sym} 1700 410 0 0 {name=N12 model=pmos_lvt l=40n nfin=525}
+T {525 fins: step 2, 11% lower frequency} 1750 395 0 0 0.2 0.2 {}
 N 2040 260 2040 290 {lab=out}
 N 2040 350 2040 410 {lab=m3}
 N 2080 380 2080 440 {lab=vdd}
 N 2080 440 2080 460 {lab=vdd}
 C {lab_wire.sym} 2040 380 0 0 {name=l25 lab=m3}
 C {lab_pin.sym} 2080 460 0 1 {name=l26 lab=vdd}
-C {nfet.sym} 2020 320 0 0 {name=N13 model=nmos_lvt l=20n nfin=127}
+C {nfet.sym} 2020 320 0 0 {name=N13 model=nmos_lvt l=20n nfin=112}
 C {lab_pin.sym} 2000 320 0 0 {name=l27 lab=c3}
 C {lab_pin.sym} 2040 320 0 1 {name=l28 lab=vss}
-T {127 fins: one switch fin per five capacitor fins, low series R} 2070 285 0 0 0.2 0.2 {}
-C {pfet.sym} 2060 410 0 0 {name=N14 model=pmos_lvt l=40n nfin=637}
-T {637 fins: step 3, 11% lower frequency} 2110 395 0 0 0.2 0.2 {}
+T {112 fins: one switch fin per five capacitor fins, low series R} 2070 285 0 0 0.2 0.2 {}
+C {pfet.sym} 2060 410 0 0 {name=N14 model=pmos_lvt l=40n nfin=562}
+T {562 fins: step 3, 11% lower frequency} 2110 395 0 0 0.2 0.2 {}
 N 2400 260 2400 290 {lab=out}
 N 2400 350 2400 410 {lab=m4}
 N 2440 380 2440 440 {lab=vdd}
 N 2440 440 2440 460 {lab=vdd}
 C {lab_wire.sym} 2400 380 0 0 {name=l29 lab=m4}
 C {lab_pin.sym} 2440 460 0 1 {name=l30 lab=vdd}
-C {nfet.sym} 2380 320 0 0 {name=N15 model=nmos_lvt l=20n nfin=137}
+C {nfet.sym} 2380 320 0 0 {name=N15 model=nmos_lvt l=20n nfin=121}
 C {lab_pin.sym} 2360 320 0 0 {name=l31 lab=c4}
 C {lab_pin.sym} 2400 320 0 1 {name=l32 lab=vss}
-T {137 fins: one switch fin per five capacitor fins, low series R} 2430 285 0 0 0.2 0.2 {}
-C {pfet.sym} 2420 410 0 0 {name=N16 model=pmos_lvt l=40n nfin=687}
-T {687 fins: step 4, 11% lower frequency} 2470 395 0 0 0.2 0.2 {}
+T {121 fins: one switch fin per five capacitor fins, low series R} 2430 285 0 0 0.2 0.2 {}
+C {pfet.sym} 2420 410 0 0 {name=N16 model=pmos_lvt l=40n nfin=607}
+T {607 fins: step 4, 11% lower frequency} 2470 395 0 0 0.2 0.2 {}
 N 2760 260 2760 290 {lab=out}
 N 2760 350 2760 410 {lab=m5}
 N 2800 380 2800 440 {lab=vdd}
 N 2800 440 2800 460 {lab=vdd}
 C {lab_wire.sym} 2760 380 0 0 {name=l33 lab=m5}
 C {lab_pin.sym} 2800 460 0 1 {name=l34 lab=vdd}
-C {nfet.sym} 2740 320 0 0 {name=N17 model=nmos_lvt l=20n nfin=150}
+C {nfet.sym} 2740 320 0 0 {name=N17 model=nmos_lvt l=20n nfin=132}
 C {lab_pin.sym} 2720 320 0 0 {name=l35 lab=c5}
 C {lab_pin.sym} 2760 320 0 1 {name=l36 lab=vss}
-T {150 fins: one switch fin per five capacitor fins, low series R} 2790 285 0 0 0.2 0.2 {}
-C {pfet.sym} 2780 410 0 0 {name=N18 model=pmos_lvt l=40n nfin=748}
-T {748 fins: step 5, 11% lower frequency} 2830 395 0 0 0.2 0.2 {}
+T {132 fins: one switch fin per five capacitor fins, low series R} 2790 285 0 0 0.2 0.2 {}
+C {pfet.sym} 2780 410 0 0 {name=N18 model=pmos_lvt l=40n nfin=660}
+T {660 fins: step 5, 11% lower frequency} 2830 395 0 0 0.2 0.2 {}
 N 3120 260 3120 290 {lab=out}
 N 3120 350 3120 410 {lab=m6}
 N 3160 380 3160 440 {lab=vdd}
 N 3160 440 3160 460 {lab=vdd}
 C {lab_wire.sym} 3120 380 0 0 {name=l37 lab=m6}
 C {lab_pin.sym} 3160 460 0 1 {name=l38 lab=vdd}
-C {nfet.sym} 3100 320 0 0 {name=N19 model=nmos_lvt l=20n nfin=163}
+C {nfet.sym} 3100 320 0 0 {name=N19 model=nmos_lvt l=20n nfin=144}
 C {lab_pin.sym} 3080 320 0 0 {name=l39 lab=c6}
 C {lab_pin.sym} 3120 320 0 1 {name=l40 lab=vss}
-T {163 fins: one switch fin per five capacitor fins, low series R} 3150 285 0 0 0.2 0.2 {}
-C {pfet.sym} 3140 410 0 0 {name=N20 model=pmos_lvt l=40n nfin=815}
-T {815 fins: step 6, 11% lower frequency} 3190 395 0 0 0.2 0.2 {}
+T {144 fins: one switch fin per five capacitor fins, low series R} 3150 285 0 0 0.2 0.2 {}
+C {pfet.sym} 3140 410 0 0 {name=N20 model=pmos_lvt l=40n nfin=720}
+T {720 fins: step 6, 11% lower frequency} 3190 395 0 0 0.2 0.2 {}
 N 3480 260 3480 290 {lab=out}
 N 3480 350 3480 410 {lab=m7}
 N 3520 380 3520 440 {lab=vdd}
 N 3520 440 3520 460 {lab=vdd}
 C {lab_wire.sym} 3480 380 0 0 {name=l41 lab=m7}
 C {lab_pin.sym} 3520 460 0 1 {name=l42 lab=vdd}
-C {nfet.sym} 3460 320 0 0 {name=N21 model=nmos_lvt l=20n nfin=178}
+C {nfet.sym} 3460 320 0 0 {name=N21 model=nmos_lvt l=20n nfin=157}
 C {lab_pin.sym} 3440 320 0 0 {name=l43 lab=c7}
 C {lab_pin.sym} 3480 320 0 1 {name=l44 lab=vss}
-T {178 fins: one switch fin per five capacitor fins, low series R} 3510 285 0 0 0.2 0.2 {}
-C {pfet.sym} 3500 410 0 0 {name=N22 model=pmos_lvt l=40n nfin=892}
-T {892 fins: step 7, 11% lower frequency} 3550 395 0 0 0.2 0.2 {}
+T {157 fins: one switch fin per five capacitor fins, low series R} 3510 285 0 0 0.2 0.2 {}
+C {pfet.sym} 3500 410 0 0 {name=N22 model=pmos_lvt l=40n nfin=788}
+T {788 fins: step 7, 11% lower frequency} 3550 395 0 0 0.2 0.2 {}

@@ -480,3 +480,65 @@ def test_track_values_with_a_dead_transconductor_fail():
              "preset_ns": 500.0}
     with pytest.raises(model.ModelError, match="must be positive"):
         model.track_values(found, 0.7, 0.1, 0.002)
+
+
+# ------------------------------------------------------------------------------
+# Slow ring at the top of the range
+# ------------------------------------------------------------------------------
+
+def slow_run(lock_vctrl, vctrl, status=0x21, lock_ns=3100.0, lock=1, ta_en=1):
+    return (f"lock_ns = {lock_ns}\nlock_vctrl = {lock_vctrl}\nvctrl = {vctrl}\nlock = {lock}\nband = 0\n"
+            f"ta_en = {ta_en}\nstatus = {status}\n")
+
+
+def test_slow_ring_margin_known_answer():
+    figures = model.slow_ring_margin(slow_run(0.3000, 0.3100), 0.3325)
+    assert figures["slow_ring_margin_mv"] == pytest.approx(67.5)
+    assert figures["slow_ring_locked"] == 1
+    assert figures["slow_ring_lock_us"] == pytest.approx(3.1)
+
+
+def test_slow_ring_margin_takes_the_larger_offset_in_either_order():
+    first = model.slow_ring_margin(slow_run(0.4000, 0.3500), 0.3325)
+    second = model.slow_ring_margin(slow_run(0.3500, 0.4000), 0.3325)
+    assert first["slow_ring_margin_mv"] == pytest.approx(32.5)
+    assert second["slow_ring_margin_mv"] == pytest.approx(32.5)
+
+
+def test_slow_ring_margin_is_the_same_either_side_of_the_centre():
+    above = model.slow_ring_margin(slow_run(0.4125, 0.4125), 0.3325)
+    below = model.slow_ring_margin(slow_run(0.2525, 0.2525), 0.3325)
+    assert above["slow_ring_margin_mv"] == pytest.approx(20.0)
+    assert below["slow_ring_margin_mv"] == pytest.approx(20.0)
+
+
+def test_slow_ring_outside_the_service_range_is_negative():
+    assert model.slow_ring_margin(slow_run(0.4400, 0.4420), 0.3325)["slow_ring_margin_mv"] == pytest.approx(-9.5)
+
+
+@pytest.mark.parametrize("run", [slow_run(0.3325, 0.3325, status=0x05, lock_ns=-1.0, lock=0, ta_en=0),
+                                 slow_run(0.3325, 0.3325, status=0x09, lock_ns=-1.0, lock=0, ta_en=0),
+                                 slow_run(0.3300, 0.3300, status=0x31, ta_en=0),
+                                 slow_run(0.3300, 0.3300, lock=0)])
+def test_slow_ring_without_a_normal_lock_fails(run):
+    figures = model.slow_ring_margin(run, 0.3325)
+    assert figures["slow_ring_margin_mv"] == pytest.approx(-100.0)
+    assert figures["slow_ring_locked"] == 0
+
+
+def test_slow_ring_missing_or_garbled_value_fails():
+    with pytest.raises(model.ModelError, match="no lock_vctrl"):
+        model.slow_ring_margin("lock_ns = 3100.0\nvctrl = 0.33\nlock = 1\nband = 0\nta_en = 1\nstatus = 33\n", 0.3325)
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.slow_ring_margin(slow_run("0.3x", 0.33), 0.3325)
+
+
+def test_slow_ring_run_on_the_typed_fit(tmp_path):
+    fit = typed_fit()
+    include = tmp_path / "fit"
+    include.mkdir()
+    (include / "snepll_fit.svh").write_text(model.fit_text(fit, "the typed test parameters"))
+    figures = model.slow_ring_figures(include, tmp_path, 0.35)
+    assert figures["slow_ring_locked"] == 1
+    offset = max(abs(figures["slow_ring_vctrl_v"] - 0.35), abs(figures["slow_ring_lock_vctrl_v"] - 0.35))
+    assert figures["slow_ring_margin_mv"] == pytest.approx(100.0 - 1e3 * offset)

@@ -147,3 +147,103 @@ def test_bench_without_environment_prints_no_figure(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
     assert " = " not in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Band search and service range
+# ------------------------------------------------------------------------------
+
+VCTRL = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
+
+
+def ladder(top=8.0, step=1.1, slope=0.6):
+    """Eight bands, centre frequencies top / step**band, each rising by slope (share a volt) about 0.35 V."""
+    return [[top / step ** band * (1 + slope * (v - 0.35)) for v in VCTRL] for band in range(8)]
+
+
+def test_counts_split_only_between_whole_counts():
+    assert tuning.counts(1.0, 32) == [32]
+    assert tuning.counts(31.5 / 32, 32) == [31, 32]
+    assert tuning.counts(1.05, 128) == [134, 135]
+
+
+def test_search_ends_on_slowest_band_that_reaches_target():
+    centres = [8.0 / 1.1 ** band for band in range(8)]
+    # band 2 is 6.612 GHz, band 3 is 6.011 GHz
+    assert tuning.search_results(centres, 6.3) == [2]
+    assert tuning.search_results(centres, 9.0) == [0]
+    assert tuning.search_results(centres, 3.0) == [7]
+
+
+def test_search_takes_both_counts_near_the_target():
+    centres = [8.0 / 1.1 ** band for band in range(8)]
+    # band 2 runs 1% slow of the target, so a 32-cycle window reads 31 or 32
+    assert tuning.search_results(centres, centres[2] / 0.99) == [1, 2]
+
+
+def test_neighbour_keeps_nearer_band_and_flags_a_miss():
+    centres = [8.0 / 1.1 ** band for band in range(8)]
+    assert tuning.neighbour_choices(centres, 6.1, 2) == [(3, False)]
+    assert tuning.neighbour_choices(centres, 6.5, 2) == [(2, False)]
+    assert tuning.neighbour_choices(centres, 9.0, 0) == [(0, True)]
+    assert tuning.neighbour_choices(centres, 4.0, 7) == [(7, False)]
+    assert tuning.neighbour_choices(centres, 3.5, 7) == [(7, True)]
+
+
+def test_vctrl_for_inside_and_beyond_the_sweep():
+    freqs = [5.0 + 2.0 * (v - 0.2) for v in VCTRL]
+    assert tuning.vctrl_for(VCTRL, freqs, 5.3) == pytest.approx(0.35)
+    assert tuning.vctrl_for(VCTRL, freqs, 5.8) == pytest.approx(0.60)
+    assert tuning.vctrl_for(VCTRL, freqs, 4.9) == pytest.approx(0.15)
+
+
+def test_service_offset_known_answer():
+    sweeps = ladder()
+    # N = 20 is 6.25 GHz; band 3 at 6.011 GHz is nearer than band 2 at 6.612 GHz
+    band, offset, failed = tuning.service(VCTRL, sweeps, 0.35, ratios=[20])[20]
+    assert (band, failed) == (3, False)
+    assert offset == pytest.approx((6.25 / (8.0 / 1.1 ** 3) - 1) / 0.6, rel=1e-6)
+
+
+def test_service_flags_band_fail_above_the_ladder():
+    sweeps = ladder(top=6.0)
+    table = tuning.service(VCTRL, sweeps, 0.35, ratios=[16, 22])
+    assert table[22][0] == 0 and table[22][2]
+    assert not table[16][2]
+
+
+def test_service_reports_each_ratio_apart():
+    low, high = tuning.service(VCTRL, ladder(), 0.35, ratios=[16]), tuning.service(VCTRL, ladder(), 0.35, ratios=[21])
+    both = tuning.service(VCTRL, ladder(), 0.35, ratios=[21, 16])
+    assert both[16] == low[16] and both[21] == high[21]
+    assert low[16][1] != pytest.approx(high[21][1])
+
+
+def test_service_needs_eight_bands():
+    with pytest.raises(MeasureError, match="8 bands"):
+        tuning.service(VCTRL, ladder()[:7], 0.35)
+
+
+def test_service_takes_the_worse_of_two_possible_bands():
+    centres = [8.0 / 1.1 ** band for band in range(8)]
+    target = math.sqrt(centres[2] * centres[3])
+    assert tuning.neighbour_choices(centres, target, 2) == [(2, False), (3, False)]
+    table = {}
+    for band in (2, 3):
+        table[band] = abs(tuning.vctrl_for(VCTRL, ladder()[band], target) - 0.35)
+    assert table[3] > table[2]
+    chosen = tuning.service(VCTRL, ladder(), 0.35, ratios=[target / tuning.FREF_GHZ])
+    assert chosen[target / tuning.FREF_GHZ] == (3, pytest.approx(table[3]), False)
+
+
+def test_service_worst_in_either_order():
+    near, far = (3, 0.040, False), (2, 0.085, False)
+    assert tuning.service_worst({16: near, 22: far}) == (22, 0.085, True)
+    assert tuning.service_worst({16: far, 22: near}) == (16, 0.085, True)
+
+
+def test_service_worst_flags_offset_and_band_fail():
+    assert tuning.service_worst({20: (1, 0.030, False), 22: (0, 0.102, False)}) == (22, 0.102, False)
+    assert tuning.service_worst({20: (1, 0.030, True), 22: (0, 0.095, False)}) == (20, 0.030, False)
+    with pytest.raises(MeasureError):
+        tuning.service_worst({})
