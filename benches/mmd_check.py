@@ -194,7 +194,7 @@ def run(arguments, corner):
     models = corners.models(corner, os.environ.get("PDK_ROOT", "/opt/pdk"))
     freq = arguments.freq * 1e9
     vdd = corner["vdd"]
-    folder = Path(arguments.run_dir) / f"{arguments.corner}_{arguments.freq:g}_{arguments.ratio}{'_uic' if arguments.uic else ''}"
+    folder = Path(arguments.run_dir).resolve() / f"{arguments.corner}_{arguments.freq:g}_{arguments.ratio}{'_uic' if arguments.uic else ''}"
     folder.mkdir(parents=True, exist_ok=True)
 
     kit = folder / "kit.spice"

@@ -116,8 +116,8 @@ C {nfet.sym} 2020 320 0 0 {name=N13 model=nmos_lvt l=20n nfin=112}
 C {lab_pin.sym} 2000 320 0 0 {name=l27 lab=c3}
 C {lab_pin.sym} 2040 320 0 1 {name=l28 lab=vss}
 T {112 fins: one switch fin per five capacitor fins, low series R} 2070 285 0 0 0.2 0.2 {}
-C {pfet.sym} 2060 410 0 0 {name=N14 model=pmos_lvt l=40n nfin=562}
-T {562 fins: step 3, 11% lower frequency} 2110 395 0 0 0.2 0.2 {}
+C {pfet.sym} 2060 410 0 0 {name=N14 model=pmos_lvt l=40n nfin=560}
+T {560 fins: step 3, 11% lower frequency} 2110 395 0 0 0.2 0.2 {}
 N 2400 260 2400 290 {lab=out}
 N 2400 350 2400 410 {lab=m4}
 N 2440 380 2440 440 {lab=vdd}
@@ -128,8 +128,8 @@ C {nfet.sym} 2380 320 0 0 {name=N15 model=nmos_lvt l=20n nfin=121}
 C {lab_pin.sym} 2360 320 0 0 {name=l31 lab=c4}
 C {lab_pin.sym} 2400 320 0 1 {name=l32 lab=vss}
 T {121 fins: one switch fin per five capacitor fins, low series R} 2430 285 0 0 0.2 0.2 {}
-C {pfet.sym} 2420 410 0 0 {name=N16 model=pmos_lvt l=40n nfin=607}
-T {607 fins: step 4, 11% lower frequency} 2470 395 0 0 0.2 0.2 {}
+C {pfet.sym} 2420 410 0 0 {name=N16 model=pmos_lvt l=40n nfin=605}
+T {605 fins: step 4, 11% lower frequency} 2470 395 0 0 0.2 0.2 {}
 N 2760 260 2760 290 {lab=out}
 N 2760 350 2760 410 {lab=m5}
 N 2800 380 2800 440 {lab=vdd}
@@ -160,9 +160,9 @@ N 3520 380 3520 440 {lab=vdd}
 N 3520 440 3520 460 {lab=vdd}
 C {lab_wire.sym} 3480 380 0 0 {name=l41 lab=m7}
 C {lab_pin.sym} 3520 460 0 1 {name=l42 lab=vdd}
-C {nfet.sym} 3460 320 0 0 {name=N21 model=nmos_lvt l=20n nfin=157}
+C {nfet.sym} 3460 320 0 0 {name=N21 model=nmos_lvt l=20n nfin=158}
 C {lab_pin.sym} 3440 320 0 0 {name=l43 lab=c7}
 C {lab_pin.sym} 3480 320 0 1 {name=l44 lab=vss}
-T {157 fins: one switch fin per five capacitor fins, low series R} 3510 285 0 0 0.2 0.2 {}
-C {pfet.sym} 3500 410 0 0 {name=N22 model=pmos_lvt l=40n nfin=788}
-T {788 fins: step 7, 11% lower frequency} 3550 395 0 0 0.2 0.2 {}
+T {158 fins: one switch fin per five capacitor fins, low series R} 3510 285 0 0 0.2 0.2 {}
+C {pfet.sym} 3500 410 0 0 {name=N22 model=pmos_lvt l=40n nfin=790}
+T {790 fins: step 7, 11% lower frequency} 3550 395 0 0 0.2 0.2 {}

@@ -41,6 +41,16 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    The decoder's kit cells made a 1 ps step cost 390 s a corner. A 1.5 ps
    step changes frequency by less than 0.05%.
 
+1.7 No top margin at ss (review CM-2)
+   Band 0 ran 6.405 GHz at the window centre at ss, so N = 22 needed vctrl
+   101 mV above the centre, and a ring 1% slower than fitted ended in
+   band_fail. The fixed MOS capacitor went from 1150 to 900 fins and every
+   segment and its switch to 0.883 of its size, which moves every band up
+   by about 13% with the same step. Band 0 now runs 7.26 GHz at the centre
+   at ss, and band 7 still reaches 4.67 GHz at ff. The tuning bench replays
+   the band search on its curves and prints the worst offset from the
+   centre over N = 16 to 22.
+
 2. Output buffer and duty detector
 ==================================
 
@@ -324,6 +334,11 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
 6.2 Slow transient from a held program bit
    A kit buffer holding a program bit at 0 V took 30 iterations a time
    point. abstol = 100 pA brought it back to 2 or 3.
+
+6.3 Divider check lost its kit file
+   Given a relative --run-dir, the check wrote the kit file's path relative
+   to the project, but ngspice runs in the run folder and could not find
+   it. The run folder is now made absolute.
 
 7. Closed loop
 ==============
