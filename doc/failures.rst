@@ -47,9 +47,12 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    band_fail. The fixed MOS capacitor went from 1150 to 900 fins and every
    segment and its switch to 0.883 of its size, which moves every band up
    by about 13% with the same step. Band 0 now runs 7.26 GHz at the centre
-   at ss, and band 7 still reaches 4.67 GHz at ff. The tuning bench replays
-   the band search on its curves and prints the worst offset from the
-   centre over N = 16 to 22.
+   at ss, and band 7 still reaches 4.67 GHz at ff (tuning bench, schematic).
+   The tuning bench replays the band search on its curves, and the worst
+   offset from the centre over N = 16 to 22 is 62, 80 and 46 mV at tt, ss
+   and ff. In the model bench at ss, N = 22 with the ring 3% slow locks in
+   band 0 with vctrl 33 mV below the centre. Kvco at the lock points hardly
+   moved, because N fref now falls one band lower, so the filter was kept.
 
 2. Output buffer and duty detector
 ==================================
