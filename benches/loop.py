@@ -65,8 +65,12 @@ STEP_MINUTES     = 75         # the transistor run's deck time limit (about 41 C
 FIT_FROM         = 32         # first compared cycle of the tail fit
 FIT_RESIDUAL     = 0.5e-12    # s, largest rms residual of the tail fit
 FIT_SPREAD       = 3e-12      # s, largest move of the settled value with the time constant 0.8 or 1.25 times
-PRESET_TAUS      = 5          # R1 C2 from preset release to pump-on
-RING_CYCLES      = 4          # reference cycles before pump-on that time the ring
+PRESET_TAUS      = 4          # R1 C2 from preset release to pump-on
+RESTART_PUMP     = 3          # pump write edge of a run started from a saved state
+TA_LEAD          = 2          # compared cycles of the TA run before its step
+HOLD_AT          = 2.75       # periods after the first edge at which held logic outputs pass to the logic
+HOLD_EDGE        = 5e-12      # s, time constant of that hand-over
+LOCK_MARGIN      = 1.25       # a cycle is out of the window for the lock judgement beyond this share of it
 RING_AGREEMENT   = 0.01       # fitted against transistor ring
 FIRST_EDGE       = 0.4e-9     # s, first rising reference edge
 STEP_MAX         = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}   # s, by corner
@@ -89,14 +93,15 @@ PUMP_LEG         = 0          # cp_hi in TA mode
 # The BSIM-CMG thermal nodes of idle devices can leave the matrix singular
 # (kit decoder cells at ff stopped the survey), so every node gets 1 GOhm to
 # ground, which is 0.35 nA at mid-rail.
-SOLVER          = "rshunt=1e9"
+RSHUNT          = 1e9
+SOLVER          = f"rshunt={RSHUNT:g}"
 BIAS_RAMP       = 20e-9     # s, supply ramp of the bias start-up run
 BIAS_STOP       = 600e-9    # s, past the slowest start-up, about 215 ns at ss -40 C
 BIAS_NODES      = r"x(?:bias|cp)\.[\w.]+|icp|iref_lock"
 PUMP_ON         = 1e-9      # s, pump enabled in the current runs
 PUMP_STOP       = 40e-9     # s, the current is averaged over the last 5 ns
 PRESET_PROBE    = 0.02      # V, second start of the preset runs
-TRACK_LOAD      = "ntrack itrack itrack 0 0 nmos_rvt l=40n nfin=32"   # the tracking leaf's input on the bias leg
+CORES           = 3         # ngspice runs at once, both chains and the model fit together
 
 SPICE_LEVELS = ["spice/ta.spice", "spice/vco.spice", "spice/mmd.spice", "spice/snepll_analog.spice"]
 COSIM        = ROOT / "build" / "cosim" / "snepll_cosim.so"
@@ -109,7 +114,7 @@ PROBES = {
                    "vctrl": "v(xa.vctrl)", "zero": "v(xa.xdet.xlf.zero)", "ta_en": "v(ta_en)", "lock": "v(lock)",
                    "supply": "i(vdd)"},
     "settling":   {"ref_buf": "v(xd.ref_buf)", "div": "v(div)", "vctrl": "v(vctrl)", "zero": "v(xd.xlf.zero)",
-                   "ta_en": "v(ta_en)", "lock": "v(lock)"},
+                   "ta_en": "v(ta_en)", "lock": "v(lock)", "phase": "v(phase)"},
 }
 LOGIC_OUTPUTS = ["band2", "band1", "band0", "n3", "n2", "n1", "n0", "ta_en", "cp_hi", "preset_en", "pump_en",
                  "t4", "t3", "t2", "t1", "t0", "cmp_clk", "cmp_swap", "lock", "track_hold"]
@@ -117,7 +122,7 @@ LOGIC_OUTPUTS = ["band2", "band1", "band0", "n3", "n2", "n1", "n0", "ta_en", "cp
 # The settling deck has no ring, divider or output stage, so the outputs
 # that only they read drive nothing there and get no buffer.
 DRIVEN = {"transistor": LOGIC_OUTPUTS,
-          "settling":   ["ta_en", "cp_hi", "preset_en", "pump_en", "lock"]}
+          "settling":   ["ta_en", "cp_hi", "preset_en", "pump_en", "lock", "track_hold"]}
 
 # Set once either chain fails, so that the other stops at once rather than
 # running on for figures that will not be printed.
@@ -140,6 +145,37 @@ def writes(band, wait, mode=TA_MODE):
     if not wait:
         return [(1, BAND, band), (2, CTRL, mode | PUMP_EN)]
     return [(1, BAND, band), (2, CTRL, mode), (2 + wait, CTRL, mode | PUMP_EN)]
+
+
+def restart_writes(band, mode):
+    """Writes of a run started from a saved state: the logic is reset and brought back to band and mode, then the pump."""
+    return [(1, BAND, band), (2, CTRL, mode), (RESTART_PUMP, CTRL, mode | PUMP_EN)]
+
+
+def restart_edge(schedule):
+    """Reference edge of a full run at which a run started from its state takes over as edge 0."""
+    edge = pump_write(schedule) - RESTART_PUMP
+    if edge < 4:
+        raise measure.MeasureError("the pump turns on too early for a run started from a saved state")
+    return edge
+
+
+def held_levels(state, vdd, outputs):
+    """Levels of the logic's buffered outputs in a saved state, read from their analog side."""
+    levels = {}
+    for name in outputs:
+        value = state.get(f"a_{name}")
+        if value is None:
+            raise measure.MeasureError(f"the saved state holds no level of the logic output {name}")
+        levels[name] = vdd if value > vdd / 2 else 0.0
+    return levels
+
+
+def mode_levels(mode, vdd):
+    """Levels of the settling deck's driven outputs once the writes of the mode have landed, pump off."""
+    bits = {"ta_en": mode & TA_EN, "cp_hi": mode & CP_HI, "preset_en": mode & PRESET_EN, "pump_en": 0,
+            "lock": 0, "track_hold": 1}
+    return {name: vdd if value else 0.0 for name, value in bits.items()}
 
 
 def ta_write(schedule):
@@ -214,28 +250,38 @@ def filter_values(netlist, rscale, cscale):
 # Oscillator gain and pump current
 # ------------------------------------------------------------------------------
 
-def survey_deck(head, vdd, band, vctrl):
-    """Ring with its loads (first divider cell and output buffer) at a fixed vctrl.
+def track_line(vctrl, hold, preset, bias, supply="vdd"):
+    """The tracking leaf itself, so that its vctrl input loads vctrl as the netlist has it."""
+    return f"xtrack {supply} 0 {vctrl} vtrack {hold} {preset} {bias} track"
+
+
+def survey_deck(head, vdd, band, vctrl, itrack, name):
+    """Ring with its loads (first divider cell, output buffer, tracking leaf) at a fixed vctrl.
 
     The ring has no operating point that ngspice can find from a fixed
     vctrl, so every ring run starts from initial conditions (uic). The
     tracking input sits at its preset, vdd/2, where the held tracking path
-    leaves it in the loop runs.
+    leaves it in the loop runs. The tracking leaf is held, with its preset
+    open and its bias current from the bias cell, and takes vctrl through a
+    0 V source, so that its share of the current can be told apart.
     """
     bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
     return f"""* ring survey, band {band}, vctrl {vctrl:.4f} V
 {head}
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {vctrl}
+vtrack_in vctrl track_in 0
 vband0 band0 0 {bits[0]}
 vband1 band1 0 {bits[1]}
 vband2 band2 0 {bits[2]}
 vhigh high 0 {vdd}
 vlow low 0 0
 vtrack vtrack 0 {vdd / 2}
+itrack vdd itrack dc {itrack:.6e}
 xvco vdd 0 vctrl band0 band1 band2 ring_out vtrack vco
 xload vdd 0 ring_out fout low mod_out low div23
 xoutbuf vdd 0 ring_out low low low low high clk_t clk_c outbuf
+{track_line("track_in", "vdd", "0", "itrack")}
 cload_t clk_t 0 20f
 cload_c clk_c 0 20f
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}
@@ -243,21 +289,42 @@ cload_c clk_c 0 20f
 .tran 1p {SURVEY_STOP} 0 {SURVEY_STEP} uic
 .meas tran t_first when v(ring_out)={vdd / 2} rise=4
 .meas tran t_last when v(ring_out)={vdd / 2} rise=10
-.meas tran ictrl avg i(vctrl) from={SINK_FROM} to={SURVEY_STOP}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat v(ring_out) i(vctrl) i(vtrack_in)
+.endc
 .end
 """
 
 
-def ring_frequency(head, vdd, band, vctrl, folder):
-    """Frequency of the ring and the DC current that it sinks from vctrl."""
-    text, cpu = ngspice.run(survey_deck(head, vdd, band, vctrl), folder, f"survey_b{band}_{vctrl:.3f}")
-    found = ngspice.measures(text, ["t_first", "t_last", "ictrl"])
-    return 6.0 / (found["t_last"] - found["t_first"]), vctrl_sink(found["ictrl"]), cpu
+def ring_frequency(head, vdd, band, vctrl, itrack, folder):
+    """Frequency of the ring, and the DC currents that it and the tracking leaf draw from vctrl."""
+    name = f"survey_b{band}_{vctrl:.3f}"
+    text, cpu = ngspice.run(survey_deck(head, vdd, band, vctrl, itrack, name), folder, name)
+    found = ngspice.measures(text, ["t_first", "t_last"])
+    waves = measure.read_wrdata(Path(folder) / f"{name}.dat")
+    time = measure.vector(waves, "time")
+    edges = measure.crossings(time, measure.vector(waves, "v(ring_out)"), vdd / 2)
+    currents = [measure.period_average(time, measure.vector(waves, vector), edges, SINK_FROM, SURVEY_STOP)
+                for vector in ("i(vctrl)", "i(vtrack_in)")]
+    return 6.0 / (found["t_last"] - found["t_first"]), vctrl_sink(*currents, vctrl), cpu
 
 
-def vctrl_sink(source_current):
-    """Current drawn from vctrl, from the current that ngspice gives through the vctrl source (positive into its + node)."""
-    return -source_current
+def vctrl_sink(source_current, track_current, vctrl):
+    """Currents that the ring and the tracking leaf draw from vctrl, from the survey's two sources.
+
+    ngspice gives a source's current as positive into its + node, so the
+    vctrl source delivers -source_current, and the 0 V source passes
+    track_current on to the tracking leaf. Each of the two nodes also feeds
+    the solver's shunt, v / RSHUNT, which belongs to no block and is taken
+    off.
+    """
+    shunt = vctrl / RSHUNT
+    track = track_current - shunt
+    return {"ring": -source_current - track_current - shunt, "track": track}
 
 
 def sink_at(points, vlock):
@@ -324,7 +391,7 @@ def pump_deck(head, vdd, vout, direction, legs_high, bias):
     up, dn = (vdd, 0) if direction == "up" else (0, vdd)
     legs = vdd if legs_high else 0
     start = {"vdd": vdd, "out": vout, "up": up, "up_b": vdd - up, "dn": dn, "dn_b": vdd - dn, "cp_hi": vdd,
-             "pump_en": 0} | bias
+             "pump_en": 0, "vtrack": vdd / 2} | bias
     return f"""* pump current, {direction}, cp_hi {legs_high}
 {head}
 vdd vdd 0 {vdd}
@@ -338,7 +405,7 @@ ven pump_en 0 pwl(0 0 {PUMP_ON} 0 {PUMP_ON + 20e-12} {vdd})
 xbias vdd 0 icp iref_lock itrack bias
 xcp vdd 0 icp up up_b dn dn_b cp_hi pump_en out cp
 nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
-{TRACK_LOAD}
+{track_line("out", "vdd", "0", "itrack")}
 .options {SOLVER}
 {initial_conditions(start)}
 .tran 10p {PUMP_STOP} 0 20p uic
@@ -347,15 +414,17 @@ nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
 """
 
 
-def bias_point(head, vdd, vout, folder):
-    """Node voltages of the bias and pump once started, pump off and all legs selected.
+def bias_point(head, vdd, vout, folder, name="bias_point"):
+    """Node voltages of the bias and pump once started, pump off and all legs selected, and the tracking bias.
 
     Every closed-loop run starts from initial conditions, and the bias alone
     takes about 200 ns to start up from zero, so its own operating point is
     given to those runs. ngspice finds no DC operating point of the bias at
     -40 C, so the supply is ramped from zero and the nodes are read at the
     end of the ramp's transient. The pump is in its reset state (pump_en
-    low, cp_hi high), as the logic holds it until the first writes.
+    low, cp_hi high), as the logic holds it until the first writes. The
+    current into the tracking leaf's bias input is read through a 0 V
+    source, for the ring surveys.
     """
     deck = f"""* bias and pump after start-up
 {head}
@@ -370,19 +439,24 @@ ven pump_en 0 0
 xbias vdd 0 icp iref_lock itrack bias
 xcp vdd 0 icp up up_b dn dn_b cp_hi pump_en out cp
 nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
-{TRACK_LOAD}
+vitrack itrack itrack_leaf 0
+{track_line("out", "vdd", "0", "itrack_leaf")}
 .options {SOLVER}
 .tran 0.2n {BIAS_STOP} uic
+.meas tran itrack avg i(vitrack) from={BIAS_STOP - 20e-9} to={BIAS_STOP}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata bias_point.txt all
+wrdata {name}.txt all
 .endc
 .end
 """
-    text, cpu = ngspice.run(deck, folder, "bias_point")
-    return last_values(Path(folder) / "bias_point.txt", BIAS_NODES), cpu
+    text, cpu = ngspice.run(deck, folder, name)
+    itrack = ngspice.measures(text, ["itrack"])["itrack"]
+    if not itrack > 0:
+        raise measure.MeasureError(f"the bias gives the tracking leaf {itrack:.3e} A")
+    return last_values(Path(folder) / f"{name}.txt", BIAS_NODES), itrack, cpu
 
 
 def last_values(path, pattern):
@@ -394,47 +468,87 @@ def last_values(path, pattern):
     return nodes
 
 
-def pump_current(head, vdd, vout, folder, bias):
-    currents, cpu = {}, 0.0
+def pump_current(head, vdd, vout, folder, bias, legs_high=PUMP_LEG):
+    currents, cpu, prefix = {}, 0.0, "pump4" if legs_high else "pump"
     for direction in ("up", "dn"):
-        text, used = ngspice.run(pump_deck(head, vdd, vout, direction, PUMP_LEG, bias), folder, f"pump_{direction}")
+        deck = pump_deck(head, vdd, vout, direction, legs_high, bias)
+        text, used = ngspice.run(deck, folder, f"{prefix}_{direction}")
         currents[direction] = abs(ngspice.measures(text, ["icp"])["icp"])
         cpu += used
     return currents, cpu
 
 
-def preset_deck(head, vdd, start, release, stop):
+def preset_deck(head, vdd, start, release, on, stop, bias, sink, legs_high, name):
+    """The filter with every other load on vctrl at reset, the preset released at release.
+
+    The pump is off and its bias started, the tracking leaf is held with
+    its preset following the filter's, and the ring's own draw is a current
+    sink, so the deck holds every load on vctrl of the loop runs.
+    """
+    legs = vdd if legs_high else 0
+    start_nodes = {"vdd": vdd, "vctrl": start, "xlf.zero": start, "vtrack": vdd / 2, "xtrack.vref": vdd / 2} | bias
     return f"""* filter preset at reset, released at {release:.4e} s
 {head}
 vdd vdd 0 {vdd}
 vpreset preset_en 0 pwl(0 {vdd} {release} {vdd} {release + 20e-12} 0)
+vup up 0 0
+vupb up_b 0 {vdd}
+vdn dn 0 0
+vdnb dn_b 0 {vdd}
+vhi cp_hi 0 {legs}
+ven pump_en 0 0
+xbias vdd 0 icp iref_lock itrack bias
+xcp vdd 0 icp up up_b dn dn_b cp_hi pump_en vctrl cp
+nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
 xlf vdd 0 vctrl preset_en lf
-.ic v(vctrl)={start} v(xlf.zero)={start}
+{track_line("vctrl", "vdd", "preset_en", "itrack")}
+isink vctrl 0 dc {sink:.6e}
+cw_vctrl vctrl 0 {{cwire}}
+cw_vtrack vtrack 0 {{cwire}}
+.options {SOLVER}
+{initial_conditions(start_nodes)}
 .tran 10p {stop} 0 10p uic
-.meas tran v_end avg v(xlf.zero) from={stop - 0.2e-9} to={stop}
+.meas tran v_end avg v(xlf.zero) from={on} to={on + 0.2e-9}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat all
+.endc
 .end
 """
 
 
-def filter_start(head, vdd, vlock, schedule, folder):
-    """Initial filter voltage that the reset-time preset carries to vlock on C1 by pump-on.
+def filter_start(setup, schedule, legs_high, folder, path=True):
+    """Initial filter voltage that the reset-time preset carries to vlock on C1 by pump-on, and that run's waves.
 
     The logic holds the preset from reset until its release, and the filter
     is linear, so two runs from starts PRESET_PROBE apart give C1 at pump-on
     as an affine map of the start. C1 is the node that counts: vctrl settles
     onto it within a few R1 C2 after the preset opens. Two runs rather than
     the share of the way to vdd/2, because the lock point can lie a few mV
-    from vdd/2, where the preset's own offset outweighs its pull.
+    from vdd/2, where the preset's own offset outweighs its pull. With
+    path, a third run from the solved start gives the filter's path up to
+    the first compared edge and C1 at pump-on; without it, no waves and
+    vlock are returned.
     """
-    release = preset_release_time(schedule) + 60e-12
-    stop = pump_on_time(schedule) + 0.4e-9
-    ends, cpu = [], 0.0
-    for name, start in (("preset", vlock), ("preset_probe", vlock + PRESET_PROBE)):
-        text, used = ngspice.run(preset_deck(head, vdd, start, release, stop), folder, name, stop=STOP)
-        ends.append(ngspice.measures(text, ["v_end"])["v_end"])
-        cpu += used
-    vstart, share = preset_solve(vlock, ends[0], ends[1], PRESET_PROBE)
-    return vstart, share, cpu
+    vlock = setup["vlock"]
+    release, on = preset_release_time(schedule) + 60e-12, pump_on_time(schedule)
+    stop = compared_start(schedule) + 0.2e-9
+
+    def preset(name, start):
+        deck = preset_deck(setup["head"], setup["vdd"], start, release, on, stop, setup["bias"],
+                           setup["sink"], legs_high, name)
+        text, used = ngspice.run(deck, folder, name, stop=STOP)
+        return ngspice.measures(text, ["v_end"])["v_end"], used
+
+    (at_lock, first), (at_probe, second) = preset("preset", vlock), preset("preset_probe", vlock + PRESET_PROBE)
+    vstart, _ = preset_solve(vlock, at_lock, at_probe, PRESET_PROBE)
+    if not path:
+        return vstart, vlock, None, first + second
+    landed, third = preset("preset_start", vstart)
+    waves = measure.read_wrdata(Path(folder) / "preset_start.dat")
+    return vstart, landed, waves, first + second + third
 
 
 def preset_solve(vlock, at_lock, at_probe, probe):
@@ -562,7 +676,8 @@ cload_c clk_c 0 20f"""
     # kit inverters as the divider's own output stage would be. isink is the
     # DC current that the ring draws from vctrl in the survey at this corner.
     return f"""xd vdd_core 0 ref_core div ta_en cp_hi preset_en pump_en ref_clk lock_sample vctrl itrack snepll_detector
-{TRACK_LOAD}
+{track_line("vctrl", "track_hold", "preset_en", "itrack", "vdd_core")}
+cw_vtrack vtrack 0 {{cwire}}
 isink vctrl 0 dc {sink:.6e}
 bfrequency 0 phase i=1e-9*({f0:.6e} + {k1:.6e}*(v(vctrl)-{v0:.6f}) + {k2:.6e}*(v(vctrl)-{v0:.6f})^2)
 cphase phase 0 1n
@@ -575,7 +690,24 @@ cw_div div 0 {{cwire}}
 cw_vctrl vctrl 0 {{cwire}}"""
 
 
-def loop_deck(kind, name, setup, schedule, vstart, stages, phase, stop, folder, step):
+def loop_deck(kind, name, setup, schedule, vstart, stages, phase, stop, folder, step, start=None, save_state=False):
+    """A closed-loop deck from reset, or with start, from a saved state.
+
+    start holds the node voltages to begin from and the levels at which the
+    logic's outputs are held while the logic, reset again at time zero,
+    takes its writes (restart_writes): {"nodes": {...}, "held": {...}}.
+    Each held output passes to the logic HOLD_AT periods after the first
+    edge through a smooth blend, which keeps breakpoints out of the deck.
+    Such a run starts without uic: ngspice then solves an operating point
+    with every given node held, which also sets the devices' internal
+    nodes that .ic cannot reach. With uic those started at zero, and the
+    ring ran 14% slow for its first cycle and the kit buffers jumped by
+    0.2 V. The settling deck keeps uic: its operating point with only the
+    filter, bias, pump and tracking nodes held did not converge, and it
+    starts from those nodes alone, as it did from reset.
+    With save_state the run keeps every vector over its last few time
+    points and writes them to NAME_state.dat, and no probe table.
+    """
     head, vdd, fit, bias = setup["head"], setup["vdd"], setup["fit"], setup["bias"]
     edges = reference_edges(int(stop * FREF) + 2, stages)
     folder.mkdir(parents=True, exist_ok=True)
@@ -583,23 +715,36 @@ def loop_deck(kind, name, setup, schedule, vstart, stages, phase, stop, folder, 
     cosim = folder / "snepll_cosim.so"
     cosim.unlink(missing_ok=True)
     cosim.symlink_to(COSIM)
+    held = start["held"] if start else {}
+    handover = FIRST_EDGE + HOLD_AT / FREF
     buffers = "\n".join(f"xbuf_{name} 0 vdd_core a_{name} {name} BUFx2_ASAP7_75t_R" for name in DRIVEN[kind])
+    blends = "\n".join(f"bhold_{name} a_{name} 0 v={level:g}+(v(l_{name})-{level:g})*0.5*(1+tanh((time-{handover:.6e})"
+                       f"/{HOLD_EDGE:g}))" for name, level in held.items())
     digital = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     bridged = " ".join(f"d_{name}" for name in DRIVEN[kind])
-    analog = " ".join(f"a_{name}" for name in DRIVEN[kind])
+    analog = " ".join(f"{'l' if name in held else 'a'}_{name}" for name in DRIVEN[kind])
     rdata = " ".join(f"d_rdata{bit}" for bit in range(7, -1, -1))
     probes = " ".join(PROBES[kind].values())
-    # With uic a node left out starts at zero, so the supplies are given too,
-    # or every capacitor to vdd would start a full supply off.
     if kind == "transistor":
-        initial = f"v(xa.vctrl)={vstart} v(xa.xdet.xlf.zero)={vstart} v(xa.xvco.ring1)=0 v(xa.xvco.ring2)={vdd}"
-        initial += f" v(xa.vtrack)={vdd / 2} v(xa.xtrack.vref)={vdd / 2}"
         detector = "xa.xdet."
     else:
-        initial = f"v(vctrl)={vstart} v(xd.xlf.zero)={vstart} v(phase)={phase:.6f}"
         detector = "xd."
-    initial += f" v(vdd_core)={vdd} v(vdd)={vdd}"
-    initial += "".join(f"\n+ v({detector}{node})={value:.6g}" for node, value in bias.items())
+    if start:
+        nodes = start["nodes"]
+    elif kind == "transistor":
+        # With uic a node left out starts at zero, so the supplies are given
+        # too, or every capacitor to vdd would start a full supply off.
+        nodes = {"xa.vctrl": vstart, "xa.xdet.xlf.zero": vstart, "xa.xvco.ring1": 0, "xa.xvco.ring2": vdd,
+                 "xa.vtrack": vdd / 2, "xa.xtrack.vref": vdd / 2, "vdd_core": vdd, "vdd": vdd}
+        nodes |= {detector + node: value for node, value in bias.items()}
+    else:
+        nodes = {"vctrl": vstart, "xd.xlf.zero": vstart, "phase": phase, "vtrack": vdd / 2,
+                 "xtrack.vref": vdd / 2, "vdd_core": vdd, "vdd": vdd}
+        nodes |= {detector + node: value for node, value in bias.items()}
+    if save_state:
+        saving, begin, written = "save all", max(stop - 10e-12, 0.0), f"wrdata {name}_state.dat all"
+    else:
+        saving, begin, written = f"save {probes}", 0, f"wrdata {name}.dat {probes}"
     return f"""* snepll closed loop, {kind} run
 {head}
 
@@ -624,24 +769,39 @@ actrl [d_ref_clk d_rst_n d_enable d_addr3 d_addr2 d_addr1 d_addr0 d_wdata7 d_wda
 + [{rdata} {digital}] ctrl
 aout [{bridged}] [{analog}] to_analog
 {buffers}
+{blends}
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model port_source d_source(input_file="{name}.stim")
 .model ctrl d_cosim(simulation="./snepll_cosim.so" delay=30p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=20p t_fall=20p)
 
-.ic {initial}
+{initial_conditions(nodes)}
 .options klu {SOLVER}
 
 .control
 set num_threads=1
-save {probes}
-tran 1p {stop} 0 {step} uic
+{saving}
+tran 1p {stop} {begin} {step}{"" if start and kind == "transistor" else " uic"}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat {probes}
+{written}
 .endc
 .end
 """
+
+
+def saved_state(folder, name, stop):
+    """Node voltages at the last time point of a run that saved its state, at its stop time.
+
+    Branch currents and the devices' own internal nodes (named with #) are
+    left out; the internal nodes follow their terminals within a step.
+    """
+    waves = measure.read_wrdata(folder / f"{name}_state.dat")
+    reached(measure.vector(waves, "time"), stop, name)
+    nodes = {node: float(values[-1]) for node, values in waves.items() if node != "time" and "#" not in node}
+    if len(nodes) < 10 or not all(math.isfinite(value) for value in nodes.values()):
+        raise measure.MeasureError(f"{name} saved no usable state")
+    return nodes
 
 
 def read_run(kind, name, folder, vdd, stop):
@@ -699,7 +859,23 @@ def compared_start(schedule, stages=()):
     return reference_edges(first_compared(schedule) + 1, stages)[-1]
 
 
-def phase_run(kind, setup, schedule, vstart, folder, step):
+def state_run(kind, setup, schedule, vstart, folder, step):
+    """Run from reset, with the pump off, up to the edge at which the runs after it start, and save the state there.
+
+    The run stops RESTART_PUMP edges ahead of the schedule's pump-on write
+    and 0.4 ns ahead of that reference edge, where the reference is low and
+    flat. The runs started from its state take it as their time zero, so
+    their own edges fall on the same times as edge 0 on.
+    """
+    name = f"{kind}_start"
+    stop = restart_edge(schedule) / FREF
+    written = [write for write in schedule if not write[2] & PUMP_EN or write[1] != CTRL]
+    _, cpu = run_loop(name, folder, lambda size: loop_deck(
+        kind, name, setup, written, vstart, (), 0.0, stop, folder, size, save_state=True), step)
+    return saved_state(folder, name, stop), cpu
+
+
+def phase_run(kind, setup, schedule, vstart, folder, step, start=None):
     """Run up to the first compared edge, with the reference not moved.
 
     Returns the divider's own error at that edge, the waveforms and the CPU.
@@ -707,13 +883,14 @@ def phase_run(kind, setup, schedule, vstart, folder, step):
     first, name = compared_start(schedule), f"{kind}_phase"
     stop = first + 0.5 / FREF
     _, cpu = run_loop(name, folder, lambda size: loop_deck(
-        kind, name, setup, schedule, vstart, (), 0.0, stop, folder, size), step)
+        kind, name, setup, schedule, vstart, (), 0.0, stop, folder, size, start), step)
     waves, time, edges = read_run(kind, name, folder, setup["vdd"], stop)
     natural, _ = first_compared_error(edges["ref_buf"], edges["div"], first)
     return natural, waves, time, edges, cpu
 
 
-def main_run(kind, setup, schedule, vstart, stages, phase, cycles, folder, step, minutes=30, retry=True):
+def main_run(kind, setup, schedule, vstart, stages, phase, cycles, folder, step, minutes=30, retry=True, start=None,
+             name=None):
     """Run the given compared cycles with the reference moved by the stages or the ring started at a phase.
 
     The run stops 3/8 of a period after its last compared edge: off the
@@ -721,40 +898,42 @@ def main_run(kind, setup, schedule, vstart, stages, phase, cycles, folder, step,
     the ss settling run's last step collapsed (snepll design failures, 7.21),
     and off the falling edge at half a period.
     """
+    name = name or kind
     stop = compared_start(schedule, stages) + (cycles - 0.625) / FREF
-    _, cpu = run_loop(kind, folder, lambda size: loop_deck(
-        kind, kind, setup, schedule, vstart, stages, phase, stop, folder, size), step, minutes, retry)
-    waves, time, edges = read_run(kind, kind, folder, setup["vdd"], stop)
-    _, start = first_compared_error(edges["ref_buf"], edges["div"], compared_start(schedule, stages))
-    return waves, time, edges, start, cpu
+    _, cpu = run_loop(name, folder, lambda size: loop_deck(
+        kind, name, setup, schedule, vstart, stages, phase, stop, folder, size, start), step, minutes, retry)
+    waves, time, edges = read_run(kind, name, folder, setup["vdd"], stop)
+    _, first = first_compared_error(edges["ref_buf"], edges["div"], compared_start(schedule, stages))
+    return waves, time, edges, first, cpu
 
 
-def step_stages(schedule, natural, wanted, second=0.0):
-    """Reference stages of the transistor run.
+def step_stages(schedule, natural, wanted, second=0.0, second_at=BYPASS_CYCLES + 1, pairing=4):
+    """Reference stages of a transistor step run.
 
     The PFD pairs edges by their history, so a reference moved only at the
     first compared edge can leave it pairing each divider edge with the
     reference edge before it, a whole period out, when the divider leads.
-    The reference therefore moves from edge 4 to a divider late by PRE_STEP,
-    which pairs the edges properly, and one cycle before the first compared
-    edge on by a further PRE_STEP - wanted to the wanted error. The second
-    step moves it by -second at compared edge BYPASS_CYCLES + 1, one cycle
-    after the TA turns on. The first move is split over two edges, so that
-    no reference pulse is shorter than a quarter period.
+    The reference therefore moves from edge pairing to a divider late by
+    PRE_STEP, which pairs the edges properly, and one cycle before the first
+    compared edge on by a further PRE_STEP - wanted to the wanted error. The
+    second step moves it by -second at compared edge second_at. The first
+    move is split over two edges, so that no reference pulse is shorter than
+    a quarter period.
 
-    Nothing moves before edge 4. The falling edge that releases the preset
-    lies between edges 2 and 3, and the ring runs at the preset frequency,
-    a few percent off, until then, so moving that edge moved the divider's
-    phase at pump-on by up to a few tens of ps. Until pump-on nothing else
-    that the ring sees depends on the reference, so the divider's phase is
-    the phase run's.
+    In a run from reset nothing moves before edge 4. The falling edge that
+    releases the preset lies between edges 2 and 3, and the ring runs at
+    the preset frequency, a few percent off, until then, so moving that
+    edge moved the divider's phase at pump-on by up to a few tens of ps.
+    Until pump-on nothing else that the ring sees depends on the reference,
+    so the divider's phase is the phase run's. A run started from a saved
+    state has its preset open already and pairs from edge 1.
     """
     first, early = first_compared(schedule), shift_for(natural, PRE_STEP)
-    if first - 1 <= 5:
+    if first - 1 <= pairing + 1:
         raise measure.MeasureError("the pump turns on too early for the reference to pair the edges first")
-    stages = [(4, early / 2), (5, early), (first - 1, early + PRE_STEP - wanted)]
+    stages = [(pairing, early / 2), (pairing + 1, early), (first - 1, early + PRE_STEP - wanted)]
     if second:
-        stages.append((first + BYPASS_CYCLES + 1, early + PRE_STEP - wanted - second))
+        stages.append((first + second_at, early + PRE_STEP - wanted - second))
     return stages
 
 
@@ -796,29 +975,53 @@ def settled_value(errors, tau):
     return int(holds), value, {"tail": tail, "residual": residual, "spread": spread}
 
 
+def lock_levels(waves, time, compared, kind):
+    """The lock output a quarter period after each compared edge, and its highest level before the first.
+
+    The level before is taken from the first reference edge on, because a
+    deck started with uic puts a kit buffer's output up to about half the
+    supply for a few ps while its inner nodes charge.
+    """
+    lock = measure.vector(waves, PROBES[kind]["lock"])
+    levels = [measure.level_at(time, lock, edge + 0.25 / FREF) for edge in compared]
+    before = float(np.max(lock[(time >= FIRST_EDGE) & (time <= compared[0])]))
+    return levels, before
+
+
 def settling_figures(waves, time, edges, start, vdd, tau):
     compared = np.asarray(edges["ref_buf"][start:])
     errors = measure.phase_errors(compared, edges["div"])
     ta_levels = [measure.level_at(time, measure.vector(waves, PROBES["settling"]["ta_en"]), edge) for edge in compared]
-    lock_level = measure.level_at(time, measure.vector(waves, PROBES["settling"]["lock"]), time[-1])
-    return settling_decision(errors, ta_levels, lock_level, vdd, tau)
+    levels, before = lock_levels(waves, time, compared, "settling")
+    return settling_decision(errors, ta_levels, levels, before, vdd, tau)
 
 
-def settling_decision(errors, ta_levels, lock_level, vdd, tau):
-    """Lock and the settled error of the settling run, tau in cycles."""
+def settling_decision(errors, ta_levels, levels, before, vdd, tau):
+    """Lock and the settled error of the settling run, tau in cycles.
+
+    levels is the lock output after each compared edge and before its
+    highest level ahead of them. The lock output is judged over the whole
+    run (measure.lock_judgement): low until LOCK_CYCLES in-window cycles
+    have followed the last cycle beyond LOCK_MARGIN of the window, high at
+    the end and never falling once high. The margin keeps a cycle that the
+    detector's own window takes in by a fraction of a ps from failing it.
+    """
     # The fitted divider holds exactly N cycles of its phase by construction,
     # so the count is judged in the transistor run alone.
     errors = np.asarray(errors, float)
     counts = np.full(errors.size, RATIO)
-    locked = measure.lock_decision(errors, counts, RATIO, ta_levels, lock_level, vdd, WINDOW, LOCK_CYCLES)
+    locked = measure.lock_decision(errors, counts, RATIO, ta_levels, levels[-1], vdd, WINDOW, LOCK_CYCLES)
+    lock_ok, rise, last_out = measure.lock_judgement(errors, levels, vdd, WINDOW * LOCK_MARGIN, LOCK_CYCLES, before)
     # The tail can still hold the last cycles inside the window when the
     # settled error lies outside it, so the settled error is judged too.
     holds, value, fit = settled_value(errors, tau)
-    return {"settling_locked": int(locked and holds and abs(value) <= WINDOW), "settled": holds, "spe_ps": abs(value) * 1e12,
-            "spe_signed_ps": value * 1e12, "spe_last32_ps": measure.static_phase_error(errors, LOCK_CYCLES) * 1e12,
+    return {"settling_locked": int(locked and lock_ok and holds and abs(value) <= WINDOW), "settled": holds,
+            "spe_ps": abs(value) * 1e12, "spe_signed_ps": value * 1e12,
+            "spe_last32_ps": measure.static_phase_error(errors, LOCK_CYCLES) * 1e12,
             "tail_ps": fit["tail"] * 1e12, "tail_residual_ps": fit["residual"] * 1e12,
             "tail_spread_ps": fit["spread"] * 1e12, "start_error_ps": errors[0] * 1e12,
-            "lock_high": int(lock_level > vdd / 2)}
+            "lock_high": int(levels[-1] > vdd / 2), "lock_ok": lock_ok, "lock_rise_cycle": rise,
+            "last_out_cycle": last_out}
 
 
 def filter_charge(zero, vctrl, values):
@@ -904,11 +1107,16 @@ def count_ok(counts, cycles):
 
 
 def ring_before_pump(waves, time, edges, schedule):
-    """Ring frequency and C1 and vctrl over the last cycles before pump-on."""
-    on, period = pump_on_time(schedule), 1 / FREF
-    ring = measure.frequency([edge for edge in edges["ring_out"] if on - RING_CYCLES * period <= edge <= on])
-    zero = measure.average(time, measure.vector(waves, PROBES["transistor"]["zero"]), on - RING_CYCLES * period, on)
-    vctrl = measure.average(time, measure.vector(waves, PROBES["transistor"]["vctrl"]), on - RING_CYCLES * period, on)
+    """Ring frequency and C1 and vctrl from the first reference edge of a run started from a saved state to pump-on.
+
+    The run's first few hundred ps carry the step to its saved state, so
+    the ring is timed from edge 0 on, over the RESTART_PUMP + 0.5 periods
+    that the run holds before pump-on.
+    """
+    on, begin = pump_on_time(schedule), FIRST_EDGE
+    ring = measure.frequency([edge for edge in edges["ring_out"] if begin <= edge <= on])
+    zero = measure.average(time, measure.vector(waves, PROBES["transistor"]["zero"]), begin, on)
+    vctrl = measure.average(time, measure.vector(waves, PROBES["transistor"]["vctrl"]), begin, on)
     return ring, zero, vctrl
 
 
@@ -979,14 +1187,37 @@ def model_lock_point(points, row, target):
     raise measure.MeasureError(f"the model ring never reaches {target:.4g} GHz in its band")
 
 
+def model_edges(text, name):
+    return np.array([float(word) for word in re.findall(rf"(?m)^{name} (\S+)$", text)]) * 1e-9
+
+
 def model_errors(text, first, cycles):
     """Phase errors (s) at compared edges first to first + cycles - 1 from the harness's edge times (ns)."""
-    ref = np.array([float(word) for word in re.findall(r"(?m)^ref (\S+)$", text)]) * 1e-9
-    div = np.array([float(word) for word in re.findall(r"(?m)^div (\S+)$", text)]) * 1e-9
+    ref, div = model_edges(text, "ref"), model_edges(text, "div")
     if ref.size < first + cycles or div.size == 0:
         raise measure.MeasureError(f"the model run printed {ref.size} reference and {div.size} divider edges, "
                                    f"short of {first + cycles}")
     return measure.phase_errors(ref[first:first + cycles], div)
+
+
+def model_charges(text, first, cycles):
+    """Filter charge (C) that each of the compared cycles but the last adds in the model run.
+
+    The harness prints the charge a quarter period before every reference
+    edge, where the transistor run's charges are read too.
+    """
+    ref = model_edges(text, "ref")
+    found = re.findall(r"(?m)^charge (\S+) (\S+)$", text)
+    if ref.size < first + cycles or not found:
+        raise measure.MeasureError("the model run printed too few reference edges or no filter charge")
+    times, charges = np.array([[float(time) * 1e-9, float(charge)] for time, charge in found]).T
+    picked = []
+    for edge in ref[first:first + cycles]:
+        index = int(np.argmin(np.abs(times - (edge - 0.25 / FREF))))
+        if abs(times[index] - (edge - 0.25 / FREF)) > 0.05 / FREF:
+            raise measure.MeasureError(f"the model printed no filter charge before the edge at {edge:.4e} s")
+        picked.append(charges[index])
+    return np.diff(picked)
 
 
 def step_error(transistor, model, begin, count, step):
@@ -1000,70 +1231,110 @@ def step_error(transistor, model, begin, count, step):
     return float(np.max(np.abs(difference)) / abs(step))
 
 
-def agreement(transistor, model):
-    """step_error_pct and its two parts: the bypass start, up to the TA's turn-on, and the TA step."""
-    bypass = step_error(transistor, model, 0, BYPASS_CYCLES + 1, transistor[0])
-    ta = step_error(transistor, model, BYPASS_CYCLES + 1, TA_CYCLES, TA_STEP)
-    return {"step_error_pct": 100 * max(bypass, ta), "step_error_bypass_pct": 100 * bypass,
-            "step_error_ta_pct": 100 * ta}
+def agreement(bypass, bypass_model, ta, ta_model):
+    """step_error_pct and its two parts, each from its own run: the bypass start up to the TA's turn-on, and the TA step.
+
+    Both runs start from one state, and the model from the transistor run's
+    first error, so neither share carries what the other step left.
+    """
+    bypass_share = step_error(bypass, bypass_model, 0, BYPASS_CYCLES + 1, bypass[0])
+    ta_share = step_error(ta, ta_model, TA_LEAD, TA_CYCLES, TA_STEP)
+    return {"step_error_pct": 100 * max(bypass_share, ta_share), "step_error_bypass_pct": 100 * bypass_share,
+            "step_error_ta_pct": 100 * ta_share}
 
 
-def model_step(bench, binary, fit, band, pump, start):
-    """The model's phase errors over the transistor run's compared cycles, started start late.
+MODEL_PUMP = 8   # pump write edge of the model runs, clear of the preset's release and the filter's start at edge 5
+MODEL_RUNS_OF = {"bypass": {"ctrl": BYPASS_MODE, "ta_at": BYPASS_CYCLES, "step_at": 0, "step": 0.0,
+                            "cycles": BYPASS_CYCLES + 1},
+                 "ta":     {"ctrl": TA_MODE, "ta_at": 0, "step_at": TA_LEAD, "step": TA_STEP,
+                            "cycles": TA_LEAD + TA_CYCLES}}
+
+
+def model_step(bench, binary, fit, band, start, run):
+    """The model's phase errors and filter charges over one transistor step run's compared cycles, started start late.
 
     The harness places the divider from the ring's phase at its last tick,
     so the start comes out a fraction of a ps off. One more run removes
     what is left.
     """
-    target = RATIO * FREF / 1e9
+    target, settings = RATIO * FREF / 1e9, MODEL_RUNS_OF[run]
     vstart = model_lock_point(fit["ring_vctrl_v"], fit["ring_freq_ghz"][band], target)
-    cycles, wanted = BYPASS_CYCLES + 1 + TA_CYCLES, start
+    cycles, wanted = settings["cycles"], start
     for _ in range(2):
-        arguments = {"band": band, "pump": pump, "bypass": BYPASS_CYCLES, "cycles": cycles,
+        arguments = {"band": band, "pump": MODEL_PUMP, "ctrl": settings["ctrl"], "ta_at": settings["ta_at"],
+                     "step_at": settings["step_at"] if settings["step"] else cycles + 4, "cycles": cycles,
                      "vstart": f"{vstart:.6f}", "start_ps": f"{start * 1e12:.4f}",
-                     "step_ps": f"{TA_STEP * 1e12:.4f}", "target_ghz": f"{target:.6f}"}
-        errors = model_errors(bench.run(binary, arguments), pump + 1, cycles)
+                     "step_ps": f"{settings['step'] * 1e12:.4f}", "target_ghz": f"{target:.6f}"}
+        text = bench.run(binary, arguments)
+        errors = model_errors(text, MODEL_PUMP + 1, cycles)
         start += wanted - errors[0]
     if abs(errors[0] - wanted) > 0.5e-12:
         raise measure.MeasureError(f"the model starts {errors[0] * 1e12:.2f} ps late, not {wanted * 1e12:.2f} ps")
-    return errors, vstart
+    return errors, model_charges(text, MODEL_PUMP + 1, cycles), vstart
+
+
+def model_pump_current(fit, legs, vctrl):
+    """The model pump's up and dn currents (A) at vctrl, for one leg (0) or four (1)."""
+    points = fit["pump_vctrl_v"]
+    return {side: float(np.interp(vctrl, points, fit[f"pump_{side}_a"][legs])) for side in ("up", "dn")}
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def settling_chain(setup, folder):
-    """Filter start trimmed once so that C1 is at the lock point at pump-on, then the settling run.
+def preset_nodes(waves, when, shift):
+    """The preset run's state at when, named as in the settling deck, with C1 and vctrl moved by shift."""
+    time, nodes = measure.vector(waves, "time"), {}
+    for name, values in waves.items():
+        if name in ("vctrl", "itrack", "vtrack") or name.startswith("xtrack."):
+            target = name
+        elif name in ("icp", "iref_lock") or name.startswith(("xlf.", "xbias.", "xcp.")):
+            target = "xd." + name
+        else:
+            continue
+        if "#" not in name:
+            nodes[target] = measure.level_at(time, values, when)
+    if not {"vctrl", "xd.xlf.zero"} <= nodes.keys():
+        raise measure.MeasureError("the preset run holds no filter state")
+    nodes["vctrl"] += shift
+    nodes["xd.xlf.zero"] += shift
+    return nodes
 
-    The preset opens five R1 C2 before pump-on, so that vctrl has settled
-    onto C1 and the ring starts at the lock frequency: opened at pump-on, it
-    kicks the ring about 3% fast. The phase run up to pump-on reads C1 there,
-    and the filter is linear, so the trim moves C1 at pump-on by exactly its
-    error, and the divider's phase by the ring's frequency change since the
-    preset's release. The start error is then set by the fitted ring's
-    initial phase, not by moving the reference, so every edge before pump-on
-    already holds the start's relation and the PFD pairs the edges as it
-    will in lock.
+
+def settling_chain(setup, folder):
+    """The settling run, started a few cycles before pump-on from the preset run's state.
+
+    The preset run holds the filter with every other load on vctrl, and the
+    pump off, from reset, with the preset opened PRESET_TAUS R1 C2 before
+    pump-on, so that vctrl has settled onto C1 and the ring starts at the
+    lock frequency: opened at pump-on, it kicks the ring about 3% fast. Its
+    state at restart_edge is moved by what the solved start leaves C1 off
+    vlock at pump-on, and the fitted ring's phase there is set from the
+    ring's frequency along the preset run's vctrl, so that the divider is
+    START_ERROR late at the first compared edge and every edge before
+    already holds that relation, as the PFD will pair them in lock.
     """
-    values = setup["filter"]
+    values, vdd = setup["filter"], setup["vdd"]
     schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]))
-    vlock, first = setup["vlock"], compared_start(schedule)
-    vstart, share, cpu = filter_start(setup["head"], setup["vdd"], vlock, schedule, folder)
-    natural, waves, time, _, used = phase_run("settling", setup, schedule, vstart, folder, setup["step"])
-    cpu += used
-    von = measure.level_at(time, measure.vector(waves, PROBES["settling"]["zero"]), pump_on_time(schedule))
-    trim = vlock - von
-    vstart += trim / (1 - share)
-    vfirst = measure.level_at(time, measure.vector(waves, PROBES["settling"]["vctrl"]), first + natural) + trim
-    following = first - preset_release_time(schedule)
-    natural = trimmed_phase(natural, trim, fitted_gain(setup["fit"], vfirst), following)
-    rate = fitted(setup["fit"], vfirst)
-    waves, time, edges, start, used = main_run("settling", setup, schedule, vstart, (),
-                                               start_phase(natural, START_ERROR, rate), SETTLING_CYCLES, folder,
-                                               setup["step"], SETTLING_MINUTES, retry=False)
-    figures = settling_figures(waves, time, edges, start, setup["vdd"], values["R1"] * values["C1"] * FREF)
-    figures["c1_trim_mv"] = trim * 1e3
+    vstart, landed, waves, cpu = filter_start(setup, schedule, PUMP_LEG, folder)
+    shift = setup["vlock"] - landed
+    origin = restart_edge(schedule) / FREF
+    time, vctrl = measure.vector(waves, "time"), measure.vector(waves, "vctrl")
+    divider_at = compared_start(schedule) + START_ERROR
+    inside = (time > origin) & (time < divider_at)
+    points = np.concatenate(([origin], time[inside], [divider_at]))
+    rate = fitted(setup["fit"], np.interp(points, time, vctrl) + shift)
+    cycles = float(np.trapezoid(rate, points))
+    nodes = preset_nodes(waves, origin, shift)
+    held = mode_levels(TA_MODE, vdd)
+    nodes |= {"phase": -cycles % RATIO, "vdd_core": vdd, "vdd": vdd} | held
+    start = {"nodes": nodes, "held": held}
+    restarted = restart_writes(setup["band"], TA_MODE)
+    waves, time, edges, first, used = main_run("settling", setup, restarted, vstart, (), 0.0, SETTLING_CYCLES, folder,
+                                               setup["step"], SETTLING_MINUTES, retry=False, start=start)
+    figures = settling_figures(waves, time, edges, first, vdd, values["R1"] * values["C1"] * FREF)
+    figures["c1_trim_mv"] = shift * 1e3
     figures["settling_cpu_s"] = cpu + used
     return figures
 
@@ -1073,65 +1344,93 @@ def start_phase(natural, wanted, rate):
     return (natural - wanted) * rate
 
 
-def transistor_chain(setup, folder):
-    """Start in lock in bypass, then a second step with the TA on.
+def step_run(setup, schedule, start, stages, cycles, folder, name):
+    waves, time, edges, first, cpu = main_run("transistor", setup, schedule, 0.0, stages, 0.0, cycles, folder,
+                                              setup["step"], STEP_MINUTES, start=start, name=name)
+    run = step_figures(waves, time, edges, first, setup["filter"])
+    compared = np.asarray(edges["ref_buf"][first:first + cycles])
+    run["lock"], run["lock_before"] = lock_levels(waves, time, compared, "transistor")
+    run["cpu"] = cpu
+    return run
 
-    The preset opens five R1 C2 before pump-on and C1 is trimmed to the
-    ring. The phase run times the transistor ring over the cycles before
-    pump-on, where vctrl has settled onto C1, and moves the C1 start by the
-    frequency error over the gain, and the divider's phase by that
-    frequency change over the time since the preset's release. The run itself
-    starts BYPASS_STEP from lock in bypass with four pump legs, turns the
-    TA on with one leg after BYPASS_CYCLES, and one cycle later steps the
-    reference by TA_STEP, inside the TA's linear range.
+
+def transistor_chain(setup, folder):
+    """A bypass step and, beside it, a TA step on a loop in lock, both from one state saved before pump-on.
+
+    The preset opens PRESET_TAUS R1 C2 before pump-on. One run from reset
+    goes up to RESTART_PUMP edges before pump-on with the pump off and saves
+    its state. The timing run starts from that state and times the
+    transistor ring up to pump-on, where vctrl has settled onto C1, and the
+    step runs start from the same state with C1 and vctrl moved by the
+    frequency error over the gain, so the divider's phase moves by that
+    frequency change over the time from the state on. The bypass run starts
+    BYPASS_STEP from lock with four pump legs and turns the TA on after
+    BYPASS_CYCLES, and the TA run starts in lock with the TA on and one leg
+    and steps the reference by TA_STEP, inside the TA's linear range, after
+    TA_LEAD compared cycles.
     """
-    values, vdd, target = setup["filter"], setup["vdd"], RATIO * FREF
+    values, vdd, target, step = setup["filter"], setup["vdd"], RATIO * FREF, setup["step"]
     schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]), BYPASS_MODE)
-    vstart, share, cpu = filter_start(setup["head"], vdd, setup["vlock"], schedule, folder)
-    natural, waves, time, edges, used = phase_run("transistor", setup, schedule, vstart, folder, setup["step"])
+    vstart, _, _, cpu = filter_start(setup, schedule, True, folder, path=False)
+    state, used = state_run("transistor", setup, schedule, vstart, folder, step)
     cpu += used
-    ring, zero, vctrl = ring_before_pump(waves, time, edges, schedule)
+    held = held_levels(state, vdd, DRIVEN["transistor"])
+    timing = restart_writes(setup["band"], BYPASS_MODE)
+    natural, waves, time, edges, used = phase_run("transistor", setup, timing, vstart, folder, step,
+                                                  {"nodes": state, "held": held})
+    cpu += used
+    ring, zero, vctrl = ring_before_pump(waves, time, edges, timing)
     offset = ring / fitted(setup["fit"], zero) - 1
     trim = ring_trim(ring, target, setup["gain"], vctrl, zero)
-    vstart += trim / (1 - share)
-    following = compared_start(schedule) - preset_release_time(schedule)
-    natural = trimmed_phase(natural, trim, setup["gain"], following)
+    trimmed = state | {"xa.vctrl": state["xa.vctrl"] + trim, "xa.xdet.xlf.zero": state["xa.xdet.xlf.zero"] + trim}
+    natural = trimmed_phase(natural, trim, setup["gain"], compared_start(timing))
+    start = {"nodes": trimmed, "held": held}
 
-    cycles = BYPASS_CYCLES + 1 + TA_CYCLES
-    waves, time, edges, start, used = main_run("transistor", setup, schedule + [ta_write(schedule)], vstart,
-                                               step_stages(schedule, natural, BYPASS_STEP, TA_STEP), 0.0, cycles,
-                                               folder, setup["step"], STEP_MINUTES)
-    cpu += used
-    run = step_figures(waves, time, edges, start, values)
-    bypass = judge_step(run["errors"], run["charges"], 0, BYPASS_CYCLES, BYPASS_STEP)
-    ta = judge_step(run["errors"], run["charges"], BYPASS_CYCLES + 1, TA_CYCLES, TA_STEP, stepped=True)
-    sequence = ta_sequence_ok(run["ta_levels"], vdd)
-    (folder / "transistor_errors.txt").write_text(
-        "# written by benches/loop.py: compared cycle, phase error (s), filter charge (C), ta_en (V)\n"
-        + "".join(f"{k} {error:.6e} {charge:.6e} {level:.4f}\n"
-                  for k, (error, charge, level) in enumerate(zip(run["errors"], run["charges"], run["ta_levels"]))))
-    return {"ring_offset_pct": offset * 100, "release_residual_mv": (vctrl - zero) * 1e3,
-            "count_ok": count_ok(run["counts"], cycles), "ta_sequence_ok": sequence,
-            "correction_ok": int(bypass["ok"] and ta["ok"] and sequence),
-            "bypass_start_ps": bypass["step"] * 1e12, "bypass_end_ps": bypass["end"] * 1e12,
-            "ta_step_ps": ta["step"] * 1e12, "ta_start_ps": ta["start"] * 1e12, "ta_peak_ps": ta["peak"] * 1e12,
-            "ta_end_ps": ta["end"] * 1e12,
-            "charge_sign_share": min(bypass["agreeing"], ta["agreeing"]),
-            "power_mw": run["supply"] * vdd * 1e3, "preset_wait_cycles": pump_write(schedule) - 2,
-            "transistor_cpu_s": cpu, "errors": run["errors"], "pump_write": pump_write(schedule)}
+    bypass_schedule = timing + [ta_write(timing)]
+    bypass_stages = step_stages(timing, natural, BYPASS_STEP, pairing=1)
+    ta_schedule = restart_writes(setup["band"], TA_MODE)
+    ta_stages = step_stages(ta_schedule, natural, 0.0, TA_STEP, second_at=TA_LEAD, pairing=1)
+    bypass, ta_run = parallel([
+        (step_run, setup, bypass_schedule, start, bypass_stages, BYPASS_CYCLES + 1, folder, "transistor_bypass"),
+        (step_run, setup, ta_schedule, start, ta_stages, TA_LEAD + TA_CYCLES, folder, "transistor_ta")])
+    cpu += bypass["cpu"] + ta_run["cpu"]
+
+    bypass_step = judge_step(bypass["errors"], bypass["charges"], 0, BYPASS_CYCLES, BYPASS_STEP)
+    ta_step = judge_step(ta_run["errors"], ta_run["charges"], TA_LEAD, TA_CYCLES, TA_STEP, stepped=True)
+    sequence = int(ta_sequence_ok(bypass["ta_levels"], vdd) and bool(np.all(ta_run["ta_levels"] > vdd / 2)))
+    locks = [measure.lock_judgement(run["errors"], run["lock"], vdd, WINDOW * LOCK_MARGIN, LOCK_CYCLES,
+                                    run["lock_before"], must_rise=False)[0] for run in (bypass, ta_run)]
+    with open(folder / "transistor_errors.txt", "w") as table:
+        table.write("# written by benches/loop.py: run, compared cycle, phase error (s), filter charge (C), "
+                    "ta_en (V), lock (V)\n")
+        for label, run in (("bypass", bypass), ("ta", ta_run)):
+            for k, row in enumerate(zip(run["errors"], run["charges"], run["ta_levels"], run["lock"])):
+                table.write(f"{label} {k} {row[0]:.6e} {row[1]:.6e} {row[2]:.4f} {row[3]:.4f}\n")
+    return {"ring_offset_pct": offset * 100, "release_residual_mv": (vctrl - zero) * 1e3, "c1_step_mv": trim * 1e3,
+            "count_ok": int(count_ok(bypass["counts"], BYPASS_CYCLES + 1)
+                            and count_ok(ta_run["counts"], TA_LEAD + TA_CYCLES)),
+            "ta_sequence_ok": sequence, "step_lock_low": int(all(locks)),
+            "correction_ok": int(bypass_step["ok"] and ta_step["ok"] and sequence),
+            "bypass_start_ps": bypass_step["step"] * 1e12, "bypass_end_ps": bypass_step["end"] * 1e12,
+            "ta_pre_ps": float(np.mean(ta_run["errors"][:TA_LEAD])) * 1e12,
+            "ta_step_ps": ta_step["step"] * 1e12, "ta_start_ps": ta_step["start"] * 1e12,
+            "ta_peak_ps": ta_step["peak"] * 1e12, "ta_end_ps": ta_step["end"] * 1e12,
+            "charge_sign_share": min(bypass_step["agreeing"], ta_step["agreeing"]),
+            "power_mw": ta_run["supply"] * vdd * 1e3, "preset_wait_cycles": pump_write(schedule) - 2,
+            "transistor_cpu_s": cpu,
+            "sequences": {"bypass": bypass, "ta": ta_run}, "pump_write": pump_write(timing)}
 
 
-def settling_side(setup, folder):
-    """The settling chain, then the model fit and harness for the agreement.
+def model_side(folder):
+    """The model fitted at this corner and built around the step harness, beside the two chains.
 
     A fault in the model's part leaves step_error_pct unmeasured and is
-    reported, but does not stop the transistor chain beside it.
+    reported, but does not stop the chains beside it.
     """
-    figures = settling_chain(setup, folder / "settling")
     try:
-        return figures, fit_model(folder / "model")
+        return fit_model(folder / "model")
     except Exception as error:  # noqa: BLE001
-        return figures, error
+        return error
 
 
 def parallel(calls):
@@ -1166,15 +1465,21 @@ def main():
         raise SystemExit(f"loop.py: {COSIM} is missing; run make cosim")
     if COSIM.stat().st_mtime < max(path.stat().st_mtime for path in (ROOT / "rtl").glob("*.sv")):
         raise SystemExit(f"loop.py: {COSIM} is older than the RTL; run make cosim")
+    ngspice.LIMIT = threading.BoundedSemaphore(CORES)
     head = includes(corner, folder)
     values = filter_values(Path(corner["netlist"]).read_text(), float(os.environ.get("SIGNOFF_RSCALE", "nan")),
                            float(os.environ.get("SIGNOFF_CSCALE", "nan")))
     if any(not math.isfinite(value) for value in values.values()):
         raise SystemExit("loop.py: SIGNOFF_RSCALE and SIGNOFF_CSCALE must be set")
     target, cpu, sinks = RATIO * FREF, [], {}
+    middle = vdd / 2
+
+    # tracking bias for the surveys
+    _, itrack, used = bias_point(head, vdd, middle, folder, "bias_survey")
+    cpu.append(used)
 
     def frequency(band, vctrl):
-        value, sinks[band, vctrl], used = ring_frequency(head, vdd, band, vctrl, folder)
+        value, sinks[band, vctrl], used = ring_frequency(head, vdd, band, vctrl, itrack, folder)
         cpu.append(used)
         return value
 
@@ -1183,7 +1488,6 @@ def main():
             return list(pool.map(lambda vctrl: frequency(band, vctrl), points))
 
     # band and fit
-    middle = vdd / 2
     band, seen = choose_band(lambda band: frequency(band, middle), target)
     low, high = frequencies(band, [middle - WIDE_STEP, middle + WIDE_STEP])
     wide = quadratic([(middle - WIDE_STEP, low), (middle, seen[band]), (middle + WIDE_STEP, high)])
@@ -1191,36 +1495,59 @@ def main():
     points = [estimate + offset for offset in (-NEAR_STEP, 0.0, NEAR_STEP)]
     near = quadratic(list(zip(points, frequencies(band, points))))
     vlock, gain = lock_point(near, target, WINDOW_EDGE, vdd - WINDOW_EDGE)
-    sink = sink_at([(point, sinks[band, point]) for point in points], vlock)
-    bias, used = bias_point(head, vdd, vlock, folder)
+    sink = {part: sink_at([(point, sinks[band, point][part]) for point in points], vlock) for part in ("ring", "track")}
+    bias, _, used = bias_point(head, vdd, vlock, folder)
     cpu.append(used)
     currents, used = pump_current(head, vdd, vlock, folder, bias)
     cpu.append(used)
+    four, used = pump_current(head, vdd, vlock, folder, bias, legs_high=True)
+    cpu.append(used)
 
-    # the two chains
+    # the two chains and the model fit
     setup = {"head": head, "vdd": vdd, "band": band, "vlock": vlock, "gain": gain, "fit": near, "bias": bias,
-             "filter": values, "step": step, "sink": sink}
-    (settling, model), transistor = parallel([(settling_side, setup, folder),
-                                              (transistor_chain, setup, folder / "transistor")])
-    errors, pump = transistor.pop("errors"), transistor.pop("pump_write")
+             "filter": values, "step": step, "sink": sink["ring"]}
+    settling, transistor, model = parallel([(settling_chain, setup, folder / "settling"),
+                                            (transistor_chain, setup, folder / "transistor"),
+                                            (model_side, folder)])
+    sequences = transistor.pop("sequences")
     figures = settling | transistor
 
     figures["locked"] = int(figures["settling_locked"] and figures["count_ok"] and figures["correction_ok"]
-                            and abs(figures["ring_offset_pct"]) <= RING_AGREEMENT * 100)
-    figures |= {"band": band, "vctrl_preset_v": vlock, "kvco_ghz_per_v": gain / 1e9, "vctrl_sink_na": sink * 1e9,
+                            and figures["step_lock_low"] and abs(figures["ring_offset_pct"]) <= RING_AGREEMENT * 100)
+    figures |= {"band": band, "vctrl_preset_v": vlock, "kvco_ghz_per_v": gain / 1e9,
+                "vctrl_sink_na": (sink["ring"] + sink["track"]) * 1e9, "ring_sink_na": sink["ring"] * 1e9,
+                "track_sink_na": sink["track"] * 1e9,
                 "icp_up_ua": currents["up"] * 1e6, "icp_dn_ua": currents["dn"] * 1e6,
+                "icp4_up_ua": four["up"] * 1e6, "icp4_dn_ua": four["dn"] * 1e6,
                 "spice_cpu_s": sum(cpu) + figures["settling_cpu_s"] + figures["transistor_cpu_s"]}
+    figures.pop("pump_write")
 
     # agreement
     try:
         if isinstance(model, Exception):
             raise model
         bench, fit, binary = model
-        model_sequence, figures["model_vctrl_v"] = model_step(bench, binary, fit, band, pump, errors[0])
-        (folder / "agreement.txt").write_text(
-            "# written by benches/loop.py: compared cycle, transistor and model phase error (s)\n"
-            + "".join(f"{k} {ours:.6e} {theirs:.6e}\n" for k, (ours, theirs) in enumerate(zip(errors, model_sequence))))
-        figures |= agreement(errors, model_sequence)
+        runs = {}
+        for run in ("bypass", "ta"):
+            errors = sequences[run]["errors"]
+            runs[run] = model_step(bench, binary, fit, band, errors[0], run)
+        figures["model_vctrl_v"] = runs["ta"][2]
+        with open(folder / "agreement.txt", "w") as table:
+            table.write("# written by benches/loop.py: run, compared cycle, transistor and model phase error (s), "
+                        "transistor and model filter charge of the cycle (C)\n")
+            for run, (model_errors_of, model_charges_of, _) in runs.items():
+                ours = sequences[run]
+                for k, (error, theirs) in enumerate(zip(ours["errors"], model_errors_of)):
+                    charge = model_charges_of[k] if k < len(model_charges_of) else float("nan")
+                    table.write(f"{run} {k} {error:.6e} {theirs:.6e} {ours['charges'][k]:.6e} {charge:.6e}\n")
+        figures |= agreement(sequences["bypass"]["errors"], runs["bypass"][0], sequences["ta"]["errors"], runs["ta"][0])
+        first = slice(0, 3)
+        figures["bypass_charge_3_fc"] = float(np.sum(sequences["bypass"]["charges"][first])) * 1e15
+        figures["model_bypass_charge_3_fc"] = float(np.sum(runs["bypass"][1][first])) * 1e15
+        model_four = model_pump_current(fit, 1, vlock)
+        model_one = model_pump_current(fit, 0, vlock)
+        figures |= {"model_icp4_up_ua": model_four["up"] * 1e6, "model_icp4_dn_ua": model_four["dn"] * 1e6,
+                    "model_icp_up_ua": model_one["up"] * 1e6, "model_icp_dn_ua": model_one["dn"] * 1e6}
     except Exception as error:  # noqa: BLE001
         print(f"loop.py: step_error_pct not measured: {type(error).__name__}: {error}", file=sys.stderr)
 

@@ -4,13 +4,15 @@
 
 `timescale 1ns / 1fs
 
-// The register writes and reference edges follow the loop bench's
-// transistor run: band at edge 1, bypass with the preset open at edge 2, the
-// pump on at edge +pump, the TA on at edge +pump + +bypass and the reference
-// moved by -(+step_ps) from the edge after that. Three edges before pump-on
-// the filter is set to +vstart, the model's own lock point, and the ring's
-// phase so that the divider is +start_ps late from then on. Prints the time
-// of every rising ref_buf and div edge.
+// The register writes and reference edges follow one of the loop bench's
+// transistor step runs: band at edge 1, +ctrl (the mode with the preset open
+// and the pump off) at edge 2, the same with the pump on at edge +pump, with
+// +ta_at the TA on at edge +pump + +ta_at, and the reference moved by
+// -(+step_ps) from compared edge +step_at on. Three edges before pump-on the
+// filter is set to +vstart, the model's own lock point, and the ring's phase
+// so that the divider is +start_ps late from then on. Prints the time of
+// every rising ref_buf and div edge, and the filter's charge a quarter
+// period before every reference edge.
 module model_step;
 
     localparam real PERIOD_NS = 3.2;
@@ -32,7 +34,7 @@ module model_step;
 
     assign seen = lock_sample;
 
-    int  band_code, pump, bypass, cycles, stepped;
+    int  band_code, ctrl_mode, pump, ta_at, step_at, cycles, stepped;
     real vstart, start_ps, step_ps, target_ghz, aligned;
 
     // Edge k of the reference, moved from the stepped edge on
@@ -67,17 +69,28 @@ module model_step;
         end
     end
 
+    // Filter charge, C1 v1 + C2 v2
+    initial begin
+        #(FIRST_NS + 0.75 * PERIOD_NS);
+        forever begin
+            $display("charge %.6f %.6e", $realtime, core.lf.C1_F * core.lf.v1 + core.lf.C2_F * core.lf.v2);
+            #(PERIOD_NS);
+        end
+    end
+
     // Reference
     initial begin
         if (!$value$plusargs("band=%d", band_code)) $fatal(1, "+band= is missing");
         if (!$value$plusargs("pump=%d", pump)) $fatal(1, "+pump= is missing");
-        if (!$value$plusargs("bypass=%d", bypass)) $fatal(1, "+bypass= is missing");
+        if (!$value$plusargs("ctrl=%d", ctrl_mode)) $fatal(1, "+ctrl= is missing");
+        if (!$value$plusargs("ta_at=%d", ta_at)) $fatal(1, "+ta_at= is missing");
+        if (!$value$plusargs("step_at=%d", step_at)) $fatal(1, "+step_at= is missing");
         if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "+cycles= is missing");
         if (!$value$plusargs("vstart=%f", vstart)) $fatal(1, "+vstart= is missing");
         if (!$value$plusargs("start_ps=%f", start_ps)) $fatal(1, "+start_ps= is missing");
         if (!$value$plusargs("step_ps=%f", step_ps)) $fatal(1, "+step_ps= is missing");
         if (!$value$plusargs("target_ghz=%f", target_ghz)) $fatal(1, "+target_ghz= is missing");
-        stepped = pump + bypass + 2;
+        stepped = pump + 1 + step_at;
         for (int k = 0; k <= pump + cycles + 1; k++) begin
             #(edge_ns(k) - $realtime) ref_in = 1'b1;
             #(PERIOD_NS / 2) ref_in = 1'b0;
@@ -89,9 +102,10 @@ module model_step;
     initial begin
         #(FIRST_NS + PERIOD_NS / 4) rst_n = 1'b1;
         write_at(1, 4'h2, 8'(band_code));
-        write_at(2, 4'h0, 8'h84);
-        write_at(pump, 4'h0, 8'h85);
-        write_at(pump + bypass, 4'h0, 8'h89);
+        write_at(2, 4'h0, 8'(ctrl_mode));
+        write_at(pump, 4'h0, 8'(ctrl_mode | 1));
+        if (ta_at > 0)
+            write_at(pump + ta_at, 4'h0, 8'h89);
     end
 
     // Start in lock: the filter at the lock point and the divider's next

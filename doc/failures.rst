@@ -572,6 +572,22 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    which give C1 at pump-on as an affine map of the start, with no
    assumption about where the preset pulls.
 
+7.25 A restart by .ic with uic starts the devices off their state
+   The loop bench now runs the time before pump-on once a chain and starts
+   its step runs from the state saved a few cycles before pump-on, with the
+   logic reset again and its outputs held at the saved levels until its
+   writes have landed. With uic the restarted ss deck's ring ran 182.6 ps
+   for its first period against 160 ps, and the kit buffers' outputs
+   jumped by 0.2 V, because .ic cannot reach the BSIM-CMG internal nodes
+   (ngspice warns "IC on non-existent node" for every #di and #t node), so
+   they started at zero. Started without uic, ngspice solves an operating
+   point with every saved node held, which sets those internal nodes too,
+   and on a short ss deck the restarted run followed the run from reset
+   within 0.05 ps on every ring and divider edge over 11 ns. The settling
+   deck's operating point with only the filter, bias, pump and tracking
+   nodes held did not converge ("timestep too small" at the initial time
+   point), so the settling run keeps uic, as it had from reset.
+
 8. Model
 ========
 

@@ -215,10 +215,10 @@ def test_start_phase_moves_the_divider_edge():
     assert loop.start_phase(80e-12, 50e-12, 6.25e9) == pytest.approx(0.1875)
 
 
-def test_transistor_schedule_waits_five_r1_c2_with_the_pump_off():
+def test_transistor_schedule_waits_four_r1_c2_with_the_pump_off():
     release, on = loop.preset_release_time(TRANSISTOR), loop.pump_on_time(TRANSISTOR)
-    assert on - release >= 5 * 2.2e3 * 3.5e-12
-    assert on - release < 5 * 2.2e3 * 3.5e-12 + 1.5 / loop.FREF
+    assert on - release >= 4 * 2.2e3 * 3.5e-12
+    assert on - release < 4 * 2.2e3 * 3.5e-12 + 1.5 / loop.FREF
     pump_bits = [data & loop.PUMP_EN for _, address, data in TRANSISTOR if address == loop.CTRL]
     assert pump_bits[:-1] == [0] * (len(pump_bits) - 1) and pump_bits[-1]
     assert [address for _, address, _ in TRANSISTOR][0] == loop.BAND
@@ -327,8 +327,16 @@ def test_tail_fit_needs_enough_finite_cycles():
 
 # settling run decision
 
-def decision(errors, lock_level=0.7):
-    return loop.settling_decision(errors, np.full(len(errors), 0.7), lock_level, 0.7, TAU)
+def lock_after(errors, delay=33, window=loop.WINDOW):
+    """Lock levels of a detector that rises delay cycles after the last cycle outside its window."""
+    outside = np.nonzero(np.abs(errors) > window)[0]
+    rise = (outside[-1] if outside.size else -1) + delay
+    return np.where(np.arange(len(errors)) >= rise, 0.7, 0.0)
+
+
+def decision(errors, levels=None, before=0.0):
+    levels = lock_after(errors) if levels is None else levels
+    return loop.settling_decision(errors, np.full(len(errors), 0.7), levels, before, 0.7, TAU)
 
 
 def test_settling_run_of_a_good_loop_locks():
@@ -352,7 +360,68 @@ def test_settling_run_that_never_corrects_fails():
 
 
 def test_settling_run_without_the_lock_output_fails():
-    assert decision(closed_loop(64, 1.5e-12, 50e-12), lock_level=0.1)["settling_locked"] == 0
+    assert decision(closed_loop(64, 1.5e-12, 50e-12), np.zeros(64))["settling_locked"] == 0
+
+
+# lock output over a run
+
+def test_lock_that_rises_after_the_count_passes():
+    errors = closed_loop(64, 1.5e-12, 50e-12)
+    ok, rise, last_out = measure.lock_judgement(errors, lock_after(errors), 0.7, loop.WINDOW, loop.LOCK_CYCLES)
+    assert ok == 1
+    assert rise == last_out + loop.LOCK_CYCLES + 1
+
+
+def test_lock_that_rises_too_early_fails():
+    # a detector window that admits the 50 ps start locks 32 cycles in
+    errors = closed_loop(64, 1.5e-12, 50e-12)
+    early = lock_after(errors, delay=33, window=60e-12)
+    assert measure.lock_judgement(errors, early, 0.7, loop.WINDOW, loop.LOCK_CYCLES)[0] == 0
+    one_early = lock_after(errors, delay=32)
+    assert measure.lock_judgement(errors, one_early, 0.7, loop.WINDOW, loop.LOCK_CYCLES)[0] == 0
+    assert decision(errors, early)["settling_locked"] == 0
+
+
+def test_lock_that_drops_and_rises_fails():
+    errors = closed_loop(64, 1.5e-12, 50e-12)
+    levels = lock_after(errors)
+    levels[55] = 0.0
+    assert measure.lock_judgement(errors, levels, 0.7, loop.WINDOW, loop.LOCK_CYCLES)[0] == 0
+    assert decision(errors, levels)["settling_locked"] == 0
+
+
+def test_lock_high_from_reset_fails():
+    errors = closed_loop(64, 1.5e-12, 50e-12)
+    assert measure.lock_judgement(errors, np.full(64, 0.7), 0.7, loop.WINDOW, loop.LOCK_CYCLES)[0] == 0
+    # high only before the first compared edge
+    assert decision(errors, before=0.7)["settling_locked"] == 0
+
+
+def test_lock_of_a_short_run_must_stay_low():
+    errors = np.full(14, 2e-12)
+    assert measure.lock_judgement(errors, np.zeros(14), 0.7, loop.WINDOW, 32, must_rise=False)[0] == 1
+    assert measure.lock_judgement(errors, np.zeros(14), 0.7, loop.WINDOW, 32)[0] == 0
+    risen = np.where(np.arange(14) >= 10, 0.7, 0.0)
+    assert measure.lock_judgement(errors, risen, 0.7, loop.WINDOW, 32, must_rise=False)[0] == 0
+
+
+def test_lock_judgement_needs_matching_finite_input():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_judgement(np.zeros(5), np.zeros(4), 0.7, loop.WINDOW, 32)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_judgement(np.array([0.0, float("nan")]), np.zeros(2), 0.7, loop.WINDOW, 32)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_judgement(np.array([]), np.array([]), 0.7, loop.WINDOW, 32)
+
+
+def test_lock_of_the_tt_settling_run():
+    # the tt settling run's errors, lock rising about 40 cycles after the error entered the window
+    errors = np.loadtxt(CASES / "settling_tt.txt")
+    inside = int(np.argmax(np.abs(errors) <= loop.WINDOW))
+    levels = np.where(np.arange(errors.size) >= inside + 40, 0.7, 0.0)
+    figures = decision(errors, levels)
+    assert figures["lock_ok"] == 1
+    assert figures["lock_rise_cycle"] == inside + 40
 
 
 # transistor run judgement
@@ -492,11 +561,39 @@ def test_settling_deck_carries_the_sink():
 
 
 def test_vctrl_sink_sign_from_ngspice(tmp_path):
-    # 700 kOhm from vctrl to ground draws 0.5 uA at 0.35 V
-    deck = (f"* vctrl sink sign\nvctrl vctrl 0 0.35\nrleak vctrl 0 700k\n.tran 10p {loop.SURVEY_STOP}\n"
-            f".meas tran ictrl avg i(vctrl) from={loop.SINK_FROM} to={loop.SURVEY_STOP}\n.end\n")
+    # 3.5 GOhm to the ring side and 7 GOhm to the tracking side draw 0.1 and
+    # 0.05 nA at 0.35 V, beside the 0.35 nA of each node's shunt
+    deck = (f"* vctrl sink sign\nvctrl vctrl 0 0.35\nvtrack_in vctrl track_in 0\nrring vctrl 0 3.5g\n"
+            f"rtrack track_in 0 7g\n.options {loop.SOLVER}\n.tran 10p {loop.SURVEY_STOP}\n"
+            f".meas tran ictrl avg i(vctrl) from={loop.SINK_FROM} to={loop.SURVEY_STOP}\n"
+            f".meas tran itrack avg i(vtrack_in) from={loop.SINK_FROM} to={loop.SURVEY_STOP}\n.end\n")
     text, _ = loop.ngspice.run(deck, tmp_path, "sink")
-    assert loop.vctrl_sink(loop.ngspice.measures(text, ["ictrl"])["ictrl"]) == pytest.approx(0.5e-6, rel=1e-3)
+    found = loop.ngspice.measures(text, ["ictrl", "itrack"])
+    sink = loop.vctrl_sink(found["ictrl"], found["itrack"], 0.35)
+    assert sink["ring"] == pytest.approx(0.1e-9, rel=1e-3)
+    assert sink["track"] == pytest.approx(0.05e-9, rel=1e-3)
+
+
+def test_vctrl_sink_swapped_sources_fail_the_known_answer():
+    sink = loop.vctrl_sink(-0.85e-9, 0.4e-9, 0.35)
+    assert sink["ring"] == pytest.approx(0.1e-9) and sink["track"] == pytest.approx(0.05e-9)
+    swapped = loop.vctrl_sink(0.4e-9, -0.85e-9, 0.35)
+    assert swapped["track"] < 0
+    # the shunt counted once too few or too many
+    assert loop.vctrl_sink(-0.85e-9, 0.4e-9, 0.0)["ring"] == pytest.approx(0.45e-9)
+
+
+def test_sink_is_averaged_over_whole_ring_periods():
+    # a current that swings 1 nA with the ring averages to its mean over whole periods only
+    time = np.linspace(0, 3.2e-9, 32001)
+    frequency = 6.1e9
+    current = 2e-9 + 1e-9 * np.sin(2 * np.pi * frequency * time)
+    edges = np.arange(1, 20) / frequency
+    whole = measure.period_average(time, current, edges, loop.SINK_FROM, loop.SURVEY_STOP)
+    assert whole == pytest.approx(2e-9, abs=1e-12)
+    assert abs(measure.average(time, current, loop.SINK_FROM, loop.SURVEY_STOP) - 2e-9) > 1e-12
+    with pytest.raises(measure.MeasureError):
+        measure.period_average(time, current, edges[:1], loop.SINK_FROM, loop.SURVEY_STOP)
 
 
 def test_sink_at_the_lock_point():
@@ -612,7 +709,9 @@ def test_core_takes_track_hold():
     core = loop.core_lines("transistor", 0.7, None)
     assert "cmp_swap track_hold ref_clk" in core
     settling = loop.core_lines("settling", 0.7, (0.35, 6e9, 4e9, 0.0))
-    assert "vctrl itrack snepll_detector" in settling and "ntrack itrack itrack" in settling
+    assert "vctrl itrack snepll_detector" in settling
+    assert "xtrack vdd_core 0 vctrl vtrack track_hold preset_en itrack track" in settling.splitlines()
+    assert "track_hold" in loop.DRIVEN["settling"]
 # agreement with the model
 
 def test_model_lock_point_on_its_table():
@@ -652,19 +751,47 @@ def test_step_error_is_the_largest_difference_over_the_step():
         loop.step_error(transistor, model, 0, 4, 0.0)
 
 
+def ta_run(settled=1.5e-12, rate=0.8):
+    errors, error = [], settled
+    for k in range(loop.TA_LEAD + loop.TA_CYCLES):
+        if k == loop.TA_LEAD:
+            error += loop.TA_STEP
+        errors.append(error)
+        error = settled + (error - settled) * rate
+    return np.array(errors)
+
+
 def test_agreement_takes_the_worse_step_either_way():
-    transistor, _ = stepped_run()
-    bypass_off = transistor.copy()
+    bypass, _ = stepped_run()
+    bypass = bypass[:loop.BYPASS_CYCLES + 1]
+    ta = ta_run()
+    bypass_off = bypass.copy()
     bypass_off[2] += 5e-12
-    ta_off = transistor.copy()
-    ta_off[loop.BYPASS_CYCLES + 3] -= 5e-12
-    first = loop.agreement(transistor, bypass_off)
+    ta_off = ta.copy()
+    ta_off[loop.TA_LEAD + 2] -= 5e-12
+    first = loop.agreement(bypass, bypass_off, ta, ta)
     assert first["step_error_bypass_pct"] == pytest.approx(20.0)
     assert first["step_error_ta_pct"] == pytest.approx(0.0)
     assert first["step_error_pct"] == pytest.approx(20.0)
-    second = loop.agreement(transistor, ta_off)
+    second = loop.agreement(bypass, bypass, ta, ta_off)
     assert second["step_error_ta_pct"] == pytest.approx(25.0)
     assert second["step_error_pct"] == pytest.approx(25.0)
+    third = loop.agreement(bypass, bypass_off, ta_off, ta)
+    assert third["step_error_pct"] == pytest.approx(25.0)
+
+
+def test_a_bypass_gap_left_before_the_ta_step_is_not_counted():
+    # the model 3.5 ps off before the step, as the bypass step left it, and in agreement after it
+    ta = ta_run()
+    model = ta.copy()
+    model[:loop.TA_LEAD] += 3.5e-12
+    shares = loop.agreement(ta[:loop.BYPASS_CYCLES + 1] * 0 + 25e-12, np.full(loop.BYPASS_CYCLES + 1, 25e-12),
+                            ta, model)
+    assert shares["step_error_ta_pct"] == pytest.approx(0.0, abs=1e-9)
+    # the same gap carried through the step is counted
+    carried = ta + 3.5e-12
+    assert loop.agreement(np.full(11, 25e-12), np.full(11, 25e-12), ta, carried)["step_error_ta_pct"] == \
+        pytest.approx(17.5)
 
 
 def test_step_harness_starts_where_asked(tmp_path):
@@ -678,14 +805,26 @@ def test_step_harness_starts_where_asked(tmp_path):
                                 capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
     # band 3 of the typed fit reaches 6.25 GHz at 0.302456 V
-    arguments = ["+band=3", "+pump=15", "+bypass=7", "+cycles=20", "+vstart=0.302456", "+start_ps=-18",
-                 "+step_ps=15", "+target_ghz=6.25"]
+    arguments = ["+band=3", "+pump=15", "+ctrl=132", "+ta_at=7", "+step_at=8", "+cycles=20", "+vstart=0.302456",
+                 "+start_ps=-18", "+step_ps=15", "+target_ghz=6.25"]
     done = subprocess.run([str(tmp_path / "model_step")] + arguments, capture_output=True, text=True)
     assert done.returncode == 0
     errors = loop.model_errors(done.stdout, 16, 20)
     assert errors[0] == pytest.approx(-18e-12, abs=1e-12)
     assert errors[8] - (2 * errors[7] - errors[6]) == pytest.approx(15e-12, abs=1.5e-12)
     assert abs(errors[-1]) < abs(errors[8])
+    # the divider early, so the pump takes charge off the filter in the first cycles
+    charges = loop.model_charges(done.stdout, 16, 20)
+    assert charges.size == 19
+    assert np.all(charges[:3] < 0)
+    # a TA run: TA mode from edge 2, the step two compared cycles in
+    arguments = ["+band=3", "+pump=8", "+ctrl=136", "+ta_at=0", "+step_at=2", "+cycles=14", "+vstart=0.302456",
+                 "+start_ps=0", "+step_ps=-20", "+target_ghz=6.25"]
+    done = subprocess.run([str(tmp_path / "model_step")] + arguments, capture_output=True, text=True)
+    assert done.returncode == 0
+    errors = loop.model_errors(done.stdout, 9, 14)
+    assert abs(errors[0]) < 1e-12
+    assert errors[2] - (2 * errors[1] - errors[0]) == pytest.approx(-20e-12, abs=1.5e-12)
 
 
 def test_settled_value_of_the_tt_settling_run():

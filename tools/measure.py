@@ -149,3 +149,36 @@ def average(time, value, start, stop):
     inside = np.concatenate(([start], time[keep], [stop]))
     levels = np.interp(inside, time, value)
     return float(np.trapezoid(levels, inside) / (stop - start))
+
+
+def period_average(time, value, edges, start, stop):
+    """Average of value over the whole periods between the first and last rising edge inside [start, stop]."""
+    edges = np.asarray(edges, float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two edges between {start:.4e} and {stop:.4e} s to average over")
+    return average(time, value, inside[0], inside[-1])
+
+
+def lock_judgement(errors, levels, vdd, window, count, before=0.0, must_rise=True):
+    """The lock output over a run, judged against the phase errors.
+
+    levels holds the lock output after each compared edge, before its
+    highest level ahead of the first compared edge. Lock must stay low until
+    count in-window cycles have followed the last out-of-window cycle, and
+    once high it must not fall. With must_rise, it must be high at the end.
+    Returns (ok, first high index or -1, last out-of-window index or -1).
+    """
+    errors, levels = np.asarray(errors, float), np.asarray(levels, float)
+    if errors.size == 0 or errors.size != levels.size:
+        raise MeasureError("the lock judgement needs one lock level for each compared cycle")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(levels)) and np.isfinite(before)):
+        raise MeasureError("the lock judgement needs finite errors and levels")
+    high = levels > vdd / 2
+    outside = np.nonzero(np.abs(errors) > window)[0]
+    last_out = int(outside[-1]) if outside.size else -1
+    rise = int(np.argmax(high)) if high.any() else -1
+    early = bool(np.any(high[:last_out + count + 1])) if last_out + count + 1 > 0 else False
+    fell = rise >= 0 and not bool(np.all(high[rise:]))
+    ok = before <= vdd / 2 and not early and not fell and (bool(high[-1]) or not must_rise)
+    return int(ok), rise, last_out

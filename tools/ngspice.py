@@ -17,6 +17,11 @@ FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 
 
+# A bench may set a semaphore here to cap the ngspice runs that its threads
+# start at once.
+LIMIT = None
+
+
 class SimulationError(Exception):
     pass
 
@@ -49,6 +54,15 @@ def run(deck, folder, name, minutes=30, stop=None):
     stop is an optional threading.Event: once it is set, by a parallel run
     that failed, this run is killed and fails too.
     """
+    if LIMIT is None:
+        return _run(deck, folder, name, minutes, stop)
+    with LIMIT:
+        if stop is not None and stop.is_set():
+            raise Stopped(f"{Path(folder) / name}.sp not started, because a run in parallel failed")
+        return _run(deck, folder, name, minutes, stop)
+
+
+def _run(deck, folder, name, minutes, stop):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
