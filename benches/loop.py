@@ -9,20 +9,24 @@ loop (over 300 ns) would take over an hour a corner. The bench therefore
 makes two kinds of run, each with the control logic co-simulated:
 
 settling    the detector side on transistors (refbuf, TA, PFD, lock
-            detector, bias, pump, filter) around an oscillator and divider
-            fitted at this corner, with the DC current that the ring draws
-            from vctrl, from the preset and a 50 ps start, for 64 compared
-            cycles; spe_ps is the settled error of a fit to the R1 C1 tail
-transistor  the whole core on transistors, with the preset opened five
-            R1 C2 before pump-on and C1 trimmed to the transistor ring, one
-            run that starts 25 ps from lock in bypass and, once the TA is
-            on, steps by -20 ps, for the cycle count and the correction
+            detector, bias, pump, filter, tracking leaf) around an
+            oscillator and divider fitted at this corner, with the DC
+            current that the ring draws from vctrl, started a few cycles
+            before pump-on from the preset run's filter state with a 50 ps
+            error, for 64 compared cycles; spe_ps is the settled error of a
+            fit to the R1 C1 tail
+transistor  the whole core on transistors, run from reset with the pump
+            off to a few cycles before pump-on; from that state a timing
+            run times the ring, and a bypass run (25 ps from lock, four
+            legs) and a TA run (in lock, one leg, then a -20 ps step) go in
+            parallel with C1 trimmed to the transistor ring
 
 locked needs the settling run to lock with a settled error inside the
-window, the fitted ring to agree with the transistor ring within 1%, and
-the transistor run to correct both steps. The settling chain and the
-transistor chain run in parallel, each ngspice run on one thread in its
-own folder.
+window and its lock output right over the whole run, the fitted ring to
+agree with the transistor ring within 1%, and both step runs to correct
+their steps with lock low. The settling chain, the transistor chain and
+the model fit for the agreement run in parallel, at most CORES ngspice
+runs at once, each on one thread in its own folder.
 """
 
 import importlib.util
@@ -68,7 +72,7 @@ FIT_SPREAD       = 3e-12      # s, largest move of the settled value with the ti
 PRESET_TAUS      = 4          # R1 C2 from preset release to pump-on
 RESTART_PUMP     = 3          # pump write edge of a run started from a saved state
 TA_LEAD          = 2          # compared cycles of the TA run before its step
-HOLD_AT          = 2.75       # periods after the first edge at which held logic outputs pass to the logic
+HOLD_AFTER       = 0.3e-9     # s, from the falling edge that launches the mode write to the hand-over of held outputs
 HOLD_EDGE        = 5e-12      # s, time constant of that hand-over
 LOCK_MARGIN      = 1.25       # a cycle is out of the window for the lock judgement beyond this share of it
 RING_AGREEMENT   = 0.01       # fitted against transistor ring
@@ -261,28 +265,32 @@ def survey_deck(head, vdd, band, vctrl, itrack, name):
     The ring has no operating point that ngspice can find from a fixed
     vctrl, so every ring run starts from initial conditions (uic). The
     tracking input sits at its preset, vdd/2, where the held tracking path
-    leaves it in the loop runs. The tracking leaf is held, with its preset
-    open and its bias current from the bias cell, and takes vctrl through a
-    0 V source, so that its share of the current can be told apart.
+    leaves it in the loop runs. With itrack the tracking leaf is held, with
+    its preset open and itrack, the bias cell's current, into its bias
+    input, and takes vctrl through a 0 V source, so that its share of the
+    current can be told apart. The leaf made a survey run 2.4 times as
+    long, so the band search and the wide points go without it.
     """
     bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
+    track = "" if itrack is None else f"""vtrack_in vctrl track_in 0
+itrack vdd itrack dc {itrack:.6e}
+{track_line("track_in", "vdd", "0", "itrack")}
+"""
+    written = "" if itrack is None else f"wrdata {name}.dat v(ring_out) i(vctrl) i(vtrack_in)"
     return f"""* ring survey, band {band}, vctrl {vctrl:.4f} V
 {head}
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {vctrl}
-vtrack_in vctrl track_in 0
 vband0 band0 0 {bits[0]}
 vband1 band1 0 {bits[1]}
 vband2 band2 0 {bits[2]}
 vhigh high 0 {vdd}
 vlow low 0 0
 vtrack vtrack 0 {vdd / 2}
-itrack vdd itrack dc {itrack:.6e}
 xvco vdd 0 vctrl band0 band1 band2 ring_out vtrack vco
 xload vdd 0 ring_out fout low mod_out low div23
 xoutbuf vdd 0 ring_out low low low low high clk_t clk_c outbuf
-{track_line("track_in", "vdd", "0", "itrack")}
-cload_t clk_t 0 20f
+{track}cload_t clk_t 0 20f
 cload_c clk_c 0 20f
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}
 .options {SOLVER}
@@ -294,23 +302,26 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(ring_out) i(vctrl) i(vtrack_in)
+{written}
 .endc
 .end
 """
 
 
 def ring_frequency(head, vdd, band, vctrl, itrack, folder):
-    """Frequency of the ring, and the DC currents that it and the tracking leaf draw from vctrl."""
+    """Frequency of the ring, and the DC currents that it and the tracking leaf (with itrack) draw from vctrl."""
     name = f"survey_b{band}_{vctrl:.3f}"
     text, cpu = ngspice.run(survey_deck(head, vdd, band, vctrl, itrack, name), folder, name)
     found = ngspice.measures(text, ["t_first", "t_last"])
+    frequency = 6.0 / (found["t_last"] - found["t_first"])
+    if itrack is None:
+        return frequency, None, cpu
     waves = measure.read_wrdata(Path(folder) / f"{name}.dat")
     time = measure.vector(waves, "time")
     edges = measure.crossings(time, measure.vector(waves, "v(ring_out)"), vdd / 2)
     currents = [measure.period_average(time, measure.vector(waves, vector), edges, SINK_FROM, SURVEY_STOP)
                 for vector in ("i(vctrl)", "i(vtrack_in)")]
-    return 6.0 / (found["t_last"] - found["t_first"]), vctrl_sink(*currents, vctrl), cpu
+    return frequency, vctrl_sink(*currents, vctrl), cpu
 
 
 def vctrl_sink(source_current, track_current, vctrl):
@@ -542,7 +553,10 @@ def filter_start(setup, schedule, legs_high, folder, path=True):
         text, used = ngspice.run(deck, folder, name, stop=STOP)
         return ngspice.measures(text, ["v_end"])["v_end"], used
 
-    (at_lock, first), (at_probe, second) = preset("preset", vlock), preset("preset_probe", vlock + PRESET_PROBE)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(preset, name, start) for name, start in (("preset", vlock),
+                                                                      ("preset_probe", vlock + PRESET_PROBE))]
+    (at_lock, first), (at_probe, second) = [run.result() for run in runs]
     vstart, _ = preset_solve(vlock, at_lock, at_probe, PRESET_PROBE)
     if not path:
         return vstart, vlock, None, first + second
@@ -696,8 +710,8 @@ def loop_deck(kind, name, setup, schedule, vstart, stages, phase, stop, folder, 
     start holds the node voltages to begin from and the levels at which the
     logic's outputs are held while the logic, reset again at time zero,
     takes its writes (restart_writes): {"nodes": {...}, "held": {...}}.
-    Each held output passes to the logic HOLD_AT periods after the first
-    edge through a smooth blend, which keeps breakpoints out of the deck.
+    Each held output passes to the logic through a smooth blend, which
+    keeps breakpoints out of the deck, at handover_time.
     Such a run starts without uic: ngspice then solves an operating point
     with every given node held, which also sets the devices' internal
     nodes that .ic cannot reach. With uic those started at zero, and the
@@ -716,7 +730,7 @@ def loop_deck(kind, name, setup, schedule, vstart, stages, phase, stop, folder, 
     cosim.unlink(missing_ok=True)
     cosim.symlink_to(COSIM)
     held = start["held"] if start else {}
-    handover = FIRST_EDGE + HOLD_AT / FREF
+    handover = handover_time(edges)
     buffers = "\n".join(f"xbuf_{name} 0 vdd_core a_{name} {name} BUFx2_ASAP7_75t_R" for name in DRIVEN[kind])
     blends = "\n".join(f"bhold_{name} a_{name} 0 v={level:g}+(v(l_{name})-{level:g})*0.5*(1+tanh((time-{handover:.6e})"
                        f"/{HOLD_EDGE:g}))" for name, level in held.items())
@@ -788,6 +802,22 @@ set wr_vecnames
 .endc
 .end
 """
+
+
+def handover_time(edges):
+    """Time at which held outputs pass to the logic: HOLD_AFTER past the falling edge after edge 2.
+
+    The logic launches the mode written at edge 2 on that falling edge. It
+    is taken from the moved edges, because the first ss run handed over at
+    a fixed time, before a reference moved 1 ns late had launched the mode,
+    and the reset band and preset reached the core for 0.26 ns.
+    """
+    if len(edges) < 4:
+        raise measure.MeasureError("the hand-over needs the reference up to edge 3")
+    falling = (edges[2] + edges[3]) / 2
+    if edges[3] - falling <= HOLD_AFTER:
+        raise measure.MeasureError("edge 3 comes before the held outputs pass to the logic")
+    return falling + HOLD_AFTER
 
 
 def saved_state(folder, name, stop):
@@ -1055,11 +1085,11 @@ def judge_step(errors, charges, begin, count, wanted, stepped=False):
     SIGN_FLOOR of the step. Smaller errors are left out, because near the
     static error the charge takes the sign of the distance from it.
 
-    The fall is taken from the largest error, not the first, because a
-    second step lands on a loop still moving from the first. At ss the
-    error went on growing from -4.0 to -8.3 ps for five cycles after the
-    TA step, carried by the frequency that the bypass correction had left
-    on vctrl, before the loop turned it.
+    The fall is taken from the largest error, not the first, because the
+    error can go on growing for a few cycles after a step before the loop
+    turns it: at ss, with the TA step landing on the bypass correction, it
+    grew from -4.0 to -8.3 ps over five cycles (snepll design failures,
+    7.20).
     """
     errors, charges = np.asarray(errors, float), np.asarray(charges, float)
     if count < 4 or begin < (2 if stepped else 0) or errors.size < begin + count or charges.size < begin + count:
@@ -1273,6 +1303,18 @@ def model_step(bench, binary, fit, band, start, run):
     return errors, model_charges(text, MODEL_PUMP + 1, cycles), vstart
 
 
+def charge_line(errors, charges, first=1, count=BYPASS_CYCLES - 1):
+    """Filter charge per cycle against the phase error, fitted as current x error + offset over the bypass cycles.
+
+    The first cycle is left out, because the pump is still starting then.
+    """
+    errors, charges = np.asarray(errors, float)[first:first + count], np.asarray(charges, float)[first:first + count]
+    if errors.size < count or charges.size < count or np.ptp(errors) <= 0:
+        raise measure.MeasureError("the charge line needs the bypass cycles with errors that differ")
+    current, offset = np.polyfit(errors, charges, 1)
+    return float(current), float(offset)
+
+
 def model_pump_current(fit, legs, vctrl):
     """The model pump's up and dn currents (A) at vctrl, for one leg (0) or four (1)."""
     points = fit["pump_vctrl_v"]
@@ -1478,14 +1520,14 @@ def main():
     _, itrack, used = bias_point(head, vdd, middle, folder, "bias_survey")
     cpu.append(used)
 
-    def frequency(band, vctrl):
-        value, sinks[band, vctrl], used = ring_frequency(head, vdd, band, vctrl, itrack, folder)
+    def frequency(band, vctrl, leaf=None):
+        value, sinks[band, vctrl], used = ring_frequency(head, vdd, band, vctrl, leaf, folder)
         cpu.append(used)
         return value
 
-    def frequencies(band, points):
+    def frequencies(band, points, leaf=None):
         with ThreadPoolExecutor(max_workers=len(points)) as pool:
-            return list(pool.map(lambda vctrl: frequency(band, vctrl), points))
+            return list(pool.map(lambda vctrl: frequency(band, vctrl, leaf), points))
 
     # band and fit
     band, seen = choose_band(lambda band: frequency(band, middle), target)
@@ -1493,7 +1535,7 @@ def main():
     wide = quadratic([(middle - WIDE_STEP, low), (middle, seen[band]), (middle + WIDE_STEP, high)])
     estimate, _ = lock_point(wide, target, WINDOW_EDGE, vdd - WINDOW_EDGE)
     points = [estimate + offset for offset in (-NEAR_STEP, 0.0, NEAR_STEP)]
-    near = quadratic(list(zip(points, frequencies(band, points))))
+    near = quadratic(list(zip(points, frequencies(band, points, itrack))))
     vlock, gain = lock_point(near, target, WINDOW_EDGE, vdd - WINDOW_EDGE)
     sink = {part: sink_at([(point, sinks[band, point][part]) for point in points], vlock) for part in ("ring", "track")}
     bias, _, used = bias_point(head, vdd, vlock, folder)
@@ -1541,9 +1583,10 @@ def main():
                     charge = model_charges_of[k] if k < len(model_charges_of) else float("nan")
                     table.write(f"{run} {k} {error:.6e} {theirs:.6e} {ours['charges'][k]:.6e} {charge:.6e}\n")
         figures |= agreement(sequences["bypass"]["errors"], runs["bypass"][0], sequences["ta"]["errors"], runs["ta"][0])
-        first = slice(0, 3)
-        figures["bypass_charge_3_fc"] = float(np.sum(sequences["bypass"]["charges"][first])) * 1e15
-        figures["model_bypass_charge_3_fc"] = float(np.sum(runs["bypass"][1][first])) * 1e15
+        for label, errors, charges in (("bypass", sequences["bypass"]["errors"], sequences["bypass"]["charges"]),
+                                       ("model_bypass", runs["bypass"][0], runs["bypass"][1])):
+            current, offset = charge_line(errors, charges)
+            figures[f"{label}_charge_ua"], figures[f"{label}_charge_offset_fc"] = current * 1e6, offset * 1e15
         model_four = model_pump_current(fit, 1, vlock)
         model_one = model_pump_current(fit, 0, vlock)
         figures |= {"model_icp4_up_ua": model_four["up"] * 1e6, "model_icp4_dn_ua": model_four["dn"] * 1e6,

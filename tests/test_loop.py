@@ -849,3 +849,47 @@ def test_bypass_cycles_leave_margin_on_the_ss_start():
     # the slower start before the pump's repair falls too little in as many cycles
     slow = np.array(MOVING_BYPASS) * 1e-12
     assert loop.judge_step(slow, 1e-4 * slow, 0, loop.BYPASS_CYCLES, loop.BYPASS_STEP)["ok"] == 0
+
+
+def test_charge_line_recovers_current_and_offset():
+    errors = np.linspace(27e-12, 2e-12, 11)
+    charges = 72e-6 * errors + 0.2e-15
+    current, offset = loop.charge_line(errors, charges)
+    assert current == pytest.approx(72e-6)
+    assert offset == pytest.approx(0.2e-15)
+    # charges taken with the wrong sign give a negative current
+    assert loop.charge_line(errors, -charges)[0] < 0
+    with pytest.raises(measure.MeasureError):
+        loop.charge_line(np.full(11, 5e-12), charges)
+    with pytest.raises(measure.MeasureError):
+        loop.charge_line(errors[:5], charges[:5])
+
+
+def test_held_outputs_pass_after_the_mode_lands_on_moved_edges():
+    schedule = loop.restart_writes(0, loop.BYPASS_MODE)
+    for natural in (-1.55e-9, -0.6e-9, 0.0, 1.1e-9, 1.55e-9):
+        edges = loop.reference_edges(8, loop.step_stages(schedule, natural, 25e-12, pairing=1))
+        handover = loop.handover_time(edges)
+        # the mode written at edge 2 is launched on the falling edge after it
+        assert handover > (edges[2] + edges[3]) / 2 + 0.1e-9
+        assert handover < edges[3]
+    with pytest.raises(measure.MeasureError):
+        loop.handover_time(edges[:3])
+
+
+def test_restart_writes_bring_the_logic_back_before_pump_on():
+    schedule = loop.restart_writes(5, loop.TA_MODE)
+    assert schedule[0] == (1, loop.BAND, 5)
+    assert schedule[1] == (2, loop.CTRL, loop.TA_MODE)
+    assert loop.pump_write(schedule) == loop.RESTART_PUMP
+    full = loop.writes(5, 14, loop.BYPASS_MODE)
+    assert loop.restart_edge(full) + loop.RESTART_PUMP == loop.pump_write(full)
+    with pytest.raises(measure.MeasureError):
+        loop.restart_edge(loop.writes(5, 3))
+
+
+def test_held_levels_read_the_saved_outputs():
+    state = {"a_ta_en": 0.001, "a_cp_hi": 0.699, "a_lock": 0.0}
+    assert loop.held_levels(state, 0.7, ["ta_en", "cp_hi", "lock"]) == {"ta_en": 0.0, "cp_hi": 0.7, "lock": 0.0}
+    with pytest.raises(measure.MeasureError):
+        loop.held_levels(state, 0.7, ["pump_en"])
