@@ -268,8 +268,8 @@ def survey_deck(head, vdd, band, vctrl, itrack, name):
     leaves it in the loop runs. With itrack the tracking leaf is held, with
     its preset open and itrack, the bias cell's current, into its bias
     input, and takes vctrl through a 0 V source, so that its share of the
-    current can be told apart. The leaf made a survey run 2.4 times as
-    long, so the band search and the wide points go without it.
+    current can be told apart. Only the points around the lock point give
+    the currents, so the band search and the wide points go without it.
     """
     bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
     track = "" if itrack is None else f"""vtrack_in vctrl track_in 0
