@@ -110,7 +110,7 @@ CORES           = 3         # ngspice runs at once, both chains and the model fi
 SPICE_LEVELS = ["spice/ta.spice", "spice/vco.spice", "spice/mmd.spice", "spice/snepll_analog.spice"]
 COSIM        = ROOT / "build" / "cosim" / "snepll_cosim.so"
 HARNESS      = ROOT / "benches" / "model_step.sv"
-MODEL_RUNS   = 2          # ngspice runs of the model fit at once, beside the transistor run
+MODEL_RUNS   = 1          # ngspice runs of the model fit at once, so that it never holds back both chains
 DECK_CELLS   = ["BUFx2_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
 PROBES = {
