@@ -588,6 +588,40 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    nodes held did not converge ("timestep too small" at the initial time
    point), so the settling run keeps uic, as it had from reset.
 
+7.26 Held outputs handed over before the logic had its mode
+   The first ss run of the restarted form started its bypass run at
+   99.8 ps and its TA run at 75 ps, against 25 and 0 ps. The held logic
+   outputs passed to the logic at a fixed 2.75 periods after the first
+   edge, but the reference moves that pair the PFD had put edge 2 1 ns
+   late, so the mode written there was launched 0.26 ns after the
+   hand-over, and the reset band and preset reached the core for that
+   time. vctrl rose 1.7 mV and the ring slowed. The hand-over is now
+   0.3 ns after the falling edge that launches the mode, taken from the
+   moved edges, and the next ss run started at 24.6 and -0.7 ps.
+
+7.27 The transistor pump adds a fixed charge each cycle
+   The agreement missed at ss with the model restarted from a common
+   state for each step (signoff sim loop at ss: bypass share 15.7%, TA
+   share 21.7%), and the two gaps have opposite signs: the transistors
+   correct the bypass step faster than the model and the TA step slower.
+   The filter charge of each compared cycle, fitted against the error as
+   current times error plus offset, gives the cause. In bypass the
+   transistors give 73.2 uA and 0.215 fC, the model 71.1 uA and 0.082 fC;
+   in TA mode 68.3 uA and 0.193 fC against 69.3 uA and 0.048 fC. The
+   transistor pump adds about 0.14 fC a cycle more than the model, with
+   one leg as with four, so it is a charge at each pulse (switch charge
+   sharing and injection) and not a current mismatch, which would scale
+   with the legs. Through R1 that charge moves the divider by about
+   0.26 ps a cycle (Kvco R1 times the charge, 4.43 GHz/V and 2.64 kOhm at
+   ss), which adds up to the 3.9 and 4.3 ps gaps over 10 and 12 cycles,
+   and its sign speeds a positive error's correction and slows a
+   negative one's. The model's ring slope (4.58 against 4.43 GHz/V) and
+   its pump currents at the lock point (71.15 and 69.82 uA for four legs
+   against 71.29 and 70.02 uA) are not the cause. The model's pump, DC
+   tables switched by up and dn, has no charge per pulse, so the mend is
+   a per-pulse charge in the pump model fitted by the model bench from a
+   pulsed pump run; until then the agreement stays pending.
+
 8. Model
 ========
 
