@@ -615,9 +615,10 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    0.26 ps a cycle (Kvco R1 times the charge, 4.43 GHz/V and 2.64 kOhm at
    ss), which adds up to the 3.9 and 4.3 ps gaps over 10 and 12 cycles,
    and its sign speeds a positive error's correction and slows a
-   negative one's. The model's ring slope (4.58 against 4.43 GHz/V) and
-   its pump currents at the lock point (71.15 and 69.82 uA for four legs
-   against 71.29 and 70.02 uA) are not the cause. The model's pump, DC
+   negative one's. A ring slope that differs would move both steps the
+   same way, and the model's four-leg pump currents at the lock point
+   (71.15 and 69.82 uA) lie within 0.3% of the transistors' (71.29 and
+   70.02 uA). The model's pump, DC
    tables switched by up and dn, has no charge per pulse, so the mend is
    a per-pulse charge in the pump model fitted by the model bench from a
    pulsed pump run; until then the agreement stays pending.
