@@ -59,3 +59,26 @@ def test_stop_kills_the_run(tmp_path):
     slow = RC.format(extra="").replace(".tran 1p 5n", ".tran 0.001p 5n")
     with pytest.raises(ngspice.Stopped, match="a run in parallel failed"):
         ngspice.run(slow, tmp_path, "slow", stop=stop)
+
+
+def test_limit_holds_runs_to_its_count(tmp_path, monkeypatch):
+    # the limit is taken inside run, so a run waits while another holds the only slot
+    monkeypatch.setattr(ngspice, "LIMIT", threading.BoundedSemaphore(1))
+    ngspice.LIMIT.acquire()
+    done = []
+    worker = threading.Thread(target=lambda: done.append(ngspice.run(RC.format(extra=""), tmp_path, "held")))
+    worker.start()
+    worker.join(2)
+    assert not done
+    ngspice.LIMIT.release()
+    worker.join(30)
+    assert len(done) == 1
+
+
+def test_limit_starts_no_run_once_stopped(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "LIMIT", threading.BoundedSemaphore(1))
+    stop = threading.Event()
+    stop.set()
+    with pytest.raises(ngspice.Stopped, match="not started"):
+        ngspice.run(RC.format(extra=""), tmp_path, "late", stop=stop)
+    assert not (tmp_path / "late.log").exists()
