@@ -390,7 +390,7 @@ def initial_conditions(nodes):
     return ".ic" + "".join(f"\n+ v({node})={value:.6g}" for node, value in nodes.items())
 
 
-def pump_deck(head, vdd, vout, direction, legs_high, bias):
+def pump_deck(head, vdd, vout, direction, legs_high, bias, step=20e-12):
     """Pump current with up or dn held on, from the bias's start-up state.
 
     The run starts in the state that the bias was read in (pump off, all
@@ -419,7 +419,7 @@ nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
 {track_line("out", "vdd", "0", "itrack")}
 .options {SOLVER}
 {initial_conditions(start)}
-.tran 10p {PUMP_STOP} 0 20p uic
+.tran {step / 2:g} {PUMP_STOP} 0 {step:g} uic
 .meas tran icp avg i(vout) from={PUMP_STOP - 5e-9} to={PUMP_STOP}
 .end
 """
@@ -480,10 +480,22 @@ def last_values(path, pattern):
 
 
 def pump_current(head, vdd, vout, folder, bias, legs_high=PUMP_LEG):
+    """Pump current at vout with one leg or four.
+
+    The four-leg up run at ff stopped with "timestep too small" on a bias
+    node just after pump-on at 20 ps steps and passed at 4 ps, so a run
+    whose step collapses is repeated once at 4 ps.
+    """
     currents, cpu, prefix = {}, 0.0, "pump4" if legs_high else "pump"
     for direction in ("up", "dn"):
-        deck = pump_deck(head, vdd, vout, direction, legs_high, bias)
-        text, used = ngspice.run(deck, folder, f"{prefix}_{direction}")
+        name = f"{prefix}_{direction}"
+        try:
+            text, used = ngspice.run(pump_deck(head, vdd, vout, direction, legs_high, bias), folder, name)
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            (Path(folder) / f"{name}.log").replace(Path(folder) / f"{name}.collapsed.log")
+            text, used = ngspice.run(pump_deck(head, vdd, vout, direction, legs_high, bias, 4e-12), folder, name)
         currents[direction] = abs(ngspice.measures(text, ["icp"])["icp"])
         cpu += used
     return currents, cpu
