@@ -738,9 +738,12 @@ def loop_deck(kind, name, setup, schedule, vstart, stages, phase, stop, folder, 
     edges = reference_edges(int(stop * FREF) + 2, stages)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.stim").write_text(stimulus(schedule, edges))
-    cosim = folder / "snepll_cosim.so"
-    cosim.unlink(missing_ok=True)
-    cosim.symlink_to(COSIM)
+    # The two step runs share a folder and write their decks at once, so
+    # the link is made under a name of its own and moved into place whole.
+    spare = folder / f".{name}.snepll_cosim.so"
+    spare.unlink(missing_ok=True)
+    spare.symlink_to(COSIM)
+    os.replace(spare, folder / "snepll_cosim.so")
     held = start["held"] if start else {}
     handover = handover_time(edges)
     buffers = "\n".join(f"xbuf_{name} 0 vdd_core a_{name} {name} BUFx2_ASAP7_75t_R" for name in DRIVEN[kind])
