@@ -26,7 +26,10 @@ which the loop first locked at tt, ss and ff was read as a review of its
 own, with short runs of 20 mismatch seeds on the pump, bias and lock
 detector and hand-written cases of the logic and the model (LC-1 to
 LC-15), and the third version of the plan was reviewed by reading
-(TV-1 to TV-5).
+(TV-1 to TV-5). The landing that added the model bench, the logic bench and
+the tracking path was read as a review of its own, backed by short runs of
+the tracking leaf under 20 seeds, the ring's top band at ss and the model
+with the real control logic at every corner's fit (CM-1 to CM-10).
 
 2. Findings
 ===========
@@ -517,6 +520,120 @@ configuration.
      - The pump is specified over the service range (window centre plus or
        minus 0.1 V) with gm/Id near 10.
      - pending: pump repair and detector bench
+   * - CM-1
+     - The tracking leaf's offset puts vctrl's rest point outside the
+       service range at 125 C and under mismatch (+3 to +115 mV over 20
+       seeds at ss, 125 C), and its worst seed's output current is four
+       times the design figure.
+     - serious
+     - Not fixed yet. track_check now runs 20 fixed seeds of 10 mV
+       delvtrand on every device of the leaf at -40 C and 125 C with
+       vtrack low, at its preset and high, and the worst rest point is the
+       row track_rest (at most 30 mV). A resize with eight-instance
+       devices and a 10 nA tail still rests +30 to +49 mV at 125 C with no
+       mismatch, because an rvt fin leaks 0.59 nA at zero gate voltage at
+       ff and 125 C, and its seeded sweeps stop at ff -40 C.
+     - track_check at tt, ss and ff (worst rest point beyond 150 mV at
+       125 C at every corner); pending: track_rest
+   * - CM-2
+     - Band 0 at the window centre ran 6.405 GHz at ss, so N = 22 needed
+       vctrl 101 mV above the centre and a ring 1% slower ended in
+       band_fail.
+     - serious
+     - The ring's fixed MOS capacitor went from 1150 to 900 fins and every
+       band segment and switch to 0.883 of its size, which moves every band
+       up about 13% with its step kept. Band 0 runs 7.26 GHz at the centre
+       at ss (5.6% above 6.875 GHz). Kvco at the lock points moved from 3.7
+       to 5.9 to 3.7 to 6.2 GHz/V, so the filter was kept.
+     - tuning bench's replay of the band search (worst offset of vctrl
+       from the centre 62, 80 and 46 mV at tt, ss and ff over N = 16 to
+       22); the model bench's row slow_ring (N = 22 with the ring 3% slow);
+       mmd_check at 12.27 GHz at ff
+   * - CM-3
+     - Bandwidth at the service points sat on the ring table's knots, and
+       the tracking path moved vctrl during the sweep.
+     - serious
+     - The fit tabulates each band every millivolt from a monotone cubic
+       through its survey points, track_hold is held during the sweeps, a
+       sweep fails when C1's voltage moves more than 1 mV or its bandwidth
+       lies more than 10% from the classical loop on the table's slope,
+       and MODEL_SERVICE_OFFSET_V sets the outer points.
+     - model bench at tt, ss and ff (every point within 3.4% of the
+       classical loop); tests of the table, the walk check, the classical
+       loop and each printed point of recorded tt and ss runs; tt runs at
+       offsets of 0.098 and 0.102 V, 5.1% apart (pending:
+       model_service_spread)
+   * - CM-4
+     - The agreement row's recorded cause was wrong, and its TA share
+       counted the gap left by the bypass step a second time.
+     - serious
+     - The model is restarted from each transistor run's own start (the
+       bypass run, and the TA run in lock), and the TA share counts from
+       the step. The bench prints the filter charge per cycle of both,
+       the four-leg pump currents and a charge-against-error fit of each.
+       The fit shows the transistor pump adding about 0.14 fC a cycle more
+       than the model, with one leg as with four, so the gap is a
+       per-pulse charge and not the ring. The model's pump does not carry
+       it yet.
+     - agreement known-answer tests of the loop bench; loop bench at ss
+       (21.7%, TA share); pending: agreement
+   * - CM-5
+     - The lock output was read at one instant, and the tracking leaf's
+       input on vctrl was in no deck but the whole core.
+     - serious
+     - The lock output is judged over each run: low until 32 in-window
+       cycles follow the last cycle beyond 1.25 times the window, then
+       high with no fall. The tracking leaf itself is in the survey,
+       preset, pump, bias and settling decks.
+     - lock judgement tests (rises too early, drops and rises, high from
+       reset, a short run, the tt settling case); loop bench at ss (lock
+       rose at cycle 41); pending: loop_restart_lock for the state run
+   * - CM-6
+     - The loop bench took 15,762 CPU-s over three corners and a 48 to 55
+       minute chain.
+     - serious
+     - The time before pump-on is simulated once a chain in a state run,
+       and the timing and both step runs start from its saved state
+       without uic. The settling run starts from a preset run that carries
+       every load on vctrl, the preset waits four R1 C2, and the bypass
+       and TA-step runs go in parallel. No compared cycle was cut and the
+       settling run stays on transistors.
+     - README CPU table and the clean-clone CI run; pending: loop_cost
+   * - CM-7
+     - Every reset set STATUS.ref_lost, because the divider-domain Gray
+       pipeline and the watchdog reset to equal values.
+     - medium
+     - The watchdog is armed only at the first Gray change after reset.
+     - RTL testbench reads STATUS 1 us after reset with the reference
+       running (it read 0x40 before the fix); the model test requires a
+       cold start's STATUS to be 0x21; the logic bench's cold cases check
+       ref_lost
+   * - CM-8
+     - A cold-lock case passed with the band choice broken.
+     - medium
+     - Each of the 13 cases that end in a cold lock checks its band
+       against the bands that the search can choose on the typed fit and
+       the mean vctrl within 0.1 V of the window centre. A new case,
+       slower_neighbour, makes the neighbour count take the slower band.
+     - logic bench (22 cases); with the neighbour step forced to the base
+       band, range_edge and slower_neighbour fail
+   * - CM-9
+     - band_hold drove vtrack from an ideal source over its whole range,
+       which the leaf does not reach.
+     - medium
+     - band_hold takes vtrack's reach at each temperature from the seeded
+       leaf's worst seeds. The logic bench's temperature ramp keeps its
+       typed tracking values, which equal the tt fit of the unchanged leaf.
+     - band_hold at tt, ss and ff, which finds no held band while CM-1
+       stands (pending: band_hold)
+   * - CM-10
+     - vctrl_sink_na was mostly the solver's 1 GOhm shunt, averaged over a
+       window that was not a whole number of ring periods.
+     - minor
+     - The sink is averaged over whole ring periods with v / rshunt taken
+       off, and printed for the ring and the tracking leaf apart.
+     - sink known-answer tests of the loop bench; loop bench at ss (ring
+       0.0008 nA, tracking leaf -0.86 nA)
 
 3. Checked and found sound
 ==========================

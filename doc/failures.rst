@@ -669,6 +669,16 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    a per-pulse charge in the pump model fitted by the model bench from a
    pulsed pump run; until then the agreement stays pending.
 
+7.28 Model and logic benches timed out beside the restarted loop bench
+------------------------------------------------------------------------
+
+In the first clean-clone run with the restarted loop bench, each loop bench
+ran three ngspice runs at once, the load reached 21 on 8 cores, and the
+Verilator builds of the model and logic benches took several times their
+idle time. The model bench at tt and ss passed its 30-minute time-out and
+the logic bench its 20 minutes (it takes 134 s alone). Both time-outs were
+raised to 60 minutes. What the benches judge was not changed.
+
 8. Model
 ========
 

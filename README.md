@@ -28,19 +28,31 @@ ref_in > refbuf > ta.ref  > pfd > up/dn > cp > vctrl (lf) > vco > ring_out > out
 
 The leaf cells are xschem schematics in cells/, which are edited as the
 sources. The levels above them (ta, vco, mmd and snepll_analog) are SPICE in
-spice/. The control logic is in rtl/ and its register map and start-up
-sequence in doc/registers.rst. The real-number model of the analog core is in
-model/, one module a block, and the model bench fits it at each corner.
+spice/. The control logic is in rtl/, one block a file under the top
+snepll_ctrl, with the files listed in compile order in rtl/sources.f. Its
+register map, start-up sequence and blocks are in doc/registers.rst. The
+real-number model of the analog core is in model/, one module a block, and
+the model bench fits it at each corner.
+
+The ring's eight bands are placed for the corners. Band 0 runs 7.26 GHz at
+the window centre at ss, 5.6% above 6.875 GHz, and band 7 reaches 4.67 GHz
+at ff, so the band search leaves vctrl within 0.1 V of the centre for every
+N from 16 to 22 at every corner.
 
 The tracking path holds a band over temperature. The leaf track
 (cells/track.sch) compares vctrl with the window centre, integrates the
 difference slowly on its own capacitor and drives vtrack, the ring's second
 starving input. The logic's track_hold freezes it whenever lock is low, and
 the filter's preset also presets vtrack to vdd/2. Its output is slew-limited
-to about 2 nA into 80 pF, so it cannot pull vctrl against the main loop.
-band_hold, a row of the project's own, checks that a band chosen at -40 C
-or at 125 C reaches every N fref at the other end with vctrl within 60 mV of
-the window centre and vtrack inside its range.
+to about 2 nA into 80 pF, so it cannot pull vctrl against the main loop. The
+80 pF integrating capacitor is ideal in the schematic, like every passive. It
+is meant as a stacked metal finger capacitor of about 0.04 mm2, at an
+assumed 2 fF/um2, because the kit has no capacitor device. Under mismatch the
+leaf's rest point is far outside its 30 mV target (signoff/pending,
+track_rest). band_hold, a row of the project's own, checks that a band
+chosen at -40 C or at 125 C reaches every N fref at the other end with vctrl
+within 60 mV of the window centre and vtrack inside the reach that the
+leaf's worst seeds give at that temperature.
 
 ## 2. Results
 
@@ -184,6 +196,11 @@ transistor chain, and the ff loop bench sets the length of the sign-off
 stage. The bench is still over its budget of 4,000 CPU-s a corner
 (signoff/pending, loop_cost).
 
+The tuning bench also replays the control logic's band search on its curves
+at the window centre, taking either count wherever the count's phase could
+change the choice, and prints the worst offset of vctrl from the centre at the
+chosen band over N = 16 to 22 (service_worst_mv) and service_ok.
+
 The model bench measures the blocks at its corner through signoff's header
 and leaf netlist: the ring over the control window in the bands around
 N = 16, 20 and 22, the TA's transfer curve, the pump current against vctrl
@@ -191,40 +208,56 @@ with one leg and four (falling to zero at the rails) and the leakage with
 the pump off, the PFD reset, the lock detector's window and sample delay, the
 divider's delay and the filter at the corner's rscale and cscale. It writes
 these into snepll_fit.svh in its run folder, builds the model with the RTL in
-Verilator and runs it. lock_time_us is the worse of two cold starts from
-enable with the target midway between two bands: the normal path counts only
-with ta_en high and fallback, coarse_fail and band_fail clear, and the
-fallback path only with fallback set. Bandwidth and peaking come from
-sinusoidal phase modulation of the reference at N = 16, 20 and 22, each at its
-lock point and with the ring scaled so that the lock point lies 0.1 V either
-side of the window centre, and the worst point is judged. At the lock points
-alone the TA-mode bandwidth is 9.8 to 10.4 MHz at tt, 7.2 to 9.8 MHz at ss and
-10.5 to 10.9 MHz at ff; it falls by up to 40% at the service range's edges,
-where the ring's tuning slope flattens (5.5 MHz at ss, N = 22, 0.1 V below
-the centre). The ring's tuning curve is taken linear between survey points
-50 mV apart, and the service points fall on them, so the edge figures move
-by up to 2 MHz with a few mV of vctrl (signoff/pending, model_ring_knots). The
-filter (2.2 kOhm, 100 pF, 3.5 pF) keeps every point inside 4 to 14 MHz and
-was not changed.
+Verilator and runs it. The ring table is tabulated about every millivolt from
+a monotone cubic through each band's seven survey points, so the slope that
+the loop sees has no step at a survey point, and beyond the window the ring
+runs on along the end chords.
+
+lock_time_us is the worse of two cold starts from enable with the target
+midway between two bands. The normal path counts only with ta_en high and
+fallback, coarse_fail and band_fail clear, and the fallback path only with
+fallback set. One more cold start runs at N = 22 with the ring 3% slower than
+fitted. It must end in a normal lock with vctrl within 0.1 V of the window
+centre, at lock and 1 us later, and slow_ring is the margin to 0.1 V.
+
+Bandwidth and peaking come from sinusoidal phase modulation of the reference
+at N = 16, 20 and 22, each at its lock point and with the ring scaled so that
+the lock point lies 0.1 V either side of the window centre
+(MODEL_SERVICE_OFFSET_V moves the two outer points), and the worst point is
+judged. The tracking path is held during the sweeps. A sweep fails when C1's
+voltage at its end lies more than 1 mV from its start, or when its bandwidth
+lies more than 10% from that of the classical charge-pump loop on the ring
+table's slope at the lock point. The ring bends near the outer points at tt,
+so with those points at 0.098 and 0.102 V the judged tt figure moved by +2.9
+and -2.2% in runs on the bands before they were moved up (signoff/pending,
+model_service_spread). The filter (2.2 kOhm, 100 pF, 3.5 pF) keeps every
+point inside 4 to 14 MHz and was not changed.
 
 The logic bench builds the model and the RTL in Verilator on the typed
-parameters of tests/cases/snepll_fit.svh and runs 21 named cases with the
+parameters of tests/cases/snepll_fit.svh and runs 22 named cases with the
 loops closed around the model: cold starts at N = 16, 20 and 22, targets
-midway between bands and at a range edge, a band search that cannot converge,
-fallback and the TA retry, loss of lock and relock, the reference stopped for
-20 us in both modes, the divider stopped, a bypass error inside the window,
-a sampler that never reads in-window, an illegal N, a change of N while
-locked, a reset during the search, duty trim against a comparator offset
-larger than the duty error, a 5 us hold with the target midway, and a
-temperature ramp that slows the ring by 16% after lock while the tracking
-path holds vctrl within 60 mV of the centre with lock high. Its reset
+midway between bands, 3.5% above the next slower band and at a range edge, a
+band search that cannot converge, fallback and the TA retry, loss of lock and
+relock, the reference stopped for 20 us in both modes, the divider stopped, a
+bypass error inside the window, a sampler that never reads in-window, an
+illegal N, a change of N while locked, a reset during the search, duty trim
+against a comparator offset larger than the duty error, a 5 us hold with the
+target midway, and a temperature ramp that slows the ring by 16% after lock
+while the tracking path holds vctrl within 60 mV of the centre with lock
+high. Every case that ends in a cold lock checks its band against the bands
+that the search can choose on the typed fit (either of two where the target
+lies midway) and the mean vctrl within 0.1 V of the window centre. Its reset
 test holds reset from time zero in Icarus and reads every output at every
 reference edge.
 
-The tracking leaf has its own bench, track_check (output current, gain,
-offset, held leakage, slew and preset time), which `signoff sim
-signoff/snepll.toml track_check --corner X` runs; `signoff run` leaves it
-out, because no row uses it yet.
+The tracking leaf has its own bench, track_check. It prints the output
+current, gain, offset, held leakage, slew and preset time at the corner. It
+then runs 20 fixed seeds of 10 mV delvtrand on every device, one deck a seed,
+at -40 C and 125 C. For each temperature it prints the worst rest point with
+vtrack at its low end, its preset and its high end, the reach of vtrack with
+vctrl 60 mV either side of the centre, and the largest output current.
+rest_worst_mv is the row track_rest, and band_hold takes the worst seeds'
+reach.
 
 Two planted faults come with the configuration. cp_leg1_wide draws the first
 pump leg three times as wide, which `signoff run` catches on bandwidth_ta,
@@ -233,23 +266,26 @@ domain, which the logic bench's reference-stop cases catch.
 
 The whole core costs about 13 CPU-seconds per simulated ns at 3 ps steps, so a
 settled closed loop on transistors would take over an hour a corner. The loop
-bench therefore makes two kinds of run, a settling run and one transistor
-run, both with the RTL co-simulated through d_cosim and Verilator, and the two
-chains run in parallel.
+bench therefore makes two kinds of run, a settling run and transistor runs,
+all with the RTL co-simulated through d_cosim and Verilator, and the two
+chains run in parallel with at most three ngspice runs at once.
 
 The settling run keeps the reference buffer, TA, PFD, lock detector, bias,
-pump and filter on transistors and replaces the ring and divider by a phase
-integrator fitted to the ring at that corner (three points around the lock
-voltage in the chosen band). It draws from vctrl the DC current that the
-ring's control input draws in the survey runs at the lock point (0.16 nA at
-tt, 0.40 nA at ss). It starts from the preset, with C1 trimmed to the lock
-point and the preset opened five R1 C2 before pump-on, and its start error of
-50 ps is set by the integrator's initial phase. It runs 64 compared cycles
-with the TA enabled and one pump leg. spe_ps is the settled value of a fit of
-a + b exp(-k / tau) over cycles 32 to 63, with tau the R1 C1 time constant in
-reference cycles. The fit must leave an rms residual of at most 0.5 ps and
-move by at most 3 ps when tau is taken 0.8 or 1.25 times, and the settled
-value must lie inside the 20 ps window.
+pump, filter and tracking leaf on transistors and replaces the ring and
+divider by a phase integrator fitted to the ring at that corner (three points
+around the lock voltage in the chosen band). It draws from vctrl the ring's
+own DC current at the lock point, averaged over whole ring periods less the
+solver's shunt. It starts three edges before pump-on from the filter state
+of a preset run that holds every load on vctrl, with the preset opened four
+R1 C2 before pump-on, and its start error of 50 ps is set by the
+integrator's initial phase. It runs 64 compared cycles with the TA enabled
+and one pump leg. spe_ps is the settled value of a fit of a + b exp(-k / tau)
+over cycles 32 to 63, with tau the R1 C1 time constant in reference cycles.
+The fit must leave an rms residual of at most 0.5 ps and move by at most 3 ps
+when tau is taken 0.8 or 1.25 times, and the settled value must lie inside
+the 20 ps window. The lock output is judged over the run: it must stay low
+until 32 in-window cycles follow the last cycle beyond 1.25 times the window,
+then rise and never fall.
 
 In every closed-loop deck the reference is a B-source without breakpoints
 (the tanh of the sine of a phase that is piecewise linear in time), and the
@@ -259,30 +295,38 @@ loads switch in 2.6 ps and a longer step made Newton diverge. The bias and
 pump start from node voltages read after a start-up run, with the supplies
 in the initial conditions too. Every run must reach its stop time.
 
-The transistor run holds the whole core and opens the preset five R1 C2
-before pump-on with the pump off, so that vctrl has settled onto C1 when the
-loop closes. A run up to pump-on times the ring over the last four cycles
-before pump-on and trims the C1 start to it, and the fitted ring must agree
-with it within 1%. The run itself starts 25 ps from lock in bypass with four
-pump legs for ten compared cycles, turns the TA on with one leg at the
-next, and one cycle later steps the reference by -20 ps, inside the TA's
-linear range, for twelve more. Each step must start within 40% of its size
-(the TA step taken as the jump from the line through the two errors before
-it), the mean of its last two errors must fall to 0.7 of its largest error,
-and each cycle's filter charge must take the sign of its error in most of
-the cycles whose error exceeds a fifth of the step. Every cycle must hold N
-output cycles. power_mw is the mean supply power of the core and the logic's
-output buffers over the last four cycles, and leaves out the logic itself.
-locked is 1 only when the settling run locks and settles, the rings agree
-and both steps pass. The first run to fail stops the others, since the
-bench then prints no figure.
+The transistor chain runs the whole core from reset with the pump off to
+three edges before pump-on and saves every node. The runs after it start from
+that state without uic, because .ic cannot reach the transistor models'
+internal nodes, with the logic reset again and its outputs held at their
+saved levels until its writes have landed. A timing run times the ring up to
+pump-on, and the fitted ring must agree with it within 1%. Two step runs then
+start from the state with C1 and vctrl trimmed and run in parallel. The
+bypass run starts 25 ps from lock with four pump legs for ten compared cycles
+and turns the TA on at the eleventh. The TA run starts in lock with one leg
+and steps the reference by -20 ps, inside the TA's linear range, after two
+cycles, for twelve more. Each step must start within 40% of its size, the
+mean of its last two errors must fall to 0.7 of its largest error, and each
+cycle's filter charge must take the sign of its error in most of the cycles
+whose error exceeds a fifth of the step. Lock must stay low in both. Every
+cycle must hold N output cycles. power_mw is the mean supply power of the
+core and the logic's output buffers over the last four cycles of the TA run,
+and leaves out the logic itself. locked is 1 only when the settling run
+locks, settles and passes the lock judgement, the rings agree and both steps
+pass. The first run to fail stops the others, since the bench then prints no
+figure.
 
 The agreement row compares the model with the transistors. Beside the
-settling run the bench fits the model at its corner with the model bench's
-own fits (the ring only around N fref), runs it from the transistor run's
-start with the same writes and the same TA step, and prints the largest
-difference of the two phase-error sequences as a share of each step, bypass
-and TA apart, the larger judged.
+chains the bench fits the model at its corner with the model bench's own fits
+(the ring only around N fref), restarts it from each step run's own start
+with the same writes, and prints the largest difference of the two
+phase-error sequences as a share of each step, bypass and TA apart, the
+larger judged. The TA share counts from the step, so the gap left by the
+bypass step is not counted twice. The bench also prints each cycle's filter
+charge on both sides, the four-leg pump current of both and a fit of charge
+against error. At ss the transistor pump adds about 0.14 fC a cycle more than
+the model's, with one leg as with four, which is a per-pulse charge that the
+model's pump lacks (snepll design failures, 7.27).
 
 ## 5. Documents
 
