@@ -56,23 +56,30 @@ def choose_band(centre, target):
     return min(range(BANDS), key=lambda band: abs(centre[band] - target))
 
 
-def reach(sweep):
+def reach(sweep, ordered=True):
     """Lowest and highest frequency of one band from its four corner steps.
 
     The steps are, in order, vctrl and vtrack both at their low ends, vctrl
     60 mV below the centre with vtrack low, 60 mV above it with vtrack high,
     and both at their high ends. The ring must be faster at every later step.
+    When the leaf's low end of vtrack lies above its high end (ordered
+    False), only the vctrl steps at one vtrack are ordered.
     """
     if len(sweep) != 4:
         raise MeasureError(f"a band sweep holds {len(sweep)} steps, not 4")
-    if any(a >= b for a, b in zip(sweep, sweep[1:])):
+    pairs = list(zip(sweep, sweep[1:])) if ordered else [(sweep[0], sweep[1]), (sweep[2], sweep[3])]
+    if any(a >= b for a, b in pairs):
         raise MeasureError("frequency does not rise with vctrl and vtrack")
     return {"window": (sweep[0], sweep[3]), "held": (sweep[1], sweep[2])}
 
 
-def margin_pct(low, high, target):
-    """How far inside low..high the target lies, as a share of it; negative outside."""
-    if not 0 < low < high:
+def margin_pct(low, high, target, empty=False):
+    """How far inside low..high the target lies, as a share of it; negative outside.
+
+    With empty, a range whose low end lies above its high end is allowed and
+    gives a negative margin for every target.
+    """
+    if not (0 < low < high or (empty and 0 < high <= low)):
         raise MeasureError(f"reach {low} to {high} GHz is empty or not positive")
     return 100.0 * min(high - target, target - low) / target
 
@@ -130,8 +137,9 @@ def leaf_reach(found, temp):
     low = max(figures["reach_low_v"] for figures in found.values())
     high = min(figures["reach_high_v"] for figures in found.values())
     if low >= high:
-        raise MeasureError(f"at {temp:g} C the leaf's worst seeds reach vtrack only from {low:.3f} down and "
-                           f"{high:.3f} V up with vctrl {HOLD * 1e3:.0f} mV from the centre, so no band is held")
+        sys.stderr.write(f"band_hold: at {temp:g} C the leaf's worst seeds reach vtrack only from {low:.3f} V down "
+                         f"and {high:.3f} V up with vctrl {HOLD * 1e3:.0f} mV from the centre, so the held range "
+                         "is empty\n")
     return low, high
 
 
@@ -199,12 +207,13 @@ def main():
     cpu = 0.0
 
     # vtrack's reach from the seeded leaf at each end
-    track = {}
+    track, empty = {}, {}
     for temp in (COLD, HOT):
         found, used = track_check.seed_loop(header, netlist, vdd, folder, temp,
                                             os.environ.get("SIGNOFF_CORNER", "corner"))
         cpu += used
         track[temp] = leaf_reach(found, temp)
+        empty[temp] = track[temp][0] >= track[temp][1]
         print(f"track_{names[temp]}_low_v = {track[temp][0]:.4f}")
         print(f"track_{names[temp]}_high_v = {track[temp][1]:.4f}")
 
@@ -225,7 +234,7 @@ def main():
                                other, paths, vdd, folder)
         cpu += used
         for k, band in enumerate(bands):
-            reaches[other, band] = reach(found[4 * k:4 * k + 4])
+            reaches[other, band] = reach(found[4 * k:4 * k + 4], ordered=not empty[other])
 
     # margins
     cases = {"window": [], "held": []}
@@ -235,9 +244,9 @@ def main():
             for kind in cases:
                 low, high = reaches[other, band][kind]
                 label = f"n{ratio} band {band} chosen at {first:g} C, held at {other:g} C"
-                cases[kind].append((margin_pct(low, high, target), label))
-                print(f"{kind}_n{ratio}_{names[first]}_to_{names[other]}_pct = "
-                      f"{margin_pct(low, high, target):.3f}")
+                margin = margin_pct(low, high, target, empty[other])
+                cases[kind].append((margin, label))
+                print(f"{kind}_n{ratio}_{names[first]}_to_{names[other]}_pct = {margin:.3f}")
 
     for temp in (COLD, HOT):
         for band, f in enumerate(centre[temp]):

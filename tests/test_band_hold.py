@@ -77,6 +77,23 @@ def test_margin_rejects_swapped_ends():
         band_hold.margin_pct(7.0, 5.0, 6.25)
 
 
+def test_margin_of_an_empty_range_is_negative_for_every_target():
+    assert band_hold.margin_pct(6.5, 6.0, 6.25, empty=True) == pytest.approx(-4.0)
+    assert band_hold.margin_pct(6.5, 6.0, 7.0, empty=True) == pytest.approx(-100 / 7.0)
+    assert band_hold.margin_pct(6.5, 6.0, 5.0, empty=True) == pytest.approx(-30.0)
+    with pytest.raises(MeasureError, match="not positive"):
+        band_hold.margin_pct(6.5, -1.0, 6.25, empty=True)
+
+
+def test_reach_of_an_inverted_leaf_orders_only_the_vctrl_steps():
+    found = band_hold.reach([6.0, 6.4, 6.1, 6.5], ordered=False)
+    assert found["held"] == (6.4, 6.1)
+    with pytest.raises(MeasureError, match="does not rise"):
+        band_hold.reach([6.0, 6.4, 6.5, 6.1], ordered=False)
+    with pytest.raises(MeasureError, match="does not rise"):
+        band_hold.reach([6.0, 6.4, 6.1, 6.5])
+
+
 def test_worst_case_in_either_order():
     first, second = (1.5, "a"), (-0.5, "b")
     assert band_hold.worst([first, second]) == second
@@ -106,9 +123,12 @@ def test_leaf_reach_takes_the_worst_seed_each_way_in_either_order(order):
     assert band_hold.leaf_reach(seeds(*pairs), 125.0) == (0.18, 0.55)
 
 
-def test_leaf_reach_without_a_held_range_fails():
-    with pytest.raises(MeasureError, match="no band is held"):
-        band_hold.leaf_reach(seeds((0.12, 0.60), (0.54, 0.10)), -40.0)
+def test_leaf_reach_without_a_held_range_is_returned_inverted(capsys):
+    assert band_hold.leaf_reach(seeds((0.12, 0.60), (0.54, 0.10)), -40.0) == (0.54, 0.10)
+    assert "held range is empty" in capsys.readouterr().err
+
+
+def test_leaf_reach_without_seeds_fails():
     with pytest.raises(MeasureError, match="no seeds"):
         band_hold.leaf_reach({}, 125.0)
 
