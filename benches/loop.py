@@ -24,7 +24,7 @@ transistor  the whole core on transistors, run from reset with the pump
 locked needs the settling run to lock with a settled error inside the
 window and its lock output right over the whole run, the fitted ring to
 agree with the transistor ring within 1%, and both step runs to correct
-their steps with lock low. The settling chain, the transistor chain and
+their steps with lock low from reset on. The settling chain, the transistor chain and
 the model fit for the agreement run in parallel, at most CORES ngspice
 runs at once, each on one thread in its own folder.
 """
@@ -772,8 +772,10 @@ def loop_deck(kind, name, setup, schedule, vstart, stages, phase, stop, folder, 
         nodes |= {detector + node: value for node, value in bias.items()}
     if save_state:
         saving, begin, written = "save all", max(stop - 10e-12, 0.0), f"wrdata {name}_state.dat all"
+        peak = PEAK_LINES.format(first=FIRST_EDGE)
     else:
         saving, begin, written = f"save {probes}", 0, f"wrdata {name}.dat {probes}"
+        peak = ""
     return f"""* snepll closed loop, {kind} run
 {head}
 
@@ -799,6 +801,7 @@ actrl [d_ref_clk d_rst_n d_enable d_addr3 d_addr2 d_addr1 d_addr0 d_wdata7 d_wda
 aout [{bridged}] [{analog}] to_analog
 {buffers}
 {blends}
+{peak}
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model port_source d_source(input_file="{name}.stim")
 .model ctrl d_cosim(simulation="./snepll_cosim.so" delay=30p)
@@ -817,6 +820,22 @@ set wr_vecnames
 .endc
 .end
 """
+
+
+# A state run keeps no probe table, so the highest lock level from the
+# first reference edge on is held on a node of its own and saved with the
+# state. The first edge leaves out the kit buffer's start under uic.
+PEAK_LINES = """* highest lock level of the run
+bpeak 0 lock_peak i=1e-4*u(time-{first:.3e})*max(v(lock)-v(lock_peak), 0)
+cpeak lock_peak 0 1f"""
+
+
+def state_lock_peak(state, vdd):
+    """The state run's highest lock level, and its state without that node."""
+    peak = state.get("lock_peak", float("nan"))
+    if not math.isfinite(peak) or not -0.1 * vdd <= peak <= 1.1 * vdd:
+        raise measure.MeasureError("the state run saved no usable lock level")
+    return peak, {node: value for node, value in state.items() if node != "lock_peak"}
 
 
 def handover_time(edges):
@@ -1430,6 +1449,7 @@ def transistor_chain(setup, folder):
     schedule = writes(setup["band"], preset_wait(values["R1"], values["C2"]), BYPASS_MODE)
     vstart, _, _, cpu = filter_start(setup, schedule, True, folder, path=False)
     state, used = state_run("transistor", setup, schedule, vstart, folder, step)
+    peak, state = state_lock_peak(state, vdd)
     cpu += used
     held = held_levels(state, vdd, DRIVEN["transistor"])
     timing = restart_writes(setup["band"], BYPASS_MODE)
@@ -1456,7 +1476,7 @@ def transistor_chain(setup, folder):
     ta_step = judge_step(ta_run["errors"], ta_run["charges"], TA_LEAD, TA_CYCLES, TA_STEP, stepped=True)
     sequence = int(ta_sequence_ok(bypass["ta_levels"], vdd) and bool(np.all(ta_run["ta_levels"] > vdd / 2)))
     locks = [measure.lock_judgement(run["errors"], run["lock"], vdd, WINDOW * LOCK_MARGIN, LOCK_CYCLES,
-                                    run["lock_before"], must_rise=False)[0] for run in (bypass, ta_run)]
+                                    max(run["lock_before"], peak), must_rise=False)[0] for run in (bypass, ta_run)]
     with open(folder / "transistor_errors.txt", "w") as table:
         table.write("# written by benches/loop.py: run, compared cycle, phase error (s), filter charge (C), "
                     "ta_en (V), lock (V)\n")
@@ -1464,6 +1484,7 @@ def transistor_chain(setup, folder):
             for k, row in enumerate(zip(run["errors"], run["charges"], run["ta_levels"], run["lock"])):
                 table.write(f"{label} {k} {row[0]:.6e} {row[1]:.6e} {row[2]:.4f} {row[3]:.4f}\n")
     return {"ring_offset_pct": offset * 100, "release_residual_mv": (vctrl - zero) * 1e3, "c1_step_mv": trim * 1e3,
+            "state_lock_peak_v": peak,
             "count_ok": int(count_ok(bypass["counts"], BYPASS_CYCLES + 1)
                             and count_ok(ta_run["counts"], TA_LEAD + TA_CYCLES)),
             "ta_sequence_ok": sequence, "step_lock_low": int(all(locks)),

@@ -583,11 +583,13 @@ configuration.
      - serious
      - The lock output is judged over each run: low until 32 in-window
        cycles follow the last cycle beyond 1.25 times the window, then
-       high with no fall. The tracking leaf itself is in the survey,
+       high with no fall, and low over the state run before pump-on. The
+       tracking leaf itself is in the survey,
        preset, pump, bias and settling decks.
      - lock judgement tests (rises too early, drops and rises, high from
-       reset, a short run, the tt settling case); loop bench at ss (lock
-       rose at cycle 41); pending: loop_restart_lock for the state run
+       reset, a short run, the tt settling case, a lock level held over
+       the state run); loop bench at tt (lock rose at cycle 41, the state
+       run's highest lock level 0.1 uV)
    * - CM-6
      - The loop bench took 15,762 CPU-s over three corners and a 48 to 55
        minute chain.

@@ -405,6 +405,44 @@ def test_lock_of_a_short_run_must_stay_low():
     assert measure.lock_judgement(errors, risen, 0.7, loop.WINDOW, 32, must_rise=False)[0] == 0
 
 
+def peak_of(lock_source, tmp_path):
+    deck = f"""* lock peak follower
+vlock lock 0 {lock_source}
+{loop.PEAK_LINES.format(first=loop.FIRST_EDGE)}
+.tran 1p 6n
+.meas tran peak find v(lock_peak) at=6n
+.end
+"""
+    (tmp_path / "peak.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "peak.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = re.search(r"(?m)^peak\s*=\s*(\S+)", done.stdout)
+    assert found, done.stdout + done.stderr
+    return float(found[1])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_state_run_holds_its_highest_lock_level(tmp_path):
+    # a 3 ns lock pulse after the first edge is held; a start-up glitch before it is not
+    assert peak_of("pwl(0 0 1n 0 1.02n 0.7 4n 0.7 4.02n 0)", tmp_path) == pytest.approx(0.7, abs=0.01)
+    assert peak_of("pwl(0 0.35 0.2n 0.35 0.22n 0)", tmp_path) == pytest.approx(0.0, abs=0.01)
+    assert peak_of("pwl(0 0 1n 0 1.02n 0.2 4n 0.2 4.02n 0)", tmp_path) == pytest.approx(0.2, abs=0.01)
+
+
+def test_state_lock_peak_is_taken_off_the_state():
+    peak, rest = loop.state_lock_peak({"lock_peak": 0.02, "xa.vctrl": 0.3}, 0.7)
+    assert peak == pytest.approx(0.02)
+    assert rest == {"xa.vctrl": 0.3}
+    for state in ({"xa.vctrl": 0.3}, {"lock_peak": float("nan")}, {"lock_peak": 7.0}):
+        with pytest.raises(measure.MeasureError, match="no usable lock level"):
+            loop.state_lock_peak(state, 0.7)
+
+
+def test_lock_high_in_the_state_run_fails_the_step_runs():
+    errors = np.full(14, 2e-12)
+    assert measure.lock_judgement(errors, np.zeros(14), 0.7, loop.WINDOW, 32, max(0.0, 0.7),
+                                  must_rise=False)[0] == 0
+
+
 def test_lock_judgement_needs_matching_finite_input():
     with pytest.raises(measure.MeasureError):
         measure.lock_judgement(np.zeros(5), np.zeros(4), 0.7, loop.WINDOW, 32)

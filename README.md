@@ -308,7 +308,9 @@ and steps the reference by -20 ps, inside the TA's linear range, after two
 cycles, for twelve more. Each step must start within 40% of its size, the
 mean of its last two errors must fall to 0.7 of its largest error, and each
 cycle's filter charge must take the sign of its error in most of the cycles
-whose error exceeds a fifth of the step. Lock must stay low in both. Every
+whose error exceeds a fifth of the step. Lock must stay low in both, and in
+the state run from its first reference edge on, whose highest lock level is
+held on a node of the deck and saved with the state. Every
 cycle must hold N output cycles. power_mw is the mean supply power of the
 core and the logic's output buffers over the last four cycles of the TA run,
 and leaves out the logic itself. locked is 1 only when the settling run
