@@ -584,8 +584,8 @@ configuration.
      - The lock output is judged over each run: low until 32 in-window
        cycles follow the last cycle beyond 1.25 times the window, then
        high with no fall, and low over the state run before pump-on. The
-       tracking leaf itself is in the survey,
-       preset, pump, bias and settling decks.
+       tracking leaf itself is in the survey, preset, pump, bias and
+       settling decks.
      - lock judgement tests (rises too early, drops and rises, high from
        reset, a short run, the tt settling case, a lock level held over
        the state run); loop bench at tt (lock rose at cycle 41, the state
