@@ -44,7 +44,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import kitcells, measure, ngspice  # noqa: E402
+from tools import kitcells, measure, ngspice, rtl  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -1541,7 +1541,7 @@ def main():
     folder, vdd, step = Path(corner["dir"]), float(corner["vdd"]), step_for(corner["corner"])
     if not COSIM.exists():
         raise SystemExit(f"loop.py: {COSIM} is missing; run make cosim")
-    if COSIM.stat().st_mtime < max(path.stat().st_mtime for path in (ROOT / "rtl").glob("*.sv")):
+    if COSIM.stat().st_mtime < max(path.stat().st_mtime for path in [*(ROOT / "rtl").glob("*.sv"), rtl.LIST]):
         raise SystemExit(f"loop.py: {COSIM} is older than the RTL; run make cosim")
     ngspice.LIMIT = threading.BoundedSemaphore(CORES)
     head = includes(corner, folder)
