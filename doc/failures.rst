@@ -857,3 +857,93 @@ raised to 60 minutes. What the benches judge was not changed.
    vtrack above 0.1 V, so band_hold, which now takes vtrack's reach from
    the seeded leaf, stops with no held band at every corner. The row
    track_rest stays unmet until the leaf is resized (10.7, 10.8).
+
+10.10 Trial leaves for the third resize
+   The trials of 10.11 to 10.14 share one form, drawn as scratch netlists
+   and measured with track_check's own decks and seed loop (transistors,
+   no schematic yet). A PMOS lvt input pair of 16 one-fin legs a side runs
+   on a 64 nA tail, mirrored 1:1 from ibias through an NMOS rvt and a PMOS
+   sram mirror of eight legs each. The loads are NMOS sram diodes of one-fin
+   legs at 1 to 2 nA a fin, so each diode sits near 0.15 V at ff and 125 C,
+   well above its 0.026 nA off current. The output divides the load
+   current by about 30 in long-channel NMOS sram legs, and the sourcing
+   half turns through a 1:1 PMOS sram mirror. The hold switch is one sram
+   fin of each type, and the preset switch 16 sram fins of each type.
+
+   With the preset switch in sram the held leak is 0.05 nA at tt and 0.18
+   nA at ss, but the preset takes 1.71 us at tt and 2.05 us at ss against
+   0.76 us with rvt fins, because an sram fin at mid-rail carries about a
+   fifth of an rvt fin's current. At ff and 125 C with vtrack at its high
+   end a 16-fin switch still leaks 0.61 nA in rvt and 0.27 nA in sram,
+   mostly channel current at 0.1 V of reverse gate bias. A second rvt
+   switch in series cuts the leak by a quarter to a half and doubles the
+   resistance, and a longer channel trades the two in the same way, so
+   stacking does not improve the product.
+
+10.11 Stacked output mirrors had no operating point at -40 C
+   Output legs as series stacks of eight one-fin sram devices gave the
+   intended division, but the first point of the seeded sweep (vctrl 0.2 V,
+   vtrack 0.1 V) had no operating point at -40 C at tt, and every node went
+   to NaN through gmin and source stepping. Stacks of four sram devices
+   failed in the same way on the PMOS side, and eight-deep rvt NMOS stacks
+   failed for some seeds. The kit's PMOS models carry under 0.1 pA at
+   Vgs = 0 and -40 C, so the inner nodes of a stack that turns off are
+   probably left with no conductance. Long-channel legs divide as well (an
+   800 nm sram leg carries 1/16 to 1/17 of a 40 nm fin at the same gate
+   voltage at every corner) and add no node, so the later trials use them.
+
+10.12 Inverter outputs without a nodeset stopped the DC sweeps
+   The "trouble with node ibias" of 10.8 came back with every trial at -40
+   C. The log first reports a singular matrix at preset_b and the supply's
+   branch, so the control inverters' outputs (run and preset_b) are the
+   likely start of the failure. A nodeset of 0.7 V on run and preset_b made
+   every seeded deck of the trials with 32 load legs converge at tt, ss and
+   ff, at about 1.1 CPU-s a deck at -40 C, where a failing deck spent 25
+   CPU-s in gmin and source stepping. The check's own deck at tt still
+   needed a nodeset on the PMOS bias node alone, and failed with nodesets
+   on the tail and diode nodes as well, so the aid is fragile. With 48 load
+   legs the seeded decks failed again at -40 C at every corner tried.
+
+10.13 Mismatch of the output legs sets the rest point
+   The trials below differ in the legs of the loads, the output legs and
+   the PMOS mirror. Each figure is the worst seed of the 20 over the three
+   vtrack levels, in mV, from the scratch runs. A dash marks a run not
+   made, and "failed" a seeded sweep that stopped without an operating
+   point.
+
+   ================================  =========  =========  =========  =========  =========  =========  ==========
+   Loads / outputs / PMOS mirror     tt -40 C   tt 125 C   ss -40 C   ss 125 C   ff -40 C   ff 125 C   iout (nA)
+   ================================  =========  =========  =========  =========  =========  =========  ==========
+   16 / 8 at 800 nm / 8 at 800 nm    28.47      37.80      --         --         --         --         7.58
+   32 / 16 at 800 nm / 8 at 800 nm   20.72      29.06      20.18      28.34      21.96      32.34      5.74
+   32 / 16 at 1 um / 8 at 800 nm     21.06      30.55      20.32      29.60      22.91      33.56      4.59
+   48 / 24 at 1 um / 12 at 1.2 um    failed     37.02      failed     36.15      --         --         4.13
+   48 / 16 at 700 nm / 8 at 800 nm   --         --         --         --         failed     34.55      4.09
+   ================================  =========  =========  =========  =========  =========  =========  ==========
+
+   The last column is the largest output current over the seeds at any
+   corner, against about 3.7 nA that keeps the main loop's share under 20
+   nA with 80 pF. Nominal output currents are 1.7 to 2.7 nA and nominal
+   offsets within 3 mV. Taking one device group's offsets at a time for
+   the worst seed at ff and 125 C (third row, seed 3, vtrack at its preset)
+   gives 8 mV from the output legs of the sourcing half, 4.5 mV from the
+   PMOS mirror's diode, 3.6 mV from the sinking half's diode and 7.5 mV
+   from the preset divider's two lvt enable devices. Their leakage differs
+   by 28 nA at ff and 125 C even without mismatch, and the difference flows
+   into the 250 kOhm of the window-centre divider, so their offsets move
+   vref itself. The input pair adds under 2 mV. The same
+   seed's largest current comes from the sourcing half's output legs, whose
+   16 draws shift its division by 25%.
+
+10.14 More output legs leak into vtrack at 125 C
+   With 24 output legs the worst rest point with vtrack at its high end
+   grew from 30.6 to 37.0 mV at tt and 125 C, while the preset level
+   improved. Every output leg adds a drain junction and its GIDL to
+   vtrack, about 0.006 nA a fin at ff and 125 C, against an output current
+   of 1 to 2 nA. Matching wants more output legs and the leak fewer, and
+   no trial of this form met 30 mV at ff and 125 C and 3.7 nA at once. Left open for
+   the next attempt: the preset divider's enable devices in a low-leakage
+   flavour (or a stiffer window-centre divider), an output current of 3 to
+   4 nA with the integrating capacitor grown to about 120 pF (0.06 mm2) and
+   a faster preset switch to match, and nodesets that converge at every
+   corner without hand tuning. The leaf stays as drawn (10.9).
