@@ -919,6 +919,7 @@ raised to 60 minutes. What the benches judge was not changed.
    32 / 16 at 1 um / 8 at 800 nm     21.06      30.55      20.32      29.60      22.91      33.56      4.59
    48 / 24 at 1 um / 12 at 1.2 um    failed     37.02      failed     36.15      --         --         4.13
    48 / 16 at 700 nm / 8 at 800 nm   --         --         --         --         failed     34.55      4.09
+   32 / 16 at 1.2 um / 8 at 800 nm   failed     30.14      --         --         23.89      32.93      3.83
    ================================  =========  =========  =========  =========  =========  =========  ==========
 
    The last column is the largest output current over the seeds at any
@@ -934,6 +935,12 @@ raised to 60 minutes. What the benches judge was not changed.
    vref itself. The input pair adds under 2 mV. The same
    seed's largest current comes from the sourcing half's output legs, whose
    16 draws shift its division by 25%.
+
+   The last row also has the divider's enable devices in rvt and a 100 pF
+   integrating capacitor (0.05 mm2), which raises the current limit to
+   about 4.6 nA. The longer output legs lower the output current and so
+   its gain, which takes back most of what the quieter divider gives: the
+   same seed still rests 32.93 mV from the centre at ff and 125 C.
 
 10.14 More output legs leak into vtrack at 125 C
    With 24 output legs the worst rest point with vtrack at its high end
