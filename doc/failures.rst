@@ -667,17 +667,86 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    70.02 uA). The model's pump, DC
    tables switched by up and dn, has no charge per pulse, so the mend is
    a per-pulse charge in the pump model fitted by the model bench from a
-   pulsed pump run; until then the agreement stays pending.
+   pulsed pump run; until then the agreement stays pending. The pulsed
+   run of 7.29 did not confirm this cause.
 
 7.28 Model and logic benches timed out beside the restarted loop bench
-------------------------------------------------------------------------
+   In the first clean-clone run with the restarted loop bench, each loop
+   bench ran three ngspice runs at once, the load reached 21 on 8 cores,
+   and the Verilator builds of the model and logic benches took several
+   times their idle time. The model bench at tt and ss passed its 30-minute
+   time-out and the logic bench its 20 minutes (it takes 134 s alone). Both
+   time-outs were raised to 60 minutes. What the benches judge was not
+   changed.
 
-In the first clean-clone run with the restarted loop bench, each loop bench
-ran three ngspice runs at once, the load reached 21 on 8 cores, and the
-Verilator builds of the model and logic benches took several times their
-idle time. The model bench at tt and ss passed its 30-minute time-out and
-the logic bench its 20 minutes (it takes 134 s alone). Both time-outs were
-raised to 60 minutes. What the benches judge was not changed.
+7.29 The PFD and pump add no positive charge per pulse
+   A trial model bench ran the PFD and the pump on transistors with the
+   reference and divider edges together, so that up and dn are both the
+   reset pulse, vctrl held at the window centre and 0.1 V either side,
+   with one leg and with four. The net charge into vctrl per cycle was
+   taken over five settled cycles. Less the charge that the model's pump
+   gives for the same cycle (up less dn over the model PFD's reset pulse
+   and the idle current over the rest), it gave the per-pulse charge
+   PUMP_PULSE_C, which the trial model's pump added while up and dn were
+   both high. It drove the PFD from kit inverters instead of the TA and left
+   the lock detector off up and dn, because its start under uic stopped
+   the run. Its first form, with 2 ps breakpoints over 100 ps at each
+   rising edge and steps of up to 200 ps elsewhere, stopped with
+   "timestep too small" at ss 116 ps after a rising edge and at ff on a
+   falling edge. The final deck also had breakpoints every 10 ps for 400 ps
+   after each pulse and every 2 ps over each falling edge, and it ran at
+   tt, ss and ff in about 90 CPU-s a corner (three runs at once, against
+   61 CPU-s for the first form at tt). At tt its charges matched those of a
+   run with 10 ps breakpoints over the whole cycle, and differed from the
+   first form's by up to 0.007 fC.
+
+   The fit in the loop bench's run at tt (signoff sim loop, schematic,
+   first form of the deck) is given in fC per cycle below.
+
+   ====== ======= =========== =========== ================
+   legs   vctrl   transistors model pump  per-pulse charge
+   ====== ======= =========== =========== ================
+   one    0.25 V  +0.0179     +0.0223     -0.0045
+   one    0.35 V  -0.0063     +0.0013     -0.0076
+   one    0.45 V  -0.0346     -0.0246     -0.0100
+   four   0.25 V  +0.0641     +0.0892     -0.0251
+   four   0.35 V  -0.0512     +0.0052     -0.0564
+   four   0.45 V  -0.1826     -0.0978     -0.0848
+   ====== ======= =========== =========== ================
+
+   At zero error on its own inputs the transistor pump gives slightly less
+   charge than the model's, not the 0.10 fC more that the loop's offsets
+   asked for. With the term the same run gave step_error_pct 24.2% (bypass
+   share 21.7%, TA share 24.2%) against 23.8% (20.4% and 23.8%) in the
+   loop bench's run at tt before the term. bypass_charge_offset_fc stayed
+   at 0.148 and model_bypass_charge_offset_fc went from 0.044 to 0.000,
+   which is the term's -0.042 fC at the lock point (0.304 V). The
+   agreement stays pending. The model bench at tt with the term (signoff
+   sim model, the model on the fit) gave bandwidths of 6.46 MHz in TA mode
+   and 11.07 MHz in bypass, peaking of 1.01 and 0.94 dB and a lock time of
+   3.43 us, all inside their rows, in 445 CPU-s on an idle machine, of
+   which the pulsed run in its first form took 61.
+
+   Standalone pulsed, pump and lock detector runs at ss (the model bench's
+   fit functions on the schematic, the deck with the 10 ps tail but
+   without the falling-edge breakpoints, whose charges lie within
+   0.002 fC of the final deck's) give per-pulse charges of
+   -0.014, -0.019 and -0.027 fC with one leg and -0.067, -0.096 and
+   -0.138 fC with four, at 0.2325, 0.3325 and 0.4325 V. They too lie
+   below the model's pump, against the 0.13 fC more that the ss offsets
+   of 7.27 asked for.
+
+   The 0.10 fC is therefore not made in the PFD and pump. An offset that
+   is equal in both modes does not single out a charge per pulse, because
+   one leg behind a TA gain of about 4 gives the charge per ps of input
+   error that four legs give in bypass. A timing offset ahead of the TA of
+   about 1.3 ps (0.104 fC at 82.3 uA) between the transistors and the
+   model fits the 7.27 figures as well. The TA's offsets at zero input and
+   in bypass, fitted on the TA bench with its own drivers and loads, and
+   the typed buffer delays are the next place to look. The term and its
+   pulsed deck were taken out of the model again, because they moved the
+   agreement away from the transistors and added about 90 CPU-s a corner
+   to the model bench and to the loop bench's own fit.
 
 8. Model
 ========
