@@ -526,15 +526,17 @@ configuration.
        seeds at ss, 125 C), and its worst seed's output current is four
        times the design figure.
      - serious
-     - Not fixed yet. track_check now runs 20 fixed seeds of 10 mV
-       delvtrand on every device of the leaf at -40 C and 125 C with
-       vtrack low, at its preset and high, and the worst rest point is the
-       row track_rest (at most 30 mV). A resize with eight-instance
-       devices and a 10 nA tail still rests +30 to +49 mV at 125 C with no
-       mismatch, because an rvt fin leaks 0.59 nA at zero gate voltage at
-       ff and 125 C, and its seeded sweeps stop at ff -40 C.
-     - track_check at tt, ss and ff (worst rest point beyond 150 mV at
-       125 C at every corner); pending: track_rest
+     - Not fixed. track_check runs 20 fixed seeds of 10 mV delvtrand on
+       every device of the leaf at -40 C and 125 C with vtrack low, at its
+       preset and high, with vctrl 0.3 V either side of the centre, and the
+       worst rest point is the row track_rest (at most 30 mV). Three
+       resizes are recorded (snepll design failures, 10.7, 10.8 and 10.10
+       to 10.14). The best, with a 64 nA tail, sram loads and long-channel
+       output legs, rested 20 to 32 mV for the worst seed in scratch runs
+       and drove 5.7 nA against about 3.7 nA, so the leaf was not
+       changed.
+     - track_check at tt, ss and ff (at 125 C some seeds have no rest
+       point within 0.3 V of the centre); pending: track_rest
    * - CM-2
      - Band 0 at the window centre ran 6.405 GHz at ss, so N = 22 needed
        vctrl 101 mV above the centre and a ring 1% slower ended in
@@ -561,8 +563,8 @@ configuration.
      - model bench at tt, ss and ff (every point within 3.4% of the
        classical loop); tests of the table, the walk check, the classical
        loop and each printed point of recorded tt and ss runs; tt runs at
-       offsets of 0.098 and 0.102 V, 5.1% apart (pending:
-       model_service_spread)
+       offsets of 0.098 and 0.102 V on the moved bands, +3.0 and -2.4%
+       from the judged figure, 5.4% apart (pending: model_service_spread)
    * - CM-4
      - The agreement row's recorded cause was wrong, and its TA share
        counted the gap left by the bypass step a second time.
@@ -573,10 +575,13 @@ configuration.
        the four-leg pump currents and a charge-against-error fit of each.
        The fit shows the transistor pump adding about 0.14 fC a cycle more
        than the model, with one leg as with four, so the gap is a
-       per-pulse charge and not the ring. The model's pump does not carry
-       it yet.
-     - agreement known-answer tests of the loop bench; loop bench at ss
-       (21.7%, TA share); pending: agreement
+       per-pulse charge and not the ring. A pulsed run of the PFD and pump
+       at zero error then found them giving slightly less charge than the
+       model's pump, so the gap is not the pump's. A timing offset of
+       about 1.3 ps ahead of the TA fits it as well and is not found yet.
+     - agreement known-answer tests of the loop bench; loop bench at tt
+       (23.8%, TA share) and in the clean-clone CI run at tt, ss and ff;
+       pending: agreement
    * - CM-5
      - The lock output was read at one instant, and the tracking leaf's
        input on vctrl was in no deck but the whole core.
@@ -626,8 +631,9 @@ configuration.
      - band_hold takes vtrack's reach at each temperature from the seeded
        leaf's worst seeds. The logic bench's temperature ramp keeps its
        typed tracking values, which equal the tt fit of the unchanged leaf.
-     - band_hold at tt, ss and ff, which finds no held band while CM-1
-       stands (pending: band_hold)
+     - band_hold at tt, ss and ff, which measures a negative held margin
+       while CM-1 stands, because the worst seeds leave vtrack no range
+       (pending: band_hold)
    * - CM-10
      - vctrl_sink_na was mostly the solver's 1 GOhm shunt, averaged over a
        window that was not a whole number of ring periods.
