@@ -37,7 +37,6 @@ SEEDS        = tuple(range(1, 21))
 SIGMA        = 0.010      # V, delvtrand of every device
 COLD, HOT    = -40.0, 125.0
 SEED_STEP    = 0.010      # V, vctrl step of the seeded sweeps
-SEED_SWING   = 0.30       # V, vctrl each side of the centre in the seeded rest sweeps
 REACH_OFFSET = 0.060      # V, vctrl from the centre while vtrack is driven to its reach
 REACH_STEP   = 0.010      # V, vtrack step of the reach sweeps
 BIAS_LEG     = 64e-9      # A, the bias block's leg for the leaf
@@ -96,11 +95,6 @@ def zero_crossing(block):
 
 def largest(blocks):
     return max(abs(y) for block in blocks for _, y in block)
-
-
-def inside(blocks, centre):
-    """The points of each block with vctrl inside the control window."""
-    return [[(x, y) for x, y in block if abs(x - centre) <= SWING + 1e-9] for block in blocks]
 
 
 def settling_time(times, vtrack, vref, start):
@@ -211,7 +205,7 @@ def seed_figures(sweeps, centre):
     for seed, levels, rising, falling in zip(SEEDS, *(sweeps[kind] for kind in kinds)):
         found[seed] = {"rest_mv": [rest_point(block, centre) for block in levels], "reach_high_v": reach_up(rising[0]),
                        "reach_low_v": reach_down(falling[0]),
-                       "largest_na": largest(inside(levels, centre)) * 1e9}
+                       "largest_na": largest(levels) * 1e9}
     return found
 
 
@@ -301,9 +295,7 @@ def seed_loop(header, netlist, vdd, folder, temp, title="corner"):
     """Every seed's figures at one temperature, and the runs' CPU seconds.
 
     Each seed has its own deck, because twenty copies of the leaf in one deck
-    did not find their operating point. The rest sweeps run past the control
-    window to SEED_SWING, so that a seed resting outside the window still
-    gives its rest point, and its largest current is taken inside the window.
+    did not find their operating point.
     """
     for path in (header, netlist, SEED_DECK):
         if not path.exists():
@@ -329,7 +321,7 @@ def seed_loop(header, netlist, vdd, folder, temp, title="corner"):
             "title": f"{title}, seed{seed}, {temp:g} C", "header": header, "cells": cells, "temp": f"{temp:g}",
             "vdd": f"{vdd:.4f}", "centre": f"{centre:.4f}", "cell": f"track_seed{seed}",
             "bias": f"{BIAS_LEG:.4g}", "nodeset": " ".join(nodeset),
-            "low": f"{centre - SEED_SWING:.4f}", "high": f"{centre + SEED_SWING:.4f}", "step": f"{SEED_STEP}",
+            "low": f"{centre - SWING:.4f}", "high": f"{centre + SWING:.4f}", "step": f"{SEED_STEP}",
             "track_low": f"{TRACK_EDGE:.4f}", "track_high": f"{vdd - TRACK_EDGE:.4f}",
             "track_step": f"{centre - TRACK_EDGE:.4f}", "reach_step": f"{REACH_STEP}",
             "reach_up": f"{centre + REACH_OFFSET:.4f}", "reach_down": f"{centre - REACH_OFFSET:.4f}",

@@ -528,15 +528,14 @@ configuration.
      - serious
      - Not fixed. track_check runs 20 fixed seeds of 10 mV delvtrand on
        every device of the leaf at -40 C and 125 C with vtrack low, at its
-       preset and high, with vctrl 0.3 V either side of the centre, and the
-       worst rest point is the row track_rest (at most 30 mV). Three
+       preset and high, and the worst rest point is the row track_rest (at most 30 mV). Three
        resizes are recorded (snepll design failures, 10.7, 10.8 and 10.10
        to 10.14). The best, with a 64 nA tail, sram loads and long-channel
        output legs, rested 20 to 32 mV for the worst seed in scratch runs
        and drove 5.7 nA against about 3.7 nA, so the leaf was not
        changed.
-     - track_check at tt, ss and ff (at 125 C some seeds have no rest
-       point within 0.3 V of the centre); pending: track_rest
+     - track_check at tt, ss and ff (at 125 C four to eight seeds have
+       no rest point inside the control window); pending: track_rest
    * - CM-2
      - Band 0 at the window centre ran 6.405 GHz at ss, so N = 22 needed
        vctrl 101 mV above the centre and a ring 1% slower ended in
@@ -605,7 +604,9 @@ configuration.
        every load on vctrl, the preset waits four R1 C2, and the bypass
        and TA-step runs go in parallel. No compared cycle was cut and the
        settling run stays on transistors.
-     - README CPU table and the clean-clone CI run; pending: loop_cost
+     - README CPU table and the clean-clone CI run on 8 cores: 1,947,
+       2,041 and 2,397 CPU-s at tt, ss and ff (6,385 in all), chains of
+       17 to 20 minutes, and 27 minutes for the whole run
    * - CM-7
      - Every reset set STATUS.ref_lost, because the divider-domain Gray
        pipeline and the watchdog reset to equal values.

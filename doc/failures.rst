@@ -1023,3 +1023,14 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    4 nA with the integrating capacitor grown to about 120 pF (0.06 mm2) and
    a faster preset switch to match, and nodesets that converge at every
    corner without hand tuning. The leaf stays as drawn (10.9).
+
+10.15 Seeded rest sweeps from 0.07 V found the preset switch on
+   track_check's seeded rest sweeps were run 0.3 V either side of the
+   centre, past the control window, to find rest points outside it. In the
+   clean-clone CI run at ff and -40 C, seed 16 then drew a constant 127 uA
+   into vtrack over the whole sweep, which is vtrack's 0.27 V to vref
+   through the preset's 2 kOhm: the first operating point, with vctrl
+   0.0675 V, put the preset inverter's output low (10.12). The sweeps
+   span the window again, where every seed at every corner gives 22 to 26
+   nA, and a seed with no rest point inside the window prints the window's
+   edge, 150 mV.

@@ -187,17 +187,6 @@ def test_summary_takes_the_worst_seed_in_either_order(order):
     assert summary["largest_na"] == (9.0, 2)
 
 
-def test_seed_figures_find_a_rest_point_outside_the_window():
-    volts = [0.05 + 0.01 * k for k in range(61)]
-    level = line(volts, 20e-9, 0.57)
-    sweeps = {"rest": [[level] * 3] * 20, "up": [[line(volts, -20e-9, 0.5)]] * 20,
-              "down": [[line(volts, -20e-9, 0.2)]] * 20}
-    found = track_check.seed_figures(sweeps, 0.35)
-    assert found[1]["rest_mv"] == pytest.approx([220.0] * 3, abs=1e-6)
-    assert found[1]["largest_na"] == pytest.approx(20e-9 * 0.37 * 1e9)
-    assert track_check.seed_summary(found)["beyond_count"][0] == 20
-
-
 def test_seed_figures_need_every_seed():
     with pytest.raises(MeasureError, match="not 20"):
         track_check.seed_figures({"rest": [], "up": [], "down": []}, 0.35)

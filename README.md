@@ -256,9 +256,8 @@ then runs 20 fixed seeds of 10 mV delvtrand on every device, one deck a seed,
 at -40 C and 125 C. For each temperature it prints the worst rest point with
 vtrack at its low end, its preset and its high end, the reach of vtrack with
 vctrl 60 mV either side of the centre, and the largest output current inside
-the control window. The rest sweeps run 0.3 V either side of the centre, past
-the window, so a seed that rests outside the window still gives its rest
-point, and 300 mV means no rest point at all. rest_worst_mv is the row
+the control window. The rest sweeps span the window, so 150 mV means that the
+seed has no rest point inside it. rest_worst_mv is the row
 track_rest, and band_hold takes the worst seeds' reach. Where that reach is
 empty (the worst seed's low end of vtrack lies above the other's high end),
 band_hold still measures the ring there and prints a negative margin.
