@@ -58,40 +58,47 @@ leaf's worst seeds give at that temperature.
 
 The table below gives each figure with the bench that made it, from the
 schematic (the transistor netlist of the leaf cells with estimated wire loads)
-or from the real-number model fitted to the schematic at that corner. The
-tuning, ta, model, logic, band_hold and loop figures come from one clean-clone
-run of .ci/run (`signoff run signoff/snepll.toml`) on an earlier commit whose
-benches and cells are those of this one.
+or from the real-number model fitted to the schematic at that corner. Every
+figure comes from one clean-clone run of .ci/run (`signoff run
+signoff/snepll.toml`) on 8 cores, on a commit whose benches and cells are
+those of this one.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
-| range_low | tuning.fmin_ghz | at most 5.0 GHz | 3.368 | 2.783 | 4.077 | schematic, tuning bench |
-| range_high | tuning.fmax_ghz | at least 6.875 GHz | 8.802 | 6.999 | 10.783 | schematic, tuning bench |
-| band_overlap | tuning.overlap_pct | at least 3% | 10.33 | 6.63 | 11.34 | schematic, tuning bench |
+| range_low | tuning.fmin_ghz | at most 5.0 GHz | 3.850 | 3.183 | 4.666 | schematic, tuning bench |
+| range_high | tuning.fmax_ghz | at least 6.875 GHz | 9.990 | 7.931 | 12.266 | schematic, tuning bench |
+| band_overlap | tuning.overlap_pct | at least 3% | 10.68 | 6.99 | 11.75 | schematic, tuning bench |
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
-| spe_loop | loop.spe_ps | at most 20 ps | 0.92 | 1.30 | 1.14 | schematic, settling run of the loop bench (settled value of the tail fit) |
+| spe_loop | loop.spe_ps | at most 20 ps | 0.44 | 0.60 | 0.79 | schematic, settling run of the loop bench (settled value of the tail fit) |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
-| agreement | loop.step_error_pct | at most 20% | 15.7 | 22.3 | 9.2 | model against schematic, loop bench (not met at ss) |
-| power | loop.power_mw | at most 20 mW (tt) | 4.241 | | | schematic, transistor run of the loop bench |
-| lock_time | model.lock_time_us | at most 4 us | 3.449 | 3.747 | 3.213 | model, model bench (worse of the normal and the fallback path) |
-| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 10.40 | 5.49 | 10.95 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
-| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 11.34 | 5.74 | 10.96 | model, model bench (as above) |
-| peaking_ta | model.peaking_ta_db | at most 2.5 dB | 0.87 | 0.89 | 1.11 | model, model bench (largest of the same points) |
-| peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 0.81 | 0.83 | 1.14 | model, model bench (as above) |
+| agreement | loop.step_error_pct | at most 20% | 23.8 | 30.8 | 15.3 | model against schematic, loop bench (not met at tt and ss) |
+| power | loop.power_mw | at most 20 mW (tt) | 4.139 | | | schematic, transistor run of the loop bench |
+| lock_time | model.lock_time_us | at most 4 us | 3.433 | 3.712 | 3.219 | model, model bench (worse of the normal and the fallback path) |
+| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 6.46 | 6.29 | 11.09 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
+| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 11.09 | 6.63 | 11.11 | model, model bench (as above) |
+| peaking_ta | model.peaking_ta_db | at most 2.5 dB | 1.01 | 0.81 | 1.20 | model, model bench (largest of the same points) |
+| peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 0.95 | 0.75 | 1.22 | model, model bench (as above) |
 | logic_bench | logic.failures | 0 | 0 | | | model around the RTL, logic bench (no corner) |
-| logic_cases | logic.cases | at least 8 | 21 | | | model around the RTL, logic bench |
+| logic_cases | logic.cases | at least 8 | 22 | | | model around the RTL, logic bench |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
-| band_hold (own row) | band_hold.held_margin_pct | at least 0% | 8.58 | 4.12 | 8.96 | schematic, band_hold bench (worst N and direction of the band held from one temperature extreme to the other) |
+| slow_ring (own row) | model.slow_ring_margin_mv | at least 0 mV | 76.3 | 67.2 | 88.5 | model, model bench (N = 22 with the ring 3% slower than fitted) |
+| track_rest (own row) | track_check.rest_worst_mv | at most 30 mV | 150 | 150 | 150 | schematic, track_check (worst of 20 seeds; 150 mV is the window's edge, not met) |
+| band_hold (own row) | band_hold.held_margin_pct | at least 0% | -72.1 | -79.0 | -66.9 | schematic, band_hold bench with the leaf's seeded reach (not met) |
 
-With the pump's start-up repair (snepll design failures, 5.19) and before
-the tracking path, the agreement was 3.4, 3.3 and 5.7% at tt, ss and ff
-(`signoff sim` loop runs). With the tracking path in the core and ten and
-twelve compared cycles it misses at ss (signoff/pending, agreement): the
-transistors correct the bypass step faster than the model, whose ring is
-linear between survey points 50 mV apart with the ss lock point on one of
-them, and the TA step inherits that difference.
+The agreement misses at tt and ss (signoff/pending, agreement). The
+transistors' filter charge per cycle, fitted as current times error plus
+offset, carries 0.148, 0.247 and 0.150 fC of offset at tt, ss and ff against
+the model's 0.044, 0.122 and 0.030 fC. A pulsed run of the PFD and pump at
+zero error found them giving slightly less charge than the model's pump
+(snepll design failures, 7.29), so the gap is not the pump's. A timing offset
+of about 1.3 ps ahead of the TA fits it as well and is not found yet.
+
+The tracking leaf as drawn misses its rest point under mismatch, and band_hold
+follows it: the worst seeds' reach of vtrack is empty at both temperature
+extremes, so no band is held for them (signoff/pending, track_rest and
+band_hold). Three resizes are recorded in snepll design failures, section 10.
 
 The ta bench also prints the TA's output offset, y(0), which is below 1 fs at
 every corner with both inputs loaded alike (offset_ps). The next table gives
@@ -100,29 +107,26 @@ the loop bench's own figures behind locked, from the same runs.
 | Figure | tt | ss | ff | Meaning |
 |---|---|---|---|---|
 | settled | 1 | 1 | 1 | the tail fit holds (residual at most 0.5 ps, spread at most 3 ps) |
-| spe_last32_ps | -3.41 | -4.34 | -4.51 | mean of the last 32 of 64 settling cycles, tail included |
-| tail_ps, tail_spread_ps | -3.43, 1.08 | -4.79, 1.39 | -3.88, 1.41 | tail left at the last cycle, and the settled value's move with tau 0.8 or 1.25 times |
-| lock_high | 1 | 1 | 1 | the logic's lock output at the end of the settling run |
-| vctrl_sink_na | 0.34 | 0.32 | 0.37 | DC current of the ring's control input at the lock point, drawn in the settling run |
-| ring_offset_pct | -0.431 | -0.359 | -0.475 | transistor ring against the fitted ring, at most 1% |
+| spe_last32_ps | -2.97 | -3.57 | -3.46 | mean of the last 32 of 64 settling cycles, tail included |
+| tail_ps, tail_spread_ps | -2.69, 0.85 | -2.53, 0.72 | -2.93, 1.06 | tail left at the last cycle, and the settled value's move with tau 0.8 or 1.25 times |
+| lock_high, lock_rise_cycle | 1, 41 | 1, 41 | 1, 41 | the logic's lock output at the end of the settling run, and the cycle at which it rose |
+| state_lock_peak_v | 0.0000 | 0.0000 | 0.0000 | highest lock level of the state run before pump-on |
+| vctrl_sink_na | -0.58 | -0.86 | -0.23 | DC current of the ring and the tracking leaf's input on vctrl at the lock point, less the solver's shunt |
+| ring_offset_pct | -0.407 | -0.339 | -0.459 | transistor ring against the fitted ring, at most 1% |
 | count_ok | 1 | 1 | 1 | every compared cycle holds N = 20 output cycles |
 | correction_ok | 1 | 1 | 1 | both steps start near their size, fall to 0.7 of their largest error and charge the filter with the error's sign |
-| bypass_start_ps, bypass_end_ps | 32.8, 4.8 | 27.5, 5.7 | 18.2, 1.5 | bypass step, first error and mean of its last two of ten cycles |
-| ta_step_ps, ta_peak_ps, ta_end_ps | -20.6, -21.1, -7.8 | -19.6, -21.3, -12.5 | -19.6, -20.7, -5.0 | TA step as the jump from the line before it, its largest error and the mean of its last two of twelve cycles |
+| bypass_start_ps, bypass_end_ps | 30.4, 0.8 | 22.9, 1.5 | 24.4, 0.1 | bypass step, first error and mean of its last two of ten cycles |
+| ta_step_ps, ta_peak_ps, ta_end_ps | -21.1, -18.7, -7.5 | -19.6, -24.7, -12.4 | -19.7, -21.9, -4.9 | TA step as the jump from the line before it, its largest error and the mean of its last two of twelve cycles |
 | charge_sign_share | 1.00 | 1.00 | 1.00 | cycles whose filter charge takes the error's sign, worse step |
-| step_error_bypass_pct, step_error_ta_pct | 7.8, 15.7 | 12.8, 22.3 | 9.2, 7.7 | model against transistors, each step apart |
-| band, kvco_ghz_per_v | 2, 5.48 | 0, 4.43 | 4, 5.62 | band chosen for 6.25 GHz and the ring's gain at the lock point |
-| icp_up_ua, icp_dn_ua | 20.60, 20.50 | 17.82, 17.51 | 25.18, 25.15 | one pump leg at the lock point |
-
-At ss the TA step lands on a loop still moving from the bypass correction,
-so its error grows from -8.9 to -11.9 ps before the loop turns it, which is
-why each step's fall is counted from its largest error (snepll design
-failures, 7.20).
+| step_error_bypass_pct, step_error_ta_pct | 20.4, 23.8 | 28.5, 30.8 | 15.3, 12.6 | model against transistors, each step apart |
+| band, kvco_ghz_per_v | 3, 5.24 | 1, 4.21 | 5, 5.57 | band chosen for 6.25 GHz and the ring's gain at the lock point |
+| icp_up_ua, icp_dn_ua | 20.69, 20.44 | 17.91, 17.42 | 25.31, 25.09 | one pump leg at the lock point |
+| icp4_up_ua, icp4_dn_ua | 82.78, 81.75 | 71.65, 69.68 | 101.27, 100.34 | four pump legs at the lock point |
 
 power_mw is the mean over the last four cycles of the transistor run, in lock
 at 6.25 GHz, of the core and the logic's output buffers on their supply. It
 leaves out the control logic itself and the testbench's reference drivers.
-It is 3.15 mW at ss and 7.82 mW at ff.
+It is 2.75 mW at ss and 6.76 mW at ff.
 
 The tuning figures were taken with the ring loaded by 2 fF and a kit inverter,
 and the TA figures with both inputs through refbuf and each output loaded by a
@@ -178,23 +182,24 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 259 to 279 s (271 to 299 s before the tracking path) | 8 decks, 7 vctrl points each |
-| ta | 468 to 481 s (515 to 521 s in an earlier run) | 2 decks over the input sweep |
-| model | 1,005 to 1,066 s (1,004 to 1,009 s in the CI run before; 943 to 1,020 s on a quieter machine) | ring in 5 bands and against vtrack, TA, pump, pump start-up, lock detector, divider and tracking decks, 6 lock-time and 18 modulation runs of the model |
-| loop | 4,784 s at tt, 5,299 s at ss, 5,679 s at ff (twelve and sixteen cycles before: 4,773, 5,798 and 6,268 s); the settling chain 1,401, 1,605, 1,845 s, the transistor chain 2,601, 2,886, 3,078 s and the model fit about 570 s | ring surveys (the wide and near points side by side), bias start-up and pump points, two preset runs, the settling run up to pump-on and the settling run, then the model fit, in parallel with the transistor run up to pump-on and the step run |
-| logic | 309 s, once (258 s before the temperature-ramp case) | 21 model cases in Verilator and the reset test in Icarus |
-| band_hold | 167 to 207 s | the ring at both temperature extremes, vctrl and vtrack stepped in one deck a band |
-| faults | 747 s of wall time for both | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
-| make test | 273 s (pytest, wall) | 387 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
+| tuning | 107, 101 and 113 s (175 to 212 s in the run before) | 8 decks, 7 vctrl points each |
+| ta | 190, 191 and 187 s (337 to 368 s) | 2 decks over the input sweep |
+| model | 436, 442 and 437 s (885 s at ff; tt and ss timed out) | ring in 5 bands and against vtrack, TA, pump, pump start-up, lock detector, divider and tracking decks, 7 lock-time and 18 modulation runs of the model |
+| loop | 1,947, 2,041 and 2,397 s, 6,385 s in all (4,476 s at tt and 4,714 s at ss); the settling chain 490, 513 and 635 s and the transistor chain 1,031, 1,045 and 1,240 s | ring surveys, bias start-up and pump points, the preset runs and the settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
+| band_hold | 97, 95 and 97 s | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
+| track_check | 7, 7 and 6 s | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
+| logic | 157 s, once | 22 model cases in Verilator and the reset test in Icarus |
+| faults | 187 s of wall time for both | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
+| make test | 47 s (pytest on 8 workers, wall) | 525 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
 
-All times above except the earlier figures in brackets were taken in one
-clean-clone run of .ci/run, with all benches sharing 8 cores. It took 77
-minutes (tests 5, the sign-off stage 63 and faults 7), over the 60 that CI
-aims at. The
-loop bench runs its two chains in parallel, so its wall time is set by the
-transistor chain, and the ff loop bench sets the length of the sign-off
-stage. The bench is still over its budget of 4,000 CPU-s a corner
-(signoff/pending, loop_cost).
+The times are given at tt, ss and ff from one clean-clone run of .ci/run with
+every bench sharing 8 cores. It took 27 minutes of wall time (tests under 1,
+the sign-off stage 22 and faults 3). The loop bench's chains took 17, 18 and
+20 minutes, and its three corners stay inside 12,000 CPU-s. The figures in
+brackets come from the clean-clone run before the loop bench's lock
+judgement over the state run, on a slower machine of the same kind, where
+the whole run took 65 minutes. On this machine the loop bench alone at tt,
+with the machine otherwise idle, took 1,609 CPU-s and 11 minutes.
 
 The tuning bench also replays the control logic's band search on its curves
 at the window centre, taking either count wherever the count's phase could
@@ -329,9 +334,10 @@ phase-error sequences as a share of each step, bypass and TA apart, the
 larger judged. The TA share counts from the step, so the gap left by the
 bypass step is not counted twice. The bench also prints each cycle's filter
 charge on both sides, the four-leg pump current of both and a fit of charge
-against error. At ss the transistor pump adds about 0.14 fC a cycle more than
-the model's, with one leg as with four, which is a per-pulse charge that the
-model's pump lacks (snepll design failures, 7.27).
+against error. The transistors' offset in that fit is larger than the
+model's by about 0.1 fC a cycle, with one leg as with four. It is not made
+in the PFD and pump, whose charge at zero error lies slightly below the
+model's pump in a pulsed run (snepll design failures, 7.27 and 7.29).
 
 ## 5. Documents
 
