@@ -233,8 +233,8 @@ judged. The tracking path is held during the sweeps. A sweep fails when C1's
 voltage at its end lies more than 1 mV from its start, or when its bandwidth
 lies more than 10% from that of the classical charge-pump loop on the ring
 table's slope at the lock point. The ring bends near the outer points at tt,
-so with those points at 0.098 and 0.102 V the judged tt figure moved by +2.9
-and -2.2% in runs on the bands before they were moved up (signoff/pending,
+so with those points at 0.098 and 0.102 V the judged tt figure moves by +3.0
+and -2.4% (make model at tt on one fit), 5.4% apart (signoff/pending,
 model_service_spread). The filter (2.2 kOhm, 100 pF, 3.5 pF) keeps every
 point inside 4 to 14 MHz and was not changed.
 
