@@ -453,7 +453,9 @@ configuration.
        bands in use and stays under 1,000 CPU-s a corner.
      - README CPU table and CI's wall time; the loop bench compares ten
        bypass and twelve TA cycles (tests of the loop bench, loop runs at
-       tt and ss) but is still over its budget (loop_cost)
+       tt and ss); in the clean-clone CI run on 8 cores the loop bench
+       took 6,385 CPU-s at three corners and the model bench 436 to 442
+       CPU-s a corner
    * - LC-13
      - The crossing runs left out most corners of the operating box.
      - serious
@@ -512,7 +514,9 @@ configuration.
        wait for the one-run form of 7.18.
      - README CPU table and CI's wall time; the loop bench compares ten
        bypass and twelve TA cycles (tests of the loop bench, loop runs at
-       tt and ss) but is still over its budget (loop_cost)
+       tt and ss); in the clean-clone CI run on 8 cores the loop bench
+       took 6,385 CPU-s at three corners and the model bench 436 to 442
+       CPU-s a corner
    * - TV-5
      - Mirrors at gm/Id of 6 to 8 need more headroom than the window edge
        leaves at ss.
