@@ -454,7 +454,7 @@ configuration.
      - README CPU table and CI's wall time; the loop bench compares ten
        bypass and twelve TA cycles (tests of the loop bench, loop runs at
        tt and ss); in the clean-clone CI run on 8 cores the loop bench
-       took 6,385 CPU-s at three corners and the model bench 436 to 442
+       took 6,452 CPU-s at three corners and the model bench 433 to 435
        CPU-s a corner
    * - LC-13
      - The crossing runs left out most corners of the operating box.
@@ -515,7 +515,7 @@ configuration.
      - README CPU table and CI's wall time; the loop bench compares ten
        bypass and twelve TA cycles (tests of the loop bench, loop runs at
        tt and ss); in the clean-clone CI run on 8 cores the loop bench
-       took 6,385 CPU-s at three corners and the model bench 436 to 442
+       took 6,452 CPU-s at three corners and the model bench 433 to 435
        CPU-s a corner
    * - TV-5
      - Mirrors at gm/Id of 6 to 8 need more headroom than the window edge
@@ -608,9 +608,9 @@ configuration.
        every load on vctrl, the preset waits four R1 C2, and the bypass
        and TA-step runs go in parallel. No compared cycle was cut and the
        settling run stays on transistors.
-     - README CPU table and the clean-clone CI run on 8 cores: 1,947,
-       2,041 and 2,397 CPU-s at tt, ss and ff (6,385 in all), chains of
-       17 to 20 minutes, and 27 minutes for the whole run
+     - README CPU table and the clean-clone CI run on 8 cores: 1,923,
+       2,037 and 2,492 CPU-s at tt, ss and ff (6,452 in all), chains of
+       17 to 21 minutes, and 28 minutes for the whole run
    * - CM-7
      - Every reset set STATUS.ref_lost, because the divider-domain Gray
        pipeline and the watchdog reset to equal values.

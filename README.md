@@ -182,20 +182,20 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 107, 101 and 113 s (175 to 212 s in the run before) | 8 decks, 7 vctrl points each |
-| ta | 190, 191 and 187 s (337 to 368 s) | 2 decks over the input sweep |
-| model | 436, 442 and 437 s (885 s at ff; tt and ss timed out) | ring in 5 bands and against vtrack, TA, pump, pump start-up, lock detector, divider and tracking decks, 7 lock-time and 18 modulation runs of the model |
-| loop | 1,947, 2,041 and 2,397 s, 6,385 s in all (4,476 s at tt and 4,714 s at ss); the settling chain 490, 513 and 635 s and the transistor chain 1,031, 1,045 and 1,240 s | ring surveys, bias start-up and pump points, the preset runs and the settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
-| band_hold | 97, 95 and 97 s | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
-| track_check | 7, 7 and 6 s | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
-| logic | 157 s, once | 22 model cases in Verilator and the reset test in Icarus |
-| faults | 187 s of wall time for both | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
-| make test | 47 s (pytest on 8 workers, wall) | 525 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
+| tuning | 110, 104 and 117 s (175 to 212 s in the run before) | 8 decks, 7 vctrl points each |
+| ta | 191, 194 and 190 s (337 to 368 s) | 2 decks over the input sweep |
+| model | 433, 435 and 433 s (885 s at ff; tt and ss timed out) | ring in 5 bands and against vtrack, TA, pump, pump start-up, lock detector, divider and tracking decks, 7 lock-time and 18 modulation runs of the model |
+| loop | 1,923, 2,037 and 2,492 s, 6,452 s in all (4,476 s at tt and 4,714 s at ss); the settling chain 477, 493 and 663 s and the transistor chain 1,022, 1,065 and 1,315 s | ring surveys, bias start-up and pump points, the preset runs and the settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
+| band_hold | 97, 92 and 96 s | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
+| track_check | 6, 6 and 5 s | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
+| logic | 149 s, once | 22 model cases in Verilator and the reset test in Icarus |
+| faults | 200 s of wall time for both | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
+| make test | 47 s (pytest on 8 workers, wall) | 524 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
 
 The times are given at tt, ss and ff from one clean-clone run of .ci/run with
-every bench sharing 8 cores. It took 27 minutes of wall time (tests under 1,
-the sign-off stage 22 and faults 3). The loop bench's chains took 17, 18 and
-20 minutes, and its three corners stay inside 12,000 CPU-s. The figures in
+every bench sharing 8 cores. It took 28 minutes of wall time (tests under 1,
+the sign-off stage 23 and faults 3). The loop bench's chains took 17, 18 and
+21 minutes, and its three corners stay inside 12,000 CPU-s. The figures in
 brackets come from the clean-clone run before the loop bench's lock
 judgement over the state run, on a slower machine of the same kind, where
 the whole run took 65 minutes. On this machine the loop bench alone at tt,
