@@ -24,9 +24,9 @@ transistor  the whole core on transistors, run from reset with the pump
 locked needs the settling run to lock with a settled error inside the
 window and its lock output right over the whole run, the fitted ring to
 agree with the transistor ring within 1%, and both step runs to correct
-their steps with lock low from reset on. The settling chain, the transistor chain and
-the model fit for the agreement run in parallel, at most CORES ngspice
-runs at once, each on one thread in its own folder.
+their steps with lock low from reset on. The settling chain, the
+transistor chain and the model fit for the agreement run in parallel, at
+most CORES ngspice runs at once, each on one thread in its own folder.
 """
 
 import importlib.util
@@ -838,6 +838,12 @@ def state_lock_peak(state, vdd):
     return peak, {node: value for node, value in state.items() if node != "lock_peak"}
 
 
+def step_lock_low(runs, peak, vdd):
+    """1 when lock stays low over the state run (its peak) and over each step run, else 0."""
+    return int(all(measure.lock_judgement(run["errors"], run["lock"], vdd, WINDOW * LOCK_MARGIN, LOCK_CYCLES,
+                                          max(run["lock_before"], peak), must_rise=False)[0] for run in runs))
+
+
 def handover_time(edges):
     """Time at which held outputs pass to the logic: HOLD_AFTER past the falling edge after edge 2.
 
@@ -1475,8 +1481,6 @@ def transistor_chain(setup, folder):
     bypass_step = judge_step(bypass["errors"], bypass["charges"], 0, BYPASS_CYCLES, BYPASS_STEP)
     ta_step = judge_step(ta_run["errors"], ta_run["charges"], TA_LEAD, TA_CYCLES, TA_STEP, stepped=True)
     sequence = int(ta_sequence_ok(bypass["ta_levels"], vdd) and bool(np.all(ta_run["ta_levels"] > vdd / 2)))
-    locks = [measure.lock_judgement(run["errors"], run["lock"], vdd, WINDOW * LOCK_MARGIN, LOCK_CYCLES,
-                                    max(run["lock_before"], peak), must_rise=False)[0] for run in (bypass, ta_run)]
     with open(folder / "transistor_errors.txt", "w") as table:
         table.write("# written by benches/loop.py: run, compared cycle, phase error (s), filter charge (C), "
                     "ta_en (V), lock (V)\n")
@@ -1487,7 +1491,7 @@ def transistor_chain(setup, folder):
             "state_lock_peak_v": peak,
             "count_ok": int(count_ok(bypass["counts"], BYPASS_CYCLES + 1)
                             and count_ok(ta_run["counts"], TA_LEAD + TA_CYCLES)),
-            "ta_sequence_ok": sequence, "step_lock_low": int(all(locks)),
+            "ta_sequence_ok": sequence, "step_lock_low": step_lock_low((bypass, ta_run), peak, vdd),
             "correction_ok": int(bypass_step["ok"] and ta_step["ok"] and sequence),
             "bypass_start_ps": bypass_step["step"] * 1e12, "bypass_end_ps": bypass_step["end"] * 1e12,
             "ta_pre_ps": float(np.mean(ta_run["errors"][:TA_LEAD])) * 1e12,

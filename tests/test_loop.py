@@ -441,6 +441,12 @@ def test_lock_high_in_the_state_run_fails_the_step_runs():
     errors = np.full(14, 2e-12)
     assert measure.lock_judgement(errors, np.zeros(14), 0.7, loop.WINDOW, 32, max(0.0, 0.7),
                                   must_rise=False)[0] == 0
+    quiet = {"errors": errors, "lock": np.zeros(14), "lock_before": 0.0}
+    assert loop.step_lock_low([quiet, quiet], 0.0, 0.7) == 1
+    assert loop.step_lock_low([quiet, quiet], 0.7, 0.7) == 0
+    early = dict(quiet, lock_before=0.7)
+    assert loop.step_lock_low([quiet, early], 0.0, 0.7) == 0
+    assert loop.step_lock_low([early, quiet], 0.0, 0.7) == 0
 
 
 def test_lock_judgement_needs_matching_finite_input():
