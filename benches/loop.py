@@ -73,6 +73,7 @@ PRESET_TAUS      = 4          # R1 C2 from preset release to pump-on
 RESTART_PUMP     = 3          # pump write edge of a run started from a saved state
 TA_LEAD          = 2          # compared cycles of the TA run before its step
 HOLD_AFTER       = 0.3e-9     # s, from the falling edge that launches the mode write to the hand-over of held outputs
+STATE_AT         = 0.1e-9     # s, after a restarted run's first reference edge, where the model takes its state
 HOLD_EDGE        = 5e-12      # s, time constant of that hand-over
 LOCK_MARGIN      = 1.25       # a cycle is out of the window for the lock judgement beyond this share of it
 RING_AGREEMENT   = 0.01       # fitted against transistor ring
@@ -1190,6 +1191,25 @@ def ring_before_pump(waves, time, edges, schedule):
     return ring, zero, vctrl
 
 
+def run_start(waves, time, edges, first):
+    """A restarted run's state before its first pump pulse, from which the model starts.
+
+    ring is the ring frequency from the first reference edge to a quarter
+    period before the first compared edge, across vctrl less C1 averaged over
+    that time, across_at the same difference STATE_AT after the first edge,
+    and lead the time from there to the first compared edge.
+    """
+    ref = np.asarray(edges["ref_buf"], float)
+    if ref.size <= first or first < 1:
+        raise measure.MeasureError("the run holds no reference edge before its first compared edge")
+    begin, end = ref[0], ref[first] - 0.25 / FREF
+    ring = measure.frequency([edge for edge in edges["ring_out"] if begin <= edge <= end])
+    across = measure.vector(waves, PROBES["transistor"]["vctrl"]) - measure.vector(waves, PROBES["transistor"]["zero"])
+    at = begin + STATE_AT
+    return {"ring": ring, "across": measure.average(time, across, begin, end),
+            "across_at": measure.level_at(time, across, at), "lead": ref[first] - at}
+
+
 def fitted(fit, vctrl):
     v0, f0, k1, k2 = fit
     return f0 + k1 * (vctrl - v0) + k2 * (vctrl - v0) ** 2
@@ -1257,6 +1277,32 @@ def model_lock_point(points, row, target):
     raise measure.MeasureError(f"the model ring never reaches {target:.4g} GHz in its band")
 
 
+def model_slope(points, row, vctrl, span=0.005):
+    """Slope (GHz/V) of a band of the model ring around vctrl."""
+    return float((np.interp(vctrl + span, points, row) - np.interp(vctrl - span, points, row)) / (2 * span))
+
+
+def model_start(points, row, target, state, share):
+    """C1 of the model at the state's time, so that its ring runs as the transistor ring did before pump-on.
+
+    The transistor ring runs off the target by what the C1 trim left and by
+    vctrl's own settling onto C1, which the model's filter repeats from the
+    same difference. While that difference relaxes, C1 takes share (C2 over
+    C1 + C2) of it, so the model's vctrl averages C1 plus across plus share
+    times (across_at - across) over the timed span. Targets are in GHz, the
+    state's ring in Hz and its differences in V.
+    """
+    values = [state[key] for key in ("ring", "across", "across_at")]
+    if not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError("the transistor run's start state is not finite")
+    ring, across, across_at = values
+    vlock = model_lock_point(points, row, target)
+    slope = model_slope(points, row, vlock)
+    if slope <= 0:
+        raise measure.MeasureError(f"the model ring falls with vctrl at {vlock:.4f} V")
+    return vlock + (ring / 1e9 - target) / slope - across - share * (across_at - across)
+
+
 def model_edges(text, name):
     return np.array([float(word) for word in re.findall(rf"(?m)^{name} (\S+)$", text)]) * 1e-9
 
@@ -1320,20 +1366,24 @@ MODEL_RUNS_OF = {"bypass": {"ctrl": BYPASS_MODE, "ta_at": BYPASS_CYCLES, "step_a
                             "cycles": TA_LEAD + TA_CYCLES}}
 
 
-def model_step(bench, binary, fit, band, start, run):
+def model_step(bench, binary, fit, band, start, run, state):
     """The model's phase errors and filter charges over one transistor step run's compared cycles, started start late.
 
-    The harness places the divider from the ring's phase at its last tick,
-    so the start comes out a fraction of a ps off. One more run removes
-    what is left.
+    The model starts from the transistor run's state (run_start): its filter
+    at the same time before the first compared edge, with vctrl as far above
+    C1, and C1 where its ring runs as the transistor ring did. The harness
+    places the divider as if the ring ran at the target, so the start comes
+    out off by what the ring gains meanwhile. One more run removes it.
     """
     target, settings = RATIO * FREF / 1e9, MODEL_RUNS_OF[run]
-    vstart = model_lock_point(fit["ring_vctrl_v"], fit["ring_freq_ghz"][band], target)
+    share = fit["lf_c2_f"] / (fit["lf_c1_f"] + fit["lf_c2_f"])
+    vstart = model_start(fit["ring_vctrl_v"], fit["ring_freq_ghz"][band], target, state, share)
     cycles, wanted = settings["cycles"], start
     for _ in range(2):
         arguments = {"band": band, "pump": MODEL_PUMP, "ctrl": settings["ctrl"], "ta_at": settings["ta_at"],
                      "step_at": settings["step_at"] if settings["step"] else cycles + 4, "cycles": cycles,
-                     "vstart": f"{vstart:.6f}", "start_ps": f"{start * 1e12:.4f}",
+                     "vstart": f"{vstart:.6f}", "across_mv": f"{state['across_at'] * 1e3:.5f}",
+                     "lead_ns": f"{state['lead'] * 1e9:.5f}", "start_ps": f"{start * 1e12:.4f}",
                      "step_ps": f"{settings['step'] * 1e12:.4f}", "target_ghz": f"{target:.6f}"}
         text = bench.run(binary, arguments)
         errors = model_errors(text, MODEL_PUMP + 1, cycles)
@@ -1430,6 +1480,7 @@ def step_run(setup, schedule, start, stages, cycles, folder, name):
     waves, time, edges, first, cpu = main_run("transistor", setup, schedule, 0.0, stages, 0.0, cycles, folder,
                                               setup["step"], STEP_MINUTES, start=start, name=name)
     run = step_figures(waves, time, edges, first, setup["filter"])
+    run["state"] = run_start(waves, time, edges, first)
     compared = np.asarray(edges["ref_buf"][first:first + cycles])
     run["lock"], run["lock_before"] = lock_levels(waves, time, compared, "transistor")
     run["cpu"] = cpu
@@ -1612,8 +1663,10 @@ def main():
         runs = {}
         for run in ("bypass", "ta"):
             errors = sequences[run]["errors"]
-            runs[run] = model_step(bench, binary, fit, band, errors[0], run)
-        figures["model_vctrl_v"] = runs["ta"][2]
+            runs[run] = model_step(bench, binary, fit, band, errors[0], run, sequences[run]["state"])
+        state = sequences["ta"]["state"]
+        figures |= {"model_vctrl_v": runs["ta"][2], "start_ring_offset_pct": (state["ring"] / target - 1) * 100,
+                    "start_across_mv": state["across_at"] * 1e3}
         with open(folder / "agreement.txt", "w") as table:
             table.write("# written by benches/loop.py: run, compared cycle, transistor and model phase error (s), "
                         "transistor and model filter charge of the cycle (C)\n")

@@ -8,11 +8,12 @@
 // transistor step runs: band at edge 1, +ctrl (the mode with the preset open
 // and the pump off) at edge 2, the same with the pump on at edge +pump, with
 // +ta_at the TA on at edge +pump + +ta_at, and the reference moved by
-// -(+step_ps) from compared edge +step_at on. Three edges before pump-on the
-// filter is set to +vstart, the model's own lock point, and the ring's phase
-// so that the divider is +start_ps late from then on. Prints the time of
-// every rising ref_buf and div edge, and the filter's charge a quarter
-// period before every reference edge.
+// -(+step_ps) from compared edge +step_at on. +lead_ns before the first
+// compared edge the filter takes the transistor run's state there, C1 at
+// +vstart and vctrl +across_mv above it, and the ring's phase is set so that
+// the divider would be +start_ps late at the target frequency. Prints the
+// time of every rising ref_buf and div edge, and the filter's charge a
+// quarter period before every reference edge.
 module model_step;
 
     localparam real PERIOD_NS = 3.2;
@@ -35,7 +36,7 @@ module model_step;
     assign seen = lock_sample;
 
     int  band_code, ctrl_mode, pump, ta_at, step_at, cycles, stepped;
-    real vstart, start_ps, step_ps, target_ghz, aligned;
+    real vstart, start_ps, step_ps, target_ghz, aligned, across_mv, lead_ns;
 
     // Edge k of the reference, moved from the stepped edge on
     function automatic real edge_ns(input int k);
@@ -90,6 +91,10 @@ module model_step;
         if (!$value$plusargs("start_ps=%f", start_ps)) $fatal(1, "+start_ps= is missing");
         if (!$value$plusargs("step_ps=%f", step_ps)) $fatal(1, "+step_ps= is missing");
         if (!$value$plusargs("target_ghz=%f", target_ghz)) $fatal(1, "+target_ghz= is missing");
+        if (!$value$plusargs("across_mv=%f", across_mv)) $fatal(1, "+across_mv= is missing");
+        if (!$value$plusargs("lead_ns=%f", lead_ns)) $fatal(1, "+lead_ns= is missing");
+        if (lead_ns <= 3.25 * PERIOD_NS || lead_ns >= 5.0 * PERIOD_NS)
+            $fatal(1, "+lead_ns=%f must lie between 3.25 and 5 periods", lead_ns);
         stepped = pump + 1 + step_at;
         for (int k = 0; k <= pump + cycles + 1; k++) begin
             #(edge_ns(k) - $realtime) ref_in = 1'b1;
@@ -108,13 +113,15 @@ module model_step;
             write_at(pump + ta_at, 4'h0, 8'h89);
     end
 
-    // Start in lock: the filter at the lock point and the divider's next
-    // edge start_ps after the reference edge pump - 2, one period apart from
-    // then on at the target frequency.
+    // Start from the transistor run's state: the filter as given and the
+    // divider's next edge start_ps after the reference edge pump - 2, one
+    // period apart from then on at the target frequency.
     initial begin
-        #(edge_ns(pump - 3) + 0.1 - $realtime);
+        // after the plusargs are read
+        #(1.0);
+        #(edge_ns(pump + 1) - lead_ns - $realtime);
         core.lf.v1 = vstart;
-        core.lf.v2 = vstart;
+        core.lf.v2 = vstart + 1e-3 * across_mv;
         aligned = edge_ns(pump - 2) + core.REFBUF_NS + 1e-3 * start_ps - core.DIVIDER_NS;
         core.divider.target = core.ring.cycles + target_ghz * (aligned - core.ring.last);
     end

@@ -850,7 +850,7 @@ def test_step_harness_starts_where_asked(tmp_path):
     assert built.returncode == 0, built.stdout + built.stderr
     # band 3 of the typed fit reaches 6.25 GHz at 0.302456 V
     arguments = ["+band=3", "+pump=15", "+ctrl=132", "+ta_at=7", "+step_at=8", "+cycles=20", "+vstart=0.302456",
-                 "+start_ps=-18", "+step_ps=15", "+target_ghz=6.25"]
+                 "+start_ps=-18", "+step_ps=15", "+target_ghz=6.25", "+across_mv=0", "+lead_ns=12.7"]
     done = subprocess.run([str(tmp_path / "model_step")] + arguments, capture_output=True, text=True)
     assert done.returncode == 0
     errors = loop.model_errors(done.stdout, 16, 20)
@@ -863,12 +863,80 @@ def test_step_harness_starts_where_asked(tmp_path):
     assert np.all(charges[:3] < 0)
     # a TA run: TA mode from edge 2, the step two compared cycles in
     arguments = ["+band=3", "+pump=8", "+ctrl=136", "+ta_at=0", "+step_at=2", "+cycles=14", "+vstart=0.302456",
-                 "+start_ps=0", "+step_ps=-20", "+target_ghz=6.25"]
+                 "+start_ps=0", "+step_ps=-20", "+target_ghz=6.25", "+across_mv=0", "+lead_ns=12.7"]
     done = subprocess.run([str(tmp_path / "model_step")] + arguments, capture_output=True, text=True)
     assert done.returncode == 0
     errors = loop.model_errors(done.stdout, 9, 14)
     assert abs(errors[0]) < 1e-12
     assert errors[2] - (2 * errors[1] - errors[0]) == pytest.approx(-20e-12, abs=1.5e-12)
+
+    # vctrl 2 mV above C1 runs the ring fast until it relaxes, so the divider comes early by
+    # Kvco (share d T + (1 - share) d tau (1 - exp(-T / tau))) output cycles over the lead T
+    fit = (CASES / "snepll_fit.svh").read_text()
+    r1, c1, c2 = (float(re.search(rf"{name}\s*=\s*(\S+);", fit)[1]) for name in ("LF_R1_OHM", "LF_C1_F", "LF_C2_F"))
+    points = [float(value) for value in re.search(r"RING_VCTRL_V \[\d+\]\s*=\s*'\{([^}]*)\}", fit)[1].split(",")]
+    row = [float(value) for value in re.findall(r"'\{([^}{]*)\}", fit.split("RING_FREQ_GHZ")[1])[3].split(",")]
+    tau, share, lead, across = r1 * c1 * c2 / (c1 + c2), c2 / (c1 + c2), 12.7e-9, 2e-3
+    gain = loop.model_slope(points, row, 0.302456) * 1e9
+    early = gain * (share * across * lead + (1 - share) * across * tau * (1 - np.exp(-lead / tau))) / 6.25e9
+    offset = loop.model_errors(subprocess.run([str(tmp_path / "model_step")] + arguments[:-2] + [
+        "+across_mv=2", "+lead_ns=12.7"], capture_output=True, text=True).stdout, 9, 14)
+    assert errors[0] - offset[0] == pytest.approx(early, rel=0.05)
+    assert early > 5e-12
+
+    # a lead that leaves no time to place the divider is refused
+    refused = subprocess.run([str(tmp_path / "model_step")] + arguments[:-1] + ["+lead_ns=9"],
+                             capture_output=True, text=True)
+    assert refused.returncode != 0 or "$finish" not in refused.stdout + refused.stderr
+
+
+def test_model_start_repeats_the_transistor_ring():
+    points = [0.2, 0.4]
+    row = [5.75, 6.75]   # 5 GHz/V, 6.25 GHz at 0.3 V
+    still = {"ring": 6.25e9, "across": 0.0, "across_at": 0.0}
+    assert loop.model_start(points, row, 6.25, still, 0.05) == pytest.approx(0.3, abs=1e-9)
+    # a fast ring puts C1 above the lock point, a slow one below
+    assert loop.model_start(points, row, 6.25, still | {"ring": 6.2525e9}, 0.05) == pytest.approx(0.3005, abs=1e-9)
+    assert loop.model_start(points, row, 6.25, still | {"ring": 6.2475e9}, 0.05) == pytest.approx(0.2995, abs=1e-9)
+    # the ring's lead from vctrl above C1 is not counted twice
+    settling = {"ring": 6.25e9 + 5e6, "across": 1e-3, "across_at": 1e-3}
+    assert loop.model_start(points, row, 6.25, settling, 0.05) == pytest.approx(0.3, abs=1e-9)
+    # C1 takes share of the relaxing difference over the span
+    relaxing = {"ring": 6.25e9 + 5e6, "across": 1e-3, "across_at": 3e-3}
+    assert loop.model_start(points, row, 6.25, relaxing, 0.05) == pytest.approx(0.3 - 0.05 * 2e-3, abs=1e-9)
+
+
+def test_model_start_refuses_a_broken_state_or_ring():
+    points, row = [0.2, 0.4], [5.75, 6.75]
+    with pytest.raises(measure.MeasureError):
+        loop.model_start(points, row, 6.25, {"ring": float("nan"), "across": 0.0, "across_at": 0.0}, 0.05)
+    with pytest.raises(KeyError):
+        loop.model_start(points, row, 6.25, {"ring": 6.25e9, "across": 0.0}, 0.05)
+    with pytest.raises(measure.MeasureError):
+        loop.model_start(points, row, 7.0, {"ring": 6.25e9, "across": 0.0, "across_at": 0.0}, 0.05)
+
+
+def test_run_start_reads_the_state_before_the_first_pulse():
+    time = np.arange(0, 20e-9, 1e-12)
+    ref = 0.4e-9 + np.arange(6) / loop.FREF
+    ring = np.arange(0.2e-9, 20e-9, 1 / 6.26e9)
+    difference = 2e-3 * np.exp(-time / 7.4e-9)
+    waves = {"time": time, "v(xa.vctrl)": 0.3 + difference, "v(xa.xdet.xlf.zero)": np.full(time.size, 0.3)}
+    state = loop.run_start(waves, time, {"ref_buf": list(ref), "ring_out": list(ring)}, 4)
+    assert state["ring"] == pytest.approx(6.26e9, rel=1e-6)
+    assert state["across_at"] == pytest.approx(2e-3 * np.exp(-0.5e-9 / 7.4e-9), rel=1e-4)
+    assert state["lead"] == pytest.approx(4 / loop.FREF - 0.1e-9, abs=1e-15)
+    end = ref[4] - 0.25 / loop.FREF
+    mean = 2e-3 * 7.4e-9 * (np.exp(-0.4e-9 / 7.4e-9) - np.exp(-end / 7.4e-9)) / (end - 0.4e-9)
+    assert state["across"] == pytest.approx(mean, rel=1e-3)
+    # vctrl below C1 reads as a negative difference
+    below = waves | {"v(xa.vctrl)": 0.3 - difference}
+    assert loop.run_start(below, time, {"ref_buf": list(ref), "ring_out": list(ring)}, 4)["across_at"] < 0
+    with pytest.raises(measure.MeasureError):
+        loop.run_start(waves, time, {"ref_buf": list(ref), "ring_out": list(ring)}, 0)
+    with pytest.raises(measure.MeasureError):
+        loop.run_start({"time": time, "v(xa.vctrl)": waves["v(xa.vctrl)"]}, time,
+                       {"ref_buf": list(ref), "ring_out": list(ring)}, 4)
 
 
 def test_settled_value_of_the_tt_settling_run():
