@@ -24,8 +24,21 @@ Xcell3   vdd vss fout3 fout4 vdd  mod3 n3  div23
 Xset     vss vdd mod0 hold   hold_n  NOR2x1_ASAP7_75t_R
 * NOR latch, cleared by mod2
 Xclear   vss vdd mod2 hold_n hold    NOR2x1_ASAP7_75t_R
-* drives the TA div input and the div_clk buffer
-Xdrive   vss vdd hold_n out          INVx2_ASAP7_75t_R
+
+* ------------------------------------------------------------------------------
+* Output driver
+* ------------------------------------------------------------------------------
+* out drives the TA div input and the div_clk buffer, the same load as ref_buf,
+* so the driver copies the refbuf leaf's two inverters. The TA cannot tell a
+* slower div edge from a late one, and a kit INVx2 here put about +1 ps of
+* static phase error ahead of it. The driver takes hold rather than hold_n to
+* keep the polarity of out.
+* 2 fins, as refbuf: light load on the latch
+Ndrive1p drive_n hold    vdd vdd pmos_lvt l=20n nfin=2
+Ndrive1n drive_n hold    vss vss nmos_lvt l=20n nfin=2
+* 6 fins, as refbuf: div rises with ref_buf's edge
+Ndrive2p out     drive_n vdd vdd pmos_lvt l=20n nfin=6
+Ndrive2n out     drive_n vss vss nmos_lvt l=20n nfin=6
 
 * wire loads
 Cw_fout1   fout1   vss {cwire}
@@ -38,4 +51,5 @@ Cw_mod2    mod2    vss {cwire}
 Cw_mod3    mod3    vss {cwire}
 Cw_hold    hold    vss {cwire}
 Cw_hold_n  hold_n  vss {cwire}
+Cw_drive_n drive_n vss {cwire}
 .ends mmd
