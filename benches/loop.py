@@ -699,9 +699,10 @@ cload_c clk_c 0 20f"""
     v0, f0, k1, k2 = fit
     # The phase integrator counts output cycles (1 V a cycle, so 1 nF takes
     # the frequency in A/ns). The divider edge is the phase
-    # crossing a multiple of N, shaped to about 20 ps and driven through two
-    # kit inverters as the divider's own output stage would be. isink is the
-    # DC current that the ring draws from vctrl in the survey at this corner.
+    # crossing a multiple of N, shaped to about 20 ps and driven through
+    # refbuf, whose two inverters the divider's own output stage copies.
+    # isink is the DC current that the ring draws from vctrl in the survey
+    # at this corner.
     return f"""xd vdd_core 0 ref_core div ta_en cp_hi preset_en pump_en ref_clk lock_sample vctrl itrack snepll_detector
 {track_line("vctrl", "track_hold", "preset_en", "itrack", "vdd_core")}
 cw_vtrack vtrack 0 {{cwire}}
@@ -709,8 +710,7 @@ isink vctrl 0 dc {sink:.6e}
 bfrequency 0 phase i=1e-9*({f0:.6e} + {k1:.6e}*(v(vctrl)-{v0:.6f}) + {k2:.6e}*(v(vctrl)-{v0:.6f})^2)
 cphase phase 0 1n
 bdivider div_shape 0 v={vdd / 2}*(1+tanh(40*sin(2*pi*v(phase)/{RATIO})))
-xdiv_drive 0 vdd_core div_shape div_b INVx2_ASAP7_75t_R
-xdiv_out 0 vdd_core div_b div INVx2_ASAP7_75t_R
+xdiv_out vdd_core 0 div_shape div refbuf
 xdiv_clk 0 vdd_core div div_clk BUFx2_ASAP7_75t_R
 vcmp cmp_out 0 0
 cw_div div 0 {{cwire}}

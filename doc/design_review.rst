@@ -572,19 +572,22 @@ configuration.
      - The agreement row's recorded cause was wrong, and its TA share
        counted the gap left by the bypass step a second time.
      - serious
-     - The model is restarted from each transistor run's own start (the
-       bypass run, and the TA run in lock), and the TA share counts from
-       the step. The bench prints the filter charge per cycle of both,
-       the four-leg pump currents and a charge-against-error fit of each.
-       The fit shows the transistor pump adding about 0.14 fC a cycle more
-       than the model, with one leg as with four, so the gap is a
-       per-pulse charge and not the ring. A pulsed run of the PFD and pump
-       at zero error then found them giving slightly less charge than the
-       model's pump, so the gap is not the pump's. A timing offset of
-       about 1.3 ps ahead of the TA fits it as well and is not found yet.
-     - agreement known-answer tests of the loop bench; loop bench at tt
-       (23.8%, TA share) and in the clean-clone CI run at tt, ss and ff;
-       pending: agreement
+     - The model is restarted from each transistor run's own state, and
+       the TA share counts from the step. The gap came from two causes,
+       neither in the pump. The transistor runs started with vctrl 1.4 to
+       1.9 mV above C1 and the trimmed ring about 0.015% fast, so their
+       error drifted by 0.5 to 1 ps a cycle against a model that started
+       in lock. The model now takes vctrl's height above C1 and a C1 at
+       which its ring runs as the transistor ring did before the first
+       pulse. The divider's kit inverter also gave div a slower edge than
+       ref_buf, which the TA read as 0.7 to 1.7 ps of lateness, a static
+       phase error that the model, fitted with both inputs driven alike,
+       did not have. The divider's output driver now copies refbuf's
+       (snepll design failures, 7.30 and 7.31).
+     - agreement known-answer tests of the loop bench and the step
+       harness's start from a state; model step runs on the transistor
+       runs of the clean-clone CI run on 72bd6df (shares of 8.6, 5.2 and
+       8.8% at tt, ss and ff); loop bench at ss with both repairs (3.8%)
    * - CM-5
      - The lock output was read at one instant, and the tracking leaf's
        input on vctrl was in no deck but the whole core.

@@ -748,6 +748,55 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    agreement away from the transistors and added about 90 CPU-s a corner
    to the model bench and to the loop bench's own fit.
 
+7.30 The model started from a lock that the transistor runs did not have
+   The agreement's gap came mostly from the start of the comparison. Each
+   transistor step run starts from the state saved before pump-on, with C1
+   and vctrl moved by the C1 trim. In the clean-clone CI run's step runs
+   vctrl still lay 1.6, 1.4 and 1.9 mV above C1 0.1 ns after the first
+   reference edge (tt, ss, ff) and relaxed onto it along R1 C2, and the
+   trim had left the settled ring 1.0, 0.7 and 0.8 MHz fast (about 0.015%
+   of the lock frequency). Over the span before the first pump
+   pulse the transistor ring ran 0.093, 0.073 and 0.079% fast. The model
+   started at its own lock point with vctrl on C1, so from the first cycle
+   the transistors' error drifted by 0.5 to 1 ps a cycle towards negative
+   against the model's. That sped the correction of the +25 ps bypass
+   step and slowed that of the -20 ps TA step, the opposite signs of 7.27.
+
+   The model now takes the run's state: vctrl's height above C1 at the
+   same lead before the first compared edge, and C1 where its own ring
+   averages the transistor ring's frequency over the span before the
+   first pulse. The bench prints that span's ring offset and the height.
+   The model step runs on the CI run's transistor runs, from the state
+   so taken, gave bypass and TA shares of 3.5 and 8.6% at tt, 5.2 and
+   4.2% at ss, and 2.9 and 8.8% at ff, against 20.4 and 23.8, 28.5 and
+   30.8, and 15.3 and 12.6% before.
+
+7.31 The divider's slower edge read as a late one at the TA
+   What the start state left of the gap was a charge offset: fitted
+   against the error, the transistors' filter charge per cycle carried
+   about 0.10 fC more than the model's in both modes (7.27). The step
+   runs at tt, run again with the TA's outputs and the PFD's up and dn
+   saved, showed its source. In bypass the TA's div chain took 71.35 ps
+   and its ref chain 70.1 to 70.2 ps, and in TA mode its output fitted
+   3.665 times the input plus 1.17 ps, so the TA saw the divider about
+   1.2 ps later than the vdd/2 crossings of div and ref_buf gave, which
+   is 0.10 fC at the four-leg 82 uA. ref_buf came from the refbuf leaf
+   with a 6.6 ps edge (10 to 90%), div from the divider's kit INVx2 with
+   11.0 ps, while the TA bench, and the model fitted from it, drive both
+   inputs from refbuf. A scratch deck of refbuf and the whole divider
+   into the TA, each with the core's loads, gave input-referred offsets of
+   +1.10, +1.74 and +0.66 ps at tt, ss and ff in TA mode (+1.05, +1.71
+   and +0.61 ps in bypass), a static phase error of the product that the
+   TA does not divide.
+
+   The divider's output driver now copies refbuf's two inverters (2 and
+   6 lvt fins), driven from the latch's other output to keep the
+   polarity, so div rises in 5.7, 8.3 and 4.3 ps against ref_buf's 5.4,
+   7.7 and 4.2 ps, and the offset falls to 0.04, 0.08 and 0.01 ps in TA
+   mode and 0.04, 0.07 and 0.01 ps in bypass. The divider check still
+   counts 16 and 22 at the top of band 0 at ff (12.27 GHz), and its delay
+   grows by 10 to 18 ps, which the model's divider fit takes.
+
 8. Model
 ========
 

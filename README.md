@@ -87,13 +87,10 @@ those of this one.
 | track_rest (own row) | track_check.rest_worst_mv | at most 30 mV | 150 | 150 | 150 | schematic, track_check (worst of 20 seeds; 150 mV is the window's edge, not met) |
 | band_hold (own row) | band_hold.held_margin_pct | at least 0% | -72.1 | -79.0 | -66.9 | schematic, band_hold bench with the leaf's seeded reach (not met) |
 
-The agreement misses at tt and ss (signoff/pending, agreement). The
-transistors' filter charge per cycle, fitted as current times error plus
-offset, carries 0.148, 0.247 and 0.150 fC of offset at tt, ss and ff against
-the model's 0.044, 0.122 and 0.030 fC. A pulsed run of the PFD and pump at
-zero error found them giving slightly less charge than the model's pump
-(snepll design failures, 7.29), so the gap is not the pump's. A timing offset
-of about 1.3 ps ahead of the TA fits it as well and is not found yet.
+The agreement row is met once the model starts from the transistor runs'
+own state (snepll design failures, 7.30). The divider now drives the TA with
+an edge like ref_buf's, which removed about 1 ps of static phase error that
+the TA read as lateness (7.31).
 
 The tracking leaf as drawn misses its rest point under mismatch, and band_hold
 follows it: the worst seeds' reach of vtrack is empty at both temperature
@@ -328,16 +325,16 @@ figure.
 
 The agreement row compares the model with the transistors. Beside the
 chains the bench fits the model at its corner with the model bench's own fits
-(the ring only around N fref), restarts it from each step run's own start
-with the same writes, and prints the largest difference of the two
+(the ring only around N fref) and restarts it from each step run's own state
+with the same writes: vctrl as far above C1 as in the transistor run at the
+same lead before the first compared edge, and C1 where the model ring runs
+as the transistor ring did before the first pump pulse (start_across_mv and
+start_ring_offset_pct). It prints the largest difference of the two
 phase-error sequences as a share of each step, bypass and TA apart, the
 larger judged. The TA share counts from the step, so the gap left by the
 bypass step is not counted twice. The bench also prints each cycle's filter
 charge on both sides, the four-leg pump current of both and a fit of charge
-against error. The transistors' offset in that fit is larger than the
-model's by about 0.1 fC a cycle, with one leg as with four. It is not made
-in the PFD and pump, whose charge at zero error lies slightly below the
-model's pump in a pulsed run (snepll design failures, 7.27 and 7.29).
+against error.
 
 ## 5. Documents
 
