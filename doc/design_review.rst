@@ -454,7 +454,7 @@ configuration.
      - README CPU table and CI's wall time; the loop bench compares ten
        bypass and twelve TA cycles (tests of the loop bench, loop runs at
        tt and ss); in the clean-clone CI run on 8 cores the loop bench
-       took 6,452 CPU-s at three corners and the model bench 433 to 435
+       took 7,727 CPU-s at three corners and the model bench 473 to 519
        CPU-s a corner
    * - LC-13
      - The crossing runs left out most corners of the operating box.
@@ -515,7 +515,7 @@ configuration.
      - README CPU table and CI's wall time; the loop bench compares ten
        bypass and twelve TA cycles (tests of the loop bench, loop runs at
        tt and ss); in the clean-clone CI run on 8 cores the loop bench
-       took 6,452 CPU-s at three corners and the model bench 433 to 435
+       took 7,727 CPU-s at three corners and the model bench 473 to 519
        CPU-s a corner
    * - TV-5
      - Mirrors at gm/Id of 6 to 8 need more headroom than the window edge
@@ -587,7 +587,8 @@ configuration.
      - agreement known-answer tests of the loop bench and the step
        harness's start from a state; model step runs on the transistor
        runs of the clean-clone CI run on 72bd6df (shares of 8.6, 5.2 and
-       8.8% at tt, ss and ff); loop bench at ss with both repairs (3.8%)
+       8.8% at tt, ss and ff); loop bench at ss with both repairs (3.8%);
+       clean-clone CI run with both (13.4, 3.8 and 11.7%)
    * - CM-5
      - The lock output was read at one instant, and the tracking leaf's
        input on vctrl was in no deck but the whole core.
@@ -611,9 +612,9 @@ configuration.
        every load on vctrl, the preset waits four R1 C2, and the bypass
        and TA-step runs go in parallel. No compared cycle was cut and the
        settling run stays on transistors.
-     - README CPU table and the clean-clone CI run on 8 cores: 1,923,
-       2,037 and 2,492 CPU-s at tt, ss and ff (6,452 in all), chains of
-       17 to 21 minutes, and 28 minutes for the whole run
+     - README CPU table and the clean-clone CI run on 8 cores: 2,264,
+       2,431 and 3,032 CPU-s at tt, ss and ff (7,727 in all), 21 to 25
+       minutes a corner, and 33 minutes for the whole run
    * - CM-7
      - Every reset set STATUS.ref_lost, because the divider-domain Gray
        pipeline and the watchdog reset to equal values.

@@ -797,6 +797,14 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    counts 16 and 22 at the top of band 0 at ff (12.27 GHz), and its delay
    grows by 10 to 18 ps, which the model's divider fit takes.
 
+   With both repairs the clean-clone CI run gave agreements of 13.4, 3.8
+   and 11.7% at tt, ss and ff (bypass shares 2.6, 0.6 and 0.7%), and the
+   bypass charge offsets of 0.055, 0.105 and 0.065 fC lie within 0.04 fC
+   of the model's. The TA share that is left at tt and ff comes from the
+   transistors correcting the TA step faster than the model, whose TA gain
+   and one-leg pump currents agree with the transistors within 1%. Its
+   cause is not found.
+
 8. Model
 ========
 

@@ -71,9 +71,9 @@ those of this one.
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
-| spe_loop | loop.spe_ps | at most 20 ps | 0.44 | 0.60 | 0.79 | schematic, settling run of the loop bench (settled value of the tail fit) |
+| spe_loop | loop.spe_ps | at most 20 ps | 0.67 | 0.27 | 0.90 | schematic, settling run of the loop bench (settled value of the tail fit) |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
-| agreement | loop.step_error_pct | at most 20% | 23.8 | 30.8 | 15.3 | model against schematic, loop bench (not met at tt and ss) |
+| agreement | loop.step_error_pct | at most 20% | 13.4 | 3.8 | 11.7 | model against schematic, loop bench |
 | power | loop.power_mw | at most 20 mW (tt) | 4.139 | | | schematic, transistor run of the loop bench |
 | lock_time | model.lock_time_us | at most 4 us | 3.433 | 3.712 | 3.219 | model, model bench (worse of the normal and the fallback path) |
 | bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 6.46 | 6.29 | 11.09 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
@@ -90,7 +90,9 @@ those of this one.
 The agreement row is met once the model starts from the transistor runs'
 own state (snepll design failures, 7.30). The divider now drives the TA with
 an edge like ref_buf's, which removed about 1 ps of static phase error that
-the TA read as lateness (7.31).
+the TA read as lateness (7.31). What is left lies in the TA step at tt and ff,
+where the transistors correct the step faster than the model (13.4 and 11.7%
+against 3.8% at ss); its cause is not found.
 
 The tracking leaf as drawn misses its rest point under mismatch, and band_hold
 follows it: the worst seeds' reach of vtrack is empty at both temperature
@@ -104,18 +106,19 @@ the loop bench's own figures behind locked, from the same runs.
 | Figure | tt | ss | ff | Meaning |
 |---|---|---|---|---|
 | settled | 1 | 1 | 1 | the tail fit holds (residual at most 0.5 ps, spread at most 3 ps) |
-| spe_last32_ps | -2.97 | -3.57 | -3.46 | mean of the last 32 of 64 settling cycles, tail included |
-| tail_ps, tail_spread_ps | -2.69, 0.85 | -2.53, 0.72 | -2.93, 1.06 | tail left at the last cycle, and the settled value's move with tau 0.8 or 1.25 times |
+| spe_last32_ps | -2.60 | -2.84 | -3.24 | mean of the last 32 of 64 settling cycles, tail included |
+| tail_ps, tail_spread_ps | -2.58, 0.81 | -2.19, 0.62 | -2.85, 1.03 | tail left at the last cycle, and the settled value's move with tau 0.8 or 1.25 times |
 | lock_high, lock_rise_cycle | 1, 41 | 1, 41 | 1, 41 | the logic's lock output at the end of the settling run, and the cycle at which it rose |
 | state_lock_peak_v | 0.0000 | 0.0000 | 0.0000 | highest lock level of the state run before pump-on |
 | vctrl_sink_na | -0.58 | -0.86 | -0.23 | DC current of the ring and the tracking leaf's input on vctrl at the lock point, less the solver's shunt |
 | ring_offset_pct | -0.407 | -0.339 | -0.459 | transistor ring against the fitted ring, at most 1% |
 | count_ok | 1 | 1 | 1 | every compared cycle holds N = 20 output cycles |
 | correction_ok | 1 | 1 | 1 | both steps start near their size, fall to 0.7 of their largest error and charge the filter with the error's sign |
-| bypass_start_ps, bypass_end_ps | 30.4, 0.8 | 22.9, 1.5 | 24.4, 0.1 | bypass step, first error and mean of its last two of ten cycles |
-| ta_step_ps, ta_peak_ps, ta_end_ps | -21.1, -18.7, -7.5 | -19.6, -24.7, -12.4 | -19.7, -21.9, -4.9 | TA step as the jump from the line before it, its largest error and the mean of its last two of twelve cycles |
+| bypass_start_ps, bypass_end_ps | 29.9, 1.7 | 22.9, 2.5 | 24.5, 0.8 | bypass step, first error and mean of its last two of ten cycles |
+| ta_step_ps, ta_peak_ps, ta_end_ps | -19.2, -18.1, -6.5 | -19.7, -24.4, -11.0 | -19.6, -21.7, -4.2 | TA step as the jump from the line before it, its largest error and the mean of its last two of twelve cycles |
 | charge_sign_share | 1.00 | 1.00 | 1.00 | cycles whose filter charge takes the error's sign, worse step |
-| step_error_bypass_pct, step_error_ta_pct | 20.4, 23.8 | 28.5, 30.8 | 15.3, 12.6 | model against transistors, each step apart |
+| step_error_bypass_pct, step_error_ta_pct | 2.6, 13.4 | 0.6, 3.8 | 0.7, 11.7 | model against transistors, each step apart |
+| start_ring_offset_pct, start_across_mv | 0.093, 1.62 | 0.073, 1.41 | 0.079, 1.89 | transistor ring against N fref before the first pump pulse, and vctrl above C1, where the model starts |
 | band, kvco_ghz_per_v | 3, 5.24 | 1, 4.21 | 5, 5.57 | band chosen for 6.25 GHz and the ring's gain at the lock point |
 | icp_up_ua, icp_dn_ua | 20.69, 20.44 | 17.91, 17.42 | 25.31, 25.09 | one pump leg at the lock point |
 | icp4_up_ua, icp4_dn_ua | 82.78, 81.75 | 71.65, 69.68 | 101.27, 100.34 | four pump legs at the lock point |
@@ -179,24 +182,27 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 110, 104 and 117 s (175 to 212 s in the run before) | 8 decks, 7 vctrl points each |
-| ta | 191, 194 and 190 s (337 to 368 s) | 2 decks over the input sweep |
-| model | 433, 435 and 433 s (885 s at ff; tt and ss timed out) | ring in 5 bands and against vtrack, TA, pump, pump start-up, lock detector, divider and tracking decks, 7 lock-time and 18 modulation runs of the model |
-| loop | 1,923, 2,037 and 2,492 s, 6,452 s in all (4,476 s at tt and 4,714 s at ss); the settling chain 477, 493 and 663 s and the transistor chain 1,022, 1,065 and 1,315 s | ring surveys, bias start-up and pump points, the preset runs and the settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
-| band_hold | 97, 92 and 96 s | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
-| track_check | 6, 6 and 5 s | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
-| logic | 149 s, once | 22 model cases in Verilator and the reset test in Icarus |
-| faults | 200 s of wall time for both | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
-| make test | 47 s (pytest on 8 workers, wall) | 524 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
+| tuning | 110, 105 and 117 s (110, 104 and 117 s before the model's start from the transistor state) | 8 decks, 7 vctrl points each |
+| ta | 196, 198 and 193 s (191, 194 and 190 s) | 2 decks over the input sweep |
+| model | 473, 476 and 519 s (433, 435 and 433 s) | ring in 5 bands and against vtrack, TA, pump, pump start-up, lock detector, divider and tracking decks, 7 lock-time and 18 modulation runs of the model |
+| loop | 2,264, 2,431 and 3,032 s, 7,727 s in all (1,923, 2,037 and 2,492 s, 6,452 s in all); the settling chain 562, 581 and 806 s and the transistor chain 1,240, 1,316 and 1,624 s | ring surveys, bias start-up and pump points, the preset runs and the settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
+| band_hold | 114, 109 and 110 s (97, 92 and 96 s) | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
+| track_check | 7, 7 and 6 s (6, 6 and 5 s) | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
+| logic | 176 s, once (149 s) | 22 model cases in Verilator and the reset test in Icarus |
+| faults | 240 s of wall time for both (200 s) | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
+| make test | 50 s (pytest on 8 workers, wall) | 527 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
 
 The times are given at tt, ss and ff from one clean-clone run of .ci/run with
-every bench sharing 8 cores. It took 28 minutes of wall time (tests under 1,
-the sign-off stage 23 and faults 3). The loop bench's chains took 17, 18 and
-21 minutes, and its three corners stay inside 12,000 CPU-s. The figures in
-brackets come from the clean-clone run before the loop bench's lock
-judgement over the state run, on a slower machine of the same kind, where
-the whole run took 65 minutes. On this machine the loop bench alone at tt,
-with the machine otherwise idle, took 1,609 CPU-s and 11 minutes.
+every bench sharing 8 cores. It took 33 minutes of wall time (tests under 1,
+the sign-off stage 27 and faults 4). The loop bench took 21, 23 and 25
+minutes, and its three corners stay inside 12,000 CPU-s. The figures in
+brackets come from the clean-clone run before the model started from the
+transistor runs' state and the divider took refbuf's output stage, which
+took 28 minutes. Every bench's time rose by 5 to 20% between the two runs,
+including benches that neither change touched (tuning, logic), so part of
+the rise is the machine's. On this machine the loop bench alone at tt, with
+the machine otherwise idle, took 1,609 CPU-s and 11 minutes before both
+changes, and at ss beside the test suite 1,987 CPU-s after them.
 
 The tuning bench also replays the control logic's band search on its curves
 at the window centre, taking either count wherever the count's phase could
