@@ -73,8 +73,8 @@ PRESET_TAUS      = 4          # R1 C2 from preset release to pump-on
 RESTART_PUMP     = 3          # pump write edge of a run started from a saved state
 TA_LEAD          = 2          # compared cycles of the TA run before its step
 HOLD_AFTER       = 0.3e-9     # s, from the falling edge that launches the mode write to the hand-over of held outputs
-STATE_AT         = 0.1e-9     # s, after a restarted run's first reference edge, where the model takes its state
 HOLD_EDGE        = 5e-12      # s, time constant of that hand-over
+STATE_AT         = 0.1e-9     # s, after a restarted run's first reference edge, where the model takes its state
 LOCK_MARGIN      = 1.25       # a cycle is out of the window for the lock judgement beyond this share of it
 RING_AGREEMENT   = 0.01       # fitted against transistor ring
 FIRST_EDGE       = 0.4e-9     # s, first rising reference edge
@@ -1184,10 +1184,14 @@ def ring_before_pump(waves, time, edges, schedule):
     the ring is timed from edge 0 on, over the RESTART_PUMP + 0.5 periods
     that the run holds before pump-on.
     """
-    on, begin = pump_on_time(schedule), FIRST_EDGE
-    ring = measure.frequency([edge for edge in edges["ring_out"] if begin <= edge <= on])
-    zero = measure.average(time, measure.vector(waves, PROBES["transistor"]["zero"]), begin, on)
-    vctrl = measure.average(time, measure.vector(waves, PROBES["transistor"]["vctrl"]), begin, on)
+    return ring_between(waves, time, edges, FIRST_EDGE, pump_on_time(schedule))
+
+
+def ring_between(waves, time, edges, begin, end):
+    """Ring frequency and the means of C1 and vctrl from begin to end of a transistor run."""
+    ring = measure.frequency([edge for edge in edges["ring_out"] if begin <= edge <= end])
+    zero = measure.average(time, measure.vector(waves, PROBES["transistor"]["zero"]), begin, end)
+    vctrl = measure.average(time, measure.vector(waves, PROBES["transistor"]["vctrl"]), begin, end)
     return ring, zero, vctrl
 
 
@@ -1202,12 +1206,11 @@ def run_start(waves, time, edges, first):
     ref = np.asarray(edges["ref_buf"], float)
     if ref.size <= first or first < 1:
         raise measure.MeasureError("the run holds no reference edge before its first compared edge")
-    begin, end = ref[0], ref[first] - 0.25 / FREF
-    ring = measure.frequency([edge for edge in edges["ring_out"] if begin <= edge <= end])
-    across = measure.vector(waves, PROBES["transistor"]["vctrl"]) - measure.vector(waves, PROBES["transistor"]["zero"])
-    at = begin + STATE_AT
-    return {"ring": ring, "across": measure.average(time, across, begin, end),
-            "across_at": measure.level_at(time, across, at), "lead": ref[first] - at}
+    begin, at = ref[0], ref[0] + STATE_AT
+    ring, zero, vctrl = ring_between(waves, time, edges, begin, ref[first] - 0.25 / FREF)
+    across_at = (measure.level_at(time, measure.vector(waves, PROBES["transistor"]["vctrl"]), at)
+                 - measure.level_at(time, measure.vector(waves, PROBES["transistor"]["zero"]), at))
+    return {"ring": ring, "across": vctrl - zero, "across_at": across_at, "lead": ref[first] - at}
 
 
 def fitted(fit, vctrl):
