@@ -88,8 +88,11 @@ STARTUP_STEP_NS   = 0.1
 SETTLE_TAUS_NS    = (0.01, 1000.0, 801)     # time constants tried, log spaced
 
 # TA input offsets (ps): the ta bench's sweep thinned to what the transfer
-# table needs, its ends past the linear range for the chain delays
-TA_OFFSETS_PS = [-200, -50, -10, -2, 0, 2, 10, 50, 200]
+# table needs. 60 and 100 ps put a point past the knee at ss, whose linear
+# range reaches 60 ps, and the ends at 200 ps set the spread.
+TA_SIDE_PS    = [2, 5, 10, 15, 20, 25, 30, 40, 50, 60, 100, 200]
+TA_OFFSETS_PS = [-dt for dt in reversed(TA_SIDE_PS)] + [0] + TA_SIDE_PS
+TA_KNEE_SHARE = 0.01     # the knee lies within this share of the spread from the far ends' line
 
 # Lock-detector window sweeps at the PFD (ps): coarse, then around each edge
 WINDOW_COARSE_PS = (24.0, 108.0, 12.0)
@@ -380,19 +383,38 @@ def track_values(found, vdd, start_v, settled_v):
 # ------------------------------------------------------------------------------
 
 def ta_delays(table, gain):
-    """Fast and slow chain delays (ns) from the far ends of the transfer curve.
+    """Fast and slow chain delays (ns) from the transfer curve past its knee.
 
     Past the linear range an edge runs wholly fast and the other wholly slow,
-    so y = dt + (slow - fast) there, and the linear part reaches y = slow at
-    dt = fast: fast = (slow - fast) / (gain - 1).
+    so y = dt + (slow - fast) there. The fast delay is the first sampled
+    offset from which y - |dt| stays within TA_KNEE_SHARE of the spread at
+    the far ends on both sides, and slow - fast is y - |dt| there, so the
+    model's line past the knee starts on the measured curve and has no jump.
     """
     ordered = sorted(table)
-    (low, y_low), (high, y_high) = ordered[0], ordered[-1]
-    spread = ((y_high - high) - (y_low - low)) / 2
+    if not ordered or ordered[0][0] >= 0 or ordered[-1][0] <= 0:
+        raise ModelError("the TA curve holds no offsets of both signs")
+    side = {dt: y for dt, y in ordered}
+    sizes = sorted(abs(dt) for dt in side if dt > 0 and -dt in side)
+    if not sizes:
+        raise ModelError("the TA curve holds no offset sampled both ways")
+    excess = {size: ((side[size] - size), (-side[-size] - size)) for size in sizes}
+    far = excess[sizes[-1]]
+    spread = sum(far) / 2
     if gain <= 1 or spread <= 0:
         raise ModelError(f"the TA curve gives no chain delays (gain {gain:.3f}, spread {spread:.1f} ps)")
-    fast = spread / (gain - 1)
-    return fast * 1e-3, gain * fast * 1e-3
+
+    knee = sizes[-1]
+    for size in reversed(sizes[:-1]):
+        if any(abs(value - end) > TA_KNEE_SHARE * spread for value, end in zip(excess[size], far)):
+            break
+        knee = size
+    if knee == sizes[-1]:
+        raise ModelError(f"the TA curve meets dt plus its spread ({spread:.1f} ps) only at its far ends, "
+                         f"so no sampled offset lies past the knee")
+    fast = knee
+    slow = fast + sum(excess[knee]) / 2
+    return fast * 1e-3, slow * 1e-3
 
 
 def ta_run(corner, folder, kind):
@@ -412,6 +434,8 @@ def ta_fit(gain_run, bypass_run):
     (table, latency), (bypass, _) = gain_run, bypass_run
     gain = ta.transfer_figures(table)["gain"]
     fast, slow = ta_delays(table, gain)
+    if latency * 1e-3 <= slow:
+        raise ModelError(f"the TA's latency {latency:.1f} ps is no longer than its slow chain {slow * 1e3:.1f} ps")
     return {"ta_gain": gain, "ta_dt_ps": [float(dt) for dt, _ in table], "ta_y_ps": [y for _, y in table],
             "ta_fast_ns": fast, "ta_slow_ns": slow, "ta_bypass_ns": fast,
             "ta_bypass_offset_ns": ta.lookup(bypass, 0) * 1e-3, "ta_base_ns": latency * 1e-3 - slow}

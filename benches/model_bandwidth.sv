@@ -12,9 +12,11 @@
 // The reference is phase modulated at each frequency in turn, and after
 // +settle_ns, or one modulation period where that is longer, the divider's
 // edge times are projected on the modulation over whole periods. Each
-// frequency prints "point F_MHZ GAIN", the divider's phase deviation over
-// the reference's. lock_vctrl is C1's voltage before the first frequency
-// and end_vctrl its mean over the last projection.
+// frequency prints "point F_MHZ GAIN PHASE_DEG": the divider's phase
+// deviation over the modulation's amplitude, and the phase of the
+// divider's projection less that of the reference edges, taken over the
+// same span and basis. lock_vctrl is C1's voltage before the first
+// frequency and end_vctrl its mean over the last projection.
 module model_bandwidth;
 
     localparam real PERIOD_NS     = 3.2;
@@ -28,10 +30,10 @@ module model_bandwidth;
     // Tracking path held
     initial force track_hold = 1'b1;
 
-    // Projection of the divider's edge times on the modulation
+    // Projection of the divider's and the reference's edge times on the modulation
     bit  projecting = 1'b0;
-    real in_phase, quadrature, omega, origin, level;
-    int  edges;
+    real in_phase, quadrature, ref_in_phase, ref_quadrature, omega, origin, level;
+    int  edges, ref_edges;
 
     always @(posedge div_clk)
         if (projecting) begin
@@ -41,8 +43,15 @@ module model_bandwidth;
             edges++;
         end
 
+    always @(posedge ref_in)
+        if (projecting) begin
+            ref_in_phase   += ($realtime - origin - ref_edges * PERIOD_NS) * $sin(omega * ($realtime - origin));
+            ref_quadrature += ($realtime - origin - ref_edges * PERIOD_NS) * $cos(omega * ($realtime - origin));
+            ref_edges++;
+        end
+
     int  ratio, ta_mode, band_code, periods;
-    real settle_ns, least_ns, gain, amplitude;
+    real settle_ns, least_ns, gain, phase_deg, amplitude;
     logic [7:0] mode;
 
     initial begin
@@ -84,16 +93,21 @@ module model_bandwidth;
             periods = (MHZ[point] < 1.5) ? 1 : (MHZ[point] < 5.0) ? 2 : 4;
             @(posedge div_clk);
             origin     = $realtime;
-            in_phase   = 0.0;
-            quadrature = 0.0;
-            level      = 0.0;
-            edges      = 0;
-            projecting = 1'b1;
+            in_phase       = 0.0;
+            quadrature     = 0.0;
+            ref_in_phase   = 0.0;
+            ref_quadrature = 0.0;
+            level          = 0.0;
+            edges          = 0;
+            ref_edges      = 0;
+            projecting     = 1'b1;
             #(periods * 1e3 / MHZ[point]);
             projecting = 1'b0;
 
             gain = 2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / edges / (amplitude * 1e-3);
-            $display("point %.3f %.6f", MHZ[point], gain);
+            phase_deg = 360.0 / TWO_PI * ($atan2(quadrature, in_phase) - $atan2(ref_quadrature, ref_in_phase));
+            phase_deg -= 360.0 * $floor((phase_deg + 180.0) / 360.0);
+            $display("point %.3f %.6f %.4f", MHZ[point], gain, phase_deg);
         end
         $display("end_vctrl = %.6f", level / edges);
         $display("in_window %0d", lock_sample);
