@@ -53,6 +53,8 @@ BANDWIDTH_LIMITS = (4.0, 14.0)
 SERVICE_OFFSET_V = 0.1       # largest vctrl offset from the window centre after a band choice
 WALK_LIMIT_V     = 0.001     # vctrl's largest move over a modulation sweep
 CLASSICAL_GAP    = 0.10      # bandwidth against the continuous loop on the local slope
+TRANSFER_GAP_DB  = 0.5       # each swept gain against the continuous loop's
+TRANSFER_GAP_DEG = 10.0      # each swept phase against the continuous loop's
 WINDOW_EDGE_V    = 0.2
 PARALLEL         = int(os.environ.get("MODEL_PARALLEL", "3"))   # ngspice runs and model runs at once
 TRACK_EDGE_V     = 0.1       # vtrack from each rail, the tracking path's range
@@ -1025,6 +1027,12 @@ def sweep_walk(text, mode, name):
     return walk
 
 
+def judged_point(widths):
+    """The sweep whose bandwidth has the least margin to 4 or 14 MHz."""
+    low, high = BANDWIDTH_LIMITS
+    return min(sorted(widths), key=lambda name: min(widths[name] - low, high - widths[name]))
+
+
 def bandwidth_figures(runs):
     """Worst bandwidth (least margin to 4 or 14 MHz) and largest peaking of each mode.
 
@@ -1047,8 +1055,7 @@ def bandwidth_figures(runs):
                 raise ModelError(f"{mode} sweep at {name}: {error}") from None
         if not widths:
             raise ModelError(f"no {mode} bandwidth run")
-        low, high = BANDWIDTH_LIMITS
-        worst = min(widths, key=lambda name: min(widths[name] - low, high - widths[name]))
+        worst = judged_point(widths)
         figures[f"bw_{mode}_mhz"] = widths[worst]
         figures[f"peaking_{mode}_db"] = max(peaks.values())
         figures[f"vctrl_walk_{mode}_mv"] = max(abs(walk) for walk in walks.values()) * 1e3
@@ -1063,25 +1070,20 @@ def bandwidth_figures(runs):
 # ------------------------------------------------------------------------------
 
 def classical_bandwidth_mhz(current_a, gain, kvco_hz_per_v, ratio, r1_ohm, c1_f, c2_f):
-    """-3 dB bandwidth (MHz) of the continuous charge-pump loop, from its loop gain.
+    """-3 dB bandwidth (MHz) of the continuous charge-pump loop (transfer.closed_loop).
 
-    L(s) = I A Kvco Z(s) / (N s), with Z the filter's impedance, R1 and C1
-    in series across C2, and H = L / (1 + L) from the reference's phase to
-    the divider's. The bandwidth is where |H| falls through -3 dB above its
-    peak, found on a grid of 1000 points a decade and interpolated in dB
-    over log frequency as the sweeps are.
+    The bandwidth is where |H| falls through -3 dB above its peak, found on
+    a grid of 1000 points a decade and interpolated in dB over log
+    frequency as the sweeps are.
     """
     for name, value in (("pump current", current_a), ("TA gain", gain), ("Kvco", kvco_hz_per_v),
                         ("N", ratio), ("R1", r1_ohm), ("C1", c1_f), ("C2", c2_f)):
         if not (math.isfinite(value) and value > 0):
             raise ModelError(f"classical loop: {name} is {value:.4g}")
-    series = r1_ohm * c1_f * c2_f / (c1_f + c2_f)
 
     def decibels(mhz):
-        s = 2j * math.pi * mhz * 1e6
-        impedance = (1 + s * r1_ohm * c1_f) / (s * (c1_f + c2_f) * (1 + s * series))
-        loop = current_a * gain * kvco_hz_per_v * impedance / (ratio * s)
-        return 20 * math.log10(abs(loop / (1 + loop)))
+        return 20 * math.log10(abs(transfer.closed_loop(mhz, current_a, gain, kvco_hz_per_v, ratio,
+                                                        r1_ohm, c1_f, c2_f)))
 
     grid = [10 ** (-2 + step / 1000) for step in range(5001)]
     levels = [decibels(mhz) for mhz in grid]
@@ -1100,11 +1102,12 @@ def ta_small_gain(fit):
     return (tuning_at(dt, y, reach) - tuning_at(dt, y, -reach)) / (2 * reach)
 
 
-def classical_point(fit, mode, band, scale, vctrl, ratio):
-    """Classical bandwidth (MHz) at a sweep's lock point, on the ring table's slope there.
+def classical_loop(fit, mode, band, scale, vctrl, ratio):
+    """The continuous loop's parameters at a sweep's lock point, on the ring table's slope there.
 
     The slope is taken over 1 mV either side, the pump current is the mean
     of up and dn in the mode's leg count, and vtrack sits at its preset.
+    Returns (current_a, gain, kvco_hz_per_v, ratio, r1_ohm, c1_f, c2_f).
     """
     leg = {"ta": 0, "bypass": 1}[mode]
     pump = fit["pump_vctrl_v"]
@@ -1113,8 +1116,12 @@ def classical_point(fit, mode, band, scale, vctrl, ratio):
     slope = (tuning_at(points, row, vctrl + step) - tuning_at(points, row, vctrl - step)) / (2 * step)
     track = tuning_at(fit["track_v"], fit["track_ratio"], fit["track_preset_v"])
     gain = ta_small_gain(fit) if mode == "ta" else 1.0
-    return classical_bandwidth_mhz(current, gain, scale * slope * track * 1e9, ratio, fit["lf_r1_ohm"],
-                                   fit["lf_c1_f"], fit["lf_c2_f"])
+    return (current, gain, scale * slope * track * 1e9, ratio, fit["lf_r1_ohm"], fit["lf_c1_f"], fit["lf_c2_f"])
+
+
+def classical_point(fit, mode, band, scale, vctrl, ratio):
+    """Classical bandwidth (MHz) at a sweep's lock point."""
+    return classical_bandwidth_mhz(*classical_loop(fit, mode, band, scale, vctrl, ratio))
 
 
 def classical_figures(fit, figures, settings):
@@ -1132,6 +1139,55 @@ def classical_figures(fit, figures, settings):
                                  f"{100 * gap:+.1f}% from the classical {classical:.3f} MHz on the local slope")
             worst = max(worst, abs(gap))
     found["bw_classical_gap_pct"] = 100 * worst
+    return found
+
+
+def transfer_figures(fit, runs, figures, settings, folder):
+    """Swept H against the classical loop at each sweep's lock point, and H tables at the judged points.
+
+    Every swept point's gain must lie within TRANSFER_GAP_DB and its phase
+    within TRANSFER_GAP_DEG of the continuous loop built from the fit at
+    that sweep's own lock point. The classical H of the judged point of
+    each mode, from 10 kHz to 100 MHz, goes to transfer_MODE.txt in folder.
+    """
+    found = {}
+    for mode in ("ta", "bypass"):
+        names = sorted(name for kind, name in runs if kind == mode)
+        if not names:
+            raise ModelError(f"no {mode} bandwidth run")
+        worst_db, worst_deg, loops = 0.0, 0.0, {}
+        for name in names:
+            band, scale = settings[name]
+            ratio = int(re.match(r"n(\d+)_", name)[1])
+            loops[name] = classical_loop(fit, mode, band, scale, figures[f"vctrl_{mode}_{name}_v"], ratio)
+            try:
+                measured = transfer.responses(runs[(mode, name)])
+                gap_db, gap_deg = transfer.gaps(measured, lambda mhz: transfer.closed_loop(mhz, *loops[name]))
+            except transfer.TransferError as error:
+                raise ModelError(f"{mode} sweep at {name}: {error}") from None
+            if gap_db > TRANSFER_GAP_DB or gap_deg > TRANSFER_GAP_DEG:
+                raise ModelError(f"the {mode} sweep at {name} lies {gap_db:.2f} dB and {gap_deg:.1f} deg from the "
+                                 f"classical loop, against {TRANSFER_GAP_DB:g} dB and {TRANSFER_GAP_DEG:g} deg")
+            worst_db, worst_deg = max(worst_db, gap_db), max(worst_deg, gap_deg)
+        found[f"transfer_gap_{mode}_db"] = worst_db
+        found[f"transfer_gap_{mode}_deg"] = worst_deg
+
+        judged = judged_point({name: figures[f"bw_{mode}_{name}_mhz"] for name in names})
+        current, gain, kvco, ratio, r1, c1, c2 = loops[judged]
+        header = [f"Classical closed-loop transfer H, reference phase to divider phase, {mode} mode, at {judged}",
+                  f"(band {settings[judged][0]}, vctrl {figures[f'vctrl_{mode}_{judged}_v']:.4f} V), the point "
+                  f"whose bandwidth is judged. Written by benches/model.py.",
+                  f"pump {current * 1e6:.3f} uA, TA gain {gain:.4f}, Kvco {kvco * 1e-9:.4f} GHz/V, N {ratio}, "
+                  f"R1 {r1:.1f} Ohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF",
+                  f"Swept points at every lock point within {TRANSFER_GAP_DB:g} dB and {TRANSFER_GAP_DEG:g} deg "
+                  f"(worst {worst_db:.3f} dB, {worst_deg:.2f} deg)"]
+        text = transfer.table_text(lambda mhz: transfer.closed_loop(mhz, *loops[judged]), header)
+        (Path(folder) / f"transfer_{mode}.txt").write_text(text)
+        for hertz in (1e5, 1e6, 1e7):
+            value = transfer.closed_loop(hertz * 1e-6, *loops[judged])
+            label = f"{hertz * 1e-6:g}".replace(".", "p")
+            found[f"h_{mode}_{label}mhz_db"] = transfer.decibels(abs(value))
+            found[f"h_{mode}_{label}mhz_deg"] = transfer.phase_deg(value)
     return found
 
 
@@ -1165,6 +1221,7 @@ def model_figures(fit, include, folder, vctrl_centre, offset=SERVICE_OFFSET_V):
         figures[f"band_{name}"] = band
         figures[f"scale_{name}"] = scale
     figures.update(classical_figures(fit, figures, settings))
+    figures.update(transfer_figures(fit, sweep_texts, figures, settings, folder))
     figures["service_offset_v"] = offset
     figures.update(lock_figures(lock_texts))
     return figures

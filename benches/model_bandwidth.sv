@@ -32,7 +32,7 @@ module model_bandwidth;
 
     // Projection of the divider's and the reference's edge times on the modulation
     bit  projecting = 1'b0;
-    real in_phase, quadrature, ref_in_phase, ref_quadrature, omega, origin, level;
+    real in_phase, quadrature, ref_in_phase, ref_quadrature, omega, origin, ref_origin, level;
     int  edges, ref_edges;
 
     always @(posedge div_clk)
@@ -43,10 +43,14 @@ module model_bandwidth;
             edges++;
         end
 
+    // The reference's deviation is taken from its own first edge, because
+    // that edge lies up to a period from the divider's origin.
     always @(posedge ref_in)
         if (projecting) begin
-            ref_in_phase   += ($realtime - origin - ref_edges * PERIOD_NS) * $sin(omega * ($realtime - origin));
-            ref_quadrature += ($realtime - origin - ref_edges * PERIOD_NS) * $cos(omega * ($realtime - origin));
+            if (ref_edges == 0)
+                ref_origin = $realtime;
+            ref_in_phase   += ($realtime - ref_origin - ref_edges * PERIOD_NS) * $sin(omega * ($realtime - origin));
+            ref_quadrature += ($realtime - ref_origin - ref_edges * PERIOD_NS) * $cos(omega * ($realtime - origin));
             ref_edges++;
         end
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_model_bench.py    model bench fit file and figures
 # ------------------------------------------------------------------------------
+import cmath
 import importlib.util
 import json
 import math
@@ -402,6 +403,75 @@ def test_a_point_far_from_the_classical_loop_fails():
     figures["bw_ta_n20_lock_mhz"] = 1.12 * classical
     with pytest.raises(model.ModelError, match="from the classical"):
         model.classical_figures(fit, figures, {"n20_lock": (3, 1.0)})
+
+
+# Two lock points of each mode: n20_low, 2 MHz from the 4 MHz edge, is judged
+TRANSFER_SETTINGS = {"n20_lock": (3, 1.0), "n20_low": (3, 1.05)}
+TRANSFER_MHZ = (0.5, 1.0, 2.0, 4.0, 8.0, 12.0, 25.0)
+
+
+def transfer_case(shift_deg=0.0, scale=1.0):
+    """Sweeps that follow the classical loop, the n20_low TA sweep's 8 MHz point moved by shift_deg and scale."""
+    fit = typed_fit()
+    figures, runs = {}, {}
+    for mode in ("ta", "bypass"):
+        for name, (band, ring_scale) in TRANSFER_SETTINGS.items():
+            vctrl = 0.30 if name == "n20_lock" else 0.28
+            figures[f"vctrl_{mode}_{name}_v"] = vctrl
+            figures[f"bw_{mode}_{name}_mhz"] = 9.0 if name == "n20_lock" else 6.0
+            loop = model.classical_loop(fit, mode, band, ring_scale, vctrl, 20)
+            lines = []
+            for mhz in TRANSFER_MHZ:
+                value = transfer.closed_loop(mhz, *loop)
+                if (mode, name, mhz) == ("ta", "n20_low", 8.0):
+                    value *= scale * cmath.rect(1.0, math.radians(shift_deg))
+                lines.append(f"point {mhz:.3f} {abs(value):.6f} {math.degrees(cmath.phase(value)):.4f}")
+            runs[(mode, name)] = "\n".join(lines) + "\n"
+    return fit, figures, runs
+
+
+def test_transfer_figures_write_the_judged_point_table(tmp_path):
+    fit, figures, runs = transfer_case()
+    found = model.transfer_figures(fit, runs, figures, TRANSFER_SETTINGS, tmp_path)
+    assert found["transfer_gap_ta_db"] < 1e-4 and found["transfer_gap_ta_deg"] < 1e-3
+    for mode in ("ta", "bypass"):
+        text = (tmp_path / f"transfer_{mode}.txt").read_text()
+        assert "at n20_low" in text
+        loop = model.classical_loop(fit, mode, 3, 1.05, 0.28, 20)
+        rows = transfer.read_table(text)
+        assert rows[0][0] == pytest.approx(1e4) and rows[-1][0] == pytest.approx(1e8)
+        for hertz, value in rows:
+            assert abs(value - transfer.closed_loop(hertz * 1e-6, *loop)) < 1e-5
+        at_1mhz = transfer.closed_loop(1.0, *loop)
+        assert found[f"h_{mode}_1mhz_deg"] == pytest.approx(transfer.phase_deg(at_1mhz), abs=1e-9)
+    # the TA loop's one leg and gain of 3.65 make it slower than the four-leg bypass
+    assert found["h_ta_10mhz_db"] < found["h_bypass_10mhz_db"] + 1.0
+
+
+@pytest.mark.parametrize("shift_deg, scale, match", [(12.0, 1.0, "0.00 dB and 12.0 deg"),
+                                                     (-12.0, 1.0, "0.00 dB and 12.0 deg"),
+                                                     (0.0, 1.07, "0.59 dB and 0.0 deg"),
+                                                     (0.0, 1 / 1.07, "0.59 dB and 0.0 deg")])
+def test_a_sweep_off_the_classical_transfer_fails(tmp_path, shift_deg, scale, match):
+    fit, figures, runs = transfer_case(shift_deg, scale)
+    with pytest.raises(model.ModelError, match=rf"ta sweep at n20_low lies {match}"):
+        model.transfer_figures(fit, runs, figures, TRANSFER_SETTINGS, tmp_path)
+
+
+def test_a_gap_inside_the_tolerance_is_printed(tmp_path):
+    fit, figures, runs = transfer_case(6.0, 1.03)
+    found = model.transfer_figures(fit, runs, figures, TRANSFER_SETTINGS, tmp_path)
+    assert found["transfer_gap_ta_deg"] == pytest.approx(6.0, abs=1e-3)
+    assert found["transfer_gap_ta_db"] == pytest.approx(20 * math.log10(1.03), abs=1e-4)
+    assert found["transfer_gap_bypass_deg"] < 1e-3
+
+
+def test_a_sweep_without_phase_fails(tmp_path):
+    fit, figures, runs = transfer_case()
+    runs[("bypass", "n20_lock")] = "\n".join(" ".join(line.split()[:3])
+                                              for line in runs[("bypass", "n20_lock")].splitlines())
+    with pytest.raises(model.ModelError, match="no phase"):
+        model.transfer_figures(fit, runs, figures, TRANSFER_SETTINGS, tmp_path)
 
 
 # ------------------------------------------------------------------------------
