@@ -94,7 +94,7 @@ SETTLE_TAUS_NS    = (0.01, 1000.0, 801)     # time constants tried, log spaced
 # range reaches 60 ps, and the ends at 200 ps set the spread.
 TA_SIDE_PS    = [2, 5, 10, 15, 20, 25, 30, 40, 50, 60, 100, 200]
 TA_OFFSETS_PS = [-dt for dt in reversed(TA_SIDE_PS)] + [0] + TA_SIDE_PS
-TA_KNEE_SHARE = 0.01     # the knee lies within this share of the spread from the far ends' line
+TA_KNEE_SLOPE = 0.05     # past the knee every chord of the curve has a slope within this of 1
 
 # Lock-detector window sweeps at the PFD (ps): coarse, then around each edge
 WINDOW_COARSE_PS = (24.0, 108.0, 12.0)
@@ -388,10 +388,11 @@ def ta_delays(table, gain):
     """Fast and slow chain delays (ns) from the transfer curve past its knee.
 
     Past the linear range an edge runs wholly fast and the other wholly slow,
-    so y = dt + (slow - fast) there. The fast delay is the first sampled
-    offset from which y - |dt| stays within TA_KNEE_SHARE of the spread at
-    the far ends on both sides, and slow - fast is y - |dt| there, so the
-    model's line past the knee starts on the measured curve and has no jump.
+    so y = dt + (slow - fast) there and the curve runs parallel to dt. The
+    knee is the first sampled offset from which every later chord, on both
+    sides, has a slope within TA_KNEE_SLOPE of 1. The fast delay is that
+    offset and slow - fast is y - |dt| there, so the model's line past the
+    knee starts on the measured curve and has no step.
     """
     ordered = sorted(table)
     if not ordered or ordered[0][0] >= 0 or ordered[-1][0] <= 0:
@@ -401,18 +402,18 @@ def ta_delays(table, gain):
     if not sizes:
         raise ModelError("the TA curve holds no offset sampled both ways")
     excess = {size: ((side[size] - size), (-side[-size] - size)) for size in sizes}
-    far = excess[sizes[-1]]
-    spread = sum(far) / 2
+    spread = sum(excess[sizes[-1]]) / 2
     if gain <= 1 or spread <= 0:
         raise ModelError(f"the TA curve gives no chain delays (gain {gain:.3f}, spread {spread:.1f} ps)")
 
     knee = sizes[-1]
-    for size in reversed(sizes[:-1]):
-        if any(abs(value - end) > TA_KNEE_SHARE * spread for value, end in zip(excess[size], far)):
+    for inner, outer in zip(reversed(sizes[:-1]), reversed(sizes[1:])):
+        slopes = [1 + (far - near) / (outer - inner) for near, far in zip(excess[inner], excess[outer])]
+        if any(abs(slope - 1) > TA_KNEE_SLOPE for slope in slopes):
             break
-        knee = size
+        knee = inner
     if knee == sizes[-1]:
-        raise ModelError(f"the TA curve meets dt plus its spread ({spread:.1f} ps) only at its far ends, "
+        raise ModelError(f"the TA curve runs parallel to dt only at its far ends ({sizes[-1]} ps), "
                          f"so no sampled offset lies past the knee")
     fast = knee
     slow = fast + sum(excess[knee]) / 2

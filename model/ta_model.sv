@@ -9,9 +9,11 @@
 //   D(x) = slow                      x <= 0 (other input already high)
 //   D(x) = x + slow - y(x)           0 < x < fast, y the measured transfer
 //   D(x) = fast                      x >= fast
-// so a pair of chains reproduces y(dt) for either sign. With ta_en low every
-// cell is held fast and the chain is a plain delay. The transfer curve is a
-// table of (dt, y) points in ps, dt rising, taken at this chain's own side.
+// so a pair of chains reproduces y(dt) for either sign. The fit places FAST
+// on a sampled point where y meets x + SLOW - FAST, so D has no step there.
+// With ta_en low every cell is held fast and the chain is a plain delay. The
+// transfer curve is a table of (dt, y) points in ps, dt rising, taken at this
+// chain's own side.
 module ta_chain #(
     parameter int  POINTS             = 2,
     parameter real DT_PS [POINTS]     = '{-1.0, 1.0},

@@ -639,6 +639,42 @@ def test_ta_delays_from_an_ideal_curve():
     assert model.ta_delays(list(reversed(table)), 4.0) == (fast, slow)
 
 
+def test_ta_delays_take_the_knee_where_the_curve_turns_parallel():
+    # The tt curve of the ta bench: slope 1.30 from 40 to 50 ps, then 1.002 and
+    # 1.003 out to 200 ps, so the knee is 50 ps.
+    side = [(2, 7.256), (10, 36.649), (20, 75.403), (40, 152.842), (50, 165.872), (100, 215.962), (200, 316.232)]
+    table = [(-dt, -y) for dt, y in side] + [(0, 0.0)] + side
+    fast, slow = model.ta_delays(table, 3.628)
+    assert fast == pytest.approx(0.050) and slow == pytest.approx(0.165872)
+
+
+def test_ta_delays_need_both_sides_past_the_knee():
+    # The negative side reaches its line only at 100 ps, in either order of the sides.
+    side = [(10, 40.0), (40, 160.0), (100, 220.0), (200, 320.0)]
+    short = [(10, 40.0), (40, 150.0), (100, 220.0), (200, 320.0)]
+    for ref_side, div_side in ((side, short), (short, side)):
+        table = [(-dt, -y) for dt, y in div_side] + [(0, 0.0)] + ref_side
+        fast, slow = model.ta_delays(table, 4.0)
+        assert fast == pytest.approx(0.100) and slow == pytest.approx(0.220)
+
+
+def test_ta_delays_follow_a_slow_drift_past_the_knee():
+    # The ss curve of the model bench: y - dt grows from 161.18 ps at 60 ps to
+    # 163.02 ps at 200 ps, slopes 1.02 and 1.01, while 50 to 60 ps has 2.33.
+    side = [(10, 38.26), (50, 197.918), (60, 221.183), (100, 262.079), (200, 363.017)]
+    table = [(-dt, -y) for dt, y in side] + [(0, 0.0)] + side
+    fast, slow = model.ta_delays(table, 3.629)
+    assert fast == pytest.approx(0.060) and slow == pytest.approx(0.221183)
+
+
+def test_ta_delays_with_no_point_past_the_knee_fail():
+    # ss-like: the knee near 62 ps and no sample between 50 and 200 ps
+    side = [(10, 36.0), (50, 181.0), (200, 363.0)]
+    table = [(-dt, -y) for dt, y in side] + [(0, 0.0)] + side
+    with pytest.raises(model.ModelError, match="only at its far ends"):
+        model.ta_delays(table, 3.63)
+
+
 def test_ta_delays_without_gain_fail():
     with pytest.raises(model.ModelError, match="no chain delays"):
         model.ta_delays([(-1000, -1000), (0, 0), (1000, 1000)], 1.0)
