@@ -145,3 +145,113 @@ def test_ring_table_lookup(tmp_path):
 
 def test_figures_parse():
     assert figures("band = 3\nfreq_ghz = 6.25000\nnoise\n") == {"band": 3.0, "freq_ghz": 6.25}
+
+
+# ------------------------------------------------------------------------------
+# TA transfer curve against the ta bench
+# ------------------------------------------------------------------------------
+
+TA_REACH_PS  = (2, 40)     # offsets compared, each way
+TA_AGREEMENT = 0.03
+
+
+def read_curve(path):
+    """{dt_ps: y_ps} of a ta_curve case."""
+    curve = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"\s*(-?\d+)\s+(-?\d+\.\d+)\s*", line)
+        if not match:
+            raise ValueError(f"unparsed curve line: {line!r}")
+        curve[int(match[1])] = float(match[2])
+    if not curve:
+        raise ValueError(f"no curve in {path}")
+    return curve
+
+
+def model_curve(folder, fit_case):
+    """{dt_ps: y_ps} of the model's two TA chains built from the TA lines of fit_case, less y at zero."""
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed, so the model cannot be built")
+    include = folder / "include"
+    include.mkdir()
+    lines = [line for line in Path(fit_case).read_text().splitlines() if re.match(r"localparam \w+\s+TA_", line)]
+    (include / "ta_fit.svh").write_text("\n".join(lines) + "\n")
+    build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "--build-jobs", "1", "--top-module", "tb_ta_curve", f"-I{include}",
+                            "--Mdir", str(folder / "obj"), "-o", "tb", str(ROOT / "model" / "ta_model.sv"),
+                            str(ROOT / "tests" / "model" / "tb_ta_curve.sv")],
+                           capture_output=True, text=True, timeout=600)
+    assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
+    run = subprocess.run([str(folder / "obj" / "tb")], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    found = {float(dt): float(y) for dt, y in re.findall(r"^y (\S+) (\S+)$", run.stdout, re.M)}
+    assert len(found) == 402, run.stdout[-1000:]
+    zero = (found[-0.01] + found[0.01]) / 2
+    return {dt: y - zero for dt, y in found.items()}
+
+
+def curve_misses(model, bench, reach=TA_REACH_PS, share=TA_AGREEMENT):
+    """Offsets inside reach, both ways, where the model's y lies more than share from the bench's."""
+    low, high = reach
+    compared = [dt for dt in bench if low <= abs(dt) <= high]
+    if not compared:
+        raise ValueError("the bench curve has no point to compare")
+    return sorted(dt for dt in compared if abs(model[float(dt)] - bench[dt]) > share * abs(bench[dt]))
+
+
+@pytest.fixture(scope="module", params=["tt", "ff"])
+def ta_curves(request, tmp_path_factory):
+    corner = request.param
+    model = model_curve(tmp_path_factory.mktemp(f"ta_{corner}"), ROOT / "tests" / "cases" / f"ta_fit_{corner}.svh")
+    return corner, model, read_curve(ROOT / "tests" / "cases" / f"ta_curve_{corner}.txt")
+
+
+def test_model_ta_follows_the_ta_bench(ta_curves):
+    corner, model, bench = ta_curves
+    assert sum(1 for dt in bench if 2 <= abs(dt) <= 40) == 16
+    assert curve_misses(model, bench) == [], corner
+
+
+def test_model_ta_amplifies_with_the_sign_of_the_offset(ta_curves):
+    # 20 ps comes out near 75 ps at tt and ff, ahead for ref and behind for div
+    corner, model, _ = ta_curves
+    assert 70 < model[20.0] < 80 and -80 < model[-20.0] < -70, corner
+
+
+def test_model_ta_has_no_step_at_its_knee(ta_curves):
+    # Every 0.5 ps of input moves the output by 0 to 2.5 ps (gain 5 at most),
+    # where the old fit stepped 32 ps at ff.
+    corner, model, _ = ta_curves
+    grid = sorted(dt for dt in model if abs(dt) >= 0.5)
+    for low, high in zip(grid, grid[1:]):
+        if high - low == 0.5:
+            assert 0 <= model[high] - model[low] <= 2.5, (corner, low)
+
+
+def test_curve_misses_catch_a_short_curve_and_a_swapped_sign():
+    bench = {-40: -152.8, -20: -75.4, -2: -7.26, 2: 7.26, 20: 75.4, 40: 152.8}
+    model = {float(dt): y for dt, y in bench.items()}
+    assert curve_misses(model, bench) == []
+    model[20.0], model[-40.0] = 0.96 * 75.4, -0.96 * 152.8
+    assert curve_misses(model, bench) == [-40, 20]
+    swapped = {float(dt): -y for dt, y in bench.items()}
+    assert curve_misses(swapped, bench) == [-40, -20, -2, 2, 20, 40]
+
+
+def test_typed_fit_misses_the_tt_curve_at_its_knee(tmp_path):
+    # The typed gain of 3.65 held to 45 ps gives 146 ps at 40 ps, 4.5% under tt's 152.8 ps.
+    model = model_curve(tmp_path, ROOT / "tests" / "cases" / "snepll_fit.svh")
+    misses = curve_misses(model, read_curve(ROOT / "tests" / "cases" / "ta_curve_tt.txt"))
+    assert -40 in misses and 40 in misses
+
+
+def test_garbled_curve_fails():
+    with pytest.raises(ValueError, match="unparsed"):
+        read_curve(ROOT / "tests" / "cases" / "ta_curve_garbled.txt")
+
+
+def test_missing_curve_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_curve(tmp_path / "ta_curve_missing.txt")
