@@ -800,10 +800,34 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    With both repairs the clean-clone CI run gave agreements of 13.4, 3.8
    and 11.7% at tt, ss and ff (bypass shares 2.6, 0.6 and 0.7%), and the
    bypass charge offsets of 0.055, 0.105 and 0.065 fC lie within 0.04 fC
-   of the model's. The TA share that is left at tt and ff comes from the
-   transistors correcting the TA step faster than the model, whose TA gain
-   and one-leg pump currents agree with the transistors within 1%. Its
-   cause is not found.
+   of the model's. Most of the TA share that was left at tt and ff came
+   from the model's TA table, not from the loop: sampled at 2, 10, 50 and
+   200 ps and interpolated, it gave 68.95 ps at -20 ps at tt and 64.15 ps
+   at ff against the ta bench's 75.40 and 75.30 ps, so the model pumped
+   too little charge after the -20 ps step (8.9). With the TA sampled at
+   every 5 to 10 ps out to 60 ps, the loop bench at tt gave an agreement
+   of 9.23%, a bypass share of 2.61% and a TA share of 9.23%, and the
+   model's TA-mode charge slope rose from 65.9 to 79.75 uA against the
+   transistors' 74.91 uA. The part that is still left is described in
+   7.32.
+
+7.32 The transistors still correct the TA step faster, with less charge
+   In the loop bench's run at tt with the new TA table (signoff sim loop,
+   schematic) the model pumps about 6% more charge than the transistors
+   for the same error after the -20 ps TA step (79.75 against 74.91 uA,
+   offsets +0.054 and -0.019 fC), yet the transistors' error falls faster:
+   by 11.05 ps over compared cycles 4 to 12, against the model's 9.32 ps.
+   The TA share of 9.23% is therefore not in the pump charge. In bypass
+   the charge slopes (82.32 and 82.78 uA) and the error sequences agree
+   within 0.8 ps. Two differences were measured from the saved step
+   waveforms. The transistor ring's frequency against the cycle mean of
+   vctrl over the TA run's compared cycles gives about 5.5 GHz/V, and the
+   model's table 5.21 GHz/V at its start C1 of 0.304 V, which explains
+   about 5% of the response. The transistors' error also steps by
+   alternately about 0.4 ps more and less each cycle after the TA step,
+   which the bypass run and the model do not show. The rest of the cause
+   is not found. The TA outputs and the pump's up and dn were not saved in
+   this run, and ss and ff were not run again.
 
 8. Model
 ========
@@ -883,6 +907,37 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    point in bypass). Run side by side at tt on a loaded machine, the bench
    took 1,042 CPU-s before and 936 after, of which the fits took 704 and
    668.
+
+8.9 The TA table was too coarse and stepped at its knee
+   The model's TA table held the TA at 2, 10, 50 and 200 ps each way and
+   interpolated linearly, so at -20 ps it gave 68.95 ps at tt and 64.15 ps
+   at ff where the ta bench gives 75.40 and 75.30 ps (snepll design
+   review, RR-3). The fast delay came from the gain, as spread / (gain - 1),
+   which lies inside the measured knee, so at ff the model stepped by
+   32 ps at 28.6 ps of input. The fit's transient now steps through 2, 5,
+   10, 15, 20, 25, 30, 40, 50, 60, 100 and 200 ps each way. The knee is
+   the first sampled offset from which every chord out to 200 ps has a
+   slope within 5% of one, and the fast delay and the spread are taken
+   there, so the model's line past the knee starts on the measured curve.
+   A first rule, the first offset within 1% of the spread at 200 ps, put
+   the knee at ss on 100 ps, because the curve's excess over dt still grows
+   by 1.8 ps from 60 to 200 ps there, and the slow chain came out at
+   262.1 ps against a latency of 244.3 ps. The knees are 50, 60 and 40 ps
+   at tt, ss and ff, with slow delays of 165.9, 221.2 and 129.4 ps. The TA
+   deck gives the same output at an offset in either sequence, so the
+   model's table equals the ta bench's curve at every offset that both
+   sample, and the largest step of the model's curve over 0.5 ps of input
+   is 2.03 ps at tt and 2.07 ps at ff.
+
+8.10 Swept phase read across a reference period
+   The first phase reading of the bandwidth sweeps projected the
+   reference's edges from the divider's first edge of the span, as the
+   divider's own. The next reference edge lies up to a period after that
+   edge, so a constant of up to 3.2 ns entered the projection beside the
+   5 ps modulation and the phases came out spread over the whole circle.
+   Each deviation is now taken from its own first edge on the common
+   basis. On the typed fit the swept transfer then lay within 0.14 dB and
+   4.0 degrees of the classical loop from 0.5 to 25 MHz.
 
 9. Schematics
 =============
