@@ -384,6 +384,24 @@ def test_each_printed_bandwidth_is_the_classical_loop_on_its_local_slope(corner)
         assert figures[f"bw_classical_{mode}_{point}_mhz"] == pytest.approx(classical, rel=1e-3), name
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_recorded_transfer_is_the_classical_loop_at_the_judged_point(corner):
+    fit, figures = recorded_run(corner)
+    for mode in ("ta", "bypass"):
+        assert figures[f"transfer_gap_{mode}_db"] <= model.TRANSFER_GAP_DB
+        assert figures[f"transfer_gap_{mode}_deg"] <= model.TRANSFER_GAP_DEG
+        names = [re.fullmatch(rf"bw_{mode}_(n\d+_\w+?)_mhz", name)[1] for name in figures
+                 if re.fullmatch(rf"bw_{mode}_n\d+_(lock|low|high)_mhz", name)]
+        judged = model.judged_point({name: figures[f"bw_{mode}_{name}_mhz"] for name in names})
+        assert figures[f"bw_{mode}_{judged}_mhz"] == figures[f"bw_{mode}_mhz"]
+        loop = model.classical_loop(fit, mode, int(figures[f"band_{judged}"]), figures[f"scale_{judged}"],
+                                    figures[f"vctrl_{mode}_{judged}_v"], int(judged[1:3]))
+        for label, mhz in (("0p1", 0.1), ("1", 1.0), ("10", 10.0)):
+            value = transfer.closed_loop(mhz, *loop)
+            assert figures[f"h_{mode}_{label}mhz_db"] == pytest.approx(transfer.decibels(abs(value)), abs=1e-4)
+            assert figures[f"h_{mode}_{label}mhz_deg"] == pytest.approx(transfer.phase_deg(value), abs=1e-3)
+
+
 def test_recorded_service_points_sit_at_their_offsets():
     fit, figures = recorded_run("tt")
     for ratio in model.RATIOS:
