@@ -13,8 +13,8 @@ settling    the detector side on transistors (refbuf, TA, PFD, lock
             oscillator and divider fitted at this corner, with the DC
             current that the ring draws from vctrl, started a few cycles
             before pump-on from the preset run's filter state with a 50 ps
-            error, for 64 compared cycles; spe_ps is the settled error of a
-            fit to the R1 C1 tail
+            error, for 128 compared cycles; spe_ps is the mean of the last
+            16 once it agrees with the 16 before within 1 ps
 transistor  the whole core on transistors, run from reset with the pump
             off to a few cycles before pump-on; from that state a timing
             run times the ring, and a bypass run (25 ps from lock, four
@@ -63,12 +63,13 @@ SIGN_FLOOR       = 0.2        # charge signs are judged where the error exceeds 
 PRE_STEP         = 100e-12    # s, divider late before pump-on in the transistor run
 WINDOW           = 20e-12     # s, lock window at the TA inputs
 LOCK_CYCLES      = 32
-SETTLING_CYCLES  = 64         # compared edges of the settling run
-SETTLING_MINUTES = 50         # its deck time limit
+SETTLING_CYCLES  = 128        # compared edges of the settling run
+SETTLING_MINUTES = 80         # its deck time limit
 STEP_MINUTES     = 75         # the transistor run's deck time limit (about 41 CPU-minutes at ff)
-FIT_FROM         = 32         # first compared cycle of the tail fit
-FIT_RESIDUAL     = 0.5e-12    # s, largest rms residual of the tail fit
-FIT_SPREAD       = 3e-12      # s, largest move of the settled value with the time constant 0.8 or 1.25 times
+BLOCK            = 16         # cycles of each mean of the settling rule
+SETTLED_STEP     = 1e-12      # s, largest change between the settling run's last two block means
+TAU_BOUNDS       = (0.5, 1.0) # time constant of the fitted tail, as shares of R1 C1
+TAU_POINTS       = 51         # time constants tried within those bounds
 PRESET_TAUS      = 4          # R1 C2 from preset release to pump-on
 RESTART_PUMP     = 3          # pump write edge of a run started from a saved state
 TA_LEAD          = 2          # compared cycles of the TA run before its step
@@ -1012,15 +1013,17 @@ def step_stages(schedule, natural, wanted, second=0.0, second_at=BYPASS_CYCLES +
 # Figures
 # ------------------------------------------------------------------------------
 
-def tail_fit(errors, tau, first=FIT_FROM):
-    """Fit a + b exp(-(k - last) / tau) to the errors of compared cycles k from first on.
+def tail_fit(errors, tau, first=None):
+    """Fit a + b exp(-(k - last) / tau) to the errors of compared cycles k from first on, by default the second half.
 
     tau is in cycles. Returns the settled error a, the tail b left at the
     last cycle and the rms residual.
     """
     errors = np.asarray(errors, float)
-    if errors.size < first + 8:
-        raise measure.MeasureError(f"the tail fit needs {first + 8} compared cycles, the run has {errors.size}")
+    first = errors.size // 2 if first is None else first
+    if errors.ndim != 1 or errors.size < 2 * BLOCK or errors.size - first < BLOCK:
+        raise measure.MeasureError(f"the tail fit needs {BLOCK} cycles from cycle {first} and {2 * BLOCK} in all, "
+                                   f"the run has {errors.size}")
     if not np.all(np.isfinite(errors)) or not tau > 0:
         raise measure.MeasureError("the tail fit needs finite errors and a positive time constant")
     cycles = np.arange(first, errors.size)
@@ -1030,20 +1033,37 @@ def tail_fit(errors, tau, first=FIT_FROM):
     return float(settled_error), float(tail), residual
 
 
-def settled_value(errors, tau):
-    """Settled error from the R1 C1 tail, and whether the fit holds.
+def fitted_tail(errors, tau):
+    """Tail fit whose time constant is chosen within TAU_BOUNDS of R1 C1 (tau, in cycles) by the least residual.
 
-    The fit holds when its rms residual is at most FIT_RESIDUAL and the
-    settled value moves by at most FIT_SPREAD with the time constant taken
-    0.8 or 1.25 times. The slow pole of the closed loop lies up to about
-    10% faster than 1/(R1 C1), and 64 cycles span less than one R1 C1, so
-    the settled value is known only to about that spread, which is printed
-    as tail_spread_ps.
+    The slow pole of an overdamped type-2 loop lies between 1/(R1 C1) and
+    twice that, where the two poles meet at critical damping, so the bounds
+    hold every tail that the loop can leave (0.83 to 0.90 R1 C1 at the
+    three corners, with C2 and the measured pump, TA and ring). Unbounded,
+    a tail that has nearly died trades its time constant against its size
+    and the settled value runs off. spread is how far the settled value
+    moves over the bounds.
     """
-    value, tail, residual = tail_fit(errors, tau)
-    spread = max(abs(tail_fit(errors, tau * scale)[0] - value) for scale in (0.8, 1.25))
-    holds = residual <= FIT_RESIDUAL and spread <= FIT_SPREAD
-    return int(holds), value, {"tail": tail, "residual": residual, "spread": spread}
+    fits = [(scale * tau, *tail_fit(errors, scale * tau)) for scale in np.linspace(*TAU_BOUNDS, TAU_POINTS)]
+    best, value, tail, residual = min(fits, key=lambda fit: fit[3])
+    values = [fit[1] for fit in fits]
+    return {"value": value, "tail": tail, "residual": residual, "tau": best, "spread": max(values) - min(values)}
+
+
+def settled_value(errors, tau):
+    """Whether the settling run has settled, its static error, and the tail fit, tau being R1 C1 in cycles.
+
+    The run has settled when the means of its last two blocks of BLOCK
+    cycles agree within SETTLED_STEP, and its static error is then the last
+    mean. Otherwise the fitted tail stands in, and the larger magnitude of
+    its settled value and the last mean is taken, so that an extrapolation
+    never reports less error than the run itself shows.
+    """
+    prior, last = measure.block_means(errors, BLOCK)
+    fit = fitted_tail(errors, tau)
+    settled = abs(last - prior) <= SETTLED_STEP
+    value = last if settled else max(last, fit["value"], key=abs)
+    return int(settled), value, fit | {"prior": prior, "last": last}
 
 
 def lock_levels(waves, time, compared, kind):
@@ -1088,7 +1108,9 @@ def settling_decision(errors, ta_levels, levels, before, vdd, tau):
     holds, value, fit = settled_value(errors, tau)
     return {"settling_locked": int(locked and lock_ok and holds and abs(value) <= WINDOW), "settled": holds,
             "spe_ps": abs(value) * 1e12, "spe_signed_ps": value * 1e12,
+            "spe_prior16_ps": fit["prior"] * 1e12, "spe_last16_ps": fit["last"] * 1e12,
             "spe_last32_ps": measure.static_phase_error(errors, LOCK_CYCLES) * 1e12,
+            "tail_fit_ps": fit["value"] * 1e12, "tail_tau_cycles": fit["tau"],
             "tail_ps": fit["tail"] * 1e12, "tail_residual_ps": fit["residual"] * 1e12,
             "tail_spread_ps": fit["spread"] * 1e12, "start_error_ps": errors[0] * 1e12,
             "lock_high": int(levels[-1] > vdd / 2), "lock_ok": lock_ok, "lock_rise_cycle": rise,

@@ -271,15 +271,28 @@ def test_filter_values_without_the_cell_or_a_part_fail():
         loop.spice_number("2.2kk")
 
 
-# settled error from the R1 C1 tail
+# settling rule and tail fit
 
 TAU = 2.2e3 * 100e-12 * 312.5e6   # R1 C1 at tt, in cycles
+RUN = loop.SETTLING_CYCLES
 
 
 def closed_loop(cycles, settled, start, fast=-4.83e7, slow=-5.1e6):
     """Phase errors of an overdamped type-2 loop after a phase step, its slow pole 11% faster than 1/(R1 C1)."""
     time = np.arange(cycles) / 312.5e6
     return settled + start * (fast * np.exp(fast * time) - slow * np.exp(slow * time)) / (fast - slow)
+
+
+def flat_run(settled, slope=0.0, cycles=RUN):
+    """A run whose fast transient has gone, on a slight slope, with a ripple of 0.2 ps that cancels over a block."""
+    cycles = np.arange(cycles)
+    ripple = 0.2e-12 * (-1.0) ** cycles
+    return settled + 50e-12 * np.exp(-cycles / 4) + slope * (cycles - cycles[-1]) + ripple
+
+
+def slow_run(settled, tail, cycles=RUN):
+    """A run still on a tail of 0.8 R1 C1, tail being its size at the first cycle."""
+    return settled + tail * np.exp(-np.arange(cycles) / (0.8 * TAU))
 
 
 def test_tail_fit_recovers_an_exact_tail():
@@ -291,32 +304,85 @@ def test_tail_fit_recovers_an_exact_tail():
     assert residual < 1e-16
 
 
-def test_settled_value_of_a_closed_loop_keeps_its_sign():
-    for settled in (1.5e-12, -2.5e-12):
-        errors = closed_loop(64, settled, 50e-12)
+def test_fitted_tail_finds_its_time_constant_within_the_bounds():
+    errors = slow_run(-2e-12, 40e-12)
+    fit = loop.fitted_tail(errors, TAU)
+    assert fit["tau"] == pytest.approx(0.8 * TAU, rel=1e-6)
+    assert fit["value"] == pytest.approx(-2e-12, abs=1e-16)
+    assert fit["residual"] < 1e-16
+    # a tail slower than R1 C1 is fitted at the upper bound, a faster one at the lower
+    slow = -2e-12 + 40e-12 * np.exp(-np.arange(RUN) / (2 * TAU))
+    assert loop.fitted_tail(slow, TAU)["tau"] == pytest.approx(loop.TAU_BOUNDS[1] * TAU)
+    fast = -2e-12 + 40e-12 * np.exp(-np.arange(RUN) / (0.2 * TAU))
+    assert loop.fitted_tail(fast, TAU)["tau"] == pytest.approx(loop.TAU_BOUNDS[0] * TAU)
+
+
+def test_a_flat_tail_reports_its_last_mean():
+    for settled in (-2.66e-12, 2.66e-12):
+        holds, value, fit = loop.settled_value(flat_run(settled), TAU)
+        assert holds == 1
+        assert value == pytest.approx(settled, abs=1e-15)
+        assert fit["last"] == pytest.approx(settled, abs=1e-15)
+
+
+def test_a_sloping_but_settled_tail_is_not_extrapolated():
+    # 0.04 ps a cycle moves the block means by 0.64 ps, which the fit would carry on by several ps
+    for slope in (0.04e-12, -0.04e-12):
+        errors = flat_run(-2.66e-12, slope)
         holds, value, fit = loop.settled_value(errors, TAU)
         assert holds == 1
-        assert value == pytest.approx(settled, abs=0.4e-12)
-        assert fit["spread"] < loop.FIT_SPREAD
-    # the mean of the last 32 cycles is still 2.7 ps off, which the fit removes
-    assert abs(np.mean(closed_loop(64, 1.5e-12, 50e-12)[-32:]) - 1.5e-12) > 2e-12
+        assert fit["last"] - fit["prior"] == pytest.approx(16 * slope, rel=1e-6)
+        assert value == pytest.approx(np.mean(errors[-16:]), abs=1e-18)
+        assert value == pytest.approx(-2.66e-12 - 7.5 * slope, abs=1e-15)
+        assert abs(fit["value"] - value) > 1e-12
+
+
+def test_a_slow_tail_has_not_settled_and_the_fit_is_the_larger():
+    # the tail approaches -4 ps from above, its last mean at +0.57 ps and 1.54 ps below the one before
+    for sign in (1.0, -1.0):
+        errors = sign * slow_run(-4e-12, 40e-12)
+        holds, value, fit = loop.settled_value(errors, TAU)
+        assert holds == 0
+        assert abs(fit["last"] - fit["prior"]) > loop.SETTLED_STEP
+        assert fit["last"] == pytest.approx(sign * 0.571e-12, abs=0.001e-12)
+        assert value == pytest.approx(sign * -4e-12, abs=1e-16)
+
+
+def test_a_slow_tail_has_not_settled_and_the_last_mean_is_the_larger():
+    # the tail approaches 1 ps from below, its last mean at -3.57 ps
+    for sign in (1.0, -1.0):
+        errors = sign * slow_run(1e-12, -40e-12)
+        holds, value, fit = loop.settled_value(errors, TAU)
+        assert holds == 0
+        assert fit["value"] == pytest.approx(sign * 1e-12, abs=1e-16)
+        assert value == pytest.approx(np.mean(errors[-16:]), abs=1e-18)
+        assert value == pytest.approx(sign * -3.571e-12, abs=0.001e-12)
 
 
 def test_a_drifting_run_has_not_settled():
-    cycles = np.arange(64)
-    ramp = 2e-12 + 0.3e-12 * cycles
+    ramp = 2e-12 + 0.3e-12 * np.arange(RUN)
     assert loop.settled_value(ramp, TAU)[0] == 0
     assert loop.settled_value(ramp[::-1], TAU)[0] == 0
 
 
-def test_a_ringing_run_has_not_settled():
-    errors = closed_loop(64, 1.5e-12, 50e-12) + 1e-12 * np.sin(np.arange(64) * 2 * np.pi / 6)
-    assert loop.settled_value(errors, TAU)[0] == 0
+def test_settled_value_needs_two_blocks_of_finite_cycles():
+    with pytest.raises(measure.MeasureError):
+        loop.settled_value(flat_run(-2e-12, cycles=2 * loop.BLOCK - 1), TAU)
+    errors = flat_run(-2e-12)
+    errors[-20] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.settled_value(errors, TAU)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_value(flat_run(-2e-12), 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_value(np.stack([flat_run(-2e-12)] * 2), TAU)
 
 
 def test_tail_fit_needs_enough_finite_cycles():
     with pytest.raises(measure.MeasureError):
-        loop.tail_fit(np.zeros(loop.FIT_FROM + 7), TAU)
+        loop.tail_fit(np.zeros(2 * loop.BLOCK - 1), TAU)
+    with pytest.raises(measure.MeasureError):
+        loop.tail_fit(np.zeros(64), TAU, first=64 - loop.BLOCK + 1)
     errors = closed_loop(64, 1.5e-12, 50e-12)
     errors[50] = np.nan
     with pytest.raises(measure.MeasureError):
@@ -340,33 +406,48 @@ def decision(errors, levels=None, before=0.0):
 
 
 def test_settling_run_of_a_good_loop_locks():
-    figures = decision(closed_loop(64, 1.5e-12, 50e-12))
+    errors = closed_loop(RUN, 1.5e-12, 50e-12)
+    figures = decision(errors)
     assert figures["settling_locked"] == 1
-    assert figures["spe_ps"] == pytest.approx(1.5, abs=0.4)
+    assert figures["settled"] == 1
+    assert figures["spe_signed_ps"] == pytest.approx(np.mean(errors[-16:]) * 1e12)
+    assert figures["spe_prior16_ps"] == pytest.approx(np.mean(errors[-32:-16]) * 1e12)
+    assert figures["spe_ps"] == pytest.approx(0.66, abs=0.01)
     assert figures["start_error_ps"] == pytest.approx(51.5, abs=0.01)
 
 
 def test_settling_run_with_a_vctrl_sink_fails():
     # 0.5 uA drawn from vctrl holds the loop about 21 ps late at the TA input
-    figures = decision(closed_loop(64, 21e-12, 50e-12))
-    assert np.all(np.abs(closed_loop(64, 21e-12, 50e-12)[-32:]) < loop.WINDOW)
+    errors = closed_loop(RUN, 21e-12, 50e-12)
+    figures = decision(errors)
     assert figures["settling_locked"] == 0
-    assert figures["spe_ps"] == pytest.approx(21, abs=0.4)
+    assert figures["spe_ps"] == pytest.approx(np.mean(errors[-16:]) * 1e12)
+    assert figures["spe_ps"] > loop.WINDOW * 1e12
     assert figures["spe_signed_ps"] > 0
 
 
+def test_settling_run_still_on_its_tail_fails():
+    # lock and the window pass, but the last two block means are 1.54 ps apart
+    errors = slow_run(-4e-12, 40e-12)
+    figures = decision(errors)
+    assert figures["lock_ok"] == 1
+    assert figures["settled"] == 0
+    assert figures["settling_locked"] == 0
+    assert figures["spe_signed_ps"] == pytest.approx(-4.0, abs=1e-3)
+
+
 def test_settling_run_that_never_corrects_fails():
-    assert decision(np.full(64, 50e-12))["settling_locked"] == 0
+    assert decision(np.full(RUN, 50e-12))["settling_locked"] == 0
 
 
 def test_settling_run_without_the_lock_output_fails():
-    assert decision(closed_loop(64, 1.5e-12, 50e-12), np.zeros(64))["settling_locked"] == 0
+    assert decision(closed_loop(RUN, 1.5e-12, 50e-12), np.zeros(RUN))["settling_locked"] == 0
 
 
 # lock output over a run
 
 def test_lock_that_rises_after_the_count_passes():
-    errors = closed_loop(64, 1.5e-12, 50e-12)
+    errors = closed_loop(RUN, 1.5e-12, 50e-12)
     ok, rise, last_out = measure.lock_judgement(errors, lock_after(errors), 0.7, loop.WINDOW, loop.LOCK_CYCLES)
     assert ok == 1
     assert rise == last_out + loop.LOCK_CYCLES + 1
@@ -374,7 +455,7 @@ def test_lock_that_rises_after_the_count_passes():
 
 def test_lock_that_rises_too_early_fails():
     # a detector window that admits the 50 ps start locks 32 cycles in
-    errors = closed_loop(64, 1.5e-12, 50e-12)
+    errors = closed_loop(RUN, 1.5e-12, 50e-12)
     early = lock_after(errors, delay=33, window=60e-12)
     assert measure.lock_judgement(errors, early, 0.7, loop.WINDOW, loop.LOCK_CYCLES)[0] == 0
     one_early = lock_after(errors, delay=32)
@@ -383,16 +464,16 @@ def test_lock_that_rises_too_early_fails():
 
 
 def test_lock_that_drops_and_rises_fails():
-    errors = closed_loop(64, 1.5e-12, 50e-12)
+    errors = closed_loop(RUN, 1.5e-12, 50e-12)
     levels = lock_after(errors)
-    levels[55] = 0.0
+    levels[RUN - 9] = 0.0
     assert measure.lock_judgement(errors, levels, 0.7, loop.WINDOW, loop.LOCK_CYCLES)[0] == 0
     assert decision(errors, levels)["settling_locked"] == 0
 
 
 def test_lock_high_from_reset_fails():
-    errors = closed_loop(64, 1.5e-12, 50e-12)
-    assert measure.lock_judgement(errors, np.full(64, 0.7), 0.7, loop.WINDOW, loop.LOCK_CYCLES)[0] == 0
+    errors = closed_loop(RUN, 1.5e-12, 50e-12)
+    assert measure.lock_judgement(errors, np.full(RUN, 0.7), 0.7, loop.WINDOW, loop.LOCK_CYCLES)[0] == 0
     # high only before the first compared edge
     assert decision(errors, before=0.7)["settling_locked"] == 0
 
@@ -940,12 +1021,16 @@ def test_run_start_reads_the_state_before_the_first_pulse():
 
 
 def test_settled_value_of_the_tt_settling_run():
+    # 64 cycles of an earlier tt run, whose last two block means still differ by 1.12 ps
     errors = np.loadtxt(CASES / "settling_tt.txt")
     holds, value, fit = loop.settled_value(errors, TAU)
-    assert holds == 1
-    assert value == pytest.approx(0.313e-12, abs=0.01e-12)
-    assert fit["tail"] == pytest.approx(-3.67e-12, abs=0.01e-12)
-    # the mean of the last 32 cycles still holds the tail
+    assert holds == 0
+    assert fit["prior"] == pytest.approx(-4.885e-12, abs=0.001e-12)
+    assert fit["last"] == pytest.approx(-3.764e-12, abs=0.001e-12)
+    # the tail decays no faster than R1 C1, and its fit is smaller than the run's own last mean
+    assert fit["tau"] == pytest.approx(TAU)
+    assert fit["value"] == pytest.approx(0.313e-12, abs=0.001e-12)
+    assert value == pytest.approx(fit["last"])
     assert measure.static_phase_error(errors) == pytest.approx(-4.32e-12, abs=0.01e-12)
 
 

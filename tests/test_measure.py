@@ -69,6 +69,25 @@ def test_static_phase_error_keeps_its_sign():
     assert measure.static_phase_error(-late) == pytest.approx(-5e-12)
 
 
+def test_block_means_come_earliest_first():
+    errors = np.concatenate((np.full(20, 40e-12), np.full(16, -3e-12), np.full(16, -1e-12)))
+    assert measure.block_means(errors) == pytest.approx([-3e-12, -1e-12])
+    swapped = np.concatenate((np.full(20, 40e-12), np.full(16, -1e-12), np.full(16, -3e-12)))
+    assert measure.block_means(swapped) == pytest.approx([-1e-12, -3e-12])
+    assert measure.block_means(errors, block=8, count=3) == pytest.approx([-3e-12, -1e-12, -1e-12])
+
+
+def test_block_means_need_enough_finite_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.block_means(np.zeros(31))
+    errors = np.zeros(40)
+    errors[30] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.block_means(errors)
+    with pytest.raises(measure.MeasureError):
+        measure.block_means(np.zeros((2, 32)))
+
+
 def test_level_at_interpolates_and_refuses_outside_times():
     time, value = np.array([0.0, 1e-9, 3e-9]), np.array([0.0, 0.7, 0.1])
     assert measure.level_at(time, value, 0.5e-9) == pytest.approx(0.35)

@@ -141,6 +141,17 @@ def static_phase_error(errors, cycles=32):
     return float(np.mean(errors[-cycles:]))
 
 
+def block_means(errors, block=16, count=2):
+    """Means of the last count blocks of block cycles each, the earliest first."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < block * count:
+        raise MeasureError(f"{count} blocks of {block} cycles need {block * count} cycles, the run has {errors.size}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("block means need finite errors")
+    tail = errors[errors.size - block * count:]
+    return [float(np.mean(tail[index * block:(index + 1) * block])) for index in range(count)]
+
+
 def average(time, value, start, stop):
     time, value = np.asarray(time, float), np.asarray(value, float)
     if not time[0] <= start < stop <= time[-1]:
