@@ -805,6 +805,33 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    and one-leg pump currents agree with the transistors within 1%. Its
    cause is not found.
 
+7.33 The settling run's tail fit printed an extrapolation
+   spe_ps was the settled value of a + b exp(-k / tau) fitted over cycles
+   32 to 63 of a 64-cycle settling run, with tau fixed at R1 C1. At ss the
+   errors lay flat at -2.66 ps from cycle 44 on, yet the fit printed
+   0.27 ps, and half or twice tau moved it to -1.51 or +2.22 ps. The last
+   cycles carry a ripple of 0.1 to 0.2 ps, against which the fit's
+   residual hardly changes with tau, so the printed value came from the
+   fixed tau and not from the run. At ff the last two 16-cycle means were
+   still 1.53 ps apart while settled was 1.
+
+   A linear model of the loop with C2 and the measured one-leg pump
+   current, TA gain and Kvco puts the slow pole at 60, 89 and 37 cycles at
+   tt, ss and ff (0.88, 0.90 and 0.83 R1 C1). It leaves the last two
+   block means 0.98, 0.92 and 1.44 ps apart after 64 cycles and 0.33,
+   0.31 and 0.26 ps after 128. The settling run now lasts 128 compared
+   cycles at every corner, and spe_ps is the last 16-cycle mean once it
+   agrees with the mean before within 1 ps. Where it does not, the tail
+   is fitted with its time constant between 0.5 and 1.0 R1 C1, the larger
+   magnitude of the fitted value and the last mean is printed, and
+   settled is 0, which fails locked.
+
+   The settling chain run alone through the bench's own functions gave
+   means of -1.01 and -0.82 ps at tt and -0.60 and -0.40 ps at ff after
+   128 cycles, where the first 64 cycles had left -2.98 and -2.22 ps and
+   -4.01 and -2.48 ps. At ff it took 1,298 CPU-s against 675 for the
+   64-cycle chain on the same machine.
+
 8. Model
 ========
 

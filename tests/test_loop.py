@@ -1034,6 +1034,21 @@ def test_settled_value_of_the_tt_settling_run():
     assert measure.static_phase_error(errors) == pytest.approx(-4.32e-12, abs=0.01e-12)
 
 
+def test_settled_value_of_the_ff_settling_run():
+    # 128 cycles at ff: the last two block means agree within 0.2 ps, where the first 64 left 1.53 ps
+    errors = np.loadtxt(CASES / "settling_ff.txt")
+    tau = 1.76e3 * 80e-12 * 312.5e6
+    holds, value, fit = loop.settled_value(errors, tau)
+    assert holds == 1
+    assert fit["prior"] == pytest.approx(-0.602e-12, abs=0.001e-12)
+    assert value == pytest.approx(-0.404e-12, abs=0.001e-12)
+    holds, value, fit = loop.settled_value(errors[:64], tau)
+    assert holds == 0
+    assert fit["last"] - fit["prior"] == pytest.approx(1.525e-12, abs=0.001e-12)
+    assert fit["value"] == pytest.approx(0.903e-12, abs=0.001e-12)
+    assert value == pytest.approx(-2.480e-12, abs=0.001e-12)
+
+
 # bypass start of the ss transistor run with the repaired pump, in ps
 SS_BYPASS = [30.53, 29.79, 28.54, 26.51, 24.11, 21.78, 19.11, 16.44, 14.13, 11.69, 9.39]
 
