@@ -826,11 +826,20 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    magnitude of the fitted value and the last mean is printed, and
    settled is 0, which fails locked.
 
-   The settling chain run alone through the bench's own functions gave
-   means of -1.01 and -0.82 ps at tt and -0.60 and -0.40 ps at ff after
-   128 cycles, where the first 64 cycles had left -2.98 and -2.22 ps and
-   -4.01 and -2.48 ps. At ff it took 1,298 CPU-s against 675 for the
-   64-cycle chain on the same machine.
+   The settling chain, run alone through the bench's own functions, gave
+   the last two block means in the table below, in ps. It took 914, 916
+   and 1,298 CPU-s at tt, ss and ff, against 675 for the 64-cycle chain
+   at ff on the same machine. At ss the errors stay near -2.66 ps up to
+   cycle 70 and then rise by about 0.015 ps a cycle, so the flat stretch
+   that the fit had extrapolated was not yet the settled value.
+
+   ======  ====================  =====================
+   Corner  After 64 cycles       After 128 cycles
+   ======  ====================  =====================
+   tt      -2.98, -2.22          -1.01, -0.82
+   ss      -3.02, -2.66          -2.14, -1.97
+   ff      -4.01, -2.48          -0.60, -0.40
+   ======  ====================  =====================
 
 8. Model
 ========
