@@ -1147,16 +1147,18 @@ def model_figures(fit, include, folder, vctrl_centre, offset=SERVICE_OFFSET_V):
 
 
 # ------------------------------------------------------------------------------
-# Slow ring at the top of the range
+# Cold starts with the ring scaled at the ends of the range
 # ------------------------------------------------------------------------------
+# Both cold starts run and are judged at every corner, because a ring can sit
+# a few percent off its fit at any of them.
 
-SLOW_RING_RATIO = 22
-SLOW_RING_SCALE = 0.97       # the ring 3% slower than fitted
-SLOW_RING_WAIT  = "model_slow_ring.sv"
+SCALED_RINGS = {"slow_ring": (22, 0.97),     # top of the range, the ring 3% slower than fitted
+                "fast_ring": (16, 1.03)}     # bottom of the range, 3% faster
+SCALED_RING_HARNESS = "model_scaled_ring.sv"
 
 
-def slow_ring_margin(text, vctrl_centre):
-    """Service-range margin (mV) of a cold start with the slow ring, and its own figures.
+def scaled_ring_margin(name, text, vctrl_centre):
+    """Service-range margin (mV) of a cold start with the ring scaled, and its own figures.
 
     The margin is 0.1 V less the larger offset of vctrl from the centre, at
     lock and 1 us later. A run that does not end in a normal lock (TA on,
@@ -1168,17 +1170,22 @@ def slow_ring_margin(text, vctrl_centre):
               and not status & (FALLBACK | COARSE_FAIL | BAND_FAIL))
     offset = max(abs(found["lock_vctrl"] - vctrl_centre), abs(found["vctrl"] - vctrl_centre))
     margin = (SERVICE_OFFSET_V - offset) * 1e3 if normal else -SERVICE_OFFSET_V * 1e3
-    return {"slow_ring_margin_mv": margin, "slow_ring_locked": int(normal), "slow_ring_status": status,
-            "slow_ring_band": found["band"], "slow_ring_vctrl_v": found["vctrl"],
-            "slow_ring_lock_vctrl_v": found["lock_vctrl"], "slow_ring_lock_us": found["lock_ns"] / 1e3}
+    return {f"{name}_margin_mv": margin, f"{name}_locked": int(normal), f"{name}_status": status,
+            f"{name}_band": found["band"], f"{name}_vctrl_v": found["vctrl"],
+            f"{name}_lock_vctrl_v": found["lock_vctrl"], f"{name}_lock_us": found["lock_ns"] / 1e3}
 
 
-def slow_ring_figures(include, folder, vctrl_centre):
+def scaled_ring_figures(include, folder, vctrl_centre):
     folder = Path(folder)
-    binary = build(folder, include, ROOT / "benches" / SLOW_RING_WAIT)
-    text = run(binary, {"n": SLOW_RING_RATIO, "scale": f"{SLOW_RING_SCALE:.6f}"})
-    (folder / f"run_slow_ring_n{SLOW_RING_RATIO}.txt").write_text(text)
-    return slow_ring_margin(text, vctrl_centre)
+    binary = build(folder, include, ROOT / "benches" / SCALED_RING_HARNESS)
+    calls = {name: {"n": ratio, "scale": f"{scale:.6f}"} for name, (ratio, scale) in SCALED_RINGS.items()}
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        texts = dict(zip(calls, pool.map(lambda arguments: run(binary, arguments), calls.values())))
+    figures = {}
+    for name, text in texts.items():
+        (folder / f"run_{name}_n{calls[name]['n']}.txt").write_text(text)
+        figures.update(scaled_ring_margin(name, text, vctrl_centre))
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -1260,7 +1267,7 @@ def main():
         show({"cpu_s": cpu_seconds()})
         return
     show(model_figures(fit, include, folder, corner["vdd"] / 2, offset))
-    show(slow_ring_figures(include, folder, corner["vdd"] / 2))
+    show(scaled_ring_figures(include, folder, corner["vdd"] / 2))
     show({"cpu_s": cpu_seconds()})
 
 

@@ -201,6 +201,20 @@ def service_worst(table):
     return worst, table[worst][1], inside
 
 
+def service_figure_mv(table, vdd):
+    """The judged service offset (mV). A band_fail counts as half the supply,
+    because the search leaves the loop open and no vctrl serves that N."""
+    worst, offset, _ = service_worst(table)
+    return 1e3 * (vdd / 2 if table[worst][2] else offset)
+
+
+def service_overlap_pct(vctrl, sweeps, centre):
+    """Smallest overlap of adjacent bands' service ranges, as overlap_pct takes it."""
+    edges = [(tuning_at(vctrl, freqs, centre - SERVICE_V), tuning_at(vctrl, freqs, centre + SERVICE_V))
+             for freqs in sweeps]
+    return overlap_pct(edges)
+
+
 def read_columns(path, count):
     if not path.exists():
         raise MeasureError(f"ngspice wrote no data file {path.name}")
@@ -375,8 +389,9 @@ def main():
         slopes.append(kvco(points, freqs, low, high))
     fmin, fmax = range_edges(edges)
     overlap = overlap_pct(edges)
-    chosen = service(points, [[f / 1e9 for f, _ in sweep] for sweep in sweeps], vdd / 2)
-    worst_ratio, worst_offset, inside = service_worst(chosen)
+    ghz = [[f / 1e9 for f, _ in sweep] for sweep in sweeps]
+    chosen = service(points, ghz, vdd / 2)
+    worst_ratio, _, inside = service_worst(chosen)
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -388,9 +403,10 @@ def main():
     print(f"fmin_ghz = {fmin:.4f}")
     print(f"fmax_ghz = {fmax:.4f}")
     print(f"overlap_pct = {overlap:.3f}")
-    print(f"service_worst_mv = {worst_offset * 1e3:.1f}")
+    print(f"service_worst_mv = {service_figure_mv(chosen, vdd):.1f}")
     print(f"service_worst_n = {worst_ratio}")
     print(f"service_ok = {int(inside)}")
+    print(f"service_overlap_pct = {service_overlap_pct(points, ghz, vdd / 2):.3f}")
     for ratio, (band, offset, failed) in sorted(chosen.items()):
         print(f"service_n{ratio}_band = {band}")
         print(f"service_n{ratio}_mv = {offset * 1e3:.1f}")

@@ -76,7 +76,7 @@ N 940 370 940 390 {lab=vss}
 C {lab_pin.sym} 940 130 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 940 390 0 1 {name=l16 lab=vss}
 C {pfet.sym} 920 180 0 0 {name=N7 model=pmos_lvt l=40n nfin=900}
-T {900 fins: MOS capacitor, puts band 0 at the window centre 5.6% above 6.875 GHz at ss} 970 165 0 0 0.2 0.2 {}
+T {900 fins: MOS capacitor, puts band 0 at the window centre 5.4% above 6.875 GHz at ss} 970 165 0 0 0.2 0.2 {}
 C {nfet.sym} 920 340 0 0 {name=N8 model=nmos_lvt l=40n nfin=900}
 T {900 fins: pairs N7 for a flat C over the swing} 970 325 0 0 0.2 0.2 {}
 T {Band segments} 1300 60 0 0 0.3 0.3 {}
@@ -148,21 +148,21 @@ N 3160 380 3160 440 {lab=vdd}
 N 3160 440 3160 460 {lab=vdd}
 C {lab_wire.sym} 3120 380 0 0 {name=l37 lab=m6}
 C {lab_pin.sym} 3160 460 0 1 {name=l38 lab=vdd}
-C {nfet.sym} 3100 320 0 0 {name=N19 model=nmos_lvt l=20n nfin=144}
+C {nfet.sym} 3100 320 0 0 {name=N19 model=nmos_lvt l=20n nfin=160}
 C {lab_pin.sym} 3080 320 0 0 {name=l39 lab=c6}
 C {lab_pin.sym} 3120 320 0 1 {name=l40 lab=vss}
-T {144 fins: one switch fin per five capacitor fins, low series R} 3150 285 0 0 0.2 0.2 {}
-C {pfet.sym} 3140 410 0 0 {name=N20 model=pmos_lvt l=40n nfin=720}
-T {720 fins: step 6, 11% lower frequency} 3190 395 0 0 0.2 0.2 {}
+T {160 fins: one switch fin per five capacitor fins, low series R} 3150 285 0 0 0.2 0.2 {}
+C {pfet.sym} 3140 410 0 0 {name=N20 model=pmos_lvt l=40n nfin=800}
+T {800 fins: step 6, 12% lower frequency, graded with step 7} 3190 395 0 0 0.2 0.2 {}
 N 3480 260 3480 290 {lab=out}
 N 3480 350 3480 410 {lab=m7}
 N 3520 380 3520 440 {lab=vdd}
 N 3520 440 3520 460 {lab=vdd}
 C {lab_wire.sym} 3480 380 0 0 {name=l41 lab=m7}
 C {lab_pin.sym} 3520 460 0 1 {name=l42 lab=vdd}
-C {nfet.sym} 3460 320 0 0 {name=N21 model=nmos_lvt l=20n nfin=158}
+C {nfet.sym} 3460 320 0 0 {name=N21 model=nmos_lvt l=20n nfin=176}
 C {lab_pin.sym} 3440 320 0 0 {name=l43 lab=c7}
 C {lab_pin.sym} 3480 320 0 1 {name=l44 lab=vss}
-T {158 fins: one switch fin per five capacitor fins, low series R} 3510 285 0 0 0.2 0.2 {}
-C {pfet.sym} 3500 410 0 0 {name=N22 model=pmos_lvt l=40n nfin=790}
-T {790 fins: step 7, 11% lower frequency} 3550 395 0 0 0.2 0.2 {}
+T {176 fins: one switch fin per five capacitor fins, low series R} 3510 285 0 0 0.2 0.2 {}
+C {pfet.sym} 3500 410 0 0 {name=N22 model=pmos_lvt l=40n nfin=880}
+T {880 fins: step 7, puts band 7 at the ff centre near 5.1 GHz for a 3% fast ring} 3550 395 0 0 0.2 0.2 {}

@@ -677,62 +677,85 @@ def test_track_values_with_a_dead_transconductor_fail():
 
 
 # ------------------------------------------------------------------------------
-# Slow ring at the top of the range
+# Cold starts with the ring scaled
 # ------------------------------------------------------------------------------
 
-def slow_run(lock_vctrl, vctrl, status=0x21, lock_ns=3100.0, lock=1, ta_en=1):
-    return (f"lock_ns = {lock_ns}\nlock_vctrl = {lock_vctrl}\nvctrl = {vctrl}\nlock = {lock}\nband = 0\n"
+def scaled_run(lock_vctrl, vctrl, status=0x21, lock_ns=3100.0, lock=1, ta_en=1, band=0):
+    return (f"lock_ns = {lock_ns}\nlock_vctrl = {lock_vctrl}\nvctrl = {vctrl}\nlock = {lock}\nband = {band}\n"
             f"ta_en = {ta_en}\nstatus = {status}\n")
 
 
 def test_slow_ring_margin_known_answer():
-    figures = model.slow_ring_margin(slow_run(0.3000, 0.3100), 0.3325)
+    figures = model.scaled_ring_margin("slow_ring", scaled_run(0.3000, 0.3100), 0.3325)
     assert figures["slow_ring_margin_mv"] == pytest.approx(67.5)
     assert figures["slow_ring_locked"] == 1
     assert figures["slow_ring_lock_us"] == pytest.approx(3.1)
 
 
-def test_slow_ring_margin_takes_the_larger_offset_in_either_order():
-    first = model.slow_ring_margin(slow_run(0.4000, 0.3500), 0.3325)
-    second = model.slow_ring_margin(slow_run(0.3500, 0.4000), 0.3325)
+def test_fast_ring_margin_known_answer():
+    figures = model.scaled_ring_margin("fast_ring", scaled_run(0.3100, 0.3000, band=7), 0.3675)
+    assert figures["fast_ring_margin_mv"] == pytest.approx(32.5)
+    assert figures["fast_ring_band"] == 7
+    assert figures["fast_ring_locked"] == 1
+    assert not any(name.startswith("slow_ring") for name in figures)
+
+
+def test_scaled_ring_margin_takes_the_larger_offset_in_either_order():
+    first = model.scaled_ring_margin("slow_ring", scaled_run(0.4000, 0.3500), 0.3325)
+    second = model.scaled_ring_margin("slow_ring", scaled_run(0.3500, 0.4000), 0.3325)
     assert first["slow_ring_margin_mv"] == pytest.approx(32.5)
     assert second["slow_ring_margin_mv"] == pytest.approx(32.5)
 
 
-def test_slow_ring_margin_is_the_same_either_side_of_the_centre():
-    above = model.slow_ring_margin(slow_run(0.4125, 0.4125), 0.3325)
-    below = model.slow_ring_margin(slow_run(0.2525, 0.2525), 0.3325)
-    assert above["slow_ring_margin_mv"] == pytest.approx(20.0)
-    assert below["slow_ring_margin_mv"] == pytest.approx(20.0)
+def test_scaled_ring_margin_is_the_same_either_side_of_the_centre():
+    above = model.scaled_ring_margin("fast_ring", scaled_run(0.4125, 0.4125), 0.3325)
+    below = model.scaled_ring_margin("fast_ring", scaled_run(0.2525, 0.2525), 0.3325)
+    assert above["fast_ring_margin_mv"] == pytest.approx(20.0)
+    assert below["fast_ring_margin_mv"] == pytest.approx(20.0)
 
 
-def test_slow_ring_outside_the_service_range_is_negative():
-    assert model.slow_ring_margin(slow_run(0.4400, 0.4420), 0.3325)["slow_ring_margin_mv"] == pytest.approx(-9.5)
+def test_scaled_ring_outside_the_service_range_is_negative():
+    figures = model.scaled_ring_margin("fast_ring", scaled_run(0.2250, 0.2230, band=7), 0.3325)
+    assert figures["fast_ring_margin_mv"] == pytest.approx(-9.5)
 
 
-@pytest.mark.parametrize("run", [slow_run(0.3325, 0.3325, status=0x05, lock_ns=-1.0, lock=0, ta_en=0),
-                                 slow_run(0.3325, 0.3325, status=0x09, lock_ns=-1.0, lock=0, ta_en=0),
-                                 slow_run(0.3300, 0.3300, status=0x31, ta_en=0),
-                                 slow_run(0.3300, 0.3300, lock=0)])
-def test_slow_ring_without_a_normal_lock_fails(run):
-    figures = model.slow_ring_margin(run, 0.3325)
-    assert figures["slow_ring_margin_mv"] == pytest.approx(-100.0)
-    assert figures["slow_ring_locked"] == 0
+@pytest.mark.parametrize("name", ["slow_ring", "fast_ring"])
+@pytest.mark.parametrize("run", [scaled_run(0.3325, 0.3325, status=0x05, lock_ns=-1.0, lock=0, ta_en=0),
+                                 scaled_run(0.3325, 0.3325, status=0x09, lock_ns=-1.0, lock=0, ta_en=0),
+                                 scaled_run(0.3300, 0.3300, status=0x31, ta_en=0),
+                                 scaled_run(0.3300, 0.3300, lock=0)])
+def test_scaled_ring_without_a_normal_lock_fails(name, run):
+    figures = model.scaled_ring_margin(name, run, 0.3325)
+    assert figures[f"{name}_margin_mv"] == pytest.approx(-100.0)
+    assert figures[f"{name}_locked"] == 0
 
 
-def test_slow_ring_missing_or_garbled_value_fails():
+def test_fast_ring_band_fail_at_the_centre_fails():
+    # band_fail leaves the loop open with vctrl at its preset, right at the centre
+    figures = model.scaled_ring_margin("fast_ring", scaled_run(0.3675, 0.3675, status=0x04, lock_ns=-1.0, lock=0,
+                                                                ta_en=0, band=7), 0.3675)
+    assert figures["fast_ring_margin_mv"] == pytest.approx(-100.0)
+    assert figures["fast_ring_status"] == 4
+
+
+def test_scaled_ring_missing_or_garbled_value_fails():
     with pytest.raises(model.ModelError, match="no lock_vctrl"):
-        model.slow_ring_margin("lock_ns = 3100.0\nvctrl = 0.33\nlock = 1\nband = 0\nta_en = 1\nstatus = 33\n", 0.3325)
+        model.scaled_ring_margin("fast_ring", "lock_ns = 3100.0\nvctrl = 0.33\nlock = 1\nband = 0\nta_en = 1\n"
+                                              "status = 33\n", 0.3325)
     with pytest.raises(model.ModelError, match="not a number"):
-        model.slow_ring_margin(slow_run("0.3x", 0.33), 0.3325)
+        model.scaled_ring_margin("slow_ring", scaled_run("0.3x", 0.33), 0.3325)
+    with pytest.raises(model.ModelError, match="no status"):
+        model.scaled_ring_margin("fast_ring", scaled_run(0.33, 0.33).replace("status", "stat"), 0.3325)
 
 
-def test_slow_ring_run_on_the_typed_fit(tmp_path):
+def test_scaled_rings_run_on_the_typed_fit(tmp_path):
     fit = typed_fit()
     include = tmp_path / "fit"
     include.mkdir()
     (include / "snepll_fit.svh").write_text(model.fit_text(fit, "the typed test parameters"))
-    figures = model.slow_ring_figures(include, tmp_path, 0.35)
-    assert figures["slow_ring_locked"] == 1
-    offset = max(abs(figures["slow_ring_vctrl_v"] - 0.35), abs(figures["slow_ring_lock_vctrl_v"] - 0.35))
-    assert figures["slow_ring_margin_mv"] == pytest.approx(100.0 - 1e3 * offset)
+    figures = model.scaled_ring_figures(include, tmp_path, 0.35)
+    for name in ("slow_ring", "fast_ring"):
+        assert figures[f"{name}_locked"] == 1
+        offset = max(abs(figures[f"{name}_vctrl_v"] - 0.35), abs(figures[f"{name}_lock_vctrl_v"] - 0.35))
+        assert figures[f"{name}_margin_mv"] == pytest.approx(100.0 - 1e3 * offset)
+    assert (tmp_path / "run_slow_ring_n22.txt").exists() and (tmp_path / "run_fast_ring_n16.txt").exists()

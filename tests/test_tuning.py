@@ -247,3 +247,39 @@ def test_service_worst_flags_offset_and_band_fail():
     assert tuning.service_worst({20: (1, 0.030, True), 22: (0, 0.095, False)}) == (20, 0.030, False)
     with pytest.raises(MeasureError):
         tuning.service_worst({})
+
+
+def test_service_figure_is_the_worst_offset():
+    table = {16: (7, 0.046, False), 22: (4, 0.0812, False)}
+    assert tuning.service_figure_mv(table, 0.735) == pytest.approx(81.2)
+
+
+@pytest.mark.parametrize("order", [(16, 22), (22, 16)])
+def test_service_figure_counts_a_band_fail_as_half_the_supply(order):
+    entries = {16: (7, 0.030, True), 22: (0, 0.095, False)}
+    table = {ratio: entries[ratio] for ratio in order}
+    assert tuning.service_figure_mv(table, 0.735) == pytest.approx(367.5)
+
+
+def test_fast_bottom_band_sets_band_fail_and_a_failing_figure():
+    # band 7 runs 8% above 5.0 GHz at the centre, beyond the 7% count threshold
+    sweeps = ladder(top=5.4 * 1.1 ** 7)
+    table = tuning.service(VCTRL, sweeps, 0.35, ratios=[16, 17])
+    assert table[16] == (7, pytest.approx(table[16][1]), True)
+    assert tuning.service_figure_mv(table, 0.7) == pytest.approx(350.0)
+    slower = tuning.service(VCTRL, ladder(top=5.2 * 1.1 ** 7), 0.35, ratios=[16, 17])
+    assert tuning.service_figure_mv(slower, 0.7) == pytest.approx(1e3 * (1 - 5.0 / 5.2) / 0.6, rel=1e-6)
+
+
+def test_service_figure_of_an_empty_table_fails():
+    with pytest.raises(MeasureError):
+        tuning.service_figure_mv({}, 0.7)
+
+
+def test_service_overlap_known_answer():
+    # service ranges are the centre times 1 +- 0.06, so bands 1.1 apart share 2.51%
+    assert tuning.service_overlap_pct(VCTRL, ladder(), 0.35) == pytest.approx(100 * (1.06 / 1.1 - 0.94) / 0.94)
+
+
+def test_service_overlap_goes_negative_on_a_gap():
+    assert tuning.service_overlap_pct(VCTRL, ladder(step=1.2), 0.35) == pytest.approx(100 * (1.06 / 1.2 - 0.94) / 0.94)

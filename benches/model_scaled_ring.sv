@@ -1,12 +1,12 @@
 // ------------------------------------------------------------------------------
-// model_slow_ring.sv    cold start with the ring scaled, vctrl at lock
+// model_scaled_ring.sv    cold start with the ring scaled, vctrl at lock
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1fs
 
 // vctrl is printed at lock and 1 us later. Lock is declared while C1 is still
 // settling, and after it the tracking path starts to pull vctrl to the centre.
-module model_slow_ring;
+module model_scaled_ring;
 
     `include "snepll_testbed.svh"
 
