@@ -389,8 +389,8 @@ def main():
         slopes.append(kvco(points, freqs, low, high))
     fmin, fmax = range_edges(edges)
     overlap = overlap_pct(edges)
-    ghz = [[f / 1e9 for f, _ in sweep] for sweep in sweeps]
-    chosen = service(points, ghz, vdd / 2)
+    curves = [[f / 1e9 for f, _ in sweep] for sweep in sweeps]
+    chosen = service(points, curves, vdd / 2)
     worst_ratio, _, inside = service_worst(chosen)
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
@@ -406,7 +406,7 @@ def main():
     print(f"service_worst_mv = {service_figure_mv(chosen, vdd):.1f}")
     print(f"service_worst_n = {worst_ratio}")
     print(f"service_ok = {int(inside)}")
-    print(f"service_overlap_pct = {service_overlap_pct(points, ghz, vdd / 2):.3f}")
+    print(f"service_overlap_pct = {service_overlap_pct(points, curves, vdd / 2):.3f}")
     for ratio, (band, offset, failed) in sorted(chosen.items()):
         print(f"service_n{ratio}_band = {band}")
         print(f"service_n{ratio}_mv = {offset * 1e3:.1f}")

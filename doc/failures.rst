@@ -54,6 +54,20 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    band 0 with vctrl 33 mV below the centre. Kvco at the lock points hardly
    moved, because N fref now falls one band lower, so the filter was kept.
 
+1.8 No bottom margin at ff with a fast ring (review RR-5)
+   Band 7 ran 5.21 GHz at the window centre at ff, 4.2% above 5.0 GHz. With
+   the ring 3% faster than fitted the neighbour count at N = 16 missed by
+   more than the 7% threshold, so the search set band_fail and left the loop
+   open (STATUS 0x04, model bench at ff). Segments 6 and 7 went from 720 and
+   790 to 800 and 880 fins, with their switches kept at one fin per five, so
+   the last two steps are about 12% instead of 11%. Band 7 now runs 5.10 GHz
+   at the ff centre, and the fast ring at N = 16 locks in band 7 with vctrl
+   54 mV below the centre. The larger switches' junctions slowed band 0 by
+   0.15%, to 7.25 GHz at the ss centre, 5.4% above 6.875 GHz. Adjacent
+   service ranges still overlap by 3.3% or more at every corner. fast_ring
+   (model) and service_worst (tuning bench) are now rows of the project's
+   own.
+
 2. Output buffer and duty detector
 ==================================
 
