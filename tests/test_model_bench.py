@@ -685,6 +685,11 @@ def scaled_run(lock_vctrl, vctrl, status=0x21, lock_ns=3100.0, lock=1, ta_en=1, 
             f"ta_en = {ta_en}\nstatus = {status}\n")
 
 
+def test_scaled_rings_are_the_slow_top_and_the_fast_bottom():
+    assert model.SCALED_RINGS["slow_ring"] == (22, pytest.approx(0.97))
+    assert model.SCALED_RINGS["fast_ring"] == (16, pytest.approx(1.03))
+
+
 def test_slow_ring_margin_known_answer():
     figures = model.scaled_ring_margin("slow_ring", scaled_run(0.3000, 0.3100), 0.3325)
     assert figures["slow_ring_margin_mv"] == pytest.approx(67.5)
