@@ -43,8 +43,8 @@ in the next table.
 +------------+-------+------------------------------------------------------------+
 | cmp_swap   | 0     | duty comparator inputs swapped                             |
 +------------+-------+------------------------------------------------------------+
-| lock       | 0     | lock, also asserted with the fallback flag and through a   |
-|            |       | TA retry                                                   |
+| lock       | 0     | lock, asserted only once the duty trim has finished; also  |
+|            |       | asserted with the fallback flag and through a TA retry     |
 +------------+-------+------------------------------------------------------------+
 | track_hold | 1     | freezes the tracking path; high whenever lock is low,      |
 |            |       | which includes a watchdog stop                             |
@@ -77,7 +77,11 @@ ignore writes, and so do addresses 0x7 to 0xF.
 | 0x3     | TRIM      | 4:0  | trim        | 16    | RW     | manual duty trim code; reads the code in |
 |         |           |      |             |       |        | use                                      |
 +---------+-----------+------+-------------+-------+--------+------------------------------------------+
-| 0x4     | STATUS    | 6    | ref_lost    | 0     | W1C    | the watchdog has stopped the loop since  |
+| 0x4     | STATUS    | 7    | div_stall   | 0     | RO     | the divider stalled and the search was   |
+|         |           |      |             |       |        | restarted; cleared by enable and by a    |
+|         |           |      |             |       |        | change of N                              |
+|         |           +------+-------------+-------+--------+------------------------------------------+
+|         |           | 6    | ref_lost    | 0     | W1C    | the watchdog has stopped the loop since  |
 |         |           |      |             |       |        | this bit was last cleared                |
 |         |           +------+-------------+-------+--------+------------------------------------------+
 |         |           | 5    | trim_done   | 0     | RO     | the duty trim has finished               |
@@ -123,15 +127,16 @@ reference cycles of 3.2 ns.
 +-------+-----------+------------------------------------------------------------+---------------+
 | 5     | release   | preset off with the pump still off                         | 16            |
 +-------+-----------+------------------------------------------------------------+---------------+
-| 6     | coarse    | loop closed in bypass with four pump legs                  | to 32 in      |
-|       |           |                                                            | window        |
+| 6     | coarse    | loop closed in bypass with four pump legs, duty trim       | to 32 in      |
+|       |           | started                                                    | window        |
 +-------+-----------+------------------------------------------------------------+---------------+
 | 7     | fine      | TA enabled with one pump leg                               | to 32 in      |
 |       |           |                                                            | window        |
 +-------+-----------+------------------------------------------------------------+---------------+
-| 8     | locked    | lock high; duty trim runs once                             |               |
+| 8     | locked    | lock high once the duty trim has finished                  |               |
 +-------+-----------+------------------------------------------------------------+---------------+
-| 9     | fail      | loop open with the filter preset (band_fail, coarse_fail)  |               |
+| 9     | fail      | loop open with the filter preset (band_fail, coarse_fail,  |               |
+|       |           | div_stall)                                                 |               |
 +-------+-----------+------------------------------------------------------------+---------------+
 | 10    | retry     | TA enabled with one pump leg from a fallback, lock and     | to 32 in      |
 |       |           | fallback held high                                         | window or 192 |
@@ -145,9 +150,15 @@ in the divider's own clock domain while a gate from the reference domain is
 high, and the count is read 8 cycles after the gate falls, when it no longer
 moves.
 
+The band is loaded on the clock edge that enters each step, so the band
+output only ever shows the bands of the search's path (3, then 4, then the
+bands that its kept or cleared bits give, then the two neighbours and the
+one kept).
+
 The TA and the single pump leg are switched together on a falling reference
 edge. The steps before the loop closes take 616 cycles (1.97 us), so the
-coarse and fine steps have about 630 cycles left of the 4 us lock time.
+coarse and fine steps have about 630 cycles left of the 4 us lock time. The
+duty trim runs alongside them from the closing of the loop (section 6).
 
 4. Special cases
 ================
@@ -167,7 +178,8 @@ The sequence handles the cases below.
 | cycles, or a second loss of   | asserted after 32 in-window samples in bypass              |
 | lock with the TA              |                                                            |
 +-------------------------------+------------------------------------------------------------+
-| first loss of lock            | back to the fine count with the TA                         |
+| first loss of lock            | back to coarse lock in bypass with four legs, then the TA  |
+|                               | again; the loss is counted                                 |
 +-------------------------------+------------------------------------------------------------+
 | locked in fallback after a    | TA retried (section 5)                                     |
 | loss of lock, 1024 cycles     |                                                            |
@@ -179,6 +191,19 @@ The sequence handles the cases below.
 | accepted write that changes N | lock cleared, sequence restarts at the preset; div_n       |
 |                               | changes one cycle after the pump has stopped               |
 +-------------------------------+------------------------------------------------------------+
+| no divider edge for 32        | loop opened, preset and the search restarted with          |
+| reference cycles from the     | div_stall set; a second stall leaves the loop open in the  |
+| search to lock                | fail state                                                 |
++-------------------------------+------------------------------------------------------------+
+
+A loss of lock returns through coarse lock in bypass because the error that
+usually causes it, a missing or runt reference edge, is a whole period at
+the TA input. That lies far beyond the TA's linear range, where its slope is
+about 1, so with one pump leg the loop gain would be about a quarter of its
+nominal value and the fine count would time out into fallback. In bypass
+with four legs the loop pulls in at full gain, and the TA is enabled again
+after 32 in-window samples as at the first lock. The count of losses is kept
+through the return.
 
 The watchdog runs in the divider's clock domain and trips when 3 divider
 edges pass without a reference edge. A 3-bit Gray count of reference cycles
@@ -209,9 +234,26 @@ so neither lock nor the pump can return before the sequencer has restarted.
 On the model at tt, a 20 us stop while locked moves the ring by 0.19% in TA
 mode and 0.76% in bypass.
 
-The preset is applied only after enable and after a change of N. A loss of
-the reference during the band search restarts the search from the preset
-step, where the preset is still on.
+The preset is applied only after enable, after a change of N and after a
+divider stall. A loss of the reference during the band search restarts the
+search from the preset step, where the preset is still on.
+
+A stalled divider is the opposite fault: reference edges with no divider
+edge, as when the ring runs beyond the divider's reach. The pump then drives
+the ring to its fastest, which keeps the divider stalled. The stall check
+runs in the reference domain. The divider domain toggles a bit on every
+fourth divider edge, the bit passes a two-flop synchroniser, and the
+reference domain counts the cycles in which it has not moved. The check
+watches the search, neighbour and release steps and the closed loop, and
+trips at 32 quiet cycles. It ignores the bias and preset steps, so the preset
+that it starts cannot count as a second stall. Each level of the bit lasts
+longer than a reference cycle for any divider rate below four times the
+reference, so a fast divider cannot alias to a still bit, and at the slowest
+band that the search visits the bit moves well within 32 cycles. The first
+stall opens the loop, presets the filter and restarts the sequence at the
+preset step with STATUS.div_stall set, and the duty trim runs again. A
+second stall before the next enable or change of N leaves the loop open in
+the fail state, where the preset holds vctrl at the middle of the window.
 
 5. TA retry
 ===========
@@ -234,7 +276,8 @@ next table.
 | retries clears                                        |         |
 +-------------------------------------------------------+---------+
 
-A retry waits for the duty trim to finish. It enables the TA with one pump
+A retry waits for the duty trim to finish, which it always has once lock
+is high. It enables the TA with one pump
 leg and counts in-window samples from zero, with lock and STATUS.fallback
 held high. After 32 consecutive in-window samples the loop stays in TA mode
 and fallback clears. Otherwise the retry ends after 192 cycles and the TA
@@ -244,15 +287,26 @@ again. Out-of-window samples during a retry do not clear lock.
 6. Duty trim
 ============
 
-After the first lock the duty trim runs as two 5-bit successive
-approximations. The first takes the comparator straight and the second with
-its inputs swapped (cmp_swap high) and its decision inverted. Each decision
-waits 96 cycles for the detector's filters, raises cmp_clk for one cycle and
-reads cmp_out on the next rising edge. The trim code is the rounded mean of
-the two results, so the comparator's offset cancels. A higher code raises the
-duty of clk_t, and cmp_out is high (straight) when clk_t's duty exceeds
-clk_c's. The trim takes about 980 cycles (3.1 us) and is repeated only after
-enable or a change of N, never after a loss of lock or a TA retry.
+The duty trim runs as two 5-bit successive approximations while the loop is
+closed, starting when the coarse step begins. The first takes the comparator
+straight and the second with its inputs swapped (cmp_swap high) and its
+decision inverted. Each decision waits 32 cycles for the detector's filters,
+raises cmp_clk for one cycle and reads cmp_out on the next rising edge. The
+trim code is the rounded mean of the two results, so the comparator's offset
+cancels. A higher code raises the duty of clk_t, and cmp_out is high
+(straight) when clk_t's duty exceeds clk_c's. The trim takes 330 cycles
+(1.06 us). It is repeated only after enable, a change of N or a divider
+stall, never after a loss of lock or a TA retry.
+
+The lock output and STATUS.lock rise only once the trim has finished
+(STATUS.trim_done), because a half-rate serializer uses both clock edges and
+a clock whose duty is still being searched does not meet the duty row. The
+trim code therefore never changes while lock is high. Started at coarse lock,
+the ten decisions would hold lock about 0.9 us past its 4 us row, so the trim
+starts when the loop closes instead. The ring is then within half a band
+step of its target, which changes the duty error by at most about 6% of
+itself (0.36% of duty for an untrimmed 6%), and the one-step decisions of
+each pass come last, when the frequency has nearly settled.
 
 7. Manual mode and divide ratio writes
 ======================================
@@ -260,7 +314,7 @@ enable or a change of N, never after a loss of lock or a TA retry.
 With CTRL.manual set, the four CTRL control bits, BAND and TRIM drive the core
 directly. This is the mode used by the transistor loop run, which starts the
 loop from the preset by writing CTRL with preset_en low and pump_en high. The
-watchdog does not act in this mode.
+watchdog and the stall check do not act in this mode.
 
 A write to DIV with a value outside 16 to 22 is refused. N keeps its old
 value and STATUS.n_error is set. All eight data bits are compared, so a value
@@ -276,7 +330,8 @@ lock_sample is therefore captured on the falling edge of ref_clk, 1.6 ns after
 the rising edge, and the captured sample is counted on the next rising edge.
 Samples are counted only while the pump is launched and the reference
 domain sees no loss of the reference, and each closed-loop step (coarse,
-fine, locked and retry) starts its own count. The thresholds are given in the next table.
+fine, locked and retry) starts its own count. The thresholds are given in
+the next table.
 
 +----------------------------------------+---------+
 | Event                                  | Samples |
@@ -287,7 +342,11 @@ fine, locked and retry) starts its own count. The thresholds are given in the ne
 +----------------------------------------+---------+
 
 A single out-of-window sample before lock restarts the count, and an
-in-window sample while locked restarts the out-of-window count.
+in-window sample while locked restarts the out-of-window count. In the
+automatic mode the sequencer enters its locked step after the fine count,
+but the lock output follows only once the duty trim has finished. In manual
+mode the lock output is the monitor's own manual lock, which the trim does
+not gate.
 
 9. Blocks
 =========
@@ -311,6 +370,8 @@ compile order, and every build and test reads that list.
 +------------------------+---------------------------------------------------------------+
 | snepll_watchdog.sv     | Gray count, its crossing into the divider domain, the         |
 |                        | watchdog and the loss synchronised back                       |
++------------------------+---------------------------------------------------------------+
+| snepll_stall_check.sv  | divider stall check in the reference domain                   |
 +------------------------+---------------------------------------------------------------+
 | snepll_duty_trim.sv    | two-polarity duty trim                                        |
 +------------------------+---------------------------------------------------------------+

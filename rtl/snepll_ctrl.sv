@@ -44,7 +44,7 @@ module snepll_ctrl
     // sequencer
     state_t     state;
     logic       run_clear, loop_closed, count_gate, seq_lock, band_fail, coarse_fail, fallback;
-    logic       trim_restart, locked_state;
+    logic       divider_stall, stall_watch, stall, trim_restart, trim_run;
     logic       auto_ta_en, auto_cp_hi, auto_preset_en, auto_pump_en;
     logic [2:0] auto_band;
     logic [9:0] div_count;
@@ -65,60 +65,64 @@ module snepll_ctrl
     // ---------------------------------------------------------------------------
 
     snepll_regs regs (
-        .ref_clk    (ref_clk),
-        .rst_n      (rst_n),
-        .reg_addr   (reg_addr),
-        .reg_wdata  (reg_wdata),
-        .reg_write  (reg_write),
-        .reg_rdata  (reg_rdata),
-        .manual     (manual),
-        .ta_en      (manual_ta_en),
-        .cp_hi      (manual_cp_hi),
-        .preset_en  (manual_preset_en),
-        .pump_en    (manual_pump_en),
-        .div_n      (div_n_register),
-        .band       (manual_band),
-        .trim       (manual_trim),
-        .threshold  (threshold),
-        .n_restart  (n_restart),
-        .lost_seen  (lost_seen),
-        .trim_done  (trim_done),
-        .fallback   (fallback),
-        .coarse_fail(coarse_fail),
-        .band_fail  (band_fail),
-        .lock       (lock_out),
-        .band_in_use(band_launch),
-        .trim_in_use(trim_launch),
-        .state      (state)
+        .ref_clk      (ref_clk),
+        .rst_n        (rst_n),
+        .reg_addr     (reg_addr),
+        .reg_wdata    (reg_wdata),
+        .reg_write    (reg_write),
+        .reg_rdata    (reg_rdata),
+        .manual       (manual),
+        .ta_en        (manual_ta_en),
+        .cp_hi        (manual_cp_hi),
+        .preset_en    (manual_preset_en),
+        .pump_en      (manual_pump_en),
+        .div_n        (div_n_register),
+        .band         (manual_band),
+        .trim         (manual_trim),
+        .threshold    (threshold),
+        .n_restart    (n_restart),
+        .lost_seen    (lost_seen),
+        .trim_done    (trim_done),
+        .fallback     (fallback),
+        .coarse_fail  (coarse_fail),
+        .band_fail    (band_fail),
+        .divider_stall(divider_stall),
+        .lock         (lock_out),
+        .band_in_use  (band_launch),
+        .trim_in_use  (trim_launch),
+        .state        (state)
     );
 
     snepll_sequencer sequencer (
-        .ref_clk     (ref_clk),
-        .rst_n       (rst_n),
-        .enable      (enable),
-        .manual      (manual),
-        .n_restart   (n_restart),
-        .threshold   (threshold),
-        .lost_seen   (lost_seen),
-        .in_full     (in_full),
-        .out_full    (out_full),
-        .div_count   (div_count),
-        .trim_done   (trim_done),
-        .state       (state),
-        .run_clear   (run_clear),
-        .loop_closed (loop_closed),
-        .count_gate  (count_gate),
-        .seq_lock    (seq_lock),
-        .band_fail   (band_fail),
-        .coarse_fail (coarse_fail),
-        .fallback    (fallback),
-        .trim_restart(trim_restart),
-        .locked_state(locked_state),
-        .band        (auto_band),
-        .ta_en       (auto_ta_en),
-        .cp_hi       (auto_cp_hi),
-        .preset_en   (auto_preset_en),
-        .pump_en     (auto_pump_en)
+        .ref_clk      (ref_clk),
+        .rst_n        (rst_n),
+        .enable       (enable),
+        .manual       (manual),
+        .n_restart    (n_restart),
+        .threshold    (threshold),
+        .lost_seen    (lost_seen),
+        .in_full      (in_full),
+        .out_full     (out_full),
+        .div_count    (div_count),
+        .stall        (stall),
+        .trim_done    (trim_done),
+        .state        (state),
+        .run_clear    (run_clear),
+        .loop_closed  (loop_closed),
+        .count_gate   (count_gate),
+        .seq_lock     (seq_lock),
+        .band_fail    (band_fail),
+        .coarse_fail  (coarse_fail),
+        .fallback     (fallback),
+        .divider_stall(divider_stall),
+        .stall_watch  (stall_watch),
+        .trim_restart (trim_restart),
+        .trim_run     (trim_run),
+        .band         (auto_band),
+        .ta_en        (auto_ta_en),
+        .cp_hi        (auto_cp_hi),
+        .preset_en    (auto_preset_en),
+        .pump_en      (auto_pump_en)
     );
 
     snepll_edge_count edge_count (
@@ -151,12 +155,20 @@ module snepll_ctrl
         .watchdog_stop(watchdog_stop)
     );
 
+    snepll_stall_check stall_check (
+        .ref_clk(ref_clk),
+        .div_clk(div_clk),
+        .rst_n  (rst_n),
+        .watch  (stall_watch),
+        .stall  (stall)
+    );
+
     snepll_duty_trim duty_trim (
         .ref_clk  (ref_clk),
         .rst_n    (rst_n),
         .cmp_out  (cmp_out),
         .restart  (trim_restart),
-        .locked   (locked_state),
+        .run      (trim_run),
         .trim_done(trim_done),
         .trim     (auto_trim),
         .cmp_clk  (auto_cmp_clk),

@@ -4,11 +4,17 @@
 
 `timescale 1ns / 1ps
 
-// Two successive approximations after lock, one with the comparator
-// inputs straight and one swapped with its decision inverted. The code is
-// the rounded mean of the two, so the comparator's offset cancels. A
-// higher code raises the duty of clk_t, and cmp_out is high (straight)
-// when clk_t's duty exceeds clk_c's.
+// Two successive approximations while the loop is closed, one with the
+// comparator inputs straight and one swapped with its decision inverted.
+// The code is the rounded mean of the two, so the comparator's offset
+// cancels. A higher code raises the duty of clk_t, and cmp_out is high
+// (straight) when clk_t's duty exceeds clk_c's.
+//
+// The trim starts when the loop closes rather than at coarse lock, because
+// ten decisions from coarse lock would hold lock past 4 us. The ring is then
+// within half a band step of its target, which moves the duty error by at
+// most about 6% of itself, and the one-step decisions come last, when the
+// frequency has nearly settled.
 module snepll_duty_trim
     import snepll_pkg::*;
 (
@@ -16,7 +22,7 @@ module snepll_duty_trim
     input  logic       rst_n,
     input  logic       cmp_out,
     input  logic       restart,
-    input  logic       locked,
+    input  logic       run,
     output logic       trim_done,
     output logic [4:0] trim,
     output logic       cmp_clk,
@@ -52,7 +58,7 @@ module snepll_duty_trim
             trim_pass   <= 1'b0;
             trim_done   <= 1'b0;
             trim_clock  <= 1'b0;
-        end else if (!locked || trim_done) begin
+        end else if (!run || trim_done) begin
             trim_timer <= '0;
             trim_clock <= 1'b0;
         end else if (trim_clock) begin
@@ -78,7 +84,7 @@ module snepll_duty_trim
     end
 
     // Outputs to the launch flops
-    assign trimming = locked && !trim_done;
+    assign trimming = run && !trim_done;
     assign trim     = trimming ? (trim_code | trim_bit) : trim_result;
     assign cmp_clk  = trim_clock;
     assign cmp_swap = trimming && trim_pass;

@@ -43,12 +43,13 @@ package snepll_pkg;
     localparam int RELEASE_CYCLES  = 16;
     localparam int COARSE_TIMEOUT  = 512;
     localparam int FINE_TIMEOUT    = 192;
-    localparam int TRIM_SETTLE     = 96;
+    localparam int TRIM_SETTLE     = 32;
     localparam int WATCHDOG_EDGES  = 3;
     localparam int COUNT_SETTLE    = 8;
     localparam int RETRY_HOLDOFF   = 1024;
     localparam int RETRY_LIMIT     = 3;
     localparam int LOSS_CLEAR      = 4096;
+    localparam int STALL_CYCLES    = 32;
 
     // ---------------------------------------------------------------------------
     // Sequencer states, as STATE reads them

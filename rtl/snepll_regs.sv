@@ -32,6 +32,7 @@ module snepll_regs
     input  logic       fallback,
     input  logic       coarse_fail,
     input  logic       band_fail,
+    input  logic       divider_stall,
     input  logic       lock,
     input  logic [2:0] band_in_use,
     input  logic [4:0] trim_in_use,
@@ -125,7 +126,7 @@ module snepll_regs
             ADDR_DIV:       read_value = {3'b000, n};
             ADDR_BAND:      read_value = {5'b00000, band_in_use};
             ADDR_TRIM:      read_value = {3'b000, trim_in_use};
-            ADDR_STATUS:    read_value = {1'b0, lost_flag, trim_done, fallback, coarse_fail, band_fail,
+            ADDR_STATUS:    read_value = {divider_stall, lost_flag, trim_done, fallback, coarse_fail, band_fail,
                                           n_error, lock};
             ADDR_THRESHOLD: read_value = threshold;
             ADDR_STATE:     read_value = {4'b0000, state};

@@ -17,6 +17,7 @@ module snepll_sequencer
     input  logic       in_full,
     input  logic       out_full,
     input  logic [9:0] div_count,
+    input  logic       stall,
     input  logic       trim_done,
     output state_t     state,
     output logic       run_clear,
@@ -26,8 +27,10 @@ module snepll_sequencer
     output logic       band_fail,
     output logic       coarse_fail,
     output logic       fallback,
+    output logic       divider_stall,
+    output logic       stall_watch,
     output logic       trim_restart,
-    output logic       locked_state,
+    output logic       trim_run,
 
     // controls to the core
     output logic [2:0] band,
@@ -63,6 +66,7 @@ module snepll_sequencer
 
     assign running      = enable_sync[1] && !manual;
     assign loop_closed  = state == S_COARSE || state == S_FINE || state == S_LOCKED || state == S_RETRY;
+    assign stall_watch  = loop_closed || state == S_SEARCH || state == S_NEIGHBOUR || state == S_RELEASE;
     assign window_count = div_count;
     assign search_next  = (window_count < 10'(SEARCH_COUNT)) ? search_band & ~search_bit : search_band;
 
@@ -101,6 +105,7 @@ module snepll_sequencer
             band_fail     <= 1'b0;
             coarse_fail   <= 1'b0;
             fallback      <= 1'b0;
+            divider_stall <= 1'b0;
             second_loss   <= 1'b0;
             retry_allowed <= 1'b0;
         end else if (!running) begin
@@ -114,6 +119,7 @@ module snepll_sequencer
             band_fail     <= 1'b0;
             coarse_fail   <= 1'b0;
             fallback      <= 1'b0;
+            divider_stall <= 1'b0;
             second_loss   <= 1'b0;
             retry_allowed <= 1'b0;
             retries       <= '0;
@@ -130,6 +136,21 @@ module snepll_sequencer
         end else if (lost_seen && (state == S_PRESET || state == S_SEARCH || state == S_NEIGHBOUR)) begin
             state <= S_PRESET;
             timer <= '0;
+        end else if (stall && stall_watch) begin
+            // A stalled divider (the ring beyond the divider's reach) gets
+            // one restart from the preset, which brings the ring back into
+            // the divider's range. A second stall ends in the fail state.
+            timer         <= '0;
+            seq_lock      <= 1'b0;
+            fallback      <= 1'b0;
+            second_loss   <= 1'b0;
+            retry_allowed <= 1'b0;
+            retries       <= '0;
+            divider_stall <= 1'b1;
+            if (divider_stall)
+                state <= S_FAIL;
+            else
+                state <= S_PRESET;
         end else begin
             timer <= timer + 10'd1;
             case (state)
@@ -139,6 +160,7 @@ module snepll_sequencer
                     band_fail     <= 1'b0;
                     coarse_fail   <= 1'b0;
                     fallback      <= 1'b0;
+                    divider_stall <= 1'b0;
                     second_loss   <= 1'b0;
                     retry_allowed <= 1'b0;
                     retries       <= '0;
@@ -168,6 +190,7 @@ module snepll_sequencer
                             state       <= S_NEIGHBOUR;
                             neighbour   <= 1'b0;
                             search_band <= search_next;
+                            base_band   <= (search_next == 3'd7) ? 3'd6 : search_next;
                         end else begin
                             search_bit  <= search_bit >> 1;
                             search_band <= search_next | (search_bit >> 1);
@@ -177,8 +200,6 @@ module snepll_sequencer
                 // The result and the next slower band bracket the target. Count
                 // both over 128 cycles and keep the nearer.
                 S_NEIGHBOUR: begin
-                    if (timer == '0 && !neighbour)
-                        base_band <= (search_band == 3'd7) ? 3'd6 : search_band;
                     if (timer == 10'(BAND_SETTLE + NEIGHBOUR_COUNT + COUNT_SETTLE - 1)) begin
                         timer <= '0;
                         if (!neighbour) begin
@@ -217,7 +238,7 @@ module snepll_sequencer
                     if (in_full) begin
                         state       <= S_LOCKED;
                         locked_time <= '0;
-                        seq_lock    <= 1'b1;
+                        seq_lock    <= trim_done;
                     end else if (timer == 10'(FINE_TIMEOUT - 1)) begin
                         timer <= '0;
                         if (fallback)
@@ -228,13 +249,20 @@ module snepll_sequencer
                         end
                     end
 
+                // Lock is held low until the duty trim has finished, so the
+                // pin never rises on a clock whose duty is still searched.
+                // A loss returns through coarse lock in bypass, because a
+                // missed or runt reference edge lies far beyond the TA's
+                // linear range, where the loop gain is about a quarter.
                 S_LOCKED: begin
                     timer <= timer;
                     if (locked_time != 13'(LOSS_CLEAR - 1))
                         locked_time <= locked_time + 13'd1;
+                    if (trim_done)
+                        seq_lock <= 1'b1;
 
                     if (out_full) begin
-                        state    <= S_FINE;
+                        state    <= S_COARSE;
                         timer    <= '0;
                         seq_lock <= 1'b0;
                         if (!fallback) begin
@@ -294,7 +322,7 @@ module snepll_sequencer
     logic ta_mode;
 
     assign trim_restart = state == S_OFF || state == S_PRESET;
-    assign locked_state = state == S_LOCKED;
+    assign trim_run     = loop_closed;
 
     assign ta_mode   = ((state == S_FINE || state == S_LOCKED) && !fallback) || state == S_RETRY;
     assign preset_en = !loop_closed && state != S_RELEASE;

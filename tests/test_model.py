@@ -82,11 +82,12 @@ def test_a_stopped_divider_clears_lock(divider_stop):
     assert 0 < divider_stop["lock_low_ns"] < 100
 
 
-def test_a_stopped_divider_leaves_vctrl_inside_the_rails(divider_stop):
-    # The up current falls to zero at 0.7 V, so vctrl creeps towards the
-    # supply and never passes it.
-    assert divider_stop["vctrl_high"] <= 0.7
-    assert divider_stop["vctrl_high"] > 0.6
+def test_a_stopped_divider_keeps_vctrl_off_the_rails(divider_stop):
+    # The stall check opens the loop and presets about 35 cycles after the
+    # last divider edge, so vctrl rises only by the pump's drop on R1 and a
+    # little charge (80 uA x 2.2 kOhm is 0.18 V) and never nears the supply.
+    assert divider_stop["vctrl_high"] < 0.68
+    assert divider_stop["vctrl_high"] > 0.45
     assert divider_stop["vctrl_low"] > 0.3
 
 

@@ -21,6 +21,14 @@ module tb_snepll_ctrl;
     localparam int COARSE_FAIL_BIT = 3;
     localparam int FALLBACK_BIT    = 4;
     localparam int TRIM_DONE_BIT   = 5;
+    localparam int STALL_BIT       = 7;
+
+    // STATE values
+    localparam int STATE_PRESET    = 2;
+    localparam int STATE_SEARCH    = 3;
+    localparam int STATE_NEIGHBOUR = 4;
+    localparam int STATE_COARSE    = 6;
+    localparam int STATE_FAIL      = 9;
 
     // CTRL values
     localparam logic [7:0] CTRL_RESET  = 8'h06;
@@ -105,7 +113,9 @@ module tb_snepll_ctrl;
 
     // The ring idles until the launch flops leave x after reset. A nonzero
     // div_period sets the divider's period directly.
+    // div_stopped holds the divider's output where it is.
     real div_period = 0.0;
+    bit  div_stopped = 1'b0;
 
     always begin
         if (div_period > 0.0)
@@ -114,7 +124,8 @@ module tb_snepll_ctrl;
             #1.0;
         else
             #(1.0 * (div_n + 16) / (band_ghz[band] * ring_scale) / 2.0);
-        div_clk = ~div_clk;
+        if (!div_stopped)
+            div_clk = ~div_clk;
     end
 
     always @(posedge ref_clk) begin
@@ -132,6 +143,93 @@ module tb_snepll_ctrl;
     always @(posedge cmp_clk)
         cmp_out <= #0.3 cmp_swap ? (50.0 - duty_pct(trim) + comparator_offset_pct > 0.0)
                                  : (duty_pct(trim) - 50.0 + comparator_offset_pct > 0.0);
+
+    // ---------------------------------------------------------------------------
+    // Monitors
+    // ---------------------------------------------------------------------------
+
+    // The band shown from the first search step to the first cycle after the
+    // neighbour count, with repeats merged
+    logic [2:0] band_seen[16];
+    int band_count = 0, paths_checked = 0, path_errors = 0;
+    int state_now, state_before = 0;
+
+    // Whether band_seen is one of the paths that the search and the neighbour
+    // count can take: three kept or cleared bits and the nearer neighbour.
+    function automatic bit on_search_path();
+        logic [2:0] path[6], merged[6];
+        logic [2:0] result, base;
+        int length;
+        bit same;
+
+        for (int choice = 0; choice < 16; choice++) begin
+            path[0] = 3'd4;
+            result  = choice[0] ? path[0] : path[0] & ~3'd4;
+            path[1] = result | 3'd2;
+            result  = choice[1] ? path[1] : path[1] & ~3'd2;
+            path[2] = result | 3'd1;
+            result  = choice[2] ? path[2] : path[2] & ~3'd1;
+            base    = (result == 3'd7) ? 3'd6 : result;
+            path[3] = base;
+            path[4] = base + 3'd1;
+            path[5] = choice[3] ? base + 3'd1 : base;
+
+            length = 0;
+            for (int index = 0; index < 6; index++)
+                if (length == 0 || merged[length - 1] != path[index]) begin
+                    merged[length] = path[index];
+                    length++;
+                end
+            same = band_count == length;
+            for (int index = 0; index < length && same; index++)
+                same = merged[index] == band_seen[index];
+            if (same)
+                return 1'b1;
+        end
+        return 1'b0;
+    endfunction
+
+    always @(negedge ref_clk) begin
+        #0.2;
+        state_now = dut.sequencer.state;
+        if (state_now == STATE_SEARCH && state_before != STATE_SEARCH)
+            band_count = 0;
+        if (state_now == STATE_SEARCH || state_now == STATE_NEIGHBOUR || state_before == STATE_NEIGHBOUR)
+            if ((band_count == 0 || band_seen[band_count - 1] != band) && band_count < 16) begin
+                band_seen[band_count] = band;
+                band_count++;
+            end
+        if (state_before == STATE_NEIGHBOUR && state_now != STATE_NEIGHBOUR) begin
+            paths_checked++;
+            if (!on_search_path()) begin
+                path_errors++;
+                $display("band path off the search at %0t ps: %0d values, last %0d", $time, band_count,
+                         band_seen[band_count - 1]);
+            end
+        end
+        state_before = state_now;
+    end
+
+    // In the automatic mode lock rises only after the trim has finished, and
+    // the trim code holds while lock is high.
+    int trim_errors = 0, locked_samples = 0;
+    logic [4:0] trim_at_lock;
+    bit lock_before = 1'b0;
+
+    always @(negedge ref_clk) begin
+        #0.2;
+        if (lock === 1'b1 && !dut.manual) begin
+            locked_samples++;
+            if (!lock_before)
+                trim_at_lock = trim;
+            if (!dut.trim_done || trim !== trim_at_lock) begin
+                trim_errors++;
+                $display("trim %0d (trim_done %0d) while locked at %0t ps, %0d at the lock", trim, dut.trim_done,
+                         $time, trim_at_lock);
+            end
+        end
+        lock_before = lock === 1'b1 && !dut.manual;
+    end
 
     // ---------------------------------------------------------------------------
     // Helpers
@@ -449,7 +547,7 @@ module tb_snepll_ctrl;
         check(ta_en && !cp_hi && pump_en && !preset_en, $sformatf("N = %0d: TA mode with one pump leg", n_value));
         check(div_n == 4'(n_value - 8'd16), $sformatf("N = %0d: divider ratio applied", n_value));
         read_status();
-        check(!status[FALLBACK_BIT] && !status[BAND_FAIL_BIT], "no flag on a normal lock");
+        check(!status[FALLBACK_BIT] && !status[BAND_FAIL_BIT] && !status[STALL_BIT], "no flag on a normal lock");
     endtask
 
     task automatic test_gap_between_bands();
@@ -881,6 +979,151 @@ module tb_snepll_ctrl;
     endtask
 
     // ---------------------------------------------------------------------------
+    // Loss of lock
+    // ---------------------------------------------------------------------------
+
+    // A first loss returns to coarse lock in bypass with four legs, then the
+    // TA comes back with no fallback.
+    task automatic test_loss_returns_through_bypass();
+        int cycles;
+        bit bypass_seen, dropped_to_coarse;
+        logic [7:0] value;
+
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        window_ta = 1'b0;
+        edges_until_lock(1'b0, 20, cycles);
+        settle_outputs();
+        read_register(ADDR_STATE, value);
+        dropped_to_coarse = value == 8'(STATE_COARSE);
+        check(dropped_to_coarse && !ta_en && cp_hi && pump_en,
+              $sformatf("a loss returns to coarse lock in bypass with four legs (state %0d)", value));
+        window_ta = 1'b1;
+        bypass_seen = 1'b0;
+        cycles = 0;
+        while (lock !== 1'b1 && cycles < 600) begin
+            @(posedge ref_clk) #0.1;
+            bypass_seen |= !ta_en && cp_hi;
+            cycles++;
+        end
+        read_status();
+        check(lock === 1'b1 && ta_en && !cp_hi && !status[FALLBACK_BIT] && bypass_seen,
+              $sformatf("relock with the TA and no fallback after one loss (%0d cycles)", cycles));
+    endtask
+
+    // ---------------------------------------------------------------------------
+    // Divider stall
+    // ---------------------------------------------------------------------------
+
+    // Cycles until the preset comes on, bounded by limit
+    task automatic cycles_until_preset(input int limit, output int cycles);
+        cycles = 0;
+        while (preset_en !== 1'b1 && cycles < limit) begin
+            @(posedge ref_clk) #0.1;
+            cycles++;
+        end
+    endtask
+
+    // A stalled divider at lock opens the loop, presets and restarts the
+    // search with the stall flag; the divider running again, the loop locks.
+    task automatic test_divider_stall_restarts();
+        int cycles;
+        logic [7:0] value;
+
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        div_stopped = 1'b1;
+        cycles_until_preset(200, cycles);
+        read_register(ADDR_STATE, value);
+        read_status();
+        check(preset_en && !pump_en && value == 8'(STATE_PRESET) && status[STALL_BIT] && !lock,
+              $sformatf("a stalled divider opens the loop and presets (%0d cycles, state %0d)", cycles, value));
+        check(cycles > 32 && cycles < 45, $sformatf("the stall acts after 32 quiet cycles (took %0d)", cycles));
+        div_stopped = 1'b0;
+        cycles_until_lock(1500, cycles);
+        read_status();
+        check(lock === 1'b1 && ta_en && status[STALL_BIT] && !status[FALLBACK_BIT],
+              "relock after the restart, stall flag kept");
+    endtask
+
+    // A divider that stays stalled stalls again after the restart and leaves
+    // the loop open in the fail state; a new enable clears the flag.
+    task automatic test_divider_stall_twice();
+        int cycles;
+        logic [7:0] value;
+
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        div_stopped = 1'b1;
+        cycles_until_preset(200, cycles);
+        repeat (600) @(posedge ref_clk);
+        #0.1;
+        read_register(ADDR_STATE, value);
+        read_status();
+        check(value == 8'(STATE_FAIL) && status[STALL_BIT] && preset_en && !pump_en && !lock,
+              $sformatf("a second stall ends in the fail state, loop open (state %0d)", value));
+        div_stopped = 1'b0;
+        repeat (200) @(posedge ref_clk);
+        #0.1;
+        read_register(ADDR_STATE, value);
+        check(value == 8'(STATE_FAIL), "the fail state holds with the divider running again");
+        enable = 1'b0;
+        repeat (4) @(posedge ref_clk);
+        enable = 1'b1;
+        cycles_until_lock(1500, cycles);
+        read_status();
+        check(lock === 1'b1 && !status[STALL_BIT], "a new enable clears the flag and locks");
+    endtask
+
+    int stall_rises = 0;
+
+    always @(posedge dut.stall)
+        stall_rises++;
+
+    // No stall at a divider rate the bands can give: 0.3, 2.0 and 2.2 times
+    // the reference through the search, and the reference rate at lock with
+    // the edge order flipping. Above 1.6 times the reference the watchdog
+    // restarts the search from the preset, so only the stall check itself
+    // is judged there.
+    task automatic test_no_stall_at_band_rates();
+        int cycles;
+        real ratios[3] = '{0.3, 2.0, 2.2};
+
+        foreach (ratios[index]) begin
+            div_period = PERIOD / ratios[index];
+            start_sequence(8'd20);
+            stall_rises = 0;
+            cycles_until_lock(900, cycles);
+            read_status();
+            check(stall_rises == 0 && !status[STALL_BIT] && (ratios[index] > 1.6 || status[BAND_FAIL_BIT]),
+                  $sformatf("no stall in the search with the divider at %.1f times the reference (STATUS 0x%02h)",
+                            ratios[index], status));
+        end
+        div_period = 0.0;
+
+        start_sequence(8'd20);
+        cycles_until_lock(1500, cycles);
+        stall_rises = 0;
+        div_period = PERIOD * 1.0007;
+        repeat (500) begin
+            @(posedge ref_clk);
+            ref_extra = 0.4;
+            @(posedge ref_clk);
+            ref_extra = -0.4;
+        end
+        read_status();
+        check(lock === 1'b1 && stall_rises == 0 && !status[STALL_BIT], "no stall at lock with the edge order flipping");
+        div_period = 0.0;
+    endtask
+
+    task automatic test_monitors();
+        check(paths_checked >= 10 && path_errors == 0,
+              $sformatf("band on the search's path in %0d searches (%0d off it)", paths_checked, path_errors));
+        check(locked_samples > 10000 && trim_errors == 0,
+              $sformatf("trim done and constant while locked (%0d samples, %0d errors)", locked_samples, trim_errors));
+    endtask
+
+    // ---------------------------------------------------------------------------
     // Run
     // ---------------------------------------------------------------------------
 
@@ -914,6 +1157,11 @@ module tb_snepll_ctrl;
         test_retry_bounded();
         test_no_retry_after_timeout();
         test_loss_count_clears();
+        test_loss_returns_through_bypass();
+        test_divider_stall_restarts();
+        test_divider_stall_twice();
+        test_no_stall_at_band_rates();
+        test_monitors();
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
