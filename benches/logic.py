@@ -19,6 +19,7 @@ from tools import rtl  # noqa: E402
 
 CASE_FOLDER = ROOT / "benches" / "logic"
 FIT = ROOT / "tests" / "cases" / "snepll_fit.svh"
+FIT_FF = ROOT / "tests" / "cases" / "snepll_fit_ff.svh"
 FREF_GHZ = 0.3125
 WORKERS = 2
 
@@ -29,7 +30,11 @@ VARIANTS = {
     "blind_sampler": {"WINDOW_PLUS_NS": "-0.04", "WINDOW_MINUS_NS": "-0.04"},
     "comparator_offset": {"DUTY_OFFSET_PCT": "3.0"},
     "fast_tracking": {},
+    "ff_fit": {},
 }
+
+# Variants built on the model bench's fit at ff rather than the typed one
+FF_VARIANTS = {"ff_fit"}
 
 # The temperature ramp case takes the tracking integrator this many times
 # smaller and its ramp as many times shorter than a real drift could be.
@@ -52,6 +57,9 @@ CASES = [
     ("reference_stop_ta", "typical", "reference_ta", {}),
     ("reference_stop_bypass", "typical", "reference_bypass", {}),
     ("divider_stop", "typical", "divider_stop", {}),
+    ("divider_stop_held", "typical", "divider_stop_held", {}),
+    ("missing_pulse", "typical", "missing_pulse", {}),
+    ("missing_pulse_ff", "ff_fit", "missing_pulse", {}),
     ("bypass_error", "leaky_pump", "bypass_error", {}),
     ("coarse_fail", "blind_sampler", "coarse_fail", {}),
     ("illegal_n", "typical", "illegal_n", {}),
@@ -220,6 +228,11 @@ def tool(name):
     return name
 
 
+def base_fit(variant, fit_text, ff_text):
+    """The fit that a variant starts from."""
+    return ff_text if variant in FF_VARIANTS else fit_text
+
+
 def build(folder, variant, fit_text):
     include = folder / variant
     include.mkdir(parents=True, exist_ok=True)
@@ -324,7 +337,7 @@ def summary(results, reset):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    fit_text = FIT.read_text()
+    fit_text, ff_text = FIT.read_text(), FIT_FF.read_text()
     difference = numbers(fit_text, "DUTY_DIFFERENCE_PCT")[0]
     override = float(VARIANTS["comparator_offset"]["DUTY_OFFSET_PCT"])
     if abs(override) <= abs(difference):
@@ -336,7 +349,8 @@ def main():
 
     variants = sorted({variant for _, variant, _, _ in CASES})
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        binaries = dict(zip(variants, pool.map(lambda variant: build(folder, variant, fit_text), variants)))
+        binaries = dict(zip(variants, pool.map(
+            lambda variant: build(folder, variant, base_fit(variant, fit_text, ff_text)), variants)))
 
     missing = set(COLD_LOCKS) - {name for name, _, _, _ in CASES}
     if missing:
@@ -344,10 +358,11 @@ def main():
     calls = []
     for name, variant, case, arguments in CASES:
         arguments = dict(arguments)
+        base = base_fit(variant, fit_text, ff_text)
         if isinstance(arguments.get("scale"), str):
-            arguments["scale"] = f"{scale_for(arguments['scale'], arguments['n'], fit_text):.6f}"
+            arguments["scale"] = f"{scale_for(arguments['scale'], arguments['n'], base):.6f}"
         if name in COLD_LOCKS:
-            text = variant_text(fit_text, variant_changes(variant, fit_text))
+            text = variant_text(base, variant_changes(variant, base))
             bands = predicted_bands(text, COLD_LOCKS[name], float(arguments.get("scale", 1.0)))
             arguments["band_low"], arguments["band_high"] = bands[0], bands[-1]
         calls.append((name, binaries[variant], case, arguments))

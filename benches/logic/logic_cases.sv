@@ -20,6 +20,16 @@ module logic_cases;
     localparam int FALLBACK_BIT    = 4;
     localparam int TRIM_DONE_BIT   = 5;
     localparam int REF_LOST_BIT    = 6;
+    localparam int STALL_BIT       = 7;
+
+    localparam int STATE_PRESET    = 2;
+    localparam int STATE_FAIL      = 9;
+
+    localparam real RAIL_MARGIN_V  = 0.02;
+
+    // The fit's pump table ends at the supply.
+    real supply_v;
+    initial supply_v = core.PUMP_VCTRL_V[core.PUMP_POINTS - 1];
 
     // ---------------------------------------------------------------------------
     // Checks and figures
@@ -104,6 +114,40 @@ module logic_cases;
     endtask
 
     // ---------------------------------------------------------------------------
+    // Trim and rail watch
+    // ---------------------------------------------------------------------------
+
+    // Lock must rise only after the trim has finished, and the trim code must
+    // hold while lock is high. Counted over the whole run.
+    int         trim_errors = 0;
+    logic [4:0] trim_at_lock;
+    bit         lock_before = 1'b0;
+
+    always @(negedge ref_clk) begin
+        #0.2;
+        if (lock) begin
+            if (!lock_before)
+                trim_at_lock = trim;
+            if (!ctrl.trim_done || trim != trim_at_lock)
+                trim_errors++;
+        end
+        lock_before = lock;
+    end
+
+    // Time that vctrl spends within RAIL_MARGIN_V of either rail, from one
+    // sample a nanosecond
+    task automatic rail_time(input real span_ns, output real rail_ns);
+        real stop_ns;
+        rail_ns = 0.0;
+        stop_ns = $realtime + span_ns;
+        while ($realtime < stop_ns) begin
+            #1.0;
+            if (vctrl < RAIL_MARGIN_V || vctrl > supply_v - RAIL_MARGIN_V)
+                rail_ns += 1.0;
+        end
+    endtask
+
+    // ---------------------------------------------------------------------------
     // Sequence helpers
     // ---------------------------------------------------------------------------
 
@@ -168,6 +212,23 @@ module logic_cases;
               (low == high) ? $sformatf("band %0d as the fit predicts", low)
                             : $sformatf("band %0d or %0d as the fit predicts", low, high));
         check(offset_v < 0.1 && offset_v > -0.1, "vctrl within 0.1 V of the window centre");
+        check(trim_errors == 0, "trim done and its code constant while lock is high");
+    endtask
+
+    task automatic state(output logic [7:0] value);
+        reg_addr = 4'h6;
+        #0.01;
+        value = reg_rdata;
+        reg_addr = 4'h4;
+    endtask
+
+    // One reference pulse left out: the edge after the next rising edge is
+    // held low for a period, and the source resumes on its grid.
+    task automatic drop_reference_pulse();
+        @(posedge ref_in) #1.0;
+        stopped = 1'b1;
+        #(PERIOD_NS);
+        stopped = 1'b0;
     endtask
 
     // ---------------------------------------------------------------------------
@@ -377,12 +438,16 @@ module logic_cases;
         check(!preset_seen, "no preset after the gap");
     endtask
 
-    // Divider stopped while locked: lock falls within four samples after the
-    // first missing edge, and vctrl stays inside the rails.
+    // Divider stopped while locked, as when the ring outruns it: lock falls
+    // within four samples, the stall check opens the loop, presets and
+    // restarts the search with STATUS.divider_stall, and the divider runs
+    // again once the preset has brought the ring back. The loop relocks with
+    // the TA and vctrl never comes within 20 mV of a rail.
     task automatic case_divider_stop();
         bit reached;
         int edges;
-        real low, high, stop_ns;
+        real stop_ns, preset_ns, rail_ns, more_ns;
+        logic [7:0] value, where;
 
         start(20);
         wait_lock(1'b1, 6000.0, reached);
@@ -390,6 +455,7 @@ module logic_cases;
         #500;
         @(posedge core.div) #1.0;
         divider_stopped = 1'b1;
+        stop_ns = $realtime;
 
         // The first out-of-window sample is taken after the reference edge
         // that finds no divider edge, and each sample is counted at the
@@ -401,18 +467,109 @@ module logic_cases;
         end
         figure("cycles_to_drop", edges);
         check(!lock && edges <= 5, "lock falls at the fourth out-of-window sample");
-        low = vctrl;
-        high = vctrl;
-        stop_ns = $realtime + 3000.0;
-        while ($realtime < stop_ns) begin
+
+        rail_ns = 0.0;
+        while (!preset_en && $realtime < stop_ns + 1000.0) begin
             #1.0;
-            low = vctrl < low ? vctrl : low;
-            high = vctrl > high ? vctrl : high;
+            rail_ns += (vctrl < RAIL_MARGIN_V || vctrl > supply_v - RAIL_MARGIN_V) ? 1.0 : 0.0;
         end
-        figure("vctrl_low", low);
-        figure("vctrl_high", high);
-        check(low >= 0.0 && high <= 0.7, "vctrl inside the rails for 3 us");
-        check(!lock, "lock stays low");
+        preset_ns = $realtime - stop_ns;
+        figure("stall_to_preset_ns", preset_ns);
+        state(where);
+        status(value);
+        check(preset_en && !pump_en && where == 8'(STATE_PRESET) && value[STALL_BIT],
+              "loop opened and preset with STATUS.divider_stall");
+        check(preset_ns < 200.0, "stall acted on within 200 ns");
+
+        divider_stopped = 1'b0;
+        wait_lock(1'b1, 6000.0, reached);
+        figure("relock_us", ($realtime - stop_ns) / 1e3);
+        status(value);
+        check(reached && ta_en && !value[FALLBACK_BIT] && value[STALL_BIT], "relock with the TA, stall flag kept");
+        rail_time(1000.0, more_ns);
+        rail_ns += more_ns;
+        figure("rail_ns", rail_ns);
+        check(rail_ns == 0.0, "vctrl never within 20 mV of a rail");
+        check(lock, "lock held 1 us after the relock");
+    endtask
+
+    // Divider stopped for good: the restart stalls again and the loop stays
+    // open in the fail state with the flag, away from the rails. After the
+    // divider runs again, a new enable locks and clears the flag.
+    task automatic case_divider_stop_held();
+        bit reached;
+        real stop_ns, rail_ns;
+        logic [7:0] value, where;
+
+        start(20);
+        wait_lock(1'b1, 6000.0, reached);
+        check(reached, "locked");
+        #500;
+        @(posedge core.div) #1.0;
+        divider_stopped = 1'b1;
+        stop_ns = $realtime;
+        rail_time(5000.0, rail_ns);
+        figure("rail_ns", rail_ns);
+        figure("vctrl_end_v", vctrl);
+        state(where);
+        status(value);
+        check(where == 8'(STATE_FAIL) && value[STALL_BIT] && !value[LOCK_BIT], "fail state with STATUS.divider_stall");
+        check(!pump_en && preset_en && !lock, "loop left open with the preset");
+        check(rail_ns == 0.0, "vctrl never within 20 mV of a rail");
+
+        divider_stopped = 1'b0;
+        #1000;
+        state(where);
+        check(where == 8'(STATE_FAIL) && !lock, "fail state held with the divider running");
+        enable = 1'b0;
+        #20;
+        enabled_ns = $realtime;
+        enable = 1'b1;
+        wait_lock(1'b1, 6000.0, reached);
+        figure("relock_us", ($realtime - enabled_ns) / 1e3);
+        status(value);
+        check(reached && ta_en && !value[STALL_BIT] && !value[FALLBACK_BIT], "a new enable locks and clears the flag");
+    endtask
+
+    // One reference pulse missing while locked with the TA. The missed edge
+    // is a whole period, far beyond the TA's range, so the loop must return
+    // through bypass and come back to the TA with no fallback.
+    task automatic case_missing_pulse();
+        bit reached, fell_back, dropped, bypass_seen;
+        logic [7:0] value;
+        logic [2:0] kept_band;
+        real missed_ns, relock_ns;
+
+        start(20);
+        wait_lock(1'b1, 6000.0, reached);
+        status(value);
+        check(reached && ta_en && !value[FALLBACK_BIT], "locked with the TA");
+        #1000;
+        kept_band = band;
+        drop_reference_pulse();
+        missed_ns = $realtime;
+
+        fell_back = 1'b0;
+        dropped = 1'b0;
+        bypass_seen = 1'b0;
+        relock_ns = -1.0;
+        while ($realtime < missed_ns + 5000.0) begin
+            @(posedge ref_clk) #0.1;
+            status(value);
+            fell_back |= value[FALLBACK_BIT];
+            dropped |= !lock;
+            bypass_seen |= !ta_en && cp_hi;
+            if (dropped && lock && relock_ns < 0.0)
+                relock_ns = $realtime;
+        end
+        figure("lock_dropped", dropped);
+        figure("relock_us", relock_ns < 0.0 ? 0.0 : (relock_ns - missed_ns) / 1e3);
+        status(value);
+        check(!fell_back, "no fallback flag at any time");
+        check(lock && ta_en && !cp_hi && !value[FALLBACK_BIT], "locked with the TA and one leg 5 us later");
+        check(!dropped || bypass_seen, "a loss of lock returns through bypass");
+        check(band == kept_band, "same band");
+        check(trim_errors == 0, "trim done and its code constant while lock is high");
     endtask
 
     // Pump leakage puts the bypass static error at the PFD between 20 ps and
@@ -664,6 +821,8 @@ module logic_cases;
             "reference_ta":    case_reference_stop(1'b0);
             "reference_bypass": case_reference_stop(1'b1);
             "divider_stop":    case_divider_stop();
+            "divider_stop_held": case_divider_stop_held();
+            "missing_pulse":   case_missing_pulse();
             "bypass_error":    case_bypass_error();
             "coarse_fail":     case_coarse_fail();
             "illegal_n":       case_illegal_n();
