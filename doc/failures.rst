@@ -187,6 +187,47 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    took the constants for implicit wires. The sequencer drives the
    comparisons as outputs of its own.
 
+3.17 One missing reference pulse ended in fallback
+   A lost lock went back to the fine count with the TA on and one pump
+   leg. The error of a missed edge is a whole period, where the TA's slope
+   is about 1, so the loop had a quarter of its gain, slipped a cycle and
+   met the fine timeout (snepll design review, RR-1). A loss now returns
+   through coarse lock in bypass with four legs and then enables the TA
+   again, keeping the count of losses. On the model the typed tt and the
+   ff fit relock with the TA 0.80 and 0.66 us after the missing pulse.
+
+3.18 Lock rose 3.1 us before the duty trim ended
+   The trim started at lock and walked its trial codes on the live clock
+   while lock was high (snepll design review, RR-2). Lock now waits for
+   trim_done. Started at coarse lock, ten decisions of 33 cycles would
+   still hold lock about 0.9 us past 4 us, so the trim starts when the loop
+   closes, and the decision spacing falls from 96 to 32 cycles.
+
+3.19 A stalled divider parked vctrl at the supply
+   With the divider stopped the pump drove vctrl to 0.6995 V for 2.9 us,
+   and the sequence then ended in the fail state until software toggled
+   enable (snepll design review, RR-6). A stall check in the reference
+   domain now opens the loop, presets and restarts the search once, with
+   STATUS.div_stall. The bit that crosses from the divider domain toggles
+   at every fourth divider edge, because a bit toggled at every edge would
+   alias to a still one at twice the reference.
+
+3.20 Stale band at the neighbour step
+   base_band was loaded at the first count of the neighbour step while the
+   band output already used it, so for one cycle the ring ran in the
+   previous run's base band, or band 0 after reset (snepll design review,
+   RR-8). At ff band 0 runs 2.2 times N fref at N = 16, beyond the
+   watchdog's 1.6. base_band is now loaded on the transition, and the
+   testbench checks every band shown against the search's path. Note that
+   the watchdog does trip at 2.2 times the reference, which the
+   testbench's stall cases show, so no band on the path may run that fast.
+
+3.21 Icarus limits in the new checks
+   Icarus 13 refused a function argument with an unpacked dimension, so
+   the testbench's path check reads the recorded bands from the module.
+   It also refused a conditional expression of two enum constants assigned
+   to the state without a cast, so the sequencer uses an if statement.
+
 4. Time amplifier
 =================
 
