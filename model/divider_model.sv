@@ -15,7 +15,6 @@ module divider_model #(
     input  real        cycles,
     input  real        freq_ghz,
     input  logic [3:0] div_n,
-    input  logic       tick,
     input  logic       stopped,
     output logic       div_out
 );
@@ -27,7 +26,10 @@ module divider_model #(
         target  = 20.0;
     end
 
-    always @(posedge tick) begin
+    // Woken by the ring's phase rather than by the tick, so the phase is read
+    // after the ring has advanced it, whatever order the simulator gives two
+    // processes on the same tick.
+    always @(cycles) begin
         ratio = 16.0 + div_n;
         lead  = (target - cycles) / freq_ghz;
         if (lead < TICK_NS) begin

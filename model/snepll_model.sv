@@ -76,7 +76,7 @@ module snepll_model (
               .cycles(cycles));
 
     divider_model #(.TICK_NS(TICK_NS), .DELAY_NS(DIVIDER_NS))
-        divider (.cycles(cycles), .freq_ghz(freq_ghz), .div_n(div_n), .tick(tick), .stopped(divider_stopped),
+        divider (.cycles(cycles), .freq_ghz(freq_ghz), .div_n(div_n), .stopped(divider_stopped),
                  .div_out(div));
 
     duty_model #(.DIFFERENCE_PCT(DUTY_DIFFERENCE_PCT), .STEP_PCT(DUTY_STEP_PCT),
