@@ -294,9 +294,11 @@ decision inverted. Each decision waits 32 cycles for the detector's filters,
 raises cmp_clk for one cycle and reads cmp_out on the next rising edge. The
 trim code is the rounded mean of the two results, so the comparator's offset
 cancels. A higher code raises the duty of clk_t, and cmp_out is high
-(straight) when clk_t's duty exceeds clk_c's. The trim takes 330 cycles
-(1.06 us). It is repeated only after enable, a change of N or a divider
-stall, never after a loss of lock or a TA retry.
+(straight) when clk_t's duty exceeds clk_c's. The detector's decisions
+settle to 0.1% of duty in 14 cycles at tt and 21 at ss, so 32 leaves half
+as much again. The trim takes 330 cycles (1.06 us) and ends 3.04 us after
+enable. It is repeated only after enable, a change of N or a divider stall,
+never after a loss of lock or a TA retry.
 
 The lock output and STATUS.lock rise only once the trim has finished
 (STATUS.trim_done), because a half-rate serializer uses both clock edges and
@@ -306,7 +308,10 @@ the ten decisions would hold lock about 0.9 us past its 4 us row, so the trim
 starts when the loop closes instead. The ring is then within half a band
 step of its target, which changes the duty error by at most about 6% of
 itself (0.36% of duty for an untrimmed 6%), and the one-step decisions of
-each pass come last, when the frequency has nearly settled.
+each pass come last, when the frequency has nearly settled. On the model at
+the tt and ff fits the trim holds the normal path's lock to 3.04 us, up to
+0.4 us past fine lock, while the fallback path, the worse of the two, is not
+delayed at any corner.
 
 7. Manual mode and divide ratio writes
 ======================================

@@ -51,6 +51,10 @@ package snepll_pkg;
     localparam int LOSS_CLEAR      = 4096;
     localparam int STALL_CYCLES    = 32;
 
+    // A duty detector decision settles to 0.1% of duty in 14 reference cycles
+    // at tt and 21 at ss, so TRIM_SETTLE leaves half as much again. The ten
+    // decisions then take 330 cycles from the closing of the loop.
+
     // ---------------------------------------------------------------------------
     // Sequencer states, as STATE reads them
     // ---------------------------------------------------------------------------
