@@ -134,18 +134,16 @@ module logic_cases;
         lock_before = lock;
     end
 
-    // Time that vctrl spends within RAIL_MARGIN_V of either rail, from one
-    // sample a nanosecond
-    task automatic rail_time(input real span_ns, output real rail_ns);
-        real stop_ns;
-        rail_ns = 0.0;
-        stop_ns = $realtime + span_ns;
-        while ($realtime < stop_ns) begin
-            #1.0;
-            if (vctrl < RAIL_MARGIN_V || vctrl > supply_v - RAIL_MARGIN_V)
-                rail_ns += 1.0;
-        end
-    endtask
+    // Time that vctrl spends within RAIL_MARGIN_V of either rail while
+    // rail_watch is set, from one sample a nanosecond
+    bit  rail_watch = 1'b0;
+    real rail_ns = 0.0;
+
+    always begin
+        #1.0;
+        if (rail_watch && (vctrl < RAIL_MARGIN_V || vctrl > supply_v - RAIL_MARGIN_V))
+            rail_ns += 1.0;
+    end
 
     // ---------------------------------------------------------------------------
     // Sequence helpers
@@ -440,13 +438,14 @@ module logic_cases;
 
     // Divider stopped while locked, as when the ring outruns it: lock falls
     // within four samples, the stall check opens the loop, presets and
-    // restarts the search with STATUS.divider_stall, and the divider runs
-    // again once the preset has brought the ring back. The loop relocks with
-    // the TA and vctrl never comes within 20 mV of a rail.
+    // restarts the search with STATUS.div_stall, and the divider runs again
+    // once the preset has brought the ring back. The loop relocks with the
+    // TA, and from the stop to 1 us after the relock vctrl never comes within
+    // 20 mV of a rail.
     task automatic case_divider_stop();
         bit reached;
         int edges;
-        real stop_ns, preset_ns, rail_ns, more_ns;
+        real stop_ns, preset_ns;
         logic [7:0] value, where;
 
         start(20);
@@ -456,6 +455,7 @@ module logic_cases;
         @(posedge core.div) #1.0;
         divider_stopped = 1'b1;
         stop_ns = $realtime;
+        rail_watch = 1'b1;
 
         // The first out-of-window sample is taken after the reference edge
         // that finds no divider edge, and each sample is counted at the
@@ -468,17 +468,14 @@ module logic_cases;
         figure("cycles_to_drop", edges);
         check(!lock && edges <= 5, "lock falls at the fourth out-of-window sample");
 
-        rail_ns = 0.0;
-        while (!preset_en && $realtime < stop_ns + 1000.0) begin
+        while (!preset_en && $realtime < stop_ns + 1000.0)
             #1.0;
-            rail_ns += (vctrl < RAIL_MARGIN_V || vctrl > supply_v - RAIL_MARGIN_V) ? 1.0 : 0.0;
-        end
         preset_ns = $realtime - stop_ns;
         figure("stall_to_preset_ns", preset_ns);
         state(where);
         status(value);
         check(preset_en && !pump_en && where == 8'(STATE_PRESET) && value[STALL_BIT],
-              "loop opened and preset with STATUS.divider_stall");
+              "loop opened and preset with STATUS.div_stall");
         check(preset_ns < 200.0, "stall acted on within 200 ns");
 
         divider_stopped = 1'b0;
@@ -486,8 +483,8 @@ module logic_cases;
         figure("relock_us", ($realtime - stop_ns) / 1e3);
         status(value);
         check(reached && ta_en && !value[FALLBACK_BIT] && value[STALL_BIT], "relock with the TA, stall flag kept");
-        rail_time(1000.0, more_ns);
-        rail_ns += more_ns;
+        #1000;
+        rail_watch = 1'b0;
         figure("rail_ns", rail_ns);
         check(rail_ns == 0.0, "vctrl never within 20 mV of a rail");
         check(lock, "lock held 1 us after the relock");
@@ -498,7 +495,6 @@ module logic_cases;
     // divider runs again, a new enable locks and clears the flag.
     task automatic case_divider_stop_held();
         bit reached;
-        real stop_ns, rail_ns;
         logic [7:0] value, where;
 
         start(20);
@@ -507,13 +503,14 @@ module logic_cases;
         #500;
         @(posedge core.div) #1.0;
         divider_stopped = 1'b1;
-        stop_ns = $realtime;
-        rail_time(5000.0, rail_ns);
+        rail_watch = 1'b1;
+        #5000;
+        rail_watch = 1'b0;
         figure("rail_ns", rail_ns);
         figure("vctrl_end_v", vctrl);
         state(where);
         status(value);
-        check(where == 8'(STATE_FAIL) && value[STALL_BIT] && !value[LOCK_BIT], "fail state with STATUS.divider_stall");
+        check(where == 8'(STATE_FAIL) && value[STALL_BIT] && !value[LOCK_BIT], "fail state with STATUS.div_stall");
         check(!pump_en && preset_en && !lock, "loop left open with the preset");
         check(rail_ns == 0.0, "vctrl never within 20 mV of a rail");
 
