@@ -295,8 +295,8 @@ raises cmp_clk for one cycle and reads cmp_out on the next rising edge. The
 trim code is the rounded mean of the two results, so the comparator's offset
 cancels. A higher code raises the duty of clk_t, and cmp_out is high
 (straight) when clk_t's duty exceeds clk_c's. The detector's decisions
-settle to 0.1% of duty in 14 cycles at tt and 21 at ss, so 32 leaves half
-as much again. The trim takes 330 cycles (1.06 us) and ends 3.04 us after
+settle to 0.1% of duty in 14, 21 and 8 cycles at tt, ss and ff with its
+30 fF filter capacitors, so 32 leaves half as much again. The trim takes 330 cycles (1.06 us) and ends 3.04 us after
 enable. It is repeated only after enable, a change of N or a divider stall,
 never after a loss of lock or a TA retry.
 

@@ -51,9 +51,10 @@ package snepll_pkg;
     localparam int LOSS_CLEAR      = 4096;
     localparam int STALL_CYCLES    = 32;
 
-    // A duty detector decision settles to 0.1% of duty in 14 reference cycles
-    // at tt and 21 at ss, so TRIM_SETTLE leaves half as much again. The ten
-    // decisions then take 330 cycles from the closing of the loop.
+    // A duty detector decision (30 fF filter capacitors) settles to 0.1% of
+    // duty in 14, 21 and 8 reference cycles at tt, ss and ff, so TRIM_SETTLE
+    // leaves half as much again. The ten decisions then take 330 cycles from
+    // the closing of the loop.
 
     // ---------------------------------------------------------------------------
     // Sequencer states, as STATE reads them
