@@ -199,9 +199,10 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
 3.18 Lock rose 3.1 us before the duty trim ended
    The trim started at lock and walked its trial codes on the live clock
    while lock was high (snepll design review, RR-2). Lock now waits for
-   trim_done. Started at coarse lock, ten decisions of 33 cycles would
-   still hold lock about 0.9 us past 4 us, so the trim starts when the loop
-   closes, and the decision spacing falls from 96 to 32 cycles.
+   trim_done, and the decision spacing falls from 96 to 32 cycles. Started
+   at coarse lock, the trim put lock at 4.00 to 4.05 us at the ss fit (3.71
+   to 3.77 at tt, 3.54 to 3.56 at ff) on the model, so it starts when the
+   loop closes, and lock comes at 3.04 to 3.71 us.
 
 3.19 A stalled divider parked vctrl at the supply
    With the divider stopped the pump drove vctrl to 0.6995 V for 2.9 us,

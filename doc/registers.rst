@@ -304,8 +304,8 @@ The lock output and STATUS.lock rise only once the trim has finished
 (STATUS.trim_done), because a half-rate serializer uses both clock edges and
 a clock whose duty is still being searched does not meet the duty row. The
 trim code therefore never changes while lock is high. Started at coarse lock,
-the ten decisions would hold lock about 0.9 us past its 4 us row, so the trim
-starts when the loop closes instead. The ring is then within half a band
+the ten decisions put lock at up to 4.05 us at the ss fit on the model, past
+its 4 us row, so the trim starts when the loop closes instead. The ring is then within half a band
 step of its target, which changes the duty error by at most about 6% of
 itself (0.36% of duty for an untrimmed 6%), and the one-step decisions of
 each pass come last, when the frequency has nearly settled. On the model at

@@ -11,10 +11,10 @@
 // (straight) when clk_t's duty exceeds clk_c's.
 //
 // The trim starts when the loop closes rather than at coarse lock, because
-// ten decisions from coarse lock would hold lock past 4 us. The ring is then
-// within half a band step of its target, which moves the duty error by at
-// most about 6% of itself, and the one-step decisions come last, when the
-// frequency has nearly settled.
+// ten decisions from coarse lock put lock at up to 4.05 us at ss. The ring
+// is then within half a band step of its target, which moves the duty error
+// by at most about 6% of itself, and the one-step decisions come last, when
+// the frequency has nearly settled.
 module snepll_duty_trim
     import snepll_pkg::*;
 (
