@@ -29,7 +29,12 @@ LC-15), and the third version of the plan was reviewed by reading
 (TV-1 to TV-5). The landing that added the model bench, the logic bench and
 the tracking path was read as a review of its own, backed by short runs of
 the tracking leaf under 20 seeds, the ring's top band at ss and the model
-with the real control logic at every corner's fit (CM-1 to CM-10).
+with the real control logic at every corner's fit (CM-1 to CM-10). The
+three landings that repaired those were read in turn, backed by the loop
+bench's own step harness on the CI run's transistor runs, a steady-state
+solve of the seeded tracking leaf, single-device leakage decks, yosys on the
+logic and the model with the real control logic at every corner's fit
+(RR-1 to RR-10).
 
 2. Findings
 ===========
@@ -583,12 +588,16 @@ configuration.
        ref_buf, which the TA read as 0.7 to 1.7 ps of lateness, a static
        phase error that the model, fitted with both inputs driven alike,
        did not have. The divider's output driver now copies refbuf's
-       (snepll design failures, 7.30 and 7.31).
+       (snepll design failures, 7.30 and 7.31). Most of the TA share left
+       after that came from the model's coarse TA table (RR-3). What
+       remains is a transistor correction of the TA step that is faster
+       with about 6% less charge, whose cause is not found (7.32).
      - agreement known-answer tests of the loop bench and the step
        harness's start from a state; model step runs on the transistor
        runs of the clean-clone CI run on 72bd6df (shares of 8.6, 5.2 and
        8.8% at tt, ss and ff); loop bench at ss with both repairs (3.8%);
-       clean-clone CI run with both (13.4, 3.8 and 11.7%)
+       clean-clone CI run with both (13.4, 3.8 and 11.7%); loop bench at
+       tt after the TA table's repair (9.2%, bypass 2.6%)
    * - CM-5
      - The lock output was read at one instant, and the tracking leaf's
        input on vctrl was in no deck but the whole core.
@@ -651,6 +660,138 @@ configuration.
        off, and printed for the ring and the tracking leaf apart.
      - sink known-answer tests of the loop bench; loop bench at ss (ring
        0.0008 nA, tracking leaf -0.86 nA)
+   * - RR-1
+     - One missing reference pulse at lock ended in fallback at tt and ff.
+       The loop reacquired with the TA on and one pump leg, where an error
+       of a whole period meets about a quarter of the loop gain, and the
+       fine timeout set fallback.
+     - serious
+     - A loss of lock returns through coarse lock in bypass with four legs
+       and then enables the TA again, keeping the count of losses and the
+       retry rules (snepll design failures, 3.17).
+     - logic bench cases missing_pulse (typed tt parameters) and
+       missing_pulse_ff (the ff fit in tests/cases), which relock with the
+       TA on and no fallback flag in 0.80 and 0.66 us and set fallback on
+       the earlier logic; RTL testbench check of the return through bypass
+   * - RR-2
+     - Lock rose about 3.1 us before the duty trim ended, and the trim
+       walked trial codes on the live clock while lock was high. Ten
+       decisions of 96 cycles did not fit inside the 4 us lock time.
+     - serious
+     - The lock pin and STATUS.lock wait for trim_done on the first lock
+       after enable, so the trim code never changes while lock is high.
+       The duty detector's filter capacitors went from 120 to 30 fF, so a
+       decision settles to 0.1% of duty in 14, 21 and 8 reference cycles
+       at tt, ss and ff, and the decisions are 32 cycles apart. The trim
+       starts when the loop closes, because a start at coarse lock put
+       lock at up to 4.05 us at ss (snepll design failures, 2.6 and 3.18).
+     - the duty detector settling check (benches/dutydet_settle.py) at tt,
+       ss and ff; the model bench's lock_time at tt, ss and ff, measured
+       to the qualified lock pin; the trim-constant check in every cold
+       case of the logic bench, which the earlier logic failed; the RTL
+       testbench's lock and trim monitor; pending: trim_during_coarse
+   * - RR-3
+     - The model's TA table was sampled at 2, 10, 50 and 200 ps and
+       interpolated, so at -20 ps it gave 68.95 ps at tt and 64.15 ps at
+       ff against the TA bench's 75.40 and 75.30 ps, and it stepped 32 ps
+       at its knee at ff. This was the agreement's missing TA share.
+     - serious
+     - The TA is sampled at 2, 5, 10, 15, 20, 25, 30, 40, 50, 60, 100 and
+       200 ps each way in the transient the bench already ran. The knee is
+       the first offset past which every chord has a slope within 5% of
+       one, and the fast delay and spread are taken there (snepll design
+       failures, 8.9). The agreement was measured again, and the cause
+       left over is recorded (7.31 and 7.32).
+     - model tests of the SystemVerilog TA against the TA bench's curve at
+       tt and ff (within 3% from 2 to 40 ps, no step at the knee); model
+       bench at tt, ss and ff; loop bench at tt after the change (TA share
+       9.2% against 13.4%)
+   * - RR-4
+     - The analog tracking integrator cannot hold its rest point under
+       mismatch in this kit, because its nA currents meet nA of leakage at
+       125 C, and a bad seed parks vctrl 4 to 9 mV from the window's edge
+       at ss.
+     - serious
+     - The plan's fifth version replaces it by a digital tracking loop
+       (a clocked comparator with swapped inputs against the window
+       centre, the logic's integrator and a 10-bit DAC on vtrack through
+       about 10 us of RC). It is built after the specification's rows.
+     - pending: track_rest and band_hold, then track_rest over 20 seeds at
+       both temperature extremes, a temperature-ramp case with the fitted
+       DAC in the logic bench, and band_hold with the DAC's reach
+   * - RR-5
+     - Band 7 at the ff window centre ran only 4.2% above 5.0 GHz, so at
+       N = 16 with the ring 3% fast the search's count missed by more than
+       the 7% threshold and set band_fail with the loop open.
+     - serious
+     - Segments 6 and 7 of the band bank are graded to 800 and 880 fins,
+       so the last two steps are about 12%. Band 7 runs 5.10 GHz at the ff
+       centre, band 0 still runs 5.4% above 6.875 GHz at the ss centre,
+       and adjacent service ranges overlap by at least 3.3% (snepll design
+       failures, 1.8). Two rows of the project's own judge it at every
+       corner: fast_ring and service_worst, where a band_fail counts as
+       half the supply.
+     - fast_ring (model, N = 16, ring 3% fast; -100 mV at ff on the old
+       bands), slow_ring, service_worst, band_overlap and range_high at
+       tt, ss and ff
+   * - RR-6
+     - A stalled divider drove the ring to its maximum, and the logic
+       waited in its fail state for software. The divider_stop case's check
+       that vctrl stays inside the rails could not fail.
+     - serious
+     - A stall check in the reference domain opens the loop, presets and
+       restarts the search once, and sets STATUS.div_stall. A second stall
+       leaves the loop open in the fail state (snepll design failures,
+       3.19).
+     - logic bench cases divider_stop and divider_stop_held, judged on the
+       time within 20 mV of a rail, the final state and flags and the
+       recovery; RTL testbench stall cases, with no trip at 0.3, 2.0 and
+       2.2 times the reference
+   * - RR-7
+     - spe_ps printed a tail fit's extrapolation with tau fixed at R1 C1,
+       0.27 ps at ss where the run sat at -2.66 ps, and settled was 1 at ff
+       with the last two 16-cycle means 1.53 ps apart.
+     - medium
+     - The settling run lasts 128 compared cycles at every corner. When the
+       last two 16-cycle means agree within 1 ps, spe_ps is the last mean
+       and settled is 1. Otherwise the tail is fitted with tau between 0.5
+       and 1.0 R1 C1, the larger magnitude of the fit and the last mean is
+       printed, and settled is 0, which fails locked (snepll design
+       failures, 7.33).
+     - settling-rule tests (flat and slow tails in both orders and signs,
+       short or non-finite input, the recorded tt run and a 128-cycle ff
+       run whose first 64 cycles do not settle); the settling chain at tt,
+       ss and ff, whose last two means lie 0.19, 0.18 and 0.20 ps apart
+   * - RR-8
+     - The band output showed the stale base band for one cycle on entering
+       the neighbour step, 2.19 times N fref at N = 16 with the ff fit,
+       beyond what the watchdog's count allows for.
+     - medium
+     - base_band is loaded on the transition into the neighbour step
+       (snepll design failures, 3.20).
+     - RTL testbench check that every band shown lies on the search's path
+       (33 of 36 searches left it on the earlier logic)
+   * - RR-9
+     - The model printed the magnitude of the closed-loop transfer only,
+       from 0.5 to 25 MHz, while the noise budget needs H from 10 kHz to
+       100 MHz with its phase.
+     - medium
+     - The sweeps print phase, and the classical H at each mode's judged
+       point is written from 10 kHz to 100 MHz (transfer_ta.txt and
+       transfer_bypass.txt in the run folder). Every swept point must lie
+       within 0.5 dB and 10 degrees of it, or the bench fails (snepll
+       design failures, 8.10).
+     - transfer tests (second-order known answers, phase sign and wrap,
+       garbled tables); model bench at tt, ss and ff
+   * - RR-10
+     - The stock flow's default front end stops on the logic's package
+       import, and the constraints need two asynchronous clock groups, the
+       half-cycle paths, a data-path-only maximum delay on the divider
+       count and recovery and removal on rst_n.
+     - minor
+     - The flow script sets the slang front end and writes those
+       constraints.
+     - pending: flow (the flow bench, slack and route rows)
 
 3. Checked and found sound
 ==========================
