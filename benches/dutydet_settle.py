@@ -9,6 +9,7 @@ on both cells first.
 """
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -78,6 +79,13 @@ def settled_cycle(samples, final, band, tail=TAIL):
         raise CheckError(f"input still {1e3 * (samples[last] - final):+.3f} mV from its final value "
                          f"at cycle {last}, within the last {tail} samples of the run")
     return cycles[cycles.index(last) + 1]
+
+
+def first_order_ns(cycles, step, band):
+    """Time constant of the one pole that settles from step to band in cycles."""
+    if abs(step) <= band:
+        raise CheckError(f"step of {1e3 * step:.3f} mV is inside the band")
+    return cycles * REFERENCE * 1e9 / math.log(abs(step) / band)
 
 
 def decision(level, vdd):
@@ -194,8 +202,10 @@ def settle(corner, folder, cycles=CYCLES):
     final = target(found["mean_t"], found["mean_c"], TO_SWAP)
     if abs(final) <= BAND * vdd:
         raise CheckError(f"final input {1e3 * final:.3f} mV lies inside the band, so no decision can be judged")
+    cycles_needed = settled_cycle(samples, final, BAND * vdd)
     figures = {
-        "settle_cycles": settled_cycle(samples, final, BAND * vdd),
+        "settle_cycles": cycles_needed,
+        "filter_ns": first_order_ns(cycles_needed, final - before, BAND * vdd),
         "decide_cycles": decided_cycle(decisions, 1 if final > 0 else 0),
         "step_pct": 100 * (final - before) / vdd,
         "final_pct": 100 * final / vdd,

@@ -58,6 +58,15 @@ def test_settling_needs_samples_and_a_band():
         check.settled_cycle(approach(0.0, 0.1, 20, 1.0), 0.0, 0.0)
 
 
+def test_first_order_known_answer_in_both_directions():
+    # 25 cycles of 3.2 ns from 100 mV to 0.7 mV is 80 ns over ln(143)
+    assert check.first_order_ns(25, 0.100, 0.0007) == pytest.approx(16.12, abs=0.01)
+    assert check.first_order_ns(25, -0.100, 0.0007) == pytest.approx(16.12, abs=0.01)
+    assert check.first_order_ns(50, 0.100, 0.0007) == pytest.approx(32.25, abs=0.01)
+    with pytest.raises(check.CheckError, match="inside the band"):
+        check.first_order_ns(25, 0.0005, 0.0007)
+
+
 def test_target_turns_with_the_swap():
     assert check.target(0.36, 0.34, False) == pytest.approx(0.02)
     assert check.target(0.36, 0.34, True) == pytest.approx(-0.02)
@@ -104,6 +113,7 @@ def test_settle_known_answer(fake_ngspice):
     figures = check.settle(corner(), folder, 26)
     assert figures["settle_cycles"] == 17
     assert figures["decide_cycles"] == 4
+    assert figures["filter_ns"] == pytest.approx(17 * 3.2 / math.log(0.04 / 0.0007))
     assert figures["step_pct"] == pytest.approx(-100 * 0.04 / 0.7)
     assert figures["final_pct"] == pytest.approx(-100 * 0.02 / 0.7)
     assert figures["ripple_inp_uv"] == pytest.approx(60.0)
