@@ -31,12 +31,17 @@ REFERENCE  = 1 / 312.5e6  # s, one decision clock
 PERIOD     = 160e-12      # s, 6.25 GHz output
 EDGE       = 15e-12
 LOAD       = 20e-15
-STEP_AT    = 2e-9         # s, falling reference edge that launches the step
+STEP_AT    = 2.023e-9     # s, falling reference edge that launches the step
 PRESET     = 30           # output periods of the preset run
 AVERAGE    = 20           # output periods averaged
 CYCLES     = 64           # reference cycles read after the step
 TAIL       = 8            # last samples that must lie inside the band
 BAND       = 0.001        # of vdd, 0.1% of duty at the comparator input
+
+# The reference period is 20 output periods, so every logic edge keeps one
+# phase of the output source. It is placed 8 ps from the source's own
+# breakpoints, because a cmp_clk edge that fell on one stopped ngspice with a
+# time step too small.
 
 # The logic's longest step: the last trial of the straight pass (every bit
 # kept) to the first trial of the swapped pass, with cmp_swap rising on the

@@ -120,9 +120,9 @@ def test_settle_known_answer(fake_ngspice):
     assert figures["ripple_inn_uv"] == pytest.approx(50.0)
     deck = (folder / "dutydet_step.sp").read_text()
     assert deck.startswith("* duty detector settling after a trim step, code 31 to 16, tt")
-    assert "Vt4 ts4 0 pwl(0 0.7 2.000000e-09 0.7 2.015000e-09 0.7)" in deck
-    assert "Vt0 ts0 0 pwl(0 0.7 2.000000e-09 0.7 2.015000e-09 0)" in deck
-    assert "Vswap swapsrc 0 pwl(0 0.0 2.000000e-09 0.0 2.015000e-09 0.7)" in deck
+    assert "Vt4 ts4 0 pwl(0 0.7 2.023000e-09 0.7 2.038000e-09 0.7)" in deck
+    assert "Vt0 ts0 0 pwl(0 0.7 2.023000e-09 0.7 2.038000e-09 0)" in deck
+    assert "Vswap swapsrc 0 pwl(0 0.0 2.023000e-09 0.0 2.038000e-09 0.7)" in deck
     assert "$" not in deck
 
 
