@@ -63,6 +63,11 @@ RING_PIECES      = 50        # model table steps a survey interval, 1 mV at 0.7 
 TYPED = {"tick_ns": 0.005, "refbuf_ns": 0.02, "ref_clk_ns": 0.02, "div_clk_ns": 0.02, "lf_preset_ns": 12.0,
          "duty_difference_pct": 2.0, "duty_step_pct": 1.25, "duty_offset_pct": 1.0, "duty_decide_ns": 0.1}
 
+# Detector time constant a corner, typed from benches/dutydet_settle.py: the one
+# pole that reaches 0.1% of duty after the trim's longest step in the time
+# that the settling check measures on the schematic
+DUTY_FILTER_NS = {"tt": 9.0, "ss": 14.0, "ff": 5.0}
+
 # ------------------------------------------------------------------------------
 # Pump deck
 # ------------------------------------------------------------------------------
@@ -740,6 +745,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
         ring_track_ratios = pool.submit(ring_track, corner, parts["ring"], ring_kit, band)
 
         fit = dict(TYPED)
+        fit["duty_filter_ns"] = duty_filter_ns(corner["name"])
         fit.update(pump_fit)
         fit.update(ta_fit(gain.result(), bypass.result()))
         fit.update(divider.result())
@@ -767,6 +773,12 @@ def inputs_digest(corner):
     return digest.hexdigest()
 
 
+def duty_filter_ns(name):
+    if name not in DUTY_FILTER_NS:
+        raise ModelError(f"no typed duty detector time constant at corner {name}")
+    return DUTY_FILTER_NS[name]
+
+
 def fit_source(fit):
     corner = fit["corner"]
     bands = ", ".join(str(band) for band in fit["ring_bands"])
@@ -774,7 +786,8 @@ def fit_source(fit):
             f"cscale {corner['cscale']:g}) of {corner['netlist']}; ring bands {bands} measured, the others "
             f"scaled by the band step, and each band tabulated from a monotone cubic through its "
             f"{len(fit['ring_survey_v'])} survey points; ring against vtrack at mid-window in band "
-            f"{fit['track_band']}, taken for every band; timing of the buffers and the duty figures typed")
+            f"{fit['track_band']}, taken for every band; timing of the buffers and the duty figures typed, the "
+            f"detector's time constant typed from its settling check")
 
 
 # ------------------------------------------------------------------------------
@@ -803,8 +816,8 @@ def fit_text(fit, source):
                "TA_BYPASS_OFFSET_NS", "TA_BASE_NS", "PFD_RESET_NS", "WINDOW_PLUS_NS", "WINDOW_MINUS_NS",
                "LOCKDET_SAMPLE_NS", "PUMP_SETTLE_NS", "LF_R1_OHM", "LF_C1_F", "LF_C2_F",
                "LF_PRESET_V", "LF_PRESET_NS", "DIVIDER_NS", "DUTY_DIFFERENCE_PCT", "DUTY_STEP_PCT",
-               "DUTY_OFFSET_PCT", "DUTY_DECIDE_NS", "TRACK_TAIL_A", "TRACK_GM_S", "TRACK_C_F", "TRACK_CENTRE_V",
-               "TRACK_LOW_V", "TRACK_HIGH_V", "TRACK_PRESET_V", "TRACK_PRESET_NS"]
+               "DUTY_OFFSET_PCT", "DUTY_DECIDE_NS", "DUTY_FILTER_NS", "TRACK_TAIL_A", "TRACK_GM_S", "TRACK_C_F",
+               "TRACK_CENTRE_V", "TRACK_LOW_V", "TRACK_HIGH_V", "TRACK_PRESET_V", "TRACK_PRESET_NS"]
     for name in scalars:
         lines.append(f"localparam real {name:<20} = {fit[name.lower()]:.6g};")
     points = len(fit["ring_vctrl_v"])

@@ -28,12 +28,12 @@ C {lab_pin.sym} 350 110 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 620 110 0 1 {name=l4 lab=vss}
 C {res.sym} 200 0 3 0 {name=R1 value="\{100k*rscale\}" m=1}
 T {100 kOhm: at most 5 uA from clk_t} 130 -50 0 0 0.2 0.2 {}
-C {capa.sym} 350 60 0 0 {name=C1 value="\{120f*cscale\}" m=1}
-T {120 fF: 12 ns with R1} 370 128 0 0 0.2 0.2 {}
+C {capa.sym} 350 60 0 0 {name=C1 value="\{30f*cscale\}" m=1}
+T {30 fF: 3 ns with R1} 370 128 0 0 0.2 0.2 {}
 C {res.sym} 500 0 3 0 {name=R2 value="\{100k*rscale\}" m=1}
-T {second pole: 5 to 45 uV of ripple} 430 -50 0 0 0.2 0.2 {}
-C {capa.sym} 620 60 0 0 {name=C2 value="\{120f*cscale\}" m=1}
-T {120 fF: settles to 0.1% of duty in 220 ns at ss} 640 128 0 0 0.2 0.2 {}
+T {second pole: 0.16 to 0.45 mV of ripple} 430 -50 0 0 0.2 0.2 {}
+C {capa.sym} 620 60 0 0 {name=C2 value="\{30f*cscale\}" m=1}
+T {30 fF: 0.1% of duty in 21 cycles at ss} 640 128 0 0 0.2 0.2 {}
 N 0 300 170 300 {lab=clk_c}
 N 230 300 470 300 {lab=fc1}
 N 350 300 350 330 {lab=fc1}
@@ -47,12 +47,12 @@ C {lab_pin.sym} 350 410 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 620 410 0 1 {name=l8 lab=vss}
 C {res.sym} 200 300 3 0 {name=R3 value="\{100k*rscale\}" m=1}
 T {100 kOhm: at most 5 uA from clk_c} 130 250 0 0 0.2 0.2 {}
-C {capa.sym} 350 360 0 0 {name=C3 value="\{120f*cscale\}" m=1}
-T {120 fF: 12 ns with R3} 370 428 0 0 0.2 0.2 {}
+C {capa.sym} 350 360 0 0 {name=C3 value="\{30f*cscale\}" m=1}
+T {30 fF: 3 ns with R3} 370 428 0 0 0.2 0.2 {}
 C {res.sym} 500 300 3 0 {name=R4 value="\{100k*rscale\}" m=1}
-T {second pole: 5 to 45 uV of ripple} 430 250 0 0 0.2 0.2 {}
-C {capa.sym} 620 360 0 0 {name=C4 value="\{120f*cscale\}" m=1}
-T {120 fF: settles to 0.1% of duty in 220 ns at ss} 640 428 0 0 0.2 0.2 {}
+T {second pole: 0.16 to 0.45 mV of ripple} 430 250 0 0 0.2 0.2 {}
+C {capa.sym} 620 360 0 0 {name=C4 value="\{30f*cscale\}" m=1}
+T {30 fF: 0.1% of duty in 21 cycles at ss} 640 428 0 0 0.2 0.2 {}
 T {input swap} 880 -150 0 0 0.3 0.3 {}
 N 800 150 880 150 {lab=cmp_swap}
 N 880 90 880 210 {lab=cmp_swap}

@@ -80,7 +80,8 @@ module snepll_model (
                  .div_out(div));
 
     duty_model #(.DIFFERENCE_PCT(DUTY_DIFFERENCE_PCT), .STEP_PCT(DUTY_STEP_PCT),
-                 .OFFSET_PCT(DUTY_OFFSET_PCT), .DECIDE_NS(DUTY_DECIDE_NS))
+                 .OFFSET_PCT(DUTY_OFFSET_PCT), .DECIDE_NS(DUTY_DECIDE_NS),
+                 .FILTER_NS(DUTY_FILTER_NS))
         duty (.trim(trim), .cmp_clk(cmp_clk), .cmp_swap(cmp_swap), .cmp_out(cmp_out),
               .difference_pct(duty_difference));
 

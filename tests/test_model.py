@@ -20,13 +20,13 @@ def figures(text):
     return {name: float(value) for name, value in found.items()}
 
 
-def run_testbench(folder, top):
+def run_testbench(folder, top, fit=ROOT / "tests" / "cases"):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed, so the model cannot be built")
     sources = [str(ROOT / "model" / f"{block}.sv") for block in BLOCKS]
     sources += [str(path) for path in rtl.sources()] + [str(ROOT / "tests" / "model" / f"{top}.sv")]
     build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                            "--top-module", top, f"-I{ROOT / 'tests' / 'cases'}", f"-I{ROOT / 'model'}",
+                            "--top-module", top, f"-I{fit}", f"-I{ROOT / 'model'}",
                             "--Mdir", str(folder / "obj"), "-o", top] + sources,
                            capture_output=True, text=True, timeout=600)
     assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
@@ -38,6 +38,23 @@ def run_testbench(folder, top):
 @pytest.fixture(scope="module")
 def cold_start(tmp_path_factory):
     return run_testbench(tmp_path_factory.mktemp("model"), "tb_model_cold")
+
+
+@pytest.fixture(scope="module")
+def slow_detector(tmp_path_factory):
+    # Detector pole of twice the logic's decision spacing, so that each
+    # decision still reads part of the code before.
+    package = (ROOT / "rtl" / "snepll_pkg.sv").read_text()
+    match = re.search(r"TRIM_SETTLE\s*=\s*(\d+)\s*;", package)
+    assert match, "snepll_pkg.sv sets no TRIM_SETTLE"
+    spacing_ns = int(match[1]) * 3.2
+    folder = tmp_path_factory.mktemp("slow")
+    fit = (ROOT / "tests" / "cases" / "snepll_fit.svh").read_text()
+    fit, count = re.subn(r"(DUTY_FILTER_NS\s*=\s*)[-+0-9.eE]+;", rf"\g<1>{2 * spacing_ns:.1f};", fit)
+    assert count == 1
+    (folder / "fit").mkdir()
+    (folder / "fit" / "snepll_fit.svh").write_text(fit)
+    return run_testbench(folder, "tb_model_cold", folder / "fit")
 
 
 @pytest.fixture(scope="module")
@@ -67,6 +84,13 @@ def test_duty_trim_cancels_the_offset(cold_start):
     # the comparator's 1% offset would push a one-sided search to 13.6.
     assert cold_start["trim"] == 14
     assert int(cold_start["status"]) & 0x20
+
+
+def test_duty_trim_goes_wrong_when_the_detector_lags(slow_detector):
+    # The same case as above, but each decision still lacks 61% of the
+    # step before it, so the search ends one code high.
+    assert int(slow_detector["status"]) & 0x20
+    assert slow_detector["trim"] != 14
 
 
 def test_cold_start_leaves_ref_lost_clear(cold_start):

@@ -47,6 +47,7 @@ localparam real DUTY_DIFFERENCE_PCT = 2.0;
 localparam real DUTY_STEP_PCT = 1.25;
 localparam real DUTY_OFFSET_PCT = 1.0;
 localparam real DUTY_DECIDE_NS = 0.1;
+localparam real DUTY_FILTER_NS = 9.0;
 localparam real TRACK_TAIL_A = 2.5e-9;
 localparam real TRACK_GM_S = 47e-9;
 localparam real TRACK_C_F = 80e-12;
