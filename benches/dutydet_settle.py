@@ -185,12 +185,13 @@ def step(corner, folder, start_t, start_c, cycles):
     quiet = (STEP_AT + (strobes[-1] - 0.5) * REFERENCE, STEP_AT + (strobes[-1] - 0.02) * REFERENCE)
     lines += [f".meas tran ripple_{side} pp v(xdet.{side}) from={quiet[0]:.6e} to={quiet[1]:.6e}"
               for side in ("inp", "inn")]
+    lines.append(f".meas tran ripple pp par('v(xdet.inp)-v(xdet.inn)') from={quiet[0]:.6e} to={quiet[1]:.6e}")
     settings = {"title": f"code {FROM_CODE} to {TO_CODE}", "from_code": FROM_CODE, "to_code": TO_CODE,
                 "from_swap": FROM_SWAP, "to_swap": TO_SWAP, "step_at": STEP_AT,
                 "clock_at": STEP_AT + 2 * REFERENCE, "start_t": start_t, "start_c": start_c,
                 "stop": stop, "measures": lines}
     log, cpu = ngspice.run(deck(corner, folder, settings), folder, "dutydet_step")
-    names = ["mean_t", "mean_c", "ripple_inp", "ripple_inn"]
+    names = ["mean_t", "mean_c", "ripple", "ripple_inp", "ripple_inn"]
     names += [f"{side}{k}" for k in range(1, cycles + 1) for side in ("inp", "inn")]
     names += [f"out{k}" for k in strobes]
     found = measure(log, names)
@@ -215,6 +216,7 @@ def settle(corner, folder, cycles=CYCLES):
         "step_pct": 100 * (final - before) / vdd,
         "final_pct": 100 * final / vdd,
         "last_error_uv": 1e6 * (samples[cycles] - final),
+        "ripple_uv": 1e6 * found["ripple"],
         "ripple_inp_uv": 1e6 * found["ripple_inp"],
         "ripple_inn_uv": 1e6 * found["ripple_inn"],
         "preset_cpu_s": preset_cpu,

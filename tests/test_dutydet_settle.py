@@ -116,6 +116,7 @@ def test_settle_known_answer(fake_ngspice):
     assert figures["filter_ns"] == pytest.approx(17 * 3.2 / math.log(0.04 / 0.0007))
     assert figures["step_pct"] == pytest.approx(-100 * 0.04 / 0.7)
     assert figures["final_pct"] == pytest.approx(-100 * 0.02 / 0.7)
+    assert figures["ripple_uv"] == pytest.approx(90.0)
     assert figures["ripple_inp_uv"] == pytest.approx(60.0)
     assert figures["ripple_inn_uv"] == pytest.approx(50.0)
     deck = (folder / "dutydet_step.sp").read_text()

@@ -88,7 +88,7 @@ def test_duty_trim_cancels_the_offset(cold_start):
 
 def test_duty_trim_goes_wrong_when_the_detector_lags(slow_detector):
     # The same case as above, but each decision still lacks 61% of the
-    # step before it, so the search ends one code high.
+    # step before it, so the search misses code 14.
     assert int(slow_detector["status"]) & 0x20
     assert slow_detector["trim"] != 14
 
