@@ -31,7 +31,7 @@ T {100 kOhm: at most 5 uA from clk_t} 130 -50 0 0 0.2 0.2 {}
 C {capa.sym} 350 60 0 0 {name=C1 value="\{30f*cscale\}" m=1}
 T {30 fF: 3 ns with R1} 370 128 0 0 0.2 0.2 {}
 C {res.sym} 500 0 3 0 {name=R2 value="\{100k*rscale\}" m=1}
-T {second pole: 0.16 to 0.45 mV of ripple} 430 -50 0 0 0.2 0.2 {}
+T {second pole: 64 to 318 uV of ripple on inp - inn} 430 -50 0 0 0.2 0.2 {}
 C {capa.sym} 620 60 0 0 {name=C2 value="\{30f*cscale\}" m=1}
 T {30 fF: 0.1% of duty in 21 cycles at ss} 640 128 0 0 0.2 0.2 {}
 N 0 300 170 300 {lab=clk_c}
@@ -50,7 +50,7 @@ T {100 kOhm: at most 5 uA from clk_c} 130 250 0 0 0.2 0.2 {}
 C {capa.sym} 350 360 0 0 {name=C3 value="\{30f*cscale\}" m=1}
 T {30 fF: 3 ns with R3} 370 428 0 0 0.2 0.2 {}
 C {res.sym} 500 300 3 0 {name=R4 value="\{100k*rscale\}" m=1}
-T {second pole: 0.16 to 0.45 mV of ripple} 430 250 0 0 0.2 0.2 {}
+T {second pole: 64 to 318 uV of ripple on inp - inn} 430 250 0 0 0.2 0.2 {}
 C {capa.sym} 620 360 0 0 {name=C4 value="\{30f*cscale\}" m=1}
 T {30 fF: 0.1% of duty in 21 cycles at ss} 640 428 0 0 0.2 0.2 {}
 T {input swap} 880 -150 0 0 0.3 0.3 {}

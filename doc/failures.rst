@@ -80,6 +80,23 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    The comparator reads clk_t minus clk_c, not clk_t alone. Each decision
    is judged against that difference.
 
+2.6 Detector too slow for the lock time
+   Two 100 kOhm and 120 fF sections a side settle on a slow pole of 2.6 RC.
+   After the trim's longest step (code 31 straight to code 16 swapped) the
+   comparator input took 83 reference cycles at ss to come within 0.1% of
+   duty, so the logic spaced its ten decisions 96 cycles apart, about
+   3.1 us in all, against the 4 us lock time. The capacitors are now
+   30 fF, which settles in 14, 21 and 8 cycles at tt, ss and ff. The
+   ripple across the comparator inputs rose from 10 to 23 uV to 64 to
+   318 uV peak to peak, under half of 0.1% of duty (0.7 mV).
+
+2.7 cmp_clk edge on a source breakpoint
+   The settling deck stopped with "timestep too small" at 280.415 ns at tt
+   and ss, where the end of a cmp_clk edge fell on the end of an edge of the
+   6.25 GHz source. The reference period is exactly 20 output periods, so
+   every logic edge kept that phase. The logic's edges now lie 8 ps from the
+   source's breakpoints.
+
 3. Control logic and co-simulation
 ==================================
 
