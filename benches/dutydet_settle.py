@@ -34,7 +34,7 @@ LOAD       = 20e-15
 STEP_AT    = 2.023e-9     # s, falling reference edge that launches the step
 PRESET     = 30           # output periods of the preset run
 AVERAGE    = 20           # output periods averaged
-CYCLES     = 64           # reference cycles read after the step
+CYCLES     = 48           # reference cycles read after the step
 TAIL       = 8            # last samples that must lie inside the band
 BAND       = 0.001        # of vdd, 0.1% of duty at the comparator input
 
