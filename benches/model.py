@@ -53,8 +53,6 @@ BANDWIDTH_LIMITS = (4.0, 14.0)
 SERVICE_OFFSET_V = 0.1       # largest vctrl offset from the window centre after a band choice
 WALK_LIMIT_V     = 0.001     # vctrl's largest move over a modulation sweep
 CLASSICAL_GAP    = 0.10      # bandwidth against the continuous loop on the local slope
-TRANSFER_GAP_DB  = 0.5       # each swept gain against the continuous loop's
-TRANSFER_GAP_DEG = 10.0      # each swept phase against the continuous loop's
 WINDOW_EDGE_V    = 0.2
 PARALLEL         = int(os.environ.get("MODEL_PARALLEL", "3"))   # ngspice runs and model runs at once
 TRACK_EDGE_V     = 0.1       # vtrack from each rail, the tracking path's range
@@ -1159,10 +1157,13 @@ def classical_figures(fit, figures, settings):
 def transfer_figures(fit, runs, figures, settings, folder):
     """Swept H against the classical loop at each sweep's lock point, and H tables at the judged points.
 
-    Every swept point's gain must lie within TRANSFER_GAP_DB and its phase
-    within TRANSFER_GAP_DEG of the continuous loop built from the fit at
-    that sweep's own lock point. The classical H of the judged point of
-    each mode, from 10 kHz to 100 MHz, goes to transfer_MODE.txt in folder.
+    The largest gain and phase gaps of the swept points from the continuous
+    loop built from the fit at each sweep's own lock point are printed for
+    each mode and over both (transfer_gap_db, transfer_gap_deg), and the
+    configuration's rows judge them. They are figures rather than a stop of
+    the bench, so that a loop far from its design still prints its bandwidth
+    and peaking. The classical H of the judged point of each mode, from
+    10 kHz to 100 MHz, goes to transfer_MODE.txt in folder.
     """
     found = {}
     for mode in ("ta", "bypass"):
@@ -1179,12 +1180,11 @@ def transfer_figures(fit, runs, figures, settings, folder):
                 gap_db, gap_deg = transfer.gaps(measured, lambda mhz: transfer.closed_loop(mhz, *loops[name]))
             except transfer.TransferError as error:
                 raise ModelError(f"{mode} sweep at {name}: {error}") from None
-            if gap_db > TRANSFER_GAP_DB or gap_deg > TRANSFER_GAP_DEG:
-                raise ModelError(f"the {mode} sweep at {name} lies {gap_db:.2f} dB and {gap_deg:.1f} deg from the "
-                                 f"classical loop, against {TRANSFER_GAP_DB:g} dB and {TRANSFER_GAP_DEG:g} deg")
             worst_db, worst_deg = max(worst_db, gap_db), max(worst_deg, gap_deg)
         found[f"transfer_gap_{mode}_db"] = worst_db
         found[f"transfer_gap_{mode}_deg"] = worst_deg
+        found["transfer_gap_db"] = max(found.get("transfer_gap_db", 0.0), worst_db)
+        found["transfer_gap_deg"] = max(found.get("transfer_gap_deg", 0.0), worst_deg)
 
         judged = judged_point({name: figures[f"bw_{mode}_{name}_mhz"] for name in names})
         current, gain, kvco, ratio, r1, c1, c2 = loops[judged]
@@ -1193,8 +1193,8 @@ def transfer_figures(fit, runs, figures, settings, folder):
                   f"whose bandwidth is judged. Written by benches/model.py.",
                   f"pump {current * 1e6:.3f} uA, TA gain {gain:.4f}, Kvco {kvco * 1e-9:.4f} GHz/V, N {ratio}, "
                   f"R1 {r1:.1f} Ohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF",
-                  f"Swept points at every lock point within {TRANSFER_GAP_DB:g} dB and {TRANSFER_GAP_DEG:g} deg "
-                  f"(worst {worst_db:.3f} dB, {worst_deg:.2f} deg)"]
+                  f"Largest gap of the {mode} sweeps from the classical loop at their own lock points: "
+                  f"{worst_db:.3f} dB, {worst_deg:.2f} deg"]
         text = transfer.table_text(lambda mhz: transfer.closed_loop(mhz, *loops[judged]), header)
         (Path(folder) / f"transfer_{mode}.txt").write_text(text)
         for hertz in (1e5, 1e6, 1e7):

@@ -6,6 +6,7 @@ import importlib.util
 import json
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -384,12 +385,18 @@ def test_each_printed_bandwidth_is_the_classical_loop_on_its_local_slope(corner)
         assert figures[f"bw_classical_{mode}_{point}_mhz"] == pytest.approx(classical, rel=1e-3), name
 
 
+def transfer_limits():
+    rows = {row["name"]: row for row in tomllib.loads((model.ROOT / "signoff" / "snepll.toml").read_text())["spec"]}
+    return rows["transfer_gain"]["max"], rows["transfer_phase"]["max"]
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_recorded_transfer_is_the_classical_loop_at_the_judged_point(corner):
     fit, figures = recorded_run(corner)
+    gain_limit, phase_limit = transfer_limits()
     for mode in ("ta", "bypass"):
-        assert figures[f"transfer_gap_{mode}_db"] <= model.TRANSFER_GAP_DB
-        assert figures[f"transfer_gap_{mode}_deg"] <= model.TRANSFER_GAP_DEG
+        assert figures[f"transfer_gap_{mode}_db"] <= gain_limit
+        assert figures[f"transfer_gap_{mode}_deg"] <= phase_limit
         names = [re.fullmatch(rf"bw_{mode}_(n\d+_\w+?)_mhz", name)[1] for name in figures
                  if re.fullmatch(rf"bw_{mode}_n\d+_(lock|low|high)_mhz", name)]
         judged = model.judged_point({name: figures[f"bw_{mode}_{name}_mhz"] for name in names})
@@ -428,8 +435,8 @@ TRANSFER_SETTINGS = {"n20_lock": (3, 1.0), "n20_low": (3, 1.05)}
 TRANSFER_MHZ = (0.5, 1.0, 2.0, 4.0, 8.0, 12.0, 25.0)
 
 
-def transfer_case(shift_deg=0.0, scale=1.0):
-    """Sweeps that follow the classical loop, the n20_low TA sweep's 8 MHz point moved by shift_deg and scale."""
+def transfer_case(shift_deg=0.0, scale=1.0, moved="ta"):
+    """Sweeps that follow the classical loop, the n20_low sweep's 8 MHz point in mode moved by shift_deg and scale."""
     fit = typed_fit()
     figures, runs = {}, {}
     for mode in ("ta", "bypass"):
@@ -441,7 +448,7 @@ def transfer_case(shift_deg=0.0, scale=1.0):
             lines = []
             for mhz in TRANSFER_MHZ:
                 value = transfer.closed_loop(mhz, *loop)
-                if (mode, name, mhz) == ("ta", "n20_low", 8.0):
+                if (mode, name, mhz) == (moved, "n20_low", 8.0):
                     value *= scale * cmath.rect(1.0, math.radians(shift_deg))
                 lines.append(f"point {mhz:.3f} {abs(value):.6f} {math.degrees(cmath.phase(value)):.4f}")
             runs[(mode, name)] = "\n".join(lines) + "\n"
@@ -466,14 +473,31 @@ def test_transfer_figures_write_the_judged_point_table(tmp_path):
     assert found["h_ta_10mhz_db"] < found["h_bypass_10mhz_db"] + 1.0
 
 
-@pytest.mark.parametrize("shift_deg, scale, match", [(12.0, 1.0, "0.00 dB and 12.0 deg"),
-                                                     (-12.0, 1.0, "0.00 dB and 12.0 deg"),
-                                                     (0.0, 1.07, "0.59 dB and 0.0 deg"),
-                                                     (0.0, 1 / 1.07, "0.59 dB and 0.0 deg")])
-def test_a_sweep_off_the_classical_transfer_fails(tmp_path, shift_deg, scale, match):
+@pytest.mark.parametrize("shift_deg, scale, gap_db, gap_deg", [(12.0, 1.0, 0.0, 12.0),
+                                                                (-12.0, 1.0, 0.0, 12.0),
+                                                                (0.0, 1.07, 0.588, 0.0),
+                                                                (0.0, 1 / 1.07, 0.588, 0.0)])
+def test_a_sweep_off_the_classical_transfer_misses_its_row(tmp_path, shift_deg, scale, gap_db, gap_deg):
     fit, figures, runs = transfer_case(shift_deg, scale)
-    with pytest.raises(model.ModelError, match=rf"ta sweep at n20_low lies {match}"):
-        model.transfer_figures(fit, runs, figures, TRANSFER_SETTINGS, tmp_path)
+    found = model.transfer_figures(fit, runs, figures, TRANSFER_SETTINGS, tmp_path)
+    assert found["transfer_gap_ta_db"] == pytest.approx(gap_db, abs=1e-3)
+    assert found["transfer_gap_ta_deg"] == pytest.approx(gap_deg, abs=1e-3)
+    assert found["transfer_gap_db"] == pytest.approx(gap_db, abs=1e-3)
+    assert found["transfer_gap_deg"] == pytest.approx(gap_deg, abs=1e-3)
+    gain_limit, phase_limit = transfer_limits()
+    assert found["transfer_gap_db"] > gain_limit or found["transfer_gap_deg"] > phase_limit
+    assert f"{found['transfer_gap_ta_deg']:.2f} deg" in (tmp_path / "transfer_ta.txt").read_text()
+
+
+@pytest.mark.parametrize("moved", ["ta", "bypass"])
+def test_the_worse_mode_sets_the_judged_gap(tmp_path, moved):
+    fit, figures, runs = transfer_case(8.0, 1.02, moved)
+    found = model.transfer_figures(fit, runs, figures, TRANSFER_SETTINGS, tmp_path)
+    other = "bypass" if moved == "ta" else "ta"
+    assert found[f"transfer_gap_{moved}_deg"] == pytest.approx(8.0, abs=1e-3)
+    assert found[f"transfer_gap_{other}_deg"] < 1e-3
+    assert found["transfer_gap_deg"] == pytest.approx(8.0, abs=1e-3)
+    assert found["transfer_gap_db"] == pytest.approx(20 * math.log10(1.02), abs=1e-4)
 
 
 def test_a_gap_inside_the_tolerance_is_printed(tmp_path):
@@ -482,6 +506,8 @@ def test_a_gap_inside_the_tolerance_is_printed(tmp_path):
     assert found["transfer_gap_ta_deg"] == pytest.approx(6.0, abs=1e-3)
     assert found["transfer_gap_ta_db"] == pytest.approx(20 * math.log10(1.03), abs=1e-4)
     assert found["transfer_gap_bypass_deg"] < 1e-3
+    gain_limit, phase_limit = transfer_limits()
+    assert found["transfer_gap_db"] <= gain_limit and found["transfer_gap_deg"] <= phase_limit
 
 
 def test_a_sweep_without_phase_fails(tmp_path):

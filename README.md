@@ -34,10 +34,12 @@ register map, start-up sequence and blocks are in doc/registers.rst. The
 real-number model of the analog core is in model/, one module a block, and
 the model bench fits it at each corner.
 
-The ring's eight bands are placed for the corners. Band 0 runs 7.26 GHz at
-the window centre at ss, 5.6% above 6.875 GHz, and band 7 reaches 4.67 GHz
-at ff, so the band search leaves vctrl within 0.1 V of the centre for every
-N from 16 to 22 at every corner.
+The ring's eight bands are placed for the corners. Band 0 runs 7.25 GHz at
+the window centre at ss, 5.4% above 6.875 GHz. The last two band steps are
+graded to about 12%, so band 7 runs 5.10 GHz at the ff centre and N = 16
+still lies inside its service range with the ring 3% fast. The band search
+leaves vctrl within 0.1 V of the centre for every N from 16 to 22 at every
+corner.
 
 The tracking path holds a band over temperature. The leaf track
 (cells/track.sch) compares vctrl with the window centre, integrates the
@@ -65,9 +67,9 @@ those of this one.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
-| range_low | tuning.fmin_ghz | at most 5.0 GHz | 3.850 | 3.183 | 4.666 | schematic, tuning bench |
-| range_high | tuning.fmax_ghz | at least 6.875 GHz | 9.990 | 7.931 | 12.266 | schematic, tuning bench |
-| band_overlap | tuning.overlap_pct | at least 3% | 10.68 | 6.99 | 11.75 | schematic, tuning bench |
+| range_low | tuning.fmin_ghz | at most 5.0 GHz | 3.766 | 3.112 | 4.564 | schematic, tuning bench |
+| range_high | tuning.fmax_ghz | at least 6.875 GHz | 9.976 | 7.919 | 12.252 | schematic, tuning bench |
+| band_overlap | tuning.overlap_pct | at least 3% | 10.70 | 7.00 | 11.75 | schematic, tuning bench |
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
@@ -75,15 +77,17 @@ those of this one.
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
 | agreement | loop.step_error_pct | at most 20% | 13.4 | 3.8 | 11.7 | model against schematic, loop bench |
 | power | loop.power_mw | at most 20 mW (tt) | 4.139 | | | schematic, transistor run of the loop bench |
-| lock_time | model.lock_time_us | at most 4 us | 3.433 | 3.712 | 3.219 | model, model bench (worse of the normal and the fallback path) |
-| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 6.46 | 6.29 | 11.09 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
-| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 11.09 | 6.63 | 11.11 | model, model bench (as above) |
+| lock_time | model.lock_time_us | at most 4 us | 3.408 | 3.709 | 3.219 | model, model bench (worse of the normal and the fallback path, to the lock pin) |
+| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 6.64 | 6.36 | 10.98 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
+| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 7.13 | 6.64 | 11.34 | model, model bench (as above) |
 | peaking_ta | model.peaking_ta_db | at most 2.5 dB | 1.01 | 0.81 | 1.20 | model, model bench (largest of the same points) |
 | peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 0.95 | 0.75 | 1.22 | model, model bench (as above) |
 | logic_bench | logic.failures | 0 | 0 | | | model around the RTL, logic bench (no corner) |
 | logic_cases | logic.cases | at least 8 | 22 | | | model around the RTL, logic bench |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
-| slow_ring (own row) | model.slow_ring_margin_mv | at least 0 mV | 76.3 | 67.2 | 88.5 | model, model bench (N = 22 with the ring 3% slower than fitted) |
+| slow_ring (own row) | model.slow_ring_margin_mv | at least 0 mV | 77.6 | 69.3 | 89.4 | model, model bench (N = 22 with the ring 3% slower than fitted) |
+| fast_ring (own row) | model.fast_ring_margin_mv | at least 0 mV | 64.5 | 80.6 | 45.9 | model, model bench (N = 16 with the ring 3% faster than fitted) |
+| service_worst (own row) | tuning.service_worst_mv | at most 100 mV | 69.4 | 77.6 | 45.7 | schematic, tuning bench (the band search replayed on the curves, N = 16 to 22) |
 | track_rest (own row) | track_check.rest_worst_mv | at most 30 mV | 150 | 150 | 150 | schematic, track_check (worst of 20 seeds; 150 mV is the window's edge, not met) |
 | band_hold (own row) | band_hold.held_margin_pct | at least 0% | -72.1 | -79.0 | -66.9 | schematic, band_hold bench with the leaf's seeded reach (not met) |
 
@@ -167,8 +171,10 @@ with a message that points to signoff/pending.
 
 The block design checks run outside signoff, one corner or crossing at a
 time, and print their figures: benches/cp_check.py (bias, pump and filter),
-benches/pfd_check.py (PFD reset and lock window), benches/mmd_check.py and
-benches/outbuf_check.py. They take their corners from tools/corners.py.
+benches/pfd_check.py (PFD reset and lock window), benches/mmd_check.py,
+benches/outbuf_check.py and benches/dutydet_settle.py (the duty detector's
+decision time after the trim's longest step). They take their corners from
+tools/corners.py.
 
 The tools are those of the design machines: ngspice 45 with the ASAP7 OSDI
 models, xschem, Verilator, Icarus Verilog, Yosys and Python 3 with numpy,
@@ -207,14 +213,20 @@ changes, and at ss beside the test suite 1,987 CPU-s after them.
 The tuning bench also replays the control logic's band search on its curves
 at the window centre, taking either count wherever the count's phase could
 change the choice, and prints the worst offset of vctrl from the centre at the
-chosen band over N = 16 to 22 (service_worst_mv) and service_ok.
+chosen band over N = 16 to 22 (service_worst_mv, the row service_worst, in
+which a band_fail counts as half the supply), service_ok and the smallest
+overlap of adjacent bands' service ranges (service_overlap_pct).
 
 The model bench measures the blocks at its corner through signoff's header
 and leaf netlist: the ring over the control window in the bands around
 N = 16, 20 and 22, the TA's transfer curve, the pump current against vctrl
 with one leg and four (falling to zero at the rails) and the leakage with
 the pump off, the PFD reset, the lock detector's window and sample delay, the
-divider's delay and the filter at the corner's rscale and cscale. It writes
+divider's delay and the filter at the corner's rscale and cscale. The TA is
+sampled at 2, 5, 10, 15, 20, 25, 30, 40, 50, 60, 100 and 200 ps each way in
+one transient, and its fast delay is taken at the knee, the first offset past
+which every chord of the curve has a slope within 5% of one, so the model's
+TA has no step there. It writes
 these into snepll_fit.svh in its run folder, builds the model with the RTL in
 Verilator and runs it. The ring table is tabulated about every millivolt from
 a monotone cubic through each band's seven survey points, so the slope that
@@ -222,11 +234,14 @@ the loop sees has no step at a survey point, and beyond the window the ring
 runs on along the end chords.
 
 lock_time_us is the worse of two cold starts from enable with the target
-midway between two bands. The normal path counts only with ta_en high and
-fallback, coarse_fail and band_fail clear, and the fallback path only with
-fallback set. One more cold start runs at N = 22 with the ring 3% slower than
-fitted. It must end in a normal lock with vctrl within 0.1 V of the window
-centre, at lock and 1 us later, and slow_ring is the margin to 0.1 V.
+midway between two bands, each timed to the lock pin, which on the first lock
+after enable rises only once the duty trim has finished. The normal path
+counts only with ta_en high and fallback, coarse_fail and band_fail clear,
+and the fallback path only with fallback set. Two more cold starts run, at
+N = 22 with the ring 3% slower than fitted and at N = 16 with it 3% faster.
+Each must end in a normal lock with vctrl within 0.1 V of the window centre,
+at lock and 1 us later, and slow_ring and fast_ring are their margins to
+0.1 V.
 
 Bandwidth and peaking come from sinusoidal phase modulation of the reference
 at N = 16, 20 and 22, each at its lock point and with the ring scaled so that
@@ -241,20 +256,31 @@ and -2.4% (make model at tt on one fit), 5.4% apart (signoff/pending,
 model_service_spread). The filter (2.2 kOhm, 100 pF, 3.5 pF) keeps every
 point inside 4 to 14 MHz and was not changed.
 
+Each sweep also records the phase of the transfer. The bench writes the
+classical loop's complex closed-loop transfer H from 10 kHz to 100 MHz, at
+20 points a decade, at the judged point of each TA mode (transfer_ta.txt and
+transfer_bypass.txt in its run folder, for the noise budget), and fails when
+a swept point lies more than 0.5 dB or 10 degrees from it.
+
 The logic bench builds the model and the RTL in Verilator on the typed
-parameters of tests/cases/snepll_fit.svh and runs 22 named cases with the
+parameters of tests/cases/snepll_fit.svh and runs 25 named cases with the
 loops closed around the model: cold starts at N = 16, 20 and 22, targets
 midway between bands, 3.5% above the next slower band and at a range edge, a
 band search that cannot converge, fallback and the TA retry, loss of lock and
-relock, the reference stopped for 20 us in both modes, the divider stopped, a
-bypass error inside the window, a sampler that never reads in-window, an
+relock, one reference pulse missing in TA mode (also on the ff fit that
+tools/copy_fit.py copied into tests/cases/snepll_fit_ff.svh), which must
+relock with the TA on and no fallback flag, the reference stopped for 20 us
+in both modes, the divider stopped for a while and for good, judged on the
+time vctrl spends within 20 mV of a rail, the final state and flags and the
+recovery, a bypass error inside the window, a sampler that never reads in-window, an
 illegal N, a change of N while locked, a reset during the search, duty trim
 against a comparator offset larger than the duty error, a 5 us hold with the
 target midway, and a temperature ramp that slows the ring by 16% after lock
 while the tracking path holds vctrl within 60 mV of the centre with lock
 high. Every case that ends in a cold lock checks its band against the bands
 that the search can choose on the typed fit (either of two where the target
-lies midway) and the mean vctrl within 0.1 V of the window centre. Its reset
+lies midway), the mean vctrl within 0.1 V of the window centre and the trim
+code constant while lock is high. Its reset
 test holds reset from time zero in Icarus and reads every output at every
 reference edge.
 
@@ -289,14 +315,15 @@ own DC current at the lock point, averaged over whole ring periods less the
 solver's shunt. It starts three edges before pump-on from the filter state
 of a preset run that holds every load on vctrl, with the preset opened four
 R1 C2 before pump-on, and its start error of 50 ps is set by the
-integrator's initial phase. It runs 64 compared cycles with the TA enabled
-and one pump leg. spe_ps is the settled value of a fit of a + b exp(-k / tau)
-over cycles 32 to 63, with tau the R1 C1 time constant in reference cycles.
-The fit must leave an rms residual of at most 0.5 ps and move by at most 3 ps
-when tau is taken 0.8 or 1.25 times, and the settled value must lie inside
-the 20 ps window. The lock output is judged over the run: it must stay low
-until 32 in-window cycles follow the last cycle beyond 1.25 times the window,
-then rise and never fall.
+integrator's initial phase. It runs 128 compared cycles with the TA enabled
+and one pump leg. The run has settled when the means of its last two blocks
+of 16 cycles agree within 1 ps, and spe_ps is then the magnitude of the last
+mean. Otherwise a + b exp(-k / tau) is fitted over the second half of the
+run with tau between 0.5 and 1.0 times R1 C1, spe_ps is the larger magnitude
+of the fitted a and the last mean, and settled is 0, which fails locked.
+spe_ps must lie inside the 20 ps window. The lock output is judged over the
+run: it must stay low until 32 in-window cycles follow the last cycle beyond
+1.25 times the window, then rise and never fall.
 
 In every closed-loop deck the reference is a B-source without breakpoints
 (the tanh of the sine of a phase that is piecewise linear in time), and the
