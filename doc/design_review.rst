@@ -779,10 +779,12 @@ configuration.
      - The sweeps print phase, and the classical H at each mode's judged
        point is written from 10 kHz to 100 MHz (transfer_ta.txt and
        transfer_bypass.txt in the run folder). Every swept point must lie
-       within 0.5 dB and 10 degrees of it, or the bench fails (snepll
-       design failures, 8.10).
+       within 0.5 dB and 10 degrees of the classical loop at its own lock
+       point, judged by two rows of the project's own (snepll design
+       failures, 8.10 and 8.11).
      - transfer tests (second-order known answers, phase sign and wrap,
-       garbled tables); model bench at tt, ss and ff
+       garbled tables, the worse mode in both orders); transfer_gain and
+       transfer_phase in the model bench at tt, ss and ff
    * - RR-10
      - The stock flow's default front end stops on the logic's package
        import, and the constraints need two asynchronous clock groups, the

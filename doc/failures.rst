@@ -1048,6 +1048,19 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    basis. On the typed fit the swept transfer then lay within 0.14 dB and
    4.0 degrees of the classical loop from 0.5 to 25 MHz.
 
+8.11 The transfer check stopped a faulted model bench
+   The model bench first stopped when a swept point lay more than 0.5 dB
+   or 10 degrees from the classical loop. In the clean-clone CI run the
+   planted fault cp_leg1_wide (first pump leg three times as wide) drove
+   the TA-mode bandwidth to 20 and 24 MHz at tt and ff, but at ss the
+   n16_high sweep lay 0.80 dB from the classical loop, the bench stopped,
+   and signoff counted the fault as not caught because one corner gave no
+   value. A continuous loop model drifts from the sampled loop as the
+   bandwidth nears a tenth of the reference, so such a loop fails the check
+   as well as the bandwidth row. The gaps are now printed figures, judged
+   by the rows transfer_gain and transfer_phase, so the bench still prints
+   bandwidth and peaking.
+
 9. Schematics
 =============
 

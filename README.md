@@ -63,7 +63,9 @@ schematic (the transistor netlist of the leaf cells with estimated wire loads)
 or from the real-number model fitted to the schematic at that corner. Every
 figure comes from one clean-clone run of .ci/run (`signoff run
 signoff/snepll.toml`) on 8 cores, on a commit whose benches and cells are
-those of this one.
+those of this one except that its model bench stopped on a transfer gap
+beyond the tolerance instead of printing it for the transfer rows, which
+gave the same figures as the per-mode gaps that it printed.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
@@ -73,30 +75,33 @@ those of this one.
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
-| spe_loop | loop.spe_ps | at most 20 ps | 0.67 | 0.27 | 0.90 | schematic, settling run of the loop bench (settled value of the tail fit) |
+| spe_loop | loop.spe_ps | at most 20 ps | 0.81 | 1.94 | 0.41 | schematic, settling run of the loop bench (mean of its last 16 of 128 cycles) |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
-| agreement | loop.step_error_pct | at most 20% | 13.4 | 3.8 | 11.7 | model against schematic, loop bench |
-| power | loop.power_mw | at most 20 mW (tt) | 4.139 | | | schematic, transistor run of the loop bench |
+| agreement | loop.step_error_pct | at most 20% | 8.3 | 5.0 | 4.0 | model against schematic, loop bench |
+| power | loop.power_mw | at most 20 mW (tt) | 4.144 | | | schematic, transistor run of the loop bench |
 | lock_time | model.lock_time_us | at most 4 us | 3.408 | 3.709 | 3.219 | model, model bench (worse of the normal and the fallback path, to the lock pin) |
 | bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 6.64 | 6.36 | 10.98 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
 | bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 7.13 | 6.64 | 11.34 | model, model bench (as above) |
 | peaking_ta | model.peaking_ta_db | at most 2.5 dB | 1.01 | 0.81 | 1.20 | model, model bench (largest of the same points) |
 | peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 0.95 | 0.75 | 1.22 | model, model bench (as above) |
 | logic_bench | logic.failures | 0 | 0 | | | model around the RTL, logic bench (no corner) |
-| logic_cases | logic.cases | at least 8 | 22 | | | model around the RTL, logic bench |
+| logic_cases | logic.cases | at least 8 | 25 | | | model around the RTL, logic bench |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
 | slow_ring (own row) | model.slow_ring_margin_mv | at least 0 mV | 77.6 | 69.3 | 89.4 | model, model bench (N = 22 with the ring 3% slower than fitted) |
 | fast_ring (own row) | model.fast_ring_margin_mv | at least 0 mV | 64.5 | 80.6 | 45.9 | model, model bench (N = 16 with the ring 3% faster than fitted) |
 | service_worst (own row) | tuning.service_worst_mv | at most 100 mV | 69.4 | 77.6 | 45.7 | schematic, tuning bench (the band search replayed on the curves, N = 16 to 22) |
+| transfer_gain, transfer_phase (own rows) | model.transfer_gap_db, model.transfer_gap_deg | at most 0.5 dB, 10 deg | 0.41, 3.13 | 0.19, 3.80 | 0.28, 3.34 | model, model bench (every swept point against the classical closed loop) |
 | track_rest (own row) | track_check.rest_worst_mv | at most 30 mV | 150 | 150 | 150 | schematic, track_check (worst of 20 seeds; 150 mV is the window's edge, not met) |
-| band_hold (own row) | band_hold.held_margin_pct | at least 0% | -72.1 | -79.0 | -66.9 | schematic, band_hold bench with the leaf's seeded reach (not met) |
+| band_hold (own row) | band_hold.held_margin_pct | at least 0% | -71.9 | -78.8 | -66.0 | schematic, band_hold bench with the leaf's seeded reach (not met) |
 
 The agreement row is met once the model starts from the transistor runs'
-own state (snepll design failures, 7.30). The divider now drives the TA with
-an edge like ref_buf's, which removed about 1 ps of static phase error that
-the TA read as lateness (7.31). What is left lies in the TA step at tt and ff,
-where the transistors correct the step faster than the model (13.4 and 11.7%
-against 3.8% at ss); its cause is not found.
+own state (snepll design failures, 7.30). The divider drives the TA with an
+edge like ref_buf's, which removed about 1 ps of static phase error that the
+TA read as lateness (7.31), and the model's TA follows the TA's measured
+curve point by point (8.9), which took the TA share from 13.4, 3.8 and 11.7%
+to 8.3, 5.0 and 4.0% at tt, ss and ff. What is left at tt is a transistor
+correction of the TA step that is faster with about 6% less charge than the
+model's, whose cause is not found (7.32).
 
 The tracking leaf as drawn misses its rest point under mismatch, and band_hold
 follows it: the worst seeds' reach of vtrack is empty at both temperature
@@ -109,28 +114,30 @@ the loop bench's own figures behind locked, from the same runs.
 
 | Figure | tt | ss | ff | Meaning |
 |---|---|---|---|---|
-| settled | 1 | 1 | 1 | the tail fit holds (residual at most 0.5 ps, spread at most 3 ps) |
-| spe_last32_ps | -2.60 | -2.84 | -3.24 | mean of the last 32 of 64 settling cycles, tail included |
-| tail_ps, tail_spread_ps | -2.58, 0.81 | -2.19, 0.62 | -2.85, 1.03 | tail left at the last cycle, and the settled value's move with tau 0.8 or 1.25 times |
+| settled | 1 | 1 | 1 | the last two 16-cycle means of the settling run agree within 1 ps |
+| spe_prior16_ps, spe_last16_ps | -1.00, -0.81 | -2.11, -1.94 | -0.63, -0.41 | means of cycles 96 to 111 and 112 to 127 |
+| spe_last32_ps | -0.91 | -2.03 | -0.52 | mean of the last 32 of 128 settling cycles |
+| tail_fit_ps, tail_tau_cycles | -0.31, 46.8 | -1.01, 99.0 | -0.20, 27.3 | a of a + b exp(-k / tau) over cycles 64 to 127, tau fitted within 0.5 to 1.0 R1 C1, which stands in for spe_ps only when the run has not settled and it is the larger |
+| tail_ps, tail_spread_ps | -0.42, 0.63 | -0.87, 0.60 | -0.17, 0.49 | tail left at the last cycle by that fit, and its settled value's move over the bounds of tau |
 | lock_high, lock_rise_cycle | 1, 41 | 1, 41 | 1, 41 | the logic's lock output at the end of the settling run, and the cycle at which it rose |
 | state_lock_peak_v | 0.0000 | 0.0000 | 0.0000 | highest lock level of the state run before pump-on |
-| vctrl_sink_na | -0.58 | -0.86 | -0.23 | DC current of the ring and the tracking leaf's input on vctrl at the lock point, less the solver's shunt |
-| ring_offset_pct | -0.407 | -0.339 | -0.459 | transistor ring against the fitted ring, at most 1% |
+| vctrl_sink_na | -0.57 | -0.86 | -0.23 | DC current of the ring and the tracking leaf's input on vctrl at the lock point, less the solver's shunt |
+| ring_offset_pct | -0.408 | -0.340 | -0.459 | transistor ring against the fitted ring, at most 1% |
 | count_ok | 1 | 1 | 1 | every compared cycle holds N = 20 output cycles |
 | correction_ok | 1 | 1 | 1 | both steps start near their size, fall to 0.7 of their largest error and charge the filter with the error's sign |
-| bypass_start_ps, bypass_end_ps | 29.9, 1.7 | 22.9, 2.5 | 24.5, 0.8 | bypass step, first error and mean of its last two of ten cycles |
-| ta_step_ps, ta_peak_ps, ta_end_ps | -19.2, -18.1, -6.5 | -19.7, -24.4, -11.0 | -19.6, -21.7, -4.2 | TA step as the jump from the line before it, its largest error and the mean of its last two of twelve cycles |
+| bypass_start_ps, bypass_end_ps | 29.6, 1.6 | 22.8, 2.5 | 24.2, 0.6 | bypass step, first error and mean of its last two of ten cycles |
+| ta_step_ps, ta_peak_ps, ta_end_ps | -19.1, -18.3, -6.4 | -19.6, -24.5, -10.7 | -19.8, -21.8, -4.2 | TA step as the jump from the line before it, its largest error and the mean of its last two of twelve cycles |
 | charge_sign_share | 1.00 | 1.00 | 1.00 | cycles whose filter charge takes the error's sign, worse step |
-| step_error_bypass_pct, step_error_ta_pct | 2.6, 13.4 | 0.6, 3.8 | 0.7, 11.7 | model against transistors, each step apart |
-| start_ring_offset_pct, start_across_mv | 0.093, 1.62 | 0.073, 1.41 | 0.079, 1.89 | transistor ring against N fref before the first pump pulse, and vctrl above C1, where the model starts |
-| band, kvco_ghz_per_v | 3, 5.24 | 1, 4.21 | 5, 5.57 | band chosen for 6.25 GHz and the ring's gain at the lock point |
-| icp_up_ua, icp_dn_ua | 20.69, 20.44 | 17.91, 17.42 | 25.31, 25.09 | one pump leg at the lock point |
-| icp4_up_ua, icp4_dn_ua | 82.78, 81.75 | 71.65, 69.68 | 101.27, 100.34 | four pump legs at the lock point |
+| step_error_bypass_pct, step_error_ta_pct | 2.3, 8.3 | 0.9, 5.0 | 1.2, 4.0 | model against transistors, each step apart |
+| start_ring_offset_pct, start_across_mv | 0.090, 1.57 | 0.072, 1.36 | 0.078, 1.85 | transistor ring against N fref before the first pump pulse, and vctrl above C1, where the model starts |
+| band, kvco_ghz_per_v | 3, 5.26 | 1, 4.24 | 5, 5.58 | band chosen for 6.25 GHz and the ring's gain at the lock point |
+| icp_up_ua, icp_dn_ua | 20.69, 20.44 | 17.91, 17.43 | 25.31, 25.09 | one pump leg at the lock point |
+| icp4_up_ua, icp4_dn_ua | 82.77, 81.76 | 71.63, 69.71 | 101.25, 100.35 | four pump legs at the lock point |
 
 power_mw is the mean over the last four cycles of the transistor run, in lock
 at 6.25 GHz, of the core and the logic's output buffers on their supply. It
 leaves out the control logic itself and the testbench's reference drivers.
-It is 2.75 mW at ss and 6.76 mW at ff.
+It is 2.76 mW at ss and 6.76 mW at ff.
 
 The tuning figures were taken with the ring loaded by 2 fF and a kit inverter,
 and the TA figures with both inputs through refbuf and each output loaded by a
@@ -188,27 +195,32 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 110, 105 and 117 s (110, 104 and 117 s before the model's start from the transistor state) | 8 decks, 7 vctrl points each |
-| ta | 196, 198 and 193 s (191, 194 and 190 s) | 2 decks over the input sweep |
-| model | 473, 476 and 519 s (433, 435 and 433 s) | ring in 5 bands and against vtrack, TA, pump, pump start-up, lock detector, divider and tracking decks, 7 lock-time and 18 modulation runs of the model |
-| loop | 2,264, 2,431 and 3,032 s, 7,727 s in all (1,923, 2,037 and 2,492 s, 6,452 s in all); the settling chain 562, 581 and 806 s and the transistor chain 1,240, 1,316 and 1,624 s | ring surveys, bias start-up and pump points, the preset runs and the settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
-| band_hold | 114, 109 and 110 s (97, 92 and 96 s) | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
-| track_check | 7, 7 and 6 s (6, 6 and 5 s) | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
-| logic | 176 s, once (149 s) | 22 model cases in Verilator and the reset test in Icarus |
-| faults | 240 s of wall time for both (200 s) | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
-| make test | 50 s (pytest on 8 workers, wall) | 527 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
+| tuning | 102, 98 and 106 s (110, 105 and 117 s before the second review repairs) | 8 decks, 7 vctrl points each |
+| ta | 184, 185 and 181 s (196, 198 and 193 s) | 2 decks over the input sweep |
+| model | 516, 517 and 507 s (473, 476 and 519 s) | ring in 5 bands and against vtrack, TA from 2 to 200 ps each way, pump, pump start-up, lock detector, divider and tracking decks, 8 lock-time and 18 modulation runs of the model |
+| loop | 2,428, 2,563 and 3,232 s, 8,223 s in all (2,264, 2,431 and 3,032 s, 7,727 s in all); the settling chain 882, 924 and 1,246 s (562, 581 and 806 s at 64 cycles) and the transistor chain 1,046, 1,084 and 1,387 s (1,240, 1,316 and 1,624 s) | ring surveys, bias start-up and pump points, the preset runs and the 128-cycle settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
+| band_hold | 91, 92 and 96 s (114, 109 and 110 s) | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
+| track_check | 6, 6 and 5 s (7, 7 and 6 s) | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
+| logic | 187 s, once (176 s) | 25 model cases in Verilator and the reset test in Icarus |
+| faults | 279 s of wall time for both (240 s) | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
+| make test | 51 s (pytest on 8 workers, wall) | 609 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
 
 The times are given at tt, ss and ff from one clean-clone run of .ci/run with
-every bench sharing 8 cores. It took 33 minutes of wall time (tests under 1,
-the sign-off stage 27 and faults 4). The loop bench took 21, 23 and 25
-minutes, and its three corners stay inside 12,000 CPU-s. The figures in
-brackets come from the clean-clone run before the model started from the
-transistor runs' state and the divider took refbuf's output stage, which
-took 28 minutes. Every bench's time rose by 5 to 20% between the two runs,
-including benches that neither change touched (tuning, logic), so part of
-the rise is the machine's. On this machine the loop bench alone at tt, with
-the machine otherwise idle, took 1,609 CPU-s and 11 minutes before both
-changes, and at ss beside the test suite 1,987 CPU-s after them.
+every bench sharing 8 cores. It took 37 minutes of wall time (tests about 1,
+the sign-off stage 31 and faults 5). The loop bench's ff corner was the
+longest chain, because its 128-cycle settling run now outlasts the
+transistor chain, and its three corners stay inside 12,000 CPU-s. The
+figures in brackets come from the clean-clone run before the second review
+repairs, which took 33 minutes. The model bench samples the TA at twelve
+offsets each way instead of four, which costs about 90 CPU-s a corner, and
+runs one more cold start. The ta bench was not changed and took about 6%
+less than before, which is the machine's spread.
+
+The duty detector's settling check (benches/dutydet_settle.py), a block
+check outside signoff, took 582, 563 and 593 CPU-s at tt, ss and ff with
+the 30 fF filters, against 821, 1,108 and 650 CPU-s with the 120 fF ones,
+which needed more cycles to settle. It settles to 0.1% of duty in 14, 21 and
+8 reference cycles (51, 83 and 30 before).
 
 The tuning bench also replays the control logic's band search on its curves
 at the window centre, taking either count wherever the count's phase could
