@@ -63,9 +63,7 @@ schematic (the transistor netlist of the leaf cells with estimated wire loads)
 or from the real-number model fitted to the schematic at that corner. Every
 figure comes from one clean-clone run of .ci/run (`signoff run
 signoff/snepll.toml`) on 8 cores, on a commit whose benches and cells are
-those of this one except that its model bench stopped on a transfer gap
-beyond the tolerance instead of printing it for the transfer rows, which
-gave the same figures as the per-mode gaps that it printed.
+those of this one.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
@@ -195,26 +193,26 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 102, 98 and 106 s (110, 105 and 117 s before the second review repairs) | 8 decks, 7 vctrl points each |
-| ta | 184, 185 and 181 s (196, 198 and 193 s) | 2 decks over the input sweep |
-| model | 516, 517 and 507 s (473, 476 and 519 s) | ring in 5 bands and against vtrack, TA from 2 to 200 ps each way, pump, pump start-up, lock detector, divider and tracking decks, 8 lock-time and 18 modulation runs of the model |
-| loop | 2,428, 2,563 and 3,232 s, 8,223 s in all (2,264, 2,431 and 3,032 s, 7,727 s in all); the settling chain 882, 924 and 1,246 s (562, 581 and 806 s at 64 cycles) and the transistor chain 1,046, 1,084 and 1,387 s (1,240, 1,316 and 1,624 s) | ring surveys, bias start-up and pump points, the preset runs and the 128-cycle settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
-| band_hold | 91, 92 and 96 s (114, 109 and 110 s) | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
-| track_check | 6, 6 and 5 s (7, 7 and 6 s) | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
-| logic | 187 s, once (176 s) | 25 model cases in Verilator and the reset test in Icarus |
-| faults | 279 s of wall time for both (240 s) | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
-| make test | 51 s (pytest on 8 workers, wall) | 609 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
+| tuning | 113, 104 and 116 s (110, 105 and 117 s before the second review repairs) | 8 decks, 7 vctrl points each |
+| ta | 195, 198 and 188 s (196, 198 and 193 s) | 2 decks over the input sweep |
+| model | 542, 544 and 549 s (473, 476 and 519 s) | ring in 5 bands and against vtrack, TA from 2 to 200 ps each way, pump, pump start-up, lock detector, divider and tracking decks, 8 lock-time and 18 modulation runs of the model |
+| loop | 2,496, 2,589 and 3,272 s, 8,357 s in all (2,264, 2,431 and 3,032 s, 7,727 s in all); the settling chain 910, 918 and 1,279 s (562, 581 and 806 s at 64 cycles) and the transistor chain 1,053, 1,080 and 1,359 s (1,240, 1,316 and 1,624 s) | ring surveys, bias start-up and pump points, the preset runs and the 128-cycle settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
+| band_hold | 104, 95 and 105 s (114, 109 and 110 s) | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
+| track_check | 7, 7 and 6 s (7, 7 and 6 s) | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
+| logic | 197 s, once (176 s) | 25 model cases in Verilator and the reset test in Icarus |
+| faults | 277 s of wall time for both (240 s) | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
+| make test | 56 s (pytest on 8 workers, wall) | 611 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
 
 The times are given at tt, ss and ff from one clean-clone run of .ci/run with
-every bench sharing 8 cores. It took 37 minutes of wall time (tests about 1,
-the sign-off stage 31 and faults 5). The loop bench's ff corner was the
+every bench sharing 8 cores. It took 38 minutes of wall time (tests about 1,
+the sign-off stage 32 and faults 5). The loop bench's ff corner was the
 longest chain, because its 128-cycle settling run now outlasts the
 transistor chain, and its three corners stay inside 12,000 CPU-s. The
 figures in brackets come from the clean-clone run before the second review
 repairs, which took 33 minutes. The model bench samples the TA at twelve
 offsets each way instead of four, which costs about 90 CPU-s a corner, and
-runs one more cold start. The ta bench was not changed and took about 6%
-less than before, which is the machine's spread.
+runs one more cold start. The ta bench was not changed and took the same
+time within 3%.
 
 The duty detector's settling check (benches/dutydet_settle.py), a block
 check outside signoff, took 582, 563 and 593 CPU-s at tt, ss and ff with
