@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import os
-import random
 import re
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ from string import Template
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tools import ngspice  # noqa: E402
+from tools.mismatch import SEEDS, seeded_cell  # noqa: E402
 from tuning import MeasureError, environment, read_columns  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "track_check.sp"
@@ -33,8 +33,6 @@ PRESET_STEP  = 1e-9       # s
 SETTLED      = 0.002      # V from vref
 
 # mismatch
-SEEDS        = tuple(range(1, 21))
-SIGMA        = 0.010      # V, delvtrand of every device
 COLD, HOT    = -40.0, 125.0
 SEED_STEP    = 0.010      # V, vctrl step of the seeded sweeps
 REACH_OFFSET = 0.060      # V, vctrl from the centre while vtrack is driven to its reach
@@ -118,45 +116,6 @@ def integrator_farads(netlist_text, cscale):
     if len(found) != 1:
         raise MeasureError(f"{len(found)} scaled capacitors from vtrack to vss, not 1")
     return float(found[0]) * 1e-12 * cscale
-
-
-# ------------------------------------------------------------------------------
-# Mismatch seeds
-# ------------------------------------------------------------------------------
-
-def offsets(devices, seed):
-    """A delvtrand for each device, drawn from the seed and the device's name.
-
-    Each device has its own generator, so a seed gives a device the same
-    offset at every corner and temperature, whatever the order of the lines.
-    """
-    return {name: random.Random(f"seed{seed}/{name}").gauss(0.0, SIGMA) for name in devices}
-
-
-def seeded_cell(netlist_text, seed):
-    """The track subcircuit renamed track_seedN, with a delvtrand on every transistor."""
-    body = re.search(r"(?ims)^\.subckt\s+track\s.*?^\.ends[^\n]*", netlist_text)
-    if not body:
-        raise MeasureError("the netlist holds no track subcircuit")
-    lines = body[0].splitlines()
-    if any("delvtrand" in line.lower() for line in lines):
-        raise MeasureError("the track subcircuit already sets delvtrand")
-    devices = [line.split()[0] for line in lines if line[:1] in "Nn"]
-    if not devices:
-        raise MeasureError("the track subcircuit holds no transistor")
-    if len(set(devices)) != len(devices):
-        raise MeasureError("two transistors of the track subcircuit share a name")
-    drawn = offsets(devices, seed)
-    out = []
-    for line in lines:
-        if line[:1] in "Nn":
-            line = f"{line} delvtrand={drawn[line.split()[0]]:.6f}"
-        elif line.lower().startswith(".subckt"):
-            line = re.sub(r"(?i)^(\.subckt\s+)track\b", rf"\g<1>track_seed{seed}", line)
-        elif line.lower().startswith(".ends"):
-            line = ".ends"
-        out.append(line)
-    return "\n".join(out) + "\n"
 
 
 def reach_up(block):
@@ -309,7 +268,7 @@ def seed_loop(header, netlist, vdd, folder, temp, title="corner"):
     for seed in SEEDS:
         name = f"track_seed{seed}_{tag}"
         cells = folder / f"{name}.spice"
-        cells.write_text(seeded_cell(text, seed))
+        cells.write_text(seeded_cell(text, "track", seed))
         files = {kind: folder / f"{name}_{kind}.data" for kind in sweeps}
         for path in files.values():
             if path.exists():

@@ -14,6 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tools import ngspice  # noqa: E402
+from tools.measure import MeasureError  # noqa: E402
 
 ROOT = Path.cwd()
 VCO = "spice/vco.spice"
@@ -46,10 +47,6 @@ SEARCH_COUNT    = 32      # reference cycles a binary step counts
 NEIGHBOUR_COUNT = 128     # reference cycles a neighbour count lasts
 THRESHOLD       = 9       # band_fail above this many counts (7%)
 SERVICE_V       = 0.1     # service range, V each side of the window centre
-
-
-class MeasureError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------

@@ -97,52 +97,6 @@ def test_check_without_environment_prints_no_figure():
 # Mismatch seeds
 # ------------------------------------------------------------------------------
 
-CELL = """* leaf
-.subckt track vdd vss vctrl vtrack track_hold preset_en ibias
-N7[1] d1 vctrl tail vss nmos_rvt l=40n nfin=2
-N7[0] d1 vctrl tail vss nmos_rvt l=40n nfin=2
-N8 d2 vref tail vss nmos_rvt l=40n nfin=2
-C1 vtrack vss {80p*cscale} m=1
-.ends track
-"""
-
-
-def test_every_transistor_gets_its_own_offset():
-    text = track_check.seeded_cell(CELL, 3)
-    lines = [line for line in text.splitlines() if line.startswith("N")]
-    assert len(lines) == 3
-    values = [float(line.split("delvtrand=")[1]) for line in lines]
-    assert len(set(values)) == 3
-    assert text.startswith(".subckt track_seed3 vdd")
-    assert text.rstrip().endswith(".ends")
-    assert "C1 vtrack vss {80p*cscale} m=1" in text
-
-
-def test_offsets_follow_the_seed_and_name_not_the_order():
-    first = track_check.offsets(["N7[0]", "N8"], 5)
-    second = track_check.offsets(["N8", "N7[0]"], 5)
-    assert first == second
-    assert track_check.offsets(["N8"], 6)["N8"] != first["N8"]
-
-
-def test_offsets_have_the_set_sigma():
-    names = [f"N{k}" for k in range(4000)]
-    values = list(track_check.offsets(names, 1).values())
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / len(values))
-    assert abs(mean) < 0.001
-    assert sigma == pytest.approx(track_check.SIGMA, rel=0.05)
-
-
-def test_seeded_cell_rejects_a_missing_or_seeded_cell():
-    with pytest.raises(MeasureError, match="no track"):
-        track_check.seeded_cell("* nothing\n", 1)
-    with pytest.raises(MeasureError, match="already"):
-        track_check.seeded_cell(CELL.replace("nfin=2\nN8", "nfin=2 delvtrand=0.01\nN8"), 1)
-    with pytest.raises(MeasureError, match="no transistor"):
-        track_check.seeded_cell(".subckt track a b\nC1 a b 1p\n.ends\n", 1)
-
-
 def line(points, slope, offset):
     return [(x, slope * (x - offset)) for x in points]
 
