@@ -7,13 +7,14 @@ $cell
 * Supply and reference
 * ------------------------------------------------------------------------------
 * An inverter of 3 and 2 fins drives each PFD input, so the PFD sees real
-* edges from a real source impedance. ref_clk is buffered from ref, as the
-* core buffers it for the logic. Plain gates stand in for the kit's INVx2
-* and BUFx2, whose flattened parasitic nodes stall the time step.
+* edges from a real source impedance, and two more buffer ref_clk from ref as
+* the core buffers it for the logic. Plain gates stand in for the kit's INVx2
+* and BUFx2, whose flattened parasitic nodes stopped the solver at 5 ps steps.
 
 Vdd    vdd     0 pwl(0 0 200p {vdd})
 Vref   ref_in  0 pwl($ref)
 Vdiv   div_in  0 pwl($div)
+
 Nrefp  ref     ref_in  vdd vdd pmos_lvt l=20n nfin=3
 Nrefn  ref     ref_in  0   0   nmos_lvt l=20n nfin=2
 Ndivp  div     div_in  vdd vdd pmos_lvt l=20n nfin=3
@@ -30,26 +31,29 @@ Nclk2n ref_clk clk_b   0   0   nmos_lvt l=20n nfin=2
 * logic input.
 
 Xpfd   vdd 0 ref div up up_b dn dn_b pfd
-Xlock  vdd 0 up dn $clock lock_sample $lockdet
+Xlock  vdd 0 up dn ref_clk lock_sample $lockdet
 
 Cup    up          0 {$load*cscale}
 Cupb   up_b        0 {$load*cscale}
 Cdn    dn          0 {$load*cscale}
 Cdnb   dn_b        0 {$load*cscale}
 Clock  lock_sample 0 {$load*cscale}
+
 Cw1    ref         0 {cwire}
 Cw2    div         0 {cwire}
-Cw3    ref_clk     0 {cwire}
-Cw9    clk_b       0 {cwire}
-Cw4    up          0 {cwire}
-Cw5    up_b        0 {cwire}
-Cw6    dn          0 {cwire}
-Cw7    dn_b        0 {cwire}
-Cw8   lock_sample 0 {cwire}
+Cw3    clk_b       0 {cwire}
+Cw4    ref_clk     0 {cwire}
+Cw5    up          0 {cwire}
+Cw6    up_b        0 {cwire}
+Cw7    dn          0 {cwire}
+Cw8    dn_b        0 {cwire}
+Cw9    lock_sample 0 {cwire}
 
-$start
+* The copy devices' gate capacitor takes about ten cycles to charge from zero.
+.ic v(xlock.bias_n)=$bias
+
 * ------------------------------------------------------------------------------
-* Flag after each cycle
+* Flag and edges of each cycle
 * ------------------------------------------------------------------------------
 
 $measures
@@ -57,9 +61,8 @@ $measures
 .options rshunt=1e12 abstol=1e-11
 .control
 set num_threads=1
-save v(lock_sample) v(xlock.sample) $probe
+save v(lock_sample) v(xlock.sample) v(xlock.any) v(xlock.bias_n)
 tran 1p $stop 0 $step uic
-$written
 quit
 .endc
 .end
