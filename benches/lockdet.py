@@ -39,7 +39,9 @@ SEED_WARM    = 2
 # Error sweep of the nominal cell at the PFD, each sign rising from an
 # in-window cycle. The kit flop decides about 2 ps later after an in-window
 # sample, so every sweep starts in window and only its in-to-out flip is read.
-SWEEP_PS     = (40.0, 80.0, 2.0)
+# The steps are 2 ps where the window is designed to lie (12 to 20 ps at the
+# TA input) and coarse beyond, where only the failure needs a number.
+SWEEP_PS     = [24.0, 32.0, 38.0, 42.0] + [44.0 + 2.0 * step for step in range(16)] + [78.0, 84.0, 92.0, 102.0, 114.0]
 
 # Each seed runs one cycle of each sign at PROBE_PS, well inside its window.
 PROBE_PS     = 20.0
@@ -113,14 +115,11 @@ def worst(windows, gain):
 
 def sweep_plan():
     """Errors (ps) of the nominal run and the cycle indices of each sign's sweep."""
-    low, high, step = SWEEP_PS
-    count = int(round((high - low) / step))
-    magnitudes = [low + index * step for index in range(count + 1)]
     errors, spans = [0.0] * NOMINAL_WARM, {}
     for sign in SIGNS:
         errors.append(0.0)
         start = len(errors)
-        errors += [sign * value for value in magnitudes]
+        errors += [sign * value for value in SWEEP_PS]
         spans[sign] = range(start, len(errors))
     return errors, spans
 

@@ -620,18 +620,18 @@ def startup_run(corner, folder):
 # PFD and lock detector
 # ------------------------------------------------------------------------------
 
-def lockdet_deck(check, name, corner, errors, iref):
-    text = check.deck(name, corner, corner["header"], errors, [iref] * len(errors))
+def lockdet_deck(check, name, corner, errors):
+    text = check.deck(name, corner, corner["header"], errors)
     cells = ".include pfd.spice\n.include lockdet.spice"
     if cells not in text:
         raise ModelError("the PFD check's deck no longer includes pfd.spice and lockdet.spice")
     return text.replace(cells, f".include {corner['netlist']}")
 
 
-def lockdet_simulate(check, corner, folder, name, errors, iref):
+def lockdet_simulate(check, corner, folder, name, errors):
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
-    charge("lockdet", ngspice.run(lockdet_deck(check, name, corner, errors, iref), folder, name)[1])
+    charge("lockdet", ngspice.run(lockdet_deck(check, name, corner, errors), folder, name)[1])
     found = check.read_waves(waves, check.PROBES)
     return found, check.cycle_figures(found, errors, corner["vdd"])
 
@@ -663,7 +663,7 @@ def sample_delay(check, waves, errors, vdd):
     return sum(delays) / len(delays)
 
 
-def lockdet_run(corner, folder, iref):
+def lockdet_run(corner, folder):
     check = bench_module("pfd_check")
     kit_file(corner["netlist"], folder, LOCKDET_KIT)
     try:
@@ -672,14 +672,14 @@ def lockdet_run(corner, folder, iref):
         groups = {("nominal", sign): check.sweep(low, high, step) for sign in (1, -1)}
         errors, _ = check.group_plan(groups)
         errors = list(check.ZERO_ERRORS) + errors
-        waves, coarse = lockdet_simulate(check, corner, folder, "lockdet_coarse", errors, iref)
+        waves, coarse = lockdet_simulate(check, corner, folder, "lockdet_coarse", errors)
         pulses = check.pulse_summary(coarse[1:len(check.ZERO_ERRORS)])
         delay = sample_delay(check, waves, errors, corner["vdd"])
         edges = window_edges(check, coarse[len(check.ZERO_ERRORS):])
 
         fine_errors, _ = check.group_plan({("nominal", sign): check.sweep(edge - span, edge + span, fine_step)
                                            for sign, edge in edges.items()})
-        _, fine = lockdet_simulate(check, corner, folder, "lockdet_fine", fine_errors, iref)
+        _, fine = lockdet_simulate(check, corner, folder, "lockdet_fine", fine_errors)
         edges = window_edges(check, fine)
     except (check.CheckError, ngspice.SimulationError) as error:
         raise ModelError(f"lock detector: {error}") from None
@@ -757,7 +757,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
         rows = {band: future.result() for band, future in first.items()}
 
         pump_fit = pump.result()
-        lockdet = pool.submit(lockdet_run, corner, parts["lockdet"], pump_fit["lockdet_iref_a"])
+        lockdet = pool.submit(lockdet_run, corner, parts["lockdet"])
         for _ in range(3):
             missing = sorted(bands_needed(rows, points, centre, ratios) - rows.keys())
             if not missing:

@@ -20,11 +20,15 @@ from tools.netlist import netlist  # noqa: E402
 # Stimulus
 # ------------------------------------------------------------------------------
 
-PERIOD = 500e-12
-HIGH   = 200e-12
+# The lock detector's ramp current comes from a capacitor switched at the
+# reference, so the cycle is the reference period and ref is high for half
+# of it.
+PERIOD = 3.2e-9
+HIGH   = 1.6e-9
 EDGE   = 15e-12
 START  = 300e-12
 LOAD   = 1e-15
+BIAS_V = 0.25      # start of the copy devices' gate, near where it settles
 
 # A cycle runs from 0.3 period before its ref edge to 0.7 after it, and the
 # lock flag is read just before the end, after the slowest sampling clock.
@@ -36,12 +40,7 @@ COARSE_RANGE = (24e-12, 108e-12)
 FINE_STEP    = 1e-12
 FINE_SPAN    = 4e-12
 
-# Sink current of the iref mirror, stepped per group. The bias holds 20 uA
-# at tt and may move by up to 20% over corners and temperature, so the low and
-# high steps must deliver currents outside IREF_RANGE.
-IREF_LEVELS  = {"low": 15e-6, "nominal": 20e-6, "high": 25e-6}
-IREF_NOMINAL = "nominal"
-IREF_RANGE   = (16e-6, 24e-6)
+LEVEL        = "nominal"
 
 # TA gain from the ta bench on the schematic (signoff run, one run per
 # corner, TA cells as of this file). The window at the TA input is the
@@ -53,15 +52,16 @@ TA_GAIN = {
 }
 
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
-PROBES    = ["up", "up_b", "dn", "dn_b", "lock", "sample", "iref_volts", "iref_amps"]
-VECTORS   = "v(up) v(up_b) v(dn) v(dn_b) v(lock) v(xlockdet.sample) v(iref) i(viref)"
+PROBES    = ["up", "up_b", "dn", "dn_b", "lock", "sample", "bias", "ref"]
+VECTORS   = "v(up) v(up_b) v(dn) v(dn_b) v(lock) v(xlockdet.sample) v(xlockdet.bias_n) v(ref)"
 
 
 class CheckError(Exception):
     pass
 
 
-def edge_times(count, start=START, period=PERIOD):
+def edge_times(count, start=START, period=None):
+    period = PERIOD if period is None else period
     return [start + index * period for index in range(count)]
 
 
@@ -77,18 +77,6 @@ def square_source(rises, high, vdd, edge=EDGE, invert=False):
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise CheckError("source edges overlap, so the cycle plan is too dense")
     return " ".join(f"{time:.4e} {level:.4f}" for time, level in points)
-
-
-def step_source(values, starts, edge=EDGE):
-    """PWL text for a value that changes only at the given times."""
-    if len(values) != len(starts) or not values:
-        raise CheckError("step source needs one value for each start")
-    points = [(0.0, values[0])]
-    for before, value, start in zip(values, values[1:], starts[1:]):
-        if value != before:
-            points.append((start - edge / 2, before))
-            points.append((start + edge / 2, value))
-    return " ".join(f"{time:.4e} {level:.4e}" for time, level in points)
 
 
 def sweep(low, high, step):
@@ -195,14 +183,12 @@ def complement_skew(time, true, complement, level):
 # Deck and run
 # ------------------------------------------------------------------------------
 
-def deck(name, corner, model_card, errors, currents):
+def deck(name, corner, model_card, errors):
     vdd = corner["vdd"]
     rises = edge_times(len(errors))
     divs = [rise + error for rise, error in zip(rises, errors)]
-    starts = [rise - (1 - READ) * PERIOD for rise in rises]
     stop = rises[-1] + PERIOD
-    nets = ["ref_src", "div_src", "ref", "div", "up", "up_b", "dn", "dn_b", "lock",
-            "mirror_gate", "mirror_out", "iref"]
+    nets = ["ref_src", "div_src", "ref", "div", "up", "up_b", "dn", "dn_b", "lock"]
     return "\n".join([
         f"* pfd_check {name}",
         f".include {model_card}",
@@ -219,17 +205,12 @@ def deck(name, corner, model_card, errors, currents):
         "Xref_drv vss vdd ref_src ref INVx2_ASAP7_75t_R",
         "Xdiv_drv vss vdd div_src div INVx2_ASAP7_75t_R",
         "",
-        # A copy of the bias cell's 20-fin output PMOS, fed by an ideal sink,
-        # stands in for the bias, so iref sees a real source impedance.
-        f"Iset mirror_gate vss PWL({step_source(currents, starts)})",
-        "Nmirror_in mirror_gate mirror_gate vdd vdd pmos_lvt l=40n nfin=20",
-        "Nmirror_out mirror_out mirror_gate vdd vdd pmos_lvt l=40n nfin=20",
-        "Viref mirror_out iref 0",
-        "",
+        # ref stands in for the core's ref_clk, which clocks the switched capacitor.
         "Xpfd vdd vss ref div up up_b dn dn_b pfd",
-        "Xlockdet vdd vss up dn iref lock lockdet",
+        "Xlockdet vdd vss up dn ref lock lockdet",
         *[f"Cload_{net} {net} vss {{{LOAD}*cscale}}" for net in ("up", "up_b", "dn", "dn_b", "lock")],
         *[f"Cw_{net} {net} vss {{cwire}}" for net in nets],
+        f".ic v(xlockdet.bias_n)={BIAS_V}",
         "",
         ".control",
         "set wr_singlescale",
@@ -245,10 +226,10 @@ def deck(name, corner, model_card, errors, currents):
     ])
 
 
-def simulate(folder, name, corner, model_card, errors, currents):
+def simulate(folder, name, corner, model_card, errors):
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
-    _, cpu = ngspice.run(deck(name, corner, model_card, errors, currents), folder, name)
+    _, cpu = ngspice.run(deck(name, corner, model_card, errors), folder, name)
     return read_waves(waves, PROBES), cpu
 
 
@@ -272,10 +253,9 @@ def cycle_figures(waves, errors, vdd):
             raise CheckError(f"lock detector clocked {count} times in the cycle at {rise * 1e12:.0f} ps")
 
         locked = value_at(waves["time"], waves["lock"], high - 0.02 * PERIOD) > level
-        current = value_at(waves["time"], waves["iref_amps"], rise)
-        volts = value_at(waves["time"], waves["iref_volts"], rise)
+        bias = value_at(waves["time"], waves["bias"], rise)
         figures.append({"error": error, "up": up[1] - up[0], "dn": dn[1] - dn[0], "inside": locked,
-                        "iref": current, "iref_volts": volts})
+                        "bias": bias})
     return figures
 
 
@@ -301,8 +281,7 @@ def group_plan(groups):
 
     The kit flop decides about 2 ps later after an in-window sample than after
     an out-of-window one, so every group starts in window and rises
-    monotonically to measure the in-to-out flip alone. The zero-error cycle
-    also lets iref settle after a step.
+    monotonically to measure the in-to-out flip alone.
     """
     errors, levels = [], []
     for (level, sign), magnitudes in groups.items():
@@ -312,9 +291,9 @@ def group_plan(groups):
 
 
 def coarse_plan():
-    groups = {(level, sign): sweep(*COARSE_RANGE, COARSE_STEP) for level in IREF_LEVELS for sign in (1, -1)}
+    groups = {(LEVEL, sign): sweep(*COARSE_RANGE, COARSE_STEP) for sign in (1, -1)}
     errors, levels = group_plan(groups)
-    return list(ZERO_ERRORS) + errors, [IREF_NOMINAL] * len(ZERO_ERRORS) + levels
+    return list(ZERO_ERRORS) + errors, [LEVEL] * len(ZERO_ERRORS) + levels
 
 
 def fine_plan(edges):
@@ -323,32 +302,23 @@ def fine_plan(edges):
 
 def edges_of(figures, levels):
     edges = {}
-    for level in IREF_LEVELS:
-        for sign in (1, -1):
-            chosen = [item for item, item_level in zip(figures, levels)
-                      if item_level == level and item["error"] * sign > 0]
-            edges[(level, sign)] = window_edge([abs(item["error"]) for item in chosen],
-                                               [item["inside"] for item in chosen])
+    for sign in (1, -1):
+        chosen = [item for item, item_level in zip(figures, levels)
+                  if item_level == LEVEL and item["error"] * sign > 0]
+        edges[(LEVEL, sign)] = window_edge([abs(item["error"]) for item in chosen],
+                                           [item["inside"] for item in chosen])
     return edges
 
 
 def mean_of(figures, levels, level, key):
     values = [item[key] for item, item_level in zip(figures, levels) if item_level == level]
     if not values:
-        raise CheckError(f"no cycles at the {level} iref step")
+        raise CheckError(f"no cycles in the {level} group")
     return sum(values) / len(values)
 
 
-def bracket(delivered):
-    """The low and high steps must deliver currents outside IREF_RANGE."""
-    low, high = IREF_RANGE
-    if delivered["low"] > low or delivered["high"] < high:
-        raise CheckError(f"iref steps of {delivered['low'] * 1e6:.2f} and {delivered['high'] * 1e6:.2f} uA "
-                         f"do not bracket {low * 1e6:.0f} to {high * 1e6:.0f} uA")
-
-
 def input_referred(edges, gain):
-    """Widest and narrowest window edge over currents and signs, divided by the TA gain."""
+    """Widest and narrowest window edge over both signs, divided by the TA gain."""
     if not edges:
         raise CheckError("no window edges to refer to the TA input")
     if gain <= 0:
@@ -356,19 +326,15 @@ def input_referred(edges, gain):
     return max(edges.values()) / gain, min(edges.values()) / gain
 
 
-def currents_of(levels):
-    return [IREF_LEVELS[level] for level in levels]
-
-
 def check(name, corner, model_card, run):
     vdd = corner["vdd"]
     errors, levels = coarse_plan()
-    waves, cpu_coarse = simulate(run, "coarse", corner, model_card, errors, currents_of(levels))
+    waves, cpu_coarse = simulate(run, "coarse", corner, model_card, errors)
     coarse = cycle_figures(waves, errors, vdd)
     edges = edges_of(coarse, levels)
 
     fine_errors, fine_levels = fine_plan(edges)
-    fine_waves, cpu_fine = simulate(run, "fine", corner, model_card, fine_errors, currents_of(fine_levels))
+    fine_waves, cpu_fine = simulate(run, "fine", corner, model_card, fine_errors)
     fine = cycle_figures(fine_waves, fine_errors, vdd)
     edges = edges_of(fine, fine_levels)
 
@@ -380,13 +346,9 @@ def check(name, corner, model_card, run):
     figures["skew_dn_ps"] = complement_skew(part["time"], part["dn"], part["dn_b"], vdd / 2) * 1e12
 
     # One window serves both modes, so it is printed once at the PFD.
-    delivered = {level: mean_of(fine, fine_levels, level, "iref") for level in IREF_LEVELS}
-    bracket(delivered)
-    for level in IREF_LEVELS:
-        figures[f"iref_{level}_ua"] = delivered[level] * 1e6
-        figures[f"window_pfd_{level}_plus_ps"] = edges[(level, 1)] * 1e12
-        figures[f"window_pfd_{level}_minus_ps"] = edges[(level, -1)] * 1e12
-    figures["iref_nominal_volts"] = mean_of(fine, fine_levels, IREF_NOMINAL, "iref_volts")
+    figures["window_pfd_plus_ps"] = edges[(LEVEL, 1)] * 1e12
+    figures["window_pfd_minus_ps"] = edges[(LEVEL, -1)] * 1e12
+    figures["bias_n_volts"] = mean_of(fine, fine_levels, LEVEL, "bias")
 
     if name in TA_GAIN:
         widest, narrowest = input_referred(edges, TA_GAIN[name])

@@ -11,7 +11,7 @@ C {iopin.sym} 0 -520 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -490 0 0 {name=p2 lab=vss}
 C {ipin.sym} 0 0 0 0 {name=p3 lab=up}
 C {ipin.sym} 0 -150 0 0 {name=p4 lab=dn}
-C {ipin.sym} 0 1650 0 0 {name=p5 lab=iref}
+C {ipin.sym} 0 2000 0 0 {name=p5 lab=clk}
 C {opin.sym} 2000 1500 0 0 {name=p6 lab=lock_sample}
 T {up or dn} 160 -300 0 0 0.3 0.3 {}
 C {pfet.sym} 200 -150 2 1 {name=N2 model=pmos_lvt l=20n nfin=3}
@@ -137,65 +137,11 @@ C {lab_pin.sym} 460 730 0 0 {name=l51 lab=vdd}
 T {copy of PFD reset NAND} 520 705 0 0 0.2 0.2 {}
 N 500 760 500 780 {lab=vss}
 C {lab_pin.sym} 500 780 0 1 {name=l52 lab=vss}
-C {pfet.sym} 1400 340 2 1 {name=N19 model=pmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 1420 340 0 1 {name=l53 lab=vdd}
-T {copy of PFD reset delay} 1440 315 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 460 0 0 {name=N20 model=nmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 1420 460 0 1 {name=l54 lab=vss}
-T {copy of PFD reset delay} 1440 435 0 0 0.2 0.2 {}
-N 1380 340 1380 460 {lab=rep_a}
-N 1420 370 1420 430 {lab=rep_1}
-N 1420 400 1780 400 {lab=rep_1}
-N 1420 290 1420 310 {lab=vdd}
-C {lab_pin.sym} 1420 290 0 1 {name=l55 lab=vdd}
-N 1420 490 1420 510 {lab=vss}
-C {lab_pin.sym} 1420 510 0 1 {name=l56 lab=vss}
-C {lab_wire.sym} 1600 400 0 1 {name=l57 lab=rep_1}
-C {pfet.sym} 1800 340 2 1 {name=N21 model=pmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 1820 340 0 1 {name=l58 lab=vdd}
-T {copy of PFD reset delay} 1840 315 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 460 0 0 {name=N22 model=nmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 1820 460 0 1 {name=l59 lab=vss}
-T {copy of PFD reset delay} 1840 435 0 0 0.2 0.2 {}
-N 1780 340 1780 460 {lab=rep_1}
-N 1820 370 1820 430 {lab=rep_2}
-N 1820 400 2180 400 {lab=rep_2}
-N 1820 290 1820 310 {lab=vdd}
-C {lab_pin.sym} 1820 290 0 1 {name=l60 lab=vdd}
-N 1820 490 1820 510 {lab=vss}
-C {lab_pin.sym} 1820 510 0 1 {name=l61 lab=vss}
-C {lab_wire.sym} 2000 400 0 1 {name=l62 lab=rep_2}
-C {pfet.sym} 2200 340 2 1 {name=N23 model=pmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 2220 340 0 1 {name=l63 lab=vdd}
-T {copy of PFD reset delay} 2240 315 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 460 0 0 {name=N24 model=nmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 2220 460 0 1 {name=l64 lab=vss}
-T {copy of PFD reset delay} 2240 435 0 0 0.2 0.2 {}
-N 2180 340 2180 460 {lab=rep_2}
-N 2220 370 2220 430 {lab=rep_3}
-N 2220 400 2580 400 {lab=rep_3}
-N 2220 290 2220 310 {lab=vdd}
-C {lab_pin.sym} 2220 290 0 1 {name=l65 lab=vdd}
-N 2220 490 2220 510 {lab=vss}
-C {lab_pin.sym} 2220 510 0 1 {name=l66 lab=vss}
-C {lab_wire.sym} 2400 400 0 1 {name=l67 lab=rep_3}
-C {pfet.sym} 2600 340 2 1 {name=N25 model=pmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 2620 340 0 1 {name=l68 lab=vdd}
-T {copy of PFD reset delay} 2640 315 0 0 0.2 0.2 {}
-C {nfet.sym} 2600 460 0 0 {name=N26 model=nmos_slvt l=44n nfin=1}
-C {lab_pin.sym} 2620 460 0 1 {name=l69 lab=vss}
-T {copy of PFD reset delay} 2640 435 0 0 0.2 0.2 {}
-N 2580 340 2580 460 {lab=rep_3}
-N 2620 370 2620 430 {lab=rep_4}
-N 2620 400 2980 400 {lab=rep_4}
-N 2620 290 2620 310 {lab=vdd}
-C {lab_pin.sym} 2620 290 0 1 {name=l70 lab=vdd}
-N 2620 490 2620 510 {lab=vss}
-C {lab_pin.sym} 2620 510 0 1 {name=l71 lab=vss}
-C {lab_wire.sym} 2800 400 0 1 {name=l72 lab=rep_4}
-N 2980 340 2980 400 {lab=rep_4}
-N 2900 400 2900 640 {lab=rep_4}
-N 2900 640 2980 640 {lab=rep_4}
+N 1380 400 2980 400 {lab=rep_a}
+T {The PFD's four-inverter reset delay is left out here: the stretch, start and sample gates and the flop's clock path take its place, so the gate delays cancel at every corner and the ramp alone sets the window.} 1440 300 0 0 0.2 0.2 {}
+N 2980 340 2980 400 {lab=rep_a}
+N 2900 400 2900 640 {lab=rep_a}
+N 2900 640 2980 640 {lab=rep_a}
 C {pfet.sym} 3000 340 2 1 {name=N29 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 3020 340 0 1 {name=l73 lab=vdd}
 T {copy of PFD output NAND} 3040 315 0 0 0.2 0.2 {}
@@ -268,8 +214,8 @@ T {1 fin: gate capacitance of the stretch} 760 1105 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 1050 0 1 {name=l100 lab=vss}
 C {lab_pin.sym} 720 1080 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 720 1110 0 1 {name=l102 lab=vss}
-T {window delay from iref} 160 1260 0 0 0.3 0.3 {}
-T {Without iref the ramp never falls, the flop is never clocked and lock_sample holds its last value.} 160 1300 0 0 0.2 0.2 {}
+T {window ramp} 160 1260 0 0 0.3 0.3 {}
+T {Without clk the ramp never falls, the flop is never clocked and lock_sample holds its last value.} 160 1300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1500 0 0 {name=l103 lab=stretch}
 N 0 1500 180 1500 {lab=stretch}
 C {pfet.sym} 200 1440 2 1 {name=N39 model=pmos_lvt l=20n nfin=2}
@@ -300,26 +246,11 @@ N 620 1500 1380 1500 {lab=ramp}
 C {lab_wire.sym} 1000 1500 0 1 {name=l112 lab=ramp}
 N 620 1590 620 1670 {lab=tail}
 C {lab_wire.sym} 620 1630 0 1 {name=l113 lab=tail}
-C {nfet.sym} 600 1700 0 0 {name=N38 model=nmos_lvt l=40n nfin=3}
-C {lab_pin.sym} 620 1700 0 1 {name=l114 lab=vss}
-T {3 of 8 fins: ramp current scales with iref} 640 1675 0 0 0.2 0.2 {}
-N 620 1730 620 1750 {lab=vss}
-C {lab_pin.sym} 620 1750 0 1 {name=l115 lab=vss}
-C {nfet.sym} 360 1700 0 1 {name=N37 model=nmos_lvt l=40n nfin=8}
-C {lab_pin.sym} 340 1700 0 0 {name=l116 lab=vss}
-T {diode for the bias current, long for mirror accuracy} 300 1725 0 1 0.2 0.2 {}
-N 340 1730 340 1750 {lab=vss}
-C {lab_pin.sym} 340 1750 0 1 {name=l117 lab=vss}
-N 0 1650 460 1650 {lab=iref}
-N 340 1650 340 1670 {lab=iref}
-N 460 1650 460 1700 {lab=iref}
-N 380 1700 580 1700 {lab=iref}
+C {lab_pin.sym} 620 1670 0 1 {name=l114 lab=tail}
 N 800 1500 800 1600 {lab=ramp}
-C {nfet.sym} 820 1600 0 0 {name=N43 model=nmos_lvt l=20n nfin=4}
-T {4 fins: gate capacitance sets the ramp slope} 880 1575 0 0 0.2 0.2 {}
-C {lab_pin.sym} 840 1570 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} 840 1600 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 840 1630 0 1 {name=l120 lab=vss}
+C {capa.sym} 800 1630 0 0 {name=C3 value="\{3.7f*cscale\}" m=1}
+C {lab_pin.sym} 800 1660 0 1 {name=l115 lab=vss}
+T {ramp capacitor: 16 ps at the TA input at tt} 860 1620 0 0 0.2 0.2 {}
 C {pfet.sym} 1400 1440 2 1 {name=N44 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1420 1440 0 1 {name=l121 lab=vdd}
 T {2 fins: flop clock rises as the ramp crosses} 1440 1415 0 0 0.2 0.2 {}
@@ -344,3 +275,90 @@ N 1740 1520 1780 1520 {lab=any}
 C {lab_pin.sym} 1740 1520 0 0 {name=l128 lab=any}
 N 1900 1500 2000 1500 {lab=lock_sample}
 T {QN high: last sample in window} 1780 1560 0 0 0.2 0.2 {}
+T {ramp current from the reference} 160 1860 0 0 0.3 0.3 {}
+T {C1 charges to the supply while clk is high and empties into bias_n while clk is low. Between ramps the copy devices are diodes on bias_n and take that charge, and during the ramp they sink the same current from the ramp with their gates held on C2. Each device copies itself, so the window holds no mirror ratio, only C3 / C1 times the reference period and a share of the supply. The ramp runs half a period after the dump.} 160 1900 0 0 0.2 0.2 {}
+N 0 2000 180 2000 {lab=clk}
+C {pfet.sym} 200 1970 2 1 {name=N46 model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 220 1940 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 220 1970 0 1 {name=l131 lab=vdd}
+C {nfet.sym} 200 2090 0 0 {name=N47 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 220 2090 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 220 2120 0 1 {name=l133 lab=vss}
+N 180 1970 180 2090 {lab=clk}
+N 220 2000 220 2060 {lab=clk_b}
+C {lab_wire.sym} 220 2030 0 1 {name=l134 lab=clk_b}
+T {3 fins: drives 20 switch fins} 240 1945 0 0 0.2 0.2 {}
+C {pfet.sym} 600 1970 2 1 {name=N48 model=pmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 620 1940 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 620 1970 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 580 1970 0 0 {name=l137 lab=clk_b}
+T {10 fins: C1 settles to 0.1% in half a period} 640 1945 0 0 0.2 0.2 {}
+C {nfet.sym} 600 2090 0 0 {name=N49 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 620 2090 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 620 2120 0 1 {name=l139 lab=bias_n}
+C {lab_pin.sym} 580 2090 0 0 {name=l140 lab=clk_b}
+T {10 fins: dump switch, with N68} 640 2065 0 0 0.2 0.2 {}
+C {pfet.sym} 800 2090 2 1 {name=N68 model=pmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 820 2060 0 1 {name=l141 lab=sc}
+C {lab_pin.sym} 820 2090 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 820 2120 0 1 {name=l143 lab=bias_n}
+C {lab_pin.sym} 780 2090 0 0 {name=l144 lab=clk}
+T {10 fins: an NMOS alone stops short while C1 is high and leaves charge behind at ss} 840 2110 0 0 0.2 0.2 {}
+N 620 2000 620 2060 {lab=sc}
+C {lab_wire.sym} 620 2030 0 1 {name=l145 lab=sc}
+C {capa.sym} 1200 2060 0 0 {name=C1 value="\{180f*cscale\}" m=1}
+C {lab_pin.sym} 1200 2030 0 1 {name=l146 lab=sc}
+C {lab_pin.sym} 1200 2090 0 1 {name=l147 lab=vss}
+T {switched capacitor: about 23 uA at tt} 1260 2050 0 0 0.2 0.2 {}
+C {capa.sym} 1600 2060 0 0 {name=C2 value="\{2p*cscale\}" m=1}
+C {lab_pin.sym} 1600 2030 0 1 {name=l148 lab=bias_n}
+C {lab_pin.sym} 1600 2090 0 1 {name=l149 lab=vss}
+T {holds the copy gates: each dump lifts bias_n by about 35 mV} 1660 2050 0 0 0.2 0.2 {}
+T {copy devices} 160 2200 0 0 0.3 0.3 {}
+T {6 fins at l=40n and about 0.5 uA a fin: weak inversion puts bias_n at 0.25 V, where the colder and faster corners meet the hotter and slower ones.} 160 2240 0 0 0.2 0.2 {}
+C {nfet.sym} 200 2330 0 0 {name=N69 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 180 2330 0 0 {name=l150 lab=stretch}
+C {lab_pin.sym} 220 2300 0 1 {name=l151 lab=tail}
+C {lab_pin.sym} 220 2330 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 220 2360 0 1 {name=l153 lab=bias_n}
+T {4 fins: makes the copy devices diodes between ramps, and opens one gate delay before N42 closes} 240 2380 0 0 0.2 0.2 {}
+C {nfet.sym} 200 2560 0 0 {name=N70 model=nmos_lvt l=40n nfin=6}
+C {lab_pin.sym} 180 2560 0 0 {name=l154 lab=bias_n}
+C {lab_pin.sym} 220 2530 0 1 {name=l155 lab=tail}
+C {lab_pin.sym} 220 2560 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 220 2590 0 1 {name=l157 lab=vss}
+C {nfet.sym} 400 2560 0 0 {name=N71 model=nmos_lvt l=40n nfin=6}
+C {lab_pin.sym} 380 2560 0 0 {name=l158 lab=bias_n}
+C {lab_pin.sym} 420 2530 0 1 {name=l159 lab=tail}
+C {lab_pin.sym} 420 2560 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 420 2590 0 1 {name=l161 lab=vss}
+C {nfet.sym} 600 2560 0 0 {name=N72 model=nmos_lvt l=40n nfin=6}
+C {lab_pin.sym} 580 2560 0 0 {name=l162 lab=bias_n}
+C {lab_pin.sym} 620 2530 0 1 {name=l163 lab=tail}
+C {lab_pin.sym} 620 2560 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 620 2590 0 1 {name=l165 lab=vss}
+C {nfet.sym} 800 2560 0 0 {name=N73 model=nmos_lvt l=40n nfin=6}
+C {lab_pin.sym} 780 2560 0 0 {name=l166 lab=bias_n}
+C {lab_pin.sym} 820 2530 0 1 {name=l167 lab=tail}
+C {lab_pin.sym} 820 2560 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 820 2590 0 1 {name=l169 lab=vss}
+C {nfet.sym} 1000 2560 0 0 {name=N74 model=nmos_lvt l=40n nfin=6}
+C {lab_pin.sym} 980 2560 0 0 {name=l170 lab=bias_n}
+C {lab_pin.sym} 1020 2530 0 1 {name=l171 lab=tail}
+C {lab_pin.sym} 1020 2560 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 1020 2590 0 1 {name=l173 lab=vss}
+C {nfet.sym} 1200 2560 0 0 {name=N75 model=nmos_lvt l=40n nfin=6}
+C {lab_pin.sym} 1180 2560 0 0 {name=l174 lab=bias_n}
+C {lab_pin.sym} 1220 2530 0 1 {name=l175 lab=tail}
+C {lab_pin.sym} 1220 2560 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 1220 2590 0 1 {name=l177 lab=vss}
+C {nfet.sym} 1400 2560 0 0 {name=N76 model=nmos_lvt l=40n nfin=6}
+C {lab_pin.sym} 1380 2560 0 0 {name=l178 lab=bias_n}
+C {lab_pin.sym} 1420 2530 0 1 {name=l179 lab=tail}
+C {lab_pin.sym} 1420 2560 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 1420 2590 0 1 {name=l181 lab=vss}
+C {nfet.sym} 1600 2560 0 0 {name=N77 model=nmos_lvt l=40n nfin=6}
+C {lab_pin.sym} 1580 2560 0 0 {name=l182 lab=bias_n}
+C {lab_pin.sym} 1620 2530 0 1 {name=l183 lab=tail}
+C {lab_pin.sym} 1620 2560 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 1620 2590 0 1 {name=l185 lab=vss}

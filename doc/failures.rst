@@ -428,6 +428,43 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    The first cycle now gives 98.9 to 99.98% of the settled charge, and the
    pump check's other figures moved by at most 0.07 ps of static error.
 
+5.30 Lock window followed R x C and mirror mismatch (review LC-4, TV-1)
+   The ramp current was a mirror of the bias current, and the ramp
+   capacitor a gate, so the window spread 2.25 to 1 between ss and ff and
+   12.7 to 23.4 ps over 20 seeds at tt. The ramp current now comes from
+   C1, switched at the reference, and the ramp capacitor C3 is an ideal
+   capacitor, so the window is C3 / C1 reference periods times a share of
+   the supply.
+
+5.31 Switched capacitor stopped short at ss
+   With an NMOS dump switch alone the gate drive fell to about 0.2 V as
+   C1 emptied, so charge was left behind and the ramp ran 43% slower at
+   ss than at tt. A PMOS beside it makes the switch a transmission gate.
+
+5.32 Diode voltage took the supply share with it
+   C1 delivers C1 fref (vdd less bias_n) each cycle. Mirror diodes at
+   gm/Id of about 10 sat at 0.39 V at tt, 0.41 V at ss and 0.37 V at ff,
+   so the ramp was 20% slower at ss and 10% faster at ff. Where bias_n is
+   flat over the corners (weak inversion, 0.25 V) gm/Id is near 20, and a
+   mirror of 6 and 12 instances there spreads the ramp current by about
+   8% sigma. The ramp devices are therefore copies: between ramps they are
+   diodes on bias_n and take C1's charge, and during the ramp they sink
+   the same current with their gates held on C2, so no ratio of two
+   devices enters the window. Over 20 seeds the window at tt spreads by
+   1.4 ps at the TA input.
+
+5.33 Gate delays in the window
+   The copy of the PFD's reset chain, with the stretch, start and sample
+   gates and the flop's clock path behind it, put about 30 ps of gate
+   delay into the window at tt, 41 ps at ss and 23 ps at ff. The chain
+   copy is left out, so those gates stand in for the reset chain and the
+   ramp alone sets the window.
+
+5.34 Lock bench stopped by the time step
+   The kit's INVx2 and BUFx2 as drivers, or any step above 3 ps at ff,
+   stopped the bench with "timestep too small" at a reference edge. Plain
+   gates drive the PFD and ref_clk, and the step is held to 3 ps.
+
 6. Divider
 ==========
 

@@ -17,7 +17,7 @@ Xref_clk  vss vdd ref_buf ref_clk                    BUFx2_ASAP7_75t_R
 
 Xta       vdd vss ref_buf div ta_en ta_ref ta_div    ta
 Xpfd      vdd vss ta_ref ta_div up up_b dn dn_b      pfd
-Xlockdet  vdd vss up dn iref_lock lock_sample        lockdet
+Xlockdet  vdd vss up dn ref_clk lock_sample          lockdet
 
 Xbias     vdd vss icp iref_lock itrack               bias
 Xcp       vdd vss icp up up_b dn dn_b cp_hi pump_en vctrl cp

@@ -76,19 +76,17 @@ def test_window_edge_rejects_mismatched_input():
         pfd_check.window_edge([10e-12, 20e-12], [True])
 
 
-def test_edges_of_keeps_currents_and_signs_apart():
+def test_edges_of_keeps_signs_apart():
     figures, levels = [], []
-    for level, edge in (("low", 62e-12), ("nominal", 55e-12), ("high", 50e-12)):
-        for sign, shift in ((1, 0.0), (-1, 2e-12)):
-            for magnitude in (edge - 3e-12 + shift, edge + 3e-12 + shift):
-                figures.append({"error": sign * magnitude, "inside": magnitude < edge + shift})
-                levels.append(level)
+    for sign, shift in ((1, 0.0), (-1, 2e-12)):
+        for magnitude in (52e-12 + shift, 58e-12 + shift):
+            figures.append({"error": sign * magnitude, "inside": magnitude < 55e-12 + shift})
+            levels.append("nominal")
     edges = pfd_check.edges_of(figures, levels)
-    assert edges[("low", 1)] == pytest.approx(62e-12)
-    assert edges[("high", 1)] == pytest.approx(50e-12)
+    assert edges[("nominal", 1)] == pytest.approx(55e-12)
     assert edges[("nominal", -1)] == pytest.approx(57e-12)
     with pytest.raises(pfd_check.CheckError, match="empty"):
-        pfd_check.edges_of(figures[:4], levels[:4])
+        pfd_check.edges_of(figures[:2], levels[:2])
 
 
 def test_input_referred_takes_widest_and_narrowest_in_either_order():
@@ -143,26 +141,16 @@ def test_square_source_rejects_overlapping_cycles():
         pfd_check.square_source([100e-12, 150e-12], 50e-12, 0.7)
 
 
-def test_step_source_changes_only_between_groups():
-    text = pfd_check.step_source([20e-6, 20e-6, 16e-6], [0.0, 500e-12, 1000e-12], edge=10e-12)
-    numbers = [float(word) for word in text.split()]
-    points = list(zip(numbers[::2], numbers[1::2]))
-    assert points == [pytest.approx((0.0, 20e-6)), pytest.approx((995e-12, 20e-6)),
-                      pytest.approx((1005e-12, 16e-6))]
-    with pytest.raises(pfd_check.CheckError, match="one value for each"):
-        pfd_check.step_source([20e-6], [0.0, 500e-12])
-
-
 def test_coarse_plan_starts_every_group_in_window():
     errors, levels = pfd_check.coarse_plan()
     first = len(pfd_check.ZERO_ERRORS)
-    size = (len(errors) - first) // (2 * len(pfd_check.IREF_LEVELS))
+    size = (len(errors) - first) // 2
     assert levels[:first] == ["nominal"] * first
     for start in range(first, len(errors), size):
         assert errors[start] == 0.0
         assert len(set(levels[start:start + size])) == 1
         assert all(error != 0.0 for error in errors[start + 1:start + size])
-    assert set(levels) == {"low", "nominal", "high"}
+    assert set(levels) == {"nominal"}
 
 
 def test_fine_plan_brackets_each_edge_with_a_warm_up_cycle():
@@ -174,11 +162,11 @@ def test_fine_plan_brackets_each_edge_with_a_warm_up_cycle():
     assert max(low_minus) == pytest.approx(-57e-12)
 
 
-def test_deck_feeds_iref_through_a_mirror_and_has_no_mode_pin():
-    text = pfd_check.deck("coarse", CORNER, "/models/7nm_TT.pm", [0.0, 5e-12], [20e-6, 16e-6])
-    assert "Xlockdet vdd vss up dn iref lock lockdet" in text
-    assert "Nmirror_out mirror_out mirror_gate vdd vdd pmos_lvt" in text
-    assert "Viref mirror_out iref 0" in text
+def test_deck_clocks_the_detector_from_ref_and_has_no_mode_pin():
+    text = pfd_check.deck("coarse", CORNER, "/models/7nm_TT.pm", [0.0, 5e-12])
+    assert "Xlockdet vdd vss up dn ref lock lockdet" in text
+    assert ".ic v(xlockdet.bias_n)=0.25" in text
+    assert "iref" not in text
     assert "ta_en" not in text
     assert ".temp 25.0" in text and "cwire=1.5e-16" in text
 
@@ -187,7 +175,9 @@ def test_deck_feeds_iref_through_a_mirror_and_has_no_mode_pin():
 # Files and runs
 # ------------------------------------------------------------------------------
 
-def test_cycle_figures_from_waveform_case():
+def test_cycle_figures_from_waveform_case(monkeypatch):
+    # The case was written with 500 ps cycles.
+    monkeypatch.setattr(pfd_check, "PERIOD", 500e-12)
     waves = pfd_check.read_waves(CASES / "pfd_waves.txt", pfd_check.PROBES)
     first, second = pfd_check.cycle_figures(waves, [5e-12, -5e-12], 0.7)
     assert first["up"] == pytest.approx(50e-12, abs=0.1e-12)
@@ -195,30 +185,22 @@ def test_cycle_figures_from_waveform_case():
     assert second["up"] == pytest.approx(40e-12, abs=0.1e-12)
     assert second["dn"] == pytest.approx(45e-12, abs=0.1e-12)
     assert first["inside"] and not second["inside"]
-    assert first["iref"] == pytest.approx(20.5e-6)
-    assert second["iref"] == pytest.approx(24.5e-6)
-    assert second["iref_volts"] == pytest.approx(0.34)
+    assert second["bias"] == pytest.approx(0.34)
 
 
-def test_cycle_without_a_detector_clock_fails():
+def test_cycle_without_a_detector_clock_fails(monkeypatch):
+    monkeypatch.setattr(pfd_check, "PERIOD", 500e-12)
     waves = pfd_check.read_waves(CASES / "pfd_waves_no_clock.txt", pfd_check.PROBES)
     with pytest.raises(pfd_check.CheckError, match="clocked 0 times"):
         pfd_check.cycle_figures(waves, [5e-12, -5e-12], 0.7)
 
 
-def test_mean_of_a_missing_step_fails():
-    figures = [{"iref": 20e-6}, {"iref": 21e-6}, {"iref": 16e-6}]
+def test_mean_of_a_missing_group_fails():
+    figures = [{"bias": 0.25}, {"bias": 0.26}, {"bias": 0.2}]
     levels = ["nominal", "nominal", "low"]
-    assert pfd_check.mean_of(figures, levels, "nominal", "iref") == pytest.approx(20.5e-6)
-    with pytest.raises(pfd_check.CheckError, match="high iref step"):
-        pfd_check.mean_of(figures, levels, "high", "iref")
-
-
-@pytest.mark.parametrize("low, high", [(16.2e-6, 25e-6), (15.5e-6, 23.9e-6)])
-def test_current_steps_must_bracket_the_bias_range(low, high):
-    pfd_check.bracket({"low": 15.6e-6, "nominal": 20.4e-6, "high": 25.4e-6})
-    with pytest.raises(pfd_check.CheckError, match="do not bracket"):
-        pfd_check.bracket({"low": low, "nominal": 20e-6, "high": high})
+    assert pfd_check.mean_of(figures, levels, "nominal", "bias") == pytest.approx(0.255)
+    with pytest.raises(pfd_check.CheckError, match="high group"):
+        pfd_check.mean_of(figures, levels, "high", "bias")
 
 
 def test_read_waves_rejects_garbled_and_missing_files(tmp_path):
@@ -239,7 +221,7 @@ def test_run_that_writes_no_waves_fails(tmp_path, monkeypatch):
     (tmp_path / "waves.txt").write_text("left over from an earlier run\n")
     monkeypatch.setattr(pfd_check.ngspice, "run", lambda deck, folder, name: ("", 1.0))
     with pytest.raises(pfd_check.CheckError, match="no waveform file"):
-        pfd_check.simulate(tmp_path, "coarse", CORNER, "/models/7nm_TT.pm", [0.0], [20e-6])
+        pfd_check.simulate(tmp_path, "coarse", CORNER, "/models/7nm_TT.pm", [0.0])
 
 
 def test_simulation_error_is_not_caught_inside_the_check(tmp_path, monkeypatch):
@@ -247,4 +229,4 @@ def test_simulation_error_is_not_caught_inside_the_check(tmp_path, monkeypatch):
         raise pfd_check.ngspice.SimulationError("timestep too small")
     monkeypatch.setattr(pfd_check.ngspice, "run", failed)
     with pytest.raises(pfd_check.ngspice.SimulationError, match="timestep"):
-        pfd_check.simulate(tmp_path, "coarse", CORNER, "/models/7nm_TT.pm", [0.0], [20e-6])
+        pfd_check.simulate(tmp_path, "coarse", CORNER, "/models/7nm_TT.pm", [0.0])
