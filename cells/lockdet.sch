@@ -192,8 +192,8 @@ C {lab_pin.sym} 220 850 0 1 {name=l92 lab=vdd}
 N 180 900 180 1060 {lab=rep_b}
 N 220 930 220 950 {lab=stretch_r}
 C {lab_wire.sym} 220 940 0 1 {name=l93 lab=stretch_r}
-C {res.sym} 220 980 0 0 {name=R1 value="\{80k*rscale\}" m=1}
-T {holds the start until the ramp has crossed} 260 955 0 0 0.2 0.2 {}
+C {res.sym} 220 980 0 0 {name=R1 value="\{160k*rscale\}" m=1}
+T {holds the start until the ramp has crossed: 60 ps of flop clock at ff and zero error} 260 955 0 0 0.2 0.2 {}
 N 220 1010 220 1030 {lab=stretch}
 C {nfet.sym} 200 1060 0 0 {name=N34 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 220 1060 0 1 {name=l94 lab=vss}

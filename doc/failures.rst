@@ -465,6 +465,13 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    stopped the bench with "timestep too small" at a reference edge. Plain
    gates drive the PFD and ref_clk, and the step is held to 3 ps.
 
+5.35 Flop clock cut short at ff
+   Without the chain copy the start pulse ended about 30 ps sooner, and at
+   ff and zero error it fell 10 ps after the ramp had crossed. The flop
+   missed that clock and held the last flag, so a zero-error cycle after
+   an out-of-window one read out of window. R1 is 160 kOhm, for a 60 ps
+   clock there.
+
 6. Divider
 ==========
 
