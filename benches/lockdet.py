@@ -47,9 +47,9 @@ SWEEP_PS     = [24.0, 32.0, 38.0, 42.0] + [44.0 + 2.0 * step for step in range(1
 PROBE_PS     = 20.0
 
 # The reach of a cycle (flop clock less the last fall of up or dn, plus the
-# error) holds for every error of one cell, so it must agree within REACH_SPREAD_PS
-# over the nominal sweep.
-REACH_SPREAD_PS = 1.0
+# error) is the same for every error of one cell. Over the nominal sweep it
+# must agree within REACH_SPREAD_PS, which allows for the 3 ps time step.
+REACH_SPREAD_PS = 2.5
 
 KIT_CELLS    = ["DFFHQNx1_ASAP7_75t_R"]
 CELLS        = ("pfd", "lockdet")
