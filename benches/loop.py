@@ -104,6 +104,7 @@ SOLVER          = f"rshunt={RSHUNT:g}"
 BIAS_RAMP       = 20e-9     # s, supply ramp of the bias start-up run
 BIAS_STOP       = 600e-9    # s, past the slowest start-up, about 215 ns at ss -40 C
 BIAS_NODES      = r"x(?:bias|cp)\.[\w.]+|icp|iref_lock"
+LOCKDET_BIAS    = 0.27      # V, the lock detector's bias_n, 0.27 to 0.28 V at tt, ss and ff
 PUMP_ON         = 1e-9      # s, pump enabled in the current runs
 PUMP_STOP       = 40e-9     # s, the current is averaged over the last 5 ns
 PRESET_PROBE    = 0.02      # V, second start of the preset runs
@@ -772,6 +773,10 @@ def loop_deck(kind, name, setup, schedule, vstart, stages, phase, stop, folder, 
         nodes = {"vctrl": vstart, "xd.xlf.zero": vstart, "phase": phase, "vtrack": vdd / 2,
                  "xtrack.vref": vdd / 2, "vdd_core": vdd, "vdd": vdd}
         nodes |= {detector + node: value for node, value in bias.items()}
+    # The lock detector's gate capacitor charges from its switched capacitor
+    # in about ten cycles, and until then the flop is not clocked and
+    # lock_sample holds whatever it started at.
+    nodes.setdefault(detector + "xlockdet.bias_n", LOCKDET_BIAS)
     if save_state:
         saving, begin, written = "save all", max(stop - 10e-12, 0.0), f"wrdata {name}_state.dat all"
         peak = PEAK_LINES.format(first=FIRST_EDGE)
