@@ -33,7 +33,7 @@ MAX_STEP     = "3p"     # 4 ps stopped the solver at an ff edge
 # The nominal cell starts with bias_n at START_V and settles for NOMINAL_WARM
 # cycles. Each seed starts from the nominal cell's settled bias_n.
 START_V      = 0.25
-NOMINAL_WARM = 4
+NOMINAL_WARM = 3
 SEED_WARM    = 2
 
 # Error sweep of the nominal cell at the PFD, each sign rising from an
@@ -41,7 +41,7 @@ SEED_WARM    = 2
 # sample, so every sweep starts in window and only its in-to-out flip is read.
 # The steps are 2 ps where the window is designed to lie (12 to 20 ps at the
 # TA input) and coarse beyond, where only the failure needs a number.
-SWEEP_PS     = [24.0, 32.0, 38.0, 42.0] + [44.0 + 2.0 * step for step in range(16)] + [78.0, 84.0, 92.0, 102.0, 114.0]
+SWEEP_PS     = [24.0, 34.0, 42.0] + [46.0 + 2.0 * step for step in range(14)] + [76.0, 82.0, 90.0, 102.0, 116.0]
 
 # Each seed runs one cycle of each sign at PROBE_PS, well inside its window.
 PROBE_PS     = 20.0
