@@ -645,12 +645,16 @@ def window_edges(check, figures):
 
 
 def sample_delay(check, waves, errors, vdd):
-    """Mean time from the first of up and dn to the flop's clock, over the zero-error cycles."""
+    """Mean time from the first of up and dn to the flop's clock, over the zero-error cycles.
+
+    The first cycle starts from initial conditions, where the detector's
+    bias is still settling, so it is left out as in the PFD check.
+    """
     level = vdd / 2
     clocks = check.crossings(waves["time"], waves["sample"], level, True)
     delays = []
-    for rise, error in zip(check.edge_times(len(errors)), errors):
-        if error != 0:
+    for index, (rise, error) in enumerate(zip(check.edge_times(len(errors)), errors)):
+        if index == 0 or error != 0:
             continue
         low, high = rise - (1 - check.READ) * check.PERIOD, rise + check.READ * check.PERIOD
         first = min(check.pulse(waves["time"], waves[side], level, low, high)[0] for side in ("up", "dn"))

@@ -28,7 +28,7 @@ HIGH   = 1.6e-9
 EDGE   = 15e-12
 START  = 300e-12
 LOAD   = 1e-15
-BIAS_V = 0.25      # start of the copy devices' gate, near where it settles
+BIAS_V = 0.27      # start of the copy devices' gate, where it settles at tt
 
 # A cycle runs from 0.3 period before its ref edge to 0.7 after it, and the
 # lock flag is read just before the end, after the slowest sampling clock.

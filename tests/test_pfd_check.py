@@ -165,7 +165,7 @@ def test_fine_plan_brackets_each_edge_with_a_warm_up_cycle():
 def test_deck_clocks_the_detector_from_ref_and_has_no_mode_pin():
     text = pfd_check.deck("coarse", CORNER, "/models/7nm_TT.pm", [0.0, 5e-12])
     assert "Xlockdet vdd vss up dn ref lock lockdet" in text
-    assert ".ic v(xlockdet.bias_n)=0.25" in text
+    assert ".ic v(xlockdet.bias_n)=0.27" in text
     assert "iref" not in text
     assert "ta_en" not in text
     assert ".temp 25.0" in text and "cwire=1.5e-16" in text
