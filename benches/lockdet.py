@@ -41,7 +41,7 @@ SEED_WARM    = 2
 # sample, so every sweep starts in window and only its in-to-out flip is read.
 # The steps are 2 ps where the window is designed to lie (12 to 20 ps at the
 # TA input) and coarse beyond, where only the failure needs a number.
-SWEEP_PS     = [24.0, 34.0, 42.0] + [46.0 + 2.0 * step for step in range(14)] + [76.0, 82.0, 90.0, 102.0, 116.0]
+SWEEP_PS     = [30.0, 40.0] + [46.0 + 2.0 * step for step in range(14)] + [78.0, 88.0, 100.0, 116.0]
 
 # Each seed runs one cycle of each sign at PROBE_PS, well inside its window.
 PROBE_PS     = 20.0
@@ -163,7 +163,7 @@ def deck(title, header, netlist, kit, vdd, cell, errors, bias):
     return string.Template(text).substitute(
         title=title, header=header, netlist=netlist, kit=kit, cell=cell, lockdet=name,
         ref=source(rises, vdd), div=source(divs, vdd), load=f"{LOAD_F:g}", bias=f"{bias:.4f}",
-        measures="\n".join(measures), stop=f"{rises[-1] + PERIOD_PS:.0f}p", step=MAX_STEP)
+        measures="\n".join(measures), stop=f"{rises[-1] + (READ + 0.05) * PERIOD_PS:.0f}p", step=MAX_STEP)
 
 
 # ------------------------------------------------------------------------------
