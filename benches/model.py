@@ -752,6 +752,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         first = {band: pool.submit(ring_band, corner, parts["ring"], ring_kit, band) for band in (3, 4)}
+        lockdet = pool.submit(lockdet_run, corner, parts["lockdet"])
         pump = pool.submit(pump_run, corner, parts["pump"])
         gain = pool.submit(ta_run, corner, parts["ta"], "gain")
         bypass = pool.submit(ta_run, corner, parts["ta"], "bypass")
@@ -761,7 +762,6 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
         rows = {band: future.result() for band, future in first.items()}
 
         pump_fit = pump.result()
-        lockdet = pool.submit(lockdet_run, corner, parts["lockdet"])
         for _ in range(3):
             missing = sorted(bands_needed(rows, points, centre, ratios) - rows.keys())
             if not missing:
