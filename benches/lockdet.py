@@ -32,7 +32,7 @@ MAX_STEP     = "3p"     # 4 ps stopped the solver at an ff edge
 
 # The nominal cell starts with bias_n at START_V and settles for NOMINAL_WARM
 # cycles. Each seed starts from the nominal cell's settled bias_n.
-START_V      = 0.25
+START_V      = 0.27
 NOMINAL_WARM = 3
 SEED_WARM    = 2
 
