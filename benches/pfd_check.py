@@ -241,14 +241,17 @@ def cycle_figures(waves, errors, vdd):
     level = vdd / 2
     clocks = crossings(waves["time"], waves["sample"], level, True)
     figures = []
-    for rise, error in zip(edge_times(len(errors)), errors):
+    for index, (rise, error) in enumerate(zip(edge_times(len(errors)), errors)):
         low, high = rise - (1 - READ) * PERIOD, rise + READ * PERIOD
         up = pulse(waves["time"], waves["up"], level, low, high)
         dn = pulse(waves["time"], waves["dn"], level, low, high)
 
         # A pulse too short for the ramp gives no clock, and the flop would
-        # then hold the last cycle's flag.
-        count = sum(1 for clock in clocks if low <= clock < high - 0.02 * PERIOD)
+        # then hold the last cycle's flag. The first cycle starts from
+        # initial conditions with the ramp discharged, which clocks the flop
+        # once before any pulse, so its count starts at its first pulse.
+        start = min(up[0], dn[0]) if index == 0 else low
+        count = sum(1 for clock in clocks if start <= clock < high - 0.02 * PERIOD)
         if count != 1:
             raise CheckError(f"lock detector clocked {count} times in the cycle at {rise * 1e12:.0f} ps")
 
