@@ -230,3 +230,24 @@ def test_simulation_error_is_not_caught_inside_the_check(tmp_path, monkeypatch):
     monkeypatch.setattr(pfd_check.ngspice, "run", failed)
     with pytest.raises(pfd_check.ngspice.SimulationError, match="timestep"):
         pfd_check.simulate(tmp_path, "coarse", CORNER, "/models/7nm_TT.pm", [0.0])
+
+
+def waves_with_clocks(clocks, vdd=0.7):
+    """Two 500 ps cycles with up and dn pulses at their ref edges and flop clocks at the given times."""
+    time = [index * 1e-12 for index in range(1300)]
+    high = lambda start, width: [vdd if start <= t < start + width else 0.0 for t in time]
+    pulses = [max(a, b) for a, b in zip(high(300e-12, 40e-12), high(800e-12, 40e-12))]
+    sample = [0.0] * len(time)
+    for clock in clocks:
+        sample = [max(a, b) for a, b in zip(sample, high(clock, 30e-12))]
+    flat = [0.0] * len(time)
+    return {"time": time, "up": pulses, "up_b": flat, "dn": pulses, "dn_b": flat, "lock": [vdd] * len(time),
+            "sample": sample, "bias": [0.27] * len(time), "ref": flat}
+
+
+def test_first_cycle_clock_before_its_pulse_is_not_counted(monkeypatch):
+    monkeypatch.setattr(pfd_check, "PERIOD", 500e-12)
+    figures = pfd_check.cycle_figures(waves_with_clocks([100e-12, 400e-12, 900e-12]), [0.0, 0.0], 0.7)
+    assert [item["inside"] for item in figures] == [True, True]
+    with pytest.raises(pfd_check.CheckError, match="clocked 2 times in the cycle at 800 ps"):
+        pfd_check.cycle_figures(waves_with_clocks([400e-12, 700e-12, 900e-12]), [0.0, 0.0], 0.7)
