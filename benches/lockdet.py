@@ -48,8 +48,9 @@ PROBE_PS     = 20.0
 
 # The reach of a cycle (flop clock less the last fall of up or dn, plus the
 # error) is the same for every error of one cell. Over the nominal sweep it
-# must agree within REACH_SPREAD_PS, which allows for the 3 ps time step.
-REACH_SPREAD_PS = 2.5
+# must agree within REACH_SPREAD_PS, which allows for the 3 ps time step and
+# for bias_n drifting by a few millivolts as the start pulses lengthen.
+REACH_SPREAD_PS = 4.0
 
 KIT_CELLS    = ["DFFHQNx1_ASAP7_75t_R"]
 CELLS        = ("pfd", "lockdet")

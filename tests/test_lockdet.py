@@ -68,7 +68,7 @@ def test_setup_offset_is_flip_less_the_mean_reach_below_it():
 def test_setup_offset_fails_on_a_moving_reach_or_no_cycle_in_window():
     errors = [40.0, 42.0]
     moving = [{"clock": 108.0, "fall": 100.0, "error": 40.0, "inside": True},
-              {"clock": 112.0, "fall": 100.0, "error": 42.0, "inside": True}]
+              {"clock": 114.0, "fall": 100.0, "error": 42.0, "inside": True}]
     with pytest.raises(lockdet.BenchError, match="reach moves"):
         lockdet.setup_offset(errors, moving, 43.0)
     out = [cycle | {"inside": False} for cycle in moving]
