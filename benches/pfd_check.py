@@ -76,7 +76,7 @@ def square_source(rises, high, vdd, edge=EDGE, invert=False):
     times = [time for time, _ in points]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise CheckError("source edges overlap, so the cycle plan is too dense")
-    return " ".join(f"{time:.4e} {level:.4f}" for time, level in points)
+    return " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
 
 
 def sweep(low, high, step):

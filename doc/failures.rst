@@ -472,6 +472,12 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    an out-of-window one read out of window. R1 is 160 kOhm, for a 60 ps
    clock there.
 
+5.36 PFD check stopped at a rounded edge
+   The PFD check wrote its source times to five digits, which is 1 ps
+   beyond 10 ns. With the reference period of 3.2 ns a ref edge rounded
+   that way stopped the run with "timestep too small" at 11.49 ns. The
+   times are written to seven digits.
+
 6. Divider
 ==========
 
