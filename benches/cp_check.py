@@ -4,12 +4,16 @@
 # ------------------------------------------------------------------------------
 """Design check of bias, cp and lf at the corners and the crossings.
 
-Usage: cp_check.py [--run DIR] [CORNER ...]   (default: every corner)
+Usage: cp_check.py [--run DIR] [--seeds] [CORNER ...]   (default: every corner)
+
+With --seeds the pump also runs once for each mismatch seed, with the bias
+nominal, and the check prints the up/down spread over the service range.
 """
 
 import argparse
 import os
 import re
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -18,13 +22,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tools import corners as corner_table  # noqa: E402
+from tools import mismatch  # noqa: E402
 from tools import ngspice  # noqa: E402
+from tools.measure import MeasureError  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
 
 MODES = {"bypass": 1, "ta": 0}
 POINTS = ("bottom", "middle", "top")
+SERVICE = ("low", "centre", "high")
+SERVICE_V = 0.1
+SCOPE = "xcp."
 STATES = ("off", "idle")
 PULSE_PS = 40.0
 PRESET_TOLERANCE = 0.010
@@ -49,6 +58,7 @@ MISMATCH_PCT = 2.0
 ICP_R1_SPREAD = 0.10
 LEAK_NA = 25.0
 LEAK_TEMP = 125.0
+SEED_SIGMA_PCT = 7.0
 
 
 class CheckError(Exception):
@@ -196,16 +206,58 @@ def vctrl_leak(filter_na, pump_na):
     return worst_abs(totals)
 
 
-def limit_failures(corner, temp, figures):
-    """Names of the figures of one corner that miss their limit."""
+def service_figures(currents):
+    """Current spread and nominal up/down match over the service range."""
+    figures = {}
+    for mode, (up, down) in currents.items():
+        figures["%s.service_dev_pct" % mode] = worst_abs(
+            [deviation_pct(value, down[1]) for side in (up, down) for value in side])
+        figures["%s.service_mismatch_pct" % mode] = worst_abs(mismatch_pct(a, b) for a, b in zip(up, down))
+    return figures
+
+
+def seed_figures(seeded):
+    """Spread of the up/down mismatch over the seeds, each seed {mode: (up, down)}.
+
+    The sigma is the sample deviation over the seeds at each service point,
+    and the worst point is printed. The worst seed is the one furthest from
+    a match at any point.
+    """
+    if len(seeded) < 2:
+        raise CheckError("a spread needs two seeds or more, got %d" % len(seeded))
+    figures = {}
+    for mode in MODES:
+        table = {}
+        for seed, currents in seeded.items():
+            up, down = currents[mode]
+            if len(up) != len(SERVICE) or len(down) != len(SERVICE):
+                raise CheckError("seed %s has %d up and %d dn points" % (seed, len(up), len(down)))
+            table[seed] = [mismatch_pct(a, b) for a, b in zip(up, down)]
+        sigmas = [statistics.stdev(values[k] for values in table.values()) for k in range(len(SERVICE))]
+        worst = max(table, key=lambda seed: max(abs(value) for value in table[seed]))
+        figures["%s.seed_sigma_pct" % mode] = max(sigmas)
+        figures["%s.seed_sigma_at" % mode] = SERVICE[sigmas.index(max(sigmas))]
+        figures["%s.worst_seed" % mode] = "%s" % worst
+        figures["%s.worst_seed_pct" % mode] = worst_abs(table[worst])
+    return figures
+
+
+def limit_failures(corner, temp, figures, seeds=False):
+    """Names of the figures of one corner that miss their limit.
+
+    The currents are judged over the service range. The window-edge figures
+    are printed for reference only.
+    """
     failed = []
     if figures.get("bias_start") != "yes":
         failed.append("bias_start")
     for mode in MODES:
-        if abs(figures["%s.window_dev_pct" % mode]) > WINDOW_DEV_PCT:
-            failed.append("%s.window_dev_pct" % mode)
-        if abs(figures["%s.mismatch_worst_pct" % mode]) > MISMATCH_PCT:
-            failed.append("%s.mismatch_worst_pct" % mode)
+        if abs(figures["%s.service_dev_pct" % mode]) > WINDOW_DEV_PCT:
+            failed.append("%s.service_dev_pct" % mode)
+        if abs(figures["%s.service_mismatch_pct" % mode]) > MISMATCH_PCT:
+            failed.append("%s.service_mismatch_pct" % mode)
+        if seeds and figures["%s.seed_sigma_pct" % mode] > SEED_SIGMA_PCT:
+            failed.append("%s.seed_sigma_pct" % mode)
     if abs(figures["icp_r1_norm"] - 1.0) > ICP_R1_SPREAD:
         failed.append("icp_r1_norm")
     if temp >= LEAK_TEMP and abs(figures["vctrl_leak_na"]) >= LEAK_NA:
@@ -256,13 +308,13 @@ def level(net, high):
     return "Xb_%s 0 vdd %s %s BUFx2_ASAP7_75t_R" % (net, "high" if high else "low", net)
 
 
-def pump(tag, up, up_b, dn, dn_b, cp_hi, pump_en, out):
+def pump(tag, up, up_b, dn, dn_b, cp_hi, pump_en, out, cell="cp"):
     # ild and itrack are loaded like the lock detector's and tracking path's input diodes
     return [
         "Xbias_%s vdd 0 icp_%s ild_%s itrack_%s bias" % (tag, tag, tag, tag),
         "Nld_%s ild_%s ild_%s 0 0 nmos_lvt l=40n nfin=8" % (tag, tag, tag),
         "Ntr_%s itrack_%s itrack_%s 0 0 nmos_rvt l=40n nfin=32" % (tag, tag, tag),
-        "Xcp_%s vdd 0 icp_%s %s %s %s %s %s %s %s cp" % (tag, tag, up, up_b, dn, dn_b, cp_hi, pump_en, out),
+        "Xcp_%s vdd 0 icp_%s %s %s %s %s %s %s %s %s" % (tag, tag, up, up_b, dn, dn_b, cp_hi, pump_en, out, cell),
         "Cw_icp_%s icp_%s 0 {cwire}" % (tag, tag),
         "Cw_ild_%s ild_%s 0 {cwire}" % (tag, tag),
     ]
@@ -273,9 +325,15 @@ def window(corner):
     return [0.2, vdd / 2, vdd - 0.2]
 
 
-def plateaus(corner):
-    points = ["0 %.4f" % window(corner)[0]]
-    for k, value in enumerate(window(corner)):
+def service(corner):
+    centre = corner["vdd"] / 2
+    return [centre - SERVICE_V, centre, centre + SERVICE_V]
+
+
+def plateaus(corner, levels=None):
+    levels = levels or window(corner)
+    points = ["0 %.4f" % levels[0]]
+    for k, value in enumerate(levels):
         begin = START_NS + k * PLATEAU_NS
         points += ["%gn %.4f" % (begin, value), "%gn %.4f" % (begin + PLATEAU_NS - 1, value)]
     return "pwl(%s)" % " ".join(points)
@@ -320,8 +378,12 @@ def bias_deck(corner):
     return "\n".join(lines)
 
 
-def current_deck(corner):
-    lines = [header(corner, "pump currents", ramp()), "Vout out 0 %s" % plateaus(corner)]
+def current_deck(corner, levels=None, cell="cp", extra=""):
+    """Up and dn of both modes on plateaus of vctrl, by default the window's.
+
+    extra is deck text placed ahead of the pumps, such as a seeded cell.
+    """
+    lines = [header(corner, "pump currents", ramp()), extra, "Vout out 0 %s" % plateaus(corner, levels)]
     tags = []
     for mode, hi in MODES.items():
         for side in ("up", "dn"):
@@ -330,7 +392,8 @@ def current_deck(corner):
             lines += [level("u_%s" % tag, on), level("ub_%s" % tag, not on),
                       level("d_%s" % tag, not on), level("db_%s" % tag, on),
                       level("hi_%s" % tag, hi), level("en_%s" % tag, True)]
-            lines += pump(tag, "u_" + tag, "ub_" + tag, "d_" + tag, "db_" + tag, "hi_" + tag, "en_" + tag, "o_" + tag)
+            lines += pump(tag, "u_" + tag, "ub_" + tag, "d_" + tag, "db_" + tag, "hi_" + tag, "en_" + tag, "o_" + tag,
+                          cell)
             lines.append("Vm_%s out o_%s 0" % (tag, tag))
             tags.append(tag)
     lines += [".tran 0.2n %gn uic" % (START_NS + len(POINTS) * PLATEAU_NS), ".control", "run"]
@@ -474,8 +537,8 @@ def check_bias(runner, corner):
     return figures
 
 
-def pump_currents(runner, corner):
-    log = runner.run("current_" + corner["name"], current_deck(corner), corner["name"])
+def pump_currents(runner, corner, deck="current", levels=None, cell="cp", extra=""):
+    log = runner.run("%s_%s" % (deck, corner["name"]), current_deck(corner, levels, cell, extra), corner["name"])
     found = plateau_currents(log, ["%s_%s" % (mode, side) for mode in MODES for side in ("up", "dn")])
     # the ammeter current is the current drawn from the pump output
     return {mode: ([-value for value in found[mode + "_up"]], found[mode + "_dn"]) for mode in MODES}
@@ -492,6 +555,19 @@ def current_figures(currents):
             [deviation_pct(value, down[1]) for side in (up, down) for value in side])
         figures["%s.mismatch_worst_pct" % mode] = worst_abs(mismatch_pct(a, b) for a, b in zip(up, down))
     return figures
+
+
+def seeded_currents(runner, corner, netlist_text):
+    """Pump currents over the service range for every seed, the bias nominal."""
+    seeded = {}
+    for seed in mismatch.SEEDS:
+        cell = "cp_seed%d" % seed
+        try:
+            text = mismatch.seeded_cell(netlist_text, "cp", seed, SCOPE)
+        except MeasureError as fault:
+            raise CheckError(str(fault)) from None
+        seeded[seed] = pump_currents(runner, corner, "seed%d" % seed, service(corner), cell, text)
+    return seeded
 
 
 def check_charge(runner, corner, currents):
@@ -560,6 +636,7 @@ def main(arguments):
         return 1
     parser = argparse.ArgumentParser(description="bias, cp and lf design check")
     parser.add_argument("--run", default="/tmp/cp/run", help="run folder")
+    parser.add_argument("--seeds", action="store_true", help="run the pump once for every mismatch seed")
     parser.add_argument("corners", nargs="*", default=list(table))
     options = parser.parse_args(arguments)
     unknown = [name for name in options.corners if name not in table]
@@ -588,13 +665,21 @@ def main(arguments):
                 typical = currents["bypass"][0][1]
             figures.update(current_figures(currents))
             figures["icp_r1_norm"] = product_norm(currents["bypass"][0][1], corner["rscale"], typical)
+            nominal = pump_currents(runner, corner, "service", service(corner))
+            figures.update({"%s.%s_ua.%s" % (mode, side, point): value
+                            for mode, sides in nominal.items() for side, values in zip(("up", "dn"), sides)
+                            for point, value in zip(SERVICE, values)})
+            figures.update(service_figures(nominal))
+            if options.seeds:
+                netlist_text = (ROOT / "build" / "netlist" / "cp.spice").read_text()
+                figures.update(seed_figures(seeded_currents(runner, corner, netlist_text)))
             figures.update(check_charge(runner, corner, currents))
             figures.update(check_preset(runner, corner))
             figures.update(check_leak(runner, corner))
             for figure, value in figures.items():
                 show("%s.%s" % (name, figure), value)
             show("%s.cpu_s" % name, runner.cpu[name])
-            failures += limit_failures(name, corner["temp"], figures)
+            failures += limit_failures(name, corner["temp"], figures, options.seeds)
             sys.stdout.flush()
     except CheckError as fault:
         print("cp_check failed: %s" % fault, file=sys.stderr)

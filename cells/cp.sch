@@ -18,60 +18,60 @@ C {ipin.sym} -400 -90 0 0 {name=p9 lab=cp_hi}
 C {ipin.sym} -400 -60 0 0 {name=p10 lab=pump_en}
 C {opin.sym} -400 -30 0 0 {name=p11 lab=out}
 T {Reference} -400 -80 0 0 0.3 0.3 {}
-C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 0 0 0 {name=N1[3:0] model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 -30 0 1 {name=l1d lab=icp}
 C {lab_pin.sym} -20 0 0 0 {name=l1g lab=casn}
 C {lab_pin.sym} 20 30 0 1 {name=l1s lab=rn}
 C {lab_pin.sym} 20 0 0 1 {name=l1b lab=vss}
-T {replica of a leg switch} 180 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 800 0 0 0 {name=N2 model=nmos_lvt l=40n nfin=4}
+T {replica of a leg switch, in 4 units like it} 180 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 800 0 0 0 {name=N2[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 820 -30 0 1 {name=l2d lab=rn}
 C {lab_pin.sym} 780 0 0 0 {name=l2g lab=icp}
 C {lab_pin.sym} 820 30 0 1 {name=l2s lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l2b lab=vss}
-T {reference sink, half: 20 uA from the bias} 980 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 0 0 0 {name=N3 model=nmos_lvt l=40n nfin=4}
+T {reference sink, 8 of 16 units of 1.25 uA: l=500n for gm/Id near 10; slvt holds icp near 0.39 V for the bias output} 980 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 0 0 0 {name=N3[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 1620 -30 0 1 {name=l3d lab=rn}
 C {lab_pin.sym} 1580 0 0 0 {name=l3g lab=icp}
 C {lab_pin.sym} 1620 30 0 1 {name=l3s lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l3b lab=vss}
-T {reference sink, half} 1780 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 0 0 0 {name=N4 model=nmos_lvt l=20n nfin=8}
+T {reference sink, the other 8 units} 1780 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 0 0 0 {name=N4[3:0] model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 2420 -30 0 1 {name=l4d lab=bp}
 C {lab_pin.sym} 2380 0 0 0 {name=l4g lab=casn}
 C {lab_pin.sym} 2420 30 0 1 {name=l4s lab=un}
 C {lab_pin.sym} 2420 0 0 1 {name=l4b lab=vss}
-T {replica switch of the down copy} 2580 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 0 160 0 0 {name=N5 model=nmos_lvt l=40n nfin=4}
+T {replica switch of the down copy, 4 units of 3 fins: its drain sits at bp, below a leg output, so it is wider to bring un up to rn} 2580 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 0 160 0 0 {name=N5[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 20 130 0 1 {name=l5d lab=un}
 C {lab_pin.sym} -20 160 0 0 {name=l5g lab=icp}
 C {lab_pin.sym} 20 190 0 1 {name=l5s lab=vss}
 C {lab_pin.sym} 20 160 0 1 {name=l5b lab=vss}
-T {down copy, half: the one mirror between dn and up} 180 150 0 0 0.2 0.2 {}
-C {nfet.sym} 800 160 0 0 {name=N6 model=nmos_lvt l=40n nfin=4}
+T {down copy, 8 of 16 units: the one mirror between dn and up} 180 150 0 0 0.2 0.2 {}
+C {nfet.sym} 800 160 0 0 {name=N6[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 820 130 0 1 {name=l6d lab=un}
 C {lab_pin.sym} 780 160 0 0 {name=l6g lab=icp}
 C {lab_pin.sym} 820 190 0 1 {name=l6s lab=vss}
 C {lab_pin.sym} 820 160 0 1 {name=l6b lab=vss}
-T {down copy, half} 980 150 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 160 0 0 {name=N7 model=pmos_lvt l=20n nfin=8}
+T {down copy, the other 8 units} 980 150 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 160 0 0 {name=N7[3:0] model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1620 130 0 1 {name=l7d lab=bp}
 C {lab_pin.sym} 1580 160 0 0 {name=l7g lab=casp}
 C {lab_pin.sym} 1620 190 0 1 {name=l7s lab=rp}
 C {lab_pin.sym} 1620 160 0 1 {name=l7b lab=vdd}
-T {replica of an up switch} 1780 150 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 160 0 0 {name=N8 model=pmos_lvt l=40n nfin=6}
+T {replica of an up switch, in 4 units like it} 1780 150 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 160 0 0 {name=N8[7:0] model=pmos_slvt l=250n nfin=1}
 C {lab_pin.sym} 2420 130 0 1 {name=l8d lab=rp}
 C {lab_pin.sym} 2380 160 0 0 {name=l8g lab=bp}
 C {lab_pin.sym} 2420 190 0 1 {name=l8s lab=vdd}
 C {lab_pin.sym} 2420 160 0 1 {name=l8b lab=vdd}
-T {up reference, half} 2580 150 0 0 0.2 0.2 {}
-C {pfet.sym} 0 320 0 0 {name=N9 model=pmos_lvt l=40n nfin=6}
+T {up reference, 8 of 16 units of 1.25 uA: l=250n for gm/Id near 10; slvt lifts bp to give N4 headroom} 2580 150 0 0 0.2 0.2 {}
+C {pfet.sym} 0 320 0 0 {name=N9[7:0] model=pmos_slvt l=250n nfin=1}
 C {lab_pin.sym} 20 290 0 1 {name=l9d lab=rp}
 C {lab_pin.sym} -20 320 0 0 {name=l9g lab=bp}
 C {lab_pin.sym} 20 350 0 1 {name=l9s lab=vdd}
 C {lab_pin.sym} 20 320 0 1 {name=l9b lab=vdd}
-T {up reference, half} 180 310 0 0 0.2 0.2 {}
+T {up reference, the other 8 units} 180 310 0 0 0.2 0.2 {}
 T {Cascode gates} -400 400 0 0 0.3 0.3 {}
 C {nfet.sym} 0 480 0 0 {name=N10 model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 20 450 0 1 {name=l10d lab=vdd}
@@ -79,42 +79,42 @@ C {lab_pin.sym} -20 480 0 0 {name=l10g lab=icp}
 C {lab_pin.sym} 20 510 0 1 {name=l10s lab=casn}
 C {lab_pin.sym} 20 480 0 1 {name=l10b lab=vss}
 T {start-up: casn and the reference need each other, so icp pulled high lifts casn; off in operation} 180 470 0 0 0.2 0.2 {}
-C {pfet.sym} 800 480 0 0 {name=N11 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 800 480 0 0 {name=N11 model=pmos_slvt l=250n nfin=3}
 C {lab_pin.sym} 820 450 0 1 {name=l11d lab=casn}
 C {lab_pin.sym} 780 480 0 0 {name=l11g lab=bp}
 C {lab_pin.sym} 820 510 0 1 {name=l11s lab=vdd}
 C {lab_pin.sym} 820 480 0 1 {name=l11b lab=vdd}
-T {3.3 uA into the casn stack} 980 470 0 0 0.2 0.2 {}
+T {three reference units: 3.75 uA into the casn stack} 980 470 0 0 0.2 0.2 {}
 C {nfet.sym} 1600 480 0 0 {name=N12 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1620 450 0 1 {name=l12d lab=casn}
 C {lab_pin.sym} 1580 480 0 0 {name=l12g lab=casn}
 C {lab_pin.sym} 1620 510 0 1 {name=l12s lab=cm}
 C {lab_pin.sym} 1620 480 0 1 {name=l12b lab=vss}
 T {1.3x switch density: Vgs of a switch} 1780 470 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 480 0 0 {name=N13 model=nmos_lvt l=100n nfin=2}
+C {nfet.sym} 2400 480 0 0 {name=N13 model=nmos_lvt l=150n nfin=2}
 C {lab_pin.sym} 2420 450 0 1 {name=l13d lab=cm}
 C {lab_pin.sym} 2380 480 0 0 {name=l13g lab=casn}
 C {lab_pin.sym} 2420 510 0 1 {name=l13s lab=vss}
 C {lab_pin.sym} 2420 480 0 1 {name=l13b lab=vss}
-T {triode foot: sets the sink Vds} 2580 470 0 0 0.2 0.2 {}
-C {nfet.sym} 0 640 0 0 {name=N14 model=nmos_lvt l=40n nfin=1}
+T {triode foot: sets the sink Vds near 0.15 V} 2580 470 0 0 0.2 0.2 {}
+C {nfet.sym} 0 640 0 0 {name=N14 model=nmos_slvt l=500n nfin=2}
 C {lab_pin.sym} 20 610 0 1 {name=l14d lab=casp}
 C {lab_pin.sym} -20 640 0 0 {name=l14g lab=icp}
 C {lab_pin.sym} 20 670 0 1 {name=l14s lab=vss}
 C {lab_pin.sym} 20 640 0 1 {name=l14b lab=vss}
-T {2.5 uA out of the casp stack} 180 630 0 0 0.2 0.2 {}
+T {two reference units: 2.5 uA out of the casp stack} 180 630 0 0 0.2 0.2 {}
 C {pfet.sym} 800 640 0 0 {name=N15 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 610 0 1 {name=l15d lab=casp}
 C {lab_pin.sym} 780 640 0 0 {name=l15g lab=casp}
 C {lab_pin.sym} 820 670 0 1 {name=l15s lab=cpm}
 C {lab_pin.sym} 820 640 0 1 {name=l15b lab=vdd}
 T {Vsg of a switch} 980 630 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 640 0 0 {name=N16 model=pmos_lvt l=100n nfin=2}
+C {pfet.sym} 1600 640 0 0 {name=N16 model=pmos_lvt l=120n nfin=2}
 C {lab_pin.sym} 1620 610 0 1 {name=l16d lab=cpm}
 C {lab_pin.sym} 1580 640 0 0 {name=l16g lab=casp}
 C {lab_pin.sym} 1620 670 0 1 {name=l16s lab=vdd}
 C {lab_pin.sym} 1620 640 0 1 {name=l16b lab=vdd}
-T {triode foot: sets the source Vsd} 1780 630 0 0 0.2 0.2 {}
+T {triode foot: sets the source Vsd, 0.09 V at ff to 0.13 V at ss} 1780 630 0 0 0.2 0.2 {}
 C {capa.sym} 2400 640 0 0 {name=C1 value="\{200f*cscale\}" m=1}
 C {lab_pin.sym} 2400 610 0 1 {name=c1a lab=casn}
 C {lab_pin.sym} 2400 670 0 1 {name=c1b lab=vss}
@@ -124,192 +124,192 @@ C {lab_pin.sym} 0 770 0 1 {name=c2a lab=casp}
 C {lab_pin.sym} 0 830 0 1 {name=c2b lab=vdd}
 T {holds casp against driver edges} 180 790 0 0 0.2 0.2 {}
 T {Legs, 20 uA each} -400 880 0 0 0.3 0.3 {}
-C {nfet.sym} 0 960 0 0 {name=N17 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 0 960 0 0 {name=N17[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 20 930 0 1 {name=l17d lab=xn1}
 C {lab_pin.sym} -20 960 0 0 {name=l17g lab=icp}
 C {lab_pin.sym} 20 990 0 1 {name=l17s lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=l17b lab=vss}
-T {leg 1 sink, half} 180 950 0 0 0.2 0.2 {}
-C {nfet.sym} 800 960 0 0 {name=N18 model=nmos_lvt l=40n nfin=4}
+T {leg 1 sink, 8 of 16 units} 180 950 0 0 0.2 0.2 {}
+C {nfet.sym} 800 960 0 0 {name=N18[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 820 930 0 1 {name=l18d lab=xn1}
 C {lab_pin.sym} 780 960 0 0 {name=l18g lab=icp}
 C {lab_pin.sym} 820 990 0 1 {name=l18s lab=vss}
 C {lab_pin.sym} 820 960 0 1 {name=l18b lab=vss}
-T {leg 1 sink, half} 980 950 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 960 0 0 {name=N19 model=nmos_lvt l=20n nfin=8}
+T {leg 1 sink, the other 8 units} 980 950 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 960 0 0 {name=N19[3:0] model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1620 930 0 1 {name=l19d lab=out}
 C {lab_pin.sym} 1580 960 0 0 {name=l19g lab=dn_on1}
 C {lab_pin.sym} 1620 990 0 1 {name=l19s lab=xn1}
 C {lab_pin.sym} 1620 960 0 1 {name=l19b lab=vss}
-T {switch, gate at casn: cascodes the sink} 1780 950 0 0 0.2 0.2 {}
+T {switch in 4 units, gate at casn: cascodes the sink, and its offset sets the sink Vds, so it is split like the mirrors} 1780 950 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 960 0 0 {name=N20 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2420 930 0 1 {name=l20d lab=vdd}
 C {lab_pin.sym} 2380 960 0 0 {name=l20g lab=dn_off1}
 C {lab_pin.sym} 2420 990 0 1 {name=l20s lab=xn1}
 C {lab_pin.sym} 2420 960 0 1 {name=l20b lab=vss}
 T {dummy, dumps to vdd, also when the leg is disabled} 2580 950 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1120 0 0 {name=N21 model=pmos_lvt l=40n nfin=6}
+C {pfet.sym} 0 1120 0 0 {name=N21[7:0] model=pmos_slvt l=250n nfin=1}
 C {lab_pin.sym} 20 1090 0 1 {name=l21d lab=xp1}
 C {lab_pin.sym} -20 1120 0 0 {name=l21g lab=bp}
 C {lab_pin.sym} 20 1150 0 1 {name=l21s lab=vdd}
 C {lab_pin.sym} 20 1120 0 1 {name=l21b lab=vdd}
-T {leg 1 source, half} 180 1110 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1120 0 0 {name=N22 model=pmos_lvt l=40n nfin=6}
+T {leg 1 source, 8 of 16 units} 180 1110 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1120 0 0 {name=N22[7:0] model=pmos_slvt l=250n nfin=1}
 C {lab_pin.sym} 820 1090 0 1 {name=l22d lab=xp1}
 C {lab_pin.sym} 780 1120 0 0 {name=l22g lab=bp}
 C {lab_pin.sym} 820 1150 0 1 {name=l22s lab=vdd}
 C {lab_pin.sym} 820 1120 0 1 {name=l22b lab=vdd}
-T {leg 1 source, half} 980 1110 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 1120 0 0 {name=N23 model=pmos_lvt l=20n nfin=8}
+T {leg 1 source, the other 8 units} 980 1110 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 1120 0 0 {name=N23[3:0] model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1620 1090 0 1 {name=l23d lab=out}
 C {lab_pin.sym} 1580 1120 0 0 {name=l23g lab=up_on1}
 C {lab_pin.sym} 1620 1150 0 1 {name=l23s lab=xp1}
 C {lab_pin.sym} 1620 1120 0 1 {name=l23b lab=vdd}
-T {switch, gate at casp: cascodes the source} 1780 1110 0 0 0.2 0.2 {}
+T {switch in 4 units, gate at casp: cascodes the source} 1780 1110 0 0 0.2 0.2 {}
 C {pfet.sym} 2400 1120 0 0 {name=N24 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2420 1090 0 1 {name=l24d lab=vss}
 C {lab_pin.sym} 2380 1120 0 0 {name=l24g lab=up_off1}
 C {lab_pin.sym} 2420 1150 0 1 {name=l24s lab=xp1}
 C {lab_pin.sym} 2420 1120 0 1 {name=l24b lab=vdd}
 T {dummy, dumps to vss, also when the leg is disabled} 2580 1110 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1280 0 0 {name=N25 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 0 1280 0 0 {name=N25[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 20 1250 0 1 {name=l25d lab=xn2}
 C {lab_pin.sym} -20 1280 0 0 {name=l25g lab=icp}
 C {lab_pin.sym} 20 1310 0 1 {name=l25s lab=vss}
 C {lab_pin.sym} 20 1280 0 1 {name=l25b lab=vss}
-T {leg 2 sink, half} 180 1270 0 0 0.2 0.2 {}
-C {nfet.sym} 800 1280 0 0 {name=N26 model=nmos_lvt l=40n nfin=4}
+T {leg 2 sink, 8 of 16 units} 180 1270 0 0 0.2 0.2 {}
+C {nfet.sym} 800 1280 0 0 {name=N26[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 820 1250 0 1 {name=l26d lab=xn2}
 C {lab_pin.sym} 780 1280 0 0 {name=l26g lab=icp}
 C {lab_pin.sym} 820 1310 0 1 {name=l26s lab=vss}
 C {lab_pin.sym} 820 1280 0 1 {name=l26b lab=vss}
-T {leg 2 sink, half} 980 1270 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 1280 0 0 {name=N27 model=nmos_lvt l=20n nfin=8}
+T {leg 2 sink, the other 8 units} 980 1270 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 1280 0 0 {name=N27[3:0] model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1620 1250 0 1 {name=l27d lab=out}
 C {lab_pin.sym} 1580 1280 0 0 {name=l27g lab=dn_on4}
 C {lab_pin.sym} 1620 1310 0 1 {name=l27s lab=xn2}
 C {lab_pin.sym} 1620 1280 0 1 {name=l27b lab=vss}
-T {switch} 1780 1270 0 0 0.2 0.2 {}
+T {switch in 4 units} 1780 1270 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 1280 0 0 {name=N28 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2420 1250 0 1 {name=l28d lab=vdd}
 C {lab_pin.sym} 2380 1280 0 0 {name=l28g lab=dn_off4}
 C {lab_pin.sym} 2420 1310 0 1 {name=l28s lab=xn2}
 C {lab_pin.sym} 2420 1280 0 1 {name=l28b lab=vss}
 T {dummy, dumps to vdd} 2580 1270 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1440 0 0 {name=N29 model=pmos_lvt l=40n nfin=6}
+C {pfet.sym} 0 1440 0 0 {name=N29[7:0] model=pmos_slvt l=250n nfin=1}
 C {lab_pin.sym} 20 1410 0 1 {name=l29d lab=xp2}
 C {lab_pin.sym} -20 1440 0 0 {name=l29g lab=bp}
 C {lab_pin.sym} 20 1470 0 1 {name=l29s lab=vdd}
 C {lab_pin.sym} 20 1440 0 1 {name=l29b lab=vdd}
-T {leg 2 source, half} 180 1430 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1440 0 0 {name=N30 model=pmos_lvt l=40n nfin=6}
+T {leg 2 source, 8 of 16 units} 180 1430 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1440 0 0 {name=N30[7:0] model=pmos_slvt l=250n nfin=1}
 C {lab_pin.sym} 820 1410 0 1 {name=l30d lab=xp2}
 C {lab_pin.sym} 780 1440 0 0 {name=l30g lab=bp}
 C {lab_pin.sym} 820 1470 0 1 {name=l30s lab=vdd}
 C {lab_pin.sym} 820 1440 0 1 {name=l30b lab=vdd}
-T {leg 2 source, half} 980 1430 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 1440 0 0 {name=N31 model=pmos_lvt l=20n nfin=8}
+T {leg 2 source, the other 8 units} 980 1430 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 1440 0 0 {name=N31[3:0] model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1620 1410 0 1 {name=l31d lab=out}
 C {lab_pin.sym} 1580 1440 0 0 {name=l31g lab=up_on4}
 C {lab_pin.sym} 1620 1470 0 1 {name=l31s lab=xp2}
 C {lab_pin.sym} 1620 1440 0 1 {name=l31b lab=vdd}
-T {switch} 1780 1430 0 0 0.2 0.2 {}
+T {switch in 4 units} 1780 1430 0 0 0.2 0.2 {}
 C {pfet.sym} 2400 1440 0 0 {name=N32 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2420 1410 0 1 {name=l32d lab=vss}
 C {lab_pin.sym} 2380 1440 0 0 {name=l32g lab=up_off4}
 C {lab_pin.sym} 2420 1470 0 1 {name=l32s lab=xp2}
 C {lab_pin.sym} 2420 1440 0 1 {name=l32b lab=vdd}
 T {dummy, dumps to vss} 2580 1430 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1600 0 0 {name=N33 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 0 1600 0 0 {name=N33[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 20 1570 0 1 {name=l33d lab=xn3}
 C {lab_pin.sym} -20 1600 0 0 {name=l33g lab=icp}
 C {lab_pin.sym} 20 1630 0 1 {name=l33s lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l33b lab=vss}
-T {leg 3 sink, half} 180 1590 0 0 0.2 0.2 {}
-C {nfet.sym} 800 1600 0 0 {name=N34 model=nmos_lvt l=40n nfin=4}
+T {leg 3 sink, 8 of 16 units} 180 1590 0 0 0.2 0.2 {}
+C {nfet.sym} 800 1600 0 0 {name=N34[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 820 1570 0 1 {name=l34d lab=xn3}
 C {lab_pin.sym} 780 1600 0 0 {name=l34g lab=icp}
 C {lab_pin.sym} 820 1630 0 1 {name=l34s lab=vss}
 C {lab_pin.sym} 820 1600 0 1 {name=l34b lab=vss}
-T {leg 3 sink, half} 980 1590 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 1600 0 0 {name=N35 model=nmos_lvt l=20n nfin=8}
+T {leg 3 sink, the other 8 units} 980 1590 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 1600 0 0 {name=N35[3:0] model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1620 1570 0 1 {name=l35d lab=out}
 C {lab_pin.sym} 1580 1600 0 0 {name=l35g lab=dn_on4}
 C {lab_pin.sym} 1620 1630 0 1 {name=l35s lab=xn3}
 C {lab_pin.sym} 1620 1600 0 1 {name=l35b lab=vss}
-T {switch} 1780 1590 0 0 0.2 0.2 {}
+T {switch in 4 units} 1780 1590 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 1600 0 0 {name=N36 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2420 1570 0 1 {name=l36d lab=vdd}
 C {lab_pin.sym} 2380 1600 0 0 {name=l36g lab=dn_off4}
 C {lab_pin.sym} 2420 1630 0 1 {name=l36s lab=xn3}
 C {lab_pin.sym} 2420 1600 0 1 {name=l36b lab=vss}
 T {dummy, dumps to vdd} 2580 1590 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1760 0 0 {name=N37 model=pmos_lvt l=40n nfin=6}
+C {pfet.sym} 0 1760 0 0 {name=N37[7:0] model=pmos_slvt l=250n nfin=1}
 C {lab_pin.sym} 20 1730 0 1 {name=l37d lab=xp3}
 C {lab_pin.sym} -20 1760 0 0 {name=l37g lab=bp}
 C {lab_pin.sym} 20 1790 0 1 {name=l37s lab=vdd}
 C {lab_pin.sym} 20 1760 0 1 {name=l37b lab=vdd}
-T {leg 3 source, half} 180 1750 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1760 0 0 {name=N38 model=pmos_lvt l=40n nfin=6}
+T {leg 3 source, 8 of 16 units} 180 1750 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1760 0 0 {name=N38[7:0] model=pmos_slvt l=250n nfin=1}
 C {lab_pin.sym} 820 1730 0 1 {name=l38d lab=xp3}
 C {lab_pin.sym} 780 1760 0 0 {name=l38g lab=bp}
 C {lab_pin.sym} 820 1790 0 1 {name=l38s lab=vdd}
 C {lab_pin.sym} 820 1760 0 1 {name=l38b lab=vdd}
-T {leg 3 source, half} 980 1750 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 1760 0 0 {name=N39 model=pmos_lvt l=20n nfin=8}
+T {leg 3 source, the other 8 units} 980 1750 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 1760 0 0 {name=N39[3:0] model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1620 1730 0 1 {name=l39d lab=out}
 C {lab_pin.sym} 1580 1760 0 0 {name=l39g lab=up_on4}
 C {lab_pin.sym} 1620 1790 0 1 {name=l39s lab=xp3}
 C {lab_pin.sym} 1620 1760 0 1 {name=l39b lab=vdd}
-T {switch} 1780 1750 0 0 0.2 0.2 {}
+T {switch in 4 units} 1780 1750 0 0 0.2 0.2 {}
 C {pfet.sym} 2400 1760 0 0 {name=N40 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2420 1730 0 1 {name=l40d lab=vss}
 C {lab_pin.sym} 2380 1760 0 0 {name=l40g lab=up_off4}
 C {lab_pin.sym} 2420 1790 0 1 {name=l40s lab=xp3}
 C {lab_pin.sym} 2420 1760 0 1 {name=l40b lab=vdd}
 T {dummy, dumps to vss} 2580 1750 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1920 0 0 {name=N41 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 0 1920 0 0 {name=N41[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 20 1890 0 1 {name=l41d lab=xn4}
 C {lab_pin.sym} -20 1920 0 0 {name=l41g lab=icp}
 C {lab_pin.sym} 20 1950 0 1 {name=l41s lab=vss}
 C {lab_pin.sym} 20 1920 0 1 {name=l41b lab=vss}
-T {leg 4 sink, half} 180 1910 0 0 0.2 0.2 {}
-C {nfet.sym} 800 1920 0 0 {name=N42 model=nmos_lvt l=40n nfin=4}
+T {leg 4 sink, 8 of 16 units} 180 1910 0 0 0.2 0.2 {}
+C {nfet.sym} 800 1920 0 0 {name=N42[7:0] model=nmos_slvt l=500n nfin=1}
 C {lab_pin.sym} 820 1890 0 1 {name=l42d lab=xn4}
 C {lab_pin.sym} 780 1920 0 0 {name=l42g lab=icp}
 C {lab_pin.sym} 820 1950 0 1 {name=l42s lab=vss}
 C {lab_pin.sym} 820 1920 0 1 {name=l42b lab=vss}
-T {leg 4 sink, half} 980 1910 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 1920 0 0 {name=N43 model=nmos_lvt l=20n nfin=8}
+T {leg 4 sink, the other 8 units} 980 1910 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 1920 0 0 {name=N43[3:0] model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1620 1890 0 1 {name=l43d lab=out}
 C {lab_pin.sym} 1580 1920 0 0 {name=l43g lab=dn_on4}
 C {lab_pin.sym} 1620 1950 0 1 {name=l43s lab=xn4}
 C {lab_pin.sym} 1620 1920 0 1 {name=l43b lab=vss}
-T {switch} 1780 1910 0 0 0.2 0.2 {}
+T {switch in 4 units} 1780 1910 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 1920 0 0 {name=N44 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2420 1890 0 1 {name=l44d lab=vdd}
 C {lab_pin.sym} 2380 1920 0 0 {name=l44g lab=dn_off4}
 C {lab_pin.sym} 2420 1950 0 1 {name=l44s lab=xn4}
 C {lab_pin.sym} 2420 1920 0 1 {name=l44b lab=vss}
 T {dummy, dumps to vdd} 2580 1910 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2080 0 0 {name=N45 model=pmos_lvt l=40n nfin=6}
+C {pfet.sym} 0 2080 0 0 {name=N45[7:0] model=pmos_slvt l=250n nfin=1}
 C {lab_pin.sym} 20 2050 0 1 {name=l45d lab=xp4}
 C {lab_pin.sym} -20 2080 0 0 {name=l45g lab=bp}
 C {lab_pin.sym} 20 2110 0 1 {name=l45s lab=vdd}
 C {lab_pin.sym} 20 2080 0 1 {name=l45b lab=vdd}
-T {leg 4 source, half} 180 2070 0 0 0.2 0.2 {}
-C {pfet.sym} 800 2080 0 0 {name=N46 model=pmos_lvt l=40n nfin=6}
+T {leg 4 source, 8 of 16 units} 180 2070 0 0 0.2 0.2 {}
+C {pfet.sym} 800 2080 0 0 {name=N46[7:0] model=pmos_slvt l=250n nfin=1}
 C {lab_pin.sym} 820 2050 0 1 {name=l46d lab=xp4}
 C {lab_pin.sym} 780 2080 0 0 {name=l46g lab=bp}
 C {lab_pin.sym} 820 2110 0 1 {name=l46s lab=vdd}
 C {lab_pin.sym} 820 2080 0 1 {name=l46b lab=vdd}
-T {leg 4 source, half} 980 2070 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 2080 0 0 {name=N47 model=pmos_lvt l=20n nfin=8}
+T {leg 4 source, the other 8 units} 980 2070 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 2080 0 0 {name=N47[3:0] model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1620 2050 0 1 {name=l47d lab=out}
 C {lab_pin.sym} 1580 2080 0 0 {name=l47g lab=up_on4}
 C {lab_pin.sym} 1620 2110 0 1 {name=l47s lab=xp4}
 C {lab_pin.sym} 1620 2080 0 1 {name=l47b lab=vdd}
-T {switch} 1780 2070 0 0 0.2 0.2 {}
+T {switch in 4 units} 1780 2070 0 0 0.2 0.2 {}
 C {pfet.sym} 2400 2080 0 0 {name=N48 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2420 2050 0 1 {name=l48d lab=vss}
 C {lab_pin.sym} 2380 2080 0 0 {name=l48g lab=up_off4}

@@ -428,6 +428,30 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    The first cycle now gives 98.9 to 99.98% of the settled charge, and the
    pump check's other figures moved by at most 0.07 ps of static error.
 
+5.20 Down copy starved under the up reference
+   With the mirrors redrawn as lvt units at gm/Id near 10, the replica
+   switch N4 of the down copy had its drain at bp, one up-reference Vsg
+   below the supply, and only about 0.09 V across it at ss. The down copy
+   then ran 15 mV below rn and the up current came out 5% short at the
+   service centre. slvt units lift bp, and N4 at 12 fins brings un to
+   within a few millivolts of rn at tt, ss and ff.
+
+5.21 Sink Vds traded against switch headroom
+   At 0.21 V across the sinks the leg switches ran out of headroom at the
+   edges of the service range, and up fell 6% short of dn at 0.45 V at tt.
+   At 0.12 V the sinks' soft saturation made one switch offset of 10 mV
+   move its leg by about 4.5%, because a switch sets its own sink's Vds.
+   The triode feet now hold the sinks near 0.15 V. Switches of l=40n were
+   tried for a higher output resistance and gave a larger spread, because
+   their extra Vgs costs the same headroom.
+
+5.22 Single replica switches dominated the four-leg spread
+   With every mirror in 16 units but the replica switches N4 and N7 and the
+   leg switches as single devices, 8 seeds at ff gave 7.3% up/down sigma
+   with four legs against 6.0% with one, because the replicas' offsets move
+   every leg at once. The replicas and the leg switches are now 4 units
+   each, and the four-leg sigma fell to 3.5%.
+
 6. Divider
 ==========
 

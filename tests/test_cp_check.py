@@ -154,20 +154,104 @@ def test_vctrl_leak_adds_filter_and_pump_in_either_order():
         bench.vctrl_leak(filter_na, {"off": [1.0, 2.0]})
 
 
+# ------------------------------------------------------------------------------
+# Service range and seeds
+# ------------------------------------------------------------------------------
+def test_service_range_is_the_centre_and_a_tenth_either_side():
+    corners = bench.corner_table.all_corners()
+    assert bench.service(corners["tt"]) == pytest.approx([0.25, 0.35, 0.45])
+    assert bench.service(corners["ss"]) == pytest.approx([0.2325, 0.3325, 0.4325])
+
+
+def test_service_figures_judge_every_point_against_the_centre():
+    currents = {"ta": ([20.4, 20.0, 19.0], [19.6, 20.0, 20.2]),
+                "bypass": ([80.0, 80.0, 80.0], [80.0, 80.0, 84.0])}
+    figures = bench.service_figures(currents)
+    assert figures["ta.service_dev_pct"] == pytest.approx(-5.0)
+    assert figures["ta.service_mismatch_pct"] == pytest.approx(200 * (19.0 - 20.2) / 39.2)
+    assert figures["bypass.service_dev_pct"] == pytest.approx(5.0)
+    assert figures["bypass.service_mismatch_pct"] == pytest.approx(200 * (80.0 - 84.0) / 164.0)
+
+
+def seed(up, down):
+    return {"ta": ([up] * 3, [down] * 3), "bypass": ([4 * up] * 3, [4 * down] * 3)}
+
+
+def test_seed_sigma_is_the_sample_deviation_of_the_mismatch():
+    seeded = {1: seed(20.2, 19.8), 2: seed(20.0, 20.0), 3: seed(19.8, 20.2)}
+    figures = bench.seed_figures(seeded)
+    assert figures["ta.seed_sigma_pct"] == pytest.approx(2.0)
+    assert figures["bypass.seed_sigma_pct"] == pytest.approx(2.0)
+
+
+def test_seed_sigma_takes_the_worst_point():
+    seeded = {1: {"ta": ([20.0, 20.0, 20.4], [20.0, 20.0, 19.6]), "bypass": ([80.0] * 3, [80.0] * 3)},
+              2: {"ta": ([20.0, 20.0, 19.6], [20.0, 20.0, 20.4]), "bypass": ([80.0] * 3, [80.0] * 3)}}
+    figures = bench.seed_figures(seeded)
+    assert figures["ta.seed_sigma_pct"] == pytest.approx(4.0 * math.sqrt(2))
+    assert figures["ta.seed_sigma_at"] == "high"
+    assert figures["bypass.seed_sigma_pct"] == pytest.approx(0.0)
+
+
+def test_worst_seed_keeps_its_sign_in_either_order():
+    seeded = {4: seed(20.1, 19.9), 7: seed(19.0, 21.0), 9: seed(20.5, 19.5)}
+    for order in (seeded, dict(reversed(list(seeded.items())))):
+        figures = bench.seed_figures(order)
+        assert figures["ta.worst_seed"] == "7"
+        assert figures["ta.worst_seed_pct"] == pytest.approx(-10.0)
+
+
+def test_seed_spread_needs_two_complete_seeds():
+    with pytest.raises(bench.CheckError, match="two seeds"):
+        bench.seed_figures({1: seed(20.0, 20.0)})
+    short = {1: seed(20.0, 20.0), 2: {"ta": ([20.0, 20.0], [20.0, 20.0]), "bypass": ([80.0] * 3, [80.0] * 3)}}
+    with pytest.raises(bench.CheckError, match="seed 2 has 2 up and 2 dn points"):
+        bench.seed_figures(short)
+    with pytest.raises(bench.CheckError, match="not positive"):
+        bench.seed_figures({1: seed(20.0, 20.0), 2: seed(20.0, 0.0)})
+
+
+def test_seeded_deck_holds_the_seeded_cell_on_the_service_range():
+    corner = dict(bench.corner_table.all_corners()["tt"], name="tt")
+    deck = bench.current_deck(corner, bench.service(corner), "cp_seed3", ".subckt cp_seed3 vdd vss\n.ends")
+    assert ".subckt cp_seed3" in deck
+    assert "o_ta_dn cp_seed3" in deck and "o_ta_dn cp\n" not in deck
+    assert "pwl(0 0.2500 400n 0.2500 499n 0.2500 500n 0.3500" in deck
+
+
+def test_seeds_fail_on_a_netlist_without_the_pump():
+    corner = dict(bench.corner_table.all_corners()["tt"], name="tt")
+    with pytest.raises(bench.CheckError, match="no cp subcircuit"):
+        bench.seeded_currents(None, corner, ".subckt lf a b\n.ends\n")
+
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
 def passing_figures():
     figures = {"bias_start": "yes", "icp_r1_norm": 1.05, "vctrl_leak_na": 24.0}
     for mode in bench.MODES:
-        figures["%s.window_dev_pct" % mode] = -4.9
-        figures["%s.mismatch_worst_pct" % mode] = 1.9
+        figures["%s.service_dev_pct" % mode] = -4.9
+        figures["%s.service_mismatch_pct" % mode] = 1.9
+        figures["%s.seed_sigma_pct" % mode] = 6.9
     return figures
 
 
 def test_limits_pass_and_fail_by_size_not_sign():
     assert bench.limit_failures("ss", 125.0, passing_figures()) == []
-    figures = dict(passing_figures(), **{"ta.mismatch_worst_pct": -2.1, "icp_r1_norm": 0.89})
-    assert bench.limit_failures("ss", 125.0, figures) == ["ss.ta.mismatch_worst_pct", "ss.icp_r1_norm"]
-    figures = dict(passing_figures(), **{"bypass.window_dev_pct": 5.1, "bias_start": "no"})
-    assert bench.limit_failures("tt", 25.0, figures) == ["tt.bias_start", "tt.bypass.window_dev_pct"]
+    figures = dict(passing_figures(), **{"ta.service_mismatch_pct": -2.1, "icp_r1_norm": 0.89})
+    assert bench.limit_failures("ss", 125.0, figures) == ["ss.ta.service_mismatch_pct", "ss.icp_r1_norm"]
+    figures = dict(passing_figures(), **{"bypass.service_dev_pct": 5.1, "bias_start": "no"})
+    assert bench.limit_failures("tt", 25.0, figures) == ["tt.bias_start", "tt.bypass.service_dev_pct"]
+
+
+def test_seed_sigma_limit_holds_when_seeds_run():
+    figures = dict(passing_figures(), **{"ta.seed_sigma_pct": 7.1})
+    assert bench.limit_failures("ff", -40.0, figures) == []
+    assert bench.limit_failures("ff", -40.0, figures, seeds=True) == ["ff.ta.seed_sigma_pct"]
+    del figures["bypass.seed_sigma_pct"]
+    with pytest.raises(KeyError):
+        bench.limit_failures("ff", -40.0, figures, seeds=True)
 
 
 def test_leak_limit_holds_at_125_c_only():
