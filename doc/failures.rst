@@ -428,6 +428,38 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    The first cycle now gives 98.9 to 99.98% of the settled charge, and the
    pump check's other figures moved by at most 0.07 ps of static error.
 
+5.50 No operating point for a seeded detector deck
+   The detector bench's deck (reference buffer, TA, PFD, pump, filter, bias
+   and lock detector, each with its own delvtrand) found no operating point
+   at seed 2 at tt: gmin and source stepping failed, with singular-matrix
+   warnings at the TA's and the lock detector's internal nodes. At seed 1
+   it converged with the PFD's up latch near mid-supply, so the first cycle
+   carried 28 fC of up charge. A nodeset of the PFD and TA in their reset
+   state did not help seed 2. The nominal copy's operating point, solved
+   first in each mode and given to every seed's deck as a nodeset, now
+   converges at every seed and starts the PFD clean.
+
+5.51 A start from the nominal state moved the zero by 0.4 ps
+   Starting each seed with uic from the nominal copy's node voltages
+   skipped the operating point, but seed 1's zero of net charge moved from
+   -0.93 to -1.36 ps and its cycle charges drifted by 3% a cycle. Nodes
+   that .ic cannot reach (device and kit-cell inner nodes) started at zero,
+   and the pump's 200 fF cascode gates settle over tens of ns. Each seed
+   now starts from its own operating point, and the first cycle after it
+   repeats the settled charge within 2.5%, the first measured cycle within
+   0.1%.
+
+5.52 Edge times from a 3 ps step
+   With a 3 ps largest step the divider's offset at the TA input read
+   -4.46 and +4.57 ps for source offsets of -4 and +4 ps, against -3.95
+   and +4.05 ps at 1 and 2 ps, and changed from cycle to cycle at one
+   offset. The zero of charge moved by 0.1 ps. 2.5 ps agrees with 2 ps
+   within 0.03 ps at tt and is used at tt and ss, 2 ps at ff. BUFx2 cells
+   on the static mode inputs stopped the run with "timestep too small" at
+   their inner gate node above a 2 ps step, and PWL clock sources did so at
+   their corners, so the mode inputs pass two INVx2 cells and the clocks are
+   tanh sources without corners, as in the loop bench.
+
 6. Divider
 ==========
 
