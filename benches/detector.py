@@ -440,13 +440,26 @@ def run_band(band, setup, stop):
                            setup["sweep"], setup["tuning"])
 
 
-def simulate_all(setup, seeds):
-    """Every seed in both modes and every band's tuning curve, PARALLEL runs at once.
+def lock_windows(setup, stop):
+    """{seed: window at the TA input (ps)}, the TA gain and the CPU seconds, from the lock detector alone."""
+    if stop.is_set():
+        raise ngspice.Stopped("the lock windows were not started, because a run in parallel failed")
+    folder = setup["folder"] / "lockdet"
+    at_pfd, cpu = lockdet.seed_windows(setup["header"], setup["netlist"], setup["vdd"], folder)
+    gain, used = lockdet.ta_gain(setup["header"], setup["netlist"], setup["vdd"], folder)
+    if not gain > 1:
+        raise MeasureError(f"the TA gain is {gain:.3f}")
+    return {seed: width / gain for seed, width in at_pfd.items()}, gain, cpu + used
 
-    The nominal copy's operating point in each mode comes first and is the
-    nodeset of each seed's own, which did not converge from the PFD and TA
-    nodeset alone at every seed. The first error is raised, not a run that
-    it stopped.
+
+def simulate_all(setup, seeds):
+    """Every seed in both modes, every band's tuning curve and the lock windows, PARALLEL runs at once.
+
+    The lock windows run one seed after another from the start, beside the
+    rest. The nominal copy's operating point in each mode comes first and
+    is the nodeset of each seed's own, which did not converge from the PFD
+    and TA nodeset alone at every seed. The first error is raised, not a
+    run that it stopped.
     """
     stop = threading.Event()
 
@@ -464,17 +477,18 @@ def simulate_all(setup, seeds):
             raise (real or errors)[0]
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        windows = pool.submit(guarded, lock_windows, setup)
         nominal = {mode: pool.submit(guarded, run_deck, 0, mode, setup, None) for mode in MODES}
         first_error(list(nominal.values()))
         states = {mode: future.result()[0] for mode, future in nominal.items()}
         decks = {(seed, mode): pool.submit(guarded, run_deck, seed, mode, setup, states[mode])
                  for seed in seeds for mode in MODES}
         bands = [pool.submit(guarded, run_band, band, setup) for band in range(tuning.BANDS)]
-        first_error(list(decks.values()) + bands)
+        first_error(list(decks.values()) + bands + [windows])
         results = {key: future.result() for key, future in decks.items()}
         sweeps = [future.result() for future in bands]
     cpu = sum(future.result()[1] for future in nominal.values())
-    return results, sweeps, cpu
+    return results, sweeps, windows.result(), cpu
 
 
 def main():
@@ -502,57 +516,47 @@ def main():
     setup = {"folder": folder, "header": header, "netlist": netlist, "vdd": vdd, "kit": kit_file(text, folder),
              "segments": schedule(levels), "step": STEP_MAX[corner], "tuning": folder / "tuning",
              "tuning_kit": tuning.kit_file(netlist, folder / "tuning"), "sweep": tuning.sweep_points(vdd)}
-    results, sweeps, cpu = simulate_all(setup, SEEDS)
-    cpu += sum(used for _, used in results.values()) + sum(used for _, used in sweeps)
+    results, sweeps, (windows, gain, cpu_windows), cpu_nominal = simulate_all(setup, SEEDS)
+    cpu_decks = cpu_nominal + sum(used for _, used in results.values())
+    cpu_tuning = sum(used for _, used in sweeps)
 
-    # lock windows from the lock detector alone
-    windows_pfd, used = lockdet.seed_windows(header, netlist, vdd, folder / "lockdet")
-    cpu += used
-    gain, used = lockdet.ta_gain(header, netlist, vdd, folder / "lockdet")
-    cpu += used
-    if not gain > 1:
-        raise MeasureError(f"the TA gain is {gain:.3f}")
-    windows = {seed: width / gain for seed, width in windows_pfd.items()}
-
-    # figures
-    spe = {mode: {(seed, point): solve for (seed, kind), (solves, _) in results.items() if kind == mode
-                  for point, solve in solves.items()} for mode in MODES}
-    (seed, point), (error, component) = worst(spe[TA_MODE])
+    # static error, spur and margin
+    spe = {mode: {(seed, point): (solve[0] * 1e12, solve[1]) for (seed, kind), (solves, _) in results.items()
+                  if kind == mode for point, solve in solves.items()} for mode in MODES}
+    (worst_seed, worst_point), (error, component) = worst(spe[TA_MODE])
     (bypass_seed, bypass_point), (bypass_error, _) = worst(spe[BYPASS])
     curves = [[f / 1e9 for f, _ in sweep] for sweep, _ in sweeps]
     kvco, ratio = kvco_in_use(setup["sweep"], curves, centre)
-    ripple = abs(component)
-    spur = spur_dbc(kvco * 1e9, ripple)
-    window_ps = windows
-    spe_ps = {key: (value[0] * 1e12, value[1]) for key, value in spe[TA_MODE].items()}
-    spare = margins(window_ps, spe_ps)
-    narrow = min(window_ps[item] for item in SEEDS)
+    spur = spur_dbc(kvco * 1e9, abs(component))
+    spare = margins(windows, spe[TA_MODE])
     margin_seed = min(spare, key=spare.get)
 
     with open(folder / "detector.csv", "w") as table:
         table.write("seed,point_mv,spe_ta_ps,spe_bypass_ps,window_ps,margin_ps\n")
-        for item in SEEDS:
-            for index, level in enumerate(levels):
-                table.write(f"{item},{(level - centre) * 1e3:+.0f},{spe[TA_MODE][item, index][0] * 1e12:.3f},"
-                            f"{spe[BYPASS][item, index][0] * 1e12:.3f},{window_ps[item]:.3f},{spare[item]:.3f}\n")
+        for seed in SEEDS:
+            for point, level in enumerate(levels):
+                table.write(f"{seed},{(level - centre) * 1e3:+.0f},{spe[TA_MODE][seed, point][0]:.3f},"
+                            f"{spe[BYPASS][seed, point][0]:.3f},{windows[seed]:.3f},{spare[seed]:.3f}\n")
 
-    print(f"spe_ps = {abs(error) * 1e12:.3f}")
-    print(f"spe_signed_ps = {error * 1e12:.3f}")
-    print(f"spe_seed = {seed}")
-    print(f"spe_point_mv = {(levels[point] - centre) * 1e3:.0f}")
-    print(f"bypass_spe_ps = {abs(bypass_error) * 1e12:.3f}")
+    print(f"spe_ps = {abs(error):.3f}")
+    print(f"spe_signed_ps = {error:.3f}")
+    print(f"spe_seed = {worst_seed}")
+    print(f"spe_point_mv = {(levels[worst_point] - centre) * 1e3:.0f}")
+    print(f"bypass_spe_ps = {abs(bypass_error):.3f}")
     print(f"bypass_spe_seed = {bypass_seed}")
     print(f"bypass_spe_point_mv = {(levels[bypass_point] - centre) * 1e3:.0f}")
-    print(f"v1_uv = {ripple * 1e6:.4f}")
+    print(f"v1_uv = {abs(component) * 1e6:.4f}")
     print(f"kvco_max_ghz_per_v = {kvco:.4f}")
     print(f"kvco_max_n = {ratio}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"ta_gain = {gain:.4f}")
-    print(f"window_min_ps = {narrow:.3f}")
+    print(f"window_min_ps = {min(windows[seed] for seed in SEEDS):.3f}")
     print(f"window_margin_ps = {spare[margin_seed]:.3f}")
     print(f"window_margin_seed = {margin_seed}")
-    print(f"cpu_s = {cpu:.1f}")
-
+    print(f"cpu_decks_s = {cpu_decks:.1f}")
+    print(f"cpu_tuning_s = {cpu_tuning:.1f}")
+    print(f"cpu_windows_s = {cpu_windows:.1f}")
+    print(f"cpu_s = {cpu_decks + cpu_tuning + cpu_windows:.1f}")
 
 if __name__ == "__main__":
     try:
