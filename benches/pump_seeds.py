@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# pump_seeds.py    pump current of bias and pump over the seeds
+# ------------------------------------------------------------------------------
+"""Pump current at the window centre with bias and pump under mismatch.
+
+The model bench calls seed_run() at its corner. Run alone, the script reads
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR as a command bench does and
+prints its figures.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import ngspice  # noqa: E402
+from tools.measure import MeasureError  # noqa: E402
+from tools.mismatch import SEEDS, seeded_cell  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "pump_seeds.sp"
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+LEGS    = {"one": "lo", "four": "hi"}                 # cp_hi level
+SIDES   = {"up": ("hi", "lo", "lo", "hi"),            # up, up_b, dn, dn_b
+           "dn": ("lo", "hi", "hi", "lo")}
+NOMINAL = 0                                           # copy without offsets
+SCOPES  = {"bias": "xbias.", "cp": "xcp."}
+KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
+PRINTED   = re.compile(r"^\s*i\(vm_(\w+)\)\s*=\s*(\S+)\s*$")
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def tag(seed, legs, side):
+    return f"s{seed}_{legs}_{side}"
+
+
+def tags():
+    return [tag(seed, legs, side) for seed in (NOMINAL,) + SEEDS for legs in LEGS for side in SIDES]
+
+
+def cells_text(netlist_text, seed):
+    """The netlist, with a seeded copy of bias and of cp unless seed is NOMINAL."""
+    parts = [netlist_text.rstrip() + "\n"]
+    if seed != NOMINAL:
+        parts += [seeded_cell(netlist_text, cell, seed, scope) for cell, scope in SCOPES.items()]
+    return "\n".join(parts)
+
+
+def copy_lines(seed, legs, side):
+    """One bias and pump, loaded as in the core, with an ammeter into out."""
+    name = tag(seed, legs, side)
+    bias, pump = ("bias", "cp") if seed == NOMINAL else (f"bias_seed{seed}", f"cp_seed{seed}")
+    switches = " ".join(SIDES[side])
+    return [f"Xbias_{name} vdd 0 icp_{name} ild_{name} itrack_{name} {bias}",
+            f"Nld_{name} ild_{name} ild_{name} 0 0 nmos_lvt l=40n nfin=8",
+            f"Ntr_{name} itrack_{name} itrack_{name} 0 0 nmos_rvt l=40n nfin=32",
+            f"Xcp_{name} vdd 0 icp_{name} {switches} {LEGS[legs]} hi o_{name} {pump}",
+            f"Vm_{name} out o_{name} 0",
+            f"Cw_icp_{name} icp_{name} 0 {{cwire}}",
+            f"Cw_ild_{name} ild_{name} 0 {{cwire}}", ""]
+
+
+def deck(header, cells, kit, data, seed, title):
+    names = [tag(seed, legs, side) for legs in LEGS for side in SIDES]
+    pumps = [line for name in names for line in copy_lines(*parse_tag(name))]
+    fields = {"title": f"{title}, seed {seed}", "header": header, "cells": cells, "kit": kit, "data": data,
+              "vectors": " ".join(f"i(vm_{name})" for name in names), "pumps": "\n".join(pumps)}
+    return Template(DECK.read_text()).substitute(fields)
+
+
+def parse_tag(name):
+    seed, legs, side = name.split("_")
+    return int(seed[1:]), legs, side
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def read_currents(path, names):
+    """Ammeter currents (A) by copy from a print file, which must give each of names once and nothing else."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"no print file {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = PRINTED.match(line)
+        if not match:
+            raise MeasureError(f"{path.name} line {number} is not a current: {line.strip()!r}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: unreadable number {match[2]!r}") from None
+        if match[1] in found or match[1] not in names:
+            raise MeasureError(f"{path.name} line {number}: {match[1]} is not wanted or given twice")
+        found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
+    return found
+
+
+def copy_currents(printed):
+    """(up, dn) current (A) of every seed and leg count, each into its own direction, which must be positive."""
+    found = {}
+    for seed in (NOMINAL,) + SEEDS:
+        for legs in LEGS:
+            up, down = -printed[tag(seed, legs, "up")], printed[tag(seed, legs, "dn")]
+            for side, value in (("up", up), ("dn", down)):
+                if not (math.isfinite(value) and value > 0):
+                    raise MeasureError(f"seed {seed}, {legs} leg, {side} current is {value * 1e6:.4g} uA")
+            found[(seed, legs)] = (up, down)
+    return found
+
+
+def extremes(ratios):
+    """(lowest, its seed, highest, its seed) of a dict of seed to ratio."""
+    if not ratios:
+        raise MeasureError("no seed ratios")
+    low = min(ratios, key=lambda seed: (ratios[seed], seed))
+    high = max(ratios, key=lambda seed: (ratios[seed], -seed))
+    return ratios[low], low, ratios[high], high
+
+
+def sigma_pct(ratios):
+    values = list(ratios.values())
+    if len(values) < 2:
+        raise MeasureError("a spread needs two seeds or more")
+    mean = sum(values) / len(values)
+    return 100 * math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)) / mean
+
+
+def seed_figures(currents):
+    """Nominal currents, seed spread and extremes of the mean of up and dn, for one leg and four.
+
+    currents maps (seed, legs) to (up, dn). Ratios are to the copy without
+    offsets, and a seed missing from currents fails.
+    """
+    figures = {}
+    for legs in LEGS:
+        nominal = currents.get((NOMINAL, legs))
+        if nominal is None:
+            raise MeasureError(f"no nominal {legs}-leg current")
+        level = sum(nominal) / 2
+        figures[f"icp_{legs}_nominal_ua"] = level * 1e6
+        sides = {"up": {}, "dn": {}, "mean": {}}
+        for seed in SEEDS:
+            found = currents.get((seed, legs))
+            if found is None:
+                raise MeasureError(f"no {legs}-leg current for seed {seed}")
+            sides["up"][seed] = found[0] / nominal[0]
+            sides["dn"][seed] = found[1] / nominal[1]
+            sides["mean"][seed] = sum(found) / 2 / level
+        for side in ("up", "dn"):
+            figures[f"icp_{legs}_{side}_sigma_pct"] = sigma_pct(sides[side])
+        figures[f"icp_{legs}_sigma_pct"] = sigma_pct(sides["mean"])
+        low, low_seed, high, high_seed = extremes(sides["mean"])
+        figures.update({f"icp_{legs}_low": low, f"icp_{legs}_low_seed": low_seed,
+                        f"icp_{legs}_high": high, f"icp_{legs}_high_seed": high_seed})
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def kit_file(folder):
+    out = Path(folder) / "kit.spice"
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(out)] + KIT_CELLS,
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not out.exists():
+        raise MeasureError(f"kitcells.py failed: {done.stderr.strip()}")
+    return out
+
+
+def seed_run(header, netlist, folder, kit=None, title="corner"):
+    """Figures of seed_figures and the runs' CPU seconds.
+
+    Each seed has its own deck, because one operating point of every seed's
+    copies did not converge.
+    """
+    header, netlist, folder = (Path(path).resolve() for path in (header, netlist, folder))
+    for path in (header, netlist, DECK):
+        if not path.exists():
+            raise MeasureError(f"missing {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(kit) if kit else kit_file(folder)
+    text = netlist.read_text()
+    printed, cpu = {}, 0.0
+    for seed in (NOMINAL,) + SEEDS:
+        name = f"pump_seed{seed}"
+        cells = folder / f"{name}_cells.spice"
+        cells.write_text(cells_text(text, seed))
+        data = folder / f"{name}.txt"
+        data.unlink(missing_ok=True)
+        try:
+            _, used = ngspice.run(deck(header, cells, kit, data, seed, title), folder, name)
+        except ngspice.SimulationError as error:
+            raise MeasureError(str(error)) from None
+        cpu += used
+        printed.update(read_currents(data, [tag(seed, legs, side) for legs in LEGS for side in SIDES]))
+    return seed_figures(copy_currents(printed)), cpu
+
+
+def main():
+    try:
+        paths = [Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+    except KeyError as missing:
+        raise MeasureError(f"{missing.args[0]} is not set") from None
+    figures, cpu = seed_run(*paths, title=os.environ.get("SIGNOFF_CORNER", "corner"))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as problem:
+        sys.stderr.write(f"pump_seeds: {problem}\n")
+        sys.exit(1)

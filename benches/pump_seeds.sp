@@ -1,0 +1,25 @@
+* bias and pump seeds, $title
+* Written by benches/pump_seeds.py, which fills in the dollar fields.
+.include $header
+.include $cells
+.include $kit
+
+* abstol and the shunts are those of the pump check
+.options abstol=1e-11 rshunt=1e12
+
+* supplies, levels and the window centre
+Vdd   vdd  0 {vdd}
+Vlow  low  0 0
+Vhigh high vdd 0
+Vout  out  0 {vdd/2}
+Xb_lo 0 vdd low  lo BUFx2_ASAP7_75t_R
+Xb_hi 0 vdd high hi BUFx2_ASAP7_75t_R
+
+* one bias and pump for each seed, leg count and side, each through its own ammeter
+$pumps
+
+.control
+op
+print $vectors > $data
+.endc
+.end
