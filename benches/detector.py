@@ -25,6 +25,7 @@ import lockdet  # noqa: E402
 import tuning  # noqa: E402
 
 DECK = ROOT / "benches" / "detector.sp"
+BIAS_DECK = ROOT / "benches" / "detector_bias.sp"
 ANALOG = ROOT / "spice" / "snepll_analog.spice"
 TA = ROOT / "spice" / "ta.spice"
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
@@ -238,8 +239,44 @@ def read_state(path):
     return state
 
 
-def nodeset(vdd):
-    """The PFD and TA in their reset state with both inputs low.
+def bias_state(mode, setup, stop):
+    """Operating point of the nominal bias and idle pump alone, under the names of the detector deck.
+
+    The whole deck found no operating point with the pump in 16-unit
+    mirrors, so this one is its nodeset.
+    """
+    folder, vdd = setup["folder"], setup["vdd"]
+    name, data = f"detector_bias_{mode}", folder / f"detector_bias_{mode}.txt"
+    data.unlink(missing_ok=True)
+    fields = {"title": f"{mode} mode", "header": setup["header"], "netlist": setup["netlist"], "kit": setup["kit"],
+              "cells": folder / "detector_s0.spice", "cp_hi": f"{MODES[mode][1] * vdd:.4f}",
+              "start": f"{setup['segments'][0][4]:.5f}", "bias": "bias_s0_xbias", "pump": "cp_s0_xcp", "data": data}
+    try:
+        ngspice.run(Template(BIAS_DECK.read_text()).substitute(fields), folder, name, minutes=10, stop=stop)
+    except ngspice.Stopped:
+        raise
+    except ngspice.SimulationError as error:
+        raise MeasureError(str(error)) from None
+    if not data.exists():
+        raise MeasureError(f"the bias operating point wrote no {data.name}")
+    renames = {"icp": "xdet.icp", "iref_lock": "xdet.iref_lock", "itrack": "itrack"}
+    state = {}
+    for line in data.read_text().splitlines():
+        match = re.fullmatch(r"\s*(?:v\()?([\w.\[\]]+)\)?\s*=\s*(\S+)\s*", line)
+        if not match or "#" in line:
+            continue
+        node, value = match[1].lower(), float(match[2])
+        if node.startswith(("xbias.", "xcp.")):
+            state["xdet." + node] = value
+        elif node in renames:
+            state[renames[node]] = value
+    if not any(node.startswith("xdet.xcp.") for node in state) or "xdet.icp" not in state:
+        raise MeasureError(f"{data.name} holds no pump or bias node")
+    return state
+
+
+def nodeset(vdd, extra=None):
+    """The PFD and TA in their reset state with both inputs low, and extra ({node: volts}).
 
     Without it the operating point put the PFD's up latch near mid-supply
     at one seed and failed at another.
@@ -250,14 +287,16 @@ def nodeset(vdd):
     levels |= {"up": 0, "dn": 0, "up_b": 1, "dn_b": 1, "ta_ref": 0, "ta_div": 0}
     levels |= {f"xta.{chain}{index}": index % 2 for chain in ("r", "d") for index in range(10)}
     levels |= {"xta.en_r": 1, "xta.en_d": 1, "xta.enb_r": 0, "xta.enb_d": 0}
-    return ".nodeset" + "".join(f"\n+ v(xdet.{node})={value * vdd:g}" for node, value in levels.items())
+    volts = {f"xdet.{node}": value * vdd for node, value in levels.items()} | (extra or {})
+    return ".nodeset" + "".join(f"\n+ v({node})={value:.6g}" for node, value in volts.items())
 
 
-def deck(seed, mode, header, netlist, kit, cells, vdd, data, segments, step, state=None, stop=None):
+def deck(seed, mode, header, netlist, kit, cells, vdd, data, segments, step, state=None, stop=None, bias=None):
     """The deck of one seed and mode, from its operating point.
 
     state ({node: volts}) is the nominal copy's operating point, given as
-    a nodeset. With stop the run ends there and writes every node.
+    a nodeset, and bias that of the nominal bias and pump alone, for the
+    nominal copy. With stop the run ends there and writes every node.
     """
     ta_en, cp_hi = MODES[mode]
     cycles = [segment for segment in segments if segment[2] is not None]
@@ -273,7 +312,7 @@ def deck(seed, mode, header, netlist, kit, cells, vdd, data, segments, step, sta
         "start": f"{segments[0][4]:.5f}", "step": f"{step:.3g}",
         "stop": f"{stop or segments[-1][1]:.6e}", "data": data,
         "saved": "all" if stop else "v(xdet.ref_buf) v(div) v(vctrl) i(vmeter)",
-        "nodeset": starting(state) if state else nodeset(vdd),
+        "nodeset": starting(state) if state else nodeset(vdd, bias),
     }
     return Template(DECK.read_text()).substitute(fields)
 
@@ -412,15 +451,19 @@ def environment(name):
 def run_deck(seed, mode, setup, state, stop):
     """{point: (spe, component)} of one seed in one mode, and the run's CPU seconds.
 
-    Seed 0 is the nominal copy, run only to its operating point, and gives
+    Seed 0 is the nominal copy, run only to its operating point from that
+    of its bias and pump (and state, the other mode's, if given), and gives
     ({node: volts}, CPU seconds) instead.
     """
+    bias = None if seed else (state or {}) | bias_state(mode, setup, stop)
+    state = state if seed else None
     folder, vdd = setup["folder"], setup["vdd"]
     name = f"detector_s{seed}_{mode}"
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
     text = deck(seed, mode, setup["header"], setup["netlist"], setup["kit"], folder / f"detector_s{seed}.spice",
-                vdd, data, setup["segments"], setup["step"], state=state, stop=None if seed else 2 * setup["step"])
+                vdd, data, setup["segments"], setup["step"], state=state, stop=None if seed else 2 * setup["step"],
+                bias=bias)
     try:
         _, cpu = ngspice.run(text, folder, name, minutes=30, stop=stop)
     except ngspice.Stopped:
@@ -458,7 +501,8 @@ def simulate_all(setup, seeds):
     The lock windows run one seed after another from the start, beside the
     rest. The nominal copy's operating point in each mode comes first and
     is the nodeset of each seed's own, which did not converge from the PFD
-    and TA nodeset alone at every seed. The first error is raised, not a
+    and TA nodeset alone at every seed. The bypass copy starts from the TA
+    copy's, because from its own bias point alone it did not converge. The first error is raised, not a
     run that it stopped.
     """
     stop = threading.Event()
@@ -478,7 +522,9 @@ def simulate_all(setup, seeds):
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         windows = pool.submit(guarded, lock_windows, setup)
-        nominal = {mode: pool.submit(guarded, run_deck, 0, mode, setup, None) for mode in MODES}
+        nominal = {TA_MODE: pool.submit(guarded, run_deck, 0, TA_MODE, setup, None)}
+        first_error(list(nominal.values()))
+        nominal[BYPASS] = pool.submit(guarded, run_deck, 0, BYPASS, setup, nominal[TA_MODE].result()[0])
         first_error(list(nominal.values()))
         states = {mode: future.result()[0] for mode, future in nominal.items()}
         decks = {(seed, mode): pool.submit(guarded, run_deck, seed, mode, setup, states[mode])
