@@ -259,19 +259,28 @@ def bias_state(mode, setup, stop):
         raise MeasureError(str(error)) from None
     if not data.exists():
         raise MeasureError(f"the bias operating point wrote no {data.name}")
+    return bias_nodes(data.read_text(), data.name)
+
+
+def bias_nodes(text, name):
+    """{node: volts} of a printed bias and pump operating point, under the detector deck's names."""
     renames = {"icp": "xdet.icp", "iref_lock": "xdet.iref_lock", "itrack": "itrack"}
     state = {}
-    for line in data.read_text().splitlines():
-        match = re.fullmatch(r"\s*(?:v\()?([\w.\[\]]+)\)?\s*=\s*(\S+)\s*", line)
-        if not match or "#" in line:
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([\w.\[\]]+)\s*=\s*(\S+)\s*", line)
+        if not match:
             continue
-        node, value = match[1].lower(), float(match[2])
+        node = match[1].lower()
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{name}: {node} is not a number ({match[2]!r})") from None
         if node.startswith(("xbias.", "xcp.")):
             state["xdet." + node] = value
         elif node in renames:
             state[renames[node]] = value
     if not any(node.startswith("xdet.xcp.") for node in state) or "xdet.icp" not in state:
-        raise MeasureError(f"{data.name} holds no pump or bias node")
+        raise MeasureError(f"{name} holds no pump or bias node")
     return state
 
 

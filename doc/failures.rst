@@ -459,8 +459,12 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    it converged with the PFD's up latch near mid-supply, so the first cycle
    carried 28 fC of up charge. A nodeset of the PFD and TA in their reset
    state did not help seed 2. The nominal copy's operating point, solved
-   first in each mode and given to every seed's deck as a nodeset, now
-   converges at every seed and starts the PFD clean.
+   first in each mode and given to every seed's deck as a nodeset, then
+   converged at every seed and started the PFD clean. With the pump in
+   16-unit mirrors the nominal copy itself found no operating point, with
+   abstol and shunts as in the pump check too. Bias and idle pump alone
+   converge, so their operating point is now the nominal copy's nodeset in
+   TA mode, and the TA copy's is the bypass copy's.
 
 5.51 A start from the nominal state moved the zero by 0.4 ps
    Starting each seed with uic from the nominal copy's node voltages

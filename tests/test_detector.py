@@ -250,3 +250,24 @@ def test_nominal_core_has_no_offsets():
     text = detector.seeded_core(netlist_text(), 0)
     assert "delvtrand" not in text
     assert ".subckt snepll_detector_s0 " in text
+
+
+# ------------------------------------------------------------------------------
+# Bias and pump operating point
+# ------------------------------------------------------------------------------
+
+def test_bias_nodes_take_the_deck_names():
+    state = detector.bias_nodes((CASES / "detector_bias_op.txt").read_text(), "case")
+    assert state == {"xdet.icp": pytest.approx(0.38939977038), "xdet.iref_lock": pytest.approx(0.32498757161),
+                     "itrack": pytest.approx(0.17158870383), "xdet.xbias.core_n": pytest.approx(0.25296123294),
+                     "xdet.xcp.casn": pytest.approx(0.45328025206)}
+
+
+def test_bias_nodes_garbled_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        detector.bias_nodes((CASES / "detector_bias_garbled.txt").read_text(), "case")
+
+
+def test_bias_nodes_without_pump_fail():
+    with pytest.raises(MeasureError, match="no pump"):
+        detector.bias_nodes("icp = 0.39\nxbias.core_n = 0.25\n", "case")
