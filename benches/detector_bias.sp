@@ -19,9 +19,9 @@ xlow    0 vdd low  lo    BUFx2_ASAP7_75t_R
 xhigh   0 vdd high hi    BUFx2_ASAP7_75t_R
 xmode   0 vdd mode cp_hi BUFx2_ASAP7_75t_R
 
-* bias and the idle pump, with the lock detector's and tracking leaf's input devices
+* bias and the idle pump, with the tracking leaf's input device; iref_lock
+* is left open, as in the core
 xbias   vdd 0 icp iref_lock itrack $bias
-nlock   iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
 ntrack  itrack itrack 0 0 nmos_rvt l=40n nfin=32
 xcp     vdd 0 icp lo hi lo hi cp_hi hi vctrl $pump
 cw_icp  icp       0 {cwire}
