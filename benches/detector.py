@@ -508,7 +508,9 @@ def simulate_all(setup, seeds):
     """Every seed in both modes, every band's tuning curve and the lock windows, PARALLEL runs at once.
 
     The lock windows run one seed after another from the start, beside the
-    rest. The nominal copy's operating point in each mode comes first and
+    rest. Their failure is returned in their place, so that the static
+    error and the spur are still printed and only the window's figures are
+    missing. The nominal copy's operating point in each mode comes first and
     is the nodeset of each seed's own, which did not converge from the PFD
     and TA nodeset alone at every seed. The bypass copy starts from the TA
     copy's, because from its own bias point alone it did not converge. The first error is raised, not a
@@ -530,7 +532,7 @@ def simulate_all(setup, seeds):
             raise (real or errors)[0]
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        windows = pool.submit(guarded, lock_windows, setup)
+        windows = pool.submit(lock_windows, setup, stop)
         nominal = {TA_MODE: pool.submit(guarded, run_deck, 0, TA_MODE, setup, None)}
         first_error(list(nominal.values()))
         nominal[BYPASS] = pool.submit(guarded, run_deck, 0, BYPASS, setup, nominal[TA_MODE].result()[0])
@@ -539,11 +541,14 @@ def simulate_all(setup, seeds):
         decks = {(seed, mode): pool.submit(guarded, run_deck, seed, mode, setup, states[mode])
                  for seed in seeds for mode in MODES}
         bands = [pool.submit(guarded, run_band, band, setup) for band in range(tuning.BANDS)]
-        first_error(list(decks.values()) + bands + [windows])
+        first_error(list(decks.values()) + bands)
         results = {key: future.result() for key, future in decks.items()}
         sweeps = [future.result() for future in bands]
+        failed = windows.exception()
     cpu = sum(future.result()[1] for future in nominal.values())
-    return results, sweeps, windows.result(), cpu
+    if failed and not isinstance(failed, (MeasureError, lockdet.BenchError, ngspice.SimulationError)):
+        raise failed
+    return results, sweeps, failed or windows.result(), cpu
 
 
 def main():
@@ -571,7 +576,12 @@ def main():
     setup = {"folder": folder, "header": header, "netlist": netlist, "vdd": vdd, "kit": kit_file(text, folder),
              "segments": schedule(levels), "step": STEP_MAX[corner], "tuning": folder / "tuning",
              "tuning_kit": tuning.kit_file(netlist, folder / "tuning"), "sweep": tuning.sweep_points(vdd)}
-    results, sweeps, (windows, gain, cpu_windows), cpu_nominal = simulate_all(setup, SEEDS)
+    results, sweeps, lock, cpu_nominal = simulate_all(setup, SEEDS)
+    if isinstance(lock, Exception):
+        sys.stderr.write(f"detector: no lock windows, so no window figures: {lock}\n")
+        windows, gain, cpu_windows = {}, None, 0.0
+    else:
+        windows, gain, cpu_windows = lock
     cpu_decks = cpu_nominal + sum(used for _, used in results.values())
     cpu_tuning = sum(used for _, used in sweeps)
 
@@ -583,15 +593,15 @@ def main():
     curves = [[f / 1e9 for f, _ in sweep] for sweep, _ in sweeps]
     kvco, ratio = kvco_in_use(setup["sweep"], curves, centre)
     spur = spur_dbc(kvco * 1e9, abs(component))
-    spare = margins(windows, spe[TA_MODE])
-    margin_seed = min(spare, key=spare.get)
+    spare = margins(windows, spe[TA_MODE]) if windows else {}
 
     with open(folder / "detector.csv", "w") as table:
         table.write("seed,point_mv,spe_ta_ps,spe_bypass_ps,window_ps,margin_ps\n")
         for seed in SEEDS:
             for point, level in enumerate(levels):
+                window = f"{windows[seed]:.3f},{spare[seed]:.3f}" if windows else ","
                 table.write(f"{seed},{(level - centre) * 1e3:+.0f},{spe[TA_MODE][seed, point][0]:.3f},"
-                            f"{spe[BYPASS][seed, point][0]:.3f},{windows[seed]:.3f},{spare[seed]:.3f}\n")
+                            f"{spe[BYPASS][seed, point][0]:.3f},{window}\n")
 
     print(f"spe_ps = {abs(error):.3f}")
     print(f"spe_signed_ps = {error:.3f}")
@@ -604,14 +614,17 @@ def main():
     print(f"kvco_max_ghz_per_v = {kvco:.4f}")
     print(f"kvco_max_n = {ratio}")
     print(f"spur_dbc = {spur:.2f}")
-    print(f"ta_gain = {gain:.4f}")
-    print(f"window_min_ps = {min(windows[seed] for seed in SEEDS):.3f}")
-    print(f"window_margin_ps = {spare[margin_seed]:.3f}")
-    print(f"window_margin_seed = {margin_seed}")
+    if windows:
+        margin_seed = min(spare, key=spare.get)
+        print(f"ta_gain = {gain:.4f}")
+        print(f"window_min_ps = {min(windows[seed] for seed in SEEDS):.3f}")
+        print(f"window_margin_ps = {spare[margin_seed]:.3f}")
+        print(f"window_margin_seed = {margin_seed}")
     print(f"cpu_decks_s = {cpu_decks:.1f}")
     print(f"cpu_tuning_s = {cpu_tuning:.1f}")
     print(f"cpu_windows_s = {cpu_windows:.1f}")
     print(f"cpu_s = {cpu_decks + cpu_tuning + cpu_windows:.1f}")
+
 
 if __name__ == "__main__":
     try:
