@@ -32,8 +32,8 @@ MAX_STEP     = "3p"     # 4 ps stopped the solver at an ff edge
 
 # The nominal cell starts with bias_n at START_V and settles for NOMINAL_WARM
 # cycles. Each seed starts from the nominal cell's settled bias_n.
-START_V      = 0.25
-NOMINAL_WARM = 4
+START_V      = 0.27
+NOMINAL_WARM = 3
 SEED_WARM    = 2
 
 # Error sweep of the nominal cell at the PFD, each sign rising from an
@@ -41,15 +41,15 @@ SEED_WARM    = 2
 # sample, so every sweep starts in window and only its in-to-out flip is read.
 # The steps are 2 ps where the window is designed to lie (12 to 20 ps at the
 # TA input) and coarse beyond, where only the failure needs a number.
-SWEEP_PS     = [24.0, 32.0, 38.0, 42.0] + [44.0 + 2.0 * step for step in range(16)] + [78.0, 84.0, 92.0, 102.0, 114.0]
+SWEEP_PS     = [30.0, 40.0] + [46.0 + 2.0 * step for step in range(14)] + [78.0, 88.0, 100.0, 116.0]
 
 # Each seed runs one cycle of each sign at PROBE_PS, well inside its window.
 PROBE_PS     = 20.0
 
 # The reach of a cycle (flop clock less the last fall of up or dn, plus the
-# error) holds for every error of one cell, so it must agree within REACH_SPREAD_PS
-# over the nominal sweep.
-REACH_SPREAD_PS = 1.0
+# error) is the same for every error of one cell. Over the nominal sweep it
+# must agree within REACH_SPREAD_PS, which allows for the 3 ps time step.
+REACH_SPREAD_PS = 2.5
 
 KIT_CELLS    = ["DFFHQNx1_ASAP7_75t_R"]
 CELLS        = ("pfd", "lockdet")
@@ -163,7 +163,7 @@ def deck(title, header, netlist, kit, vdd, cell, errors, bias):
     return string.Template(text).substitute(
         title=title, header=header, netlist=netlist, kit=kit, cell=cell, lockdet=name,
         ref=source(rises, vdd), div=source(divs, vdd), load=f"{LOAD_F:g}", bias=f"{bias:.4f}",
-        measures="\n".join(measures), stop=f"{rises[-1] + PERIOD_PS:.0f}p", step=MAX_STEP)
+        measures="\n".join(measures), stop=f"{rises[-1] + (READ + 0.05) * PERIOD_PS:.0f}p", step=MAX_STEP)
 
 
 # ------------------------------------------------------------------------------

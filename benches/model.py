@@ -645,12 +645,16 @@ def window_edges(check, figures):
 
 
 def sample_delay(check, waves, errors, vdd):
-    """Mean time from the first of up and dn to the flop's clock, over the zero-error cycles."""
+    """Mean time from the first of up and dn to the flop's clock, over the zero-error cycles.
+
+    The first cycle starts from initial conditions, where the detector's
+    bias is still settling, so it is left out as in the PFD check.
+    """
     level = vdd / 2
     clocks = check.crossings(waves["time"], waves["sample"], level, True)
     delays = []
-    for rise, error in zip(check.edge_times(len(errors)), errors):
-        if error != 0:
+    for index, (rise, error) in enumerate(zip(check.edge_times(len(errors)), errors)):
+        if index == 0 or error != 0:
             continue
         low, high = rise - (1 - check.READ) * check.PERIOD, rise + check.READ * check.PERIOD
         first = min(check.pulse(waves["time"], waves[side], level, low, high)[0] for side in ("up", "dn"))
@@ -748,6 +752,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         first = {band: pool.submit(ring_band, corner, parts["ring"], ring_kit, band) for band in (3, 4)}
+        lockdet = pool.submit(lockdet_run, corner, parts["lockdet"])
         pump = pool.submit(pump_run, corner, parts["pump"])
         gain = pool.submit(ta_run, corner, parts["ta"], "gain")
         bypass = pool.submit(ta_run, corner, parts["ta"], "bypass")
@@ -757,7 +762,6 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
         rows = {band: future.result() for band, future in first.items()}
 
         pump_fit = pump.result()
-        lockdet = pool.submit(lockdet_run, corner, parts["lockdet"])
         for _ in range(3):
             missing = sorted(bands_needed(rows, points, centre, ratios) - rows.keys())
             if not missing:
