@@ -531,6 +531,14 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    their corners, so the mode inputs pass two INVx2 cells and the clocks are
    tanh sources without corners, as in the loop bench.
 
+5.53 No operating point at ff
+   At ff (-40 C) the bias and idle pump alone found no DC operating point
+   for the detector bench's nodeset, as the pump check had found before.
+   Their state after a 200 ns supply ramp, given as the nodeset, still left
+   the whole deck without an operating point. The loop bench starts from
+   such a state with uic, but here that moved the zero of charge by 0.4 ps
+   (5.51), so the bench has no ff figures yet (listed as open).
+
 6. Divider
 ==========
 
