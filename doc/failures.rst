@@ -502,6 +502,50 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    that way stopped the run with "timestep too small" at 11.49 ns. The
    times are written to seven digits.
 
+5.50 No operating point for a seeded detector deck
+   The detector bench's deck (reference buffer, TA, PFD, pump, filter, bias
+   and lock detector, each with its own delvtrand) found no operating point
+   at seed 2 at tt: gmin and source stepping failed, with singular-matrix
+   warnings at the TA's and the lock detector's internal nodes. At seed 1
+   it converged with the PFD's up latch near mid-supply, so the first cycle
+   carried 28 fC of up charge. A nodeset of the PFD and TA in their reset
+   state did not help seed 2. The nominal copy's operating point, solved
+   first in each mode and given to every seed's deck as a nodeset, then
+   converged at every seed and started the PFD clean. With the pump in
+   16-unit mirrors the nominal copy itself found no operating point, with
+   abstol and shunts as in the pump check too. Bias and idle pump alone
+   converge, so their operating point is now the nominal copy's nodeset in
+   TA mode, and the TA copy's is the bypass copy's.
+
+5.51 A start from the nominal state moved the zero by 0.4 ps
+   Starting each seed with uic from the nominal copy's node voltages
+   skipped the operating point, but seed 1's zero of net charge moved from
+   -0.93 to -1.36 ps and its cycle charges drifted by 3% a cycle. Nodes
+   that .ic cannot reach (device and kit-cell inner nodes) started at zero,
+   and the pump's 200 fF cascode gates settle over tens of ns. Each seed
+   now starts from its own operating point, and the first cycle after it
+   repeats the settled charge within 2.5%, the first measured cycle within
+   0.1%.
+
+5.52 Edge times from a 3 ps step
+   With a 3 ps largest step the divider's offset at the TA input read
+   -4.46 and +4.57 ps for source offsets of -4 and +4 ps, against -3.95
+   and +4.05 ps at 1 and 2 ps, and changed from cycle to cycle at one
+   offset. The zero of charge moved by 0.1 ps. 2.5 ps agrees with 2 ps
+   within 0.03 ps at tt and is used at tt and ss, 2 ps at ff. BUFx2 cells
+   on the static mode inputs stopped the run with "timestep too small" at
+   their inner gate node above a 2 ps step, and PWL clock sources did so at
+   their corners, so the mode inputs pass two INVx2 cells and the clocks are
+   tanh sources without corners, as in the loop bench.
+
+5.53 No operating point at ff
+   At ff (-40 C) the bias and idle pump alone found no DC operating point
+   for the detector bench's nodeset, as the pump check had found before.
+   Their state after a 200 ns supply ramp, given as the nodeset, still left
+   the whole deck without an operating point. The loop bench starts from
+   such a state with uic, but here that moved the zero of charge by 0.4 ps
+   (5.51), so the bench has no ff figures yet (listed as open).
+
 6. Divider
 ==========
 
