@@ -20,7 +20,7 @@ from string import Template
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import ngspice  # noqa: E402
+from tools import measure, ngspice  # noqa: E402
 from tools.measure import MeasureError  # noqa: E402
 from tools.mismatch import SEEDS, seeded_cell  # noqa: E402
 
@@ -30,13 +30,18 @@ DECK = Path(__file__).resolve().parent / "pump_seeds.sp"
 # Settings
 # ------------------------------------------------------------------------------
 
+RAMP_NS    = 200.0
+STOP_NS    = 400.0
+LARGEST_NS = 1.0      # largest time step: at 5 ns the ramp stopped on the time step at a level buffer
+AVERAGE_NS = 10.0     # last span, and the span before it for the settling check
+SETTLED    = 0.002    # largest change of a current between the two spans
+
 LEGS    = {"one": "lo", "four": "hi"}                 # cp_hi level
 SIDES   = {"up": ("hi", "lo", "lo", "hi"),            # up, up_b, dn, dn_b
            "dn": ("lo", "hi", "hi", "lo")}
 NOMINAL = 0                                           # copy without offsets
 SCOPES  = {"bias": "xbias.", "cp": "xcp."}
 KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
-PRINTED   = re.compile(r"^\s*i\(vm_(\w+)\)\s*=\s*(\S+)\s*$")
 
 
 # ------------------------------------------------------------------------------
@@ -77,7 +82,8 @@ def deck(header, cells, kit, data, seed, title):
     names = [tag(seed, legs, side) for legs in LEGS for side in SIDES]
     pumps = [line for name in names for line in copy_lines(*parse_tag(name))]
     fields = {"title": f"{title}, seed {seed}", "header": header, "cells": cells, "kit": kit, "data": data,
-              "vectors": " ".join(f"i(vm_{name})" for name in names), "pumps": "\n".join(pumps)}
+              "vectors": " ".join(f"i(vm_{name})" for name in names), "pumps": "\n".join(pumps),
+              "ramp": f"{RAMP_NS:g}n", "stop": f"{STOP_NS:g}n", "largest": f"{LARGEST_NS:g}n"}
     return Template(DECK.read_text()).substitute(fields)
 
 
@@ -90,28 +96,22 @@ def parse_tag(name):
 # Measurements
 # ------------------------------------------------------------------------------
 
-def read_currents(path, names):
-    """Ammeter currents (A) by copy from a print file, which must give each of names once and nothing else."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"no print file {path}")
+def settled_currents(waves, names):
+    """Mean ammeter current (A) of each copy over the last AVERAGE_NS, which must have settled."""
+    time = measure.vector(waves, "time")
+    stop = time[-1]
+    last = (stop - AVERAGE_NS * 1e-9, stop)
+    before = (stop - 2 * AVERAGE_NS * 1e-9, last[0])
     found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = PRINTED.match(line)
-        if not match:
-            raise MeasureError(f"{path.name} line {number} is not a current: {line.strip()!r}")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number}: unreadable number {match[2]!r}") from None
-        if match[1] in found or match[1] not in names:
-            raise MeasureError(f"{path.name} line {number}: {match[1]} is not wanted or given twice")
-        found[match[1]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
+    for name in names:
+        current = measure.vector(waves, f"i(vm_{name})")
+        now, earlier = (measure.average(time, current, *span) for span in (last, before))
+        if not (math.isfinite(now) and math.isfinite(earlier)):
+            raise MeasureError(f"{name} current is not a number")
+        if not abs(now - earlier) <= SETTLED * abs(now):
+            raise MeasureError(f"{name} current moved from {earlier * 1e6:.4g} to {now * 1e6:.4g} uA "
+                               f"over its last {2 * AVERAGE_NS:g} ns")
+        found[name] = now
     return found
 
 
@@ -189,11 +189,7 @@ def kit_file(folder):
 
 
 def seed_run(header, netlist, folder, kit=None, title="corner"):
-    """Figures of seed_figures and the runs' CPU seconds.
-
-    Each seed has its own deck, because one operating point of every seed's
-    copies did not converge.
-    """
+    """Figures of seed_figures and the runs' CPU seconds, from one deck a seed."""
     header, netlist, folder = (Path(path).resolve() for path in (header, netlist, folder))
     for path in (header, netlist, DECK):
         if not path.exists():
@@ -213,7 +209,8 @@ def seed_run(header, netlist, folder, kit=None, title="corner"):
         except ngspice.SimulationError as error:
             raise MeasureError(str(error)) from None
         cpu += used
-        printed.update(read_currents(data, [tag(seed, legs, side) for legs in LEGS for side in SIDES]))
+        names = [tag(seed, legs, side) for legs in LEGS for side in SIDES]
+        printed.update(settled_currents(measure.read_wrdata(data), names))
     return seed_figures(copy_currents(printed)), cpu
 
 

@@ -4,22 +4,27 @@
 .include $cells
 .include $kit
 
-* abstol and the shunts are those of the pump check
+* The operating point of seeded copies often fails, and at -40 C a faster
+* supply ramp stops on the time step, so the supply ramps over 200 ns and
+* the currents are read once they have settled. abstol and the shunts are
+* those of the pump check.
 .options abstol=1e-11 rshunt=1e12
 
 * supplies, levels and the window centre
-Vdd   vdd  0 {vdd}
+Vdd   vdd  0 pwl(0 0 $ramp {vdd})
 Vlow  low  0 0
 Vhigh high vdd 0
 Vout  out  0 {vdd/2}
 Xb_lo 0 vdd low  lo BUFx2_ASAP7_75t_R
 Xb_hi 0 vdd high hi BUFx2_ASAP7_75t_R
 
-* one bias and pump for each seed, leg count and side, each through its own ammeter
+* one bias and pump for each leg count and side, each through its own ammeter
 $pumps
 
 .control
-op
-print $vectors > $data
+set wr_singlescale
+set wr_vecnames
+tran 0.2n $stop 0 $largest uic
+wrdata $data $vectors
 .endc
 .end

@@ -13,18 +13,18 @@ C {opin.sym} 1000 1320 0 0 {name=p3 lab=icp}
 C {opin.sym} 1000 1520 0 0 {name=p4 lab=ild}
 C {opin.sym} 1000 1820 0 0 {name=p5 lab=itrack}
 T {PTAT core} 160 -200 0 0 0.3 0.3 {}
-C {pfet.sym} 240 -60 2 0 {name=N3 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 240 -60 2 0 {name=N3[7:0] model=pmos_lvt l=320n nfin=2}
 C {lab_pin.sym} 220 -60 0 0 {name=l1 lab=vdd}
-T {1:1 core mirror} 160 -85 0 1 0.2 0.2 {}
-C {nfet.sym} 240 60 0 1 {name=N1 model=nmos_lvt l=40n nfin=8}
+T {1:1 core mirror, N4's length in eight pairs of fins} 160 -85 0 1 0.2 0.2 {}
+C {nfet.sym} 240 60 0 1 {name=N1[15:0] model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 220 60 0 0 {name=l2 lab=vss}
-T {weak inversion at 3.6 uA} 160 35 0 1 0.2 0.2 {}
-C {pfet.sym} 600 -60 2 1 {name=N4 model=pmos_lvt l=40n nfin=2}
+T {weak inversion at 3.6 uA. Sixteen instances, because its offset adds straight to the 60 mV on R1} 160 35 0 1 0.2 0.2 {}
+C {pfet.sym} 600 -60 2 1 {name=N4[15:0] model=pmos_lvt l=320n nfin=1}
 C {lab_pin.sym} 620 -60 0 1 {name=l3 lab=vdd}
-T {1:1 core mirror} 660 -85 0 0 0.2 0.2 {}
-C {nfet.sym} 600 60 0 0 {name=N2 model=nmos_lvt l=40n nfin=64}
+T {1:1 core mirror and reference of the PTAT outputs. Sixteen 1-fin instances at l=320n keep the density of one 2-fin l=40n device} 660 -85 0 0 0.2 0.2 {}
+C {nfet.sym} 600 60 0 0 {name=N2[15:0] model=nmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 620 60 0 1 {name=l4 lab=vss}
-T {K = 8: about 60 mV across R1} 660 35 0 0 0.2 0.2 {}
+T {K = 8 against N1: about 60 mV across R1, sixteen instances} 660 35 0 0 0.2 0.2 {}
 N 220 -110 220 -90 {lab=vdd}
 C {lab_pin.sym} 220 -110 0 1 {name=l5 lab=vdd}
 N 620 -110 620 -90 {lab=vdd}
@@ -48,15 +48,15 @@ T {sets the PTAT current} 660 125 0 0 0.2 0.2 {}
 N 620 180 620 200 {lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l11 lab=vss}
 T {CTAT loop} 160 260 0 0 0.3 0.3 {}
-C {pfet.sym} 240 400 2 0 {name=N8 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 240 400 2 0 {name=N8[7:0] model=pmos_lvt l=320n nfin=2}
 C {lab_pin.sym} 220 400 0 0 {name=l12 lab=vdd}
-T {1:1 loop mirror} 160 375 0 1 0.2 0.2 {}
-C {nfet.sym} 240 520 0 1 {name=N5 model=nmos_lvt l=40n nfin=8}
+T {1:1 loop mirror, N7's length in eight pairs of fins} 160 375 0 1 0.2 0.2 {}
+C {nfet.sym} 240 520 0 1 {name=N5[7:0] model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 220 520 0 0 {name=l13 lab=vss}
-T {weak inversion: its Vgs, and so the R2 current, falls with temperature} 160 495 0 1 0.2 0.2 {}
-C {pfet.sym} 600 400 2 1 {name=N7 model=pmos_lvt l=40n nfin=2}
+T {weak inversion: its Vgs, and so the R2 current, falls with temperature. Eight instances, because its offset is a share of that Vgs} 160 495 0 1 0.2 0.2 {}
+C {pfet.sym} 600 400 2 1 {name=N7[15:0] model=pmos_lvt l=320n nfin=1}
 C {lab_pin.sym} 620 400 0 1 {name=l14 lab=vdd}
-T {1:1 loop mirror, short L for headroom at ss_cold} 660 375 0 0 0.2 0.2 {}
+T {1:1 loop mirror and reference of the CTAT outputs, the largest share of the spread. Sixteen 1-fin instances at l=320n keep the density of one 2-fin l=40n device, so Vsg and the headroom of N6 at ss_cold stay} 660 375 0 0 0.2 0.2 {}
 C {nfet.sym} 600 520 0 0 {name=N6 model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 620 520 0 1 {name=l15 lab=vss}
 T {closes the Vgs/R loop} 660 495 0 0 0.2 0.2 {}
@@ -133,32 +133,32 @@ C {lab_pin.sym} 1780 910 0 1 {name=l41 lab=ct_p}
 N 1780 990 1780 1010 {lab=ct_y}
 C {lab_pin.sym} 1780 1010 0 1 {name=l42 lab=ct_y}
 T {Outputs: one third PTAT, two thirds CTAT} 160 1140 0 0 0.3 0.3 {}
-C {pfet.sym} 200 1260 2 1 {name=N15 model=pmos_lvt l=40n nfin=4}
+C {pfet.sym} 200 1260 2 1 {name=N15[15:0] model=pmos_lvt l=320n nfin=2}
 C {lab_pin.sym} 220 1260 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 180 1260 0 0 {name=l44 lab=core_p}
-T {2x PTAT: 7.2 uA} 240 1235 0 0 0.2 0.2 {}
+T {2x PTAT: 7.2 uA, sixteen 2-fin instances at N4's length} 240 1235 0 0 0.2 0.2 {}
 N 220 1210 220 1230 {lab=vdd}
 C {lab_pin.sym} 220 1210 0 1 {name=l45 lab=vdd}
 N 220 1290 220 1320 {lab=icp}
-C {pfet.sym} 600 1260 2 1 {name=N16 model=pmos_lvt l=40n nfin=9}
+C {pfet.sym} 600 1260 2 1 {name=N16[17:0] model=pmos_lvt l=320n nfin=4}
 C {lab_pin.sym} 620 1260 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 580 1260 0 0 {name=l47 lab=ct_p}
-T {4.5x CTAT: 12.7 uA} 640 1235 0 0 0.2 0.2 {}
+T {4.5x CTAT: 12.7 uA, eighteen 4-fin instances at N7's length} 640 1235 0 0 0.2 0.2 {}
 N 620 1210 620 1230 {lab=vdd}
 C {lab_pin.sym} 620 1210 0 1 {name=l48 lab=vdd}
 N 620 1290 620 1320 {lab=icp}
 N 220 1320 1000 1320 {lab=icp}
-C {pfet.sym} 200 1460 2 1 {name=N17 model=pmos_lvt l=40n nfin=4}
+C {pfet.sym} 200 1460 2 1 {name=N17[1:0] model=pmos_lvt l=320n nfin=16}
 C {lab_pin.sym} 220 1460 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 180 1460 0 0 {name=l50 lab=core_p}
-T {lock detector copy, PTAT part} 240 1435 0 0 0.2 0.2 {}
+T {lock detector copy, PTAT part, at the units' length} 240 1435 0 0 0.2 0.2 {}
 N 220 1410 220 1430 {lab=vdd}
 C {lab_pin.sym} 220 1410 0 1 {name=l51 lab=vdd}
 N 220 1490 220 1520 {lab=ild}
-C {pfet.sym} 600 1460 2 1 {name=N18 model=pmos_lvt l=40n nfin=9}
+C {pfet.sym} 600 1460 2 1 {name=N18[2:0] model=pmos_lvt l=320n nfin=24}
 C {lab_pin.sym} 620 1460 0 1 {name=l52 lab=vdd}
 C {lab_pin.sym} 580 1460 0 0 {name=l53 lab=ct_p}
-T {lock detector copy, CTAT part} 640 1435 0 0 0.2 0.2 {}
+T {lock detector copy, CTAT part, at the units' length} 640 1435 0 0 0.2 0.2 {}
 N 620 1410 620 1430 {lab=vdd}
 C {lab_pin.sym} 620 1410 0 1 {name=l54 lab=vdd}
 N 620 1490 620 1520 {lab=ild}
