@@ -1242,6 +1242,154 @@ def model_figures(fit, include, folder, vctrl_centre, offset=SERVICE_OFFSET_V):
 
 
 # ------------------------------------------------------------------------------
+# Pump current at its seed extremes
+# ------------------------------------------------------------------------------
+# The seed run gives the lowest and highest pump current over the 20 seeds of
+# bias and pump, as ratios to the unseeded copy. Each mode is swept once at
+# each extreme, the low one at the point of least nominal bandwidth and the
+# high one at the point of most, which is where the scaled current costs the
+# most margin. Each extreme needs its own build, because the pump tables are
+# parameters of the model.
+
+SEED_MODES       = {"ta": "one", "bypass": "four"}     # pump legs of each mode in the seed run
+SEED_NOMINAL_GAP = 0.02     # the seed run's unseeded pump against the pump fit
+
+
+def seed_spread(corner, folder):
+    """Seed-run figures (benches/pump_seeds.py) at the corner, with the run's CPU charged to pump_seeds."""
+    seeds = bench_module("pump_seeds")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = kit_file(corner["netlist"], folder, PUMP_KIT)
+    try:
+        figures, seconds = seeds.seed_run(corner["header"], corner["netlist"], folder, kit, corner["name"])
+    except seeds.MeasureError as error:
+        raise ModelError(f"pump seeds: {error}") from None
+    charge("pump_seeds", seconds)
+    return {"pump_seed_figures": figures}
+
+
+def seed_ratios(fit):
+    """{"low": {mode: ratio}, "high": {mode: ratio}} from a fit's seed-run figures."""
+    figures = fit.get("pump_seed_figures")
+    if not isinstance(figures, dict):
+        raise ModelError("the fit holds no pump seed run")
+    ratios = {"low": {}, "high": {}}
+    for mode, legs in SEED_MODES.items():
+        for end in ratios:
+            value = figures.get(f"icp_{legs}_{end}")
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ModelError(f"the pump seed run gives no {legs}-leg {end} ratio")
+            ratios[end][mode] = float(value)
+        if not ratios["low"][mode] <= 1.0 <= ratios["high"][mode]:
+            raise ModelError(f"the {mode} seed extremes {ratios['low'][mode]:.4f} and {ratios['high'][mode]:.4f} "
+                             f"do not bracket the unseeded pump")
+    return ratios
+
+
+def scaled_pump(fit, ratios):
+    """A copy of the fit with the up and dn tables of each mode scaled by ratios[mode]."""
+    scaled = dict(fit)
+    for side in ("pump_up_a", "pump_dn_a"):
+        scaled[side] = [[value * ratios[mode] for value in fit[side][row]] for row, mode in enumerate(("ta", "bypass"))]
+    return scaled
+
+
+def seed_points(figures):
+    """For each mode, the nominal sweep point of least bandwidth (for the low extreme) and of most (for the high)."""
+    chosen = {}
+    for mode in SEED_MODES:
+        widths = {}
+        for name, value in figures.items():
+            match = re.fullmatch(rf"bw_{mode}_(n\d+_(?:low|lock|high))_mhz", name)
+            if match:
+                widths[match[1]] = value
+        if not widths:
+            raise ModelError(f"no nominal {mode} bandwidth to place the seed extremes")
+        chosen[mode] = {"low": min(sorted(widths), key=widths.get), "high": max(sorted(widths), key=widths.get)}
+    return chosen
+
+
+def seed_judgement(figures, found):
+    """The judged bandwidth and peaking of each mode again, over the nominal points and the seed extremes."""
+    judged = {}
+    for mode in SEED_MODES:
+        widths, peaks = {}, {}
+        for source in (figures, found):
+            for name, value in source.items():
+                match = re.fullmatch(rf"bw_{mode}_(\w+)_mhz", name)
+                if match and not match[1].startswith("classical"):
+                    widths[match[1]] = value
+                    peaks[match[1]] = source[f"peaking_{mode}_{match[1]}_db"]
+        worst = judged_point(widths)
+        judged[f"bw_{mode}_mhz"] = widths[worst]
+        judged[f"peaking_{mode}_db"] = max(peaks.values())
+    return judged
+
+
+def seed_nominal_gap(fit):
+    """Largest gap of the seed run's unseeded pump current from the pump fit's at mid-window, which must be small."""
+    index = nearest_index(fit["pump_vctrl_v"], fit["pump_vctrl_v"][-1] / 2)
+    worst = 0.0
+    for row, (mode, legs) in enumerate(SEED_MODES.items()):
+        fitted = 0.5 * (fit["pump_up_a"][row][index] + fit["pump_dn_a"][row][index])
+        seeded = fit["pump_seed_figures"][f"icp_{legs}_nominal_ua"] * 1e-6
+        gap = seeded / fitted - 1
+        if not abs(gap) <= SEED_NOMINAL_GAP:
+            raise ModelError(f"the seed run's unseeded {mode} pump gives {seeded * 1e6:.3f} uA against the fit's "
+                             f"{fitted * 1e6:.3f} uA")
+        worst = max(worst, abs(gap))
+    return worst
+
+
+def seed_extreme_figures(fit, folder, figures):
+    """Bandwidth and peaking of each mode at the pump current's seed extremes, and the judged figures again.
+
+    figures holds the nominal sweeps' figures, among them each point's band
+    and ring scale.
+    """
+    folder = Path(folder)
+    ratios = seed_ratios(fit)
+    gap = seed_nominal_gap(fit)
+    points = seed_points(figures)
+    binaries = {}
+    for end, scale in ratios.items():
+        include = folder / f"fit_seed_{end}"
+        include.mkdir(exist_ok=True)
+        scaled = scaled_pump(fit, scale)
+        source = fit_source(fit) + f"; pump tables scaled to the seed run's {end} extreme"
+        (include / "snepll_fit.svh").write_text(fit_text(scaled, source))
+        binaries[end] = build(folder / f"seed_{end}", include, "bandwidth")
+
+    calls = {}
+    for mode, enable in (("ta", 1), ("bypass", 0)):
+        for end in ratios:
+            name = points[mode][end]
+            band, scale = int(figures[f"band_{name}"]), figures[f"scale_{name}"]
+            calls[(mode, f"seed_{end}_{name}")] = (binaries[end], {
+                "n": int(re.match(r"n(\d+)_", name)[1]), "ta": enable, "band": band, "scale": f"{scale:.6f}",
+                "amplitude_ps": AMPLITUDE_PS, "settle_ns": SETTLE_NS})
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        texts = dict(zip(calls, pool.map(lambda call: run(*call), calls.values())))
+    for (mode, name), text in texts.items():
+        (folder / f"run_{mode}_{name}.txt").write_text(text)
+
+    swept = bandwidth_figures(texts)
+    found = {"icp_seed_nominal_gap_pct": 100 * gap}
+    for (mode, name), text in texts.items():
+        end = name.split("_")[1]
+        found[f"icp_seed_{mode}_{end}_pct"] = 100 * (ratios[end][mode] - 1)
+        found[f"bw_{mode}_seed_{end}_mhz"] = swept[f"bw_{mode}_{name}_mhz"]
+        found[f"peaking_{mode}_seed_{end}_db"] = swept[f"peaking_{mode}_{name}_db"]
+        found[f"n_{mode}_seed_{end}"] = int(re.search(r"_n(\d+)_", name)[1])
+        found[f"vctrl_{mode}_seed_{end}_v"] = values(text, ["lock_vctrl"])["lock_vctrl"]
+    for mode, legs in SEED_MODES.items():
+        found[f"icp_seed_{mode}_sigma_pct"] = fit["pump_seed_figures"][f"icp_{legs}_sigma_pct"]
+    judged = seed_judgement(figures, {key: value for key, value in found.items() if key.startswith(("bw_", "peaking_"))})
+    return found, judged
+
+
+# ------------------------------------------------------------------------------
 # Cold starts with the ring scaled at the ends of the range
 # ------------------------------------------------------------------------------
 # Both cold starts run and are judged at every corner, because a ring can sit
@@ -1348,7 +1496,11 @@ def main():
     if os.environ.get("MODEL_FIT_FROM"):
         fit = read_fit(Path(os.environ["MODEL_FIT_FROM"]), corner)
     else:
-        fit = fit_blocks(folder)
+        ngspice.LIMIT = threading.BoundedSemaphore(PARALLEL)
+        with ThreadPoolExecutor(max_workers=1) as side:
+            seeds = side.submit(seed_spread, corner, folder / "seeds")
+            fit = fit_blocks(folder)
+            fit.update(seeds.result())
         saved = dict(fit, corner={key: str(value) if isinstance(value, Path) else value
                                   for key, value in fit["corner"].items()})
         (folder / "fit.json").write_text(json.dumps(saved, indent=1) + "\n")
@@ -1361,7 +1513,11 @@ def main():
         print(f"# fit only: {include / 'snepll_fit.svh'}")
         show({"cpu_s": cpu_seconds()})
         return
-    show(model_figures(fit, include, folder, corner["vdd"] / 2, offset))
+    figures = model_figures(fit, include, folder, corner["vdd"] / 2, offset)
+    extremes, judged = seed_extreme_figures(fit, folder, figures)
+    figures.update(judged)
+    show(figures)
+    show(extremes)
     show(scaled_ring_figures(include, folder, corner["vdd"] / 2))
     show({"cpu_s": cpu_seconds()})
 
