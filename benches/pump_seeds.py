@@ -32,7 +32,7 @@ DECK = Path(__file__).resolve().parent / "pump_seeds.sp"
 
 RAMP_NS    = 200.0
 STOP_NS    = 400.0
-LARGEST_NS = 1.0      # largest time step: at 5 ns the ramp stopped on the time step at a level buffer
+LARGEST_NS = (1.0, 0.5, 0.2)     # largest time steps, tried in turn while the ramp stops on the time step
 AVERAGE_NS = 10.0     # last span, and the span before it for the settling check
 SETTLED    = 0.002    # largest change of a current between the two spans
 
@@ -78,12 +78,12 @@ def copy_lines(seed, legs, side):
             f"Cw_ild_{name} ild_{name} 0 {{cwire}}", ""]
 
 
-def deck(header, cells, kit, data, seed, title):
+def deck(header, cells, kit, data, seed, title, largest=LARGEST_NS[0]):
     names = [tag(seed, legs, side) for legs in LEGS for side in SIDES]
     pumps = [line for name in names for line in copy_lines(*parse_tag(name))]
     fields = {"title": f"{title}, seed {seed}", "header": header, "cells": cells, "kit": kit, "data": data,
               "vectors": " ".join(f"i(vm_{name})" for name in names), "pumps": "\n".join(pumps),
-              "ramp": f"{RAMP_NS:g}n", "stop": f"{STOP_NS:g}n", "largest": f"{LARGEST_NS:g}n"}
+              "ramp": f"{RAMP_NS:g}n", "stop": f"{STOP_NS:g}n", "largest": f"{largest:g}n"}
     return Template(DECK.read_text()).substitute(fields)
 
 
@@ -197,21 +197,32 @@ def seed_run(header, netlist, folder, kit=None, title="corner"):
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(kit) if kit else kit_file(folder)
     text = netlist.read_text()
-    printed, cpu = {}, 0.0
+    printed, cpu, retries = {}, 0.0, []
     for seed in (NOMINAL,) + SEEDS:
         name = f"pump_seed{seed}"
         cells = folder / f"{name}_cells.spice"
         cells.write_text(cells_text(text, seed))
         data = folder / f"{name}.txt"
         data.unlink(missing_ok=True)
-        try:
-            _, used = ngspice.run(deck(header, cells, kit, data, seed, title), folder, name)
-        except ngspice.SimulationError as error:
-            raise MeasureError(str(error)) from None
+        # Some seeds stop the supply ramp on the time step at -40 C, as in
+        # snepll design failures 5.14, so such a deck runs again with a
+        # shorter largest step.
+        for largest in LARGEST_NS:
+            try:
+                _, used = ngspice.run(deck(header, cells, kit, data, seed, title, largest), folder, name)
+                break
+            except ngspice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or largest == LARGEST_NS[-1]:
+                    raise MeasureError(str(error)) from None
+                retries.append(f"seed {seed} at {largest:g} ns")
         cpu += used
         names = [tag(seed, legs, side) for legs in LEGS for side in SIDES]
         printed.update(settled_currents(measure.read_wrdata(data), names))
-    return seed_figures(copy_currents(printed)), cpu
+    figures = seed_figures(copy_currents(printed))
+    figures["pump_seed_retries"] = len(retries)
+    if retries:
+        sys.stderr.write(f"pump_seeds: stopped on the time step and ran again: {', '.join(retries)}\n")
+    return figures, cpu
 
 
 def main():

@@ -6,9 +6,11 @@
 
 * The operating point of seeded copies often fails, and at -40 C a faster
 * supply ramp stops on the time step, so the supply ramps over 200 ns and
-* the currents are read once they have settled. abstol and the shunts are
-* those of the pump check.
-.options abstol=1e-11 rshunt=1e12
+* the currents are read once they have settled. abstol is that of the pump
+* check. The shunts are 10 GOhm, because with the pump check's 1 TOhm the
+* ramp stopped on the time step at a level buffer's inner node at ff. They
+* add under 0.1 nA to each current.
+.options abstol=1e-11 rshunt=1e10
 
 * supplies, levels and the window centre
 Vdd   vdd  0 pwl(0 0 $ramp {vdd})

@@ -428,6 +428,28 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    The first cycle now gives 98.9 to 99.98% of the settled charge, and the
    pump check's other figures moved by at most 0.07 ps of static error.
 
+5.40 Pump current scattered with the bias outputs (review LC-5)
+   Each bias output and core device was one instance, and every instance
+   carries its own 10 mV offset whatever its fins. Over the 20 seeds the
+   bias alone moved the pump current by 13.3% sigma at tt (0.77 to 1.31 of
+   nominal), and bias and pump together by 16.5% with one leg. The CTAT
+   reference N7 and its output N16 were the largest shares, then the PTAT
+   reference N4, N1 and N15. Every matching device of the bias is now 8 to
+   18 instances, with the length raised as the count rose so that each
+   device keeps the density and Vsg of the single device (the headroom of
+   N6 at ss_cold allows no more). The bias alone now gives 5.9% at tt.
+
+5.41 Seed operating points did not converge
+   One operating point of all 21 copies of bias and pump did not converge,
+   and one deck a seed failed at seed 11, whose N6 draws -39 mV, even from
+   the unseeded copy's node voltages. Seed 11 runs normally in a transient.
+   Each seed now ramps the supply over 200 ns as the pump check does and is
+   read at 400 ns. A 5 ns largest time step stopped the ramp on a level
+   buffer's inner node at tt, and at ss the up current still moved by 0.2%
+   over 20 ns at 300 ns, so the step is 1 ns and the read is at 400 ns. At
+   ff the ramp stopped on the same node with the pump check's 1 TOhm
+   shunts, and runs with 10 GOhm shunts, which add under 0.1 nA.
+
 6. Divider
 ==========
 
