@@ -1359,6 +1359,7 @@ def seed_extreme_figures(fit, folder, figures):
         scaled = scaled_pump(fit, scale)
         source = fit_source(fit) + f"; pump tables scaled to the seed run's {end} extreme"
         (include / "snepll_fit.svh").write_text(fit_text(scaled, source))
+        (folder / f"seed_{end}").mkdir(exist_ok=True)
         binaries[end] = build(folder / f"seed_{end}", include, "bandwidth")
 
     calls = {}
