@@ -52,10 +52,6 @@ def tag(seed, legs, side):
     return f"s{seed}_{legs}_{side}"
 
 
-def tags():
-    return [tag(seed, legs, side) for seed in (NOMINAL,) + SEEDS for legs in LEGS for side in SIDES]
-
-
 def cells_text(netlist_text, seed):
     """The netlist, with a seeded copy of bias and of cp unless seed is NOMINAL."""
     parts = [netlist_text.rstrip() + "\n"]
@@ -80,16 +76,11 @@ def copy_lines(seed, legs, side):
 
 def deck(header, cells, kit, data, seed, title, largest=LARGEST_NS[0]):
     names = [tag(seed, legs, side) for legs in LEGS for side in SIDES]
-    pumps = [line for name in names for line in copy_lines(*parse_tag(name))]
+    pumps = [line for legs in LEGS for side in SIDES for line in copy_lines(seed, legs, side)]
     fields = {"title": f"{title}, seed {seed}", "header": header, "cells": cells, "kit": kit, "data": data,
               "vectors": " ".join(f"i(vm_{name})" for name in names), "pumps": "\n".join(pumps),
               "ramp": f"{RAMP_NS:g}n", "stop": f"{STOP_NS:g}n", "largest": f"{largest:g}n"}
     return Template(DECK.read_text()).substitute(fields)
-
-
-def parse_tag(name):
-    seed, legs, side = name.split("_")
-    return int(seed[1:]), legs, side
 
 
 # ------------------------------------------------------------------------------
@@ -100,6 +91,8 @@ def settled_currents(waves, names):
     """Mean ammeter current (A) of each copy over the last AVERAGE_NS, which must have settled."""
     time = measure.vector(waves, "time")
     stop = time[-1]
+    if stop < STOP_NS * 1e-9 * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {stop * 1e9:.4g} ns, before {STOP_NS:g} ns")
     last = (stop - AVERAGE_NS * 1e-9, stop)
     before = (stop - 2 * AVERAGE_NS * 1e-9, last[0])
     found = {}

@@ -88,7 +88,8 @@ def test_a_current_still_moving_fails():
         seeds.settled_currents(measure.read_wrdata(CASES / "pump_seeds_creeping.txt"), SEED_ONE)
 
 
-@pytest.mark.parametrize("case", ["pump_seeds_garbled.txt", "pump_seeds_missing.txt", "no_such_file.txt"])
+@pytest.mark.parametrize("case", ["pump_seeds_garbled.txt", "pump_seeds_missing.txt", "pump_seeds_short.txt",
+                                  "no_such_file.txt"])
 def test_a_garbled_or_missing_output_fails(case):
     with pytest.raises(MeasureError):
         seeds.settled_currents(measure.read_wrdata(CASES / case), SEED_ONE)
