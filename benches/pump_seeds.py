@@ -24,7 +24,8 @@ from tools import measure, ngspice  # noqa: E402
 from tools.measure import MeasureError  # noqa: E402
 from tools.mismatch import SEEDS, seeded_cell  # noqa: E402
 
-DECK = Path(__file__).resolve().parent / "pump_seeds.sp"
+DECK    = Path(__file__).resolve().parent / "pump_seeds.sp"
+OP_DECK = Path(__file__).resolve().parent / "pump_seeds_op.sp"
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -32,7 +33,9 @@ DECK = Path(__file__).resolve().parent / "pump_seeds.sp"
 
 RAMP_NS    = 200.0
 STOP_NS    = 400.0
-LARGEST_NS = (1.0, 0.5, 0.2)     # largest time steps, tried in turn while the ramp stops on the time step
+# Attempts in turn: integration method and largest time step (ns) of a ramp,
+# or None for the operating point
+ATTEMPTS   = (("trap", 1.0), ("gear", 1.0), ("gear", 0.5), ("trap", 0.5), ("trap", 0.2), None)
 AVERAGE_NS = 10.0     # last span, and the span before it for the settling check
 SETTLED    = 0.002    # largest change of a current between the two spans
 
@@ -42,6 +45,7 @@ SIDES   = {"up": ("hi", "lo", "lo", "hi"),            # up, up_b, dn, dn_b
 NOMINAL = 0                                           # copy without offsets
 SCOPES  = {"bias": "xbias.", "cp": "xcp."}
 KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
+PRINTED   = re.compile(r"^\s*i\(vm_(\w+)\)\s*=\s*(\S+)\s*$")
 
 
 # ------------------------------------------------------------------------------
@@ -74,12 +78,16 @@ def copy_lines(seed, legs, side):
             f"Cw_ild_{name} ild_{name} 0 {{cwire}}", ""]
 
 
-def deck(header, cells, kit, data, seed, title, largest=LARGEST_NS[0]):
+def deck(header, cells, kit, data, seed, title, attempt=ATTEMPTS[0]):
+    """The seed's ramp deck for an attempt of ATTEMPTS, or its operating-point deck for None."""
     names = [tag(seed, legs, side) for legs in LEGS for side in SIDES]
     pumps = [line for legs in LEGS for side in SIDES for line in copy_lines(seed, legs, side)]
     fields = {"title": f"{title}, seed {seed}", "header": header, "cells": cells, "kit": kit, "data": data,
-              "vectors": " ".join(f"i(vm_{name})" for name in names), "pumps": "\n".join(pumps),
-              "ramp": f"{RAMP_NS:g}n", "stop": f"{STOP_NS:g}n", "largest": f"{largest:g}n"}
+              "vectors": " ".join(f"i(vm_{name})" for name in names), "pumps": "\n".join(pumps)}
+    if attempt is None:
+        return Template(OP_DECK.read_text()).substitute(fields)
+    method, largest = attempt
+    fields.update({"ramp": f"{RAMP_NS:g}n", "stop": f"{STOP_NS:g}n", "largest": f"{largest:g}n", "method": method})
     return Template(DECK.read_text()).substitute(fields)
 
 
@@ -105,6 +113,31 @@ def settled_currents(waves, names):
             raise MeasureError(f"{name} current moved from {earlier * 1e6:.4g} to {now * 1e6:.4g} uA "
                                f"over its last {2 * AVERAGE_NS:g} ns")
         found[name] = now
+    return found
+
+
+def printed_currents(path, names):
+    """Ammeter currents (A) from an operating point's print file, which must give each of names once."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"no print file {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = PRINTED.match(line)
+        if not match:
+            raise MeasureError(f"{path.name} line {number} is not a current: {line.strip()!r}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: unreadable number {match[2]!r}") from None
+        if match[1] in found or match[1] not in names or not math.isfinite(value):
+            raise MeasureError(f"{path.name} line {number}: {match[1]} is unwanted, given twice or not a number")
+        found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
     return found
 
 
@@ -184,7 +217,7 @@ def kit_file(folder):
 def seed_run(header, netlist, folder, kit=None, title="corner"):
     """Figures of seed_figures and the runs' CPU seconds, from one deck a seed."""
     header, netlist, folder = (Path(path).resolve() for path in (header, netlist, folder))
-    for path in (header, netlist, DECK):
+    for path in (header, netlist, DECK, OP_DECK):
         if not path.exists():
             raise MeasureError(f"missing {path}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -198,19 +231,24 @@ def seed_run(header, netlist, folder, kit=None, title="corner"):
         data = folder / f"{name}.txt"
         data.unlink(missing_ok=True)
         # Some seeds stop the supply ramp on the time step at -40 C, as in
-        # snepll design failures 5.14, so such a deck runs again with a
-        # shorter largest step.
-        for largest in LARGEST_NS:
-            try:
-                _, used = ngspice.run(deck(header, cells, kit, data, seed, title, largest), folder, name)
-                break
-            except ngspice.SimulationError as error:
-                if "timestep too small" not in str(error).lower() or largest == LARGEST_NS[-1]:
-                    raise MeasureError(str(error)) from None
-                retries.append(f"seed {seed} at {largest:g} ns")
-        cpu += used
+        # snepll design failures 5.14, and the seeds that do are seldom those
+        # whose operating point fails, so each attempt is tried in turn.
         names = [tag(seed, legs, side) for legs in LEGS for side in SIDES]
-        printed.update(settled_currents(measure.read_wrdata(data), names))
+        for attempt in ATTEMPTS:
+            data.unlink(missing_ok=True)
+            try:
+                _, used = ngspice.run(deck(header, cells, kit, data, seed, title, attempt), folder, name)
+            except ngspice.SimulationError as error:
+                if attempt == ATTEMPTS[-1]:
+                    raise MeasureError(str(error)) from None
+                retries.append(f"seed {seed} ({attempt[0]}, {attempt[1]:g} ns)")
+                continue
+            cpu += used
+            if attempt is None:
+                printed.update(printed_currents(data, names))
+            else:
+                printed.update(settled_currents(measure.read_wrdata(data), names))
+            break
     figures = seed_figures(copy_currents(printed))
     figures["pump_seed_retries"] = len(retries)
     if retries:

@@ -10,7 +10,7 @@
 * check. The shunts are 10 GOhm, because with the pump check's 1 TOhm the
 * ramp stopped on the time step at a level buffer's inner node at ff. They
 * add under 0.1 nA to each current.
-.options abstol=1e-11 rshunt=1e10
+.options abstol=1e-11 rshunt=1e10 method=$method
 
 * supplies, levels and the window centre
 Vdd   vdd  0 pwl(0 0 $ramp {vdd})

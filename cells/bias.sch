@@ -92,10 +92,10 @@ C {pfet.sym} 200 900 2 1 {name=N9 model=pmos_lvt l=400n nfin=1}
 C {lab_pin.sym} 220 900 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 180 900 0 0 {name=l24 lab=vss}
 T {long and weak: start-up pull-up} 240 875 0 0 0.2 0.2 {}
-C {nfet.sym} 200 1020 0 0 {name=N10 model=nmos_lvt l=40n nfin=32}
+C {nfet.sym} 200 1020 0 0 {name=N10 model=nmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 220 1020 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 180 1020 0 0 {name=l26 lab=core_n}
-T {4x core: holds start low} 240 995 0 0 0.2 0.2 {}
+T {4x N1: holds start low. At 2x, with N1 in sixteen fins, start rose to 0.5 V at ff and N11 stayed on} 240 995 0 0 0.2 0.2 {}
 N 220 850 220 870 {lab=vdd}
 C {lab_pin.sym} 220 850 0 1 {name=l27 lab=vdd}
 N 220 1050 220 1070 {lab=vss}

@@ -473,9 +473,25 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    over 20 ns at 300 ns, so the step is 1 ns and the read is at 400 ns. At
    ff the ramp stopped on the same node with the pump check's 1 TOhm
    shunts, and 10 GOhm shunts, which add under 0.1 nA, cured seed 0 but
-   not seed 3, where the stop moved to the bias core as in 5.14. A seed
-   whose ramp stops on the time step runs again with a 0.5 ns and then a
-   0.2 ns largest step, and the run prints how many did.
+   not seed 3, where the stop moved to the bias core as in 5.14.
+
+5.42 Seeded bias ramps stop at ff
+   With the bias alone at ff, 13 of the 20 seeded copies of the old bias
+   and 6 of the new one stopped the supply ramp on the time step, each at
+   its own supply level (0.57 V for seed 10, whatever the ramp time). gmin,
+   the shunts, reltol and a ct_x capacitor did not cure it, and gear cured
+   some seeds and not others. The operating point failed for seed 5 alone,
+   which ramps cleanly. A seed deck whose ramp stops now runs at its
+   operating point, then with 0.5 ns and 0.2 ns largest steps, and the run
+   prints how many seeds needed more than the first ramp.
+
+5.43 Start-up held on after the core split
+   With N1 in sixteen fins its density halved, and N10, still 32 fins,
+   fell to twice the core's density. At ff it no longer held start low
+   against N9, and start settled near 0.5 V in several seeds with N11 on.
+   N10 is 64 fins, 4x N1 as before, and start settles below 0.2 V in all
+   but two of the 20 seeds at ff (0.38 and 0.48 V, with N11 below its
+   threshold).
 
 6. Divider
 ==========

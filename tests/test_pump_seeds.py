@@ -133,3 +133,26 @@ def test_the_seeded_cells_draw_with_the_core_scopes():
     assert bias in text and pump in text
     assert bias.splitlines()[1] != pump.splitlines()[1]
     assert seeds.cells_text(netlist, seeds.NOMINAL).count(".subckt") == 2
+
+
+def test_operating_point_currents_of_a_known_run():
+    found = seeds.printed_currents(CASES / "pump_seeds_op.txt", SEED_ONE)
+    assert found["s1_one_up"] == pytest.approx(-20e-6)
+    assert found["s1_four_dn"] == pytest.approx(76e-6)
+
+
+@pytest.mark.parametrize("case", ["pump_seeds_op_garbled.txt", "pump_seeds_op_missing.txt", "no_such_file.txt"])
+def test_a_garbled_or_missing_operating_point_fails(case):
+    with pytest.raises(MeasureError):
+        seeds.printed_currents(CASES / case, SEED_ONE)
+
+
+def test_an_operating_point_of_another_seed_fails():
+    with pytest.raises(MeasureError, match="unwanted"):
+        seeds.printed_currents(CASES / "pump_seeds_op.txt", [seeds.tag(2, "one", "up")])
+
+
+def test_the_operating_point_deck_holds_no_ramp(tmp_path):
+    text = seeds.deck("header.spice", "cells.spice", "kit.spice", tmp_path / "out.txt", 3, "ff", None)
+    assert "\nop\n" in text and "tran" not in text and "pwl" not in text
+    assert f"print i(vm_s3_one_up) i(vm_s3_one_dn) i(vm_s3_four_up) i(vm_s3_four_dn) > {tmp_path / 'out.txt'}" in text
