@@ -20,6 +20,8 @@ MODEL_FIT_FROM=PATH takes the fit from a fit.json of an earlier run at the
 same corner instead of fitting again, MODEL_PARALLEL=N sets how many runs
 go at once (3 unless set) and MODEL_SERVICE_OFFSET_V moves the outer
 bandwidth points from 0.1 V either side of the window centre.
+MODEL_SEED_EXTREMES=1 adds the pump seed run to the fit and sweeps each
+mode at the pump current's seed extremes as well.
 """
 import hashlib
 import importlib.util
@@ -1492,16 +1494,20 @@ def show(figures):
 def main():
     corner = corner_environment()
     offset = service_offset()
+    extremes = os.environ.get("MODEL_SEED_EXTREMES") == "1"
     folder = corner["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     if os.environ.get("MODEL_FIT_FROM"):
         fit = read_fit(Path(os.environ["MODEL_FIT_FROM"]), corner)
-    else:
+    elif extremes:
         ngspice.LIMIT = threading.BoundedSemaphore(PARALLEL)
         with ThreadPoolExecutor(max_workers=1) as side:
             seeds = side.submit(seed_spread, corner, folder / "seeds")
             fit = fit_blocks(folder)
             fit.update(seeds.result())
+    else:
+        fit = fit_blocks(folder)
+    if not os.environ.get("MODEL_FIT_FROM"):
         saved = dict(fit, corner={key: str(value) if isinstance(value, Path) else value
                                   for key, value in fit["corner"].items()})
         (folder / "fit.json").write_text(json.dumps(saved, indent=1) + "\n")
@@ -1515,10 +1521,14 @@ def main():
         show({"cpu_s": cpu_seconds()})
         return
     figures = model_figures(fit, include, folder, corner["vdd"] / 2, offset)
-    extremes, judged = seed_extreme_figures(fit, folder, figures)
-    figures.update(judged)
-    show(figures)
-    show(extremes)
+    if extremes:
+        found, judged = seed_extreme_figures(fit, folder, figures)
+        figures.update(judged)
+        show(figures)
+        show(found)
+    else:
+        show(figures)
+        print("# pump seed extremes not run: MODEL_SEED_EXTREMES is not 1")
     show(scaled_ring_figures(include, folder, corner["vdd"] / 2))
     show({"cpu_s": cpu_seconds()})
 
