@@ -461,7 +461,9 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    reference N4, N1 and N15. Every matching device of the bias is now 8 to
    18 instances, with the length raised as the count rose so that each
    device keeps the density and Vsg of the single device (the headroom of
-   N6 at ss_cold allows no more). The bias alone now gives 5.9% at tt.
+   N6 at ss_cold allows no more). The bias alone now gives 5.9% at tt, and
+   with the pump of 5.22 the pair gives 6.2% with one leg and 6.1% with
+   four (0.91 to 1.12 of nominal).
 
 5.41 Seed operating points did not converge
    One operating point of all 21 copies of bias and pump did not converge,
