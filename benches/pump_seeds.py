@@ -20,15 +20,24 @@ from string import Template
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import ngspice  # noqa: E402
+from tools import measure, ngspice  # noqa: E402
 from tools.measure import MeasureError  # noqa: E402
 from tools.mismatch import SEEDS, seeded_cell  # noqa: E402
 
-DECK = Path(__file__).resolve().parent / "pump_seeds.sp"
+DECK    = Path(__file__).resolve().parent / "pump_seeds.sp"
+OP_DECK = Path(__file__).resolve().parent / "pump_seeds_op.sp"
 
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
+
+RAMP_NS    = 200.0
+STOP_NS    = 400.0
+# Attempts in turn: integration method and largest time step (ns) of a ramp,
+# or None for the operating point
+ATTEMPTS   = (("trap", 1.0), ("gear", 1.0), ("gear", 0.5), ("trap", 0.5), ("trap", 0.2), None)
+AVERAGE_NS = 10.0     # last span, and the span before it for the settling check
+SETTLED    = 0.002    # largest change of a current between the two spans
 
 LEGS    = {"one": "lo", "four": "hi"}                 # cp_hi level
 SIDES   = {"up": ("hi", "lo", "lo", "hi"),            # up, up_b, dn, dn_b
@@ -45,10 +54,6 @@ PRINTED   = re.compile(r"^\s*i\(vm_(\w+)\)\s*=\s*(\S+)\s*$")
 
 def tag(seed, legs, side):
     return f"s{seed}_{legs}_{side}"
-
-
-def tags():
-    return [tag(seed, legs, side) for seed in (NOMINAL,) + SEEDS for legs in LEGS for side in SIDES]
 
 
 def cells_text(netlist_text, seed):
@@ -73,25 +78,46 @@ def copy_lines(seed, legs, side):
             f"Cw_ild_{name} ild_{name} 0 {{cwire}}", ""]
 
 
-def deck(header, cells, kit, data, seed, title):
+def deck(header, cells, kit, data, seed, title, attempt=ATTEMPTS[0]):
+    """The seed's ramp deck for an attempt of ATTEMPTS, or its operating-point deck for None."""
     names = [tag(seed, legs, side) for legs in LEGS for side in SIDES]
-    pumps = [line for name in names for line in copy_lines(*parse_tag(name))]
+    pumps = [line for legs in LEGS for side in SIDES for line in copy_lines(seed, legs, side)]
     fields = {"title": f"{title}, seed {seed}", "header": header, "cells": cells, "kit": kit, "data": data,
               "vectors": " ".join(f"i(vm_{name})" for name in names), "pumps": "\n".join(pumps)}
+    if attempt is None:
+        return Template(OP_DECK.read_text()).substitute(fields)
+    method, largest = attempt
+    fields.update({"ramp": f"{RAMP_NS:g}n", "stop": f"{STOP_NS:g}n", "largest": f"{largest:g}n", "method": method})
     return Template(DECK.read_text()).substitute(fields)
-
-
-def parse_tag(name):
-    seed, legs, side = name.split("_")
-    return int(seed[1:]), legs, side
 
 
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
 
-def read_currents(path, names):
-    """Ammeter currents (A) by copy from a print file, which must give each of names once and nothing else."""
+def settled_currents(waves, names):
+    """Mean ammeter current (A) of each copy over the last AVERAGE_NS, which must have settled."""
+    time = measure.vector(waves, "time")
+    stop = time[-1]
+    if stop < STOP_NS * 1e-9 * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {stop * 1e9:.4g} ns, before {STOP_NS:g} ns")
+    last = (stop - AVERAGE_NS * 1e-9, stop)
+    before = (stop - 2 * AVERAGE_NS * 1e-9, last[0])
+    found = {}
+    for name in names:
+        current = measure.vector(waves, f"i(vm_{name})")
+        now, earlier = (measure.average(time, current, *span) for span in (last, before))
+        if not (math.isfinite(now) and math.isfinite(earlier)):
+            raise MeasureError(f"{name} current is not a number")
+        if not abs(now - earlier) <= SETTLED * abs(now):
+            raise MeasureError(f"{name} current moved from {earlier * 1e6:.4g} to {now * 1e6:.4g} uA "
+                               f"over its last {2 * AVERAGE_NS:g} ns")
+        found[name] = now
+    return found
+
+
+def printed_currents(path, names):
+    """Ammeter currents (A) from an operating point's print file, which must give each of names once."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"no print file {path}")
@@ -106,8 +132,8 @@ def read_currents(path, names):
             value = float(match[2])
         except ValueError:
             raise MeasureError(f"{path.name} line {number}: unreadable number {match[2]!r}") from None
-        if match[1] in found or match[1] not in names:
-            raise MeasureError(f"{path.name} line {number}: {match[1]} is not wanted or given twice")
+        if match[1] in found or match[1] not in names or not math.isfinite(value):
+            raise MeasureError(f"{path.name} line {number}: {match[1]} is unwanted, given twice or not a number")
         found[match[1]] = value
     missing = [name for name in names if name not in found]
     if missing:
@@ -189,32 +215,45 @@ def kit_file(folder):
 
 
 def seed_run(header, netlist, folder, kit=None, title="corner"):
-    """Figures of seed_figures and the runs' CPU seconds.
-
-    Each seed has its own deck, because one operating point of every seed's
-    copies did not converge.
-    """
+    """Figures of seed_figures and the runs' CPU seconds, from one deck a seed."""
     header, netlist, folder = (Path(path).resolve() for path in (header, netlist, folder))
-    for path in (header, netlist, DECK):
+    for path in (header, netlist, DECK, OP_DECK):
         if not path.exists():
             raise MeasureError(f"missing {path}")
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(kit) if kit else kit_file(folder)
     text = netlist.read_text()
-    printed, cpu = {}, 0.0
+    printed, cpu, retries = {}, 0.0, []
     for seed in (NOMINAL,) + SEEDS:
         name = f"pump_seed{seed}"
         cells = folder / f"{name}_cells.spice"
         cells.write_text(cells_text(text, seed))
         data = folder / f"{name}.txt"
         data.unlink(missing_ok=True)
-        try:
-            _, used = ngspice.run(deck(header, cells, kit, data, seed, title), folder, name)
-        except ngspice.SimulationError as error:
-            raise MeasureError(str(error)) from None
-        cpu += used
-        printed.update(read_currents(data, [tag(seed, legs, side) for legs in LEGS for side in SIDES]))
-    return seed_figures(copy_currents(printed)), cpu
+        # Some seeds stop the supply ramp on the time step at -40 C, as in
+        # snepll design failures 5.14, and the seeds that do are seldom those
+        # whose operating point fails, so each attempt is tried in turn.
+        names = [tag(seed, legs, side) for legs in LEGS for side in SIDES]
+        for attempt in ATTEMPTS:
+            data.unlink(missing_ok=True)
+            try:
+                _, used = ngspice.run(deck(header, cells, kit, data, seed, title, attempt), folder, name)
+            except ngspice.SimulationError as error:
+                if attempt == ATTEMPTS[-1]:
+                    raise MeasureError(str(error)) from None
+                retries.append(f"seed {seed} ({attempt[0]}, {attempt[1]:g} ns)")
+                continue
+            cpu += used
+            if attempt is None:
+                printed.update(printed_currents(data, names))
+            else:
+                printed.update(settled_currents(measure.read_wrdata(data), names))
+            break
+    figures = seed_figures(copy_currents(printed))
+    figures["pump_seed_retries"] = len(retries)
+    if retries:
+        sys.stderr.write(f"pump_seeds: stopped on the time step and ran again: {', '.join(retries)}\n")
+    return figures, cpu
 
 
 def main():

@@ -502,6 +502,51 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    that way stopped the run with "timestep too small" at 11.49 ns. The
    times are written to seven digits.
 
+5.40 Pump current scattered with the bias outputs (review LC-5)
+   Each bias output and core device was one instance, and every instance
+   carries its own 10 mV offset whatever its fins. Over the 20 seeds the
+   bias alone moved the pump current by 13.3% sigma at tt (0.77 to 1.31 of
+   nominal), and bias and pump together by 16.5% with one leg. The CTAT
+   reference N7 and its output N16 were the largest shares, then the PTAT
+   reference N4, N1 and N15. Every matching device of the bias is now 8 to
+   18 instances, with the length raised as the count rose so that each
+   device keeps the density and Vsg of the single device (the headroom of
+   N6 at ss_cold allows no more). The bias alone now gives 5.9% at tt, and
+   with the pump of 5.22 the pair gives 6.2% with one leg and 6.1% with
+   four (0.91 to 1.12 of nominal).
+
+5.41 Seed operating points did not converge
+   One operating point of all 21 copies of bias and pump did not converge,
+   and one deck a seed failed at seed 11, whose N6 draws -39 mV, even from
+   the unseeded copy's node voltages. Seed 11 runs normally in a transient.
+   Each seed now ramps the supply over 200 ns as the pump check does and is
+   read at 400 ns. A 5 ns largest time step stopped the ramp on a level
+   buffer's inner node at tt, and at ss the up current still moved by 0.2%
+   over 20 ns at 300 ns, so the step is 1 ns and the read is at 400 ns. At
+   ff the ramp stopped on the same node with the pump check's 1 TOhm
+   shunts, and 10 GOhm shunts, which add under 0.1 nA, cured seed 0 but
+   not seed 3, where the stop moved to the bias core as in 5.14.
+
+5.42 Seeded bias ramps stop at ff
+   With the bias alone at ff, 13 of the 20 seeded copies of the old bias
+   and 6 of the new one stopped the supply ramp on the time step, each at
+   its own supply level (0.57 V for seed 10, whatever the ramp time). gmin,
+   the shunts, reltol and a ct_x capacitor did not cure it, and gear cured
+   some seeds and not others. The operating point failed for seed 5 alone,
+   which ramps cleanly. A seed deck whose ramp stops now runs again with
+   gear, with shorter largest steps and at its operating point, and the run
+   prints how many seeds needed more than the first ramp. With the pump in
+   the deck, seed 5 at ff still failed every attempt, so the model bench
+   runs the seed extremes only with MODEL_SEED_EXTREMES=1 (listed as open).
+
+5.43 Start-up held on after the core split
+   With N1 in sixteen fins its density halved, and N10, still 32 fins,
+   fell to twice the core's density. At ff it no longer held start low
+   against N9, and start settled near 0.5 V in several seeds with N11 on.
+   N10 is 64 fins, 4x N1 as before, and start settles below 0.2 V in all
+   but two of the 20 seeds at ff (0.38 and 0.48 V, with N11 below its
+   threshold).
+
 5.50 No operating point for a seeded detector deck
    The detector bench's deck (reference buffer, TA, PFD, pump, filter, bias
    and lock detector, each with its own delvtrand) found no operating point
