@@ -76,12 +76,31 @@ def window(times, values, start, stop):
     return t, v
 
 
+def clear_start(times, values, start, period):
+    """The start within a quarter period of start that lies farthest from any crossing of values.
+
+    A window whose ends sit on a crossing could count it at one end and miss
+    it at the other.
+    """
+    t, v = window(times, values, max(times[0], start - period / 2), min(times[-1], start + 1.5 * period))
+    signs = v > 0
+    edges = np.nonzero(signs[1:] != signs[:-1])[0]
+    crossings = t[edges] + (t[edges + 1] - t[edges]) * v[edges] / (v[edges] - v[edges + 1])
+    if crossings.size == 0:
+        return start
+    candidates = np.linspace(start - period / 4, start + period / 4, 51)
+    distance = [min(np.min(np.abs(crossings - candidate)), np.min(np.abs(crossings - candidate - period)))
+                for candidate in candidates]
+    return float(candidates[int(np.argmax(distance))])
+
+
 def high_share(times, values, start, period):
-    """Share of one period from start in which values is above zero, and its crossings.
+    """Share of one period near start in which values is above zero, and its crossings.
 
     Exactly one rising and one falling crossing must lie in the period, so a
     stuck output, a glitch or a clock at another frequency fails.
     """
+    start = clear_start(times, values, start, period)
     t, v = window(times, values, start, start + period)
     high, rises, falls = 0.0, [], []
     for i in range(1, t.size):
@@ -351,7 +370,7 @@ def codes_run(corner, context, cells, period, tag):
     data = folder / f"{tag}.txt"
     if data.exists():
         data.unlink()
-    stop = code_start(CODES, period) + 5 * STEP
+    stop = code_start(CODES, period) + period / 4 + 5 * STEP
     fields = common_fields(corner, context, cells, period)
     fields.update({"title": f"{tag}, {corner['name']}", "data": data, "stop": f"{stop:.6e}",
                    "bits": bit_lines([(code_start(code, period), code) for code in range(CODES)], corner["vdd"])})
@@ -368,7 +387,7 @@ def decide_run(corner, context, cells, period, figures, code, swap, tag):
     fields.update({"title": f"{tag}, {corner['name']}", "start_t": f"{start_t:.6f}", "start_c": f"{start_c:.6f}",
                    "bits": bit_lines([(0.0, code)], vdd), "swap": vdd * swap,
                    "clock_at": f"{CLOCK_AT:.6e}", "clock_high": f"{CLOCK_HIGH:.6e}",
-                   "read_at": f"{READ_AT:.6e}", "stop": f"{READ_AT + 20 * STEP:.6e}", "half": vdd / 2,
+                   "read_at": f"{READ_AT:.6e}", "stop": f"{READ_AT + 20 * STEP:.6e}", "half": vdd / 2, "vdd": vdd,
                    "mean_t": f"{figures['mean_t']:.6f}", "mean_c": f"{figures['mean_c']:.6f}"})
     log, cpu = ngspice.run(Template(DECIDE_DECK.read_text()).substitute(fields), context["folder"], tag)
     found = ngspice.measures(log, ["input_p", "input_n", "decided", "strobe", "resolved"])

@@ -36,6 +36,10 @@ Xdutydet vdd 0 clk_t clk_c cmp_clk cmp_swap cmp_out $dutydet
 Cload_out cmp_out 0 1f
 $wires
 
+* The operating point with the filters preset fails at ff unless the output
+* latch is given a state, which the strobe then sets.
+.nodeset v(xdutydet.q)=0 v(xdutydet.q_n)=$vdd
+
 * filters start at the averages that the code gives, the first nodes moved
 * along their ripple to where the first output edges find them
 .ic v(xdutydet.ft1)=$start_t v(xdutydet.ft2)=$mean_t v(xdutydet.fc1)=$start_c v(xdutydet.fc2)=$mean_c

@@ -67,6 +67,13 @@ def test_duty_is_timed_at_the_pair_crossings():
     assert found["duty_t"] == pytest.approx(0.40, abs=1e-6)
 
 
+def test_window_starting_on_a_crossing():
+    times = np.arange(0, 400e-12, 0.5e-12)
+    clk_t, clk_c = pair(times, 40e-12)
+    for start in (140e-12, 200e-12):
+        assert duty.code_figures(times, clk_t, clk_c, start, PERIOD, VDD)["duty"] == pytest.approx(0.40, abs=1e-6)
+
+
 def test_duty_at_the_wrong_period_fails():
     times = np.arange(0, 500e-12, 0.5e-12)
     clk_t, clk_c = pair(times, 40e-12)
@@ -93,10 +100,11 @@ def test_window_outside_the_run_fails():
 
 def code_run(high_of_code, settle=1):
     """Waves of a run that holds code k for settle + 1 periods with clk_t high for high_of_code(k)."""
-    times = np.arange(0, duty.code_start(duty.CODES, PERIOD, settle) + 2e-12, 0.5e-12)
+    times = np.arange(0, duty.code_start(duty.CODES, PERIOD, settle) + PERIOD / 4 + 2e-12, 0.5e-12)
     clk_t = np.zeros(times.shape)
     for code in range(duty.CODES):
-        inside = times >= duty.code_start(code, PERIOD, settle) - 0.25 * PERIOD
+        # the buffer answers a new code half a period after its bits change
+        inside = times >= duty.code_start(code, PERIOD, settle) + 0.5 * PERIOD
         clk_t[inside] = clock(times[inside], high_of_code(code))
     return {"time": times, "v(clk_t)": clk_t, "v(clk_c)": VDD - clk_t}
 
