@@ -61,12 +61,13 @@ RING_PIECES      = 50        # model table steps a survey interval, 1 mV at 0.7 
 
 # Figures the bench does not measure, typed near the schematic at tt
 TYPED = {"tick_ns": 0.005, "refbuf_ns": 0.02, "ref_clk_ns": 0.02, "div_clk_ns": 0.02, "lf_preset_ns": 12.0,
-         "duty_difference_pct": 2.0, "duty_step_pct": 1.25, "duty_offset_pct": 1.0, "duty_decide_ns": 0.1}
+         "duty_offset_pct": 1.0, "duty_decide_ns": 0.1}
 
 # Detector time constant a corner, typed from benches/dutydet_settle.py: the one
 # pole that reaches 0.1% of duty after the trim's longest step in the time
 # that the settling check measures on the schematic
 DUTY_FILTER_NS = {"tt": 9.0, "ss": 14.0, "ff": 5.0}
+DUTY_FIT_GHZ   = 6.25
 
 # ------------------------------------------------------------------------------
 # Pump deck
@@ -735,7 +736,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
     """
     corner = corner_environment(environ)
     folder = Path(folder).resolve()
-    parts = {name: folder / name for name in ("ring", "ta", "pump", "lockdet", "divider", "track", "startup")}
+    parts = {name: folder / name for name in ("ring", "ta", "pump", "lockdet", "divider", "track", "startup", "duty")}
     for path in parts.values():
         path.mkdir(parents=True, exist_ok=True)
     centre = corner["vdd"] / 2
@@ -754,6 +755,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
         divider = pool.submit(divider_run, corner, parts["divider"])
         track = pool.submit(track_fit, corner, parts["track"])
         startup = pool.submit(startup_run, corner, parts["startup"])
+        duty = pool.submit(duty_run, corner, parts["duty"])
         rows = {band: future.result() for band, future in first.items()}
 
         pump_fit = pump.result()
@@ -775,6 +777,7 @@ def fit_blocks(folder, environ=None, ratios=RATIOS):
         fit.update(ta_fit(gain.result(), bypass.result()))
         fit.update(divider.result())
         fit.update(startup.result())
+        fit.update(duty.result())
         fit.update(lockdet.result())
         fit.update(track.result())
         fit["track_v"] = track_points(corner["vdd"])
@@ -798,6 +801,34 @@ def inputs_digest(corner):
     return digest.hexdigest()
 
 
+def duty_line(differences):
+    """Difference at the preset code and the least-squares step a code, in % of duty."""
+    codes = sorted(differences)
+    if len(codes) < 2:
+        raise ModelError("the duty fit needs the difference at two or more codes")
+    mean_code = sum(codes) / len(codes)
+    mean_difference = sum(differences.values()) / len(codes)
+    step = (sum((code - mean_code) * (differences[code] - mean_difference) for code in codes)
+            / sum((code - mean_code) ** 2 for code in codes))
+    if 16 not in differences:
+        raise ModelError("the duty fit has no difference at the preset code 16")
+    if step <= 0:
+        raise ModelError(f"clk_t's duty falls as the trim code rises (step {step:.3f}% a code)")
+    return {"duty_difference_pct": differences[16], "duty_step_pct": step}
+
+
+def duty_run(corner, folder):
+    """The duty model's line from the unseeded buffer's duty-against-code run."""
+    bench = bench_module("duty")
+    try:
+        table, cpu = bench.nominal_codes(corner, folder, DUTY_FIT_GHZ)
+    except (bench.MeasureError, ngspice.SimulationError) as error:
+        raise ModelError(f"duty: {error}") from None
+    charge("duty", cpu)
+    vdd = corner["vdd"]
+    return duty_line({code: 100 * (row["mean_t"] - row["mean_c"]) / vdd for code, row in table.items()})
+
+
 def duty_filter_ns(name):
     if name not in DUTY_FILTER_NS:
         raise ModelError(f"no typed duty detector time constant at corner {name}")
@@ -811,8 +842,10 @@ def fit_source(fit):
             f"cscale {corner['cscale']:g}) of {corner['netlist']}; ring bands {bands} measured, the others "
             f"scaled by the band step, and each band tabulated from a monotone cubic through its "
             f"{len(fit['ring_survey_v'])} survey points; ring against vtrack at mid-window in band "
-            f"{fit['track_band']}, taken for every band; timing of the buffers and the duty figures typed, the "
-            f"detector's time constant typed from its settling check")
+            f"{fit['track_band']}, taken for every band; the duty difference and step a code fitted to the "
+            f"unseeded buffer's duty-against-code run at {DUTY_FIT_GHZ:g} GHz; timing of the buffers, the "
+            f"comparator's offset and decision time typed, the detector's time constant typed from its "
+            f"settling check")
 
 
 # ------------------------------------------------------------------------------
@@ -1307,7 +1340,8 @@ def fit_summary(fit):
                "track_tail_na": fit["track_tail_a"] * 1e9, "track_gm_ns": fit["track_gm_s"] * 1e9,
                "track_offset_mv": (fit["track_centre_v"] - centre) * 1e3, "track_preset_ns": fit["track_preset_ns"],
                "track_band": fit["track_band"], "track_ratio_low": fit["track_ratio"][0],
-               "track_ratio_high": fit["track_ratio"][-1]}
+               "track_ratio_high": fit["track_ratio"][-1],
+               "duty_difference_pct": fit["duty_difference_pct"], "duty_step_pct": fit["duty_step_pct"]}
     low, high = nearest_index(ring, centre - SERVICE_OFFSET_V), nearest_index(ring, centre + SERVICE_OFFSET_V)
     for band in fit["ring_bands"]:
         row = fit["ring_freq_ghz"][band]

@@ -111,6 +111,31 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    every logic edge kept that phase. The logic's edges now lie 8 ps from the
    source's breakpoints.
 
+2.8 Comparator preset off by half a code
+   The duty bench's decision deck first preset the detector's filter nodes
+   to the averages of clk_t and clk_c and read the comparator input 3.5 mV
+   away from the settled difference at tt (code 16 of seed 1, about a third
+   of a code near the null), which moved the final code by one. The deck
+   starts from an operating point with clk_t high until its first fall about
+   73 ps later, while the first filter nodes cross their averages in the
+   middle of each phase, 4 mV from where the first edges find them. The
+   first nodes are now preset along their RC slopes to that point, and the
+   input at the strobe lies within 0.08 mV of the settled difference.
+
+2.9 A duty window that started on a crossing
+   The duty bench stopped at ss and 6.875 GHz (seed 18, code 2) because
+   the pair's crossing fell on both ends of the measured period, counted at
+   one and missed at the other. Each period is now moved, by at most a
+   quarter period, to the start farthest from any crossing of the signal
+   that it measures.
+
+2.10 Decision deck operating point at ff
+   With the filter nodes preset, the operating point of the decision deck
+   failed at ff and -40 C ("Transient op failed, timestep too small") after
+   gmin and source stepping. A .nodeset on the comparator's output latch
+   gives it a state, which the strobe then sets. The decision matches that
+   of the same deck run with noopiter.
+
 3. Control logic and co-simulation
 ==================================
 
