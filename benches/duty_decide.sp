@@ -36,8 +36,10 @@ Xdutydet vdd 0 clk_t clk_c cmp_clk cmp_swap cmp_out $dutydet
 Cload_out cmp_out 0 1f
 $wires
 
-* The operating point with the filters preset fails at ff unless the output
-* latch is given a state, which the strobe then sets.
+* The operating point with the filters preset fails at ff unless the
+* comparator's precharged nodes and its output latch are given their states.
+* The strobe then sets the latch.
+.nodeset v(xdutydet.outp)=$vdd v(xdutydet.outn)=$vdd v(xdutydet.di1)=$vdd v(xdutydet.di2)=$vdd
 .nodeset v(xdutydet.q)=0 v(xdutydet.q_n)=$vdd
 
 * filters start at the averages that the code gives, the first nodes moved

@@ -132,9 +132,11 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
 2.10 Decision deck operating point at ff
    With the filter nodes preset, the operating point of the decision deck
    failed at ff and -40 C ("Transient op failed, timestep too small") after
-   gmin and source stepping. A .nodeset on the comparator's output latch
-   gives it a state, which the strobe then sets. The decision matches that
-   of the same deck run with noopiter.
+   gmin and source stepping, for seed 1 at code 10 and, with the output
+   latch alone given a state, for seed 2 at code 4. A .nodeset now puts the
+   comparator's precharged nodes at the supply and the latch in one state,
+   which the strobe then sets. Both decks decide as they do when run with
+   noopiter.
 
 3. Control logic and co-simulation
 ==================================
