@@ -389,10 +389,20 @@ def decide_run(corner, context, cells, period, figures, code, swap, tag):
                    "clock_at": f"{CLOCK_AT:.6e}", "clock_high": f"{CLOCK_HIGH:.6e}",
                    "read_at": f"{READ_AT:.6e}", "stop": f"{READ_AT + 20 * STEP:.6e}", "half": vdd / 2, "vdd": vdd,
                    "mean_t": f"{figures['mean_t']:.6f}", "mean_c": f"{figures['mean_c']:.6f}"})
-    log, cpu = ngspice.run(Template(DECIDE_DECK.read_text()).substitute(fields), context["folder"], tag)
+    # An operating point that still fails is tried once more from gmin
+    # stepping alone, and the retry is counted.
+    text, retried = Template(DECIDE_DECK.read_text()).substitute(fields), 0
+    try:
+        log, cpu = ngspice.run(text, context["folder"], tag)
+    except ngspice.SimulationError as error:
+        if "op failed" not in str(error).lower() or ".options method=trap\n" not in text:
+            raise
+        retried = 1
+        log, cpu = ngspice.run(text.replace(".options method=trap\n", ".options method=trap noopiter\n", 1),
+                               context["folder"], f"{tag}_retry")
     found = ngspice.measures(log, ["input_p", "input_n", "decided", "strobe", "resolved"])
     return {"bit": decision(found["decided"], vdd), "input_v": found["input_p"] - found["input_n"],
-            "resolve_s": found["resolved"] - found["strobe"]}, cpu
+            "resolve_s": found["resolved"] - found["strobe"], "retried": retried}, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -423,7 +433,8 @@ def seed_run(corner, context, seed, frequency_ghz):
     smallest, largest = trim_steps(duties)
     return {"seed": seed, "frequency_ghz": frequency_ghz, "table": table, "final": final, "first": first,
             "decisions": decisions, "inputs": inputs, "preset_error": preset,
-            "resolve": max(found["resolve_s"] for found in inputs.values()), "untrimmed": duties[PRESET_CODE] - 0.5,
+            "resolve": max(found["resolve_s"] for found in inputs.values()),
+            "retries": sum(found["retried"] for found in inputs.values()), "untrimmed": duties[PRESET_CODE] - 0.5,
             "trimmed": duties[final] - 0.5, "step_min": smallest, "step_max": largest, "cpu": used["cpu"]}
 
 
@@ -447,6 +458,7 @@ def summary(results):
         "step_max_pct": 100 * max(result["step_max"] for result in results),
         "preset_error_mv": 1e3 * max(result["preset_error"] for result in results),
         "resolve_max_ps": 1e12 * max(result["resolve"] for result in results),
+        "op_retries": sum(result["retries"] for result in results),
         "final_code_min": min(finals),
         "final_code_max": max(finals),
     })

@@ -162,7 +162,7 @@ def test_summary_names_the_worst_seeds():
         row = {"duty_t": 0.5}
         return {"seed": seed, "frequency_ghz": 6.25, "untrimmed": untrimmed, "trimmed": trimmed, "final": 18,
                 "table": {18: row}, "step_min": 0.002, "step_max": 0.009, "preset_error": 1e-4,
-                "resolve": 30e-12}
+                "resolve": 30e-12, "retries": 0}
     for results in ([result(4, 0.03, 0.001), result(11, -0.01, -0.004)],
                     [result(11, -0.01, -0.004), result(4, 0.03, 0.001)]):
         figures = duty.summary(results)
