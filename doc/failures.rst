@@ -136,7 +136,8 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    latch alone given a state, for seed 2 at code 4. A .nodeset now puts the
    comparator's precharged nodes at the supply and the latch in one state,
    which the strobe then sets. Both decks decide as they do when run with
-   noopiter.
+   noopiter, so a deck whose operating point still fails is run once more
+   with noopiter, and the bench prints the count (op_retries).
 
 3. Control logic and co-simulation
 ==================================
