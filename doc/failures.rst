@@ -120,7 +120,8 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    73 ps later, while the first filter nodes cross their averages in the
    middle of each phase, 4 mV from where the first edges find them. The
    first nodes are now preset along their RC slopes to that point, and the
-   input at the strobe lies within 0.08 mV of the settled difference.
+   input at the strobe lies within 0.08 mV of the settled difference at tt
+   and ss and within 0.27 mV at ff.
 
 2.9 A duty window that started on a crossing
    The duty bench stopped at ss and 6.875 GHz (seed 18, code 2) because
@@ -137,7 +138,19 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    comparator's precharged nodes at the supply and the latch in one state,
    which the strobe then sets. Both decks decide as they do when run with
    noopiter, so a deck whose operating point still fails is run once more
-   with noopiter, and the bench prints the count (op_retries).
+   with noopiter, and the bench prints the count (op_retries). The ff run
+   needed it once, for seed 15 at code 16.
+
+2.11 The swapped search leaves part of the offset
+   Under mismatch the comparator's offset is not the same in both
+   polarities, so the rounded mean of the two searches leaves a residual.
+   Taken from the codes that each pass kept and rejected, the midpoint of
+   the two thresholds lies 2.5 mV (sigma over 20 seeds) from the null at
+   tt and 2.2 to 2.8 mV at ss, and up to 5.9 mV for one seed, against
+   offsets of up to 45 mV in one polarity. With trim steps of 0.6 to 0.8%
+   near the null at ss and 6.875 GHz this is the larger part of the trimmed
+   error (0.67, 0.80 and 0.81% at tt, ss and ff). Its cause in the cell has
+   not been found, and the cell is not changed.
 
 3. Control logic and co-simulation
 ==================================
