@@ -149,8 +149,18 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    tt and 2.2 to 2.8 mV at ss, and up to 5.9 mV for one seed, against
    offsets of up to 45 mV in one polarity. With trim steps of 0.6 to 0.8%
    near the null at ss and 6.875 GHz this is the larger part of the trimmed
-   error (0.67, 0.80 and 0.81% at tt, ss and ff). Its cause in the cell has
+   error (0.85, 0.80 and 0.81% at tt, ss and ff). Its cause in the cell has
    not been found, and the cell is not changed.
+
+2.12 A decision at the threshold follows the latch's last state
+   Seed 15 at tt and code 8 straight, whose input of -49.4 mV lies at that
+   seed's offset, decided 0 from the operating point that ngspice found and
+   1 with the output latch set to cmp_out low, with the same input within
+   0.01 mV and a resolve time of 21 to 23 ps in both. The search then kept
+   code 16 instead of 17 (0.85 against 0.54% of duty). Every decision deck
+   now starts with cmp_out low, whereas the logic's comparator starts each
+   decision from the one before, so a decision at the threshold can go
+   either way on the cell and the judged figure carries that spread.
 
 3. Control logic and co-simulation
 ==================================
