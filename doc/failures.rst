@@ -111,6 +111,57 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    every logic edge kept that phase. The logic's edges now lie 8 ps from the
    source's breakpoints.
 
+2.8 Comparator preset off by half a code
+   The duty bench's decision deck first preset the detector's filter nodes
+   to the averages of clk_t and clk_c and read the comparator input 3.5 mV
+   away from the settled difference at tt (code 16 of seed 1, about a third
+   of a code near the null), which moved the final code by one. The deck
+   starts from an operating point with clk_t high until its first fall about
+   73 ps later, while the first filter nodes cross their averages in the
+   middle of each phase, 4 mV from where the first edges find them. The
+   first nodes are now preset along their RC slopes to that point, and the
+   input at the strobe lies within 0.08 mV of the settled difference at tt
+   and ss and within 0.27 mV at ff.
+
+2.9 A duty window that started on a crossing
+   The duty bench stopped at ss and 6.875 GHz (seed 18, code 2) because
+   the pair's crossing fell on both ends of the measured period, counted at
+   one and missed at the other. Each period is now moved, by at most a
+   quarter period, to the start farthest from any crossing of the signal
+   that it measures.
+
+2.10 Decision deck operating point at ff
+   With the filter nodes preset, the operating point of the decision deck
+   failed at ff and -40 C ("Transient op failed, timestep too small") after
+   gmin and source stepping, for seed 1 at code 10 and, with the output
+   latch alone given a state, for seed 2 at code 4. A .nodeset now puts the
+   comparator's precharged nodes at the supply and the latch in one state,
+   which the strobe then sets. Both decks decide as they do when run with
+   noopiter, so a deck whose operating point still fails is run once more
+   with noopiter, and the bench prints the count (op_retries). The ff run
+   needed it once, for seed 15 at code 16.
+
+2.11 The swapped search leaves part of the offset
+   Under mismatch the comparator's offset is not the same in both
+   polarities, so the rounded mean of the two searches leaves a residual.
+   Taken from the codes that each pass kept and rejected, the midpoint of
+   the two thresholds lies 2.5 mV (sigma over 20 seeds) from the null at
+   tt and 2.2 to 2.8 mV at ss, and up to 5.9 mV for one seed, against
+   offsets of up to 45 mV in one polarity. With trim steps of 0.6 to 0.8%
+   near the null at ss and 6.875 GHz this is the larger part of the trimmed
+   error (0.85, 0.80 and 0.81% at tt, ss and ff). Its cause in the cell has
+   not been found, and the cell is not changed.
+
+2.12 A decision at the threshold follows the latch's last state
+   Seed 15 at tt and code 8 straight, whose input of -49.4 mV lies at that
+   seed's offset, decided 0 from the operating point that ngspice found and
+   1 with the output latch set to cmp_out low, with the same input within
+   0.01 mV and a resolve time of 21 to 23 ps in both. The search then kept
+   code 16 instead of 17 (0.85 against 0.54% of duty). Every decision deck
+   now starts with cmp_out low, whereas the logic's comparator starts each
+   decision from the one before, so a decision at the threshold can go
+   either way on the cell and the judged figure carries that spread.
+
 3. Control logic and co-simulation
 ==================================
 
