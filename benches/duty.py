@@ -374,8 +374,25 @@ def codes_run(corner, context, cells, period, tag):
     fields = common_fields(corner, context, cells, period)
     fields.update({"title": f"{tag}, {corner['name']}", "data": data, "stop": f"{stop:.6e}",
                    "bits": bit_lines([(code_start(code, period), code) for code in range(CODES)], corner["vdd"])})
-    _, cpu = ngspice.run(Template(CODES_DECK.read_text()).substitute(fields), folder, tag)
+    _, cpu, _ = run_retried(Template(CODES_DECK.read_text()).substitute(fields), folder, tag)
     return code_table(read_wrdata(data), corner["vdd"], period), cpu
+
+
+def run_retried(text, folder, tag):
+    """Log, CPU seconds and retry count of a deck whose failed operating point is tried once more.
+
+    The retry starts from gmin stepping alone (noopiter). The unseeded cells'
+    duty run at ff needs it at the source inverter's output.
+    """
+    try:
+        log, cpu = ngspice.run(text, folder, tag)
+        return log, cpu, 0
+    except ngspice.SimulationError as error:
+        if "op failed" not in str(error).lower() or ".options method=trap\n" not in text:
+            raise
+    log, cpu = ngspice.run(text.replace(".options method=trap\n", ".options method=trap noopiter\n", 1),
+                           folder, f"{tag}_retry")
+    return log, cpu, 1
 
 
 def decide_run(corner, context, cells, period, figures, code, swap, tag):
@@ -389,17 +406,7 @@ def decide_run(corner, context, cells, period, figures, code, swap, tag):
                    "clock_at": f"{CLOCK_AT:.6e}", "clock_high": f"{CLOCK_HIGH:.6e}",
                    "read_at": f"{READ_AT:.6e}", "stop": f"{READ_AT + 20 * STEP:.6e}", "half": vdd / 2, "vdd": vdd,
                    "mean_t": f"{figures['mean_t']:.6f}", "mean_c": f"{figures['mean_c']:.6f}"})
-    # An operating point that still fails is tried once more from gmin
-    # stepping alone, and the retry is counted.
-    text, retried = Template(DECIDE_DECK.read_text()).substitute(fields), 0
-    try:
-        log, cpu = ngspice.run(text, context["folder"], tag)
-    except ngspice.SimulationError as error:
-        if "op failed" not in str(error).lower() or ".options method=trap\n" not in text:
-            raise
-        retried = 1
-        log, cpu = ngspice.run(text.replace(".options method=trap\n", ".options method=trap noopiter\n", 1),
-                               context["folder"], f"{tag}_retry")
+    log, cpu, retried = run_retried(Template(DECIDE_DECK.read_text()).substitute(fields), context["folder"], tag)
     found = ngspice.measures(log, ["input_p", "input_n", "decided", "strobe", "resolved"])
     return {"bit": decision(found["decided"], vdd), "input_v": found["input_p"] - found["input_n"],
             "resolve_s": found["resolved"] - found["strobe"], "retried": retried}, cpu
