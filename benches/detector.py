@@ -478,11 +478,36 @@ def run_deck(seed, mode, setup, state, stop):
     except ngspice.Stopped:
         raise
     except ngspice.SimulationError as error:
-        raise MeasureError(str(error)) from None
+        if not seed or "op failed" not in str(error).lower():
+            raise MeasureError(str(error)) from None
+        cpu = retried_deck(text, folder, name, stop)
+        setup["retries"].append((seed, mode))
     if not seed:
         return read_state(data), cpu
     waves = measure.read_wrdata(data)
     return seed_solves(waves, setup["segments"], vdd, REACH[mode]), cpu
+
+
+def without_nodeset(text):
+    return re.sub(r"(?m)^\.nodeset\n(?:\+.*\n)*", "", text)
+
+
+def retried_deck(text, folder, name, stop):
+    """CPU seconds of a seed's deck run again without the nominal nodeset.
+
+    With the split bias, seed 12 at tt found no operating point from the
+    nominal copy's state, and found one with no nodeset at all.
+    """
+    bare = without_nodeset(text)
+    if bare == text:
+        raise MeasureError(f"{name}: no operating point, and the deck holds no nodeset to leave out")
+    try:
+        _, cpu = ngspice.run(bare, folder, f"{name}_retry", minutes=30, stop=stop)
+    except ngspice.Stopped:
+        raise
+    except ngspice.SimulationError as error:
+        raise MeasureError(str(error)) from None
+    return cpu
 
 
 def run_band(band, setup, stop):
@@ -575,7 +600,8 @@ def main():
     (folder / "tuning").mkdir(exist_ok=True)
     setup = {"folder": folder, "header": header, "netlist": netlist, "vdd": vdd, "kit": kit_file(text, folder),
              "segments": schedule(levels), "step": STEP_MAX[corner], "tuning": folder / "tuning",
-             "tuning_kit": tuning.kit_file(netlist, folder / "tuning"), "sweep": tuning.sweep_points(vdd)}
+             "tuning_kit": tuning.kit_file(netlist, folder / "tuning"), "sweep": tuning.sweep_points(vdd),
+             "retries": []}
     results, sweeps, lock, cpu_nominal = simulate_all(setup, SEEDS)
     if isinstance(lock, Exception):
         sys.stderr.write(f"detector: no lock windows, so no window figures: {lock}\n")
@@ -620,6 +646,7 @@ def main():
         print(f"window_min_ps = {min(windows[seed] for seed in SEEDS):.3f}")
         print(f"window_margin_ps = {spare[margin_seed]:.3f}")
         print(f"window_margin_seed = {margin_seed}")
+    print(f"op_retries = {len(setup['retries'])}")
     print(f"cpu_decks_s = {cpu_decks:.1f}")
     print(f"cpu_tuning_s = {cpu_tuning:.1f}")
     print(f"cpu_windows_s = {cpu_windows:.1f}")

@@ -271,3 +271,14 @@ def test_bias_nodes_garbled_fails():
 def test_bias_nodes_without_pump_fail():
     with pytest.raises(MeasureError, match="no pump"):
         detector.bias_nodes("icp = 0.39\nxbias.core_n = 0.25\n", "case")
+
+
+def test_a_retry_leaves_out_the_nodeset_and_nothing_else():
+    text = ".options klu\n.ic v(vctrl)=0.35\n.nodeset\n+ v(up)=0\n+ v(dn)=0.7\n.tran 2.5p 10n\n"
+    assert detector.without_nodeset(text) == ".options klu\n.ic v(vctrl)=0.35\n.tran 2.5p 10n\n"
+    assert detector.without_nodeset(".tran 2.5p 10n\n") == ".tran 2.5p 10n\n"
+
+
+def test_a_retry_of_a_deck_without_a_nodeset_fails(tmp_path):
+    with pytest.raises(detector.MeasureError, match="no nodeset"):
+        detector.retried_deck(".tran 2.5p 10n\n", tmp_path, "detector_s1_ta", None)
