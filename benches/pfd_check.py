@@ -249,13 +249,17 @@ def cycle_figures(waves, errors, vdd):
         # A pulse too short for the ramp gives no clock, and the flop would
         # then hold the last cycle's flag. The first cycle starts from
         # initial conditions with the ramp discharged, which clocks the flop
-        # once before any pulse, so its count starts at its first pulse.
+        # once before any pulse, so its count starts at its first pulse. At
+        # ff the switched capacitor has delivered no ramp current yet in that
+        # cycle and the flop may not be clocked at all, so the first cycle,
+        # whose error is zero in every plan, may give no flag.
         start = min(up[0], dn[0]) if index == 0 else low
         count = sum(1 for clock in clocks if start <= clock < high - 0.02 * PERIOD)
-        if count != 1:
+        first_unclocked = index == 0 and count == 0 and error == 0
+        if count != 1 and not first_unclocked:
             raise CheckError(f"lock detector clocked {count} times in the cycle at {rise * 1e12:.0f} ps")
 
-        locked = value_at(waves["time"], waves["lock"], high - 0.02 * PERIOD) > level
+        locked = None if first_unclocked else value_at(waves["time"], waves["lock"], high - 0.02 * PERIOD) > level
         bias = value_at(waves["time"], waves["bias"], rise)
         figures.append({"error": error, "up": up[1] - up[0], "dn": dn[1] - dn[0], "inside": locked,
                         "bias": bias})

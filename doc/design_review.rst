@@ -378,27 +378,41 @@ configuration.
      - Pump up/down mismatch is 21.5% sigma at tt with 10 mV a device,
        8.8 to 10.6 ps at the TA input for the worst of 20 seeds.
      - blocking for margin
-     - Mirrors at gm/Id near 10 with eight or more instances a device,
-       sigma of 7% or less over the service range.
-     - pending: pump repair and detector bench (spe_mismatch, 20 seeds)
+     - Every mirror device of the pump in 16 one-fin units at gm/Id near
+       10, the replica and leg switches in 4 units (snepll design failures,
+       5.20 to 5.22); up/down sigma 3.86 and 5.03% with one leg, 2.74 and
+       3.48% with four, at tt and ff.
+     - cp_check with its 20 seeds at tt and ff (ss not run), and the
+       detector bench's spe_ps over 20 seeds and three points, 5.94 ps at
+       ss in the clean-clone CI run on 52d6d65; tt stopped there on one
+       seed's operating point, and ff has no operating point (pending,
+       spe_mismatch)
    * - LC-4
      - The lock window scatters from 12.7 to 23.4 ps at the TA input over
        20 seeds, because its ramp mirror is one instance each and its ramp
        capacitor is a MOS gate.
      - serious
-     - Multi-instance mirror at low gm/Id and an ideal capacitor scaled by
-       cscale for the ramp (see TV-1).
-     - pending: lock detector repair and detector bench (window per seed)
+     - The ramp devices are eight instances that copy their own current
+       (diodes on bias_n between ramps, held on C2 during the ramp), so no
+       ratio of two devices sets the window, and the ramp capacitor is
+       ideal and scaled by cscale (snepll design failures, 5.30 to 5.33).
+     - lockdet bench, rows lock_window_low and lock_window_high, over 20
+       seeds at tt, ss and ff (15.71 to 17.14, 15.65 to 17.39 and 14.02 to
+       15.40 ps at the TA input in the clean-clone CI run on 52d6d65), and
+       the fault lockdet_small_c1
    * - LC-5
      - The bias output devices are single instances, so the pump current
        scatters 14%, and the bandwidth leaves 4 to 14 MHz at the seed
        extremes.
      - serious
-     - Split the bias outputs, and print bandwidth and peaking at the pump
-       current's seed extremes.
-     - model bench at tt, ss and ff: the filter kept, every point inside
-       4 to 14 MHz (worst 5.14 MHz at ss); the split bias outputs and the
-       seed extremes are pending (model_seed_extremes)
+     - The bias devices are split into 8 to 18 instances at the old
+       density (snepll design failures, 5.40), so the pump current of bias
+       and pump scatters 6.2% at tt and 4.6% at ss; the model bench takes
+       bandwidth and peaking at the seed extremes into its judged worst.
+     - benches/pump_seeds.py and the model bench with
+       MODEL_SEED_EXTREMES=1 at tt and ss (every point inside 4 to 14 MHz);
+       not in CI, because the seeded ramps stop at ff (pending,
+       model_seed_extremes)
    * - LC-6
      - The ring's starving replica is one noise source common to the three
        stages, about 1 ps of the 1.8 ps ring share at ss.
@@ -493,9 +507,13 @@ configuration.
      - A ramp current that follows the bias into a capacitor that follows
        cscale spreads the lock window 2.25 to 1 between ss and ff.
      - serious
-     - Ramp current from a capacitor switched at the reference, 12 to 20 ps
-       at the input for every corner and seed.
-     - pending: lock detector repair and detector bench
+     - The ramp current comes from C1, switched at the reference, into the
+       ramp capacitor C3, so the window is C3 / C1 reference periods times
+       a share of the supply and follows neither R nor absolute C.
+     - lockdet bench at tt, ss and ff (the window at the TA input for every
+       seed inside 12 to 20 ps), and the detector bench's window_margin
+       (at least 3 ps above each seed's static error), 9.88 ps at ss in the
+       clean-clone CI run; tt and ff as LC-3
    * - TV-2
      - Lock dropped during a TA retry, and a trim keyed to lock would search
        again on the live clock.
@@ -526,9 +544,13 @@ configuration.
      - Mirrors at gm/Id of 6 to 8 need more headroom than the window edge
        leaves at ss.
      - serious
-     - The pump is specified over the service range (window centre plus or
-       minus 0.1 V) with gm/Id near 10.
-     - pending: pump repair and detector bench
+     - The pump runs at gm/Id near 10 and is judged over the service range
+       (window centre plus or minus 0.1 V). The nominal up and down still
+       differ by 5.0, 9.4 and 4.9% at its edges at tt, ss and ff against
+       2% (pending, pump_matching).
+     - cp_check over the service range, and the detector bench's spe_ps,
+       judged at the centre and 0.1 V either side, whose worst point is
+       +0.1 V at ss (5.94 ps with the TA, 13.97 ps in bypass)
    * - CM-1
      - The tracking leaf's offset puts vctrl's rest point outside the
        service range at 125 C and under mismatch (+3 to +115 mV over 20

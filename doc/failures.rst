@@ -162,6 +162,12 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    decision from the one before, so a decision at the threshold can go
    either way on the cell and the judged figure carries that spread.
 
+2.20 The model's duty fit found no operating point at ff
+   The model bench's unseeded duty-against-code run stopped at ff with
+   "timestep too small" at the source inverter's output, while the seeded
+   runs of the duty bench converged. The run now retries a failed
+   operating point from gmin stepping alone, as the decision decks do.
+
 3. Control logic and co-simulation
 ==================================
 
@@ -553,6 +559,13 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    that way stopped the run with "timestep too small" at 11.49 ns. The
    times are written to seven digits.
 
+5.37 First cycle of the PFD check unclocked at ff
+   With the switched-capacitor ramp the model bench's lock-detector fit
+   stopped at ff, because the flop was not clocked in the first cycle: from
+   initial conditions C1 has delivered no ramp current yet. Every later
+   cycle was clocked once. The first cycle, whose error is zero in every
+   plan, may now give no flag, and no figure reads it.
+
 5.40 Pump current scattered with the bias outputs (review LC-5)
    Each bias output and core device was one instance, and every instance
    carries its own 10 mV offset whatever its fins. Over the 20 seeds the
@@ -641,6 +654,13 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    the whole deck without an operating point. The loop bench starts from
    such a state with uic, but here that moved the zero of charge by 0.4 ps
    (5.51), so the bench has no ff figures yet (listed as open).
+
+5.54 Seed 12 at tt without an operating point
+   With the split bias, seed 12's TA-mode deck at tt found no operating
+   point from the nominal copy's state as its nodeset ("trouble with node
+   ta_en_b"), and the clean-clone CI run lost tt. The same deck with no
+   nodeset converged. A seed whose operating point fails is now run once
+   more without the nodeset, and the count is printed (op_retries).
 
 6. Divider
 ==========

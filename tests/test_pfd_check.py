@@ -251,3 +251,13 @@ def test_first_cycle_clock_before_its_pulse_is_not_counted(monkeypatch):
     assert [item["inside"] for item in figures] == [True, True]
     with pytest.raises(pfd_check.CheckError, match="clocked 2 times in the cycle at 800 ps"):
         pfd_check.cycle_figures(waves_with_clocks([400e-12, 700e-12, 900e-12]), [0.0, 0.0], 0.7)
+
+
+def test_unclocked_first_cycle_gives_no_flag_and_a_later_one_fails(monkeypatch):
+    monkeypatch.setattr(pfd_check, "PERIOD", 500e-12)
+    figures = pfd_check.cycle_figures(waves_with_clocks([900e-12]), [0.0, 0.0], 0.7)
+    assert [item["inside"] for item in figures] == [None, True]
+    with pytest.raises(pfd_check.CheckError, match="clocked 0 times in the cycle at 300 ps"):
+        pfd_check.cycle_figures(waves_with_clocks([900e-12]), [5e-12, 0.0], 0.7)
+    with pytest.raises(pfd_check.CheckError, match="clocked 0 times in the cycle at 800 ps"):
+        pfd_check.cycle_figures(waves_with_clocks([400e-12]), [0.0, 0.0], 0.7)

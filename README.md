@@ -60,10 +60,16 @@ leaf's worst seeds give at that temperature.
 
 The table below gives each figure with the bench that made it, from the
 schematic (the transistor netlist of the leaf cells with estimated wire loads)
-or from the real-number model fitted to the schematic at that corner. Every
-figure comes from one clean-clone run of .ci/run (`signoff run
-signoff/snepll.toml`) on 8 cores, on a commit whose benches and cells are
-those of this one.
+or from the real-number model fitted to the schematic at that corner. The
+figures come from one clean-clone run of .ci/run (`signoff run
+signoff/snepll.toml`) on 8 cores on 52d6d65, whose cells are those of this
+commit. That run ended in FAIL. The model bench's fit stopped at ff on the
+unseeded duty run's operating point, so no model row and no agreement has an
+ff figure, and the detector bench stopped at tt on one seed's operating point
+and has no operating point at ff. Both benches and the PFD check (the model's
+lock-detector fit) were repaired after that run (snepll design failures,
+2.20, 5.37 and 5.54), and the whole of CI has not run on the repairs yet.
+"none" marks a figure that the run did not give.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
@@ -73,22 +79,29 @@ those of this one.
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
-| spe_loop | loop.spe_ps | at most 20 ps | 0.81 | 1.94 | 0.41 | schematic, settling run of the loop bench (mean of its last 16 of 128 cycles) |
+| spe_mismatch | detector.spe_ps | at most 20 ps | TT_SPE | 5.94 | none | schematic, detector bench (worst of 20 seeds and three points at the TA input, TA on); no operating point at ff |
+| ref_spur | detector.spur_dbc | at most -35 dBc | TT_SPUR | -90.4 | none | schematic, detector bench (V1 at the worst seed and point, largest Kvco in use) |
+| spe_loop | loop.spe_ps | at most 20 ps | 0.44 | 1.46 | FF_SPE | schematic, settling run of the loop bench (mean of its last 16 of 128 cycles) |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
-| agreement | loop.step_error_pct | at most 20% | 8.3 | 5.0 | 4.0 | model against schematic, loop bench |
-| power | loop.power_mw | at most 20 mW (tt) | 4.144 | | | schematic, transistor run of the loop bench |
-| lock_time | model.lock_time_us | at most 4 us | 3.408 | 3.709 | 3.219 | model, model bench (worse of the normal and the fallback path, to the lock pin) |
-| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 6.64 | 6.36 | 10.98 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
-| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 7.13 | 6.64 | 11.34 | model, model bench (as above) |
-| peaking_ta | model.peaking_ta_db | at most 2.5 dB | 1.01 | 0.81 | 1.20 | model, model bench (largest of the same points) |
-| peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 0.95 | 0.75 | 1.22 | model, model bench (as above) |
+| agreement | loop.step_error_pct | at most 20% | 12.0 | 7.5 | FF_AGR | model against schematic, loop bench |
+| power | loop.power_mw | at most 20 mW (tt) | 4.146 | | | schematic, transistor run of the loop bench |
+| lock_time | model.lock_time_us | at most 4 us | 3.405 | 3.769 | FF_LOCK | model, model bench (worse of the normal and the fallback path, to the lock pin) |
+| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 6.40 | 5.82 | FF_BWTA | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
+| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 6.83 | 6.00 | FF_BWBY | model, model bench (as above) |
+| peaking_ta | model.peaking_ta_db | at most 2.5 dB | 1.03 | 0.87 | FF_PKTA | model, model bench (largest of the same points) |
+| peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 0.97 | 0.80 | FF_PKBY | model, model bench (as above) |
+| duty_trimmed | duty.trimmed_error_pct | at most 2% | 0.85 | 1.39 | 0.81 | schematic, duty bench (worst of 20 seeds at 6.25 and 6.875 GHz, search replayed through the RTL) |
+| duty_trimmed_stretch | duty.trimmed_error_pct | at most 1% (stretch) | 0.85 | 1.39 | 0.81 | schematic, duty bench (as above; missed at ss) |
+| duty_untrimmed (printed) | duty.untrimmed_error_pct | none | 1.55 | 5.94 | 2.52 | schematic, duty bench (worst seed at the preset code 16) |
 | logic_bench | logic.failures | 0 | 0 | | | model around the RTL, logic bench (no corner) |
 | logic_cases | logic.cases | at least 8 | 25 | | | model around the RTL, logic bench |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
-| slow_ring (own row) | model.slow_ring_margin_mv | at least 0 mV | 77.6 | 69.3 | 89.4 | model, model bench (N = 22 with the ring 3% slower than fitted) |
-| fast_ring (own row) | model.fast_ring_margin_mv | at least 0 mV | 64.5 | 80.6 | 45.9 | model, model bench (N = 16 with the ring 3% faster than fitted) |
+| slow_ring (own row) | model.slow_ring_margin_mv | at least 0 mV | 77.6 | 69.3 | FF_SLOW | model, model bench (N = 22 with the ring 3% slower than fitted) |
+| fast_ring (own row) | model.fast_ring_margin_mv | at least 0 mV | 64.5 | 80.6 | FF_FAST | model, model bench (N = 16 with the ring 3% faster than fitted) |
 | service_worst (own row) | tuning.service_worst_mv | at most 100 mV | 69.4 | 77.6 | 45.7 | schematic, tuning bench (the band search replayed on the curves, N = 16 to 22) |
-| transfer_gain, transfer_phase (own rows) | model.transfer_gap_db, model.transfer_gap_deg | at most 0.5 dB, 10 deg | 0.41, 3.13 | 0.19, 3.80 | 0.28, 3.34 | model, model bench (every swept point against the classical closed loop) |
+| lock_window_low, lock_window_high (own rows) | lockdet.window_min_ps, lockdet.window_max_ps | 12 to 20 ps | 15.71, 17.14 | 15.65, 17.39 | 14.02, 15.40 | schematic, lockdet bench (narrowest and widest of 20 seeds at the TA input) |
+| window_margin (own row) | detector.window_margin_ps | at least 3 ps | TT_MARGIN | 9.88 | none | schematic, detector bench (each seed's window at the TA input less its static error) |
+| transfer_gain, transfer_phase (own rows) | model.transfer_gap_db, model.transfer_gap_deg | at most 0.5 dB, 10 deg | 0.39, 3.14 | 0.47, 3.82 | FF_TRANS | model, model bench (every swept point against the classical closed loop) |
 | track_rest (own row) | track_check.rest_worst_mv | at most 30 mV | 150 | 150 | 150 | schematic, track_check (worst of 20 seeds; 150 mV is the window's edge, not met) |
 | band_hold (own row) | band_hold.held_margin_pct | at least 0% | -71.9 | -78.8 | -66.0 | schematic, band_hold bench with the leaf's seeded reach (not met) |
 
@@ -148,8 +161,9 @@ signoff/pending with their reasons, and CI prints that list.
 
 The project needs the sign-off command `signoff`, installed on the design
 machines. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-This release ends SIGNOFF OPEN, because the rows in signoff/pending are not met
-yet.
+The last clean-clone run ended SIGNOFF FAIL on the model and detector benches'
+missing figures (section 2); with those repaired it is meant to end SIGNOFF
+OPEN, because the rows in signoff/pending are not met yet.
 
 Every make target below builds the Python environment in build/venv from
 requirements.txt when it is missing, so on a fresh clone the main job and the
@@ -175,7 +189,10 @@ The targets `budget`, `wireload-x2` and `datasheet` are not built yet and fail
 with a message that points to signoff/pending.
 
 The block design checks run outside signoff, one corner or crossing at a
-time, and print their figures: benches/cp_check.py (bias, pump and filter),
+time, and print their figures: benches/cp_check.py (bias, pump and filter,
+and with --seeds the pump's up/down spread over the 20 seeds),
+benches/pump_seeds.py (the pump current of bias and pump over the seeds, which
+the model bench runs with MODEL_SEED_EXTREMES=1),
 benches/pfd_check.py (PFD reset and lock window), benches/mmd_check.py,
 benches/outbuf_check.py and benches/dutydet_settle.py (the duty detector's
 decision time after the trim's longest step). They take their corners from
@@ -193,25 +210,26 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 113, 104 and 116 s (110, 105 and 117 s before the second review repairs) | 8 decks, 7 vctrl points each |
-| ta | 195, 198 and 188 s (196, 198 and 193 s) | 2 decks over the input sweep |
-| model | 542, 544 and 549 s (473, 476 and 519 s) | ring in 5 bands and against vtrack, TA from 2 to 200 ps each way, pump, pump start-up, lock detector, divider and tracking decks, 8 lock-time and 18 modulation runs of the model |
-| loop | 2,496, 2,589 and 3,272 s, 8,357 s in all (2,264, 2,431 and 3,032 s, 7,727 s in all); the settling chain 910, 918 and 1,279 s (562, 581 and 806 s at 64 cycles) and the transistor chain 1,053, 1,080 and 1,359 s (1,240, 1,316 and 1,624 s) | ring surveys, bias start-up and pump points, the preset runs and the 128-cycle settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
-| band_hold | 104, 95 and 105 s (114, 109 and 110 s) | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
+| tuning | 109, 105 and 115 s (113, 104 and 116 s before the mismatch repairs) | 8 decks, 7 vctrl points each |
+| ta | 189, 193 and 188 s (195, 198 and 188 s) | 2 decks over the input sweep |
+| model | 929 and 950 s at tt and ss, ff stopped in its fit (542, 544 and 549 s) | ring in 5 bands and against vtrack, TA from 2 to 200 ps each way, pump, pump start-up, lock detector at the reference period, divider, duty and tracking decks, 8 lock-time and 18 modulation runs of the model |
+| loop | 4,269, 4,424 and 5,489 s, 14,182 s in all (2,496, 2,589 and 3,272 s, 8,357 s in all) | ring surveys, bias start-up and pump points, the preset runs and the 128-cycle settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
+| detector | 5,208 s at ss; tt and ff stopped on an operating point (new) | 2 nominal operating points, 40 seeded decks (20 seeds in two modes, 7 cycles and 2 stretches each), 8 tuning decks, 20 lock-detector seeds and the TA gain |
+| lockdet | 274, 278 and 274 s (new) | the nominal cell's sweep, 20 seeded decks of four cycles, the TA at 2 ps each way |
+| duty | 1,496, 1,514 and 1,678 s (new) | a 32-code transient and the replayed search's decisions for each of 20 seeds at 6.25 and 6.875 GHz |
+| band_hold | 97, 133 and 118 s (104, 95 and 105 s) | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
 | track_check | 7, 7 and 6 s (7, 7 and 6 s) | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
-| logic | 197 s, once (176 s) | 25 model cases in Verilator and the reset test in Icarus |
-| faults | 277 s of wall time for both (240 s) | the model bench at three corners on a copy with cp_leg1_wide, the logic bench on a copy with watchdog_waits_for_reference |
-| make test | 56 s (pytest on 8 workers, wall) | 611 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
+| logic | 221 s, once (197 s) | 25 model cases in Verilator and the reset test in Icarus |
+| make test | about 60 s (pytest on 8 workers, wall) | 731 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
 
-The times are given at tt, ss and ff from one clean-clone run of .ci/run with
-every bench sharing 8 cores. It took 38 minutes of wall time (tests about 1,
-the sign-off stage 32 and faults 5). The loop bench's ff corner was the
-longest chain, because its 128-cycle settling run now outlasts the
-transistor chain, and its three corners stay inside 12,000 CPU-s. The
-figures in brackets come from the clean-clone run before the second review
-repairs, which took 33 minutes. The model bench samples the TA at twelve
-offsets each way instead of four, which costs about 90 CPU-s a corner, and
-runs one more cold start. The ta bench was not changed and took the same
+The times are given at tt, ss and ff from one clean-clone run of .ci/run on
+52d6d65 with every bench sharing 8 cores. Its sign-off stage took 5,046 s
+(84 minutes), against 32 minutes in the run before the mismatch repairs,
+and ended in FAIL (section 2). The loop bench took 1.7 times its CPU time
+before, with the 283-device pump and the 137-device bias in every
+transistor run, and left its 12,000 CPU-s budget. The detector and duty benches missed their
+budgets of 2,500 and 1,500 CPU-s a corner at ss and ff (signoff/pending,
+detector_cpu and duty_cpu). The ta bench was not changed and took the same
 time within 3%.
 
 The duty detector's settling check (benches/dutydet_settle.py), a block
@@ -306,10 +324,60 @@ track_rest, and band_hold takes the worst seeds' reach. Where that reach is
 empty (the worst seed's low end of vtrack lies above the other's high end),
 band_hold still measures the ring there and prints a negative margin.
 
-Two planted faults come with the configuration. cp_leg1_wide draws the first
-pump leg three times as wide, which `signoff run` catches on bandwidth_ta,
-and watchdog_waits_for_reference makes the pump stop wait for the reference
-domain, which the logic bench's reference-stop cases catch.
+Mismatch is a Gaussian delvtrand of 10 mV sigma on every transistor from
+20 fixed seeds (tools/mismatch.py). Each cell instance gets its own copy,
+drawn from the seed and its instance path in spice/snepll_analog.spice, so a
+seed gives a device the same offset in every bench and at every corner.
+
+The detector bench holds the reference buffer, TA, PFD, pump, filter, bias,
+lock detector and the tracking leaf's input on transistors, one deck a seed
+and TA mode. The reference and the divider edge come from tanh sources
+through 200 Ohm and two kit inverters. A 0 V meter carries the pump current
+alone into vctrl. Both filter nodes are forced to the window centre and
+0.1 V either side by sources that are switched off during every measured
+cycle, and each point runs one cycle at -4 ps and one at +4 ps of divider
+offset at the TA input. The offset of zero net charge is found between the
+two cycles. spe_ps is its largest magnitude over the seeds and points with
+the TA on and one leg, and bypass_spe_ps the same with four legs in bypass,
+printed as its own figure. spur_dbc is 20 log10(Kvco V1 / 2 fref), with V1
+the fref component of vctrl interpolated to the zero and Kvco the largest at
+the lock points of N = 16 to 22 in the bands that the search chooses on the
+tuning bench's curves. The bench also runs the lock detector's seed decks and
+prints window_margin_ps, the smallest over the seeds of the window at the TA
+input less that seed's static error (the row window_margin). It writes a
+table of every seed to detector.csv in its run folder. At ff the seeded
+decks find no operating point, so it prints no figure there
+(signoff/pending, spe_mismatch).
+
+The lockdet bench drives the lock detector from the PFD through plain gates.
+It sweeps the nominal cell's error in 2 ps steps to find where the sampled
+flag changes, then runs each seed for four cycles, two to settle and one of
+each sign at 20 ps, and takes each seed's window from its timing in those
+cycles and the flop's offset from the nominal sweep. The narrower sign is
+the seed's window. It divides the window at the PFD by the TA's gain, measured
+at the corner from the TA at 2 ps each way, and prints the narrowest and
+widest seed (the rows lock_window_low and lock_window_high).
+
+The duty bench holds outbuf and dutydet on transistors under the same seeds.
+The buffer's input comes through a real driver with ring-like edges, and one
+transient a seed and frequency steps the trim code from 0 to 31, a few
+settling cycles and a measured cycle each. The judged duty is the share of
+the period in which clk_t lies above clk_c, timed at the pair's crossings,
+at 6.25 and 6.875 GHz. The unmodified rtl/snepll_duty_trim.sv runs in
+Icarus and stops at each decision it needs. Each decision is then taken on
+transistors by a deck whose filter nodes are preset by .ic to the levels that
+the code's duty gives, in the swap polarity that the search asks for.
+trimmed_error_pct is the worst seed's error at its final code, and
+untrimmed_error_pct the worst at the preset code 16. The model bench fits the
+duty model's difference at code 16 and its step a code from the unseeded
+deck at 6.25 GHz.
+
+Three planted faults come with the configuration. cp_leg1_wide draws the first
+pump leg three times as wide, which `signoff run` catches on bandwidth_ta.
+lockdet_small_c1 makes the lock detector's switched capacitor 120 fF instead
+of 180 fF, which widens the window beyond 20 ps at the TA input and is caught
+on lock_window_high. watchdog_waits_for_reference makes the pump stop wait
+for the reference domain, which the logic bench's reference-stop cases catch.
 
 The whole core costs about 13 CPU-seconds per simulated ns at 3 ps steps, so a
 settled closed loop on transistors would take over an hour a corner. The loop
