@@ -69,7 +69,11 @@ ff figure, and the detector bench stopped at tt on one seed's operating point
 and has no operating point at ff. Both benches and the PFD check (the model's
 lock-detector fit) were repaired after that run (snepll design failures,
 2.20, 5.37 and 5.54), and the whole of CI has not run on the repairs yet.
-"none" marks a figure that the run did not give.
+"none" marks a figure that the run did not give, and a figure marked (a) comes
+from `signoff sim signoff/snepll.toml model --corner ff` on 1eee53d, with
+the repairs, on the same cells, and one marked (b) from `signoff sim
+signoff/snepll.toml detector --corner tt` on 64148cc (5,788 CPU-s, one
+seed's deck run again without its nodeset).
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
@@ -79,29 +83,29 @@ lock-detector fit) were repaired after that run (snepll design failures,
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
-| spe_mismatch | detector.spe_ps | at most 20 ps | TT_SPE | 5.94 | none | schematic, detector bench (worst of 20 seeds and three points at the TA input, TA on); no operating point at ff |
-| ref_spur | detector.spur_dbc | at most -35 dBc | TT_SPUR | -90.4 | none | schematic, detector bench (V1 at the worst seed and point, largest Kvco in use) |
-| spe_loop | loop.spe_ps | at most 20 ps | 0.44 | 1.46 | FF_SPE | schematic, settling run of the loop bench (mean of its last 16 of 128 cycles) |
+| spe_mismatch | detector.spe_ps | at most 20 ps | 3.89 (b) | 5.94 | none | schematic, detector bench (worst of 20 seeds and three points at the TA input, TA on); no operating point at ff |
+| ref_spur | detector.spur_dbc | at most -35 dBc | -86.2 (b) | -90.4 | none | schematic, detector bench (V1 at the worst seed and point, largest Kvco in use) |
+| spe_loop | loop.spe_ps | at most 20 ps | 0.44 | 1.46 | 0.14 | schematic, settling run of the loop bench (mean of its last 16 of 128 cycles) |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
-| agreement | loop.step_error_pct | at most 20% | 12.0 | 7.5 | FF_AGR | model against schematic, loop bench |
+| agreement | loop.step_error_pct | at most 20% | 12.0 | 7.5 | none | model against schematic, loop bench |
 | power | loop.power_mw | at most 20 mW (tt) | 4.146 | | | schematic, transistor run of the loop bench |
-| lock_time | model.lock_time_us | at most 4 us | 3.405 | 3.769 | FF_LOCK | model, model bench (worse of the normal and the fallback path, to the lock pin) |
-| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 6.40 | 5.82 | FF_BWTA | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
-| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 6.83 | 6.00 | FF_BWBY | model, model bench (as above) |
-| peaking_ta | model.peaking_ta_db | at most 2.5 dB | 1.03 | 0.87 | FF_PKTA | model, model bench (largest of the same points) |
-| peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 0.97 | 0.80 | FF_PKBY | model, model bench (as above) |
+| lock_time | model.lock_time_us | at most 4 us | 3.405 | 3.769 | 3.190 (a) | model, model bench (worse of the normal and the fallback path, to the lock pin) |
+| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 6.40 | 5.82 | 10.80 (a) | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
+| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 6.83 | 6.00 | 11.07 (a) | model, model bench (as above) |
+| peaking_ta | model.peaking_ta_db | at most 2.5 dB | 1.03 | 0.87 | 1.21 (a) | model, model bench (largest of the same points) |
+| peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 0.97 | 0.80 | 1.25 (a) | model, model bench (as above) |
 | duty_trimmed | duty.trimmed_error_pct | at most 2% | 0.85 | 1.39 | 0.81 | schematic, duty bench (worst of 20 seeds at 6.25 and 6.875 GHz, search replayed through the RTL) |
 | duty_trimmed_stretch | duty.trimmed_error_pct | at most 1% (stretch) | 0.85 | 1.39 | 0.81 | schematic, duty bench (as above; missed at ss) |
 | duty_untrimmed (printed) | duty.untrimmed_error_pct | none | 1.55 | 5.94 | 2.52 | schematic, duty bench (worst seed at the preset code 16) |
 | logic_bench | logic.failures | 0 | 0 | | | model around the RTL, logic bench (no corner) |
 | logic_cases | logic.cases | at least 8 | 25 | | | model around the RTL, logic bench |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
-| slow_ring (own row) | model.slow_ring_margin_mv | at least 0 mV | 77.6 | 69.3 | FF_SLOW | model, model bench (N = 22 with the ring 3% slower than fitted) |
-| fast_ring (own row) | model.fast_ring_margin_mv | at least 0 mV | 64.5 | 80.6 | FF_FAST | model, model bench (N = 16 with the ring 3% faster than fitted) |
+| slow_ring (own row) | model.slow_ring_margin_mv | at least 0 mV | 77.6 | 69.3 | 89.4 (a) | model, model bench (N = 22 with the ring 3% slower than fitted) |
+| fast_ring (own row) | model.fast_ring_margin_mv | at least 0 mV | 64.5 | 80.6 | 45.9 (a) | model, model bench (N = 16 with the ring 3% faster than fitted) |
 | service_worst (own row) | tuning.service_worst_mv | at most 100 mV | 69.4 | 77.6 | 45.7 | schematic, tuning bench (the band search replayed on the curves, N = 16 to 22) |
 | lock_window_low, lock_window_high (own rows) | lockdet.window_min_ps, lockdet.window_max_ps | 12 to 20 ps | 15.71, 17.14 | 15.65, 17.39 | 14.02, 15.40 | schematic, lockdet bench (narrowest and widest of 20 seeds at the TA input) |
-| window_margin (own row) | detector.window_margin_ps | at least 3 ps | TT_MARGIN | 9.88 | none | schematic, detector bench (each seed's window at the TA input less its static error) |
-| transfer_gain, transfer_phase (own rows) | model.transfer_gap_db, model.transfer_gap_deg | at most 0.5 dB, 10 deg | 0.39, 3.14 | 0.47, 3.82 | FF_TRANS | model, model bench (every swept point against the classical closed loop) |
+| window_margin (own row) | detector.window_margin_ps | at least 3 ps | 12.0 (b) | 9.88 | none | schematic, detector bench (each seed's window at the TA input less its static error) |
+| transfer_gain, transfer_phase (own rows) | model.transfer_gap_db, model.transfer_gap_deg | at most 0.5 dB, 10 deg | 0.39, 3.14 | 0.47, 3.82 | 0.25, 3.29 (a) | model, model bench (every swept point against the classical closed loop) |
 | track_rest (own row) | track_check.rest_worst_mv | at most 30 mV | 150 | 150 | 150 | schematic, track_check (worst of 20 seeds; 150 mV is the window's edge, not met) |
 | band_hold (own row) | band_hold.held_margin_pct | at least 0% | -71.9 | -78.8 | -66.0 | schematic, band_hold bench with the leaf's seeded reach (not met) |
 
