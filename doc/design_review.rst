@@ -384,9 +384,9 @@ configuration.
        3.48% with four, at tt and ff.
      - cp_check with its 20 seeds at tt and ff (ss not run), and the
        detector bench's spe_ps over 20 seeds and three points, 5.94 ps at
-       ss in the clean-clone CI run on 52d6d65; tt stopped there on one
-       seed's operating point, and ff has no operating point (pending,
-       spe_mismatch)
+       ss in the clean-clone CI run on 52d6d65 and 3.89 ps at tt in a
+       single detector run after its operating-point retry (snepll design
+       failures, 5.54); ff has no operating point (pending, spe_mismatch)
    * - LC-4
      - The lock window scatters from 12.7 to 23.4 ps at the TA input over
        20 seeds, because its ramp mirror is one instance each and its ramp
