@@ -24,7 +24,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import ngspice  # noqa: E402
+from tools import kitcells, ngspice  # noqa: E402
 from tools.measure import MeasureError, read_wrdata, vector  # noqa: E402
 from tools.mismatch import SEEDS, seeded_cell  # noqa: E402
 
@@ -311,18 +311,7 @@ def corner_settings(environ=None):
 
 
 def kit_file(netlist, folder):
-    """Kit cells that the netlist lacks, written to folder/kit.spice."""
-    text = Path(netlist).read_text()
-    missing = [cell for cell in KIT_CELLS if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
-    out = Path(folder) / "kit.spice"
-    if not missing:
-        out.write_text("* every kit cell is in the netlist\n")
-        return out
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(out)] + missing,
-                          capture_output=True, text=True)
-    if done.returncode != 0 or not out.exists():
-        raise MeasureError(f"kitcells.py failed: {done.stderr.strip()}")
-    return out
+    return kitcells.kit_file(netlist, folder, KIT_CELLS, MeasureError)
 
 
 def cells_file(corner, folder, seed):

@@ -7,7 +7,6 @@ import os
 import re
 import statistics
 import string
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ta  # noqa: E402
-from tools import mismatch, ngspice  # noqa: E402
+from tools import kitcells, mismatch, ngspice  # noqa: E402
 from tools.measure import MeasureError  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -202,19 +201,7 @@ def bias_of(log):
 
 
 def kit_file(netlist, folder):
-    """Kit cells that the netlist lacks, written to folder/kit.spice."""
-    text = Path(netlist).read_text()
-    missing = [cell for cell in KIT_CELLS if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
-    out = Path(folder) / "kit.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    if not missing:
-        out.write_text("* every kit cell is in the netlist\n")
-        return out
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(out)] + missing,
-                          capture_output=True, text=True)
-    if done.returncode != 0 or not out.exists():
-        raise BenchError(f"kitcells.py failed: {done.stderr.strip()}")
-    return out
+    return kitcells.kit_file(netlist, folder, KIT_CELLS, BenchError)
 
 
 def check_netlist(netlist):

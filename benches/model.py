@@ -42,7 +42,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import measure, ngspice, transfer  # noqa: E402
+from tools import kitcells, measure, ngspice, transfer  # noqa: E402
 
 BLOCKS = ["ref_source", "ta_model", "pfd_model", "pump_model", "lf_model", "ring_model", "divider_model",
           "lockdet_model", "duty_model", "track_model", "snepll_model"]
@@ -169,18 +169,7 @@ def corner_environment(environ=None):
 
 
 def kit_file(netlist, folder, cells):
-    """Kit cells that the netlist lacks, written to folder/kit.spice."""
-    text = Path(netlist).read_text()
-    missing = [cell for cell in cells if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
-    out = Path(folder) / "kit.spice"
-    if not missing:
-        out.write_text("* every kit cell is in the netlist\n")
-        return out
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(out)] + missing,
-                          capture_output=True, text=True)
-    if done.returncode != 0 or not out.exists():
-        raise ModelError(f"kitcells.py failed: {done.stderr.strip()}")
-    return out
+    return kitcells.kit_file(netlist, folder, cells, ModelError)
 
 
 # ------------------------------------------------------------------------------

@@ -20,6 +20,7 @@ and loses its W (the model sizes by nfin).
 
 import os
 import re
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -136,6 +137,26 @@ def cells(names, library):
     """Flat subcircuits of the named cells, each once, in the order given."""
     unique = list(dict.fromkeys(name.lower() for name in names))
     return "".join(flattened(name, library) for name in unique)
+
+
+def kit_file(netlist, folder, names, error):
+    """The named kit cells that the netlist lacks, copied to folder/kit.spice.
+
+    The copy runs as this script in its own process, and a failure raises
+    error, the calling bench's own exception.
+    """
+    text = Path(netlist).read_text()
+    missing = [name for name in names if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
+    out = Path(folder) / "kit.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if not missing:
+        out.write_text("* every kit cell is in the netlist\n")
+        return out
+    done = subprocess.run([sys.executable, str(Path(__file__).resolve()), str(out)] + missing,
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not out.exists():
+        raise error(f"kitcells.py failed: {done.stderr.strip()}")
+    return out
 
 
 def main(arguments):
