@@ -73,13 +73,15 @@ lock-detector fit) were repaired after that run (snepll design failures,
 from `signoff sim signoff/snepll.toml model --corner ff` on 1eee53d, with
 the repairs, on the same cells, and one marked (b) from `signoff sim
 signoff/snepll.toml detector --corner tt` on 64148cc (5,788 CPU-s, one
-seed's deck run again without its nodeset).
+seed's deck run again without its nodeset). The tuning rows (range_low,
+range_high and band_overlap) are taken over the control window, 0.2 V to
+vdd - 0.2 V.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
 | range_low | tuning.fmin_ghz | at most 5.0 GHz | 3.766 | 3.112 | 4.564 | schematic, tuning bench |
 | range_high | tuning.fmax_ghz | at least 6.875 GHz | 9.976 | 7.919 | 12.252 | schematic, tuning bench |
-| band_overlap | tuning.overlap_pct | at least 3% | 10.70 | 7.00 | 11.75 | schematic, tuning bench |
+| band_overlap | tuning.overlap_pct | at least 3% | 10.70 | 7.00 | 11.75 | schematic, tuning bench (fails at the crossing of ff, 0.735 V and 125 C, where adjacent bands overlap by less than 3%, signoff/pending, crossing_runs) |
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
