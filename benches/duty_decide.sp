@@ -53,8 +53,9 @@ $wires
 .meas tran strobe when v(cmp_clk)=$half rise=1
 .meas tran resolved when par('min(v(xdutydet.outp),v(xdutydet.outn))')=$half fall=1
 
+* The batch run takes the .tran and its measures, so a run here would
+* repeat the transient.
 .control
 set num_threads=1
-run
 .endc
 .end

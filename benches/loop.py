@@ -44,7 +44,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import kitcells, measure, ngspice, rtl  # noqa: E402
+from tools import kitcells, measure, ngspice, rtl, units  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -64,8 +64,8 @@ PRE_STEP         = 100e-12    # s, divider late before pump-on in the transistor
 WINDOW           = 20e-12     # s, lock window at the TA inputs
 LOCK_CYCLES      = 32
 SETTLING_CYCLES  = 128        # compared edges of the settling run
-SETTLING_MINUTES = 80         # its deck time limit (about 21 CPU-minutes at ff)
-STEP_MINUTES     = 75         # the transistor run's deck time limit (about 41 CPU-minutes at ff)
+SETTLING_MINUTES = 80         # its deck time limit (25 CPU-minutes at ff)
+STEP_MINUTES     = 75         # each transistor run's deck time limit
 BLOCK            = 16         # cycles of each mean of the settling rule
 SETTLED_STEP     = 1e-12      # s, largest change between the settling run's last two block means
 TAU_BOUNDS       = (0.5, 1.0) # time constant of the fitted tail, as shares of R1 C1
@@ -214,8 +214,14 @@ def environment():
 
 
 def includes(corner, folder):
-    """Header, leaf cells, the kit cells that only the levels above use, and those levels."""
+    """Header, leaf cells with their parallel units merged, the kit cells that only the levels above use, and those levels.
+
+    Every deck of this bench is unseeded, so each row of unit transistors
+    runs as one instance (tools/units.py), which takes a third off the
+    settling run and a fifth off the whole core.
+    """
     netlist = Path(corner["netlist"]).read_text()
+    cells = units.merged_file(corner["netlist"], folder, "benches/loop.py")
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
     levels = [ROOT / path for path in SPICE_LEVELS]
     used = set(DECK_CELLS)
@@ -225,7 +231,7 @@ def includes(corner, folder):
     library = kitcells.subcircuits(kitcells.KIT.read_text())
     kit = folder / "kit.spice"
     kit.write_text("* Written by benches/loop.py through tools/kitcells.py\n" + kitcells.cells(wanted, library))
-    return "\n".join([f".include {corner['header']}", f".include {corner['netlist']}", f".include {kit}"]
+    return "\n".join([f".include {corner['header']}", f".include {cells}", f".include {kit}"]
                      + [f".include {path}" for path in levels])
 
 
@@ -1726,5 +1732,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, ngspice.SimulationError, KeyError) as error:
+    except (measure.MeasureError, ngspice.SimulationError, units.UnitError, KeyError) as error:
         raise SystemExit(f"loop.py: {error}")

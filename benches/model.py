@@ -42,7 +42,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import kitcells, measure, ngspice, transfer  # noqa: E402
+from tools import kitcells, measure, ngspice, transfer, units  # noqa: E402
 
 BLOCKS = ["ref_source", "ta_model", "pfd_model", "pump_model", "lf_model", "ring_model", "divider_model",
           "lockdet_model", "duty_model", "track_model", "snepll_model"]
@@ -515,7 +515,16 @@ def pump_tables(waves, points):
     return fit
 
 
+def unit_cells(corner, folder):
+    """The corner with its leaf cells' parallel units merged (tools/units.py), for the unseeded pump decks."""
+    try:
+        return corner | {"netlist": units.merged_file(corner["netlist"], folder, "benches/model.py")}
+    except units.UnitError as error:
+        raise ModelError(f"unit merge: {error}") from None
+
+
 def pump_run(corner, folder):
+    corner = unit_cells(corner, folder)
     kit = kit_file(corner["netlist"], folder, PUMP_KIT)
     points = pump_points(corner["vdd"])
     data = folder / "pump.txt"
@@ -596,6 +605,7 @@ def startup_fit(charges, starts_ns):
 
 
 def startup_run(corner, folder):
+    corner = unit_cells(corner, folder)
     kit = kit_file(corner["netlist"], folder, PUMP_KIT)
     data = folder / "startup.txt"
     data.unlink(missing_ok=True)
