@@ -1172,6 +1172,27 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    ff      -4.01, -2.48          -0.60, -0.40
    ======  ====================  =====================
 
+7.34 The ff loop bench outlasted CI
+   In a clean-clone CI run on 1cc7857 the ff settling run passed its
+   80-minute deck limit, so spe_loop, lock_corners and agreement had no
+   ff figure, and the whole run took 118 minutes against CI's 120. In
+   another clean-clone run of that commit on 8 cores, the ff settling deck
+   took 68 minutes for 2,317 CPU-s, with every bench sharing the machine
+   about 20 deep. The pump and bias draw their long devices as rows of 4
+   to 16 unit transistors, 283 and 137 instances, so that a seeded bench
+   gives each unit its own offset, and each instance costs every time
+   step alike. The loop bench's decks are unseeded, so each row of
+   identical units now runs as one instance with m set to its count
+   (tools/units.py), which leaves the pump 85 instances and the bias 21.
+   Without ngspice's node shunt the merge is exact (a 16-unit row's
+   operating current within 1e-7), and with it the row draws about 5 nA
+   less. The ff loop bench then took 3,988 CPU-s against 5,536 and the
+   settling chain 1,499 against 2,317, with spe 0.06 against 0.14 ps and
+   step_error_pct 6.7 against 8.4%. The model bench's pump and pump
+   start-up decks take the same merge. The duty bench's decision decks ran
+   every transient twice, from the control section and as the batch .tran,
+   and now run it once.
+
 8. Model
 ========
 

@@ -62,20 +62,15 @@ The table below gives each figure with the bench that made it, from the
 schematic (the transistor netlist of the leaf cells with estimated wire loads)
 or from the real-number model fitted to the schematic at that corner. The
 figures come from one clean-clone run of .ci/run (`signoff run
-signoff/snepll.toml`) on 8 cores on 52d6d65, whose cells are those of this
-commit. That run ended in FAIL. The model bench's fit stopped at ff on the
-unseeded duty run's operating point, so no model row and no agreement has an
-ff figure, and the detector bench stopped at tt on one seed's operating point
-and has no operating point at ff. Both benches and the PFD check (the model's
-lock-detector fit) were repaired after that run (snepll design failures,
-2.20, 5.37 and 5.54), and the whole of CI has not run on the repairs yet.
-"none" marks a figure that the run did not give, and a figure marked (a) comes
-from `signoff sim signoff/snepll.toml model --corner ff` on 1eee53d, with
-the repairs, on the same cells, and one marked (b) from `signoff sim
-signoff/snepll.toml detector --corner tt` on 64148cc (5,788 CPU-s, one
-seed's deck run again without its nodeset). The tuning rows (range_low,
-range_high and band_overlap) are taken over the control window, 0.2 V to
-vdd - 0.2 V.
+signoff/snepll.toml`) on 8 cores on 1cc7857, whose cells are those of this
+commit. That run ended SIGNOFF OPEN, with every failing row in
+signoff/pending. The detector bench finds no operating point at ff, so its
+rows have no ff figure ("none"). Since that run the loop bench runs each row
+of unit transistors as one instance, the model bench does so in its pump
+and pump start-up decks, and the duty bench's decision decks run their
+transient once (section 4). The loop's ff figures after that change are
+given in section 4. The tuning rows (range_low, range_high and band_overlap) are
+taken over the control window, 0.2 V to vdd - 0.2 V.
 
 | Row | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
@@ -85,29 +80,29 @@ vdd - 0.2 V.
 | ta_range | ta.linear_range_ps | at least 20 ps (ff) | 40 | 60 | 30 | schematic, ta bench |
 | ta_monotonic | ta.monotonic_errors | 0 | 0 | 0 | 0 | schematic, ta bench |
 | ta_gain (stretch) | ta.gain | 4 nominal | 3.628 | 3.629 | 4.131 | schematic, ta bench |
-| spe_mismatch | detector.spe_ps | at most 20 ps | 3.89 (b) | 5.94 | none | schematic, detector bench (worst of 20 seeds and three points at the TA input, TA on); no operating point at ff |
-| ref_spur | detector.spur_dbc | at most -35 dBc | -86.2 (b) | -90.4 | none | schematic, detector bench (V1 at the worst seed and point, largest Kvco in use) |
+| spe_mismatch | detector.spe_ps | at most 20 ps | 3.89 | 5.94 | none | schematic, detector bench (worst of 20 seeds and three points at the TA input, TA on); no operating point at ff |
+| ref_spur | detector.spur_dbc | at most -35 dBc | -86.2 | -90.4 | none | schematic, detector bench (V1 at the worst seed and point, largest Kvco in use) |
 | spe_loop | loop.spe_ps | at most 20 ps | 0.44 | 1.46 | 0.14 | schematic, settling run of the loop bench (mean of its last 16 of 128 cycles) |
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 | 1 | schematic, settling and transistor runs of the loop bench |
-| agreement | loop.step_error_pct | at most 20% | 12.0 | 7.5 | none | model against schematic, loop bench |
+| agreement | loop.step_error_pct | at most 20% | 12.0 | 7.5 | 8.4 | model against schematic, loop bench |
 | power | loop.power_mw | at most 20 mW (tt) | 4.146 | | | schematic, transistor run of the loop bench |
-| lock_time | model.lock_time_us | at most 4 us | 3.405 | 3.769 | 3.190 (a) | model, model bench (worse of the normal and the fallback path, to the lock pin) |
-| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 6.40 | 5.82 | 10.80 (a) | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
-| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 6.83 | 6.00 | 11.07 (a) | model, model bench (as above) |
-| peaking_ta | model.peaking_ta_db | at most 2.5 dB | 1.03 | 0.87 | 1.21 (a) | model, model bench (largest of the same points) |
-| peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 0.97 | 0.80 | 1.25 (a) | model, model bench (as above) |
+| lock_time | model.lock_time_us | at most 4 us | 3.405 | 3.769 | 3.190 | model, model bench (worse of the normal and the fallback path, to the lock pin) |
+| bandwidth_ta | model.bw_ta_mhz | 4 to 14 MHz | 6.40 | 5.82 | 10.80 | model, model bench (worst of N = 16, 20, 22 at the lock point and 0.1 V either side of the window centre) |
+| bandwidth_bypass | model.bw_bypass_mhz | 4 to 14 MHz | 6.83 | 6.00 | 11.07 | model, model bench (as above) |
+| peaking_ta | model.peaking_ta_db | at most 2.5 dB | 1.03 | 0.87 | 1.21 | model, model bench (largest of the same points) |
+| peaking_bypass | model.peaking_bypass_db | at most 2.5 dB | 0.97 | 0.80 | 1.25 | model, model bench (as above) |
 | duty_trimmed | duty.trimmed_error_pct | at most 2% | 0.85 | 1.39 | 0.81 | schematic, duty bench (worst of 20 seeds at 6.25 and 6.875 GHz, search replayed through the RTL) |
 | duty_trimmed_stretch | duty.trimmed_error_pct | at most 1% (stretch) | 0.85 | 1.39 | 0.81 | schematic, duty bench (as above; missed at ss) |
 | duty_untrimmed (printed) | duty.untrimmed_error_pct | none | 1.55 | 5.94 | 2.52 | schematic, duty bench (worst seed at the preset code 16) |
 | logic_bench | logic.failures | 0 | 0 | | | model around the RTL, logic bench (no corner) |
 | logic_cases | logic.cases | at least 8 | 25 | | | model around the RTL, logic bench |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
-| slow_ring (own row) | model.slow_ring_margin_mv | at least 0 mV | 77.6 | 69.3 | 89.4 (a) | model, model bench (N = 22 with the ring 3% slower than fitted) |
-| fast_ring (own row) | model.fast_ring_margin_mv | at least 0 mV | 64.5 | 80.6 | 45.9 (a) | model, model bench (N = 16 with the ring 3% faster than fitted) |
+| slow_ring (own row) | model.slow_ring_margin_mv | at least 0 mV | 77.6 | 69.3 | 89.4 | model, model bench (N = 22 with the ring 3% slower than fitted) |
+| fast_ring (own row) | model.fast_ring_margin_mv | at least 0 mV | 64.5 | 80.6 | 45.9 | model, model bench (N = 16 with the ring 3% faster than fitted) |
 | service_worst (own row) | tuning.service_worst_mv | at most 100 mV | 69.4 | 77.6 | 45.7 | schematic, tuning bench (the band search replayed on the curves, N = 16 to 22) |
 | lock_window_low, lock_window_high (own rows) | lockdet.window_min_ps, lockdet.window_max_ps | 12 to 20 ps | 15.71, 17.14 | 15.65, 17.39 | 14.02, 15.40 | schematic, lockdet bench (narrowest and widest of 20 seeds at the TA input) |
-| window_margin (own row) | detector.window_margin_ps | at least 3 ps | 12.0 (b) | 9.88 | none | schematic, detector bench (each seed's window at the TA input less its static error) |
-| transfer_gain, transfer_phase (own rows) | model.transfer_gap_db, model.transfer_gap_deg | at most 0.5 dB, 10 deg | 0.39, 3.14 | 0.47, 3.82 | 0.25, 3.29 (a) | model, model bench (every swept point against the classical closed loop) |
+| window_margin (own row) | detector.window_margin_ps | at least 3 ps | 12.0 | 9.88 | none | schematic, detector bench (each seed's window at the TA input less its static error) |
+| transfer_gain, transfer_phase (own rows) | model.transfer_gap_db, model.transfer_gap_deg | at most 0.5 dB, 10 deg | 0.39, 3.14 | 0.47, 3.82 | 0.25, 3.29 | model, model bench (every swept point against the classical closed loop) |
 | track_rest (own row) | track_check.rest_worst_mv | at most 30 mV | 150 | 150 | 150 | schematic, track_check (worst of 20 seeds; 150 mV is the window's edge, not met) |
 | band_hold (own row) | band_hold.held_margin_pct | at least 0% | -71.9 | -78.8 | -66.0 | schematic, band_hold bench with the leaf's seeded reach (not met) |
 
@@ -132,24 +127,24 @@ the loop bench's own figures behind locked, from the same runs.
 | Figure | tt | ss | ff | Meaning |
 |---|---|---|---|---|
 | settled | 1 | 1 | 1 | the last two 16-cycle means of the settling run agree within 1 ps |
-| spe_prior16_ps, spe_last16_ps | -1.00, -0.81 | -2.11, -1.94 | -0.63, -0.41 | means of cycles 96 to 111 and 112 to 127 |
-| spe_last32_ps | -0.91 | -2.03 | -0.52 | mean of the last 32 of 128 settling cycles |
-| tail_fit_ps, tail_tau_cycles | -0.31, 46.8 | -1.01, 99.0 | -0.20, 27.3 | a of a + b exp(-k / tau) over cycles 64 to 127, tau fitted within 0.5 to 1.0 R1 C1, which stands in for spe_ps only when the run has not settled and it is the larger |
-| tail_ps, tail_spread_ps | -0.42, 0.63 | -0.87, 0.60 | -0.17, 0.49 | tail left at the last cycle by that fit, and its settled value's move over the bounds of tau |
-| lock_high, lock_rise_cycle | 1, 41 | 1, 41 | 1, 41 | the logic's lock output at the end of the settling run, and the cycle at which it rose |
+| spe_prior16_ps, spe_last16_ps | -0.63, -0.44 | -1.64, -1.46 | -0.04, 0.14 | means of cycles 96 to 111 and 112 to 127 |
+| spe_last32_ps | -0.53 | -1.55 | 0.05 | mean of the last 32 of 128 settling cycles |
+| tail_fit_ps, tail_tau_cycles | 0.11, 48.8 | -0.46, 99.0 | 0.38, 27.3 | a of a + b exp(-k / tau) over cycles 64 to 127, tau fitted within 0.5 to 1.0 R1 C1, which stands in for spe_ps only when the run has not settled and it is the larger |
+| tail_ps, tail_spread_ps | -0.46, 0.64 | -0.93, 0.64 | -0.17, 0.51 | tail left at the last cycle by that fit, and its settled value's move over the bounds of tau |
+| lock_high, lock_rise_cycle | 1, 40 | 1, 42 | 1, 40 | the logic's lock output at the end of the settling run, and the cycle at which it rose |
 | state_lock_peak_v | 0.0000 | 0.0000 | 0.0000 | highest lock level of the state run before pump-on |
-| vctrl_sink_na | -0.57 | -0.86 | -0.23 | DC current of the ring and the tracking leaf's input on vctrl at the lock point, less the solver's shunt |
-| ring_offset_pct | -0.408 | -0.340 | -0.459 | transistor ring against the fitted ring, at most 1% |
+| vctrl_sink_na | -0.57 | -0.86 | -0.22 | DC current of the ring and the tracking leaf's input on vctrl at the lock point, less the solver's shunt |
+| ring_offset_pct | -0.409 | -0.341 | -0.460 | transistor ring against the fitted ring, at most 1% |
 | count_ok | 1 | 1 | 1 | every compared cycle holds N = 20 output cycles |
 | correction_ok | 1 | 1 | 1 | both steps start near their size, fall to 0.7 of their largest error and charge the filter with the error's sign |
-| bypass_start_ps, bypass_end_ps | 29.6, 1.6 | 22.8, 2.5 | 24.2, 0.6 | bypass step, first error and mean of its last two of ten cycles |
-| ta_step_ps, ta_peak_ps, ta_end_ps | -19.1, -18.3, -6.4 | -19.6, -24.5, -10.7 | -19.8, -21.8, -4.2 | TA step as the jump from the line before it, its largest error and the mean of its last two of twelve cycles |
+| bypass_start_ps, bypass_end_ps | 29.8, 2.4 | 22.8, 3.8 | 24.3, 1.4 | bypass step, first error and mean of its last two of ten cycles |
+| ta_step_ps, ta_peak_ps, ta_end_ps | -19.1, -18.1, -6.3 | -19.6, -24.3, -11.1 | -19.6, -21.6, -3.8 | TA step as the jump from the line before it, its largest error and the mean of its last two of twelve cycles |
 | charge_sign_share | 1.00 | 1.00 | 1.00 | cycles whose filter charge takes the error's sign, worse step |
-| step_error_bypass_pct, step_error_ta_pct | 2.3, 8.3 | 0.9, 5.0 | 1.2, 4.0 | model against transistors, each step apart |
-| start_ring_offset_pct, start_across_mv | 0.090, 1.57 | 0.072, 1.36 | 0.078, 1.85 | transistor ring against N fref before the first pump pulse, and vctrl above C1, where the model starts |
+| step_error_bypass_pct, step_error_ta_pct | 4.5, 12.0 | 1.9, 7.5 | 5.5, 8.4 | model against transistors, each step apart |
+| start_ring_offset_pct, start_across_mv | 0.089, 1.56 | 0.070, 1.34 | 0.077, 1.83 | transistor ring against N fref before the first pump pulse, and vctrl above C1, where the model starts |
 | band, kvco_ghz_per_v | 3, 5.26 | 1, 4.24 | 5, 5.58 | band chosen for 6.25 GHz and the ring's gain at the lock point |
-| icp_up_ua, icp_dn_ua | 20.69, 20.44 | 17.91, 17.43 | 25.31, 25.09 | one pump leg at the lock point |
-| icp4_up_ua, icp4_dn_ua | 82.77, 81.76 | 71.63, 69.71 | 101.25, 100.35 | four pump legs at the lock point |
+| icp_up_ua, icp_dn_ua | 20.35, 19.78 | 16.64, 16.33 | 25.22, 24.51 | one pump leg at the lock point |
+| icp4_up_ua, icp4_dn_ua | 81.38, 79.09 | 66.55, 65.28 | 100.87, 98.01 | four pump legs at the lock point |
 
 power_mw is the mean over the last four cycles of the transistor run, in lock
 at 6.25 GHz, of the core and the logic's output buffers on their supply. It
@@ -167,9 +162,10 @@ signoff/pending with their reasons, and CI prints that list.
 
 The project needs the sign-off command `signoff`, installed on the design
 machines. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-The last clean-clone run ended SIGNOFF FAIL on the model and detector benches'
-missing figures (section 2); with those repaired it is meant to end SIGNOFF
-OPEN, because the rows in signoff/pending are not met yet.
+A clean-clone run on 1cc7857 ended SIGNOFF OPEN, because the rows in
+signoff/pending are not met yet (section 2). Another clean-clone run of
+that commit, on a slower machine, lost the ff loop bench to its deck time
+limit (snepll design failures, 7.34).
 
 Every make target below builds the Python environment in build/venv from
 requirements.txt when it is missing, so on a fresh clone the main job and the
@@ -216,27 +212,44 @@ header and the leaf-cell netlist, writes its own ngspice decks and prints
 
 | Bench | CPU time a corner | Runs |
 |---|---|---|
-| tuning | 109, 105 and 115 s (113, 104 and 116 s before the mismatch repairs) | 8 decks, 7 vctrl points each |
-| ta | 189, 193 and 188 s (195, 198 and 188 s) | 2 decks over the input sweep |
-| model | 929 and 950 s at tt and ss, ff stopped in its fit (542, 544 and 549 s) | ring in 5 bands and against vtrack, TA from 2 to 200 ps each way, pump, pump start-up, lock detector at the reference period, divider, duty and tracking decks, 8 lock-time and 18 modulation runs of the model |
-| loop | 4,269, 4,424 and 5,489 s, 14,182 s in all (2,496, 2,589 and 3,272 s, 8,357 s in all) | ring surveys, bias start-up and pump points, the preset runs and the 128-cycle settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
-| detector | 5,208 s at ss; tt and ff stopped on an operating point (new) | 2 nominal operating points, 40 seeded decks (20 seeds in two modes, 7 cycles and 2 stretches each), 8 tuning decks, 20 lock-detector seeds and the TA gain |
-| lockdet | 274, 278 and 274 s (new) | the nominal cell's sweep, 20 seeded decks of four cycles, the TA at 2 ps each way |
-| duty | 1,496, 1,514 and 1,678 s (new) | a 32-code transient and the replayed search's decisions for each of 20 seeds at 6.25 and 6.875 GHz |
-| band_hold | 97, 133 and 118 s (104, 95 and 105 s) | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
-| track_check | 7, 7 and 6 s (7, 7 and 6 s) | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
-| logic | 221 s, once (197 s) | 25 model cases in Verilator and the reset test in Icarus |
-| make test | about 60 s (pytest on 8 workers, wall) | 731 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
+| tuning | 120, 115 and 129 s | 8 decks, 7 vctrl points each |
+| ta | 212, 215 and 212 s | 2 decks over the input sweep |
+| model | 887, 910 and 846 s | ring in 5 bands and against vtrack, TA from 2 to 200 ps each way, pump, pump start-up, lock detector at the reference period, divider, duty and tracking decks, 8 lock-time and 18 modulation runs of the model |
+| loop | 4,475, 4,603 and 5,536 s, 14,614 s in all; 3,988 s at ff with the units merged | ring surveys, bias start-up and pump points, the preset runs and the 128-cycle settling run, beside the state run before pump-on, the timing run and the two step runs, and the model fit |
+| detector | 5,310 and 5,321 s at tt and ss; ff stops on its operating point | 2 nominal operating points, 40 seeded decks (20 seeds in two modes, 7 cycles and 2 stretches each), 8 tuning decks, 20 lock-detector seeds and the TA gain |
+| lockdet | 261, 266 and 262 s | the nominal cell's sweep, 20 seeded decks of four cycles, the TA at 2 ps each way |
+| duty | 1,698, 1,730 and 1,795 s | a 32-code transient and the replayed search's decisions for each of 20 seeds at 6.25 and 6.875 GHz |
+| band_hold | 95, 101 and 107 s | the leaf's seeds at both temperature extremes, then the ring at both ends, vctrl and vtrack stepped in one deck a band |
+| track_check | 6, 7 and 6 s | the leaf's DC sweeps and preset run, then 20 seeded decks at each temperature extreme |
+| logic | 192 s, once | 25 model cases in Verilator and the reset test in Icarus |
+| make test | about 90 s (pytest on 8 workers, wall) | 745 tests: pytest, RTL testbench in Icarus, model runs in Verilator, logic bench parsing, co-simulation smoke run |
 
-The times are given at tt, ss and ff from one clean-clone run of .ci/run on
-52d6d65 with every bench sharing 8 cores. Its sign-off stage took 5,046 s
-(84 minutes), against 32 minutes in the run before the mismatch repairs,
-and ended in FAIL (section 2). The loop bench took 1.7 times its CPU time
-before, with the 283-device pump and the 137-device bias in every
-transistor run, and left its 12,000 CPU-s budget. The detector and duty benches missed their
-budgets of 2,500 and 1,500 CPU-s a corner at ss and ff (signoff/pending,
-detector_cpu and duty_cpu). The ta bench was not changed and took the same
-time within 3%.
+The times are given at tt, ss and ff from the clean-clone run of .ci/run on
+1cc7857 with every bench sharing 8 cores. Its sign-off stage took 5,072 s
+(85 minutes) and the whole run 99 minutes. The loop bench at ff ended
+last, and its settling deck took 68 minutes for 2,317 CPU-s with the machine
+loaded about 20 deep. On a slower machine the same run passed the deck's
+80-minute limit and the whole run took 118 minutes against CI's 120
+(snepll design failures, 7.34). The pump and bias draw their long devices
+as rows of unit transistors, 283 and 137 instances, so that a seeded
+bench gives every unit its own offset. The loop bench's decks and the
+model bench's pump and pump start-up decks are unseeded, and they now run
+each row of identical units as one instance with m set to the row's count
+(tools/units.py), which leaves 85 and 21 instances. `signoff sim
+signoff/snepll.toml loop --corner ff` on 8feee85 took 3,988 CPU-s and
+33 minutes, with the settling chain at 1,499 CPU-s against 2,317 and the
+transistor chain at 1,605 against 2,011. It gave spe_ps 0.06 ps (0.14
+before), step_error_pct 6.7% (8.4) and locked 1, with the pump currents
+0.15 to 0.22% lower, because ngspice's node shunt (rshunt) now sits on the
+internal nodes of one instance a row. The duty bench's decision decks ran
+their transient twice, once from the control section and once as the
+batch .tran, and now run it once, which gives the same measures in half
+the decision time. The detector bench keeps every unit apart, because
+each carries its own offset. The loop bench left its budget of 12,000 CPU-s
+over three corners in that run, and the detector and duty benches left
+theirs of 2,500 and 1,500 CPU-s a corner (signoff/pending, loop_cpu,
+detector_cpu and duty_cpu). The times of the changed benches at tt and ss have not
+been measured since.
 
 The duty detector's settling check (benches/dutydet_settle.py), a block
 check outside signoff, took 582, 563 and 593 CPU-s at tt, ss and ff with
@@ -411,7 +424,9 @@ run: it must stay low until 32 in-window cycles follow the last cycle beyond
 
 In every closed-loop deck the reference is a B-source without breakpoints
 (the tanh of the sine of a phase that is piecewise linear in time), and the
-kit cells are taken as transistors and capacitance only. The decks take at
+kit cells are taken as transistors and capacitance only, and every row of
+identical unit transistors runs as one instance with m set to its count,
+because no deck of this bench is seeded (section 4). The decks take at
 most 3 ps steps at tt and ss and 2 ps at ff, where the TA enable's matching
 loads switch in 2.6 ps and a longer step made Newton diverge. The bias and
 pump start from node voltages read after a start-up run, with the supplies
