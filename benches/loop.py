@@ -103,6 +103,10 @@ RSHUNT          = 1e9
 SOLVER          = f"rshunt={RSHUNT:g}"
 BIAS_RAMP       = 20e-9     # s, supply ramp of the bias start-up run
 BIAS_STOP       = 600e-9    # s, past the slowest start-up, about 215 ns at ss -40 C
+
+# With the unit rows merged, the ss start-up run stopped with "timestep too
+# small" at 222 ns under the solver's own step, so its step is capped.
+BIAS_STEP       = 0.1e-9    # s, largest step of the start-up run
 BIAS_NODES      = r"x(?:bias|cp)\.[\w.]+|icp|iref_lock"
 LOCKDET_BIAS    = 0.27      # V, the lock detector's bias_n, 0.27 to 0.28 V at tt, ss and ff
 PUMP_ON         = 1e-9      # s, pump enabled in the current runs
@@ -304,11 +308,11 @@ cload_c clk_c 0 20f
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}
 .options {SOLVER}
 .tran 1p {SURVEY_STOP} 0 {SURVEY_STEP} uic
-.meas tran t_first when v(ring_out)={vdd / 2} rise=4
-.meas tran t_last when v(ring_out)={vdd / 2} rise=10
 .control
 set num_threads=1
 run
+meas tran t_first when v(ring_out)={vdd / 2} rise=4
+meas tran t_last when v(ring_out)={vdd / 2} rise=10
 set wr_singlescale
 set wr_vecnames
 {written}
@@ -462,10 +466,10 @@ nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
 vitrack itrack itrack_leaf 0
 {track_line("out", "vdd", "0", "itrack_leaf")}
 .options {SOLVER}
-.tran 0.2n {BIAS_STOP} uic
-.meas tran itrack avg i(vitrack) from={BIAS_STOP - 20e-9} to={BIAS_STOP}
+.tran 0.2n {BIAS_STOP} 0 {BIAS_STEP} uic
 .control
 run
+meas tran itrack avg i(vitrack) from={BIAS_STOP - 20e-9} to={BIAS_STOP}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt all
@@ -540,9 +544,9 @@ cw_vtrack vtrack 0 {{cwire}}
 .options {SOLVER}
 {initial_conditions(start_nodes)}
 .tran 10p {stop} 0 10p uic
-.meas tran v_end avg v(xlf.zero) from={on} to={on + 0.2e-9}
 .control
 run
+meas tran v_end avg v(xlf.zero) from={on} to={on + 0.2e-9}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat all

@@ -1193,6 +1193,17 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    every transient twice, from the control section and as the batch .tran,
    and now run it once.
 
+   In the first clean-clone run with the merge, on c216ab5, the ss bias
+   start-up run of the loop bench stopped with "timestep too small" at
+   222 ns, under the solver's own step, so the ss loop bench gave no
+   figure. The same deck passed with either the pump or the bias left
+   unmerged, and with the whole merge once its step was capped at 0.1 ns.
+   That cap now holds at every corner, and the run's itrack stays within
+   2e-6 of the uncapped runs at tt and ff. The loop bench's ring surveys,
+   preset runs and bias start-up runs also ran their transient twice,
+   because their measures sat in the netlist beside a run in the control
+   section; they are now taken in the control section after its one run.
+
 8. Model
 ========
 

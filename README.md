@@ -244,12 +244,22 @@ before), step_error_pct 6.7% (8.4) and locked 1, with the pump currents
 internal nodes of one instance a row. The duty bench's decision decks ran
 their transient twice, once from the control section and once as the
 batch .tran, and now run it once, which gives the same measures in half
-the decision time. The detector bench keeps every unit apart, because
-each carries its own offset. The loop bench left its budget of 12,000 CPU-s
-over three corners in that run, and the detector and duty benches left
-theirs of 2,500 and 1,500 CPU-s a corner (signoff/pending, loop_cpu,
-detector_cpu and duty_cpu). The times of the changed benches at tt and ss have not
-been measured since.
+the decision time. The loop bench's ring surveys, preset runs and bias
+start-up runs did the same and now run once, and the bias start-up run
+takes at most 0.1 ns steps, since the merged ss start-up stopped on the
+time step without that cap (snepll design failures, 7.34). In the
+clean-clone run on c216ab5, which lost the ss loop bench to that stop, the
+sign-off stage took 3,882 s, the loop bench 3,455 and 4,457 CPU-s at tt and
+ff, and the duty bench 1,385, 1,393 and 1,472 CPU-s. Benches left
+unchanged took 10 to 30% more CPU time in that run than in the run on
+1cc7857 (ta 240 against 212 s, lockdet 326 against 262 s, detector 5,955
+against 5,310 s at tt), so the times of two runs compare only roughly.
+The detector bench keeps every unit apart, because each carries its own
+offset. In the run on 1cc7857 the loop bench left its budget of 12,000
+CPU-s over three corners, and the detector and duty benches left theirs
+of 2,500 and 1,500 CPU-s a corner. The duty bench met its budget in the
+run on c216ab5, the detector bench did not, and the changed loop bench
+has not run at ss since (signoff/pending, loop_cpu and detector_cpu).
 
 The duty detector's settling check (benches/dutydet_settle.py), a block
 check outside signoff, took 582, 563 and 593 CPU-s at tt, ss and ff with
