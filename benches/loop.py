@@ -103,10 +103,6 @@ RSHUNT          = 1e9
 SOLVER          = f"rshunt={RSHUNT:g}"
 BIAS_RAMP       = 20e-9     # s, supply ramp of the bias start-up run
 BIAS_STOP       = 600e-9    # s, past the slowest start-up, about 215 ns at ss -40 C
-
-# With the unit rows merged, the ss start-up run stopped with "timestep too
-# small" at 222 ns under the solver's own step, so its step is capped.
-BIAS_STEP       = 0.1e-9    # s, largest step of the start-up run
 BIAS_NODES      = r"x(?:bias|cp)\.[\w.]+|icp|iref_lock"
 LOCKDET_BIAS    = 0.27      # V, the lock detector's bias_n, 0.27 to 0.28 V at tt, ss and ff
 PUMP_ON         = 1e-9      # s, pump enabled in the current runs
@@ -217,15 +213,15 @@ def environment():
     return {name[8:].lower(): os.environ[name] for name in needed}
 
 
-def includes(corner, folder):
-    """Header, leaf cells with their parallel units merged, the kit cells that only the levels above use, and those levels.
+def includes(corner, folder, merged=True):
+    """Header, leaf cells, the kit cells that only the levels above use, and those levels.
 
     Every deck of this bench is unseeded, so each row of unit transistors
-    runs as one instance (tools/units.py), which takes a third off the
+    can run as one instance (tools/units.py), which takes a third off the
     settling run and a fifth off the whole core.
     """
     netlist = Path(corner["netlist"]).read_text()
-    cells = units.merged_file(corner["netlist"], folder, "benches/loop.py")
+    cells = units.merged_file(corner["netlist"], folder, "benches/loop.py") if merged else corner["netlist"]
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
     levels = [ROOT / path for path in SPICE_LEVELS]
     used = set(DECK_CELLS)
@@ -466,7 +462,7 @@ nlock iref_lock iref_lock 0 0 nmos_lvt l=40n nfin=8
 vitrack itrack itrack_leaf 0
 {track_line("out", "vdd", "0", "itrack_leaf")}
 .options {SOLVER}
-.tran 0.2n {BIAS_STOP} 0 {BIAS_STEP} uic
+.tran 0.2n {BIAS_STOP} uic
 .control
 run
 meas tran itrack avg i(vitrack) from={BIAS_STOP - 20e-9} to={BIAS_STOP}
@@ -1640,6 +1636,12 @@ def main():
         raise SystemExit(f"loop.py: {COSIM} is older than the RTL; run make cosim")
     ngspice.LIMIT = threading.BoundedSemaphore(CORES)
     head = includes(corner, folder)
+
+    # The merged bias and pump lose their ss start-up on the time step
+    # between 220 and 350 ns, at any step cap down to 0.05 ns, so the two
+    # start-up runs keep every unit; the runs after them start from the
+    # nodes that they share.
+    start_head = includes(corner, folder, merged=False)
     values = filter_values(Path(corner["netlist"]).read_text(), float(os.environ.get("SIGNOFF_RSCALE", "nan")),
                            float(os.environ.get("SIGNOFF_CSCALE", "nan")))
     if any(not math.isfinite(value) for value in values.values()):
@@ -1648,7 +1650,7 @@ def main():
     middle = vdd / 2
 
     # tracking bias for the surveys
-    _, itrack, used = bias_point(head, vdd, middle, folder, "bias_survey")
+    _, itrack, used = bias_point(start_head, vdd, middle, folder, "bias_survey")
     cpu.append(used)
 
     def frequency(band, vctrl, leaf=None):
@@ -1669,7 +1671,7 @@ def main():
     near = quadratic(list(zip(points, frequencies(band, points, itrack))))
     vlock, gain = lock_point(near, target, WINDOW_EDGE, vdd - WINDOW_EDGE)
     sink = {part: sink_at([(point, sinks[band, point][part]) for point in points], vlock) for part in ("ring", "track")}
-    bias, _, used = bias_point(head, vdd, vlock, folder)
+    bias, _, used = bias_point(start_head, vdd, vlock, folder)
     cpu.append(used)
     currents, used = pump_current(head, vdd, vlock, folder, bias)
     cpu.append(used)

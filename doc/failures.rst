@@ -1196,10 +1196,14 @@ on ideal blocks (benches/loop_behavioural.sp) and then on transistors.
    In the first clean-clone run with the merge, on c216ab5, the ss bias
    start-up run of the loop bench stopped with "timestep too small" at
    222 ns, under the solver's own step, so the ss loop bench gave no
-   figure. The same deck passed with either the pump or the bias left
-   unmerged, and with the whole merge once its step was capped at 0.1 ns.
-   That cap now holds at every corner, and the run's itrack stays within
-   2e-6 of the uncapped runs at tt and ff. The loop bench's ring surveys,
+   figure. Capped at 0.1 ns it passed that deck, but the next run, whose
+   lock voltage differed by 2.5 uV, stopped at 322 ns, and caps down to
+   0.05 ns stopped between 240 and 350 ns; every stop names the pump
+   enable's source. The same deck passes with either the pump or the bias
+   left unmerged, so the two start-up runs (bias_survey and bias_point)
+   keep every unit and the runs after them start from the nets that both
+   netlists share. The merged pump then gives 16.62 and 66.45 uA up at ss
+   against 16.64 and 66.55 unmerged. The loop bench's ring surveys,
    preset runs and bias start-up runs also ran their transient twice,
    because their measures sat in the netlist beside a run in the control
    section; they are now taken in the control section after its one run.

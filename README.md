@@ -245,10 +245,10 @@ internal nodes of one instance a row. The duty bench's decision decks ran
 their transient twice, once from the control section and once as the
 batch .tran, and now run it once, which gives the same measures in half
 the decision time. The loop bench's ring surveys, preset runs and bias
-start-up runs did the same and now run once, and the bias start-up run
-takes at most 0.1 ns steps, since the merged ss start-up stopped on the
-time step without that cap (snepll design failures, 7.34). In the
-clean-clone run on c216ab5, which lost the ss loop bench to that stop, the
+start-up runs did the same and now run once. The merged bias and pump lost
+their ss start-up on the time step, so the two bias start-up runs keep
+every unit (snepll design failures, 7.34). In the clean-clone run on
+c216ab5, which lost the ss loop bench to that stop, the
 sign-off stage took 3,882 s, the loop bench 3,455 and 4,457 CPU-s at tt and
 ff, and the duty bench 1,385, 1,393 and 1,472 CPU-s. Benches left
 unchanged took 10 to 30% more CPU time in that run than in the run on
@@ -436,7 +436,8 @@ In every closed-loop deck the reference is a B-source without breakpoints
 (the tanh of the sine of a phase that is piecewise linear in time), and the
 kit cells are taken as transistors and capacitance only, and every row of
 identical unit transistors runs as one instance with m set to its count,
-because no deck of this bench is seeded (section 4). The decks take at
+because no deck of this bench is seeded (section 4), except in the two
+bias start-up runs. The decks take at
 most 3 ps steps at tt and ss and 2 ps at ff, where the TA enable's matching
 loads switch in 2.6 ps and a longer step made Newton diverge. The bias and
 pump start from node voltages read after a start-up run, with the supplies
