@@ -257,9 +257,21 @@ against 5,310 s at tt), so the times of two runs compare only roughly.
 The detector bench keeps every unit apart, because each carries its own
 offset. In the run on 1cc7857 the loop bench left its budget of 12,000
 CPU-s over three corners, and the detector and duty benches left theirs
-of 2,500 and 1,500 CPU-s a corner. The duty bench met its budget in the
-run on c216ab5, the detector bench did not, and the changed loop bench
-has not run at ss since (signoff/pending, loop_cpu and detector_cpu).
+of 2,500 and 1,500 CPU-s a corner.
+
+In the clean-clone run of .ci/run on c451a15, with both start-up runs
+unmerged, the sign-off stage took 3,820 s (64 minutes) and ended OPEN
+with 26 of 36 rows passed, as on 1cc7857, and the whole run 76 minutes. The loop bench took 3,086,
+3,176 and 3,911 CPU-s at tt, ss and ff (10,173 in all, inside its
+budget), the ff bench 57 minutes, and the duty bench 1,248, 1,257 and
+1,314 CPU-s, inside its budget. The detector bench took 5,447 and 5,455
+CPU-s at tt and ss and still misses its budget (signoff/pending,
+detector_cpu). The duty and detector figures of that run equal those of
+section 2, and the model's differ by at most one in the last digit
+printed there. The loop's spe_ps was 0.71,
+1.77 and 0.06 ps and its step_error_pct 10.2, 6.6 and 6.8% at tt, ss and
+ff, against 0.44, 1.46 and 0.14 ps and 12.0, 7.5 and 8.4% in section 2,
+with locked 1 at every corner.
 
 The duty detector's settling check (benches/dutydet_settle.py), a block
 check outside signoff, took 582, 563 and 593 CPU-s at tt, ss and ff with
