@@ -213,15 +213,15 @@ def environment():
     return {name[8:].lower(): os.environ[name] for name in needed}
 
 
-def includes(corner, folder, merged=True):
-    """Header, leaf cells, the kit cells that only the levels above use, and those levels.
+def includes(corner, folder):
+    """Header, leaf cells, the kit cells that only the levels above use, and those levels, as two deck heads.
 
     Every deck of this bench is unseeded, so each row of unit transistors
     can run as one instance (tools/units.py), which takes a third off the
-    settling run and a fifth off the whole core.
+    settling run and a fifth off the whole core. The first head holds the
+    merged cells, the second the cells as drawn.
     """
     netlist = Path(corner["netlist"]).read_text()
-    cells = units.merged_file(corner["netlist"], folder, "benches/loop.py") if merged else corner["netlist"]
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
     levels = [ROOT / path for path in SPICE_LEVELS]
     used = set(DECK_CELLS)
@@ -231,8 +231,12 @@ def includes(corner, folder, merged=True):
     library = kitcells.subcircuits(kitcells.KIT.read_text())
     kit = folder / "kit.spice"
     kit.write_text("* Written by benches/loop.py through tools/kitcells.py\n" + kitcells.cells(wanted, library))
-    return "\n".join([f".include {corner['header']}", f".include {cells}", f".include {kit}"]
-                     + [f".include {path}" for path in levels])
+
+    def head(cells):
+        return "\n".join([f".include {corner['header']}", f".include {cells}", f".include {kit}"]
+                         + [f".include {path}" for path in levels])
+
+    return head(units.merged_file(corner["netlist"], folder, "benches/loop.py")), head(corner["netlist"])
 
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -1635,13 +1639,12 @@ def main():
     if COSIM.stat().st_mtime < max(path.stat().st_mtime for path in [*(ROOT / "rtl").glob("*.sv"), rtl.LIST]):
         raise SystemExit(f"loop.py: {COSIM} is older than the RTL; run make cosim")
     ngspice.LIMIT = threading.BoundedSemaphore(CORES)
-    head = includes(corner, folder)
 
     # The merged bias and pump lose their ss start-up on the time step
     # between 220 and 350 ns, at any step cap down to 0.05 ns, so the two
     # start-up runs keep every unit; the runs after them start from the
     # nodes that they share.
-    start_head = includes(corner, folder, merged=False)
+    head, start_head = includes(corner, folder)
     values = filter_values(Path(corner["netlist"]).read_text(), float(os.environ.get("SIGNOFF_RSCALE", "nan")),
                            float(os.environ.get("SIGNOFF_CSCALE", "nan")))
     if any(not math.isfinite(value) for value in values.values()):

@@ -50,7 +50,7 @@ def merged(text):
     out, groups, removed = [], {}, 0
 
     def flush():
-        for index, name, shape, total, joined in groups.values():
+        for shape, (index, name, total, joined) in groups.items():
             if joined:
                 out[index] = " ".join([name, *shape, f"m={total}"])
         groups.clear()
@@ -70,11 +70,11 @@ def merged(text):
         count = multiplier(words)
         shape = tuple(word for word in words[1:] if not MULTIPLIER.match(word))
         if shape in groups:
-            first, name, _, total, _ = groups[shape]
-            groups[shape] = (first, name, shape, total + count, True)
+            first, name, total, _ = groups[shape]
+            groups[shape] = (first, name, total + count, True)
             removed += 1
         else:
-            groups[shape] = (len(out), words[0], shape, count, False)
+            groups[shape] = (len(out), words[0], count, False)
             out.append(line)
     flush()
     return "\n".join(out) + "\n", removed
